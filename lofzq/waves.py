@@ -23,14 +23,16 @@ def read_wrdata(path, needed=()):
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
-    lines = path.read_text().splitlines()
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two rows of data")
     names = lines[0].split()
     if not names or _is_number(names[0]):
         raise WaveError(f"{path}: the first line holds no vector names (set wr_vecnames in the deck)")
+    if len({name.lower() for name in names}) != len(names):
+        raise WaveError(f"{path}: a vector name is repeated in the header")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise WaveError(f"{path}: a row does not parse: {error}") from None
     if table.ndim != 2 or table.shape[1] != len(names):

@@ -1,0 +1,58 @@
+# Lofzq: DQ/DQS slice of an LPDDR5-style PHY at 8 Gb/s per pin on ASAP7.
+# Every simulation target runs one bench of signoff/lofzq.toml at one corner through `signoff sim`,
+# which supplies the kit's models, the temperature and the corner's parameters.
+#
+#   make test                      the project's own tests (measurement code, logic unit bench)
+#   make lane CORNER=ss TEMP=110   PRBS7 through the transistor write path, channel and read path
+#   make zq RZQ=240                ZQ calibration on the transistor comparator; prints both codes
+#   make zq RZQ=open               the same with RZQ open: the open flag and when it was raised
+#   make blocks CORNER=tt          every leaf block's deck at one corner
+#   make offset CORNER=tt          comparator offset over 16 fixed mismatch seeds
+#   make plots                     the committed PNGs in doc/img from fresh runs
+#   make signoff                   the whole sign-off run (as CI does; about half an hour on 8 cores)
+
+SHELL      := /bin/bash
+CONFIG     := signoff/lofzq.toml
+PYTHON     ?= python3
+CORNER     ?= tt
+TEMP       ?=
+RZQ        ?= 240
+OUT        := build/signoff
+
+# A corner is named as the locked file names it (tt, ss_hot, ss_cold, ff_cold, ss_wire2), or by process
+# and temperature: ss with TEMP=110 is ss_hot, ss with TEMP=0 ss_cold, ff with TEMP=0 ff_cold.
+corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(CORNER),\
+         $(if $(filter ss,$(CORNER)),$(if $(filter 0,$(TEMP)),ss_cold,$(if $(filter 110,$(TEMP)),ss_hot,bad)),\
+         $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
+         $(if $(filter tt,$(CORNER)),tt,bad)))))
+
+.PHONY: test lane zq blocks offset plots signoff ssn wireload datasheet check-corner
+
+check-corner:
+	@if [ "$(corner)" = bad ]; then \
+	  echo "no locked corner is CORNER=$(CORNER) TEMP=$(TEMP): use tt, ss_hot (ss 110), ss_cold (ss 0), ff_cold (ff 0) or ss_wire2"; exit 2; fi
+	@if [ -n "$(TEMP)" ] && [ "$(CORNER)" = tt ] && [ "$(TEMP)" != 25 ]; then \
+	  echo "the typical corner is at 25 C only"; exit 2; fi
+
+test:
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -C tb/rtl
+
+lane: check-corner
+	signoff sim $(CONFIG) lane --corner $(corner) --out $(OUT)/make-lane-$(corner)
+
+zq:
+	ZQ_RZQ=$(RZQ) signoff sim $(CONFIG) zq --corner tt --out $(OUT)/make-zq-$(RZQ)
+
+blocks: check-corner
+	signoff sim $(CONFIG) blocks --corner $(corner) --out $(OUT)/make-blocks-$(corner)
+
+offset: check-corner
+	signoff sim $(CONFIG) offset --corner $(corner) --out $(OUT)/make-offset-$(corner)
+
+signoff:
+	signoff run $(CONFIG)
+
+# Not built yet; each stands in signoff/pending. A target that can't run fails.
+ssn wireload datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
