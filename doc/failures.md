@@ -14,3 +14,37 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **A kit inverter in a test block gave a constant output.** Cause: it was wired in the `.cdl` port order
   (`A VDD VSS Y`); the kit's `.sp`, which is what is simulated, orders `VSS VDD A Y`, and the order
   differs between cells. Fix: ports are read from the `.sp` for each cell (doc/conventions.md).
+
+## Measurement code (lofzq/)
+
+- **The tests could not see a pJ or ps error.** A planted wrong power at the start of the energy window
+  (0.6475 pJ for 0.7 pJ) still passed. Cause: `pytest.approx` allows an absolute 1e-12 by default,
+  larger than any pJ or ps figure. Fix: the tests compare with `approx(rel=1e-9, abs=0)` unless they give
+  their own tolerance.
+- **An eye folded at twice the UI still looked open** (0.44 UI). Cause: PRBS7 taken every second bit is
+  the same sequence shifted, so a fold at 2 UI reads a valid pattern. Fix: the test folds at 1.1 and 0.5 UI;
+  a PRBS eye alone cannot catch a UI exactly twice too long.
+- **The test of the PRBS state's bit order passed with the order reversed.** Cause: its 7-bit window
+  `0001000` is a palindrome. Fix: the window `0100000`.
+- **A zero delay came out as a whole period.** Cause: the next output crossing was taken strictly after
+  the input's. Fix: at or after it, with a test that a wave against itself gives 0.
+- **waves.py took a blank line as a row and kept the last of two columns of one name.** Fix: blank lines
+  are dropped before the row count, and a repeated name raises.
+
+## Read path (dqs_rx, slicer, demux)
+
+- **Kit flip-flops as loads made the slicer deck ten times slower** (56 to 578 CPU-s for 23 ns). Cause: the
+  kit's `.sp` cells carry their extracted RC, about 100 nodes a flop. Fix: the demux uses hand-written static
+  transmission-gate flops; decks print at 2 to 3 ps.
+- **The first dqs_rx had 48 ps of DCD at tt.** Cause: a resistor-loaded PMOS pair into inverters left its
+  common mode (0.24 V) below the inverter threshold, the gating NOR pulled up slowly on one side, and a
+  cross-coupled stage stuck mid-rail when both sides pulled one way. Fix: the pair's currents converted
+  through mirrors so each node switches at the differential crossing; gating by a tail switch and clamps.
+- **The second dqs_rx had 8.5 ps of DCD, and the mirror ratio was too sensitive to trim** (25% moved it
+  from +8.5 to -22.7 ps). Cause: each node rose through two mirrors and fell through one. Fix: the first
+  inverters cross-coupled, so every output edge has one slow and one fast side (2-fin coupling: 1.9 ps at
+  ss_wire2).
+- **A deck stopped with "ambiguous output redirect".** Cause: `>` inside `let` or `if` is a redirect in
+  ngspice's control language. Fix: `gt`.
+- **The demux deck stopped with "Timestep too small" at a 5 ps print step.** Fix: a 3 ps print step (the
+  figures equal those at 2 ps at tt).
