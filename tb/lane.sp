@@ -1,0 +1,129 @@
+lane: PRBS7 written through the write path, channel and package, captured by the DRAM on its DQS, read back
+* Template of the lane deck: tb/lane.py fills in the fields between at-signs (the block or its twin, the codes, the source
+* files, the stop time) and runs it. One DQ byte lane's victim bit with its write DQS pair:
+*   write: 8-bit words at 1 GHz -> retime8 -> ser8to4 -> mux4to1 -> drv -> chan3 (victim, line 2) -> DRAM pad;
+*   write DQS: 1010 through mux4to1 -> dly_line -> drv, DQS_t and DQS_c each (chan3 lines 1 and 2);
+*   read: DRAM -> chan3 -> controller pad, on drv's ODT (PD legs on the PD code) -> two slicers against
+*   vref1, clocked by DQS through dqs_rx (gated after the preamble, DR-8), the bit's dly_line and, for the
+*   odd bits, an inverter -> two demux;
+*   aggressors: the two coupled neighbours (chan3 lines 1 and 3) from their own drivers on their own PRBS,
+*   the other 13 lanes as one drv of mult=13 on its own PRBS into their matched load, all on the package.
+* Codes: until the ZQ loop and the logic exist, the driver codes and the delay codes are fixed (see tb/lane.py).
+.include bench/chan3.sp
+.include bench/pkg.sp
+.include bench/dram.sp
+.include bench/sources.sp
+@includes@
+.csparam vdd_c = {vdd}
+.csparam vddq_c = {vddq}
+
+* splits the read DQS for the odd-bit slicer and demux: 4+4 fins give a ~10 ps edge into a slicer's clock
+* input and a demux's clock (a few fF); its delay is common to the odd bits and trained out with them
+.subckt lane_inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=4
+Nn y a vss vss nmos_lvt l=20n nfin=4
+Cw y vss {0.15f*wire_x}
+.ends lane_inv
+
+* ---- supplies: the board's sources, the package and the on-die decoupling ----
+Vbq vddq_b 0 {vddq}
+Vbd vdd_b 0 {vdd}
+Xpkg vddq_b 0 vdd_b 0 vddq_d vssq_d vdd_d vss_d pkg
+* 0 V senses (+ at the block) of every supply that the write energy counts
+Vs_cbv vdd_cbv vdd_d 0
+Vs_dv vdd_dv vdd_d 0
+Vs_rt vdd_rt vdd_d 0
+Vs_sr vdd_sr vdd_d 0
+Vs_mx vdd_mx vdd_d 0
+Vs_dr vdd_dr vdd_d 0
+Vq_dr vddq_dr vddq_d 0
+Vs_cbs vdd_cbs vdd_d 0
+Vs_mxt vdd_mxt vdd_d 0
+Vs_mxc vdd_mxc vdd_d 0
+Vs_dlt vdd_dlt vdd_d 0
+Vs_dlc vdd_dlc vdd_d 0
+Vs_drt vdd_drt vdd_d 0
+Vs_drc vdd_drc vdd_d 0
+Vq_drt vddq_drt vddq_d 0
+Vq_drc vddq_drc vddq_d 0
+
+* ---- bench sources: 2 GHz phases, and the files (words, DQS pattern, controls, codes, aggressor data) ----
+Xck ck0 ck1 ck2 ck3 vss_d clk4ph vhi={vdd}
+@sources@
+
+* ---- victim write path ----
+Xcbv ck0 ck1 ck2 ck3 vck0 vck1 vck2 vck3 vdd_cbv vss_d @clkbuf@
+Xdv vck0 vck2 rstb vck1g vck1gb vdd_dv vss_d @div2@
+Xrt w0 w1 w2 w3 w4 w5 w6 w7 vck1g r0 r1 r2 r3 r4 r5 r6 r7 vdd_rt vss_d @retime8@
+Xsr r0 r1 r2 r3 r4 r5 r6 r7 vck1g vck1gb vck0 vck1 vck2 vck3 s0 s1 s2 s3 vdd_sr vss_d @ser8to4@
+Xmx s0 s1 s2 s3 vck0 vck1 vck2 vck3 dq_in vdd_mx vss_d @mux4to1@
+Xdr dq_in oe_dq odt_dq ld vck1g pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_pad vdd_dr vss_d vddq_dr vssq_d @drv@
+
+* ---- write DQS path: its own clock buffer; DQS_t and DQS_c each a mux, a delay line and a driver ----
+Xcbs ck0 ck1 ck2 ck3 sck0 sck1 sck2 sck3 vdd_cbs vss_d @clkbuf@
+Xmxt qt0 qt1 qt2 qt3 sck0 sck1 sck2 sck3 dqst_in vdd_mxt vss_d @mux4to1@
+Xmxc qc0 qc1 qc2 qc3 sck0 sck1 sck2 sck3 dqsc_in vdd_mxc vss_d @mux4to1@
+Xdlt dqst_in @wcode@ dqst_dl vdd_dlt vss_d @dly_line@
+Xdlc dqsc_in @wcode@ dqsc_dl vdd_dlc vss_d @dly_line@
+Xdrt dqst_dl oe_dqs odt_dqs ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqst_pad vdd_drt vss_d vddq_drt vssq_d @drv@
+Xdrc dqsc_dl oe_dqs odt_dqs ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqsc_pad vdd_drc vss_d vddq_drc vssq_d @drv@
+
+* ---- aggressors: the two neighbours, and the other 13 lanes as one driver of mult=13 ----
+Xdn1 nb1_in oe_dq odt_dq ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq1_pad vdd_d vss_d vddq_d vssq_d @drv@
+Xdn3 nb3_in oe_dq odt_dq ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq3_pad vdd_d vss_d vddq_d vssq_d @drv@
+* mult=13 (drv's parameter: ngspice does not carry an X line's m= into nested subcircuits)
+Xagg agg_in oe_dq vss_d ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 agg_pad vdd_d vss_d vddq_d vssq_d @drv@ mult=13
+* their matched load: 13 lines of 40 ohm terminated at the far end, and 13 pads of 200 fF
+Ragg agg_pad 0 {40/13}
+Cagg agg_pad vssq_d {13*200f*cfac}
+
+* ---- channels and the DRAM ----
+Xchq dq1_pad dq_pad dq3_pad dq1_far dq_far dq3_far vssq_d 0 chan3
+Xchs dqst_pad dqsc_pad qs3_near dqst_far dqsc_far qs3_far vssq_d 0 chan3
+* the DQS channel's third line, quiet, terminated at both ends
+Rqs3n qs3_near 0 40
+Rqs3f qs3_far 0 40
+Xdram dq1_far dq_far dq3_far dqst_far dqsc_far 0 dram
+
+* ---- read path ----
+Xvref vref1 vref2 vref3 vddq_d vssq_d vref
+Xrx dqst_pad dqsc_pad gate rx_out rx_outb vdd_d vss_d @dqs_rx@
+Xdlr rx_out @rcode@ rd_ck vdd_d vss_d @dly_line@
+Xinv rd_ck rd_ckb vdd_d vss_d lane_inv
+Xsla dq_pad vref1 rd_ck qa qab vdd_d vss_d @slicer@
+Xslb dq_pad vref1 rd_ckb qb qbb vdd_d vss_d @slicer@
+Xdma qa rd_ck rst a0 a1 a2 a3 a_ckd vdd_d vss_d @demux@
+Xdmb qb rd_ckb rst b0 b1 b2 b3 b_ckd vdd_d vss_d @demux@
+* the next stages that are not in the deck: the deserializer's flop inputs (about 1 fF each)
+Cl_rxb rx_outb vss_d 1f
+Cl_qab qab vss_d 1f
+Cl_qbb qbb vss_d 1f
+Cl_a0 a0 vss_d 1f
+Cl_a1 a1 vss_d 1f
+Cl_a2 a2 vss_d 1f
+Cl_a3 a3 vss_d 1f
+Cl_ak a_ckd vss_d 1f
+Cl_b0 b0 vss_d 1f
+Cl_b1 b1 vss_d 1f
+Cl_b2 b2 vss_d 1f
+Cl_b3 b3 vss_d 1f
+Cl_bk b_ckd vss_d 1f
+
+* breakpoints of the channels' 60 T lines can fall closer together than a time step can resolve
+* ('Timestep too small' at a channel node): merge those closer than 5 fs; KLU for the large linear part
+.option minbreak=5e-15 klu
+.tran 0.5p @tstop@ 0 @tmax@
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let i_vic_vdd = i(Vs_cbv) + i(Vs_dv) + i(Vs_rt) + i(Vs_sr) + i(Vs_mx) + i(Vs_dr)
+let i_vic_vddq = i(Vq_dr)
+let i_dqs_vdd = i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)
+let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)
+wrdata lane.txt v(dq_far) v(dqst_far) v(dqsc_far) v(dq_pad) v(a0) v(a1) v(a2) v(a3) v(a_ckd) v(b0) v(b1) v(b2) v(b3) v(b_ckd) i_vic_vdd i_vic_vddq i_dqs_vdd i_dqs_vddq v(vddq_d,vssq_d) v(dq_in) v(dqst_dl) v(rd_ck) v(qa) v(qb) v(gate)
+echo "lane_vdd = $&vdd_c"
+echo "lane_vddq = $&vddq_c"
+echo "deck_done = 1"
+.endc
+.end

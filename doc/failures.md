@@ -48,3 +48,22 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   ngspice's control language. Fix: `gt`.
 - **The demux deck stopped with "Timestep too small" at a 5 ps print step.** Fix: a 3 ps print step (the
   figures equal those at 2 ps at tt).
+
+## Bench models and the lane on behavioural twins
+
+- **`m=13` did not multiply the aggressor driver** (8 mA where 20 mA was due). Cause: in ngspice 45, `m=`
+  on a subcircuit instance scales only its own top-level elements, not nested subcircuits; a nested one
+  without parameters fails with "Mismatch: 0 formal but 1 actual params". Fix: `drv` takes a `mult`
+  parameter that reaches every leg and pre-driver device; `m=` is not used on levels above a leaf.
+- **"Timestep too small" at a channel node 6.8 to 8.7 ns into the lane.** Cause: breakpoints of the 60
+  T lines fell closer together than one time step; `method=gear` did not help. Fix: `.option
+  minbreak=5e-15` in the lane deck.
+- **chan3's first cut gave -5.18 dB at 4 GHz.** Cause: the skin resistance fitted on one uncoupled line lost
+  more in the coupled victim. Fix: Rs fitted on the victim's S21 (16.4 ohm): -5.005 dB at tt.
+- **A filesource went to 0 after its last row.** Fix: every pattern file runs to the stop time.
+- **`pi` is undefined in ngspice `.param` expressions.** Fix: the number written out.
+- **A test gate behind `adc_bridge` switched late.** Cause: the bridge's default 1 ns delay. Fix: delays set.
+- **The twin ser8to4 held each word one frame too long** (1.5 ns latency against the block's 0.5 ns).
+  Fix: the twin's timing follows spice/ser8to4.sp.
+- **The partial-swap rewrite of the lane deck matched empty lines.** Cause: an empty string is in every
+  string. Fix: compare the first character.
