@@ -67,3 +67,21 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   Fix: the twin's timing follows spice/ser8to4.sp.
 - **The partial-swap rewrite of the lane deck matched empty lines.** Cause: an empty string is in every
   string. Fix: compare the first character.
+
+## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
+
+- **mux4to1 had 4.5 to 4.7 ps of DCD at tt** (7.1 ps at ss_hot) with equal 4-fin stacks. Cause: the
+  three-high PMOS stack was slower, so `out` fell later than it rose. Fix: PMOS stack 5 fins, output NMOS 5,
+  output PMOS 4: 0.1 to 1.2 ps at every corner.
+- **The first ser8to4 plan failed on paper.** Taking all four q_i from one word with one select let the
+  upper half, sampled 750 to 1125 ps, see the next word from about 1080 ps, and left lane 2 30 ps from a
+  ck1g edge. Fix: the upper half held in flops on ck1gb; lanes 0 and 1 select on ck1g/ck1gb; lanes 2 and 3
+  through one flop (ck1g sampled on ck2); transmission-gate 2:1s ahead of each output flop.
+- **The first chain deck took 400 CPU-s for 10.4 ns.** Cause: about 10 us per FinFET evaluation, 26-device
+  flops, a 4-flop select chain and a 0.5 ps step. Fix: 18-device flops on clock pairs that already exist
+  (508 to 424 devices), fewer words, a longer step.
+- **A 5 ps step stopped the divider** (ck1g never moved). Cause: too coarse for the latch feedback. Fix: no
+  step above 2 ps.
+- **A 2 ps step stopped the ser8to4 deck at ff_cold** ("timestep too small" at ci0). Fix: 1.5 ps.
+- **The first ser8to4 deck measured overlapping windows.** Cause: the bench's ck2 and ck3 started low at
+  t = 0, though they are high then in a running clock. Fix: inverted pulses that start high.
