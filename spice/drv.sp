@@ -1,4 +1,18 @@
-* drv: level above: predrv + 6 x drv_leg = 40 ohm; DQ, DQS and ODT
-* not built yet: ports fixed, devices to come
-.subckt drv in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss vddq vssq
+* drv: level above: the 40 ohm driver, predrv + six 240 ohm legs in parallel. DQ, write DQS (on a clock
+* pattern) and ODT (odt = 1: the pull-down legs on the pull-down code, to VSSQ).
+* The six legs share every gate line and the pad, so they sit at the same voltages: one drv_leg instance
+* with mult=6 is the six legs in parallel (devices and wire loads times six) at a sixth of the nodes and
+* device evaluations, which keeps the lane and its aggressor instances light. The pad's 200 fF of pad and
+* ESD belongs to the channel model, not to drv.
+* mult (default 1): this many drivers in parallel on one pad, for aggressors that share a pattern
+* (DR-11). It is a parameter and not the instance's m= because ngspice does not carry an X line's m= to
+* the OSDI (N) devices inside a subcircuit; every device and capacitor in predrv and drv_leg carries
+* m={mult} instead.
+* Decks .include spice/predrv.sp and spice/drv_leg.sp (leaf blocks, in signoff's netlist) and this file.
+.subckt drv in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss vddq vssq mult=1
+* pre-driver: staged codes, code gating, gate drive for all six legs
+Xpre in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++ gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd vss predrv mult={mult}
+* six 240 ohm legs in parallel: 240 / 6 = 40 ohm
+Xleg gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 pad vddq vssq drv_leg mult={6*mult}
 .ends drv

@@ -85,3 +85,25 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **A 2 ps step stopped the ser8to4 deck at ff_cold** ("timestep too small" at ci0). Fix: 1.5 ps.
 - **The first ser8to4 deck measured overlapping windows.** Cause: the bench's ck2 and ck3 started low at
   t = 0, though they are high then in a running clock. Fix: inverted pulses that start high.
+
+## Driver (predrv, drv_leg, drv)
+
+- **Six legs behaved as one.** Cause: ngspice does not pass an X line's `m=` on to the N devices inside a
+  subcircuit. Fix: a `mult` parameter, with `m={mult}` on every device and capacitor of the leg and
+  pre-driver (drv: legs at `mult=6`; aggressors `drv mult=13`, checked to give 1/13 of the impedance).
+- **The first predrv deck took 326 CPU-s** (19 ns at a 0.5 ps step, 340 transistors). Fix: a 9 ns
+  sequence with steps of at most 2 ps (31 to 41 s).
+- **22 ps gate edges at tt on gpd5 once the six-leg load was in.** Cause: the first sizing had been done
+  against a sixth of the load (the `m=` fault above). Fix: output inverters sized for 2 fF a fin of load.
+- **A 39.6 ps gpu0 edge at ss_wire2.** Cause: the smallest gate lines are mostly wire, and a 1-fin inverter
+  is too weak for it. Fix: at least 3 to 4 fins on every output inverter.
+- **6.6 ps between pull-up and pull-down at the input split.** Cause: a transmission gate passed the source's
+  edge while the other side's inverter regenerated it. Fix: buffer the input, then split from that inverter.
+- **-4 to -8 ps of duty-cycle error at the pad.** Cause: the NMOS pull-up is a source follower and rises
+  slowly into 40 ohm and 200 fF. Fix: the input inverter skewed 6n:3p fins after trying 3:3 (-3.9 ps at
+  tt), 4:2 (+2.3), 4:3 (-1.7) and 5:3 (-0.2): within 0.6 ps at every corner.
+- **The pull-down impedance read 0.5% high** (52.69 for 52.44 ohm). Cause: after a switching event the
+  trapezoidal method leaves a pad current that flips sign each step and does not decay, so one sample is
+  wrong. Fix: the current averaged over 150 ps.
+- **The deck's quiet-while-loading window opened while oe was still falling** (a deck fault). Fix: the
+  window starts at 3.7 ns.
