@@ -107,3 +107,31 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   wrong. Fix: the current averaged over 150 ps.
 - **The deck's quiet-while-loading window opened while oe was still falling** (a deck fault). Fix: the
   window starts at 3.7 ns.
+
+## DQS delay line (dly_cell, dly_line)
+
+- **The operating point did not converge.** Cause: load capacitors hung on a node through a series NMOS
+  switch leave a net with no DC path when the switch is off. Fix: the capacitor's bottom plate is switched
+  to a rail instead.
+- **The first edge after idle came 22 ps late** (code 0, tt) with NMOS bottom-plate switches only. Cause:
+  plates on nodes that idle high leaked to vss, were then driven below vss and turned their switch on
+  backwards. Fix: each plate's switch goes to the rail its node idles at (PMOS to vdd on nodes that idle
+  high); the delay no longer depends on idle time, and a code change while idle makes no glitch.
+- **The range at ff_cold was 106 ps** (limit 125) with 0.9 fF units. Cause: the slow-to-fast LSB ratio is
+  about 2.5 (devices 2.1, capacitor spread 1.22), not the plan's 2.1. Fix: 1.15 fF units.
+- **Steps at coarse boundaries of 7.1 ps at tt and 11.4 ps at ss_hot.** Cause: the plate's fixed
+  parasitics are a larger share of a small capacitor, so the fine units were short. Fix: fine weights set
+  from the bench, 0.34 and 0.605 of a unit instead of 0.25 and 0.5.
+- **4.3 ps of DCD at ss_wire2** (limit 3). Cause: a double wire load on the cell outputs, and loaded units
+  slowing falling edges more than rising ones. Fix: one wire load a net, PMOS switches of twice the NMOS
+  fins, output PMOS 3 fins against 4 NMOS: -1.2 to +0.8 ps over codes 0 to 60.
+- **False steps at group boundaries in the deck.** Cause: the first pulse after an idle gap is slower (2.9 ps
+  at ss_hot, code 60). Fix: a warm-up pulse in each group, so every measured pulse follows another by 125 ps
+  as in a burst.
+- **A false -11 ps step at code 63.** Cause: the deck's code wrapped from 63 to 0 while the last pulse was
+  in the line. Fix: c[5:2] holds 15 after the last group.
+- **66 input edges counted for 64.** Cause: the repeating pulse source ran past the end. Fix: the input is
+  held idle after the last group.
+- **One run stopped with "Timestep too small"** (ff_cold, 3 ps step); the cause was not found. Fix: a 2.5 ps
+  step, clean in six runs over the five corners since.
+- **The deck took 93 CPU-s at tt** (budget 90). Fix: shorter code groups (1.68 ns) and a 2.5 ps step.
