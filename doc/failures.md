@@ -135,3 +135,23 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **One run stopped with "Timestep too small"** (ff_cold, 3 ps step); the cause was not found. Fix: a 2.5 ps
   step, clean in six runs over the five corners since.
 - **The deck took 93 CPU-s at tt** (budget 90). Fix: shorter code groups (1.68 ns) and a 2.5 ps step.
+
+## Time-domain comparator (tdc_vco, tdc_pd, tdc_clkgen, tdcmp)
+
+- **The first ring had 0.6 to 0.75 %/mV of gain and a pair offset sigma of about 1.7 mV** (24 seeds, tt).
+  Cause: the switch sat above the starving stack, 64-fin pull-downs set the trip point, and the stack's
+  bottom device carries most weight. Fix: switch under the stack, stack fins graded toward the bottom,
+  256-fin pull-downs: 1.2 %/mV, predicted pair sigma 1.1 mV.
+- **done rose 0.85 ps before outp reached 90%** (PD deck, tt). Cause: the completion gate switches at
+  mid-rail. Fix: two more inverters in the done path (+5.6 to +13.8 ps over the corners).
+- **0.77 mW while the rings ran at ff_cold** with 4-high stacks. Fix: 5-high stacks of the same 632 fins
+  (0.57 mW).
+- **The offset grew after that fix** (worst 4.68 mV at ss_hot, 5.25 mV at ss_wire2). Cause: the 4-fin output
+  inverter of each ring, 0.3 mV of input offset per 10 mV of its threshold, which a frequency-only
+  sensitivity run had missed. Fix: a 32-fin inverter (worst 3.64 / 3.61 mV); the running power at ff_cold
+  rose to 0.63 mW.
+- **The operating point took about 2400 Newton iterations** (gmin stepping failed, source stepping used),
+  2.5 s a run. Fix: the offset bench writes the nominal operating point once and uses it as `.nodeset`
+  (4 iterations).
+- **"Timestep too small" came and went with a maximum step of 3 ps or more**, even for two inverters at
+  ff_cold. Fix: every comparator deck runs at `.tran 2p`.
