@@ -1,0 +1,145 @@
+zq: ZQ calibration closed on the transistor comparator, replicas and input selects, logic in Icarus, VDDQ bouncing under 15 drivers
+* The logic (rtl/zq_top.sv: zq_fsm and zq_cnt) runs in Icarus through d_cosim; tb/zq.py compiles it to
+* zq_top.vvp in the run's folder. Its outputs reach the analog through the logic's output cells (lbuf);
+* the replicas' and selects' own input inverters follow. The run stops when the logic raises done.
+* Parameters: rzq from the corner (tb/zq.py sets 1 G for an open pin), aggr = 1 switches the aggressor,
+* t_en the enable time.
+.param aggr=1
+.param t_en=30n
+.csparam vdd_c = {vdd}
+.csparam t_en_c = {t_en}
+
+* ---- supplies: board sources, package and on-die decoupling (bench/pkg.sp) ----
+.include bench/pkg.sp
+Vqb vddq_b 0 {vddq}
+Vdb vdd_b 0 {vdd}
+Xpkg vddq_b 0 vdd_b 0 vddq vssq vdd vss pkg
+
+* ---- the ZQ pin: RZQ (off chip, to the board's VDDQ), pad and ESD 200 fF on die ----
+Rzq zq vddq_b {rzq}
+Czq zq vssq {200f*cfac}
+
+* ---- the IP: references, replicas, selects, comparator ----
+.include spice/zq_replica.sp
+.include spice/tdcmp.sp
+Xref r1 r2 r3 vddq vssq vref
+Xrep pd0 pd1 pd2 pd3 pd4 pd5 pu0 pu1 pu2 pu3 pu4 pu5 zq mid vdd vss vddq vssq zq_replica
+Xmux zq mid selmid r1 r2 r3 rlo rhi vinp vinn vdd vss zq_mux
+Xcmp vinp vinn chop stepclk cmprstb outp clk_cn vdd vss tdcmp
+
+* ---- 15 aggressor drivers in phase on a PRBS7 at 8 Gb/s, each into 40 ohm at its far end ----
+* One transistor leg of the driver (drv_leg, 240 ohm at code 22 = 010110 on both sides) switches into its
+* share of the load, 240 ohm and 200 fF / 6; the package sees its VDDQ and VSSQ currents 90 times (15
+* drivers x 6 legs): the leg's own and 89 copies from current-controlled sources, bench only.
+* (A drv instance with m=15 is not used: ngspice passes no subcircuit m to the kit's FinFETs, which run
+* as compiled models, so it would be one driver; and the pre-driver's devices alone cost about 7 CPU
+* seconds per ns of this run. See the report of this bench.)
+Vsq_agg vddq avq 0
+Vss_agg avs vssq 0
+Xagg vss ain ain vss ain vss ain vss ainb ainb vss ainb vss ainb apad avq avs drv_leg
+Raload apad 0 240
+Caload apad vssq {200f/6*cfac}
+* the other 89 legs' supply currents: drawn from the die's VDDQ, returned into its VSSQ
+Fagg_q vddq 0 Vsq_agg {aggr*89}
+Fagg_s 0 vssq Vss_agg {aggr*89}
+* PRBS7 (x^7 + x^6 + 1) at 8 Gb/s: bench-only digital source
+aosc8 gnd_c clk8 osc8
+.model osc8 d_osc cntl_array=[-1 1] freq_array=[8e9 8e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+Vgnd_c gnd_c 0 0
+ap1 p7x6 clk8 NULL NULL p1 NULL dff_one
+ap2 p1 clk8 NULL NULL p2 NULL dff_zero
+ap3 p2 clk8 NULL NULL p3 NULL dff_zero
+ap4 p3 clk8 NULL NULL p4 NULL dff_zero
+ap5 p4 clk8 NULL NULL p5 NULL dff_zero
+ap6 p5 clk8 NULL NULL p6 NULL dff_zero
+ap7 p6 clk8 NULL NULL p7 NULL dff_zero
+axor [p6 p7] p7x6 xor1
+.model dff_one d_dff ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
+.model dff_zero d_dff ic=0 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
+.model xor1 d_xor rise_delay=1e-12 fall_delay=1e-12
+adat [p7] [ain_s] dac_vdd
+ainv_agg p7 p7b dinv_agg
+.model dinv_agg d_inverter rise_delay=1e-12 fall_delay=1e-12
+adatb [p7b] [ainb_s] dac_vdd
+* the leg's gates from the pre-driver's place: 100 ohm, 20 ps 20-80 %; held off (both low) when aggr = 0
+Eain ain_g 0 ain_s 0 {aggr}
+Eainb ainb_g 0 ainb_s 0 {aggr}
+Rain ain_g ain 100
+Rainb ainb_g ainb 100
+
+* ---- the logic: Icarus through d_cosim ----
+* word clock 500 MHz; reset released at 5 ns; enable at t_en
+aosc5 gnd_c wclk osc5
+.model osc5 d_osc cntl_array=[-1 1] freq_array=[500e6 500e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+Vrst rst_s 0 pwl(0 0 5.1n 0 5.13n {vdd})
+Ven en_s 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd})
+ain_bridge [rst_s en_s outp clk_cn] [rst_n zq_en outp_d clk_cn_d] adc_vdd
+Alogic [wclk rst_n zq_en clk_cn_d outp_d]
++ [stepclk_d cmprstb_d chop_d selmid_d rlo_d rhi_d rpd5 rpd4 rpd3 rpd2 rpd1 rpd0 rpu5 rpu4 rpu3 rpu2 rpu1 rpu0
++  busy_d done_d spd5 spd4 spd3 spd2 spd1 spd0 spu5 spu4 spu3 spu2 spu1 spu0 open_d short_d rail_d tmo_d] zqlogic
+* outputs 100 ps after the logic's clock edge (the default is 1 ns), longer than any time step, so
+* d_cosim never has to cut a step short to deliver an output
+.model zqlogic d_cosim simulation="ivlng" sim_args=["./zq_top.vvp"] delay=100p
+* to the analog: the comparator's inputs through the logic's output cells (lbuf); the selects and codes
+* straight into zq_mux and zq_replica, whose own input inverters are the first gates they meet
+aout_bridge [stepclk_d cmprstb_d chop_d selmid_d rlo_d rhi_d rpd5 rpd4 rpd3 rpd2 rpd1 rpd0 rpu5 rpu4 rpu3 rpu2 rpu1 rpu0]
++ [stepclk_q cmprstb_q chop_q selmid rlo rhi pd5 pd4 pd3 pd2 pd1 pd0 pu5 pu4 pu3 pu2 pu1 pu0] dac_vdd
+Xb_clk stepclk_q stepclk vdd vss lbuf
+Xb_rst cmprstb_q cmprstb vdd vss lbuf
+Xb_chop chop_q chop vdd vss lbuf
+* status for the measurement only (no load on the IP)
+astat_bridge [busy_d done_d spd5 spd4 spd3 spd2 spd1 spd0 spu5 spu4 spu3 spu2 spu1 spu0 open_d short_d rail_d tmo_d]
++ [busy done spd5_a spd4_a spd3_a spd2_a spd1_a spd0_a spu5_a spu4_a spu3_a spu2_a spu1_a spu0_a zq_open_a zq_short_a zq_rail_a zq_tmo_a] dac_vdd
+.model adc_vdd adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+.model dac_vdd dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=33p t_fall=33p
+
+* the logic's output cell: the devices of the kit's BUFx2 (2 fins, then 3 fins, regular Vt), without the
+* cell's extraction parasitics, which stall ngspice; its wire to the block 0.15 fF
+.subckt lbuf a y vdd vss
+Nn1 ab a vss vss nmos_rvt l=20n nfin=2
+Np1 ab a vdd vdd pmos_rvt l=20n nfin=2
+Nn2 y ab vss vss nmos_rvt l=20n nfin=3
+Np2 y ab vdd vdd pmos_rvt l=20n nfin=3
+Cw_ab ab vss {0.15f*wire_x}
+Cw_y y vss {0.15f*wire_x}
+.ends lbuf
+
+* at most 2 ps a step: with larger steps the kit's FinFET model (its gate tunnelling current) stops
+* ngspice's Newton iterations at a node resting near a rail ("timestep too small")
+.tran 1n 2.3u 0 2p
+.control
+* stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data
+stop when v(done) > 0.6
+run
+let t_end = time[length(time)-1]
+let half = vdd_c/2
+meas tran t_done when v(done)=half rise=1
+let cal_us = (t_done - t_en_c)*1e6
+let last = length(time) - 1
+let pd_code = (v(spd0_a)[last] gt half) + 2*(v(spd1_a)[last] gt half) + 4*(v(spd2_a)[last] gt half) + 8*(v(spd3_a)[last] gt half) + 16*(v(spd4_a)[last] gt half) + 32*(v(spd5_a)[last] gt half)
+let pu_code = (v(spu0_a)[last] gt half) + 2*(v(spu1_a)[last] gt half) + 4*(v(spu2_a)[last] gt half) + 8*(v(spu3_a)[last] gt half) + 16*(v(spu4_a)[last] gt half) + 32*(v(spu5_a)[last] gt half)
+let zq_open = v(zq_open_a)[last] gt half
+let zq_short = v(zq_short_a)[last] gt half
+let zq_rail = v(zq_rail_a)[last] gt half
+let zq_timeout = v(zq_tmo_a)[last] gt half
+let vq_die = v(vddq) - v(vssq)
+meas tran vddq_pp pp vq_die from=$&t_en_c to=$&t_done
+let vddq_bounce_mv = vddq_pp*1e3
+echo "t_en = $&t_en_c"
+echo "t_end = $&t_end"
+echo "pd_code = $&pd_code"
+echo "pu_code = $&pu_code"
+echo "cal_us = $&cal_us"
+echo "zq_open = $&zq_open"
+echo "zq_short = $&zq_short"
+echo "zq_rail = $&zq_rail"
+echo "zq_timeout = $&zq_timeout"
+echo "vddq_bounce_mv = $&vddq_bounce_mv"
+* the per-step trace for tb/zq.py: the comparator's clock and the live codes on a 1 ns grid
+linearize v(stepclk_q) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5) v(zq_open_a)
+set wr_singlescale
+set wr_vecnames
+wrdata zq_trace.txt v(stepclk_q) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5) v(zq_open_a)
+echo "deck_done = 1"
+.endc
+.end

@@ -155,3 +155,23 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   (4 iterations).
 - **"Timestep too small" came and went with a maximum step of 3 ps or more**, even for two inverters at
   ff_cold. Fix: every comparator deck runs at `.tran 2p`.
+
+## ZQ loop (zq_fsm, zq_cnt, zq_mux, zq_replica, bench zq)
+
+- **A kit BUFx2 failed its operating point, and a 3 ns zq_mux deck with four kit cells took 5 CPU-min.**
+  Cause: the kit's `.sp` netlists keep 1e-5 ohm extraction resistors. Fix: hand-written inverters in
+  zq_mux, zq_replica and the bench's logic output cell.
+- **"Timestep too small" at a node resting at a rail.** With the kit model's gate-tunnelling term switched
+  off in a scratch copy of the model the failure went away. Fix for now: steps of 2 ps or less, which makes
+  the loop cost about 1.2 CPU-s per simulated ns.
+- **d_cosim stopped the run or froze its outputs.** Cause: the default 1 ns output delay in irreversible
+  mode cut steps short after a transistor stage; `irreversible=0` left the outputs at 0. Fix: `delay=100p`,
+  longer than any time step, irreversible mode kept.
+- **Control-language slips:** `>` in `let` is a redirect (use `gt`); `stop when` at the level a later
+  `meas when` needs leaves the crossing outside the data (stop at 0.6 V, measure at VDD/2); `pp v(a,b)`
+  fails (difference into a vector first).
+- **Icarus 13's `$isunknown` on a concatenation returned 1 for known bits.** Fix: `(^bits) !== 1'bx`.
+- **The transistor loop did not reach done within its CPU budget** in three attempts at tt: a `drv m=15`
+  aggressor cost 7 CPU-s a simulated ns (and was one driver, not fifteen, see the driver's note on `m=`);
+  one leg with its supply currents copied 89 times cost 9 CPU-s a ns; with no aggressor and the
+  comparator's stand-in, no end after 44 minutes. Open: see signoff/pending.
