@@ -1,4 +1,4 @@
-"""Bench `blocks`: every leaf block's deck in tb/blocks/ at signoff's corner.
+"""Benches `blocks`, `delay` and `zqmodel`: leaf blocks' decks in tb/blocks/ at signoff's corner.
 
 Each tb/blocks/BLOCK.sp loads its block with the next stage and echoes its figures as
 'BLOCK_NAME = number' and 'deck_done = 1' at its end. A companion tb/blocks/BLOCK.py, where
@@ -6,8 +6,15 @@ there is one, has measure(values, folder) -> {figure: value}, which reads what t
 in its folder with the measurement code of lofzq/. Every figure is printed as 'name = number';
 the rows of signoff/lofzq.toml judge those that the specification names.
 
-BLOCKS=dly_line,slicer runs only those decks (while designing). A deck that fails stops the bench
-with a non-zero exit: no figure of a failed run is printed.
+    python3 tb/blocks.py            bench blocks: every deck that no other bench owns
+    python3 tb/blocks.py delay      bench delay: the delay line's deck alone (dqs_step_ps, dqs_range_ps)
+    python3 tb/blocks.py zqmodel    bench zqmodel: what the ZQ model needs measured at the corner, the
+                                    driver leg's conductance per code and the comparator (the model
+                                    and the logic closing ZQ on it are not built yet)
+
+A planted fault reruns its bench at every corner, so the decks that a fault or a model row sits on
+are benches of their own and short. BLOCKS=dly_line,slicer runs only those decks of the bench (while
+designing). A deck that fails stops the bench with a non-zero exit: no figure of a failed run is printed.
 """
 
 import importlib.util
@@ -20,13 +27,25 @@ sys.path.insert(0, str(ROOT))
 
 from lofzq.run import RunError, run_deck  # noqa: E402
 
+# Decks that belong to a bench other than `blocks`.
+OWNED = {"delay": ["dly_line"], "zqmodel": ["drv_leg", "tdcmp"]}
 
-def decks():
-    every = sorted((ROOT / "tb" / "blocks").glob("*.sp"))
+
+def decks(bench):
+    every = {deck.stem: deck for deck in sorted((ROOT / "tb" / "blocks").glob("*.sp"))}
+    if bench == "blocks":
+        owned = {name for names in OWNED.values() for name in names}
+        mine = [name for name in every if name not in owned]
+    elif bench in OWNED:
+        mine = OWNED[bench]
+    else:
+        raise RunError(f"no bench {bench!r}: give blocks, {', '.join(OWNED)}")
+    if missing := [name for name in mine if name not in every]:
+        raise RunError(f"tb/blocks/ has no deck {', '.join(missing)}")
     wanted = [name for name in os.environ.get("BLOCKS", "").split(",") if name]
-    if unknown := set(wanted) - {deck.stem for deck in every}:
-        raise RunError(f"BLOCKS names no deck in tb/blocks/: {', '.join(sorted(unknown))}")
-    return [deck for deck in every if not wanted or deck.stem in wanted]
+    if unknown := set(wanted) - set(mine):
+        raise RunError(f"BLOCKS names no deck of bench {bench}: {', '.join(sorted(unknown))}")
+    return [every[name] for name in mine if not wanted or name in wanted]
 
 
 def companion(deck):
@@ -39,9 +58,12 @@ def companion(deck):
     return module.measure
 
 
-def main():
+def main(argv):
+    if len(argv) > 1:
+        raise RunError("give at most one bench name")
+    bench = argv[0] if argv else "blocks"
     total = 0.0
-    for deck in decks():
+    for deck in decks(bench):
         values, folder, cpu_s = run_deck(deck.relative_to(ROOT), deck.stem)
         total += cpu_s
         figures = {key: value for key, value in values.items() if key != "deck_done"}
@@ -50,12 +72,12 @@ def main():
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
         print(f"{deck.stem}_cpu_s = {cpu_s:.1f}")
-    print(f"blocks_cpu_s = {total:.1f}")
+    print(f"{bench}_cpu_s = {total:.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except RunError as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         sys.exit(1)
