@@ -6,7 +6,9 @@
 #   make lane CORNER=ss TEMP=110   PRBS7 through the transistor write path, channel and read path
 #   make zq RZQ=240                ZQ calibration on the transistor comparator; prints both codes
 #   make zq RZQ=open               the same with RZQ open: the open flag and when it was raised
-#   make blocks CORNER=tt          every leaf block's deck at one corner
+#   make blocks CORNER=tt          the leaf blocks' decks at one corner (but those of delay and zqmodel)
+#   make delay CORNER=tt           the delay line's deck alone (DQS delay step and range)
+#   make zqmodel CORNER=tt         what the ZQ model needs measured: the legs and the comparator
 #   make offset CORNER=tt          comparator offset over 16 fixed mismatch seeds
 #   make plots                     the committed PNGs in doc/img from fresh runs
 #   make signoff                   the whole sign-off run (as CI does; about half an hour on 8 cores)
@@ -26,7 +28,7 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: test lane zq blocks offset plots signoff ssn wireload datasheet check-corner
+.PHONY: test lane zq blocks delay zqmodel offset plots signoff ssn wireload datasheet check-corner
 
 check-corner:
 	@if [ "$(corner)" = bad ]; then \
@@ -47,8 +49,24 @@ zq:
 blocks: check-corner
 	signoff sim $(CONFIG) blocks --corner $(corner) --out $(OUT)/make-blocks-$(corner)
 
+delay: check-corner
+	signoff sim $(CONFIG) delay --corner $(corner) --out $(OUT)/make-delay-$(corner)
+
+zqmodel: check-corner
+	signoff sim $(CONFIG) zqmodel --corner $(corner) --out $(OUT)/make-zqmodel-$(corner)
+
 offset: check-corner
 	signoff sim $(CONFIG) offset --corner $(corner) --out $(OUT)/make-offset-$(corner)
+
+# The committed PNGs of doc/img from fresh runs at tt: the lane (channel loss and pulse, write eye) and
+# the transistor ZQ loop with RZQ 240 ohm and with the pin open.
+plots:
+	$(MAKE) lane CORNER=tt
+	$(MAKE) zq RZQ=240
+	$(MAKE) zq RZQ=open
+	$(PYTHON) tb/plot_channel.py $(OUT)/make-lane-tt/spec/lane/tt/check_chan3
+	$(PYTHON) tb/plot_eye.py $(OUT)/make-lane-tt/spec/lane/tt/lane_eye
+	$(PYTHON) tb/plot_zq.py $(OUT)/make-zq-240/spec/zq/tt/zq/zq_steps.txt $(OUT)/make-zq-open/spec/zq/tt/zq_open/zq_steps.txt
 
 signoff:
 	signoff run $(CONFIG)

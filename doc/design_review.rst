@@ -28,7 +28,10 @@ First review (DR-1 to DR-11)
      - The decision is captured once on CLK_CN after the mutex has resolved; the counter acts on the same
        step's decision; only a done toggle is synchronised into the 500 MHz domain; CLK_CN flops reset
        asynchronously.
-     - STATUS_DR1
+     - ``make test`` (tb/rtl/zq_unit_tb.sv): the counter acts on the decision of the same step, with an ideal
+       comparator model the final code is n + 1 for each of the 63 thresholds n + 0.5 (the rounded mean
+       of a loop alternating n and n + 1), and no code move follows an earlier step's decision; bench ``zqmodel`` (tb/blocks/tdcmp.sp) prints
+       ``tdcmp_clkcn_after_outp_ps``, CLK_CN after outp has settled, at every corner (44.7 ps at tt).
    * - DR-2
      - With 240 ohm at mid code at tt, the slow corners need 1.4 to 1.8 times the tt conductance but the
        spans (2.6 PU, 2.0 PD) reached 1.46 and 1.34 times: at ss the code pins at 63, never reverses and
@@ -36,7 +39,9 @@ First review (DR-1 to DR-11)
      - high
      - Spans at least 3.0 (PU) and 2.5 (PD), sized from a one-leg sweep at every corner with 10% beyond the
        worst; 240 ohm at tt near the span's geometric centre (code about 24).
-     - STATUS_DR2
+     - Bench ``zqmodel`` (tb/blocks/drv_leg.sp) prints each leg's G(0) and G(63) against the conductance
+       each corner needs, the spans and the code at 240 ohm (tt: spans 3.25 and 3.25, 240 ohm at codes 24.6
+       PU and 21.9 PD). Rows ``impedance_*`` and ``zq_calibration_time`` wait for the model (pending).
    * - DR-3
      - Stopping after two reversals ends one code past the threshold (1 LSB, not 1/2); a bounce flip during
        tracking counts as a reversal; and the comparator offset does not cancel in the PU/PD mismatch
@@ -44,35 +49,46 @@ First review (DR-1 to DR-11)
      - high
      - After the first reversal, 12 tracking steps, 6 with the comparator's inputs chopped by transistor
        switches ahead of its filter capacitors; the code is the rounded mean.
-     - STATUS_DR3
+     - First cut in ``zq_cnt`` (ramp, then 12 tracking steps, 6 chopped, rounded mean), covered by
+       ``make test`` (an offset of 3 LSB removed by the chop; seeded bounce); chop switches in
+       transistors in ``tdcmp``, bench ``zqmodel`` prints ``tdcmp_chop_ok``. Revision 2's 12 + 12 settled
+       decisions (R3-3) and the model cases are not built yet (pending).
    * - DR-4
      - RZQ open or shorted was seen only at the 128-step time-out (2.56 us, past the 2 us limit); a good
        part whose pull-up needs code 63.3 at ss_cold was called an RZQ fault.
      - medium
      - At a rail with four outward decisions, one step compares the pad with VDDQ/4 or 3 VDDQ/4: flags
        zq_open, zq_short, zq_rail; previous codes kept on open or short; time-out 96 steps.
-     - STATUS_DR4
+     - ``make test``: RZQ open, ZQ shorted, PD and PU at their rails and a comparator that never
+       decides, each with its flag and the previous codes kept; ``make zq RZQ=open`` on the transistor
+       loop (bench ``zq``).
    * - DR-5
      - All four ser8to4 outputs changed on one 1 GHz edge while the mux's four 125 ps windows tile the
        500 ps period: setup plus hold summed over the inputs was 0 ps, and a 25 ps shift at ss_wire2 left
        one bit stale for 0.2 UI.
      - high
      - Each q_i is retimed on ck_(i+2), so it changes 250 ps before its window.
-     - STATUS_DR5
+     - Bench ``blocks`` (tb/blocks/ser8to4.sp and mux4to1.sp): set-up and hold of each q_i against
+       its mux window (``ser_setup_min_ps``, ``ser_hold_min_ps``) at every corner; the lane at every
+       corner.
    * - DR-6
      - A 1010 pattern through the quarter-rate mux toggles only on bit boundaries, so write DQS arrived
        edge-aligned with DQ (24 ps outside a 76 ps eye); a bench DRAM sampling at ideal times hid it.
      - high
      - Write DQS through its own delay line ahead of its pre-driver, centred by writing and reading back;
        the bench DRAM captures DQ on its received DQS.
-     - STATUS_DR6
+     - Lane: write DQS runs through its own ``dly_line`` ahead of its driver, its code chosen in the
+       same run from the delay paths' table; every write bit is counted as the bench DRAM captured it on
+       its received DQS (``write_bits``, ``write_errors``). The training of write DQS is not built yet.
    * - DR-7
      - A binary switched-load cell put 32 LSB of load on one node: a 4 GHz DQS kept 21% of its swing and was
        lost for codes of 32 and up; at 8 LSB the 164 ps edge exceeded the 125 ps half period.
      - high
      - 3 ps step at tt; code[5:2] thermometer over 15 cells of 4 LSB plus a fine cell on code[1:0]; no node
        above 4 LSB; monotonic by construction.
-     - STATUS_DR7
+     - Bench ``delay`` (tb/blocks/dly_line.sp): swing and DCD at every code on a 4 GHz pulse train
+       (``dly_min_swing_pct``, ``dly_max_dcd_ps``), rows ``dqs_delay_step`` and ``dqs_delay_range`` at every
+       corner, and the planted fault ``tests/faults/dly_load_wrong_net.patch``.
    * - DR-8
      - The read DQS path had no gate: a BL16 write clocked the demux dividers to an odd state, idle DQS lines
        let crosstalk toggle the receiver, and the first read came out word-rotated; the DRAM model had no
@@ -80,31 +96,118 @@ First review (DR-1 to DR-11)
      - high
      - Transistor gate in dqs_rx opened after the preamble; demux dividers held in reset while it is
        closed; DRAM model with preamble and postamble; gate training in the logic.
-     - STATUS_DR8
+     - Lane: the gate in ``dqs_rx`` opens inside the DRAM's static preamble and the demux dividers are
+       held in reset while it is closed; the read follows the writes after a turnaround in the same run,
+       and every read bit is compared. Bench ``blocks`` (tb/blocks/dqs_rx.sp): no toggle through a closed
+       gate. Gate training is not built yet.
    * - DR-9
      - Latching new codes while data flows changed six bits at once at mid code (011111 to 100000): a late
        MSB passes through 000000 (72 ohm) and drops the far-end high to 179 mV; ODT glitches the same way.
      - medium
      - Codes staged; each lane loads all six bits on one 1 GHz edge only while its output enable and ODT
        are off.
-     - STATUS_DR9
+     - Bench ``blocks`` (tb/blocks/predrv.sp): a load request while oe or odt is high changes nothing,
+       and a load while idle changes all twelve bits on one edge; lane: the update 31 to 32 between
+       bursts 1 and 2. The model's assertion is not built yet.
    * - DR-10
      - The budget's 40 mV of bounce left out the package resonance: 0.5 nH with 2 nF peaks at 1.4 ohm at
        159 MHz; a resonant burst rings 174 mV; VDD bounce reaching the pull-up's gate had no term.
      - medium
      - On-die decap 8 nF + 0.25 ohm (peak 0.32 ohm); VDD decap 4 nF; the eye budget gains a VDD term.
-     - STATUS_DR10
+     - ``bench/pkg.sp`` holds 8 nF + 0.25 ohm (VDDQ) and 4 nF + 0.25 ohm (VDD); the lane's check deck
+       ``bench/check_pkg.sp`` prints its bounce for PRBS7 and a resonant burst at each corner; the lane's
+       eye is measured with the package and the aggressors on. ``make ssn`` is not built yet.
    * - DR-11
      - 15 aggressor drivers made the lane about 6 CPU-s a bit (30 min a corner) and the zq run about 3.5 h.
      - high
      - Aggressors on one pattern are one instance with ``m`` (lane: two neighbours plus ``m=13``; zq:
        ``m=15`` in phase); zq stops when done; each bench prints its CPU seconds.
-     - STATUS_DR11
+     - Lane: the two neighbours on their own drivers and the other 13 as one ``drv mult=13`` (ngspice
+       passes no ``m=`` into a subcircuit's OSDI devices, so ``drv`` takes ``mult``); ``zq``: one leg's
+       supply currents copied 89 times. Each bench prints its CPU seconds; the README records them.
 
-Second review (R2-1 to R2-3)
-----------------------------
+Second reading (R2-1 to R2-3)
+-----------------------------
 
-A second reading of the plan and the specification, with no simulation, gave three cases. Each was run
-on the block it names.
+A second reading of the plan and the specification, with no simulation, gave three cases; the plan's
+revision 2 answers them with its DQS timing rules. What stands today:
 
-STATUS_R2
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R2-1
+     - The last word of a read burst stays in the demux when DQS stops: no edge after the one that samples
+       the last bit, and the gate then resets the dividers.
+     - high
+     - A toggling read postamble long enough to push the last word into the FIFO; the gate closes after it.
+     - Lane: the bench DRAM sends an 8 UI toggling postamble and 1 UI static (revision 2 asks 4 UI: not
+       built yet), the gate closes after them,
+       and every read bit is counted (a word left in the demux counts as errors). The FIFO (``deser``) is
+       not built yet.
+   * - R2-2
+     - The read-DQS path's insertion (receiver and 16 cells) makes the first strobe edge sample D1 or
+       later; a self-synchronising checker would hide the lost D0.
+     - high
+     - A toggling read preamble, write DQS launched whole UIs early, the whole-UI offset trained per bit.
+     - Lane: a 2 UI toggling preamble; write DQS is sent whole bits early from the delay table of the same
+       run; each burst is compared whole against what was sent and a bit not delivered counts as an
+       error. Whole-UI training in the logic is not built yet.
+   * - R2-3
+     - Lane dividers without a reset start 500 ps (4 UI) apart.
+     - high
+     - A reset released on the same 2 GHz edge in every lane.
+     - ``div2`` takes a reset retimed on the 2 GHz clock (bench ``blocks``: tb/blocks/div2.sp). The case of
+       two lanes started from opposite divider states is not built yet.
+
+Revision 2 (R3-1 to R3-5)
+-------------------------
+
+Found on the revised plan with the transistor blocks' measured figures. None is built yet; each stands
+in ``signoff/pending`` through the rows it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R3-1
+     - A fixed 8 ns step samples PRBS7 bounce at two phases only; the comparator sees half the die's
+       bounce, so a part at threshold 21.5 ends on 21, 22 or 23.
+     - high
+     - Each step starts after 0 to 3 LFSR-drawn word clocks; 24 settled decisions averaged; a quiet VDDQ
+       sense pad is the fallback.
+     - Not built yet: ``zqmodel`` (``zq_dither_lsb`` at every corner), the logic bench's bounce case.
+   * - R3-2
+     - A read gate placed on 1 ns edges cannot always open inside a 500 ps static preamble.
+     - high
+     - Gate enable through the quarter-rate path (1 UI steps); 4 UI static pre- and postamble; gate
+       training.
+     - Not built yet (the lane's gate is a bench control today): logic bench gate training; the lane's two
+       reads back to back.
+   * - R3-3
+     - Tracking that alternates n and n + 1 rounds a tie up to 1 LSB; after the chop the loop slews, so
+       an offset survives into the code.
+     - medium
+     - Re-converge after the chop, then 12 + 12 settled decisions; quantisation budgeted at 1 LSB.
+     - Not built yet: ``zq_fsm``/``zq_cnt`` still run the first cut (12 tracking steps, 6 chopped).
+   * - R3-4
+     - Both circuit faults reran all of ``blocks`` at five corners; a CI run came to about 250 CPU-min.
+     - medium
+     - Faults on short benches of their own part, ``delay`` and ``zqmodel``.
+     - Benches ``delay`` (the delay line's deck alone, 47 CPU-s at tt) and ``zqmodel`` exist; the delay
+       cell's fault reruns ``delay``.
+   * - R3-5
+     - Read DQS reaches the slicers through 1.4 to 2.6 UI of unmatched delay that VDD bounce modulates.
+     - medium
+     - The read-DQS path's delay against VDD measured at every corner; the model's read margin carries it.
+     - Not built yet (``blocks`` and the model's ``read_margin``).

@@ -11,6 +11,7 @@ deck ends its .control block with `echo deck_done = 1`, and ngspice can stop ear
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,18 +66,25 @@ def run_deck(deck, name, params=None, minutes=30, text=None):
     folder = work_dir(name)
     source = text if text is not None else (ROOT / deck).read_text()
     (folder / "run.sp").write_text(compose(source, header, netlist, params))
-    begun = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{folder}/run.sp: no end after {minutes} minutes") from None
-    ended = os.times()
-    cpu_s = (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise RunError(f"{folder}/run.log: ngspice exited with {done.returncode}")
+    # ngspice's own CPU time from its wait status (os.wait4), so that decks run in parallel threads of
+    # one bench each count only their own
+    expired = threading.Event()
+    with open(folder / "run.log", "w") as log_file:
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
+                                stderr=subprocess.STDOUT)
+        timer = threading.Timer(60 * minutes, lambda: (expired.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise RunError(f"{folder}/run.sp: no end after {minutes} minutes")
+    cpu_s = usage.ru_utime + usage.ru_stime
+    log = (folder / "run.log").read_text(errors="replace")
+    if proc.returncode != 0:
+        raise RunError(f"{folder}/run.log: ngspice exited with {proc.returncode}")
     if bad := _ERROR.search(log):
         raise RunError(f"{folder}/run.log: {bad.group(0).strip()}")
     if failed := _FAILED.search(log):

@@ -1,35 +1,52 @@
 """Bench `lane`: the bench models' checks, then PRBS7 written and read back through the lane.
 
-First the checks of the bench-only models at the corner (bench/check_chan3.sp, check_pkg.sp,
-check_dram.sp), whose figures are printed as chan_*, pkg_* and dram_*. Then the lane deck, made from
-the template tb/lane.sp:
+Parts, each printing its CPU seconds (LANE_PARTS=checks,zq,delays,lane picks some while designing;
+zq, delays and lane go together, as the lane needs the codes):
 
-  write burst 1 (32 bits) at driver code 63 - C, the code update to C with oe and odt off (every one
-  of the six code bits changes: DR-9), write burst 2 (128 bits) at code C, a write-to-read
-  turnaround, and one read burst (128 bits) from the DRAM on the controller's ODT (PD code C).
+  checks  the bench-only models at the corner (bench/check_chan3.sp, check_pkg.sp, check_dram.sp),
+          figures chan_*, pkg_* and dram_*;
+  zq      the driver codes: by default (LANE_ZQ=sweep, while neither the model and logic nor a transistor
+          ZQ loop that ends within the lane's CPU budget exist) the codes nearest to 240 ohm a leg in
+          drv_leg's one-leg sweep, run at the corner in this run (tb/blocks/drv_leg.sp); with
+          LANE_ZQ=fixed, LANE_PU_CODE and LANE_PD_CODE (by default 25 and 22); with LANE_ZQ=loop, the
+          transistor ZQ loop of tb/zq.py (calibrate(), without its aggressors);
+  delays  the write-DQS path (dly_line into drv) at a grid of codes and the read-DQS path (dqs_rx,
+          then dly_line into the slicers and demuxes) at one (tb/lane_delays.sp); the codes that centre
+          each strobe in its bits are chosen from that table (lofzq.centring), unless LANE_WDQS_CODE
+          or LANE_RDQS_CODE fix them;
+  lane    the lane deck, made from the template tb/lane.sp.
+
+The lane deck (tb/lane.sp, every block of the lane in it) is played three times, in parallel, each
+run with a sequence of its own (RUNS, every burst PRBS7 from the run's own seed):
+  codes  burst 1 (16 bits) at code 31 for pull-up and pull-down; the code update 31 -> 32 with oe and
+         odt off (all six code bits change at once: DR-9); burst 2 (16 bits) at code 32;
+  eye    one burst of 128 bits at the ZQ loop's codes, whose eye and energy are measured;
+  read   a burst (16 bits) at the ZQ loop's codes; a write-to-read turnaround; one read burst
+         (96 bits) from the DRAM on the controller's ODT (PD code).
+272 bits in all. Each new code is presented while the burst before it still runs, so loading it early
+would show. (One transient holding all of it took over 90 CPU-min at tt.)
 
 Write bits are those that the DRAM captures on its received DQS at its pads (lofzq.dram.capture);
-read bits are the two demuxes' words. Each burst is compared whole with what was sent, first and last
-bit included, allowing only a whole-bit shift (lofzq.bits.compare), and the shift found is printed.
-The write eye is that of the victim at the DRAM pad over burst 2, with the neighbours and the mult=13
-aggressor switching; the energy is that of burst 2: the victim's write path (clock buffer, divider,
-retimer, serializer, mux, pre-driver and driver from VDD, driver and termination from VDDQ) plus a
-quarter of the write-DQS path (its clock buffer, two muxes, two delay lines and two drivers), per bit.
+read bits are the two demuxes' words. Each burst is compared whole with what was sent, allowing only a
+whole-bit shift (lofzq.bits.compare); a bit of the burst that the capture missed counts as an error, so
+every burst's bits are counted, the first and last included. The write eye is that of the victim at
+the DRAM pad over the eye run's burst, with the neighbours and the mult=13 aggressor switching; the
+energy is that of the same burst as the plan's budget counts it: the victim's write path (clock buffer, divider, retimer,
+serializer, mux, pre-driver and driver from VDD, driver and termination from VDDQ), the bit's read
+delay line (idle during a write), and a quarter of the write-DQS path (its clock buffer, two muxes,
+two delay lines and two drivers), per bit.
 
 Blocks are the transistor blocks of spice/ unless LANE_TWINS names their behavioural twins
-(tb/twins.sp): LANE_TWINS=all, or a list such as LANE_TWINS=predrv,drv_leg (a level above, drv or
-dly_line, is then built from the real file with those children swapped). The default is none.
-
-Until the ZQ loop and the logic exist, the codes are fixed: driver code C = 24 for pull-up and
-pull-down (LANE_CODE), write-DQS delay code 11 and read-DQS delay code 8 (LANE_WDQS_CODE,
-LANE_RDQS_CODE); the timing of the bench around the blocks (LANE_FRAME0_PS, LANE_WRITE_LATENCY_PS,
-LANE_WDQS_EARLY_UI) is stated where it is set. LANE_PARTS=checks or lane
-runs one part only (while designing).
+(tb/twins.sp, for bring-up only): LANE_TWINS=all, or a list such as LANE_TWINS=predrv,drv_leg (a level
+above, drv or dly_line, is then built from the real file with those children swapped). The default
+is none. The timing of the bench around the blocks (LANE_FRAME0_PS, LANE_WRITE_LATENCY_PS) is stated
+where it is set.
 """
 
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,27 +55,42 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import bits as bitcmp  # noqa: E402
-from lofzq import channel, dram, edges, energy, eye, prbs, stimulus  # noqa: E402
+from lofzq import centring, channel, dram, edges, energy, eye, prbs, stimulus  # noqa: E402
 from lofzq.run import RunError, run_deck, work_dir  # noqa: E402
-from lofzq.waves import read_wrdata  # noqa: E402
+from lofzq.waves import WaveError, read_wrdata  # noqa: E402
 
 UI = 125e-12            # s, 8 Gb/s
 FRAME = 1e-9            # s, one 1 GHz period: 8 UI
 T_CK0 = 125e-12         # s, the first rising edge of ck0 (bench/sources.sp clk4ph t0); slot u starts at T_CK0 + u UI
 T2080 = 20e-12          # s, 20-80% edge of every bench source of the controller side
 T2080_DRAM = 25e-12     # s, the DRAM's read driver
-RSTB_RELEASE = 1.375e-9  # s, div2's reset released between two ck0 edges
+RSTB_RELEASE = 0.375e-9  # s, div2's reset released between two ck0 edges (0.125 and 0.625 ns)
 
 # The lane's blocks; a level above is built from its children unless it is itself a twin.
 BLOCKS = ["clkbuf", "div2", "retime8", "ser8to4", "mux4to1", "predrv", "drv_leg", "drv", "dqs_rx",
           "dly_cell", "dly_line", "slicer", "demux"]
 LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 
-# Bursts: (first word's 1 GHz frame, words). Frames count from the first rising edge of ck1g.
-WRITES = [(3, 4), (10, 16)]
-READ_BITS = 128
+# The lane deck is played three times, each run a sequence of its own on the same netlist, the three
+# in parallel (one ngspice thread each): a whole sequence in one transient took over 90 CPU-min at tt.
+# Write bursts: (first word's 1 GHz frame, words, code), frames counted from the first rising edge of
+# ck1g; code 'zq' is the ZQ loop's (pull-up, pull-down), a number is that code on both sides. Each run
+# draws its data from its own PRBS7 state.
+#   codes: burst 1 at code 31, the update 31 -> 32 with oe and odt off (all six bits change: DR-9), burst 2;
+#   eye:   one burst of 128 bits at the ZQ loop's codes, whose eye and energy are measured;
+#   read:  a burst at the ZQ loop's codes, the write-to-read turnaround (DR-8), and a read of READ_BITS.
+RUNS = {
+    "codes": {"writes": [(2, 2, 31), (6, 2, 32)], "read": False, "state": 0x7F},
+    "eye": {"writes": [(2, 16, "zq")], "read": False, "state": 0x2D},
+    "read": {"writes": [(2, 2, "zq")], "read": True, "state": 0x51},
+}
+EYE_RUN = "eye"
+READ_BITS = 96            # with the 176 written, 272 bits: the rows ask for 254
 PRE_STATIC_W, POST_STATIC_W = 4, 2       # write DQS: static preamble and postamble, UI
 PRE_STATIC_R, PRE_TOGGLE_R, POST_TOGGLE_R = 4, 2, 8   # read DQS from the DRAM, UI (stimulus.dram_read)
+# Largest time step of the lane deck. Against 1.5 ps, 2.5 ps moved the clock edges of the first 1.5 ns at
+# tt by at most 0.34 ps and cut the time points from 1101 to 725 (CPU by 38%); LANE_TMAX overrides it.
+TMAX = "2.5p"
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
 
 
@@ -114,47 +146,54 @@ def netlist_blocks(twinned):
     return names, "\n".join(include)
 
 
-def code_nodes(code):
-    """Tie-offs of a 6-bit delay code c0..c5 (the code is fixed until the logic exists)."""
+def code_nodes(code, high="vdd_d", low="vss_d"):
+    """Tie-offs of a 6-bit code c0..c5 to the rails `high` and `low` (static: chosen before the run)."""
     if not 0 <= code <= 63:
-        raise RunError(f"delay code {code} is outside 0..63")
-    return " ".join("vdd_d" if (code >> k) & 1 else "vss_d" for k in range(6))
+        raise RunError(f"code {code} is outside 0..63")
+    return " ".join(high if (code >> k) & 1 else low for k in range(6))
 
 
 class Plan:
-    """The run's timeline, patterns and source files (times in s)."""
+    """The run's timeline, patterns and source files (times in s).
 
-    def __init__(self):
-        self.code = env_number("LANE_CODE", 24)
-        if not 0 <= self.code <= 63:
-            raise RunError(f"LANE_CODE={self.code} is outside 0..63")
-        self.code_first = 63 - self.code          # every bit differs from the code after the update
-        # First rising edge of ck1g: div2 retimes rstb on the ck0 edge after its release (1.625 ns) and
-        # ck1g rises on the next (2.125 ns), in spice/div2.sp and its twin alike; a divider that left reset
+    codes: {'pu', 'pd'} the driver codes of burst 3 and the read's ODT; {'wdqs', 'wdqs_late',
+    'wdqs_delay'} the write-DQS delay code, the bits by which its line makes DQS late (its pattern is
+    sent that many bits early) and the line's delay (s) at that code; {'rdqs'} the read-DQS delay code.
+    """
+
+    def __init__(self, codes, writes, read, state):
+        for key in ("pu", "pd", "wdqs", "rdqs"):
+            if not 0 <= codes[key] <= 63:
+                raise RunError(f"the {key} code {codes[key]} is outside 0..63")
+        self.codes = codes
+        # First rising edge of ck1g: div2 retimes rstb on the ck0 edge after its release (0.625 ns) and
+        # ck1g rises on the next (1.125 ns), in spice/div2.sp and its twin alike; a divider that left reset
         # one period later would move every frame by 500 ps.
-        self.frame0 = env_number("LANE_FRAME0_PS", 2125.0) * 1e-12
+        self.frame0 = env_number("LANE_FRAME0_PS", 1125.0) * 1e-12
         # From the ck1g edge at which retime8 takes a word to its bit 0 at the mux output: ser8to4 takes
         # retime8's word from 250 ps after that edge and the mux sends bit 0 from 500 ps (spice/ser8to4.sp
         # and its twin alike).
         self.latency = env_number("LANE_WRITE_LATENCY_PS", 500.0) * 1e-12
-        # Write DQS leaves the mux edge-aligned with DQ (DR-6) and its delay line centres it: 25 ps of
-        # insertion + 11 x 3 ps + the output stage ~ 62 ps (the twin); a line whose insertion exceeds half
-        # a UI centres on the next bit and the DQS pattern is sent LANE_WDQS_EARLY_UI earlier.
-        self.wdqs_code = env_number("LANE_WDQS_CODE", 11)
-        self.wdqs_early = env_number("LANE_WDQS_EARLY_UI", 0)
-        # Read: dqs_rx + dly_line at code 8 ~ 62 ps after the DQS edge at the pad (the twins).
-        self.rdqs_code = env_number("LANE_RDQS_CODE", 8)
 
-        data = prbs.prbs7(sum(words for _, words in WRITES) * 8)
+        data = prbs.prbs7(sum(words for _, words, _ in writes) * 8, state=state)
         self.writes, used = [], 0
-        for frame, words in WRITES:
+        for frame, words, _ in writes:
             n = words * 8
             start = self.slot_time(self.frame(frame) + self.latency)
             self.writes.append({"frame": frame, "words": words, "bits": data[used:used + n], "t0": start,
                                 "t1": start + n * UI})
             used += n
+        # the code each burst runs at, (pull-up, pull-down)
+        self.burst_codes = [(codes["pu"], codes["pd"]) if code == "zq" else (code, code) for _, _, code in writes]
         last = self.writes[-1]["t1"]
-        self.odt_on = last + 1.5e-9
+        self.read = bool(read)
+        if not self.read:
+            # no read: the run ends once the DRAM has taken the last bit (the channel's delay, the write
+            # DQS postamble and its delay line's delay, with margin)
+            self.gate_open = self.gate_close = None
+            self.t_end = last + CHANNEL_DELAY + self.codes["wdqs_delay"] + 0.6e-9
+            return
+        self.odt_on = last + 1.0e-9                   # oe fell 2 UI after the last bit
         dram_start = self.odt_on + 0.5e-9
         self.read_d0 = dram_start + (PRE_STATIC_R + PRE_TOGGLE_R) * UI
         self.read_bits = prbs.prbs7(READ_BITS, state=0x35)
@@ -162,7 +201,7 @@ class Plan:
         at_pad = self.read_d0 + CHANNEL_DELAY
         self.gate_open = at_pad - (PRE_TOGGLE_R + PRE_STATIC_R / 2) * UI
         self.gate_close = at_pad + (READ_BITS + POST_TOGGLE_R + 3) * UI
-        self.t_end = self.gate_close + 1.0e-9
+        self.t_end = self.gate_close + 0.6e-9
 
     def frame(self, k):
         return self.frame0 + k * FRAME
@@ -184,12 +223,14 @@ class Plan:
         cols = [stimulus.steps(change, words[:, i], 0, T2080, t_end) for i in range(8)]
         files["words"] = self.file(folder, "words", cols)
 
-        # write DQS at the mux: the serial slots of DQS_t; DQS_c is its complement while driven
+        # write DQS at the mux: the serial slots of DQS_t; DQS_c is its complement while driven. The
+        # pattern leaves wdqs_late bits ahead of its data, so that the delay line puts each edge in the
+        # middle of its own bit.
         n_slots = int((t_end - T_CK0) / UI) + 8
         slot_t, slot_c = np.zeros(n_slots, dtype=int), np.zeros(n_slots, dtype=int)
         self.dqs_windows = []
         for burst in self.writes:
-            s = round((burst["t0"] - T_CK0) / UI) - self.wdqs_early
+            s = round((burst["t0"] - T_CK0) / UI) - self.codes["wdqs_late"]
             n = burst["bits"].size
             slot_t[s:s + n] = (np.arange(n) + 1) % 2          # 1, 0, 1, ...: rises at the start of slot s
             first, last = s - PRE_STATIC_W, s + n + POST_STATIC_W
@@ -206,27 +247,31 @@ class Plan:
 
         # controls: rstb, oe/odt of DQ (victim and neighbours), oe/odt of DQS, ld, the read gate and the
         # demux reset, and the aggressors' 1 GHz clock (ck1g of their lanes)
-        dly = self.wdqs_code * 3e-12 + 30e-12
+        dly = self.codes["wdqs_delay"]
         oe_dq = self.windows([(b["t0"] - 2 * UI, b["t1"] + 2 * UI) for b in self.writes], t_end)
         oe_dqs = self.windows([(a + dly, b + dly) for a, b in self.dqs_windows], t_end)
-        odt = self.windows([(self.odt_on, self.gate_close + 0.5e-9)], t_end)
-        b1_end = self.writes[0]["t1"] + 2 * UI
-        # ld: high around the first load (codes before burst 1) and from 1 ns before burst 1's oe falls to
-        # 1 ns after it: the edges while oe is still high must not load (DR-9)
-        ld = self.windows([(self.frame(1) - 0.3e-9, self.frame(1) + 0.4e-9), (b1_end - 1.0e-9, b1_end + 1.0e-9)], t_end)
-        gate = self.windows([(self.gate_open, self.gate_close)], t_end)
+        odt = self.windows([(self.odt_on, self.gate_close + 0.3e-9)] if self.read else [], t_end)
+        # ld: high around the first load (code 31 before burst 1) and, after bursts 1 and 2, from 1 ns
+        # before their oe falls to 1 ns after: the ck1g edge while oe is still high must not load (DR-9),
+        # the next one loads, and oe stays low for the cycle after it
+        ends = [b["t1"] + 2 * UI for b in self.writes[:-1]]
+        ld = self.windows([(self.frame(1) - 0.3e-9, self.frame(1) + 0.4e-9)]
+                          + [(e - 1.0e-9, e + 1.0e-9) for e in ends], t_end)
+        gate = self.windows([(self.gate_open, self.gate_close)] if self.read else [], t_end)
         rst = (gate[0], 1 - gate[1])
         rstb = stimulus.steps([RSTB_RELEASE], [1], 0, T2080, t_end)
         ck1g = stimulus.clock_wave(FRAME, self.frame0, 0, 1, T2080, t_end)
         files["ctl"] = self.file(folder, "ctl", [rstb, oe_dq, odt, oe_dqs, odt, ld, gate, rst, ck1g])
 
-        # codes: 63 - C from the start, C presented in the middle of burst 1 (loaded only after oe falls)
-        t_new = (self.writes[0]["t0"] + self.writes[0]["t1"]) / 2
+        # codes: 31 from the start; each burst's successor presented in the middle of the burst before it
+        # (loaded only after that burst's oe falls)
+        change = [0.5e-9] + [(b["t0"] + b["t1"]) / 2 for b in self.writes[:-1]]
         cols = []
-        for k in range(6):
-            first, then = (self.code_first >> k) & 1, (self.code >> k) & 1
-            cols.append(stimulus.steps([0.5e-9, t_new], [first, then], 0, T2080, t_end))
-        files["codes"] = self.file(folder, "codes", cols + cols)
+        for side in (0, 1):                                  # pull-up codes, then pull-down codes
+            for k in range(6):
+                levels = [(codes[side] >> k) & 1 for codes in self.burst_codes]
+                cols.append(stimulus.steps(change, levels, 0, T2080, t_end))
+        files["codes"] = self.file(folder, "codes", cols)
 
         # aggressor data at their drivers' inputs: own PRBS7 on the victim's slots while it writes
         cols = []
@@ -238,10 +283,13 @@ class Plan:
             cols.append(stimulus.steps(T_CK0 + np.arange(n_slots) * UI, levels, 0, T2080, t_end))
         files["aggr"] = self.file(folder, "aggr", cols)
 
-        # the DRAM: reads the burst on the victim and its neighbours
-        rows = [self.read_nb[0], self.read_bits, self.read_nb[1]]
-        waves = stimulus.dram_read([(self.read_d0, rows)], UI, T2080_DRAM, t_end, PRE_STATIC_R,
-                                   PRE_TOGGLE_R, POST_TOGGLE_R)
+        # the DRAM: reads the burst on the victim and its neighbours (in the read run; else its ODT only)
+        if self.read:
+            rows = [self.read_nb[0], self.read_bits, self.read_nb[1]]
+            waves = stimulus.dram_read([(self.read_d0, rows)], UI, T2080_DRAM, t_end, PRE_STATIC_R,
+                                       PRE_TOGGLE_R, POST_TOGGLE_R)
+        else:
+            waves = [stimulus.steps([], [], 0, T2080_DRAM, t_end) for _ in range(5)]
         t, v = stimulus.merge(waves)
         stimulus.write_pwl(folder / "dram.pwl", t, v)
         return files
@@ -372,39 +420,181 @@ def measure_dram_check(folder, values, sent):
 
 
 # ---------------------------------------------------------------------------------------------------
-def run_lane():
-    twinned = twins()
-    names, include = netlist_blocks(twinned)
-    plan = Plan()
-    folder = work_dir("lane")
-    files = plan.write_files(folder)
-    text = (ROOT / "tb" / "lane.sp").read_text()
-    fill = {"includes": include, "sources": sources_text(files), "wcode": code_nodes(plan.wdqs_code),
-            "rcode": code_nodes(plan.rdqs_code), "tstop": f"{plan.t_end * 1e9:.3f}n",
-            "tmax": os.environ.get("LANE_TMAX", "0.5p")}
-    fill |= names
-    text = re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], text)
-    (folder / "lane.sp").write_text(text)
-    values, folder, cpu_s = run_deck(None, "lane", text=text, minutes=80)
-    return measure_lane(folder, values, plan), cpu_s
+def run_zq():
+    """The driver codes ({'pu', 'pd', 'zq_standin'}) and the CPU seconds spent finding them."""
+    mode = os.environ.get("LANE_ZQ", "sweep").strip()
+    if mode == "sweep":
+        # drv_leg's one-leg sweep at this corner, in this run (tb/blocks/drv_leg.sp): the codes nearest
+        # to 240 ohm a leg on each side, as a calibration would find them with an ideal comparator
+        values, folder, cpu_s = run_deck("tb/blocks/drv_leg.sp", "drv_leg_sweep")
+        for key in ("leg_pu_code240", "leg_pd_code240"):
+            if key not in values or not 0 <= values[key] <= 63:
+                raise RunError(f"{folder}/run.log: no {key} in 0..63: no codes for the lane")
+        pu, pd = (int(np.floor(values[k] + 0.5)) for k in ("leg_pu_code240", "leg_pd_code240"))
+        return {"pu": pu, "pd": pd, "zq_fixed": 0, "zq_sweep": 1}, cpu_s
+    if mode == "fixed":
+        # drv_leg's one-leg sweep at tt puts 240 ohm at code 24.6 (pull-up) and 21.9 (pull-down)
+        pu, pd = env_number("LANE_PU_CODE", 25), env_number("LANE_PD_CODE", 22)
+        return {"pu": pu, "pd": pd, "zq_fixed": 1}, 0.0
+    if mode != "loop":
+        raise RunError(f"LANE_ZQ={mode!r}: give 'loop' (the transistor ZQ loop) or 'fixed'")
+    sys.path.insert(0, str(ROOT / "tb"))
+    from zq import calibrate  # noqa: E402  (tb/zq.py: the bench `zq`'s loop, without its aggressors here)
+    result = calibrate("zq", aggressor=False)
+    for flag in ("zq_open", "zq_short", "zq_timeout"):
+        if result[flag]:
+            raise RunError(f"the ZQ loop raised {flag}: no codes for the lane")
+    return {"pu": result["pu_code"], "pd": result["pd_code"], "zq_fixed": 0, "zq_cal_us": result["cal_us"],
+            "zq_standin": int(result["standin"])}, result["cpu_s"]
 
 
-def measure_lane(folder, values, plan):
-    vdd, vddq = values["lane_vdd"], values["lane_vddq"]
-    w = read_wrdata(folder / "lane.txt", ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "i_vic_vdd", "i_vic_vddq",
-                                          "i_dqs_vdd", "i_dqs_vddq", "v(a_ckd)", "v(b_ckd)"])
-    time = w["time"]
-    fig = {}
-    # write: what the DRAM captured on its DQS, burst by burst
+DELAY_CODES = [0, 21, 42, 63]   # the write table's grid; between them the line is linear (thermometer)
+READ_CODE = 0                   # the read chain's code: its table is the write table moved to this point
+
+
+def run_delays(names, include):
+    """Measure the write-DQS path at DELAY_CODES and the read-DQS path at READ_CODE; return (table, cpu_s).
+
+    table: {'codes', 'write', 'read_even', 'read_odd'}, delays in s per code. The read path differs from
+    the write path by dqs_rx and by the line's load (slicers and demuxes against a pre-driver); its table
+    is its delay at READ_CODE plus the write line's change from READ_CODE to each code (the switched
+    loads are inside the line, so the step does not depend on the load to first order).
+    """
+    groups = []
+    pu = pd = code_nodes(24, "vdd", "0")
+    for c in DELAY_CODES:
+        code = code_nodes(c, "vdd", "0")
+        groups.append(f"* write, code {c}\n"
+                      f"Xw{c} win {code} wo{c} vdd 0 {names['dly_line']}\n"
+                      f"Xwd{c} wo{c} vdd 0 0 0 {pu} {pd} wpad{c} vdd 0 vddq 0 {names['drv']}\n"
+                      f"Rwp{c} wpad{c} 0 40\n")
+    code = code_nodes(READ_CODE, "vdd", "0")
+    groups.append(f"* read, code {READ_CODE}\n"
+                  f"Xr rt rc vdd ro rob vdd 0 {names['dqs_rx']}\n"
+                  f"Crb rob 0 1f\n"
+                  f"Xre ro {code} re vdd 0 {names['dly_line']}\n"
+                  f"Xri re rd vdd 0 lane_inv\n"
+                  f"Xvr vr vm vh vddq 0 vref\n"
+                  f"Xse rt vr re qe qeb vdd 0 {names['slicer']}\n"
+                  f"Xso rt vr rd qo qob vdd 0 {names['slicer']}\n"
+                  f"Xde qe re 0 de0 de1 de2 de3 dek vdd 0 {names['demux']}\n"
+                  f"Xdo qo rd 0 do0 do1 do2 do3 dok vdd 0 {names['demux']}\n")
+    probes = " ".join(f"v(wo{c})" for c in DELAY_CODES) + " v(re) v(rd)"
+    edges_at = [250e-12 + 125e-12 * k for k in range(4)]          # two pulses: rise, fall, rise, fall
+    levels = [1, 0] * 2
+    fill = {"includes": include, "groups": "\n".join(groups), "probes": probes,
+            "wpwl": pwl_text(edges_at, levels, 0, "{vdd}", T2080),
+            "tpwl": pwl_text(edges_at, levels, 0, "{vddq/2}", 40e-12),
+            "cpwl": pwl_text(edges_at, [1 - v for v in levels], 1, "{vddq/2}", 40e-12)}
+    text = re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], (ROOT / "tb" / "lane_delays.sp").read_text())
+    values, folder, cpu_s = run_deck(None, "delays", text=text, minutes=60)
+    w = read_wrdata(folder / "delays.txt", ["v(win)", "rdiff", "v(re)", "v(rd)"] + [f"v(wo{c})" for c in DELAY_CODES])
+    if "delays_vdd" not in values:
+        raise RunError(f"{folder}/run.log: the deck printed no delays_vdd")
+    time, half = w["time"], values["delays_vdd"] / 2
+    after = time > 0.15e-9                           # powered up, ahead of the first edge (0.23 ns)
+
+    def mean_delay(vin, vout, invert=False):
+        d = centring.ordered_delays(time[after], vin[after], vout[after], half, invert=invert)
+        return float(np.mean(d[1:]))                 # the first rise (out of idle) left out
+
+    write = [mean_delay(w["v(win)"], w[f"v(wo{c})"]) for c in DELAY_CODES]
+    step = np.array(write) - np.interp(READ_CODE, DELAY_CODES, write)
+    even, odd = mean_delay(w["rdiff"], w["v(re)"]), mean_delay(w["rdiff"], w["v(rd)"], invert=True)
+    table = {"codes": list(DELAY_CODES), "write": write, "read_even": list(even + step),
+             "read_odd": list(odd + step)}
+    return table, cpu_s
+
+
+def pwl_text(times, levels, start, high, t2080):
+    """A PWL source's points: from level `start`, linear ramps of 20-80% time t2080 to each level
+    (0 or 1, times `high`, a deck expression) centred on each time."""
+    t, v = stimulus.steps(times, levels, start, t2080, times[-1] + 1e-9)
+    return " ".join(f"{ti * 1e12:.3f}p {{{vi}*{high.strip('{}')}}}" for ti, vi in zip(t, v))
+
+
+def choose_delays(table):
+    """The write- and read-DQS codes from the table (or LANE_WDQS_CODE / LANE_RDQS_CODE), as a dict."""
+    codes = table["codes"]
+    read = (np.array(table["read_even"]) + np.array(table["read_odd"])) / 2
+    out = {}
+    for key, delays in (("wdqs", np.array(table["write"])), ("rdqs", read)):
+        fixed = os.environ.get(f"LANE_{key.upper()}_CODE", "").strip()
+        if fixed:
+            code = env_number(f"LANE_{key.upper()}_CODE", 0)
+            if not 0 <= code <= 63:
+                raise RunError(f"LANE_{key.upper()}_CODE={code} is outside 0..63")
+            d = float(np.interp(code, codes, delays))
+            late = max(0, int(round((d - UI / 2) / UI)))
+        else:
+            code, late, d = centring.choose_code(codes, delays, UI / 2, UI)
+        out[key], out[f"{key}_late"], out[f"{key}_delay"] = code, late, d
+    return out
+
+
+def run_lane(names, include, codes):
+    """Play the lane deck once for each of RUNS, the runs in parallel; return (figures, cpu_s)."""
+    jobs = {}
+    for name, spec in RUNS.items():
+        plan = Plan(codes, spec["writes"], spec["read"], spec["state"])
+        folder = work_dir(f"lane_{name}")
+        files = plan.write_files(folder)
+        fill = {"includes": include, "sources": sources_text(files), "wcode": code_nodes(codes["wdqs"]),
+                "rcode": code_nodes(codes["rdqs"]), "tstop": f"{plan.t_end * 1e9:.3f}n",
+                "tmax": os.environ.get("LANE_TMAX", TMAX)} | names
+        text = re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], (ROOT / "tb" / "lane.sp").read_text())
+        (folder / "lane.sp").write_text(text)
+        jobs[name] = (plan, text)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        started = {name: pool.submit(run_deck, None, f"lane_{name}", text=text, minutes=300)
+                   for name, (_, text) in jobs.items()}
+        done = {name: job.result() for name, job in started.items()}
+    fig, cpu = {}, 0.0
     write_bits = write_errors = 0
+    for name, (plan, _) in jobs.items():
+        values, folder, cpu_s = done[name]
+        cpu += cpu_s
+        fig[f"lane_{name}_cpu_s"] = cpu_s
+        w = read_wrdata(folder / "lane.txt", ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "i_vic_vdd", "i_vic_vddq",
+                                              "i_dqs_vdd", "i_dqs_vddq", "v(a_ckd)", "v(b_ckd)"])
+        bits, errors, per_burst = measure_writes(w, values, plan)
+        write_bits += bits
+        write_errors += errors
+        fig |= {f"{name}_{key}": value for key, value in per_burst.items()}
+        if plan.read:
+            fig |= measure_read(w, values, plan)
+        if name == EYE_RUN:
+            fig |= measure_eye_energy(w, values, plan)
+    if "read_bits" not in fig or "eye_height_mv" not in fig:
+        raise RunError("RUNS holds no read run or no eye run")
+    fig |= {"write_bits": write_bits, "write_errors": write_errors}
+    fig["bits"] = write_bits + fig["read_bits"]
+    fig["bit_errors"] = write_errors + fig["read_errors"]
+    return fig, cpu
+
+
+def measure_writes(w, values, plan):
+    """What the DRAM captured on its DQS in one run, burst by burst: (bits, errors, {figure: value}).
+    A bit of a burst that the capture missed counts as an error."""
+    time, vddq = w["time"], values["lane_vddq"]
+    bits = errors = 0
+    fig = {}
     for k, (burst, (a, b)) in enumerate(zip(plan.writes, plan.dqs_windows), start=1):
         on = (time > a) & (time < b + CHANNEL_DELAY + 0.5e-9)
         got = dram.capture(time[on], w["v(dq_far)"][on], w["v(dqst_far)"][on], w["v(dqsc_far)"][on], vddq / 4)
         result = bitcmp.compare(burst["bits"], got)
-        write_bits += result.bits
-        write_errors += result.errors
+        n = burst["bits"].size
+        bits += n
+        errors += result.errors + (n - result.bits)
+        fig[f"write{k}_errors"] = result.errors + (n - result.bits)
         fig[f"write{k}_shift"] = result.shift
-    # read: the two demuxes' words, taken 0.4 ns after each ckd rise while the gate is open
+    return bits, errors, fig
+
+
+def measure_read(w, values, plan):
+    """The read: the two demuxes' words, taken 0.4 ns after each ckd rise while the gate is open (the
+    demux's d change within a flop delay of ckd rising and hold for 1 ns), against what the DRAM sent."""
+    time, vdd = w["time"], values["lane_vdd"]
     words = []
     for side in "ab":
         rises = edges.crossings(time, w[f"v({side}_ckd)"], vdd / 2, +1, need=0)
@@ -416,16 +606,19 @@ def measure_lane(folder, values, plan):
         raise RunError("the demuxes delivered no word during the read")
     received = np.stack([words[0][:n], words[1][:n]], axis=2).reshape(-1)   # a0 b0 a1 b1 ... per word
     result = bitcmp.compare(plan.read_bits, received)
-    fig["read_shift"] = result.shift
-    fig |= {"write_bits": write_bits, "write_errors": write_errors, "read_bits": result.bits,
-            "read_errors": result.errors}
-    fig["bits"] = write_bits + result.bits
-    fig["bit_errors"] = write_errors + result.errors
-    # write eye of the victim at the DRAM pad over burst 2
-    burst = plan.writes[-1]
-    height, width = victim_eye(time, w["v(dq_far)"], burst, vddq / 4)
-    fig["eye_height_mv"], fig["eye_width_ui"] = height * 1e3, width
-    # energy of burst 2: the victim's write path and a quarter of the write-DQS path
+    return {"read_shift": result.shift, "read_bits": READ_BITS,
+            "read_errors": result.errors + (READ_BITS - result.bits)}
+
+
+def measure_eye_energy(w, values, plan):
+    """Write eye of the victim at the DRAM pad over the run's one burst, and that burst's energy: the
+    victim's write path and a quarter of the write-DQS path."""
+    if len(plan.writes) != 1:
+        raise RunError("the eye run must hold one burst")
+    time, vdd, vddq = w["time"], values["lane_vdd"], values["lane_vddq"]
+    burst = plan.writes[0]
+    height, width, _ = victim_eye(time, w["v(dq_far)"], burst, vddq / 4)
+    fig = {"eye_height_mv": height * 1e3, "eye_width_ui": width, "eye_bits": burst["bits"].size}
     t0, t1 = burst["t0"], burst["t1"]
     e_vic = energy.energy(time, [(vdd, w["i_vic_vdd"]), (vddq, w["i_vic_vddq"])], t0, t1)
     e_dqs = energy.energy(time, [(vdd, w["i_dqs_vdd"]), (vddq, w["i_dqs_vddq"])], t0, t1)
@@ -436,7 +629,8 @@ def measure_lane(folder, values, plan):
 
 
 def victim_eye(time, wave, burst, threshold):
-    """Eye (height V, width UI) of a burst at the DRAM pad, its bit grid found from the wave's crossings."""
+    """Eye of a burst at the DRAM pad, its bit grid found from the wave's crossings: (height V, width UI,
+    t0 s: the start of the burst's bit 0 on that grid)."""
     expect = burst["t0"] + CHANNEL_DELAY
     on = (time > expect - 2 * UI) & (time < burst["t1"] + CHANNEL_DELAY + 2 * UI)
     cross = edges.crossings(time[on], wave[on], threshold)
@@ -445,24 +639,51 @@ def victim_eye(time, wave, burst, threshold):
     for shift in range(-2, 3):
         t0 = expect + phase + shift * UI
         result = eye.eye(time, wave, UI, t0, burst["bits"], threshold)
-        if best is None or result.height_v > best.height_v:
-            best = result
-    return best.height_v, best.width_ui
+        if best is None or result.height_v > best[0].height_v:
+            best = (result, t0)
+    return best[0].height_v, best[0].width_ui, best[1]
 
 
 def main():
-    parts = os.environ.get("LANE_PARTS", "checks,lane").split(",")
-    if unknown := set(parts) - {"checks", "lane"}:
+    parts = os.environ.get("LANE_PARTS", "checks,zq,delays,lane").split(",")
+    if unknown := set(parts) - {"checks", "zq", "delays", "lane"}:
         raise RunError(f"LANE_PARTS names no part: {', '.join(sorted(unknown))}")
-    figures = {}
+    if "lane" in parts and not {"zq", "delays"} <= set(parts):
+        raise RunError("LANE_PARTS: the lane needs its codes: give zq and delays with it")
+    twinned = twins()
+    names, include = netlist_blocks(twinned)
+    figures, total = {}, 0.0
+    if twinned:
+        figures["twins"] = len(twinned)
     if "checks" in parts:
         checks, cpu = run_checks()
         figures |= checks
         figures["checks_cpu_s"] = cpu
+        total += cpu
+    if "zq" in parts:
+        zq_codes, cpu = run_zq()
+        figures |= {"pu_code": zq_codes["pu"], "pd_code": zq_codes["pd"]}
+        figures |= {k: v for k, v in zq_codes.items() if k.startswith("zq_")}
+        figures["zq_cpu_s"] = cpu
+        total += cpu
+    if "delays" in parts:
+        table, cpu = run_delays(names, include)
+        for c, dw, de, do in zip(table["codes"], table["write"], table["read_even"], table["read_odd"]):
+            figures[f"wdqs_delay_ps_{c}"] = dw * 1e12
+            figures[f"rdqs_delay_ps_{c}"] = (de + do) / 2 * 1e12
+            figures[f"rdqs_odd_skew_ps_{c}"] = (do - de) * 1e12
+        chosen = choose_delays(table)
+        figures |= {"wdqs_code": chosen["wdqs"], "wdqs_late_ui": chosen["wdqs_late"],
+                    "wdqs_path_ps": chosen["wdqs_delay"] * 1e12, "rdqs_code": chosen["rdqs"],
+                    "rdqs_late_ui": chosen["rdqs_late"], "rdqs_path_ps": chosen["rdqs_delay"] * 1e12}
+        figures["delays_cpu_s"] = cpu
+        total += cpu
     if "lane" in parts:
-        lane, cpu = run_lane()
+        lane, cpu = run_lane(names, include, {"pu": zq_codes["pu"], "pd": zq_codes["pd"]} | chosen)
         figures |= lane
         figures["lane_cpu_s"] = cpu
+        total += cpu
+    figures["cpu_s"] = total
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
@@ -470,6 +691,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, edges.MeasureError, OSError) as error:
+    except (RunError, edges.MeasureError, WaveError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

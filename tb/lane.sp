@@ -4,11 +4,12 @@ lane: PRBS7 written through the write path, channel and package, captured by the
 *   write: 8-bit words at 1 GHz -> retime8 -> ser8to4 -> mux4to1 -> drv -> chan3 (victim, line 2) -> DRAM pad;
 *   write DQS: 1010 through mux4to1 -> dly_line -> drv, DQS_t and DQS_c each (chan3 lines 1 and 2);
 *   read: DRAM -> chan3 -> controller pad, on drv's ODT (PD legs on the PD code) -> two slicers against
-*   vref1, clocked by DQS through dqs_rx (gated after the preamble, DR-8), the bit's dly_line and, for the
-*   odd bits, an inverter -> two demux;
+*   vref1, clocked by DQS through dqs_rx (gated after the preamble, DR-8) and the bit's dly_line: the even
+*   slicer on the line's output, the odd slicer on its complement (lane_inv, below) -> two demux;
 *   aggressors: the two coupled neighbours (chan3 lines 1 and 3) from their own drivers on their own PRBS,
 *   the other 13 lanes as one drv of mult=13 on its own PRBS into their matched load, all on the package.
-* Codes: until the ZQ loop and the logic exist, the driver codes and the delay codes are fixed (see tb/lane.py).
+* Codes: the driver codes come from the transistor ZQ loop and the delay codes from the delay paths' table,
+* both run at the corner just before this deck (tb/lane.py); they are tied off here.
 .include bench/chan3.sp
 .include bench/pkg.sp
 .include bench/dram.sp
@@ -17,8 +18,12 @@ lane: PRBS7 written through the write path, channel and package, captured by the
 .csparam vdd_c = {vdd}
 .csparam vddq_c = {vddq}
 
-* splits the read DQS for the odd-bit slicer and demux: 4+4 fins give a ~10 ps edge into a slicer's clock
-* input and a demux's clock (a few fF); its delay is common to the odd bits and trained out with them
+* The odd slicer and demux take the complement of the read line's output. No block holds this inverter
+* yet: dqs_rx's outb cannot feed a second line, as it idles high while the gate is closed and dly_line
+* needs its input to idle low. It belongs in dly_line as a complementary output (its output stage's
+* first inverter through a second 4N/3P inverter), kept here until then. 4+4 fins: a ~10 ps edge into a
+* slicer's clock inverter (8 fins) and a demux's clock (4 fins); its delay makes the odd bits sample
+* about 10 ps after the even ones at one code.
 .subckt lane_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=4
 Nn y a vss vss nmos_lvt l=20n nfin=4
@@ -46,6 +51,7 @@ Vs_drt vdd_drt vdd_d 0
 Vs_drc vdd_drc vdd_d 0
 Vq_drt vddq_drt vddq_d 0
 Vq_drc vddq_drc vddq_d 0
+Vs_dlr vdd_dlr vdd_d 0
 
 * ---- bench sources: 2 GHz phases, and the files (words, DQS pattern, controls, codes, aggressor data) ----
 Xck ck0 ck1 ck2 ck3 vss_d clk4ph vhi={vdd}
@@ -88,7 +94,7 @@ Xdram dq1_far dq_far dq3_far dqst_far dqsc_far 0 dram
 * ---- read path ----
 Xvref vref1 vref2 vref3 vddq_d vssq_d vref
 Xrx dqst_pad dqsc_pad gate rx_out rx_outb vdd_d vss_d @dqs_rx@
-Xdlr rx_out @rcode@ rd_ck vdd_d vss_d @dly_line@
+Xdlr rx_out @rcode@ rd_ck vdd_dlr vss_d @dly_line@
 Xinv rd_ck rd_ckb vdd_d vss_d lane_inv
 Xsla dq_pad vref1 rd_ck qa qab vdd_d vss_d @slicer@
 Xslb dq_pad vref1 rd_ckb qb qbb vdd_d vss_d @slicer@
@@ -110,18 +116,35 @@ Cl_b3 b3 vss_d 1f
 Cl_bk b_ckd vss_d 1f
 
 * breakpoints of the channels' 60 T lines can fall closer together than a time step can resolve
-* ('Timestep too small' at a channel node): merge those closer than 5 fs; KLU for the large linear part
-.option minbreak=5e-15 klu
-.tran 0.5p @tstop@ 0 @tmax@
+* ('Timestep too small' at a channel node): merge those closer than 5 fs. No KLU: with the kit's OSDI
+* devices in the deck, KLU left Newton at about 47 iterations a time point with a quarter of the points
+* rejected (0.3 ns took 277 CPU-s against 5.8 s with the default sparse solver)
+.option minbreak=5e-15
+* The run starts from a power-up (uic) with the supplies and the decoupling already charged, not from an
+* operating point: ngspice's operating point of the whole lane needed gmin and then source stepping
+* through the latches of every block (593 CPU-s at tt), more than the first nanoseconds of power-up that
+* replace it. Every other node starts at 0 V; div2, the code registers and the demux are reset or
+* loaded before they are used, and vref settles (15 ns) long before the read.
+.ic v(vdd_b)={vdd} v(vddq_b)={vddq} v(xpkg.d1)={vdd} v(xpkg.q1)={vddq} v(vdd_d)={vdd} v(vddq_d)={vddq}
++ v(vref1)={vddq/4} v(vref2)={vddq/2} v(vref3)={3*vddq/4}
+.tran 0.5p @tstop@ 0 @tmax@ uic
+* Only the vectors that tb/lane.py reads are kept: with every node saved a 22 ns run held about 1.5 GB
+* (10831 equations a time point), and the bench plays three runs at each of five corners at once.
+.save v(dq_far) v(dqst_far) v(dqsc_far) v(dq_pad) v(a0) v(a1) v(a2) v(a3) v(a_ckd) v(b0) v(b1) v(b2) v(b3)
++ v(b_ckd) i(Vs_cbv) i(Vs_dv) i(Vs_rt) i(Vs_sr) i(Vs_mx) i(Vs_dr) i(Vs_dlr) i(Vq_dr) i(Vs_cbs) i(Vs_mxt)
++ i(Vs_mxc) i(Vs_dlt) i(Vs_dlc) i(Vs_drt) i(Vs_drc) i(Vq_drt) i(Vq_drc) v(vddq_d) v(vssq_d) v(dq_in)
++ v(dqst_dl) v(rd_ck) v(rd_ckb) v(qa) v(qb) v(gate)
+* rusage: the run's statistics (time points, iterations, CPU) into the log
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
-let i_vic_vdd = i(Vs_cbv) + i(Vs_dv) + i(Vs_rt) + i(Vs_sr) + i(Vs_mx) + i(Vs_dr)
+let i_vic_vdd = i(Vs_cbv) + i(Vs_dv) + i(Vs_rt) + i(Vs_sr) + i(Vs_mx) + i(Vs_dr) + i(Vs_dlr)
 let i_vic_vddq = i(Vq_dr)
 let i_dqs_vdd = i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)
 let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)
-wrdata lane.txt v(dq_far) v(dqst_far) v(dqsc_far) v(dq_pad) v(a0) v(a1) v(a2) v(a3) v(a_ckd) v(b0) v(b1) v(b2) v(b3) v(b_ckd) i_vic_vdd i_vic_vddq i_dqs_vdd i_dqs_vddq v(vddq_d,vssq_d) v(dq_in) v(dqst_dl) v(rd_ck) v(qa) v(qb) v(gate)
+wrdata lane.txt v(dq_far) v(dqst_far) v(dqsc_far) v(dq_pad) v(a0) v(a1) v(a2) v(a3) v(a_ckd) v(b0) v(b1) v(b2) v(b3) v(b_ckd) i_vic_vdd i_vic_vddq i_dqs_vdd i_dqs_vddq v(vddq_d,vssq_d) v(dq_in) v(dqst_dl) v(rd_ck) v(rd_ckb) v(qa) v(qb) v(gate)
 echo "lane_vdd = $&vdd_c"
 echo "lane_vddq = $&vddq_c"
 echo "deck_done = 1"

@@ -1,0 +1,91 @@
+"""The delay code that centres a strobe in its data eye, from a delay line's measured table.
+
+A strobe that leaves edge-aligned with its data (write DQS at the mux, read DQS at the pad) sits in
+the middle of a bit when its path's delay d(code) is
+
+    d(code) = phase + k * period,   k = 0, 1, 2, ...
+
+with phase = UI / 2 and period = UI for a strobe that toggles every bit. ordered_delays() measures a path whose delay may exceed the spacing of its edges (a long delay line
+holds up to three 4 GHz pulses at once): from idle, the path passes every edge in order, so the k-th
+output crossing answers the k-th input crossing. The table holds d at some
+codes (not necessarily all); between two measured codes d is taken as linear, which a thermometer
+line is by construction. choose_code() takes the smallest k whose target lies inside the table's
+range (the shortest path, least jitter), finds the code at which the interpolated d meets the
+target, and rounds it to the nearest whole code; it returns that code, k (the strobe then lands
+k bits later, so the bench sends its pattern k bits early) and d interpolated at the chosen code.
+"""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from lofzq.edges import MeasureError, checked, crossings, number
+
+
+class Centre(NamedTuple):
+    code: int        # the whole code chosen
+    bits_late: int   # k: the strobe lands k bits after the one it is sent with
+    delay_s: float   # the table's delay at that code (interpolated), s
+
+
+def table(codes, delays_s):
+    """Return (codes, delays) as float arrays sorted by code, checked: at least two codes, whole,
+    none repeated, finite delays that rise with the code."""
+    codes, delays_s = np.asarray(codes, dtype=float), np.asarray(delays_s, dtype=float)
+    if codes.ndim != 1 or codes.shape != delays_s.shape or codes.size < 2:
+        raise MeasureError(f"need at least two codes with one delay each (codes {codes.shape}, "
+                           f"delays {delays_s.shape})")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(delays_s))):
+        raise MeasureError("codes or delays hold NaN or infinite values")
+    order = np.argsort(codes)
+    codes, delays_s = codes[order], delays_s[order]
+    if np.any(codes != np.round(codes)) or np.any(np.diff(codes) <= 0):
+        raise MeasureError(f"codes must be whole and not repeated: {codes}")
+    if np.any(np.diff(delays_s) <= 0):
+        raise MeasureError("the delay does not rise with the code: the table is not monotonic")
+    return codes, delays_s
+
+
+def choose_code(codes, delays_s, phase_s, period_s, max_late=4):
+    """Return Centre(code, bits_late, delay_s) for a strobe to land `phase_s` into a bit of `period_s`.
+
+    codes, delays_s: the measured table (s). The smallest k <= max_late with phase + k * period inside
+    [d(lowest code), d(highest code)] is taken; none raises MeasureError.
+    """
+    codes, delays_s = table(codes, delays_s)
+    phase, period = number(phase_s, "phase_s"), number(period_s, "period_s")
+    if period <= 0 or not 0 <= phase < period:
+        raise MeasureError(f"phase {phase} s must lie in [0, period) and period {period} s be positive")
+    for k in range(int(max_late) + 1):
+        target = phase + k * period
+        if delays_s[0] <= target <= delays_s[-1]:
+            exact = float(np.interp(target, delays_s, codes))
+            code = int(np.floor(exact + 0.5))
+            return Centre(code, k, float(np.interp(code, codes, delays_s)))
+    raise MeasureError(f"no code gives {phase * 1e12:.1f} ps + k x {period * 1e12:.1f} ps (k <= {max_late}): "
+                       f"the table runs {delays_s[0] * 1e12:.1f} to {delays_s[-1] * 1e12:.1f} ps")
+
+
+def ordered_delays(time, vin, vout, level, invert=False):
+    """Return the delays (s, numpy array) from the k-th crossing of vin at `level` (V) to the k-th
+    crossing of vout, for a path that starts idle and passes every edge in order.
+
+    invert: the path inverts (vout idles high where vin idles low). The output's first crossing must
+    follow the input's first in the sense that the path gives it, and the counts must agree: a lost,
+    an extra or a wrong-sense edge raises MeasureError.
+    """
+    time, vin, vout = checked(time, vin, vout)
+    level = number(level, "level")
+    t_in = crossings(time, vin, level, 0, need=1)
+    t_out = crossings(time, vout, level, 0, need=1)
+    if t_in.size != t_out.size:
+        raise MeasureError(f"{t_in.size} input crossings but {t_out.size} output crossings: an edge was "
+                           "lost or added on the way")
+    rising_in = np.interp(t_in[0] + 1e-15, time, vin) > level
+    rising_out = np.interp(t_out[0] + 1e-15, time, vout) > level
+    if rising_in == rising_out and invert or rising_in != rising_out and not invert:
+        raise MeasureError("the output's first edge is not in the sense the path gives it")
+    d = t_out - t_in
+    if np.any(d < 0):
+        raise MeasureError("an output edge comes before its input edge")
+    return d

@@ -1,0 +1,114 @@
+"""choose_code against tables worked out by hand."""
+
+import numpy as np
+import pytest
+
+from lofzq.centring import choose_code, ordered_delays, table
+from lofzq.edges import MeasureError
+
+PS = 1e-12
+UI = 125 * PS
+
+
+def line(codes, insertion_ps, step_ps):
+    codes = np.asarray(codes)
+    return codes, (insertion_ps + step_ps * codes) * PS
+
+
+def test_full_table_centres_on_half_a_ui():
+    # 25 ps + 3 ps/code: 62.5 ps at code 12.5 -> 13 (rounded half up), 64 ps there
+    codes, d = line(range(64), 25, 3)
+    got = choose_code(codes, d, UI / 2, UI)
+    assert (got.code, got.bits_late) == (13, 0)
+    assert got.delay_s == pytest.approx(64 * PS, rel=1e-9)
+
+
+def test_coarse_table_is_interpolated():
+    # measured every 9 codes of a 40 ps + 2 ps/code line: 62.5 ps at code 11.25 -> 11
+    codes, d = line([0, 9, 18, 27, 36, 45, 54, 63], 40, 2)
+    got = choose_code(codes, d, UI / 2, UI)
+    assert (got.code, got.bits_late) == (11, 0)
+    assert got.delay_s == pytest.approx(62 * PS, rel=1e-9)
+
+
+def test_insertion_past_half_a_ui_lands_one_bit_late():
+    # 80 ps at code 0: 62.5 ps is out of reach, 187.5 ps is at code 35.83 -> 36, one bit late
+    codes, d = line(range(64), 80, 3)
+    got = choose_code(codes, d, UI / 2, UI)
+    assert (got.code, got.bits_late) == (36, 1)
+    assert got.delay_s == pytest.approx(188 * PS, rel=1e-9)
+
+
+def test_order_of_the_rows_does_not_matter():
+    codes, d = line([0, 16, 32, 48, 63], 30, 3)
+    forward = choose_code(codes, d, UI / 2, UI)
+    backward = choose_code(codes[::-1], d[::-1], UI / 2, UI)
+    assert forward == backward
+    assert forward.code == 11  # 62.5 = 30 + 3 c -> c = 10.83
+
+
+def test_out_of_reach_fails():
+    codes, d = line(range(64), 70, 0.5)   # 70 to 101.5 ps: neither 62.5 nor 187.5 ps
+    with pytest.raises(MeasureError):
+        choose_code(codes, d, UI / 2, UI)
+
+
+def test_a_line_that_falls_or_repeats_or_is_garbled_fails():
+    codes, d = line(range(8), 25, 3)
+    with pytest.raises(MeasureError):
+        choose_code(codes, d[::-1], UI / 2, UI)          # delay falls as the code rises
+    with pytest.raises(MeasureError):
+        choose_code([0, 1, 1, 2], [1e-11, 2e-11, 3e-11, 4e-11], UI / 2, UI)
+    with pytest.raises(MeasureError):
+        choose_code(codes, np.r_[d[:-1], np.nan], UI / 2, UI)
+    with pytest.raises(MeasureError):
+        choose_code(codes, d[:-1], UI / 2, UI)           # lengths differ
+    with pytest.raises(MeasureError):
+        choose_code([3], [5e-11], UI / 2, UI)            # one row is no table
+    with pytest.raises(MeasureError):
+        choose_code(codes, d, UI, UI)                    # phase outside [0, period)
+    with pytest.raises(MeasureError):
+        table([0.5, 1.5], [1e-11, 2e-11])                # codes not whole
+
+
+T = np.arange(0, 2001) * PS   # 0..2 ns on a 1 ps grid
+
+
+def pulses(rises, falls, edge=10 * PS):
+    wave = np.zeros_like(T)
+    for rise, fall in zip(rises, falls):
+        wave += np.clip((T - rise) / edge + 0.5, 0, 1) - np.clip((T - fall) / edge + 0.5, 0, 1)
+    return wave
+
+
+IN_RISES, IN_FALLS = np.array([200, 450]) * PS, np.array([325, 575]) * PS   # 4 GHz pulses
+
+
+def test_delays_longer_than_the_pulse_spacing():
+    # 350 ps on rising edges, 340 ps on falling ones: longer than the 125 ps between edges
+    vout = pulses(IN_RISES + 350 * PS, IN_FALLS + 340 * PS)
+    d = ordered_delays(T, pulses(IN_RISES, IN_FALLS), vout, 0.5)
+    assert d == pytest.approx(np.array([350, 340, 350, 340]) * PS, abs=1e-15)
+
+
+def test_inverting_path_and_its_sense():
+    vin = pulses(IN_RISES, IN_FALLS)
+    vout = 1 - pulses(IN_RISES + 20 * PS, IN_FALLS + 30 * PS)   # idles high, falls 20 ps after a rise
+    d = ordered_delays(T, vin, vout, 0.5, invert=True)
+    assert d == pytest.approx(np.array([20, 30, 20, 30]) * PS, abs=1e-15)
+    with pytest.raises(MeasureError):
+        ordered_delays(T, vin, vout, 0.5)                          # not inverting: wrong sense
+    with pytest.raises(MeasureError):
+        ordered_delays(T, vin, pulses(IN_RISES + 20 * PS, IN_FALLS + 30 * PS), 0.5, invert=True)
+
+
+def test_lost_edge_and_garbled_input_fail():
+    vin = pulses(IN_RISES, IN_FALLS)
+    with pytest.raises(MeasureError):
+        ordered_delays(T, vin, pulses(IN_RISES[:1] + 50 * PS, IN_FALLS[:1] + 50 * PS), 0.5)   # a pulse lost
+    with pytest.raises(MeasureError):
+        ordered_delays(T, vin, np.zeros_like(T), 0.5)              # no output edge at all
+    with pytest.raises(MeasureError):
+        ordered_delays(T, vin, vin[:-1], 0.5)                      # lengths differ
+    with pytest.raises(MeasureError):
+        ordered_delays(T, pulses(IN_RISES + 50 * PS, IN_FALLS + 50 * PS), vin, 0.5)   # output leads

@@ -68,6 +68,25 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The partial-swap rewrite of the lane deck matched empty lines.** Cause: an empty string is in every
   string. Fix: compare the first character.
 
+## The transistor lane (bench lane)
+
+- **The whole lane's operating point took 593 CPU-s at tt** (gmin stepping, then source stepping through
+  the latches of every block). Fix: the run starts from a power-up (`uic`) with the supplies, the
+  decoupling and the references charged; every latch is reset or loaded before it is used.
+- **KLU made the lane 48 times slower** (0.3 ns in 277 CPU-s against 5.8 s): about 47 Newton iterations a
+  time point with a quarter of the points rejected, with the kit's compiled FinFET models in the deck. Fix:
+  the default sparse solver.
+- **The whole sequence in one transient did not end within the bench's 90 minutes at tt** (44 ns: three
+  write bursts, the turnaround and a 96-bit read; 3687 FinFETs, 10831 equations). Cause: about 26 ms a
+  Newton iteration (the FinFET model's evaluation dominates), 3.5 iterations and 1.3 ps a time point, and
+  CPU seconds a third higher on a loaded machine (the same 1.5 ns deck: 107 CPU-s alone, 147 CPU-s beside
+  four other runs). Fix: the same deck played three times in parallel, each run with a sequence of its own
+  (the code update between two bursts; the 128-bit eye burst; a burst, the turnaround and the read), the
+  longest 22 ns.
+- **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
+  not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
+  leg from drv_leg's one-leg sweep, run at the corner in the same run.
+
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
 - **mux4to1 had 4.5 to 4.7 ps of DCD at tt** (7.1 ps at ss_hot) with equal 4-fin stacks. Cause: the
