@@ -1,19 +1,40 @@
 // zq_fsm: the ZQ calibration sequencer in the 500 MHz word-clock domain.
 //
-// One ZQ step is 10 word clocks (20 ns, step clock 50 MHz). On a rising zq_en:
-//   reset 1 step (zq_cnt and the comparator held in reset) -> VREF settle 2 steps -> steps of the
-//   ZQ loops, each opened by a rising step_clk (tdc_clkgen raises ACT on it) -> codes to the
+// One ZQ step is 6 word clocks (12 ns, step clock 83.3 MHz = 500 MHz / 6), the step clock high for
+// the first 6 ns. On a rising zq_en:
+//   reset 1 step (zq_cnt and the comparator held in reset) -> VREF settle 4 steps (48 ns) -> steps
+//   of the ZQ loops, each opened by a rising step_clk (tdc_clkgen raises ACT on it) -> codes to the
 //   staging registers.
 // The loops themselves run in zq_cnt on the comparator's CLK_CN. Only zq_cnt's done toggle
 // crosses into this domain, through two flops; the codes and flags that zq_cnt holds from then on
 // are read after it. The step clock stops once done is seen (a step that had begun is harmless:
 // zq_cnt holds after done).
 //
+// Step budget (12 ns), worst corner of each term:
+//   clk rising -> CLK_CN (decision): 0.61 ns tt, 1.11 ns ss_cold (tdcmp blocks bench, +-1 mV); the
+//     step clock stays high 6 ns, above the 1.5 ns that tdcmp asks for.
+//   CLK_CN -> new code at the replicas' gates: logic and code buffers, about 0.2 ns.
+//   new code -> comparator input settled: the pad itself settles in tens of ps (120 ohm into its
+//     0.2 pF), but the filtered input that the rings see sits behind the select gate (zq_mux, about
+//     1.8 kohm tt) and the ring's 1.2 kohm into 0.68 pF. Measured in the zq bench at tt (ramp steps
+//     of 2.6 mV at the pad): the filtered differential input is within 1/8 LSB (0.3 mV) of its value
+//     at the next comparison 6.2 to 6.4 ns after the code change (tau about 2.4 ns); scaled by the
+//     select gate's and filter's spread (2.6 kohm at ss_cold, rfac 1.15, cfac 1.1) tau is about
+//     3.5 ns at ss, and ln(8) tau = 7.3 ns.
+//   Available from the latest code change (1.11 + 0.2 ns) to the next rising edge: 10.7 ns, 1.5
+//     times the 7.3 ns needed at ss (3 tau: a residue of 1/24 LSB). An 8 ns step would leave 6.7 ns,
+//     short of 7.3 ns at ss; 16 ns would double the simulated time of the zq bench for a residue
+//     already below 1/20 LSB.
+//   The clock's falling edge kicks the filter too (about 0.2 mV); it comes 4.7 ns or more after the
+//     code change and 6 ns before the next comparison.
+// VREF is given 48 ns (the divider settles within 1 % in about 15 ns at ss).
+//
 // Staging: on a good end both codes load; on an open RZQ, a ZQ pin shorted to VDDQ, or the
-// time-out (96 steps from enable, reset and settle steps included; the longest calibration is
-// 3 + 2 x (32 + 12) = 91 steps) the previous codes are kept. zq_rail reports a code at its rail
-// with RZQ present; its codes load. The drivers take the staged codes only while idle (DR-9).
-// Flags and codes hold until the next calibration; done stays high until zq_en falls.
+// time-out (100 steps = 1.2 us from enable, reset and settle steps included; the longest
+// calibration is 5 + 2 x (32 + 12) = 93 steps = 1.116 us) the previous codes are kept. zq_rail
+// reports a code at its rail with RZQ present; its codes load. The drivers take the staged codes
+// only while idle (DR-9). Flags and codes hold until the next calibration; done stays high until
+// zq_en falls.
 
 `timescale 1ns / 1ps
 
@@ -28,7 +49,7 @@ module zq_fsm (
     input  logic       cnt_short,
     input  logic       cnt_rail_pd,
     input  logic       cnt_rail_pu,
-    output logic       step_clk,     // ZQ step clock to tdcmp's clk, 50 MHz while the loops run
+    output logic       step_clk,     // ZQ step clock to tdcmp's clk, 83.3 MHz while the loops run
     output logic       cmp_rst_n,    // tdcmp's rstb: low for the reset step
     output logic       cn_rst_n,     // zq_cnt's asynchronous reset: low while idle and for the reset step
     output logic       busy,         // a calibration is running
@@ -42,10 +63,10 @@ module zq_fsm (
 );
 
   localparam logic [5:0] START = 6'b011111;
-  localparam int STEP_CLKS = 10;      // word clocks per ZQ step
+  localparam int STEP_CLKS = 6;       // word clocks per ZQ step (12 ns, see the step budget)
   localparam int RESET_STEPS = 1;
-  localparam int SETTLE_STEPS = 2;
-  localparam int TIMEOUT_STEPS = 96;  // from enable, reset and settle steps included
+  localparam int SETTLE_STEPS = 4;     // 48 ns for VREF
+  localparam int TIMEOUT_STEPS = 100; // from enable, reset and settle steps included (worst 93)
 
   typedef enum logic [2:0] {IDLE, RESET, SETTLE, RUN, STAGE, DONE} state_t;
 
@@ -88,7 +109,7 @@ module zq_fsm (
       zq_timeout <= 1'b0;
     end else begin
       en_q <= zq_en;
-      // Step timing: a step is 10 word clocks; the step clock is high for the first 5 of them.
+      // Step timing: a step is STEP_CLKS word clocks; the step clock is high for the first half.
       clk_div <= step_end ? 4'd0 : clk_div + 4'd1;
       if (step_end && busy) n_step <= n_step + 7'd1;
 
@@ -133,7 +154,7 @@ module zq_fsm (
             done       <= 1'b1;
             zq_timeout <= 1'b1;
           end else begin
-            // High for word clocks 0..4 of each step, low for 5..9.
+            // High for the first half of each step's word clocks, low for the second.
             step_clk <= step_end || (clk_div < 4'(STEP_CLKS / 2 - 1));
           end
         end

@@ -40,12 +40,13 @@ def read_steps(path):
 def panel(axis, figures, steps, pd, pu, title):
     axis.step(steps, pd, where="post", label="pull-down code", color="tab:blue")
     axis.step(steps, pu, where="post", label="pull-up code", color="tab:red")
-    axis.set_xlabel("comparator step (20 ns each)")
+    axis.set_xlabel("comparator step (12 ns each)")
     axis.set_ylabel("code")
     axis.set_ylim(-2, 65)
     axis.grid(alpha=0.3)
-    words = [f"{key} {figures[key]}" for key in ("pd_code", "pu_code", "cal_us", "zq_open") if key in figures]
-    axis.set_title(f"{title}\n" + ", ".join(words), fontsize=9)
+    lines = [", ".join(f"{key} {figures[key]}" for key in keys if key in figures)
+             for keys in (("pd_code", "pu_code"), ("cal_us", "zq_open", "open_us"))]
+    axis.set_title("\n".join([title] + [line for line in lines if line]), fontsize=9)
     axis.legend(loc="best", fontsize=8)
 
 
@@ -57,7 +58,7 @@ def main():
     parser.add_argument("--label", default="")
     args = parser.parse_args()
     traces = [(args.trace, "RZQ 240 ohm")] + ([(args.trace_open, "RZQ open")] if args.trace_open else [])
-    fig, axes = plt.subplots(1, len(traces), figsize=(4.2 * len(traces), 3.4), squeeze=False)
+    fig, axes = plt.subplots(1, len(traces), figsize=(4.2 * len(traces), 3.6), squeeze=False)
     for axis, (path, title) in zip(axes[0], traces):
         panel(axis, *read_steps(path), f"{title}{', ' + args.label if args.label else ''}")
     fig.tight_layout()

@@ -2,10 +2,12 @@
 
 tb/zq.sp holds the circuit: the package and decoupling (bench/pkg.sp), RZQ from the ZQ pin to the
 board's VDDQ, the references (vref), the replicas (spice/zq_replica.sp on drv_leg), the input selects
-(zq_mux), the comparator (spice/tdcmp.sp), one driver with m=15 switching a PRBS7 in phase into 40 ohm
-each (15 aggressors), and the logic, rtl/zq_top.sv (zq_fsm and zq_cnt), in Icarus through d_cosim.
-This script compiles the logic into the run's folder, runs the deck at the corner that signoff hands
-it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and prints:
+(zq_mux), the comparator (spice/tdcmp.sp), the aggressor (15 drivers in phase on a PRBS7 into 40 ohm
+each, as one transistor leg whose supply currents are copied onto the package; see the deck), and the
+logic, rtl/zq_top.sv (zq_fsm and zq_cnt), in Icarus through d_cosim.
+This script compiles the logic into the run's folder, writes the aggressor's gate drive there
+(zq_aggr.sp, from gate_drive()), runs the deck at the corner that signoff hands it
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and prints:
 
     pd_code, pu_code    the staged codes when the logic raised done
     cal_us              enable to done
@@ -15,12 +17,14 @@ it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and prints:
     zq_cpu_s            ngspice's CPU seconds
 
 ZQ_RZQ=open replaces RZQ by an open pin (1 Gohm) and adds open_us, the time from enable to the
-zq_open flag. ZQ_AGGR=0 keeps the aggressors off (a quiet supply), for a shorter run while designing. While spice/tdcmp.sp says 'not built yet' on its first line, the loop closes on the
-bench-only stand-in tb/zq_standin.sp and the bench prints zq_standin = 1.
+zq_open flag. ZQ_AGGR=0 leaves the aggressor out (a quiet supply), for a shorter run. While
+spice/tdcmp.sp says 'not built yet' on its first line, the loop closes on the bench-only stand-in
+tb/zq_standin.sp and the bench prints zq_standin = 1.
 
 The lane bench uses calibrate() (from zq import calibrate, with tb/ on sys.path).
 """
 
+import math
 import os
 import shutil
 import subprocess
@@ -31,6 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq.edges import MeasureError  # noqa: E402
+from lofzq.prbs import prbs7  # noqa: E402
 from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
 from lofzq.waves import WaveError, read_wrdata  # noqa: E402
 from lofzq.zq_trace import step_trace  # noqa: E402
@@ -47,8 +52,66 @@ def tdcmp_built():
     return "not built yet" not in first
 
 
-def deck_text(use_standin):
+AGGR_BEGIN = "* ---- aggressor: begin"
+AGGR_END = "* ---- aggressor: end ----\n"
+AGGR_FILE = "zq_aggr.sp"  # the aggressor's gate drive, written into the run's folder; tb/zq.sp includes it
+UI_NS = 0.125             # 8 Gb/s
+EDGE_NS = 0.020           # 20-80 % of the gate drive's edges: a pre-driver's (spice/predrv.sp: within 20 ps)
+AGGR_PRBS_STATE = 0x7E    # fixed: the sequence that the bench's XSPICE flip-flops sent (register 1000000)
+
+
+def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS):
+    """The text of zq_aggr.sp: the aggressor leg's gate drive, the periodic pattern `bits` at one bit
+    per ui_ns, as two complementary behavioural sources (bench only) from 0 to aggr x vdd.
+
+    Each edge is 0.5 (1 + tanh((t - t_k) / tau)), smooth like a pre-driver's output, with
+    tau = edge_ns / (2 atanh 0.6) for its 20-80 % time; bit k lasts from (k - 0.5) ui to (k + 0.5) ui
+    and the edge into it is centred 16.65 ps after its start (the middle of the 33 ps linear ramps
+    that the bench's XSPICE source had). The sources hold no breakpoints, unlike a PWL source, so the
+    step control alone follows the edges. The pattern repeats on a time node (aggr_t, ns within the
+    period) that wraps in the middle of the pattern's longest run, where every tanh term is flat to
+    1e-20 (the nearest edge is more than 25 tau away).
+    """
+    n = len(bits)
+    period = n * ui_ns
+    tau = edge_ns / (2 * math.atanh(0.6))
+    runs = []  # (length, first bit) of each run of equal bits
+    for first in range(n):
+        if bits[first] != bits[first - 1]:
+            length = 1
+            while bits[(first + length) % n] == bits[first]:
+                length += 1
+            runs.append((length, first))
+    longest, first = max(runs)
+    # pattern time: bit k from (k - 0.5) ui to (k + 0.5) ui; aggr_t is 0 in the middle of the longest run
+    wrap = (first + (longest - 1) / 2) * ui_ns
+    edges = sorted((((k - 0.5) * ui_ns + 0.01665 - wrap) % period, bits[k] - bits[k - 1])
+                   for k in range(n) if bits[k] != bits[k - 1])
+    terms = [f"{'+' if rise > 0 else '-'} 0.5*(1+tanh((v(aggr_t)-{centre:.5f})/{tau:.6f}))" for centre, rise in edges]
+    lines = [" ".join(terms[i:i + 4]) for i in range(0, len(terms), 4)]
+    lines[0] = f"{bits[first]} {lines[0]}"
+    shift = period - wrap
+    return (f"* {AGGR_FILE}: the aggressor's gate drive, written by tb/zq.py for this run (bench only).\n"
+            f"* PRBS7 (x^7 + x^6 + 1) at {1 / ui_ns:g} Gb/s, period {period:g} ns; edges 0.5 (1 + tanh), "
+            f"{edge_ns * 1e3:g} ps 20-80 %, tau {tau * 1e3:.2f} ps.\n"
+            f"* aggr_t: time within the period in ns, 0 in the middle of the run of {longest} '{bits[first]}'s\n"
+            f"Baggr_t aggr_t 0 V = (time*1e9+{shift:g}) - {period:g}*floor((time*1e9+{shift:g})/{period:g})\n"
+            f"* pull-up gates (ain) and pull-down gates (ainb), 0 to aggr x vdd\n"
+            f"Bain ain_g 0 V = {{aggr*vdd}}*({lines[0]}\n"
+            + "".join(f"+ {line}\n" for line in lines[1:])
+            + "+ )\n"
+            f"Bainb ainb_g 0 V = {{aggr*vdd}} - v(ain_g)\n")
+
+
+def deck_text(use_standin, aggressor=True):
+    """tb/zq.sp, with the comparator's stand-in in place if asked, and without the aggressor's
+    section when the aggressor is off (its leg, copies and gate drive would still cost time steps)."""
     text = DECK.read_text()
+    if not aggressor:
+        begin, end = text.find(AGGR_BEGIN), text.find(AGGR_END)
+        if begin < 0 or end < begin:
+            raise RunError("tb/zq.sp: the aggressor's section is not marked")
+        text = text[:begin] + text[end + len(AGGR_END):]
     if use_standin:
         text = text.replace(".include spice/tdcmp.sp", ".include tb/zq_standin.sp")
         text = text.replace(" vdd vss tdcmp\n", " vdd vss tdcmp_standin\n")
@@ -79,11 +142,14 @@ def calibrate(name, aggressor=True, rzq=None):
     corner_files()
     folder = work_dir(name)
     compile_logic(folder)
+    if aggressor:
+        (folder / AGGR_FILE).write_text(gate_drive([int(bit) for bit in prbs7(127, state=AGGR_PRBS_STATE)]))
     standin = not tdcmp_built()
     params = {"aggr": 1 if aggressor else 0}
     if rzq is not None:
         params["rzq"] = rzq
-    values, folder, cpu_s = run_deck("tb/zq.sp", name, params=params, minutes=MINUTES, text=deck_text(standin))
+    values, folder, cpu_s = run_deck("tb/zq.sp", name, params=params, minutes=MINUTES,
+                                     text=deck_text(standin, aggressor))
     for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail", "zq_timeout", "t_end"):
         if key not in values:
             raise RunError(f"{folder}/run.log: the deck printed no {key}")
@@ -99,11 +165,10 @@ def calibrate(name, aggressor=True, rzq=None):
                            [pick(f"pu{k}") for k in range(6)], vdd)
         open_us = None
         if values["zq_open"]:
-            flag = pick("zq_open_a")
-            raised = time[flag > vdd / 2]
-            if raised.size == 0:
-                raise RunError(f"{folder}: zq_open was printed but the flag never rose in the trace")
-            open_us = (raised[0] - values["t_en"]) * 1e6
+            # measured in the deck: the flag rises with done, after the trace's last 1 ns sample
+            if "open_us" not in values:
+                raise RunError(f"{folder}/run.log: zq_open was printed but no open_us")
+            open_us = values["open_us"]
     except (WaveError, MeasureError, KeyError) as error:
         raise RunError(f"{folder}: the trace does not read: {error}") from None
     result = {
@@ -113,7 +178,8 @@ def calibrate(name, aggressor=True, rzq=None):
         "cpu_s": cpu_s, "standin": standin, "trace": trace,
     }
     # the steps for tb/plot_zq.py: a header of figures, then 'step pd pu' a line
-    header = " ".join(f"{key}={result[key]:.4g}" for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail"))
+    header = " ".join(f"{key}={result[key]:.4g}" for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail",
+                                                          "open_us", "vddq_bounce_mv") if result[key] is not None)
     (folder / "zq_steps.txt").write_text(f"# {header} standin={int(standin)}\n" + "".join(f"{s} {pd} {pu}\n" for s, pd, pu in trace))
     return result
 

@@ -2,10 +2,11 @@ zq: ZQ calibration closed on the transistor comparator, replicas and input selec
 * The logic (rtl/zq_top.sv: zq_fsm and zq_cnt) runs in Icarus through d_cosim; tb/zq.py compiles it to
 * zq_top.vvp in the run's folder. Its outputs reach the analog through the logic's output cells (lbuf);
 * the replicas' and selects' own input inverters follow. The run stops when the logic raises done.
-* Parameters: rzq from the corner (tb/zq.py sets 1 G for an open pin), aggr = 1 switches the aggressor,
+* Parameters: rzq from the corner (tb/zq.py sets 1 G for an open pin), aggr = 1 switches the aggressor
+* (with aggr = 0 tb/zq.py also leaves the aggressor's section out: no leg, no gate drive, no copies),
 * t_en the enable time.
 .param aggr=1
-.param t_en=30n
+.param t_en=10n
 .csparam vdd_c = {vdd}
 .csparam t_en_c = {t_en}
 
@@ -27,47 +28,43 @@ Xrep pd0 pd1 pd2 pd3 pd4 pd5 pu0 pu1 pu2 pu3 pu4 pu5 zq mid vdd vss vddq vssq zq
 Xmux zq mid selmid r1 r2 r3 rlo rhi vinp vinn vdd vss zq_mux
 Xcmp vinp vinn chop stepclk cmprstb outp clk_cn vdd vss tdcmp
 
+* ---- aggressor: begin (tb/zq.py cuts from here to 'aggressor: end' when aggr = 0) ----
 * ---- 15 aggressor drivers in phase on a PRBS7 at 8 Gb/s, each into 40 ohm at its far end ----
 * One transistor leg of the driver (drv_leg, 240 ohm at code 22 = 010110 on both sides) switches into its
-* share of the load, 240 ohm and 200 fF / 6; the package sees its VDDQ and VSSQ currents 90 times (15
-* drivers x 6 legs): the leg's own and 89 copies from current-controlled sources, bench only.
+* share of the load, 240 ohm to the board and 200 fF / 6 of pad; the package sees its VDDQ and VSSQ
+* currents 90 times (15 drivers x 6 legs): the leg's own and 89 copies from current-controlled sources,
+* bench only. Everything that the leg and its load return to the die's VSSQ passes Vss_agg, so the
+* copies stand for 89 whole legs with their loads: what leaves VDDQ through them reaches VSSQ or the
+* board exactly as through 89 more legs. (The pad capacitance once sat on the die's VSSQ outside the
+* copied branch: the copies then sent 89 times its charging current to the board instead of VSSQ, the
+* copied loop was no longer a passive circuit, and while the pull-up was on the die's rails oscillated
+* against the board near 115 GHz (VDDQ -0.4 to 1.5 V), which held the time step near 0.2 ps and cost
+* 12 to 16 CPU-s per simulated ns; hand runs of 5 and 20 ns at tt, ngspice rusage.)
 * (A drv instance with m=15 is not used: ngspice passes no subcircuit m to the kit's FinFETs, which run
-* as compiled models, so it would be one driver; and the pre-driver's devices alone cost about 7 CPU
-* seconds per ns of this run. See the report of this bench.)
+* as compiled models, so it would be one driver. drv_leg with mult=90 and its loads scaled gave the same
+* VDDQ - VSSQ bounce, 37.8 mV pk-pk, with 1.8 times the Newton iterations: hand runs of 20 ns at tt.)
 Vsq_agg vddq avq 0
 Vss_agg avs vssq 0
 Xagg vss ain ain vss ain vss ain vss ainb ainb vss ainb vss ainb apad avq avs drv_leg
 Raload apad 0 240
-Caload apad vssq {200f/6*cfac}
+Caload apad avs {200f/6*cfac}
 * the other 89 legs' supply currents: drawn from the die's VDDQ, returned into its VSSQ
 Fagg_q vddq 0 Vsq_agg {aggr*89}
 Fagg_s 0 vssq Vss_agg {aggr*89}
-* PRBS7 (x^7 + x^6 + 1) at 8 Gb/s: bench-only digital source
-aosc8 gnd_c clk8 osc8
-.model osc8 d_osc cntl_array=[-1 1] freq_array=[8e9 8e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
-Vgnd_c gnd_c 0 0
-ap1 p7x6 clk8 NULL NULL p1 NULL dff_one
-ap2 p1 clk8 NULL NULL p2 NULL dff_zero
-ap3 p2 clk8 NULL NULL p3 NULL dff_zero
-ap4 p3 clk8 NULL NULL p4 NULL dff_zero
-ap5 p4 clk8 NULL NULL p5 NULL dff_zero
-ap6 p5 clk8 NULL NULL p6 NULL dff_zero
-ap7 p6 clk8 NULL NULL p7 NULL dff_zero
-axor [p6 p7] p7x6 xor1
-.model dff_one d_dff ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
-.model dff_zero d_dff ic=0 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
-.model xor1 d_xor rise_delay=1e-12 fall_delay=1e-12
-adat [p7] [ain_s] dac_vdd
-ainv_agg p7 p7b dinv_agg
-.model dinv_agg d_inverter rise_delay=1e-12 fall_delay=1e-12
-adatb [p7b] [ainb_s] dac_vdd
-* the leg's gates from the pre-driver's place: 100 ohm, 20 ps 20-80 %; held off (both low) when aggr = 0
-Eain ain_g 0 ain_s 0 {aggr}
-Eainb ainb_g 0 ainb_s 0 {aggr}
+* The leg's gates from the pre-driver's place: PRBS7 (x^7 + x^6 + 1) at 8 Gb/s, edges of 20 ps 20-80 %
+* (a pre-driver's) shaped 0.5 (1 + tanh), through 100 ohm; the pull-down gates are the complement.
+* tb/zq.py writes the two sources into the run's folder (zq_aggr.sp, see gate_drive there): a smooth
+* behavioural source, bench only, with no breakpoints. Against the PRBS7 from XSPICE flip-flops into
+* 33 ps linear ramps, over the same 20 ns at tt (logic idle, hand runs): 24502 Newton iterations against
+* 32534, VDDQ - VSSQ 37.8 against 39.3 mV pk-pk. A PWL source with the linear ramps took 45182.
+.include zq_aggr.sp
 Rain ain_g ain 100
 Rainb ainb_g ainb 100
+* ---- aggressor: end ----
 
 * ---- the logic: Icarus through d_cosim ----
+* the digital sources' control input (a d_osc's frequency control, held at 0 V)
+Vgnd_c gnd_c 0 0
 * word clock 500 MHz; reset released at 5 ns; enable at t_en
 aosc5 gnd_c wclk osc5
 .model osc5 d_osc cntl_array=[-1 1] freq_array=[500e6 500e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
@@ -104,13 +101,29 @@ Cw_ab ab vss {0.15f*wire_x}
 Cw_y y vss {0.15f*wire_x}
 .ends lbuf
 
-* at most 2 ps a step: with larger steps the kit's FinFET model (its gate tunnelling current) stops
-* ngspice's Newton iterations at a node resting near a rail ("timestep too small")
-.tran 1n 2.3u 0 2p
+* Power-up state of the comparator's decision latch: tdc_pd's NOR latch (outp/outn) has no reset and
+* keeps the last decision, so the operating point finds it at its metastable point (0.35 V on both
+* sides), and the transient then left it there to grow as an alternating error under the trapezoidal
+* rule. A latch powers up on one side: outp = 0 is held for the operating point and released at t = 0.
+.ic v(outp)=0
+* Time step: at most 20 ps, the rest set by the truncation-error control with the charge tolerance
+* scaled to this kit: ngspice's default chgtol (1e-14 C) is a hundred times the charge of a local node
+* here (0.15 fF x 0.7 V = 1e-16 C), which leaves the error control blind to the small nodes: with the
+* default, this deck at tt with the aggressor on stopped at 71 ns, the first comparison ("Timestep too
+* small ... cause unrecorded", hand run). chgtol = 1e-16 is a tighter tolerance, not a looser one.
+* The 20 ps largest step against 2 ps, both with chgtol = 1e-16, over a whole calibration at tt with the
+* aggressor on (RZQ 240, hand runs of this deck): the same 38 decisions and the same codes step for step,
+* CLK_CN within 1.2 ps (clk to CLK_CN 0.45 to 0.56 ns), pd_code 23, pu_code 27, bounce 34.62 against
+* 34.63 mV; 680 k Newton iterations against 886 k.
+.option chgtol=1e-16
+* The longest calibration ends 1.116 us after enable, the time-out 1.2 us after it.
+.tran 1n 1.3u 0 20p
 .control
 * stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data
 stop when v(done) > 0.6
 run
+* the run's time points, Newton iterations and analysis time, for the CPU per simulated ns
+rusage traniter tranpoints accept rejected trantime
 let t_end = time[length(time)-1]
 let half = vdd_c/2
 meas tran t_done when v(done)=half rise=1
@@ -135,11 +148,18 @@ echo "zq_short = $&zq_short"
 echo "zq_rail = $&zq_rail"
 echo "zq_timeout = $&zq_timeout"
 echo "vddq_bounce_mv = $&vddq_bounce_mv"
+* enable to the open flag, measured only when the flag is up: zq_fsm raises it with done, on the same clock,
+* so its half-way crossing is in the data (the 1 ns trace below stops short of it)
+if zq_open
+  meas tran t_open when v(zq_open_a)=half rise=1
+  let open_us = (t_open - t_en_c)*1e6
+  echo "open_us = $&open_us"
+end
 * the per-step trace for tb/zq.py: the comparator's clock and the live codes on a 1 ns grid
-linearize v(stepclk_q) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5) v(zq_open_a)
+linearize v(stepclk_q) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5)
 set wr_singlescale
 set wr_vecnames
-wrdata zq_trace.txt v(stepclk_q) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5) v(zq_open_a)
+wrdata zq_trace.txt v(stepclk_q) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5)
 echo "deck_done = 1"
 .endc
 .end

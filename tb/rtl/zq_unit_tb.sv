@@ -8,7 +8,8 @@
 // PU replica equals the PD replica (mid is above VDDQ/2 beyond it). The model has an input offset
 // off_lsb, whose sign the chop swaps, a seeded uniform bounce of +-noise_lsb on every decision, a
 // decision time t_dec after the step clock's rising edge, and CLK_CN 1 ns after the decision,
-// falling on the next step edge as tdc_clkgen does.
+// falling on the next step edge as tdc_clkgen does. One ZQ step is STEP_US (12 ns); enable is
+// followed by PRE_US (reset 1 + VREF settle 4 steps) before the first comparison.
 
 `timescale 1ns / 1ps
 
@@ -27,7 +28,9 @@ module zq_unit_tb;
   // ---- comparator model ----
   typedef enum {NORMAL, RZQ_OPEN, ZQ_SHORT, PD_LOW_RAIL, MUTE} mode_t;
   mode_t mode = NORMAL;
-  real   thr_pd = 24.3, thr_pu = 30.3, off_lsb = 0.0, noise_lsb = 0.0, t_dec = 8.0;
+  real   thr_pd = 24.3, thr_pu = 30.3, off_lsb = 0.0, noise_lsb = 0.0, t_dec = 1.0;
+  localparam real STEP_US = 0.012;  // one ZQ step
+  localparam real PRE_US = 5 * STEP_US;  // reset and VREF settle steps
   int    seed = 1;
 
   // 'above' of the comparator's selected inputs, before the chop swaps them, in LSB.
@@ -161,8 +164,8 @@ module zq_unit_tb;
     // steps: 7 + 12 = 19. PU: 31..40 up (10 steps), 41 reverses: 10 + 12 = 22. 41 in all.
     check(steps == 41 || steps == 42, $sformatf("known answer: %0d step clocks, want 41 (+1 in flight)", steps));
     check(n_decisions == 41, $sformatf("known answer: %0d decisions, want 41", n_decisions));
-    check(cal_us() > 0.06 + 0.02 * 40 && cal_us() < 0.06 + 0.02 * 41 + 0.01,
-          $sformatf("known answer: cal %0.3f us, want 0.86..0.89", cal_us()));
+    check(cal_us() > PRE_US + STEP_US * 40 && cal_us() < PRE_US + STEP_US * 41 + 0.01,
+          $sformatf("known answer: cal %0.3f us, want 0.540..0.562", cal_us()));
     check(dr1_errors == 0 && dr1_checked == 39,
           $sformatf("DR-1: %0d of %0d code moves not from the same step's decision", dr1_errors, dr1_checked));
 
@@ -172,25 +175,27 @@ module zq_unit_tb;
     check(pd_code == 41 && pu_code == 25, $sformatf("swapped thresholds: pd %0d pu %0d, want 41 25", pd_code, pu_code));
 
     // 3. Every threshold n + 0.5 (n = 0..62), ideal comparator: the final code is n or n + 1, and the
-    //    worst case of 91 steps stays within 2 us.
+    //    worst case of 93 steps stays within 1.13 us.
     worst_err_x100 = 0;
     for (n_thr = 0; n_thr < 63; n_thr++) begin
       thr_pd = n_thr + 0.5; thr_pu = 62.5 - n_thr;
       calibrate();
-      if (pd_code != n_thr + 1 || pu_code != 63 - n_thr || cal_us() > 1.9 || t_done < 0) begin
+      if (pd_code != n_thr + 1 || pu_code != 63 - n_thr || cal_us() > 1.13 || t_done < 0) begin
         check(1'b0, $sformatf("threshold %0d.5: pd %0d pu %0d (want %0d %0d) in %0.3f us", n_thr, pd_code, pu_code,
                               n_thr + 1, 63 - n_thr, cal_us()));
       end
     end
     check(1'b1, "63 thresholds swept");
 
-    // 4. Worst case time: thresholds 62.5 for both loops: 3 + 2 x (32 + 12) = 91 steps.
+    // 4. Worst case time: thresholds 62.5 for both loops: 5 + 2 x (32 + 12) = 93 steps.
     thr_pd = 62.5; thr_pu = 62.5;
     calibrate();
     check(pd_code == 63 && pu_code == 63 && !zq_rail, $sformatf("worst case: pd %0d pu %0d", pd_code, pu_code));
     check(n_decisions == 88, $sformatf("worst case: %0d decisions, want 88", n_decisions));
-    // Enable + 3 steps + 87 steps + the 88th decision (9 ns) + two synchronising clocks.
-    check(cal_us() < 1.83 && cal_us() > 1.81, $sformatf("worst case: cal %0.3f us, want 1.81..1.83", cal_us()));
+    // Enable + 5 steps + 87 steps + the 88th decision and CLK_CN (2 ns) + the toggle through two
+    // synchronising flops and the staging clock (about 10 ns).
+    check(cal_us() < PRE_US + 87 * STEP_US + 0.015 && cal_us() > PRE_US + 87 * STEP_US,
+          $sformatf("worst case: cal %0.3f us, want 1.104..1.119", cal_us()));
 
     // 5. Offset of 1.5 LSB, both signs: the codes stay within 1 LSB of the ideal comparator's
     //    (31 and 34). Thresholds alone would move by 1.5 LSB and the codes by 2. The chopped half
@@ -237,7 +242,7 @@ module zq_unit_tb;
     calibrate();
     check(zq_open && !zq_short && !zq_rail && !zq_timeout, "RZQ open: only zq_open");
     check(pd_code == kept_pd && pu_code == kept_pu, "RZQ open: previous codes kept");
-    // 3 + 31 (31 -> 0) + 4 outward + 1 check = 39 steps.
+    // 5 + 31 (31 -> 0) + 4 outward + 1 check = 41 steps.
     check(n_decisions == 36 && cal_us() < 1.0, $sformatf("RZQ open: %0d decisions (want 36), %0.3f us", n_decisions, cal_us()));
 
     // 8. ZQ shorted to VDDQ: the PD code runs to 63, check against 3 VDDQ/4: short, codes kept.
@@ -263,26 +268,27 @@ module zq_unit_tb;
     check(zq_rail && !zq_open && !zq_short && pd_code == 25 && pu_code == 63,
           $sformatf("PU rail: rail %b pd %0d pu %0d", zq_rail, pd_code, pu_code));
 
-    // 11. A slow decision, 16 ns after the step edge: the same known answer.
-    t_dec = 16.0; thr_pu = 40.6;
+    // 11. A slow decision, 2.5 ns after the step edge (twice the slowest corner's 1.11 ns; CLK_CN
+    //     1 ns later, still inside the 6 ns high phase): the same known answer.
+    t_dec = 2.5; thr_pu = 40.6;
     calibrate();
     check(pd_code == 25 && pu_code == 41, $sformatf("slow decision: pd %0d pu %0d", pd_code, pu_code));
-    t_dec = 8.0;
+    t_dec = 1.0;
 
-    // 12. No decision at all: time-out at 96 steps, previous codes kept.
+    // 12. No decision at all: time-out at 100 steps (1.2 us), previous codes kept.
     kept_pd = pd_code; kept_pu = pu_code;
     mode = MUTE;
     calibrate();
     check(zq_timeout && !zq_open && !zq_short, "no decision: zq_timeout");
     check(pd_code == kept_pd && pu_code == kept_pu, "no decision: previous codes kept");
-    check(cal_us() > 1.92 && cal_us() < 1.93, $sformatf("no decision: time-out at %0.3f us, want 1.92", cal_us()));
+    check(cal_us() > 1.20 && cal_us() < 1.21, $sformatf("no decision: time-out at %0.3f us, want 1.20", cal_us()));
     mode = NORMAL;
 
     // 13. Asynchronous reset in the middle of a calibration: everything back to reset values, known.
     fork
       calibrate();
       begin
-        #400 rst_n = 1'b0;
+        #200 rst_n = 1'b0;  // about 12 steps into the PD loop
         #3;
         check(known({step_clk, busy, done, rep_pd, pd_code}) && !busy && !step_clk && rep_pd == 6'b011111,
               "reset mid-calibration: idle, codes at 011111");

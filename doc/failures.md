@@ -193,4 +193,21 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The transistor loop did not reach done within its CPU budget** in three attempts at tt: a `drv m=15`
   aggressor cost 7 CPU-s a simulated ns (and was one driver, not fifteen, see the driver's note on `m=`);
   one leg with its supply currents copied 89 times cost 9 CPU-s a ns; with no aggressor and the
-  comparator's stand-in, no end after 44 minutes. Open: see signoff/pending.
+  comparator's stand-in, no end after 44 minutes. A fourth attempt (12 ns steps, `chgtol=1e-16` with
+  steps of up to 20 ps, the comparator's latch started on one side) ended without the aggressor but not
+  with it (44 minutes). Mended by the next note.
+- **With the aggressor on, the zq deck ran at 12 to 16 CPU-s per simulated ns and never ended.** Cause: the
+  copied leg's pad capacitance sat on the die's VSSQ outside the branch that the F sources copy 89 times, so
+  the copies sent 89 times its charging current to the board instead of VSSQ: the copied loop was no longer
+  passive, and while the pull-up was on the die's rails oscillated against the board near 115 GHz (VDDQ
+  -0.4 to 1.5 V), holding the step near 0.2 ps. Fix: the pad capacitance returns into the leg's measured
+  VSSQ terminal. The whole calibration at tt with the aggressor on now takes 26 to 28 CPU-min.
+- **A PWL gate drive for the aggressor cost 40% more Newton iterations than the XSPICE flip-flops** (cause
+  not found; measured only), and a smooth tanh-edged source 25% fewer. Fix: the gate drive is a behavioural
+  source with 20 ps tanh edges and no breakpoints, written by tb/zq.py.
+- **ngspice's default `chgtol` stopped the aggressor-on deck at its first comparison** (71 ns, "Timestep
+  too small ... cause unrecorded"). Fix: `chgtol=1e-16`, a tighter tolerance; with it, a 20 ps largest step
+  gave the same 38 decisions and codes step for step as 2 ps, and CLK_CN within 1.2 ps.
+- **`make zq RZQ=open` stopped with "zq_open was printed but the flag never rose in the trace".** Cause: the
+  flag rises with done, when the run stops, after the trace's last 1 ns sample. Fix: `open_us` measured in
+  the deck, only when the flag is up.
