@@ -19,6 +19,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from lofzq.delay import sorted_table
 from lofzq.edges import MeasureError, checked, crossings, number
 
 
@@ -31,14 +32,7 @@ class Centre(NamedTuple):
 def table(codes, delays_s):
     """Return (codes, delays) as float arrays sorted by code, checked: at least two codes, whole,
     none repeated, finite delays that rise with the code."""
-    codes, delays_s = np.asarray(codes, dtype=float), np.asarray(delays_s, dtype=float)
-    if codes.ndim != 1 or codes.shape != delays_s.shape or codes.size < 2:
-        raise MeasureError(f"need at least two codes with one delay each (codes {codes.shape}, "
-                           f"delays {delays_s.shape})")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(delays_s))):
-        raise MeasureError("codes or delays hold NaN or infinite values")
-    order = np.argsort(codes)
-    codes, delays_s = codes[order], delays_s[order]
+    codes, delays_s = sorted_table(codes, delays_s)
     if np.any(codes != np.round(codes)) or np.any(np.diff(codes) <= 0):
         raise MeasureError(f"codes must be whole and not repeated: {codes}")
     if np.any(np.diff(delays_s) <= 0):

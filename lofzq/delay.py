@@ -36,12 +36,9 @@ def delays(time, vin, vout, level, edge=+1, invert=False):
     return result[np.argsort(result[:, 0], kind="stable"), 1]
 
 
-def step_and_range(codes, delays_s):
-    """Return (max_step_s, range_s) of a delay line: with the delays sorted by code,
-    max |d(k+1) - d(k)| over the codes and d(highest code) - d(lowest code), both in seconds.
-
-    The codes must be whole and run without a gap or a repeat; at least two.
-    """
+def sorted_table(codes, delays_s):
+    """Return (codes, delays) of a delay line's table as float arrays sorted by code, checked: 1-D, of
+    one length, at least two rows, all finite."""
     codes, delays_s = np.asarray(codes, dtype=float), np.asarray(delays_s, dtype=float)
     if codes.ndim != 1 or codes.shape != delays_s.shape or codes.size < 2:
         raise MeasureError(f"need at least two codes with one delay each "
@@ -49,7 +46,16 @@ def step_and_range(codes, delays_s):
     if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(delays_s))):
         raise MeasureError("codes or delays hold NaN or infinite values")
     order = np.argsort(codes)
-    codes, delays_s = codes[order], delays_s[order]
+    return codes[order], delays_s[order]
+
+
+def step_and_range(codes, delays_s):
+    """Return (max_step_s, range_s) of a delay line: with the delays sorted by code,
+    max |d(k+1) - d(k)| over the codes and d(highest code) - d(lowest code), both in seconds.
+
+    The codes must be whole and run without a gap or a repeat; at least two.
+    """
+    codes, delays_s = sorted_table(codes, delays_s)
     if np.any(codes != np.round(codes)) or np.any(np.diff(codes) != 1):
         raise MeasureError(f"the codes are not a run of whole numbers without gaps or repeats: {codes}")
     return float(np.max(np.abs(np.diff(delays_s)))), float(delays_s[-1] - delays_s[0])

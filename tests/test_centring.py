@@ -15,28 +15,19 @@ def line(codes, insertion_ps, step_ps):
     return codes, (insertion_ps + step_ps * codes) * PS
 
 
-def test_full_table_centres_on_half_a_ui():
+@pytest.mark.parametrize("codes, insertion_ps, step_ps, code, late, delay_ps", [
     # 25 ps + 3 ps/code: 62.5 ps at code 12.5 -> 13 (rounded half up), 64 ps there
-    codes, d = line(range(64), 25, 3)
-    got = choose_code(codes, d, UI / 2, UI)
-    assert (got.code, got.bits_late) == (13, 0)
-    assert got.delay_s == pytest.approx(64 * PS, rel=1e-9)
-
-
-def test_coarse_table_is_interpolated():
+    (range(64), 25, 3, 13, 0, 64),
     # measured every 9 codes of a 40 ps + 2 ps/code line: 62.5 ps at code 11.25 -> 11
-    codes, d = line([0, 9, 18, 27, 36, 45, 54, 63], 40, 2)
-    got = choose_code(codes, d, UI / 2, UI)
-    assert (got.code, got.bits_late) == (11, 0)
-    assert got.delay_s == pytest.approx(62 * PS, rel=1e-9)
-
-
-def test_insertion_past_half_a_ui_lands_one_bit_late():
+    ([0, 9, 18, 27, 36, 45, 54, 63], 40, 2, 11, 0, 62),
     # 80 ps at code 0: 62.5 ps is out of reach, 187.5 ps is at code 35.83 -> 36, one bit late
-    codes, d = line(range(64), 80, 3)
-    got = choose_code(codes, d, UI / 2, UI)
-    assert (got.code, got.bits_late) == (36, 1)
-    assert got.delay_s == pytest.approx(188 * PS, rel=1e-9)
+    (range(64), 80, 3, 36, 1, 188),
+], ids=["full table, half a UI", "coarse table interpolated", "insertion past half a UI, one bit late"])
+def test_known_tables(codes, insertion_ps, step_ps, code, late, delay_ps):
+    table_codes, d = line(codes, insertion_ps, step_ps)
+    got = choose_code(table_codes, d, UI / 2, UI)
+    assert (got.code, got.bits_late) == (code, late)
+    assert got.delay_s == pytest.approx(delay_ps * PS, rel=1e-9)
 
 
 def test_order_of_the_rows_does_not_matter():
