@@ -32,22 +32,49 @@ taken as ideal.
 
 ## Results
 
-Every figure below is from the schematic (transistor blocks with estimated wire loads, no layout) and
-names the run that made it; none is from a model yet. `signoff/pending` lists every row not yet met,
-with its reason.
+Every figure below is from the schematic (transistor blocks with estimated wire loads, no layout; no
+figure is from a model yet) and names the run that made it. **CI** is `.ci/run` on a clean clone of
+commit 12d8659 (8 cores, `signoff run signoff/lofzq.toml`, five locked corners). `signoff/pending`
+lists every row not yet met, with its reason.
 
-| row (limit) | figure | corner | run |
-|---|---|---|---|
-| DQS delay step (at most 8 ps) | 4.13 ps | tt | `make delay CORNER=tt` |
-| DQS delay range (at least 125 ps) | 224.9 ps | tt | `make delay CORNER=tt` |
-| driver leg span G(63)/G(0), pull-up / pull-down (plan: at least 3.0 / 2.5) | 3.25 / 3.25 | tt | `make zqmodel CORNER=tt` |
-| comparator decision at 1 mV (plan: at most 10 ns) | 0.61 ns | tt | `make zqmodel CORNER=tt` |
+| row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
+|---|---|---|---|---|---|---|
+| DQS delay step (at most 8 ps) | 4.13 | 6.77 | 6.33 | 2.65 | 6.65 | CI, bench `delay` |
+| DQS delay range (at least 125 ps) | 224.9 | 361.1 | 338.5 | 142.2 | 324.6 | CI, bench `delay` |
+| delay line DCD, worst code (plan: at most 3 ps) | 1.22 | 1.46 | 1.20 | 0.83 | 1.98 | CI, bench `delay` |
+| comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.64 | 2.67 | 2.96 | 3.61 | CI, bench `offset` |
+| comparator decision at 1 mV (plan: at most 10 ns) | 0.61 | 0.73 | 1.11 | 0.41 | 0.76 | CI, bench `zqmodel` |
+| leg span G(63)/G(0), PU / PD (plan: at least 3.0 / 2.5) | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | CI, bench `zqmodel` |
+| leg code at 240 ohm, PU / PD (0 to 63) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI, bench `zqmodel` |
+| serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI, bench `blocks` |
+| ZQ calibration on the transistor loop, 15 aggressors (at most 2 us) | 0.513 us (PD 23, PU 27) | | | | | the zq bench at tt (`signoff sim signoff/lofzq.toml zq --corner tt`, as `make zq RZQ=240` runs it) on the tree of commit dfa2618 |
+| RZQ open: zq_open raised after enable | 0.489 us | | | | | the same with `ZQ_RZQ=open` (`make zq RZQ=open`) |
 
-The lane's figures (bits, errors, eye, energy) and the transistor ZQ loop's are not yet available: no
-run of either has ended within its CPU limit (see `doc/failures.md` and `signoff/pending`). Until the
+The lane (bench `lane`: PRBS7 written through the transistor write path, channel and package with the
+two neighbours and 13 more aggressors switching, read back after a turnaround; 272 bits in three runs of
+one deck) has no figures yet: in the CI run none of its runs ended within the bench's 90-minute limit at
+any corner. Fifteen lane decks and the other benches shared 8 cores, so each deck ran on about 0.4 of a
+core and reached about 40 CPU-min without ending, the 10.7 ns code-update deck included; the eye and
+read decks are twice as long (`doc/failures.md`). Its rows stand in `signoff/pending`. Until the
 real-number model and the logic exist, the lane's driver codes are those nearest to 240 ohm a leg in
 `drv_leg`'s one-leg sweep, run at the lane's corner in the same run, and its delay codes come from the
 delay paths' table measured in the same run.
+
+CPU seconds of each bench at each corner in the CI run (one ngspice thread a deck; the machine was
+loaded with every bench at once, which raises CPU seconds by a third to a half against a run alone):
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
+|---|---|---|---|---|---|
+| `blocks` | 199 | 197 | 208 | 200 | 200 |
+| `delay` | 64 | 64 | 71 | 69 | 65 |
+| `zqmodel` | 37 | 33 | 36 | 33 | 34 |
+| `offset` | 89 | 101 | 113 | 64 | 105 |
+| `lane` | over 5400 s wall (stopped), about 40 CPU-min a deck | the same | the same | the same | the same |
+
+In the CI run the `zq` bench still had the earlier deck and stopped at its 45-minute limit; the deck
+of commit dfa2618 ends. The transistor `zq` loop took 1660 CPU-s at tt with the 15 aggressors (1553 CPU-s on a lighter load),
+about 3 CPU-s a simulated ns. The ZQ codes against comparator steps, from those two runs:
+`doc/img/zq_codes.png`.
 
 ## Tools the project needs
 
@@ -74,7 +101,8 @@ delay paths' table measured in the same run.
 | `make signoff` | the whole sign-off run, as CI does |
 | `make ssn AGGR=15`, `make wireload X=2`, `make datasheet` | not built yet (they say so and fail) |
 
-`.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
+`.ci/run`'s wall time on 8 cores, on a clean clone of commit 12d8659: 5486 s (the lane's 90-minute
+limit sets it; the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
 `build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.
 

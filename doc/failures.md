@@ -83,6 +83,13 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   four other runs). Fix: the same deck played three times in parallel, each run with a sequence of its own
   (the code update between two bursts; the 128-bit eye burst; a burst, the turnaround and the read), the
   longest 22 ns.
+- **Split in three, the lane still did not end within its 90-minute limit in CI.** With every bench of
+  the five corners started at once, fifteen lane decks and the other benches shared 8 cores: each deck
+  ran on about 0.4 of a core and had about 40 CPU-min when the limit came, and none had ended, not even
+  the 10.7 ns code-update deck (CI on commit 12d8659, 5486 s in all). By the profiles above the three
+  decks need roughly 100 CPU-min or more a corner on a loaded machine, against the plan's 12. Open: the lane's rows stay in
+  `signoff/pending`; the deck has to shrink (the aggressors' pre-drivers are 28% of its 3687 FinFETs) or
+  its runs shorten before the lane can close in CI.
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
