@@ -83,6 +83,8 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   four other runs). Fix: the same deck played three times in parallel, each run with a sequence of its own
   (the code update between two bursts; the 128-bit eye burst; a burst, the turnaround and the read), the
   longest 22 ns.
+- **Split in three at 1.5 ps steps, the lane's runs at tt had not ended after 67 CPU-min each** (run beside
+  five to eight other runs; stopped). Fix tried next: 2.5 ps steps and only the read vectors saved.
 - **Split in three, the lane still did not end within its 90-minute limit in CI.** With every bench of
   the five corners started at once, fifteen lane decks and the other benches shared 8 cores: each deck
   ran on about 0.4 of a core and had about 40 CPU-min when the limit came, and none had ended, not even
