@@ -156,7 +156,7 @@ def code_nodes(code, high="vdd_d", low="vss_d"):
 class Plan:
     """The run's timeline, patterns and source files (times in s).
 
-    codes: {'pu', 'pd'} the driver codes of burst 3 and the read's ODT; {'wdqs', 'wdqs_late',
+    codes: {'pu', 'pd'} the driver codes of the bursts marked 'zq' and of the read's ODT; {'wdqs', 'wdqs_late',
     'wdqs_delay'} the write-DQS delay code, the bits by which its line makes DQS late (its pattern is
     sent that many bits early) and the line's delay (s) at that code; {'rdqs'} the read-DQS delay code.
     """
@@ -437,7 +437,7 @@ def run_zq():
         pu, pd = env_number("LANE_PU_CODE", 25), env_number("LANE_PD_CODE", 22)
         return {"pu": pu, "pd": pd, "zq_fixed": 1}, 0.0
     if mode != "loop":
-        raise RunError(f"LANE_ZQ={mode!r}: give 'loop' (the transistor ZQ loop) or 'fixed'")
+        raise RunError(f"LANE_ZQ={mode!r}: give 'sweep' (drv_leg's sweep), 'loop' (the transistor ZQ loop) or 'fixed'")
     sys.path.insert(0, str(ROOT / "tb"))
     from zq import calibrate  # noqa: E402  (tb/zq.py: the bench `zq`'s loop, without its aggressors here)
     result = calibrate("zq", aggressor=False)
