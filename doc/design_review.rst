@@ -104,11 +104,13 @@ First review (DR-1 to DR-11)
      - Latching new codes while data flows changed six bits at once at mid code (011111 to 100000): a late
        MSB passes through 000000 (72 ohm) and drops the far-end high to 179 mV; ODT glitches the same way.
      - medium
-     - Codes staged; each lane loads all six bits on one 1 GHz edge only while its output enable and ODT
-       are off.
-     - Bench ``blocks`` (tb/blocks/predrv.sp): a load request while oe or odt is high changes nothing,
-       and a load while idle changes all twelve bits on one edge; lane: the update 31 to 32 between
-       bursts 1 and 2. The model's assertion is not built yet.
+     - Codes staged; all twelve bits load on one 1 GHz edge only while the output enables and ODT are
+       off. Since the change C-1 below, one register per byte (``codereg``) does this for all 18 drivers,
+       waiting until every oe and odt of the byte is off.
+     - Bench ``blocks`` (tb/blocks/predrv.sp, codereg with a driver and the rest of the byte's code
+       load): a load request while oe, odt, oe_dqs or odt_dqs is high changes nothing, and a load while
+       idle changes all twelve bits on one edge; lane: the update 31 to 32 between bursts 1 and 2. The
+       model's assertion is not built yet.
    * - DR-10
      - The budget's 40 mV of bounce left out the package resonance: 0.5 nH with 2 nF peaks at 1.4 ohm at
        159 MHz; a resonant burst rings 174 mV; VDD bounce reaching the pull-up's gate had no term.
@@ -211,3 +213,35 @@ in ``signoff/pending`` through the rows it names.
      - medium
      - The read-DQS path's delay against VDD measured at every corner; the model's read margin carries it.
      - Not built yet (``blocks`` and the model's ``read_margin``).
+
+Changes after the reviews
+-------------------------
+
+Changes to the architecture made while building it, each with the cases worked through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - change and the case that asked for it
+     - severity
+     - cases worked through the change
+     - test or run that covers it
+   * - C-1
+     - The staged code registers move out of every pre-driver into one register per byte, ``codereg``,
+       whose outputs are the byte's code bus to its 18 pre-drivers. Case: the registers were 192 of the
+       pre-driver's 328 FinFETs, static between loads; the lane holds six drivers, so a third of its 3687
+       FinFETs were evaluated at every Newton iteration for nothing, and the lane did not end within its
+       CI limit.
+     - medium
+     - A lane whose oe or odt is on while another's is off: the byte's register waits until every oe and
+       odt of the byte is off (DQ and DQS), so no driver sees a code change while it drives or
+       terminates. The bus (1 mm, about 250 ohm and 150 fF as two halves from the byte's centre) must
+       settle within the cycle after a load that the logic keeps idle: 0.28 ns at tt, 0.42 ns at
+       ss_wire2. The pre-driver's data path, sizes and figures are unchanged.
+     - Bench ``blocks`` (tb/blocks/predrv.sp): the DR-9 checks plus loads refused while oe_dqs or
+       odt_dqs alone is high, ``codereg_settle_ps`` at five corners (205 to 419 ps); pre-driver edges,
+       delay, DCD and skew within 0.04 ps of the per-lane register's at tt. Lane: one ``codereg`` for its
+       six drivers (2635 FinFETs in all).
+

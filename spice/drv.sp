@@ -8,10 +8,13 @@
 * (DR-11). It is a parameter and not the instance's m= because ngspice does not carry an X line's m= to
 * the OSDI (N) devices inside a subcircuit; every device and capacitor in predrv and drv_leg carries
 * m={mult} instead.
-* Decks .include spice/predrv.sp and spice/drv_leg.sp (leaf blocks, in signoff's netlist) and this file.
-.subckt drv in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss vddq vssq mult=1
-* pre-driver: staged codes, code gating, gate drive for all six legs
-Xpre in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
+* pc0..pc5, dc0..dc5: the pull-up and pull-down codes, static, from the byte's code bus (spice/codereg.sp,
+* one per byte, which loads them under DR-9 and drives all 18 pre-drivers of the byte).
+* Decks .include this file; predrv and drv_leg (and codereg, where a deck loads codes) are leaf blocks
+* in signoff's netlist.
+.subckt drv in oe odt pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 pad vdd vss vddq vssq mult=1
+* pre-driver: code gating, gate drive for all six legs
+Xpre in oe odt pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5
 + gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd vss predrv mult={mult}
 * six 240 ohm legs in parallel: 240 / 6 = 40 ohm
 Xleg gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 pad vddq vssq drv_leg mult={6*mult}

@@ -1,15 +1,10 @@
-* predrv: pre-driver of the 40 ohm driver: staged code registers, code gating, and gate drive to VDD for
-* the six legs in parallel (each output drives the same gate line of all six legs).
+* predrv: pre-driver of the 40 ohm driver: code gating and gate drive to VDD for the six legs in parallel
+* (each output drives the same gate line of all six legs).
 *
-* Code registers (DR-9). Per bit, a staging latch and an active latch, both static (clocked feedback):
-*   staging latch transparent while  gs = ld & !ck      (captures pu/pd while ld is high and ck low)
-*   active latch transparent while   ga = ck & en_l     (copies the staging latch while ck is high)
-*   en_l = ld & !oe & !odt, latched while ck is low (a clock-gate latch), so ga cannot glitch.
-* Together they are a master-slave register that loads on one rising edge of ck, and only when ld was
-* high with oe and odt low at that edge; the staging latches are shut while ck is high, so all twelve
-* bits change together. While ld is low no clock reaches the latches.
-* The logic keeps oe and odt low for the ck cycle that follows a load (the new code settles ~50 ps
-* after the edge).
+* Codes: pc0..pc5 (pull-up) and dc0..dc5 (pull-down) are static inputs, the byte's code bus from its one
+* code register (spice/codereg.sp, which loads them under DR-9 while every driver of the byte is idle).
+* Each code input is one NAND2 input of its line's gate driver (1 to 8 fins each side); the bus's wire,
+* the local stubs to these inputs included, is estimated in codereg.sp.
 *
 * Code gating and gate drive (from VDD):
 *   gpu_k = in & oe & pc_k  (gpu6 = in & oe)      gpd_k = ((!in & oe) | odt) & dc_k  (gpd6 = (!in & oe) | odt)
@@ -29,76 +24,15 @@
 * 110 C, doubled wire); everything else is low-Vt. The PD chain carries about twice the PU chain's load
 * and is sized about twice as wide.
 * mult (default 1): this many pre-drivers in parallel; every device and capacitor carries m={mult}.
-.subckt predrv in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd vss mult=1
+.subckt predrv in oe odt pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd vss mult=1
 
-* ---- control: inverted enables and register clocks ----
-* oe, odt, ld, ck inverters: each drives a few gates (1 fin)
+* ---- control: inverted enables ----
+* oe, odt inverters, 1 fin: oeb drives 26 fins of the two enables' OAI21 gates, odtb 16; they switch with
+* oe and odt, never with the data, so a slow edge here costs no data timing
 Noeb_n oeb oe vss vss nmos_lvt l=20n nfin=1 m={mult}
 Noeb_p oeb oe vdd vdd pmos_lvt l=20n nfin=1 m={mult}
 Nodtb_n odtb odt vss vss nmos_lvt l=20n nfin=1 m={mult}
 Nodtb_p odtb odt vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-Nldb_n ldb ld vss vss nmos_lvt l=20n nfin=1 m={mult}
-Nldb_p ldb ld vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=1 m={mult}
-Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-* en = NOR3(ldb, oe, odt) = ld & !oe & !odt: static-path gate, minimum size
-Nen_n1 en ldb vss vss nmos_lvt l=20n nfin=1 m={mult}
-Nen_n2 en oe vss vss nmos_lvt l=20n nfin=1 m={mult}
-Nen_n3 en odt vss vss nmos_lvt l=20n nfin=1 m={mult}
-Nen_p1 enp1 ldb vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-Nen_p2 enp2 oe enp1 vdd pmos_lvt l=20n nfin=1 m={mult}
-Nen_p3 en odt enp2 vdd pmos_lvt l=20n nfin=1 m={mult}
-* en latch, transparent while ck is low: transmission gate and clocked-feedback keeper, minimum size
-Nel_tn en ckb enx vss nmos_lvt l=20n nfin=1 m={mult}
-Nel_tp en ck enx vdd pmos_lvt l=20n nfin=1 m={mult}
-Nel_in enlb enx vss vss nmos_lvt l=20n nfin=1 m={mult}
-Nel_ip enlb enx vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-Nel_fp1 elfp enlb vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-Nel_fp2 enx ckb elfp vdd pmos_lvt l=20n nfin=1 m={mult}
-Nel_fn2 enx ck elfn vss nmos_lvt l=20n nfin=1 m={mult}
-Nel_fn1 elfn enlb vss vss nmos_lvt l=20n nfin=1 m={mult}
-* ga = NOR2(ckb, enlb) = ck & en_l, and gab: each drives 24 fins of the 12 active latches' clocks: 2 n, 3 p fins
-Nga_n1 ga ckb vss vss nmos_lvt l=20n nfin=2 m={mult}
-Nga_n2 ga enlb vss vss nmos_lvt l=20n nfin=2 m={mult}
-Nga_p1 gap enlb vdd vdd pmos_lvt l=20n nfin=3 m={mult}
-Nga_p2 ga ckb gap vdd pmos_lvt l=20n nfin=3 m={mult}
-Ngab_n gab ga vss vss nmos_lvt l=20n nfin=2 m={mult}
-Ngab_p gab ga vdd vdd pmos_lvt l=20n nfin=2 m={mult}
-* gs = NOR2(ck, ldb) = ld & !ck, and gsb: each drives 24 fins of the 12 staging latches' clocks, sized as ga
-Ngs_n1 gs ck vss vss nmos_lvt l=20n nfin=2 m={mult}
-Ngs_n2 gs ldb vss vss nmos_lvt l=20n nfin=2 m={mult}
-Ngs_p1 gsp ldb vdd vdd pmos_lvt l=20n nfin=3 m={mult}
-Ngs_p2 gs ck gsp vdd pmos_lvt l=20n nfin=3 m={mult}
-Ngsb_n gsb gs vss vss nmos_lvt l=20n nfin=2 m={mult}
-Ngsb_p gsb gs vdd vdd pmos_lvt l=20n nfin=2 m={mult}
-
-* ---- code registers: staging latch (s) then active latch (a), per bit ----
-* each latch: transmission gate, inverter, clocked-feedback keeper; minimum size (they switch only on a load)
-Xsu0 pu0 gs gsb su0 vdd vss predrv_latch mult={mult}
-Xsu1 pu1 gs gsb su1 vdd vss predrv_latch mult={mult}
-Xsu2 pu2 gs gsb su2 vdd vss predrv_latch mult={mult}
-Xsu3 pu3 gs gsb su3 vdd vss predrv_latch mult={mult}
-Xsu4 pu4 gs gsb su4 vdd vss predrv_latch mult={mult}
-Xsu5 pu5 gs gsb su5 vdd vss predrv_latch mult={mult}
-Xsd0 pd0 gs gsb sd0 vdd vss predrv_latch mult={mult}
-Xsd1 pd1 gs gsb sd1 vdd vss predrv_latch mult={mult}
-Xsd2 pd2 gs gsb sd2 vdd vss predrv_latch mult={mult}
-Xsd3 pd3 gs gsb sd3 vdd vss predrv_latch mult={mult}
-Xsd4 pd4 gs gsb sd4 vdd vss predrv_latch mult={mult}
-Xsd5 pd5 gs gsb sd5 vdd vss predrv_latch mult={mult}
-* staging outputs are inverted (su_k = !pu_k); the active latch inverts back: pc_k, dc_k are the codes
-Xau0 su0 ga gab pc0 vdd vss predrv_latch mult={mult}
-Xau1 su1 ga gab pc1 vdd vss predrv_latch mult={mult}
-Xau2 su2 ga gab pc2 vdd vss predrv_latch mult={mult}
-Xau3 su3 ga gab pc3 vdd vss predrv_latch mult={mult}
-Xau4 su4 ga gab pc4 vdd vss predrv_latch mult={mult}
-Xau5 su5 ga gab pc5 vdd vss predrv_latch mult={mult}
-Xad0 sd0 ga gab dc0 vdd vss predrv_latch mult={mult}
-Xad1 sd1 ga gab dc1 vdd vss predrv_latch mult={mult}
-Xad2 sd2 ga gab dc2 vdd vss predrv_latch mult={mult}
-Xad3 sd3 ga gab dc3 vdd vss predrv_latch mult={mult}
-Xad4 sd4 ga gab dc4 vdd vss predrv_latch mult={mult}
-Xad5 sd5 ga gab dc5 vdd vss predrv_latch mult={mult}
 
 * ---- data split: xb = !in; int = !xb (inverter); inb = xb through an always-on transmission gate.
 * Both branches hang on the same inverter, so their match does not depend on what drives in.
@@ -169,45 +103,6 @@ Xd6 pd_on vdd gpd6 vdd vss predrv_out nn=7 np=7 wn=23 wp=33 mult={mult}
 * ---- estimated wire load on each local net ----
 Cw_oeb oeb vss {0.15f*wire_x} m={mult}
 Cw_odtb odtb vss {0.15f*wire_x} m={mult}
-Cw_ldb ldb vss {0.15f*wire_x} m={mult}
-Cw_ckb ckb vss {0.15f*wire_x} m={mult}
-Cw_en en vss {0.15f*wire_x} m={mult}
-Cw_enp1 enp1 vss {0.15f*wire_x} m={mult}
-Cw_enp2 enp2 vss {0.15f*wire_x} m={mult}
-Cw_enx enx vss {0.15f*wire_x} m={mult}
-Cw_enlb enlb vss {0.15f*wire_x} m={mult}
-Cw_elfp elfp vss {0.15f*wire_x} m={mult}
-Cw_elfn elfn vss {0.15f*wire_x} m={mult}
-Cw_ga ga vss {0.15f*wire_x} m={mult}
-Cw_gap gap vss {0.15f*wire_x} m={mult}
-Cw_gab gab vss {0.15f*wire_x} m={mult}
-Cw_gs gs vss {0.15f*wire_x} m={mult}
-Cw_gsp gsp vss {0.15f*wire_x} m={mult}
-Cw_gsb gsb vss {0.15f*wire_x} m={mult}
-Cw_su0 su0 vss {0.15f*wire_x} m={mult}
-Cw_su1 su1 vss {0.15f*wire_x} m={mult}
-Cw_su2 su2 vss {0.15f*wire_x} m={mult}
-Cw_su3 su3 vss {0.15f*wire_x} m={mult}
-Cw_su4 su4 vss {0.15f*wire_x} m={mult}
-Cw_su5 su5 vss {0.15f*wire_x} m={mult}
-Cw_sd0 sd0 vss {0.15f*wire_x} m={mult}
-Cw_sd1 sd1 vss {0.15f*wire_x} m={mult}
-Cw_sd2 sd2 vss {0.15f*wire_x} m={mult}
-Cw_sd3 sd3 vss {0.15f*wire_x} m={mult}
-Cw_sd4 sd4 vss {0.15f*wire_x} m={mult}
-Cw_sd5 sd5 vss {0.15f*wire_x} m={mult}
-Cw_pc0 pc0 vss {0.15f*wire_x} m={mult}
-Cw_pc1 pc1 vss {0.15f*wire_x} m={mult}
-Cw_pc2 pc2 vss {0.15f*wire_x} m={mult}
-Cw_pc3 pc3 vss {0.15f*wire_x} m={mult}
-Cw_pc4 pc4 vss {0.15f*wire_x} m={mult}
-Cw_pc5 pc5 vss {0.15f*wire_x} m={mult}
-Cw_dc0 dc0 vss {0.15f*wire_x} m={mult}
-Cw_dc1 dc1 vss {0.15f*wire_x} m={mult}
-Cw_dc2 dc2 vss {0.15f*wire_x} m={mult}
-Cw_dc3 dc3 vss {0.15f*wire_x} m={mult}
-Cw_dc4 dc4 vss {0.15f*wire_x} m={mult}
-Cw_dc5 dc5 vss {0.15f*wire_x} m={mult}
 Cw_xb xb vss {0.15f*wire_x} m={mult}
 Cw_inb inb vss {0.15f*wire_x} m={mult}
 Cw_int int vss {0.15f*wire_x} m={mult}
@@ -218,27 +113,6 @@ Cw_pd_on pd_on vss {0.15f*wire_x} m={mult}
 Cw_pdn pdn vss {0.15f*wire_x} m={mult}
 Cw_pdp pdp vss {0.15f*wire_x} m={mult}
 .ends predrv
-
-* predrv_latch: static latch, transparent while g = 1 (gb = !g); q = !d. Transmission gate in, inverter,
-* and a clocked-feedback keeper that is off while the gate is open, so a write never fights the keeper.
-* Minimum fins throughout: the latch holds a code and switches only on a load.
-.subckt predrv_latch d g gb q vdd vss mult=1
-* input transmission gate, 1 fin each
-Nt_n d g x vss nmos_lvt l=20n nfin=1 m={mult}
-Nt_p d gb x vdd pmos_lvt l=20n nfin=1 m={mult}
-* output inverter, 1 fin: drives the next latch or one NAND2 input
-Ni_n q x vss vss nmos_lvt l=20n nfin=1 m={mult}
-Ni_p q x vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-* clocked-feedback keeper, 1 fin, on while g = 0
-Nf_p1 fp q vdd vdd pmos_lvt l=20n nfin=1 m={mult}
-Nf_p2 x g fp vdd pmos_lvt l=20n nfin=1 m={mult}
-Nf_n2 x gb fn vss nmos_lvt l=20n nfin=1 m={mult}
-Nf_n1 fn q vss vss nmos_lvt l=20n nfin=1 m={mult}
-* estimated wire load on each local net
-Cw_x x vss {0.15f*wire_x} m={mult}
-Cw_fp fp vss {0.15f*wire_x} m={mult}
-Cw_fn fn vss {0.15f*wire_x} m={mult}
-.ends predrv_latch
 
 * predrv_out: one gate driver, y = a & b: NAND2 (nn, np fins) then an inverter (wn, wp fins), sized per
 * line on the instance (the reasons stand beside each instance in predrv). a is the data enable (pu_on or

@@ -67,7 +67,7 @@ T2080_DRAM = 25e-12     # s, the DRAM's read driver
 RSTB_RELEASE = 0.375e-9  # s, div2's reset released between two ck0 edges (0.125 and 0.625 ns)
 
 # The lane's blocks; a level above is built from its children unless it is itself a twin.
-BLOCKS = ["clkbuf", "div2", "retime8", "ser8to4", "mux4to1", "predrv", "drv_leg", "drv", "dqs_rx",
+BLOCKS = ["clkbuf", "div2", "retime8", "ser8to4", "mux4to1", "codereg", "predrv", "drv_leg", "drv", "dqs_rx",
           "dly_cell", "dly_line", "slicer", "demux"]
 LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 
@@ -80,9 +80,9 @@ LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 #   eye:   one burst of 128 bits at the ZQ loop's codes, whose eye and energy are measured;
 #   read:  a burst at the ZQ loop's codes, the write-to-read turnaround (DR-8), and a read of READ_BITS.
 RUNS = {
-    "codes": {"writes": [(2, 2, 31), (6, 2, 32)], "read": False, "state": 0x7F},
-    "eye": {"writes": [(2, 16, "zq")], "read": False, "state": 0x2D},
-    "read": {"writes": [(2, 2, "zq")], "read": True, "state": 0x51},
+    "codes": {"writes": [(1, 2, 31), (5, 2, 32)], "read": False, "state": 0x7F},
+    "eye": {"writes": [(1, 16, "zq")], "read": False, "state": 0x2D},
+    "read": {"writes": [(1, 2, "zq")], "read": True, "state": 0x51},
 }
 EYE_RUN = "eye"
 READ_BITS = 96            # with the 176 written, 272 bits: the rows ask for 254
@@ -251,11 +251,11 @@ class Plan:
         oe_dq = self.windows([(b["t0"] - 2 * UI, b["t1"] + 2 * UI) for b in self.writes], t_end)
         oe_dqs = self.windows([(a + dly, b + dly) for a, b in self.dqs_windows], t_end)
         odt = self.windows([(self.odt_on, self.gate_close + 0.3e-9)] if self.read else [], t_end)
-        # ld: high around the first load (code 31 before burst 1) and, after bursts 1 and 2, from 1 ns
-        # before their oe falls to 1 ns after: the ck1g edge while oe is still high must not load (DR-9),
-        # the next one loads, and oe stays low for the cycle after it
+        # ld: high around the first load (the first burst's code, on the first ck1g edge) and, after each
+        # burst but the last, from 1 ns before its oe falls to 1 ns after: the ck1g edge while oe is still
+        # high must not load (DR-9), the next one loads, and oe stays low for the cycle after it
         ends = [b["t1"] + 2 * UI for b in self.writes[:-1]]
-        ld = self.windows([(self.frame(1) - 0.3e-9, self.frame(1) + 0.4e-9)]
+        ld = self.windows([(self.frame(0) - 0.3e-9, self.frame(0) + 0.4e-9)]
                           + [(e - 1.0e-9, e + 1.0e-9) for e in ends], t_end)
         gate = self.windows([(self.gate_open, self.gate_close)] if self.read else [], t_end)
         rst = (gate[0], 1 - gate[1])
@@ -466,7 +466,7 @@ def run_delays(names, include):
         code = code_nodes(c, "vdd", "0")
         groups.append(f"* write, code {c}\n"
                       f"Xw{c} win {code} wo{c} vdd 0 {names['dly_line']}\n"
-                      f"Xwd{c} wo{c} vdd 0 0 0 {pu} {pd} wpad{c} vdd 0 vddq 0 {names['drv']}\n"
+                      f"Xwd{c} wo{c} vdd 0 {pu} {pd} wpad{c} vdd 0 vddq 0 {names['drv']}\n"
                       f"Rwp{c} wpad{c} 0 40\n")
     code = code_nodes(READ_CODE, "vdd", "0")
     groups.append(f"* read, code {READ_CODE}\n"

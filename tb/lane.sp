@@ -8,8 +8,10 @@ lane: PRBS7 written through the write path, channel and package, captured by the
 *   slicer on the line's output, the odd slicer on its complement (lane_inv, below) -> two demux;
 *   aggressors: the two coupled neighbours (chan3 lines 1 and 3) from their own drivers on their own PRBS,
 *   the other 13 lanes as one drv of mult=13 on its own PRBS into their matched load, all on the package.
-* Codes: the driver codes come from the transistor ZQ loop and the delay codes from the delay paths' table,
-* both run at the corner just before this deck (tb/lane.py); they are tied off here.
+*   codes: the byte's code register (codereg) stages the logic's codes and drives every driver's code bus.
+* Codes: the driver codes come from drv_leg's sweep at the corner (tb/lane.py: run_zq) and reach codereg
+* from the bench's sources as the logic would send them; the delay codes come from the delay paths'
+* table, run at the corner just before this deck, and are tied off here.
 .include bench/chan3.sp
 .include bench/pkg.sp
 .include bench/dram.sp
@@ -57,13 +59,20 @@ Vs_dlr vdd_dlr vdd_d 0
 Xck ck0 ck1 ck2 ck3 vss_d clk4ph vhi={vdd}
 @sources@
 
+* ---- the byte's code register: one for every driver of the byte, its outputs the code bus ----
+* The codes from the logic (pu, pd) are staged and loaded on one rising edge of the byte's 1 GHz clock
+* (ck1g_b, the bench's stand-in for it) while ld is high and every oe and odt of the byte is off (DR-9).
+* Its bus reaches six drivers here, 18 pre-drivers' worth of load (the aggressor is 13 of them).
+Xcr pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 ld ck1g_b oe_dq odt_dq oe_dqs odt_dqs
++ pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 vdd_d vss_d @codereg@
+
 * ---- victim write path ----
 Xcbv ck0 ck1 ck2 ck3 vck0 vck1 vck2 vck3 vdd_cbv vss_d @clkbuf@
 Xdv vck0 vck2 rstb vck1g vck1gb vdd_dv vss_d @div2@
 Xrt w0 w1 w2 w3 w4 w5 w6 w7 vck1g r0 r1 r2 r3 r4 r5 r6 r7 vdd_rt vss_d @retime8@
 Xsr r0 r1 r2 r3 r4 r5 r6 r7 vck1g vck1gb vck0 vck1 vck2 vck3 s0 s1 s2 s3 vdd_sr vss_d @ser8to4@
 Xmx s0 s1 s2 s3 vck0 vck1 vck2 vck3 dq_in vdd_mx vss_d @mux4to1@
-Xdr dq_in oe_dq odt_dq ld vck1g pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq_pad vdd_dr vss_d vddq_dr vssq_d @drv@
+Xdr dq_in oe_dq odt_dq pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 dq_pad vdd_dr vss_d vddq_dr vssq_d @drv@
 
 * ---- write DQS path: its own clock buffer; DQS_t and DQS_c each a mux, a delay line and a driver ----
 Xcbs ck0 ck1 ck2 ck3 sck0 sck1 sck2 sck3 vdd_cbs vss_d @clkbuf@
@@ -71,14 +80,14 @@ Xmxt qt0 qt1 qt2 qt3 sck0 sck1 sck2 sck3 dqst_in vdd_mxt vss_d @mux4to1@
 Xmxc qc0 qc1 qc2 qc3 sck0 sck1 sck2 sck3 dqsc_in vdd_mxc vss_d @mux4to1@
 Xdlt dqst_in @wcode@ dqst_dl vdd_dlt vss_d @dly_line@
 Xdlc dqsc_in @wcode@ dqsc_dl vdd_dlc vss_d @dly_line@
-Xdrt dqst_dl oe_dqs odt_dqs ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqst_pad vdd_drt vss_d vddq_drt vssq_d @drv@
-Xdrc dqsc_dl oe_dqs odt_dqs ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqsc_pad vdd_drc vss_d vddq_drc vssq_d @drv@
+Xdrt dqst_dl oe_dqs odt_dqs pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 dqst_pad vdd_drt vss_d vddq_drt vssq_d @drv@
+Xdrc dqsc_dl oe_dqs odt_dqs pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 dqsc_pad vdd_drc vss_d vddq_drc vssq_d @drv@
 
 * ---- aggressors: the two neighbours, and the other 13 lanes as one driver of mult=13 ----
-Xdn1 nb1_in oe_dq odt_dq ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq1_pad vdd_d vss_d vddq_d vssq_d @drv@
-Xdn3 nb3_in oe_dq odt_dq ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dq3_pad vdd_d vss_d vddq_d vssq_d @drv@
+Xdn1 nb1_in oe_dq odt_dq pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 dq1_pad vdd_d vss_d vddq_d vssq_d @drv@
+Xdn3 nb3_in oe_dq odt_dq pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 dq3_pad vdd_d vss_d vddq_d vssq_d @drv@
 * mult=13 (drv's parameter: ngspice does not carry an X line's m= into nested subcircuits)
-Xagg agg_in oe_dq vss_d ld ck1g_b pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 agg_pad vdd_d vss_d vddq_d vssq_d @drv@ mult=13
+Xagg agg_in oe_dq vss_d pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 agg_pad vdd_d vss_d vddq_d vssq_d @drv@ mult=13
 * their matched load: 13 lines of 40 ohm terminated at the far end, and 13 pads of 200 fF
 Ragg agg_pad 0 {40/13}
 Cagg agg_pad vssq_d {13*200f*cfac}
@@ -115,6 +124,12 @@ Cl_b2 b2 vss_d 1f
 Cl_b3 b3 vss_d 1f
 Cl_bk b_ckd vss_d 1f
 
+* Current tolerance 100 pA (ngspice's default is 1 pA): with 1 pA, Newton failed to converge at every time
+* step longer than about 0.3 ps once the mult=13 aggressor's codes were loaded (each failure cut the step
+* by 8), and the run crawled at about 0.1 ps a point. With 100 pA, 2.4 ns of that aggressor alone on the
+* package took 9 CPU-s against 200, and in the deck without it the clocks and pads moved by under 60 uV
+* (doc/failures.md). Every current the lane measures is microamperes or more.
+.option abstol=1e-10
 * breakpoints of the channels' 60 T lines can fall closer together than a time step can resolve
 * ('Timestep too small' at a channel node): merge those closer than 5 fs. No KLU: with the kit's OSDI
 * devices in the deck, KLU left Newton at about 47 iterations a time point with a quarter of the points

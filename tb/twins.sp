@@ -178,19 +178,22 @@ Xo x out vdd vss tw_out r=1k tau=5p
 .ends mux4to1_twin
 
 * ---------------------------------------------------------------------------------------------------
-* Code registers shared by predrv_twin and drv_twin: pu/pd are loaded on one rising edge of ck only while
-* ld is high and oe and odt are low (DR-9), through a latch-based clock gate (no glitch on ck).
-.subckt tw_codes oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
-+ qu0 qu1 qu2 qu3 qu4 qu5 qd0 qd1 qd2 qd3 qd4 qd5 vss
-Coe oe vss 1f
-Codt odt vss 1f
+* codereg: the byte's code register (DR-9): pu/pd are loaded on one rising edge of ck only while ld is high
+* and every oe and odt of the byte (oe_dq, odt_dq, oe_dqs, odt_dqs) is low, through a latch-based clock gate
+* (no glitch on ck); the outputs drive the byte's code bus, 18 pre-drivers' code inputs and the bus wire
+* of spice/codereg.sp (150 fF).
+.subckt codereg_twin pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 ld ck oe_dq odt_dq oe_dqs odt_dqs pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 vdd vss
 Cld ld vss 1f
 Cck ck vss 1f
-Aadc [oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5]
-+ [doe dodt dld dck eu0 eu1 eu2 eu3 eu4 eu5 ed0 ed1 ed2 ed3 ed4 ed5] tw_adc
-Aoen doe oen tw_inv
-Aodn dodt odn tw_inv
-Aen [dld oen odn] en tw_and
+Coe oe_dq vss 1f
+Codt odt_dq vss 1f
+Coes oe_dqs vss 1f
+Codts odt_dqs vss 1f
+Aadc [oe_dq odt_dq oe_dqs odt_dqs ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5]
++ [doe dodt does dodts dld dck eu0 eu1 eu2 eu3 eu4 eu5 ed0 ed1 ed2 ed3 ed4 ed5] tw_adc
+Abusy [doe dodt does dodts] busy tw_or
+Aidle busy idle tw_inv
+Aen [dld idle] en tw_and
 Ackn dck dckn tw_inv
 Alat en dckn NULL NULL len NULL tw_lat
 Agck [dck len] gck tw_and
@@ -207,17 +210,72 @@ Ad3 ed3 gck NULL NULL rd3 NULL tw_ff
 Ad4 ed4 gck NULL NULL rd4 NULL tw_ff
 Ad5 ed5 gck NULL NULL rd5 NULL tw_ff
 Adac [ru0 ru1 ru2 ru3 ru4 ru5 rd0 rd1 rd2 rd3 rd4 rd5] [qu0 qu1 qu2 qu3 qu4 qu5 qd0 qd1 qd2 qd3 qd4 qd5] tw_dac
+Xu0 qu0 pc0 vdd vss tw_out r=600 tau=20p
+Xu1 qu1 pc1 vdd vss tw_out r=600 tau=20p
+Xu2 qu2 pc2 vdd vss tw_out r=600 tau=20p
+Xu3 qu3 pc3 vdd vss tw_out r=600 tau=20p
+Xu4 qu4 pc4 vdd vss tw_out r=600 tau=20p
+Xu5 qu5 pc5 vdd vss tw_out r=600 tau=20p
+Xd0 qd0 dc0 vdd vss tw_out r=600 tau=20p
+Xd1 qd1 dc1 vdd vss tw_out r=600 tau=20p
+Xd2 qd2 dc2 vdd vss tw_out r=600 tau=20p
+Xd3 qd3 dc3 vdd vss tw_out r=600 tau=20p
+Xd4 qd4 dc4 vdd vss tw_out r=600 tau=20p
+Xd5 qd5 dc5 vdd vss tw_out r=600 tau=20p
+Cbu0 pc0 vss 150f
+Cbu1 pc1 vss 150f
+Cbu2 pc2 vss 150f
+Cbu3 pc3 vss 150f
+Cbu4 pc4 vss 150f
+Cbu5 pc5 vss 150f
+Cbd0 dc0 vss 150f
+Cbd1 dc1 vss 150f
+Cbd2 dc2 vss 150f
+Cbd3 dc3 vss 150f
+Cbd4 dc4 vss 150f
+Cbd5 dc5 vss 150f
+.ends codereg_twin
+
+* ---------------------------------------------------------------------------------------------------
+* Code inputs of predrv_twin and drv_twin: each code bit read as a logic level 0..1 (q = 1 above VDD/2),
+* with the gate load of the pre-driver's NAND2 code inputs (2 to 16 fins, 0.06 fF a fin) times mult.
+.subckt tw_codes pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5
++ qu0 qu1 qu2 qu3 qu4 qu5 qd0 qd1 qd2 qd3 qd4 qd5 vdd vss mult=1
+Cu0 pc0 vss {0.12f*mult}
+Cu1 pc1 vss {0.12f*mult}
+Cu2 pc2 vss {0.12f*mult}
+Cu3 pc3 vss {0.24f*mult}
+Cu4 pc4 vss {0.36f*mult}
+Cu5 pc5 vss {0.48f*mult}
+Cd0 dc0 vss {0.12f*mult}
+Cd1 dc1 vss {0.12f*mult}
+Cd2 dc2 vss {0.24f*mult}
+Cd3 dc3 vss {0.24f*mult}
+Cd4 dc4 vss {0.48f*mult}
+Cd5 dc5 vss {0.96f*mult}
+Bu0 qu0 0 v = tw_sw(v(pc0,vss)-0.5*v(vdd,vss))
+Bu1 qu1 0 v = tw_sw(v(pc1,vss)-0.5*v(vdd,vss))
+Bu2 qu2 0 v = tw_sw(v(pc2,vss)-0.5*v(vdd,vss))
+Bu3 qu3 0 v = tw_sw(v(pc3,vss)-0.5*v(vdd,vss))
+Bu4 qu4 0 v = tw_sw(v(pc4,vss)-0.5*v(vdd,vss))
+Bu5 qu5 0 v = tw_sw(v(pc5,vss)-0.5*v(vdd,vss))
+Bd0 qd0 0 v = tw_sw(v(dc0,vss)-0.5*v(vdd,vss))
+Bd1 qd1 0 v = tw_sw(v(dc1,vss)-0.5*v(vdd,vss))
+Bd2 qd2 0 v = tw_sw(v(dc2,vss)-0.5*v(vdd,vss))
+Bd3 qd3 0 v = tw_sw(v(dc3,vss)-0.5*v(vdd,vss))
+Bd4 qd4 0 v = tw_sw(v(dc4,vss)-0.5*v(vdd,vss))
+Bd5 qd5 0 v = tw_sw(v(dc5,vss)-0.5*v(vdd,vss))
 .ends tw_codes
 
 * ---------------------------------------------------------------------------------------------------
-* predrv: gpu_k = in & oe & pucode_k, gpu6 = in & oe; gpd_k = ((!in & oe) | odt) & pdcode_k,
-* gpd6 = (!in & oe) | odt; gate drive to VDD, about 20 ps 20-80% into the six legs' gates.
+* predrv: gpu_k = in & oe & pc_k, gpu6 = in & oe; gpd_k = ((!in & oe) | odt) & dc_k,
+* gpd6 = (!in & oe) | odt; gate drive to VDD, about 20 ps 20-80% into the six legs' gates. The codes are
+* static inputs from the byte's code bus (codereg_twin).
 * mult: this many pre-drivers in parallel (as in spice/predrv.sp): output stages mult times as strong.
-.subckt predrv_twin in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
+.subckt predrv_twin in oe odt pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5
 + gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 vdd vss mult=1
 Cin in vss {2f*mult}
-Xc oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
-+ qu0 qu1 qu2 qu3 qu4 qu5 qd0 qd1 qd2 qd3 qd4 qd5 vss tw_codes
+Xc pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 qu0 qu1 qu2 qu3 qu4 qu5 qd0 qd1 qd2 qd3 qd4 qd5 vdd vss tw_codes mult={mult}
 Bu u 0 v = tw_sw(v(in,vss)-0.5*v(vdd,vss))*tw_sw(v(oe,vss)-0.5*v(vdd,vss))
 Bd d 0 v = 1-(1-(1-tw_sw(v(in,vss)-0.5*v(vdd,vss)))*tw_sw(v(oe,vss)-0.5*v(vdd,vss)))*(1-tw_sw(v(odt,vss)-0.5*v(vdd,vss)))
 Bu0 u0 0 v = v(u)*v(qu0)
@@ -278,15 +336,14 @@ Bpd pad vssq i = (v(pad)-v(vssq))*({gd0}*gl(v(gpd6,vssq)) + {gds}*(gl(v(gpd0,vss
 .ends drv_leg_twin
 
 * ---------------------------------------------------------------------------------------------------
-* drv: six legs in parallel, 40 ohm at code 24, as one resistive driver: the code registers of predrv,
-* the pre-driver's gate drive (from vdd, 20 ps 20-80% into the six legs' gates, 60 fF a side) and the
-* pad conductances of six drv_leg_twin at the loaded codes. mult: this many drivers in parallel on one pad
-* (as in spice/drv.sp: aggressors that share a pattern, DR-11).
-.subckt drv_twin in oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss vddq vssq mult=1
+* drv: six legs in parallel, 40 ohm at code 24, as one resistive driver: the pre-driver's gate drive (from
+* vdd, 20 ps 20-80% into the six legs' gates, 60 fF a side) and the pad conductances of six drv_leg_twin at
+* the codes on its code inputs (static, from the byte's code bus). mult: this many drivers in parallel on
+* one pad (as in spice/drv.sp: aggressors that share a pattern, DR-11).
+.subckt drv_twin in oe odt pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 pad vdd vss vddq vssq mult=1
 .param gu0={6*mult/240/(1+2.0*24/63)} gus={gu0*2.0/63} gd0={6*mult/240/(1+1.5*24/63)} gds={gd0*1.5/63}
 Cin in vss {2f*mult}
-Xc oe odt ld ck pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
-+ qu0 qu1 qu2 qu3 qu4 qu5 qd0 qd1 qd2 qd3 qd4 qd5 vss tw_codes
+Xc pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 qu0 qu1 qu2 qu3 qu4 qu5 qd0 qd1 qd2 qd3 qd4 qd5 vdd vss tw_codes mult={mult}
 Bu u 0 v = tw_sw(v(in,vss)-0.5*v(vdd,vss))*tw_sw(v(oe,vss)-0.5*v(vdd,vss))
 Bd d 0 v = 1-(1-(1-tw_sw(v(in,vss)-0.5*v(vdd,vss)))*tw_sw(v(oe,vss)-0.5*v(vdd,vss)))*(1-tw_sw(v(odt,vss)-0.5*v(vdd,vss)))
 Xgu u gu vdd vss tw_out r={200/mult} tau=8p

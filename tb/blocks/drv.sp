@@ -1,20 +1,14 @@
 drv: the 40 ohm driver (predrv + six legs) at code 24: pull-up, pull-down and ODT impedance at VDDQ/2
-* Code 24 (011000) on both sides is loaded through the staged registers: ld is high from the start with
-* ck low, so the staging latches hold the code at the operating point and the first rising ck edge
-* (0.5 ns) loads it. Then the pad is held at VDDQ/2 while the driver pulls up (oe = 1, in = 1), pulls
-* down (oe = 1, in = 0), and terminates (oe = 0, odt = 1); each impedance is read at the end of its
-* 400 ps window, when the gates have settled.
+* Code 24 (011000) on both sides, tied at the code inputs: the codes are static levels from the byte's
+* code register (spice/codereg.sp, whose loading tb/blocks/predrv.sp checks). The pad is held at VDDQ/2
+* while the driver pulls up (oe = 1, in = 1), pulls down (oe = 1, in = 0), and terminates (oe = 0,
+* odt = 1); each impedance is read at the end of its 400 ps window, when the gates have settled.
 *   PU: R = (VDDQ - VDDQ/2) / I     PD and ODT: R = (VDDQ/2) / I
 .include spice/drv.sp
 .csparam vddq_c = {vddq}
 .param tr = 33p
 Vdd vdd 0 {vdd}
 Vq vddq 0 {vddq}
-* 1 GHz lane clock, 100 ohm source, first rising edge at 0.5 ns
-Vck cks 0 pulse(0 {vdd} {0.5n-tr/2} {tr} {tr} {0.5n-tr} 1n)
-Rck cks ck 100
-Vld lds 0 pwl(0 {vdd} {0.55n} {vdd} {0.55n+tr} 0)
-Rld lds ld 100
 Voe oes 0 pwl(0 0 {0.6n} 0 {0.6n+tr} {vdd} {1.4n} {vdd} {1.4n+tr} 0)
 Roe oes oe 100
 Vin ins 0 pwl(0 0 {0.6n} 0 {0.6n+tr} {vdd} {1.0n} {vdd} {1.0n+tr} 0)
@@ -22,7 +16,7 @@ Rin ins in 100
 Vodt odts 0 pwl(0 0 {1.4n} 0 {1.4n+tr} {vdd})
 Rodt odts odt 100
 * code 24 = 011000 on both sides: bits 3 and 4 at VDD
-Xd in oe odt ld ck 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 pad vdd 0 vddq 0 drv
+Xd in oe odt 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 pad vdd 0 vddq 0 drv
 Vpad pad 0 {vddq/2}
 * static windows: steps up to 5 ps (the averaged currents agree with a 0.5 ps run to 0.01%)
 .tran 0.5p 1.8n 0 5p

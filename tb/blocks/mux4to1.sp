@@ -3,7 +3,8 @@ mux4to1: duty-cycle distortion of a 1010 pattern into the real pre-driver
 * + 500n ps at the source) through the lane's clkbuf, so the windows carry the clock buffer's own
 * skew and duty cycle; d0..d3 = 1, 0, 1, 0 held through 1 kohm (ser8to4's outputs), so out is a
 * 4 GHz clock: high in windows 0 and 2, low in 1 and 3. Next stage: the real pre-driver, enabled,
-* codes all on, ODT off; its gate outputs carry 5 fF each in place of the six legs' gates.
+* codes all on (its code inputs tied to VDD), ODT off; its gate outputs carry 5 fF each in place of the
+* six legs' gates.
 * The companion mux4to1.py measures from 0.5 ns on: mux_dcd_ps = |mean high - mean low| / 2 of out
 * at VDD/2 over whole periods, and mux_delay_ps, the mean delay from ck0 rising at the mux pin to
 * out rising. Time step 1 ps: at tt the clock buffer's figures agree within 0.1 ps with a 0.5 ps run.
@@ -24,7 +25,7 @@ Rd1 0 q1 1k
 Rd2 vdd q2 1k
 Rd3 0 q3 1k
 Xmx q0 q1 q2 q3 ck0 ck1 ck2 ck3 out vdd 0 mux4to1
-Xpd out vdd 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+Xpd out vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + g0 g1 g2 g3 g4 g5 g6 h0 h1 h2 h3 h4 h5 h6 vdd 0 predrv
 Cg0 g0 0 5f
 Cg1 g1 0 5f

@@ -28,6 +28,7 @@ taken as ideal.
                                                             └──────────┘
  zq_fsm, zq_cnt (rtl/) ◄── tdcmp: chop switches, 2 x tdc_vco, tdc_pd, tdc_clkgen ◄── zq_mux ◄── ZQ pad (RZQ to VDDQ) / zq_replica (drv_leg)
  vref: VDDQ/4, VDDQ/2, 3 VDDQ/4                      package: VDDQ/VSSQ 0.25 nH + 20 mohm, 8 nF + 0.25 ohm on die, loaded by 16 drivers
+ codereg (one per byte): codes staged, loaded while every oe and odt of the byte is off ──code bus──► the 18 predrv
 ```
 
 ## Results

@@ -92,6 +92,26 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   decks need roughly 100 CPU-min or more a corner on a loaded machine, against the plan's 12. Open: the lane's rows stay in
   `signoff/pending`; the deck has to shrink (the aggressors' pre-drivers are 28% of its 3687 FinFETs) or
   its runs shorten before the lane can close in CI.
+- **Every lane run crawled at about 0.1 ps a time point from 2.28 ns on** (the code-update deck at tt
+  made 0.02 ps of progress in 30 s; the same held in CI, where no run ended). Cause: Newton failed to
+  converge at every step longer than about 0.3 ps once the mult=13 aggressor driver had loaded its codes,
+  and each failure cut the step by eight. Found by taking parts out of the deck and running to 2.4 ns: the
+  stall went with the aggressor driver alone on the package, and left without it, with mult=1, with its
+  matched load returned to the die's VSSQ instead of the board, or with ngspice's current tolerance
+  `abstol` at 100 pA instead of 1 pA (4 to 9 CPU-s against 200); `itl4=40`, Gear integration and
+  `rshunt=1e12` did not help. Fix: `.option abstol=1e-10` in the lane deck; in the deck without the
+  aggressor it moved clocks and pads by under 60 uV. The code-update run (10.7 ns) then ended at tt in
+  1050 CPU-s (5348 time points, 3.9 Newton iterations a point, 40 ms of device evaluation an iteration)
+  with its 32 bits captured without error. Larger steps did not pay: 4 and 5 ps as the largest step (and
+  Gear at 5 ps) gained about 10% over 2.5 ps in the first 4.5 ns.
+- **With the stall mended, the lane still cost about 88 CPU-min at tt** (the code-update, eye and read
+  runs: 1050, 2359 and 1875 CPU-s, 272 bits without error, eye 115 mV and 0.61 UI), against the plan's
+  12 a corner, for 3687 FinFETs at 9 to 11 us of model evaluation each per Newton iteration (more on a
+  loaded machine and in a larger deck: 5.4 us a device in an 800-device chain alone, 8.9 us in a
+  3600-device chain beside five other runs). Cause: a third of the FinFETs were the six pre-drivers'
+  static code registers. Fix: one code register per byte (codereg, design change C-1 in
+  doc/design_review.rst): 2635 FinFETs; and each run's first burst one 1 GHz frame earlier (the codes
+  load on the first ck1g edge), 1 ns less per run.
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
@@ -135,6 +155,15 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   wrong. Fix: the current averaged over 150 ps.
 - **The deck's quiet-while-loading window opened while oe was still falling** (a deck fault). Fix: the
   window starts at 3.7 ns.
+
+- **The code bus driven from one end was too slow** (codereg, the byte's code register): a 1 mm bus of
+  about 1 kohm and 150 fF behind an 8-fin inverter reached 90% 0.66 ns after the clock edge at tt, close to
+  the 1 ns cycle that the logic keeps idle after a load. Cause: the wire's resistance, not the driver.
+  Fix: codereg at the byte's centre with the DQS pair, the bus as two 0.5 mm halves (250 ohm), a 16n/24p
+  final inverter: 0.28 ns at tt and 0.42 ns at ss_wire2 from the clock edge.
+- **The bus's rising bit lagged its falling one at ss_wire2** (0.62 against 0.45 ns to 90% with a 12/12
+  inverter). Cause: the kit's PMOS is weaker at the slow corner. Fix: PMOS 1.5 times the NMOS (16n/24p):
+  rise and fall within 10%.
 
 ## DQS delay line (dly_cell, dly_line)
 
