@@ -52,14 +52,28 @@ lists every row not yet met, with its reason.
 | RZQ open: zq_open raised after enable | 0.489 us | | | | | the same with `ZQ_RZQ=open` (`make zq RZQ=open`) |
 
 The lane (bench `lane`: PRBS7 written through the transistor write path, channel and package with the
-two neighbours and 13 more aggressors switching, read back after a turnaround; 272 bits in three runs of
-one deck) has no figures yet: in the CI run none of its runs ended within the bench's 90-minute limit at
-any corner. Fifteen lane decks and the other benches shared 8 cores, so each deck ran on about 0.4 of a
-core and reached about 40 CPU-min without ending, the 10.7 ns code-update deck included; the eye and
-read decks are twice as long (`doc/failures.md`). Its rows stand in `signoff/pending`. Until the
+two neighbours and 13 more aggressors switching, captured by the DRAM on its DQS, read back through ODT,
+`dqs_rx`, the delay line, slicers and demuxes after a turnaround; 272 bits in three runs of one deck,
+2635 FinFETs), from `signoff sim signoff/lofzq.toml lane --corner C` at each corner on the tree of commit
+26c5390 (the five corners at once on 8 cores), schematic:
+
+| lane figure (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
+|---|---|---|---|---|---|
+| bits compared, both directions (at least 254) | 272 | 272 | 272 | 272 | 272 |
+| bit errors (0): writes / reads | 0 / 0 | 0 / 6 | 0 / 0 | 0 / 0 | 0 / 11 |
+| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 115.1 | 97.0 | 95.6 | 128.6 | 88.6 |
+| write eye width (at least 0.40 UI) | 0.61 | 0.61 | 0.63 | 0.60 | 0.59 |
+| write energy (at most 1.0 pJ/bit; the row is at tt) | 0.317 | 0.289 | 0.283 | 0.345 | 0.294 |
+| driver codes PU / PD (drv_leg's sweep at the corner) | 25 / 22 | 45 / 40 | 43 / 32 | 10 / 11 | 45 / 40 |
+| lane CPU-s: code update / eye / read runs | 635 / 1502 / 1171 | 543 / 1244 / 1106 | 577 / 1424 / 1129 | 708 / 1524 / 1214 | 538 / 1205 / 1047 |
+
+The reads at ss_hot and ss_wire2 have errors scattered through the burst: the read strobe is not centred
+there (`signoff/pending`, row `prbs_corners`). The write eye at tt, from the eye run above:
+`doc/img/write_eye_tt.png` (128 bits, 15 aggressors; the plot names its height and width). Until the
 real-number model and the logic exist, the lane's driver codes are those nearest to 240 ohm a leg in
 `drv_leg`'s one-leg sweep, run at the lane's corner in the same run, and its delay codes come from the
-delay paths' table measured in the same run.
+delay paths' table measured in the same run. The energy counts the victim's write path and a quarter of
+the write-DQS path per bit; the byte's code register (`codereg`) is static during a burst and not counted.
 
 CPU seconds of each bench at each corner in the CI run (one ngspice thread a deck; the machine was
 loaded with every bench at once, which raises CPU seconds by a third to a half against a run alone):
