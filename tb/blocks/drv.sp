@@ -18,6 +18,9 @@ Rodt odts odt 100
 * code 24 = 011000 on both sides: bits 3 and 4 at VDD
 Xd in oe odt 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 pad vdd 0 vddq 0 drv
 Vpad pad 0 {vddq/2}
+* Current tolerance 100 pA (ngspice's default 1 pA): with codes tied and no register clock, the deck spent
+* 799 CPU-s at ff_cold against 3 at tt (Newton failing at long steps, as in the lane, doc/failures.md)
+.option abstol=1e-10
 * static windows: steps up to 5 ps (the averaged currents agree with a 0.5 ps run to 0.01%)
 .tran 0.5p 1.8n 0 5p
 .control

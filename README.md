@@ -35,8 +35,9 @@ taken as ideal.
 
 Every figure below is from the schematic (transistor blocks with estimated wire loads, no layout; no
 figure is from a model yet) and names the run that made it. **CI** is `.ci/run` on a clean clone of
-commit 12d8659 (8 cores, `signoff run signoff/lofzq.toml`, five locked corners). `signoff/pending`
-lists every row not yet met, with its reason.
+commit c6dd86f with an empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners;
+SIGNOFF OPEN, the planted delay-cell fault caught). `signoff/pending` lists every row not yet met, with
+its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
 |---|---|---|---|---|---|---|
@@ -48,14 +49,14 @@ lists every row not yet met, with its reason.
 | leg span G(63)/G(0), PU / PD (plan: at least 3.0 / 2.5) | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | CI, bench `zqmodel` |
 | leg code at 240 ohm, PU / PD (0 to 63) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI, bench `zqmodel` |
 | serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI, bench `blocks` |
-| ZQ calibration on the transistor loop, 15 aggressors (at most 2 us) | 0.513 us (PD 23, PU 27) | | | | | the zq bench at tt (`signoff sim signoff/lofzq.toml zq --corner tt`, as `make zq RZQ=240` runs it) on the tree of commit dfa2618 |
-| RZQ open: zq_open raised after enable | 0.489 us | | | | | the same with `ZQ_RZQ=open` (`make zq RZQ=open`) |
+| ZQ calibration on the transistor loop, 15 aggressors (at most 2 us) | 0.513 us (PD 23, PU 27) | | | | | CI, bench `zq` (row `zq_transistor_loop_time`, at tt only) |
+| RZQ open: zq_open raised after enable | 0.489 us | | | | | the zq bench at tt with `ZQ_RZQ=open` (`make zq RZQ=open`) on the tree of commit dfa2618 |
 
 The lane (bench `lane`: PRBS7 written through the transistor write path, channel and package with the
 two neighbours and 13 more aggressors switching, captured by the DRAM on its DQS, read back through ODT,
 `dqs_rx`, the delay line, slicers and demuxes after a turnaround; 272 bits in three runs of one deck,
-2635 FinFETs), from `signoff sim signoff/lofzq.toml lane --corner C` at each corner on the tree of commit
-26c5390 (the five corners at once on 8 cores), schematic:
+2635 FinFETs), CI (the same figures came from `signoff sim signoff/lofzq.toml lane --corner C` at each
+corner on the tree of commit 26c5390), schematic:
 
 | lane figure (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
@@ -65,7 +66,7 @@ two neighbours and 13 more aggressors switching, captured by the DRAM on its DQS
 | write eye width (at least 0.40 UI) | 0.61 | 0.61 | 0.63 | 0.60 | 0.59 |
 | write energy (at most 1.0 pJ/bit; the row is at tt) | 0.317 | 0.289 | 0.283 | 0.345 | 0.294 |
 | driver codes PU / PD (drv_leg's sweep at the corner) | 25 / 22 | 45 / 40 | 43 / 32 | 10 / 11 | 45 / 40 |
-| lane CPU-s: code update / eye / read runs | 635 / 1502 / 1171 | 543 / 1244 / 1106 | 577 / 1424 / 1129 | 708 / 1524 / 1214 | 538 / 1205 / 1047 |
+| lane CPU-s in CI: code update / eye / read runs | 624 / 1379 / 1134 | 543 / 1182 / 1067 | 591 / 1347 / 1119 | 680 / 1466 / 1164 | 535 / 1149 / 1042 |
 
 The reads at ss_hot and ss_wire2 have errors scattered through the burst: the read strobe is not centred
 there (`signoff/pending`, row `prbs_corners`). The write eye at tt, from the eye run above:
@@ -80,15 +81,17 @@ loaded with every bench at once, which raises CPU seconds by a third to a half a
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
-| `blocks` | 199 | 197 | 208 | 200 | 200 |
-| `delay` | 64 | 64 | 71 | 69 | 65 |
-| `zqmodel` | 37 | 33 | 36 | 33 | 34 |
-| `offset` | 89 | 101 | 113 | 64 | 105 |
-| `lane` | over 5400 s wall (stopped), about 40 CPU-min a deck | the same | the same | the same | the same |
+| `lane` (its checks, driver codes and delay table included) | 3266 | 2937 | 3184 | 3437 | 2868 |
+| `zq` (tt only) | 1523 | | | | |
+| `blocks` | 277 | 265 | 285 | 1017 | 296 |
+| `delay` | 99 | 76 | 89 | 89 | 78 |
+| `zqmodel` | 34 | 34 | 33 | 34 | 32 |
+| `offset` | 90 | 114 | 143 | 100 | 139 |
 
-In the CI run the `zq` bench still had the earlier deck and stopped at its 45-minute limit; the deck
-of commit dfa2618 ends. The transistor `zq` loop took 1660 CPU-s at tt with the 15 aggressors (1553 CPU-s on a lighter load),
-about 3 CPU-s a simulated ns. The ZQ codes against comparator steps, from those two runs:
+The lane costs about 50 CPU-min a corner against the plan's 12 (`doc/failures.md`); it sets CI's wall
+time. Of `blocks` at ff_cold, 799 CPU-s were the driver's impedance deck, mended after this run (0.9
+CPU-s at ff_cold with the same impedances, `BLOCKS=drv signoff sim signoff/lofzq.toml blocks`). The transistor `zq` loop takes about 3 CPU-s a simulated ns. The ZQ codes against comparator
+steps, from the zq bench at tt with RZQ 240 ohm and open on the tree of commit dfa2618:
 `doc/img/zq_codes.png`.
 
 ## Tools the project needs
@@ -116,8 +119,8 @@ about 3 CPU-s a simulated ns. The ZQ codes against comparator steps, from those 
 | `make signoff` | the whole sign-off run, as CI does |
 | `make ssn AGGR=15`, `make wireload X=2`, `make datasheet` | not built yet (they say so and fail) |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone of commit 12d8659: 5486 s (the lane's 90-minute
-limit sets it; the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
+`.ci/run`'s wall time on 8 cores, on a clean clone of commit c6dd86f: 3534 s, set by the lane's runs
+(the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
 `build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.
 

@@ -112,6 +112,14 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   static code registers. Fix: one code register per byte (codereg, design change C-1 in
   doc/design_review.rst): 2635 FinFETs; and each run's first burst one 1 GHz frame earlier (the codes
   load on the first ck1g edge), 1 ns less per run.
+- **Reads at ss_hot and ss_wire2 had errors scattered through the burst** (6 and 11 of 96, at a 2-bit
+  shift; writes error-free at every corner; `signoff sim` of the lane at each corner, commit 26c5390).
+  Measured on the runs' waves: the read clock's rising edges sit 0.81 to 0.88 UI after the data's
+  crossings of VDDQ/4 at the controller pad there, against 0.53 to 0.61 UI at tt, ss_cold and ff_cold;
+  so the strobe is about 40 ps later than the delay table, from which its code is chosen, predicts. Cause
+  not yet found; the table's read path is driven by a DQS pair with 40 ps edges through 20 ohm, not by
+  the channel's. Open: read training (sweep the code with the PRBS checker) is part of the logic not
+  built yet; the row `prbs_corners` stays pending.
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
@@ -164,6 +172,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The bus's rising bit lagged its falling one at ss_wire2** (0.62 against 0.45 ns to 90% with a 12/12
   inverter). Cause: the kit's PMOS is weaker at the slow corner. Fix: PMOS 1.5 times the NMOS (16n/24p):
   rise and fall within 10%.
+
+- **The driver's impedance deck took 799 CPU-s at ff_cold** (3 at tt) in the CI run of commit c6dd86f,
+  once its codes were tied at the code inputs instead of loaded through the pre-driver's registers.
+  Cause: as in the lane, Newton failing at the longer steps under ngspice's 1 pA current tolerance. Fix:
+  `.option abstol=1e-10` in tb/blocks/drv.sp: 0.9 CPU-s at ff_cold, the three impedances unchanged to
+  0.1 mohm at ff_cold and tt (`BLOCKS=drv signoff sim ... blocks`).
 
 ## DQS delay line (dly_cell, dly_line)
 
