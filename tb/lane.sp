@@ -125,8 +125,9 @@ Cl_b3 b3 vss_d 1f
 Cl_bk b_ckd vss_d 1f
 
 * Current tolerance 100 pA (ngspice's default is 1 pA): with 1 pA, Newton failed to converge at every time
-* step longer than about 0.3 ps once the mult=13 aggressor's codes were loaded (each failure cut the step
-* by 8), and the run crawled at about 0.1 ps a point. With 100 pA, 2.4 ns of that aggressor alone on the
+* step longer than about 0.3 ps once the mult=13 aggressor had loaded its codes (seen while each driver
+* still held its own code register; each failure cut the step by 8), and the run crawled at about 0.1 ps
+* a point. With 100 pA, 2.4 ns of that aggressor alone on the
 * package took 9 CPU-s against 200, and in the deck without it the clocks and pads moved by under 60 uV
 * (doc/failures.md). Every current the lane measures is microamperes or more.
 .option abstol=1e-10
