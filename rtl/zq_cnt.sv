@@ -11,19 +11,29 @@
 // high when the pull-up replica is stronger than the pull-down replica, so 'mid above' counts the
 // PU code down.
 //
-// Each loop starts at 011111 and ramps by one code a step until the first reversal. The reversal
-// step is the first of 12 tracking steps; the first 6 compare straight, the last 6 chopped (chop = 1
-// swaps the comparator's inputs ahead of its filter capacitors, and outp ^ chop undoes it). The
-// loop's code is the rounded mean of the 12 codes compared, so the comparator's offset cancels and
-// the bounce of VDDQ is averaged (DR-3). The reference's stop rule (end after the second flip of
-// the comparator output, in its section 2.4) is not used.
+// Each loop (architecture section 4, revision 2; review cases R3-1 and R3-3):
+//   RAMP      from 011111 by one code a step until the first reversal; the reversing decision is
+//             the first settled one;
+//   STRAIGHT  12 settled decisions with the comparator's inputs straight, each code compared summed;
+//   RECONV    chop = 1 (the inputs swapped ahead of the filter capacitors; outp ^ chop undoes it),
+//             then the loop steps on, not counted, until its next reversal, at most 8 decisions: the
+//             chop moves the threshold by twice the offset, and the loop must reach it before counting;
+//   CHOPPED   12 settled decisions chopped, summed;
+//   the loop's code is the mean of the 24 codes, rounded half up: floor((sum + 12) / 24). Equal
+//   counts straight and chopped cancel the comparator's offset; 24 decisions at steps whose start the
+//   LFSR of zq_fsm spreads average the bounce of VDDQ. A noiseless loop alternates n and n + 1, so the
+//   mean carries nothing finer than 1 LSB (the quantisation that revision 2 budgets).
+// DISCARD: after every change of the comparator's input select (the pull-up loop's start, the rail
+// check's select and the return from it) one decision is taken and thrown away, so the settling of a
+// select never decides a code.
 //
-// Rails (DR-4): four outward decisions in a row at code 0 or 63 end the ramp. In the pull-down
-// loop one more step compares the pad with VDDQ/4 (at code 0, sel_lo) or 3 VDDQ/4 (at code 63,
-// sel_hi): a pad below VDDQ/4 is an open RZQ, a pad above 3 VDDQ/4 a ZQ pin shorted to VDDQ; both
-// end the calibration and the previous codes are kept by zq_fsm. Otherwise the code stays at its
-// rail, rail_pd is raised, and the pull-up loop follows. The pull-up loop has no external part to
-// test, so four outward decisions at a rail raise rail_pu and end it at the rail.
+// Rails (DR-4): four outward decisions in a row at code 0 or 63 end the ramp. In the pull-down loop
+// the selects then compare the pad with VDDQ/4 (at code 0, sel_lo) or 3 VDDQ/4 (at code 63, sel_hi),
+// one decision is discarded, and the next one checks: a pad below VDDQ/4 is an open RZQ, a pad above
+// 3 VDDQ/4 a ZQ pin shorted to VDDQ; both end the calibration and zq_fsm keeps the previous codes.
+// Otherwise the code stays at its rail, rail_pd is raised, and the pull-up loop follows. The pull-up
+// loop has no external part to test, so four outward decisions at a rail raise rail_pu and end it
+// at the rail.
 //
 // When the calibration ends, done_tgl toggles once; it is the only signal that zq_fsm
 // synchronises. From then on every register holds (a late CLK_CN changes nothing), so zq_fsm reads
@@ -37,7 +47,7 @@ module zq_cnt (
     input  logic       outp,       // tdc_pd's decision: vinp above vinn (inverted while chop = 1)
     output logic [5:0] pd_code,    // pull-down code, to both PD replicas and (staged) the drivers
     output logic [5:0] pu_code,    // pull-up code, to the PU replica and (staged) the drivers
-    output logic       chop,       // swaps the comparator's inputs for the last 6 tracking steps
+    output logic       chop,       // swaps the comparator's inputs for re-convergence and the chopped decisions
     output logic       sel_mid,    // comparator vinp from the replica mid node (pull-up loop)
     output logic       sel_lo,     // comparator vinn from VDDQ/4 (open check)
     output logic       sel_hi,     // comparator vinn from 3 VDDQ/4 (short check)
@@ -49,17 +59,19 @@ module zq_cnt (
 );
 
   localparam logic [5:0] START = 6'b011111;  // MSB low, the rest high
-  localparam int TRACK = 12;                 // tracking steps: 6 straight, 6 chopped
+  localparam int SETTLED = 12;               // settled decisions straight, and again chopped
+  localparam int RECONV_MAX = 8;             // uncounted decisions after the chop, at most
   localparam int OUTWARD = 4;                // outward decisions at a rail before the check
 
-  typedef enum logic [1:0] {RAMP, TRACKING, CHECK, DONE} phase_t;
+  typedef enum logic [2:0] {RAMP, STRAIGHT, RECONV, CHOPPED, DISCARD, CHECK, DONE} phase_t;
 
-  phase_t     phase;
-  logic       prev_up;     // the last ramp decision (valid once first_step is low)
-  logic       first_step;  // no decision taken yet in this loop
-  logic [3:0] n_track;     // tracking steps taken
-  logic [9:0] sum;         // sum of the tracked codes, at most 12 x 63 = 756
-  logic [2:0] n_out;       // outward decisions in a row at a rail
+  phase_t      phase;
+  logic        prev_up;     // the last decision's direction (valid once first_step is low)
+  logic        first_step;  // no decision taken yet in this ramp or re-convergence
+  logic [4:0]  n_set;       // settled decisions counted in this loop, 0..24
+  logic [3:0]  n_rc;        // uncounted decisions since the chop, 0..8
+  logic [10:0] sum;         // sum of the settled codes, at most 24 x 63 = 1512
+  logic [2:0]  n_out;       // outward decisions in a row at a rail
 
   // The decision with the chop undone: the selected input is above the selected reference.
   logic above;
@@ -78,11 +90,11 @@ module zq_cnt (
   logic at_rail_outward;  // this decision asks for a code beyond a rail
   assign at_rail_outward = (up && code == 6'd63) || (!up && code == 6'd0);
 
-  // Rounded mean of the 12 tracked codes, this step's code included: floor((sum + code + 6) / 12).
-  logic [9:0] total;
-  logic [5:0] mean;
-  assign total = sum + {4'd0, code};
-  assign mean  = 6'((total + 10'd6) / 10'd12);
+  // The sum with this decision's code, and the rounded-half-up mean of all 24: floor((total + 12) / 24).
+  logic [10:0] total;
+  logic [5:0]  mean;
+  assign total = sum + {5'd0, code};
+  assign mean  = 6'((total + 11'd12) / 11'd24);
 
   always_ff @(posedge clk_cn or negedge cn_rst_n) begin
     if (!cn_rst_n) begin
@@ -100,8 +112,9 @@ module zq_cnt (
       phase      <= RAMP;
       prev_up    <= 1'b0;
       first_step <= 1'b1;
-      n_track    <= 4'd0;
-      sum        <= 10'd0;
+      n_set      <= 5'd0;
+      n_rc       <= 4'd0;
+      sum        <= 11'd0;
       n_out      <= 3'd0;
     end else begin
       case (phase)
@@ -109,22 +122,20 @@ module zq_cnt (
           first_step <= 1'b0;
           prev_up    <= up;
           if (!first_step && up != prev_up) begin
-            // First reversal: this step is the first tracking step.
-            phase   <= TRACKING;
-            n_track <= 4'd1;
-            sum     <= {4'd0, code};
-            n_out   <= 3'd0;
+            // First reversal: this decision is the first settled one.
+            phase <= STRAIGHT;
+            count_settled();
             set_code(stepped);
           end else if (at_rail_outward) begin
             if (n_out == 3'(OUTWARD - 1)) begin
               n_out <= 3'd0;
               if (!sel_mid) begin
-                // Pull-down loop: one step against VDDQ/4 or 3 VDDQ/4.
-                phase  <= CHECK;
+                // Pull-down loop: select VDDQ/4 or 3 VDDQ/4, discard one decision, then check.
+                phase  <= DISCARD;
                 sel_lo <= (code == 6'd0);
                 sel_hi <= (code == 6'd63);
               end else begin
-                rail_pu  <= 1'b1;
+                rail_pu <= 1'b1;
                 end_calibration();
               end
             end else begin
@@ -136,18 +147,47 @@ module zq_cnt (
           end
         end
 
-        TRACKING: begin
-          if (n_track == 4'(TRACK - 1)) begin
-            // The 12th tracking decision: the loop's code is the rounded mean.
+        STRAIGHT: begin
+          count_settled();
+          set_code(stepped);
+          if (n_set == 5'(SETTLED - 1)) begin
+            // The 12th straight decision: chop from the next one on, and re-converge.
+            chop       <= 1'b1;
+            phase      <= RECONV;
+            first_step <= 1'b1;
+            n_rc       <= 4'd0;
+          end
+        end
+
+        RECONV: begin
+          first_step <= 1'b0;
+          prev_up    <= up;
+          if ((!first_step && up != prev_up) || n_rc == 4'(RECONV_MAX)) begin
+            // Re-converged (or the limit reached): this decision is the first chopped settled one.
+            phase <= CHOPPED;
+            count_settled();
+          end else begin
+            n_rc <= n_rc + 4'd1;
+          end
+          set_code(stepped);
+        end
+
+        CHOPPED: begin
+          if (n_set == 5'(2 * SETTLED - 1)) begin
+            // The 24th settled decision: the loop's code is the rounded mean.
             set_code(mean);
             chop <= 1'b0;
             end_loop();
           end else begin
-            sum     <= total;
-            n_track <= n_track + 4'd1;
-            chop    <= (n_track + 4'd1 >= 4'(TRACK / 2));
+            count_settled();
             set_code(stepped);
           end
+        end
+
+        DISCARD: begin
+          // A select has just changed: this decision is thrown away.
+          if (sel_lo || sel_hi) phase <= CHECK;
+          else                 phase <= RAMP;
         end
 
         CHECK: begin
@@ -172,20 +212,27 @@ module zq_cnt (
     end
   end
 
+  // Count this decision's code as a settled one.
+  task automatic count_settled();
+    sum   <= total;
+    n_set <= n_set + 5'd1;
+  endtask
+
   // Write the running loop's code.
   task automatic set_code(input logic [5:0] value);
     if (sel_mid) pu_code <= value;
     else         pd_code <= value;
   endtask
 
-  // End the running loop: the pull-down loop hands over to the pull-up loop at START.
+  // End the running loop: the pull-down loop hands over to the pull-up loop at START, whose first
+  // decision is discarded (sel_mid changes); the pull-up loop ends the calibration.
   task automatic end_loop();
     if (!sel_mid) begin
       sel_mid    <= 1'b1;
-      phase      <= RAMP;
+      phase      <= DISCARD;
       first_step <= 1'b1;
-      n_track    <= 4'd0;
-      sum        <= 10'd0;
+      n_set      <= 5'd0;
+      sum        <= 11'd0;
       n_out      <= 3'd0;
     end else begin
       end_calibration();

@@ -1,40 +1,41 @@
 // zq_fsm: the ZQ calibration sequencer in the 500 MHz word-clock domain.
 //
-// One ZQ step is 6 word clocks (12 ns, step clock 83.3 MHz = 500 MHz / 6), the step clock high for
-// the first 6 ns. On a rising zq_en:
-//   reset 1 step (zq_cnt and the comparator held in reset) -> VREF settle 4 steps (48 ns) -> steps
-//   of the ZQ loops, each opened by a rising step_clk (tdc_clkgen raises ACT on it) -> codes to the
-//   staging registers.
+// Sequence (architecture section 4, revision 2): on a rising zq_en,
+//   reset 1 step (zq_cnt and the comparator held in reset) -> VREF settle 5 steps -> the ZQ loops'
+//   steps, each opened by a rising step_clk (tdc_clkgen raises ACT on it) -> codes to the staging
+//   registers.
+// A step is 4 word clocks (8 ns): the step clock high for 2 (4 ns), low for 2. Each loop step is
+// preceded by 0 to 3 more word clocks with the step clock low, drawn from a 7-bit LFSR
+// (x^7 + x^6 + 1, advanced once a loop step), so steps last 8 to 14 ns (11 ns on average) and the
+// comparator samples the aggressors' bounce of VDDQ at phases that do not repeat with their PRBS7
+// (127 UI) or the package's resonance (review case R3-1: with a fixed 8 ns step, 64 UI, every
+// decision saw one of two bounce values). The LFSR runs on from one calibration to the next and is
+// set only by rst_n, so repeated calibrations draw different steps.
 // The loops themselves run in zq_cnt on the comparator's CLK_CN. Only zq_cnt's done toggle
 // crosses into this domain, through two flops; the codes and flags that zq_cnt holds from then on
 // are read after it. The step clock stops once done is seen (a step that had begun is harmless:
 // zq_cnt holds after done).
 //
-// Step budget (12 ns), worst corner of each term:
-//   clk rising -> CLK_CN (decision): 0.61 ns tt, 1.11 ns ss_cold (tdcmp blocks bench, +-1 mV); the
-//     step clock stays high 6 ns, above the 1.5 ns that tdcmp asks for.
+// Step budget (8 ns + 0 to 6 ns), from the block benches (architecture section 5, "ZQ time"):
+//   clk rising -> CLK_CN (decision): 0.41 ns ff_cold to 1.11 ns ss_cold for 1 mV (bench zqmodel,
+//     tdcmp deck); the step clock stays high 4 ns, above the 1.5 ns that tdcmp asks for.
 //   CLK_CN -> new code at the replicas' gates: logic and code buffers, about 0.2 ns.
-//   new code -> comparator input settled: the pad itself settles in tens of ps (120 ohm into its
-//     0.2 pF), but the filtered input that the rings see sits behind the select gate (zq_mux, about
-//     1.8 kohm tt) and the ring's 1.2 kohm into 0.68 pF. Measured in the zq bench at tt (ramp steps
-//     of 2.6 mV at the pad): the filtered differential input is within 1/8 LSB (0.3 mV) of its value
-//     at the next comparison 6.2 to 6.4 ns after the code change (tau about 2.4 ns); scaled by the
-//     select gate's and filter's spread (2.6 kohm at ss_cold, rfac 1.15, cfac 1.1) tau is about
-//     3.5 ns at ss, and ln(8) tau = 7.3 ns.
-//   Available from the latest code change (1.11 + 0.2 ns) to the next rising edge: 10.7 ns, 1.5
-//     times the 7.3 ns needed at ss (3 tau: a residue of 1/24 LSB). An 8 ns step would leave 6.7 ns,
-//     short of 7.3 ns at ss; 16 ns would double the simulated time of the zq bench for a residue
-//     already below 1/20 LSB.
-//   The clock's falling edge kicks the filter too (about 0.2 mV); it comes 4.7 ns or more after the
-//     code change and 6 ns before the next comparison.
-// VREF is given 48 ns (the divider settles within 1 % in about 15 ns at ss).
+//   new code -> comparator input settled: at least 8 - 1.11 - 0.2 = 6.7 ns to the next rising edge
+//     (more after a drawn gap). The comparator's filters (tau 0.93 to 1.13 ns) settle in that time;
+//     the select gate (zq_mux) in front of them adds to the time constant that the zq bench measured
+//     at tt (about 2.4 ns for the filtered differential input), which leaves about 0.06 of a
+//     one-LSB step 6.7 ns later: a lag of the input toward the previous code that the bang-bang loop
+//     carries as a small hysteresis, and that the mean of alternating settled codes does not feel.
+//   The clock's falling edge kicks the filter too (about 0.2 mV), 4 ns before the next comparison.
+// VREF is given 40 ns (the divider settles within 1 % in about 15 ns at ss).
 //
 // Staging: on a good end both codes load; on an open RZQ, a ZQ pin shorted to VDDQ, or the
-// time-out (100 steps = 1.2 us from enable, reset and settle steps included; the longest
-// calibration is 5 + 2 x (32 + 12) = 93 steps = 1.116 us) the previous codes are kept. zq_rail
-// reports a code at its rail with RZQ present; its codes load. The drivers take the staged codes
-// only while idle (DR-9). Flags and codes hold until the next calibration; done stays high until
-// zq_en falls.
+// time-out (950 word clocks = 1.9 us from enable, counted in word clocks because steps vary) the
+// previous codes are kept. The longest calibration (both loops ramping 32 codes to a rail-adjacent
+// threshold) is 6 + 1 + 2 x (32 + 12 + 8 + 12) = 135 steps at most, 1.47 us at the mean step and
+// 1.85 us if every step drew the longest gap. zq_rail reports a code at its rail with RZQ present;
+// its codes load. The drivers take the staged codes only while idle (DR-9). Flags and codes hold
+// until the next calibration; done stays high until zq_en falls.
 
 `timescale 1ns / 1ps
 
@@ -49,7 +50,7 @@ module zq_fsm (
     input  logic       cnt_short,
     input  logic       cnt_rail_pd,
     input  logic       cnt_rail_pu,
-    output logic       step_clk,     // ZQ step clock to tdcmp's clk, 83.3 MHz while the loops run
+    output logic       step_clk,     // ZQ step clock to tdcmp's clk: steps of 8 to 14 ns while the loops run
     output logic       cmp_rst_n,    // tdcmp's rstb: low for the reset step
     output logic       cn_rst_n,     // zq_cnt's asynchronous reset: low while idle and for the reset step
     output logic       busy,         // a calibration is running
@@ -63,21 +64,37 @@ module zq_fsm (
 );
 
   localparam logic [5:0] START = 6'b011111;
-  localparam int STEP_CLKS = 6;       // word clocks per ZQ step (12 ns, see the step budget)
   localparam int RESET_STEPS = 1;
-  localparam int SETTLE_STEPS = 4;     // 48 ns for VREF
-  localparam int TIMEOUT_STEPS = 100; // from enable, reset and settle steps included (worst 93)
+  localparam int SETTLE_STEPS = 5;     // 40 ns for VREF
+  localparam int TIMEOUT_CLKS = 950;   // 1.9 us from enable, in word clocks
+  localparam logic [6:0] LFSR_SEED = 7'b1011010;  // any non-zero state
 
   typedef enum logic [2:0] {IDLE, RESET, SETTLE, RUN, STAGE, DONE} state_t;
 
   state_t     state;
   logic       en_q;        // zq_en one clock ago, for its rising edge
-  logic [3:0] clk_div;     // word clock within the step, 0..9
-  logic [6:0] n_step;      // steps since enable
+  logic [1:0] gap;         // extra word clocks before this step's body (loop steps: 0..3 from the LFSR)
+  logic [2:0] pos;         // word clock within this step: 0 .. gap + 3
+  logic [2:0] n_pre;       // reset and settle steps taken
+  logic [9:0] n_clk;       // word clocks since enable, for the time-out
+  logic [6:0] lfsr;        // draws each loop step's gap
   logic [2:0] tgl_sync;    // done_tgl: two synchronising flops and the last value seen
 
-  logic step_end;
-  assign step_end = (clk_div == 4'(STEP_CLKS - 1));
+  // This word clock ends the step; the next step's position and gap.
+  logic       step_end;
+  logic [2:0] pos_next;
+  logic [1:0] gap_next;
+  assign step_end = (pos == 3'({1'b0, gap}) + 3'd3);
+  assign pos_next = step_end ? 3'd0 : pos + 3'd1;
+  // The settle steps end with this word clock: the loops begin with the next step.
+  logic next_is_run;
+  assign next_is_run = (state == SETTLE) && step_end && n_pre == 3'(RESET_STEPS + SETTLE_STEPS - 1);
+  // Loop steps draw their gap; reset and settle steps have none.
+  assign gap_next = !step_end ? gap : (state == RUN || next_is_run) ? lfsr[1:0] : 2'd0;
+
+  // The step clock in the next word clock: high for the first two word clocks of the body.
+  logic high_next;
+  assign high_next = (pos_next >= 3'({1'b0, gap_next})) && (pos_next < 3'({1'b0, gap_next}) + 3'd2);
 
   logic done_seen;
   assign done_seen = tgl_sync[1] ^ tgl_sync[2];
@@ -94,8 +111,11 @@ module zq_fsm (
     if (!rst_n) begin
       state      <= IDLE;
       en_q       <= 1'b0;
-      clk_div    <= 4'd0;
-      n_step     <= 7'd0;
+      gap        <= 2'd0;
+      pos        <= 3'd0;
+      n_pre      <= 3'd0;
+      n_clk      <= 10'd0;
+      lfsr       <= LFSR_SEED;
       step_clk   <= 1'b0;
       cmp_rst_n  <= 1'b0;
       cn_rst_n   <= 1'b0;
@@ -109,17 +129,24 @@ module zq_fsm (
       zq_timeout <= 1'b0;
     end else begin
       en_q <= zq_en;
-      // Step timing: a step is STEP_CLKS word clocks; the step clock is high for the first half.
-      clk_div <= step_end ? 4'd0 : clk_div + 4'd1;
-      if (step_end && busy) n_step <= n_step + 7'd1;
+      if (busy) begin
+        pos   <= pos_next;
+        gap   <= gap_next;
+        n_clk <= n_clk + 10'd1;
+        if (step_end && (state == RESET || state == SETTLE)) n_pre <= n_pre + 3'd1;
+        // one LFSR step for each gap drawn
+        if (step_end && (state == RUN || next_is_run)) lfsr <= {lfsr[5:0], lfsr[6] ^ lfsr[5]};
+      end
 
       case (state)
         IDLE: begin
           step_clk <= 1'b0;
           if (zq_en && !en_q) begin
             state      <= RESET;
-            clk_div    <= 4'd0;
-            n_step     <= 7'd0;
+            gap        <= 2'd0;
+            pos        <= 3'd0;
+            n_pre      <= 3'd0;
+            n_clk      <= 10'd0;
             busy       <= 1'b1;
             done       <= 1'b0;
             cmp_rst_n  <= 1'b0;
@@ -131,22 +158,22 @@ module zq_fsm (
           end
         end
 
-        RESET: if (step_end && n_step == 7'(RESET_STEPS - 1)) begin
+        RESET: if (step_end && n_pre == 3'(RESET_STEPS - 1)) begin
           state     <= SETTLE;
           cmp_rst_n <= 1'b1;
           cn_rst_n  <= 1'b1;
         end
 
-        SETTLE: if (step_end && n_step == 7'(RESET_STEPS + SETTLE_STEPS - 1)) begin
+        SETTLE: if (next_is_run) begin
           state    <= RUN;
-          step_clk <= 1'b1;  // the first loop step begins with the next clock
+          step_clk <= high_next;  // the first loop step begins with the next clock, after its gap
         end
 
         RUN: begin
           if (done_seen) begin
             state    <= STAGE;
             step_clk <= 1'b0;
-          end else if (step_end && n_step == 7'(TIMEOUT_STEPS - 1)) begin
+          end else if (n_clk == 10'(TIMEOUT_CLKS - 1)) begin
             // Time-out: the previous codes are kept.
             state      <= DONE;
             step_clk   <= 1'b0;
@@ -154,8 +181,7 @@ module zq_fsm (
             done       <= 1'b1;
             zq_timeout <= 1'b1;
           end else begin
-            // High for the first half of each step's word clocks, low for the second.
-            step_clk <= step_end || (clk_div < 4'(STEP_CLKS / 2 - 1));
+            step_clk <= high_next;
           end
         end
 

@@ -7,8 +7,8 @@
 * (3 VDDQ/4 at ff), where neither device of a gate alone conducts well at VDD = 0.665 V; the pair does.
 * vinp carries a third, always-off gate as a dummy, so both comparator inputs see three gates' diffusion
 * and the same charge from the chop switches and the VCOs' kickback behind them.
-* Selects change only on CLK_CN, about 11 ns before the next comparison (12 ns step), and only at loop boundaries:
-* settling within 1 ns is ample; the static error is the off gates' leakage times the source resistance.
+* Selects change only on CLK_CN, at least 6.7 ns before the next comparison (a step of 8 ns plus 0 to 6 ns), and
+* only at loop boundaries, where the logic discards the next decision: settling within 1 ns is ample; the static error is the off gates' leakage times the source resistance.
 .subckt zq_mux zq mid selmid vref1 vref2 vref3 rlo rhi vinp vinn vdd vss
 * ---- select decode at VDD: two inverters per select give its complement and a buffered true ----
 * (hand-written: the kit's cell netlists carry 1e-5 ohm extraction resistors that stall ngspice)
@@ -37,7 +37,7 @@ Ni2_p s2b s2 vdd vdd pmos_lvt l=20n nfin=2
 * ---- vinp ----
 * 4 + 4 fins: about 1.8 kohm at tt and 2.6 kohm at ss_cold over 0.12..0.39 V (2 + 2 fins measured 2.9..4.4 kohm
 * at tt); in series with the comparator's 1.2 kohm filter into 0.68 pF it sets the settling after a code change
-* (zq bench at tt: within 1/8 LSB after 6.2 to 6.4 ns, tau about 2.4 ns), inside the 12 ns step (rtl/zq_fsm.sv)
+* (zq bench at tt: within 1/8 LSB after 6.2 to 6.4 ns, tau about 2.4 ns), inside the 8 ns step (rtl/zq_fsm.sv)
 Nzq_n zq smb vinp vss nmos_lvt l=20n nfin=4
 Nzq_p zq sm vinp vdd pmos_lvt l=20n nfin=4
 * mid: same size as the zq gate, so both loops see one source impedance plus the same switch

@@ -5,7 +5,7 @@
 *   same PD code, so mid sits at VDDQ/2 when the pull-up equals the calibrated pull-down.
 * The legs are the driver's own drv_leg, one leg of the six, so each replica is 240 ohm at its code, with
 * its base segment (gpu6 / gpd6) on throughout. The codes come from the ZQ logic's counters (zq_cnt) as
-* VDD-level bits and are held for a whole 12 ns step; each bit is buffered here by two inverters at VDD
+* VDD-level bits and are held for a whole step (8 to 14 ns); each bit is buffered here by two inverters at VDD
 * (hand-written: the kit's cell netlists carry 1e-5 ohm extraction resistors that stall ngspice), so the
 * gates see a real driver on the same VDD that bounces under the slice.
 * Decks .include spice/zq_replica.sp; drv_leg comes from signoff's netlist.

@@ -40,7 +40,7 @@ def read_steps(path):
 def panel(axis, figures, steps, pd, pu, title):
     axis.step(steps, pd, where="post", label="pull-down code", color="tab:blue")
     axis.step(steps, pu, where="post", label="pull-up code", color="tab:red")
-    axis.set_xlabel("comparator step (12 ns each)")
+    axis.set_xlabel("comparator step (8 to 14 ns each)")
     axis.set_ylabel("code")
     axis.set_ylim(-2, 65)
     axis.grid(alpha=0.3)

@@ -8,8 +8,9 @@
 // PU replica equals the PD replica (mid is above VDDQ/2 beyond it). The model has an input offset
 // off_lsb, whose sign the chop swaps, a seeded uniform bounce of +-noise_lsb on every decision, a
 // decision time t_dec after the step clock's rising edge, and CLK_CN 1 ns after the decision,
-// falling on the next step edge as tdc_clkgen does. One ZQ step is STEP_US (12 ns); enable is
-// followed by PRE_US (reset 1 + VREF settle 4 steps) before the first comparison.
+// falling on the next step edge as tdc_clkgen does. A loop step is 8 ns plus 0 to 3 word clocks drawn
+// by zq_fsm's LFSR; enable is followed by reset 1 + VREF settle 5 steps of 8 ns before the first
+// loop step. A monitor records every loop step's length and high time.
 
 `timescale 1ns / 1ps
 
@@ -29,8 +30,7 @@ module zq_unit_tb;
   typedef enum {NORMAL, RZQ_OPEN, ZQ_SHORT, PD_LOW_RAIL, MUTE} mode_t;
   mode_t mode = NORMAL;
   real   thr_pd = 24.3, thr_pu = 30.3, off_lsb = 0.0, noise_lsb = 0.0, t_dec = 1.0;
-  localparam real STEP_US = 0.012;  // one ZQ step
-  localparam real PRE_US = 5 * STEP_US;  // reset and VREF settle steps
+  localparam real PRE_US = 6 * 0.008;  // reset and VREF settle steps
   int    seed = 1;
 
   // 'above' of the comparator's selected inputs, before the chop swaps them, in LSB.
@@ -68,27 +68,53 @@ module zq_unit_tb;
   end
 
   // ---- DR-1 monitor: each CLK_CN moves the running code by this step's own decision ----
-  // While ramping or tracking (not on the 12th tracking step, which loads the mean), the code after
-  // the edge is the code before it moved one step in the direction of the decision just made, held
-  // at the rails.
-  int         dr1_errors = 0, dr1_checked = 0;
+  // While ramping, settling or re-converging (not on the 24th settled decision, which loads the mean),
+  // the code after the edge is the code before it moved one step in the direction of the decision
+  // just made, held at the rails. A discarded decision (after a select change) leaves it as it was.
+  int         dr1_errors = 0, dr1_checked = 0, dr1_held = 0;
   logic [5:0] dr1_before;
   logic       dr1_mid;
-  logic [1:0] dr1_phase;
-  logic [3:0] dr1_track;
+  logic [2:0] dr1_phase;
+  logic [4:0] dr1_set;
   int         dr1_expect;
   always @(posedge clk_cn) begin
     dr1_before = sel_mid ? rep_pu : rep_pd;
     dr1_mid = sel_mid;
     dr1_phase = dut.u_cnt.phase;
-    dr1_track = dut.u_cnt.n_track;
+    dr1_set = dut.u_cnt.n_set;
     if (dr1_mid ? !last_above : last_above) dr1_expect = (dr1_before == 63) ? 63 : dr1_before + 1;
     else dr1_expect = (dr1_before == 0) ? 0 : dr1_before - 1;
     #0.1;
-    if (busy && (dr1_phase == 2'd0 || (dr1_phase == 2'd1 && dr1_track != 4'd11))) begin
+    // phases of zq_cnt: 0 RAMP, 1 STRAIGHT, 2 RECONV, 3 CHOPPED, 4 DISCARD
+    if (busy && (dr1_phase <= 3'd2 || (dr1_phase == 3'd3 && dr1_set != 5'd23))) begin
       dr1_checked++;
       if ((dr1_mid ? rep_pu : rep_pd) != dr1_expect) dr1_errors++;
+    end else if (busy && dr1_phase == 3'd4) begin
+      dr1_held++;
+      if ((dr1_mid ? rep_pu : rep_pd) != dr1_before) dr1_errors++;
     end
+  end
+
+  // ---- step monitor: each loop step's length (rising to rising) and high time, in ns ----
+  int  n_len[4];              // loop steps of 8, 10, 12 and 14 ns
+  int  bad_steps = 0;         // high time not 4 ns, or a length not in that set
+  real t_rise = -1.0, t_fall;
+  always @(posedge step_clk) begin
+    if (t_rise >= 0 && busy && ($realtime - t_rise) < 15.0) begin
+      case ($rtoi($realtime - t_rise + 0.5))
+        8: n_len[0]++;
+        10: n_len[1]++;
+        12: n_len[2]++;
+        14: n_len[3]++;
+        default: bad_steps++;
+      endcase
+    end
+    t_rise = $realtime;
+  end
+  // (t_rise < 0: the step clock's first settling out of X at reset, not a step)
+  always @(negedge step_clk) if (t_rise >= 0 && $rtoi($realtime - t_rise + 0.5) != 4) begin
+    bad_steps++;
+    $display("step clock high %0.3f ns at %0.1f ns", $realtime - t_rise, $realtime);
   end
 
   // ---- checks ----
@@ -157,64 +183,67 @@ module zq_unit_tb;
     mode = NORMAL; thr_pd = 24.3; thr_pu = 40.6; off_lsb = 0; noise_lsb = 0;
     calibrate();
     check(t_done > 0 && !zq_open && !zq_short && !zq_rail && !zq_timeout, "known answer: done, no flag");
-    // Dither 24/25 and 40/41: the rounded mean of 6 + 6 is x.5, rounded up.
+    // Settled codes alternate 24/25 and 40/41: the rounded-half-up mean of the 24 is x.5, up.
     check(pd_code == 25, $sformatf("known answer: pd_code %0d, want 25", pd_code));
     check(pu_code == 41, $sformatf("known answer: pu_code %0d, want 41", pu_code));
-    // PD: 31..25 judged high, down (7 steps); 24 judged low, the reversal and first of 12 tracking
-    // steps: 7 + 12 = 19. PU: 31..40 up (10 steps), 41 reverses: 10 + 12 = 22. 41 in all.
-    check(steps == 41 || steps == 42, $sformatf("known answer: %0d step clocks, want 41 (+1 in flight)", steps));
-    check(n_decisions == 41, $sformatf("known answer: %0d decisions, want 41", n_decisions));
-    check(cal_us() > PRE_US + STEP_US * 40 && cal_us() < PRE_US + STEP_US * 41 + 0.01,
-          $sformatf("known answer: cal %0.3f us, want 0.540..0.562", cal_us()));
-    check(dr1_errors == 0 && dr1_checked == 39,
-          $sformatf("DR-1: %0d of %0d code moves not from the same step's decision", dr1_errors, dr1_checked));
+    // PD: 31..25 judged high, down (7); 24 reverses, the first of 12 straight; the chop, one
+    // re-converging decision at 24 (up), the reversal at 25 the first of 12 chopped: 7 + 12 + 1 + 12 = 32.
+    // PU: one discarded decision after sel_mid, 31..40 up (10), 41 reverses, 12 + 1 + 12: 36. 68 in all.
+    check(n_decisions == 68, $sformatf("known answer: %0d decisions, want 68", n_decisions));
+    check(steps == 68 || steps == 69, $sformatf("known answer: %0d step clocks, want 68 (+1 in flight)", steps));
+    // Enable, 6 steps of 8 ns, 67 loop steps of 8 to 14 ns, the 68th decision and its CLK_CN (2 ns),
+    // the toggle through two flops and the staging clock (about 10 ns).
+    check(cal_us() > PRE_US + 67 * 0.008 && cal_us() < PRE_US + 67 * 0.014 + 0.015,
+          $sformatf("known answer: cal %0.3f us, want 0.584..1.001", cal_us()));
+    check(dr1_errors == 0 && dr1_checked == 65 && dr1_held == 1,
+          $sformatf("DR-1: %0d code moves not from the same step's decision (%0d moves, %0d held checked)",
+                    dr1_errors, dr1_checked, dr1_held));
+    // The LFSR draws every gap, and every step is 8 to 14 ns with its clock high 4 ns.
+    check(bad_steps == 0, $sformatf("step clock: %0d steps with a length or high time out of the set", bad_steps));
+    check(n_len[0] > 0 && n_len[1] > 0 && n_len[2] > 0 && n_len[3] > 0,
+          $sformatf("LFSR gaps: %0d/%0d/%0d/%0d steps of 8/10/12/14 ns", n_len[0], n_len[1], n_len[2], n_len[3]));
 
     // 2. The direction of each loop: swapped thresholds give swapped codes.
     thr_pd = 40.6; thr_pu = 24.3;
     calibrate();
     check(pd_code == 41 && pu_code == 25, $sformatf("swapped thresholds: pd %0d pu %0d, want 41 25", pd_code, pu_code));
 
-    // 3. Every threshold n + 0.5 (n = 0..62), ideal comparator: the final code is n or n + 1, and the
-    //    worst case of 93 steps stays within 1.13 us.
-    worst_err_x100 = 0;
+    // 3. Every threshold n + 0.5 and n + 0.25 (n = 0..62), ideal comparator (DR-1): a noiseless loop
+    //    alternates n and n + 1, so the final code is n + 1 (within the 1 LSB that revision 2
+    //    budgets), in under 1.9 us.
     for (n_thr = 0; n_thr < 63; n_thr++) begin
-      thr_pd = n_thr + 0.5; thr_pu = 62.5 - n_thr;
-      calibrate();
-      if (pd_code != n_thr + 1 || pu_code != 63 - n_thr || cal_us() > 1.13 || t_done < 0) begin
-        check(1'b0, $sformatf("threshold %0d.5: pd %0d pu %0d (want %0d %0d) in %0.3f us", n_thr, pd_code, pu_code,
-                              n_thr + 1, 63 - n_thr, cal_us()));
+      for (int q = 0; q < 2; q++) begin
+        thr_pd = n_thr + (q ? 0.25 : 0.5); thr_pu = 63.0 - thr_pd;
+        calibrate();
+        // PU threshold 63 - x lies between 62 - n and 63 - n
+        if (pd_code != n_thr + 1 || pu_code != 63 - n_thr || cal_us() > 1.9 || t_done < 0 || zq_rail) begin
+          check(1'b0, $sformatf("threshold %0.2f: pd %0d pu %0d (want %0d %0d) in %0.3f us", thr_pd, pd_code, pu_code,
+                                n_thr + 1, 63 - n_thr, cal_us()));
+        end else check(1'b1, "threshold");
       end
     end
-    check(1'b1, "63 thresholds swept");
 
-    // 4. Worst case time: thresholds 62.5 for both loops: 5 + 2 x (32 + 12) = 93 steps.
+    // 4. Worst case time: thresholds 62.5 for both loops. PD: 31..62 up (32), 63 reverses, 12 + 1 + 12;
+    //    PU: 1 discarded + the same 57: 115 decisions; at most 6 x 8 + 114 x 14 ns + 17 ns = 1.66 us.
     thr_pd = 62.5; thr_pu = 62.5;
     calibrate();
     check(pd_code == 63 && pu_code == 63 && !zq_rail, $sformatf("worst case: pd %0d pu %0d", pd_code, pu_code));
-    check(n_decisions == 88, $sformatf("worst case: %0d decisions, want 88", n_decisions));
-    // Enable + 5 steps + 87 steps + the 88th decision and CLK_CN (2 ns) + the toggle through two
-    // synchronising flops and the staging clock (about 10 ns).
-    check(cal_us() < PRE_US + 87 * STEP_US + 0.015 && cal_us() > PRE_US + 87 * STEP_US,
-          $sformatf("worst case: cal %0.3f us, want 1.104..1.119", cal_us()));
+    check(n_decisions == 115, $sformatf("worst case: %0d decisions, want 115", n_decisions));
+    check(cal_us() > PRE_US + 114 * 0.008 && cal_us() < PRE_US + 114 * 0.014 + 0.015,
+          $sformatf("worst case: cal %0.3f us, want 0.96..1.66", cal_us()));
 
-    // 5. Offset of 1.5 LSB, both signs: the codes stay within 1 LSB of the ideal comparator's
-    //    (31 and 34). Thresholds alone would move by 1.5 LSB and the codes by 2. The chopped half
-    //    walks 2 x 1.5 LSB before it tracks, which leaves 0.5 LSB of the offset in the mean.
+    // 5. Offset of 1.5 LSB, both signs: straight and chopped settle about thresholds 2 x 1.5 LSB apart,
+    //    and equal counts of each put the mean back on the ideal comparator's codes (31 and 34). So
+    //    does 3 LSB (the re-convergence walks 6 codes, within its 8).
     thr_pd = 30.5; thr_pu = 33.5; off_lsb = 1.5;
     calibrate();
-    check(pd_code >= 30 && pd_code <= 32 && pu_code >= 33 && pu_code <= 35,
-          $sformatf("offset +1.5 LSB: pd %0d pu %0d, want 30..32 33..35", pd_code, pu_code));
+    check(pd_code == 31 && pu_code == 34, $sformatf("offset +1.5 LSB: pd %0d pu %0d, want 31 34", pd_code, pu_code));
     off_lsb = -1.5;
     calibrate();
-    check(pd_code >= 30 && pd_code <= 32 && pu_code >= 33 && pu_code <= 35,
-          $sformatf("offset -1.5 LSB: pd %0d pu %0d, want 30..32 33..35", pd_code, pu_code));
-    // Without the chop (logic that ignored it) a 1.5 LSB offset moves the PD code by 2: a 3 LSB
-    // offset must still leave both codes within 2 LSB.
+    check(pd_code == 31 && pu_code == 34, $sformatf("offset -1.5 LSB: pd %0d pu %0d, want 31 34", pd_code, pu_code));
     off_lsb = 3.0;
     calibrate();
-    $display("offset +3 LSB: pd %0d pu %0d (ideal 31 34)", pd_code, pu_code);
-    check(pd_code >= 29 && pd_code <= 33 && pu_code >= 32 && pu_code <= 36,
-          $sformatf("offset +3 LSB: pd %0d pu %0d, want 29..33 32..36", pd_code, pu_code));
+    check(pd_code == 31 && pu_code == 34, $sformatf("offset +3 LSB: pd %0d pu %0d, want 31 34", pd_code, pu_code));
     off_lsb = 0;
 
     // 6. Bounce: +-1.5 LSB on every decision, 16 seeds: final codes spread by at most 1 LSB.
@@ -236,21 +265,21 @@ module zq_unit_tb;
     calibrate();
     kept_pd = pd_code; kept_pu = pu_code;
 
-    // 7. RZQ open: the PD code runs to 0, four outward decisions, one check against VDDQ/4: open,
-    //    by 1 us, previous codes kept.
+    // 7. RZQ open: the PD code runs to 0 (31 decisions), four outward decisions, the select to VDDQ/4,
+    //    one discarded decision, the check: open, previous codes kept. 37 decisions.
     mode = RZQ_OPEN;
     calibrate();
     check(zq_open && !zq_short && !zq_rail && !zq_timeout, "RZQ open: only zq_open");
     check(pd_code == kept_pd && pu_code == kept_pu, "RZQ open: previous codes kept");
-    // 5 + 31 (31 -> 0) + 4 outward + 1 check = 41 steps.
-    check(n_decisions == 36 && cal_us() < 1.0, $sformatf("RZQ open: %0d decisions (want 36), %0.3f us", n_decisions, cal_us()));
+    check(n_decisions == 37 && cal_us() < 1.0, $sformatf("RZQ open: %0d decisions (want 37), %0.3f us", n_decisions, cal_us()));
 
-    // 8. ZQ shorted to VDDQ: the PD code runs to 63, check against 3 VDDQ/4: short, codes kept.
+    // 8. ZQ shorted to VDDQ: the PD code runs to 63 (32), four outward, one discarded, the check
+    //    against 3 VDDQ/4: short, codes kept. 38 decisions.
     mode = ZQ_SHORT;
     calibrate();
     check(zq_short && !zq_open && !zq_rail && !zq_timeout, "ZQ short: only zq_short");
     check(pd_code == kept_pd && pu_code == kept_pu, "ZQ short: previous codes kept");
-    check(n_decisions == 37 && cal_us() < 1.0, $sformatf("ZQ short: %0d decisions (want 37), %0.3f us", n_decisions, cal_us()));
+    check(n_decisions == 38 && cal_us() < 1.0, $sformatf("ZQ short: %0d decisions (want 38), %0.3f us", n_decisions, cal_us()));
 
     // 9. Good part at the PD rails: threshold 63.3 (pad between VDDQ/2 and 3 VDDQ/4) and -0.3.
     mode = NORMAL; thr_pd = 63.3; thr_pu = 30.5;
@@ -269,26 +298,26 @@ module zq_unit_tb;
           $sformatf("PU rail: rail %b pd %0d pu %0d", zq_rail, pd_code, pu_code));
 
     // 11. A slow decision, 2.5 ns after the step edge (twice the slowest corner's 1.11 ns; CLK_CN
-    //     1 ns later, still inside the 6 ns high phase): the same known answer.
+    //     1 ns later, still inside the 4 ns high phase): the same known answer.
     t_dec = 2.5; thr_pu = 40.6;
     calibrate();
     check(pd_code == 25 && pu_code == 41, $sformatf("slow decision: pd %0d pu %0d", pd_code, pu_code));
     t_dec = 1.0;
 
-    // 12. No decision at all: time-out at 100 steps (1.2 us), previous codes kept.
+    // 12. No decision at all: time-out 950 word clocks (1.9 us) after enable, previous codes kept.
     kept_pd = pd_code; kept_pu = pu_code;
     mode = MUTE;
     calibrate();
     check(zq_timeout && !zq_open && !zq_short, "no decision: zq_timeout");
     check(pd_code == kept_pd && pu_code == kept_pu, "no decision: previous codes kept");
-    check(cal_us() > 1.20 && cal_us() < 1.21, $sformatf("no decision: time-out at %0.3f us, want 1.20", cal_us()));
+    check(cal_us() > 1.90 && cal_us() < 1.91, $sformatf("no decision: time-out at %0.3f us, want 1.90", cal_us()));
     mode = NORMAL;
 
     // 13. Asynchronous reset in the middle of a calibration: everything back to reset values, known.
     fork
       calibrate();
       begin
-        #200 rst_n = 1'b0;  // about 12 steps into the PD loop
+        #200 rst_n = 1'b0;  // about 14 steps into the PD loop
         #3;
         check(known({step_clk, busy, done, rep_pd, pd_code}) && !busy && !step_clk && rep_pd == 6'b011111,
               "reset mid-calibration: idle, codes at 011111");
