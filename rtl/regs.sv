@@ -1,0 +1,249 @@
+// regs: the slice's register block on an APB-style bus, in the 500 MHz word-clock domain.
+//
+// Bus: PCLK is the word clock. Zero wait states (PREADY is always 1): a write takes effect at the end
+// of its access phase (PSEL, PENABLE, PWRITE high at a rising edge of clk); PRDATA and PSLVERR are
+// valid in the access phase. PSLVERR answers, with no effect and PRDATA 0: an address that is not
+// mapped, an address that is not a multiple of 4, and a write to a read-only register.
+//
+// Register map (32-bit registers, byte addresses; unlisted bits read 0 and ignore writes):
+//
+//   addr  name         access  bits                                                       reset
+//   0x00  ZQ_CTRL      RW      [0] enable; [1] start (write 1 starts a calibration; reads 0)  0x00000000
+//   0x04  ZQ_STATUS    RO      [0] busy [1] done [2] zq_open [3] zq_short [4] zq_rail          (inputs)
+//                              [5] zq_timeout [6] zq_en (the level given to zq_top)
+//                              [9:8] code_pend: a code update waits for byte 1, 0
+//   0x08  ZQ_CODES     RO      [5:0] pull-down code, [13:8] pull-up code, as zq_top staged     (inputs)
+//   0x0C  CODE_OVR     RW      [5:0] override pull-down code, [13:8] override pull-up code,    0x00001F1F
+//                              [16] pull-down override enable, [17] pull-up override enable
+//   0x10  CODE_STAGED  RO      [5:0] pull-down code, [13:8] pull-up code given to the bytes'   0x00001F1F
+//                              code registers (stg_pd, stg_pu)
+//   0x14  WDQS0        RW      byte 0: [5:0] write-DQS trim (its delay-line code),             0x00000000
+//                              [10:8] write-DQS launch, [14:12] write-DQ launch (ser16to8
+//                              whole-UI shifts of the DQS and of the byte's DQ lanes)
+//   0x18  WDQS1        RW      byte 1: as WDQS0                                                0x00000000
+//   0x40 + 4i, i = 0..15       DQi, RW: [5:0] read delay code of bit i (its delay line),       0x00000000
+//                              [11:8] whole-UI offset of bit i (deser's offset, 0..15)
+// DQ0..DQ7 are byte 0, DQ8..DQ15 byte 1.
+//
+// ZQ control: zq_en is the level given to zq_top, whose rising edge starts a calibration (zq_top
+// ignores it while busy). Writing start with enable set (in the same write or before) takes zq_en low
+// for the clock after the write and high the clock after that: a rising edge whether it was low or
+// high. zq_en then stays high, so zq_top's done, flags and codes stay readable, until enable is cleared,
+// which takes zq_en low at once (zq_top then clears done). enable alone does not raise zq_en, and a
+// start written with enable clear does nothing.
+//
+// Code staging (DR-9). The codes offered to the bytes are, per side, the override code while its
+// enable is set, else zq_top's code; they are registered in stg_pd/stg_pu. Any change of them (a new
+// calibration's codes, an override written or switched) sets code_pend for both bytes. A byte's
+// code_ld is high in a clock where its update is pending and every oe and odt of that byte (oe_dq,
+// odt_dq, oe_dqs, odt_dqs) is off in that clock (a combinational AND of flop outputs of the command
+// logic); the update stays pending, with code_ld low, while any of them is on, and clears at the end of
+// a clock in which code_ld was high (unless the codes changed again in that clock: then it stays).
+// stg_pd/stg_pu are registers, constant through any clock; when they change at the end of a clock in
+// which code_ld was high, the update is pending again and loads in a later idle clock. code_hold is code_ld one clock late: the command logic keeps the byte's oe
+// and odt off while it is high (the code bus settles within 0.42 ns of the load at ss_wire2, the
+// codereg bench's figure). After reset both bytes have an update pending, so the reset codes (011111)
+// load once each byte is idle.
+
+`timescale 1ns / 1ps
+
+module regs (
+    // APB
+    input  logic        clk,           // PCLK: 500 MHz word clock
+    input  logic        rst_n,         // PRESETn: asynchronous reset, active low
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    // ZQ (zq_top)
+    output logic        zq_en,
+    input  logic        zq_busy,
+    input  logic        zq_done,
+    input  logic        zq_open,
+    input  logic        zq_short,
+    input  logic        zq_rail,
+    input  logic        zq_timeout,
+    input  logic [5:0]  zq_pd_code,
+    input  logic [5:0]  zq_pu_code,
+    // code staging, per byte
+    input  logic [1:0]  oe_dq,
+    input  logic [1:0]  odt_dq,
+    input  logic [1:0]  oe_dqs,
+    input  logic [1:0]  odt_dqs,
+    output logic [1:0]  code_ld,       // the byte's code register loads stg_pd/stg_pu
+    output logic [1:0]  code_hold,     // the clock after a load: the byte's oe and odt stay off
+    output logic [5:0]  stg_pd,
+    output logic [5:0]  stg_pu,
+    // training results
+    output logic [15:0][5:0] dq_dly,       // read delay code per DQ bit
+    output logic [15:0][3:0] dq_uioff,     // whole-UI offset per DQ bit (deser)
+    output logic [1:0][5:0]  wdqs_trim,    // write-DQS delay code per byte
+    output logic [1:0][2:0]  wdqs_launch,  // write-DQS whole-UI shift per byte (ser16to8)
+    output logic [1:0][2:0]  wdq_launch    // write-DQ whole-UI shift per byte (ser16to8)
+);
+
+  localparam logic [5:0] CODE_RST = 6'b011111;
+
+  localparam logic [7:0] A_ZQ_CTRL = 8'h00, A_ZQ_STATUS = 8'h04, A_ZQ_CODES = 8'h08,
+                         A_CODE_OVR = 8'h0C, A_CODE_STAGED = 8'h10, A_WDQS0 = 8'h14, A_WDQS1 = 8'h18,
+                         A_DQ0 = 8'h40;
+
+  // ---- registers ----
+  logic       zq_enable;
+  logic       zq_start_pend;
+  logic [5:0] ovr_pd, ovr_pu;
+  logic       ovr_pd_en, ovr_pu_en;
+  logic [1:0] code_pend;
+
+  // ---- decode ----
+  logic        acc, wr;
+  logic        mapped, ro, bad;
+  logic [31:0] rd;
+  logic        is_dq, unaligned;
+  logic [3:0]  dq_i;
+  logic [31:0] rd_dq, rd_wdqs0, rd_wdqs1;
+
+  assign acc       = psel && penable;
+  assign unaligned = (paddr[1:0] != 2'b00);
+  assign is_dq     = (paddr[7:6] == 2'b01);         // 0x40..0x7C
+  assign dq_i      = paddr[5:2];
+  assign rd_dq     = {20'd0, dq_uioff[dq_i], 2'd0, dq_dly[dq_i]};
+  assign rd_wdqs0  = {17'd0, wdq_launch[0], 1'b0, wdqs_launch[0], 2'd0, wdqs_trim[0]};
+  assign rd_wdqs1  = {17'd0, wdq_launch[1], 1'b0, wdqs_launch[1], 2'd0, wdqs_trim[1]};
+
+  always_comb begin
+    mapped = 1'b1;
+    ro     = 1'b0;
+    rd     = '0;
+    if (unaligned) begin
+      mapped = 1'b0;
+    end else if (is_dq) begin
+      rd = rd_dq;
+    end else begin
+      case (paddr)
+        A_ZQ_CTRL:     rd = {31'd0, zq_enable};
+        A_ZQ_STATUS: begin
+          ro = 1'b1;
+          rd = {22'd0, code_pend, 1'b0, zq_en, zq_timeout, zq_rail, zq_short, zq_open, zq_done, zq_busy};
+        end
+        A_ZQ_CODES: begin
+          ro = 1'b1;
+          rd = {18'd0, zq_pu_code, 2'd0, zq_pd_code};
+        end
+        A_CODE_OVR:    rd = {14'd0, ovr_pu_en, ovr_pd_en, 2'd0, ovr_pu, 2'd0, ovr_pd};
+        A_CODE_STAGED: begin
+          ro = 1'b1;
+          rd = {18'd0, stg_pu, 2'd0, stg_pd};
+        end
+        A_WDQS0:       rd = rd_wdqs0;
+        A_WDQS1:       rd = rd_wdqs1;
+        default:       mapped = 1'b0;
+      endcase
+    end
+    bad = !mapped || (pwrite && ro);
+  end
+
+  assign wr      = acc && pwrite && !bad;
+  assign pready  = 1'b1;
+  assign pslverr = acc && bad;
+  assign prdata  = (acc && !pwrite && !bad) ? rd : 32'd0;
+
+  // ---- ZQ control ----
+  logic en_next;
+  assign en_next = (wr && paddr == A_ZQ_CTRL) ? pwdata[0] : zq_enable;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      zq_enable     <= 1'b0;
+      zq_start_pend <= 1'b0;
+      zq_en         <= 1'b0;
+    end else begin
+      zq_enable <= en_next;
+      if (!en_next) begin
+        zq_en         <= 1'b0;
+        zq_start_pend <= 1'b0;
+      end else if (wr && paddr == A_ZQ_CTRL && pwdata[1]) begin
+        zq_en         <= 1'b0;   // low for this clock, high the next: a rising edge
+        zq_start_pend <= 1'b1;
+      end else if (zq_start_pend) begin
+        zq_en         <= 1'b1;
+        zq_start_pend <= 1'b0;
+      end
+    end
+  end
+
+  // ---- overrides and training results ----
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ovr_pd    <= CODE_RST;
+      ovr_pu    <= CODE_RST;
+      ovr_pd_en <= 1'b0;
+      ovr_pu_en <= 1'b0;
+      for (int b = 0; b < 2; b++) begin
+        wdqs_trim[b]   <= '0;
+        wdqs_launch[b] <= '0;
+        wdq_launch[b]  <= '0;
+      end
+      for (int i = 0; i < 16; i++) begin
+        dq_dly[i]   <= '0;
+        dq_uioff[i] <= '0;
+      end
+    end else if (wr) begin
+      if (is_dq) begin
+        dq_dly[dq_i]   <= pwdata[5:0];
+        dq_uioff[dq_i] <= pwdata[11:8];
+      end else begin
+        case (paddr)
+          A_CODE_OVR: begin
+            ovr_pd    <= pwdata[5:0];
+            ovr_pu    <= pwdata[13:8];
+            ovr_pd_en <= pwdata[16];
+            ovr_pu_en <= pwdata[17];
+          end
+          A_WDQS0: begin
+            wdqs_trim[0]   <= pwdata[5:0];
+            wdqs_launch[0] <= pwdata[10:8];
+            wdq_launch[0]  <= pwdata[14:12];
+          end
+          A_WDQS1: begin
+            wdqs_trim[1]   <= pwdata[5:0];
+            wdqs_launch[1] <= pwdata[10:8];
+            wdq_launch[1]  <= pwdata[14:12];
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // ---- code staging (DR-9) ----
+  logic [5:0] eff_pd, eff_pu;
+  logic       changed;
+  logic [1:0] idle;
+
+  assign eff_pd  = ovr_pd_en ? ovr_pd : zq_pd_code;
+  assign eff_pu  = ovr_pu_en ? ovr_pu : zq_pu_code;
+  assign changed = (eff_pd != stg_pd) || (eff_pu != stg_pu);
+  assign idle    = ~(oe_dq | odt_dq | oe_dqs | odt_dqs);
+  assign code_ld = code_pend & idle;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stg_pd    <= CODE_RST;
+      stg_pu    <= CODE_RST;
+      code_pend <= 2'b11;
+      code_hold <= 2'b00;
+    end else begin
+      stg_pd    <= eff_pd;
+      stg_pu    <= eff_pu;
+      code_hold <= code_ld;
+      if (changed) code_pend <= 2'b11;
+      else         code_pend <= code_pend & ~code_ld;
+    end
+  end
+
+endmodule

@@ -263,3 +263,24 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **`make zq RZQ=open` stopped with "zq_open was printed but the flag never rose in the trace".** Cause: the
   flag rises with done, when the run stops, after the trace's last 1 ns sample. Fix: `open_us` measured in
   the deck, only when the flag is up.
+
+## Data-path logic (prbs7, ser16to8, deser, regs)
+
+- **`make test` passed without running the new unit benches or their synthesis.** Cause: their targets
+  were pattern rules (`unit-%`, `synth-%`) listed in `.PHONY`, and make looks up no implicit rule for a
+  phony target, so it made them as empty targets and said nothing. Fix: static pattern rules
+  (`$(UNITS:%=unit-%): unit-%: ...`) in tb/rtl/Makefile; the run now prints each bench's counts.
+- **The deser bench read no word at all.** Cause: the write side's flops have asynchronous resets and
+  wclk rests high, so with rst_n and wrst already at their asserted values at time 0 Icarus saw no reset
+  edge and the write pointer stayed unknown. Fix: the bench asserts both resets with an edge after time 0
+  (hardware resets on the level; only the simulation needs the edge).
+- **The prbs7 bench expected 0 errors for every slipped word.** Cause: `int e = popc(...)` inside a loop
+  of a static `initial` block is initialised once, at time 0. Fix: declare, then assign.
+- **The read burst's last word can be left behind by an 8 UI postamble** (analysis, recorded in
+  rtl/deser.sv). The demux pair delivers whole bytes, so the word holding the last bit reaches the FIFO
+  r + 4 DQS edges after the edge that samples that bit, r = 0..7 being the bits of its byte still to
+  come. At tt the edge that samples a bit is the strobe edge of the bit before it, so an 8 UI toggling
+  postamble leaves 9 edges; with the first gated edge sampling the bit before D0 (offset 1), r = 7 and
+  11 are needed. Not fixed yet: a longer toggling postamble in the bench DRAM, or a gate placement that
+  puts the last bit at the end of a byte, or taking wd on the even-bit demux's load clock (one edge
+  fewer, 1 UI of set-up) are the choices; the lane does not run deser yet.
