@@ -8,7 +8,8 @@
 #   make zq RZQ=open               the same with RZQ open: the open flag and when it was raised
 #   make blocks CORNER=tt          the leaf blocks' decks at one corner (but those of delay and zqmodel)
 #   make delay CORNER=tt           the delay line's deck alone (DQS delay step and range)
-#   make zqmodel CORNER=tt         what the ZQ model needs measured: the legs and the comparator
+#   make zqmodel CORNER=tt         ZQ on the real-number model (legs, comparator and its inputs measured at the
+#                                  corner; 32 calibrations with 15 aggressors, +-6 mV offset), driver at the codes
 #   make offset CORNER=tt          comparator offset over 16 fixed mismatch seeds
 #   make plots                     the committed PNGs in doc/img from fresh runs
 #   make signoff                   the whole sign-off run (as CI does; about half an hour on 8 cores)

@@ -5,12 +5,12 @@
 //   zq_afe -> zq_top: outp, clk_cn
 //
 // What it holds (one block a file in model/, each with its equations in its header):
-//   zq_aggr     the 15 aggressor drivers in phase on one PRBS7 at 8 Gb/s: the pull-up share s(t) of
-//               their 40 ohm legs, edges 20 ps 20-80 %
-//   zq_pkg      the package of bench/pkg.sp as a discrete-time RLC (backward Euler): VDDQ and VSSQ leads
-//               0.25 nH + 20 mohm each from the board, 8 nF + 0.25 ohm on die (cfac, rfac), loaded by
-//               the aggressors (40 ohm each into 40 ohm to the board's ground, 200 fF of pad each) and by
-//               the replicas' and references' currents
+//   zq_pkg      the package of bench/pkg.sp as a discrete-time RLC (backward Euler, 5 ps): VDDQ and VSSQ
+//               leads 0.25 nH + 20 mohm each from the board, 8 nF + 0.25 ohm on die (cfac, rfac), loaded
+//               by the aggressors (40 ohm each into 40 ohm to the board's ground, 200 fF of pad each) in
+//               their periodic steady state, and by the replicas' and references' currents
+//   zq_aggr     (in zq_pkg) the 15 aggressor drivers in phase on one PRBS7 at 8 Gb/s: the pull-up share
+//               s(t) of their 40 ohm legs, edges 20 ps 20-80 %
 //   zq_leg      one drv_leg's pull-up or pull-down: G per code from the corner's table, the I-V shape
 //               of the code-24 sweep scaled per code
 //   zq_pad      the ZQ pad network: RZQ from the board's quiet VDDQ to the pad (200 fF to the die's
@@ -44,16 +44,20 @@
 //
 // Signals a bench may read (reals, volts unless said): v_vddq, v_vssq (the die's rails against the
 // board's ground), v_zq (ZQ pad), v_mid (replica mid node), v_inp, v_inn (the filtered inputs that the
-// rings see, after the chop), i_aggr (A, the aggressors' supply current from the die's VDDQ).
+// rings see, after the chop), i_aggr (A, the aggressors' supply current from the die's VDDQ), and
+// u_pkg.bounce_pp_mv, u_pkg.droop_pp_mv (peak-to-peak of VDDQ - VSSQ and of VDDQ over the aggressors'
+// period at the package's 5 ps step).
 // The board's VDDQ is the corner's VDDQ, quiet.
 //
-// Time: the analog blocks advance on one internal tick of DT_PS (5 ps); nothing here runs faster.
+// Time: the analog blocks advance together on one internal tick, a rising edge every DT_PS (25 ps); each
+// reads the others' values of the last tick. The package steps at 5 ps inside its own block and hands
+// each tick its rails averaged over the tick.
 
 `timescale 1ns / 1ps
 
 module zq_afe #(
-    parameter string PARAM_FILE = "zq_model.txt",  // the run's parameter file (+zq_model=PATH overrides)
-    parameter real   DT_PS      = 5.0              // time step of the analog blocks
+    parameter PARAM_FILE = "zq_model.txt",  // the run's parameter file (+zq_model=PATH overrides)
+    parameter real   DT_PS      = 25.0             // time step of the analog blocks
 ) (
     input  logic       step_clk,   // tdcmp clk: the ZQ step clock
     input  logic       cmp_rst_n,  // tdcmp rstb: low holds clk_cn low
@@ -93,8 +97,30 @@ module zq_afe #(
     end
   end
 
-  // The blocks are not instantiated in this revision of the file: outp and clk_cn stay low.
-  assign outp = 1'b0;
-  assign clk_cn = 1'b0;
+  // ---- one tick for the analog blocks: a rising edge every DT_PS (a whole number of ps) ----
+  logic tick = 1'b0;
+  initial begin
+    if (DT_PS < 2.0 || DT_PS != $floor(DT_PS)) $fatal(1, "zq_afe: DT_PS = %g: give whole picoseconds, 2 or more", DT_PS);
+    forever begin
+      #((DT_PS - 1.0) * 1e-3) tick = 1'b1;
+      #(1e-3) tick = 1'b0;
+    end
+  end
+
+  real iq_ext, is_ext, v_src_p, v_src_n, i_p, i_n;
+
+  zq_pkg #(.PARAM_FILE(PARAM_FILE), .DT_PS(DT_PS)) u_pkg (
+      .tick(tick), .aggr_on(aggr_on), .aggr_phase_ui(aggr_phase_ui), .iq_ext(iq_ext), .is_ext(is_ext),
+      .vq(v_vddq), .vs(v_vssq), .i_aggr(i_aggr));
+
+  zq_pad #(.PARAM_FILE(PARAM_FILE), .DT_PS(DT_PS)) u_pad (
+      .tick(tick), .vq(v_vddq), .vs(v_vssq), .rep_pd(rep_pd), .rep_pu(rep_pu), .sel_mid(sel_mid),
+      .sel_lo(sel_lo), .sel_hi(sel_hi), .i_p(i_p), .i_n(i_n), .rzq_ohm(rzq_ohm), .zq_pin(zq_pin),
+      .v_zq(v_zq), .v_mid(v_mid), .v_src_p(v_src_p), .v_src_n(v_src_n), .iq_ext(iq_ext), .is_ext(is_ext));
+
+  zq_cmp #(.PARAM_FILE(PARAM_FILE), .DT_PS(DT_PS)) u_cmp (
+      .tick(tick), .step_clk(step_clk), .cmp_rst_n(cmp_rst_n), .chop(chop), .v_src_p(v_src_p),
+      .v_src_n(v_src_n), .offset_mv(offset_mv), .outp(outp), .clk_cn(clk_cn), .i_p(i_p), .i_n(i_n),
+      .va(v_inp), .vb(v_inn));
 
 endmodule

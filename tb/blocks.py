@@ -1,4 +1,4 @@
-"""Benches `blocks`, `delay` and `zqmodel`: leaf blocks' decks in tb/blocks/ at signoff's corner.
+"""Benches `blocks` and `delay`, and the decks of bench `zqmodel`: leaf blocks' decks in tb/blocks/ at signoff's corner.
 
 Each tb/blocks/BLOCK.sp loads its block with the next stage and echoes its figures as
 'BLOCK_NAME = number' and 'deck_done = 1' at its end. A companion tb/blocks/BLOCK.py, where
@@ -8,9 +8,9 @@ the rows of signoff/lofzq.toml judge those that the specification names.
 
     python3 tb/blocks.py            bench blocks: every deck that no other bench owns
     python3 tb/blocks.py delay      bench delay: the delay line's deck alone (dqs_step_ps, dqs_range_ps)
-    python3 tb/blocks.py zqmodel    bench zqmodel: what the ZQ model needs measured at the corner, the
-                                    driver leg's conductance per code and the comparator (the model
-                                    and the logic closing ZQ on it are not built yet)
+    python3 tb/blocks.py zqmodel    the decks of bench zqmodel alone: the driver leg's conductance per
+                                    code and the comparator (bench zqmodel itself is tb/zqmodel.py,
+                                    which runs them through run() and then the model)
 
 A planted fault reruns its bench at every corner, so the decks that a fault or a model row sits on
 are benches of their own and short. BLOCKS=dly_line,slicer runs only those decks of the bench (while
@@ -58,11 +58,12 @@ def companion(deck):
     return module.measure
 
 
-def main(argv):
-    if len(argv) > 1:
-        raise RunError("give at most one bench name")
-    bench = argv[0] if argv else "blocks"
-    total = 0.0
+def run(bench):
+    """Run the bench's decks at signoff's corner, printing each deck's figures and CPU seconds.
+
+    Returns ({deck name: (figures, folder)}, total CPU seconds of the decks).
+    """
+    total, results = 0.0, {}
     for deck in decks(bench):
         values, folder, cpu_s = run_deck(deck.relative_to(ROOT), deck.stem)
         total += cpu_s
@@ -72,6 +73,15 @@ def main(argv):
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
         print(f"{deck.stem}_cpu_s = {cpu_s:.1f}")
+        results[deck.stem] = (figures, folder)
+    return results, total
+
+
+def main(argv):
+    if len(argv) > 1:
+        raise RunError("give at most one bench name")
+    bench = argv[0] if argv else "blocks"
+    _, total = run(bench)
     print(f"{bench}_cpu_s = {total:.1f}")
 
 

@@ -1,0 +1,322 @@
+"""The ZQ real-number model (model/*.sv) from Python: its parameter file, the logic compiled with it,
+calibrations run on it, and the figures of repeated calibrations.
+
+Parameter file: one 'name index value' a line (index 0 for a scalar), '#' lines are comments; each
+block of model/ reads its own names at time 0 and stops the simulation if one is missing. The
+measured values come from the decks that the bench ran at its corner, in their run folders:
+
+    leg_g_pu, leg_g_pd      0..63   S       drv_leg_g.txt (tb/blocks/drv_leg.sp): G per code at VDDQ/2
+    leg_iv_pu, leg_iv_pd    0..n    A       drv_leg_iv_pu.txt, drv_leg_iv_pd.txt: the pad current at code 24
+    leg_iv_dv               0       V       their voltage step (the sweeps start at 0 V)
+    cmp_t_dec_ns            0       ns      tdcmp_decide_ns_1mv (tb/blocks/tdcmp.sp)
+    cmp_t_outp_ps           0       ps      tdcmp_clkcn_after_outp_ps
+    cmp_r_p_ohm, cmp_r_n_ohm 0      ohm     path_tau_p_ns, path_tau_n_ns (tb/zqmodel_path.sp) / cmp_c_f
+
+and the rest from the corner's parameters (vddq, rfac, cfac, rzq of signoff's header) and the design
+values of the circuits the model stands for (DESIGN below). Nothing measured is kept between runs.
+
+A calibration is one vvp run of tb/zqmodel_top.sv; it prints 'name = number' lines and ends with
+'model_done = 1'. A run without it, a missing figure or a line that does not parse raises ModelError.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from lofzq.edges import MeasureError, number
+from lofzq.impedance import mismatch_pct
+from lofzq.waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / name for name in ("zq_cnt.sv", "zq_fsm.sv", "zq_top.sv")]
+TOP = ROOT / "tb" / "zqmodel_top.sv"
+PARAM_NAME = "zq_model.txt"
+VVP_NAME = "zqmodel.vvp"
+
+# Design values of what the model stands for, before the corner's rfac and cfac (not measured):
+# bench/pkg.sp (package and on-die decap), tb/zq.sp (aggressors: 15 drivers of six legs each into 40 ohm,
+# 200 fF of pad each, PRBS7 from register 0x7E at 8 Gb/s, 20 ps edges), the ZQ pad's 200 fF, spice/vref.sp
+# (2.5 kohm and 0.5 pF a tap), tdc_vco's filter capacitor (0.6 pF) and its stacks' gates (76 fF, fixed).
+# The aggressors' legs sit at the codes whose measured G is nearest 1/240 S on each side (aggressor_codes).
+DESIGN = {
+    "pkg_l_h": 0.25e-9, "pkg_r_ohm": 0.02, "pkg_cdie_f": 8e-9, "pkg_rdie_ohm": 0.25,
+    "aggr_n": 15, "aggr_legs": 6, "aggr_rload_ohm": 40.0, "aggr_cpad_f": 200e-15,
+    "aggr_ui_ps": 125.0, "aggr_edge_ps": 20.0, "aggr_prbs_state": 0x7E,
+    "pad_c_f": 200e-15, "vref_r_ohm": 2.5e3, "vref_c_f": 0.5e-12,
+    "cmp_c_filter_f": 0.6e-12, "cmp_c_gates_f": 76e-15,
+}
+# which of them the corner scales
+BY_CFAC = {"pkg_cdie_f", "aggr_cpad_f", "pad_c_f", "vref_c_f", "cmp_c_filter_f"}
+BY_RFAC = {"pkg_rdie_ohm", "vref_r_ohm"}
+
+CORNER_KEYS = ("vdd", "vddq", "rfac", "cfac", "rzq")
+RUN_KEYS = ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail", "zq_timeout", "steps",
+            "bounce_mv", "droop_mv", "done_seen")
+_PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M | re.I)
+_FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
+
+
+class ModelError(RuntimeError):
+    """The model's inputs are missing or garbled, or a model run failed."""
+
+
+# ---- parameters ----
+
+def corner_params(header):
+    """{vdd, vddq, rfac, cfac, rzq} from the .param lines of signoff's corner header (a path)."""
+    path = Path(header)
+    if not path.is_file():
+        raise ModelError(f"{path}: no corner header")
+    found = {}
+    for name, value in _PARAM.findall(path.read_text()):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}: .param {name} = {value} is not a number") from None
+    if missing := [key for key in CORNER_KEYS if key not in found]:
+        raise ModelError(f"{path}: no .param {', '.join(missing)}")
+    return {key: found[key] for key in CORNER_KEYS}
+
+
+def leg_tables(folder, vddq):
+    """The leg's tables from tb/blocks/drv_leg.sp's run folder, checked.
+
+    Returns {'g_pu', 'g_pd': 64 conductances (S), 'dv': V, 'iv_pu', 'iv_pd': pad currents (A) at
+    0, dv, 2 dv, ... up to VDDQ}.
+    """
+    folder = Path(folder)
+    try:
+        g = read_wrdata(folder / "drv_leg_g.txt", needed=("gu", "gd"))
+        up = read_wrdata(folder / "drv_leg_iv_pu.txt", needed=("i_pu",))
+        down = read_wrdata(folder / "drv_leg_iv_pd.txt", needed=("i_pd",))
+    except WaveError as error:
+        raise ModelError(str(error)) from None
+    codes = g["time"]
+    if len(codes) != 64 or np.any(np.abs(codes - np.arange(64)) > 1e-6):
+        raise ModelError(f"{folder}/drv_leg_g.txt: the sweep is not the codes 0..63")
+    for side in ("gu", "gd"):
+        if np.any(g[side] <= 0) or np.any(np.diff(g[side]) <= 0):
+            raise ModelError(f"{folder}/drv_leg_g.txt: {side} is not a positive conductance rising with the code")
+    v = up["time"]
+    if len(v) != len(down["time"]) or np.any(np.abs(v - down["time"]) > 1e-9):
+        raise ModelError(f"{folder}: the pull-up and pull-down sweeps are not on one grid")
+    if len(v) < 3 or abs(v[0]) > 1e-9:
+        raise ModelError(f"{folder}/drv_leg_iv_pu.txt: the sweep does not start at 0 V")
+    dv = float(v[1] - v[0])
+    if dv <= 0 or np.any(np.abs(np.diff(v) - dv) > 1e-6 * dv) or v[-1] < vddq - 0.5 * dv:
+        raise ModelError(f"{folder}/drv_leg_iv_pu.txt: the sweep is not even steps from 0 to VDDQ = {vddq} V")
+    i_pu, i_pd = up["i_pu"], down["i_pd"]
+    half = vddq / 2
+    if not np.interp(half, v, i_pu) > 0 or not np.interp(half, v, i_pd) < 0:
+        raise ModelError(f"{folder}: the code-24 sweeps do not source (PU) and sink (PD) at VDDQ/2")
+    return {"g_pu": g["gu"], "g_pd": g["gd"], "dv": dv, "iv_pu": i_pu, "iv_pd": i_pd}
+
+
+def parameters(corner, legs, cmp):
+    """The model's parameter rows [(name, index, value)] at one corner.
+
+    corner: corner_params(); legs: leg_tables(); cmp: {'t_dec_ns', 't_outp_ps', 'tau_p_ns', 'tau_n_ns'}
+    (tdcmp_decide_ns_1mv, tdcmp_clkcn_after_outp_ps, path_tau_p_ns, path_tau_n_ns).
+    """
+    for key in ("t_dec_ns", "t_outp_ps", "tau_p_ns", "tau_n_ns"):
+        if key not in cmp:
+            raise ModelError(f"the comparator's {key} is missing")
+        value = number(cmp[key], key)
+        if value <= 0 and key != "t_outp_ps" or value < 0:
+            raise ModelError(f"the comparator's {key} = {value} is out of range")
+    if not cmp["t_outp_ps"] < 1e3 * cmp["t_dec_ns"]:
+        raise ModelError("clk_cn after outp is longer than the decision time")
+    scaled = {}
+    for key, value in DESIGN.items():
+        if key in BY_CFAC:
+            value *= corner["cfac"]
+        elif key in BY_RFAC:
+            value *= corner["rfac"]
+        scaled[key] = value
+    c_f = scaled.pop("cmp_c_filter_f") + scaled.pop("cmp_c_gates_f")
+    rows = [("vddq", 0, corner["vddq"]), ("rzq", 0, corner["rzq"])]
+    rows += [(key, 0, value) for key, value in scaled.items()]
+    rows += [("cmp_c_f", 0, c_f), ("cmp_t_dec_ns", 0, cmp["t_dec_ns"]), ("cmp_t_outp_ps", 0, cmp["t_outp_ps"]),
+             ("cmp_r_p_ohm", 0, cmp["tau_p_ns"] * 1e-9 / c_f), ("cmp_r_n_ohm", 0, cmp["tau_n_ns"] * 1e-9 / c_f)]
+    code_pu, code_pd = aggressor_codes(legs)
+    rows += [("aggr_code_pu", 0, code_pu), ("aggr_code_pd", 0, code_pd)]
+    rows += [("leg_g_pu", k, g) for k, g in enumerate(legs["g_pu"])]
+    rows += [("leg_g_pd", k, g) for k, g in enumerate(legs["g_pd"])]
+    rows += [("leg_iv_dv", 0, legs["dv"])]
+    rows += [("leg_iv_pu", k, i) for k, i in enumerate(legs["iv_pu"])]
+    rows += [("leg_iv_pd", k, i) for k, i in enumerate(legs["iv_pd"])]
+    return rows
+
+
+def aggressor_codes(legs, r_leg=240.0):
+    """(PU code, PD code) whose measured leg conductance is nearest 1 / r_leg (a driver of six legs at 40 ohm)."""
+    return tuple(int(np.argmin(np.abs(np.asarray(legs[side]) - 1 / r_leg))) for side in ("g_pu", "g_pd"))
+
+
+def write_parameters(path, rows, note=""):
+    """Write the rows as the model's parameter file; returns its path."""
+    path = Path(path)
+    lines = ["# zq_model.txt: parameters of the ZQ real-number model (model/), written by lofzq/zq_model.py"]
+    if note:
+        lines.append(f"# {note}")
+    for name, index, value in rows:
+        if not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise ModelError(f"parameter name {name!r} is not a word")
+        value = number(value, name)
+        lines.append(f"{name} {int(index)} {value:.10g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_parameters(path):
+    """{name: {index: value}} from a parameter file; a missing file or a garbled line raises ModelError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter file")
+    table = {}
+    for count, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 3:
+                raise ValueError
+            name, index, value = words[0], int(words[1]), float(words[2])
+        except ValueError:
+            raise ModelError(f"{path}:{count}: not 'name index value': {line!r}") from None
+        if not np.isfinite(value):
+            raise ModelError(f"{path}:{count}: {name} is {value}")
+        table.setdefault(name, {})[index] = value
+    if not table:
+        raise ModelError(f"{path}: no parameters")
+    return table
+
+
+# ---- compiling and running ----
+
+def model_sources():
+    """The logic, every block of model/ and the bench's top, in compile order."""
+    blocks = sorted((ROOT / "model").glob("*.sv"))
+    if not blocks:
+        raise ModelError(f"{ROOT / 'model'}: no model blocks")
+    for path in RTL + [TOP]:
+        if not path.is_file():
+            raise ModelError(f"{path}: missing")
+    return RTL + blocks + [TOP]
+
+
+def compile_model(folder):
+    """iverilog the logic, the model and tb/zqmodel_top.sv into folder/zqmodel.vvp; returns (path, cpu_s)."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    out = Path(folder) / VVP_NAME
+    if out.exists():
+        out.unlink()
+    done, cpu_s = _run(["iverilog", "-g2012", "-s", "zqmodel_top", "-o", str(out), *map(str, model_sources())], folder)
+    if done.returncode != 0 or not out.is_file():
+        raise ModelError(f"iverilog failed on the logic and the model:\n{done.stdout}")
+    return out, cpu_s
+
+
+def calibrate(vvp, params, folder, offset_mv=0.0, phase_ui=0.0, aggressors=True, rzq=None, pin="rzq",
+              t_en_ns=20.0, trace=False, log_name=None, minutes=5):
+    """One calibration on the model; returns the run's figures (RUN_KEYS) plus 'cpu_s' and 'trace'.
+
+    trace: a list of (time_ns, pd, pu, sel_mid, chop, outp, va, vb, vinp, vinn, vddq, vssq) per decision
+    (voltages in mV) when asked for.
+    """
+    args = ["vvp", "-n", str(vvp), f"+zq_model={params}", f"+offset_mv={offset_mv:.6g}",
+            f"+aggr_phase_ui={phase_ui:.9g}", f"+aggr={1 if aggressors else 0}", f"+zq_pin={pin}",
+            f"+t_en_ns={t_en_ns:.6g}"]
+    if rzq is not None:
+        args.append(f"+rzq={rzq:.6g}")
+    if trace:
+        args.append("+trace")
+    done, cpu_s = _run(args, folder, minutes)
+    if log_name:
+        (Path(folder) / log_name).write_text(" ".join(args) + "\n" + done.stdout)
+    if done.returncode != 0:
+        raise ModelError(f"vvp exited with {done.returncode}:\n{done.stdout[-2000:]}")
+    result = parse_run(done.stdout)
+    result["cpu_s"] = cpu_s
+    if trace:
+        result["trace"] = [tuple(int(w) if 1 <= k <= 5 else float(w) for k, w in enumerate(line.split()[1:]))
+                           for line in done.stdout.splitlines() if line.startswith("step ")]
+    return result
+
+
+def parse_run(text):
+    """The figures of one model run's output; ModelError unless it ended normally with every figure."""
+    if re.search(r"^(ERROR|FATAL|VVP ERROR)|^.*: error:", text, re.M):
+        raise ModelError(f"the model run reported an error:\n{text[-2000:]}")
+    try:
+        values = {key: float(value) for key, value in _FIGURE.findall(text)}
+    except ValueError as error:
+        raise ModelError(f"a figure of the model run is not a number: {error}") from None
+    if values.get("model_done") != 1:
+        raise ModelError("the model run did not reach its end (no 'model_done = 1')")
+    if missing := [key for key in RUN_KEYS if key not in values]:
+        raise ModelError(f"the model run printed no {', '.join(missing)}")
+    for key in ("pd_code", "pu_code"):
+        if values[key] != int(values[key]) or not 0 <= values[key] <= 63:
+            raise ModelError(f"{key} = {values[key]} is not a code")
+    return {key: (int(values[key]) if key in ("pd_code", "pu_code", "zq_open", "zq_short", "zq_rail",
+                                              "zq_timeout", "steps", "done_seen") else values[key])
+            for key in RUN_KEYS}
+
+
+def _run(args, folder, minutes=5):
+    """Run a command in folder with a time limit; returns (CompletedProcess, its own CPU seconds), the CPU
+    from the child's wait status (os.wait4), so that runs in parallel threads count only their own."""
+    expired = threading.Event()
+    log = Path(folder) / f".run_{threading.get_ident()}.out"
+    with open(log, "w") as out:
+        proc = subprocess.Popen(args, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(60 * minutes, lambda: (expired.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    log.unlink()
+    if expired.is_set():
+        raise ModelError(f"{' '.join(args[:3])}: no end after {minutes} minutes")
+    return subprocess.CompletedProcess(args, proc.returncode, text), usage.ru_utime + usage.ru_stime
+
+
+# ---- figures over repeated calibrations ----
+
+def code_spread(codes):
+    """max - min of a list of codes (LSB)."""
+    codes = list(codes)
+    if not codes:
+        raise MeasureError("code_spread: no codes")
+    for code in codes:
+        if isinstance(code, bool) or int(code) != code or not 0 <= code <= 63:
+            raise MeasureError(f"code_spread: {code!r} is not a code 0..63")
+    return int(max(codes) - min(codes))
+
+
+def farthest(values, target):
+    """The value farthest from target (of two as far, the larger)."""
+    values = [number(value, "value") for value in values]
+    if not values:
+        raise MeasureError("farthest: no values")
+    target = number(target, "target")
+    return max(values, key=lambda value: (abs(value - target), value))
+
+
+def worst_mismatch_pct(pairs):
+    """The largest 100 |r_pu - r_pd| / r_pd over (r_pu, r_pd) pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("worst_mismatch_pct: no impedance pairs")
+    return max(mismatch_pct(r_pu, r_pd) for r_pu, r_pd in pairs)

@@ -1,0 +1,78 @@
+// zq_aggr: the aggressors of the ZQ bench, 15 data drivers in phase on one PRBS7 at 8 Gb/s, as the
+// pull-up share s(t) of their legs (zq_pkg turns it into conductances and currents).
+//
+//   pattern   b[k], k = 0..126: PRBS7 (x^7 + x^6 + 1) from the register aggr_prbs_state, the sequence
+//             of lofzq.prbs.prbs7(127, state) (tb/zq.py's aggressor uses state 0x7E)
+//   position  p(t) = t / UI + phase, modulo 127 (bit k lasts from k UI to (k + 1) UI)
+//   edges     s(t) = b[k-1] + (b[k] - b[k-1]) sigma((t - t_k) / tau) around each bit boundary t_k,
+//             sigma(x) = (1 + tanh(x)) / 2, tau = t_edge / (2 atanh 0.6) for the 20-80 % time t_edge
+//             (aggr_edge_ps, 20 ps: a pre-driver's edge, as tb/zq.py's gate drive)
+// s = 1 is a driver pulling up (its pull-up leg at 40 ohm from the die's VDDQ to its pad, the pull-down
+// off), s = 0 pulling down. Parameters from the file: aggr_ui_ps (125), aggr_edge_ps, aggr_prbs_state.
+// share(t_ps, phase_ui) gives s at time t; period_ps() the pattern's period (127 UI).
+
+`timescale 1ns / 1ps
+
+module zq_aggr #(
+    parameter PARAM_FILE = "zq_model.txt"
+) ();
+
+  real ui_ps, tau_ps;
+  bit  b[0:126];
+
+  initial begin : read_params
+    string path, line, name;
+    int fd, n, idx, got, state, k;
+    real value, edge_ps;
+    path = PARAM_FILE;
+    if ($value$plusargs("zq_model=%s", path)) ;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "zq_aggr: cannot open the parameter file %s", path);
+    got = 0;
+    while ($fgets(line, fd)) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      n = $sscanf(line, "%s %d %f", name, idx, value);
+      if (n != 3) $fatal(1, "zq_aggr: %s: garbled line: %s", path, line);
+      if (name == "aggr_ui_ps") begin ui_ps = value; got |= 1; end
+      else if (name == "aggr_edge_ps") begin edge_ps = value; got |= 2; end
+      else if (name == "aggr_prbs_state") begin state = $rtoi(value); got |= 4; end
+    end
+    $fclose(fd);
+    if (got != 7) $fatal(1, "zq_aggr: %s: aggr_ui_ps, aggr_edge_ps or aggr_prbs_state missing", path);
+    if (ui_ps <= 0.0 || edge_ps <= 0.0 || state < 1 || state > 127)
+      $fatal(1, "zq_aggr: %s: UI %g ps, edge %g ps, state %0d", path, ui_ps, edge_ps, state);
+    for (k = 0; k < 127; k++) begin
+      b[k] = ((state >> 6) ^ (state >> 5)) & 1;
+      state = ((state << 1) | b[k]) & 127;
+    end
+    tau_ps = edge_ps / 1.3862943611198906;  // 2 atanh(0.6) = ln 4
+  end
+
+  function automatic real period_ps();
+    return 127.0 * ui_ps;
+  endfunction
+
+  // the edge from bit a to bit c, x UI from their boundary
+  function automatic real blend(input bit a, input bit c, input real x_ui);
+    real x;
+    if (a == c) return a;
+    x = x_ui * ui_ps / tau_ps;
+    if (x > 8.0) return c;
+    if (x < -8.0) return a;
+    return a + (c - a) * 0.5 * (1.0 + $tanh(x));
+  endfunction
+
+  // s at time t_ps with the pattern at position phase_ui at time 0
+  function automatic real share(input real t_ps, input real phase_ui);
+    real p, f;
+    int k;
+    p = t_ps / ui_ps + phase_ui;
+    p = p - 127.0 * $floor(p / 127.0);
+    k = $rtoi(p);
+    if (k > 126) k = 126;
+    f = p - k;
+    if (f < 0.5) return blend(b[(k + 126) % 127], b[k], f);
+    return blend(b[k], b[(k + 1) % 127], f - 1.0);
+  endfunction
+
+endmodule
