@@ -56,8 +56,8 @@
 `timescale 1ns / 1ps
 
 module zq_afe #(
-    parameter PARAM_FILE = "zq_model.txt",  // the run's parameter file (+zq_model=PATH overrides)
-    parameter real   DT_PS      = 25.0             // time step of the analog blocks
+    parameter      PARAM_FILE = "zq_model.txt",  // the run's parameter file (+zq_model=PATH overrides)
+    parameter real DT_PS      = 25.0            // time step of the analog blocks (whole ps)
 ) (
     input  logic       step_clk,   // tdcmp clk: the ZQ step clock
     input  logic       cmp_rst_n,  // tdcmp rstb: low holds clk_cn low

@@ -21,8 +21,8 @@
 `timescale 1ns / 1ps
 
 module zq_cmp #(
-    parameter PARAM_FILE = "zq_model.txt",
-    parameter real   DT_PS      = 25.0
+    parameter      PARAM_FILE = "zq_model.txt",
+    parameter real DT_PS      = 25.0
 ) (
     input  logic tick,       // the analog blocks' time step
     input  logic step_clk,

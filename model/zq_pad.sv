@@ -17,8 +17,8 @@
 // tap is loaded by the comparator's filter (i_n). Forward Euler (h = 25 ps is 1/50 of R C or less):
 //   C (w_k - w_k')/h = (w_{k+1}' - 2 w_k' + w_{k-1}') / R - i_n [k selected],  w_0 = 0, w_4 = D
 // Selects (spice/zq_mux.sp): vinp from the pad (sel_mid = 0) or mid; vinn from w2, or w1 (sel_lo) or
-// w3 (sel_hi); an unknown select counts as low. The select gates' resistance is in the comparator's filter (zq_cmp), whose R was measured
-// through them; the gates switch at once.
+// w3 (sel_hi); an unknown select counts as low. The select gates' resistance is in the comparator's
+// filter (zq_cmp), whose R was measured through them; the gates switch at once.
 // To the package: iq = Ipu(mid) + (D - w3)/R from vq, is = I_pd(pad) + Ipd(mid) + w1/R into vs (the
 // pad's and taps' capacitor currents are left out: microamps against the replicas' milliamps).
 // While a code is unknown (before the logic's reset) the pad and mid hold their last values.
@@ -26,8 +26,8 @@
 `timescale 1ns / 1ps
 
 module zq_pad #(
-    parameter PARAM_FILE = "zq_model.txt",
-    parameter real   DT_PS      = 25.0
+    parameter      PARAM_FILE = "zq_model.txt",
+    parameter real DT_PS      = 25.0
 ) (
     input  logic       tick,     // the analog blocks' time step
     input  real        vq,       // the die's VDDQ and VSSQ (zq_pkg)

@@ -27,24 +27,28 @@
 // The third equation gives vp from vs; the other two are a 2 x 2 system, solved in closed form. The
 // aggressors' supply current is i_aggr = Iu.
 //
-// Periodic steady state: the drivers repeat their 127-bit pattern and the circuit is linear, so the
-// rails repeat with the pattern's period (15.875 ns). At time 0, and whenever aggr_on or aggr_phase_ui
-// changes, the block starts from the DC solution at the pattern's mean share (the same equations with
-// L/h, the decap and the pad capacitance left out, a few Newton steps) and steps whole periods until one
-// period repeats the
-// last to 1 uV; that period, averaged over each analog tick (DT_PS), is the table that the tick reads:
+// Periodic steady state: the drivers repeat their 127-bit pattern and the package, a passive circuit
+// damped below Q = 1, settles onto it, so the rails repeat with the pattern's period (15.875 ns). At
+// time 0, and whenever aggr_on or aggr_phase_ui changes, the block starts from the DC solution at the
+// pattern's mean share (the same equations with L/h, the decap and the pad capacitance left out, 20
+// Newton steps) and steps whole periods until one period repeats the last to 1 uV at every step; that
+// period, averaged over each analog tick (DT_PS), is the table that the tick reads:
 //   vq(t) = VQ[t mod period] - Rl Iq,   vs(t) = VS[t mod period] + Rl Is
-// The replicas' and references' few milliamps enter as the leads' resistive drop only (their share of
-// the decap's and leads' dynamics is below 0.1 mV at 0.32 ohm). A change of a knob takes effect at the
-// next tick, in the new steady state, without the transient between.
+// The replicas' and references' 2 to 3 mA enter as the leads' resistive drop only: they change by some
+// 20 uA a code step, below 0.01 mV on the package's 0.32 ohm peak. A change of a knob takes effect at
+// the next tick, in the new steady state, without the transient between.
+// Against the transistor aggressor (tb/zq.sp's package, one leg and 89 copies of its supply currents,
+// hand run of 48 ns at tt): VDDQ - VSSQ 51.7 mV pk-pk here against 34.4 mV there, VDDQ against the board's
+// ground 909 against 648 mV; through the comparator's 2.38 ns input pole 3.6 against 3.4 mV and 10.3
+// against 6.2 mV (doc/failures.md): the model errs toward more bounce.
 // bounce_pp_mv and droop_pp_mv: peak-to-peak of vq - vs and of vq over the period at the fine step.
 
 `timescale 1ns / 1ps
 
 module zq_pkg #(
-    parameter PARAM_FILE = "zq_model.txt",
-    parameter real DT_PS   = 25.0,  // the analog tick
-    parameter real FINE_PS = 5.0    // the package's own step
+    parameter      PARAM_FILE = "zq_model.txt",
+    parameter real DT_PS      = 25.0,  // the analog tick
+    parameter real FINE_PS    = 5.0    // the package's own step
 ) (
     input  logic tick,           // the analog blocks' time step
     input  bit   aggr_on,        // the aggressors send their pattern (0: all pull down)

@@ -284,3 +284,47 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   11 are needed. Not fixed yet: a longer toggling postamble in the bench DRAM, or a gate placement that
   puts the last bit at the end of a byte, or taking wd on the even-bit demux's load clock (one edge
   fewer, 1 UI of set-up) are the choices; the lane does not run deser yet.
+
+## ZQ real-number model (model/, bench zqmodel)
+
+- **`zq_code_dither` missed at ss_hot on the model: 2 LSB (limit 1).** With -6 mV of comparator offset,
+  15 of the 16 calibrations ended on PD 41 and one (aggressors' start phase 26.37 UI) on PD 40; PU ended on
+  46 or 47, and on 45 after that PD 40. Cause, from the run's decision trace: the PD loop's 12 straight
+  decisions alternated 37/38 (mean 37.50) and its 12 chopped ones 43/44 (mean 43.33): the mean of the 24,
+  40.42, rounded to 40, where another phase's (37.83 and 43.67, mean 40.75) rounded to 41. A bang-bang
+  loop's mean sits near n + 1/2 wherever the threshold lies (R3-3), so two or three decisions that the
+  bounce moves by one code (1/24 LSB each) tip the rounding; that is the 1 LSB the plan budgets. The PU
+  loop then compares against the PD replica at the PD code it ended on, so PD's dither moves PU's
+  threshold and PU adds its own: 2 LSB. ss_wire2 (the same legs) met with 1 LSB on the same 16 phases, and
+  tt, ss_cold, ff_cold met (0, 1, 1). With the aggressors cut to 10 in the parameter file (model bounce
+  34.3 mV pk-pk, the transistor zq bench's figure at tt) ss_hot still gave PD 40/41 and PU 45/46/47 at
+  -6 mV; with 5 (15.2 mV) PD stayed on 40 and PU on 45/46 (1 LSB). With the model's analog tick at 5 ps
+  instead of 25 ps (hand runs, the same 32 cases) ss_hot missed again, at +6 mV (PD 41/42, PU 46/47/48),
+  and tt gave 1 LSB (PD 23/24, PU 26/27) where the bench's 25 ps gives 0. Not fixed (rtl/ and spice/ are
+  unchanged): the plan's fallback, a quiet VDDQ sense for the PD loop's reference, removes the PD loop's
+  bounce term at its root, so PD stops passing dither to PU; a rounding with hysteresis toward the last
+  staged code (keep it while the new mean lies within about 1/2 + 2/24 LSB of it) would stop repeated
+  calibrations flipping on a tie.
+- **The model's package bounce is larger than the transistor aggressor's.** Hand run at tt of tb/zq.sp's
+  package and aggressor alone (one leg, 89 current copies, 48 ns, steps up to 5 ps): die VDDQ - VSSQ 34.4 mV pk-pk,
+  VDDQ against the board's ground 648 mV pk-pk (the leads' common-mode kick at each edge); the model
+  (model/zq_pkg.sv, 90 legs at the codes nearest 240 ohm, 5 ps steps) 51.7 and 909 mV. Through the
+  comparator's 2.38 ns input pole the difference mostly goes: 3.6 against 3.4 mV for VDDQ - VSSQ, 10.3
+  against 6.2 mV for VDDQ against the board. Cause: the legs' I-V is one-dimensional in the model (the
+  pull-up's current from its pad voltage, the pull-down's from its drain-source voltage), so the gate
+  drive's change while the die's rails jump against the core's ground, which damps the kick in
+  transistors, is missing. Kept: the model errs toward more bounce, so its dither figure is pessimistic.
+- **The comparator-path deck stopped at "timestep too small"** at the start of its transient (ff_cold with
+  steps up to 10 ps, tt with 20 ps), on zq_mux's select inverter or its input. Cause: static levels from
+  ideal sources straight on the select inverters' gates. Fix: the levels through 100 ohm, as from the
+  logic's cells, and steps up to 5 ps (tb/zqmodel_path.sp; 9 to 12 CPU-s a corner).
+- **Icarus 13 would not pass a `parameter string` to a child** ("Unable to bind variable") and a `case` on a
+  string variable compared nothing. Fix: untyped parameters holding the path, and `if`/`else if` on `==`.
+- **A calibration on the model took 10 to 13 CPU-s a simulated us** with every block on a 5 ps tick (real
+  arithmetic in vvp costs about 0.2 us an operation). Fix: the package steps at 5 ps only to find the
+  aggressors' periodic steady state, once per run (the drivers repeat their 127-bit pattern and the
+  package, a passive circuit damped below Q = 1, settles onto it), and the other blocks run on a 25 ps tick with the rails averaged over it; the legs'
+  slopes are taken when a code changes. A calibration is now 1.3 to 2.7 CPU-s. The coarser tick moves the
+  codes where a mean sits on a rounding tie: with the tick at 5 ps (6.5 CPU-s a calibration, hand runs of
+  the bench's 32 cases) 4 of tt's 32 calibrations ended one code higher (PD 24, PU 27); the rows' verdicts
+  at tt and ss_hot were the same.
