@@ -11,6 +11,8 @@
 #   make zqmodel CORNER=tt         ZQ on the real-number model (legs, comparator and its inputs measured at the
 #                                  corner; 32 calibrations with 15 aggressors, +-6 mV offset), driver at the codes
 #   make offset CORNER=tt          comparator offset over 16 fixed mismatch seeds
+#   make logic                     the logic in Icarus around the ZQ model and an ideal comparator, and the
+#                                  reset test (tt only: the model's parameters from the decks at tt)
 #   make plots                     the committed PNGs in doc/img from fresh runs
 #   make signoff                   the whole sign-off run (as CI does; about half an hour on 8 cores)
 
@@ -29,7 +31,7 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: test lane zq blocks delay zqmodel offset plots signoff ssn wireload datasheet check-corner
+.PHONY: test lane zq blocks delay zqmodel offset logic plots signoff ssn wireload datasheet check-corner
 
 check-corner:
 	@if [ "$(corner)" = bad ]; then \
@@ -58,6 +60,9 @@ zqmodel: check-corner
 
 offset: check-corner
 	signoff sim $(CONFIG) offset --corner $(corner) --out $(OUT)/make-offset-$(corner)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out $(OUT)/make-logic
 
 # The committed PNGs of doc/img from fresh runs at tt: the lane (channel loss and pulse, write eye) and
 # the transistor ZQ loop with RZQ 240 ohm and with the pin open.

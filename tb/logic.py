@@ -1,0 +1,181 @@
+"""Bench `logic`: the ZQ logic (rtl/zq_top.sv: zq_fsm, zq_cnt) in Icarus, self-checking, closed around the
+real-number model of the ZQ analog side (model/zq_afe.sv) and around a bench-only ideal comparator; and the
+reset test.
+
+At signoff's corner (the rows are at tt only) this script
+  1. runs the decks that the model's parameters come from, each in a folder of its own under $SIGNOFF_DIR
+     (lofzq/run.py): tb/blocks/drv_leg.sp (the leg's conductance per code and its I-V), tb/blocks/tdcmp.sp
+     (the comparator's decision time) and tb/zqmodel_path.sp (the comparator's input paths), and writes the
+     model's parameter file, $SIGNOFF_DIR/logic/zq_model.txt, with lofzq/zq_model.py;
+  2. compiles two images into $SIGNOFF_DIR/logic with iverilog -g2012, the modules that each top uses found
+     in rtl/ and model/ by name (-y): logic_ideal.vvp (tb/logic/logic_ideal.sv: zq_top on the ideal
+     comparator tb/logic/ideal_cmp.sv; cases reset, thresholds, enable, timeout) and logic_model.vvp
+     (tb/logic/logic_model.sv: zq_top on zq_afe; cases rzq240, open, short, rail, bounce, offset, reset_mid);
+     both use tb/logic/zq_harness.sv (clock, checks, and the assertions that run through every case). The
+     model's time step makes every simulated microsecond cost CPU, so the ideal comparator's cases run in an
+     image without the model;
+  3. runs both with vvp, reads each run's summary (lofzq/logic_summary.py) and prints
+
+    failures          failed checks, both runs (the cases' own checks and each case's four assertion checks)
+    checks            checks made, both runs
+    cases             named cases run, both runs
+    reset_unknowns    output bits of zq_top that were X or Z after reset (the reset test, run logic_ideal)
+    logic_spice_cpu_s ngspice's CPU seconds, the three decks
+    logic_vvp_cpu_s   iverilog's and vvp's CPU seconds, both images
+    logic_cpu_s       the two together
+
+The cases and what each checks are listed in the headers of tb/logic/logic_ideal.sv and
+tb/logic/logic_model.sv. Training cases (read gate, whole-UI alignment, centring, deskew, write DQS) are not
+built: this bench runs and prints nothing for them.
+
+A deck that fails, a missing tool, file or parameter, a compile error, a vvp run that stops early ($fatal,
+the bench's own watchdog of 2 000 000 word clocks, a crash) or outlives its wall-clock limit, and a summary
+that is missing, garbled or inconsistent all fail the bench (exit 1, no figure printed). Failed checks do
+not: they are the figure `failures`, which the specification's row judges.
+
+Each run's output is kept in $SIGNOFF_DIR/logic/logic_ideal.log and logic_model.log.
+"""
+
+import os
+import shutil
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lofzq.logic_summary import SummaryError, combine, read_run  # noqa: E402
+from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
+
+TB = ROOT / "tb" / "logic"
+# image: (top module, bench files, library folders, holds the reset test)
+IMAGES = {
+    "logic_ideal": ("logic_ideal", ["zq_harness.sv", "ideal_cmp.sv", "logic_ideal.sv"], ["rtl"], True),
+    "logic_model": ("logic_model", ["zq_harness.sv", "logic_model.sv"], ["rtl", "model"], False),
+}
+DECKS = {"drv_leg": "tb/blocks/drv_leg.sp", "tdcmp": "tb/blocks/tdcmp.sp", "zqmodel_path": "tb/zqmodel_path.sp"}
+PARAM_NAME = "zq_model.txt"
+VVP_MINUTES = 10  # wall-clock limit of one vvp run; the runs' own limits are counts of word clocks
+
+
+def model_parameters(folder, header):
+    """Run the model's decks at the corner and write its parameter file; returns (path, ngspice CPU s)."""
+    try:
+        from lofzq import zq_model
+    except ImportError as error:
+        raise RunError(f"lofzq/zq_model.py does not import: {error}") from None
+    cpu = 0.0
+    values, folders = {}, {}
+    for name, deck in DECKS.items():
+        if not (ROOT / deck).is_file():
+            raise RunError(f"{deck}: missing")
+        values[name], folders[name], cpu_s = run_deck(deck, name)
+        cpu += cpu_s
+    for key in ("tdcmp_ok_1mv", "tdcmp_chop_ok"):
+        if values["tdcmp"].get(key) != 1:
+            raise RunError(f"tb/blocks/tdcmp.sp: {key} = {values['tdcmp'].get(key)}: the transistor comparator "
+                           "decided wrongly at 1 or 2 mV, and the model would stand for one that does not work")
+    try:
+        corner = zq_model.corner_params(header)
+        legs = zq_model.leg_tables(folders["drv_leg"], corner["vddq"])
+        cmp = {"t_dec_ns": values["tdcmp"].get("tdcmp_decide_ns_1mv"),
+               "t_outp_ps": values["tdcmp"].get("tdcmp_clkcn_after_outp_ps"),
+               "tau_p_ns": values["zqmodel_path"].get("path_tau_p_ns"),
+               "tau_n_ns": values["zqmodel_path"].get("path_tau_n_ns")}
+        if missing := [key for key, value in cmp.items() if value is None]:
+            raise RunError(f"the decks printed no figure for the comparator's {', '.join(missing)}")
+        path = zq_model.write_parameters(folder / PARAM_NAME, zq_model.parameters(corner, legs, cmp),
+                                         note=f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, for bench logic")
+    except (zq_model.ModelError, ValueError) as error:
+        raise RunError(f"the model's parameters: {error}") from None
+    return path, cpu
+
+
+def _run(args, folder, minutes):
+    """Run a command in folder; returns (exit code, output, its own CPU seconds from os.wait4)."""
+    expired = threading.Event()
+    out_path = folder / f".{Path(args[0]).name}_{threading.get_ident()}.out"
+    with open(out_path, "w") as out:
+        proc = subprocess.Popen(args, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(60 * minutes, lambda: (expired.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+    text = out_path.read_text(errors="replace")
+    out_path.unlink()
+    if expired.is_set():
+        raise RunError(f"{' '.join(args[:3])}: no end after {minutes} minutes")
+    return os.waitstatus_to_exitcode(status), text, usage.ru_utime + usage.ru_stime
+
+
+def compile_image(folder, name):
+    """iverilog one image into folder/NAME.vvp; returns its CPU seconds."""
+    top, files, libraries, _ = IMAGES[name]
+    sources = [TB / file for file in files]
+    for path in sources:
+        if not path.is_file():
+            raise RunError(f"{path}: missing")
+    out = folder / f"{name}.vvp"
+    if out.exists():
+        out.unlink()
+    args = ["iverilog", "-g2012", "-Y", ".sv", *[arg for lib in libraries for arg in ("-y", str(ROOT / lib))],
+            "-s", top, "-o", str(out), *map(str, sources)]
+    code, text, cpu_s = _run(args, folder, 5)
+    if code != 0 or not out.is_file():
+        raise RunError(f"iverilog failed on {name}:\n{text}")
+    return cpu_s
+
+
+def run_image(folder, name, param_path):
+    """vvp one image; returns (its totals, CPU seconds). Its output goes to folder/NAME.log."""
+    _, _, _, reset_test = IMAGES[name]
+    args = ["vvp", "-n", f"{name}.vvp"]
+    if param_path is not None:
+        args.append(f"+zq_model={param_path}")
+    code, text, cpu_s = _run(args, folder, VVP_MINUTES)
+    (folder / f"{name}.log").write_text(" ".join(args) + "\n" + text)
+    if code != 0:
+        raise RunError(f"{folder / name}.log: vvp exited with {code}:\n{text[-3000:]}")
+    try:
+        return read_run(text, name.removeprefix("logic_"), reset_test), cpu_s
+    except SummaryError as error:
+        raise RunError(f"{folder / name}.log: {error}") from None
+
+
+def main():
+    for tool in ("iverilog", "vvp", "ngspice"):
+        if shutil.which(tool) is None:
+            raise RunError(f"{tool} is not installed")
+    header, _ = corner_files()
+    folder = work_dir("logic")
+    param_path, spice_cpu = model_parameters(folder, header)
+    vvp_cpu = 0.0
+    runs = []
+    for name in IMAGES:
+        vvp_cpu += compile_image(folder, name)
+    for name in IMAGES:
+        totals, cpu_s = run_image(folder, name, param_path if "model" in IMAGES[name][2] else None)
+        vvp_cpu += cpu_s
+        runs.append(totals)
+        print(f"{name}_cpu_s = {cpu_s:.1f}")
+    try:
+        totals = combine(runs)
+    except SummaryError as error:
+        raise RunError(str(error)) from None
+    for key in ("failures", "checks", "cases", "reset_unknowns"):
+        print(f"{key} = {totals[key]}")
+    print(f"logic_spice_cpu_s = {spice_cpu:.1f}")
+    print(f"logic_vvp_cpu_s = {vvp_cpu:.1f}")
+    print(f"logic_cpu_s = {spice_cpu + vvp_cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
