@@ -28,10 +28,12 @@ First review (DR-1 to DR-11)
      - The decision is captured once on CLK_CN after the mutex has resolved; the counter acts on the same
        step's decision; only a done toggle is synchronised into the 500 MHz domain; CLK_CN flops reset
        asynchronously.
-     - ``make test`` (tb/rtl/zq_unit_tb.sv): the counter acts on the decision of the same step, with an ideal
-       comparator model the final code is n + 1 for each of the 63 thresholds n + 0.5 (the rounded mean
-       of a loop alternating n and n + 1), and no code move follows an earlier step's decision; bench ``zqmodel`` (tb/blocks/tdcmp.sp) prints
-       ``tdcmp_clkcn_after_outp_ps``, CLK_CN after outp has settled, at every corner (44.7 ps at tt).
+     - ``make test`` (tb/rtl/zq_unit_tb.sv) and bench ``logic`` (tb/logic/logic_ideal.sv, an ideal
+       comparator): the counter acts on the decision of the same step, and the final code is n + 1 for
+       every threshold n + 0.5 and n + 0.25, n = 0 to 62 (revision 2 budgets the quantisation at 1 LSB,
+       R3-3, so 1/2 LSB is no longer the bar); no code move follows an earlier step's decision; bench
+       ``zqmodel`` (tb/blocks/tdcmp.sp) prints ``tdcmp_clkcn_after_outp_ps``, CLK_CN after outp has
+       settled, at every corner (44.7 ps at tt).
    * - DR-2
      - With 240 ohm at mid code at tt, the slow corners need 1.4 to 1.8 times the tt conductance but the
        spans (2.6 PU, 2.0 PD) reached 1.46 and 1.34 times: at ss the code pins at 63, never reverses and
@@ -41,7 +43,8 @@ First review (DR-1 to DR-11)
        worst; 240 ohm at tt near the span's geometric centre (code about 24).
      - Bench ``zqmodel`` (tb/blocks/drv_leg.sp) prints each leg's G(0) and G(63) against the conductance
        each corner needs, the spans and the code at 240 ohm (tt: spans 3.25 and 3.25, 240 ohm at codes 24.6
-       PU and 21.9 PD). Rows ``impedance_*`` and ``zq_calibration_time`` wait for the model (pending).
+       PU and 21.9 PD); rows ``impedance_*`` and ``zq_calibration_time`` at every corner on the model with
+       the transistor driver at the codes found (bench ``zqmodel``).
    * - DR-3
      - Stopping after two reversals ends one code past the threshold (1 LSB, not 1/2); a bounce flip during
        tracking counts as a reversal; and the comparator offset does not cancel in the PU/PD mismatch
@@ -49,19 +52,21 @@ First review (DR-1 to DR-11)
      - high
      - After the first reversal, 12 tracking steps, 6 with the comparator's inputs chopped by transistor
        switches ahead of its filter capacitors; the code is the rounded mean.
-     - First cut in ``zq_cnt`` (ramp, then 12 tracking steps, 6 chopped, rounded mean), covered by
-       ``make test`` (an offset of 3 LSB removed by the chop; seeded bounce); chop switches in
-       transistors in ``tdcmp``, bench ``zqmodel`` prints ``tdcmp_chop_ok``. Revision 2's 12 + 12 settled
-       decisions (R3-3) and the model cases are not built yet (pending).
+     - Revision 2 in ``zq_cnt`` (12 straight and 12 chopped settled decisions, R3-3); ``make test`` (an
+       offset of 1.5 and 3 LSB removed exactly; seeded bounce); bench ``logic``: a 6 mV offset of each
+       sign on the model, codes unchanged; bench ``zqmodel``: 16 calibrations at random bounce phase with
+       6 mV of each sign at every corner, impedance and mismatch rows met; chop switches in transistors in
+       ``tdcmp`` (``tdcmp_chop_ok``).
    * - DR-4
      - RZQ open or shorted was seen only at the 128-step time-out (2.56 us, past the 2 us limit); a good
        part whose pull-up needs code 63.3 at ss_cold was called an RZQ fault.
      - medium
      - At a rail with four outward decisions, one step compares the pad with VDDQ/4 or 3 VDDQ/4: flags
        zq_open, zq_short, zq_rail; previous codes kept on open or short; time-out 96 steps.
-     - ``make test``: RZQ open, ZQ shorted, PD and PU at their rails and a comparator that never
-       decides, each with its flag and the previous codes kept; ``make zq RZQ=open`` on the transistor
-       loop (bench ``zq``).
+     - ``make test`` and bench ``logic`` (on the model: RZQ open, ZQ shorted, 100 and 750 ohm at the
+       rails; on the ideal comparator: a comparator that never decides, time-out at 950 word clocks),
+       each with its flag and the previous codes kept; ``make zq RZQ=open`` on the transistor loop
+       (bench ``zq``).
    * - DR-5
      - All four ser8to4 outputs changed on one 1 GHz edge while the mux's four 125 ps windows tile the
        500 ps period: setup plus hold summed over the inputs was 0 ps, and a 25 ps shift at ss_wire2 left
@@ -109,8 +114,10 @@ First review (DR-1 to DR-11)
        waiting until every oe and odt of the byte is off.
      - Bench ``blocks`` (tb/blocks/predrv.sp, codereg with a driver and the rest of the byte's code
        load): a load request while oe, odt, oe_dqs or odt_dqs is high changes nothing, and a load while
-       idle changes all twelve bits on one edge; lane: the update 31 to 32 between bursts 1 and 2. The
-       model's assertion is not built yet.
+       idle changes all twelve bits on one edge; lane: the update 31 to 32 between bursts 1 and 2;
+       ``rtl/regs.sv`` raises the byte's load only while every oe and odt is off (its unit bench in
+       ``make test``); bench ``logic`` asserts through every case that the staged codes change only
+       when a calibration stages them.
    * - DR-10
      - The budget's 40 mV of bounce left out the package resonance: 0.5 nH with 2 nF peaks at 1.4 ohm at
        159 MHz; a resonant burst rings 174 mV; VDD bounce reaching the pull-up's gate had no term.
@@ -132,7 +139,7 @@ Second reading (R2-1 to R2-3)
 -----------------------------
 
 A second reading of the plan and the specification, with no simulation, gave three cases; the plan's
-revision 2 answers them with its DQS timing rules. What stands today:
+revision 2 answers them with its DQS timing rules. Each held for the plan as it was. What stands today:
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +156,11 @@ revision 2 answers them with its DQS timing rules. What stands today:
      - high
      - A toggling read postamble long enough to push the last word into the FIFO; the gate closes after it.
      - Lane: the bench DRAM sends an 8 UI toggling postamble and 1 UI static (revision 2 asks 4 UI: not
-       built yet), the gate closes after them,
-       and every read bit is counted (a word left in the demux counts as errors). The FIFO (``deser``) is
-       not built yet.
+       built yet, ``signoff/pending``), the gate closes after them, and every read bit is counted (a word
+       left in the demux counts as errors). ``rtl/deser.sv`` (its unit bench: two bursts back to back, a
+       DQS clock that stops after the postamble, every bit checked) needs up to 11 DQS edges after the
+       last bit at offset 1, where an 8 UI postamble gives 9 at tt: still open
+       (``lane/last_read_word`` in ``signoff/pending``).
    * - R2-2
      - The read-DQS path's insertion (receiver and 16 cells) makes the first strobe edge sample D1 or
        later; a self-synchronising checker would hide the lost D0.
@@ -159,19 +168,25 @@ revision 2 answers them with its DQS timing rules. What stands today:
      - A toggling read preamble, write DQS launched whole UIs early, the whole-UI offset trained per bit.
      - Lane: a 2 UI toggling preamble; write DQS is sent whole bits early from the delay table of the same
        run; each burst is compared whole against what was sent and a bit not delivered counts as an
-       error. Whole-UI training in the logic is not built yet.
+       error. ``rtl/deser.sv`` takes each word at a trained offset 0 to 15 and ``rtl/ser16to8.sv`` shifts
+       the write stream by whole UIs (unit benches in ``make test``). Whole-UI training in the logic
+       (``rtl/train``) and the lane's two reads compared at their trained offset are not built yet
+       (``signoff/pending``).
    * - R2-3
      - Lane dividers without a reset start 500 ps (4 UI) apart.
      - high
      - A reset released on the same 2 GHz edge in every lane.
-     - ``div2`` takes a reset retimed on the 2 GHz clock (bench ``blocks``: tb/blocks/div2.sp). The case of
-       two lanes started from opposite divider states is not built yet.
+     - ``div2`` takes a reset retimed on the 2 GHz clock (bench ``blocks``: tb/blocks/div2.sp), and
+       tb/blocks/lanes2.sp runs two whole lanes (clkbuf, div2, retime8, ser8to4, mux4to1) from opposite
+       divider states: after the reset both send the same 16 bits on the same UIs at tt, ss_wire2 and
+       ff_cold (skew under 0.04 ps). With both resets held off, 7 of 16 UIs differ (a hand run).
+       ``rtl/ser16to8.sv`` derives the word clock from ck1g with its reset taken on a known edge.
 
 Revision 2 (R3-1 to R3-5)
 -------------------------
 
-Found on the revised plan with the transistor blocks' measured figures. None is built yet; each stands
-in ``signoff/pending`` through the rows it names.
+Found on the revised plan with the transistor blocks' measured figures. What is not built stands in
+``signoff/pending`` through the rows it names.
 
 .. list-table::
    :header-rows: 1
@@ -188,20 +203,27 @@ in ``signoff/pending`` through the rows it names.
      - high
      - Each step starts after 0 to 3 LFSR-drawn word clocks; 24 settled decisions averaged; a quiet VDDQ
        sense pad is the fallback.
-     - Not built yet: ``zqmodel`` (``zq_dither_lsb`` at every corner), the logic bench's bounce case.
+     - ``zq_fsm`` draws 0 to 3 word clocks a step from a 7-bit LFSR (``make test`` checks every step of
+       8, 10, 12 or 14 ns with its clock high 4 ns); bench ``logic``: 8 calibrations at random bounce
+       phase on the model; bench ``zqmodel``: ``zq_dither_lsb`` at every corner, met at four and 2 LSB at
+       ss_hot, where the pull-up loop takes on the pull-down code's dither (pending, doc/failures.md).
    * - R3-2
      - A read gate placed on 1 ns edges cannot always open inside a 500 ps static preamble.
      - high
      - Gate enable through the quarter-rate path (1 UI steps); 4 UI static pre- and postamble; gate
        training.
-     - Not built yet (the lane's gate is a bench control today): logic bench gate training; the lane's two
-       reads back to back.
+     - Not built yet (the lane's gate is a bench control today): gate training in ``rtl/train``, the gate
+       enable through the quarter-rate path, the DRAM's 4 UI static postamble, the lane's two reads back
+       to back (``signoff/pending``).
    * - R3-3
      - Tracking that alternates n and n + 1 rounds a tie up to 1 LSB; after the chop the loop slews, so
        an offset survives into the code.
      - medium
      - Re-converge after the chop, then 12 + 12 settled decisions; quantisation budgeted at 1 LSB.
-     - Not built yet: ``zq_fsm``/``zq_cnt`` still run the first cut (12 tracking steps, 6 chopped).
+     - ``zq_cnt``: ramp, 12 straight settled decisions, chop, re-convergence to the next reversal (at
+       most 8 decisions, not counted), 12 chopped, rounded-half-up mean of 24; ``make test``: 1.5 and
+       3 LSB offsets of each sign leave the codes of the offset-free comparator exactly; bench ``logic``
+       and ``zqmodel``: 6 mV of each sign on the model.
    * - R3-4
      - Both circuit faults reran all of ``blocks`` at five corners; a CI run came to about 250 CPU-min.
      - medium
@@ -212,7 +234,10 @@ in ``signoff/pending`` through the rows it names.
      - Read DQS reaches the slicers through 1.4 to 2.6 UI of unmatched delay that VDD bounce modulates.
      - medium
      - The read-DQS path's delay against VDD measured at every corner; the model's read margin carries it.
-     - Not built yet (``blocks`` and the model's ``read_margin``).
+     - Bench ``blocks`` (tb/blocks/dqs_vdd.sp): the read-DQS path from the pads through ``dqs_rx`` and
+       ``dly_line`` to the slicers' clocks at VDD and +-10 mV, at codes 0 and 63: ``dqs_vdd_ps_per_mv``
+       0.64 at tt, 1.09 at ss_wire2, 0.38 at ff_cold (code 63 the worst). The model's read margin that
+       carries it is not built yet (``read_margin``, a stretch row).
 
 Changes after the reviews
 -------------------------
