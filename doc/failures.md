@@ -328,3 +328,46 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   codes where a mean sits on a rounding tie: with the tick at 5 ps (6.5 CPU-s a calibration, hand runs of
   the bench's 32 cases) 4 of tt's 32 calibrations ended one code higher (PD 24, PU 27); the rows' verdicts
   at tt and ss_hot were the same.
+- **The dither at ss_hot, taken apart on the model** (hand runs of the bench's 32 cases on the ss_hot
+  parameter file with scratch knobs, and the comparator's filtered input sampled at fixed codes PD 41,
+  PU 46 at 4 start phases, 400 steps of 8 to 14 ns each). The 24-decision means spread 40.42 to 41.08 (PD)
+  and 45.42 to 46.67 (PU). PU's 2 LSB is two shares of 1 LSB: with mid's PD replica held at 41 through
+  the PU loop, PU still ends on 46 or 47 (means 46.25 to 46.67, both signs); the one PD 40 takes PU to
+  45, one for one. The comparator's differential input is 0.78 mV rms (3.0 mV pk-pk) in the PD loop and
+  0.43 mV (2.0 mV) in the PU loop, against about 1.7 mV a code at the pad. Its sources: with VDDQ and
+  VSSQ moving together (the die's rails' difference held) PD keeps 0.79 and PU drops to 0.13 mV; with
+  only the difference moving (VSSQ held) PD drops to 0.09 and PU keeps 0.36. So the PD loop's noise is
+  VSSQ's kick against the board: the pad, divided from the board's quiet VDDQ, moves by half of it, while
+  the VDDQ/2 tap, held by its 0.55 pF to VSSQ, moves by all of it. The PU loop's is the rails' difference
+  through the divider's own filter (4 x 2.875 kohm with 0.55 pF a tap): mid follows it at once, the tap
+  some nanoseconds late; with the taps following at once PU's noise is 0.10 mV. The comparator's two
+  paths are matched (3.30 ns each). The bounce scaled to the transistors' amplitude (0.665) leaves
+  0.51 and 0.29 mV, still 2 LSB, and moves PD's means down by about 1/2 LSB (the bang-bang loop
+  rectifies the bounce); with the aggressors quiet the input does not move at all.
+- **A quiet VDDQ sense for the PD loop's reference (the plan's fallback) did not remove the dither.** On
+  the model (the divider's top on the board's VDDQ while the PD loop runs): PD's noise 0.79 mV, ss_hot
+  2 LSB (PD 40/41 at both signs, PU 45 to 47). Cause: the term it removes (the die's VDDQ against the
+  board) is not the PD loop's; the VSSQ kick is, and the taps follow VSSQ through their capacitors.
+  With the taps also following their rails at once (a divider as fast as the pad): PD 0.48 mV, still
+  2 LSB (PD 40/41, PU 45 to 47). Not run at the other corners.
+- **Reference taps as fast as the pad and mid (the filtering matched) removed the PU loop's own share,
+  not the row's miss.** On the model (taps at VDDQ/4, /2, 3/4 of the rails' difference at once): PU's
+  mean 46.500 on every run with PD 41, but PD still 40/41 at -6 mV, and PU 45 or 47 with it: 2 LSB at
+  ss_hot. Not run at the other corners.
+- **24 + 24 settled decisions (the rounded mean of 48) met the row at every corner on the model** (scratch
+  zq_cnt: SETTLED 24, sum 12 bits, (sum + 24) / 48; rtl/ unchanged): ss_hot 1 LSB (PD 41 on all 32, PU
+  46/47), tt 0, ss_cold 0, ff_cold 1 (PD 12/13, PU 11/12), ss_wire2 1; longest calibration 1.43 us (tt),
+  1.50 (ss_cold), 1.66 (ff_cold), 1.61 (ss_hot and ss_wire2). It halves the bounce's share of each mean,
+  it does not remove the rounding tie (R3-3). Not committed: the sequence's worst case grows from 135 to
+  183 steps, 2.0 us at the mean step, past zq_fsm's 1.9 us time-out and the 2 us limit, so it needs the
+  plan's ZQ time budget reopened (or a shorter ramp) first.
+- **A gate-drive term in the model's legs made the model farther from the transistors, not nearer.** Tried
+  as the model's fidelity fix for the overstated bounce: the leg swept again at code 24 with its gates
+  50 mV below VDD, I(c, x, g) linear in the gate drive's change (PD g = -v(VSSQ), PU g = VDDQ - v(VDDQ)),
+  the package's step solved as 3 x 3. At tt the die's VDDQ - VSSQ went from 51.7 to 54.0 mV pk-pk
+  (transistors 34.4) and VDDQ against the board from 909 to 783 mV (648); the replicas, whose gate drive
+  now swings with the tick's rail kicks of a few hundred mV, 4 of 16 phases first ran the package's step
+  into NaN (clamped: the current held at 0 where the lowered gate would reverse it) and then ended PU on
+  22 or 23 where the transistor loop ends on 27. Not kept: the gate drive is not the cause of the 51.7
+  against 34.4 mV, and a term measured over 50 mV does not hold over the kicks' amplitude. The cause of
+  the overstated bounce is still open; the earlier note's is not confirmed.
