@@ -1,5 +1,6 @@
 # The logic's unit benches in Icarus, self-checking (each exits non-zero on any failed check): zq_fsm and
-# zq_cnt (zq_unit), and the data-path blocks prbs7, ser16to8, deser, regs (UNIT_unit, from UNIT_tb.sv).
+# zq_cnt (zq_unit), and the data-path blocks prbs7, ser16to8, deser, regs, train (UNIT_unit, from
+# UNIT_tb.sv; train's bench also loads prbs7, the lane's checkers around it).
 # Each data-path block is also synthesised alone in yosys (read_slang; synth -top BLOCK): any error, any
 # warning or any latch in the netlist fails the run, as does a missing tool.
 IVERILOG ?= iverilog
@@ -7,7 +8,7 @@ VVP      ?= vvp
 YOSYS    ?= yosys
 OUT      := ../../build/rtl
 SOURCES  := ../../rtl/zq_cnt.sv ../../rtl/zq_fsm.sv ../../rtl/zq_top.sv
-UNITS    := prbs7 ser16to8 deser regs
+UNITS    := prbs7 ser16to8 deser regs train
 LATCHES  := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
 
 .PHONY: all units synth $(UNITS:%=unit-%) $(UNITS:%=synth-%)
@@ -25,6 +26,10 @@ $(UNITS:%=unit-%): unit-%: $(OUT)/%_unit.vvp
 	$(VVP) -n $<
 
 $(OUT)/%_unit.vvp: %_tb.sv ../../rtl/%.sv
+	mkdir -p $(OUT)
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(OUT)/train_unit.vvp: train_tb.sv ../../rtl/train.sv ../../rtl/prbs7.sv
 	mkdir -p $(OUT)
 	$(IVERILOG) -g2012 -o $@ $^
 

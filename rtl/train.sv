@@ -1,0 +1,625 @@
+// train: the training sequencer of one byte (8 DQ bits, one DQS pair) in the 500 MHz word-clock domain.
+//
+// A pulse on `start` (while not busy) runs four steps in order. Each step ends with its bit in step_done
+// and, if it failed, in step_fail (0 read gate, 1 whole-UI offsets, 2 read centring and deskew, 3 write
+// DQS). A failed gate step ends the training; steps 1 and 2 fail per bit and the training goes on with
+// the bits that passed (it ends if none did). When the training ends, done rises, busy falls and
+// res_load is high for one clock: the results then stand on the setting ports below, which regs would
+// take (dq_dly, dq_uioff, wdqs_trim, wdqs_launch, wdq_launch; gate_open and gate_close are results too).
+// While busy, those same ports drive the byte's lane: the delay codes, deser offsets and ser16to8 shifts
+// in use. They change only between reads and writes, with the gate closed (deser's rule for offset).
+//
+// Reads and writes. A read is rd_cmd high for one clock; the command path sends the DRAM a read burst of
+// BURST words per bit from the source rd_mode selects (0: the known word KWORD in each word, the DRAM's
+// read-calibration pattern programmed with KWORD; 1: the DRAM's PRBS7, which runs on from burst to
+// burst on each bit; 2: the data of the last write). The gate enable leaves here as a stream, like data
+// (it goes out through a ser16to8 and the quarter-rate path, 1 UI = 125 ps a bit): gate_word is 16 UIs a
+// clock, bit 0 first; the word in the clock of rd_cmd holds UIs 0..15 counted from the read command, the
+// next 16..31, up to GWORDS words (UIs 0..255). The gate is on for the UIs in [open, close). A write is
+// wr_cmd high for one clock; the command path sends BURST words of wr_word on each DQ bit with write
+// DQS, at the launch and trim on the setting ports.
+//
+// What train observes. For the gate: gate_edges, the number of read-DQS edges (rising and falling) that
+// passed the gate during the last read, counted in the DQS domain and handed over with gate_edges_valid
+// for one clock after the gate has closed (saturating at 127). For data: each bit's deser words (rvalid,
+// rdata at the offset on dq_uioff) and its prbs7 checker's results (chk_err_valid, chk_err_word; train
+// arms the checkers with chk_seed). A read ends when every bit has given BURST words, or WAIT_MAX clocks
+// after its gate stream; a read with no answer at all (no gate count, no word on any bit) is a time-out:
+// timeout rises, the step in progress fails and the training ends.
+//
+// The DRAM's read strobe: a 4 UI static preamble (driven low), NE = PRE_TOG + 16 * BURST + POST_TOG
+// toggling edges, one a UI (toggling preamble, burst, toggling postamble), a 4 UI static postamble
+// (driven low), then the lines are released: an undriven line may toggle the receiver (DR-8), so a gate
+// open on it can count extra edges. Let e be the UI of the first toggling edge (any phase).
+//
+// Step 1, read gate (R3-2). The gate must open inside the static preamble [e-4, e) and close inside the
+// static postamble, after the last edge (e + NE - 1) and before the release (e + NE + 4), on any UI.
+//  A. Coarse: windows [g, g + NE + 4) for g = 0, 1, ...; a window counts NE edges on each of GA_REPS
+//     reads only if its ends are both in the static pre- and postamble (g in [e-4, e)) or if the noise of
+//     undriven lines makes up exactly the edges it missed. The first run of at least 3 such positions
+//     gives its middle m; C = m + NE + 4 should then lie in the static postamble.
+//  B. Opening: windows [g, C) for g = C-1, C-2, ... (at most NE + 12 of them): the count is NE for g in
+//     the static preamble and falls by one a UI (never three equal in a row) through the toggling edges.
+//     The first g at which three positions in a row counted NE is the opening: 2 UI below the latest
+//     position before the first edge, so about 1 to 2 UI after the preamble starts and 2 to 3 UI
+//     before the first edge.
+//  C. Closing: windows [open, c) for c = open+1, open+2, ...: the count rises by one a UI through the
+//     edges and stays at NE in the static postamble; the third position in a row that counts NE is the
+//     closing, 2 to 3 UI after the last edge and 2 to 3 UI before the release.
+//  D. Check: GCHK reads at [open, close) must each count exactly NE.
+// If B, C or D fails (A's run was made by noise), A resumes after that run, at most GTRIES runs in all;
+// then the step fails. Every sweep is bounded by its count of positions.
+//
+// Step 2, whole-UI offset (R2-2). The DRAM sends KWORD in each of the BURST words. KWORD (0x3A17) differs
+// from each of its 15 nonzero rotations, so at any wrong offset a word lying inside the burst is a
+// nonzero rotation of KWORD and differs from it: with BURST = 2 one of the two words lies inside the
+// burst at every offset but the right one. For NSCAN delay codes (SCAN0, SCAN0 + SCAN_STEP, ...) and
+// each offset 0..15, one read: a bit whose BURST words all equal KWORD takes that offset and that code
+// (its anchor) and is done. A bit left without an offset fails the step (off_fail). A pass window
+// narrower than SCAN_STEP codes can be missed here.
+//
+// Step 3, read centring and per-bit deskew. At its trained offset, each bit's delay code goes 0..63; at
+// each code the checkers are armed (their first word seeds them and is not compared) and reads follow
+// until each bit has had NW words compared (or an error), at most MAXR reads: the code passes for a bit
+// with NW words compared and no error. The pass window is the codes that pass; its centre (lo + hi) / 2,
+// rounded down, is the bit's code. A bit whose passing codes are not one run (empty, or in two runs: a
+// window that wraps) is flagged (win_flag) and left at its anchor code; a bit without an offset is
+// flagged without a sweep. win_edge marks a window that reaches code 0 or 63 (its centre is that of the
+// part seen). Step 3 fails if any bit is flagged.
+//
+// Step 4, write DQS (DR-6). The byte's DQ lanes launch at ser16to8 shift WDQ_SHIFT and write DQS at
+// WDQ_SHIFT - n, n = 0..NL-1 UIs early; for each n the trim (write-DQS delay code) goes 0..63, and each
+// (n, trim) writes KWORD in BURST words and reads it back (rd_mode 2) at the trained read settings: it
+// passes when every bit that passed steps 2 and 3 returns KWORD in all its words. Of all runs of
+// passing trims (a run never spans two launches), the widest wins (ties: the first found, smallest n,
+// then lowest trim); the launch is its n and the trim its centre, rounded down. wr_edge marks a run that
+// reaches trim 0 or 63. No passing (n, trim) fails the step.
+
+`timescale 1ns / 1ps
+
+module train #(
+    parameter int          NB        = 8,           // DQ bits of the byte
+    parameter int          BURST     = 2,           // words per bit in a read or write burst
+    parameter int          PRE_TOG   = 2,           // read DQS toggling preamble, UI
+    parameter int          POST_TOG  = 8,           // read DQS toggling postamble, UI
+    parameter logic [15:0] KWORD     = 16'h3A17,    // known word: no nonzero rotation maps it onto itself
+    parameter int          GWORDS    = 16,          // gate stream words a read (UIs 0 .. 16*GWORDS-1)
+    parameter int          GA_REPS   = 3,           // reads per position in the coarse gate sweep
+    parameter int          GTRIES    = 4,           // coarse runs tried before the gate step fails
+    parameter int          GCHK      = 4,           // reads of the final gate check
+    parameter int          SCAN0     = 4,           // first delay code of the offset scan
+    parameter int          SCAN_STEP = 8,           // code step of the offset scan
+    parameter int          NSCAN     = 8,           // codes in the offset scan
+    parameter int          NW        = 16,          // words compared per delay code (PRBS)
+    parameter int          MAXR      = 16,          // reads per delay code at most
+    parameter int          NL        = 4,           // write-DQS launches tried: 0 .. NL-1 UI early
+    parameter int          WDQ_SHIFT = 3,           // ser16to8 shift of the DQ lanes in write training
+    parameter int          WAIT_MAX  = 40,          // clocks after a read's gate stream before it ends
+    parameter int          WR_GAP    = 4            // clocks between a write and its read-back
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,            // asynchronous, active low
+    input  logic                 start,            // pulse: run the training
+    output logic                 busy,
+    output logic                 done,             // the training has ended (passed or not)
+    output logic                 res_load,         // one clock at the end: results stand on the ports
+    output logic [3:0]           step_done,        // 0 gate, 1 offsets, 2 centring, 3 write DQS
+    output logic [3:0]           step_fail,
+    output logic                 timeout,          // a read had no answer: the step failed, training ended
+    output logic [NB-1:0]        off_fail,         // no whole-UI offset found for the bit
+    output logic [NB-1:0]        win_flag,         // the bit's read pass window is empty or not one run
+    output logic [NB-1:0]        win_edge,         // the bit's window reaches code 0 or 63
+    output logic                 wr_edge,          // the write-DQS trim window reaches code 0 or 63
+    // read path
+    output logic                 rd_cmd,
+    output logic [1:0]           rd_mode,          // 0 known word, 1 PRBS7, 2 last write
+    output logic [15:0]          gate_word,        // gate enable, 16 UIs a clock, bit 0 first
+    input  logic                 gate_edges_valid,
+    input  logic [6:0]           gate_edges,       // read-DQS edges that passed the gate in the last read
+    input  logic [NB-1:0]        rvalid,           // deser, per bit
+    input  logic [NB-1:0][15:0]  rdata,
+    output logic [NB-1:0]        chk_seed,         // prbs7 checker of each bit
+    input  logic [NB-1:0]        chk_err_valid,
+    input  logic [NB-1:0][4:0]   chk_err_word,
+    // write path
+    output logic                 wr_cmd,
+    output logic [15:0]          wr_word,
+    // settings in use while busy; results after done
+    output logic [7:0]           gate_open,        // UI of the gate's opening, from the read command
+    output logic [7:0]           gate_close,       // UI of its closing (first UI off)
+    output logic [NB-1:0][5:0]   dq_dly,           // read delay code per bit
+    output logic [NB-1:0][3:0]   dq_uioff,         // deser whole-UI offset per bit
+    output logic [5:0]           wdqs_trim,        // write-DQS delay code
+    output logic [2:0]           wdqs_launch,      // ser16to8 shift of write DQS
+    output logic [2:0]           wdq_launch        // ser16to8 shift of the DQ lanes
+);
+
+  localparam int NE   = PRE_TOG + 16 * BURST + POST_TOG;  // toggling edges of a read strobe
+  localparam int GW   = NE + 4;                           // coarse window length, UI
+  localparam int GEND = 16 * GWORDS;                      // first UI after the gate stream
+  localparam int BW   = $clog2(BURST + 1);
+  localparam int NWW  = $clog2(NW + 1);
+
+  typedef enum logic [3:0] {S_IDLE, S_RD, S_WAIT, S_GAP, S_EVAL, S_SEED, S_WR, S_WRGAP} state_t;
+  typedef enum logic [2:0] {P_GA, P_GB, P_GC, P_GD, P_OFF, P_CEN, P_WR} phase_t;
+
+  state_t st;
+  phase_t ph;
+
+  // ---- one read ----
+  logic [8:0]          w_open, w_close;   // gate window of the read in progress
+  logic [3:0]          wk;                // gate stream word
+  logic [7:0]          waitc;
+  logic                got;               // gate count received
+  logic [6:0]          cnt;
+  logic [NB-1:0][BW-1:0] wcnt;            // words received this read
+  logic [NB-1:0]       wok;               // every word received equals KWORD
+  logic [NB-1:0][NWW-1:0] cmpn;           // words compared at this code
+  logic [NB-1:0]       cerr;              // an error at this code
+  logic [1:0]          gap;
+
+  // ---- gate step ----
+  logic [8:0]          ga_g;              // coarse position
+  logic [8:0]          run_start, run_end;
+  logic [1:0]          run;               // passing positions in a row, saturating at 3
+  logic [1:0]          rep;
+  logic [2:0]          tries;
+  logic [8:0]          gc_c;              // C of phase B
+  logic [8:0]          gp;                // position swept in B and C
+  logic [6:0]          walk;
+  logic [2:0]          chkn;
+
+  // ---- offset and centring steps ----
+  logic [3:0]          scan_i;
+  logic [3:0]          off_u;
+  logic [NB-1:0]       found;
+  logic [NB-1:0][5:0]  anchor;
+  logic [NB-1:0][3:0]  offr;              // offset found per bit
+  logic [6:0]          code;              // 0..64
+  logic [4:0]          rr;
+  logic [NB-1:0]       prevp;
+  logic [NB-1:0][1:0]  nruns;
+  logic [NB-1:0][5:0]  lo, hi;
+  logic [NB-1:0]       act;               // bits taking part in the data steps
+
+  // ---- write step ----
+  logic [2:0]          wn;                // launch, UIs early
+  logic [6:0]          wt;                // trim 0..64
+  logic                wprev;
+  logic [5:0]          wrs;               // start of the current run
+  logic                wbest;
+  logic [2:0]          wb_n;
+  logic [5:0]          wb_lo, wb_hi;
+
+  // ---- combinational views ----
+  logic [NB-1:0]       allw;              // bit has all its words this read
+  logic                anyw;              // some word arrived this read
+  logic                rd_over;           // the read's answers are in
+  logic                g_ok;              // gate count equals NE
+  logic [NB-1:0]       rpass;             // known-word pass of this read, per bit
+  logic [NB-1:0]       cdone;             // bit finished at this code
+  logic [NB-1:0]       cpass;             // bit passes at this code
+  logic                wpass;             // write read-back passes
+
+  always_comb begin
+    for (int b = 0; b < NB; b++) begin
+      allw[b]  = (wcnt[b] == BW'(BURST));
+      rpass[b] = allw[b] && wok[b];
+      cdone[b] = !act[b] || cerr[b] || (cmpn[b] == NWW'(NW));
+      cpass[b] = act[b] && !cerr[b] && (cmpn[b] == NWW'(NW));
+    end
+    anyw    = |wcnt;
+    g_ok    = got && (cnt == 7'(NE));
+    wpass   = ((rpass & act) == act) && (act != '0);
+    rd_over = (ph <= P_GD) ? got : (&allw);
+  end
+
+  // gate stream and commands: decoded from the state
+  always_comb begin
+    gate_word = '0;
+    if (st == S_RD) begin
+      for (int i = 0; i < 16; i++) begin
+        logic [8:0] pos;
+        pos = {1'b0, wk, 4'(i)};
+        gate_word[i] = (pos >= w_open) && (pos < w_close);
+      end
+    end
+  end
+  assign rd_cmd   = (st == S_RD) && (wk == 4'd0);
+  assign wr_cmd   = (st == S_WR);
+  assign wr_word  = KWORD;
+  assign chk_seed = (st == S_SEED) ? act : '0;
+
+  // next positions of the gate sweeps
+  logic [8:0] ga_next;
+  assign ga_next = ga_g + 9'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st <= S_IDLE;  ph <= P_GA;
+      busy <= 1'b0;  done <= 1'b0;  res_load <= 1'b0;
+      step_done <= '0;  step_fail <= '0;  timeout <= 1'b0;
+      off_fail <= '0;  win_flag <= '0;  win_edge <= '0;  wr_edge <= 1'b0;
+      rd_mode <= 2'd0;
+      gate_open <= '0;  gate_close <= '0;
+      dq_dly <= '0;  dq_uioff <= '0;
+      wdqs_trim <= '0;  wdqs_launch <= '0;  wdq_launch <= '0;
+      w_open <= '0;  w_close <= '0;  wk <= '0;  waitc <= '0;  got <= 1'b0;  cnt <= '0;
+      wcnt <= '0;  wok <= '0;  cmpn <= '0;  cerr <= '0;  gap <= '0;
+      ga_g <= '0;  run_start <= '0;  run_end <= '0;  run <= '0;  rep <= '0;  tries <= '0;
+      gc_c <= '0;  gp <= '0;  walk <= '0;  chkn <= '0;
+      scan_i <= '0;  off_u <= '0;  found <= '0;  anchor <= '0;  offr <= '0;
+      code <= '0;  rr <= '0;  prevp <= '0;  nruns <= '0;  lo <= '0;  hi <= '0;  act <= '0;
+      wn <= '0;  wt <= '0;  wprev <= 1'b0;  wrs <= '0;  wbest <= 1'b0;  wb_n <= '0;  wb_lo <= '0;
+      wb_hi <= '0;
+    end else begin
+      res_load <= 1'b0;
+
+      // answers of a read: taken from its first gate word to the end of its gap
+      if (st == S_RD || st == S_WAIT || st == S_GAP) begin
+        if (gate_edges_valid) begin
+          got <= 1'b1;
+          cnt <= gate_edges;
+        end
+        for (int b = 0; b < NB; b++) begin
+          if (rvalid[b] && !(st == S_RD && wk == 4'd0)) begin
+            if (wcnt[b] != '1) wcnt[b] <= wcnt[b] + BW'(1);
+            if (rdata[b] != KWORD) wok[b] <= 1'b0;
+          end
+          if (ph == P_CEN && chk_err_valid[b]) begin
+            if (chk_err_word[b] != '0) cerr[b] <= 1'b1;
+            if (cmpn[b] != NWW'(NW)) cmpn[b] <= cmpn[b] + NWW'(1);
+          end
+        end
+      end
+
+      case (st)
+        S_IDLE: begin
+          if (start) begin
+            busy <= 1'b1;  done <= 1'b0;
+            step_done <= '0;  step_fail <= '0;  timeout <= 1'b0;
+            off_fail <= '0;  win_flag <= '0;  win_edge <= '0;  wr_edge <= 1'b0;
+            gate_open <= '0;  gate_close <= '0;  dq_dly <= '0;  dq_uioff <= '0;
+            wdqs_trim <= '0;  wdqs_launch <= '0;  wdq_launch <= '0;
+            ph <= P_GA;  ga_g <= '0;  run <= '0;  rep <= '0;  tries <= '0;
+            rd_mode <= 2'd0;
+            w_open <= 9'd0;  w_close <= 9'(GW);
+            st <= S_RD;  wk <= '0;
+          end
+        end
+
+        S_RD: begin
+          if (wk == 4'd0) begin
+            // a new read: clear its answers (a word in this very clock is not of it)
+            got <= 1'b0;  wcnt <= '0;  wok <= '1;
+          end
+          if (wk == 4'(GWORDS - 1)) begin
+            st <= S_WAIT;  waitc <= '0;
+          end
+          wk <= wk + 4'd1;
+        end
+
+        S_WAIT: begin
+          waitc <= waitc + 8'd1;
+          if (rd_over || waitc == 8'(WAIT_MAX)) begin
+            st <= S_GAP;  gap <= '0;
+          end
+        end
+
+        S_GAP: begin
+          // two clocks for the checkers' results, which follow their words by one clock
+          gap <= gap + 2'd1;
+          if (gap == 2'd1) begin
+            if ((ph <= P_GD) ? !got : !anyw) begin
+              timeout <= 1'b1;
+              step_done[phase_step(ph)] <= 1'b1;
+              step_fail[phase_step(ph)] <= 1'b1;
+              finish();
+            end else begin
+              st <= S_EVAL;
+            end
+          end
+        end
+
+        S_SEED: begin
+          cmpn <= '0;  cerr <= '0;  rr <= '0;
+          st <= S_RD;  wk <= '0;
+        end
+
+        S_WR: begin
+          st <= S_WRGAP;  waitc <= '0;
+        end
+
+        S_WRGAP: begin
+          waitc <= waitc + 8'd1;
+          if (waitc == 8'(WR_GAP - 1)) begin
+            st <= S_RD;  wk <= '0;
+          end
+        end
+
+        S_EVAL: begin
+          st <= S_RD;  wk <= '0;   // the next read unless a branch below says otherwise
+          case (ph)
+            // ---------------- step 1: read gate ----------------
+            P_GA: begin
+              if (g_ok && rep != 2'(GA_REPS - 1)) begin
+                rep <= rep + 2'd1;
+              end else begin
+                rep <= '0;
+                if (g_ok) begin
+                  if (run == 2'd0) run_start <= ga_g;
+                  run_end <= ga_g;
+                  if (run != 2'd3) run <= run + 2'd1;
+                end
+                if (!g_ok && run == 2'd3) begin
+                  start_b(ga_g);
+                end else if (ga_next + 9'(GW) > 9'(GEND)) begin
+                  // end of the coarse sweep
+                  if (g_ok && (run == 2'd2 || run == 2'd3)) start_b(ga_next);
+                  else gate_fail();
+                end else begin
+                  if (!g_ok) run <= '0;
+                  ga_g    <= ga_next;
+                  w_open  <= ga_next;
+                  w_close <= ga_next + 9'(GW);
+                end
+              end
+            end
+            P_GB: begin
+              if (g_ok && run == 2'd2) begin
+                // three in a row counted NE: the lowest of them is the opening
+                gate_open <= gp[7:0];
+                ph <= P_GC;  run <= '0;
+                gp <= gp + 9'd1;
+                w_open <= gp;  w_close <= gp + 9'd1;
+              end else if (gp == 9'd0 || walk == 7'(NE + 12)) begin
+                retry_a();
+              end else begin
+                run  <= g_ok ? run + 2'd1 : 2'd0;
+                walk <= walk + 7'd1;
+                gp   <= gp - 9'd1;
+                w_open <= gp - 9'd1;
+              end
+            end
+            P_GC: begin
+              if (g_ok && run == 2'd2) begin
+                gate_close <= gp[7:0];
+                ph <= P_GD;  chkn <= '0;
+              end else if (gp == 9'(GEND - 1) || gp == {1'b0, gate_open} + 9'(NE + 12)) begin
+                retry_a();
+              end else begin
+                run <= g_ok ? run + 2'd1 : 2'd0;
+                gp  <= gp + 9'd1;
+                w_close <= gp + 9'd1;
+              end
+            end
+            P_GD: begin
+              if (!g_ok) begin
+                retry_a();
+              end else if (chkn == 3'(GCHK - 1)) begin
+                step_done[0] <= 1'b1;
+                // step 2 setup: every bit at the first scan code, offset 0, the known word
+                ph <= P_OFF;  rd_mode <= 2'd0;
+                w_open <= {1'b0, gate_open};  w_close <= {1'b0, gate_close};
+                scan_i <= '0;  off_u <= '0;  found <= '0;
+                for (int b = 0; b < NB; b++) begin
+                  dq_dly[b]   <= 6'(SCAN0);
+                  dq_uioff[b] <= '0;
+                end
+              end else begin
+                chkn <= chkn + 3'd1;
+              end
+            end
+
+            // ---------------- step 2: whole-UI offsets ----------------
+            P_OFF: begin : off_eval
+              logic [NB-1:0] nf;
+              logic          last;
+              nf   = found | rpass;
+              last = (off_u == 4'd15) && (scan_i == 4'(NSCAN - 1));
+              for (int b = 0; b < NB; b++) begin
+                if (!found[b] && rpass[b]) begin
+                  offr[b]   <= off_u;
+                  anchor[b] <= dq_dly[b];
+                end
+              end
+              found <= nf;
+              if (nf == '1 || last) begin
+                // step 2 ends: trained offsets in place, step 3 set up
+                step_done[1] <= 1'b1;
+                step_fail[1] <= (nf != '1);
+                off_fail     <= ~nf;
+                act          <= nf;
+                for (int b = 0; b < NB; b++) begin
+                  dq_uioff[b] <= found[b] ? offr[b] : (rpass[b] ? off_u : 4'd0);
+                  dq_dly[b]   <= '0;
+                end
+                if (nf == '0) begin
+                  step_done[2] <= 1'b1;  step_fail[2] <= 1'b1;  win_flag <= '1;
+                  finish();
+                end else begin
+                  ph <= P_CEN;  rd_mode <= 2'd1;  code <= '0;
+                  prevp <= '0;  nruns <= '0;  lo <= '0;  hi <= '0;
+                  st <= S_SEED;
+                end
+              end else begin
+                // next offset, after offset 15 the next code
+                off_u <= off_u + 4'd1;
+                if (off_u == 4'd15) scan_i <= scan_i + 4'd1;
+                for (int b = 0; b < NB; b++) begin
+                  dq_uioff[b] <= off_u + 4'd1;
+                  if (off_u == 4'd15) dq_dly[b] <= dq_dly[b] + 6'(SCAN_STEP);
+                end
+              end
+            end
+
+            // ---------------- step 3: read centring and deskew ----------------
+            P_CEN: begin : cen_eval
+              logic [NB-1:0][1:0] nr;
+              logic [NB-1:0][5:0] nlo, nhi;
+              if (!((&cdone) || rr == 5'(MAXR - 1))) begin
+                rr <= rr + 5'd1;          // another read at this code
+              end else begin
+                nr = nruns;  nlo = lo;  nhi = hi;
+                for (int b = 0; b < NB; b++) begin
+                  if (cpass[b]) begin
+                    if (!prevp[b]) begin
+                      if (nr[b] != 2'd3) nr[b] = nr[b] + 2'd1;
+                      if (nruns[b] == 2'd0) nlo[b] = code[5:0];
+                    end
+                    if (nr[b] == 2'd1) nhi[b] = code[5:0];   // hi follows the first run only
+                  end
+                end
+                nruns <= nr;  lo <= nlo;  hi <= nhi;  prevp <= cpass;
+                if (code == 7'd63) begin
+                  cen_end(nr, nlo, nhi);
+                end else begin
+                  code <= code + 7'd1;
+                  for (int b = 0; b < NB; b++) dq_dly[b] <= code[5:0] + 6'd1;
+                  st <= S_SEED;
+                end
+              end
+            end
+
+            // ---------------- step 4: write DQS ----------------
+            P_WR: begin : wr_eval
+              logic       run_ends;
+              logic [5:0] re_lo, re_hi;
+              run_ends = 1'b0;  re_lo = wrs;  re_hi = wt[5:0];
+              if (wpass && !wprev) re_lo = wt[5:0];
+              if (wpass && wt == 7'd63) begin
+                run_ends = 1'b1;  re_hi = 6'd63;
+              end else if (!wpass && wprev) begin
+                run_ends = 1'b1;  re_hi = wt[5:0] - 6'd1;
+              end
+              if (wpass && !wprev) wrs <= wt[5:0];
+              if (run_ends && (!wbest || (re_hi - re_lo) > (wb_hi - wb_lo))) begin
+                wbest <= 1'b1;  wb_n <= wn;  wb_lo <= re_lo;  wb_hi <= re_hi;
+              end
+              if (wt == 7'd63) begin
+                wprev <= 1'b0;
+                if (wn == 3'(NL - 1)) begin
+                  wr_done(run_ends && (!wbest || (re_hi - re_lo) > (wb_hi - wb_lo)),
+                          wn, re_lo, re_hi);
+                end else begin
+                  wn <= wn + 3'd1;  wt <= '0;
+                  wdqs_launch <= 3'(WDQ_SHIFT) - (wn + 3'd1);  wdqs_trim <= '0;
+                  st <= S_WR;
+                end
+              end else begin
+                wprev <= wpass;
+                wt <= wt + 7'd1;  wdqs_trim <= wt[5:0] + 6'd1;
+                st <= S_WR;
+              end
+            end
+
+            default: gate_fail();
+          endcase
+
+        end
+
+        default: st <= S_IDLE;
+      endcase
+
+    end
+  end
+
+  // ---- helpers (tasks called inside the clocked block; they only make nonblocking assignments) ----
+
+  function automatic int phase_step(input phase_t p);
+    case (p)
+      P_GA, P_GB, P_GC, P_GD: return 0;
+      P_OFF:                  return 1;
+      P_CEN:                  return 2;
+      default:                return 3;
+    endcase
+  endfunction
+
+  // the training ends
+  task automatic finish();
+    st <= S_IDLE;  busy <= 1'b0;  done <= 1'b1;  res_load <= 1'b1;
+  endtask
+
+  task automatic gate_fail();
+    step_done[0] <= 1'b1;  step_fail[0] <= 1'b1;
+    gate_open <= '0;  gate_close <= '0;
+    finish();
+  endtask
+
+  // phase B from a coarse run ending at `resume - 1`; A resumes at `resume` if B, C or D fails
+  task automatic start_b(input logic [8:0] resume);
+    logic [8:0] m, c;
+    m = 9'((10'(run_start) + 10'(g_ok ? ga_g : run_end)) >> 1);
+    c = m + 9'(GW);
+    ga_g <= resume;
+    if (c > 9'(GEND) || c == 9'd0) begin
+      retry_from(resume);
+    end else begin
+      ph <= P_GB;  gc_c <= c;  gp <= c - 9'd1;  walk <= '0;  run <= '0;
+      w_open <= c - 9'd1;  w_close <= c;
+    end
+  endtask
+
+  task automatic retry_a();
+    retry_from(ga_g);
+  endtask
+
+  task automatic retry_from(input logic [8:0] g);
+    if (tries == 3'(GTRIES - 1) || g + 9'(GW) > 9'(GEND)) begin
+      gate_fail();
+    end else begin
+      tries <= tries + 3'd1;
+      ph <= P_GA;  run <= '0;  rep <= '0;
+      ga_g <= g;  w_open <= g;  w_close <= g + 9'(GW);
+    end
+  endtask
+
+  // end of step 3, from the run counts and ends that include the last code
+  task automatic cen_end(input logic [NB-1:0][1:0] nr, input logic [NB-1:0][5:0] nlo,
+                         input logic [NB-1:0][5:0] nhi);
+    logic [NB-1:0] fl, ed, ok;
+    for (int b = 0; b < NB; b++) begin
+      fl[b] = !act[b] || (nr[b] != 2'd1);
+      ed[b] = !fl[b] && (nlo[b] == 6'd0 || nhi[b] == 6'd63);
+      ok[b] = !fl[b];
+      if (ok[b]) dq_dly[b] <= 6'((7'(nlo[b]) + 7'(nhi[b])) >> 1);
+      else       dq_dly[b] <= act[b] ? anchor[b] : 6'd0;
+    end
+    win_flag <= fl;  win_edge <= ed;
+    step_done[2] <= 1'b1;  step_fail[2] <= (fl != '0);
+    code <= '0;
+    if (ok == '0) begin
+      finish();
+    end else begin
+      act <= ok;
+      ph <= P_WR;  rd_mode <= 2'd2;
+      wn <= '0;  wt <= '0;  wprev <= 1'b0;  wbest <= 1'b0;  wb_n <= '0;  wb_lo <= '0;  wb_hi <= '0;
+      wdq_launch <= 3'(WDQ_SHIFT);  wdqs_launch <= 3'(WDQ_SHIFT);  wdqs_trim <= '0;
+      st <= S_WR;
+    end
+  endtask
+
+  // end of step 4: `last_wins` says the run ending at the very last evaluation beats the best so far
+  task automatic wr_done(input logic last_wins, input logic [2:0] ln, input logic [5:0] llo,
+                         input logic [5:0] lhi);
+    logic       any;
+    logic [2:0] n;
+    logic [5:0] l, h;
+    any = wbest || last_wins;
+    n = last_wins ? ln : wb_n;
+    l = last_wins ? llo : wb_lo;
+    h = last_wins ? lhi : wb_hi;
+    step_done[3] <= 1'b1;
+    step_fail[3] <= !any;
+    if (any) begin
+      wdqs_launch <= 3'(WDQ_SHIFT) - n;
+      wdqs_trim   <= 6'((7'(l) + 7'(h)) >> 1);
+      wr_edge     <= (l == 6'd0 || h == 6'd63);
+    end else begin
+      wdqs_launch <= 3'(WDQ_SHIFT);
+      wdqs_trim   <= '0;
+    end
+    finish();
+  endtask
+
+endmodule

@@ -1,0 +1,432 @@
+// train_tb: unit bench of rtl/train.sv in Icarus (iverilog -g2012), self-checking: it prints
+// 'train_unit: N passed, M failed' and exits non-zero on any failed check.
+//
+// Around train: one prbs7 (rtl/prbs7.sv, its checker) per DQ bit on the words the stand-in gives, and a
+// behavioural stand-in of the byte's read and write paths (bench only, not product code):
+//   - Read DQS: its first toggling edge at UI e from the read command (any real phase), a 4 UI static
+//     preamble before it, NE = 42 toggling edges one a UI (2 preamble, 32 burst, 8 postamble), a 4 UI
+//     static postamble, then released lines. The stand-in decodes the gate from train's gate stream
+//     (16 UIs a word) and counts the edges inside it: an edge within EPS (0.08 UI) of a gate edge is
+//     counted or not at random; each UI of open gate on released lines adds a spurious edge with
+//     probability `noise` (DR-8). The count goes back on gate_edges.
+//   - Read data, per bit: the burst (the known word twice, the bit's PRBS7 running on from burst to burst,
+//     or the last write) sits at stream position off[b] (the bit's whole-UI offset placed by the bench)
+//     between random preamble and postamble bits; the two words at train's offset u are stream bits
+//     16n + u .. 16n + u + 15. The bit reads cleanly only when its delay code is in its pass window (a
+//     mask of codes placed by the bench) and the gate opened inside the static preamble and closed inside
+//     the static postamble; otherwise every bit of both words is random.
+//   - Write: the DRAM captures the byte correctly only when n K + trim lies in [n0 K + tlo, n0 K + thi],
+//     n the UIs write DQS leaves early (wdq_launch - wdqs_launch), K = 42 trim codes a UI (3 ps steps,
+//     125 ps UI), (n0, tlo..thi) placed by the bench; otherwise each bit stores random bits.
+// Cases: gate training at 16 DQS arrival phases across 1 ns in 0.5 UI steps (every UI position; the
+// integer phases put every gate edge on a strobe edge), with noise 0, 0.25 and 0.5; whole-UI offsets
+// (j + 5 b) mod 16, so each bit meets every offset 0..15 over the 16 cases and the bits of a case all
+// differ; pass windows at the low end (0..19), the high end (44..63), the middle and between, rotated
+// over the bits; write-DQS launch n0 = 0..3 with trim windows of 24 codes starting at 0, 9, 18, 27, 40
+// (centres across the UI); an empty window and a window in two runs (flags); a write that never passes
+// (flag); a read path that never answers (time-out). Every result is checked against the placement: the
+// gate's opening at least 0.5 UI inside the static preamble and 1.5 UI before the first edge, its
+// closing at least 1.5 UI after the last edge and before the release; each offset; each code the centre
+// (rounded down) of the window placed; launch and trim; the flags.
+// KWORD's 15 nonzero rotations are each checked to differ from it. The whole run is 19 trainings of
+// about 27,000 word clocks each, about 60 CPU-s in Icarus 13 (most of it in the bench's stand-in and the
+// eight checkers, not in train).
+
+`timescale 1ns / 1ps
+
+module train_tb;
+
+  localparam int NB = 8;
+  localparam int NE = 42;
+  localparam int K  = 42;
+  localparam int WDQ_SHIFT = 3;
+  localparam logic [15:0] KWORD = 16'h3A17;
+  localparam int EPS = 8;  // hundredths of a UI: an edge this close to a gate edge passes at random
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic start = 1'b0;
+  always #1.0 clk = ~clk;  // 500 MHz
+
+  logic                busy, done, res_load, timeout, wr_edge;
+  logic [3:0]          step_done, step_fail;
+  logic [NB-1:0]       off_fail, win_flag, win_edge;
+  logic                rd_cmd, wr_cmd;
+  logic [1:0]          rd_mode;
+  logic [15:0]         gate_word, wr_word;
+  logic                gate_edges_valid = 1'b0;
+  logic [6:0]          gate_edges = '0;
+  logic [NB-1:0]       rvalid = '0;
+  logic [NB-1:0][15:0] rdata = '0;
+  logic [NB-1:0]       chk_seed, chk_err_valid;
+  logic [NB-1:0][4:0]  chk_err_word;
+  logic [7:0]          gate_open, gate_close;
+  logic [NB-1:0][5:0]  dq_dly;
+  logic [NB-1:0][3:0]  dq_uioff;
+  logic [5:0]          wdqs_trim;
+  logic [2:0]          wdqs_launch, wdq_launch;
+
+  train #(.KWORD(KWORD), .WDQ_SHIFT(WDQ_SHIFT)) dut (.*);
+
+  // the lane's PRBS checkers, one a bit
+  for (genvar b = 0; b < NB; b++) begin : g_chk
+    logic [15:0] gw;
+    logic        sd, lk;
+    logic [31:0] tot, nw;
+    prbs7 u_chk (
+        .clk, .rst_n, .gen_load(1'b0), .gen_seed(7'd0), .gen_en(1'b0), .gen_word(gw),
+        .chk_seed(chk_seed[b]), .chk_valid(rvalid[b]), .chk_word(rdata[b]), .chk_seeded(sd),
+        .chk_lock(lk), .chk_err_valid(chk_err_valid[b]), .chk_err_word(chk_err_word[b]),
+        .chk_err_total(tot), .chk_words(nw));
+  end
+
+  int passed = 0, failed = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL: %s", what);
+    end
+  endtask
+
+  // ---------------- the case placed by the bench ----------------
+  int          e100;              // first toggling read-DQS edge, hundredths of a UI from the command
+  int          noise16;           // spurious edge a UI of gate open on released lines, in 1/65536
+  int          off[NB];           // whole-UI offset of each bit
+  logic [63:0] wmask[NB];         // pass window of each bit (codes)
+  int          n0, tlo, thi;      // write: launch (UIs early) and trim window
+  bit          dead;              // the read path never answers
+
+  // ---------------- stand-in of the read and write paths ----------------
+  logic [6:0]  pstate[NB];        // the DRAM's PRBS7 of each bit (x^7 + x^6 + 1, as prbs7)
+  logic [31:0] wmem[NB];          // last write captured, per bit
+  int          nreads, nwrites;
+
+  // the bench's random bits: xorshift32 from a fixed seed (plain arithmetic: no system call a draw)
+  logic [31:0] xs = 32'h2545_F491;
+  function automatic logic [31:0] rnd32();
+    xs = xs ^ (xs << 13);
+    xs = xs ^ (xs >> 17);
+    xs = xs ^ (xs << 5);
+    return xs;
+  endfunction
+
+  function automatic bit rbit();
+    logic [31:0] r;
+    r = rnd32();
+    return r[31];
+  endfunction
+
+  function automatic bit chance(input int p16);  // probability p16 / 65536
+    logic [31:0] r;
+    r = rnd32();
+    return int'(r[31:16]) < p16;
+  endfunction
+
+  // index of the one bit of a one-hot vector
+  function automatic int idx(input logic [256:0] oh);
+    int i;
+    i = 0;
+    for (int sh = 8; sh >= 0; sh--) if ((oh >> (i + (1 << sh))) != 0) i += 1 << sh;
+    return i;
+  endfunction
+
+  function automatic logic [31:0] prbs32(input int b);
+    logic [31:0] w;
+    logic [6:0]  st;
+    st = pstate[b];
+    for (int k = 0; k < 32; k++) begin
+      w[k] = st[6] ^ st[5];
+      st   = {st[5:0], w[k]};
+    end
+    pstate[b] = st;
+    return w;
+  endfunction
+
+  logic [255:0] gon;
+  function automatic bit on(input int u);
+    return (u >= 0 && u < 256) ? gon[u] : 1'b0;
+  endfunction
+
+  initial begin : standin
+    logic [1:0]  mode;
+    int          u[NB], c[NB];
+    int          cnt, o, cl, nruns;
+    bit          good, pass;
+    logic [63:0] s;
+    logic [31:0] burst;
+    logic [NB-1:0][15:0] w0, w1;  // whole vectors: one update event a word for the checkers
+    forever begin
+      @(posedge clk);
+      if (wr_cmd === 1'b1) begin
+        nwrites++;
+        pass = ((int'(wdq_launch) - int'(wdqs_launch)) * K + int'(wdqs_trim) >= n0 * K + tlo) &&
+               ((int'(wdq_launch) - int'(wdqs_launch)) * K + int'(wdqs_trim) <= n0 * K + thi);
+        for (int b = 0; b < NB; b++)
+          wmem[b] = pass ? {wr_word, wr_word} : rnd32();
+      end
+      if (rd_cmd === 1'b1 && !dead) begin
+        nreads++;
+        mode = rd_mode;
+        for (int b = 0; b < NB; b++) begin
+          u[b] = dq_uioff[b];
+          c[b] = dq_dly[b];
+        end
+        gon[15:0] = gate_word;
+        for (int k = 1; k < 16; k++) begin
+          @(posedge clk);
+          gon[16*k +: 16] = gate_word;
+        end
+        // gate: one run [o, cl)? (the run's lowest bit, then the carry that clears the run)
+        begin
+          logic [256:0] x, lowb, y;
+          x    = {1'b0, gon};
+          lowb = x & (~x + 257'd1);
+          y    = x + lowb;
+          o    = (x == 0) ? -1 : idx(lowb);
+          cl   = (x == 0) ? -1 : idx(y & (~y + 257'd1));
+          nruns = (x == 0) ? 0 : (((y & x) == 0) ? 1 : 2);
+        end
+        // in hundredths of a UI: the gate opens inside the static preamble and closes inside the
+        // static postamble, EPS clear of its ends
+        good = (nruns == 1) && (100 * o >= e100 - 400 + EPS) && (100 * o <= e100 - EPS) &&
+               (100 * cl >= e100 + 100 * (NE - 1) + EPS) && (100 * cl <= e100 + 100 * (NE + 4) - EPS);
+        // edges through the gate
+        cnt = 0;
+        for (int k = 0; k < NE; k++) begin
+          int t, us, f;
+          bit in;
+          t  = e100 + 100 * k;
+          us = t / 100;
+          f  = t % 100;
+          in = on(us);
+          if (f < EPS && on(us) != on(us - 1)) in = rbit();
+          if (f > 100 - EPS && on(us) != on(us + 1)) in = rbit();
+          cnt += in;
+        end
+        // spurious edges: UIs of open gate whose middle lies on released lines
+        if (noise16 > 0)
+          for (int k = (nruns == 1) ? o : 0; k < ((nruns == 1) ? cl : 256); k++)
+            if (gon[k] && (100 * k + 50 < e100 - 400 || 100 * k + 50 > e100 + 100 * (NE + 4)) &&
+                chance(noise16)) cnt++;
+        if (cnt > 127) cnt = 127;
+        // data of each bit
+        for (int b = 0; b < NB; b++) begin
+          case (mode)
+            2'd0:    burst = {KWORD, KWORD};
+            2'd1:    burst = prbs32(b);
+            default: burst = wmem[b];
+          endcase
+          // random bits around the burst at off[b]; all random if the bit does not read cleanly
+          s = {rnd32(), rnd32()};
+          if (good && wmask[b][c[b]])
+            s = (s & ~(64'hFFFF_FFFF << off[b])) | ({32'd0, burst} << off[b]);
+          w0[b] = s[u[b] +: 16];
+          w1[b] = s[16 + u[b] +: 16];
+        end
+        // answers: the gate count and the first words, then the second words
+        repeat (2) @(posedge clk);
+        gate_edges_valid <= 1'b1;
+        gate_edges       <= 7'(cnt);
+        rdata            <= w0;
+        rvalid <= '1;
+        @(posedge clk);
+        gate_edges_valid <= 1'b0;
+        rdata            <= w1;
+        @(posedge clk);
+        rvalid <= '0;
+      end
+    end
+  end
+
+  // ---------------- one case ----------------
+  // windows placed by the bench, by index
+  function automatic logic [63:0] span(input int lo, input int hi);
+    logic [63:0] m;
+    m = '0;
+    for (int k = lo; k <= hi; k++) m[k] = 1'b1;
+    return m;
+  endfunction
+
+  function automatic logic [63:0] place(input int i);
+    case (i % 8)
+      0: return span(0, 19);    // low end
+      1: return span(44, 63);   // high end
+      2: return span(22, 41);   // middle
+      3: return span(3, 24);
+      4: return span(30, 49);
+      5: return span(12, 29);
+      6: return span(38, 60);
+      default: return span(17, 40);
+    endcase
+  endfunction
+
+  task automatic run_case(input string name, input bit expect_gate, input bit expect_wr);
+    int          t0, clocks;
+    bit          exp_off_fail[NB], exp_flag[NB];
+    int          lo[NB], hi[NB], nr[NB];
+    bit          any_off, any_flag;
+    real         ro, rc, e;
+    // reset, then start
+    rst_n = 1'b1;
+    #0.3 rst_n = 1'b0;
+    for (int b = 0; b < NB; b++) pstate[b] = 7'h7F ^ 7'(b * 9 + 1);
+    nreads = 0; nwrites = 0;
+    repeat (2) @(posedge clk);
+    #0.3 rst_n = 1'b1;
+    @(posedge clk);
+    #0.1 start = 1'b1;
+    @(posedge clk);
+    #0.1 start = 1'b0;
+    clocks = 0;
+    while (done !== 1'b1 && clocks < 300000) begin
+      @(posedge clk);
+      clocks++;
+    end
+    check(done === 1'b1 && busy === 1'b0, $sformatf("%s: training ended (%0d clocks)", name, clocks));
+
+    // expected per bit from the placement
+    any_off = 0; any_flag = 0;
+    for (int b = 0; b < NB; b++) begin
+      bit seen;
+      seen = 0;
+      for (int k = 0; k < 8; k++) if (wmask[b][4 + 8 * k]) seen = 1;
+      exp_off_fail[b] = !seen;
+      nr[b] = 0; lo[b] = -1; hi[b] = -1;
+      for (int k = 0; k < 64; k++) begin
+        if (wmask[b][k] && (k == 0 || !wmask[b][k - 1])) begin
+          nr[b]++;
+          if (nr[b] == 1) lo[b] = k;
+        end
+        if (wmask[b][k] && nr[b] == 1) hi[b] = k;
+      end
+      exp_flag[b] = exp_off_fail[b] || (nr[b] != 1);
+      any_off |= exp_off_fail[b];
+      any_flag |= exp_flag[b];
+    end
+
+    if (dead) begin
+      check(timeout === 1'b1 && step_done === 4'b0001 && step_fail === 4'b0001,
+            $sformatf("%s: time-out ends the gate step (timeout %b done %b fail %b)", name, timeout,
+                      step_done, step_fail));
+      $display("  %s: timeout %b, step_done %b, step_fail %b, %0d clocks", name, timeout, step_done,
+               step_fail, clocks);
+      return;
+    end
+
+    // step 1: gate
+    ro = gate_open;  rc = gate_close;  e = e100 / 100.0;
+    check(step_done[0] === 1'b1 && step_fail[0] === !expect_gate,
+          $sformatf("%s: gate step done %b fail %b", name, step_done[0], step_fail[0]));
+    if (expect_gate) begin
+      check(ro >= e - 4.0 + 0.5 && ro <= e - 1.5,
+            $sformatf("%s: gate opens at UI %0d, static preamble from %.2f, first edge %.2f", name,
+                      gate_open, e - 4.0, e));
+      check(rc >= e + NE - 1 + 1.5 && rc <= e + NE + 4 - 1.5,
+            $sformatf("%s: gate closes at UI %0d, last edge %.2f, release %.2f", name, gate_close,
+                      e + NE - 1, e + NE + 4));
+    end
+    check(timeout === 1'b0, $sformatf("%s: no time-out", name));
+
+    // step 2: offsets
+    check(step_done[1] === 1'b1 && step_fail[1] === any_off,
+          $sformatf("%s: offset step done %b fail %b (expected fail %b)", name, step_done[1],
+                    step_fail[1], any_off));
+    for (int b = 0; b < NB; b++) begin
+      check(off_fail[b] === exp_off_fail[b],
+            $sformatf("%s: bit %0d offset flag %b, expected %b", name, b, off_fail[b], exp_off_fail[b]));
+      if (!exp_off_fail[b])
+        check(dq_uioff[b] == off[b],
+              $sformatf("%s: bit %0d offset %0d, placed %0d", name, b, dq_uioff[b], off[b]));
+    end
+
+    // step 3: windows
+    check(step_done[2] === 1'b1 && step_fail[2] === any_flag,
+          $sformatf("%s: centring step done %b fail %b (expected fail %b)", name, step_done[2],
+                    step_fail[2], any_flag));
+    for (int b = 0; b < NB; b++) begin
+      check(win_flag[b] === exp_flag[b],
+            $sformatf("%s: bit %0d window flag %b, expected %b (%0d runs)", name, b, win_flag[b],
+                      exp_flag[b], nr[b]));
+      if (!exp_flag[b]) begin
+        check(dq_dly[b] == (lo[b] + hi[b]) / 2,
+              $sformatf("%s: bit %0d code %0d, window placed %0d..%0d (centre %0d)", name, b, dq_dly[b],
+                        lo[b], hi[b], (lo[b] + hi[b]) / 2));
+        check(win_edge[b] === (lo[b] == 0 || hi[b] == 63),
+              $sformatf("%s: bit %0d edge mark %b", name, b, win_edge[b]));
+      end else if (!exp_off_fail[b]) begin
+        check(wmask[b][dq_dly[b]] === 1'b1,
+              $sformatf("%s: flagged bit %0d left at code %0d, which reads", name, b, dq_dly[b]));
+      end
+    end
+
+    // step 4: write DQS
+    check(step_done[3] === 1'b1 && step_fail[3] === !expect_wr,
+          $sformatf("%s: write step done %b fail %b", name, step_done[3], step_fail[3]));
+    check(wdq_launch == WDQ_SHIFT, $sformatf("%s: DQ launch %0d", name, wdq_launch));
+    if (expect_wr) begin
+      check(int'(wdq_launch) - int'(wdqs_launch) == n0,
+            $sformatf("%s: write DQS %0d UI early, placed %0d", name,
+                      int'(wdq_launch) - int'(wdqs_launch), n0));
+      check(wdqs_trim == (tlo + thi) / 2,
+            $sformatf("%s: write-DQS trim %0d, window placed %0d..%0d (centre %0d)", name, wdqs_trim,
+                      tlo, thi, (tlo + thi) / 2));
+      check(wr_edge === (tlo == 0 || thi == 63), $sformatf("%s: write edge mark %b", name, wr_edge));
+    end
+    $display("  %s: e %.2f UI, gate %0d..%0d, offsets %0d %0d %0d %0d %0d %0d %0d %0d, codes %0d %0d %0d %0d %0d %0d %0d %0d, flags %b/%b, wdqs %0d UI early trim %0d, fail %b, %0d reads, %0d clocks",
+             name, e, gate_open, gate_close, dq_uioff[0], dq_uioff[1], dq_uioff[2], dq_uioff[3],
+             dq_uioff[4], dq_uioff[5], dq_uioff[6], dq_uioff[7], dq_dly[0], dq_dly[1], dq_dly[2],
+             dq_dly[3], dq_dly[4], dq_dly[5], dq_dly[6], dq_dly[7], off_fail, win_flag,
+             int'(wdq_launch) - int'(wdqs_launch), wdqs_trim, step_fail, nreads, clocks);
+  endtask
+
+  // the case's placement: phase index j
+  task automatic setup(input int j);
+    e100    = 6000 + 50 * j;
+    noise16 = (j == 0) ? 0 : ((j % 2) ? 32768 : 16384);  // 0, 0.5, 0.25
+    for (int b = 0; b < NB; b++) begin
+      off[b]   = (j + 5 * b) % 16;
+      wmask[b] = place(b + j);
+    end
+    n0   = j % 4;
+    tlo  = (j % 5 == 0) ? 0 : (j % 5 == 1) ? 9 : (j % 5 == 2) ? 18 : (j % 5 == 3) ? 27 : 40;
+    thi  = tlo + 23;
+    dead = 0;
+  endtask
+
+  initial begin
+    // KWORD: no nonzero rotation maps it onto itself
+    for (int r = 1; r < 16; r++) begin
+      logic [15:0] rot;
+      rot = (KWORD << r) | (KWORD >> (16 - r));
+      check(rot != KWORD, $sformatf("KWORD %h rotated by %0d is %h", KWORD, r, rot));
+    end
+
+    for (int j = 0; j < 16; j++) begin
+      setup(j);
+      run_case($sformatf("phase %0d", j), 1, 1);
+    end
+
+    // an empty window (bit 5) and a window in two runs (bit 2)
+    setup(3);
+    e100 = 6125;
+    wmask[2] = span(0, 9) | span(50, 63);
+    wmask[5] = '0;
+    run_case("flags", 1, 1);
+
+    // a write that never passes: the window lies 5 UI early, beyond the launches tried
+    setup(6);
+    n0 = 5;
+    run_case("write never passes", 1, 0);
+
+    // the read path never answers
+    setup(1);
+    dead = 1;
+    run_case("no answer", 0, 0);
+
+    $display("train_unit: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "train_unit: %0d checks failed", failed);
+    $finish;
+  end
+
+endmodule
