@@ -2,7 +2,7 @@
 # Every simulation target runs one bench of signoff/lofzq.toml at one corner through `signoff sim`,
 # which supplies the kit's models, the temperature and the corner's parameters.
 #
-#   make test                      the project's own tests (measurement code, logic unit bench)
+#   make test                      the project's own tests (measurement code, logic unit benches, synthesis)
 #   make lane CORNER=ss TEMP=110   PRBS7 through the transistor write path, channel and read path
 #   make zq RZQ=240                ZQ calibration on the transistor comparator; prints both codes
 #   make zq RZQ=open               the same with RZQ open: the open flag and when it was raised
@@ -14,7 +14,7 @@
 #   make logic                     the logic in Icarus around the ZQ model and an ideal comparator, and the
 #                                  reset test (tt only: the model's parameters from the decks at tt)
 #   make plots                     the committed PNGs in doc/img from fresh runs
-#   make signoff                   the whole sign-off run (as CI does; about half an hour on 8 cores)
+#   make signoff                   the whole sign-off run (as CI does; about an hour on 8 cores, set by the lane)
 
 SHELL      := /bin/bash
 CONFIG     := signoff/lofzq.toml
