@@ -371,3 +371,29 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   22 or 23 where the transistor loop ends on 27. Not kept: the gate drive is not the cause of the 51.7
   against 34.4 mV, and a term measured over 50 mV does not hold over the kicks' amplitude. The cause of
   the overstated bounce is still open; the earlier note's is not confirmed.
+- **A SAR start with 24 + 24 settled decisions met `zq_code_dither` at every corner on the model; the
+  logic bench, which describes the one-step ramp, failed it, so rtl/ is unchanged.** The loops, in a
+  scratch zq_cnt: 6 SAR decisions from 100000 (MSB first, one bit settled each), a ramp by one code to
+  the first reversal (walks back a SAR decision that the bounce tipped), 24 straight settled decisions,
+  the chop, re-convergence of at most 8, 24 chopped, the rounded-half-up mean of the 48; the selects'
+  discarded decisions and the rail, open and short checks as before. Worst sequence without bounce: 6 +
+  63 + 1 + 63 = 133 steps (re-convergence at its limit, an offset of about 4 LSB), 1.45 us at the mean
+  step, 1.83 us if every step were 14 ns; its 127 loop steps are one period of zq_fsm's LFSR (gaps
+  summing to 192 word clocks), so 1.45 us from any LFSR state (unit bench: 1.452 us); time-out kept at
+  1.9 us. zqmodel (32 calibrations, +-6 mV): ss_hot 1 LSB (PD 41 on all 32, PU 46 on 24 and 47 on 8;
+  39.18 / 39.52 ohm, mismatch 0.87 %; 113 to 128 decisions, longest 1.461 us; 103.9 CPU-s), tt 0 (23/26;
+  38.94 / 39.14 ohm, 0.50 %; 1.413 us; 119.2 CPU-s), ss_cold 0 (33/44; 39.53 / 39.56 ohm, 0.08 %; 1.449
+  us; 119.4 CPU-s), ff_cold 1 (13/12 on 30 runs, 12/11 on 2, both at -6 mV; 38.47 / 38.44 ohm, 0.12 %;
+  1.391 us; 106.6 CPU-s), ss_wire2 as ss_hot (1 LSB, 1.461 us; 107.0 CPU-s). The unit bench rewritten
+  for the sequence (each SAR trial code and move, each loop's SAR end at every threshold, the worst case
+  at 127 decisions): 309 checks, 0 failed; `make test` passed. Logic bench at tt: 11 failures of 525
+  (59.5 CPU-s): the harness's step assertion lets a live code move one code a decision (the SAR moves it
+  by 16, 8, 4, 2), once in each case, and the reset case wants the live codes at 011111 (zq_cnt's reset
+  now gives the SAR's first trial, 100000); every code, flag, time and unknown-value check passed. On a
+  copy with tb/logic/zq_harness.sv taught the SAR (a loop's first six decisions at trial codes of bits
+  32 to 1, each moving the code by b/2 up or down as its decision says, 0 or -1 at bit 1) and the reset
+  case's live codes at 100000: 0 failures of 525 (61.7 and 69.9 CPU-s, two runs); the planted
+  PU-direction fault, regenerated for the moved lines, gave 298 failures there (303 with the harness
+  unchanged). Open: tb/logic/ must move with zq_cnt before the SAR sequence can go in; the scratch
+  zq_cnt, zq_fsm (comments only), unit bench, fault patch and harness change are kept as patches outside
+  the tree.
