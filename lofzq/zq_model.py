@@ -17,6 +17,11 @@ values of the circuits the model stands for (DESIGN below). Nothing measured is 
 
 A calibration is one vvp run of tb/zqmodel_top.sv; it prints 'name = number' lines and ends with
 'model_done = 1'. A run without it, a missing figure or a line that does not parse raises ModelError.
+
+Bench zq runs the model beside its transistor loop: measure() runs the three decks above at the corner and
+writes the parameter file, aggr_phase_ui() places the model's aggressor pattern where the transistor
+bench's is, code_error_lsb() and flag_differences() compare the two loops' ends, and write_steps() and
+read_steps() keep a loop's codes step by step in a zq_steps.txt (tb/plot_zq.py draws them).
 """
 
 import os
@@ -30,6 +35,7 @@ import numpy as np
 
 from lofzq.edges import MeasureError, number
 from lofzq.impedance import mismatch_pct
+from lofzq.run import run_deck
 from lofzq.waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -320,3 +326,172 @@ def worst_mismatch_pct(pairs):
     if not pairs:
         raise MeasureError("worst_mismatch_pct: no impedance pairs")
     return max(mismatch_pct(r_pu, r_pd) for r_pu, r_pd in pairs)
+
+
+# ---- the model beside the transistor loop (bench zq) ----
+
+# The decks that the model's parameters come from (tb/zqmodel.py runs the same three), by the key that ends
+# their run folders' names in measure().
+DECKS = {"drv_leg": "tb/blocks/drv_leg.sp", "tdcmp": "tb/blocks/tdcmp.sp", "path": "tb/zqmodel_path.sp"}
+FLAGS = ("zq_open", "zq_short", "zq_rail", "zq_timeout")
+
+
+def comparator_figures(tdcmp, path):
+    """parameters()'s comparator entries from the figures that tb/blocks/tdcmp.sp (tdcmp) and
+    tb/zqmodel_path.sp (path) printed.
+
+    ModelError when a figure is missing or not a number, and when the transistor comparator decided
+    wrongly at 1 or 2 mV (tdcmp_ok_1mv or tdcmp_chop_ok not 1): the model would stand for a comparator
+    that does not work.
+    """
+    need = {"t_dec_ns": (tdcmp, "tdcmp_decide_ns_1mv"), "t_outp_ps": (tdcmp, "tdcmp_clkcn_after_outp_ps"),
+            "tau_p_ns": (path, "path_tau_p_ns"), "tau_n_ns": (path, "path_tau_n_ns")}
+    checks = [(tdcmp, "tdcmp_ok_1mv"), (tdcmp, "tdcmp_chop_ok")]
+    if missing := [figure for source, figure in list(need.values()) + checks if figure not in source]:
+        raise ModelError(f"the comparator's decks printed no {', '.join(missing)}")
+    for source, figure in checks:
+        if source[figure] != 1:
+            raise ModelError(f"{figure} = {source[figure]}: the transistor comparator decided wrongly at 1 or 2 mV, "
+                             "and the model would stand for a comparator that does not work")
+    try:
+        return {key: number(source[figure], figure) for key, (source, figure) in need.items()}
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def measure(folder, header, prefix, note=""):
+    """Run the model's decks (DECKS) at signoff's corner, each in a folder of its own under $SIGNOFF_DIR
+    named prefix + its key, and write the model's parameter file into folder.
+
+    Returns (the parameter file's path, the decks' ngspice CPU seconds, {key: the deck's figures}). A deck
+    that fails raises lofzq.run.RunError; missing or wrong figures or tables raise ModelError.
+    """
+    values, folders, cpu = {}, {}, 0.0
+    for key, deck in DECKS.items():
+        values[key], folders[key], cpu_s = run_deck(deck, prefix + key)
+        cpu += cpu_s
+    corner = corner_params(header)
+    legs = leg_tables(folders["drv_leg"], corner["vddq"])
+    rows = parameters(corner, legs, comparator_figures(values["tdcmp"], values["path"]))
+    path = write_parameters(Path(folder) / PARAM_NAME, rows,
+                            note or f"corner files {header}; decks in {folders['drv_leg'].parent}/{prefix}*")
+    return path, cpu, values
+
+
+def aggr_phase_ui(edge_centre_ns, delay_ns, ui_ns, n_bits=127):
+    """The model's aggr_phase_ui (model/zq_aggr.sv) that puts its pattern where another source of the same
+    bits has it, delay_ns later.
+
+    The other source's edge into bit k is centred at (k - 1/2) ui + edge_centre_ns (tb/zq.py's gate
+    drive); the model's at (k - phase) ui. The model's pattern at time t is the other's at t + delay_ns
+    when (k - phase) ui = (k - 1/2) ui + edge_centre_ns - delay_ns:
+
+        phase = 1/2 - (edge_centre_ns - delay_ns) / ui,   modulo n_bits
+    """
+    ui_ns = number(ui_ns, "ui_ns")
+    if ui_ns <= 0:
+        raise MeasureError(f"aggr_phase_ui: a UI of {ui_ns} ns")
+    phase = 0.5 - (number(edge_centre_ns, "edge_centre_ns") - number(delay_ns, "delay_ns")) / ui_ns
+    return phase % n_bits
+
+
+def _flag(result, key):
+    if key not in result:
+        raise MeasureError(f"no {key} among the loop's figures")
+    value = result[key]
+    if isinstance(value, bool) or value not in (0, 1):
+        raise MeasureError(f"{key} = {value!r} is not a flag (0 or 1)")
+    return int(value)
+
+
+def flag_differences(transistor, model):
+    """The flags (FLAGS, in that order) on which two loops' ends differ; MeasureError when a flag is
+    missing from either or is not 0 or 1."""
+    return [key for key in FLAGS if _flag(transistor, key) != _flag(model, key)]
+
+
+def ended_with_codes(result):
+    """True when the loop's codes loaded: no open, short or time-out flag (zq_rail's codes load)."""
+    return not any(_flag(result, key) for key in ("zq_open", "zq_short", "zq_timeout"))
+
+
+def _code(result, key):
+    if key not in result:
+        raise MeasureError(f"no {key} among the loop's figures")
+    value = result[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+            or value != int(value) or not 0 <= value <= 63:
+        raise MeasureError(f"{key} = {value!r} is not a code 0..63")
+    return int(value)
+
+
+def code_error_lsb(transistor, model):
+    """The largest |transistor - model| of the final codes, PD or PU (LSB); MeasureError unless both
+    loops hold codes 0..63."""
+    return max(abs(_code(transistor, key) - _code(model, key)) for key in ("pd_code", "pu_code"))
+
+
+def model_steps(trace, steps):
+    """[(step, pd, pu), ...] from calibrate()'s trace (a line per decision, the codes judged in it), step 1
+    first; ModelError unless it holds the run's `steps` decisions."""
+    if len(trace) != steps or not trace:
+        raise ModelError(f"the model's trace holds {len(trace)} decisions, the run counted {steps}")
+    rows = []
+    for step, line in enumerate(trace, start=1):
+        pd, pu = line[1], line[2]
+        for value in (pd, pu):
+            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 63:
+                raise ModelError(f"the model's trace, decision {step}: {value!r} is not a code")
+        rows.append((step, pd, pu))
+    return rows
+
+
+def write_steps(path, figures, steps):
+    """A loop's codes step by step as a zq_steps.txt: a header '# key=value ...' (values without spaces),
+    then 'step pd pu' a line. Returns the path."""
+    path = Path(path)
+    words = []
+    for key, value in figures.items():
+        text = f"{value:.4g}" if isinstance(value, float) else str(value)
+        if not re.fullmatch(r"[A-Za-z_]\w*", key) or not text or re.search(r"[\s=]", text):
+            raise ModelError(f"{path}: the figure {key!r} = {text!r} does not fit a zq_steps.txt header")
+        words.append(f"{key}={text}")
+    if not steps:
+        raise ModelError(f"{path}: no steps to write")
+    path.write_text(f"# {' '.join(words)}\n" + "".join(f"{s} {pd} {pu}\n" for s, pd, pu in steps))
+    return path
+
+
+def read_steps(path):
+    """(figures {key: text}, [(step, pd, pu), ...]) of a zq_steps.txt.
+
+    ModelError when the file is missing, has no header line, or a step line is not three whole numbers,
+    the steps do not count 1, 2, 3, ..., a code lies outside 0..63, or there is no step.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != "#":
+        raise ModelError(f"{path}: no header line of figures")
+    figures = {}
+    for word in lines[0][1:]:
+        key, sep, value = word.partition("=")
+        if not sep or not key or not value:
+            raise ModelError(f"{path}: header word {word!r} is not key=value")
+        figures[key] = value
+    rows = []
+    for count, words in enumerate(lines[1:], start=1):
+        try:
+            if len(words) != 3:
+                raise ValueError
+            row = tuple(int(word) for word in words)
+        except ValueError:
+            raise ModelError(f"{path}: step line {count} {' '.join(words)!r} is not 'step pd pu'") from None
+        if row[0] != count or not (0 <= row[1] <= 63 and 0 <= row[2] <= 63):
+            raise ModelError(f"{path}: step line {count} {' '.join(words)!r}: steps must count 1, 2, 3, ... "
+                             "and codes lie in 0..63")
+        rows.append(row)
+    if not rows:
+        raise ModelError(f"{path}: no steps")
+    return figures, rows

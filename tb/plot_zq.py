@@ -1,11 +1,17 @@
-"""Generates doc/img/zq_codes.png: the ZQ loops' codes against comparator steps, from a zq bench run.
+"""Generates doc/img/zq_codes.png: the ZQ loops' codes against comparator steps from one zq bench run, the
+loop closed on the transistor comparator and replicas (the schematic) and the same logic on the real-number
+model at the same corner, on the same axes.
 
-    python3 tb/plot_zq.py TRACE [TRACE_OPEN] [--out doc/img/zq_codes.png] [--label "tt, ..."]
+    python3 tb/plot_zq.py TRACE [TRACE_OPEN] [--model MODEL] [--model-open MODEL_OPEN] [--out doc/img/zq_codes.png]
 
-TRACE is the zq_steps.txt that the zq bench writes in its run folder (build/signoff/zq/spec/zq/tt/zq/
-zq_steps.txt after `signoff sim signoff/lofzq.toml zq --corner tt --out build/signoff/zq`): a header
-line of figures, then one line 'step pd pu' per comparator step. TRACE_OPEN, if given, is the same
-file from a run with ZQ_RZQ=open, drawn in a second panel.
+TRACE is the zq_steps.txt that the zq bench writes in its transistor loop's folder (build/signoff/zq/spec/
+zq/tt/zq/zq_steps.txt after `signoff sim signoff/lofzq.toml zq --corner tt --out build/signoff/zq`): a
+header line of figures and labels (source, corner, run, rzq), then one line 'step pd pu' per comparator
+step (lofzq/zq_model.py, read_steps). MODEL is the model's file from the same run, by default the one in
+the sibling folder that the bench gives it (zq_model/zq_steps.txt beside zq/). TRACE_OPEN, if given, is the
+transistor loop's file from a run with ZQ_RZQ=open (its model's beside it, zq_open_model/), drawn in a second
+panel. Each panel names the run, the corner and RZQ; solid lines are the schematic, dashed the model. The
+two files of a panel must come from one run at one corner, with the sources they are taken for.
 """
 
 import argparse
@@ -17,50 +23,73 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-
-def read_steps(path):
-    """(figures, steps, pd, pu) of a zq_steps.txt; a missing or garbled file raises SystemExit."""
-    path = Path(path)
-    if not path.is_file():
-        sys.exit(f"plot_zq: no such file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0][0] != "#":
-        sys.exit(f"plot_zq: {path} has no header line of figures")
-    figures = dict(word.split("=", 1) for word in lines[0][1:] if "=" in word)
-    try:
-        rows = [tuple(int(word) for word in line) for line in lines[1:]]
-    except ValueError:
-        sys.exit(f"plot_zq: {path}: a step line does not read as three whole numbers")
-    if not rows or any(len(row) != 3 for row in rows):
-        sys.exit(f"plot_zq: {path}: no steps, or a line without step, pd and pu")
-    steps, pd, pu = zip(*rows)
-    return figures, steps, pd, pu
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lofzq.zq_model import ModelError, read_steps  # noqa: E402
 
 
-def panel(axis, figures, steps, pd, pu, title):
-    axis.step(steps, pd, where="post", label="pull-down code", color="tab:blue")
-    axis.step(steps, pu, where="post", label="pull-up code", color="tab:red")
+def model_beside(trace):
+    """The model's zq_steps.txt that the zq bench writes beside a transistor loop's: FOLDER_model/."""
+    folder = Path(trace).resolve().parent
+    return folder.with_name(folder.name + "_model") / "zq_steps.txt"
+
+
+def load(path, source):
+    """read_steps() of a file that must come from `source` and name its corner, run and RZQ."""
+    figures, rows = read_steps(path)
+    if figures.get("source") != source:
+        raise ModelError(f"{path}: source {figures.get('source')!r}, expected {source!r}")
+    if missing := [key for key in ("corner", "run", "rzq", "pd_code", "pu_code") if key not in figures]:
+        raise ModelError(f"{path}: the header names no {', '.join(missing)}")
+    return figures, rows
+
+
+def panel(axis, schematic, model):
+    (fig_s, rows_s), (fig_m, rows_m) = schematic, model
+    for key in ("corner", "run", "rzq"):
+        if fig_s[key] != fig_m[key]:
+            raise ModelError(f"the schematic's and the model's files differ in {key}: {fig_s[key]} against {fig_m[key]}")
+    # the schematic wide and pale, the model thin and dashed on top, so that both show where they agree
+    for rows, style, width, alpha, source in ((rows_s, "-", 2.4, 0.45, "schematic"), (rows_m, "--", 1.1, 1.0, "model")):
+        steps, pd, pu = zip(*rows)
+        axis.step(steps, pd, where="post", ls=style, lw=width, alpha=alpha, color="tab:blue", label=f"PD, {source}")
+        axis.step(steps, pu, where="post", ls=style, lw=width, alpha=alpha, color="tab:red", label=f"PU, {source}")
     axis.set_xlabel("comparator step (8 to 14 ns each)")
     axis.set_ylabel("code")
-    axis.set_ylim(-2, 65)
+    codes = [code for rows in (rows_s, rows_m) for _, pd, pu in rows for code in (pd, pu)]
+    axis.set_ylim(max(-1, min(codes) - 3), min(64, max(codes) + 5))
     axis.grid(alpha=0.3)
-    lines = [", ".join(f"{key} {figures[key]}" for key in keys if key in figures)
-             for keys in (("pd_code", "pu_code"), ("cal_us", "zq_open", "open_us"))]
-    axis.set_title("\n".join([title] + [line for line in lines if line]), fontsize=9)
-    axis.legend(loc="best", fontsize=8)
+
+    def ends(figures):
+        text = f"PD {figures['pd_code']}, PU {figures['pu_code']}"
+        if "cal_us" in figures:
+            text += f", {figures['cal_us']} us"
+        flags = [key[3:] for key in ("zq_open", "zq_short", "zq_rail") if figures.get(key) == "1"]
+        return text + (f" ({', '.join(flags)})" if flags else "")
+
+    rzq = "RZQ open" if fig_s["rzq"] == "open" else f"RZQ {fig_s['rzq']} ohm"
+    axis.set_title(f"ZQ codes, {rzq}, corner {fig_s['corner']}\nrun {fig_s['run']}\n"
+                   f"schematic: {ends(fig_s)}\nmodel: {ends(fig_m)}", fontsize=8)
+    axis.legend(loc="best", fontsize=7, ncol=2)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("trace")
     parser.add_argument("trace_open", nargs="?")
+    parser.add_argument("--model", help="the model's zq_steps.txt for TRACE (default: beside it, in FOLDER_model/)")
+    parser.add_argument("--model-open", help="the model's zq_steps.txt for TRACE_OPEN (default: beside it)")
     parser.add_argument("--out", default="doc/img/zq_codes.png")
-    parser.add_argument("--label", default="")
     args = parser.parse_args()
-    traces = [(args.trace, "RZQ 240 ohm")] + ([(args.trace_open, "RZQ open")] if args.trace_open else [])
-    fig, axes = plt.subplots(1, len(traces), figsize=(4.2 * len(traces), 3.6), squeeze=False)
-    for axis, (path, title) in zip(axes[0], traces):
-        panel(axis, *read_steps(path), f"{title}{', ' + args.label if args.label else ''}")
+    pairs = [(args.trace, args.model or model_beside(args.trace))]
+    if args.trace_open:
+        pairs.append((args.trace_open, args.model_open or model_beside(args.trace_open)))
+    try:
+        panels = [(load(schematic, "schematic"), load(model, "model")) for schematic, model in pairs]
+        fig, axes = plt.subplots(1, len(panels), figsize=(4.6 * len(panels), 4.2), squeeze=False)
+        for axis, (schematic, model) in zip(axes[0], panels):
+            panel(axis, schematic, model)
+    except ModelError as error:
+        sys.exit(f"plot_zq: {error}")
     fig.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.out, dpi=90)

@@ -16,6 +16,25 @@ This script compiles the logic into the run's folder, writes the aggressor's gat
     vddq_bounce_mv      peak-to-peak of the die's VDDQ - VSSQ from enable to done
     zq_cpu_s            ngspice's CPU seconds
 
+and, from the same logic closed on the real-number model (model/*.sv, tb/zqmodel_top.sv) at the same corner
+in the same run, its parameters measured in this run (model_calibration()):
+
+    code_error_lsb      the largest |transistor - model| final code, PD or PU; printed only when both
+                        loops ended with codes (no open, short or time-out flag)
+    model_pd_code, model_pu_code    the model's codes
+    model_cal_us        the model's enable (10 ns) to done, at the logic's own edges (cal_us reads done
+                        after the transistor bench's output bridge, 0.12 ns later for the same edge)
+    model_zq_open, model_zq_short, model_zq_rail, model_zq_timeout    the model's flags
+    model_steps         the model's comparator decisions
+    model_aggr_phase_ui the model's aggressor phase knob (see MODEL_PHASE_UI)
+    model_cpu_s         CPU seconds of the model's three decks, its compile and its calibration
+
+The model and the transistors must end with the same flags: with ZQ_RZQ=open both must say open. A flag on
+which they differ, a model run that fails or does not reach done, and a missing figure fail the bench
+(exit 1) after the figures that were found are printed.
+Each loop's codes step by step go to zq_steps.txt in its folder ($SIGNOFF_DIR/zq and zq_model, or zq_open
+and zq_open_model), for tb/plot_zq.py.
+
 ZQ_RZQ=open replaces RZQ by an open pin (1 Gohm) and adds open_us, the time from enable to the
 zq_open flag. ZQ_AGGR=0 leaves the aggressor out (a quiet supply), for a shorter run. While
 spice/tdcmp.sp says 'not built yet' on its first line, the loop closes on the bench-only stand-in
@@ -34,6 +53,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from lofzq import zq_model  # noqa: E402
 from lofzq.edges import MeasureError  # noqa: E402
 from lofzq.prbs import prbs7  # noqa: E402
 from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
@@ -43,7 +63,8 @@ from lofzq.zq_trace import step_trace  # noqa: E402
 DECK = ROOT / "tb" / "zq.sp"
 RTL = [ROOT / "rtl" / name for name in ("zq_cnt.sv", "zq_fsm.sv", "zq_top.sv")]
 OPEN_OHM = 1e9      # an open ZQ pin
-MINUTES = 88        # one calibration's wall-clock limit, inside the bench's 90 minutes (signoff/lofzq.toml)
+MINUTES = 86        # one calibration's wall-clock limit, inside the bench's 90 minutes (signoff/lofzq.toml)
+                    # with the model's calibration (about a minute) before it
 
 
 def tdcmp_built():
@@ -58,6 +79,32 @@ AGGR_FILE = "zq_aggr.sp"  # the aggressor's gate drive, written into the run's f
 UI_NS = 0.125             # 8 Gb/s
 EDGE_NS = 0.020           # 20-80 % of the gate drive's edges: a pre-driver's (spice/predrv.sp: within 20 ps)
 AGGR_PRBS_STATE = 0x7E    # fixed: the sequence that the bench's XSPICE flip-flops sent (register 1000000)
+EDGE_CENTRE_NS = 0.01665  # the edge into bit k is centred this long after the bit's start, (k - 0.5) UI
+
+# The model beside the transistor loop (model_calibration()): the same logic, RZQ, aggressors (15 drivers,
+# PRBS7 from register 0x7E, 20 ps edges: lofzq/zq_model.py's DESIGN) and start of the pattern.
+# Timing. Both logics start from the word clock's rising edge at 11 ns. tb/zq.sp's d_osc (init_phase 0)
+# rises at 1, 3, 5, ... ns (the oscillator alone, hand run at tt: first rising edge at 1.0005 ns) and its
+# enable crosses VDD/2 at t_en + 15 ps = 10.015 ns; tb/zqmodel_top.sv's clock rises at 1, 3, 5, ... ns and
+# it raises zq_en on the first falling edge after t_en_ns: 9.5 gives the edge at 10 ns. (At 10 the enable and
+# that falling edge fall at one instant and their order is the simulator's.) So the two logics' steps
+# fall at the same times, within the oscillator's 0.5 ps. tb/zq.sp's logic outputs then reach its analog
+# side LOGIC_OUT_NS later (d_cosim's delay=100p, then half the dac bridge's 33 ps ramp), the model's at the
+# clock edge; MODEL_PHASE_UI puts the model's pattern that much ahead of tb/zq.sp's gate drive (whose
+# edge into bit k is centred at (k - 0.5) UI + 16.65 ps of spice time, gate_drive()), so that each
+# comparator clock edge and code change meets the same bit of the PRBS7 in both. (The bench at tt, with RZQ
+# 240 ohm and open: the model's decisions and the transistor loop's step clock edges, read from its 1 ns
+# trace, fell on the same word-clock edges step for step.)
+# Not equal, and not measured: the output cell's (lbuf) delay on the step clock, a few ps; the transistor
+# leg's turn-on behind its 100 ohm gate resistors; the model's rails, averaged over its 25 ps tick (12.5 ps
+# late on average); and the sampling itself: the model decides on its filtered inputs at the clock edge, the
+# transistor rings integrate theirs over the decision time (about 0.6 ns at tt). The pattern's phase is
+# equal to an estimated few tens of ps; the instant that a decision weighs is not the same.
+# No offset is injected into the model: the transistor comparator has its own, which is not known (each
+# loop's 12 straight and 12 chopped decisions cancel a constant one in their mean, to its rounding).
+LOGIC_OUT_NS = 0.100 + 0.033 / 2
+MODEL_T_EN_NS = 9.5
+MODEL_PHASE_UI = zq_model.aggr_phase_ui(EDGE_CENTRE_NS, LOGIC_OUT_NS, UI_NS)
 
 
 def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS):
@@ -85,7 +132,7 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS):
     longest, first = max(runs)
     # pattern time: bit k from (k - 0.5) ui to (k + 0.5) ui; aggr_t is 0 in the middle of the longest run
     wrap = (first + (longest - 1) / 2) * ui_ns
-    edges = sorted((((k - 0.5) * ui_ns + 0.01665 - wrap) % period, bits[k] - bits[k - 1])
+    edges = sorted((((k - 0.5) * ui_ns + EDGE_CENTRE_NS - wrap) % period, bits[k] - bits[k - 1])
                    for k in range(n) if bits[k] != bits[k - 1])
     terms = [f"{'+' if rise > 0 else '-'} 0.5*(1+tanh((v(aggr_t)-{centre:.5f})/{tau:.6f}))" for centre, rise in edges]
     lines = [" ".join(terms[i:i + 4]) for i in range(0, len(terms), 4)]
@@ -178,9 +225,66 @@ def calibrate(name, aggressor=True, rzq=None):
         "cpu_s": cpu_s, "standin": standin, "trace": trace,
     }
     # the steps for tb/plot_zq.py: a header of figures, then 'step pd pu' a line
-    header = " ".join(f"{key}={result[key]:.4g}" for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail",
-                                                          "open_us", "vddq_bounce_mv") if result[key] is not None)
-    (folder / "zq_steps.txt").write_text(f"# {header} standin={int(standin)}\n" + "".join(f"{s} {pd} {pu}\n" for s, pd, pu in trace))
+    figures = {key: result[key] for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail",
+                                            "open_us", "vddq_bounce_mv") if result[key] is not None}
+    figures |= {"standin": int(standin), **run_labels("schematic", rzq)}
+    write_steps(folder / "zq_steps.txt", figures, trace)
+    return result
+
+
+def run_labels(source, rzq):
+    """The labels of a zq_steps.txt's header: source (schematic or model), corner, the run's folder (from the
+    project's root where it lies inside it) and RZQ (ohms, or 'open')."""
+    corner = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not corner:
+        raise RunError("SIGNOFF_CORNER is not set: run the bench through signoff")
+    run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run")).resolve()
+    run = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
+    if rzq is None:
+        header, _ = corner_files()
+        rzq = zq_model.corner_params(header)["rzq"]
+    return {"source": source, "corner": corner, "run": str(run), "rzq": "open" if rzq >= OPEN_OHM else f"{rzq:g}"}
+
+
+def write_steps(path, figures, steps):
+    try:
+        zq_model.write_steps(path, figures, steps)
+    except zq_model.ModelError as error:
+        raise RunError(str(error)) from None
+
+
+def model_calibration(name, aggressor=True, rzq=None):
+    """The same calibration on the real-number model at signoff's corner; returns a dict of its results.
+
+    In folders of their own under $SIGNOFF_DIR: the model's decks (tb/blocks/drv_leg.sp, tb/blocks/tdcmp.sp,
+    tb/zqmodel_path.sp) in NAME_model_drv_leg, NAME_model_tdcmp and NAME_model_path; the parameter file,
+    the image (logic, model/*.sv, tb/zqmodel_top.sv), the run's log (zq_model_cal.log, with a 'step' line
+    per decision) and zq_steps.txt in NAME_model. The aggressors, RZQ (rzq ohms, None for the corner's,
+    OPEN_OHM or more for an open pin) and the timing are tb/zq.sp's (see MODEL_PHASE_UI); no offset.
+    Keys: lofzq.zq_model.RUN_KEYS, cpu_s (decks, compile and run) and steps_trace [(step, pd, pu), ...].
+    """
+    header, _ = corner_files()
+    folder = work_dir(f"{name}_model")
+    pin_open = rzq is not None and rzq >= OPEN_OHM
+    try:
+        params, cpu_decks, _ = zq_model.measure(folder, header, f"{name}_model_",
+                                                note=f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, for bench zq")
+        vvp, cpu_compile = zq_model.compile_model(folder)
+        result = zq_model.calibrate(vvp, params.name, folder, offset_mv=0.0, phase_ui=MODEL_PHASE_UI,
+                                    aggressors=aggressor, rzq=None if pin_open else rzq,
+                                    pin="open" if pin_open else "rzq", t_en_ns=MODEL_T_EN_NS, trace=True,
+                                    log_name="zq_model_cal.log")
+        if not result["done_seen"]:
+            raise zq_model.ModelError(f"{folder}/zq_model_cal.log: the model's calibration raised no done within "
+                                      "2.5 us of enable")
+        steps = zq_model.model_steps(result["trace"], result["steps"])
+    except (zq_model.ModelError, MeasureError) as error:
+        raise RunError(f"the model's calibration: {error}") from None
+    result["cpu_s"] += cpu_decks + cpu_compile
+    result["steps_trace"] = steps
+    figures = {key: result[key] for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail")}
+    figures |= {"aggr_phase_ui": MODEL_PHASE_UI, **run_labels("model", rzq)}
+    write_steps(folder / "zq_steps.txt", figures, steps)
     return result
 
 
@@ -194,7 +298,10 @@ def main():
     else:
         rzq = OPEN_OHM if pin == "open" else None
     aggressor = os.environ.get("ZQ_AGGR", "1").strip() != "0"
-    result = calibrate("zq_open" if pin == "open" else "zq", aggressor=aggressor, rzq=rzq)
+    name = "zq_open" if pin == "open" else "zq"
+    # the model first: a minute, where the transistor loop takes most of an hour
+    model = model_calibration(name, aggressor=aggressor, rzq=rzq)
+    result = calibrate(name, aggressor=aggressor, rzq=rzq)
     for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail", "zq_timeout", "vddq_bounce_mv"):
         print(f"{key} = {result[key]:.6g}")
     if result["open_us"] is not None:
@@ -203,6 +310,20 @@ def main():
     print(f"zq_standin = {int(result['standin'])}")
     print(f"zq_aggressors = {15 if aggressor else 0}")
     print(f"zq_cpu_s = {result['cpu_s']:.1f}")
+    for key in ("pd_code", "pu_code", "zq_open", "zq_short", "zq_rail", "zq_timeout", "steps"):
+        print(f"model_{key} = {model[key]:d}")
+    print(f"model_cal_us = {model['cal_us']:.6g}")
+    print(f"model_aggr_phase_ui = {MODEL_PHASE_UI:.6g}")
+    print(f"model_cpu_s = {model['cpu_s']:.1f}")
+    try:
+        differ = zq_model.flag_differences(result, model)
+        if differ:
+            raise RunError("the model and the transistors end with different flags: "
+                           + ", ".join(f"{key} {result[key]} (transistors) against {model[key]} (model)" for key in differ))
+        if zq_model.ended_with_codes(result):
+            print(f"code_error_lsb = {zq_model.code_error_lsb(result, model):d}")
+    except MeasureError as error:
+        raise RunError(f"the two loops do not compare: {error}") from None
 
 
 if __name__ == "__main__":

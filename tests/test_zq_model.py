@@ -1,7 +1,10 @@
-"""The ZQ model's Python side (lofzq/zq_model.py) on worked answers, and the model itself (model/*.sv with
+"""The ZQ model's Python side (lofzq/zq_model.py) on worked answers, among them its comparison with the transistor
+loop (bench zq) and the model's aggressor phase against tb/zq.py's gate drive, and the model itself (model/*.sv with
 the logic) on synthetic legs whose thresholds are known."""
 
+import re
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +12,7 @@ import pytest
 
 from lofzq import zq_model
 from lofzq.edges import MeasureError
+from lofzq.prbs import prbs7
 from lofzq.zq_model import ModelError
 
 CASES = Path(__file__).resolve().parent / "cases" / "zq_model"
@@ -257,3 +261,176 @@ def test_model_stops_on_a_garbled_or_missing_parameter_file(tmp_path):
     (tmp_path / "short.txt").write_text(text)
     with pytest.raises(ModelError, match="not 64"):
         zq_model.calibrate(vvp, "short.txt", tmp_path, aggressors=False)
+
+
+# ---- the model beside the transistor loop (bench zq) ----
+
+TDCMP = {"tdcmp_decide_ns_1mv": 0.62, "tdcmp_clkcn_after_outp_ps": 48.0, "tdcmp_ok_1mv": 1.0, "tdcmp_chop_ok": 1.0}
+PATH = {"path_tau_p_ns": 2.38, "path_tau_n_ns": 2.21}
+
+
+def test_comparator_figures_known():
+    assert zq_model.comparator_figures(TDCMP, PATH) == {"t_dec_ns": approx(0.62), "t_outp_ps": approx(48.0),
+                                                         "tau_p_ns": approx(2.38), "tau_n_ns": approx(2.21)}
+
+
+@pytest.mark.parametrize("tdcmp, path, message", [
+    ({k: v for k, v in TDCMP.items() if k != "tdcmp_decide_ns_1mv"}, PATH, "tdcmp_decide_ns_1mv"),
+    (TDCMP, {"path_tau_p_ns": 2.38}, "path_tau_n_ns"),
+    ({k: v for k, v in TDCMP.items() if k != "tdcmp_chop_ok"}, PATH, "tdcmp_chop_ok"),
+    (dict(TDCMP, tdcmp_ok_1mv=0.0), PATH, "decided wrongly"),
+    (dict(TDCMP, tdcmp_chop_ok=0.0), PATH, "decided wrongly"),
+    (TDCMP, dict(PATH, path_tau_p_ns=float("nan")), "path_tau_p_ns"),
+])
+def test_comparator_figures_refuse_missing_or_failed_decks(tdcmp, path, message):
+    with pytest.raises(ModelError, match=message):
+        zq_model.comparator_figures(tdcmp, path)
+
+
+def test_aggr_phase_known_answers():
+    # tb/zq.py's gate drive: edge into bit k at (k - 0.5) UI + 16.65 ps; the model's at (k - phase) UI
+    assert zq_model.aggr_phase_ui(0.01665, 0.0, 0.125) == approx(0.5 - 0.1332)
+    # the model's pattern 116.5 ps ahead: 0.932 UI more
+    assert zq_model.aggr_phase_ui(0.01665, 0.1165, 0.125) == approx(0.5 - 0.1332 + 0.932)
+    # a later edge needs a smaller phase, and the result wraps into 0 .. 127
+    assert zq_model.aggr_phase_ui(0.1, 0.0, 0.125) == approx(127 - 0.3)
+    assert zq_model.aggr_phase_ui(0.0, 10.0, 0.125) == approx(80.5 - 0.0)
+    with pytest.raises(MeasureError):
+        zq_model.aggr_phase_ui(0.01665, 0.0, 0.0)
+
+
+def _eval_gate_drive(text, times_ns):
+    """tb/zq.py's gate drive text (two B sources: the time node and the pull-up gates) evaluated at times_ns,
+    as 0 .. 1 of the gates' swing."""
+    shift, period = (float(x) for x in re.search(r"Baggr_t .*= \(time\*1e9\+([\d.e+-]+)\) - ([\d.e+-]+)\*", text).groups())
+    body = text[text.index("Bain ain_g"):text.index("+ )")]
+    expr = body.split("*(", 1)[1].replace("\n+", " ").replace("v(aggr_t)", "a").replace("tanh", "np.tanh")
+    a = np.mod(np.asarray(times_ns) + shift, period)
+    return eval(expr, {"np": np, "a": a})  # noqa: S307 (the bench's own generated text)
+
+
+def _model_share(bits, t_ns, phase, ui_ns=0.125, edge_ns=0.020):
+    """model/zq_aggr.sv's share(t, phase): p = t / UI + phase, bit k from p = k to k + 1, tanh edges at each
+    bit boundary with tau = edge / ln 4."""
+    tau = edge_ns / np.log(4.0)
+    out = []
+    for t in t_ns:
+        p = (t / ui_ns + phase) % 127
+        k = min(int(p), 126)
+        f = p - k
+        a, c, x = (bits[k - 1], bits[k], f) if f < 0.5 else (bits[k], bits[(k + 1) % 127], f - 1.0)
+        out.append(a + (c - a) * 0.5 * (1 + np.tanh(x * ui_ns / tau)))
+    return np.array(out)
+
+
+def test_model_pattern_lies_where_the_transistor_benchs_gate_drive_is():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+    import zq  # tb/zq.py: its gate drive and the model's phase
+    bits = [int(b) for b in prbs7(127, state=zq.AGGR_PRBS_STATE)]
+    times = np.arange(0.0, 40.0, 0.0025)  # ns, over two periods and more
+    gate = _eval_gate_drive(zq.gate_drive(bits), times)
+    # the model's pattern at t is the gate drive's at t + LOGIC_OUT_NS; they differ by 1.5e-4 in the middle of
+    # a one-UI bit, where the gate drive sums both edges' tanh tails and the model takes the nearer edge
+    # alone, and a 1 ps shift would give 0.03 at each edge's centre
+    model = _model_share(bits, times - zq.LOGIC_OUT_NS, zq.MODEL_PHASE_UI)
+    assert np.max(np.abs(gate - model)) < 1e-3
+    assert np.max(np.abs(gate - _model_share(bits, times - zq.LOGIC_OUT_NS - 0.002, zq.MODEL_PHASE_UI))) > 0.05
+    # the phase without the logic's output delay misses by most of a bit at the edges
+    wrong = _model_share(bits, times - zq.LOGIC_OUT_NS, zq_model.aggr_phase_ui(zq.EDGE_CENTRE_NS, 0.0, zq.UI_NS))
+    assert np.max(np.abs(gate - wrong)) > 0.9
+
+
+def _loop(pd=23, pu=26, zq_open=0, zq_short=0, zq_rail=0, zq_timeout=0):
+    return {"pd_code": pd, "pu_code": pu, "zq_open": zq_open, "zq_short": zq_short, "zq_rail": zq_rail,
+            "zq_timeout": zq_timeout}
+
+
+def test_code_error_known_answers_both_orders():
+    assert zq_model.code_error_lsb(_loop(23, 27), _loop(23, 26)) == 1
+    assert zq_model.code_error_lsb(_loop(23, 26), _loop(23, 27)) == 1
+    # the larger of the two sides, whichever side it is on and whichever way it points
+    assert zq_model.code_error_lsb(_loop(21, 27), _loop(23, 26)) == 2
+    assert zq_model.code_error_lsb(_loop(23, 26), _loop(21, 27)) == 2
+    assert zq_model.code_error_lsb(_loop(23, 30), _loop(24, 26)) == 4
+    assert zq_model.code_error_lsb(_loop(24, 26), _loop(23, 30)) == 4
+    assert zq_model.code_error_lsb(_loop(0, 63), _loop(0, 63)) == 0
+
+
+@pytest.mark.parametrize("bad", [{"pd_code": 64}, {"pu_code": -1}, {"pd_code": 22.5}, {"pu_code": True},
+                                 {"pd_code": "23"}, {"pu_code": None}])
+def test_code_error_refuses_what_is_not_a_code(bad):
+    with pytest.raises(MeasureError):
+        zq_model.code_error_lsb(dict(_loop(), **bad), _loop())
+    with pytest.raises(MeasureError):
+        zq_model.code_error_lsb(_loop(), dict(_loop(), **bad))
+    with pytest.raises(MeasureError, match="no pu_code"):
+        zq_model.code_error_lsb({"pd_code": 23}, _loop())
+
+
+def test_flag_differences_both_orders():
+    assert zq_model.flag_differences(_loop(), _loop()) == []
+    assert zq_model.flag_differences(_loop(zq_open=1), _loop(zq_open=1)) == []
+    assert zq_model.flag_differences(_loop(zq_open=1), _loop()) == ["zq_open"]
+    assert zq_model.flag_differences(_loop(), _loop(zq_open=1)) == ["zq_open"]
+    assert zq_model.flag_differences(_loop(zq_rail=1, zq_timeout=1), _loop(zq_short=1)) == ["zq_short", "zq_rail", "zq_timeout"]
+
+
+@pytest.mark.parametrize("bad", [{"zq_open": 2}, {"zq_rail": 0.5}, {"zq_short": None}, {"zq_timeout": "0"}])
+def test_flag_differences_refuse_what_is_not_a_flag(bad):
+    with pytest.raises(MeasureError):
+        zq_model.flag_differences(dict(_loop(), **bad), _loop())
+    with pytest.raises(MeasureError):
+        zq_model.flag_differences(_loop(), dict(_loop(), **bad))
+    with pytest.raises(MeasureError, match="no zq_timeout"):
+        zq_model.flag_differences({k: v for k, v in _loop().items() if k != "zq_timeout"}, _loop())
+
+
+def test_ended_with_codes():
+    assert zq_model.ended_with_codes(_loop())
+    assert zq_model.ended_with_codes(_loop(zq_rail=1))  # a code at its rail still loads
+    for flag in ("zq_open", "zq_short", "zq_timeout"):
+        assert not zq_model.ended_with_codes(_loop(**{flag: 1}))
+
+
+def test_model_steps_from_the_trace():
+    trace = [(63.61, 31, 31, 0, 0, 0, 229.3, 253.2, 224.5, 242.8, 502.2, -2.1),
+             (73.61, 30, 31, 0, 0, 0, 231.4, 250.0, 339.2, 468.0, 402.0, -80.4),
+             (81.61, 29, 31, 0, 0, 1, 231.4, 250.0, 339.2, 468.0, 402.0, -80.4)]
+    assert zq_model.model_steps(trace, 3) == [(1, 31, 31), (2, 30, 31), (3, 29, 31)]
+    with pytest.raises(ModelError, match="holds 3 decisions"):
+        zq_model.model_steps(trace, 4)
+    with pytest.raises(ModelError):
+        zq_model.model_steps([], 0)
+    with pytest.raises(ModelError, match="not a code"):
+        zq_model.model_steps(trace[:1] + [(73.61, 64, 31)], 2)
+
+
+def test_steps_file_round_trip(tmp_path):
+    figures = {"pd_code": 23, "pu_code": 27, "cal_us": 0.8912345, "source": "schematic", "corner": "tt",
+               "run": "build/signoff/x/spec/zq/tt", "rzq": "240"}
+    path = zq_model.write_steps(tmp_path / "zq_steps.txt", figures, [(1, 31, 31), (2, 30, 31), (3, 29, 31)])
+    read, rows = zq_model.read_steps(path)
+    assert rows == [(1, 31, 31), (2, 30, 31), (3, 29, 31)]
+    assert read == {"pd_code": "23", "pu_code": "27", "cal_us": "0.8912", "source": "schematic", "corner": "tt",
+                    "run": "build/signoff/x/spec/zq/tt", "rzq": "240"}
+    with pytest.raises(ModelError, match="does not fit"):
+        zq_model.write_steps(tmp_path / "bad.txt", {"run": "a folder with spaces"}, [(1, 31, 31)])
+    with pytest.raises(ModelError, match="no steps"):
+        zq_model.write_steps(tmp_path / "bad.txt", figures, [])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 31 31\n", "no header"),
+    ("# pd_code=23\n", "no steps"),
+    ("# pd_code=23\n1 31 31\n2 30\n", "not 'step pd pu'"),
+    ("# pd_code=23\n1 31 31\n2 30 3l\n", "not 'step pd pu'"),
+    ("# pd_code=23\n1 31 31\n3 30 31\n", "count 1, 2, 3"),
+    ("# pd_code=23\n1 31 31\n2 64 31\n", "0..63"),
+    ("# pd_code 23\n1 31 31\n", "not key=value"),
+])
+def test_read_steps_refuses_a_garbled_file(tmp_path, text, message):
+    (tmp_path / "s.txt").write_text(text)
+    with pytest.raises(ModelError, match=message):
+        zq_model.read_steps(tmp_path / "s.txt")
+    with pytest.raises(ModelError, match="no such file"):
+        zq_model.read_steps(tmp_path / "none.txt")
