@@ -52,8 +52,8 @@ First review (DR-1 to DR-11)
      - high
      - After the first reversal, 12 tracking steps, 6 with the comparator's inputs chopped by transistor
        switches ahead of its filter capacitors; the code is the rounded mean.
-     - Revision 2 in ``zq_cnt`` (12 straight and 12 chopped settled decisions, R3-3); ``make test`` (an
-       offset of 1.5 and 3 LSB removed exactly; seeded bounce); bench ``logic``: a 6 mV offset of each
+     - ``zq_cnt`` with equal counts of straight and chopped settled decisions (24 + 24 since C-2);
+       ``make test`` (an offset of 1.5 and 3 LSB removed exactly; seeded bounce); bench ``logic``: a 6 mV offset of each
        sign on the model, codes unchanged; bench ``zqmodel``: 16 calibrations at random bounce phase with
        6 mV of each sign at every corner, impedance and mismatch rows met; chop switches in transistors in
        ``tdcmp`` (``tdcmp_chop_ok``).
@@ -205,8 +205,9 @@ Found on the revised plan with the transistor blocks' measured figures. What is 
        sense pad is the fallback.
      - ``zq_fsm`` draws 0 to 3 word clocks a step from a 7-bit LFSR (``make test`` checks every step of
        8, 10, 12 or 14 ns with its clock high 4 ns); bench ``logic``: 8 calibrations at random bounce
-       phase on the model; bench ``zqmodel``: ``zq_dither_lsb`` at every corner, met at four and 2 LSB at
-       ss_hot, where the pull-up loop takes on the pull-down code's dither (pending, doc/failures.md).
+       phase on the model; bench ``zqmodel``: ``zq_dither_lsb`` at every corner. With 12 + 12 settled
+       decisions it was 2 LSB at ss_hot (the pull-up loop took on the pull-down code's dither); change C-2
+       below (24 + 24) meets it at all five corners (doc/failures.md).
    * - R3-2
      - A read gate placed on 1 ns edges cannot always open inside a 500 ps static preamble.
      - high
@@ -220,10 +221,10 @@ Found on the revised plan with the transistor blocks' measured figures. What is 
        an offset survives into the code.
      - medium
      - Re-converge after the chop, then 12 + 12 settled decisions; quantisation budgeted at 1 LSB.
-     - ``zq_cnt``: ramp, 12 straight settled decisions, chop, re-convergence to the next reversal (at
-       most 8 decisions, not counted), 12 chopped, rounded-half-up mean of 24; ``make test``: 1.5 and
-       3 LSB offsets of each sign leave the codes of the offset-free comparator exactly; bench ``logic``
-       and ``zqmodel``: 6 mV of each sign on the model.
+     - ``zq_cnt``: settled decisions straight, chop, re-convergence to the next reversal (at most 8
+       decisions, not counted), as many chopped, rounded-half-up mean (12 + 12 as revision 2 asked, 24 + 24
+       since C-2); ``make test``: 1.5 and 3 LSB offsets of each sign leave the codes of the offset-free
+       comparator exactly; bench ``logic`` and ``zqmodel``: 6 mV of each sign on the model.
    * - R3-4
      - Both circuit faults reran all of ``blocks`` at five corners; a CI run came to about 250 CPU-min.
      - medium
@@ -269,4 +270,24 @@ Changes to the architecture made while building it, each with the cases worked t
        odt_dqs alone is high, ``codereg_settle_ps`` at five corners (205 to 419 ps); pre-driver edges,
        delay, DCD and skew within 0.04 ps of the per-lane register's at tt. Lane: one ``codereg`` for its
        six drivers (2635 FinFETs in all).
-
+   * - C-2
+     - The ZQ loops start by successive approximation and average twice as many settled decisions: 6
+       SAR decisions from 100000 (one bit each), a one-code ramp to the first reversal, 24 straight and 24
+       chopped settled decisions around the uncounted re-convergence, rounded-half-up mean of 48 (revision
+       2: a ramp from 011111 and 12 + 12). Case: on the model at ss_hot with 15 aggressors and 6 mV of
+       offset, 12 + 12 gave a dither of 2 LSB (PD 40-41, PU 45-47): about 0.8 mV rms of VSSQ bounce at the
+       PD comparison (a code is about 1.7 mV at the pad) tips the rounding of a mean that a bang-bang loop
+       leaves near n + 1/2, and the PU loop follows the PD code. A quiet VDDQ sense for the reference and
+       faster reference taps each left 2 LSB on the model (doc/failures.md); 24 + 24 halves the noise in
+       each mean, and the SAR start pays for the longer averaging in steps.
+     - medium
+     - Worst sequence 6 + 63 + 1 + 63 = 133 steps, 1.45 us at the mean step (its 127 loop steps are one
+       period of the 7-bit LFSR, so from any LFSR state), under the 1.9 us time-out and the 2 us row; a
+       SAR decision that the bounce tips is walked back by the ramp; rails, open and short still end on
+       four outward decisions and the checks (12 decisions for an open or shorted pin). The transistor
+       ``zq`` run at tt costs about twice the CPU of revision 2's (about 80 CPU-min against the plan's 26):
+       CI's wall time grows with it.
+     - ``make test`` (309 checks: every SAR decision settles its bit, SAR ends at every threshold, the
+       worst case 127 decisions in 1.452 us); bench ``logic`` at tt (its step check knows the SAR's
+       moves); bench ``zqmodel`` at five corners: dither 0 to 1 LSB, calibration 1.39 to 1.46 us,
+       impedances and mismatch met; bench ``zq`` on transistors at tt (CI).

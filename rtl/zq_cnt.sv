@@ -11,29 +11,49 @@
 // high when the pull-up replica is stronger than the pull-down replica, so 'mid above' counts the
 // PU code down.
 //
-// Each loop (architecture section 4, revision 2; review cases R3-1 and R3-3):
-//   RAMP      from 011111 by one code a step until the first reversal; the reversing decision is
-//             the first settled one;
-//   STRAIGHT  12 settled decisions with the comparator's inputs straight, each code compared summed;
+// Each loop (architecture section 4, revision 2, with the successive-approximation start and 24 + 24
+// settled decisions; review cases R3-1 and R3-3):
+//   SAR       from 100000, 6 decisions MSB first, each settling one bit: the trial bit is kept on a
+//             decision for a higher code ('up') and cleared otherwise, and the next bit down is set
+//             for the next trial (the sixth decision only keeps or clears bit 0). An ideal comparator
+//             leaves the largest code below the threshold;
+//   RAMP      from there by one code a step until the first reversal, so a SAR decision that the
+//             bounce tipped is walked back; the reversing decision is the first settled one (an ideal
+//             comparator: one step up, then the reversal);
+//   STRAIGHT  24 settled decisions with the comparator's inputs straight, each code compared summed;
 //   RECONV    chop = 1 (the inputs swapped ahead of the filter capacitors; outp ^ chop undoes it),
 //             then the loop steps on, not counted, until its next reversal, at most 8 decisions: the
 //             chop moves the threshold by twice the offset, and the loop must reach it before counting;
-//   CHOPPED   12 settled decisions chopped, summed;
-//   the loop's code is the mean of the 24 codes, rounded half up: floor((sum + 12) / 24). Equal
-//   counts straight and chopped cancel the comparator's offset; 24 decisions at steps whose start the
-//   LFSR of zq_fsm spreads average the bounce of VDDQ. A noiseless loop alternates n and n + 1, so the
-//   mean carries nothing finer than 1 LSB (the quantisation that revision 2 budgets).
+//   CHOPPED   24 settled decisions chopped, summed;
+//   the loop's code is the mean of the 48 codes, rounded half up: floor((sum + 24) / 48). Equal
+//   counts straight and chopped cancel the comparator's offset; 48 decisions at steps whose start the
+//   LFSR of zq_fsm spreads average the bounce of VDDQ (the PD loop's comparator input carries about
+//   0.8 mV rms of it at ss_hot on the model, about half a code; 24 decisions left 2 LSB of dither
+//   there, doc/failures.md). A noiseless loop alternates n and n + 1, so the mean carries nothing
+//   finer than 1 LSB (the quantisation that revision 2 budgets).
+// Length (the selects' discarded decisions and the 6 reset and settle steps of zq_fsm included), for
+// a comparator without bounce: a loop is 6 SAR + 1 ramp + 24 straight + at most 8 re-converging + 24
+// chopped = 63 decisions at most (the re-convergence takes 8 only for an offset of about 4 LSB or more;
+// 1 without offset). The worst calibration is 6 + 63 + 1 + 63 = 133 steps: 1.45 us at the mean step
+// (11 ns) and 1.83 us if every loop step drew the longest (14 ns), below zq_fsm's 1.9 us time-out.
+// Its 127 loop steps are one whole period of zq_fsm's 7-bit LFSR, whose gaps over a period sum to
+// exactly 192 word clocks, so the drawn steps give 1.45 us whatever the LFSR's state; every code that
+// a tipped SAR decision leaves between the SAR's end and the threshold adds one ramp step (on the
+// real-number model with 6 mV of offset and the aggressors at ss_hot, bench zqmodel: 113 to 128
+// decisions, the longest calibration 1.461 us). A rail ends a loop sooner (6 SAR + 4 outward +
+// discard + check), and an open or shorted pin the calibration after 12 decisions.
 // DISCARD: after every change of the comparator's input select (the pull-up loop's start, the rail
 // check's select and the return from it) one decision is taken and thrown away, so the settling of a
 // select never decides a code.
 //
-// Rails (DR-4): four outward decisions in a row at code 0 or 63 end the ramp. In the pull-down loop
-// the selects then compare the pad with VDDQ/4 (at code 0, sel_lo) or 3 VDDQ/4 (at code 63, sel_hi),
-// one decision is discarded, and the next one checks: a pad below VDDQ/4 is an open RZQ, a pad above
-// 3 VDDQ/4 a ZQ pin shorted to VDDQ; both end the calibration and zq_fsm keeps the previous codes.
-// Otherwise the code stays at its rail, rail_pd is raised, and the pull-up loop follows. The pull-up
-// loop has no external part to test, so four outward decisions at a rail raise rail_pu and end it
-// at the rail.
+// Rails (DR-4): four outward decisions in a row at code 0 or 63 end the ramp (the SAR's decisions do
+// not count; an ideal comparator leaves the SAR at 0 or 63 when the threshold lies beyond that rail).
+// In the pull-down loop the selects then compare the pad with VDDQ/4 (at code 0, sel_lo) or
+// 3 VDDQ/4 (at code 63, sel_hi), one decision is discarded, and the next one checks: a pad below
+// VDDQ/4 is an open RZQ, a pad above 3 VDDQ/4 a ZQ pin shorted to VDDQ; both end the calibration
+// and zq_fsm keeps the previous codes. Otherwise the code stays at its rail, rail_pd is raised, and
+// the pull-up loop follows. The pull-up loop has no external part to test, so four outward decisions
+// at a rail raise rail_pu and end it at the rail.
 //
 // When the calibration ends, done_tgl toggles once; it is the only signal that zq_fsm
 // synchronises. From then on every register holds (a late CLK_CN changes nothing), so zq_fsm reads
@@ -58,19 +78,20 @@ module zq_cnt (
     output logic       done_tgl    // toggles once when the calibration ends
 );
 
-  localparam logic [5:0] START = 6'b011111;  // MSB low, the rest high
-  localparam int SETTLED = 12;               // settled decisions straight, and again chopped
+  localparam logic [5:0] START = 6'b100000;  // the SAR's first trial: MSB high, the rest low
+  localparam int SETTLED = 24;               // settled decisions straight, and again chopped
   localparam int RECONV_MAX = 8;             // uncounted decisions after the chop, at most
   localparam int OUTWARD = 4;                // outward decisions at a rail before the check
 
-  typedef enum logic [2:0] {RAMP, STRAIGHT, RECONV, CHOPPED, DISCARD, CHECK, DONE} phase_t;
+  typedef enum logic [2:0] {SAR, RAMP, STRAIGHT, RECONV, CHOPPED, DISCARD, CHECK, DONE} phase_t;
 
   phase_t      phase;
+  logic [5:0]  sar_bit;     // the SAR's trial bit, one-hot (MSB first)
   logic        prev_up;     // the last decision's direction (valid once first_step is low)
   logic        first_step;  // no decision taken yet in this ramp or re-convergence
-  logic [4:0]  n_set;       // settled decisions counted in this loop, 0..24
+  logic [5:0]  n_set;       // settled decisions counted in this loop, 0..48
   logic [3:0]  n_rc;        // uncounted decisions since the chop, 0..8
-  logic [10:0] sum;         // sum of the settled codes, at most 24 x 63 = 1512
+  logic [11:0] sum;         // sum of the settled codes, at most 48 x 63 = 3024
   logic [2:0]  n_out;       // outward decisions in a row at a rail
 
   // The decision with the chop undone: the selected input is above the selected reference.
@@ -87,14 +108,18 @@ module zq_cnt (
   assign stepped = up ? ((code == 6'd63) ? code : code + 6'd1)
                       : ((code == 6'd0)  ? code : code - 6'd1);
 
+  // The SAR's next code: the trial bit kept ('up') or cleared, the next bit down set for its trial.
+  logic [5:0] sar_next;
+  assign sar_next = (up ? code : (code & ~sar_bit)) | (sar_bit >> 1);
+
   logic at_rail_outward;  // this decision asks for a code beyond a rail
   assign at_rail_outward = (up && code == 6'd63) || (!up && code == 6'd0);
 
-  // The sum with this decision's code, and the rounded-half-up mean of all 24: floor((total + 12) / 24).
-  logic [10:0] total;
+  // The sum with this decision's code, and the rounded-half-up mean of all 48: floor((total + 24) / 48).
+  logic [11:0] total;
   logic [5:0]  mean;
-  assign total = sum + {5'd0, code};
-  assign mean  = 6'((total + 11'd12) / 11'd24);
+  assign total = sum + {6'd0, code};
+  assign mean  = 6'((total + 12'd24) / 12'd48);
 
   always_ff @(posedge clk_cn or negedge cn_rst_n) begin
     if (!cn_rst_n) begin
@@ -109,15 +134,27 @@ module zq_cnt (
       rail_pd    <= 1'b0;
       rail_pu    <= 1'b0;
       done_tgl   <= 1'b0;
-      phase      <= RAMP;
+      phase      <= SAR;
+      sar_bit    <= START;
       prev_up    <= 1'b0;
       first_step <= 1'b1;
-      n_set      <= 5'd0;
+      n_set      <= 6'd0;
       n_rc       <= 4'd0;
-      sum        <= 11'd0;
+      sum        <= 12'd0;
       n_out      <= 3'd0;
     end else begin
       case (phase)
+        SAR: begin
+          // One bit settled a decision; after bit 0 the ramp starts from the SAR's code.
+          set_code(sar_next);
+          sar_bit <= sar_bit >> 1;
+          if (sar_bit[0]) begin
+            phase      <= RAMP;
+            first_step <= 1'b1;
+            n_out      <= 3'd0;
+          end
+        end
+
         RAMP: begin
           first_step <= 1'b0;
           prev_up    <= up;
@@ -150,8 +187,8 @@ module zq_cnt (
         STRAIGHT: begin
           count_settled();
           set_code(stepped);
-          if (n_set == 5'(SETTLED - 1)) begin
-            // The 12th straight decision: chop from the next one on, and re-converge.
+          if (n_set == 6'(SETTLED - 1)) begin
+            // The 24th straight decision: chop from the next one on, and re-converge.
             chop       <= 1'b1;
             phase      <= RECONV;
             first_step <= 1'b1;
@@ -173,8 +210,8 @@ module zq_cnt (
         end
 
         CHOPPED: begin
-          if (n_set == 5'(2 * SETTLED - 1)) begin
-            // The 24th settled decision: the loop's code is the rounded mean.
+          if (n_set == 6'(2 * SETTLED - 1)) begin
+            // The 48th settled decision: the loop's code is the rounded mean.
             set_code(mean);
             chop <= 1'b0;
             end_loop();
@@ -186,8 +223,9 @@ module zq_cnt (
 
         DISCARD: begin
           // A select has just changed: this decision is thrown away.
+          // (the pull-up loop's start: its SAR from START)
           if (sel_lo || sel_hi) phase <= CHECK;
-          else                 phase <= RAMP;
+          else                 phase <= SAR;
         end
 
         CHECK: begin
@@ -215,7 +253,7 @@ module zq_cnt (
   // Count this decision's code as a settled one.
   task automatic count_settled();
     sum   <= total;
-    n_set <= n_set + 5'd1;
+    n_set <= n_set + 6'd1;
   endtask
 
   // Write the running loop's code.
@@ -224,15 +262,17 @@ module zq_cnt (
     else         pd_code <= value;
   endtask
 
-  // End the running loop: the pull-down loop hands over to the pull-up loop at START, whose first
-  // decision is discarded (sel_mid changes); the pull-up loop ends the calibration.
+  // End the running loop: the pull-down loop hands over to the pull-up loop, whose code is still at
+  // START (its reset value) and whose first decision is discarded (sel_mid changes) before its SAR;
+  // the pull-up loop ends the calibration.
   task automatic end_loop();
     if (!sel_mid) begin
       sel_mid    <= 1'b1;
       phase      <= DISCARD;
+      sar_bit    <= START;
       first_step <= 1'b1;
-      n_set      <= 5'd0;
-      sum        <= 11'd0;
+      n_set      <= 6'd0;
+      sum        <= 12'd0;
       n_out      <= 3'd0;
     end else begin
       end_calibration();

@@ -31,11 +31,13 @@
 //
 // Staging: on a good end both codes load; on an open RZQ, a ZQ pin shorted to VDDQ, or the
 // time-out (950 word clocks = 1.9 us from enable, counted in word clocks because steps vary) the
-// previous codes are kept. The longest calibration (both loops ramping 32 codes to a rail-adjacent
-// threshold) is 6 + 1 + 2 x (32 + 12 + 8 + 12) = 135 steps at most, 1.47 us at the mean step and
-// 1.85 us if every step drew the longest gap. zq_rail reports a code at its rail with RZQ present;
-// its codes load. The drivers take the staged codes only while idle (DR-9). Flags and codes hold
-// until the next calibration; done stays high until zq_en falls.
+// previous codes are kept. The longest calibration (zq_cnt: each loop 6 SAR decisions, 1 ramp step,
+// 24 straight, 8 re-converging and 24 chopped decisions, a comparator offset of 4 LSB or more) is
+// 6 + 63 + 1 + 63 = 133 steps, 1.45 us at the mean step and 1.83 us if every loop step drew the
+// longest gap; its 127 loop steps are one whole period of the LFSR, whose gaps sum to 192 word
+// clocks a period, so the steps drawn give 1.45 us from any LFSR state. zq_rail reports a code at
+// its rail with RZQ present; its codes load. The drivers take the staged codes only while idle
+// (DR-9). Flags and codes hold until the next calibration; done stays high until zq_en falls.
 
 `timescale 1ns / 1ps
 
@@ -63,7 +65,7 @@ module zq_fsm (
     output logic       zq_timeout
 );
 
-  localparam logic [5:0] START = 6'b011111;
+  localparam logic [5:0] START = 6'b011111;  // the staged codes' reset value (zq_cnt's SAR starts at 100000)
   localparam int RESET_STEPS = 1;
   localparam int SETTLE_STEPS = 5;     // 40 ns for VREF
   localparam int TIMEOUT_CLKS = 950;   // 1.9 us from enable, in word clocks

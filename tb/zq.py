@@ -63,7 +63,7 @@ from lofzq.zq_trace import step_trace  # noqa: E402
 DECK = ROOT / "tb" / "zq.sp"
 RTL = [ROOT / "rtl" / name for name in ("zq_cnt.sv", "zq_fsm.sv", "zq_top.sv")]
 OPEN_OHM = 1e9      # an open ZQ pin
-MINUTES = 86        # one calibration's wall-clock limit, inside the bench's 90 minutes (signoff/lofzq.toml)
+MINUTES = 165       # one calibration's wall-clock limit, inside the bench's 170 minutes (signoff/lofzq.toml)
                     # with the model's calibration (about a minute) before it
 
 

@@ -116,7 +116,7 @@ Cw_y y vss {0.15f*wire_x}
 * CLK_CN within 1.2 ps (clk to CLK_CN 0.45 to 0.56 ns), pd_code 23, pu_code 27, bounce 34.62 against
 * 34.63 mV; 680 k Newton iterations against 886 k.
 .option chgtol=1e-16
-* The longest calibration ends within 1.86 us of enable (rtl/zq_fsm.sv), the time-out 1.9 us after it.
+* The longest calibration ends 1.45 us after enable (rtl/zq_fsm.sv), the time-out 1.9 us after it.
 .tran 1n 1.95u 0 20p
 .control
 * stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data

@@ -6,14 +6,15 @@
 //               clocks, released; zq_en low, no calibration. reset_unknowns = the output bits of zq_top
 //               that were X or Z at any sample from 5 ns into the reset to 200 word clocks after its
 //               release (each falling clock edge); then the values that zq_fsm and zq_cnt give in reset:
-//               idle, no step clock, no flag, staged and live codes at 011111, selects and chop low.
+//               idle, no step clock, no flag, staged codes at 011111, live codes at 100000 (the SAR's first
+//               trial), selects and chop low.
 //   thresholds  (DR-1, R3-3) every comparator threshold: for x = k + 0.5 and k + 0.25, k = 0..62, the PD
 //               threshold at x and the PU threshold at (62 - k) + the same fraction, so each loop meets all
 //               126 thresholds; both final codes are floor or ceil of their threshold (the 1 LSB that
 //               revision 2 budgets), no flag, done before the time-out. Thresholds beyond the rails (PD or
 //               PU at -0.5, 63.5, -10 and 83) give zq_rail with that code at its rail and the other loop's
 //               code right (below about -18.7 the ideal comparator's pad at code 0 is under VDDQ/4: an
-//               open pin, not a rail). Both thresholds at 62.5 and both at 0.5 (the longest ramps) end
+//               open pin, not a rail). Both thresholds at 62.5 and both at 0.5 (the SAR's paths to the ends) end
 //               within 2 us.
 //   enable      the sequence that rtl/zq_fsm.sv defines for zq_en: a calibration starts on a rising zq_en
 //               while idle; a fall and rise while busy neither restarts nor stops it (busy stays high, the
@@ -54,7 +55,8 @@ module logic_ideal;
       .outp(outp), .clk_cn(clk_cn)
   );
 
-  localparam logic [5:0] MID = 6'b011111;  // the codes that reset gives (rtl/zq_fsm.sv, rtl/zq_cnt.sv)
+  localparam logic [5:0] MID = 6'b011111;  // the staged codes that reset gives (rtl/zq_fsm.sv)
+  localparam logic [5:0] SAR0 = 6'b100000; // the live codes that reset gives: the SAR's first trial (rtl/zq_cnt.sv)
 
   // floor or ceil of a threshold, clamped to the rails
   function automatic bit near(input logic [5:0] code, input real x);
@@ -99,14 +101,14 @@ module logic_ideal;
     h.check(!stepped, "no step clock after reset");
     h.check({zq_open, zq_short, zq_rail, zq_timeout} === 4'b0000, "no flag after reset");
     h.check(pd_code === MID && pu_code === MID, $sformatf("staged codes %0d/%0d after reset, want 31/31", pd_code, pu_code));
-    h.check(rep_pd === MID && rep_pu === MID, $sformatf("live codes %0d/%0d after reset, want 31/31", rep_pd, rep_pu));
+    h.check(rep_pd === SAR0 && rep_pu === SAR0, $sformatf("live codes %0d/%0d after reset, want 32/32", rep_pd, rep_pu));
     h.check({chop, sel_mid, sel_lo, sel_hi} === 4'b0000, "chop and selects low after reset");
     h.check(cmp.decisions == 0, $sformatf("%0d comparator decisions without a calibration", cmp.decisions));
     h.end_case();
   endtask
 
   // ---- thresholds ----
-  // threshold fractions; thresholds beyond the rails; the longest ramps
+  // threshold fractions; thresholds beyond the rails; the SAR's paths to the ends
   real fracs[2] = '{0.5, 0.25};
   real beyond[4] = '{-0.5, 63.5, -10.0, 83.0};
   real longest[2] = '{62.5, 0.5};
@@ -142,13 +144,13 @@ module logic_ideal;
       h.check(h.r_pu === (beyond[i] > 63 ? 6'd63 : 6'd0), $sformatf("PU threshold %0.2f: code %0d", beyond[i], h.r_pu));
       h.check(near(h.r_pd, 30.25), $sformatf("PD threshold 30.25 with PU at a rail: code %0d", h.r_pd));
     end
-    // the longest ramps: both loops 31 or 32 codes from 011111
+    // the SAR's paths to the ends: every trial up but the last (62.5), every trial down (0.5)
     foreach (longest[i]) begin
       thresholds(longest[i], longest[i]);
       h.calibrate();
       h.check(h.r_ended && h.no_flag() && near(h.r_pd, longest[i]) && near(h.r_pu, longest[i]),
               $sformatf("thresholds %0.2f/%0.2f: %s", longest[i], longest[i], h.result()));
-      h.check(h.r_ended && h.cal_us() < 2.0, $sformatf("longest ramps at %0.2f: %0.3f us, want below 2", longest[i],
+      h.check(h.r_ended && h.cal_us() < 2.0, $sformatf("SAR to the end at %0.2f: %0.3f us, want below 2", longest[i],
                                                        h.cal_us()));
       $display("logic: thresholds %0.2f/%0.2f: %s", longest[i], longest[i], h.result());
     end

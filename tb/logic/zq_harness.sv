@@ -21,15 +21,18 @@
 //   staged: pd_code and pu_code change only on the clock edge where done rises, with busy low (a
 //           calibration stages them); a reset (rst_n) may set them;
 //   steps:  while busy, the live codes rep_pd and rep_pu change only on a rising clk_cn (one comparator
-//           decision), the reset step (cmp_rst_n low) aside, and by at most one code each, except
+//           decision), the reset step (cmp_rst_n low) aside; a loop's first six decisions (the PD loop's
+//           from the calibration's start, the PU loop's after the one discarded as sel_mid rises) are its
+//           SAR (rtl/zq_cnt.sv): the i-th (i = 0..5) is taken at a trial code of bit b = 32 >> i (bit b
+//           set, the bits below it clear) and moves the code by +b/2 or -b/2 (at b = 1: 0 or -1); every
+//           other move is by at most one code, except
 //             the PD code on the edge where sel_mid rises (the PD loop's end: its mean),
-//             the PU code on that edge (the PU loop's start) and on its last change of the calibration
-//             (the PU loop's end: its mean);
+//             the PU code on its last change of the calibration (the PU loop's end: its mean);
 //           and a code changes only in its own loop (PD while sel_mid is low, PU while high);
-//   sense:  a step of one code follows the decision of the same comparison (DR-1), with the chop undone
-//           (above = outp ^ chop): the PD code up when the pad is above its reference, the PU code down
-//           when mid is above (the loops' directions in rtl/zq_cnt.sv and spice/zq_replica.sp); the loop
-//           ends named above are exempt.
+//   sense:  a SAR move and a step of one code follow the decision of the same comparison (DR-1), with
+//           the chop undone (above = outp ^ chop): up when the pad is above its reference (PD), down
+//           when mid is above (PU) (the loops' directions in rtl/zq_cnt.sv and spice/zq_replica.sp); the
+//           loop ends named above are exempt.
 // Each assertion prints its first violations with the time.
 
 `timescale 1ns / 1ps
@@ -201,9 +204,27 @@ module zq_harness (
   logic [5:0] s_pd0, s_pu0;
   logic       s_mid0, s_above, s_mid_rose;
   int         s_dpd, s_dpu;
+  int         k_pd = 0, k_pu = 0;  // decisions in this calibration's PD loop; in its PU loop (0: the discarded one)
+  int         s_bit, s_want;
 
-  always @(posedge busy) pu_last = PU_NONE;
-  always @(negedge rst_n) pu_last = PU_NONE;
+  always @(posedge busy) begin
+    pu_last = PU_NONE;
+    k_pd = 0;
+    k_pu = 0;
+  end
+  always @(negedge rst_n) begin
+    pu_last = PU_NONE;
+    k_pd = 0;
+    k_pu = 0;
+  end
+
+  // A SAR decision at trial bit b: the code before it is a trial code of bit b; the move it asks for.
+  function automatic bit sar_trial(input logic [5:0] code, input int b);
+    return (int'(code) % (2 * b)) == b;
+  endfunction
+  function automatic int sar_move(input int b, input bit up);
+    return up ? b / 2 : b / 2 - b;
+  endfunction
 
   always @(posedge clk_cn) begin
     if (armed && busy === 1'b1 && rst_n === 1'b1) begin
@@ -219,8 +240,27 @@ module zq_harness (
       s_mid_rose = (s_mid0 === 1'b0) && (sel_mid === 1'b1);
       if (s_above !== 1'b0 && s_above !== 1'b1)
         note(v_sense, $sformatf("decision unknown: outp %b chop %b", outp, chop));
+      // the SAR decisions: the PD loop's first six, the PU loop's six after its discarded one
+      if (s_mid0 === 1'b0 && k_pd < 6 || s_mid0 === 1'b1 && k_pu >= 1 && k_pu <= 6) begin
+        s_bit = (s_mid0 === 1'b1) ? 32 >> (k_pu - 1) : 32 >> k_pd;
+        s_want = sar_move(s_bit, (s_mid0 === 1'b1) ? !s_above : s_above);
+        if (!sar_trial((s_mid0 === 1'b1) ? s_pu0 : s_pd0, s_bit))
+          note(v_steps, $sformatf("%s SAR decision at code %0d, not a trial code of bit %0d", s_mid0 ? "PU" : "PD",
+                                  s_mid0 ? s_pu0 : s_pd0, s_bit));
+        else if (((s_mid0 === 1'b1) ? s_dpu : s_dpd) != s_want) begin
+          if (((s_mid0 === 1'b1) ? s_dpu : s_dpd) == sar_move(s_bit, (s_mid0 === 1'b1) ? s_above : !s_above))
+            note(v_sense, $sformatf("%s SAR code %0d -> %0d against its decision (%s)", s_mid0 ? "PU" : "PD",
+                                    s_mid0 ? s_pu0 : s_pd0, s_mid0 ? rep_pu : rep_pd, s_above ? "above" : "below"));
+          else
+            note(v_steps, $sformatf("%s SAR code %0d -> %0d at bit %0d", s_mid0 ? "PU" : "PD", s_mid0 ? s_pu0 : s_pd0,
+                                    s_mid0 ? rep_pu : rep_pd, s_bit));
+        end
+        if (s_mid0 === 1'b1 ? s_dpd != 0 : s_dpu != 0)
+          note(v_steps, $sformatf("%s code moved in the other loop's SAR", s_mid0 ? "PD" : "PU"));
+        if (s_mid0 === 1'b1) pu_last = PU_NONE;  // judged here; a later move is judged on its own
+      end
       // the pull-down code
-      if (s_dpd != 0) begin
+      else if (s_dpd != 0) begin
         if (s_mid0 !== 1'b0) note(v_steps, $sformatf("PD code %0d -> %0d in the PU loop", s_pd0, rep_pd));
         else if (s_mid_rose) ;  // the PD loop's end: its mean
         else if (s_dpd > 1 || s_dpd < -1)
@@ -229,11 +269,10 @@ module zq_harness (
           note(v_sense, $sformatf("PD code %0d -> %0d with the pad %s its reference", s_pd0, rep_pd,
                                   s_above ? "above" : "below"));
       end
-      // the pull-up code
-      if (s_dpu != 0) begin
-        if (s_mid0 !== 1'b1 && !s_mid_rose)
+      // the pull-up code (the SAR's moves judged above)
+      if (s_dpu != 0 && !(s_mid0 === 1'b1 && k_pu >= 1 && k_pu <= 6)) begin
+        if (s_mid0 !== 1'b1)
           note(v_steps, $sformatf("PU code %0d -> %0d in the PD loop", s_pu0, rep_pu));
-        else if (s_mid_rose) ;  // the PU loop's start
         else begin
           // the previous move was not the loop's last: judge it now
           if (pu_last == PU_JUMP) note(v_steps, "PU code jumped before its loop's end");
@@ -242,6 +281,8 @@ module zq_harness (
           else pu_last = ((s_dpu == -1) === s_above) ? PU_STEP : PU_AGAINST;
         end
       end
+      if (s_mid0 === 1'b1) k_pu++;
+      else k_pd++;
     end
   end
 

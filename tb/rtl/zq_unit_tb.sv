@@ -11,6 +11,15 @@
 // falling on the next step edge as tdc_clkgen does. A loop step is 8 ns plus 0 to 3 word clocks drawn
 // by zq_fsm's LFSR; enable is followed by reset 1 + VREF settle 5 steps of 8 ns before the first
 // loop step. A monitor records every loop step's length and high time.
+//
+// The sequence checked (rtl/zq_cnt.sv): each loop a SAR of 6 decisions from 100000, a ramp by one code
+// to the first reversal, 24 straight settled decisions, the chop, at most 8 uncounted re-converging
+// ones, 24 chopped settled ones, the rounded-half-up mean of the 48. With the ideal model (no offset,
+// no bounce) and a threshold x that is not an integer, 'up' (a higher code wanted) is code < x, so the
+// SAR ends on floor(x), the ramp takes one step up to ceil(x) and reverses there, and both settled
+// blocks alternate ceil(x), floor(x): 12 of each, a mean of x's n + 1/2, rounded up to ceil(x). A loop is
+// then 6 + 1 + 24 + 1 + 24 = 56 decisions (the re-convergence: one step down from ceil(x), the reversal
+// at floor(x) the first chopped one), and a calibration 56 + 1 discarded + 56 = 113.
 
 `timescale 1ns / 1ps
 
@@ -68,28 +77,52 @@ module zq_unit_tb;
   end
 
   // ---- DR-1 monitor: each CLK_CN moves the running code by this step's own decision ----
-  // While ramping, settling or re-converging (not on the 24th settled decision, which loads the mean),
-  // the code after the edge is the code before it moved one step in the direction of the decision
-  // just made, held at the rails. A discarded decision (after a select change) leaves it as it was.
+  // In the SAR (zq_cnt's trial bit b = 32, 16, .. 1): the code before the edge is a trial code, bit b
+  // set and the bits below it clear; after it, the code is that code + b/2 when the decision asked for
+  // a higher code (bit b kept, the next bit set) and that code - b + b/2 otherwise (bit b cleared, the
+  // next bit set); at b = 1 that is + 0 or - 1. Each SAR trial code and each loop's SAR result are kept
+  // for the cases' checks. While ramping, settling or re-converging (not on the 48th settled decision,
+  // which loads the mean), the code after the edge is the code before it moved one step in the
+  // direction of the decision just made, held at the rails. A discarded decision (after a select
+  // change) leaves it as it was.
   int         dr1_errors = 0, dr1_checked = 0, dr1_held = 0;
+  int         sar_errors = 0, sar_checked = 0;
+  int         sar_trial_pd[6], sar_trial_pu[6];  // this calibration's trial codes, MSB first
+  int         sar_n_pd, sar_n_pu;                // trial codes recorded in this calibration
+  int         sar_end_pd, sar_end_pu;            // each loop's code after its sixth SAR decision (-1: none)
   logic [5:0] dr1_before;
-  logic       dr1_mid;
+  logic       dr1_mid, dr1_up;
   logic [2:0] dr1_phase;
-  logic [4:0] dr1_set;
+  logic [5:0] dr1_set;
+  int         dr1_bit;
   int         dr1_expect;
   always @(posedge clk_cn) begin
     dr1_before = sel_mid ? rep_pu : rep_pd;
     dr1_mid = sel_mid;
     dr1_phase = dut.u_cnt.phase;
     dr1_set = dut.u_cnt.n_set;
-    if (dr1_mid ? !last_above : last_above) dr1_expect = (dr1_before == 63) ? 63 : dr1_before + 1;
+    dr1_bit = int'(dut.u_cnt.sar_bit);
+    dr1_up = dr1_mid ? !last_above : last_above;
+    if (dr1_up) dr1_expect = (dr1_before == 63) ? 63 : dr1_before + 1;
     else dr1_expect = (dr1_before == 0) ? 0 : dr1_before - 1;
     #0.1;
-    // phases of zq_cnt: 0 RAMP, 1 STRAIGHT, 2 RECONV, 3 CHOPPED, 4 DISCARD
-    if (busy && (dr1_phase <= 3'd2 || (dr1_phase == 3'd3 && dr1_set != 5'd23))) begin
+    // phases of zq_cnt: 0 SAR, 1 RAMP, 2 STRAIGHT, 3 RECONV, 4 CHOPPED, 5 DISCARD
+    if (busy && dr1_phase == 3'd0) begin
+      sar_checked++;
+      if (dr1_mid && sar_n_pu < 6) sar_trial_pu[sar_n_pu++] = dr1_before;
+      if (!dr1_mid && sar_n_pd < 6) sar_trial_pd[sar_n_pd++] = dr1_before;
+      if (dr1_bit != 32 && dr1_bit != 16 && dr1_bit != 8 && dr1_bit != 4 && dr1_bit != 2 && dr1_bit != 1) sar_errors++;
+      else if ((int'(dr1_before) % (2 * dr1_bit)) != dr1_bit) sar_errors++;  // not a trial code of bit b
+      else if ((dr1_mid ? rep_pu : rep_pd) != (dr1_up ? dr1_before + dr1_bit / 2 : dr1_before - dr1_bit + dr1_bit / 2))
+        sar_errors++;
+      if (dr1_bit == 1) begin
+        if (dr1_mid) sar_end_pu = rep_pu;
+        else sar_end_pd = rep_pd;
+      end
+    end else if (busy && (dr1_phase <= 3'd3 || (dr1_phase == 3'd4 && dr1_set != 6'd47))) begin
       dr1_checked++;
       if ((dr1_mid ? rep_pu : rep_pd) != dr1_expect) dr1_errors++;
-    end else if (busy && dr1_phase == 3'd4) begin
+    end else if (busy && dr1_phase == 3'd5) begin
       dr1_held++;
       if ((dr1_mid ? rep_pu : rep_pd) != dr1_before) dr1_errors++;
     end
@@ -111,8 +144,9 @@ module zq_unit_tb;
     end
     t_rise = $realtime;
   end
-  // (t_rise < 0: the step clock's first settling out of X at reset, not a step)
-  always @(negedge step_clk) if (t_rise >= 0 && $rtoi($realtime - t_rise + 0.5) != 4) begin
+  // (t_rise < 0: the step clock's first settling out of X at reset, not a step; rst_n low: a step cut by
+  // the asynchronous reset of case 13)
+  always @(negedge step_clk) if (t_rise >= 0 && rst_n && $rtoi($realtime - t_rise + 0.5) != 4) begin
     bad_steps++;
     $display("step clock high %0.3f ns at %0.1f ns", $realtime - t_rise, $realtime);
   end
@@ -143,6 +177,8 @@ module zq_unit_tb;
     repeat (3) @(posedge clk);
     steps = 0;
     n_decisions = 0;
+    sar_n_pd = 0; sar_n_pu = 0;
+    sar_end_pd = -1; sar_end_pu = -1;
     zq_en <= 1'b1;
     t_enable = $realtime;
     fork
@@ -174,7 +210,9 @@ module zq_unit_tb;
     #5;
     check(known({step_clk, cmp_rst_n, chop, sel_mid, sel_lo, sel_hi, busy, done, rep_pd, rep_pu,
                  pd_code, pu_code, zq_open, zq_short, zq_rail, zq_timeout}), "outputs known in reset");
-    check(pd_code == 6'b011111 && pu_code == 6'b011111 && rep_pd == 6'b011111, "reset codes are 011111");
+    // Staged codes reset to 011111 (zq_fsm); the live codes to 100000, the SAR's first trial (zq_cnt).
+    check(pd_code == 6'b011111 && pu_code == 6'b011111, "staged reset codes are 011111");
+    check(rep_pd == 6'b100000 && rep_pu == 6'b100000, "live reset codes are 100000");
     #10 rst_n = 1'b1;
     #50;
     check(!step_clk && !busy && !done, "idle after reset: no step clock");
@@ -183,21 +221,41 @@ module zq_unit_tb;
     mode = NORMAL; thr_pd = 24.3; thr_pu = 40.6; off_lsb = 0; noise_lsb = 0;
     calibrate();
     check(t_done > 0 && !zq_open && !zq_short && !zq_rail && !zq_timeout, "known answer: done, no flag");
-    // Settled codes alternate 24/25 and 40/41: the rounded-half-up mean of the 24 is x.5, up.
+    // Settled codes alternate 25/24 and 41/40: the rounded-half-up mean of the 48 is x.5, up.
     check(pd_code == 25, $sformatf("known answer: pd_code %0d, want 25", pd_code));
     check(pu_code == 41, $sformatf("known answer: pu_code %0d, want 41", pu_code));
-    // PD: 31..25 judged high, down (7); 24 reverses, the first of 12 straight; the chop, one
-    // re-converging decision at 24 (up), the reversal at 25 the first of 12 chopped: 7 + 12 + 1 + 12 = 32.
-    // PU: one discarded decision after sel_mid, 31..40 up (10), 41 reverses, 12 + 1 + 12: 36. 68 in all.
-    check(n_decisions == 68, $sformatf("known answer: %0d decisions, want 68", n_decisions));
-    check(steps == 68 || steps == 69, $sformatf("known answer: %0d step clocks, want 68 (+1 in flight)", steps));
-    // Enable, 6 steps of 8 ns, 67 loop steps of 8 to 14 ns, the 68th decision and its CLK_CN (2 ns),
+    // SAR bits. PD (up while code < 24.3): 32 down -> 16, 16 up -> 24, 24 up -> 28, 28 down -> 26,
+    // 26 down -> 25, 25 down -> 24. PU (up while code < 40.6): 32 up -> 48, 48 down -> 40, 40 up -> 44,
+    // 44 down -> 42, 42 down -> 41, 41 down -> 40. Each ends on floor(x).
+    check(sar_n_pd == 6 && sar_trial_pd[0] == 32 && sar_trial_pd[1] == 16 && sar_trial_pd[2] == 24 &&
+          sar_trial_pd[3] == 28 && sar_trial_pd[4] == 26 && sar_trial_pd[5] == 25 && sar_end_pd == 24,
+          $sformatf("known answer: PD SAR trials %0d %0d %0d %0d %0d %0d -> %0d, want 32 16 24 28 26 25 -> 24",
+                    sar_trial_pd[0], sar_trial_pd[1], sar_trial_pd[2], sar_trial_pd[3], sar_trial_pd[4],
+                    sar_trial_pd[5], sar_end_pd));
+    check(sar_n_pu == 6 && sar_trial_pu[0] == 32 && sar_trial_pu[1] == 48 && sar_trial_pu[2] == 40 &&
+          sar_trial_pu[3] == 44 && sar_trial_pu[4] == 42 && sar_trial_pu[5] == 41 && sar_end_pu == 40,
+          $sformatf("known answer: PU SAR trials %0d %0d %0d %0d %0d %0d -> %0d, want 32 48 40 44 42 41 -> 40",
+                    sar_trial_pu[0], sar_trial_pu[1], sar_trial_pu[2], sar_trial_pu[3], sar_trial_pu[4],
+                    sar_trial_pu[5], sar_end_pu));
+    // PD: 6 SAR decisions; the ramp: 24 up -> 25, 25 reverses (down), the first of 24 straight
+    // (25, 24, .. 24; the 24th, at 24, up -> 25); the chop, one re-converging decision at 25 (down), the
+    // reversal at 24 the first of 24 chopped: 6 + 1 + 24 + 1 + 24 = 56. PU: one discarded decision
+    // after sel_mid, then the same 56 about 40.6. 113 in all.
+    check(n_decisions == 113, $sformatf("known answer: %0d decisions, want 113", n_decisions));
+    check(steps == 113 || steps == 114, $sformatf("known answer: %0d step clocks, want 113 (+1 in flight)", steps));
+    // Enable, 6 steps of 8 ns, 112 loop steps of 8 to 14 ns, the 113th decision and its CLK_CN (2 ns),
     // the toggle through two flops and the staging clock (about 10 ns).
-    check(cal_us() > PRE_US + 67 * 0.008 && cal_us() < PRE_US + 67 * 0.014 + 0.015,
-          $sformatf("known answer: cal %0.3f us, want 0.584..1.001", cal_us()));
-    check(dr1_errors == 0 && dr1_checked == 65 && dr1_held == 1,
+    check(cal_us() > PRE_US + 112 * 0.008 && cal_us() < PRE_US + 112 * 0.014 + 0.015,
+          $sformatf("known answer: cal %0.3f us, want 0.944..1.631", cal_us()));
+    // DR-1: one-step moves checked: per loop 2 ramp (the step and the reversal) + 23 straight + 2
+    // re-converging (the step, and the reversal that is the 25th settled decision) + 22 chopped (the
+    // 48th loads the mean) = 49, twice: 98. SAR moves checked: 6 a loop, 12. Held: the PU start's
+    // discarded decision, 1.
+    check(dr1_errors == 0 && dr1_checked == 98 && dr1_held == 1,
           $sformatf("DR-1: %0d code moves not from the same step's decision (%0d moves, %0d held checked)",
                     dr1_errors, dr1_checked, dr1_held));
+    check(sar_errors == 0 && sar_checked == 12,
+          $sformatf("SAR: %0d decisions not settling their bit (%0d checked, want 12)", sar_errors, sar_checked));
     // The LFSR draws every gap, and every step is 8 to 14 ns with its clock high 4 ns.
     check(bad_steps == 0, $sformatf("step clock: %0d steps with a length or high time out of the set", bad_steps));
     check(n_len[0] > 0 && n_len[1] > 0 && n_len[2] > 0 && n_len[3] > 0,
@@ -208,33 +266,65 @@ module zq_unit_tb;
     calibrate();
     check(pd_code == 41 && pu_code == 25, $sformatf("swapped thresholds: pd %0d pu %0d, want 41 25", pd_code, pu_code));
 
-    // 3. Every threshold n + 0.5 and n + 0.25 (n = 0..62), ideal comparator (DR-1): a noiseless loop
-    //    alternates n and n + 1, so the final code is n + 1 (within the 1 LSB that revision 2
-    //    budgets), in under 1.9 us.
+    // 3. Every threshold n + 0.5 and n + 0.25 (n = 0..62), ideal comparator (DR-1): the SAR ends on
+    //    floor(x) = n, and a noiseless loop alternates n and n + 1, so the final code is n + 1 (within
+    //    the 1 LSB that revision 2 budgets), in under 1.9 us. The PU threshold 63 - x lies between
+    //    62 - n and 63 - n: its SAR ends on 62 - n, its code is 63 - n.
     for (n_thr = 0; n_thr < 63; n_thr++) begin
       for (int q = 0; q < 2; q++) begin
         thr_pd = n_thr + (q ? 0.25 : 0.5); thr_pu = 63.0 - thr_pd;
         calibrate();
-        // PU threshold 63 - x lies between 62 - n and 63 - n
         if (pd_code != n_thr + 1 || pu_code != 63 - n_thr || cal_us() > 1.9 || t_done < 0 || zq_rail) begin
           check(1'b0, $sformatf("threshold %0.2f: pd %0d pu %0d (want %0d %0d) in %0.3f us", thr_pd, pd_code, pu_code,
                                 n_thr + 1, 63 - n_thr, cal_us()));
         end else check(1'b1, "threshold");
+        if (sar_end_pd != n_thr || sar_end_pu != 62 - n_thr || sar_n_pd != 6 || sar_n_pu != 6) begin
+          check(1'b0, $sformatf("threshold %0.2f: SAR ends pd %0d pu %0d (want %0d %0d)", thr_pd, sar_end_pd,
+                                sar_end_pu, n_thr, 62 - n_thr));
+        end else check(1'b1, "SAR end");
       end
     end
+    check(dr1_errors == 0 && sar_errors == 0,
+          $sformatf("thresholds: %0d step and %0d SAR moves not from their decision", dr1_errors, sar_errors));
 
-    // 4. Worst case time: thresholds 62.5 for both loops. PD: 31..62 up (32), 63 reverses, 12 + 1 + 12;
-    //    PU: 1 discarded + the same 57: 115 decisions; at most 6 x 8 + 114 x 14 ns + 17 ns = 1.66 us.
+    // 4a. The top of the range: thresholds 62.5 for both loops (every SAR trial up but the last: 32, 48,
+    //     56, 60, 62, 63 -> 62), then 1 + 24 + 1 + 24 as in case 1: 56 + 1 + 56 = 113 decisions, pd 63, pu 63,
+    //     no rail (the ramp's step to 63 reverses there at once).
     thr_pd = 62.5; thr_pu = 62.5;
     calibrate();
-    check(pd_code == 63 && pu_code == 63 && !zq_rail, $sformatf("worst case: pd %0d pu %0d", pd_code, pu_code));
-    check(n_decisions == 115, $sformatf("worst case: %0d decisions, want 115", n_decisions));
-    check(cal_us() > PRE_US + 114 * 0.008 && cal_us() < PRE_US + 114 * 0.014 + 0.015,
-          $sformatf("worst case: cal %0.3f us, want 0.96..1.66", cal_us()));
+    check(pd_code == 63 && pu_code == 63 && !zq_rail, $sformatf("top of range: pd %0d pu %0d", pd_code, pu_code));
+    check(n_decisions == 113 && sar_end_pd == 62 && sar_end_pu == 62,
+          $sformatf("top of range: %0d decisions (want 113), SAR ends %0d %0d (want 62 62)", n_decisions, sar_end_pd,
+                    sar_end_pu));
+    // 4b. Worst case time: the re-convergence at its limit in both loops, an offset of 4 LSB with
+    //     thresholds 30.5 (PD) and 33.5 (PU). Straight, 'up' is code < x + 4; chopped, code <= x - 4.
+    //     PD: SAR to 34, the ramp 34 -> 35, reversal at 35: 24 straight alternating 35/34 (the 24th at
+    //     34 -> 35); chopped the threshold is 26.5, so 8 uncounted decisions walk 35 -> 27 and the 9th,
+    //     at 27 still down, is counted at the limit (27 -> 26); 24 chopped alternating 27/26. Mean
+    //     12 x (35 + 34 + 27 + 26) = 1464, (1464 + 24) / 48 = 31. 6 + 1 + 24 + 8 + 24 = 63 decisions.
+    //     PU the same about 37.5 and 29.5: 38/37 and 30/29, 12 x 134 = 1608, (1608 + 24) / 48 = 34; 63.
+    //     127 decisions in all, 133 steps with the reset and settle steps. Those 127 loop steps are one
+    //     period of zq_fsm's LFSR, whose gaps sum to 192 word clocks a period (2 bits of a 7-bit
+    //     m-sequence: 31 x 0, 32 each of 1, 2, 3); the first 126 of them draw 189 to 192, so they last
+    //     126 x 8 + 2 x (189..192) = 1386..1392 ns. With enable (2 ns), the 6 steps (48 ns), the last
+    //     step's gap (0..6 ns), decision and CLK_CN (2 ns), the toggle's two flops and staging (about
+    //     8 ns): 1.446 to 1.458 us; 1.44..1.47 is checked, and the bound of every step at 14 ns,
+    //     6 x 8 + 126 x 14 + 17 = 1.829 us, lies below the 1.9 us time-out.
+    thr_pd = 30.5; thr_pu = 33.5; off_lsb = 4.0;
+    calibrate();
+    off_lsb = 0;
+    check(pd_code == 31 && pu_code == 34 && !zq_rail, $sformatf("worst case: pd %0d pu %0d, want 31 34", pd_code,
+                                                                pu_code));
+    check(n_decisions == 127, $sformatf("worst case: %0d decisions, want 127", n_decisions));
+    check(cal_us() > 1.44 && cal_us() < 1.47 && cal_us() < PRE_US + 126 * 0.014 + 0.017,
+          $sformatf("worst case: cal %0.3f us, want 1.44..1.47", cal_us()));
+    $display("zq_unit: worst case %0d decisions, %0d step clocks, %0.3f us", n_decisions, steps, cal_us());
 
-    // 5. Offset of 1.5 LSB, both signs: straight and chopped settle about thresholds 2 x 1.5 LSB apart,
-    //    and equal counts of each put the mean back on the ideal comparator's codes (31 and 34). So
-    //    does 3 LSB (the re-convergence walks 6 codes, within its 8).
+    // 5. Offset of 1.5 LSB, both signs: straight and chopped settle about thresholds 2 x 1.5 LSB apart
+    //    (PD +1.5: 'up' straight for code < 32, alternating 31/32; chopped for code <= 29, 29/30; the
+    //    mean of 24 of each 30.5, rounded 31), and equal counts of each put the mean back on the ideal
+    //    comparator's codes (31 and 34). So does 3 LSB (PD straight 33/34, chopped 27/28: the
+    //    re-convergence takes 7 uncounted decisions, 34 -> 27, within its 8; PU 36/37, 30/31, also 7).
     thr_pd = 30.5; thr_pu = 33.5; off_lsb = 1.5;
     calibrate();
     check(pd_code == 31 && pu_code == 34, $sformatf("offset +1.5 LSB: pd %0d pu %0d, want 31 34", pd_code, pu_code));
@@ -246,7 +336,8 @@ module zq_unit_tb;
     check(pd_code == 31 && pu_code == 34, $sformatf("offset +3 LSB: pd %0d pu %0d, want 31 34", pd_code, pu_code));
     off_lsb = 0;
 
-    // 6. Bounce: +-1.5 LSB on every decision, 16 seeds: final codes spread by at most 1 LSB.
+    // 6. Bounce: +-1.5 LSB on every decision, 16 seeds: final codes spread by at most 1 LSB. (A SAR
+    //    decision within 1.5 LSB of a threshold may be tipped; the ramp walks it back.)
     thr_pd = 20.5; thr_pu = 44.5; noise_lsb = 1.5;
     code_min = 63; code_max = 0;
     for (int s = 1; s <= 16; s++) begin
@@ -265,37 +356,46 @@ module zq_unit_tb;
     calibrate();
     kept_pd = pd_code; kept_pu = pu_code;
 
-    // 7. RZQ open: the PD code runs to 0 (31 decisions), four outward decisions, the select to VDDQ/4,
-    //    one discarded decision, the check: open, previous codes kept. 37 decisions.
+    // 7. RZQ open: every PD decision down, so the SAR clears every bit (32, 16, 8, 4, 2, 1 -> 0: 6
+    //    decisions), four outward decisions at 0, the select to VDDQ/4, one discarded decision, the
+    //    check: open, previous codes kept. 12 decisions: 6 x 8 + 11 x 14 + 17 ns = 0.219 us at most.
     mode = RZQ_OPEN;
     calibrate();
     check(zq_open && !zq_short && !zq_rail && !zq_timeout, "RZQ open: only zq_open");
     check(pd_code == kept_pd && pu_code == kept_pu, "RZQ open: previous codes kept");
-    check(n_decisions == 37 && cal_us() < 1.0, $sformatf("RZQ open: %0d decisions (want 37), %0.3f us", n_decisions, cal_us()));
+    check(n_decisions == 12 && sar_end_pd == 0 && cal_us() < 0.22,
+          $sformatf("RZQ open: %0d decisions (want 12), SAR end %0d, %0.3f us", n_decisions, sar_end_pd, cal_us()));
 
-    // 8. ZQ shorted to VDDQ: the PD code runs to 63 (32), four outward, one discarded, the check
-    //    against 3 VDDQ/4: short, codes kept. 38 decisions.
+    // 8. ZQ shorted to VDDQ: every PD decision up, so the SAR keeps every bit (32, 48, 56, 60, 62, 63 -> 63),
+    //    four outward at 63, one discarded, the check against 3 VDDQ/4: short, codes kept. 12 decisions.
     mode = ZQ_SHORT;
     calibrate();
     check(zq_short && !zq_open && !zq_rail && !zq_timeout, "ZQ short: only zq_short");
     check(pd_code == kept_pd && pu_code == kept_pu, "ZQ short: previous codes kept");
-    check(n_decisions == 38 && cal_us() < 1.0, $sformatf("ZQ short: %0d decisions (want 38), %0.3f us", n_decisions, cal_us()));
+    check(n_decisions == 12 && sar_end_pd == 63 && cal_us() < 0.22,
+          $sformatf("ZQ short: %0d decisions (want 12), SAR end %0d, %0.3f us", n_decisions, sar_end_pd, cal_us()));
 
-    // 9. Good part at the PD rails: threshold 63.3 (pad between VDDQ/2 and 3 VDDQ/4) and -0.3.
+    // 9. Good part at the PD rails: threshold 63.3 (pad between VDDQ/2 and 3 VDDQ/4) and -0.3. The SAR
+    //    ends on 63 (every trial up) or 0 (every trial down), four outward decisions, one discarded, the
+    //    check passes: rail_pd; the PU loop (threshold 30.5) ends on 31. PD 6 + 4 + 1 + 1 = 12
+    //    decisions, PU 1 + 56: 69.
     mode = NORMAL; thr_pd = 63.3; thr_pu = 30.5;
     calibrate();
-    check(zq_rail && !zq_open && !zq_short && pd_code == 63 && pu_code == 31,
-          $sformatf("PD rail high: rail %b pd %0d pu %0d", zq_rail, pd_code, pu_code));
+    check(zq_rail && !zq_open && !zq_short && pd_code == 63 && pu_code == 31 && n_decisions == 69,
+          $sformatf("PD rail high: rail %b pd %0d pu %0d, %0d decisions (want 69)", zq_rail, pd_code, pu_code,
+                    n_decisions));
     mode = PD_LOW_RAIL;
     calibrate();
-    check(zq_rail && !zq_open && !zq_short && pd_code == 0 && pu_code == 31,
-          $sformatf("PD rail low: rail %b open %b pd %0d pu %0d", zq_rail, zq_open, pd_code, pu_code));
+    check(zq_rail && !zq_open && !zq_short && pd_code == 0 && pu_code == 31 && n_decisions == 69,
+          $sformatf("PD rail low: rail %b open %b pd %0d pu %0d, %0d decisions (want 69)", zq_rail, zq_open, pd_code,
+                    pu_code, n_decisions));
 
-    // 10. PU at its rail (the ss_cold case of DR-4): zq_rail, not an RZQ fault; codes load.
+    // 10. PU at its rail (the ss_cold case of DR-4): zq_rail, not an RZQ fault; codes load. PD 56
+    //     decisions as in case 1; PU 1 discarded, the SAR to 63, four outward: 56 + 1 + 6 + 4 = 67.
     mode = NORMAL; thr_pd = 24.3; thr_pu = 63.3;
     calibrate();
-    check(zq_rail && !zq_open && !zq_short && pd_code == 25 && pu_code == 63,
-          $sformatf("PU rail: rail %b pd %0d pu %0d", zq_rail, pd_code, pu_code));
+    check(zq_rail && !zq_open && !zq_short && pd_code == 25 && pu_code == 63 && n_decisions == 67,
+          $sformatf("PU rail: rail %b pd %0d pu %0d, %0d decisions (want 67)", zq_rail, pd_code, pu_code, n_decisions));
 
     // 11. A slow decision, 2.5 ns after the step edge (twice the slowest corner's 1.11 ns; CLK_CN
     //     1 ns later, still inside the 4 ns high phase): the same known answer.
@@ -313,14 +413,16 @@ module zq_unit_tb;
     check(cal_us() > 1.90 && cal_us() < 1.91, $sformatf("no decision: time-out at %0.3f us, want 1.90", cal_us()));
     mode = NORMAL;
 
-    // 13. Asynchronous reset in the middle of a calibration: everything back to reset values, known.
+    // 13. Asynchronous reset in the middle of a calibration: everything back to reset values, known
+    //     (the live code to zq_cnt's 100000, the staged one held at its last value until zq_fsm's reset
+    //     sets 011111).
     fork
       calibrate();
       begin
         #200 rst_n = 1'b0;  // about 14 steps into the PD loop
         #3;
-        check(known({step_clk, busy, done, rep_pd, pd_code}) && !busy && !step_clk && rep_pd == 6'b011111,
-              "reset mid-calibration: idle, codes at 011111");
+        check(known({step_clk, busy, done, rep_pd, pd_code}) && !busy && !step_clk && rep_pd == 6'b100000 &&
+              pd_code == 6'b011111, "reset mid-calibration: idle, live code at 100000, staged at 011111");
         #10 rst_n = 1'b1;
       end
     join
