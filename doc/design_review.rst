@@ -285,9 +285,10 @@ Changes to the architecture made while building it, each with the cases worked t
        period of the 7-bit LFSR, so from any LFSR state), under the 1.9 us time-out and the 2 us row; a
        SAR decision that the bounce tips is walked back by the ramp; rails, open and short still end on
        four outward decisions and the checks (12 decisions for an open or shorted pin). The transistor
-       ``zq`` run at tt costs about twice the CPU of revision 2's (about 80 CPU-min against the plan's 26):
-       CI's wall time grows with it.
+       ``zq`` run at tt costs 3814 CPU-s in CI (2558 with revision 2's sequence, hand run; the plan: 26
+       CPU-min), and CI's wall time grows with it.
      - ``make test`` (309 checks: every SAR decision settles its bit, SAR ends at every threshold, the
        worst case 127 decisions in 1.452 us); bench ``logic`` at tt (its step check knows the SAR's
        moves); bench ``zqmodel`` at five corners: dither 0 to 1 LSB, calibration 1.39 to 1.46 us,
-       impedances and mismatch met; bench ``zq`` on transistors at tt (CI).
+       impedances and mismatch met; bench ``zq`` on transistors at tt (CI of 6cd4691): PD 23, PU 27 in
+       1.307 us, the model beside it 23 and 26.

@@ -1,9 +1,10 @@
 # Lofzq
 
 Lofzq is the DQ/DQS slice of a memory-controller PHY in the style of LPDDR5 at 8 Gb/s per pin, for a
-controller on an ASAP7 SoC: a transistor-level write path, read path and ZQ calibration, the ZQ
-logic in SystemVerilog, and (to come) the rest of the controller and real-number SystemVerilog models
-that close its loops at 16 bits. It is a pre-layout design on ASAP7's predictive 0.7 V FinFET models: VDD 0.7 V and VDDQ 0.5 V,
+controller on an ASAP7 SoC: a transistor-level write path, read path and ZQ calibration, the
+controller's logic in SystemVerilog (ZQ sequencer and counters, serializer, deserializer with its FIFO,
+PRBS generator and checker, training sequencer, register block), and real-number SystemVerilog models
+that close its loops at 16 bits (the ZQ loop today; the write eye and training to come). It is a pre-layout design on ASAP7's predictive 0.7 V FinFET models: VDD 0.7 V and VDDQ 0.5 V,
 each 5% either way, over 0 to 110 °C.
 
 Its technique is ZQ calibration with a VCO-based time-domain comparator: two 3-stage current-starved
@@ -26,37 +27,53 @@ taken as ideal.
  ◄───────┤demux x2├◄────────┤slicer x2◄───────┤ dly_line ◄──┤ dqs_rx   │◄─┘ DQ          DQS_t/c on the same channel kind
          └────────┘  (vref1)└────────┘       └──────────┘  │ + gate   │◄── DQS
                                                             └──────────┘
+ ser16to8, deser + FIFO, prbs7, train, regs (rtl/): 16 b at 500 MHz  ◄──►  8 b at 1 GHz to retime8 / from the demuxes
  zq_fsm, zq_cnt (rtl/) ◄── tdcmp: chop switches, 2 x tdc_vco, tdc_pd, tdc_clkgen ◄── zq_mux ◄── ZQ pad (RZQ to VDDQ) / zq_replica (drv_leg)
+ model/ (real numbers): zq_afe = zq_leg, zq_pkg (15 aggressors), zq_pad, zq_cmp: the ZQ analog side for the logic in Icarus
  vref: VDDQ/4, VDDQ/2, 3 VDDQ/4                      package: VDDQ/VSSQ 0.25 nH + 20 mohm, 8 nF + 0.25 ohm on die, loaded by 16 drivers
  codereg (one per byte): codes staged, loaded while every oe and odt of the byte is off ──code bus──► the 18 predrv
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistor blocks with estimated wire loads, no layout; no
-figure is from a model yet) and names the run that made it. **CI** is `.ci/run` on a clean clone of
-commit c6dd86f with an empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners;
-SIGNOFF OPEN, the planted delay-cell fault caught). `signoff/pending` lists every row not yet met, with
-its reason.
+Figures are from the schematic (transistor blocks with estimated wire loads, no layout) unless the row
+says **model** (the real-number SystemVerilog model in Icarus, its parameters measured by the same run at
+the same corner). Each names the run that made it. **CI** is `.ci/run` on a clean clone of commit
+6cd4691 with an empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners; SIGNOFF OPEN with 21 of 31 specification items passed,
+all three planted faults caught). `signoff/pending` lists every row not yet met, with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
 |---|---|---|---|---|---|---|
 | DQS delay step (at most 8 ps) | 4.13 | 6.77 | 6.33 | 2.65 | 6.65 | CI, bench `delay` |
 | DQS delay range (at least 125 ps) | 224.9 | 361.1 | 338.5 | 142.2 | 324.6 | CI, bench `delay` |
 | delay line DCD, worst code (plan: at most 3 ps) | 1.22 | 1.46 | 1.20 | 0.83 | 1.98 | CI, bench `delay` |
-| comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.64 | 2.67 | 2.96 | 3.61 | CI, bench `offset` |
+| comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.63 | 2.67 | 2.96 | 3.61 | CI, bench `offset` |
 | comparator decision at 1 mV (plan: at most 10 ns) | 0.61 | 0.73 | 1.11 | 0.41 | 0.76 | CI, bench `zqmodel` |
-| leg span G(63)/G(0), PU / PD (plan: at least 3.0 / 2.5) | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | 3.25 / 3.25 | CI, bench `zqmodel` |
-| leg code at 240 ohm, PU / PD (0 to 63) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI, bench `zqmodel` |
+| leg code at 240 ohm, PU / PD (0 to 63; span 3.25 on both sides) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI, bench `zqmodel` |
+| pull-up impedance at VDDQ/2, transistor driver at the codes that the logic found on the model (36 to 44 ohm) | 38.94 | 39.18 | 39.53 | 38.47 | 39.18 | CI, bench `zqmodel` |
+| pull-down impedance, the same (36 to 44 ohm) | 39.14 | 39.52 | 39.56 | 38.44 | 39.52 | CI, bench `zqmodel` |
+| pull-up to pull-down mismatch (at most 8 %) | 0.50 | 0.87 | 0.08 | 0.12 | 0.87 | CI, bench `zqmodel` |
+| **model**: ZQ calibration time, worst of 32 with 15 aggressors (at most 2 us) | 1.413 | 1.461 | 1.449 | 1.391 | 1.461 | CI, bench `zqmodel` |
+| **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI, bench `zqmodel` |
+| ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI, bench `zq` (tt only) |
+| **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB); model codes | 1; 23 / 26 | | | | | CI, bench `zq` |
+| read-DQS path delay against VDD, worst of codes 0 and 63 (R3-5), ps/mV | 0.64 | 1.02 | 1.11 | 0.38 | 1.09 | CI, bench `blocks` (tb/blocks/dqs_vdd.sp) |
+| two lanes from opposite divider states: UIs alike of 16 | 16 | 16 | 16 | 16 | 16 | CI, bench `blocks` (tb/blocks/lanes2.sp) |
 | serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI, bench `blocks` |
-| ZQ calibration on the transistor loop, 15 aggressors (at most 2 us) | 0.513 us (PD 23, PU 27) | | | | | CI, bench `zq` (row `zq_transistor_loop_time`, at tt only) |
-| RZQ open: zq_open raised after enable | 0.489 us | | | | | the zq bench at tt with `ZQ_RZQ=open` (`make zq RZQ=open`) on the tree of commit dfa2618 |
+
+The logic (bench `logic`, Icarus, at tt; the model's parameters from the decks at tt in the same run):
+0 failures in 525 checks over 11 cases (RZQ 240 ohm,
+open, shorted, two rails, bounce at 8 random phases, 6 mV offset of each sign, reset in a calibration on
+the model; every threshold n + 0.5 and n + 0.25, zq_en while busy, time-out and the reset test on an ideal
+comparator), 0 unknown outputs after reset; CI. The logic's unit benches in
+`make test` (same CI run): zq_fsm and zq_cnt 309 checks, prbs7 129, ser16to8 19, deser 40, regs 269, train
+946, none failed, and each block synthesises in Yosys with no latch. Training on the model is not built
+yet (`signoff/pending`).
 
 The lane (bench `lane`: PRBS7 written through the transistor write path, channel and package with the
 two neighbours and 13 more aggressors switching, captured by the DRAM on its DQS, read back through ODT,
 `dqs_rx`, the delay line, slicers and demuxes after a turnaround; 272 bits in three runs of one deck,
-2635 FinFETs), CI (the same figures came from `signoff sim signoff/lofzq.toml lane --corner C` at each
-corner on the tree of commit 26c5390), schematic:
+2635 FinFETs), CI, schematic:
 
 | lane figure (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
@@ -66,33 +83,45 @@ corner on the tree of commit 26c5390), schematic:
 | write eye width (at least 0.40 UI) | 0.61 | 0.61 | 0.63 | 0.60 | 0.59 |
 | write energy (at most 1.0 pJ/bit; the row is at tt) | 0.317 | 0.289 | 0.283 | 0.345 | 0.294 |
 | driver codes PU / PD (drv_leg's sweep at the corner) | 25 / 22 | 45 / 40 | 43 / 32 | 10 / 11 | 45 / 40 |
-| lane CPU-s in CI: code update / eye / read runs | 624 / 1379 / 1134 | 543 / 1182 / 1067 | 591 / 1347 / 1119 | 680 / 1466 / 1164 | 535 / 1149 / 1042 |
 
 The reads at ss_hot and ss_wire2 have errors scattered through the burst: the read strobe is not centred
-there (`signoff/pending`, row `prbs_corners`). The write eye at tt, from the eye run above:
-`doc/img/write_eye_tt.png` (128 bits, 15 aggressors; the plot names its height and width). Until the
-real-number model and the logic exist, the lane's driver codes are those nearest to 240 ohm a leg in
-`drv_leg`'s one-leg sweep, run at the lane's corner in the same run, and its delay codes come from the
-delay paths' table measured in the same run. The energy counts the victim's write path and a quarter of
-the write-DQS path per bit; the byte's code register (`codereg`) is static during a burst and not counted.
+there (`signoff/pending`, row `prbs_corners`); read training (`rtl/train.sv`, built with its unit bench)
+does not drive the lane yet. The write eye at tt: `doc/img/write_eye_tt.png` (128 bits, 15 aggressors;
+the plot names its height and width). The lane's driver codes are still those nearest to 240 ohm a leg
+in `drv_leg`'s one-leg sweep, run at the lane's corner in the same run, and its delay codes come from the
+delay paths' table measured in the same run; codes found by the logic on the model are not yet handed to
+it. The energy counts the victim's write path and a quarter of the write-DQS path per bit; the byte's
+code register (`codereg`) is static during a burst and not counted. The ZQ codes against comparator
+steps, transistor loop and model on the same axes at tt, RZQ 240 ohm and open:
+`doc/img/zq_codes.png` (from `signoff sim signoff/lofzq.toml zq --corner tt` with and without
+`ZQ_RZQ=open` on the tree of commit 40c7781, before the SAR start of design change C-2).
 
-CPU seconds of each bench at each corner in the CI run (one ngspice thread a deck; the machine was
+Crossed corners (slow devices cold with fast passives, fast devices hot at low supply, and slow or fast
+devices with the other passives), outside CI: every block's deck of `blocks`, `delay`, `zqmodel` and
+`offset` ran at each and no limit failed; the plan budgets they move are listed in
+`doc/crossed_corners.md`.
+
+CPU seconds of each bench at each corner in the CI run (one ngspice or vvp thread a run; the machine was
 loaded with every bench at once, which raises CPU seconds by a third to a half against a run alone):
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
-| `lane` (its checks, driver codes and delay table included) | 3266 | 2937 | 3184 | 3437 | 2868 |
-| `zq` (tt only) | 1523 | | | | |
-| `blocks` | 277 | 265 | 285 | 1017 | 296 |
-| `delay` | 99 | 76 | 89 | 89 | 78 |
-| `zqmodel` | 34 | 34 | 33 | 34 | 32 |
-| `offset` | 90 | 114 | 143 | 100 | 139 |
+| `zq` (tt only; transistor loop and model) | 3814 + 47 | | | | |
+| `lane` (its checks, driver codes and delay table included) | 3199 | 2864 | 3106 | 3353 | 2777 |
+| `blocks` | 395 | 390 | 403 | 335 | 332 |
+| `delay` | 64 | 62 | 64 | 74 | 62 |
+| `zqmodel` | 168 | 173 | 170 | 157 | 163 |
+| `offset` | 119 | 142 | 157 | 99 | 118 |
+| `logic` (tt only) | 72 | | | | |
 
-The lane costs about 50 CPU-min a corner against the plan's 12 (`doc/failures.md`); it sets CI's wall
-time. Of `blocks` at ff_cold, 799 CPU-s were the driver's impedance deck, mended after this run (0.9
-CPU-s at ff_cold with the same impedances, `BLOCKS=drv signoff sim signoff/lofzq.toml blocks`). The transistor `zq` loop takes about 3 CPU-s a simulated ns. The ZQ codes against comparator
-steps, from the zq bench at tt with RZQ 240 ohm and open on the tree of commit dfa2618:
-`doc/img/zq_codes.png`.
+In all about 380 CPU-min of benches (faults apart: 271 s of wall time), against the plan's 200: the lane
+(255 CPU-min over five corners, against 12 a corner planned; `doc/failures.md`) and the transistor `zq`
+run (64 CPU-min with the SAR sequence of design change C-2, against 26 planned; 43 with revision 2's)
+set it. The transistor `zq` loop costs about 3 CPU-s a simulated ns (about 3.6 ps a time point, a third
+of the points rejected; a 100 pA current tolerance did not shorten it: 589 against 615 CPU-s over its
+first 250 ns, hand runs). `.ci/run`'s wall time on 8 cores: 6397 s (the aim is 30 minutes): signoff
+started the `zq` job about 35 minutes into the run, after the corner benches' first jobs, and it ran
+65 minutes after the lane had ended.
 
 ## Tools the project needs
 
@@ -100,27 +129,29 @@ steps, from the zq bench at tt with RZQ 240 ohm and open on the tree of commit d
   five locked corners and holds each figure to the specification. Its last line is the verdict, and
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
   `signoff/pending` (printed by CI), which is where this design is today.
-- ngspice 45 with OSDI (the kit's BSIM-CMG), Icarus Verilog 13, GNU make, Python 3.11 with the packages
+- ngspice 45 with OSDI (the kit's BSIM-CMG), Icarus Verilog 13, Yosys with `read_slang` (the logic's
+  synthesis check in `make test`), GNU make, Python 3.11 with the packages
   of `requirements.txt` (numpy, pytest, matplotlib), and the ASAP7 kit under `$PDK_ROOT`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make test` | the project's own tests: the measurement code (`pytest tests`) and the ZQ logic's unit bench in Icarus. This is the test command that `.ci/run` calls. |
+| `make test` | the project's own tests: the measurement code (`pytest tests`), the logic's unit benches in Icarus (zq_fsm and zq_cnt, prbs7, ser16to8, deser, regs, train) and a Yosys synthesis of each block with no latch. This is the test command that `.ci/run` calls. |
 | `make lane CORNER=ss TEMP=110` | PRBS7 through the transistor write path, channel and read path at that corner (tt; ss with 110 or 0; ff with 0; or a corner's name, e.g. `CORNER=ss_wire2`); prints bits, errors, eye, energy and CPU seconds |
 | `make zq RZQ=240` | ZQ calibration closed on the transistor comparator and replicas at tt; prints both codes |
 | `make zq RZQ=open` | the same with the ZQ pin open: the open flag and when it was raised |
 | `make blocks CORNER=tt` | the leaf blocks' decks at one corner, but the delay line's and the ZQ model's |
 | `make delay CORNER=tt` | the delay line's deck alone: DQS delay step and range, swing and DCD at every code |
-| `make zqmodel CORNER=tt` | what the ZQ model needs measured at the corner: the driver leg's conductance per code, the comparator (the model itself is not built yet) |
+| `make zqmodel CORNER=tt` | ZQ on the real-number model at that corner: the legs, the comparator and its input paths measured in transistors, 32 calibrations of the real logic on the model with 15 aggressors at random phase and 6 mV of offset of each sign, then the transistor driver at the codes found; prints impedances, mismatch, calibration time, dither |
+| `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run) and a bench-only ideal comparator, and the reset test; prints failures, checks, cases, reset_unknowns |
 | `make offset CORNER=tt` | the comparator's input offset over 16 fixed mismatch seeds |
 | `make plots` | the PNGs of `doc/img/` from fresh runs at tt (lane, `zq` with RZQ 240 ohm and open) |
 | `make signoff` | the whole sign-off run, as CI does |
 | `make ssn AGGR=15`, `make wireload X=2`, `make datasheet` | not built yet (they say so and fail) |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone of commit c6dd86f: 3534 s, set by the lane's runs
-(the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
+`.ci/run`'s wall time on 8 cores, on a clean clone of commit 6cd4691: 6397 s, set by the transistor
+`zq` run (the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
 `build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.
 
@@ -130,9 +161,10 @@ steps, from the zq bench at tt with RZQ 240 ohm and open on the tree of commit d
 |---|---|
 | `spice/` | the IP, one block a file, each size with its reason beside it |
 | `bench/` | bench-only models: coupled channel, package, DRAM, sources, each with a check deck |
-| `tb/` | bench commands (`blocks.py` for `blocks`, `delay` and `zqmodel`; `lane.py`, `zq.py`, `offset.py`), their decks, the plot scripts, and `tb/blocks/` (one deck a leaf block) |
+| `tb/` | bench commands (`blocks.py` for `blocks` and `delay`; `zqmodel.py`, `logic.py`, `lane.py`, `zq.py`, `offset.py`), their decks and Icarus tops, the plot scripts, `tb/blocks/` (one deck a leaf block) and `tb/logic/` (the logic bench's cases) |
 | `lofzq/` | the project's Python: deck runner, waveform reader, measurements (bit compare, eye, delay, impedance, energy, ...) |
-| `rtl/`, `tb/rtl/` | the ZQ logic and its unit bench |
+| `rtl/`, `tb/rtl/` | the controller's logic (ZQ sequencer and counters, serializer, deserializer and FIFO, PRBS7, training sequencer, register block: `doc/regs.md`) and a unit bench for each |
+| `model/` | the real-number models (today the ZQ analog side: legs, package under 15 aggressors, pad network, comparator), whose parameters each bench measures at its corner |
 | `signoff/` | the configuration, the locked limits (an equal copy) and the pending list |
 | `doc/` | design conventions, the design review, design failures, plots |
 | `tests/` | pytest tests, `cases/` (inputs the project wrote), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
