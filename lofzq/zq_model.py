@@ -2,8 +2,8 @@
 calibrations run on it, and the figures of repeated calibrations.
 
 Parameter file: one 'name index value' a line (index 0 for a scalar), '#' lines are comments; each
-block of model/ reads its own names at time 0 and stops the simulation if one is missing. The
-measured values come from the decks that the bench ran at its corner, in their run folders:
+block of model/ reads its own names at time 0 through model/zq_param.sv, which stops the simulation if
+one is missing. The measured values come from the decks that the bench ran at its corner, in their run folders:
 
     leg_g_pu, leg_g_pd      0..63   S       drv_leg_g.txt (tb/blocks/drv_leg.sp): G per code at VDDQ/2
     leg_iv_pu, leg_iv_pd    0..n    A       drv_leg_iv_pu.txt, drv_leg_iv_pd.txt: the pad current at code 24
@@ -41,6 +41,8 @@ from lofzq.waves import WaveError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ("zq_cnt.sv", "zq_fsm.sv", "zq_top.sv")]
 TOP = ROOT / "tb" / "zqmodel_top.sv"
+# model/'s packages, compiled ahead of the blocks that import them: the parameter file's reader
+PACKAGES = [ROOT / "model" / "zq_param.sv"]
 PARAM_NAME = "zq_model.txt"
 VVP_NAME = "zqmodel.vvp"
 
@@ -206,14 +208,14 @@ def read_parameters(path):
 # ---- compiling and running ----
 
 def model_sources():
-    """The logic, every block of model/ and the bench's top, in compile order."""
-    blocks = sorted((ROOT / "model").glob("*.sv"))
+    """The logic, every block of model/ (its packages first) and the bench's top, in compile order."""
+    blocks = [path for path in sorted((ROOT / "model").glob("*.sv")) if path not in PACKAGES]
     if not blocks:
         raise ModelError(f"{ROOT / 'model'}: no model blocks")
-    for path in RTL + [TOP]:
+    for path in RTL + PACKAGES + [TOP]:
         if not path.is_file():
             raise ModelError(f"{path}: missing")
-    return RTL + blocks + [TOP]
+    return RTL + PACKAGES + blocks + [TOP]
 
 
 def compile_model(folder):

@@ -21,24 +21,13 @@ module zq_aggr #(
   bit  b[0:126];
 
   initial begin : read_params
-    string path, line, name;
-    int fd, n, idx, got, state, k;
-    real value, edge_ps;
-    path = PARAM_FILE;
-    if ($value$plusargs("zq_model=%s", path)) ;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "zq_aggr: cannot open the parameter file %s", path);
-    got = 0;
-    while ($fgets(line, fd)) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      n = $sscanf(line, "%s %d %f", name, idx, value);
-      if (n != 3) $fatal(1, "zq_aggr: %s: garbled line: %s", path, line);
-      if (name == "aggr_ui_ps") begin ui_ps = value; got |= 1; end
-      else if (name == "aggr_edge_ps") begin edge_ps = value; got |= 2; end
-      else if (name == "aggr_prbs_state") begin state = $rtoi(value); got |= 4; end
-    end
-    $fclose(fd);
-    if (got != 7) $fatal(1, "zq_aggr: %s: aggr_ui_ps, aggr_edge_ps or aggr_prbs_state missing", path);
+    string path;
+    int state, k;
+    real edge_ps;
+    path = zq_param::path_of(PARAM_FILE);
+    ui_ps = zq_param::get("zq_aggr", path, "aggr_ui_ps");
+    edge_ps = zq_param::get("zq_aggr", path, "aggr_edge_ps");
+    state = $rtoi(zq_param::get("zq_aggr", path, "aggr_prbs_state"));
     if (ui_ps <= 0.0 || edge_ps <= 0.0 || state < 1 || state > 127)
       $fatal(1, "zq_aggr: %s: UI %g ps, edge %g ps, state %0d", path, ui_ps, edge_ps, state);
     for (k = 0; k < 127; k++) begin

@@ -43,27 +43,15 @@ module zq_cmp #(
   real va_s, vb_s;  // filter states
 
   initial begin : read_params
-    string path, line, name;
-    int fd, n, idx, got;
-    real value, vb0;
-    path = PARAM_FILE;
-    if ($value$plusargs("zq_model=%s", path)) ;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "zq_cmp: cannot open the parameter file %s", path);
-    got = 0;
-    while ($fgets(line, fd)) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      n = $sscanf(line, "%s %d %f", name, idx, value);
-      if (n != 3) $fatal(1, "zq_cmp: %s: garbled line: %s", path, line);
-      if (name == "cmp_r_p_ohm") begin r_p = value; got |= 1; end
-      else if (name == "cmp_r_n_ohm") begin r_n = value; got |= 2; end
-      else if (name == "cmp_c_f") begin c_f = value; got |= 4; end
-      else if (name == "cmp_t_dec_ns") begin t_dec_ns = value; got |= 8; end
-      else if (name == "cmp_t_outp_ps") begin t_outp_ps = value; got |= 16; end
-      else if (name == "vddq") begin vb0 = value; got |= 32; end
-    end
-    $fclose(fd);
-    if (got != 63) $fatal(1, "zq_cmp: %s: a comparator value is missing (found mask %0d of 63)", path, got);
+    string path;
+    real vb0;
+    path = zq_param::path_of(PARAM_FILE);
+    r_p = zq_param::get("zq_cmp", path, "cmp_r_p_ohm");
+    r_n = zq_param::get("zq_cmp", path, "cmp_r_n_ohm");
+    c_f = zq_param::get("zq_cmp", path, "cmp_c_f");
+    t_dec_ns = zq_param::get("zq_cmp", path, "cmp_t_dec_ns");
+    t_outp_ps = zq_param::get("zq_cmp", path, "cmp_t_outp_ps");
+    vb0 = zq_param::get("zq_cmp", path, "vddq");
     if (r_p <= 0.0 || r_n <= 0.0 || c_f <= 0.0 || t_dec_ns <= 0.0 || t_outp_ps < 0.0 || t_outp_ps >= 1e3 * t_dec_ns)
       $fatal(1, "zq_cmp: %s: a comparator value is out of range", path);
     alpha_p = 1.0 - $exp(-DT_PS * 1e-12 / (r_p * c_f));

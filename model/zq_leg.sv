@@ -40,43 +40,24 @@ module zq_leg #(
   real scale[0:63];   // G(c) / G24n
 
   initial begin : read_params
-    string path, line, name, gkey, ikey;
-    int fd, n, idx, got_g, got_iv, got_vddq, got_dv, k;
-    real value, raw[0:NMAX-1], x, g24n;
+    string path, gkey, ikey;
+    int n, idx, k;
+    real raw[0:NMAX-1], x, g24n;
     if (SIDE != "pu" && SIDE != "pd") $fatal(1, "zq_leg: SIDE=%s: give pu or pd", SIDE);
     gkey = {"leg_g_", SIDE};
     ikey = {"leg_iv_", SIDE};
-    path = PARAM_FILE;
-    if ($value$plusargs("zq_model=%s", path)) ;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "zq_leg: cannot open the parameter file %s", path);
-    got_g = 0; got_iv = 0; got_vddq = 0; got_dv = 0; npts = 0;
-    while ($fgets(line, fd)) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      n = $sscanf(line, "%s %d %f", name, idx, value);
-      if (n != 3) $fatal(1, "zq_leg: %s: garbled line: %s", path, line);
-      if (name == gkey) begin
-        if (idx < 0 || idx > 63) $fatal(1, "zq_leg: %s: %s index %0d", path, gkey, idx);
-        g[idx] = value;
-        got_g++;
-      end else if (name == ikey) begin
-        if (idx < 0 || idx >= NMAX) $fatal(1, "zq_leg: %s: %s index %0d", path, ikey, idx);
-        raw[idx] = value;
-        got_iv++;
-        if (idx + 1 > npts) npts = idx + 1;
-      end else if (name == "vddq") begin
-        vddq = value;
-        got_vddq++;
-      end else if (name == "leg_iv_dv") begin
-        dv = value;
-        got_dv++;
-      end
-    end
-    $fclose(fd);
-    if (got_g != 64) $fatal(1, "zq_leg: %s: %0d values of %s, not 64", path, got_g, gkey);
-    if (got_vddq != 1 || got_dv != 1) $fatal(1, "zq_leg: %s: vddq or leg_iv_dv missing", path);
-    if (got_iv != npts || npts < 3 || dv <= 0.0 || (npts - 1) * dv < vddq - 0.5 * dv)
-      $fatal(1, "zq_leg: %s: %s has %0d points of %g V, short of 0..%g V", path, ikey, got_iv, dv, vddq);
+    path = zq_param::path_of(PARAM_FILE);
+    n = zq_param::count("zq_leg", path, gkey);
+    if (n != 64) $fatal(1, "zq_leg: %s: %0d values of %s, not 64", path, n, gkey);
+    for (k = 0; k < 64; k++) g[k] = zq_param::get("zq_leg", path, gkey, k);
+    vddq = zq_param::get("zq_leg", path, "vddq");
+    dv = zq_param::get("zq_leg", path, "leg_iv_dv");
+    // the table's indices run 0..npts-1 (a missing one stops the simulation)
+    npts = zq_param::count("zq_leg", path, ikey);
+    if (npts > NMAX) $fatal(1, "zq_leg: %s: %s has %0d points, more than %0d", path, ikey, npts, NMAX);
+    for (k = 0; k < npts; k++) raw[k] = zq_param::get("zq_leg", path, ikey, k);
+    if (npts < 3 || dv <= 0.0 || (npts - 1) * dv < vddq - 0.5 * dv)
+      $fatal(1, "zq_leg: %s: %s has %0d points of %g V, short of 0..%g V", path, ikey, npts, dv, vddq);
     // the table in the side's direction: x = the voltage across the side
     for (k = 0; k < npts; k++) begin
       if (SIDE == "pd") iv[k] = -raw[k];

@@ -56,26 +56,13 @@ module zq_pad #(
   real u, m, w1, w2, w3;
 
   initial begin : read_params
-    string path, line, name;
-    int fd, n, idx, got;
-    real value;
-    path = PARAM_FILE;
-    if ($value$plusargs("zq_model=%s", path)) ;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "zq_pad: cannot open the parameter file %s", path);
-    got = 0;
-    while ($fgets(line, fd)) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      n = $sscanf(line, "%s %d %f", name, idx, value);
-      if (n != 3) $fatal(1, "zq_pad: %s: garbled line: %s", path, line);
-      if (name == "vddq") begin vb = value; got |= 1; end
-      else if (name == "rzq") begin rzq = value; got |= 2; end
-      else if (name == "pad_c_f") begin cz = value; got |= 4; end
-      else if (name == "vref_r_ohm") begin rv = value; got |= 8; end
-      else if (name == "vref_c_f") begin cv = value; got |= 16; end
-    end
-    $fclose(fd);
-    if (got != 31) $fatal(1, "zq_pad: %s: a pad or reference value is missing (found mask %0d of 31)", path, got);
+    string path;
+    path = zq_param::path_of(PARAM_FILE);
+    vb = zq_param::get("zq_pad", path, "vddq");
+    rzq = zq_param::get("zq_pad", path, "rzq");
+    cz = zq_param::get("zq_pad", path, "pad_c_f");
+    rv = zq_param::get("zq_pad", path, "vref_r_ohm");
+    cv = zq_param::get("zq_pad", path, "vref_c_f");
     if (vb <= 0.0 || rzq <= 0.0 || cz <= 0.0 || rv <= 0.0 || cv <= 0.0)
       $fatal(1, "zq_pad: %s: a pad or reference value is out of range", path);
     h = DT_PS * 1e-12;

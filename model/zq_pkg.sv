@@ -78,32 +78,19 @@ module zq_pkg #(
   int  periods;                            // periods stepped to reach the steady state
 
   initial begin : read_params
-    string path, line, name;
-    int fd, n, idx, got;
-    real value;
-    path = PARAM_FILE;
-    if ($value$plusargs("zq_model=%s", path)) ;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "zq_pkg: cannot open the parameter file %s", path);
-    got = 0;
-    while ($fgets(line, fd)) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      n = $sscanf(line, "%s %d %f", name, idx, value);
-      if (n != 3) $fatal(1, "zq_pkg: %s: garbled line: %s", path, line);
-      if (name == "vddq") begin vb = value; got |= 1; end
-      else if (name == "pkg_l_h") begin l_h = value; got |= 2; end
-      else if (name == "pkg_r_ohm") begin rl = value; got |= 4; end
-      else if (name == "pkg_cdie_f") begin cd = value; got |= 8; end
-      else if (name == "pkg_rdie_ohm") begin rd = value; got |= 16; end
-      else if (name == "aggr_n") begin n_drv = value; got |= 32; end
-      else if (name == "aggr_legs") begin n_legs = value; got |= 64; end
-      else if (name == "aggr_code_pu") begin code_pu = $rtoi(value); got |= 512; end
-      else if (name == "aggr_code_pd") begin code_pd = $rtoi(value); got |= 1024; end
-      else if (name == "aggr_rload_ohm") begin r_load = value; got |= 128; end
-      else if (name == "aggr_cpad_f") begin c_pad = value; got |= 256; end
-    end
-    $fclose(fd);
-    if (got != 2047) $fatal(1, "zq_pkg: %s: a package or aggressor value is missing (found mask %0d of 2047)", path, got);
+    string path;
+    path = zq_param::path_of(PARAM_FILE);
+    vb = zq_param::get("zq_pkg", path, "vddq");
+    l_h = zq_param::get("zq_pkg", path, "pkg_l_h");
+    rl = zq_param::get("zq_pkg", path, "pkg_r_ohm");
+    cd = zq_param::get("zq_pkg", path, "pkg_cdie_f");
+    rd = zq_param::get("zq_pkg", path, "pkg_rdie_ohm");
+    n_drv = zq_param::get("zq_pkg", path, "aggr_n");
+    n_legs = zq_param::get("zq_pkg", path, "aggr_legs");
+    code_pu = $rtoi(zq_param::get("zq_pkg", path, "aggr_code_pu"));
+    code_pd = $rtoi(zq_param::get("zq_pkg", path, "aggr_code_pd"));
+    r_load = zq_param::get("zq_pkg", path, "aggr_rload_ohm");
+    c_pad = zq_param::get("zq_pkg", path, "aggr_cpad_f");
     if (vb <= 0.0 || l_h <= 0.0 || rl <= 0.0 || cd <= 0.0 || rd < 0.0 || n_drv < 0.0 || n_legs < 0.0 ||
         r_load <= 0.0 || c_pad < 0.0)
       $fatal(1, "zq_pkg: %s: a package or aggressor value is out of range", path);

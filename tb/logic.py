@@ -116,6 +116,10 @@ def compile_image(folder, name):
     """iverilog one image into folder/NAME.vvp; returns its CPU seconds."""
     top, files, libraries, _ = IMAGES[name]
     sources = [TB / file for file in files]
+    if "model" in libraries:
+        # -y finds modules by name, not packages: model/'s packages go first on the command line
+        from lofzq.zq_model import PACKAGES
+        sources = PACKAGES + sources
     for path in sources:
         if not path.is_file():
             raise RunError(f"{path}: missing")
