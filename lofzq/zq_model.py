@@ -372,12 +372,20 @@ def measure(folder, header, prefix, note=""):
     for key, deck in DECKS.items():
         values[key], folders[key], cpu_s = run_deck(deck, prefix + key)
         cpu += cpu_s
-    corner = corner_params(header)
-    legs = leg_tables(folders["drv_leg"], corner["vddq"])
-    rows = parameters(corner, legs, comparator_figures(values["tdcmp"], values["path"]))
-    path = write_parameters(Path(folder) / PARAM_NAME, rows,
+    path = model_parameters(folder, header, folders["drv_leg"], values["tdcmp"], values["path"],
                             note or f"corner files {header}; decks in {folders['drv_leg'].parent}/{prefix}*")
     return path, cpu, values
+
+
+def model_parameters(folder, header, drv_leg_folder, tdcmp, path, note):
+    """Write the model's parameter file into folder from what the decks of DECKS gave at the corner:
+    drv_leg_folder (tb/blocks/drv_leg.sp's run folder, its tables), tdcmp and path (the figures that
+    tb/blocks/tdcmp.sp and tb/zqmodel_path.sp printed). Returns its path; ModelError as parameters()
+    and comparator_figures() raise it."""
+    corner = corner_params(header)
+    legs = leg_tables(drv_leg_folder, corner["vddq"])
+    rows = parameters(corner, legs, comparator_figures(tdcmp, path))
+    return write_parameters(Path(folder) / PARAM_NAME, rows, note)
 
 
 def aggr_phase_ui(edge_centre_ns, delay_ns, ui_ns, n_bits=127):

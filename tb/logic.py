@@ -47,7 +47,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq.logic_summary import SummaryError, combine, read_run  # noqa: E402
-from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
+from lofzq.run import RunError, corner_files, work_dir  # noqa: E402
 
 TB = ROOT / "tb" / "logic"
 # image: (top module, bench files, library folders, holds the reset test)
@@ -55,8 +55,6 @@ IMAGES = {
     "logic_ideal": ("logic_ideal", ["zq_harness.sv", "ideal_cmp.sv", "logic_ideal.sv"], ["rtl"], True),
     "logic_model": ("logic_model", ["zq_harness.sv", "logic_model.sv"], ["rtl", "model"], False),
 }
-DECKS = {"drv_leg": "tb/blocks/drv_leg.sp", "tdcmp": "tb/blocks/tdcmp.sp", "zqmodel_path": "tb/zqmodel_path.sp"}
-PARAM_NAME = "zq_model.txt"
 VVP_MINUTES = 10  # wall-clock limit of one vvp run; the runs' own limits are counts of word clocks
 
 
@@ -66,28 +64,12 @@ def model_parameters(folder, header):
         from lofzq import zq_model
     except ImportError as error:
         raise RunError(f"lofzq/zq_model.py does not import: {error}") from None
-    cpu = 0.0
-    values, folders = {}, {}
-    for name, deck in DECKS.items():
+    for deck in zq_model.DECKS.values():
         if not (ROOT / deck).is_file():
             raise RunError(f"{deck}: missing")
-        values[name], folders[name], cpu_s = run_deck(deck, name)
-        cpu += cpu_s
-    for key in ("tdcmp_ok_1mv", "tdcmp_chop_ok"):
-        if values["tdcmp"].get(key) != 1:
-            raise RunError(f"tb/blocks/tdcmp.sp: {key} = {values['tdcmp'].get(key)}: the transistor comparator "
-                           "decided wrongly at 1 or 2 mV, and the model would stand for one that does not work")
     try:
-        corner = zq_model.corner_params(header)
-        legs = zq_model.leg_tables(folders["drv_leg"], corner["vddq"])
-        cmp = {"t_dec_ns": values["tdcmp"].get("tdcmp_decide_ns_1mv"),
-               "t_outp_ps": values["tdcmp"].get("tdcmp_clkcn_after_outp_ps"),
-               "tau_p_ns": values["zqmodel_path"].get("path_tau_p_ns"),
-               "tau_n_ns": values["zqmodel_path"].get("path_tau_n_ns")}
-        if missing := [key for key, value in cmp.items() if value is None]:
-            raise RunError(f"the decks printed no figure for the comparator's {', '.join(missing)}")
-        path = zq_model.write_parameters(folder / PARAM_NAME, zq_model.parameters(corner, legs, cmp),
-                                         note=f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, for bench logic")
+        path, cpu, _ = zq_model.measure(folder, header, "",
+                                        note=f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, for bench logic")
     except (zq_model.ModelError, ValueError) as error:
         raise RunError(f"the model's parameters: {error}") from None
     return path, cpu

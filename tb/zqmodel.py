@@ -102,22 +102,10 @@ def main():
             raise RunError(f"tb/zqmodel_path.sp printed no {key}")
         print(f"{key} = {path[key]:.6g}")
     print(f"zqmodel_path_cpu_s = {cpu:.1f}")
-    cmp_figures = decks["tdcmp"][0]
-    for key in ("tdcmp_decide_ns_1mv", "tdcmp_clkcn_after_outp_ps", "tdcmp_ok_1mv", "tdcmp_chop_ok"):
-        if key not in cmp_figures:
-            raise RunError(f"tb/blocks/tdcmp.sp printed no {key}")
-    if cmp_figures["tdcmp_ok_1mv"] != 1 or cmp_figures["tdcmp_chop_ok"] != 1:
-        raise RunError("the transistor comparator decided wrongly at 1 or 2 mV: the model would stand for a "
-                       "comparator that does not work")
 
-    # 2. the model
-    corner = zq_model.corner_params(header)
-    legs = zq_model.leg_tables(decks["drv_leg"][1], corner["vddq"])
-    rows = zq_model.parameters(corner, legs, {
-        "t_dec_ns": cmp_figures["tdcmp_decide_ns_1mv"], "t_outp_ps": cmp_figures["tdcmp_clkcn_after_outp_ps"],
-        "tau_p_ns": path["path_tau_p_ns"], "tau_n_ns": path["path_tau_n_ns"]})
+    # 2. the model (its comparator entries refuse a transistor comparator that decided wrongly)
     folder = work_dir("zqmodel_model")
-    params = zq_model.write_parameters(folder / zq_model.PARAM_NAME, rows,
+    params = zq_model.model_parameters(folder, header, decks["drv_leg"][1], decks["tdcmp"][0], path,
                                        f"corner files {header}; decks in {decks['drv_leg'][1].parent}")
     vvp, cpu = zq_model.compile_model(folder)
     total += cpu
