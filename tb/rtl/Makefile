@@ -1,6 +1,7 @@
 # The logic's unit benches in Icarus, self-checking (each exits non-zero on any failed check): zq_fsm and
 # zq_cnt (zq_unit), and the data-path blocks prbs7, ser16to8, deser, regs, train (UNIT_unit, from
-# UNIT_tb.sv; train's bench also loads prbs7, the lane's checkers around it).
+# UNIT_tb.sv; train's bench also loads prbs7, the lane's checkers around it). Each bench `includes
+# check.svh, its check counter.
 # Each data-path block is also synthesised alone in yosys (read_slang; synth -top BLOCK): any error, any
 # warning or any latch in the netlist fails the run, as does a missing tool.
 IVERILOG ?= iverilog
@@ -15,7 +16,7 @@ LATCHES  := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:
 all: $(OUT)/zq_unit.vvp units synth
 	$(VVP) -n $(OUT)/zq_unit.vvp
 
-$(OUT)/zq_unit.vvp: zq_unit_tb.sv $(SOURCES)
+$(OUT)/zq_unit.vvp: zq_unit_tb.sv check.svh $(SOURCES)
 	mkdir -p $(OUT)
 	$(IVERILOG) -g2012 -o $@ zq_unit_tb.sv $(SOURCES)
 
@@ -25,13 +26,13 @@ units: $(UNITS:%=unit-%)
 $(UNITS:%=unit-%): unit-%: $(OUT)/%_unit.vvp
 	$(VVP) -n $<
 
-$(OUT)/%_unit.vvp: %_tb.sv ../../rtl/%.sv
+$(OUT)/%_unit.vvp: %_tb.sv ../../rtl/%.sv check.svh
 	mkdir -p $(OUT)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -o $@ $(filter %.sv,$^)
 
-$(OUT)/train_unit.vvp: train_tb.sv ../../rtl/train.sv ../../rtl/prbs7.sv
+$(OUT)/train_unit.vvp: train_tb.sv ../../rtl/train.sv ../../rtl/prbs7.sv check.svh
 	mkdir -p $(OUT)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -o $@ $(filter %.sv,$^)
 
 # synthesis of each data-path block alone; the log and the cell count are kept in $(OUT)
 synth: $(UNITS:%=synth-%)

@@ -38,14 +38,7 @@ module deser_tb;
 
   always #1.0 clk = ~clk;  // 500 MHz
 
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // read side monitor
   logic [15:0] got[$];

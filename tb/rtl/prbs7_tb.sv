@@ -31,14 +31,7 @@ module prbs7_tb;
 
   always #1.0 clk = ~clk;  // 500 MHz
 
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // ---- reference bits, bit-serial ----
   bit ref_bits[NBITS];

@@ -40,14 +40,7 @@ module regs_tb;
 
   always #1.0 clk = ~clk;  // 500 MHz
 
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // ---- monitor: DR-9 on every clock; a model of each byte's code register ----
   int         viol = 0, nload[2] = '{0, 0}, nclk = 0, bad_ready = 0, bad_err = 0;

@@ -26,14 +26,7 @@ module ser16to8_tb;
 
   always #0.5 ck1g = ~ck1g;  // 1 GHz
 
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // the bench's word-domain logic: launches words[0], words[1], ... on clk_w rising
   logic [15:0] words[NW + 4];

@@ -80,14 +80,7 @@ module train_tb;
         .chk_err_total(tot), .chk_words(nw));
   end
 
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // ---------------- the case placed by the bench ----------------
   int          e100;              // first toggling read-DQS edge, hundredths of a UI from the command

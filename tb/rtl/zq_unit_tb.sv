@@ -152,14 +152,7 @@ module zq_unit_tb;
   end
 
   // ---- checks ----
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // No X or Z in any bit (the XOR of all bits is X then; Icarus's $isunknown misreads a concatenation).
   function automatic bit known(input logic [63:0] bits);
