@@ -21,6 +21,10 @@
 //                              [10:8] write-DQS launch, [14:12] write-DQ launch (ser16to8
 //                              whole-UI shifts of the DQS and of the byte's DQ lanes)
 //   0x18  WDQS1        RW      byte 1: as WDQS0                                                0x00000000
+//   0x1C  GATE0        RW      byte 0: [7:0] read gate's opening, [15:8] its closing (the      0x00000000
+//                              first UI off), in UI from the read command (train's
+//                              gate_open and gate_close; the gate is on for UIs [open, close))
+//   0x20  GATE1        RW      byte 1: as GATE0                                                0x00000000
 //   0x40 + 4i, i = 0..15       DQi, RW: [5:0] read delay code of bit i (its delay line),       0x00000000
 //                              [11:8] whole-UI offset of bit i (deser's offset, 0..15)
 // DQ0..DQ7 are byte 0, DQ8..DQ15 byte 1.
@@ -83,14 +87,16 @@ module regs (
     output logic [15:0][3:0] dq_uioff,     // whole-UI offset per DQ bit (deser)
     output logic [1:0][5:0]  wdqs_trim,    // write-DQS delay code per byte
     output logic [1:0][2:0]  wdqs_launch,  // write-DQS whole-UI shift per byte (ser16to8)
-    output logic [1:0][2:0]  wdq_launch    // write-DQ whole-UI shift per byte (ser16to8)
+    output logic [1:0][2:0]  wdq_launch,   // write-DQ whole-UI shift per byte (ser16to8)
+    output logic [1:0][7:0]  gate_open,    // read gate's opening per byte, UI from the read command
+    output logic [1:0][7:0]  gate_close    // read gate's closing per byte (first UI off)
 );
 
   localparam logic [5:0] CODE_RST = 6'b011111;
 
   localparam logic [7:0] A_ZQ_CTRL = 8'h00, A_ZQ_STATUS = 8'h04, A_ZQ_CODES = 8'h08,
                          A_CODE_OVR = 8'h0C, A_CODE_STAGED = 8'h10, A_WDQS0 = 8'h14, A_WDQS1 = 8'h18,
-                         A_DQ0 = 8'h40;
+                         A_GATE0 = 8'h1C, A_GATE1 = 8'h20, A_DQ0 = 8'h40;
 
   // ---- registers ----
   logic       zq_enable;
@@ -141,6 +147,8 @@ module regs (
         end
         A_WDQS0:       rd = rd_wdqs0;
         A_WDQS1:       rd = rd_wdqs1;
+        A_GATE0:       rd = {16'd0, gate_close[0], gate_open[0]};
+        A_GATE1:       rd = {16'd0, gate_close[1], gate_open[1]};
         default:       mapped = 1'b0;
       endcase
     end
@@ -187,6 +195,8 @@ module regs (
         wdqs_trim[b]   <= '0;
         wdqs_launch[b] <= '0;
         wdq_launch[b]  <= '0;
+        gate_open[b]   <= '0;
+        gate_close[b]  <= '0;
       end
       for (int i = 0; i < 16; i++) begin
         dq_dly[i]   <= '0;
@@ -213,6 +223,14 @@ module regs (
             wdqs_trim[1]   <= pwdata[5:0];
             wdqs_launch[1] <= pwdata[10:8];
             wdq_launch[1]  <= pwdata[14:12];
+          end
+          A_GATE0: begin
+            gate_open[0]  <= pwdata[7:0];
+            gate_close[0] <= pwdata[15:8];
+          end
+          A_GATE1: begin
+            gate_open[1]  <= pwdata[7:0];
+            gate_close[1] <= pwdata[15:8];
           end
           default: ;
         endcase

@@ -1,5 +1,5 @@
 # The logic's unit benches in Icarus, self-checking (each exits non-zero on any failed check): zq_fsm and
-# zq_cnt (zq_unit), and the data-path blocks prbs7, ser16to8, deser, regs, train (UNIT_unit, from
+# zq_cnt (zq_unit), and the data-path blocks prbs7, ser16to8, deser, regs, train, gate_edges (UNIT_unit, from
 # UNIT_tb.sv; train's bench also loads prbs7, the lane's checkers around it). Each bench `includes
 # check.svh, its check counter.
 # Each data-path block is also synthesised alone in yosys (read_slang; synth -top BLOCK): any error, any
@@ -9,7 +9,7 @@ VVP      ?= vvp
 YOSYS    ?= yosys
 OUT      := ../../build/rtl
 SOURCES  := ../../rtl/zq_cnt.sv ../../rtl/zq_fsm.sv ../../rtl/zq_top.sv
-UNITS    := prbs7 ser16to8 deser regs train
+UNITS    := prbs7 ser16to8 deser regs train gate_edges
 LATCHES  := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
 
 .PHONY: all units synth $(UNITS:%=unit-%) $(UNITS:%=synth-%)

@@ -35,6 +35,8 @@ module regs_tb;
   logic [1:0][5:0]  wdqs_trim;
   logic [1:0][2:0]  wdqs_launch;
   logic [1:0][2:0]  wdq_launch;
+  logic [1:0][7:0]  gate_open;
+  logic [1:0][7:0]  gate_close;
 
   regs dut (.*);
 
@@ -98,7 +100,7 @@ module regs_tb;
 
   function automatic bit is_mapped(input int a);
     if (a % 4 != 0) return 0;
-    if (a <= 8'h18) return 1;
+    if (a <= 8'h20) return 1;
     return (a >= 8'h40 && a <= 8'h7C);
   endfunction
 
@@ -111,16 +113,20 @@ module regs_tb;
     if (a == 8'h00) return 32'h0000_0001;
     if (a == 8'h0C) return 32'h0003_3F3F;
     if (a == 8'h14 || a == 8'h18) return 32'h0000_773F;
+    if (a == 8'h1C || a == 8'h20) return 32'h0000_FFFF;
     return 32'h0000_0F3F;  // DQi
   endfunction
 
-  int rw_addr[20];
+  localparam int NRW = 22;
+  int rw_addr[NRW];
   initial begin
     rw_addr[0] = 8'h00;
     rw_addr[1] = 8'h0C;
     rw_addr[2] = 8'h14;
     rw_addr[3] = 8'h18;
-    for (int i = 0; i < 16; i++) rw_addr[4 + i] = 8'h40 + 4 * i;
+    rw_addr[4] = 8'h1C;
+    rw_addr[5] = 8'h20;
+    for (int i = 0; i < 16; i++) rw_addr[6 + i] = 8'h40 + 4 * i;
   end
 
   function automatic logic [31:0] pattern(input int a);
@@ -154,6 +160,8 @@ module regs_tb;
     rd(8'h10, 32'h0000_1F1F, "reset CODE_STAGED");
     rd(8'h14, 32'h0, "reset WDQS0");
     rd(8'h18, 32'h0, "reset WDQS1");
+    rd(8'h1C, 32'h0, "reset GATE0");
+    rd(8'h20, 32'h0, "reset GATE1");
     for (int i = 0; i < 16; i++) rd(8'h40 + 4 * i, 32'h0, $sformatf("reset DQ%0d", i));
     check(zq_en === 1'b0 && code_ld === 2'b00 && stg_pd === 6'h1F && stg_pu === 6'h1F,
           "reset outputs: zq_en low, no load while busy, staged codes 011111");
@@ -167,8 +175,8 @@ module regs_tb;
     rd(8'h04, 32'h0, "ZQ_STATUS: nothing pending after the reset codes loaded");
 
     // ---- every read-write register: its own pattern, then read all back ----
-    for (int k = 1; k < 20; k++) wr(8'(rw_addr[k]), pattern(rw_addr[k]));
-    for (int k = 1; k < 20; k++)
+    for (int k = 1; k < NRW; k++) wr(8'(rw_addr[k]), pattern(rw_addr[k]));
+    for (int k = 1; k < NRW; k++)
       rd(8'(rw_addr[k]), pattern(rw_addr[k]) & rw_mask(rw_addr[k]), $sformatf("pattern at %h", rw_addr[k]));
     nbad = 0;
     for (int i = 0; i < 16; i++) begin
@@ -178,13 +186,16 @@ module regs_tb;
     for (int b = 0; b < 2; b++) begin
       v = pattern(8'h14 + 4 * b);
       if (wdqs_trim[b] !== v[5:0] || wdqs_launch[b] !== v[10:8] || wdq_launch[b] !== v[14:12]) nbad++;
+      v = pattern(8'h1C + 4 * b);
+      if (gate_open[b] !== v[7:0] || gate_close[b] !== v[15:8]) nbad++;
     end
     check(nbad == 0, $sformatf("training outputs carry the written values (%0d wrong)", nbad));
-    for (int k = 1; k < 20; k++) wr(8'(rw_addr[k]), 32'hFFFF_FFFF);
-    for (int k = 1; k < 20; k++) rd(8'(rw_addr[k]), rw_mask(rw_addr[k]), $sformatf("all ones at %h", rw_addr[k]));
-    for (int k = 1; k < 20; k++) wr(8'(rw_addr[k]), 32'h0);
-    for (int k = 1; k < 20; k++) rd(8'(rw_addr[k]), 32'h0, $sformatf("zeros at %h", rw_addr[k]));
-    check(dq_dly === '0 && dq_uioff === '0 && wdqs_trim === '0 && wdqs_launch === '0 && wdq_launch === '0,
+    for (int k = 1; k < NRW; k++) wr(8'(rw_addr[k]), 32'hFFFF_FFFF);
+    for (int k = 1; k < NRW; k++) rd(8'(rw_addr[k]), rw_mask(rw_addr[k]), $sformatf("all ones at %h", rw_addr[k]));
+    for (int k = 1; k < NRW; k++) wr(8'(rw_addr[k]), 32'h0);
+    for (int k = 1; k < NRW; k++) rd(8'(rw_addr[k]), 32'h0, $sformatf("zeros at %h", rw_addr[k]));
+    check(dq_dly === '0 && dq_uioff === '0 && wdqs_trim === '0 && wdqs_launch === '0 && wdq_launch === '0 &&
+          gate_open === '0 && gate_close === '0,
           "training outputs back to zero");
 
     // ---- read-only registers follow their inputs ----
@@ -208,7 +219,7 @@ module regs_tb;
     end
 
     // ---- every address: PSLVERR exactly where unmapped; erroneous writes change nothing ----
-    for (int k = 0; k < 20; k++) wr(8'(rw_addr[k]), (k == 0) ? 32'h0 : pattern(rw_addr[k]));
+    for (int k = 0; k < NRW; k++) wr(8'(rw_addr[k]), (k == 0) ? 32'h0 : pattern(rw_addr[k]));
     nbad = 0;
     for (int a = 0; a < 256; a++) begin
       apb(1'b0, 8'(a), 32'h0, r, e);
@@ -220,12 +231,12 @@ module regs_tb;
       end
     end
     check(nbad == 0, $sformatf("256 addresses: %0d wrong PSLVERR or read data", nbad));
-    for (int k = 1; k < 20; k++)
+    for (int k = 1; k < NRW; k++)
       rd(8'(rw_addr[k]), pattern(rw_addr[k]) & rw_mask(rw_addr[k]), $sformatf("after erroneous writes, %h", rw_addr[k]));
     rd(8'h00, 32'h0, "after erroneous writes, ZQ_CTRL");
     rd(8'hFC, 32'h0, "unmapped 0xFC", 1'b1);
     rd(8'h41, 32'h0, "unaligned 0x41", 1'b1);
-    wr(8'h20, 32'h1, 1'b1);
+    wr(8'h24, 32'h1, 1'b1);
     check(bad_ready == 0 && bad_err == 0,
           $sformatf("PREADY always high (%0d), PSLVERR only in access phases (%0d)", bad_ready, bad_err));
 

@@ -15,6 +15,8 @@ same map with the rules in full; `tb/rtl/regs_tb.sv` tests it (`make test`).
 | 0x10 | CODE_STAGED | RO | [5:0] pull-down, [13:8] pull-up code given to the bytes' code registers | 0x00001F1F |
 | 0x14 | WDQS0 | RW | byte 0: [5:0] write-DQS trim (delay-line code), [10:8] write-DQS launch, [14:12] write-DQ launch (ser16to8 shifts, UI) | 0x00000000 |
 | 0x18 | WDQS1 | RW | byte 1: as WDQS0 | 0x00000000 |
+| 0x1C | GATE0 | RW | byte 0: [7:0] read gate's opening, [15:8] its closing (first UI off), in UI from the read command: the gate is on for UIs [open, close) (train's gate_open, gate_close) | 0x00000000 |
+| 0x20 | GATE1 | RW | byte 1: as GATE0 | 0x00000000 |
 | 0x40 + 4i | DQi (i = 0..15) | RW | [5:0] read delay code of bit i, [11:8] whole-UI offset of bit i (deser, 0..15) | 0x00000000 |
 
 DQ0..DQ7 belong to byte 0, DQ8..DQ15 to byte 1.
