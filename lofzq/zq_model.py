@@ -208,8 +208,9 @@ def read_parameters(path):
 # ---- compiling and running ----
 
 def model_sources():
-    """The logic, every block of model/ (its packages first) and the bench's top, in compile order."""
-    blocks = [path for path in sorted((ROOT / "model").glob("*.sv")) if path not in PACKAGES]
+    """The logic, every ZQ block of model/ (zq_*.sv, its packages first) and the bench's top, in compile order.
+    (model/ holds other models' blocks too, e.g. the read path's rd_*.sv, which need their own package.)"""
+    blocks = [path for path in sorted((ROOT / "model").glob("zq_*.sv")) if path not in PACKAGES]
     if not blocks:
         raise ModelError(f"{ROOT / 'model'}: no model blocks")
     for path in RTL + PACKAGES + [TOP]:

@@ -1,39 +1,48 @@
 """Bench `logic`: the ZQ logic (rtl/zq_top.sv: zq_fsm, zq_cnt) in Icarus, self-checking, closed around the
-real-number model of the ZQ analog side (model/zq_afe.sv) and around a bench-only ideal comparator; and the
-reset test.
+real-number model of the ZQ analog side (model/zq_afe.sv) and around a bench-only ideal comparator; the
+reset test; and the training logic (rtl/train.sv with deser, prbs7 and gate_edges) closed around the read
+path's real-number model (model/rd_*.sv).
 
 At signoff's corner (the rows are at tt only) this script
   1. runs the decks that the model's parameters come from, each in a folder of its own under $SIGNOFF_DIR
      (lofzq/run.py): tb/blocks/drv_leg.sp (the leg's conductance per code and its I-V), tb/blocks/tdcmp.sp
      (the comparator's decision time) and tb/zqmodel_path.sp (the comparator's input paths), and writes the
-     model's parameter file, $SIGNOFF_DIR/logic/zq_model.txt, with lofzq/zq_model.py;
-  2. compiles two images into $SIGNOFF_DIR/logic with iverilog -g2012, the modules that each top uses found
+     model's parameter file, $SIGNOFF_DIR/logic/zq_model.txt, with lofzq/zq_model.py; and the decks that the
+     read path's model comes from, tb/blocks/dly_line.sp (the delay per code), tb/blocks/dqs_vdd.sp (the
+     read-DQS path's delay at codes 0 and 63 and its VDD sensitivity) and tb/blocks/slicer.sp (offset,
+     hysteresis, clock-to-q), into $SIGNOFF_DIR/logic/rd_model.txt with lofzq/rd_model.py;
+  2. compiles three images into $SIGNOFF_DIR/logic with iverilog -g2012, the modules that each top uses found
      in rtl/ and model/ by name (-y): logic_ideal.vvp (tb/logic/logic_ideal.sv: zq_top on the ideal
      comparator tb/logic/ideal_cmp.sv; cases reset, thresholds, enable, timeout) and logic_model.vvp
      (tb/logic/logic_model.sv: zq_top on zq_afe; cases rzq240, open, short, rail, bounce, offset, reset_mid);
      both use tb/logic/zq_harness.sv (clock, checks, and the assertions that run through every case). The
      model's time step makes every simulated microsecond cost CPU, so the ideal comparator's cases run in an
-     image without the model;
+     image without the model. logic_train.vvp (tb/logic/logic_train.sv: train, 8 deser, 8 prbs7 checkers and
+     gate_edges on the read-path model; cases gate_p0 .. gate_p7, the strobe's arrival at 8 UI positions
+     and 8 fractional phases across a whole 1 ns with per-bit skews, noisy released lines, VDD bounce and
+     write offsets, each a whole training: gate, whole-UI offsets, centring and deskew, write DQS; and
+     whole_ui, per-bit skews from -1.0 to +1.2 UI), self-checking against what the model's timing says is
+     right, with its assertions;
   3. runs both with vvp, reads each run's summary (lofzq/logic_summary.py) and prints
 
     failures          failed checks, both runs (the cases' own checks and each case's four assertion checks)
     checks            checks made, both runs
     cases             named cases run, both runs
     reset_unknowns    output bits of zq_top that were X or Z after reset (the reset test, run logic_ideal)
-    logic_spice_cpu_s ngspice's CPU seconds, the three decks
-    logic_vvp_cpu_s   iverilog's and vvp's CPU seconds, both images
+    logic_spice_cpu_s ngspice's CPU seconds, the six decks
+    logic_vvp_cpu_s   iverilog's and vvp's CPU seconds, the three images
     logic_cpu_s       the two together
 
-The cases and what each checks are listed in the headers of tb/logic/logic_ideal.sv and
-tb/logic/logic_model.sv. Training cases (read gate, whole-UI alignment, centring, deskew, write DQS) are not
-built: this bench runs and prints nothing for them.
+The cases and what each checks are listed in the headers of tb/logic/logic_ideal.sv,
+tb/logic/logic_model.sv and tb/logic/logic_train.sv. The training run also prints, for each case, its read
+margin on the model (logic: train CASE: read_margin_ui = ...) in its log; the bench prints no figure of it.
 
 A deck that fails, a missing tool, file or parameter, a compile error, a vvp run that stops early ($fatal,
 the bench's own watchdog of 2 000 000 word clocks, a crash) or outlives its wall-clock limit, and a summary
 that is missing, garbled or inconsistent all fail the bench (exit 1, no figure printed). Failed checks do
 not: they are the figure `failures`, which the specification's row judges.
 
-Each run's output is kept in $SIGNOFF_DIR/logic/logic_ideal.log and logic_model.log.
+Each run's output is kept in $SIGNOFF_DIR/logic/logic_ideal.log, logic_model.log and logic_train.log.
 """
 
 import os
@@ -50,10 +59,11 @@ from lofzq.logic_summary import SummaryError, combine, read_run  # noqa: E402
 from lofzq.run import RunError, corner_files, work_dir  # noqa: E402
 
 TB = ROOT / "tb" / "logic"
-# image: (top module, bench files, library folders, holds the reset test)
+# image: (top module, bench files, library folders, holds the reset test, its model: zq, rd or none)
 IMAGES = {
-    "logic_ideal": ("logic_ideal", ["zq_harness.sv", "ideal_cmp.sv", "logic_ideal.sv"], ["rtl"], True),
-    "logic_model": ("logic_model", ["zq_harness.sv", "logic_model.sv"], ["rtl", "model"], False),
+    "logic_ideal": ("logic_ideal", ["zq_harness.sv", "ideal_cmp.sv", "logic_ideal.sv"], ["rtl"], True, None),
+    "logic_model": ("logic_model", ["zq_harness.sv", "logic_model.sv"], ["rtl", "model"], False, "zq"),
+    "logic_train": ("logic_train", ["logic_train.sv"], ["rtl", "model"], False, "rd"),
 }
 VVP_MINUTES = 10  # wall-clock limit of one vvp run; the runs' own limits are counts of word clocks
 
@@ -73,6 +83,22 @@ def model_parameters(folder, header):
     except (zq_model.ModelError, ValueError) as error:
         raise RunError(f"the model's parameters: {error}") from None
     return path, cpu
+
+
+def rd_parameters(folder):
+    """Run the read-path model's decks at the corner and write its parameter file; returns (path, CPU s)."""
+    try:
+        from lofzq import rd_model
+    except ImportError as error:
+        raise RunError(f"lofzq/rd_model.py does not import: {error}") from None
+    for deck in rd_model.DECKS.values():
+        if not (ROOT / deck).is_file():
+            raise RunError(f"{deck}: missing")
+    try:
+        return rd_model.measure(folder, "rd_", note=f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+                                                     "for bench logic")
+    except ValueError as error:
+        raise RunError(f"the read-path model's parameters: {error}") from None
 
 
 def _run(args, folder, minutes):
@@ -96,11 +122,14 @@ def _run(args, folder, minutes):
 
 def compile_image(folder, name):
     """iverilog one image into folder/NAME.vvp; returns its CPU seconds."""
-    top, files, libraries, _ = IMAGES[name]
+    top, files, libraries, _, model = IMAGES[name]
     sources = [TB / file for file in files]
-    if "model" in libraries:
-        # -y finds modules by name, not packages: model/'s packages go first on the command line
+    # -y finds modules by name, not packages: the model's packages go first on the command line
+    if model == "zq":
         from lofzq.zq_model import PACKAGES
+        sources = PACKAGES + sources
+    elif model == "rd":
+        from lofzq.rd_model import PACKAGES
         sources = PACKAGES + sources
     for path in sources:
         if not path.is_file():
@@ -116,12 +145,13 @@ def compile_image(folder, name):
     return cpu_s
 
 
-def run_image(folder, name, param_path):
-    """vvp one image; returns (its totals, CPU seconds). Its output goes to folder/NAME.log."""
-    _, _, _, reset_test = IMAGES[name]
+def run_image(folder, name, params):
+    """vvp one image; returns (its totals, CPU seconds). Its output goes to folder/NAME.log.
+    params: {model: parameter file}."""
+    _, _, _, reset_test, model = IMAGES[name]
     args = ["vvp", "-n", f"{name}.vvp"]
-    if param_path is not None:
-        args.append(f"+zq_model={param_path}")
+    if model is not None:
+        args.append(f"+{model}_model={params[model]}")
     code, text, cpu_s = _run(args, folder, VVP_MINUTES)
     (folder / f"{name}.log").write_text(" ".join(args) + "\n" + text)
     if code != 0:
@@ -139,12 +169,15 @@ def main():
     header, _ = corner_files()
     folder = work_dir("logic")
     param_path, spice_cpu = model_parameters(folder, header)
+    rd_path, rd_cpu = rd_parameters(folder)
+    spice_cpu += rd_cpu
+    params = {"zq": param_path, "rd": rd_path}
     vvp_cpu = 0.0
     runs = []
     for name in IMAGES:
         vvp_cpu += compile_image(folder, name)
     for name in IMAGES:
-        totals, cpu_s = run_image(folder, name, param_path if "model" in IMAGES[name][2] else None)
+        totals, cpu_s = run_image(folder, name, params)
         vvp_cpu += cpu_s
         runs.append(totals)
         print(f"{name}_cpu_s = {cpu_s:.1f}")

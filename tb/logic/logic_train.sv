@@ -1,0 +1,347 @@
+// logic_train: the logic bench's training cases. train (rtl/train.sv) with a deser and a prbs7 checker on
+// each of the byte's 8 DQ bits and gate_edges (rtl/), closed around the read path's real-number model
+// (model/rd_*.sv) whose parameters tb/logic.py measured at the corner (+rd_model=PATH): the gate enable's
+// path (rd_gate), the bench DRAM's strobe, data and write capture (rd_dram), dqs_rx and the delay lines
+// with VDD bounce (rd_dqs), the slicers (rd_slicer) and the demuxes (rd_demux).
+//
+// What the model's timing says is right, worked out here from the same parameter file (path_ps: the
+// read-DQS path's delay per code, D(c) in UI; skew s_b, arrival e, write offset w: the case's):
+//   gate     the static preamble is [e - 4, e), the last toggling edge e + NE - 1, the release e + NE + 4:
+//            the gate must open in [e - 3.5, e - 0.5] and close in [e + NE - 0.5, e + NE + 3.5] (half a
+//            UI clear of each end against the strobe's jitter).
+//   read     at code c, strobe edge k samples bit b at k + D(c) - PRE_TOG - s_b UIs into the burst, so the
+//            edge that samples D0 (the whole-UI offset) is u(c) = floor(PRE_TOG + s_b - D(c)) + 1 and
+//            the sampling point lies pos(c) = frac(D(c) - s_b) into its bit. The code reads the bit when
+//            pos(c) is inside the eye, [m(c), 1 - m(c)] with m(c) the eye's closure (below), and the
+//            burst's last word reaches deser: the byte of the last bit L = u + 16 BURST - 1 is taken
+//            r + 4 edges after L (r = 7 - L mod 8, rtl/deser.sv), which must be a strobe edge, at most
+//            NE - 1. For each bit: if no code reads it, train must flag it (off_fail or win_flag);
+//            otherwise it must not, its offset must be u(its code), and its code must lie within 2
+//            codes of the centre of the run of reading codes (at that offset) that holds it.
+//   write    p(n, t) = w - n + (D(t) - D(0)) (rd_dram): the trained launch n and trim t must put the DRAM's
+//            capturing edge within 0.5 +- 0.15 UI of its bit, and n must be a launch whose passing run
+//            ([WR_SU, 1 - WR_HD], no jitter) is within 2 codes of the widest.
+//   m(c)     = (|delta| + w_slicer + 3 sqrt(DQS_RJ^2 + DQ_RJ^2) + DQ_DJ / 2 + |sens(c)| VDD_PP / 2) / UI:
+//            the slicer's offset shift and uncertainty, the random jitter at 3 sigma, the DQ spread and the
+//            VDD bounce through the path's sensitivity (rd_slicer, rd_dram, rd_dqs).
+// Each case also prints its read margin: for each bit, min(pos - m, 1 - m - pos) at the trained code,
+// UI, the least over the bits (a bit flagged gives none).
+//
+// Assertions through every case (each a check at the case's end): train's outputs known (no X or Z) on
+// every clock after the reset; dq_dly and dq_uioff never change while any bit's gate (rd_dqs's gate_d)
+// or the gate itself is open; no deser overflow; gate_edges' hand-over never while the gate is open.
+//
+// Cases, in this order (one training each, power-up reset before each):
+//   gate_p0 .. gate_p7   the strobe's first edge at e = 60 + 1.125 j UI, j = 0..7: every UI position of
+//                        a whole 1 ns and eight fractional phases (0, 1/8, ..., 7/8 UI); per-bit skews
+//                        of -0.3 .. +0.3 UI placed differently in each; released lines quiet, toggling
+//                        with probability 0.25 or 0.5 a UI; the VDD bounce's phase and the write offset
+//                        w (0.2 .. 1.6 UI) different in each.
+//   whole_ui             skews of -1.0, -0.6, -0.35, 0, +0.2, +0.45, +0.8 and +1.2 UI on bits 0..7
+//                        (whole-UI offsets; bits whose last word cannot reach deser flagged).
+
+`timescale 1ns / 1ps
+
+module logic_train;
+
+  localparam int NB = 8, BURST = 2, PRE_TOG = 2, POST_TOG = 8;
+  localparam int NE = PRE_TOG + 16 * BURST + POST_TOG;
+  localparam real UI_PS = 125.0;
+  localparam logic [15:0] KWORD = 16'h3A17;
+  localparam int SCAN0 = 4, SCAN_STEP = 8, NSCAN = 8;
+  localparam int MAX_CLKS = 200000;   // one training (the unit bench's take about 27,000)
+  // the model's stated values, as the blocks below are built with them
+  localparam real DQS_RJ_PS = 1.5, DQ_RJ_PS = 1.5, DQ_DJ_PS = 8.0, WR_SU_UI = 0.15, WR_HD_UI = 0.15;
+  localparam real A_MV = 60.0, T_TR_PS = 50.0, APER_PS = 6.0, VDD_PP_MV = 30.0;
+
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0;
+  always #1.0 clk = ~clk;
+
+  // ---- train ----
+  logic                busy, done, res_load, timeout, wr_edge;
+  logic [3:0]          step_done, step_fail;
+  logic [NB-1:0]       off_fail, win_flag, win_edge;
+  logic                rd_cmd, wr_cmd;
+  logic [1:0]          rd_mode;
+  logic [15:0]         gate_word, wr_word;
+  logic                gate_edges_valid;
+  logic [6:0]          gate_edges;
+  logic [NB-1:0]       rvalid;
+  logic [NB-1:0][15:0] rdata;
+  logic [NB-1:0]       chk_seed, chk_err_valid;
+  logic [NB-1:0][4:0]  chk_err_word;
+  logic [7:0]          gate_open, gate_close;
+  logic [NB-1:0][5:0]  dq_dly;
+  logic [NB-1:0][3:0]  dq_uioff;
+  logic [5:0]          wdqs_trim;
+  logic [2:0]          wdqs_launch, wdq_launch;
+
+  train #(.NB(NB), .BURST(BURST), .PRE_TOG(PRE_TOG), .POST_TOG(POST_TOG), .KWORD(KWORD)) dut (.*);
+
+  // ---- the read path's model ----
+  logic          gate, dqs_t, dqs_out;
+  real           t0_ns;
+  logic [NB-1:0] dq, clk_b, gate_d, q, qclk, wclk, wrst;
+  logic [NB-1:0][7:0] wd;
+  logic [NB-1:0] ovf;
+
+  rd_gate u_gate (.clk, .rd_cmd, .gate_word, .gate, .t0_ns);
+  rd_dram #(.NB(NB), .BURST(BURST), .PRE_TOG(PRE_TOG), .POST_TOG(POST_TOG), .KWORD(KWORD),
+            .DQS_RJ_PS(DQS_RJ_PS), .DQ_RJ_PS(DQ_RJ_PS), .DQ_DJ_PS(DQ_DJ_PS), .WR_SU_UI(WR_SU_UI),
+            .WR_HD_UI(WR_HD_UI)) u_dram (
+      .clk, .rd_cmd, .rd_mode, .t0_ns, .wr_cmd, .wr_word, .wdqs_launch, .wdq_launch, .wdqs_trim, .dqs_t, .dq);
+  rd_dqs #(.NB(NB), .VDD_PP_MV(VDD_PP_MV)) u_dqs (.dqs_t, .gate, .code(dq_dly), .out(dqs_out), .clk_b, .gate_d);
+  gate_edges u_cnt (.dqs(dqs_out), .gate, .clk, .rst_n, .gate_edges_valid, .gate_edges);
+
+  for (genvar b = 0; b < NB; b++) begin : g_bit
+    logic [15:0] gw;
+    logic        sd, lk;
+    logic [31:0] tot, nw;
+    rd_slicer #(.A_MV(A_MV), .T_TR_PS(T_TR_PS), .APER_PS(APER_PS), .SEED(b + 1)) u_sl (
+        .clk(clk_b[b]), .dq(dq[b]), .q(q[b]), .qclk(qclk[b]));
+    rd_demux u_dm (.qclk(qclk[b]), .q(q[b]), .gate_d(gate_d[b]), .wclk(wclk[b]), .wrst(wrst[b]), .wd(wd[b]));
+    deser u_ds (.wclk(wclk[b]), .wrst(wrst[b]), .wd(wd[b]), .clk, .rst_n, .offset(dq_uioff[b]),
+                .rvalid(rvalid[b]), .rdata(rdata[b]), .ovf(ovf[b]));
+    prbs7 u_chk (.clk, .rst_n, .gen_load(1'b0), .gen_seed(7'd0), .gen_en(1'b0), .gen_word(gw),
+                 .chk_seed(chk_seed[b]), .chk_valid(rvalid[b]), .chk_word(rdata[b]), .chk_seeded(sd),
+                 .chk_lock(lk), .chk_err_valid(chk_err_valid[b]), .chk_err_word(chk_err_word[b]),
+                 .chk_err_total(tot), .chk_words(nw));
+  end
+
+  // ---- the model's parameters, for the expected values ----
+  real path_ps[64], sens[64];
+  real off_mv, hyst_mv;
+  initial begin
+    string path;
+    path = rd_param::path_of("rd_model.txt");
+    for (int c = 0; c < 64; c++) begin
+      path_ps[c] = rd_param::get("logic_train", path, "path_ps", c);
+      sens[c]    = rd_param::get("logic_train", path, "vdd_ps_per_mv", c);
+    end
+    off_mv  = rd_param::get("logic_train", path, "slicer_offset_mv");
+    hyst_mv = rd_param::get("logic_train", path, "slicer_hyst_mv");
+  end
+
+  function automatic real d_ui(input int c);
+    return path_ps[c] / UI_PS;
+  endfunction
+
+  function automatic real closure_ui(input int c);   // m(c)
+    real delta, w;
+    delta = off_mv * T_TR_PS / (2.0 * A_MV);
+    w = APER_PS / 2.0 + hyst_mv / 2.0 * T_TR_PS / (2.0 * A_MV);
+    return ((delta < 0 ? -delta : delta) + w + 3.0 * $sqrt(DQS_RJ_PS ** 2 + DQ_RJ_PS ** 2) + DQ_DJ_PS / 2.0 +
+            (sens[c] < 0 ? -sens[c] : sens[c]) * VDD_PP_MV / 2.0) / UI_PS;
+  endfunction
+
+  function automatic int u_of(input int c, input real s);
+    return int'($floor(PRE_TOG + s - d_ui(c))) + 1;
+  endfunction
+
+  function automatic real pos_of(input int c, input real s);
+    real x;
+    x = d_ui(c) - s;
+    return x - $floor(x);
+  endfunction
+
+  function automatic bit last_word_ok(input int u);
+    int l, r;
+    if (u < 0 || u > 15) return 0;
+    l = u + 16 * BURST - 1;
+    r = 7 - (l % 8);
+    return l + r + 4 <= NE - 1;
+  endfunction
+
+  function automatic bit reads(input int c, input real s);
+    real p, m;
+    p = pos_of(c, s);
+    m = closure_ui(c);
+    return last_word_ok(u_of(c, s)) && p >= m && p <= 1.0 - m;
+  endfunction
+
+  // ---- checks and cases (the format tb/logic.py reads: lofzq/logic_summary.py) ----
+  int    checks = 0, failures = 0, cases = 0, case_checks, case_failures;
+  string case_name = "";
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    case_checks++;
+    if (!ok) begin
+      failures++;
+      case_failures++;
+      $display("logic: FAIL [%s] %s (t = %0.1f ns)", case_name, what, $realtime);
+    end
+  endtask
+
+  // ---- assertions through the run ----
+  bit armed = 1'b0;
+  int n_unknown, n_setting_open, n_ovf, n_valid_open;
+  logic [NB-1:0][5:0] last_dly;
+  logic [NB-1:0][3:0] last_off;
+
+  always @(posedge clk) begin
+    if (armed && rst_n) begin
+      // XOR of every output bit: X if any bit is X or Z
+      if ((^{busy, done, res_load, timeout, step_done, step_fail, off_fail, win_flag, win_edge, rd_cmd, rd_mode,
+             gate_word, wr_cmd, gate_open, gate_close, dq_dly, dq_uioff, wdqs_trim, wdqs_launch, wdq_launch,
+             chk_seed}) === 1'bx)
+        n_unknown++;
+      if (|ovf) n_ovf++;
+      if (gate_edges_valid === 1'b1 && gate === 1'b1) n_valid_open++;
+    end
+  end
+  always @(dq_dly or dq_uioff) begin
+    if (armed && rst_n && (gate === 1'b1 || gate_d !== '0)) n_setting_open++;
+  end
+
+  // ---- one case ----
+  real skew[NB];   // the case's per-bit skews (UI), set before run_case
+
+  task automatic run_case(input string name, input real e, input real noise, input real w_off,
+                          input real vdd_phase);
+    int    clocks;
+    real   ro, rc, margin;
+    bit    any_read;
+    case_name = name;
+    case_checks = 0;
+    case_failures = 0;
+    cases++;
+    $display("logic: case %s begins (t = %0.1f ns)", name, $realtime);
+    u_dram.e_ui = e;
+    u_dram.noise_p = noise;
+    u_dram.wr_off_ui = w_off;
+    u_dqs.vdd_phase = vdd_phase;
+    for (int b = 0; b < NB; b++) u_dram.skew_ui[b] = skew[b];
+    n_unknown = 0; n_setting_open = 0; n_ovf = 0; n_valid_open = 0;
+    // power-up reset, then start
+    armed = 1'b0;
+    @(negedge clk) rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    armed = 1'b1;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    clocks = 0;
+    while (done !== 1'b1 && clocks < MAX_CLKS) begin
+      @(posedge clk);
+      clocks++;
+    end
+    #0.1;
+    check(done === 1'b1 && busy === 1'b0, $sformatf("training ended (%0d clocks)", clocks));
+    check(timeout === 1'b0, "no time-out");
+
+    // gate
+    ro = gate_open;
+    rc = gate_close;
+    check(step_done[0] === 1'b1 && step_fail[0] === 1'b0, $sformatf("gate step passed (fail %b)", step_fail[0]));
+    check(ro >= e - 3.5 && ro <= e - 0.5,
+          $sformatf("gate opens at UI %0d, static preamble [%.3f, %.3f)", gate_open, e - 4.0, e));
+    check(rc >= e + NE - 0.5 && rc <= e + NE + 3.5,
+          $sformatf("gate closes at UI %0d, last edge %.3f, release %.3f", gate_close, e + NE - 1, e + NE + 4.0));
+
+    // read: per bit
+    margin = 1.0;
+    any_read = 0;
+    for (int b = 0; b < NB; b++) begin
+      bit readable;
+      int c, lo, hi;
+      readable = 0;
+      for (int k = 0; k < 64; k++) if (reads(k, skew[b])) readable = 1;
+      if (!readable) begin
+        check(off_fail[b] === 1'b1 || win_flag[b] === 1'b1,
+              $sformatf("bit %0d (skew %.2f UI): no code reads it, flagged (off_fail %b, win_flag %b)", b,
+                        skew[b], off_fail[b], win_flag[b]));
+        continue;
+      end
+      check(off_fail[b] === 1'b0 && win_flag[b] === 1'b0,
+            $sformatf("bit %0d (skew %.2f UI): readable, not flagged (off_fail %b, win_flag %b)", b, skew[b],
+                      off_fail[b], win_flag[b]));
+      if (off_fail[b] !== 1'b0 || win_flag[b] !== 1'b0) continue;
+      c = dq_dly[b];
+      check(int'(dq_uioff[b]) == u_of(c, skew[b]),
+            $sformatf("bit %0d: offset %0d, the model's at code %0d: %0d", b, dq_uioff[b], c, u_of(c, skew[b])));
+      // the run of reading codes at that offset around c
+      lo = c;
+      hi = c;
+      while (lo > 0 && reads(lo - 1, skew[b]) && u_of(lo - 1, skew[b]) == int'(dq_uioff[b])) lo--;
+      while (hi < 63 && reads(hi + 1, skew[b]) && u_of(hi + 1, skew[b]) == int'(dq_uioff[b])) hi++;
+      check(reads(c, skew[b]) && u_of(c, skew[b]) == int'(dq_uioff[b]) && (2 * c >= lo + hi - 4) &&
+            (2 * c <= lo + hi + 4),
+            $sformatf("bit %0d: code %0d, sampling %.3f UI into the bit, the model's window %0d..%0d", b, c,
+                      pos_of(c, skew[b]), lo, hi));
+      begin
+        real p, m, mg;
+        p = pos_of(c, skew[b]);
+        m = closure_ui(c);
+        mg = (p - m < 1.0 - m - p) ? p - m : 1.0 - m - p;
+        if (mg < margin) margin = mg;
+        any_read = 1;
+      end
+    end
+
+    // write
+    begin
+      real best_w, p;
+      int  n, wbest[4];
+      check(step_done[3] === 1'b1 && step_fail[3] === 1'b0, $sformatf("write step passed (fail %b)", step_fail[3]));
+      best_w = 0;
+      for (int ln = 0; ln < 4; ln++) begin
+        int run_len;
+        run_len = 0;
+        wbest[ln] = 0;
+        for (int t = 0; t < 64; t++) begin
+          real x;
+          x = w_off - ln + d_ui(t) - d_ui(0);
+          if (x >= WR_SU_UI && x <= 1.0 - WR_HD_UI) run_len++;
+          else run_len = 0;
+          if (run_len > wbest[ln]) wbest[ln] = run_len;
+        end
+        if (wbest[ln] > best_w) best_w = wbest[ln];
+      end
+      n = int'(wdq_launch) - int'(wdqs_launch);
+      p = w_off - n + d_ui(wdqs_trim) - d_ui(0);
+      check(n >= 0 && n < 4 && wbest[n < 0 ? 0 : (n > 3 ? 3 : n)] >= best_w - 2,
+            $sformatf("write DQS %0d UI early: its run %0d codes, the widest %0d", n,
+                      wbest[n < 0 ? 0 : (n > 3 ? 3 : n)], $rtoi(best_w)));
+      check(p >= 0.35 && p <= 0.65,
+            $sformatf("write DQS %0d UI early, trim %0d: the DRAM captures %.3f UI into the bit", n, wdqs_trim, p));
+    end
+
+    // assertions
+    check(n_unknown == 0, $sformatf("train's outputs known on every clock (%0d clocks not)", n_unknown));
+    check(n_setting_open == 0, $sformatf("delay codes and offsets change only with the gate closed (%0d changes)",
+                                         n_setting_open));
+    check(n_ovf == 0, $sformatf("no deser overflow (%0d clocks)", n_ovf));
+    check(n_valid_open == 0, $sformatf("gate count handed over only with the gate closed (%0d)", n_valid_open));
+
+    $display("logic: train %s: e %.3f UI, gate %0d..%0d, offsets %0d %0d %0d %0d %0d %0d %0d %0d, codes %0d %0d %0d %0d %0d %0d %0d %0d, off_fail %b, win_flag %b, win_edge %b, write %0d UI early trim %0d, step_fail %b, %0d clocks",
+             name, e, gate_open, gate_close, dq_uioff[0], dq_uioff[1], dq_uioff[2], dq_uioff[3], dq_uioff[4],
+             dq_uioff[5], dq_uioff[6], dq_uioff[7], dq_dly[0], dq_dly[1], dq_dly[2], dq_dly[3], dq_dly[4],
+             dq_dly[5], dq_dly[6], dq_dly[7], off_fail, win_flag, win_edge, int'(wdq_launch) - int'(wdqs_launch),
+             wdqs_trim, step_fail, clocks);
+    if (any_read) $display("logic: train %s: read_margin_ui = %.4f", name, margin);
+    for (int b = 0; b < NB; b++)
+      $display("logic: train %s: bit %0d skew %.3f offset %0d code %0d", name, b, skew[b], dq_uioff[b], dq_dly[b]);
+    $display("logic: case %s: %0d checks, %0d failed", name, case_checks, case_failures);
+  endtask
+
+  initial begin
+    real e;
+    // per-bit skews of the phase cases: -0.3 .. +0.3 UI, in another order each time
+    for (int j = 0; j < 8; j++) begin
+      e = 60.0 + 1.125 * j;
+      for (int b = 0; b < NB; b++) skew[b] = -0.3 + 0.6 * ((3 * b + j) % NB) / (NB - 1);
+      run_case($sformatf("gate_p%0d", j), e, (j % 3 == 0) ? 0.0 : ((j % 3 == 1) ? 0.25 : 0.5),
+               0.2 + 0.2 * j, 0.785 * j);
+    end
+    skew = '{-1.0, -0.6, -0.35, 0.0, 0.2, 0.45, 0.8, 1.2};
+    run_case("whole_ui", 63.4, 0.25, 0.7, 1.3);
+
+    $display("logic: run train: checks = %0d", checks);
+    $display("logic: run train: failures = %0d", failures);
+    $display("logic: run train: cases = %0d", cases);
+    $display("logic: run train: end");
+    $finish;
+  end
+
+endmodule

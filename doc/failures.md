@@ -397,3 +397,49 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   unchanged). Open: tb/logic/ must move with zq_cnt before the SAR sequence can go in; the scratch
   zq_cnt, zq_fsm (comments only), unit bench, fault patch and harness change are kept as patches outside
   the tree.
+- **Training on the read path's model: a bit's pass window split by one code passing beyond its edge
+  (train flags the bit).** Bench `logic`, case gate_p3 (tb/logic/logic_train.sv), in a hand run at tt
+  on a parameter file built from separate runs of the three decks at tt (one miss in 9 cases): bit 1 (skew +0.21 UI) passed every code from 34 to 58, failed 59, passed
+  60, failed 61 to 63. Code 60 lies past the model's eye edge (its sampling point within the strobe's
+  and DQ's jitter and the VDD bounce of the boundary), where a code tested with 16 PRBS words (256
+  bits) can pass on a lucky draw. rtl/train.sv takes a window in two runs as "not one run" and flags the
+  bit (win_flag, step 3 fails, the bit left at its anchor code) although a 25-code window sits in
+  the middle. Cause: the window rule counts runs of single codes, so a lone pass at a noisy edge
+  splits the window. Fix proposed (not made: rtl/train.sv unchanged): ignore passing runs shorter than
+  a few codes when they lie beside the widest run, or take the widest run as the window and flag only
+  windows whose second run is comparable. In the signoff run at tt (the decks rerun in the bench, the
+  same seeds) the case passed: the split depends on the draws at the window's edge, so a pass does not
+  show it fixed. The case stays in.
+- **Whole-UI offsets other than 0 cannot train on the model at tt: a burst's last word never reaches
+  deser.** With the bench DRAM's 8 UI toggling postamble (42 strobe edges), the demux model and
+  rtl/deser.sv take the byte of a burst's last bit r + 4 edges after it, so only an offset of 0 leaves
+  enough edges (offset 1 needs edge 43). At tt the read-DQS path is 1.37 UI at code 0 and 3.17 UI at
+  code 63 (dqs_vdd, dly_line), so a bit whose DQ arrives more than about 0.5 UI after its strobe edge
+  has no code that reads it whole, and train flags it (off_fail). In case whole_ui (signoff run at tt)
+  every bit trained at offset 0: the bit at +1.2 UI has no code that reads it and is flagged, as the
+  model's timing says it must be; the bit at +0.8 UI reads only at codes 56 to 63 (code 59, window at
+  the range's end) and the bit at -1.0 UI only at the lowest codes, so the case's read margin is 0.066 UI. This is the open item of the read
+  burst's last word (signoff/pending lane/last_read_word); a longer toggling postamble or a deser that
+  writes a burst's last word at the gate's closing would remove it.
+
+## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
+
+- **The package took the drivers' currents a step late and diverged.** First full-width run at tt
+  (sixteen lanes, 5 ps steps): the die's VSSQ swung -0.0001, +0.001, -0.008, +0.07, -0.65, +4 V in
+  the first eight steps and the drivers' Newton stopped ("no pad voltage", hist 0.86 V at 40 ps).
+  Cause: at one 5 ps step the package's leads alone are L/h = 50 ohm, and sixteen pull-downs are about
+  2.4 S against the die's VSSQ, so a package that sees this step's currents on the next step has a loop
+  gain of some 60. Fix: the drivers and the package are solved together each step (wr_drv gives its
+  currents linearised in VSSQ, wr_pkg solves with them, repeated until VSSQ moves by less than 0.1 uV;
+  at most 6 trials a step at tt); the run is stable and the tests' package current doubles with the
+  driver count.
+- **The channel's convolutions are too slow for Icarus.** Sixteen lanes, ten kernels of 500 taps, about
+  10 000 steps is some 10^9 multiply-adds a run; vvp does about 0.7 million a second (a loop of 800 000
+  took 1.19 CPU-s), so hours a corner against the bench's budget of about a minute. Fix: the model is
+  compiled by Verilator (plain SystemVerilog, which Icarus still parses with the ZQ model): 26 CPU-s to
+  compile (the model at -O1, its run-time library at -O0) and 6 to run at tt; the default -Os took
+  35 CPU-s to compile.
+- **Names that the tools take for something else.** `solve` (a constraint keyword) and `edge` as a
+  block and a function name gave syntax errors in both Icarus and Verilator, and a header comment line
+  beginning `// verilator` was read by Verilator as a directive. Fix: other names (drive, edge_of,
+  pkg_step) and the comment reworded.
