@@ -14,6 +14,8 @@
 #   make logic                     the logic in Icarus around the ZQ model and an ideal comparator, and the
 #                                  reset test (tt only: the model's parameters from the decks at tt)
 #   make plots                     the committed PNGs in doc/img from fresh runs
+#   make model-eye                 the write model at full width at ss_hot (bench blocks' model part alone):
+#                                  doc/img/model_write_eye_ss_hot.png
 #   make signoff                   the whole sign-off run (as CI does; about an hour on 8 cores, set by the lane)
 
 SHELL      := /bin/bash
@@ -31,7 +33,7 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: test lane zq blocks delay zqmodel offset logic plots signoff ssn wireload datasheet check-corner
+.PHONY: test lane zq blocks delay zqmodel offset logic plots model-eye signoff ssn wireload datasheet check-corner
 
 check-corner:
 	@if [ "$(corner)" = bad ]; then \
@@ -73,6 +75,12 @@ plots:
 	$(PYTHON) tb/plot_channel.py $(OUT)/make-lane-tt/spec/lane/tt/check_chan3
 	$(PYTHON) tb/plot_eye.py $(OUT)/make-lane-tt/spec/lane/tt/lane_eye
 	$(PYTHON) tb/plot_zq.py $(OUT)/make-zq-240/spec/zq/tt/zq/zq_steps.txt $(OUT)/make-zq-open/spec/zq/tt/zq_open/zq_steps.txt
+
+# The write model's eye at full width (sixteen lanes, PRBS7 each, 15 aggressors about every victim) at ss_hot:
+# bench blocks with BLOCKS=wrmodel runs the three decks that the model is measured from and the model alone.
+model-eye:
+	BLOCKS=wrmodel signoff sim $(CONFIG) blocks --corner ss_hot --out $(OUT)/make-model-eye-ss_hot
+	$(PYTHON) tb/plot_model_eye.py $(OUT)/make-model-eye-ss_hot/spec/blocks/ss_hot/wrmodel
 
 signoff:
 	signoff run $(CONFIG)

@@ -12,6 +12,23 @@ the rows of signoff/lofzq.toml judge those that the specification names.
                                     code and the comparator (bench zqmodel itself is tb/zqmodel.py,
                                     which runs them through run() and then the model)
 
+Bench blocks also runs the write path's real-number model at full width (model/wr_*.sv through
+lofzq/wr_model.py, part `wrmodel`): tb/blocks/drv_leg.sp (the codes nearest 240 ohm a leg, as the lane
+takes them, and the legs' tables), tb/wrmodel_drv.sp (the transistor driver's edges at those codes) and
+tb/wrmodel_chan.sp (the channel's step responses) at the corner, each in a folder of its own; then sixteen
+lanes side by side on the coupled lines, PRBS7 on each from its own register state, three periods of 127
+bits. Its figures are the MODEL's, with no noise or jitter beyond what its blocks give (the bits' edges on
+an ideal grid): the eye at VDDQ/4 at the DRAM pad of every lane between two switching neighbours over the
+third period, the worst of them reported:
+    model_eye_height_mv, model_eye_width_ui   that eye (mV, UI)
+    model_eye_lane       its lane (1..14)
+    model_eye_bits       bits in that eye (127); model_bits: bits simulated, all lanes
+    model_pu_code, model_pd_code               the codes the model ran at
+    model_bounce_mv, model_droop_mv            the die's VDDQ - VSSQ and its VDDQ against the board's ground,
+                                               peak-to-peak over the last period
+    model_eye_cpu_s      CPU seconds of the three decks, Verilator's compile and the run
+BLOCKS=wrmodel runs that part alone.
+
 A planted fault reruns its bench at every corner, so the decks that a fault or a model row sits on
 are benches of their own and short. BLOCKS=dly_line,slicer runs only those decks of the bench (while
 designing). A deck that fails stops the bench with a non-zero exit: no figure of a failed run is printed.
@@ -22,10 +39,16 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lofzq.run import RunError, run_deck  # noqa: E402
+from lofzq import wr_model  # noqa: E402
+from lofzq.edges import MeasureError  # noqa: E402
+from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
+
+MODEL_PART = "wrmodel"   # BLOCKS' name for the write model's part of bench blocks
 
 # Decks that belong to a bench other than `blocks`.
 OWNED = {"delay": ["dly_line"], "zqmodel": ["drv_leg", "tdcmp"]}
@@ -42,10 +65,39 @@ def decks(bench):
         raise RunError(f"no bench {bench!r}: give blocks, {', '.join(OWNED)}")
     if missing := [name for name in mine if name not in every]:
         raise RunError(f"tb/blocks/ has no deck {', '.join(missing)}")
-    wanted = [name for name in os.environ.get("BLOCKS", "").split(",") if name]
+    wanted = [name for name in os.environ.get("BLOCKS", "").split(",") if name and name != MODEL_PART]
     if unknown := set(wanted) - set(mine):
         raise RunError(f"BLOCKS names no deck of bench {bench}: {', '.join(sorted(unknown))}")
+    if os.environ.get("BLOCKS", "").strip() == MODEL_PART:
+        return []
     return [every[name] for name in mine if not wanted or name in wanted]
+
+
+def model_wanted(bench):
+    """Whether the bench runs the write model: bench blocks, unless BLOCKS names decks and not `wrmodel`."""
+    named = [name for name in os.environ.get("BLOCKS", "").split(",") if name]
+    return bench == "blocks" and (not named or MODEL_PART in named)
+
+
+def write_model():
+    """The write model at full width at signoff's corner; prints its figures, returns its CPU seconds."""
+    header, _ = corner_files()
+    legs, leg_folder, cpu = run_deck("tb/blocks/drv_leg.sp", "wrmodel_drv_leg")
+    for key in ("leg_pu_code240", "leg_pd_code240"):
+        if key not in legs or not 0 <= legs[key] <= 63:
+            raise RunError(f"{leg_folder}/run.log: no {key} in 0..63: no codes for the write model")
+    pu, pd = (int(np.floor(legs[key] + 0.5)) for key in ("leg_pu_code240", "leg_pd_code240"))  # as tb/lane.py
+    _, drv_folder, cpu_s = run_deck("tb/wrmodel_drv.sp", "wrmodel_drv", params={"pu": pu, "pd": pd})
+    cpu += cpu_s
+    chan, chan_folder, cpu_s = run_deck("tb/wrmodel_chan.sp", "wrmodel_chan")
+    cpu += cpu_s
+    figures = wr_model.full_width(work_dir("wrmodel"), header, leg_folder, drv_folder, chan_folder, chan, (pu, pd))
+    figures["model_eye_cpu_s"] += cpu
+    figures |= {"model_pu_code": pu, "model_pd_code": pd}
+    for key in ("model_eye_height_mv", "model_eye_width_ui", "model_eye_lane", "model_eye_bits", "model_bits",
+                "model_pu_code", "model_pd_code", "model_bounce_mv", "model_droop_mv", "model_eye_cpu_s"):
+        print(f"{key} = {figures[key]:.6g}")
+    return figures["model_eye_cpu_s"]
 
 
 def companion(deck):
@@ -82,12 +134,14 @@ def main(argv):
         raise RunError("give at most one bench name")
     bench = argv[0] if argv else "blocks"
     _, total = run(bench)
+    if model_wanted(bench):
+        total += write_model()
     print(f"{bench}_cpu_s = {total:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except RunError as error:
+    except (RunError, wr_model.ModelError, MeasureError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         sys.exit(1)

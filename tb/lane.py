@@ -55,7 +55,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import bits as bitcmp  # noqa: E402
-from lofzq import centring, channel, dram, edges, energy, eye, prbs, stimulus  # noqa: E402
+from lofzq import centring, channel, dram, edges, energy, eye, prbs, stimulus, wr_model  # noqa: E402
 from lofzq.run import RunError, run_deck, work_dir  # noqa: E402
 from lofzq.waves import WaveError, read_wrdata  # noqa: E402
 
@@ -565,6 +565,7 @@ def run_lane(names, include, codes):
             fig |= measure_read(w, values, plan)
         if name == EYE_RUN:
             fig |= measure_eye_energy(w, values, plan)
+            fig |= model_agreement(w, values, plan, fig["eye_height_mv"])
     if "read_bits" not in fig or "eye_height_mv" not in fig:
         raise RunError("RUNS holds no read run or no eye run")
     fig |= {"write_bits": write_bits, "write_errors": write_errors}
@@ -625,6 +626,24 @@ def measure_eye_energy(w, values, plan):
     fig["energy_pj_bit"] = energy.per_bit(e_vic + e_dqs / 4, burst["bits"].size) * 1e12
     fig["energy_victim_pj_bit"] = energy.per_bit(e_vic, burst["bits"].size) * 1e12
     fig["energy_dqs_pj_bit"] = energy.per_bit(e_dqs / 4, burst["bits"].size) * 1e12
+    return fig
+
+
+def model_agreement(w, values, plan, eye_height_mv):
+    """The write model (lofzq/wr_model.py: model/wr_*.sv, its blocks measured at this corner in this run) on
+    this eye run's bits: the victim's burst, the two neighbours and the mult=13 aggressor on their own PRBS7
+    states (Plan.write_files: 0x21, 0x5C, 0x0F) on the same slots, the victim's input where this run's
+    v(dq_in) crosses VDD/2. Returns model_eye_height_mv_lane, model_eye_width_ui_lane (MODEL, at VDDQ/4,
+    no noise or jitter beyond its blocks'), model_lane_cpu_s and eye_model_error_pct, 100 |model -
+    transistors| / transistors on the eye height."""
+    burst = plan.writes[0]
+    time = w["time"]
+    on = (time > burst["t0"] - UI) & (time < burst["t1"] + UI)
+    offset = wr_model.input_offset(time[on], w["v(dq_in)"][on], values["lane_vdd"] / 2, T_CK0, UI)
+    fig = wr_model.lane_eye_model("lane_wrmodel_", (plan.codes["pu"], plan.codes["pd"]), RUNS[EYE_RUN]["state"],
+                                  (0x21, 0x5C), 0x0F, 13, burst["bits"].size, round((burst["t0"] - T_CK0) / UI),
+                                  T_CK0, offset, CHANNEL_DELAY)
+    fig["eye_model_error_pct"] = wr_model.error_pct(fig["model_eye_height_mv_lane"], eye_height_mv)
     return fig
 
 
@@ -691,6 +710,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, edges.MeasureError, WaveError, OSError) as error:
+    except (RunError, edges.MeasureError, WaveError, wr_model.ModelError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)
