@@ -5,8 +5,10 @@ Parameter file (model/rd_param.sv reads it): one 'name index value' a line, '#' 
     path_ps          0..63   ps      read-DQS path delay, DQS pads to the slicers' clocks, at each delay code:
                                      dqs_vdd_delay_c0_ps (tb/blocks/dqs_vdd.sp: dqs_rx and the delay line at
                                      code 0 into the slicers and demuxes) plus the delay line's own delay at
-                                     the code less that at code 0 (tb/blocks/dly_line.sp's table, the mean of
-                                     the rising and falling edge)
+                                     the code less that at code 0 (the mean of the rising and falling edge):
+                                     tb/blocks/dly_table.sp measures codes 0-11 and 56-63 (c[5:2] = 0, 1, 2,
+                                     14, 15) and interpolate_table() fills codes 12-55 linearly in c[5:2]
+                                     at each c[1:0]
     vdd_ps_per_mv    0..63   ps/mV   the path's delay against VDD at each code: dqs_vdd's slopes at codes 0
                                      and 63 (mean of the even and odd clocks, with their sign), linear in
                                      the code between them (the delay line is 15 equal cells and a fine cell)
@@ -28,9 +30,10 @@ from lofzq.edges import MeasureError, number
 from lofzq.run import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = {"dly_line": "tb/blocks/dly_line.sp", "dqs_vdd": "tb/blocks/dqs_vdd.sp", "slicer": "tb/blocks/slicer.sp"}
+DECKS = {"dly_table": "tb/blocks/dly_table.sp", "dqs_vdd": "tb/blocks/dqs_vdd.sp", "slicer": "tb/blocks/slicer.sp"}
 PARAM_NAME = "rd_model.txt"
 CODES = 64
+TABLE_GROUPS = (0, 1, 2, 14, 15)   # values of c[5:2] that tb/blocks/dly_table.sp measures, c[1:0] = 0..3 each
 AGREE_PS = 10.0   # path at code 63 from the table against dqs_vdd's own code-63 figure
 PACKAGES = [ROOT / "model" / "rd_param.sv"]
 BLOCKS = [ROOT / "model" / name for name in ("rd_gate.sv", "rd_dram.sv", "rd_dqs.sv", "rd_slicer.sv",
@@ -42,7 +45,8 @@ class ModelError(ValueError):
 
 
 def read_delay_table(path):
-    """{code: mean of rising and falling delay, ps} from dly_line_codes.csv (code,rise_ps,fall_ps)."""
+    """{code: mean of rising and falling delay, ps} from a table code,rise_ps,fall_ps (dly_line_codes.csv,
+    dly_table_codes.csv)."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no delay table")
@@ -61,6 +65,28 @@ def read_delay_table(path):
         if code in table:
             raise ModelError(f"{path}:{count}: code {code} twice")
         table[code] = (rise + fall) / 2
+    return table
+
+
+def interpolate_table(measured):
+    """The delay line's table at codes 0..63 {code: (rise, fall)} from the codes that tb/blocks/dly_table.sp
+    measured {code: (rise, fall)}: those of c[5:2] in TABLE_GROUPS, c[1:0] = 0..3 each. A code between two
+    measured groups is interpolated linearly in c[5:2] at its own c[1:0], each edge on its own; measured
+    codes are kept as they are. Codes missing from or extra to the measured groups raise ModelError."""
+    want = sorted(4 * group + fine for group in TABLE_GROUPS for fine in range(4))
+    if sorted(measured) != want:
+        raise ModelError(f"the measured table holds codes {sorted(measured)}, not {want}")
+    table = {}
+    for code in range(CODES):
+        group, fine = divmod(code, 4)
+        if group in TABLE_GROUPS:
+            table[code] = tuple(measured[code])
+            continue
+        below = max(g for g in TABLE_GROUPS if g < group)
+        above = min(g for g in TABLE_GROUPS if g > group)
+        share = (group - below) / (above - below)
+        low, high = measured[4 * below + fine], measured[4 * above + fine]
+        table[code] = tuple(a + (b - a) * share for a, b in zip(low, high))
     return table
 
 
@@ -163,6 +189,15 @@ def measure(folder, prefix, note=""):
             except (MeasureError, ValueError) as error:
                 raise ModelError(f"{deck}: {error}") from None
         figures[key] = values
-    rows = parameters(read_delay_table(folders["dly_line"] / "dly_line_codes.csv"), figures["dqs_vdd"],
+    return from_runs(folder, figures, folders, note), cpu
+
+
+def from_runs(folder, figures, folders, note=""):
+    """Write the parameter file into folder from runs of DECKS already made at the corner (bench blocks runs
+    them among its own decks): figures {key: the deck's figures with its companion's}, folders {key: its run
+    folder}, keys as DECKS'. Returns its path; a missing run or figure raises ModelError."""
+    if missing := [key for key in DECKS if key not in figures or key not in folders]:
+        raise ModelError(f"no run of {', '.join(DECKS[key] for key in missing)}")
+    rows = parameters(read_delay_table(Path(folders["dly_table"]) / "dly_table_codes.csv"), figures["dqs_vdd"],
                       figures["slicer"])
-    return write_parameters(Path(folder) / PARAM_NAME, rows, note), cpu
+    return write_parameters(Path(folder) / PARAM_NAME, rows, note)

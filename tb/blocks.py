@@ -29,6 +29,10 @@ third period, the worst of them reported:
     model_eye_cpu_s      CPU seconds of the three decks, Verilator's compile and the run
 BLOCKS=wrmodel runs that part alone.
 
+Bench blocks also trains the read path's model (part `rdmargin`, tb/blocks/read_margin.py, which says what it
+prints): read_margin_ui and its companions, from the bench's own runs of tb/blocks/dly_table.sp, dqs_vdd.sp
+and slicer.sp. BLOCKS=rdmargin runs that part alone (with those three decks).
+
 A planted fault reruns its bench at every corner, so the decks that a fault or a model row sits on
 are benches of their own and short. BLOCKS=dly_line,slicer runs only those decks of the bench (while
 designing). A deck that fails stops the bench with a non-zero exit: no figure of a failed run is printed.
@@ -49,6 +53,8 @@ from lofzq.edges import MeasureError  # noqa: E402
 from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
 
 MODEL_PART = "wrmodel"   # BLOCKS' name for the write model's part of bench blocks
+READ_PART = "rdmargin"   # and for the read margin's (tb/blocks/read_margin.py)
+PARTS = (MODEL_PART, READ_PART)
 
 # Decks that belong to a bench other than `blocks`.
 OWNED = {"delay": ["dly_line"], "zqmodel": ["drv_leg", "tdcmp"]}
@@ -65,18 +71,26 @@ def decks(bench):
         raise RunError(f"no bench {bench!r}: give blocks, {', '.join(OWNED)}")
     if missing := [name for name in mine if name not in every]:
         raise RunError(f"tb/blocks/ has no deck {', '.join(missing)}")
-    wanted = [name for name in os.environ.get("BLOCKS", "").split(",") if name and name != MODEL_PART]
+    wanted = [name for name in os.environ.get("BLOCKS", "").split(",") if name and name not in PARTS]
     if unknown := set(wanted) - set(mine):
         raise RunError(f"BLOCKS names no deck of bench {bench}: {', '.join(sorted(unknown))}")
-    if os.environ.get("BLOCKS", "").strip() == MODEL_PART:
-        return []
+    if not wanted and os.environ.get("BLOCKS", "").strip():
+        return []   # BLOCKS names parts only
     return [every[name] for name in mine if not wanted or name in wanted]
 
 
-def model_wanted(bench):
-    """Whether the bench runs the write model: bench blocks, unless BLOCKS names decks and not `wrmodel`."""
+def model_wanted(bench, part=MODEL_PART):
+    """Whether the bench runs a part: bench blocks, unless BLOCKS names decks or parts and not this one."""
     named = [name for name in os.environ.get("BLOCKS", "").split(",") if name]
-    return bench == "blocks" and (not named or MODEL_PART in named)
+    return bench == "blocks" and (not named or part in named)
+
+
+def read_margin(results):
+    """The read margin's part (tb/blocks/read_margin.py) on the bench's deck runs; returns its CPU seconds."""
+    spec = importlib.util.spec_from_file_location("tb_blocks_read_margin", ROOT / "tb" / "blocks" / "read_margin.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.run(results)
 
 
 def write_model():
@@ -133,9 +147,11 @@ def main(argv):
     if len(argv) > 1:
         raise RunError("give at most one bench name")
     bench = argv[0] if argv else "blocks"
-    _, total = run(bench)
+    results, total = run(bench)
     if model_wanted(bench):
         total += write_model()
+    if model_wanted(bench, READ_PART):
+        total += read_margin(results)
     print(f"{bench}_cpu_s = {total:.1f}")
 
 

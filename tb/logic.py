@@ -8,7 +8,8 @@ At signoff's corner (the rows are at tt only) this script
      (lofzq/run.py): tb/blocks/drv_leg.sp (the leg's conductance per code and its I-V), tb/blocks/tdcmp.sp
      (the comparator's decision time) and tb/zqmodel_path.sp (the comparator's input paths), and writes the
      model's parameter file, $SIGNOFF_DIR/logic/zq_model.txt, with lofzq/zq_model.py; and the decks that the
-     read path's model comes from, tb/blocks/dly_line.sp (the delay per code), tb/blocks/dqs_vdd.sp (the
+     read path's model comes from, tb/blocks/dly_table.sp (the delay line's delay at 20 codes, the others
+     interpolated, lofzq/rd_model.py), tb/blocks/dqs_vdd.sp (the
      read-DQS path's delay at codes 0 and 63 and its VDD sensitivity) and tb/blocks/slicer.sp (offset,
      hysteresis, clock-to-q), into $SIGNOFF_DIR/logic/rd_model.txt with lofzq/rd_model.py;
   2. compiles three images into $SIGNOFF_DIR/logic with iverilog -g2012, the modules that each top uses found

@@ -2,7 +2,8 @@
 
 import pytest
 
-from lofzq.rd_model import ModelError, parameters, read_delay_table, read_parameters, write_parameters
+from lofzq.rd_model import (ModelError, interpolate_table, parameters, read_delay_table, read_parameters,
+                             write_parameters)
 
 DQS_VDD = {"dqs_vdd_delay_c0_ps": 170.0, "dqs_vdd_delay_c63_ps": 170.0 + 63 * 3.5,
            "dqs_vdd_c0_even_ps_per_mv": -0.2, "dqs_vdd_c0_odd_ps_per_mv": -0.4,
@@ -102,3 +103,35 @@ def test_parameter_file_round_trip_and_garbled(tmp_path):
         read_parameters(path)
     with pytest.raises(ModelError):
         write_parameters(tmp_path / "x.txt", [("bad name", 0, 1.0)])
+
+
+def measured_groups(step=3.5, fine=1.0, start=125.0):
+    """Codes of c[5:2] = 0, 1, 2, 14, 15 with c[1:0] = 0..3: coarse step 4 x step, fine offsets f x fine
+    (falling edge 2 ps slower than the rising one)."""
+    return {4 * g + f: (start + 4 * step * g + fine * f, start + 4 * step * g + fine * f + 2.0)
+            for g in (0, 1, 2, 14, 15) for f in range(4)}
+
+
+def test_interpolated_table_linear_in_coarse_at_each_fine_code():
+    measured = measured_groups()
+    measured[56] = (125.0 + 14 * 14.0 + 3.0, 125.0 + 14 * 14.0 + 5.0)   # group 14, c[1:0] = 0 a little slow
+    table = interpolate_table(measured)
+    assert sorted(table) == list(range(64))
+    assert table[5] == measured[5]                                         # measured codes kept
+    assert table[13] == pytest.approx((125.0 + 14.0 * 3 + 1.0, 125.0 + 14.0 * 3 + 3.0))
+    # code 32 (group 8, fine 0): halfway between groups 2 and 14 at fine 0, each edge on its own
+    assert table[32][0] == pytest.approx((measured[8][0] + measured[56][0]) / 2)
+    assert table[32][1] == pytest.approx((measured[8][1] + measured[56][1]) / 2)
+    # code 33 (fine 1) follows fine 1's groups, untouched by code 56
+    assert table[33][0] == pytest.approx(125.0 + 14.0 * 8 + 1.0)
+
+
+def test_interpolation_needs_exactly_the_measured_codes():
+    measured = measured_groups()
+    del measured[61]
+    with pytest.raises(ModelError, match="codes"):
+        interpolate_table(measured)
+    measured = measured_groups()
+    measured[30] = (200.0, 200.0)
+    with pytest.raises(ModelError, match="codes"):
+        interpolate_table(measured)

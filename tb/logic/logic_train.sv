@@ -194,6 +194,13 @@ module logic_train;
     if (armed && rst_n && (gate === 1'b1 || gate_d !== '0)) n_setting_open++;
   end
 
+  // ---- the training trace: each bit's verdict at each delay code of step 3, as train takes it ----
+  always @(posedge clk) begin
+    if (armed && rst_n && dut.st == dut.S_EVAL && dut.ph == dut.P_CEN &&
+        ((&dut.cdone) || dut.rr == 5'(dut.MAXR - 1)))
+      $display("logic: trace %s: code %0d pass %b", case_name, dut.code, dut.cpass);
+  end
+
   // ---- one case ----
   real skew[NB];   // the case's per-bit skews (UI), set before run_case
 
@@ -321,21 +328,63 @@ module logic_train;
              wdqs_trim, step_fail, clocks);
     if (any_read) $display("logic: train %s: read_margin_ui = %.4f", name, margin);
     for (int b = 0; b < NB; b++)
-      $display("logic: train %s: bit %0d skew %.3f offset %0d code %0d", name, b, skew[b], dq_uioff[b], dq_dly[b]);
+      $display("logic: train %s: bit %0d skew %.3f offset %0d code %0d flagged %b", name, b, skew[b], dq_uioff[b],
+               dq_dly[b], off_fail[b] | win_flag[b]);
     $display("logic: case %s: %0d checks, %0d failed", name, case_checks, case_failures);
   endtask
 
+  // +cases=NAME,NAME,...: run only the cases named (every case without it); a name that is no case stops the run
+  string only = "";
+  bit    pick = 1'b0;
+  int    picked = 0;
+
+  function automatic bit wanted(input string name);
+    int from;
+    if (!pick) return 1'b1;
+    from = 0;
+    for (int i = 0; i <= only.len(); i++)
+      if (i == only.len() || only[i] == ",") begin
+        if (only.substr(from, i - 1) == name) return 1'b1;
+        from = i + 1;
+      end
+    return 1'b0;
+  endfunction
+
   initial begin
     real e;
+    string all;
+    pick = $value$plusargs("cases=%s", only);
+    all = "";
+    for (int j = 0; j < 8; j++) all = {all, $sformatf("gate_p%0d,", j)};
+    all = {all, "whole_ui"};
+    if (pick) begin
+      int from;
+      from = 0;
+      for (int i = 0; i <= only.len(); i++)
+        if (i == only.len() || only[i] == ",") begin
+          string one;
+          bit known;
+          one = only.substr(from, i - 1);
+          known = 1'b0;
+          for (int j = 0; j < 8; j++) if (one == $sformatf("gate_p%0d", j)) known = 1'b1;
+          if (one == "whole_ui") known = 1'b1;
+          if (!known) $fatal(1, "logic_train: +cases names no case %s (cases: %s)", one, all);
+          from = i + 1;
+        end
+    end
+    // what the model was built with (its stated values, lofzq/read_margin.py reads this line)
+    $display("logic: train model: ui_ps %.3f pre_tog %0d burst %0d post_tog %0d dqs_rj_ps %.3f dq_rj_ps %.3f dq_dj_ps %.3f a_mv %.3f t_tr_ps %.3f aper_ps %.3f vdd_pp_mv %.3f",
+             UI_PS, PRE_TOG, BURST, POST_TOG, DQS_RJ_PS, DQ_RJ_PS, DQ_DJ_PS, A_MV, T_TR_PS, APER_PS, VDD_PP_MV);
     // per-bit skews of the phase cases: -0.3 .. +0.3 UI, in another order each time
     for (int j = 0; j < 8; j++) begin
       e = 60.0 + 1.125 * j;
       for (int b = 0; b < NB; b++) skew[b] = -0.3 + 0.6 * ((3 * b + j) % NB) / (NB - 1);
-      run_case($sformatf("gate_p%0d", j), e, (j % 3 == 0) ? 0.0 : ((j % 3 == 1) ? 0.25 : 0.5),
-               0.2 + 0.2 * j, 0.785 * j);
+      if (wanted($sformatf("gate_p%0d", j)))
+        run_case($sformatf("gate_p%0d", j), e, (j % 3 == 0) ? 0.0 : ((j % 3 == 1) ? 0.25 : 0.5),
+                 0.2 + 0.2 * j, 0.785 * j);
     end
     skew = '{-1.0, -0.6, -0.35, 0.0, 0.2, 0.45, 0.8, 1.2};
-    run_case("whole_ui", 63.4, 0.25, 0.7, 1.3);
+    if (wanted("whole_ui")) run_case("whole_ui", 63.4, 0.25, 0.7, 1.3);
 
     $display("logic: run train: checks = %0d", checks);
     $display("logic: run train: failures = %0d", failures);

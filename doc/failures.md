@@ -422,6 +422,22 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   burst's last word (signoff/pending lane/last_read_word); a longer toggling postamble or a deser that
   writes a burst's last word at the gate's closing would remove it.
 
+- **read_margin_ui (stretch, 0.3 UI) missed on the model at tt, ss_hot and ss_cold; far missed at
+  ff_cold.** Bench blocks' part rdmargin (tb/blocks/read_margin.py: cases gate_p1 and gate_p6, skews
+  -0.3 .. +0.3 UI), BLOCKS=rdmargin runs: tt 0.286 UI, ss_hot 0.279, ss_cold 0.268, ff_cold -1.345.
+  Causes, from the runs' logs: (1) the model's pass window leaves at most 0.313 to 0.334 UI each side of
+  its centre: its closure m is 0.166 to 0.187 UI a side (random jitter at 3 sigma 6.4 ps, DQ spread
+  4 ps, slicer aperture and hysteresis 3.2 ps, and the stated 30 mV VDD bounce through the path's
+  measured 0.4 to 0.8 ps/mV at the trained codes, 6 to 12 ps); (2) train's code puts the worst bit's
+  sampling point 0.446 to 0.458 UI into the bit, 0.04 to 0.05 UI early of the window's centre: the codes
+  that pass in a 16-word sweep reach further on the early side (tt, DQ7: 34..59 against the model's
+  window of about 36..58) and the centre is rounded down. At ff_cold the read-DQS path is 1.08 UI at code
+  0 and 2.22 UI at code 63, so a bit whose DQ lags its strobe (skew above about -0.05 UI) reads only at
+  whole-UI offset 1, whose last word never reaches deser with the 8 UI postamble (the note above): 7 bits
+  of 16 flagged, and the margin counts a flagged bit at the settings train left it (offset 0, code 0),
+  -1.3 UI. Open: the window's closure is mostly the stated jitter and bounce; the centring bias and the
+  offset-1 last word are the parts the logic and the strobe's postamble can move.
+
 ## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
 
 - **The package took the drivers' currents a step late and diverged.** First full-width run at tt
