@@ -61,11 +61,14 @@
 // Step 3, read centring and per-bit deskew. At its trained offset, each bit's delay code goes 0..63; at
 // each code the checkers are armed (their first word seeds them and is not compared) and reads follow
 // until each bit has had NW words compared (or an error), at most MAXR reads: the code passes for a bit
-// with NW words compared and no error. The pass window is the codes that pass; its centre (lo + hi) / 2,
-// rounded down, is the bit's code. A bit whose passing codes are not one run (empty, or in two runs: a
-// window that wraps) is flagged (win_flag) and left at its anchor code; a bit without an offset is
-// flagged without a sweep. win_edge marks a window that reaches code 0 or 63 (its centre is that of the
-// part seen). Step 3 fails if any bit is flagged.
+// with NW words compared and no error. The pass window is the widest run of passing codes (lo..hi; of
+// runs of equal width the first); its centre (lo + hi) / 2, rounded down, is the bit's code. Another run
+// of passes counts only if it is more than a quarter of the window's width (4 x its width > hi - lo + 1):
+// a short run beside the window is a code at the eye's noisy edge that passed on a lucky draw (NW words
+// are a few hundred bits), and is ignored. A bit with no passing code, or with a second run wider than
+// that (a window that wraps, or two comparable windows), is flagged (win_flag) and left at its anchor
+// code; a bit without an offset is flagged without a sweep. win_edge marks a window that reaches code 0
+// or 63 (its centre is that of the part seen). Step 3 fails if any bit is flagged.
 //
 // Step 4, write DQS (DR-6). The byte's DQ lanes launch at ser16to8 shift WDQ_SHIFT and write DQS at
 // WDQ_SHIFT - n, n = 0..NL-1 UIs early; for each n the trim (write-DQS delay code) goes 0..63, and each
@@ -178,8 +181,10 @@ module train #(
   logic [6:0]          code;              // 0..64
   logic [4:0]          rr;
   logic [NB-1:0]       prevp;
-  logic [NB-1:0][1:0]  nruns;
+  logic [NB-1:0][5:0]  rs;                // start of the run of passes in progress
+  logic [NB-1:0]       have;              // a run has ended: lo..hi is the widest so far
   logic [NB-1:0][5:0]  lo, hi;
+  logic [NB-1:0][6:0]  olen;              // width of the widest other run
   logic [NB-1:0]       act;               // bits taking part in the data steps
 
   // ---- write step ----
@@ -249,7 +254,8 @@ module train #(
       ga_g <= '0;  run_start <= '0;  run_end <= '0;  run <= '0;  rep <= '0;  tries <= '0;
       gc_c <= '0;  gp <= '0;  walk <= '0;  chkn <= '0;
       scan_i <= '0;  off_u <= '0;  found <= '0;  anchor <= '0;  offr <= '0;
-      code <= '0;  rr <= '0;  prevp <= '0;  nruns <= '0;  lo <= '0;  hi <= '0;  act <= '0;
+      code <= '0;  rr <= '0;  prevp <= '0;  rs <= '0;  have <= '0;  lo <= '0;  hi <= '0;  olen <= '0;
+      act <= '0;
       wn <= '0;  wt <= '0;  wprev <= 1'b0;  wrs <= '0;  wbest <= 1'b0;  wb_n <= '0;  wb_lo <= '0;
       wb_hi <= '0;
     end else begin
@@ -439,7 +445,7 @@ module train #(
                   finish();
                 end else begin
                   ph <= P_CEN;  rd_mode <= 2'd1;  code <= '0;
-                  prevp <= '0;  nruns <= '0;  lo <= '0;  hi <= '0;
+                  prevp <= '0;  rs <= '0;  have <= '0;  lo <= '0;  hi <= '0;  olen <= '0;
                   st <= S_SEED;
                 end
               end else begin
@@ -455,24 +461,36 @@ module train #(
 
             // ---------------- step 3: read centring and deskew ----------------
             P_CEN: begin : cen_eval
-              logic [NB-1:0][1:0] nr;
-              logic [NB-1:0][5:0] nlo, nhi;
+              logic [NB-1:0]      nhave;
+              logic [NB-1:0][5:0] nlo, nhi, nrs;
+              logic [NB-1:0][6:0] nol;
               if (!((&cdone) || rr == 5'(MAXR - 1))) begin
                 rr <= rr + 5'd1;          // another read at this code
               end else begin
-                nr = nruns;  nlo = lo;  nhi = hi;
+                nhave = have;  nlo = lo;  nhi = hi;  nrs = rs;  nol = olen;
                 for (int b = 0; b < NB; b++) begin
-                  if (cpass[b]) begin
-                    if (!prevp[b]) begin
-                      if (nr[b] != 2'd3) nr[b] = nr[b] + 2'd1;
-                      if (nruns[b] == 2'd0) nlo[b] = code[5:0];
+                  logic       ends;
+                  logic [5:0] r_lo, r_hi;
+                  logic [6:0] r_len, b_len;
+                  if (cpass[b] && !prevp[b]) nrs[b] = code[5:0];
+                  // a run ends at a failing code after a pass, or at code 63 passing
+                  ends  = (prevp[b] && !cpass[b]) || (cpass[b] && code == 7'd63);
+                  r_lo  = nrs[b];
+                  r_hi  = cpass[b] ? code[5:0] : code[5:0] - 6'd1;
+                  r_len = 7'(r_hi) - 7'(r_lo) + 7'd1;
+                  b_len = 7'(hi[b]) - 7'(lo[b]) + 7'd1;
+                  if (ends) begin
+                    if (!have[b] || r_len > b_len) begin
+                      if (have[b] && b_len > nol[b]) nol[b] = b_len;
+                      nhave[b] = 1'b1;  nlo[b] = r_lo;  nhi[b] = r_hi;
+                    end else if (r_len > nol[b]) begin
+                      nol[b] = r_len;
                     end
-                    if (nr[b] == 2'd1) nhi[b] = code[5:0];   // hi follows the first run only
                   end
                 end
-                nruns <= nr;  lo <= nlo;  hi <= nhi;  prevp <= cpass;
+                have <= nhave;  lo <= nlo;  hi <= nhi;  rs <= nrs;  olen <= nol;  prevp <= cpass;
                 if (code == 7'd63) begin
-                  cen_end(nr, nlo, nhi);
+                  cen_end(nhave, nlo, nhi, nol);
                 end else begin
                   code <= code + 7'd1;
                   for (int b = 0; b < NB; b++) dq_dly[b] <= code[5:0] + 6'd1;
@@ -574,12 +592,13 @@ module train #(
     end
   endtask
 
-  // end of step 3, from the run counts and ends that include the last code
-  task automatic cen_end(input logic [NB-1:0][1:0] nr, input logic [NB-1:0][5:0] nlo,
-                         input logic [NB-1:0][5:0] nhi);
+  // end of step 3, from the widest runs and the other runs' widths that include the last code
+  task automatic cen_end(input logic [NB-1:0] nhave, input logic [NB-1:0][5:0] nlo, input logic [NB-1:0][5:0] nhi,
+                         input logic [NB-1:0][6:0] nol);
     logic [NB-1:0] fl, ed, ok;
     for (int b = 0; b < NB; b++) begin
-      fl[b] = !act[b] || (nr[b] != 2'd1);
+      // flagged: no window, or another run wider than a quarter of it
+      fl[b] = !act[b] || !nhave[b] || ({nol[b], 2'b00} > 9'(7'(nhi[b]) - 7'(nlo[b]) + 7'd1));
       ed[b] = !fl[b] && (nlo[b] == 6'd0 || nhi[b] == 6'd63);
       ok[b] = !fl[b];
       if (ok[b]) dq_dly[b] <= 6'((7'(nlo[b]) + 7'(nhi[b])) >> 1);

@@ -23,12 +23,13 @@
 // (j + 5 b) mod 16, so each bit meets every offset 0..15 over the 16 cases and the bits of a case all
 // differ; pass windows at the low end (0..19), the high end (44..63), the middle and between, rotated
 // over the bits; write-DQS launch n0 = 0..3 with trim windows of 24 codes starting at 0, 9, 18, 27, 40
-// (centres across the UI); an empty window and a window in two runs (flags); a write that never passes
+// (centres across the UI); an empty window and a window in two runs (flags); runs of passes beside a
+// window, ignored up to a quarter of its width and flagged beyond it (short runs); a write that never passes
 // (flag); a read path that never answers (time-out). Every result is checked against the placement: the
 // gate's opening at least 0.5 UI inside the static preamble and 1.5 UI before the first edge, its
 // closing at least 1.5 UI after the last edge and before the release; each offset; each code the centre
 // (rounded down) of the window placed; launch and trim; the flags.
-// KWORD's 15 nonzero rotations are each checked to differ from it. The whole run is 19 trainings of
+// KWORD's 15 nonzero rotations are each checked to differ from it. The whole run is 20 trainings of
 // about 27,000 word clocks each, about 60 CPU-s in Icarus 13 (most of it in the bench's stand-in and the
 // eight checkers, not in train).
 
@@ -257,7 +258,7 @@ module train_tb;
   task automatic run_case(input string name, input bit expect_gate, input bit expect_wr);
     int          t0, clocks;
     bit          exp_off_fail[NB], exp_flag[NB];
-    int          lo[NB], hi[NB], nr[NB];
+    int          lo[NB], hi[NB], nr[NB], other[NB];
     bit          any_off, any_flag;
     real         ro, rc, e;
     // reset, then start
@@ -285,15 +286,24 @@ module train_tb;
       seen = 0;
       for (int k = 0; k < 8; k++) if (wmask[b][4 + 8 * k]) seen = 1;
       exp_off_fail[b] = !seen;
-      nr[b] = 0; lo[b] = -1; hi[b] = -1;
+      // the window: the widest run of the mask (the first of equal ones); another run counts if it is
+      // wider than a quarter of it (rtl/train.sv's step 3)
+      nr[b] = 0; lo[b] = -1; hi[b] = -1; other[b] = 0;
       for (int k = 0; k < 64; k++) begin
-        if (wmask[b][k] && (k == 0 || !wmask[b][k - 1])) begin
+        if (wmask[b][k] && (k == 63 || !wmask[b][k + 1])) begin : run_ends
+          int s0;
+          s0 = k;
+          while (s0 > 0 && wmask[b][s0 - 1]) s0--;
           nr[b]++;
-          if (nr[b] == 1) lo[b] = k;
+          if (lo[b] < 0 || k - s0 > hi[b] - lo[b]) begin
+            if (lo[b] >= 0 && hi[b] - lo[b] + 1 > other[b]) other[b] = hi[b] - lo[b] + 1;
+            lo[b] = s0;  hi[b] = k;
+          end else if (k - s0 + 1 > other[b]) begin
+            other[b] = k - s0 + 1;
+          end
         end
-        if (wmask[b][k] && nr[b] == 1) hi[b] = k;
       end
-      exp_flag[b] = exp_off_fail[b] || (nr[b] != 1);
+      exp_flag[b] = exp_off_fail[b] || (nr[b] == 0) || (4 * other[b] > hi[b] - lo[b] + 1);
       any_off |= exp_off_fail[b];
       any_flag |= exp_flag[b];
     end
@@ -339,8 +349,8 @@ module train_tb;
                     step_fail[2], any_flag));
     for (int b = 0; b < NB; b++) begin
       check(win_flag[b] === exp_flag[b],
-            $sformatf("%s: bit %0d window flag %b, expected %b (%0d runs)", name, b, win_flag[b],
-                      exp_flag[b], nr[b]));
+            $sformatf("%s: bit %0d window flag %b, expected %b (%0d runs, widest %0d..%0d, other %0d wide)",
+                      name, b, win_flag[b], exp_flag[b], nr[b], lo[b], hi[b], other[b]));
       if (!exp_flag[b]) begin
         check(dq_dly[b] == (lo[b] + hi[b]) / 2,
               $sformatf("%s: bit %0d code %0d, window placed %0d..%0d (centre %0d)", name, b, dq_dly[b],
@@ -406,6 +416,19 @@ module train_tb;
     wmask[2] = span(0, 9) | span(50, 63);
     wmask[5] = '0;
     run_case("flags", 1, 1);
+
+    // runs of passes beside the window: at most a quarter of its width they are ignored, wider they flag
+    // the bit. Bit 1: 34..58 and a lone pass at 60 (the logic bench's split window, gate_p3), code 46;
+    // bit 3: 24..43 (20 wide) and 18..22 (5, a quarter), code 33; bit 4: 20..39 and 42..47 (6 of 20),
+    // flagged; bit 6: 8..17 and 40..49, equal runs, flagged; bit 7: 0..1 and 5..24, code 14, edge mark
+    // not set (the window is 5..24).
+    setup(5);
+    wmask[1] = span(34, 58) | span(60, 60);
+    wmask[3] = span(18, 22) | span(24, 43);
+    wmask[4] = span(20, 39) | span(42, 47);
+    wmask[6] = span(8, 17) | span(40, 49);
+    wmask[7] = span(0, 1) | span(5, 24);
+    run_case("short runs", 1, 1);
 
     // a write that never passes: the window lies 5 UI early, beyond the launches tried
     setup(6);

@@ -405,11 +405,15 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   bits) can pass on a lucky draw. rtl/train.sv takes a window in two runs as "not one run" and flags the
   bit (win_flag, step 3 fails, the bit left at its anchor code) although a 25-code window sits in
   the middle. Cause: the window rule counts runs of single codes, so a lone pass at a noisy edge
-  splits the window. Fix proposed (not made: rtl/train.sv unchanged): ignore passing runs shorter than
-  a few codes when they lie beside the widest run, or take the widest run as the window and flag only
-  windows whose second run is comparable. In the signoff run at tt (the decks rerun in the bench, the
-  same seeds) the case passed: the split depends on the draws at the window's edge, so a pass does not
-  show it fixed. The case stays in.
+  splits the window. Fix: rtl/train.sv's step 3 takes the widest run of passing codes as the window and
+  ignores another run no wider than a quarter of it; a wider one (a window that wraps, two comparable
+  windows) still flags the bit. Unit bench case "short runs" (tb/rtl/train_tb.sv): 34..58 with a lone
+  pass at 60 trains at code 46 unflagged, 18..22 beside 24..43 (a quarter) at 33, 0..1 beside 5..24 at
+  14; 6 beside 20 and two runs of 10 are flagged. On the old rule that case failed 6 checks; on the new
+  one train_unit passed 996 of 996, bench logic at tt 847 checks with 0 failures and the same codes and
+  margins in all nine cases. Cost: train synthesises to 6440 cells (yosys, no latch), 4180 before. The
+  gate_p3 split itself depends on the draws at the window's edge and has not recurred in a bench run,
+  so that case's pass does not show the fix; the unit case does.
 - **Whole-UI offsets other than 0 cannot train on the model at tt: a burst's last word never reaches
   deser.** With the bench DRAM's 8 UI toggling postamble (42 strobe edges), the demux model and
   rtl/deser.sv take the byte of a burst's last bit r + 4 edges after it, so only an offset of 0 leaves
@@ -424,7 +428,8 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 
 - **read_margin_ui (stretch, 0.3 UI) missed on the model at tt, ss_hot and ss_cold; far missed at
   ff_cold.** Bench blocks' part rdmargin (tb/blocks/read_margin.py: cases gate_p1 and gate_p6, skews
-  -0.3 .. +0.3 UI), BLOCKS=rdmargin runs: tt 0.286 UI, ss_hot 0.279, ss_cold 0.268, ff_cold -1.345.
+  -0.3 .. +0.3 UI), BLOCKS=rdmargin runs: tt 0.286 UI, ss_hot 0.279, ss_cold 0.268, ff_cold -1.345,
+  ss_wire2 -0.059.
   Causes, from the runs' logs: (1) the model's pass window leaves at most 0.313 to 0.334 UI each side of
   its centre: its closure m is 0.166 to 0.187 UI a side (random jitter at 3 sigma 6.4 ps, DQ spread
   4 ps, slicer aperture and hysteresis 3.2 ps, and the stated 30 mV VDD bounce through the path's
@@ -435,7 +440,11 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   0 and 2.22 UI at code 63, so a bit whose DQ lags its strobe (skew above about -0.05 UI) reads only at
   whole-UI offset 1, whose last word never reaches deser with the 8 UI postamble (the note above): 7 bits
   of 16 flagged, and the margin counts a flagged bit at the settings train left it (offset 0, code 0),
-  -1.3 UI. Open: the window's closure is mostly the stated jitter and bounce; the centring bias and the
+  -1.3 UI. At ss_wire2 the path is 2.59 UI at code 0 (5.19 at 63): the windows lie at codes 0..7, and a
+  bit with DQ leading by 0.13 UI or more has at most a few codes at the range's low end that read, which
+  the offset scan (codes 4, 12, ...) misses: 5 bits flagged, 3 of them readable on the model (the
+  training's checks fail there), margin -0.059 UI (this run with the window rule of rtl/train.sv above).
+  Open: the window's closure is mostly the stated jitter and bounce; the centring bias and the
   offset-1 last word are the parts the logic and the strobe's postamble can move.
 
 ## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
