@@ -16,6 +16,8 @@
 #   make plots                     the committed PNGs in doc/img from fresh runs
 #   make model-eye                 the write model at full width at ss_hot (bench blocks' model part alone):
 #                                  doc/img/model_write_eye_ss_hot.png
+#   make training-plot             read training on the read path's model at tt (bench blocks' part rdmargin
+#                                  alone): doc/img/training_trace_tt.png, the pass window per bit and the codes
 #   make signoff                   the whole sign-off run (as CI does; about an hour on 8 cores, set by the lane)
 
 SHELL      := /bin/bash
@@ -33,7 +35,7 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: test lane zq blocks delay zqmodel offset logic plots model-eye signoff ssn wireload datasheet check-corner
+.PHONY: test lane zq blocks delay zqmodel offset logic plots model-eye training-plot signoff ssn wireload datasheet check-corner
 
 check-corner:
 	@if [ "$(corner)" = bad ]; then \
@@ -81,6 +83,15 @@ plots:
 model-eye:
 	BLOCKS=wrmodel signoff sim $(CONFIG) blocks --corner ss_hot --out $(OUT)/make-model-eye-ss_hot
 	$(PYTHON) tb/plot_model_eye.py $(OUT)/make-model-eye-ss_hot/spec/blocks/ss_hot/wrmodel
+
+# Read training on the model at tt (cases gate_p1 and gate_p6, tb/blocks/read_margin.py) and the trace of
+# gate_p1: each bit's passing codes, the model's window and the trained code. signoff sim exits non-zero here
+# (the write model's rows are not run, and the stretch row read_margin misses at tt), so its status is not
+# taken; the plot reads the run's own log and parameters, which signoff empties first, and fails without them.
+training-plot:
+	-BLOCKS=rdmargin signoff sim $(CONFIG) blocks --corner tt --out $(OUT)/make-training-plot
+	$(PYTHON) tb/plot_training.py $(OUT)/make-training-plot/spec/blocks/tt/rdmargin --case gate_p1 \
+	  --out doc/img/training_trace_tt.png
 
 signoff:
 	signoff run $(CONFIG)
