@@ -14,7 +14,8 @@
 // the even slicer, its falling edges the odd one (the lane's inverter is inside path_ps).
 // gate_d_b is the gate carried along the same path: the bit's demuxes are held in reset while it is low
 // (DR-8), so an edge in flight in the line when the gate closes still reaches them.
-// A code changes only while the gate is closed (train's rule); D_b is taken at each edge of out.
+// A code changes only while the gate is closed (train's rule); D_b is taken at each edge of out, v_vdd once
+// an edge for all the bits (each call of $realtime and $sin is a VPI call in Icarus: one an edge, not one a bit).
 
 `timescale 1ns / 1ps
 
@@ -50,17 +51,23 @@ module rd_dqs #(
     return VDD_PP_MV / 2.0 * $sin(6.283185307 * F_VDD_MHZ * 1e-3 * t_ns + vdd_phase);
   endfunction
 
-  function automatic real d_ns(input int b, input real t_ns);
-    return (path_ps[code[b]] + sens[code[b]] * v_vdd(t_ns)) * 1e-3;
-  endfunction
-
-  for (genvar gb = 0; gb < NB; gb++) begin : g_line
-    initial begin
-      clk_b[gb]  = 1'b0;
-      gate_d[gb] = 1'b0;
-    end
-    always @(out) clk_b[gb] <= #(d_ns(gb, $realtime)) out;
-    always @(gate) gate_d[gb] <= #(d_ns(gb, $realtime)) gate;
+  initial begin
+    clk_b  = '0;
+    gate_d = '0;
+  end
+  always @(out) begin : edge_out
+    real v;
+    logic o;
+    o = out;
+    v = v_vdd($realtime);
+    for (int b = 0; b < NB; b++) clk_b[b] <= #((path_ps[code[b]] + sens[code[b]] * v) * 1e-3) o;
+  end
+  always @(gate) begin : edge_gate
+    real v;
+    logic g;
+    g = gate;
+    v = v_vdd($realtime);
+    for (int b = 0; b < NB; b++) gate_d[b] <= #((path_ps[code[b]] + sens[code[b]] * v) * 1e-3) g;
   end
 
 endmodule
