@@ -1,6 +1,6 @@
 """The read path's real-number model (model/rd_*.sv): its parameter file from the decks run at the corner.
 
-Parameter file (model/rd_param.sv reads it): one 'name index value' a line, '#' lines are comments.
+Parameter file (model/model_param.sv reads it): one 'name index value' a line, '#' lines are comments.
 
     path_ps          0..63   ps      read-DQS path delay, DQS pads to the slicers' clocks, at each delay code:
                                      dqs_vdd_delay_c0_ps (tb/blocks/dqs_vdd.sp: dqs_rx and the delay line at
@@ -35,7 +35,7 @@ PARAM_NAME = "rd_model.txt"
 CODES = 64
 TABLE_GROUPS = (0, 1, 2, 14, 15)   # values of c[5:2] that tb/blocks/dly_table.sp measures, c[1:0] = 0..3 each
 AGREE_PS = 10.0   # path at code 63 from the table against dqs_vdd's own code-63 figure
-PACKAGES = [ROOT / "model" / "rd_param.sv"]
+PACKAGES = [ROOT / "model" / "model_param.sv"]
 BLOCKS = [ROOT / "model" / name for name in ("rd_gate.sv", "rd_dram.sv", "rd_dqs.sv", "rd_slicer.sv",
                                               "rd_demux.sv")]
 

@@ -9,7 +9,7 @@ The model (its equations are in each block's header):
              (tb/wrmodel_chan.sp, turned into kernels by step_kernel())
     wr_pkg   bench/pkg.sp's I/O supply as a discrete-time RLC loaded by every driver's supply current
     wr_dram  the DRAM's pads: 40 ohm to its ground (inside the channel's responses); writes the far ends
-and tb/wrmodel_top.sv steps them. Parameter file: one 'name index value' a line (model/zq_param.sv reads
+and tb/wrmodel_top.sv steps them. Parameter file: one 'name index value' a line (model/model_param.sv reads
 it), written into the run's folder; nothing measured is kept between runs or benches.
 
 Two uses:
@@ -41,7 +41,7 @@ from lofzq.waves import WaveError, read_wrdata
 from lofzq.zq_model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / name for name in ("zq_param.sv", "zq_leg.sv", "wr_pkg.sv", "wr_drv.sv", "wr_chan.sv",
+SOURCES = [ROOT / "model" / name for name in ("model_param.sv", "zq_leg.sv", "wr_pkg.sv", "wr_drv.sv", "wr_chan.sv",
                                                "wr_dram.sv")] + [ROOT / "tb" / "wrmodel_top.sv"]
 PARAM_NAME = "wr_model.txt"
 FAR_NAME = "wr_far.txt"
@@ -243,7 +243,7 @@ def lane_rows(lanes, n_ui, rec_ui):
 
 
 def write_parameters(path, rows, note):
-    """The parameter file (model/zq_param.sv's form); returns its path."""
+    """The parameter file (model/model_param.sv's form); returns its path."""
     lines = [f"# {PARAM_NAME}: parameters of the write model (model/wr_*.sv), written by lofzq/wr_model.py",
              f"# {note}"]
     for name, index, value in rows:
@@ -255,7 +255,7 @@ def write_parameters(path, rows, note):
 
 
 def compile_model(folder):
-    """Verilator: model/zq_param.sv, zq_leg.sv, wr_*.sv and tb/wrmodel_top.sv into folder/obj/Vwrmodel_top;
+    """Verilator: model/model_param.sv, zq_leg.sv, wr_*.sv and tb/wrmodel_top.sv into folder/obj/Vwrmodel_top;
     returns (path, CPU seconds)."""
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not installed")

@@ -2,7 +2,7 @@
 calibrations run on it, and the figures of repeated calibrations.
 
 Parameter file: one 'name index value' a line (index 0 for a scalar), '#' lines are comments; each
-block of model/ reads its own names at time 0 through model/zq_param.sv, which stops the simulation if
+block of model/ reads its own names at time 0 through model/model_param.sv, which stops the simulation if
 one is missing. The measured values come from the decks that the bench ran at its corner, in their run folders:
 
     leg_g_pu, leg_g_pd      0..63   S       drv_leg_g.txt (tb/blocks/drv_leg.sp): G per code at VDDQ/2
@@ -42,7 +42,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ("zq_cnt.sv", "zq_fsm.sv", "zq_top.sv")]
 TOP = ROOT / "tb" / "zqmodel_top.sv"
 # model/'s packages, compiled ahead of the blocks that import them: the parameter file's reader
-PACKAGES = [ROOT / "model" / "zq_param.sv"]
+PACKAGES = [ROOT / "model" / "model_param.sv"]
 PARAM_NAME = "zq_model.txt"
 VVP_NAME = "zqmodel.vvp"
 

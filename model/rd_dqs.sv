@@ -38,10 +38,10 @@ module rd_dqs #(
 
   initial begin
     string path;
-    path = rd_param::path_of(PARAM_FILE);
+    path = model_param::path_of(PARAM_FILE, "rd_model");
     for (int c = 0; c < 64; c++) begin
-      path_ps[c] = rd_param::get("rd_dqs", path, "path_ps", c);
-      sens[c]    = rd_param::get("rd_dqs", path, "vdd_ps_per_mv", c);
+      path_ps[c] = model_param::get("rd_dqs", path, "path_ps", c);
+      sens[c]    = model_param::get("rd_dqs", path, "vdd_ps_per_mv", c);
     end
   end
 

@@ -23,7 +23,7 @@
 // write DQS launched n = wdq_launch - wdqs_launch UIs early and trimmed by its delay line at code t, the
 // capturing edge sits at
 //     p = wr_off_ui - n + (path(t) - path(0)) / UI + j / UI        (UI, within DQ's bit i when 0 <= p < 1)
-// from the start of bit i, path() the delay line's measured delay per code (rd_param's path_ps, whose
+// from the start of bit i, path() the delay line's measured delay per code (the parameter file's path_ps, whose
 // steps are the delay line's), wr_off_ui the write-DQS path's lead or lag against DQ at n = 0, t = 0
 // (placed by the bench), j random (DQS_RJ_PS rms). With q = floor(p) and f = p - q, the DRAM stores, when
 // WR_SU_UI <= f <= 1 - WR_HD_UI (its set-up and hold, stated), the burst shifted by q (bit i of the store is
@@ -75,8 +75,8 @@ module rd_dram #(
 
   initial begin
     string path;
-    path = rd_param::path_of(PARAM_FILE);
-    for (int c = 0; c < 64; c++) path_ps[c] = rd_param::get("rd_dram", path, "path_ps", c);
+    path = model_param::path_of(PARAM_FILE, "rd_model");
+    for (int c = 0; c < 64; c++) path_ps[c] = model_param::get("rd_dram", path, "path_ps", c);
     for (int b = 0; b < NB; b++) begin
       skew_ui[b] = 0.0;
       wmem[b]    = '0;

@@ -34,10 +34,10 @@ module rd_slicer #(
 
   initial begin
     string path;
-    path    = rd_param::path_of(PARAM_FILE);
-    off_mv  = rd_param::get("rd_slicer", path, "slicer_offset_mv");
-    hyst_mv = rd_param::get("rd_slicer", path, "slicer_hyst_mv");
-    tcq_ns  = rd_param::get("rd_slicer", path, "slicer_clk_q_ps") * 1e-3;
+    path    = model_param::path_of(PARAM_FILE, "rd_model");
+    off_mv  = model_param::get("rd_slicer", path, "slicer_offset_mv");
+    hyst_mv = model_param::get("rd_slicer", path, "slicer_hyst_mv");
+    tcq_ns  = model_param::get("rd_slicer", path, "slicer_clk_q_ps") * 1e-3;
     delta_ns = off_mv * T_TR_PS / (2.0 * A_MV) * 1e-3;
     w_ns     = (APER_PS / 2.0 + hyst_mv / 2.0 * T_TR_PS / (2.0 * A_MV)) * 1e-3;
     rs   = 32'h9E37_79B9 ^ 32'(SEED * 7919);

@@ -71,23 +71,23 @@ module wr_chan #(
     string path;
     int k, j, l, m, n, pos[0:NMAX-1], n_line, d;
     bit on_line[0:NMAX-1], at_end;
-    path = zq_param::path_of(PARAM_FILE);
-    n_lanes = $rtoi(zq_param::get("wr_chan", path, "wr_n_lanes"));
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    n_lanes = $rtoi(model_param::get("wr_chan", path, "wr_n_lanes"));
     if (n_lanes < 1 || n_lanes > NMAX) $fatal(1, "wr_chan: %s: %0d lanes, 1 to %0d", path, n_lanes, NMAX);
-    n_taps = zq_param::count("wr_chan", path, "zn_00");
+    n_taps = model_param::count("wr_chan", path, "zn_00");
     if (n_taps < 2 || n_taps > LMAX) $fatal(1, "wr_chan: %s: kernels of %0d taps (2 to %0d)", path, n_taps, LMAX);
     for (k = 0; k < NK; k++) begin
-      n = zq_param::count("wr_chan", path, kname(k));
+      n = model_param::count("wr_chan", path, kname(k));
       if (n != n_taps) $fatal(1, "wr_chan: %s: %s has %0d taps, zn_00 %0d", path, kname(k), n, n_taps);
-      for (j = 0; j < n_taps; j++) ker[k][j] = zq_param::get("wr_chan", path, kname(k), j);
-      tail_a[k] = zq_param::get("wr_chan", path, {kname(k), "_tail_a"});
-      tail_r[k] = zq_param::get("wr_chan", path, {kname(k), "_tail_r"});
+      for (j = 0; j < n_taps; j++) ker[k][j] = model_param::get("wr_chan", path, kname(k), j);
+      tail_a[k] = model_param::get("wr_chan", path, {kname(k), "_tail_a"});
+      tail_r[k] = model_param::get("wr_chan", path, {kname(k), "_tail_r"});
       if (tail_r[k] < 0.0 || tail_r[k] >= 1.0)
         $fatal(1, "wr_chan: %s: %s_tail_r = %g is not in 0..1", path, kname(k), tail_r[k]);
     end
     n_line = 0;
     for (l = 0; l < n_lanes; l++) begin
-      on_line[l] = zq_param::get("wr_chan", path, "lane_line", l) != 0.0;
+      on_line[l] = model_param::get("wr_chan", path, "lane_line", l) != 0.0;
       pos[l] = on_line[l] ? n_line : -1;
       if (on_line[l]) n_line++;
     end

@@ -26,10 +26,10 @@ module wr_dram #(
 
   initial begin : read_params
     string path;
-    path = zq_param::path_of(PARAM_FILE);
-    n_lanes = $rtoi(zq_param::get("wr_dram", path, "wr_n_lanes"));
-    h = zq_param::get("wr_dram", path, "wr_step_ps");
-    rec_step = $rtoi(zq_param::get("wr_dram", path, "wr_rec_step"));
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    n_lanes = $rtoi(model_param::get("wr_dram", path, "wr_n_lanes"));
+    h = model_param::get("wr_dram", path, "wr_step_ps");
+    rec_step = $rtoi(model_param::get("wr_dram", path, "wr_rec_step"));
     fd = $fopen(FAR_FILE, "w");
     if (fd == 0) $fatal(1, "wr_dram: cannot write %s", FAR_FILE);
     $fwrite(fd, "time");

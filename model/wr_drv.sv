@@ -67,35 +67,35 @@ module wr_drv #(
     string path;
     int l, k, state, nb, start;
     bit b;
-    path = zq_param::path_of(PARAM_FILE);
-    vb = zq_param::get("wr_drv", path, "vddq");
-    ui = zq_param::get("wr_drv", path, "wr_ui_ps");
-    h = zq_param::get("wr_drv", path, "wr_step_ps");
-    n_legs = zq_param::get("wr_drv", path, "wr_legs");
-    c_pu = $rtoi(zq_param::get("wr_drv", path, "wr_code_pu"));
-    c_pd = $rtoi(zq_param::get("wr_drv", path, "wr_code_pd"));
-    s_lo = zq_param::get("wr_drv", path, "wr_share_lo");
-    s_hi = zq_param::get("wr_drv", path, "wr_share_hi");
-    n_lanes = $rtoi(zq_param::get("wr_drv", path, "wr_n_lanes"));
-    n_ui = $rtoi(zq_param::get("wr_drv", path, "wr_n_ui"));
-    n_tab = zq_param::count("wr_drv", path, "wr_edge_rise");
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    vb = model_param::get("wr_drv", path, "vddq");
+    ui = model_param::get("wr_drv", path, "wr_ui_ps");
+    h = model_param::get("wr_drv", path, "wr_step_ps");
+    n_legs = model_param::get("wr_drv", path, "wr_legs");
+    c_pu = $rtoi(model_param::get("wr_drv", path, "wr_code_pu"));
+    c_pd = $rtoi(model_param::get("wr_drv", path, "wr_code_pd"));
+    s_lo = model_param::get("wr_drv", path, "wr_share_lo");
+    s_hi = model_param::get("wr_drv", path, "wr_share_hi");
+    n_lanes = $rtoi(model_param::get("wr_drv", path, "wr_n_lanes"));
+    n_ui = $rtoi(model_param::get("wr_drv", path, "wr_n_ui"));
+    n_tab = model_param::count("wr_drv", path, "wr_edge_rise");
     if (ui <= 0.0 || h <= 0.0 || n_legs <= 0.0 || n_lanes < 1 || n_lanes > NMAX || n_ui < 1 || n_ui > NUI)
       $fatal(1, "wr_drv: %s: UI %g ps, step %g ps, %g legs, %0d lanes (at most %0d), %0d UI (at most %0d)",
              path, ui, h, n_legs, n_lanes, NMAX, n_ui, NUI);
-    if (n_tab < 2 || n_tab > NTAB || zq_param::count("wr_drv", path, "wr_edge_fall") != n_tab)
+    if (n_tab < 2 || n_tab > NTAB || model_param::count("wr_drv", path, "wr_edge_fall") != n_tab)
       $fatal(1, "wr_drv: %s: the edge tables hold %0d and %0d points (2 to %0d, equal)", path, n_tab,
-             zq_param::count("wr_drv", path, "wr_edge_fall"), NTAB);
+             model_param::count("wr_drv", path, "wr_edge_fall"), NTAB);
     for (k = 0; k < n_tab; k++) begin
-      rise[k] = zq_param::get("wr_drv", path, "wr_edge_rise", k);
-      fall[k] = zq_param::get("wr_drv", path, "wr_edge_fall", k);
+      rise[k] = model_param::get("wr_drv", path, "wr_edge_rise", k);
+      fall[k] = model_param::get("wr_drv", path, "wr_edge_fall", k);
     end
     span = $rtoi((n_tab - 1) * h / ui) + 2;
     for (l = 0; l < n_lanes; l++) begin
-      state = $rtoi(zq_param::get("wr_drv", path, "lane_state", l));
-      nb = $rtoi(zq_param::get("wr_drv", path, "lane_nbits", l));
-      start = $rtoi(zq_param::get("wr_drv", path, "lane_start_ui", l));
-      t0[l] = zq_param::get("wr_drv", path, "lane_t0_ps", l);
-      mult[l] = zq_param::get("wr_drv", path, "lane_mult", l);
+      state = $rtoi(model_param::get("wr_drv", path, "lane_state", l));
+      nb = $rtoi(model_param::get("wr_drv", path, "lane_nbits", l));
+      start = $rtoi(model_param::get("wr_drv", path, "lane_start_ui", l));
+      t0[l] = model_param::get("wr_drv", path, "lane_t0_ps", l);
+      mult[l] = model_param::get("wr_drv", path, "lane_mult", l);
       if (state < 1 || state > 127 || nb < -1 || start < 0 || mult[l] <= 0.0)
         $fatal(1, "wr_drv: %s: lane %0d: state %0d, %0d bits from UI %0d, mult %g", path, l, state, nb, start,
                mult[l]);

@@ -46,14 +46,14 @@ module wr_pkg #(
 
   initial begin : read_params
     string path;
-    path = zq_param::path_of(PARAM_FILE);
-    vb = zq_param::get("wr_pkg", path, "vddq");
-    l_h = zq_param::get("wr_pkg", path, "pkg_l_h");
-    rl = zq_param::get("wr_pkg", path, "pkg_r_ohm");
-    cd = zq_param::get("wr_pkg", path, "pkg_cdie_f");
-    rd = zq_param::get("wr_pkg", path, "pkg_rdie_ohm");
-    h = 1e-12 * zq_param::get("wr_pkg", path, "wr_step_ps");
-    rec_step = $rtoi(zq_param::get("wr_pkg", path, "wr_rec_step"));
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    vb = model_param::get("wr_pkg", path, "vddq");
+    l_h = model_param::get("wr_pkg", path, "pkg_l_h");
+    rl = model_param::get("wr_pkg", path, "pkg_r_ohm");
+    cd = model_param::get("wr_pkg", path, "pkg_cdie_f");
+    rd = model_param::get("wr_pkg", path, "pkg_rdie_ohm");
+    h = 1e-12 * model_param::get("wr_pkg", path, "wr_step_ps");
+    rec_step = $rtoi(model_param::get("wr_pkg", path, "wr_rec_step"));
     if (vb <= 0.0 || l_h <= 0.0 || rl <= 0.0 || cd <= 0.0 || rd < 0.0 || h <= 0.0)
       $fatal(1, "wr_pkg: %s: a package value or the step is out of range", path);
     lh = l_h / h;

@@ -24,10 +24,10 @@ module zq_aggr #(
     string path;
     int state, k;
     real edge_ps;
-    path = zq_param::path_of(PARAM_FILE);
-    ui_ps = zq_param::get("zq_aggr", path, "aggr_ui_ps");
-    edge_ps = zq_param::get("zq_aggr", path, "aggr_edge_ps");
-    state = $rtoi(zq_param::get("zq_aggr", path, "aggr_prbs_state"));
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    ui_ps = model_param::get("zq_aggr", path, "aggr_ui_ps");
+    edge_ps = model_param::get("zq_aggr", path, "aggr_edge_ps");
+    state = $rtoi(model_param::get("zq_aggr", path, "aggr_prbs_state"));
     if (ui_ps <= 0.0 || edge_ps <= 0.0 || state < 1 || state > 127)
       $fatal(1, "zq_aggr: %s: UI %g ps, edge %g ps, state %0d", path, ui_ps, edge_ps, state);
     for (k = 0; k < 127; k++) begin

@@ -45,13 +45,13 @@ module zq_cmp #(
   initial begin : read_params
     string path;
     real vb0;
-    path = zq_param::path_of(PARAM_FILE);
-    r_p = zq_param::get("zq_cmp", path, "cmp_r_p_ohm");
-    r_n = zq_param::get("zq_cmp", path, "cmp_r_n_ohm");
-    c_f = zq_param::get("zq_cmp", path, "cmp_c_f");
-    t_dec_ns = zq_param::get("zq_cmp", path, "cmp_t_dec_ns");
-    t_outp_ps = zq_param::get("zq_cmp", path, "cmp_t_outp_ps");
-    vb0 = zq_param::get("zq_cmp", path, "vddq");
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    r_p = model_param::get("zq_cmp", path, "cmp_r_p_ohm");
+    r_n = model_param::get("zq_cmp", path, "cmp_r_n_ohm");
+    c_f = model_param::get("zq_cmp", path, "cmp_c_f");
+    t_dec_ns = model_param::get("zq_cmp", path, "cmp_t_dec_ns");
+    t_outp_ps = model_param::get("zq_cmp", path, "cmp_t_outp_ps");
+    vb0 = model_param::get("zq_cmp", path, "vddq");
     if (r_p <= 0.0 || r_n <= 0.0 || c_f <= 0.0 || t_dec_ns <= 0.0 || t_outp_ps < 0.0 || t_outp_ps >= 1e3 * t_dec_ns)
       $fatal(1, "zq_cmp: %s: a comparator value is out of range", path);
     alpha_p = 1.0 - $exp(-DT_PS * 1e-12 / (r_p * c_f));

@@ -46,16 +46,16 @@ module zq_leg #(
     if (SIDE != "pu" && SIDE != "pd") $fatal(1, "zq_leg: SIDE=%s: give pu or pd", SIDE);
     gkey = {"leg_g_", SIDE};
     ikey = {"leg_iv_", SIDE};
-    path = zq_param::path_of(PARAM_FILE);
-    n = zq_param::count("zq_leg", path, gkey);
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    n = model_param::count("zq_leg", path, gkey);
     if (n != 64) $fatal(1, "zq_leg: %s: %0d values of %s, not 64", path, n, gkey);
-    for (k = 0; k < 64; k++) g[k] = zq_param::get("zq_leg", path, gkey, k);
-    vddq = zq_param::get("zq_leg", path, "vddq");
-    dv = zq_param::get("zq_leg", path, "leg_iv_dv");
+    for (k = 0; k < 64; k++) g[k] = model_param::get("zq_leg", path, gkey, k);
+    vddq = model_param::get("zq_leg", path, "vddq");
+    dv = model_param::get("zq_leg", path, "leg_iv_dv");
     // the table's indices run 0..npts-1 (a missing one stops the simulation)
-    npts = zq_param::count("zq_leg", path, ikey);
+    npts = model_param::count("zq_leg", path, ikey);
     if (npts > NMAX) $fatal(1, "zq_leg: %s: %s has %0d points, more than %0d", path, ikey, npts, NMAX);
-    for (k = 0; k < npts; k++) raw[k] = zq_param::get("zq_leg", path, ikey, k);
+    for (k = 0; k < npts; k++) raw[k] = model_param::get("zq_leg", path, ikey, k);
     if (npts < 3 || dv <= 0.0 || (npts - 1) * dv < vddq - 0.5 * dv)
       $fatal(1, "zq_leg: %s: %s has %0d points of %g V, short of 0..%g V", path, ikey, npts, dv, vddq);
     // the table in the side's direction: x = the voltage across the side

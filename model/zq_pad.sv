@@ -57,12 +57,12 @@ module zq_pad #(
 
   initial begin : read_params
     string path;
-    path = zq_param::path_of(PARAM_FILE);
-    vb = zq_param::get("zq_pad", path, "vddq");
-    rzq = zq_param::get("zq_pad", path, "rzq");
-    cz = zq_param::get("zq_pad", path, "pad_c_f");
-    rv = zq_param::get("zq_pad", path, "vref_r_ohm");
-    cv = zq_param::get("zq_pad", path, "vref_c_f");
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    vb = model_param::get("zq_pad", path, "vddq");
+    rzq = model_param::get("zq_pad", path, "rzq");
+    cz = model_param::get("zq_pad", path, "pad_c_f");
+    rv = model_param::get("zq_pad", path, "vref_r_ohm");
+    cv = model_param::get("zq_pad", path, "vref_c_f");
     if (vb <= 0.0 || rzq <= 0.0 || cz <= 0.0 || rv <= 0.0 || cv <= 0.0)
       $fatal(1, "zq_pad: %s: a pad or reference value is out of range", path);
     h = DT_PS * 1e-12;

@@ -79,18 +79,18 @@ module zq_pkg #(
 
   initial begin : read_params
     string path;
-    path = zq_param::path_of(PARAM_FILE);
-    vb = zq_param::get("zq_pkg", path, "vddq");
-    l_h = zq_param::get("zq_pkg", path, "pkg_l_h");
-    rl = zq_param::get("zq_pkg", path, "pkg_r_ohm");
-    cd = zq_param::get("zq_pkg", path, "pkg_cdie_f");
-    rd = zq_param::get("zq_pkg", path, "pkg_rdie_ohm");
-    n_drv = zq_param::get("zq_pkg", path, "aggr_n");
-    n_legs = zq_param::get("zq_pkg", path, "aggr_legs");
-    code_pu = $rtoi(zq_param::get("zq_pkg", path, "aggr_code_pu"));
-    code_pd = $rtoi(zq_param::get("zq_pkg", path, "aggr_code_pd"));
-    r_load = zq_param::get("zq_pkg", path, "aggr_rload_ohm");
-    c_pad = zq_param::get("zq_pkg", path, "aggr_cpad_f");
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    vb = model_param::get("zq_pkg", path, "vddq");
+    l_h = model_param::get("zq_pkg", path, "pkg_l_h");
+    rl = model_param::get("zq_pkg", path, "pkg_r_ohm");
+    cd = model_param::get("zq_pkg", path, "pkg_cdie_f");
+    rd = model_param::get("zq_pkg", path, "pkg_rdie_ohm");
+    n_drv = model_param::get("zq_pkg", path, "aggr_n");
+    n_legs = model_param::get("zq_pkg", path, "aggr_legs");
+    code_pu = $rtoi(model_param::get("zq_pkg", path, "aggr_code_pu"));
+    code_pd = $rtoi(model_param::get("zq_pkg", path, "aggr_code_pd"));
+    r_load = model_param::get("zq_pkg", path, "aggr_rload_ohm");
+    c_pad = model_param::get("zq_pkg", path, "aggr_cpad_f");
     if (vb <= 0.0 || l_h <= 0.0 || rl <= 0.0 || cd <= 0.0 || rd < 0.0 || n_drv < 0.0 || n_legs < 0.0 ||
         r_load <= 0.0 || c_pad < 0.0)
       $fatal(1, "zq_pkg: %s: a package or aggressor value is out of range", path);

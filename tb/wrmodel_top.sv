@@ -1,7 +1,7 @@
 // wrmodel_top: one run of the write model (model/wr_*.sv) for the benches blocks and lane, through
 // lofzq/wr_model.py, which writes the parameter file and compiles this top with the model:
 //
-//   compiled by Verilator (--binary --timing --top-module wrmodel_top) from model/zq_param.sv,
+//   compiled by Verilator (--binary --timing --top-module wrmodel_top) from model/model_param.sv,
 //   model/zq_leg.sv, model/wr_*.sv and this file; run as Vwrmodel_top +zq_model=wr_model.txt
 //
 // Each block reads its parameters at time 0; at 1 ps this top runs wr_n_steps steps of h (wr_step_ps),
@@ -33,10 +33,10 @@ module wrmodel_top;
     string path;
     int n_steps, n_lanes, rows, k, l, it, most;
     real h, vs0, nq, ns;
-    path = zq_param::path_of(PARAM_FILE);
-    n_steps = $rtoi(zq_param::get("wrmodel_top", path, "wr_n_steps"));
-    n_lanes = $rtoi(zq_param::get("wrmodel_top", path, "wr_n_lanes"));
-    h = zq_param::get("wrmodel_top", path, "wr_step_ps");
+    path = model_param::path_of(PARAM_FILE, "zq_model");
+    n_steps = $rtoi(model_param::get("wrmodel_top", path, "wr_n_steps"));
+    n_lanes = $rtoi(model_param::get("wrmodel_top", path, "wr_n_lanes"));
+    h = model_param::get("wrmodel_top", path, "wr_step_ps");
     if (n_steps < 1 || h <= 0.0) $fatal(1, "wrmodel_top: %s: %0d steps of %g ps", path, n_steps, h);
     #1;  // every block has read its parameters
     most = 0;

@@ -113,13 +113,13 @@ module logic_train;
   real off_mv, hyst_mv;
   initial begin
     string path;
-    path = rd_param::path_of("rd_model.txt");
+    path = model_param::path_of("rd_model.txt", "rd_model");
     for (int c = 0; c < 64; c++) begin
-      path_ps[c] = rd_param::get("logic_train", path, "path_ps", c);
-      sens[c]    = rd_param::get("logic_train", path, "vdd_ps_per_mv", c);
+      path_ps[c] = model_param::get("logic_train", path, "path_ps", c);
+      sens[c]    = model_param::get("logic_train", path, "vdd_ps_per_mv", c);
     end
-    off_mv  = rd_param::get("logic_train", path, "slicer_offset_mv");
-    hyst_mv = rd_param::get("logic_train", path, "slicer_hyst_mv");
+    off_mv  = model_param::get("logic_train", path, "slicer_offset_mv");
+    hyst_mv = model_param::get("logic_train", path, "slicer_hyst_mv");
   end
 
   function automatic real d_ui(input int c);

@@ -129,7 +129,8 @@ started the `zq` job about 35 minutes into the run, after the corner benches' fi
   five locked corners and holds each figure to the specification. Its last line is the verdict, and
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
   `signoff/pending` (printed by CI), which is where this design is today.
-- ngspice 45 with OSDI (the kit's BSIM-CMG), Icarus Verilog 13, Yosys with `read_slang` (the logic's
+- ngspice 45 with OSDI (the kit's BSIM-CMG), Icarus Verilog 13, Verilator 5 (the write path's
+  real-number model, whose convolutions are too slow in Icarus), Yosys with `read_slang` (the logic's
   synthesis check in `make test`), GNU make, Python 3.11 with the packages
   of `requirements.txt` (numpy, pytest, matplotlib), and the ASAP7 kit under `$PDK_ROOT`.
 
