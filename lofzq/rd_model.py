@@ -26,7 +26,9 @@ import csv
 import re
 from pathlib import Path
 
+from lofzq import model_param
 from lofzq.edges import MeasureError, number
+from lofzq.model_param import ModelError, read_parameters  # noqa: F401 (read_parameters: for the benches)
 from lofzq.run import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,8 +42,7 @@ BLOCKS = [ROOT / "model" / name for name in ("rd_gate.sv", "rd_dram.sv", "rd_dqs
                                               "rd_demux.sv")]
 
 
-class ModelError(ValueError):
-    """The read-path model's parameters cannot be built from what the decks gave."""
+# ModelError, read_parameters: the models' parameter files (lofzq/model_param.py)
 
 
 def read_delay_table(path):
@@ -126,44 +127,9 @@ def parameters(delays, dqs_vdd, slicer):
 
 
 def write_parameters(path, rows, note=""):
-    """Write the rows as the parameter file; returns its path."""
-    path = Path(path)
-    lines = ["# rd_model.txt: parameters of the read path's real-number model (model/rd_*.sv), "
-             "written by lofzq/rd_model.py"]
-    if note:
-        lines.append(f"# {note}")
-    for name, index, value in rows:
-        if not re.fullmatch(r"[A-Za-z_]\w*", name):
-            raise ModelError(f"parameter name {name!r} is not a word")
-        try:
-            value = number(value, name)
-        except MeasureError as error:
-            raise ModelError(str(error)) from None
-        lines.append(f"{name} {int(index)} {value:.10g}")
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def read_parameters(path):
-    """{name: {index: value}} from a parameter file; a missing file or a garbled line raises ModelError."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no parameter file")
-    table = {}
-    for count, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        try:
-            if len(words) != 3:
-                raise ValueError
-            name, index, value = words[0], int(words[1]), float(words[2])
-        except ValueError:
-            raise ModelError(f"{path}:{count}: not 'name index value': {line!r}") from None
-        table.setdefault(name, {})[index] = value
-    if not table:
-        raise ModelError(f"{path}: no parameters")
-    return table
+    """Write the rows as the read path's parameter file (lofzq.model_param); returns its path."""
+    return model_param.write_parameters(path, rows, "rd_model.txt: parameters of the read path's real-number "
+                                        "model (model/rd_*.sv), written by lofzq/rd_model.py", note)
 
 
 def measure(folder, prefix, note=""):

@@ -34,7 +34,7 @@ from pathlib import Path
 import numpy as np
 
 from lofzq import eye as eyemod
-from lofzq import zq_model
+from lofzq import model_param, zq_model
 from lofzq.edges import MeasureError, crossings, number
 from lofzq.prbs import prbs7
 from lofzq.waves import WaveError, read_wrdata
@@ -243,15 +243,9 @@ def lane_rows(lanes, n_ui, rec_ui):
 
 
 def write_parameters(path, rows, note):
-    """The parameter file (model/model_param.sv's form); returns its path."""
-    lines = [f"# {PARAM_NAME}: parameters of the write model (model/wr_*.sv), written by lofzq/wr_model.py",
-             f"# {note}"]
-    for name, index, value in rows:
-        if not re.fullmatch(r"[A-Za-z_]\w*", name):
-            raise ModelError(f"parameter name {name!r} is not a word")
-        lines.append(f"{name} {int(index)} {number(value, name):.10g}")
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
+    """The write model's parameter file (lofzq.model_param); returns its path."""
+    return model_param.write_parameters(path, rows, f"{PARAM_NAME}: parameters of the write model (model/wr_*.sv), "
+                                        "written by lofzq/wr_model.py", note)
 
 
 def compile_model(folder):

@@ -33,7 +33,9 @@ from pathlib import Path
 
 import numpy as np
 
+from lofzq import model_param
 from lofzq.edges import MeasureError, number
+from lofzq.model_param import ModelError, read_parameters  # noqa: F401 (read_parameters: for the benches)
 from lofzq.impedance import mismatch_pct
 from lofzq.run import run_deck
 from lofzq.waves import WaveError, read_wrdata
@@ -69,8 +71,7 @@ _PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M | re.I)
 _FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
 
 
-class ModelError(RuntimeError):
-    """The model's inputs are missing or garbled, or a model run failed."""
+# ModelError, read_parameters: the models' parameter files (lofzq/model_param.py)
 
 
 # ---- parameters ----
@@ -167,42 +168,9 @@ def aggressor_codes(legs, r_leg=240.0):
 
 
 def write_parameters(path, rows, note=""):
-    """Write the rows as the model's parameter file; returns its path."""
-    path = Path(path)
-    lines = ["# zq_model.txt: parameters of the ZQ real-number model (model/), written by lofzq/zq_model.py"]
-    if note:
-        lines.append(f"# {note}")
-    for name, index, value in rows:
-        if not re.fullmatch(r"[A-Za-z_]\w*", name):
-            raise ModelError(f"parameter name {name!r} is not a word")
-        value = number(value, name)
-        lines.append(f"{name} {int(index)} {value:.10g}")
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def read_parameters(path):
-    """{name: {index: value}} from a parameter file; a missing file or a garbled line raises ModelError."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no parameter file")
-    table = {}
-    for count, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        try:
-            if len(words) != 3:
-                raise ValueError
-            name, index, value = words[0], int(words[1]), float(words[2])
-        except ValueError:
-            raise ModelError(f"{path}:{count}: not 'name index value': {line!r}") from None
-        if not np.isfinite(value):
-            raise ModelError(f"{path}:{count}: {name} is {value}")
-        table.setdefault(name, {})[index] = value
-    if not table:
-        raise ModelError(f"{path}: no parameters")
-    return table
+    """Write the rows as the ZQ model's parameter file (lofzq.model_param); returns its path."""
+    return model_param.write_parameters(path, rows, "zq_model.txt: parameters of the ZQ real-number model "
+                                        "(model/), written by lofzq/zq_model.py", note)
 
 
 # ---- compiling and running ----
