@@ -23,7 +23,6 @@ from figures that do not hold together.
 """
 
 import csv
-import re
 from pathlib import Path
 
 from lofzq import model_param

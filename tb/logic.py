@@ -98,7 +98,7 @@ def rd_parameters(folder):
     try:
         return rd_model.measure(folder, "rd_", note=f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
                                                      "for bench logic")
-    except ValueError as error:
+    except (ValueError, rd_model.ModelError) as error:
         raise RunError(f"the read-path model's parameters: {error}") from None
 
 

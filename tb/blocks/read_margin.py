@@ -91,7 +91,7 @@ def run(results):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         param = rd_model.from_runs(folder, figures, folders, note=f"corner {corner}, for bench blocks' {PART}")
-    except ValueError as error:
+    except (ValueError, rd_model.ModelError) as error:
         raise RunError(f"the read-path model's parameters: {error}") from None
 
     logic = _logic_bench()
