@@ -9,11 +9,13 @@ This script compiles the logic into the run's folder, writes the aggressor's gat
 (zq_aggr.sp, from gate_drive()), runs the deck at the corner that signoff hands it
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and prints:
 
-    pd_code, pu_code    the staged codes when the logic raised done
-    cal_us              enable to done
+    pd_code, pu_code    the staged codes when the logic raised done (split: run A's pull-down code, run B's
+                        pull-up code)
+    cal_us              enable to done (split: run A's enable to sel_mid plus run B's sel_mid to done)
     zq_open, zq_short, zq_rail, zq_timeout    the logic's flags (0 or 1)
-    zq_steps            comparator steps taken
-    vddq_bounce_mv      peak-to-peak of the die's VDDQ - VSSQ from enable to done
+    zq_steps            comparator steps taken (split: run A's decisions and run B's own)
+    vddq_bounce_mv      peak-to-peak of the die's VDDQ - VSSQ from enable to done (split: the larger of run
+                        A's over its loop and run B's from 30 ns after its aggressors start)
     zq_cpu_s            ngspice's CPU seconds
 
 and, from the same logic closed on the real-number model (model/*.sv, tb/zqmodel_top.sv) at the same corner
@@ -35,6 +37,17 @@ which they differ, a model run that fails or does not reach done, and a missing 
 Each loop's codes step by step go to zq_steps.txt in its folder ($SIGNOFF_DIR/zq and zq_model, or zq_open
 and zq_open_model), for tb/plot_zq.py.
 
+Two runs side by side (calibrate_split): with the aggressors switching, each ZQ loop costs about half an
+hour of one core (about 2.9 CPU-s per simulated ns at tt: every aggressor edge holds the step near 2 ps
+over the whole deck; looser tolerances stopped the run at the first comparisons with 'timestep too small',
+doc/failures.md). Run A closes the pull-down loop and stops when sel_mid rises; run B takes the model's
+decisions (same corner, logic, RZQ and pattern) up to that point through the bench-only wrapper
+tb/zq_replay.sv, with the aggressors off, then closes the pull-up loop on the transistor comparator under
+the aggressors. When run B's pull-down code is not run A's, run B is repeated replaying run A's decisions.
+Also printed: zq_pd_run_cpu_s, zq_pu_run_cpu_s, zq_replayed_decisions, zq_pu_rerun. ZQ_WHOLE=1 runs the
+whole calibration in one run instead (as for an open or shorted pin, where the model ends before the
+pull-up loop).
+
 ZQ_RZQ=open replaces RZQ by an open pin (1 Gohm) and adds open_us, the time from enable to the
 zq_open flag. ZQ_AGGR=0 leaves the aggressor out (a quiet supply), for a shorter run. While
 spice/tdcmp.sp says 'not built yet' on its first line, the loop closes on the bench-only stand-in
@@ -45,6 +58,7 @@ The lane bench uses calibrate() (from zq import calibrate, with tb/ on sys.path)
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
@@ -63,8 +77,8 @@ from lofzq.zq_trace import step_trace  # noqa: E402
 DECK = ROOT / "tb" / "zq.sp"
 RTL = [ROOT / "rtl" / name for name in ("zq_cnt.sv", "zq_fsm.sv", "zq_top.sv")]
 OPEN_OHM = 1e9      # an open ZQ pin
-MINUTES = 165       # one calibration's wall-clock limit, inside the bench's 170 minutes (signoff/lofzq.toml)
-                    # with the model's calibration (about a minute) before it
+MINUTES = 120       # one run's wall-clock limit (a hang only): runs A and B side by side, and a repeated run B
+                    # after them, inside the bench's 170 minutes (signoff/lofzq.toml)
 
 
 def tdcmp_built():
@@ -107,9 +121,12 @@ MODEL_T_EN_NS = 9.5
 MODEL_PHASE_UI = zq_model.aggr_phase_ui(EDGE_CENTRE_NS, LOGIC_OUT_NS, UI_NS)
 
 
-def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS):
+def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS, on_ns=None):
     """The text of zq_aggr.sp: the aggressor leg's gate drive, the periodic pattern `bits` at one bit
     per ui_ns, as two complementary behavioural sources (bench only) from 0 to aggr x vdd.
+
+    on_ns: None, the aggressors switch from t = 0; or a time (ns) about which both gate lines rise from 0
+    (the leg off on both sides: no current) to the pattern, as w(t) = 0.5 (1 + tanh((t - on_ns) / 2 ns)).
 
     Each edge is 0.5 (1 + tanh((t - t_k) / tau)), smooth like a pre-driver's output, with
     tau = edge_ns / (2 atanh 0.6) for its 20-80 % time; bit k lasts from (k - 0.5) ui to (k + 0.5) ui
@@ -138,16 +155,18 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS):
     lines = [" ".join(terms[i:i + 4]) for i in range(0, len(terms), 4)]
     lines[0] = f"{bits[first]} {lines[0]}"
     shift = period - wrap
+    window = "" if on_ns is None else f"*0.5*(1+tanh((time*1e9-{on_ns:.4f})/2))"
     return (f"* {AGGR_FILE}: the aggressor's gate drive, written by tb/zq.py for this run (bench only).\n"
             f"* PRBS7 (x^7 + x^6 + 1) at {1 / ui_ns:g} Gb/s, period {period:g} ns; edges 0.5 (1 + tanh), "
             f"{edge_ns * 1e3:g} ps 20-80 %, tau {tau * 1e3:.2f} ps.\n"
             f"* aggr_t: time within the period in ns, 0 in the middle of the run of {longest} '{bits[first]}'s\n"
             f"Baggr_t aggr_t 0 V = (time*1e9+{shift:g}) - {period:g}*floor((time*1e9+{shift:g})/{period:g})\n"
             f"* pull-up gates (ain) and pull-down gates (ainb), 0 to aggr x vdd\n"
-            f"Bain ain_g 0 V = {{aggr*vdd}}*({lines[0]}\n"
+            + ("" if on_ns is None else f"* switched on about {on_ns:.4f} ns (w(t), 2 ns)\n")
+            + f"Bain ain_g 0 V = {{aggr*vdd}}{window}*({lines[0]}\n"
             + "".join(f"+ {line}\n" for line in lines[1:])
             + "+ )\n"
-            f"Bainb ainb_g 0 V = {{aggr*vdd}} - v(ain_g)\n")
+            f"Bainb ainb_g 0 V = {{aggr*vdd}}{window} - v(ain_g)\n")
 
 
 def deck_text(use_standin, aggressor=True):
@@ -167,39 +186,87 @@ def deck_text(use_standin, aggressor=True):
     return text
 
 
+REPLAY_TOP = ROOT / "tb" / "zq_replay.sv"   # bench-only wrapper of zq_top (decision replay and log)
+STOP_MID = "* @stop_mid@"                    # tb/zq.sp's place for the pull-down run's second stop
+AGGR_LEAD_NS = 60.0   # the pull-up run's aggressors start this long before its pull-up loop (package settled)
+
+
 def compile_logic(folder):
-    """Icarus's image of the logic, as ./zq_top.vvp in the run's folder (ngspice lowers path case)."""
+    """Icarus's image of the logic inside tb/zq_replay.sv, as ./zq_top.vvp in the run's folder (ngspice
+    lowers path case)."""
     if shutil.which("iverilog") is None:
         raise RunError("iverilog is not installed")
     out = folder / "zq_top.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", "zq_top", "-o", str(out), *map(str, RTL)],
+    done = subprocess.run(["iverilog", "-g2012", "-s", "zq_replay", "-o", str(out), str(REPLAY_TOP), *map(str, RTL)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not out.is_file():
         raise RunError(f"iverilog failed on the ZQ logic:\n{done.stdout}{done.stderr}")
 
 
-def calibrate(name, aggressor=True, rzq=None):
-    """One calibration at signoff's corner, in folder `name`; returns a dict of its results.
+def read_decisions(path):
+    """[(time_ns, outp, sel_mid, pd, pu, source), ...] from a run's decisions.txt (tb/zq_replay.sv);
+    RunError for a missing file or a line that does not read."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        try:
+            if len(words) != 6 or words[5] not in ("r", "t"):
+                raise ValueError
+            row = (float(words[0]), int(words[1]), int(words[2]), int(words[3]), int(words[4]), words[5])
+            if row[1] not in (0, 1) or row[2] not in (0, 1) or not (0 <= row[3] <= 63 and 0 <= row[4] <= 63):
+                raise ValueError
+        except ValueError:
+            raise RunError(f"{path}: line {number} is not 'time outp sel_mid pd pu r|t': {line!r}") from None
+        rows.append(row)
+    return rows
+
+
+def calibrate(name, aggressor=True, rzq=None, stop_at_mid=False, replay=None, aggr_on_ns=None, meas_from_ns=None):
+    """One transistor run of the ZQ loops at signoff's corner, in folder `name`; returns a dict of its results.
 
     aggressor: the 15 drivers switch (True) or stay off. rzq: ohms, or None for the corner's.
-    Keys: pd_code, pu_code, cal_us, zq_open, zq_short, zq_rail, zq_timeout, open_us (None unless
-    zq_open), vddq_bounce_mv, cpu_s, standin (True while the comparator is a stand-in), and
-    trace = [(step, pd, pu), ...], the codes judged in each comparator step.
+    stop_at_mid: the run also stops when sel_mid rises (the pull-down loop done: calibrate_split's run A).
+    replay: decisions (0/1) that the logic takes instead of the comparator's until the pull-up loop starts
+    (tb/zq_replay.sv; run B). aggr_on_ns: the aggressors switch on about then (gate_drive). meas_from_ns:
+    the bounce is measured from then.
+    Keys: pd_code, pu_code (staged), live_pd_code, live_pu_code (at the replicas when the run stopped), done,
+    cal_us (None unless done), t_en_ns, t_mid_ns (sel_mid's first rise, or None), t_end_ns, zq_open,
+    zq_short, zq_rail, zq_timeout, open_us (None unless zq_open), vddq_bounce_mv, cpu_s, standin (True
+    while the comparator is a stand-in), trace = [(step, pd, pu), ...] (the codes judged in each comparator
+    step, from the 1 ns trace) and decisions (read_decisions of the run's decisions.txt).
     """
     corner_files()
     folder = work_dir(name)
     compile_logic(folder)
     if aggressor:
-        (folder / AGGR_FILE).write_text(gate_drive([int(bit) for bit in prbs7(127, state=AGGR_PRBS_STATE)]))
+        (folder / AGGR_FILE).write_text(gate_drive([int(bit) for bit in prbs7(127, state=AGGR_PRBS_STATE)],
+                                                   on_ns=aggr_on_ns))
+    replay_file = folder / "replay.txt"
+    if replay:
+        replay_file.write_text("".join(f"{int(bit)}\n" for bit in replay))
+    elif replay_file.exists():
+        replay_file.unlink()
     standin = not tdcmp_built()
     params = {"aggr": 1 if aggressor else 0}
     if rzq is not None:
         params["rzq"] = rzq
-    values, folder, cpu_s = run_deck("tb/zq.sp", name, params=params, minutes=MINUTES,
-                                     text=deck_text(standin, aggressor))
-    for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail", "zq_timeout", "t_end"):
+    if meas_from_ns is not None:
+        params["t_meas"] = f"{meas_from_ns:.4f}n"
+    text = deck_text(standin, aggressor)
+    if stop_at_mid:
+        if STOP_MID not in text:
+            raise RunError("tb/zq.sp: no place marked for the stop at sel_mid")
+        text = text.replace(STOP_MID, "stop when v(selmid) > 0.6")
+    values, folder, cpu_s = run_deck("tb/zq.sp", name, params=params, minutes=MINUTES, text=text)
+    for key in ("pd_code", "pu_code", "live_pd_code", "live_pu_code", "done", "zq_open", "zq_short", "zq_rail",
+                "zq_timeout", "t_en", "t_end", "vddq_bounce_mv"):
         if key not in values:
             raise RunError(f"{folder}/run.log: the deck printed no {key}")
+    if values["done"] and "cal_us" not in values:
+        raise RunError(f"{folder}/run.log: done rose but the deck printed no cal_us")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
         waves = read_wrdata(folder / "zq_trace.txt")
@@ -219,16 +286,88 @@ def calibrate(name, aggressor=True, rzq=None):
     except (WaveError, MeasureError, KeyError) as error:
         raise RunError(f"{folder}: the trace does not read: {error}") from None
     result = {
-        "pd_code": int(values["pd_code"]), "pu_code": int(values["pu_code"]), "cal_us": values["cal_us"],
+        "pd_code": int(values["pd_code"]), "pu_code": int(values["pu_code"]),
+        "live_pd_code": int(values["live_pd_code"]), "live_pu_code": int(values["live_pu_code"]),
+        "done": int(values["done"]), "cal_us": values.get("cal_us") if values["done"] else None,
+        "t_en_ns": values["t_en"] * 1e9, "t_end_ns": values["t_end"] * 1e9,
+        "t_mid_ns": values["t_mid"] * 1e9 if "t_mid" in values else None,
         "zq_open": int(values["zq_open"]), "zq_short": int(values["zq_short"]), "zq_rail": int(values["zq_rail"]),
         "zq_timeout": int(values["zq_timeout"]), "open_us": open_us, "vddq_bounce_mv": values["vddq_bounce_mv"],
-        "cpu_s": cpu_s, "standin": standin, "trace": trace,
+        "cpu_s": cpu_s, "standin": standin, "trace": trace, "decisions": read_decisions(folder / "decisions.txt"),
     }
-    # the steps for tb/plot_zq.py: a header of figures, then 'step pd pu' a line
+    if result["done"]:
+        # the steps for tb/plot_zq.py: a header of figures, then 'step pd pu' a line
+        figures = {key: result[key] for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail",
+                                                "open_us", "vddq_bounce_mv") if result[key] is not None}
+        figures |= {"standin": int(standin), **run_labels("schematic", rzq)}
+        write_steps(folder / "zq_steps.txt", figures, trace)
+    return result
+
+
+def calibrate_split(name, model, aggressor=True, rzq=None):
+    """The calibration in two transistor runs side by side, for the wall time of the bench: each ZQ loop
+    costs about half an hour of one core with the aggressors on, and the two loops run at once.
+
+    Run A (folder NAME_pd): the whole deck from enable, stopped when sel_mid rises: the pull-down loop on
+    the transistor comparator under the aggressors; its code is the live PD code then.
+    Run B (folder NAME_pu): the same deck, whose logic takes the model's decisions (model['trace'], this
+    corner's model calibration with the same logic, RZQ and aggressor pattern) until sel_mid rises, with the
+    aggressors off until AGGR_LEAD_NS before the model's pull-up loop starts, so that the pull-down loop
+    costs little; from the pull-up loop on, the transistor comparator decides, under the aggressors, to done.
+    The pull-up loop must start from the pull-down code that the transistors found: when run B's replayed
+    pull-down code differs from run A's, run B is repeated (NAME_pu2) replaying run A's own decisions, after
+    run A. When run A ends with done (an open or shorted pin, a time-out), run A is the calibration.
+    A full run's LFSR state at the pull-up loop's start follows the pull-down loop's step count; run B's
+    follows the replayed loop's, which may differ by a few steps: the pull-up loop then draws other gaps
+    (every LFSR state is one that a calibration can start its pull-up loop in; see rtl/zq_fsm.sv).
+    Returns calibrate()'s keys for the whole calibration: pd_code (run A's), pu_code, flags and done from
+    the run that ended it, cal_us = run A's enable to sel_mid + run B's sel_mid to done, vddq_bounce_mv
+    the larger of the two runs' (each over its loop), trace (run A's steps, then run B's from its pull-up
+    loop on, from the logic's decision log), cpu_s (all runs); and split = {cpu_pd_s, cpu_pu_s, replayed,
+    rerun}.
+    """
+    replay = [line[5] for line in model["trace"]]
+    mids = [line[0] for line in model["trace"] if line[3] == 1]
+    if not mids:
+        raise RunError("the model's calibration never started its pull-up loop: the split needs it")
+    on_ns = mids[0] - AGGR_LEAD_NS
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        run_a = pool.submit(calibrate, f"{name}_pd", aggressor, rzq, stop_at_mid=True)
+        run_b = pool.submit(calibrate, f"{name}_pu", aggressor, rzq, replay=replay, aggr_on_ns=on_ns,
+                            meas_from_ns=mids[0] - AGGR_LEAD_NS / 2)
+        a, b = run_a.result(), run_b.result()
+    cpu_pu = b["cpu_s"]
+    if a["done"] or a["t_mid_ns"] is None:
+        a["split"] = {"cpu_pd_s": a["cpu_s"], "cpu_pu_s": cpu_pu, "replayed": 0, "rerun": 0}
+        a["cpu_s"] += cpu_pu
+        return a
+    rerun = 0
+    if b["pd_code"] != a["live_pd_code"] or b["t_mid_ns"] is None:
+        rerun = 1
+        replay = [line[1] for line in a["decisions"]]
+        b = calibrate(f"{name}_pu2", aggressor, rzq, replay=replay, aggr_on_ns=a["t_mid_ns"] - AGGR_LEAD_NS,
+                      meas_from_ns=a["t_mid_ns"] - AGGR_LEAD_NS / 2)
+        cpu_pu += b["cpu_s"]
+        if b["pd_code"] != a["live_pd_code"]:
+            raise RunError(f"run B replayed run A's pull-down decisions to code {b['pd_code']}, run A's code is "
+                           f"{a['live_pd_code']}")
+    if not b["done"]:
+        raise RunError(f"{name}_pu: the pull-up run stopped without done")
+    replayed = sum(1 for line in b["decisions"] if line[5] == "r")
+    pu_steps = [line for line in b["decisions"] if line[5] == "t"]
+    trace = [(k, line[3], line[4]) for k, line in enumerate([*a["decisions"], *pu_steps], start=1)]
+    cal_us = (a["t_mid_ns"] - a["t_en_ns"]) * 1e-3 + (b["t_en_ns"] * 1e-3 + b["cal_us"] - b["t_mid_ns"] * 1e-3)
+    result = {key: b[key] for key in ("pd_code", "pu_code", "done", "zq_open", "zq_short", "zq_rail", "zq_timeout",
+                                      "open_us", "standin")}
+    result |= {"pd_code": a["live_pd_code"], "live_pd_code": b["live_pd_code"], "live_pu_code": b["live_pu_code"],
+               "cal_us": cal_us, "t_en_ns": a["t_en_ns"], "t_mid_ns": a["t_mid_ns"], "t_end_ns": None,
+               "vddq_bounce_mv": max(a["vddq_bounce_mv"], b["vddq_bounce_mv"]), "cpu_s": a["cpu_s"] + cpu_pu,
+               "trace": trace, "decisions": [*a["decisions"], *pu_steps],
+               "split": {"cpu_pd_s": a["cpu_s"], "cpu_pu_s": cpu_pu, "replayed": replayed, "rerun": rerun}}
     figures = {key: result[key] for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail",
                                             "open_us", "vddq_bounce_mv") if result[key] is not None}
-    figures |= {"standin": int(standin), **run_labels("schematic", rzq)}
-    write_steps(folder / "zq_steps.txt", figures, trace)
+    figures |= {"standin": int(result["standin"]), "split": 1, **run_labels("schematic", rzq)}
+    write_steps(work_dir(name) / "zq_steps.txt", figures, trace)
     return result
 
 
@@ -301,7 +440,13 @@ def main():
     name = "zq_open" if pin == "open" else "zq"
     # the model first: a minute, where the transistor loop takes most of an hour
     model = model_calibration(name, aggressor=aggressor, rzq=rzq)
-    result = calibrate(name, aggressor=aggressor, rzq=rzq)
+    # the two loops in two runs side by side, unless the model's calibration ends before the pull-up loop
+    # (an open or shorted pin): then one run, as the whole calibration
+    whole = os.environ.get("ZQ_WHOLE", "").strip() == "1" or model["zq_open"] or model["zq_short"]
+    result = (calibrate(name, aggressor=aggressor, rzq=rzq) if whole
+              else calibrate_split(name, model, aggressor=aggressor, rzq=rzq))
+    if not result["done"]:
+        raise RunError("the transistor calibration ended without done")
     for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail", "zq_timeout", "vddq_bounce_mv"):
         print(f"{key} = {result[key]:.6g}")
     if result["open_us"] is not None:
@@ -310,6 +455,12 @@ def main():
     print(f"zq_standin = {int(result['standin'])}")
     print(f"zq_aggressors = {15 if aggressor else 0}")
     print(f"zq_cpu_s = {result['cpu_s']:.1f}")
+    if "split" in result:
+        split = result["split"]
+        print(f"zq_pd_run_cpu_s = {split['cpu_pd_s']:.1f}")
+        print(f"zq_pu_run_cpu_s = {split['cpu_pu_s']:.1f}")
+        print(f"zq_replayed_decisions = {split['replayed']:d}")
+        print(f"zq_pu_rerun = {split['rerun']:d}")
     for key in ("pd_code", "pu_code", "zq_open", "zq_short", "zq_rail", "zq_timeout", "steps"):
         print(f"model_{key} = {model[key]:d}")
     print(f"model_cal_us = {model['cal_us']:.6g}")

@@ -1,12 +1,17 @@
 zq: ZQ calibration closed on the transistor comparator, replicas and input selects, logic in Icarus, VDDQ bouncing under 15 drivers
-* The logic (rtl/zq_top.sv: zq_fsm and zq_cnt) runs in Icarus through d_cosim; tb/zq.py compiles it to
-* zq_top.vvp in the run's folder. Its outputs reach the analog through the logic's output cells (lbuf);
+* The logic (rtl/zq_top.sv: zq_fsm and zq_cnt) runs in Icarus through d_cosim; tb/zq.py compiles it, inside
+* the bench-only wrapper tb/zq_replay.sv (the same ports; it can replay recorded comparator decisions until
+* the pull-up loop starts, and logs every decision to decisions.txt), to zq_top.vvp in the run's folder. Its outputs reach the analog through the logic's output cells (lbuf);
 * the replicas' and selects' own input inverters follow. The run stops when the logic raises done.
 * Parameters: rzq from the corner (tb/zq.py sets 1 G for an open pin), aggr = 1 switches the aggressor
 * (with aggr = 0 tb/zq.py also leaves the aggressor's section out: no leg, no gate drive, no copies),
 * t_en the enable time.
 .param aggr=1
 .param t_en=10n
+* the die's VDDQ - VSSQ bounce is measured from t_en, or from t_meas when that is later (tb/zq.py's pull-up
+* run, whose aggressors start late)
+.param t_meas=0
+.csparam t_meas_c = {max(t_en, t_meas)}
 .csparam vdd_c = {vdd}
 .csparam t_en_c = {t_en}
 
@@ -119,30 +124,49 @@ Cw_y y vss {0.15f*wire_x}
 * The longest calibration ends 1.45 us after enable (rtl/zq_fsm.sv), the time-out 1.9 us after it.
 .tran 1n 1.95u 0 20p
 .control
-* stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data
+* stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data;
+* tb/zq.py's pull-down run also stops once sel_mid is up (the next line, which it adds)
 stop when v(done) > 0.6
+* @stop_mid@
 run
 * the run's time points, Newton iterations and analysis time, for the CPU per simulated ns
 rusage traniter tranpoints accept rejected trantime
 let t_end = time[length(time)-1]
 let half = vdd_c/2
-meas tran t_done when v(done)=half rise=1
-let cal_us = (t_done - t_en_c)*1e6
 let last = length(time) - 1
+* done: enable to done, and the run's end for the bounce; a run stopped at sel_mid prints done = 0
+let done_up = v(done)[last] gt half
+let t_done = t_end
+if done_up
+  meas tran t_done when v(done)=half rise=1
+  let cal_us = (t_done - t_en_c)*1e6
+  echo "cal_us = $&cal_us"
+end
+* the pull-up loop's start: sel_mid's first rise, when it came
+let mid_max = vecmax(v(selmid))
+if mid_max > half
+  meas tran t_mid when v(selmid)=half rise=1
+  echo "t_mid = $&t_mid"
+end
 let pd_code = (v(spd0_a)[last] gt half) + 2*(v(spd1_a)[last] gt half) + 4*(v(spd2_a)[last] gt half) + 8*(v(spd3_a)[last] gt half) + 16*(v(spd4_a)[last] gt half) + 32*(v(spd5_a)[last] gt half)
 let pu_code = (v(spu0_a)[last] gt half) + 2*(v(spu1_a)[last] gt half) + 4*(v(spu2_a)[last] gt half) + 8*(v(spu3_a)[last] gt half) + 16*(v(spu4_a)[last] gt half) + 32*(v(spu5_a)[last] gt half)
+* the live codes at the replicas when the run stopped
+let live_pd_code = (v(pd0)[last] gt half) + 2*(v(pd1)[last] gt half) + 4*(v(pd2)[last] gt half) + 8*(v(pd3)[last] gt half) + 16*(v(pd4)[last] gt half) + 32*(v(pd5)[last] gt half)
+let live_pu_code = (v(pu0)[last] gt half) + 2*(v(pu1)[last] gt half) + 4*(v(pu2)[last] gt half) + 8*(v(pu3)[last] gt half) + 16*(v(pu4)[last] gt half) + 32*(v(pu5)[last] gt half)
 let zq_open = v(zq_open_a)[last] gt half
 let zq_short = v(zq_short_a)[last] gt half
 let zq_rail = v(zq_rail_a)[last] gt half
 let zq_timeout = v(zq_tmo_a)[last] gt half
 let vq_die = v(vddq) - v(vssq)
-meas tran vddq_pp pp vq_die from=$&t_en_c to=$&t_done
+meas tran vddq_pp pp vq_die from=$&t_meas_c to=$&t_done
 let vddq_bounce_mv = vddq_pp*1e3
 echo "t_en = $&t_en_c"
 echo "t_end = $&t_end"
+echo "done = $&done_up"
 echo "pd_code = $&pd_code"
 echo "pu_code = $&pu_code"
-echo "cal_us = $&cal_us"
+echo "live_pd_code = $&live_pd_code"
+echo "live_pu_code = $&live_pu_code"
 echo "zq_open = $&zq_open"
 echo "zq_short = $&zq_short"
 echo "zq_rail = $&zq_rail"

@@ -4,6 +4,7 @@ the logic) on synthetic legs whose thresholds are known."""
 
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -304,9 +305,10 @@ def _eval_gate_drive(text, times_ns):
     as 0 .. 1 of the gates' swing."""
     shift, period = (float(x) for x in re.search(r"Baggr_t .*= \(time\*1e9\+([\d.e+-]+)\) - ([\d.e+-]+)\*", text).groups())
     body = text[text.index("Bain ain_g"):text.index("+ )")]
-    expr = body.split("*(", 1)[1].replace("\n+", " ").replace("v(aggr_t)", "a").replace("tanh", "np.tanh")
+    expr = body.split("V = {aggr*vdd}", 1)[1].replace("\n+", " ") + ")"
+    expr = "1" + expr.replace("v(aggr_t)", "a").replace("time*1e9", "t").replace("tanh", "np.tanh")
     a = np.mod(np.asarray(times_ns) + shift, period)
-    return eval(expr, {"np": np, "a": a})  # noqa: S307 (the bench's own generated text)
+    return eval(expr, {"np": np, "a": a, "t": np.asarray(times_ns)})  # noqa: S307 (the bench's own generated text)
 
 
 def _model_share(bits, t_ns, phase, ui_ns=0.125, edge_ns=0.020):
@@ -434,3 +436,73 @@ def test_read_steps_refuses_a_garbled_file(tmp_path, text, message):
         zq_model.read_steps(tmp_path / "s.txt")
     with pytest.raises(ModelError, match="no such file"):
         zq_model.read_steps(tmp_path / "none.txt")
+
+
+# ---- the zq bench's decision replay (tb/zq_replay.sv), on the model with synthetic legs ----
+
+def replay_folder(tmp_path):
+    """The model of model_folder() with the logic inside tb/zq_replay.sv (as tb/zq.sp's d_cosim runs it)."""
+    vvp, params = model_folder(tmp_path, 20.3, 25.7, 21)
+    root = Path(__file__).resolve().parent.parent
+    top = (root / "tb" / "zqmodel_top.sv").read_text()
+    assert "zq_top u_top (.*);" in top
+    (tmp_path / "replay_top.sv").write_text(top.replace("zq_top u_top (.*);", "zq_replay u_top (.*);"))
+    sources = [str(p) for p in zq_model.model_sources() if p.name != "zqmodel_top.sv"]
+    out = tmp_path / "replay.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "zqmodel_top", "-o", str(out), *sources,
+                           str(root / "tb" / "zq_replay.sv"), str(tmp_path / "replay_top.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out, params
+
+
+@needs_icarus
+def test_replayed_pull_down_decisions_lead_the_logic_to_the_same_pull_up_loop(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+    import zq  # tb/zq.py: read_decisions
+    vvp, params = replay_folder(tmp_path)
+    # run 1: no replay.txt, the model's comparator decides throughout
+    first = zq_model.calibrate(vvp, params.name, tmp_path, aggressors=False)
+    log1 = zq.read_decisions(tmp_path / "decisions.txt")
+    assert {line[5] for line in log1} == {"t"} and len(log1) == first["steps"]
+    n_pd = next(k for k, line in enumerate(log1) if line[2] == 1)   # the pull-down loop's decisions
+    assert 20 < n_pd < len(log1) - 20
+    # run 2: every decision of run 1 in replay.txt; the wrapper replays only up to sel_mid's rise
+    (tmp_path / "replay.txt").write_text("".join(f"{line[1]}\n" for line in log1))
+    second = zq_model.calibrate(vvp, params.name, tmp_path, aggressors=False)
+    log2 = zq.read_decisions(tmp_path / "decisions.txt")
+    assert [line[5] for line in log2] == ["r"] * n_pd + ["t"] * (len(log1) - n_pd)
+    assert [line[1:5] for line in log2] == [line[1:5] for line in log1]
+    assert (second["pd_code"], second["pu_code"]) == (first["pd_code"], first["pu_code"]) == (21, 26)
+    # run 3: other decisions (every one 'pad above') take the pull-down loop to its top rail, where the rail
+    # check's 'above 3 VDDQ/4' reads as a ZQ pin shorted to VDDQ: the replay drives the logic, not the comparator
+    (tmp_path / "replay.txt").write_text("1\n" * 200)
+    third = zq_model.calibrate(vvp, params.name, tmp_path, aggressors=False)
+    assert third["zq_short"] == 1 and third["zq_open"] == 0
+
+
+def test_read_decisions_reads_a_log_and_fails_on_garbled_or_missing_ones(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+    import zq
+    good = tmp_path / "decisions.txt"
+    good.write_text("63.610 1 0 32 32 r\n73.610 0 1 16 32 t\n")
+    assert zq.read_decisions(good) == [(63.61, 1, 0, 32, 32, "r"), (73.61, 0, 1, 16, 32, "t")]
+    for text in ("63.610 1 0 32 32 x\n", "63.610 2 0 32 32 t\n", "63.610 1 0 64 32 t\n", "63.610 1 0 32\n",
+                 "abc 1 0 32 32 t\n"):
+        good.write_text(text)
+        with pytest.raises(zq.RunError):
+            zq.read_decisions(good)
+    with pytest.raises(zq.RunError, match="no such file"):
+        zq.read_decisions(tmp_path / "none.txt")
+
+
+def test_gate_drive_window_holds_the_aggressors_off_then_gives_the_pattern():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+    import zq
+    bits = [int(b) for b in prbs7(127, state=zq.AGGR_PRBS_STATE)]
+    times = np.arange(0.0, 160.0, 0.005)
+    whole = _eval_gate_drive(zq.gate_drive(bits), times)
+    late = _eval_gate_drive(zq.gate_drive(bits, on_ns=80.0), times)
+    assert np.max(np.abs(late[times < 60.0])) < 1e-6          # off: both gate lines at 0
+    assert np.max(np.abs(late[times > 100.0] - whole[times > 100.0])) < 1e-6
+    assert np.max(np.abs(whole[times < 60.0])) > 0.9          # the whole pattern switches from t = 0

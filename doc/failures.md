@@ -263,6 +263,23 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **`make zq RZQ=open` stopped with "zq_open was printed but the flag never rose in the trace".** Cause: the
   flag rises with done, when the run stops, after the trace's last 1 ns sample. Fix: `open_us` measured in
   the deck, only when the flag is up.
+- **The zq job set CI's wall time past its two hours** (CI run after commit 6cd4691: the specification's
+  part took 7065 s there, 6032 s on this machine; signoff took the zq job last, about 35 minutes in, and its
+  single run took 3814 CPU-s for the SAR sequence's 1.3 us). Cause: the aggressors. Hand runs of the first
+  160 ns at tt (ngspice rusage): 496 CPU-s and 64 k time points with the aggressors, 81 CPU-s and 13.5 k
+  without; a behavioural current in place of the leg and its copies was no faster (every edge of the
+  aggressor current still steps the die's rails, and the step control follows each through the whole
+  deck: about 70 time points an edge, 44 of them within 50 ps of it); perf: 70 % of the time in the
+  FinFET model's evaluation (340 devices). `trtol=14` and `itl4=40` changed nothing (the same 203072
+  iterations); `method=gear` took 39 % longer; `chgtol=1e-15` and `reltol=3e-3` stopped at the first
+  comparisons ("Timestep too small", 63 and 74 ns). Fix (the bench's wall time, not its CPU): the two loops
+  in two runs side by side, run B replaying the model's pull-down decisions through tb/zq_replay.sv with
+  the aggressors off until its pull-up loop (tb/zq.py, calibrate_split). Without aggressors at tt the split
+  gave the whole run's codes (PD 22, PU 25), 113 steps and 1.2993 against 1.2991 us (signoff sim, runs
+  w_zqsplit0 and w_zqwhole0); with them at tt (run w_zqsplit), PD 23, PU 27, 114 steps, 1.3073 us and
+  34.63 mV of bounce, as the whole run in CI (PD 23, PU 27, 114 steps, 1.3071 us, 34.63 mV), the model's
+  57 pull-down decisions replayed and no rerun: runs of 1726 and 2101 CPU-s side by side, 35 minutes of
+  wall time on a shared machine against 64. The CPU (3827 s) stays above the plan's 26 CPU-min.
 
 ## Data-path logic (prbs7, ser16to8, deser, regs)
 
