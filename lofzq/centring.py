@@ -13,6 +13,9 @@ line is by construction. choose_code() takes the smallest k whose target lies in
 range (the shortest path, least jitter), finds the code at which the interpolated d meets the
 target, and rounds it to the nearest whole code; it returns that code, k (the strobe then lands
 k bits later, so the bench sends its pattern k bits early) and d interpolated at the chosen code.
+data_to_clock_delays() measures a read strobe's place in its bit where the receiver sees both: from
+each data crossing at the pads to the clock edge that the strobe edge sent with it gives, allowing
+the receiver to swallow edges of the strobe's preamble (it counts them) but no later one.
 """
 
 from typing import NamedTuple
@@ -83,3 +86,54 @@ def ordered_delays(time, vin, vout, level, invert=False):
     if np.any(d < 0):
         raise MeasureError("an output edge comes before its input edge")
     return d
+
+
+
+class DataClock(NamedTuple):
+    delays_s: np.ndarray   # from each data crossing to the output crossing that answers its strobe edge, s
+    lost: int              # preamble edges of the strobe that the path did not pass on
+
+
+def data_to_clock_delays(time, vdata, data_level, vstrobe, vout, level, lead, invert=False):
+    """Return DataClock(delays_s, lost): the delays (s) from each crossing of the data to the crossing
+    of the strobe path's output that answers the strobe edge sent with it, and how many of the
+    strobe's first edges the path swallowed.
+
+    The sender launches a toggling strobe (vstrobe, crossing `level`) and a toggling data line (vdata,
+    crossing `data_level`) edge-aligned: the strobe toggles `lead` times first (its preamble), then once
+    with each data crossing. vout is the strobe path's output (crossing `level`; invert: it crosses in
+    the sense opposite to the strobe's). Both input waves are taken where they arrive (the receiver's
+    pads), so the delay holds the path's own delay and the skew between the two lines. A receiver that
+    wakes from a static preamble may swallow some of the preamble's edges but no later one: the output's
+    crossings answer the strobe's last ones, each in its sense. Raises MeasureError if the counts do not
+    fit that (strobe crossings = lead + data crossings; output crossings from data crossings to strobe
+    crossings), if an output crossing is in the wrong sense or ahead of its strobe edge, or if a data
+    crossing lies more than a quarter of the strobe's edge spacing from the strobe crossing sent with it.
+    """
+    time, vdata, vstrobe, vout = checked(time, vdata, vstrobe, vout)
+    lead, level = int(number(lead, "lead")), number(level, "level")
+    if lead < 0:
+        raise MeasureError(f"lead = {lead} is negative")
+    t_s = crossings(time, vstrobe, level, 0, need=1)
+    t_o = crossings(time, vout, level, 0, need=1)
+    t_d = crossings(time, vdata, number(data_level, "data_level"), 0, need=1)
+    if t_d.size != t_s.size - lead:
+        raise MeasureError(f"{t_d.size} data crossings against {t_s.size} strobe crossings with {lead} of "
+                           "preamble: an edge was lost or added")
+    if not t_d.size <= t_o.size <= t_s.size:
+        raise MeasureError(f"{t_o.size} output crossings for {t_s.size} strobe crossings ({lead} of preamble): "
+                           "the path lost a data edge or added one")
+    lost = t_s.size - t_o.size
+    paired = t_s[lost:]
+    up_in = np.interp(paired + 1e-15, time, vstrobe) > level
+    up_out = np.interp(t_o + 1e-15, time, vout) > level
+    if np.any(up_in == up_out) if invert else np.any(up_in != up_out):
+        raise MeasureError("an output crossing is not in the sense that the path gives its strobe edge")
+    if np.any(t_o < paired):
+        raise MeasureError("an output edge comes before its strobe edge")
+    spacing = np.min(np.diff(t_s)) if t_s.size > 1 else np.inf
+    skew = t_s[lead:] - t_d
+    if np.any(np.abs(skew) > spacing / 4):
+        raise MeasureError(f"a data crossing lies {np.max(np.abs(skew)) * 1e12:.1f} ps from its strobe "
+                           "crossing: the two were not sent together")
+    return DataClock(t_o[t_o.size - t_d.size:] - t_d, lost)

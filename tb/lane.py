@@ -1,7 +1,7 @@
 """Bench `lane`: the bench models' checks, then PRBS7 written and read back through the lane.
 
 Parts, each printing its CPU seconds (LANE_PARTS=checks,zq,delays,lane picks some while designing;
-zq, delays and lane go together, as the lane needs the codes):
+delays needs zq (its read runs on the driver codes' ODT), and lane needs both):
 
   checks  the bench-only models at the corner (bench/check_chan3.sp, check_pkg.sp, check_dram.sp),
           figures chan_*, pkg_* and dram_*;
@@ -10,10 +10,11 @@ zq, delays and lane go together, as the lane needs the codes):
           drv_leg's one-leg sweep, run at the corner in this run (tb/blocks/drv_leg.sp); with
           LANE_ZQ=fixed, LANE_PU_CODE and LANE_PD_CODE (by default 25 and 22); with LANE_ZQ=loop, the
           transistor ZQ loop of tb/zq.py (calibrate(), without its aggressors);
-  delays  the write-DQS path (dly_line into drv) at a grid of codes and the read-DQS path (dqs_rx,
-          then dly_line into the slicers and demuxes) at one (tb/lane_delays.sp); the codes that centre
-          each strobe in its bits are chosen from that table (lofzq.centring), unless LANE_WDQS_CODE
-          or LANE_RDQS_CODE fix them;
+  delays  the write-DQS path (dly_line into drv) at a grid of codes and the read-DQS path (the DRAM's
+          DQS and a toggling DQ through the lane's channels onto the ODT at the zq part's PD code, dqs_rx,
+          then dly_line into the slicers and demuxes, timed from the DQ pad's crossing) at one
+          (tb/lane_delays.sp); the codes that centre each strobe in its bits are chosen from that table
+          (lofzq.centring), unless LANE_WDQS_CODE or LANE_RDQS_CODE fix them;
   lane    the lane deck, made from the template tb/lane.sp.
 
 The lane deck (tb/lane.sp, every block of the lane in it) is played three times, in parallel, each
@@ -450,15 +451,26 @@ def run_zq():
 
 DELAY_CODES = [0, 21, 42, 63]   # the write table's grid; between them the line is linear (thermometer)
 READ_CODE = 0                   # the read chain's code: its table is the write table moved to this point
+# The read in the delays deck, as the bench DRAM starts a read in the lane: both lines idle (ODT) until
+# READ_T0 (far end), the static preamble (PRE_STATIC_R UI), READ_TOGGLES toggles, then READ_EDGES data
+# edges with the strobe; the first READ_SKIP of them are left out of the mean. The gate opens in the
+# middle of the static preamble at the pads, as in the lane (Plan: gate_open). The toggling preamble is
+# longer than the lane's (PRE_TOGGLE_R): at the slow corners dqs_rx swallows the first two to four edges
+# after the static preamble (its mirror nodes swing too little to flip its output pair until the swing has
+# built up), and the table wants the delay of a strobe that runs; how many it swallowed is a figure.
+READ_T0, READ_TOGGLES, READ_EDGES, READ_SKIP = 0.3e-9, 6, 6, 2
 
 
-def run_delays(names, include):
+def run_delays(names, include, odt):
     """Measure the write-DQS path at DELAY_CODES and the read-DQS path at READ_CODE; return (table, cpu_s).
 
-    table: {'codes', 'write', 'read_even', 'read_odd'}, delays in s per code. The read path differs from
-    the write path by dqs_rx and by the line's load (slicers and demuxes against a pre-driver); its table
-    is its delay at READ_CODE plus the write line's change from READ_CODE to each code (the switched
-    loads are inside the line, so the step does not depend on the load to first order).
+    odt: {'pu', 'pd'}, the driver codes whose ODT (PD legs) terminates the read at the controller's pads.
+    table: {'codes', 'write', 'read_even', 'read_odd'}, delays in s per code. The write delay runs from the
+    line's input to its output. The read delay runs from the DQ pad's crossing of VDDQ/4 to the even and
+    odd read clocks, the DQS and DQ sent edge-aligned by the bench DRAM through the lane's channels
+    (tb/lane_delays.sp); it is the strobe's place in the bit as the lane's slicers see it. Its table is
+    its delay at READ_CODE plus the write line's change from READ_CODE to each code (the switched loads
+    are inside the line, so the step does not depend on the load to first order).
     """
     groups = []
     pu = pd = code_nodes(24, "vdd", "0")
@@ -469,28 +481,44 @@ def run_delays(names, include):
                       f"Xwd{c} wo{c} vdd 0 {pu} {pd} wpad{c} vdd 0 vddq 0 {names['drv']}\n"
                       f"Rwp{c} wpad{c} 0 40\n")
     code = code_nodes(READ_CODE, "vdd", "0")
-    groups.append(f"* read, code {READ_CODE}\n"
-                  f"Xr rt rc vdd ro rob vdd 0 {names['dqs_rx']}\n"
+    term = f"{code_nodes(odt['pu'], 'vdd', '0')} {code_nodes(odt['pd'], 'vdd', '0')}"
+    groups.append(f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high)\n"
+                  f"Xot 0 0 vdd {term} rt vdd 0 vddq 0 {names['drv']}\n"
+                  f"Xoc 0 0 vdd {term} rc vdd 0 vddq 0 {names['drv']}\n"
+                  f"Xoq 0 0 vdd {term} dqp vdd 0 vddq 0 {names['drv']}\n"
+                  f"Xr rt rc gate ro rob vdd 0 {names['dqs_rx']}\n"
                   f"Crb rob 0 1f\n"
                   f"Xre ro {code} re vdd 0 {names['dly_line']}\n"
                   f"Xri re rd vdd 0 lane_inv\n"
                   f"Xvr vr vm vh vddq 0 vref\n"
-                  f"Xse rt vr re qe qeb vdd 0 {names['slicer']}\n"
-                  f"Xso rt vr rd qo qob vdd 0 {names['slicer']}\n"
+                  f"Xse dqp vr re qe qeb vdd 0 {names['slicer']}\n"
+                  f"Xso dqp vr rd qo qob vdd 0 {names['slicer']}\n"
                   f"Xde qe re 0 de0 de1 de2 de3 dek vdd 0 {names['demux']}\n"
                   f"Xdo qo rd 0 do0 do1 do2 do3 dok vdd 0 {names['demux']}\n")
     probes = " ".join(f"v(wo{c})" for c in DELAY_CODES) + " v(re) v(rd)"
     edges_at = [250e-12 + 125e-12 * k for k in range(4)]          # two pulses: rise, fall, rise, fall
     levels = [1, 0] * 2
+    # the read: DQS_c rises at READ_T0 (static preamble), DQS_t toggles PRE_STATIC_R UI later (rising
+    # first), DQ READ_TOGGLES UI after that with DQS_t's levels; every source low (the ODT) before READ_T0
+    first = READ_T0 + PRE_STATIC_R * UI
+    toggles = first + UI * np.arange(READ_TOGGLES + READ_EDGES)
+    dqs = (np.arange(toggles.size) + 1) % 2
+    gate_open = first + CHANNEL_DELAY - PRE_STATIC_R / 2 * UI
+    t_stop = toggles[-1] + CHANNEL_DELAY + 0.6e-9
     fill = {"includes": include, "groups": "\n".join(groups), "probes": probes,
             "wpwl": pwl_text(edges_at, levels, 0, "{vdd}", T2080),
-            "tpwl": pwl_text(edges_at, levels, 0, "{vddq/2}", 40e-12),
-            "cpwl": pwl_text(edges_at, [1 - v for v in levels], 1, "{vddq/2}", 40e-12)}
+            "tpwl": pwl_text(toggles, dqs, 0, "{vddq}", T2080_DRAM),
+            "cpwl": pwl_text(np.r_[READ_T0, toggles], np.r_[1, 1 - dqs], 0, "{vddq}", T2080_DRAM),
+            "dqpwl": pwl_text(toggles[READ_TOGGLES:], dqs[READ_TOGGLES:], 0, "{vddq}", T2080_DRAM),
+            "gpwl": pwl_text([gate_open], [1], 0, "{vdd}", T2080),
+            "tstop": f"{t_stop * 1e9:.3f}n"}
     text = re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], (ROOT / "tb" / "lane_delays.sp").read_text())
     values, folder, cpu_s = run_deck(None, "delays", text=text, minutes=60)
-    w = read_wrdata(folder / "delays.txt", ["v(win)", "rdiff", "v(re)", "v(rd)"] + [f"v(wo{c})" for c in DELAY_CODES])
-    if "delays_vdd" not in values:
-        raise RunError(f"{folder}/run.log: the deck printed no delays_vdd")
+    w = read_wrdata(folder / "delays.txt", ["v(win)", "rdiff", "v(dqp)", "v(re)", "v(rd)"]
+                    + [f"v(wo{c})" for c in DELAY_CODES])
+    for key in ("delays_vdd", "delays_vddq"):
+        if key not in values:
+            raise RunError(f"{folder}/run.log: the deck printed no {key}")
     time, half = w["time"], values["delays_vdd"] / 2
     after = time > 0.15e-9                           # powered up, ahead of the first edge (0.23 ns)
 
@@ -500,9 +528,16 @@ def run_delays(names, include):
 
     write = [mean_delay(w["v(win)"], w[f"v(wo{c})"]) for c in DELAY_CODES]
     step = np.array(write) - np.interp(READ_CODE, DELAY_CODES, write)
-    even, odd = mean_delay(w["rdiff"], w["v(re)"]), mean_delay(w["rdiff"], w["v(rd)"], invert=True)
+    read = time > gate_open                          # the pads settled in the static preamble
+
+    def read_delay(vout, invert=False):
+        got = centring.data_to_clock_delays(time[read], w["v(dqp)"][read], values["delays_vddq"] / 4,
+                                            w["rdiff"][read], vout[read], half, READ_TOGGLES, invert=invert)
+        return float(np.mean(got.delays_s[READ_SKIP:])), got.lost
+
+    (even, lost_even), (odd, lost_odd) = read_delay(w["v(re)"]), read_delay(w["v(rd)"], invert=True)
     table = {"codes": list(DELAY_CODES), "write": write, "read_even": list(even + step),
-             "read_odd": list(odd + step)}
+             "read_odd": list(odd + step), "read_lost": max(lost_even, lost_odd)}
     return table, cpu_s
 
 
@@ -669,6 +704,8 @@ def main():
         raise RunError(f"LANE_PARTS names no part: {', '.join(sorted(unknown))}")
     if "lane" in parts and not {"zq", "delays"} <= set(parts):
         raise RunError("LANE_PARTS: the lane needs its codes: give zq and delays with it")
+    if "delays" in parts and "zq" not in parts:
+        raise RunError("LANE_PARTS: the read delays run on the ODT at the driver codes: give zq with delays")
     twinned = twins()
     names, include = netlist_blocks(twinned)
     figures, total = {}, 0.0
@@ -686,11 +723,14 @@ def main():
         figures["zq_cpu_s"] = cpu
         total += cpu
     if "delays" in parts:
-        table, cpu = run_delays(names, include)
+        table, cpu = run_delays(names, include, zq_codes)
         for c, dw, de, do in zip(table["codes"], table["write"], table["read_even"], table["read_odd"]):
             figures[f"wdqs_delay_ps_{c}"] = dw * 1e12
             figures[f"rdqs_delay_ps_{c}"] = (de + do) / 2 * 1e12
             figures[f"rdqs_odd_skew_ps_{c}"] = (do - de) * 1e12
+        # read-DQS edges that the read path swallowed after the static preamble (of READ_TOGGLES toggles;
+        # the lane's DRAM sends PRE_TOGGLE_R before its first bit)
+        figures["rdqs_wake_edges"] = table["read_lost"]
         chosen = choose_delays(table)
         figures |= {"wdqs_code": chosen["wdqs"], "wdqs_late_ui": chosen["wdqs_late"],
                     "wdqs_path_ps": chosen["wdqs_delay"] * 1e12, "rdqs_code": chosen["rdqs"],

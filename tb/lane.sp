@@ -144,12 +144,13 @@ Cl_bk b_ckd vss_d 1f
 .ic v(vdd_b)={vdd} v(vddq_b)={vddq} v(xpkg.d1)={vdd} v(xpkg.q1)={vddq} v(vdd_d)={vdd} v(vddq_d)={vddq}
 + v(vref1)={vddq/4} v(vref2)={vddq/2} v(vref3)={3*vddq/4}
 .tran 0.5p @tstop@ 0 @tmax@ uic
-* Only the vectors that tb/lane.py reads are kept: with every node saved a 22 ns run held about 1.5 GB
+* Only the vectors that tb/lane.py reads are kept, and the die's VDD (the read path's supply, looked at
+* from the waves: doc/failures.md): with every node saved a 22 ns run held about 1.5 GB
 * (10831 equations a time point), and the bench plays three runs at each of five corners at once.
 .save v(dq_far) v(dqst_far) v(dqsc_far) v(dq_pad) v(a0) v(a1) v(a2) v(a3) v(a_ckd) v(b0) v(b1) v(b2) v(b3)
 + v(b_ckd) i(Vs_cbv) i(Vs_dv) i(Vs_rt) i(Vs_sr) i(Vs_mx) i(Vs_dr) i(Vs_dlr) i(Vq_dr) i(Vs_cbs) i(Vs_mxt)
 + i(Vs_mxc) i(Vs_dlt) i(Vs_dlc) i(Vs_drt) i(Vs_drc) i(Vq_drt) i(Vq_drc) v(vddq_d) v(vssq_d) v(dq_in)
-+ v(dqst_dl) v(rd_ck) v(rd_ckb) v(qa) v(qb) v(gate)
++ v(dqst_dl) v(rd_ck) v(rd_ckb) v(qa) v(qb) v(gate) v(vdd_d) v(vss_d)
 * rusage: the run's statistics (time points, iterations, CPU) into the log
 .control
 run
@@ -160,7 +161,7 @@ let i_vic_vdd = i(Vs_cbv) + i(Vs_dv) + i(Vs_rt) + i(Vs_sr) + i(Vs_mx) + i(Vs_dr)
 let i_vic_vddq = i(Vq_dr)
 let i_dqs_vdd = i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)
 let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)
-wrdata lane.txt v(dq_far) v(dqst_far) v(dqsc_far) v(dq_pad) v(a0) v(a1) v(a2) v(a3) v(a_ckd) v(b0) v(b1) v(b2) v(b3) v(b_ckd) i_vic_vdd i_vic_vddq i_dqs_vdd i_dqs_vddq v(vddq_d,vssq_d) v(dq_in) v(dqst_dl) v(rd_ck) v(rd_ckb) v(qa) v(qb) v(gate)
+wrdata lane.txt v(dq_far) v(dqst_far) v(dqsc_far) v(dq_pad) v(a0) v(a1) v(a2) v(a3) v(a_ckd) v(b0) v(b1) v(b2) v(b3) v(b_ckd) i_vic_vdd i_vic_vddq i_dqs_vdd i_dqs_vddq v(vddq_d,vssq_d) v(dq_in) v(dqst_dl) v(rd_ck) v(rd_ckb) v(qa) v(qb) v(gate) v(vdd_d,vss_d)
 echo "lane_vdd = $&vdd_c"
 echo "lane_vddq = $&vddq_c"
 echo "deck_done = 1"

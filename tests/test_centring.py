@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lofzq.centring import choose_code, ordered_delays, table
+from lofzq.centring import choose_code, data_to_clock_delays, ordered_delays, table
 from lofzq.edges import MeasureError
 
 PS = 1e-12
@@ -103,3 +103,66 @@ def test_lost_edge_and_garbled_input_fail():
         ordered_delays(T, vin, vin[:-1], 0.5)                      # lengths differ
     with pytest.raises(MeasureError):
         ordered_delays(T, pulses(IN_RISES + 50 * PS, IN_FALLS + 50 * PS), vin, 0.5)   # output leads
+
+
+# data_to_clock_delays: the strobe toggles twice (preamble), then with each of four data edges
+S_RISES, S_FALLS = np.array([200, 450, 700]) * PS, np.array([325, 575, 825]) * PS
+D_RISES, D_FALLS = np.array([450, 700]) * PS, np.array([575, 825]) * PS
+
+
+def test_data_to_clock_known_answer():
+    # the data arrive 6 ps after the strobe; the path: 300 ps on rising edges, 310 on falling ones
+    vs, vd = pulses(S_RISES, S_FALLS), pulses(D_RISES + 6 * PS, D_FALLS + 6 * PS)
+    vout = pulses(S_RISES + 300 * PS, S_FALLS + 310 * PS)
+    got = data_to_clock_delays(T, vd, 0.5, vs, vout, 0.5, lead=2)
+    assert got.delays_s == pytest.approx(np.array([294, 304, 294, 304]) * PS, abs=1e-15)
+    assert got.lost == 0
+    # the data ahead of the strobe instead: the delay is longer by the skew
+    got = data_to_clock_delays(T, pulses(D_RISES - 9 * PS, D_FALLS - 9 * PS), 0.5, vs, vout, 0.5, lead=2)
+    assert got.delays_s == pytest.approx(np.array([309, 319, 309, 319]) * PS, abs=1e-15)
+
+
+def test_data_to_clock_inverting_and_levels():
+    vs, vd = pulses(S_RISES, S_FALLS), 0.25 * pulses(D_RISES, D_FALLS)   # data crossing a quarter-swing level
+    vout = 1 - pulses(S_RISES + 40 * PS, S_FALLS + 20 * PS)
+    got = data_to_clock_delays(T, vd, 0.125, vs, vout, 0.5, lead=2, invert=True)
+    assert got.delays_s == pytest.approx(np.array([40, 20, 40, 20]) * PS, abs=1e-15)
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, vd, 0.125, vs, vout, 0.5, lead=2)          # wrong sense
+
+
+def test_data_to_clock_swallowed_preamble():
+    vs, vd = pulses(S_RISES, S_FALLS), pulses(D_RISES, D_FALLS)
+    # the whole preamble pulse lost: the output's first rise answers the strobe's second rise
+    vout = pulses(S_RISES[1:] + 100 * PS, S_FALLS[1:] + 110 * PS)
+    got = data_to_clock_delays(T, vd, 0.5, vs, vout, 0.5, lead=2)
+    assert got.delays_s == pytest.approx(np.array([100, 110, 100, 110]) * PS, abs=1e-15)
+    assert got.lost == 2
+    # only the preamble's rise lost: an output that idles high and first falls, on the preamble's fall
+    vout1 = 1 - pulses(S_FALLS + 130 * PS, np.r_[S_RISES[1:] + 120 * PS, 5000 * PS])
+    got = data_to_clock_delays(T, vd, 0.5, vs, vout1, 0.5, lead=2)
+    assert got.lost == 1
+    assert got.delays_s == pytest.approx(np.array([120, 130, 120, 130]) * PS, abs=1e-15)
+    # a path that swallows a data edge (three lost) fails
+    vout3 = 1 - pulses(S_FALLS[1:] + 110 * PS, [800 * PS, 5000 * PS])   # first answers the 575 ps fall
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, vd, 0.5, vs, vout3, 0.5, lead=2)
+
+
+def test_data_to_clock_miscounted_or_misaligned_fails():
+    vs, vd = pulses(S_RISES, S_FALLS), pulses(D_RISES, D_FALLS)
+    vout = pulses(S_RISES + 300 * PS, S_FALLS + 300 * PS)
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, vd, 0.5, vs, vout, 0.5, lead=0)            # preamble not counted
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, pulses(D_RISES[:1], D_FALLS[:1]), 0.5, vs, vout, 0.5, lead=2)   # data edges lost
+    with pytest.raises(MeasureError):                                       # data a whole edge late
+        data_to_clock_delays(T, pulses(D_RISES + 125 * PS, D_FALLS + 125 * PS), 0.5, vs, vout, 0.5, lead=2)
+    with pytest.raises(MeasureError):                                       # an extra output pulse
+        data_to_clock_delays(T, vd, 0.5, vs, vout + pulses([1500 * PS], [1600 * PS]), 0.5, lead=2)
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, np.zeros_like(T), 0.5, vs, vout, 0.5, lead=2)   # no data at all
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, vd, 0.5, vs, vout[:-1], 0.5, lead=2)        # garbled output
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, vd, 0.5, vs, vout, 0.5, lead=-1)

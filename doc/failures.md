@@ -116,10 +116,44 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   shift; writes error-free at every corner; `signoff sim` of the lane at each corner, commit 26c5390).
   Measured on the runs' waves: the read clock's rising edges sit 0.81 to 0.88 UI after the data's
   crossings of VDDQ/4 at the controller pad there, against 0.53 to 0.61 UI at tt, ss_cold and ff_cold;
-  so the strobe is about 40 ps later than the delay table, from which its code is chosen, predicts. Cause
-  not yet found; the table's read path is driven by a DQS pair with 40 ps edges through 20 ohm, not by
-  the channel's. Open: read training (sweep the code with the PRBS checker) is part of the logic not
-  built yet; the row `prbs_corners` stays pending.
+  so the strobe is about 40 ps later than the delay table, from which its code is chosen, predicts.
+  Cause: the table's read path was driven by an ideal DQS pair (0 / VDDQ/2, 40 ps 20-80%, 20 ohm, 200 fF),
+  and dqs_rx's delay depends strongly on its input at the slow corners. One deck held the same read path
+  (dqs_rx, dly_line, slicers, demuxes, ideal supplies) three times; from the pads' differential crossing
+  (medians of the even and odd clocks' rising and falling edges), at ss_hot (code 16) the ideal pair
+  gave 310 to 318 ps (the table said 315), the DRAM's DQS through chan3 onto two drivers' ODT 357 to
+  369 ps, the same channel onto 40 ohm resistors 349 to 360 ps; at tt (code 7) 184 to 189, 202 to 210
+  and 198 to 206 ps (493 and 412 CPU-s). After the channel the pair's differential
+  swing at 4 GHz is about -0.21 / +0.15 V against +-0.24 V and its slope at the crossing 4.7 against 7.1
+  mV/ps; dqs_rx's mirror nodes then swing only about 0.15 to 0.38 V (ss_wire2) and its output follows
+  the crossing by 100 to 120 ps. The supply is not needed to explain it (that deck's VDD was ideal), and
+  in the lane after the fix the die's VDD stayed within 664.8 to 665.5 mV during the read at ss_hot.
+  Fix: the table's read (tb/lane_delays.sp) is the lane's read: the bench DRAM's 40 ohm sources after
+  idling on their ODT, its 4 UI static preamble, the lane's two channels, the pads on drv's ODT at the
+  corner's PD code, the gate opened in the static preamble, and the delay timed from the DQ pad's
+  crossing of VDDQ/4 to the read clocks through the DQS edge sent with that data edge
+  (lofzq.centring.data_to_clock_delays), so it holds the two channels' skew as well. The table's read
+  delay at code 0 rose from 226.2 to 268.1 ps at ss_hot (code 16 -> 8), from 306.9 to 354.2 ps at
+  ss_wire2 (code 1, 2 bits late -> code 17, 3 bits late) and from 162.4 to 175.3 ps at tt (code 7 -> 4);
+  the delays deck costs about 340 CPU-s instead of 167. In the lane at ss_hot (`signoff sim` of bench
+  lane; its figures measured from the run's waves with tb/lane.py's own functions, as the bench stopped
+  after the decks on a model parameter file renamed in the tree during the run) the read clock then sat 0.35 to 0.52 UI (median 0.44) after the data's crossings, 8 ps ahead of the
+  table's 0.50, and every one of the 94 bits the demuxes delivered was right; the other 2 are the next note.
+- **At ss_hot and ss_wire2 the read's first bits are never sampled: dqs_rx swallows the DRAM's
+  preamble toggles.** After the fix above the lane at ss_hot still counted 2 read errors of 96: the
+  demuxes delivered bits 2 to 95, all right, and bits 0 and 1 not at all (read_shift 2). With the read
+  path at 2.5 UI, bit k is sampled by the strobe edge sent with bit k - 2, so bits 0 and 1 need the two
+  toggles of the preamble; in the lane at ss_hot and ss_wire2 those give no read clock edge (104 rd_ck
+  crossings of 106 in the gate, 106 at tt and ss_cold, the same in CI before the fix), and in the
+  delays deck at ss_wire2 four edges were lost (rdqs_wake_edges). Cause: at the slow corners dqs_rx's
+  mirror nodes (yt, yc) swing too little after the channel to flip its cross-coupled first inverters
+  until the swing has built up over a few toggles, and its delay (about 100 to 120 ps there) makes the
+  path long: at ss_wire2 its shortest (code 0) is 2.83 UI, so a centred strobe is 3.5 UI late and bit 0
+  would need a third preamble toggle that the DRAM does not send. Open, outside the centring: dqs_rx's
+  gain at the slow corners (more tail current, a weaker cross-coupled pair, or a faster mirror), with the
+  delay's dependence on the input swing checked in the blocks bench on the channel's swing; the delays
+  deck sends six preamble toggles, so that its table is the delay of a running strobe, and prints how
+  many edges the path swallowed (rdqs_wake_edges: 0 at tt, 2 at ss_hot, 4 at ss_wire2).
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
