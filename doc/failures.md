@@ -138,12 +138,18 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   the delays deck costs about 340 CPU-s instead of 167. In the lane at ss_hot (`signoff sim` of bench
   lane; its figures measured from the run's waves with tb/lane.py's own functions, as the bench stopped
   after the decks on a model parameter file renamed in the tree during the run) the read clock then sat 0.35 to 0.52 UI (median 0.44) after the data's crossings, 8 ps ahead of the
-  table's 0.50, and every one of the 94 bits the demuxes delivered was right; the other 2 are the next note.
+  table's 0.50, and every one of the 94 bits the demuxes delivered was right; the other 2 are the next
+  note. At ss_wire2 (the same bench, its figures printed by the bench): 0.35 to 0.60 UI (median 0.45),
+  93 bits delivered and right, 3 read errors of 96 (was 11), writes error-free, write eye 88.6 mV and
+  0.59 UI, lane 1856 CPU-s. At tt (code 4, was 7) the read clock sat 0.43 to 0.64 UI (median 0.49, was
+  0.58) and the read's 96 bits were right (measured from the read deck's waves with the bench's
+  functions; 907 CPU-s).
 - **At ss_hot and ss_wire2 the read's first bits are never sampled: dqs_rx swallows the DRAM's
   preamble toggles.** After the fix above the lane at ss_hot still counted 2 read errors of 96: the
   demuxes delivered bits 2 to 95, all right, and bits 0 and 1 not at all (read_shift 2). With the read
   path at 2.5 UI, bit k is sampled by the strobe edge sent with bit k - 2, so bits 0 and 1 need the two
-  toggles of the preamble; in the lane at ss_hot and ss_wire2 those give no read clock edge (104 rd_ck
+  toggles of the preamble (at ss_wire2, 3.5 UI late, bits 0 to 2 went the same way: read_shift 3, 3
+  errors); in the lane at ss_hot and ss_wire2 those toggles give no read clock edge (104 rd_ck
   crossings of 106 in the gate, 106 at tt and ss_cold, the same in CI before the fix), and in the
   delays deck at ss_wire2 four edges were lost (rdqs_wake_edges). Cause: at the slow corners dqs_rx's
   mirror nodes (yt, yc) swing too little after the channel to flip its cross-coupled first inverters
