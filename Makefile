@@ -47,8 +47,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C tb/rtl
 
+# a lane alone: its three runs side by side (under signoff run they go one after another)
 lane: check-corner
-	signoff sim $(CONFIG) lane --corner $(corner) --out $(OUT)/make-lane-$(corner)
+	LANE_WORKERS=3 signoff sim $(CONFIG) lane --corner $(corner) --out $(OUT)/make-lane-$(corner)
 
 zq:
 	ZQ_RZQ=$(RZQ) signoff sim $(CONFIG) zq --corner tt --out $(OUT)/make-zq-$(RZQ)

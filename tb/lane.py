@@ -17,8 +17,9 @@ delays needs zq (its read runs on the driver codes' ODT), and lane needs both):
           (lofzq.centring), unless LANE_WDQS_CODE or LANE_RDQS_CODE fix them;
   lane    the lane deck, made from the template tb/lane.sp.
 
-The lane deck (tb/lane.sp, every block of the lane in it) is played three times, in parallel, each
-run with a sequence of its own (RUNS, every burst PRBS7 from the run's own seed):
+The lane deck (tb/lane.sp, every block of the lane in it) is played three times, one after another
+(LANE_WORKERS=3: side by side), each run with a sequence of its own (RUNS, every burst PRBS7 from the
+run's own seed):
   codes  burst 1 (16 bits) at code 31 for pull-up and pull-down; the code update 31 -> 32 with oe and
          odt off (all six code bits change at once: DR-9); burst 2 (16 bits) at code 32;
   eye    one burst of 128 bits at the ZQ loop's codes, whose eye and energy are measured;
@@ -72,8 +73,8 @@ BLOCKS = ["clkbuf", "div2", "retime8", "ser8to4", "mux4to1", "codereg", "predrv"
           "dly_cell", "dly_line", "slicer", "demux"]
 LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 
-# The lane deck is played three times, each run a sequence of its own on the same netlist, the three
-# in parallel (one ngspice thread each): a whole sequence in one transient took over 90 CPU-min at tt.
+# The lane deck is played three times, each run a sequence of its own on the same netlist (one ngspice thread
+# each, LANE_WORKERS at a time): a whole sequence in one transient took over 90 CPU-min at tt.
 # Write bursts: (first word's 1 GHz frame, words, code), frames counted from the first rising edge of
 # ck1g; code 'zq' is the ZQ loop's (pull-up, pull-down), a number is that code on both sides. Each run
 # draws its data from its own PRBS7 state.
@@ -568,7 +569,11 @@ def choose_delays(table):
 
 
 def run_lane(names, include, codes):
-    """Play the lane deck once for each of RUNS, the runs in parallel; return (figures, cpu_s)."""
+    """Play the lane deck once for each of RUNS, LANE_WORKERS of them at a time (default 1); return
+    (figures, cpu_s). Under signoff every corner's lane is a job of its own beside the other benches' jobs:
+    three runs at once in each of five lanes put about 18 ngspice threads on 8 cores and slowed the short
+    benches that signoff starts before the zq job (CI run of commit 6cd4691), so the runs go one after
+    another there; LANE_WORKERS=3 plays them side by side for a lane run alone."""
     jobs = {}
     for name, spec in RUNS.items():
         plan = Plan(codes, spec["writes"], spec["read"], spec["state"])
@@ -580,7 +585,10 @@ def run_lane(names, include, codes):
         text = re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], (ROOT / "tb" / "lane.sp").read_text())
         (folder / "lane.sp").write_text(text)
         jobs[name] = (plan, text)
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    workers = env_number("LANE_WORKERS", 1)
+    if not 1 <= workers <= len(jobs):
+        raise RunError(f"LANE_WORKERS={workers}: give 1 to {len(jobs)}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         started = {name: pool.submit(run_deck, None, f"lane_{name}", text=text, minutes=300)
                    for name, (_, text) in jobs.items()}
         done = {name: job.result() for name, job in started.items()}
