@@ -37,9 +37,10 @@ taken as ideal.
 ## Results
 
 Figures are from the schematic (transistor blocks with estimated wire loads, no layout) unless the row
-says **model** (the real-number SystemVerilog model in Icarus, its parameters measured by the same run at
-the same corner). Each names the run that made it. **CI** is `.ci/run` on a clean clone of commit
-6cd4691 with an empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners; SIGNOFF OPEN with 21 of 31 specification items passed,
+says **model** (the real-number SystemVerilog model, in Icarus or, for the write path, Verilator, its
+parameters measured by the same run at the same corner; no noise or jitter beyond what the blocks give
+unless the row says so). Each names the run that made it. **CI** is `.ci/run` on a clean clone of commit
+3bc3d5b with an empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners; SIGNOFF OPEN with 24 of 31 specification items passed,
 all three planted faults caught). `signoff/pending` lists every row not yet met, with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
@@ -57,18 +58,24 @@ all three planted faults caught). `signoff/pending` lists every row not yet met,
 | **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI, bench `zqmodel` |
 | ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI, bench `zq` (tt only) |
 | **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB); model codes | 1; 23 / 26 | | | | | CI, bench `zq` |
+| **model**: write eye height at the DRAM pad, 16 lanes on PRBS7 each from its own state, worst of lanes 1 to 14 over 127 bits, 6192 bits simulated (at least 70 mV) | 145.9 | 136.9 | 137.8 | 151.9 | 136.6 | CI, bench `blocks` |
+| **model**: write eye width, the same (at least 0.40 UI) | 0.67 | 0.69 | 0.68 | 0.72 | 0.69 | CI, bench `blocks` |
+| **model**: read margin after training, two trainings (stretch: at least 0.3 UI); jitter 1.5 ps rms on DQS and DQ, 8 ps pk-pk DQ spread, 30 mV VDD bounce, 6 ps slicer aperture assumed; at ff_cold and ss_wire2 training flags bits (`signoff/pending`) | 0.286 | 0.279 | 0.268 | -1.345 | -0.059 | CI, bench `blocks` |
 | read-DQS path delay against VDD, worst of codes 0 and 63 (R3-5), ps/mV | 0.64 | 1.02 | 1.11 | 0.38 | 1.09 | CI, bench `blocks` (tb/blocks/dqs_vdd.sp) |
 | two lanes from opposite divider states: UIs alike of 16 | 16 | 16 | 16 | 16 | 16 | CI, bench `blocks` (tb/blocks/lanes2.sp) |
 | serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI, bench `blocks` |
 
-The logic (bench `logic`, Icarus, at tt; the model's parameters from the decks at tt in the same run):
-0 failures in 525 checks over 11 cases (RZQ 240 ohm,
+The logic (bench `logic`, Icarus, at tt; the models' parameters from the decks at tt in the same run):
+0 failures in 847 checks over 20 cases: RZQ 240 ohm,
 open, shorted, two rails, bounce at 8 random phases, 6 mV offset of each sign, reset in a calibration on
-the model; every threshold n + 0.5 and n + 0.25, zq_en while busy, time-out and the reset test on an ideal
-comparator), 0 unknown outputs after reset; CI. The logic's unit benches in
-`make test` (same CI run): zq_fsm and zq_cnt 309 checks, prbs7 129, ser16to8 19, deser 40, regs 269, train
-946, none failed, and each block synthesises in Yosys with no latch. Training on the model is not built
-yet (`signoff/pending`).
+the ZQ model; every threshold n + 0.5 and n + 0.25, zq_en while busy, time-out and the reset test on an
+ideal comparator; nine trainings of one byte (train, eight deser and prbs7 checkers, gate_edges) on the
+read path's model: the strobe at every UI position and eight fractional phases across 1 ns, per-bit skews,
+noisy released lines, write DQS offsets, and skews from -1.0 to +1.2 UI (tb/logic/logic_train.sv);
+0 unknown outputs after reset; CI. The logic's unit benches in `make test` (same CI run): zq_fsm
+and zq_cnt 309 checks, prbs7 129, ser16to8 19, deser 40, regs 287, train 996, gate_edges 104, none failed,
+and each block synthesises in Yosys with no latch. The training trace on the model at tt:
+`doc/img/training_trace_tt.png` (`make training-plot`).
 
 The lane (bench `lane`: PRBS7 written through the transistor write path, channel and package with the
 two neighbours and 13 more aggressors switching, captured by the DRAM on its DQS, read back through ODT,
@@ -78,19 +85,25 @@ two neighbours and 13 more aggressors switching, captured by the DRAM on its DQS
 | lane figure (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
 | bits compared, both directions (at least 254) | 272 | 272 | 272 | 272 | 272 |
-| bit errors (0): writes / reads | 0 / 0 | 0 / 6 | 0 / 0 | 0 / 0 | 0 / 11 |
+| bit errors (0): writes / reads | 0 / 0 | 0 / 2 | 0 / 0 | 0 / 0 | 0 / 3 |
 | write eye height at the DRAM pad, 128 bits (at least 70 mV) | 115.1 | 97.0 | 95.6 | 128.6 | 88.6 |
 | write eye width (at least 0.40 UI) | 0.61 | 0.61 | 0.63 | 0.60 | 0.59 |
 | write energy (at most 1.0 pJ/bit; the row is at tt) | 0.317 | 0.289 | 0.283 | 0.345 | 0.294 |
+| **model** on the eye run's own bits and codes: write eye height (mV) | 118.7 | 102.1 | 106.2 | 128.7 | 96.3 |
+| model against transistors on the write eye height (at most 20 %) | 3.1 | 5.2 | 11.1 | 0.1 | 8.6 |
 | driver codes PU / PD (drv_leg's sweep at the corner) | 25 / 22 | 45 / 40 | 43 / 32 | 10 / 11 | 45 / 40 |
 
-The reads at ss_hot and ss_wire2 have errors scattered through the burst: the read strobe is not centred
-there (`signoff/pending`, row `prbs_corners`); read training (`rtl/train.sv`, built with its unit bench)
-does not drive the lane yet. The write eye at tt: `doc/img/write_eye_tt.png` (128 bits, 15 aggressors;
-the plot names its height and width). The lane's driver codes are still those nearest to 240 ohm a leg
-in `drv_leg`'s one-leg sweep, run at the lane's corner in the same run, and its delay codes come from the
-delay paths' table measured in the same run; codes found by the logic on the model are not yet handed to
-it. The energy counts the victim's write path and a quarter of the write-DQS path per bit; the byte's
+The read table (tb/lane_delays.sp) is now measured as the lane receives a read, through the channels
+onto the ODT: driven by an ideal pair it had put the read strobe 40 to 50 ps early at ss_hot, where the
+reads had 6 errors in 96 (11 at ss_wire2) in the CI run of commit 6cd4691. Every bit that the demuxes
+deliver is now right; the errors left at ss_hot and ss_wire2 are the first bits of the read, which are
+never sampled, because `dqs_rx` swallows the DRAM's two preamble toggles after the channel at the slow
+corners (`signoff/pending`, row `prbs_corners`; doc/failures.md). The write eye at tt:
+`doc/img/write_eye_tt.png` (128 bits, 15 aggressors; the plot names its height and width). The model's
+write eye at ss_hot with sixteen lanes switching: `doc/img/model_write_eye_ss_hot.png` (`make model-eye`).
+The lane's driver codes are still those nearest to 240 ohm a leg in `drv_leg`'s one-leg sweep, run at the
+lane's corner in the same run, and its delay codes come from its own tables measured in the same run;
+codes found by the logic on the model are not yet handed to it (`signoff/pending`). The energy counts the victim's write path and a quarter of the write-DQS path per bit; the byte's
 code register (`codereg`) is static during a burst and not counted. The ZQ codes against comparator
 steps, transistor loop and model on the same axes at tt, RZQ 240 ohm and open:
 `doc/img/zq_codes.png` (from `signoff sim signoff/lofzq.toml zq --corner tt` with and without
@@ -106,22 +119,25 @@ loaded with every bench at once, which raises CPU seconds by a third to a half a
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
-| `zq` (tt only; transistor loop and model) | 3814 + 47 | | | | |
-| `lane` (its checks, driver codes and delay table included) | 3199 | 2864 | 3106 | 3353 | 2777 |
-| `blocks` | 395 | 390 | 403 | 335 | 332 |
-| `delay` | 64 | 62 | 64 | 74 | 62 |
-| `zqmodel` | 168 | 173 | 170 | 157 | 163 |
-| `offset` | 119 | 142 | 157 | 99 | 118 |
-| `logic` (tt only) | 72 | | | | |
+| `zq` (tt only; pull-down run + pull-up run side by side, and the model) | 2268 + 2724 + 32 | | | | |
+| `lane` (its checks, driver codes and delay table included) | 2931 | 2619 | 2863 | 3159 | 2474 |
+| `blocks` | 382 | 372 | 377 | 384 | 382 |
+| `delay` | 60 | 61 | 71 | 56 | 48 |
+| `zqmodel` | 148 | 153 | 152 | 133 | 138 |
+| `offset` | 94 | 91 | 110 | 59 | 97 |
+| `logic` (tt only) | 288 | | | | |
 
-In all about 380 CPU-min of benches (faults apart: 271 s of wall time), against the plan's 200: the lane
-(255 CPU-min over five corners, against 12 a corner planned; `doc/failures.md`) and the transistor `zq`
-run (64 CPU-min with the SAR sequence of design change C-2, against 26 planned; 43 with revision 2's)
-set it. The transistor `zq` loop costs about 3 CPU-s a simulated ns (about 3.6 ps a time point, a third
-of the points rejected; a 100 pA current tolerance did not shorten it: 589 against 615 CPU-s over its
-first 250 ns, hand runs). `.ci/run`'s wall time on 8 cores: 6397 s (the aim is 30 minutes): signoff
-started the `zq` job about 35 minutes into the run, after the corner benches' first jobs, and it ran
-65 minutes after the lane had ended.
+In all about 379 CPU-min of benches (faults apart: 304 s of wall time), against the plan's 200: the lane
+(234 CPU-min over five corners, against 12 a corner planned; `doc/failures.md`) and the transistor `zq`
+runs (84 CPU-min on the loaded machine; 64 for the same two runs on a quieter one, against 26 planned)
+set it. The transistor `zq` deck costs about 2.9 CPU-s a simulated ns with the aggressors on: each
+aggressor edge holds the whole deck's step near 2 ps, and looser tolerances stopped the run at its first
+comparisons (`doc/failures.md`). `.ci/run`'s wall time on 8 cores: 4280 s, against 6397 s in the CI
+run of commit 6cd4691 (the aim is 30 minutes): signoff takes the benches in the order of the
+specification's rows and so starts the `zq` job after the corner benches' short jobs (20 minutes in
+here, 35 before); its two loops now run side by side (46 minutes of wall time) instead of one after
+the other (65), and each lane plays its three runs one after another, so that the five lanes leave three
+cores to the short jobs.
 
 ## Tools the project needs
 
@@ -138,21 +154,23 @@ started the `zq` job about 35 minutes into the run, after the corner benches' fi
 
 | command | what it does |
 |---|---|
-| `make test` | the project's own tests: the measurement code (`pytest tests`), the logic's unit benches in Icarus (zq_fsm and zq_cnt, prbs7, ser16to8, deser, regs, train) and a Yosys synthesis of each block with no latch. This is the test command that `.ci/run` calls. |
+| `make test` | the project's own tests: the measurement code (`pytest tests`), the logic's unit benches in Icarus (zq_fsm and zq_cnt, prbs7, ser16to8, deser, regs, train, gate_edges) and a Yosys synthesis of each block with no latch. This is the test command that `.ci/run` calls. |
 | `make lane CORNER=ss TEMP=110` | PRBS7 through the transistor write path, channel and read path at that corner (tt; ss with 110 or 0; ff with 0; or a corner's name, e.g. `CORNER=ss_wire2`); prints bits, errors, eye, energy and CPU seconds |
-| `make zq RZQ=240` | ZQ calibration closed on the transistor comparator and replicas at tt; prints both codes |
+| `make zq RZQ=240` | ZQ calibration closed on the transistor comparator and replicas at tt, the pull-down and pull-up loops in two runs side by side (`ZQ_WHOLE=1`: one run); prints both codes and the model's beside them |
 | `make zq RZQ=open` | the same with the ZQ pin open: the open flag and when it was raised |
-| `make blocks CORNER=tt` | the leaf blocks' decks at one corner, but the delay line's and the ZQ model's |
+| `make blocks CORNER=tt` | the leaf blocks' decks at one corner, but the delay line's and the ZQ model's; the write path's model at full width (model eye) and read training on the read path's model (read margin) |
+| `make model-eye` | the write model's eye at ss_hot, sixteen lanes switching: `doc/img/model_write_eye_ss_hot.png` |
+| `make training-plot` | read training on the read path's model at tt: `doc/img/training_trace_tt.png` |
 | `make delay CORNER=tt` | the delay line's deck alone: DQS delay step and range, swing and DCD at every code |
 | `make zqmodel CORNER=tt` | ZQ on the real-number model at that corner: the legs, the comparator and its input paths measured in transistors, 32 calibrations of the real logic on the model with 15 aggressors at random phase and 6 mV of offset of each sign, then the transistor driver at the codes found; prints impedances, mismatch, calibration time, dither |
-| `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run) and a bench-only ideal comparator, and the reset test; prints failures, checks, cases, reset_unknowns |
+| `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run), a bench-only ideal comparator, and the read path's model (nine trainings of a byte), and the reset test; prints failures, checks, cases, reset_unknowns |
 | `make offset CORNER=tt` | the comparator's input offset over 16 fixed mismatch seeds |
 | `make plots` | the PNGs of `doc/img/` from fresh runs at tt (lane, `zq` with RZQ 240 ohm and open) |
 | `make signoff` | the whole sign-off run, as CI does |
 | `make ssn AGGR=15`, `make wireload X=2`, `make datasheet` | not built yet (they say so and fail) |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone of commit 6cd4691: 6397 s, set by the transistor
-`zq` run (the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
+`.ci/run`'s wall time on 8 cores, on a clean clone of commit 3bc3d5b: 4280 s, set by the transistor
+`zq` runs and the lanes (the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
 `build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.
 
