@@ -286,7 +286,9 @@ Changes to the architecture made while building it, each with the cases worked t
        SAR decision that the bounce tips is walked back by the ramp; rails, open and short still end on
        four outward decisions and the checks (12 decisions for an open or shorted pin). The transistor
        ``zq`` run at tt costs 3814 CPU-s in CI (2558 with revision 2's sequence, hand run; the plan: 26
-       CPU-min), and CI's wall time grows with it.
+       CPU-min), and CI's wall time grew with it past the project CI's two hours; the bench now closes the
+       two loops in two runs side by side (run B replays the model's pull-down decisions, tb/zq_replay.sv),
+       46 minutes of wall time in the CI run of 3bc3d5b (4280 s in all), the CPU unchanged.
      - ``make test`` (309 checks: every SAR decision settles its bit, SAR ends at every threshold, the
        worst case 127 decisions in 1.452 us); bench ``logic`` at tt (its step check knows the SAR's
        moves); bench ``zqmodel`` at five corners: dither 0 to 1 LSB, calibration 1.39 to 1.46 us,
