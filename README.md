@@ -4,7 +4,8 @@ Lofzq is the DQ/DQS slice of a memory-controller PHY in the style of LPDDR5 at 8
 controller on an ASAP7 SoC: a transistor-level write path, read path and ZQ calibration, the
 controller's logic in SystemVerilog (ZQ sequencer and counters, serializer, deserializer with its FIFO,
 PRBS generator and checker, training sequencer, register block), and real-number SystemVerilog models
-that close its loops at 16 bits (the ZQ loop today; the write eye and training to come). It is a pre-layout design on ASAP7's predictive 0.7 V FinFET models: VDD 0.7 V and VDDQ 0.5 V,
+that close its loops at 16 bits (the ZQ loop, the write eye at full width, and read training; the
+lane does not take its codes from them yet). It is a pre-layout design on ASAP7's predictive 0.7 V FinFET models: VDD 0.7 V and VDDQ 0.5 V,
 each 5% either way, over 0 to 110 °C.
 
 Its technique is ZQ calibration with a VCO-based time-domain comparator: two 3-stage current-starved
@@ -30,6 +31,8 @@ taken as ideal.
  ser16to8, deser + FIFO, prbs7, train, regs (rtl/): 16 b at 500 MHz  ◄──►  8 b at 1 GHz to retime8 / from the demuxes
  zq_fsm, zq_cnt (rtl/) ◄── tdcmp: chop switches, 2 x tdc_vco, tdc_pd, tdc_clkgen ◄── zq_mux ◄── ZQ pad (RZQ to VDDQ) / zq_replica (drv_leg)
  model/ (real numbers): zq_afe = zq_leg, zq_pkg (15 aggressors), zq_pad, zq_cmp: the ZQ analog side for the logic in Icarus
+ model/ (real numbers): wr_drv, wr_chan, wr_pkg, wr_dram: the write path at 16 lanes (Verilator); rd_gate, rd_dram,
+        rd_dqs, rd_slicer, rd_demux: the read path for training in Icarus; model_param: their parameter files
  vref: VDDQ/4, VDDQ/2, 3 VDDQ/4                      package: VDDQ/VSSQ 0.25 nH + 20 mohm, 8 nF + 0.25 ohm on die, loaded by 16 drivers
  codereg (one per byte): codes staged, loaded while every oe and odt of the byte is off ──code bus──► the 18 predrv
 ```
