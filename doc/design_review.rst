@@ -294,3 +294,23 @@ Changes to the architecture made while building it, each with the cases worked t
        moves); bench ``zqmodel`` at five corners: dither 0 to 1 LSB, calibration 1.39 to 1.46 us,
        impedances and mismatch met; bench ``zq`` on transistors at tt (CI of 6cd4691): PD 23, PU 27 in
        1.307 us, the model beside it 23 and 26.
+   * - R4-5
+     - The ZQ loops' successive approximation starts from 011111, as the specification starts the codes
+       (MSB low, the rest high), in place of C-2's 100000. Each trial has the bit under test low and every
+       lower bit high; a decision for a higher code sets that bit, and the next bit down is cleared for
+       the next trial. Case: the review found the SAR starting at 100000.
+     - low
+     - An ideal comparator now leaves the SAR on the smallest code above its threshold instead of the
+       largest below it, so the ramp's first step goes down, not up. The six decisions, the settled
+       decisions and the length are unchanged: 113 decisions for a loop pair without offset, 127 at
+       worst (1.452 us in the unit bench), 12 for an open or shorted pin. zq_cnt's live codes now reset
+       to 011111, as the staged codes always did.
+     - ``make test`` (zq_unit, 310 checks: the first code of each loop is 011111, every SAR decision
+       settles its bit, the sweep on the ideal comparator ends on n + 1 at every threshold); bench
+       ``logic`` at tt (run zqstart-logic-tt: 847 checks, 0 failures; the planted fault
+       ``pu_counter_inverted`` on a copy: 298 failures); bench ``zqmodel`` on the model, 32 calibrations
+       a corner (runs zqstart-zqmodel-CORNER): PD/PU codes, R_pu/R_pd, mismatch, longest calibration,
+       dither are tt 23/26, 38.94/39.14 ohm, 0.50 %, 1.413 us, 0 LSB; ss_hot 41/46-47, 39.18/39.52 ohm,
+       0.87 %, 1.461 us, 1 LSB; ff_cold 12-13/11-12, 38.47/38.44 ohm, 0.12 %, 1.391 us, 1 LSB; ss_cold
+       33/44, 39.53/39.56 ohm, 0.08 %, 1.449 us, 0 LSB; ss_wire2 as ss_hot. These are the figures that
+       doc/failures.md records for the start at 100000.

@@ -13,13 +13,14 @@
 //
 // Each loop (architecture section 4, revision 2, with the successive-approximation start and 24 + 24
 // settled decisions; review cases R3-1 and R3-3):
-//   SAR       from 100000, 6 decisions MSB first, each settling one bit: the trial bit is kept on a
-//             decision for a higher code ('up') and cleared otherwise, and the next bit down is set
-//             for the next trial (the sixth decision only keeps or clears bit 0). An ideal comparator
-//             leaves the largest code below the threshold;
+//   SAR       from 011111 (R4-5), 6 decisions MSB first, each settling one bit: every trial has the
+//             bit under test low and the bits below it high, the bit is set on a decision for a higher
+//             code ('up') and left low otherwise, and the next bit down is cleared for the next trial
+//             (the sixth decision only sets or leaves bit 0). An ideal comparator leaves the smallest
+//             code above the threshold;
 //   RAMP      from there by one code a step until the first reversal, so a SAR decision that the
 //             bounce tipped is walked back; the reversing decision is the first settled one (an ideal
-//             comparator: one step up, then the reversal);
+//             comparator: one step down, then the reversal);
 //   STRAIGHT  24 settled decisions with the comparator's inputs straight, each code compared summed;
 //   RECONV    chop = 1 (the inputs swapped ahead of the filter capacitors; outp ^ chop undoes it),
 //             then the loop steps on, not counted, until its next reversal, at most 8 decisions: the
@@ -78,7 +79,8 @@ module zq_cnt (
     output logic       done_tgl    // toggles once when the calibration ends
 );
 
-  localparam logic [5:0] START = 6'b100000;  // the SAR's first trial: MSB high, the rest low
+  localparam logic [5:0] START = 6'b011111;  // the SAR's first trial: MSB low, the rest high
+  localparam logic [5:0] MSB = 6'b100000;    // the first bit under test
   localparam int SETTLED = 24;               // settled decisions straight, and again chopped
   localparam int RECONV_MAX = 8;             // uncounted decisions after the chop, at most
   localparam int OUTWARD = 4;                // outward decisions at a rail before the check
@@ -86,7 +88,7 @@ module zq_cnt (
   typedef enum logic [2:0] {SAR, RAMP, STRAIGHT, RECONV, CHOPPED, DISCARD, CHECK, DONE} phase_t;
 
   phase_t      phase;
-  logic [5:0]  sar_bit;     // the SAR's trial bit, one-hot (MSB first)
+  logic [5:0]  sar_bit;     // the bit under test, one-hot (MSB first)
   logic        prev_up;     // the last decision's direction (valid once first_step is low)
   logic        first_step;  // no decision taken yet in this ramp or re-convergence
   logic [5:0]  n_set;       // settled decisions counted in this loop, 0..48
@@ -108,9 +110,10 @@ module zq_cnt (
   assign stepped = up ? ((code == 6'd63) ? code : code + 6'd1)
                       : ((code == 6'd0)  ? code : code - 6'd1);
 
-  // The SAR's next code: the trial bit kept ('up') or cleared, the next bit down set for its trial.
+  // The SAR's next code: the bit under test set ('up') or left low, the next bit down cleared for its
+  // trial (the bits below it are still high).
   logic [5:0] sar_next;
-  assign sar_next = (up ? code : (code & ~sar_bit)) | (sar_bit >> 1);
+  assign sar_next = (up ? (code | sar_bit) : code) & ~(sar_bit >> 1);
 
   logic at_rail_outward;  // this decision asks for a code beyond a rail
   assign at_rail_outward = (up && code == 6'd63) || (!up && code == 6'd0);
@@ -135,7 +138,7 @@ module zq_cnt (
       rail_pu    <= 1'b0;
       done_tgl   <= 1'b0;
       phase      <= SAR;
-      sar_bit    <= START;
+      sar_bit    <= MSB;
       prev_up    <= 1'b0;
       first_step <= 1'b1;
       n_set      <= 6'd0;
@@ -269,7 +272,7 @@ module zq_cnt (
     if (!sel_mid) begin
       sel_mid    <= 1'b1;
       phase      <= DISCARD;
-      sar_bit    <= START;
+      sar_bit    <= MSB;
       first_step <= 1'b1;
       n_set      <= 6'd0;
       sum        <= 12'd0;

@@ -65,7 +65,7 @@ module zq_fsm (
     output logic       zq_timeout
 );
 
-  localparam logic [5:0] START = 6'b011111;  // the staged codes' reset value (zq_cnt's SAR starts at 100000)
+  localparam logic [5:0] START = 6'b011111;  // the staged codes' reset value, as zq_cnt's first trial
   localparam int RESET_STEPS = 1;
   localparam int SETTLE_STEPS = 5;     // 40 ns for VREF
   localparam int TIMEOUT_CLKS = 950;   // 1.9 us from enable, in word clocks

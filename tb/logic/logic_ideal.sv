@@ -6,7 +6,7 @@
 //               clocks, released; zq_en low, no calibration. reset_unknowns = the output bits of zq_top
 //               that were X or Z at any sample from 5 ns into the reset to 200 word clocks after its
 //               release (each falling clock edge); then the values that zq_fsm and zq_cnt give in reset:
-//               idle, no step clock, no flag, staged codes at 011111, live codes at 100000 (the SAR's first
+//               idle, no step clock, no flag, staged codes at 011111, live codes at 011111 (the SAR's first
 //               trial), selects and chop low.
 //   thresholds  (DR-1, R3-3) every comparator threshold: for x = k + 0.5 and k + 0.25, k = 0..62, the PD
 //               threshold at x and the PU threshold at (62 - k) + the same fraction, so each loop meets all
@@ -56,7 +56,7 @@ module logic_ideal;
   );
 
   localparam logic [5:0] MID = 6'b011111;  // the staged codes that reset gives (rtl/zq_fsm.sv)
-  localparam logic [5:0] SAR0 = 6'b100000; // the live codes that reset gives: the SAR's first trial (rtl/zq_cnt.sv)
+  localparam logic [5:0] SAR0 = 6'b011111; // the live codes that reset gives: the SAR's first trial (rtl/zq_cnt.sv)
 
   // floor or ceil of a threshold, clamped to the rails
   function automatic bit near(input logic [5:0] code, input real x);
@@ -101,7 +101,7 @@ module logic_ideal;
     h.check(!stepped, "no step clock after reset");
     h.check({zq_open, zq_short, zq_rail, zq_timeout} === 4'b0000, "no flag after reset");
     h.check(pd_code === MID && pu_code === MID, $sformatf("staged codes %0d/%0d after reset, want 31/31", pd_code, pu_code));
-    h.check(rep_pd === SAR0 && rep_pu === SAR0, $sformatf("live codes %0d/%0d after reset, want 32/32", rep_pd, rep_pu));
+    h.check(rep_pd === SAR0 && rep_pu === SAR0, $sformatf("live codes %0d/%0d after reset, want 31/31", rep_pd, rep_pu));
     h.check({chop, sel_mid, sel_lo, sel_hi} === 4'b0000, "chop and selects low after reset");
     h.check(cmp.decisions == 0, $sformatf("%0d comparator decisions without a calibration", cmp.decisions));
     h.end_case();
@@ -144,7 +144,7 @@ module logic_ideal;
       h.check(h.r_pu === (beyond[i] > 63 ? 6'd63 : 6'd0), $sformatf("PU threshold %0.2f: code %0d", beyond[i], h.r_pu));
       h.check(near(h.r_pd, 30.25), $sformatf("PD threshold 30.25 with PU at a rail: code %0d", h.r_pd));
     end
-    // the SAR's paths to the ends: every trial up but the last (62.5), every trial down (0.5)
+    // the SAR's paths to the ends: every trial up (62.5), every trial down but the last (0.5)
     foreach (longest[i]) begin
       thresholds(longest[i], longest[i]);
       h.calibrate();

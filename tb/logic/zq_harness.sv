@@ -24,7 +24,7 @@
 //           decision), the reset step (cmp_rst_n low) aside; a loop's first six decisions (the PD loop's
 //           from the calibration's start, the PU loop's after the one discarded as sel_mid rises) are its
 //           SAR (rtl/zq_cnt.sv): the i-th (i = 0..5) is taken at a trial code of bit b = 32 >> i (bit b
-//           set, the bits below it clear) and moves the code by +b/2 or -b/2 (at b = 1: 0 or -1); every
+//           clear, the bits below it set) and moves the code by +b/2 or -b/2 (at b = 1: +1 or 0); every
 //           other move is by at most one code, except
 //             the PD code on the edge where sel_mid rises (the PD loop's end: its mean),
 //             the PU code on its last change of the calibration (the PU loop's end: its mean);
@@ -220,10 +220,10 @@ module zq_harness (
 
   // A SAR decision at trial bit b: the code before it is a trial code of bit b; the move it asks for.
   function automatic bit sar_trial(input logic [5:0] code, input int b);
-    return (int'(code) % (2 * b)) == b;
+    return (int'(code) % (2 * b)) == b - 1;
   endfunction
   function automatic int sar_move(input int b, input bit up);
-    return up ? b / 2 : b / 2 - b;
+    return up ? b - b / 2 : -(b / 2);
   endfunction
 
   always @(posedge clk_cn) begin

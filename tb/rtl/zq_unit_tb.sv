@@ -12,14 +12,15 @@
 // by zq_fsm's LFSR; enable is followed by reset 1 + VREF settle 5 steps of 8 ns before the first
 // loop step. A monitor records every loop step's length and high time.
 //
-// The sequence checked (rtl/zq_cnt.sv): each loop a SAR of 6 decisions from 100000, a ramp by one code
-// to the first reversal, 24 straight settled decisions, the chop, at most 8 uncounted re-converging
-// ones, 24 chopped settled ones, the rounded-half-up mean of the 48. With the ideal model (no offset,
-// no bounce) and a threshold x that is not an integer, 'up' (a higher code wanted) is code < x, so the
-// SAR ends on floor(x), the ramp takes one step up to ceil(x) and reverses there, and both settled
-// blocks alternate ceil(x), floor(x): 12 of each, a mean of x's n + 1/2, rounded up to ceil(x). A loop is
-// then 6 + 1 + 24 + 1 + 24 = 56 decisions (the re-convergence: one step down from ceil(x), the reversal
-// at floor(x) the first chopped one), and a calibration 56 + 1 discarded + 56 = 113.
+// The sequence checked (rtl/zq_cnt.sv): each loop a SAR of 6 decisions from 011111 (each trial with the
+// bit under test low and the bits below it high, R4-5), a ramp by one code to the first reversal, 24
+// straight settled decisions, the chop, at most 8 uncounted re-converging ones, 24 chopped settled ones,
+// the rounded-half-up mean of the 48. With the ideal model (no offset, no bounce) and a threshold x that
+// is not an integer, 'up' (a higher code wanted) is code < x, so the SAR ends on ceil(x), the ramp takes
+// one step down to floor(x) and reverses there, and both settled blocks alternate floor(x), ceil(x): 12
+// of each, a mean of x's n + 1/2, rounded up to ceil(x). A loop is then 6 + 1 + 24 + 1 + 24 = 56
+// decisions (the re-convergence: one step up from floor(x), the reversal at ceil(x) the first chopped
+// one), and a calibration 56 + 1 discarded + 56 = 113.
 
 `timescale 1ns / 1ps
 
@@ -77,11 +78,11 @@ module zq_unit_tb;
   end
 
   // ---- DR-1 monitor: each CLK_CN moves the running code by this step's own decision ----
-  // In the SAR (zq_cnt's trial bit b = 32, 16, .. 1): the code before the edge is a trial code, bit b
-  // set and the bits below it clear; after it, the code is that code + b/2 when the decision asked for
-  // a higher code (bit b kept, the next bit set) and that code - b + b/2 otherwise (bit b cleared, the
-  // next bit set); at b = 1 that is + 0 or - 1. Each SAR trial code and each loop's SAR result are kept
-  // for the cases' checks. While ramping, settling or re-converging (not on the 48th settled decision,
+  // In the SAR (zq_cnt's bit under test b = 32, 16, .. 1): the code before the edge is a trial code, bit
+  // b clear and the bits below it set; after it, the code is that code + b - b/2 when the decision asked
+  // for a higher code (bit b set, the next bit cleared) and that code - b/2 otherwise (bit b left clear,
+  // the next bit cleared); at b = 1 that is + 1 or + 0. Each SAR trial code and each loop's SAR result
+  // are kept for the cases' checks. While ramping, settling or re-converging (not on the 48th settled decision,
   // which loads the mean), the code after the edge is the code before it moved one step in the
   // direction of the decision just made, held at the rails. A discarded decision (after a select
   // change) leaves it as it was.
@@ -112,8 +113,8 @@ module zq_unit_tb;
       if (dr1_mid && sar_n_pu < 6) sar_trial_pu[sar_n_pu++] = dr1_before;
       if (!dr1_mid && sar_n_pd < 6) sar_trial_pd[sar_n_pd++] = dr1_before;
       if (dr1_bit != 32 && dr1_bit != 16 && dr1_bit != 8 && dr1_bit != 4 && dr1_bit != 2 && dr1_bit != 1) sar_errors++;
-      else if ((int'(dr1_before) % (2 * dr1_bit)) != dr1_bit) sar_errors++;  // not a trial code of bit b
-      else if ((dr1_mid ? rep_pu : rep_pd) != (dr1_up ? dr1_before + dr1_bit / 2 : dr1_before - dr1_bit + dr1_bit / 2))
+      else if ((int'(dr1_before) % (2 * dr1_bit)) != dr1_bit - 1) sar_errors++;  // not a trial code of bit b
+      else if ((dr1_mid ? rep_pu : rep_pd) != (dr1_up ? dr1_before + dr1_bit - dr1_bit / 2 : dr1_before - dr1_bit / 2))
         sar_errors++;
       if (dr1_bit == 1) begin
         if (dr1_mid) sar_end_pu = rep_pu;
@@ -203,9 +204,9 @@ module zq_unit_tb;
     #5;
     check(known({step_clk, cmp_rst_n, chop, sel_mid, sel_lo, sel_hi, busy, done, rep_pd, rep_pu,
                  pd_code, pu_code, zq_open, zq_short, zq_rail, zq_timeout}), "outputs known in reset");
-    // Staged codes reset to 011111 (zq_fsm); the live codes to 100000, the SAR's first trial (zq_cnt).
+    // Staged codes reset to 011111 (zq_fsm), and so do the live codes, the SAR's first trial (zq_cnt).
     check(pd_code == 6'b011111 && pu_code == 6'b011111, "staged reset codes are 011111");
-    check(rep_pd == 6'b100000 && rep_pu == 6'b100000, "live reset codes are 100000");
+    check(rep_pd == 6'b011111 && rep_pu == 6'b011111, "live reset codes are 011111");
     #10 rst_n = 1'b1;
     #50;
     check(!step_clk && !busy && !done, "idle after reset: no step clock");
@@ -217,22 +218,26 @@ module zq_unit_tb;
     // Settled codes alternate 25/24 and 41/40: the rounded-half-up mean of the 48 is x.5, up.
     check(pd_code == 25, $sformatf("known answer: pd_code %0d, want 25", pd_code));
     check(pu_code == 41, $sformatf("known answer: pu_code %0d, want 41", pu_code));
-    // SAR bits. PD (up while code < 24.3): 32 down -> 16, 16 up -> 24, 24 up -> 28, 28 down -> 26,
-    // 26 down -> 25, 25 down -> 24. PU (up while code < 40.6): 32 up -> 48, 48 down -> 40, 40 up -> 44,
-    // 44 down -> 42, 42 down -> 41, 41 down -> 40. Each ends on floor(x).
-    check(sar_n_pd == 6 && sar_trial_pd[0] == 32 && sar_trial_pd[1] == 16 && sar_trial_pd[2] == 24 &&
-          sar_trial_pd[3] == 28 && sar_trial_pd[4] == 26 && sar_trial_pd[5] == 25 && sar_end_pd == 24,
-          $sformatf("known answer: PD SAR trials %0d %0d %0d %0d %0d %0d -> %0d, want 32 16 24 28 26 25 -> 24",
+    // The first code applied in each loop is 011111 (R4-5).
+    check(sar_n_pd >= 1 && sar_n_pu >= 1 && sar_trial_pd[0] == 31 && sar_trial_pu[0] == 31,
+          $sformatf("known answer: first SAR trial PD %0d PU %0d, want 31 31 (011111)", sar_trial_pd[0],
+                    sar_trial_pu[0]));
+    // SAR bits. PD (up while code < 24.3): 31 down -> 15, 15 up -> 23, 23 up -> 27, 27 down -> 25,
+    // 25 down -> 24, 24 up -> 25. PU (up while code < 40.6): 31 up -> 47, 47 down -> 39, 39 up -> 43,
+    // 43 down -> 41, 41 down -> 40, 40 up -> 41. Each ends on ceil(x).
+    check(sar_n_pd == 6 && sar_trial_pd[0] == 31 && sar_trial_pd[1] == 15 && sar_trial_pd[2] == 23 &&
+          sar_trial_pd[3] == 27 && sar_trial_pd[4] == 25 && sar_trial_pd[5] == 24 && sar_end_pd == 25,
+          $sformatf("known answer: PD SAR trials %0d %0d %0d %0d %0d %0d -> %0d, want 31 15 23 27 25 24 -> 25",
                     sar_trial_pd[0], sar_trial_pd[1], sar_trial_pd[2], sar_trial_pd[3], sar_trial_pd[4],
                     sar_trial_pd[5], sar_end_pd));
-    check(sar_n_pu == 6 && sar_trial_pu[0] == 32 && sar_trial_pu[1] == 48 && sar_trial_pu[2] == 40 &&
-          sar_trial_pu[3] == 44 && sar_trial_pu[4] == 42 && sar_trial_pu[5] == 41 && sar_end_pu == 40,
-          $sformatf("known answer: PU SAR trials %0d %0d %0d %0d %0d %0d -> %0d, want 32 48 40 44 42 41 -> 40",
+    check(sar_n_pu == 6 && sar_trial_pu[0] == 31 && sar_trial_pu[1] == 47 && sar_trial_pu[2] == 39 &&
+          sar_trial_pu[3] == 43 && sar_trial_pu[4] == 41 && sar_trial_pu[5] == 40 && sar_end_pu == 41,
+          $sformatf("known answer: PU SAR trials %0d %0d %0d %0d %0d %0d -> %0d, want 31 47 39 43 41 40 -> 41",
                     sar_trial_pu[0], sar_trial_pu[1], sar_trial_pu[2], sar_trial_pu[3], sar_trial_pu[4],
                     sar_trial_pu[5], sar_end_pu));
-    // PD: 6 SAR decisions; the ramp: 24 up -> 25, 25 reverses (down), the first of 24 straight
-    // (25, 24, .. 24; the 24th, at 24, up -> 25); the chop, one re-converging decision at 25 (down), the
-    // reversal at 24 the first of 24 chopped: 6 + 1 + 24 + 1 + 24 = 56. PU: one discarded decision
+    // PD: 6 SAR decisions; the ramp: 25 down -> 24, 24 reverses (up), the first of 24 straight
+    // (24, 25, .. 25; the 24th, at 25, down -> 24); the chop, one re-converging decision at 24 (up), the
+    // reversal at 25 the first of 24 chopped: 6 + 1 + 24 + 1 + 24 = 56. PU: one discarded decision
     // after sel_mid, then the same 56 about 40.6. 113 in all.
     check(n_decisions == 113, $sformatf("known answer: %0d decisions, want 113", n_decisions));
     check(steps == 113 || steps == 114, $sformatf("known answer: %0d step clocks, want 113 (+1 in flight)", steps));
@@ -259,10 +264,10 @@ module zq_unit_tb;
     calibrate();
     check(pd_code == 41 && pu_code == 25, $sformatf("swapped thresholds: pd %0d pu %0d, want 41 25", pd_code, pu_code));
 
-    // 3. Every threshold n + 0.5 and n + 0.25 (n = 0..62), ideal comparator (DR-1): the SAR ends on
-    //    floor(x) = n, and a noiseless loop alternates n and n + 1, so the final code is n + 1 (within
-    //    the 1 LSB that revision 2 budgets), in under 1.9 us. The PU threshold 63 - x lies between
-    //    62 - n and 63 - n: its SAR ends on 62 - n, its code is 63 - n.
+    // 3. Every threshold n + 0.5 and n + 0.25 (n = 0..62), ideal comparator (DR-1): the SAR starts at
+    //    011111 and ends on ceil(x) = n + 1, and a noiseless loop alternates n and n + 1, so the final
+    //    code is n + 1 (within the 1 LSB that revision 2 budgets), in under 1.9 us. The PU threshold
+    //    63 - x lies between 62 - n and 63 - n: its SAR ends on 63 - n, and so does its code.
     for (n_thr = 0; n_thr < 63; n_thr++) begin
       for (int q = 0; q < 2; q++) begin
         thr_pd = n_thr + (q ? 0.25 : 0.5); thr_pu = 63.0 - thr_pd;
@@ -271,30 +276,32 @@ module zq_unit_tb;
           check(1'b0, $sformatf("threshold %0.2f: pd %0d pu %0d (want %0d %0d) in %0.3f us", thr_pd, pd_code, pu_code,
                                 n_thr + 1, 63 - n_thr, cal_us()));
         end else check(1'b1, "threshold");
-        if (sar_end_pd != n_thr || sar_end_pu != 62 - n_thr || sar_n_pd != 6 || sar_n_pu != 6) begin
-          check(1'b0, $sformatf("threshold %0.2f: SAR ends pd %0d pu %0d (want %0d %0d)", thr_pd, sar_end_pd,
-                                sar_end_pu, n_thr, 62 - n_thr));
-        end else check(1'b1, "SAR end");
+        if (sar_end_pd != n_thr + 1 || sar_end_pu != 63 - n_thr || sar_n_pd != 6 || sar_n_pu != 6 ||
+            sar_trial_pd[0] != 31 || sar_trial_pu[0] != 31) begin
+          check(1'b0, $sformatf("threshold %0.2f: SAR from pd %0d pu %0d (want 31 31) ends pd %0d pu %0d (want %0d %0d)",
+                                thr_pd, sar_trial_pd[0], sar_trial_pu[0], sar_end_pd, sar_end_pu, n_thr + 1,
+                                63 - n_thr));
+        end else check(1'b1, "SAR start and end");
       end
     end
     check(dr1_errors == 0 && sar_errors == 0,
           $sformatf("thresholds: %0d step and %0d SAR moves not from their decision", dr1_errors, sar_errors));
 
-    // 4a. The top of the range: thresholds 62.5 for both loops (every SAR trial up but the last: 32, 48,
-    //     56, 60, 62, 63 -> 62), then 1 + 24 + 1 + 24 as in case 1: 56 + 1 + 56 = 113 decisions, pd 63, pu 63,
-    //     no rail (the ramp's step to 63 reverses there at once).
+    // 4a. The top of the range: thresholds 62.5 for both loops (every SAR trial up: 31, 47, 55, 59, 61,
+    //     62 -> 63), then 1 + 24 + 1 + 24 as in case 1: 56 + 1 + 56 = 113 decisions, pd 63, pu 63, no rail
+    //     (the ramp's first decision at 63 is inward, a step down to 62, which reverses there at once).
     thr_pd = 62.5; thr_pu = 62.5;
     calibrate();
     check(pd_code == 63 && pu_code == 63 && !zq_rail, $sformatf("top of range: pd %0d pu %0d", pd_code, pu_code));
-    check(n_decisions == 113 && sar_end_pd == 62 && sar_end_pu == 62,
-          $sformatf("top of range: %0d decisions (want 113), SAR ends %0d %0d (want 62 62)", n_decisions, sar_end_pd,
+    check(n_decisions == 113 && sar_end_pd == 63 && sar_end_pu == 63,
+          $sformatf("top of range: %0d decisions (want 113), SAR ends %0d %0d (want 63 63)", n_decisions, sar_end_pd,
                     sar_end_pu));
     // 4b. Worst case time: the re-convergence at its limit in both loops, an offset of 4 LSB with
     //     thresholds 30.5 (PD) and 33.5 (PU). Straight, 'up' is code < x + 4; chopped, code <= x - 4.
-    //     PD: SAR to 34, the ramp 34 -> 35, reversal at 35: 24 straight alternating 35/34 (the 24th at
-    //     34 -> 35); chopped the threshold is 26.5, so 8 uncounted decisions walk 35 -> 27 and the 9th,
-    //     at 27 still down, is counted at the limit (27 -> 26); 24 chopped alternating 27/26. Mean
-    //     12 x (35 + 34 + 27 + 26) = 1464, (1464 + 24) / 48 = 31. 6 + 1 + 24 + 8 + 24 = 63 decisions.
+    //     PD: SAR to 35, the ramp 35 -> 34, reversal at 34: 24 straight alternating 34/35 (the 24th at
+    //     35 -> 34); chopped the threshold is 26.5, so 8 uncounted decisions walk 34 -> 26 and the 9th,
+    //     the reversal at 26, is the first chopped one; 24 chopped alternating 26/27. Mean
+    //     12 x (34 + 35 + 26 + 27) = 1464, (1464 + 24) / 48 = 31. 6 + 1 + 24 + 8 + 24 = 63 decisions.
     //     PU the same about 37.5 and 29.5: 38/37 and 30/29, 12 x 134 = 1608, (1608 + 24) / 48 = 34; 63.
     //     127 decisions in all, 133 steps with the reset and settle steps. Those 127 loop steps are one
     //     period of zq_fsm's LFSR, whose gaps sum to 192 word clocks a period (2 bits of a 7-bit
@@ -317,7 +324,7 @@ module zq_unit_tb;
     //    (PD +1.5: 'up' straight for code < 32, alternating 31/32; chopped for code <= 29, 29/30; the
     //    mean of 24 of each 30.5, rounded 31), and equal counts of each put the mean back on the ideal
     //    comparator's codes (31 and 34). So does 3 LSB (PD straight 33/34, chopped 27/28: the
-    //    re-convergence takes 7 uncounted decisions, 34 -> 27, within its 8; PU 36/37, 30/31, also 7).
+    //    re-convergence takes 6 uncounted decisions, 33 -> 27, within its 8; PU 36/37, 30/31, also 6).
     thr_pd = 30.5; thr_pu = 33.5; off_lsb = 1.5;
     calibrate();
     check(pd_code == 31 && pu_code == 34, $sformatf("offset +1.5 LSB: pd %0d pu %0d, want 31 34", pd_code, pu_code));
@@ -349,7 +356,7 @@ module zq_unit_tb;
     calibrate();
     kept_pd = pd_code; kept_pu = pu_code;
 
-    // 7. RZQ open: every PD decision down, so the SAR clears every bit (32, 16, 8, 4, 2, 1 -> 0: 6
+    // 7. RZQ open: every PD decision down, so the SAR leaves every bit clear (31, 15, 7, 3, 1, 0 -> 0: 6
     //    decisions), four outward decisions at 0, the select to VDDQ/4, one discarded decision, the
     //    check: open, previous codes kept. 12 decisions: 6 x 8 + 11 x 14 + 17 ns = 0.219 us at most.
     mode = RZQ_OPEN;
@@ -359,7 +366,7 @@ module zq_unit_tb;
     check(n_decisions == 12 && sar_end_pd == 0 && cal_us() < 0.22,
           $sformatf("RZQ open: %0d decisions (want 12), SAR end %0d, %0.3f us", n_decisions, sar_end_pd, cal_us()));
 
-    // 8. ZQ shorted to VDDQ: every PD decision up, so the SAR keeps every bit (32, 48, 56, 60, 62, 63 -> 63),
+    // 8. ZQ shorted to VDDQ: every PD decision up, so the SAR sets every bit (31, 47, 55, 59, 61, 62 -> 63),
     //    four outward at 63, one discarded, the check against 3 VDDQ/4: short, codes kept. 12 decisions.
     mode = ZQ_SHORT;
     calibrate();
@@ -407,15 +414,15 @@ module zq_unit_tb;
     mode = NORMAL;
 
     // 13. Asynchronous reset in the middle of a calibration: everything back to reset values, known
-    //     (the live code to zq_cnt's 100000, the staged one held at its last value until zq_fsm's reset
+    //     (the live code to zq_cnt's 011111, the staged one held at its last value until zq_fsm's reset
     //     sets 011111).
     fork
       calibrate();
       begin
         #200 rst_n = 1'b0;  // about 14 steps into the PD loop
         #3;
-        check(known({step_clk, busy, done, rep_pd, pd_code}) && !busy && !step_clk && rep_pd == 6'b100000 &&
-              pd_code == 6'b011111, "reset mid-calibration: idle, live code at 100000, staged at 011111");
+        check(known({step_clk, busy, done, rep_pd, pd_code}) && !busy && !step_clk && rep_pd == 6'b011111 &&
+              pd_code == 6'b011111, "reset mid-calibration: idle, live and staged codes at 011111");
         #10 rst_n = 1'b1;
       end
     join
