@@ -2,6 +2,7 @@
 # Every simulation target runs one bench of signoff/lofzq.toml at one corner through `signoff sim`,
 # which supplies the kit's models, the temperature and the corner's parameters.
 #
+#   make                           this table
 #   make test                      the project's own tests (measurement code, logic unit benches, synthesis)
 #   make lane CORNER=ss TEMP=110   PRBS7 through the transistor write path, channel and read path
 #   make zq RZQ=240                ZQ calibration on the transistor comparator; prints both codes
@@ -35,7 +36,11 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: test lane zq blocks delay zqmodel offset logic plots model-eye training-plot signoff ssn wireload datasheet check-corner
+.PHONY: help test lane zq blocks delay zqmodel offset logic plots model-eye training-plot signoff ssn wireload datasheet check-corner
+
+# a bare `make`: the command table above
+help:
+	@sed -n '/^#/!q; s/^# \{0,1\}//p' $(firstword $(MAKEFILE_LIST))
 
 check-corner:
 	@if [ "$(corner)" = bad ]; then \
