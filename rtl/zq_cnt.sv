@@ -1,64 +1,9 @@
-// zq_cnt: the ZQ loops in the comparator's counter-clock domain (CLK_CN from tdc_clkgen).
-//
-// One CLK_CN edge per ZQ step, raised by tdc_clkgen after the mutex of tdc_pd has resolved. The
-// decision is taken once, on that edge, and the code moves on the same edge (DR-1): there is no
-// second flop between the comparator and the counter. Every flop here has the asynchronous reset
-// cn_rst_n, which zq_fsm holds low for the reset step, while no CLK_CN can come.
-//
-// Pull-down loop (sel_mid = 0): the comparator sees the ZQ pad against VDDQ/2. The pad is high
-// when the pull-down replica is weaker than RZQ, so 'pad above' counts the PD code up.
-// Pull-up loop (sel_mid = 1): the comparator sees the replica's mid node against VDDQ/2. Mid is
-// high when the pull-up replica is stronger than the pull-down replica, so 'mid above' counts the
-// PU code down.
-//
-// Each loop (architecture section 4, revision 2, with the successive-approximation start and 24 + 24
-// settled decisions; review cases R3-1 and R3-3):
-//   SAR       from 011111 (R4-5), 6 decisions MSB first, each settling one bit: every trial has the
-//             bit under test low and the bits below it high, the bit is set on a decision for a higher
-//             code ('up') and left low otherwise, and the next bit down is cleared for the next trial
-//             (the sixth decision only sets or leaves bit 0). An ideal comparator leaves the smallest
-//             code above the threshold;
-//   RAMP      from there by one code a step until the first reversal, so a SAR decision that the
-//             bounce tipped is walked back; the reversing decision is the first settled one (an ideal
-//             comparator: one step down, then the reversal);
-//   STRAIGHT  24 settled decisions with the comparator's inputs straight, each code compared summed;
-//   RECONV    chop = 1 (the inputs swapped ahead of the filter capacitors; outp ^ chop undoes it),
-//             then the loop steps on, not counted, until its next reversal, at most 8 decisions: the
-//             chop moves the threshold by twice the offset, and the loop must reach it before counting;
-//   CHOPPED   24 settled decisions chopped, summed;
-//   the loop's code is the mean of the 48 codes, rounded half up: floor((sum + 24) / 48). Equal
-//   counts straight and chopped cancel the comparator's offset; 48 decisions at steps whose start the
-//   LFSR of zq_fsm spreads average the bounce of VDDQ (the PD loop's comparator input carries about
-//   0.8 mV rms of it at ss_hot on the model, about half a code; 24 decisions left 2 LSB of dither
-//   there, doc/failures.md). A noiseless loop alternates n and n + 1, so the mean carries nothing
-//   finer than 1 LSB (the quantisation that revision 2 budgets).
-// Length (the selects' discarded decisions and the 6 reset and settle steps of zq_fsm included), for
-// a comparator without bounce: a loop is 6 SAR + 1 ramp + 24 straight + at most 8 re-converging + 24
-// chopped = 63 decisions at most (the re-convergence takes 8 only for an offset of about 4 LSB or more;
-// 1 without offset). The worst calibration is 6 + 63 + 1 + 63 = 133 steps: 1.45 us at the mean step
-// (11 ns) and 1.83 us if every loop step drew the longest (14 ns), below zq_fsm's 1.9 us time-out.
-// Its 127 loop steps are one whole period of zq_fsm's 7-bit LFSR, whose gaps over a period sum to
-// exactly 192 word clocks, so the drawn steps give 1.45 us whatever the LFSR's state; every code that
-// a tipped SAR decision leaves between the SAR's end and the threshold adds one ramp step (on the
-// real-number model with 6 mV of offset and the aggressors at ss_hot, bench zqmodel: 113 to 128
-// decisions, the longest calibration 1.461 us). A rail ends a loop sooner (6 SAR + 4 outward +
-// discard + check), and an open or shorted pin the calibration after 12 decisions.
-// DISCARD: after every change of the comparator's input select (the pull-up loop's start, the rail
-// check's select and the return from it) one decision is taken and thrown away, so the settling of a
-// select never decides a code.
-//
-// Rails (DR-4): four outward decisions in a row at code 0 or 63 end the ramp (the SAR's decisions do
-// not count; an ideal comparator leaves the SAR at 0 or 63 when the threshold lies beyond that rail).
-// In the pull-down loop the selects then compare the pad with VDDQ/4 (at code 0, sel_lo) or
-// 3 VDDQ/4 (at code 63, sel_hi), one decision is discarded, and the next one checks: a pad below
-// VDDQ/4 is an open RZQ, a pad above 3 VDDQ/4 a ZQ pin shorted to VDDQ; both end the calibration
-// and zq_fsm keeps the previous codes. Otherwise the code stays at its rail, rail_pd is raised, and
-// the pull-up loop follows. The pull-up loop has no external part to test, so four outward decisions
-// at a rail raise rail_pu and end it at the rail.
-//
-// When the calibration ends, done_tgl toggles once; it is the only signal that zq_fsm
-// synchronises. From then on every register holds (a late CLK_CN changes nothing), so zq_fsm reads
-// the codes and flags after the toggle without a handshake.
+// zq_cnt: the two ZQ loops, clocked by the comparator's CLK_CN once a decision. Each loop settles its
+// code by successive approximation from 011111, steps one code at a time to the first reversal, and
+// takes the rounded mean of 24 settled decisions with the comparator's inputs straight and 24 chopped,
+// so the comparator's offset cancels. A code driven to a rail is checked against VDDQ/4 or 3 VDDQ/4 to
+// tell an open or shorted ZQ pin from a real rail. When the calibration ends done_tgl toggles once and
+// every register holds, so zq_fsm reads the codes after it without a handshake.
 
 `timescale 1ns / 1ps
 
@@ -100,7 +45,9 @@ module zq_cnt (
   logic above;
   assign above = outp ^ chop;
 
-  // The code of the running loop, and its direction: PD counts up on 'above', PU counts down.
+  // The running loop's code and direction. The pad above VDDQ/2 means the PD replica is weaker than
+  // RZQ, so PD counts up; mid above VDDQ/2 means the PU replica is stronger than the PD one, so PU
+  // counts down.
   logic [5:0] code;
   logic       up;
   assign code = sel_mid ? pu_code : pd_code;
@@ -111,7 +58,8 @@ module zq_cnt (
                       : ((code == 6'd0)  ? code : code - 6'd1);
 
   // The SAR's next code: the bit under test set ('up') or left low, the next bit down cleared for its
-  // trial (the bits below it are still high).
+  // trial (the bits below it are still high). An ideal comparator leaves the SAR on the smallest code
+  // above its threshold; the ramp then walks back a decision that the bounce tipped.
   logic [5:0] sar_next;
   assign sar_next = (up ? (code | sar_bit) : code) & ~(sar_bit >> 1);
 
@@ -119,11 +67,15 @@ module zq_cnt (
   assign at_rail_outward = (up && code == 6'd63) || (!up && code == 6'd0);
 
   // The sum with this decision's code, and the rounded-half-up mean of all 48: floor((total + 24) / 48).
+  // A noiseless loop alternates n and n + 1, so the mean is good to 1 LSB.
   logic [11:0] total;
   logic [5:0]  mean;
   assign total = sum + {6'd0, code};
   assign mean  = 6'((total + 12'd24) / 12'd48);
 
+  // The code moves on the same edge that brings its decision. A second flop here would act on the
+  // previous step's decision and overshoot (DR-1). zq_fsm holds cn_rst_n low through its reset step,
+  // when no CLK_CN can come.
   always_ff @(posedge clk_cn or negedge cn_rst_n) begin
     if (!cn_rst_n) begin
       pd_code    <= START;
@@ -167,14 +119,17 @@ module zq_cnt (
             count_settled();
             set_code(stepped);
           end else if (at_rail_outward) begin
+            // Four outward decisions at a rail end the ramp (DR-4).
             if (n_out == 3'(OUTWARD - 1)) begin
               n_out <= 3'd0;
               if (!sel_mid) begin
-                // Pull-down loop: select VDDQ/4 or 3 VDDQ/4, discard one decision, then check.
+                // Pull-down loop: select VDDQ/4 or 3 VDDQ/4, discard one decision, then check. A pad
+                // below VDDQ/4 is an open RZQ, above 3 VDDQ/4 a pin shorted to VDDQ.
                 phase  <= DISCARD;
                 sel_lo <= (code == 6'd0);
                 sel_hi <= (code == 6'd63);
               end else begin
+                // The pull-up loop has nothing external to check.
                 rail_pu <= 1'b1;
                 end_calibration();
               end
@@ -191,7 +146,8 @@ module zq_cnt (
           count_settled();
           set_code(stepped);
           if (n_set == 6'(SETTLED - 1)) begin
-            // The 24th straight decision: chop from the next one on, and re-converge.
+            // The 24th straight decision: chop from the next one on, and re-converge. The chop moves
+            // the threshold by twice the offset, so the loop walks to it before counting again.
             chop       <= 1'b1;
             phase      <= RECONV;
             first_step <= 1'b1;
@@ -225,8 +181,8 @@ module zq_cnt (
         end
 
         DISCARD: begin
-          // A select has just changed: this decision is thrown away.
-          // (the pull-up loop's start: its SAR from START)
+          // A select has just changed: this decision is thrown away, so the select's settling
+          // decides no code (the pull-up loop's start, the rail check and the return from it).
           if (sel_lo || sel_hi) phase <= CHECK;
           else                 phase <= SAR;
         end

@@ -1,43 +1,9 @@
-// zq_fsm: the ZQ calibration sequencer in the 500 MHz word-clock domain.
-//
-// Sequence (architecture section 4, revision 2): on a rising zq_en,
-//   reset 1 step (zq_cnt and the comparator held in reset) -> VREF settle 5 steps -> the ZQ loops'
-//   steps, each opened by a rising step_clk (tdc_clkgen raises ACT on it) -> codes to the staging
-//   registers.
-// A step is 4 word clocks (8 ns): the step clock high for 2 (4 ns), low for 2. Each loop step is
-// preceded by 0 to 3 more word clocks with the step clock low, drawn from a 7-bit LFSR
-// (x^7 + x^6 + 1, advanced once a loop step), so steps last 8 to 14 ns (11 ns on average) and the
-// comparator samples the aggressors' bounce of VDDQ at phases that do not repeat with their PRBS7
-// (127 UI) or the package's resonance (review case R3-1: with a fixed 8 ns step, 64 UI, every
-// decision saw one of two bounce values). The LFSR runs on from one calibration to the next and is
-// set only by rst_n, so repeated calibrations draw different steps.
-// The loops themselves run in zq_cnt on the comparator's CLK_CN. Only zq_cnt's done toggle
-// crosses into this domain, through two flops; the codes and flags that zq_cnt holds from then on
-// are read after it. The step clock stops once done is seen (a step that had begun is harmless:
-// zq_cnt holds after done).
-//
-// Step budget (8 ns + 0 to 6 ns), from the block benches (architecture section 5, "ZQ time"):
-//   clk rising -> CLK_CN (decision): 0.41 ns ff_cold to 1.11 ns ss_cold for 1 mV (bench zqmodel,
-//     tdcmp deck); the step clock stays high 4 ns, above the 1.5 ns that tdcmp asks for.
-//   CLK_CN -> new code at the replicas' gates: logic and code buffers, about 0.2 ns.
-//   new code -> comparator input settled: at least 8 - 1.11 - 0.2 = 6.7 ns to the next rising edge
-//     (more after a drawn gap). The comparator's filters (tau 0.93 to 1.13 ns) settle in that time;
-//     the select gate (zq_mux) in front of them adds to the time constant that the zq bench measured
-//     at tt (about 2.4 ns for the filtered differential input), which leaves about 0.06 of a
-//     one-LSB step 6.7 ns later: a lag of the input toward the previous code that the bang-bang loop
-//     carries as a small hysteresis, and that the mean of alternating settled codes does not feel.
-//   The clock's falling edge kicks the filter too (about 0.2 mV), 4 ns before the next comparison.
-// VREF is given 40 ns (the divider settles within 1 % in about 15 ns at ss).
-//
-// Staging: on a good end both codes load; on an open RZQ, a ZQ pin shorted to VDDQ, or the
-// time-out (950 word clocks = 1.9 us from enable, counted in word clocks because steps vary) the
-// previous codes are kept. The longest calibration (zq_cnt: each loop 6 SAR decisions, 1 ramp step,
-// 24 straight, 8 re-converging and 24 chopped decisions, a comparator offset of 4 LSB or more) is
-// 6 + 63 + 1 + 63 = 133 steps, 1.45 us at the mean step and 1.83 us if every loop step drew the
-// longest gap; its 127 loop steps are one whole period of the LFSR, whose gaps sum to 192 word
-// clocks a period, so the steps drawn give 1.45 us from any LFSR state. zq_rail reports a code at
-// its rail with RZQ present; its codes load. The drivers take the staged codes only while idle
-// (DR-9). Flags and codes hold until the next calibration; done stays high until zq_en falls.
+// zq_fsm: the ZQ calibration sequencer in the 500 MHz word-clock domain. A rising zq_en starts a
+// calibration of one reset step, five steps for VREF to settle, and then step clocks for zq_cnt's
+// loops until zq_cnt's done toggle is seen through two flops. Each loop step is 8 ns plus 0 to 3 word
+// clocks drawn from a 7-bit LFSR, so the comparator samples the aggressors' bounce at phases that do
+// not repeat with PRBS7 or the package resonance (R3-1). The codes load into the staging registers on
+// a good end and are kept on an open RZQ, a shorted pin or the time-out.
 
 `timescale 1ns / 1ps
 
@@ -67,8 +33,14 @@ module zq_fsm (
 
   localparam logic [5:0] START = 6'b011111;  // the staged codes' reset value, as zq_cnt's first trial
   localparam int RESET_STEPS = 1;
-  localparam int SETTLE_STEPS = 5;     // 40 ns for VREF
-  localparam int TIMEOUT_CLKS = 950;   // 1.9 us from enable, in word clocks
+  localparam int SETTLE_STEPS = 5;     // 40 ns for VREF (it settles within 1 % in about 15 ns at ss)
+
+  // The longest calibration, 133 steps with zq_cnt's re-convergence at its limit in both loops, takes
+  // 1.45 us at the mean step and 1.83 us if every step drew the longest gap. The time-out is counted in
+  // word clocks because the steps vary.
+  localparam int TIMEOUT_CLKS = 950;   // 1.9 us from enable
+
+  // Set only by rst_n, so repeated calibrations draw different steps.
   localparam logic [6:0] LFSR_SEED = 7'b1011010;  // any non-zero state
 
   typedef enum logic [2:0] {IDLE, RESET, SETTLE, RUN, STAGE, DONE} state_t;
@@ -94,7 +66,9 @@ module zq_fsm (
   // Loop steps draw their gap; reset and settle steps have none.
   assign gap_next = !step_end ? gap : (state == RUN || next_is_run) ? lfsr[1:0] : 2'd0;
 
-  // The step clock in the next word clock: high for the first two word clocks of the body.
+  // The step clock in the next word clock: high for the first two word clocks of the body. The 4 ns
+  // high time is well above the 1.11 ns that tdcmp takes to decide 1 mV at ss_cold, and the
+  // comparator's input then has at least 6.7 ns to settle on the new code before the next rising edge.
   logic high_next;
   assign high_next = (pos_next >= 3'({1'b0, gap_next})) && (pos_next < 3'({1'b0, gap_next}) + 3'd2);
 
@@ -172,6 +146,7 @@ module zq_fsm (
         end
 
         RUN: begin
+          // A step already begun when done is seen is harmless: zq_cnt holds after its toggle.
           if (done_seen) begin
             state    <= STAGE;
             step_clk <= 1'b0;

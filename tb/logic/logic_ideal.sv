@@ -1,30 +1,4 @@
-// logic_ideal: the logic bench's run on the bench-only ideal comparator (tb/logic/ideal_cmp.sv):
-// zq_top (rtl/) closed on thresholds that the case sets, with the assertions of tb/logic/zq_harness.sv.
-//
-// Cases, in this order:
-//   reset       (the reset test) rst_n from X to low 1 ps into the run (power-up), held about 12 word
-//               clocks, released; zq_en low, no calibration. reset_unknowns = the output bits of zq_top
-//               that were X or Z at any sample from 5 ns into the reset to 200 word clocks after its
-//               release (each falling clock edge); then the values that zq_fsm and zq_cnt give in reset:
-//               idle, no step clock, no flag, staged codes at 011111, live codes at 011111 (the SAR's first
-//               trial), selects and chop low.
-//   thresholds  (DR-1, R3-3) every comparator threshold: for x = k + 0.5 and k + 0.25, k = 0..62, the PD
-//               threshold at x and the PU threshold at (62 - k) + the same fraction, so each loop meets all
-//               126 thresholds; both final codes are floor or ceil of their threshold (the 1 LSB that
-//               revision 2 budgets), no flag, done before the time-out. Thresholds beyond the rails (PD or
-//               PU at -0.5, 63.5, -10 and 83) give zq_rail with that code at its rail and the other loop's
-//               code right (below about -18.7 the ideal comparator's pad at code 0 is under VDDQ/4: an
-//               open pin, not a rail). Both thresholds at 62.5 and both at 0.5 (the SAR's paths to the ends) end
-//               within 2 us.
-//   enable      the sequence that rtl/zq_fsm.sv defines for zq_en: a calibration starts on a rising zq_en
-//               while idle; a fall and rise while busy neither restarts nor stops it (busy stays high, the
-//               same decisions as an undisturbed run, the same codes, done stays high while zq_en is high,
-//               no new calibration); zq_en dropped while busy lets the calibration end and stage its codes,
-//               done is high for one word clock and the logic stays idle; a rising zq_en then calibrates.
-//   timeout     a comparator that never decides: zq_timeout 950 word clocks (1.9 us) after enable, no
-//               other flag, the previous codes kept; the next calibration with the comparator back ends right.
-// Known answers: the ideal comparator's loop alternates floor(x) and ceil(x) (x not an integer), so the
-// rounded-half-up mean of its settled codes is ceil(x) for thresholds such as 20.25 and 40.75.
+// logic_ideal: the logic bench's run of zq_top on the bench-only ideal comparator (tb/logic/ideal_cmp.sv).
 
 `timescale 1ns / 1ps
 
@@ -76,6 +50,9 @@ module logic_ideal;
   endtask
 
   // ---- reset ----
+  // rst_n from X to low 1 ps in, held about 12 word clocks, released with zq_en low. reset_unknowns counts
+  // the output bits that were X or Z at any falling edge from 5 ns into the reset to 200 word clocks
+  // after it; then the reset values (idle, no flag, staged and live codes at 011111, selects low).
   task automatic case_reset();
     logic [35:0] mask;
     bit idle_ok, stepped;
@@ -108,6 +85,11 @@ module logic_ideal;
   endtask
 
   // ---- thresholds ----
+  // (DR-1, R3-3) PD at x = k + 0.5 and k + 0.25 (k = 0..62) with PU at (62 - k) + the same fraction, so
+  // each loop meets all 126 thresholds: both codes floor or ceil of their threshold, no flag, done
+  // before the time-out. The ideal loop alternates floor(x) and ceil(x), so the rounded mean is ceil(x).
+  // Beyond a rail (-0.5, 63.5, -10, 83) that code sits at its rail with zq_rail and the other loop is
+  // right; below about -18.7 the pad at code 0 is under VDDQ/4, which reads as an open pin, not a rail.
   // threshold fractions; thresholds beyond the rails; the SAR's paths to the ends
   real fracs[2] = '{0.5, 0.25};
   real beyond[4] = '{-0.5, 63.5, -10.0, 83.0};
@@ -158,6 +140,8 @@ module logic_ideal;
   endtask
 
   // ---- enable ----
+  // A fall and rise of zq_en while busy neither restarts nor stops the calibration; zq_en dropped while
+  // busy lets it end and stage its codes, with done high for one word clock.
   task automatic case_enable();
     int ref_dec, ref_clks;
     bit done_held, quiet;
@@ -224,6 +208,7 @@ module logic_ideal;
   endtask
 
   // ---- timeout ----
+  // A comparator that never decides: zq_timeout 950 word clocks after enable, the previous codes kept.
   task automatic case_timeout();
     thresholds(20.25, 40.75);
     h.begin_case("timeout");

@@ -1,39 +1,4 @@
-// zq_harness: the logic bench's clock, reset, enable, checks and the assertions that run through
-// every case, for a top that holds zq_top and a comparator (tb/logic/logic_ideal.sv with the bench-only
-// ideal comparator, tb/logic/logic_model.sv with the model zq_afe).
-//
-// Clock: the 500 MHz word clock. rst_n is X at time 0 (power-up) until the top calls power_up().
-// The bench drives rst_n and zq_en on the clock's falling edges (asynchronous resets may come anywhere).
-//
-// Checks: check(ok, what) counts one check, and a failure when ok is not 1 (X counts as a failure).
-// begin_case(name) and end_case() bracket a named case; end_case() adds the case's four assertion
-// checks (below) and prints 'logic: case NAME: N checks, M failed'. finish(run) prints the run's totals
-//     logic: run RUN: checks = N
-//     logic: run RUN: failures = N
-//     logic: run RUN: cases = N
-//     logic: run RUN: reset_unknowns = N      (only when the run held the reset test)
-//     logic: run RUN: end
-// and ends the simulation with $finish; tb/logic.py reads these lines.
-//
-// Assertions, armed from the first release of rst_n on and counted in each case's checks:
-//   known:  no X or Z on any output of zq_top, at every change of an output and at every falling clock
-//           edge (reset included: zq_top's resets are asynchronous);
-//   staged: pd_code and pu_code change only on the clock edge where done rises, with busy low (a
-//           calibration stages them); a reset (rst_n) may set them;
-//   steps:  while busy, the live codes rep_pd and rep_pu change only on a rising clk_cn (one comparator
-//           decision), the reset step (cmp_rst_n low) aside; a loop's first six decisions (the PD loop's
-//           from the calibration's start, the PU loop's after the one discarded as sel_mid rises) are its
-//           SAR (rtl/zq_cnt.sv): the i-th (i = 0..5) is taken at a trial code of bit b = 32 >> i (bit b
-//           clear, the bits below it set) and moves the code by +b/2 or -b/2 (at b = 1: +1 or 0); every
-//           other move is by at most one code, except
-//             the PD code on the edge where sel_mid rises (the PD loop's end: its mean),
-//             the PU code on its last change of the calibration (the PU loop's end: its mean);
-//           and a code changes only in its own loop (PD while sel_mid is low, PU while high);
-//   sense:  a SAR move and a step of one code follow the decision of the same comparison (DR-1), with
-//           the chop undone (above = outp ^ chop): up when the pad is above its reference (PD), down
-//           when mid is above (PU) (the loops' directions in rtl/zq_cnt.sv and spice/zq_replica.sp); the
-//           loop ends named above are exempt.
-// Each assertion prints its first violations with the time.
+// zq_harness: the logic bench's clock, reset, enable, case checks and the assertions that run through every case.
 
 `timescale 1ns / 1ps
 
@@ -138,6 +103,8 @@ module zq_harness (
     case_name = "(none)";
   endtask
 
+  // The run's totals, one 'logic: run RUN: NAME = N' line each and 'logic: run RUN: end', which
+  // tb/logic.py reads (reset_unknowns only when the run held the reset test).
   task automatic finish(input string run);
     if (in_case) $fatal(1, "logic: case %s not ended", case_name);
     $display("logic: run %s: checks = %0d", run, checks);
@@ -149,6 +116,7 @@ module zq_harness (
   endtask
 
   // ---- reset ----
+  // The bench drives rst_n and zq_en on falling clock edges; asynchronous resets may come anywhere.
   bit armed = 1'b0;  // the assertions run from the first release of rst_n on
   always @(posedge rst_n) armed = 1'b1;
 
@@ -182,6 +150,7 @@ module zq_harness (
   always @(negedge clk) if (armed && (^outs) === 1'bx) note(v_known, $sformatf("an output is X or Z: %b", outs));
 
   // ---- assertion: staged ----
+  // pd_code and pu_code change only on the edge where done rises with busy low, or on a reset.
   logic [11:0] st_prev;
   logic        st_done_prev;
   bit          st_skip = 1'b1;  // a reset came since the last sample
@@ -197,6 +166,11 @@ module zq_harness (
   end
 
   // ---- assertions: steps and sense ----
+  // While busy the live codes change only on a rising clk_cn, and only in their own loop. A loop's first
+  // six decisions are its SAR: the i-th is taken at a trial code of bit b = 32 >> i (bit b clear, the
+  // bits below it set) and moves the code by +b/2 or -b/2 (at b = 1: +1 or 0). Every other move is one
+  // code, except each loop's end (its mean). Each move must follow its own decision with the chop
+  // undone (DR-1): PD up when the pad is above its reference, PU down when mid is above.
   typedef enum int {PU_NONE, PU_STEP, PU_AGAINST, PU_JUMP} pu_move_t;
   int         n_dec = 0;          // comparator decisions (rising clk_cn) while busy, since the start
   realtime    t_cn = -1.0;        // the last rising clk_cn while busy

@@ -1,26 +1,4 @@
-// zq_unit_tb: self-checking Icarus bench of zq_fsm and zq_cnt (through zq_top).
-//
-//   iverilog -g2012 -o build/zq_unit.vvp tb/rtl/zq_unit_tb.sv rtl/zq_cnt.sv rtl/zq_fsm.sv rtl/zq_top.sv
-//   vvp build/zq_unit.vvp        (exit 1 on any failed check; last line 'zq_unit: N passed, M failed')
-//
-// The comparator is a bench model in code units: the pull-down threshold thr_pd is the code at
-// which the PD replica equals RZQ (the pad is above VDDQ/2 below it), thr_pu the code at which the
-// PU replica equals the PD replica (mid is above VDDQ/2 beyond it). The model has an input offset
-// off_lsb, whose sign the chop swaps, a seeded uniform bounce of +-noise_lsb on every decision, a
-// decision time t_dec after the step clock's rising edge, and CLK_CN 1 ns after the decision,
-// falling on the next step edge as tdc_clkgen does. A loop step is 8 ns plus 0 to 3 word clocks drawn
-// by zq_fsm's LFSR; enable is followed by reset 1 + VREF settle 5 steps of 8 ns before the first
-// loop step. A monitor records every loop step's length and high time.
-//
-// The sequence checked (rtl/zq_cnt.sv): each loop a SAR of 6 decisions from 011111 (each trial with the
-// bit under test low and the bits below it high, R4-5), a ramp by one code to the first reversal, 24
-// straight settled decisions, the chop, at most 8 uncounted re-converging ones, 24 chopped settled ones,
-// the rounded-half-up mean of the 48. With the ideal model (no offset, no bounce) and a threshold x that
-// is not an integer, 'up' (a higher code wanted) is code < x, so the SAR ends on ceil(x), the ramp takes
-// one step down to floor(x) and reverses there, and both settled blocks alternate floor(x), ceil(x): 12
-// of each, a mean of x's n + 1/2, rounded up to ceil(x). A loop is then 6 + 1 + 24 + 1 + 24 = 56
-// decisions (the re-convergence: one step up from floor(x), the reversal at ceil(x) the first chopped
-// one), and a calibration 56 + 1 discarded + 56 = 113.
+// zq_unit_tb: self-checking bench of zq_fsm and zq_cnt through zq_top, on a comparator model in code units.
 
 `timescale 1ns / 1ps
 
@@ -37,6 +15,10 @@ module zq_unit_tb;
   always #1 clk = ~clk;  // 500 MHz
 
   // ---- comparator model ----
+  // thr_pd is the code where the PD replica equals RZQ (the pad is above VDDQ/2 below it), thr_pu the
+  // code where the PU replica equals the PD replica (mid is above VDDQ/2 beyond it). The offset's sign
+  // is swapped by the chop, the bounce is seeded and uniform, and CLK_CN rises 1 ns after the decision
+  // and falls with the next step edge, as tdc_clkgen's does.
   typedef enum {NORMAL, RZQ_OPEN, ZQ_SHORT, PD_LOW_RAIL, MUTE} mode_t;
   mode_t mode = NORMAL;
   real   thr_pd = 24.3, thr_pu = 30.3, off_lsb = 0.0, noise_lsb = 0.0, t_dec = 1.0;
@@ -211,7 +193,10 @@ module zq_unit_tb;
     #50;
     check(!step_clk && !busy && !done, "idle after reset: no step clock");
 
-    // 1. Ideal comparator, known answer: thresholds 24.3 (PD) and 40.6 (PU).
+    // 1. Ideal comparator, known answer: thresholds 24.3 (PD) and 40.6 (PU). With no offset and no
+    //    bounce 'up' is code < x, so the SAR ends on ceil(x), the ramp steps down to floor(x) and
+    //    reverses there, and both settled blocks alternate floor(x) and ceil(x), 12 of each: the mean
+    //    x's n + 1/2 rounds up to ceil(x).
     mode = NORMAL; thr_pd = 24.3; thr_pu = 40.6; off_lsb = 0; noise_lsb = 0;
     calibrate();
     check(t_done > 0 && !zq_open && !zq_short && !zq_rail && !zq_timeout, "known answer: done, no flag");
@@ -266,8 +251,8 @@ module zq_unit_tb;
 
     // 3. Every threshold n + 0.5 and n + 0.25 (n = 0..62), ideal comparator (DR-1): the SAR starts at
     //    011111 and ends on ceil(x) = n + 1, and a noiseless loop alternates n and n + 1, so the final
-    //    code is n + 1 (within the 1 LSB that revision 2 budgets), in under 1.9 us. The PU threshold
-    //    63 - x lies between 62 - n and 63 - n: its SAR ends on 63 - n, and so does its code.
+    //    code is n + 1 (within the 1 LSB of quantisation that R3-3 accepts), in under 1.9 us. The PU
+    //    threshold 63 - x lies between 62 - n and 63 - n: its SAR ends on 63 - n, and so does its code.
     for (n_thr = 0; n_thr < 63; n_thr++) begin
       for (int q = 0; q < 2; q++) begin
         thr_pd = n_thr + (q ? 0.25 : 0.5); thr_pu = 63.0 - thr_pd;
