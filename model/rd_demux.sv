@@ -1,15 +1,12 @@
-// rd_demux: one DQ bit's two 1:4 demuxes (spice/demux.sp) as a stream of decisions put into bytes for
-// deser (rtl/deser.sv's input), in the DQS domain.
+// rd_demux: one DQ bit's two 1:4 demuxes (spice/demux.sp) as a count of decisions, in the read-DQS domain.
 //
-// While gate_d (the gate along the bit's path) is low the dividers are held in reset: wrst is high,
-// wclk rests high, and the decision count k is 0. Each edge of qclk is decision k (k = 0, 1, ... since
-// the gate opened), stream bit k. Byte j is decisions 8j .. 8j+7, wd[0] the earliest. Then:
-//     decision 8j + 7   byte j complete: wclk falls
-//     decision 8j + 8   wd takes byte j
-//     decision 8j + 11  wclk rises: deser takes byte j (set-up 3 UI, hold 5 UI)
-// so a byte is taken r + 4 decisions after its last bit, r its bits after that bit (none: r = 0), the
-// rule that deser's header gives at the pins: 4 to 11 edges after the edge that samples a burst's last
-// bit. wclk's first edge in a burst is a falling one.
+// While gate_d (the gate along the bit's path) is low the dividers are held in reset: wrst high, wclk
+// high, count k = 0. Each edge of qclk is decision k, stream bit k; byte j is decisions 8j .. 8j+7, and
+//     decision 8j + 8    the even demux loads byte j's even bits onto wd
+//     decision 8j + 9    the odd demux loads its bits: wclk falls
+//     decision 8j + 11   wclk rises: deser takes byte j
+// The gate's close resets the dividers, which takes the odd demux's load clock low and so raises wclk
+// (if it was low) just after wrst: deser takes the byte loaded last.
 
 `timescale 1ns / 1ps
 
@@ -22,9 +19,11 @@ module rd_demux (
     output logic [7:0] wd
 );
 
+  localparam real T_LOAD_NS = 0.03;   // load flops' clock-to-output (stated)
+
   int         k = 0;
-  logic [7:0] acc = '0;       // the byte being filled
-  logic [7:0] acc_prev = '0;  // the last complete byte
+  logic [7:0] acc = '0;        // the byte being filled
+  logic [7:0] done_byte = '0;  // the last complete byte
 
   initial begin
     wclk = 1'b1;
@@ -38,18 +37,29 @@ module rd_demux (
       wrst = 1'b0;
     end else begin
       wrst = 1'b1;
-      #0.001 wclk = 1'b1;   // after wrst: the rise is no load (deser writes nothing under wrst)
+      #0.01 wclk = 1'b1;
       k = 0;
     end
   end
 
-  always @(qclk) begin
+  always @(qclk) begin : decide
+    logic [7:0] w;
     if (wrst === 1'b0) begin
       acc[k % 8] = q;
-      if (k % 8 == 7) wclk = 1'b0;
-      if (k % 8 == 0 && k >= 8) wd = acc_prev;
-      if (k % 8 == 3 && k >= 11) wclk = 1'b1;
-      if (k % 8 == 7) acc_prev = acc;
+      if (k % 8 == 7) done_byte = acc;
+      if (k >= 8 && k % 8 == 0) begin
+        w = wd;
+        for (int i = 0; i < 8; i += 2) w[i] = done_byte[i];
+        wd <= #(T_LOAD_NS) w;
+      end
+      if (k >= 9 && k % 8 == 1) begin
+        w = wd;
+        for (int i = 0; i < 8; i += 2) w[i] = done_byte[i];
+        for (int i = 1; i < 8; i += 2) w[i] = done_byte[i];
+        wclk = 1'b0;
+        wd <= #(T_LOAD_NS) w;
+      end
+      if (k >= 11 && k % 8 == 3) wclk = 1'b1;
       k++;
     end
   end

@@ -2,18 +2,19 @@
 // them (bench only: the DRAM is not IP). Times in ns, UI = 125 ps.
 //
 // Read (rd_cmd high at a rising clock edge t_rd; t0 = t_rd + L_G, rd_gate's UI 0). DQS_t, the lines'
-// differential state as dqs_rx resolves it:
-//     released lines         up to t0 + (e - 4) UI, and from t0 + (e + NE + 4) UI: each UI, with
-//                            probability noise_p, a toggle of 0.3 UI (crosstalk on undriven lines, DR-8)
-//     static preamble        [e - 4, e) UI, driven low
+// differential state as dqs_rx resolves it, for a burst whose first toggling edge is at UI e:
+//     released lines         before e - 4 and from e + NE + 4: each UI, with probability noise_p, a
+//                            toggle of 0.3 UI (crosstalk on undriven lines, DR-8)
+//     static preamble        [e - 4, e), driven low
 //     toggling edges         k = 0 .. NE - 1 at t0 + (e + k) UI + j_k, rising for even k
-//                            (NE = PRE_TOG + 16 BURST + POST_TOG: toggling preamble, burst, postamble)
-//     static postamble       [e + NE - 1, e + NE + 4) UI, driven low
-// DQ of bit b, edge-aligned with the burst's strobe edges, skewed by skew_ui[b]: bit i (i = 0 .. 16 BURST - 1)
-// of the burst between boundaries i and i + 1,
-//     boundary i at  t0 + (e + PRE_TOG + skew_ui[b] + i) UI + jd_{b,i},
-// the line low (terminated) before boundary 0 and after the last. dq[b] is the line's crossing of vref:
-// it changes at a boundary where the bit changes (the slicer model turns the crossing into a decision).
+//                            (NE = PRE_TOG + 16 BURST + POST_TOG: 4 UI toggling preamble, burst, 8 UI postamble)
+//     static postamble       to e + NE + 4, driven low
+// With n_bursts = 2 a second read follows back to back: its own static preamble starts gap_ui UIs of
+// released lines after the first's static postamble ends (e2 = e + NE + 8 + gap_ui), with the next
+// BURST words of the same source.
+// DQ of bit b, edge-aligned with the strobe, skewed by skew_ui[b]: bit i of a burst lies between
+//     boundary i at  t0 + (e + PRE_TOG + skew_ui[b] + i) UI + jd_{b,i}
+// and boundary i + 1, the line low (terminated) outside the burst; dq[b] is the line's crossing of vref.
 // Jitter (stated, not measured): j_k random, DQS_RJ_PS rms, on each strobe edge; jd random, DQ_RJ_PS rms,
 // plus DQ_DJ_PS peak-to-peak uniform (intersymbol interference and crosstalk as a bounded spread), on each
 // DQ boundary. The burst's bits by rd_mode: 0 the known word KWORD in each word, 1 the bit's PRBS7
@@ -34,7 +35,7 @@
 module rd_dram #(
     parameter int          NB         = 8,
     parameter int          BURST      = 2,
-    parameter int          PRE_TOG    = 2,
+    parameter int          PRE_TOG    = 4,
     parameter int          POST_TOG   = 8,
     parameter logic [15:0] KWORD      = 16'h3A17,
     parameter real         UI_NS      = 0.125,
@@ -66,9 +67,11 @@ module rd_dram #(
   real skew_ui[NB];        // DQ against DQS per bit
   real noise_p = 0.0;      // toggle probability a UI on released lines
   real wr_off_ui = 0.0;    // write DQS against DQ at launch 0, trim 0
+  int  n_bursts = 1;       // reads a command sends: 1, or 2 back to back
+  real gap_ui = 0.0;       // released lines between two back-to-back reads
 
   real path_ps[64];
-  logic [NBIT-1:0] burst[NB];
+  logic [NBIT-1:0] burst[NB], burst2[NB];
   logic [NBIT-1:0] wmem[NB];
   logic [6:0]      pstate[NB];
   logic [31:0]     rs = 32'h1B87_3593;   // random bits: xorshift32, fixed seed
@@ -126,35 +129,43 @@ module rd_dram #(
           2'd1:    burst[b] = prbs_burst(b);
           default: burst[b] = wmem[b];
         endcase
+      for (int b = 0; b < NB; b++)
+        case (rd_mode)
+          2'd0:    burst2[b] = {BURST{KWORD}};
+          2'd1:    burst2[b] = (n_bursts == 2) ? prbs_burst(b) : '0;
+          default: burst2[b] = wmem[b];
+        endcase
       -> go;
     end
   end
 
   // the strobe and the released lines
+  task automatic released(input real start, input int from_ui, input int to_ui);
+    real u;
+    for (int k = from_ui; k < to_ui; k++) begin
+      uniform(u);
+      if (u < noise_p) begin
+        #(start + (k + 0.35) * UI_NS - $realtime) dqs_t = 1'b1;
+        #(0.3 * UI_NS) dqs_t = 1'b0;
+      end
+    end
+  endtask
+
   always @(go) begin : strobe
-    real t, u, g, start;
+    real t, g, start, e;
     #0.001;
     start = t0_ns;
-    // released lines before the static preamble
-    for (int k = 0; start + (k + 1) * UI_NS <= start + (e_ui - 4.0) * UI_NS; k++) begin
-      uniform(u);
-      if (u < noise_p) begin
-        #(start + (k + 0.35) * UI_NS - $realtime) dqs_t = 1'b1;
-        #(0.3 * UI_NS) dqs_t = 1'b0;
+    released(start, 0, $rtoi($floor(e_ui)) - 4);
+    for (int n = 0; n < n_bursts; n++) begin
+      e = e_ui + n * (NE + 8 + gap_ui);
+      for (int k = 0; k < NE; k++) begin
+        gauss(g);
+        t = start + (e + k) * UI_NS + g * DQS_RJ_PS * 1e-3;
+        #(t - $realtime) dqs_t = (k % 2 == 0);
       end
-    end
-    for (int k = 0; k < NE; k++) begin
-      gauss(g);
-      t = start + (e_ui + k) * UI_NS + g * DQS_RJ_PS * 1e-3;
-      #(t - $realtime) dqs_t = (k % 2 == 0);
-    end
-    // released lines after the static postamble, to the end of the gate stream
-    for (int k = $rtoi(e_ui) + NE + 5; k < 256 + 8; k++) begin
-      uniform(u);
-      if (u < noise_p) begin
-        #(start + (k + 0.35) * UI_NS - $realtime) dqs_t = 1'b1;
-        #(0.3 * UI_NS) dqs_t = 1'b0;
-      end
+      // to the next read's static preamble, or to the end of the gate stream
+      released(start, $rtoi($ceil(e)) + NE + 5,
+               (n + 1 < n_bursts) ? $rtoi($floor(e + NE + 8 + gap_ui)) - 4 : 256 + 8);
     end
   end
 
@@ -166,17 +177,19 @@ module rd_dram #(
       #0.001;
       start = t0_ns;
       prev = 1'b0;
-      for (int i = 0; i <= NBIT; i++) begin
-        v = (i < NBIT) ? burst[gb][i] : 1'b0;
-        gauss(g);
-        uniform(u);
-        if (v != prev) begin
-          t = start + (e_ui + PRE_TOG + skew_ui[gb] + i) * UI_NS + (g * DQ_RJ_PS + (u - 0.5) * DQ_DJ_PS) * 1e-3;
-          if (t > $realtime) #(t - $realtime);
-          dq[gb] = v;
-          prev = v;
+      for (int n = 0; n < n_bursts; n++)
+        for (int i = 0; i <= NBIT; i++) begin
+          v = (i == NBIT) ? 1'b0 : (n == 0 ? burst[gb][i] : burst2[gb][i]);
+          gauss(g);
+          uniform(u);
+          if (v != prev) begin
+            t = start + (e_ui + n * (NE + 8 + gap_ui) + PRE_TOG + skew_ui[gb] + i) * UI_NS +
+                (g * DQ_RJ_PS + (u - 0.5) * DQ_DJ_PS) * 1e-3;
+            if (t > $realtime) #(t - $realtime);
+            dq[gb] = v;
+            prev = v;
+          end
         end
-      end
     end
   end
 

@@ -1,98 +1,23 @@
-// train: the training sequencer of one byte (8 DQ bits, one DQS pair) in the 500 MHz word-clock domain.
-//
-// A pulse on `start` (while not busy) runs four steps in order. Each step ends with its bit in step_done
-// and, if it failed, in step_fail (0 read gate, 1 whole-UI offsets, 2 read centring and deskew, 3 write
-// DQS). A failed gate step ends the training; steps 1 and 2 fail per bit and the training goes on with
-// the bits that passed (it ends if none did). When the training ends, done rises, busy falls and
-// res_load is high for one clock: the results then stand on the setting ports below, which regs would
-// take (dq_dly, dq_uioff, wdqs_trim, wdqs_launch, wdq_launch; gate_open and gate_close are results too).
-// While busy, those same ports drive the byte's lane: the delay codes, deser offsets and ser16to8 shifts
-// in use. They change only between reads and writes, with the gate closed (deser's rule for offset).
-//
-// Reads and writes. A read is rd_cmd high for one clock; the command path sends the DRAM a read burst of
-// BURST words per bit from the source rd_mode selects (0: the known word KWORD in each word, the DRAM's
-// read-calibration pattern programmed with KWORD; 1: the DRAM's PRBS7, which runs on from burst to
-// burst on each bit; 2: the data of the last write). The gate enable leaves here as a stream, like data
-// (it goes out through a ser16to8 and the quarter-rate path, 1 UI = 125 ps a bit): gate_word is 16 UIs a
-// clock, bit 0 first; the word in the clock of rd_cmd holds UIs 0..15 counted from the read command, the
-// next 16..31, up to GWORDS words (UIs 0..255). The gate is on for the UIs in [open, close). A write is
-// wr_cmd high for one clock; the command path sends BURST words of wr_word on each DQ bit with write
-// DQS, at the launch and trim on the setting ports.
-//
-// What train observes. For the gate: gate_edges, the number of read-DQS edges (rising and falling) that
-// passed the gate during the last read, counted in the DQS domain and handed over with gate_edges_valid
-// for one clock after the gate has closed (saturating at 127). For data: each bit's deser words (rvalid,
-// rdata at the offset on dq_uioff) and its prbs7 checker's results (chk_err_valid, chk_err_word; train
-// arms the checkers with chk_seed). A read ends when every bit has given BURST words, or WAIT_MAX clocks
-// after its gate stream; a read with no answer at all (no gate count, no word on any bit) is a time-out:
-// timeout rises, the step in progress fails and the training ends.
-//
-// The DRAM's read strobe: a 4 UI static preamble (driven low), NE = PRE_TOG + 16 * BURST + POST_TOG
-// toggling edges, one a UI (toggling preamble, burst, toggling postamble), a 4 UI static postamble
-// (driven low), then the lines are released: an undriven line may toggle the receiver (DR-8), so a gate
-// open on it can count extra edges. Let e be the UI of the first toggling edge (any phase).
-//
-// Step 1, read gate (R3-2). The gate must open inside the static preamble [e-4, e) and close inside the
-// static postamble, after the last edge (e + NE - 1) and before the release (e + NE + 4), on any UI.
-//  A. Coarse: windows [g, g + NE + 4) for g = 0, 1, ...; a window counts NE edges on each of GA_REPS
-//     reads only if its ends are both in the static pre- and postamble (g in [e-4, e)) or if the noise of
-//     undriven lines makes up exactly the edges it missed. The first run of at least 3 such positions
-//     gives its middle m; C = m + NE + 4 should then lie in the static postamble.
-//  B. Opening: windows [g, C) for g = C-1, C-2, ... (at most NE + 12 of them): the count is NE for g in
-//     the static preamble and falls by one a UI (never three equal in a row) through the toggling edges.
-//     The first g at which three positions in a row counted NE is the opening: 2 UI below the latest
-//     position before the first edge, so about 1 to 2 UI after the preamble starts and 2 to 3 UI
-//     before the first edge.
-//  C. Closing: windows [open, c) for c = open+1, open+2, ...: the count rises by one a UI through the
-//     edges and stays at NE in the static postamble; the third position in a row that counts NE is the
-//     closing, 2 to 3 UI after the last edge and 2 to 3 UI before the release.
-//  D. Check: GCHK reads at [open, close) must each count exactly NE.
-// If B, C or D fails (A's run was made by noise), A resumes after that run, at most GTRIES runs in all;
-// then the step fails. Every sweep is bounded by its count of positions.
-//
-// Step 2, whole-UI offset (R2-2). The DRAM sends KWORD in each of the BURST words. KWORD (0x3A17) differs
-// from each of its 15 nonzero rotations, so at any wrong offset a word lying inside the burst is a
-// nonzero rotation of KWORD and differs from it: with BURST = 2 one of the two words lies inside the
-// burst at every offset but the right one. For NSCAN delay codes (SCAN0, SCAN0 + SCAN_STEP, ...) and
-// each offset 0..15, one read: a bit whose BURST words all equal KWORD takes that offset and that code
-// (its anchor) and is done. A bit left without an offset fails the step (off_fail). A pass window
-// narrower than SCAN_STEP codes can be missed here.
-//
-// Step 3, read centring and per-bit deskew. At its trained offset, each bit's delay code goes 0..63; at
-// each code the checkers are armed (their first word seeds them and is not compared) and reads follow
-// until each bit has had NW words compared (or an error), at most MAXR reads: the code passes for a bit
-// with NW words compared and no error. The pass window is the widest run of passing codes (lo..hi; of
-// runs of equal width the first); its centre (lo + hi) / 2, rounded down, is the bit's code. Another run
-// of passes counts only if it is more than a quarter of the window's width (4 x its width > hi - lo + 1):
-// a short run beside the window is a code at the eye's noisy edge that passed on a lucky draw (NW words
-// are a few hundred bits), and is ignored. A bit with no passing code, or with a second run wider than
-// that (a window that wraps, or two comparable windows), is flagged (win_flag) and left at its anchor
-// code; a bit without an offset is flagged without a sweep. win_edge marks a window that reaches code 0
-// or 63 (its centre is that of the part seen). Step 3 fails if any bit is flagged.
-//
-// Step 4, write DQS (DR-6). The byte's DQ lanes launch at ser16to8 shift WDQ_SHIFT and write DQS at
-// WDQ_SHIFT - n, n = 0..NL-1 UIs early; for each n the trim (write-DQS delay code) goes 0..63, and each
-// (n, trim) writes KWORD in BURST words and reads it back (rd_mode 2) at the trained read settings: it
-// passes when every bit that passed steps 2 and 3 returns KWORD in all its words. Of all runs of
-// passing trims (a run never spans two launches), the widest wins (ties: the first found, smallest n,
-// then lowest trim); the launch is its n and the trim its centre, rounded down. wr_edge marks a run that
-// reaches trim 0 or 63. No passing (n, trim) fails the step.
+// train: the training sequencer of one byte (8 DQ bits and one DQS pair) on the 500 MHz word clock. A
+// pulse on start runs four steps: the read gate's opening and closing UIs from the count of strobe edges
+// that pass it, each bit's whole-UI deser offset from a known word read at probe codes across the delay
+// line, each bit's read delay code at the centre of its PRBS pass window, and write DQS's launch and trim
+// by writing the known word and reading it back. While busy the setting ports drive the byte's lane
+// (changed only between reads, with the gate closed); when done rises they hold the results.
 
 `timescale 1ns / 1ps
 
 module train #(
     parameter int          NB        = 8,           // DQ bits of the byte
     parameter int          BURST     = 2,           // words per bit in a read or write burst
-    parameter int          PRE_TOG   = 2,           // read DQS toggling preamble, UI
+    parameter int          PRE_TOG   = 4,           // read DQS toggling preamble, UI
     parameter int          POST_TOG  = 8,           // read DQS toggling postamble, UI
     parameter logic [15:0] KWORD     = 16'h3A17,    // known word: no nonzero rotation maps it onto itself
     parameter int          GWORDS    = 16,          // gate stream words a read (UIs 0 .. 16*GWORDS-1)
     parameter int          GA_REPS   = 3,           // reads per position in the coarse gate sweep
     parameter int          GTRIES    = 4,           // coarse runs tried before the gate step fails
     parameter int          GCHK      = 4,           // reads of the final gate check
-    parameter int          SCAN0     = 4,           // first delay code of the offset scan
-    parameter int          SCAN_STEP = 8,           // code step of the offset scan
-    parameter int          NSCAN     = 8,           // codes in the offset scan
+    parameter int          NSCAN     = 17,          // probe codes of the offset scan (scan_code), 1..17
     parameter int          NW        = 16,          // words compared per delay code (PRBS)
     parameter int          MAXR      = 16,          // reads per delay code at most
     parameter int          NL        = 4,           // write-DQS launches tried: 0 .. NL-1 UI early
@@ -173,7 +98,7 @@ module train #(
   logic [2:0]          chkn;
 
   // ---- offset and centring steps ----
-  logic [3:0]          scan_i;
+  logic [4:0]          scan_i;            // probe of the offset scan
   logic [3:0]          off_u;
   logic [NB-1:0]       found;
   logic [NB-1:0][5:0]  anchor;
@@ -409,7 +334,7 @@ module train #(
                 w_open <= {1'b0, gate_open};  w_close <= {1'b0, gate_close};
                 scan_i <= '0;  off_u <= '0;  found <= '0;
                 for (int b = 0; b < NB; b++) begin
-                  dq_dly[b]   <= 6'(SCAN0);
+                  dq_dly[b]   <= scan_code(5'd0);
                   dq_uioff[b] <= '0;
                 end
               end else begin
@@ -422,7 +347,7 @@ module train #(
               logic [NB-1:0] nf;
               logic          last;
               nf   = found | rpass;
-              last = (off_u == 4'd15) && (scan_i == 4'(NSCAN - 1));
+              last = (off_u == 4'd15) && (scan_i == 5'(NSCAN - 1));
               for (int b = 0; b < NB; b++) begin
                 if (!found[b] && rpass[b]) begin
                   offr[b]   <= off_u;
@@ -449,12 +374,12 @@ module train #(
                   st <= S_SEED;
                 end
               end else begin
-                // next offset, after offset 15 the next code
+                // next offset, after offset 15 the next probe code
                 off_u <= off_u + 4'd1;
-                if (off_u == 4'd15) scan_i <= scan_i + 4'd1;
+                if (off_u == 4'd15) scan_i <= scan_i + 5'd1;
                 for (int b = 0; b < NB; b++) begin
                   dq_uioff[b] <= off_u + 4'd1;
-                  if (off_u == 4'd15) dq_dly[b] <= dq_dly[b] + 6'(SCAN_STEP);
+                  if (off_u == 4'd15) dq_dly[b] <= scan_code(scan_i + 5'd1);
                 end
               end
             end
@@ -544,6 +469,24 @@ module train #(
 
   // ---- helpers (tasks called inside the clocked block; they only make nonblocking assignments) ----
 
+  // Offset scan probes: the middle and quarters first, then both ends, then every 8 and 4 codes. A window
+  // found from the middle probes has its centre well inside the line; a bit that reads only in the first
+  // or last few codes is found at code 0 or 63 (R4-3).
+  function automatic logic [5:0] scan_code(input logic [4:0] i);
+    case (i)
+      5'd0:    return 6'd32;
+      5'd1:    return 6'd16;
+      5'd2:    return 6'd48;
+      5'd3:    return 6'd0;
+      5'd4:    return 6'd63;
+      5'd5:    return 6'd8;
+      5'd6:    return 6'd24;
+      5'd7:    return 6'd40;
+      5'd8:    return 6'd56;
+      default: return 6'(8 * (32'(i) - 9) + 4);   // 4, 12, .. 60
+    endcase
+  endfunction
+
   function automatic int phase_step(input phase_t p);
     case (p)
       P_GA, P_GB, P_GC, P_GD: return 0;
@@ -595,14 +538,39 @@ module train #(
   // end of step 3, from the widest runs and the other runs' widths that include the last code
   task automatic cen_end(input logic [NB-1:0] nhave, input logic [NB-1:0][5:0] nlo, input logic [NB-1:0][5:0] nhi,
                          input logic [NB-1:0][6:0] nol);
-    logic [NB-1:0] fl, ed, ok;
+    logic [NB-1:0]      fl, ed, ok;
+    logic [NB-1:0][6:0] len;
+    logic [9:0]         wsum;
+    logic [3:0]         wcount;
+    logic [6:0]         wmax, whole, weff, half;
+    wsum = '0;  wcount = '0;  wmax = '0;
     for (int b = 0; b < NB; b++) begin
       // flagged: no window, or another run wider than a quarter of it
-      fl[b] = !act[b] || !nhave[b] || ({nol[b], 2'b00} > 9'(7'(nhi[b]) - 7'(nlo[b]) + 7'd1));
-      ed[b] = !fl[b] && (nlo[b] == 6'd0 || nhi[b] == 6'd63);
-      ok[b] = !fl[b];
-      if (ok[b]) dq_dly[b] <= 6'((7'(nlo[b]) + 7'(nhi[b])) >> 1);
-      else       dq_dly[b] <= act[b] ? anchor[b] : 6'd0;
+      len[b] = 7'(nhi[b]) - 7'(nlo[b]) + 7'd1;
+      fl[b]  = !act[b] || !nhave[b] || ({nol[b], 2'b00} > 9'(len[b]));
+      ed[b]  = !fl[b] && (nlo[b] == 6'd0 || nhi[b] == 6'd63);
+      ok[b]  = !fl[b];
+      if (ok[b] && !ed[b]) begin
+        wsum   = wsum + 10'(len[b]);
+        wcount = wcount + 4'd1;
+      end
+      if (ok[b] && len[b] > wmax) wmax = len[b];
+    end
+    // A window cut by code 0 or 63 is placed half a whole window inside its inner edge (R4-12). The
+    // whole width is the mean of the byte's uncut windows, or the widest part seen if every one is cut,
+    // and never less than the part this bit shows.
+    whole = (wcount != '0) ? 7'(wsum / 10'(wcount)) : wmax;
+    for (int b = 0; b < NB; b++) begin
+      weff = (len[b] > whole) ? len[b] : whole;
+      half = (weff - 7'd1) >> 1;
+      if (!ok[b])
+        dq_dly[b] <= act[b] ? anchor[b] : 6'd0;
+      else if (nlo[b] == 6'd0 && nhi[b] != 6'd63)
+        dq_dly[b] <= (7'(nhi[b]) >= half) ? 6'(7'(nhi[b]) - half) : 6'd0;
+      else if (nhi[b] == 6'd63 && nlo[b] != 6'd0)
+        dq_dly[b] <= (7'(nlo[b]) + half <= 7'd63) ? 6'(7'(nlo[b]) + half) : 6'd63;
+      else
+        dq_dly[b] <= 6'((7'(nlo[b]) + 7'(nhi[b])) >> 1);
     end
     win_flag <= fl;  win_edge <= ed;
     step_done[2] <= 1'b1;  step_fail[2] <= (fl != '0);

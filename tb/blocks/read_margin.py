@@ -8,7 +8,8 @@ corner it
   2. compiles tb/logic/logic_train.sv (rtl/train.sv with deser, prbs7 and gate_edges on model/rd_*.sv) with
      iverilog and runs the training cases CASES with vvp (+cases=...): each a whole training (gate,
      whole-UI offsets, read centring and per-bit deskew, write DQS) with per-bit skews of -0.3 .. +0.3 UI,
-     self-checked against the model's timing; output in rdmargin/logic_train.log;
+     self-checked against the model's timing; and case last_word, reads back to back at offsets 0 to 4
+     with every bit compared (no training); output in rdmargin/logic_train.log;
   3. measures each trained byte with lofzq/read_margin.py and prints
 
     read_margin_ui        the least read margin over the cases' bytes, UI: for each bit the smaller distance
@@ -17,7 +18,8 @@ corner it
     read_margin_bit       the bit that sets it
     read_margin_cases     training cases run
     read_flagged_bits     bits flagged by the training, all cases
-    read_train_failures   the training bench's failed checks (train against the model's timing)
+    read_train_failures   the training bench's failed checks (train against the model's timing, and
+                          last_word's bit compares)
     read_margin_cpu_s     iverilog's and vvp's CPU seconds (the decks are counted with the bench's decks)
 
 The figure is the model's, not the transistors': the sampling points come from the measured path delay
@@ -44,6 +46,7 @@ from lofzq.run import RunError, run_deck, work_dir
 ROOT = Path(__file__).resolve().parent.parent.parent
 PART = "rdmargin"            # BLOCKS' name for this part of bench blocks
 CASES = ("gate_p1", "gate_p6")   # two of the logic bench's phase cases (e at 1/8 and 6/8 UI, noisy lines)
+LAST_WORD = "last_word"          # reads back to back at this corner's timing, every bit compared
 VVP_MINUTES = 10
 
 
@@ -96,7 +99,7 @@ def run(results):
 
     logic = _logic_bench()
     cpu += logic.compile_image(folder, "logic_train")
-    args = ["vvp", "-n", "logic_train.vvp", f"+rd_model={param}", f"+cases={','.join(CASES)}"]
+    args = ["vvp", "-n", "logic_train.vvp", f"+rd_model={param}", f"+cases={','.join(CASES + (LAST_WORD,))}"]
     code, text, cpu_s = logic._run(args, folder, VVP_MINUTES)
     cpu += cpu_s
     log = folder / "logic_train.log"
@@ -107,8 +110,8 @@ def run(results):
         totals = read_run(text, "train", False)
     except SummaryError as error:
         raise RunError(f"{log}: {error}") from None
-    if totals["cases"] != len(CASES):
-        raise RunError(f"{log}: {totals['cases']} cases ran, not {len(CASES)}")
+    if totals["cases"] != len(CASES) + 1:
+        raise RunError(f"{log}: {totals['cases']} cases ran, not {len(CASES) + 1}")
     try:
         measured = {case: case_margin(text, case, param) for case in CASES}
     except MarginError as error:

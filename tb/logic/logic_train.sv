@@ -1,55 +1,30 @@
 // logic_train: the logic bench's training cases. train (rtl/train.sv) with a deser and a prbs7 checker on
-// each of the byte's 8 DQ bits and gate_edges (rtl/), closed around the read path's real-number model
-// (model/rd_*.sv) whose parameters tb/logic.py measured at the corner (+rd_model=PATH): the gate enable's
-// path (rd_gate), the bench DRAM's strobe, data and write capture (rd_dram), dqs_rx and the delay lines
-// with VDD bounce (rd_dqs), the slicers (rd_slicer) and the demuxes (rd_demux).
+// each of the byte's 8 DQ bits and gate_edges, closed around the read path's real-number model (model/rd_*.sv)
+// whose parameters the bench measured at its corner (+rd_model=PATH). Each case is checked against what the
+// model's own timing says is right, worked out below from the same parameter file.
 //
-// What the model's timing says is right, worked out here from the same parameter file (path_ps: the
-// read-DQS path's delay per code, D(c) in UI; skew s_b, arrival e, write offset w: the case's):
-//   gate     the static preamble is [e - 4, e), the last toggling edge e + NE - 1, the release e + NE + 4:
-//            the gate must open in [e - 3.5, e - 0.5] and close in [e + NE - 0.5, e + NE + 3.5] (half a
-//            UI clear of each end against the strobe's jitter).
-//   read     at code c, strobe edge k samples bit b at k + D(c) - PRE_TOG - s_b UIs into the burst, so the
-//            edge that samples D0 (the whole-UI offset) is u(c) = floor(PRE_TOG + s_b - D(c)) + 1 and
-//            the sampling point lies pos(c) = frac(D(c) - s_b) into its bit. The code reads the bit when
-//            pos(c) is inside the eye, [m(c), 1 - m(c)] with m(c) the eye's closure (below), and the
-//            burst's last word reaches deser: the byte of the last bit L = u + 16 BURST - 1 is taken
-//            r + 4 edges after L (r = 7 - L mod 8, rtl/deser.sv), which must be a strobe edge, at most
-//            NE - 1. For each bit: if no code reads it, train must flag it (off_fail or win_flag);
-//            otherwise it must not, its offset must be u(its code), and its code must lie within 2
-//            codes of the centre of the run of reading codes (at that offset) that holds it.
-//   write    p(n, t) = w - n + (D(t) - D(0)) (rd_dram): the trained launch n and trim t must put the DRAM's
-//            capturing edge within 0.5 +- 0.15 UI of its bit, and n must be a launch whose passing run
-//            ([WR_SU, 1 - WR_HD], no jitter) is within 2 codes of the widest.
-//   m(c)     = (|delta| + w_slicer + 3 sqrt(DQS_RJ^2 + DQ_RJ^2) + DQ_DJ / 2 + |sens(c)| VDD_PP / 2) / UI:
-//            the slicer's offset shift and uncertainty, the random jitter at 3 sigma, the DQ spread and the
-//            VDD bounce through the path's sensitivity (rd_slicer, rd_dram, rd_dqs).
-// Each case also prints its read margin: for each bit, min(pos - m, 1 - m - pos) at the trained code,
-// UI, the least over the bits (a bit flagged gives none).
-//
-// Assertions through every case (each a check at the case's end): train's outputs known (no X or Z) on
-// every clock after the reset; dq_dly and dq_uioff never change while any bit's gate (rd_dqs's gate_d)
-// or the gate itself is open; no deser overflow; gate_edges' hand-over never while the gate is open.
-//
-// Cases, in this order (one training each, power-up reset before each):
-//   gate_p0 .. gate_p7   the strobe's first edge at e = 60 + 1.125 j UI, j = 0..7: every UI position of
-//                        a whole 1 ns and eight fractional phases (0, 1/8, ..., 7/8 UI); per-bit skews
-//                        of -0.3 .. +0.3 UI placed differently in each; released lines quiet, toggling
-//                        with probability 0.25 or 0.5 a UI; the VDD bounce's phase and the write offset
-//                        w (0.2 .. 1.6 UI) different in each.
-//   whole_ui             skews of -1.0, -0.6, -0.35, 0, +0.2, +0.45, +0.8 and +1.2 UI on bits 0..7
-//                        (whole-UI offsets; bits whose last word cannot reach deser flagged).
+// Cases (power-up reset before each):
+//   gate_p0 .. gate_p7   trainings with the strobe's first edge at e = 60 + 1.125 j UI (every UI position
+//                        of 1 ns, eight fractional phases), skews -0.3 .. +0.3 UI, released lines quiet or
+//                        toggling, VDD bounce phases and write offsets varied
+//   whole_ui             a training with skews -1.0 .. +1.2 UI
+//   end_windows          a training where bit 0 reads only in codes 0..3 and bit 1 only in 60..63 (the
+//                        deser's reach of offsets 0 to 8 cuts them), bits 2 and 3 have their only window
+//                        cut at code 0 and 63 with about 70 % of it inside, bits 4..7 skews -0.3 .. +0.3 UI
+//   last_word            no training: for offsets 0..4, two reads back to back (the second's static
+//                        preamble where the first's static postamble ends), each bit at codes 0, 9, .., 63
+//                        with its skew placing D0 at that stream position, sampled mid-bit; every bit of
+//                        both bursts compared, first and last included
 
 `timescale 1ns / 1ps
 
 module logic_train;
 
-  localparam int NB = 8, BURST = 2, PRE_TOG = 2, POST_TOG = 8;
+  localparam int NB = 8, BURST = 2, PRE_TOG = 4, POST_TOG = 8;
   localparam int NE = PRE_TOG + 16 * BURST + POST_TOG;
   localparam real UI_PS = 125.0;
   localparam logic [15:0] KWORD = 16'h3A17;
-  localparam int SCAN0 = 4, SCAN_STEP = 8, NSCAN = 8;
-  localparam int MAX_CLKS = 200000;   // one training (the unit bench's take about 27,000)
+  localparam int MAX_CLKS = 200000;   // one training
   // the model's stated values, as the blocks below are built with them
   localparam real DQS_RJ_PS = 1.5, DQ_RJ_PS = 1.5, DQ_DJ_PS = 8.0, WR_SU_UI = 0.15, WR_HD_UI = 0.15;
   localparam real A_MV = 60.0, T_TR_PS = 50.0, APER_PS = 6.0, VDD_PP_MV = 30.0;
@@ -76,7 +51,22 @@ module logic_train;
   logic [5:0]          wdqs_trim;
   logic [2:0]          wdqs_launch, wdq_launch;
 
-  train #(.NB(NB), .BURST(BURST), .PRE_TOG(PRE_TOG), .POST_TOG(POST_TOG), .KWORD(KWORD)) dut (.*);
+  // train drives the byte unless the bench does (case last_word)
+  logic                t_rd_cmd, b_rd_cmd = 1'b0, bench = 1'b0;
+  logic [1:0]          t_rd_mode;
+  logic [15:0]         t_gate_word, b_gate_word = '0;
+  logic [NB-1:0][5:0]  t_dq_dly, b_dq_dly = '0;
+  logic [NB-1:0][3:0]  t_dq_uioff, b_dq_uioff = '0;
+
+  train #(.NB(NB), .BURST(BURST), .PRE_TOG(PRE_TOG), .POST_TOG(POST_TOG), .KWORD(KWORD)) dut (
+      .*, .rd_cmd(t_rd_cmd), .rd_mode(t_rd_mode), .gate_word(t_gate_word), .dq_dly(t_dq_dly),
+      .dq_uioff(t_dq_uioff));
+
+  assign rd_cmd    = bench ? b_rd_cmd : t_rd_cmd;
+  assign rd_mode   = bench ? 2'd1 : t_rd_mode;
+  assign gate_word = bench ? b_gate_word : t_gate_word;
+  assign dq_dly    = bench ? b_dq_dly : t_dq_dly;
+  assign dq_uioff  = bench ? b_dq_uioff : t_dq_uioff;
 
   // ---- the read path's model ----
   logic          gate, dqs_t, dqs_out;
@@ -122,6 +112,16 @@ module logic_train;
     hyst_mv = model_param::get("logic_train", path, "slicer_hyst_mv");
   end
 
+  // What the model's timing says, from the parameter file. D(c) = path_ps[c] / UI. At code c strobe edge k
+  // samples bit b at k + D(c) - PRE_TOG - s_b UIs into the burst, so D0's edge (the whole-UI offset) is
+  // u(c) = floor(PRE_TOG + s_b - D(c)) + 1 and the point lies pos(c) = frac(D(c) - s_b) into its bit. The
+  // code reads the bit when pos(c) lies in [m(c), 1 - m(c)], m the eye's closure, and the burst's last word
+  // reaches deser: the byte of the last bit L = u + 16 BURST - 1 is written at edge L + r + 2 at the latest
+  // (r = 7 - L mod 8, the odd demux's load; rtl/deser.sv), which must be a strobe edge, at most NE - 1.
+  // The gate must open in [e - 3.5, e - 0.5] and close in [e + NE - 0.5, e + NE + 3.5].
+  // m(c) = (|delta| + w_slicer + 3 sqrt(DQS_RJ^2 + DQ_RJ^2) + DQ_DJ / 2 + |sens(c)| VDD_PP / 2) / UI.
+  // The write: p(n, t) = w - n + D(t) - D(0) must land within 0.5 +- 0.15 UI, on a launch whose passing
+  // run is within 2 codes of the widest.
   function automatic real d_ui(input int c);
     return path_ps[c] / UI_PS;
   endfunction
@@ -149,7 +149,7 @@ module logic_train;
     if (u < 0 || u > 15) return 0;
     l = u + 16 * BURST - 1;
     r = 7 - (l % 8);
-    return l + r + 4 <= NE - 1;
+    return l + r + 2 <= NE - 1;
   endfunction
 
   function automatic bit reads(input int c, input real s);
@@ -250,8 +250,8 @@ module logic_train;
     margin = 1.0;
     any_read = 0;
     for (int b = 0; b < NB; b++) begin
-      bit readable;
-      int c, lo, hi;
+      bit readable, centred;
+      int c, lo, hi, best;
       readable = 0;
       for (int k = 0; k < 64; k++) if (reads(k, skew[b])) readable = 1;
       if (!readable) begin
@@ -272,10 +272,15 @@ module logic_train;
       hi = c;
       while (lo > 0 && reads(lo - 1, skew[b]) && u_of(lo - 1, skew[b]) == int'(dq_uioff[b])) lo--;
       while (hi < 63 && reads(hi + 1, skew[b]) && u_of(hi + 1, skew[b]) == int'(dq_uioff[b])) hi++;
-      check(reads(c, skew[b]) && u_of(c, skew[b]) == int'(dq_uioff[b]) && (2 * c >= lo + hi - 4) &&
-            (2 * c <= lo + hi + 4),
-            $sformatf("bit %0d: code %0d, sampling %.3f UI into the bit, the model's window %0d..%0d", b, c,
-                      pos_of(c, skew[b]), lo, hi));
+      // a window cut by code 0 or 63: the code nearest mid-bit within the run, 3 codes either way
+      best = lo;
+      for (int k = lo; k <= hi; k++)
+        if ((pos_of(k, skew[b]) - 0.5) ** 2 < (pos_of(best, skew[b]) - 0.5) ** 2) best = k;
+      centred = (lo > 0 && hi < 63) ? (2 * c >= lo + hi - 4) && (2 * c <= lo + hi + 4) : (c >= best - 3 && c <= best + 3);
+      check(reads(c, skew[b]) && u_of(c, skew[b]) == int'(dq_uioff[b]) && centred,
+            $sformatf("bit %0d: code %0d, sampling %.3f UI into the bit, the model's window %0d..%0d%s", b, c,
+                      pos_of(c, skew[b]), lo, hi,
+                      (lo > 0 && hi < 63) ? "" : $sformatf(" (cut; mid-bit in it at code %0d)", best)));
       begin
         real p, m, mg;
         p = pos_of(c, skew[b]);
@@ -333,6 +338,102 @@ module logic_train;
     $display("logic: case %s: %0d checks, %0d failed", name, case_checks, case_failures);
   endtask
 
+  // ---- case last_word: reads back to back driven by the bench, every bit compared ----
+  logic [15:0] rx[NB][8];
+  int          rx_n[NB];
+  always @(posedge clk)
+    if (bench)
+      for (int b = 0; b < NB; b++)
+        if (rvalid[b] === 1'b1) begin
+          if (rx_n[b] < 8) rx[b][rx_n[b]] = rdata[b];
+          rx_n[b]++;
+        end
+
+  // the gate stream of one read: open over [o1, c1) and [o2, c2), UIs from the read command
+  task automatic gate_stream(input int o1, input int c1, input int o2, input int c2);
+    for (int k = 0; k < 16; k++) begin
+      logic [15:0] w;
+      for (int i = 0; i < 16; i++) w[i] = (16 * k + i >= o1 && 16 * k + i < c1) || (16 * k + i >= o2 && 16 * k + i < c2);
+      b_gate_word = w;
+      b_rd_cmd = (k == 0);
+      @(negedge clk);
+    end
+    b_gate_word = '0;
+    b_rd_cmd = 1'b0;
+  endtask
+
+  task automatic run_last_word(input real e, input real noise, input real vdd_phase);
+    real e2;
+    case_name = "last_word";
+    case_checks = 0;
+    case_failures = 0;
+    cases++;
+    $display("logic: case last_word begins (t = %0.1f ns)", $realtime);
+    u_dram.e_ui = e;
+    u_dram.noise_p = noise;
+    u_dram.n_bursts = 2;
+    u_dram.gap_ui = 0.0;
+    u_dqs.vdd_phase = vdd_phase;
+    e2 = e + NE + 8;
+    n_unknown = 0; n_setting_open = 0; n_ovf = 0; n_valid_open = 0;
+    armed = 1'b0;
+    @(negedge clk) rst_n = 1'b0;
+    bench = 1'b1;
+    repeat (3) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    armed = 1'b1;
+    for (int o = 0; o <= 4; o++) begin
+      logic [16*BURST-1:0] sent1[NB], sent2[NB];
+      int errors;
+      // place each bit: code 9 b, D0 at stream position o, sampled near mid-bit
+      for (int b = 0; b < NB; b++) begin
+        b_dq_dly[b] = 6'(9 * b);
+        b_dq_uioff[b] = 4'(o);
+        skew[b] = d_ui(9 * b) - (PRE_TOG - o) - 0.5 + 0.08 * (b % 3 - 1);
+        u_dram.skew_ui[b] = skew[b];
+        rx_n[b] = 0;
+      end
+      repeat (2) @(negedge clk);
+      fork
+        gate_stream($rtoi($floor(e)) - 2, $rtoi($ceil(e)) + NE + 1, $rtoi($floor(e2)) - 2, $rtoi($ceil(e2)) + NE + 1);
+        begin
+          @(posedge clk);
+          while (rd_cmd !== 1'b1) @(posedge clk);
+          #0.01;
+          for (int b = 0; b < NB; b++) begin
+            sent1[b] = u_dram.burst[b];
+            sent2[b] = u_dram.burst2[b];
+          end
+        end
+      join
+      repeat (40) @(negedge clk);
+      errors = 0;
+      for (int b = 0; b < NB; b++) begin
+        logic [16*BURST-1:0] got1, got2;
+        int bad;
+        check(reads(9 * b, skew[b]) && u_of(9 * b, skew[b]) == o,
+              $sformatf("offset %0d, bit %0d: the model reads code %0d at that offset", o, b, 9 * b));
+        got1 = {rx[b][1], rx[b][0]};
+        got2 = {rx[b][3], rx[b][2]};
+        bad = 0;
+        for (int i = 0; i < 16 * BURST; i++) bad += (got1[i] !== sent1[b][i]) + (got2[i] !== sent2[b][i]);
+        errors += bad;
+        check(rx_n[b] == 2 * BURST && bad == 0 && got1[0] === sent1[b][0] && got2[16 * BURST - 1] === sent2[b][16 * BURST - 1],
+              $sformatf("offset %0d, bit %0d (code %0d, skew %.3f UI, sampling %.3f into the bit): %0d words of %0d, %0d bits wrong, first %b/%b, last %b/%b",
+                        o, b, 9 * b, skew[b], pos_of(9 * b, skew[b]), rx_n[b], 2 * BURST, bad, got1[0], sent1[b][0],
+                        got2[16 * BURST - 1], sent2[b][16 * BURST - 1]));
+      end
+      $display("logic: last_word offset %0d: %0d bits compared, %0d wrong", o, NB * 2 * 16 * BURST, errors);
+    end
+    check(n_unknown == 0, $sformatf("outputs known on every clock (%0d clocks not)", n_unknown));
+    check(n_setting_open == 0, $sformatf("delay codes and offsets change only with the gate closed (%0d changes)",
+                                         n_setting_open));
+    check(n_ovf == 0, $sformatf("no deser overflow (%0d clocks)", n_ovf));
+    bench = 1'b0;
+    u_dram.n_bursts = 1;
+    $display("logic: case last_word: %0d checks, %0d failed", case_checks, case_failures);
+  endtask
+
   // +cases=NAME,NAME,...: run only the cases named (every case without it); a name that is no case stops the run
   string only = "";
   bit    pick = 1'b0;
@@ -353,10 +454,11 @@ module logic_train;
   initial begin
     real e;
     string all;
+    #0.01;
     pick = $value$plusargs("cases=%s", only);
     all = "";
     for (int j = 0; j < 8; j++) all = {all, $sformatf("gate_p%0d,", j)};
-    all = {all, "whole_ui"};
+    all = {all, "whole_ui,end_windows,last_word"};
     if (pick) begin
       int from;
       from = 0;
@@ -367,7 +469,7 @@ module logic_train;
           one = only.substr(from, i - 1);
           known = 1'b0;
           for (int j = 0; j < 8; j++) if (one == $sformatf("gate_p%0d", j)) known = 1'b1;
-          if (one == "whole_ui") known = 1'b1;
+          if (one == "whole_ui" || one == "end_windows" || one == "last_word") known = 1'b1;
           if (!known) $fatal(1, "logic_train: +cases names no case %s (cases: %s)", one, all);
           from = i + 1;
         end
@@ -385,6 +487,27 @@ module logic_train;
     end
     skew = '{-1.0, -0.6, -0.35, 0.0, 0.2, 0.45, 0.8, 1.2};
     if (wanted("whole_ui")) run_case("whole_ui", 63.4, 0.25, 0.7, 1.3);
+
+    // windows cut by the line's ends: bit 0's closes between codes 3 and 4 at offset 0, bit 1's opens
+    // between 59 and 60 at offset 8 (deser's last), bit 2's closes and bit 3's opens about 70 % of a
+    // window from code 0 and 63
+    if (wanted("end_windows")) begin
+      int r, l;
+      real whole;
+      whole = 1.0 - 2.0 * closure_ui(32);
+      r = 0;
+      while (r < 62 && d_ui(r) - d_ui(0) < 0.7 * whole) r++;
+      l = 63;
+      while (l > 1 && d_ui(63) - d_ui(l) < 0.7 * whole) l--;
+      skew[0] = (d_ui(3) + d_ui(4)) / 2 - PRE_TOG - 1 + closure_ui(3);
+      skew[1] = (d_ui(59) + d_ui(60)) / 2 - PRE_TOG + 8 - closure_ui(60);
+      skew[2] = (d_ui(r) + d_ui(r + 1)) / 2 - PRE_TOG - 1 + closure_ui(r);
+      skew[3] = (d_ui(l - 1) + d_ui(l)) / 2 - PRE_TOG + 8 - closure_ui(l);
+      for (int b = 4; b < NB; b++) skew[b] = -0.3 + 0.2 * (b - 4);
+      run_case("end_windows", 61.7, 0.25, 0.9, 2.1);
+    end
+
+    if (wanted("last_word")) run_last_word(60.6, 0.25, 0.4);
 
     $display("logic: run train: checks = %0d", checks);
     $display("logic: run train: failures = %0d", failures);

@@ -1,34 +1,22 @@
-// deser_tb: unit bench of rtl/deser.sv in Icarus (iverilog -g2012), self-checking: it exits non-zero
-// on any failed check.
+// deser_tb: unit bench of rtl/deser.sv, self-checking (exits non-zero on a failed check).
 //
-// The word clock is 500 MHz; the DQS-domain clock wclk is driven as the demux pair would drive it:
-// resting high while the gate is closed, a falling edge as a byte is loaded (wd changes 50 ps later),
-// a rising edge half a period later that takes it. Its period differs from the word clock's
-// (0.987 ns and 1.013 ns against a mean of 1 ns; 1 ns in the sweep of all offsets) and its phase to
-// clk is set per case, so the two sides are asynchronous.
-// Each gate opening carries a stream of `offset` preamble bits, two 16-bit bursts back to back (random
-// words), and the 8 bits of a toggling postamble; the bits just outside the bursts are the complements
-// of the first and the last burst bit, so a word taken one bit early or late shows in the first or
-// the last bit. The demux pair delivers only whole bytes, so (offset + 40) / 8 bytes reach wd, and wclk
-// stops (high) right after the rising edge that takes the last of them. Every bit of both bursts is
-// compared at the trained offset, and the read side must give exactly the two words, in order.
-// Cases: offsets 0, 1, 7, 15 at both wclk periods and two phases; all offsets 0..15 at 1 ns; offset 0
-// with no postamble byte (its last bit ends a byte); wclk stopped one edge early, with the byte holding
-// the last bit on wd but no rising edge after it (offset 1: the last word must not come out, which is
-// the header's count of edges, and the FIFO goes on correctly after it); three gate openings with the
-// gate closed for 2 to 4 ns between them, before the read side has drained (words of all three in
-// order, pointers kept through wrst); a DQS rate twice the read rate (the FIFO fills: ovf rises, the
-// words that come out are in order); rst_n clears ovf and the FIFO.
+// wclk and wd are driven as the transistor demux pair drives them (spice/demux.sp), edge by edge of the
+// strobe: gated edge n carries stream bit n; at edge 8j+8 the even demux loads byte j's even bits, at
+// 8j+9 the odd demux loads its bits and wclk falls, at 8j+11 wclk rises; the gate's close raises wrst
+// and, 50 ps later, wclk (the demux reset). Each gate opening carries `offset` preamble bits, the burst
+// and then `post` more edges: 9 is what an 8 UI toggling postamble leaves after the edge that samples
+// the last bit. The bits next to the burst are the complements of its first and last bits, so a word
+// taken a bit early or late shows.
 
 `timescale 1ns / 1ps
 
 module deser_tb;
 
   logic        wclk = 1'b1;
-  logic        wrst = 1'b0;   // raised at 0.1 ns with rst_n's fall
+  logic        wrst = 1'b0;
   logic [7:0]  wd = 8'h00;
   logic        clk = 1'b0;
-  logic        rst_n = 1'b1;  // asserted at 0.1 ns: an edge for the asynchronous resets
+  logic        rst_n = 1'b1;
   logic [3:0]  offset = 4'd0;
   logic        rvalid;
   logic [15:0] rdata;
@@ -40,69 +28,77 @@ module deser_tb;
 
   `include "check.svh"
 
-  // read side monitor
   logic [15:0] got[$];
   always @(posedge clk) if (rvalid === 1'b1) got.push_back(rdata);
 
   int          seed = 2024;
-  logic [15:0] sent[$];  // burst words sent, in order, not yet matched
+  logic [15:0] sent[$];  // words the read side must give, in order
 
-  // One gate opening: `k` preamble bits, nburst words, 8 postamble bits; wclk of period tw, first
-  // falling edge `phase` ns after a rising edge of clk plus one period. nbytes < 0: all whole bytes.
-  // stop_early: the last byte is loaded but wclk does not rise again before the gate closes.
-  task automatic gate(input int k, input int nburst, input real tw, input real phase,
-                      input int nbytes_in, input bit stop_early);
+  // bits of the byte that a load puts on wd
+  function automatic logic [7:0] merge(input logic [7:0] old, input logic [7:0] byt, input bit odd);
+    logic [7:0] w;
+    w = old;
+    for (int i = odd; i < 8; i += 2) w[i] = byt[i];
+    return w;
+  endfunction
+
+  // One gate opening: k stream bits ahead of D0, nburst words, then `post` edges. Edges te = tw / 8 apart
+  // (tw a wclk period), the first one tw after the gate opens `phase` ns after a clock edge; the gate
+  // closes `close` ns after the last edge. Words expected: those whose last byte the demux loads whole
+  // (its edge 8j+9 comes); the bench never expects a word the edges do not carry.
+  task automatic gate(input int k, input int nburst, input real tw, input real phase, input int post,
+                      input real close);
     bit          s[];
-    logic [15:0] w[];
-    int          nbits, nbytes;
-    logic [7:0]  byt;
     logic [15:0] wn;
-    nbits = k + 16 * nburst + 8;
-    s = new[nbits + 8];
-    w = new[nburst];
-    for (int i = 0; i < nbits + 8; i++) s[i] = 1'($random(seed));
+    logic [7:0]  byt;
+    int          nbits, nedges, last_word_byte;
+    real         te;
+    nbits  = k + 16 * nburst;
+    nedges = nbits + post;
+    te     = tw / 8.0;
+    s = new[nedges + 16];
+    for (int i = 0; i < nedges + 16; i++) s[i] = 1'($random(seed));
     for (int n = 0; n < nburst; n++) begin
-      wn   = 16'($random(seed));
-      w[n] = wn;
+      wn = 16'($random(seed));
       for (int i = 0; i < 16; i++) s[k + 16 * n + i] = wn[i];
-      sent.push_back(wn);
+      // word n is whole in the FIFO when the edge loading the odd half of its last byte comes
+      last_word_byte = (k + 16 * n + 15) / 8;
+      if (8 * last_word_byte + 9 <= nedges - 1) sent.push_back(wn);
     end
-    wn = w[0];
-    if (k > 0) s[k - 1] = ~wn[0];
-    wn = w[nburst - 1];
-    s[k + 16 * nburst] = ~wn[15];
-    nbytes = (nbytes_in >= 0) ? nbytes_in : nbits / 8;
+    if (k > 0) s[k - 1] = ~s[k];
+    s[nbits] = ~s[nbits - 1];
 
-    // gate closed: offset set in the word-clock domain, then the gate opens
     @(posedge clk);
     offset = 4'(k);
     @(posedge clk);
     #(phase);
     wrst = 1'b0;
     #(tw);
-    for (int j = 0; j < nbytes; j++) begin
-      wclk = 1'b0;
-      #0.05;
-      for (int i = 0; i < 8; i++) byt[i] = s[8 * j + i];
-      wd = byt;
-      #(tw / 2 - 0.05);
-      if (!(stop_early && j == nbytes - 1)) wclk = 1'b1;
-      #(tw / 2);
+    for (int n = 0; n < nedges; n++) begin
+      if (n >= 8 && n % 8 == 0) begin
+        for (int i = 0; i < 8; i++) byt[i] = s[n - 8 + i];
+        wd <= #0.04 merge(wd, byt, 1'b0);
+      end
+      if (n >= 9 && n % 8 == 1) begin
+        for (int i = 0; i < 8; i++) byt[i] = s[n - 9 + i];
+        wclk = 1'b0;
+        wd <= #0.04 merge(wd, byt, 1'b1);
+      end
+      if (n >= 11 && n % 8 == 3) wclk = 1'b1;
+      #(te);
     end
-    // the DQS clock has stopped; the gate closes later, then the demux's reset returns wclk high
-    #(4.0);
+    #(close);
     wrst = 1'b1;
-    #0.1;
-    wclk = 1'b1;
-    wd   = 8'h00;
+    #0.05 wclk = 1'b1;
   endtask
 
   // the read side gives exactly the words expected, in order
-  task automatic expect_words(input int n, input string what);
-    int bad;
+  task automatic expect_words(input string what);
+    int bad, n;
     logic [15:0] g, e;
     repeat (8) @(posedge clk);
     #0.1;
+    n = sent.size();
     bad = 0;
     if (got.size() != n) begin
       check(0, $sformatf("%s: %0d words read, %0d expected", what, got.size(), n));
@@ -112,8 +108,7 @@ module deser_tb;
         e = sent[i];
         if (g !== e) begin
           bad++;
-          $display("  %s: word %0d read %h, sent %h (first bit %b/%b, last bit %b/%b)", what, i,
-                   g, e, g[0], e[0], g[15], e[15]);
+          $display("  %s: word %0d read %h, sent %h", what, i, g, e);
         end
       end
       check(bad == 0, $sformatf("%s: %0d of %0d words differ", what, bad, n));
@@ -126,7 +121,7 @@ module deser_tb;
     int  kk[4];
     real tws[2];
     real phs[2];
-    int  ngot, ok, last, found;
+    int  ngot, ok, last, found, nsent;
 
     kk  = '{0, 1, 7, 15};
     tws = '{0.987, 1.013};
@@ -138,61 +133,66 @@ module deser_tb;
     #0.3 rst_n = 1'b1;
     repeat (2) @(posedge clk);
 
-    // offsets 0, 1, 7, 15; two DQS periods; two phases
+    // every offset with the 9 edges of an 8 UI postamble after the last bit: both words, the last
+    // one written by the gate's close where no edge is left to raise wclk
+    for (int k = 0; k < 16; k++) begin
+      gate(k, 2, 1.0, 0.37 + 0.1 * k, 9, 0.3);
+      check(sent.size() == 2, $sformatf("offset %0d: the bench sends both words", k));
+      expect_words($sformatf("offset %0d, 9 edges after the last bit", k));
+    end
+
+    // offsets 0..3, two strobe periods, two phases, the gate closing 0.3 or 0.6 ns after the last edge
     foreach (kk[a])
       foreach (tws[b])
         foreach (phs[c]) begin
-          gate(kk[a], 2, tws[b], phs[c], -1, 1'b0);
-          expect_words(2, $sformatf("offset %0d, wclk %0.3f ns, phase %0.2f ns", kk[a], tws[b], phs[c]));
+          gate(a, 2, tws[b], phs[c], 9, 0.3 + 0.3 * c);
+          expect_words($sformatf("offset %0d, wclk %0.3f ns, phase %0.2f ns", a, tws[b], phs[c]));
         end
 
-    // every offset at 1 ns
-    for (int k = 0; k < 16; k++) begin
-      gate(k, 2, 1.0, 0.37 + 0.1 * k, -1, 1'b0);
-      expect_words(2, $sformatf("offset %0d, wclk 1.000 ns", k));
+    // offsets 1, 7, 15 with a long postamble: wclk rises on an edge, the gate's close adds no word
+    for (int a = 1; a < 4; a++) begin
+      gate(kk[a], 2, 1.013, 0.7, 16, 0.5);
+      expect_words($sformatf("offset %0d, 16 edges after the last bit", kk[a]));
     end
 
-    // offset 0: the last burst bit ends byte 3, so four bytes suffice
-    gate(0, 2, 1.013, 0.5, 4, 1'b0);
-    expect_words(2, "offset 0, no postamble byte");
+    // 8 edges at offset 1: the odd half of the last byte is never loaded, so the last word must not
+    // come out (9 edges is the least), and the next gate opening starts clean
+    gate(1, 2, 0.987, 0.9, 8, 0.3);
+    check(sent.size() == 1, "offset 1, 8 edges: the bench expects one word");
+    expect_words("offset 1, 8 edges after the last bit");
+    gate(1, 2, 0.987, 0.9, 9, 0.3);
+    expect_words("offset 1 after a burst cut short");
 
-    // wclk stops one edge early: the byte with the last bit is on wd but never taken
-    gate(1, 2, 0.987, 0.9, -1, 1'b1);
-    repeat (8) @(posedge clk);
-    #0.1;
-    check(got.size() == 1 && got[0] === sent[0],
-          $sformatf("offset 1, last wclk edge missing: %0d word(s) read (only the first may come)", got.size()));
-    got.delete();
-    sent.delete();
-    gate(1, 2, 0.987, 0.9, -1, 1'b0);
-    expect_words(2, "offset 1 after a burst cut short");
+    // three reads back to back, the gate closed 2 to 4 ns between them, the read side not drained
+    gate(7, 2, 1.013, 0.2, 9, 0.3);
+    gate(3, 2, 0.987, 0.6, 9, 0.4);
+    gate(1, 1, 1.0, 1.1, 9, 0.2);
+    expect_words("three reads back to back");
 
-    // three gate openings, the gate closed 2 to 4 ns between them, read side not drained in between
-    fork
-      begin
-        gate(7, 2, 1.013, 0.2, -1, 1'b0);
-        gate(15, 2, 0.987, 0.6, -1, 1'b0);
-        gate(1, 2, 1.0, 1.1, -1, 1'b0);
-      end
-    join
-    expect_words(6, "three gate openings back to back");
+    // one-word bursts at every offset 0..3
+    for (int k = 0; k < 4; k++) begin
+      gate(k, 1, 1.0, 0.5, 9, 0.3);
+      expect_words($sformatf("one word at offset %0d", k));
+    end
 
-    // DQS at twice the read rate: 40 words at one word a ns against one word per 2 ns
-    gate(0, 40, 0.5, 0.3, -1, 1'b0);
+    // the strobe at twice the read rate: the FIFO overflows, what comes out is in order
+    gate(0, 40, 0.5, 0.3, 9, 0.3);
     repeat (30) @(posedge clk);
     #0.1;
-    ngot = got.size();
-    ok   = (ngot >= 8 && ngot < 40);
+    ngot  = got.size();
+    nsent = sent.size();
+    ok    = (ngot >= 8 && ngot < nsent);
     for (int i = 0; i < 8 && i < ngot; i++) if (got[i] !== sent[i]) ok = 0;
     last = -1;
     for (int i = 0; i < ngot; i++) begin
       found = -1;
-      for (int j = last + 1; j < 40; j++) if (found < 0 && sent[j] === got[i]) found = j;
+      for (int j = last + 1; j < nsent; j++) if (found < 0 && sent[j] === got[i]) found = j;
       if (found < 0) ok = 0;
       else last = found;
     end
-    $display("  FIFO overrun: %0d of 40 words read", ngot);
-    check(ok == 1, $sformatf("FIFO overrun: %0d of 40 words read, the first 8 whole and all in order", ngot));
+    $display("  FIFO overrun: %0d of %0d words read", ngot, nsent);
+    check(ok == 1, $sformatf("FIFO overrun: %0d of %0d words read, the first 8 whole and all in order", ngot,
+                             nsent));
     check(ovf === 1'b1, "FIFO overrun raises ovf");
     got.delete();
     sent.delete();
@@ -204,8 +204,8 @@ module deser_tb;
     repeat (3) @(posedge clk);
     #0.1;
     check(ovf === 1'b0 && rvalid === 1'b0, "rst_n clears ovf and the FIFO");
-    gate(15, 2, 1.013, 0.8, -1, 1'b0);
-    expect_words(2, "offset 15 after rst_n");
+    gate(15, 2, 1.013, 0.8, 9, 0.3);
+    expect_words("offset 15 after rst_n");
 
     $display("deser_unit: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "deser_unit: %0d checks failed", failed);

@@ -4,7 +4,7 @@
 // Around train: one prbs7 (rtl/prbs7.sv, its checker) per DQ bit on the words the stand-in gives, and a
 // behavioural stand-in of the byte's read and write paths (bench only, not product code):
 //   - Read DQS: its first toggling edge at UI e from the read command (any real phase), a 4 UI static
-//     preamble before it, NE = 42 toggling edges one a UI (2 preamble, 32 burst, 8 postamble), a 4 UI
+//     preamble before it, NE = 44 toggling edges one a UI (4 preamble, 32 burst, 8 postamble), a 4 UI
 //     static postamble, then released lines. The stand-in decodes the gate from train's gate stream
 //     (16 UIs a word) and counts the edges inside it: an edge within EPS (0.08 UI) of a gate edge is
 //     counted or not at random; each UI of open gate on released lines adds a spurious edge with
@@ -22,13 +22,15 @@
 // integer phases put every gate edge on a strobe edge), with noise 0, 0.25 and 0.5; whole-UI offsets
 // (j + 5 b) mod 16, so each bit meets every offset 0..15 over the 16 cases and the bits of a case all
 // differ; pass windows at the low end (0..19), the high end (44..63), the middle and between, rotated
-// over the bits; write-DQS launch n0 = 0..3 with trim windows of 24 codes starting at 0, 9, 18, 27, 40
+// over the bits (a window cut at code 0 or 63 is placed half the byte's mean uncut width inside its inner
+// edge); windows in the first four and the last four codes only, which only the offset scan's end probes
+// find, and a byte whose windows are all cut (the widest part seen stands for the whole width); write-DQS launch n0 = 0..3 with trim windows of 24 codes starting at 0, 9, 18, 27, 40
 // (centres across the UI); an empty window and a window in two runs (flags); runs of passes beside a
 // window, ignored up to a quarter of its width and flagged beyond it (short runs); a write that never passes
 // (flag); a read path that never answers (time-out). Every result is checked against the placement: the
 // gate's opening at least 0.5 UI inside the static preamble and 1.5 UI before the first edge, its
 // closing at least 1.5 UI after the last edge and before the release; each offset; each code the centre
-// (rounded down) of the window placed; launch and trim; the flags.
+// (rounded down) of the window placed, or the cut window's rule; launch and trim; the flags.
 // KWORD's 15 nonzero rotations are each checked to differ from it. The whole run is 20 trainings of
 // about 27,000 word clocks each, about 60 CPU-s in Icarus 13 (most of it in the bench's stand-in and the
 // eight checkers, not in train).
@@ -38,7 +40,7 @@
 module train_tb;
 
   localparam int NB = 8;
-  localparam int NE = 42;
+  localparam int NE = 44;
   localparam int K  = 42;
   localparam int WDQ_SHIFT = 3;
   localparam logic [15:0] KWORD = 16'h3A17;
@@ -255,11 +257,25 @@ module train_tb;
     endcase
   endfunction
 
+  // the offset scan's probe codes, in train's order
+  int probes[17] = '{32, 16, 48, 0, 63, 8, 24, 40, 56, 4, 12, 20, 28, 36, 44, 52, 60};
+
+  // the code train must give a window lo..hi, whole the byte's whole window width
+  function automatic int placed(input int lo, input int hi, input int whole);
+    int w, half;
+    w = (hi - lo + 1 > whole) ? hi - lo + 1 : whole;
+    half = (w - 1) / 2;
+    if (lo == 0 && hi != 63) return (hi - half < 0) ? 0 : hi - half;
+    if (hi == 63 && lo != 0) return (lo + half > 63) ? 63 : lo + half;
+    return (lo + hi) / 2;
+  endfunction
+
   task automatic run_case(input string name, input bit expect_gate, input bit expect_wr);
     int          t0, clocks;
     bit          exp_off_fail[NB], exp_flag[NB];
     int          lo[NB], hi[NB], nr[NB], other[NB];
     bit          any_off, any_flag;
+    int          whole;
     real         ro, rc, e;
     // reset, then start
     rst_n = 1'b1;
@@ -284,7 +300,7 @@ module train_tb;
     for (int b = 0; b < NB; b++) begin
       bit seen;
       seen = 0;
-      for (int k = 0; k < 8; k++) if (wmask[b][4 + 8 * k]) seen = 1;
+      foreach (probes[k]) if (wmask[b][probes[k]]) seen = 1;
       exp_off_fail[b] = !seen;
       // the window: the widest run of the mask (the first of equal ones); another run counts if it is
       // wider than a quarter of it (rtl/train.sv's step 3)
@@ -315,6 +331,21 @@ module train_tb;
       $display("  %s: timeout %b, step_done %b, step_fail %b, %0d clocks", name, timeout, step_done,
                step_fail, clocks);
       return;
+    end
+
+    // whole window width: mean of the uncut windows, else the widest part seen
+    begin
+      int sum, n, wmax;
+      sum = 0; n = 0; wmax = 0;
+      for (int b = 0; b < NB; b++)
+        if (!exp_flag[b]) begin
+          if (lo[b] != 0 && hi[b] != 63) begin
+            sum += hi[b] - lo[b] + 1;
+            n++;
+          end
+          if (hi[b] - lo[b] + 1 > wmax) wmax = hi[b] - lo[b] + 1;
+        end
+      whole = (n > 0) ? sum / n : wmax;
     end
 
     // step 1: gate
@@ -352,9 +383,9 @@ module train_tb;
             $sformatf("%s: bit %0d window flag %b, expected %b (%0d runs, widest %0d..%0d, other %0d wide)",
                       name, b, win_flag[b], exp_flag[b], nr[b], lo[b], hi[b], other[b]));
       if (!exp_flag[b]) begin
-        check(dq_dly[b] == (lo[b] + hi[b]) / 2,
-              $sformatf("%s: bit %0d code %0d, window placed %0d..%0d (centre %0d)", name, b, dq_dly[b],
-                        lo[b], hi[b], (lo[b] + hi[b]) / 2));
+        check(dq_dly[b] == placed(lo[b], hi[b], whole),
+              $sformatf("%s: bit %0d code %0d, window placed %0d..%0d (code %0d, whole width %0d)", name, b,
+                        dq_dly[b], lo[b], hi[b], placed(lo[b], hi[b], whole), whole));
         check(win_edge[b] === (lo[b] == 0 || hi[b] == 63),
               $sformatf("%s: bit %0d edge mark %b", name, b, win_edge[b]));
       end else if (!exp_off_fail[b]) begin
@@ -429,6 +460,19 @@ module train_tb;
     wmask[6] = span(8, 17) | span(40, 49);
     wmask[7] = span(0, 1) | span(5, 24);
     run_case("short runs", 1, 1);
+
+    // windows in the first four codes (bit 0) and the last four (bit 3), found only at probes 0 and 63,
+    // and one cut at 0 whose inner edge lies less than half a whole window from it (bit 6: code 0)
+    setup(2);
+    wmask[0] = span(0, 3);
+    wmask[3] = span(60, 63);
+    wmask[6] = span(0, 6);
+    run_case("end windows", 1, 1);
+
+    // every window cut: the widest part seen stands for the whole width
+    setup(4);
+    for (int b = 0; b < NB; b++) wmask[b] = (b % 2) ? span(40 + b, 63) : span(0, 10 + 2 * b);
+    run_case("all windows cut", 1, 1);
 
     // a write that never passes: the window lies 5 UI early, beyond the launches tried
     setup(6);
