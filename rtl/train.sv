@@ -469,13 +469,14 @@ module train #(
 
   // ---- helpers (tasks called inside the clocked block; they only make nonblocking assignments) ----
 
-  // Offset scan probes: the middle and quarters first, then both ends, then every 8 and 4 codes. A window
-  // found from the middle probes has its centre well inside the line; a bit that reads only in the first
-  // or last few codes is found at code 0 or 63 (R4-3).
+  // Offset scan probes: a quarter, the middle and three quarters first, then both ends, then every 8 and
+  // 4 codes. A window found at 16, 32 or 48 has its centre inside the line (half a window is at most 18
+  // codes), and the lowest codes go first because the strobe path's VDD sensitivity grows with the code.
+  // A bit that reads only in the first or last few codes is found at code 0 or 63 (R4-3).
   function automatic logic [5:0] scan_code(input logic [4:0] i);
     case (i)
-      5'd0:    return 6'd32;
-      5'd1:    return 6'd16;
+      5'd0:    return 6'd16;
+      5'd1:    return 6'd32;
       5'd2:    return 6'd48;
       5'd3:    return 6'd0;
       5'd4:    return 6'd63;
