@@ -272,6 +272,10 @@ module train #(
           st <= S_RD;  wk <= '0;   // the next read unless a branch below says otherwise
           case (ph)
             // ---------------- step 1: read gate ----------------
+            // A: windows [g, g + NE + 4) that count NE edges GA_REPS times; the middle of three in a row
+            // puts C = m + NE + 4 in the static postamble. B: the opening walks down from C - 1, the
+            // lowest of three in a row counting NE. C: the closing walks up from the opening, the third
+            // in a row counting NE. D: GCHK reads at [open, close). A failed B, C or D resumes A.
             P_GA: begin
               if (g_ok && rep != 2'(GA_REPS - 1)) begin
                 rep <= rep + 2'd1;
@@ -343,6 +347,8 @@ module train #(
             end
 
             // ---------------- step 2: whole-UI offsets ----------------
+            // KWORD differs from its 15 nonzero rotations, so at a wrong offset a word inside the burst
+            // fails; a bit takes the first (probe, offset) at which all its words read KWORD
             P_OFF: begin : off_eval
               logic [NB-1:0] nf;
               logic          last;
@@ -385,6 +391,8 @@ module train #(
             end
 
             // ---------------- step 3: read centring and deskew ----------------
+            // A code passes with NW words compared and no error. The window is the widest run of passes;
+            // another run wider than a quarter of it (a window that wraps, or two windows) flags the bit.
             P_CEN: begin : cen_eval
               logic [NB-1:0]      nhave;
               logic [NB-1:0][5:0] nlo, nhi, nrs;
@@ -425,6 +433,7 @@ module train #(
             end
 
             // ---------------- step 4: write DQS ----------------
+            // the widest run of passing trims over all launches (ties: the first found)
             P_WR: begin : wr_eval
               logic       run_ends;
               logic [5:0] re_lo, re_hi;
@@ -469,21 +478,21 @@ module train #(
 
   // ---- helpers (tasks called inside the clocked block; they only make nonblocking assignments) ----
 
-  // Offset scan probes: a quarter, the middle and three quarters first, then both ends, then every 8 and
-  // 4 codes. A window found at 16, 32 or 48 has its centre inside the line (half a window is at most 18
-  // codes), and the lowest codes go first because the strobe path's VDD sensitivity grows with the code.
-  // A bit that reads only in the first or last few codes is found at code 0 or 63 (R4-3).
+  // Offset scan probes: 24 and 40 first, then 8 and 56, both ends, and every 8 and 4 codes between. A
+  // window found at 24 or 40 is whole at every corner but ff_cold, whose windows are mostly cut, and
+  // lies as low as that allows, because the strobe path's VDD sensitivity grows with the code. A bit that
+  // reads only in the first or last few codes is found at code 0 or 63 (R4-3).
   function automatic logic [5:0] scan_code(input logic [4:0] i);
     case (i)
-      5'd0:    return 6'd16;
-      5'd1:    return 6'd32;
-      5'd2:    return 6'd48;
-      5'd3:    return 6'd0;
-      5'd4:    return 6'd63;
-      5'd5:    return 6'd8;
-      5'd6:    return 6'd24;
-      5'd7:    return 6'd40;
-      5'd8:    return 6'd56;
+      5'd0:    return 6'd24;
+      5'd1:    return 6'd40;
+      5'd2:    return 6'd8;
+      5'd3:    return 6'd56;
+      5'd4:    return 6'd0;
+      5'd5:    return 6'd63;
+      5'd6:    return 6'd16;
+      5'd7:    return 6'd32;
+      5'd8:    return 6'd48;
       default: return 6'(8 * (32'(i) - 9) + 4);   // 4, 12, .. 60
     endcase
   endfunction

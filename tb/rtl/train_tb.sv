@@ -258,7 +258,7 @@ module train_tb;
   endfunction
 
   // the offset scan's probe codes, in train's order
-  int probes[17] = '{16, 32, 48, 0, 63, 8, 24, 40, 56, 4, 12, 20, 28, 36, 44, 52, 60};
+  int probes[17] = '{24, 40, 8, 56, 0, 63, 16, 32, 48, 4, 12, 20, 28, 36, 44, 52, 60};
 
   // the code train must give a window lo..hi, whole the byte's whole window width
   function automatic int placed(input int lo, input int hi, input int whole);
