@@ -21,17 +21,21 @@ At signoff's corner (the rows are at tt only) this script
      image without the model. logic_train.vvp (tb/logic/logic_train.sv: train, 8 deser, 8 prbs7 checkers and
      gate_edges on the read-path model; cases gate_p0 .. gate_p7, the strobe's arrival at 8 UI positions
      and 8 fractional phases across a whole 1 ns with per-bit skews, noisy released lines, VDD bounce and
-     write offsets, each a whole training: gate, whole-UI offsets, centring and deskew, write DQS; and
-     whole_ui, per-bit skews from -1.0 to +1.2 UI), self-checking against what the model's timing says is
-     right, with its assertions;
-  3. runs both with vvp, reads each run's summary (lofzq/logic_summary.py) and prints
+     write offsets, each a whole training: gate, whole-UI offsets, centring and deskew, write DQS;
+     whole_ui, per-bit skews from -1.0 to +1.2 UI; end_windows, bits that read only in the first or the
+     last four codes and windows cut by code 0 or 63; last_word, reads back to back at offsets 0 to 4
+     with every bit compared), self-checking against what the model's timing says is right, with its
+     assertions;
+  3. runs the three with vvp, and logic_train.vvp again on the read model of each other corner, case
+     last_word only (the parameter files in tests/cases/rd_model/, each naming the run it was copied
+     from), reads each run's summary (lofzq/logic_summary.py) and prints
 
-    failures          failed checks, both runs (the cases' own checks and each case's four assertion checks)
-    checks            checks made, both runs
-    cases             named cases run, both runs
+    failures          failed checks, all runs (the cases' own checks and each case's four assertion checks)
+    checks            checks made, all runs
+    cases             named cases run, all runs
     reset_unknowns    output bits of zq_top that were X or Z after reset (the reset test, run logic_ideal)
     logic_spice_cpu_s ngspice's CPU seconds, the six decks
-    logic_vvp_cpu_s   iverilog's and vvp's CPU seconds, the three images
+    logic_vvp_cpu_s   iverilog's and vvp's CPU seconds, the three images and the corner runs
     logic_cpu_s       the two together
 
 The cases and what each checks are listed in the headers of tb/logic/logic_ideal.sv,
@@ -43,7 +47,8 @@ the bench's own watchdog of 2 000 000 word clocks, a crash) or outlives its wall
 that is missing, garbled or inconsistent all fail the bench (exit 1, no figure printed). Failed checks do
 not: they are the figure `failures`, which the specification's row judges.
 
-Each run's output is kept in $SIGNOFF_DIR/logic/logic_ideal.log, logic_model.log and logic_train.log.
+Each run's output is kept in $SIGNOFF_DIR/logic/logic_ideal.log, logic_model.log, logic_train.log and
+logic_train_CORNER.log.
 """
 
 import os
@@ -67,6 +72,10 @@ IMAGES = {
     "logic_train": ("logic_train", ["logic_train.sv"], ["rtl", "model"], False, "rd"),
 }
 VVP_MINUTES = 10  # wall-clock limit of one vvp run; the runs' own limits are counts of word clocks
+# the read model at the other corners, for case last_word (tests/cases/rd_model/CORNER.txt)
+CORNER_MODELS = ROOT / "tests" / "cases" / "rd_model"
+CORNERS = ("ss_hot", "ss_cold", "ff_cold", "ss_wire2")
+CORNER_CASES = "last_word"
 
 
 def model_parameters(folder, header):
@@ -146,21 +155,31 @@ def compile_image(folder, name):
     return cpu_s
 
 
-def run_image(folder, name, params):
-    """vvp one image; returns (its totals, CPU seconds). Its output goes to folder/NAME.log.
-    params: {model: parameter file}."""
+def run_image(folder, name, params, log=None, extra=()):
+    """vvp one image; returns (its totals, CPU seconds). Its output goes to folder/LOG.log (LOG: name).
+    params: {model: parameter file}; extra: more plusargs."""
     _, _, _, reset_test, model = IMAGES[name]
+    log = log or name
     args = ["vvp", "-n", f"{name}.vvp"]
     if model is not None:
         args.append(f"+{model}_model={params[model]}")
+    args += list(extra)
     code, text, cpu_s = _run(args, folder, VVP_MINUTES)
-    (folder / f"{name}.log").write_text(" ".join(args) + "\n" + text)
+    (folder / f"{log}.log").write_text(" ".join(args) + "\n" + text)
     if code != 0:
-        raise RunError(f"{folder / name}.log: vvp exited with {code}:\n{text[-3000:]}")
+        raise RunError(f"{folder / log}.log: vvp exited with {code}:\n{text[-3000:]}")
     try:
         return read_run(text, name.removeprefix("logic_"), reset_test), cpu_s
     except SummaryError as error:
-        raise RunError(f"{folder / name}.log: {error}") from None
+        raise RunError(f"{folder / log}.log: {error}") from None
+
+
+def corner_models():
+    """{corner: read model parameter file} of CORNERS from CORNER_MODELS; a missing one raises RunError."""
+    files = {corner: CORNER_MODELS / f"{corner}.txt" for corner in CORNERS}
+    if missing := [str(path) for path in files.values() if not path.is_file()]:
+        raise RunError(f"no read model parameters: {', '.join(missing)}")
+    return files
 
 
 def main():
@@ -182,6 +201,14 @@ def main():
         vvp_cpu += cpu_s
         runs.append(totals)
         print(f"{name}_cpu_s = {cpu_s:.1f}")
+    for corner, path in corner_models().items():
+        totals, cpu_s = run_image(folder, "logic_train", {"rd": path}, f"logic_train_{corner}",
+                                  [f"+cases={CORNER_CASES}"])
+        if totals["cases"] != len(CORNER_CASES.split(",")):
+            raise RunError(f"{folder}/logic_train_{corner}.log: {totals['cases']} cases ran")
+        vvp_cpu += cpu_s
+        runs.append(totals)
+        print(f"logic_train_{corner}_cpu_s = {cpu_s:.1f}")
     try:
         totals = combine(runs)
     except SummaryError as error:
