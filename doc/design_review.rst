@@ -294,3 +294,54 @@ Changes to the architecture made while building it, each with the cases worked t
        moves); bench ``zqmodel`` at five corners: dither 0 to 1 LSB, calibration 1.39 to 1.46 us,
        impedances and mismatch met; bench ``zq`` on transistors at tt (CI of 6cd4691): PD 23, PU 27 in
        1.307 us, the model beside it 23 and 26.
+   * - R4-2
+     - ``deser`` writes the word holding a burst's last bit on the ``wclk`` rise that the demux reset
+       makes when the gate closes, as well as on the rise two strobe edges after each load; its byte
+       count restarts at the first load after the gate opens. Case: the word reached the FIFO r + 4 edges
+       after the edge sampling the last bit (r up to 7), and an 8 UI toggling postamble leaves 9, so
+       offset 1 lost the last word and at ff_cold training flagged 7 bits of 16.
+     - high
+     - The odd demux loads the word's last byte 2 edges after it completes, 9 after the last bit's
+       sampling edge at every offset; closing the gate in the static postamble then writes it, and a
+       gate that closes before that load writes nothing. Two reads back to back: the count restarts on
+       the second read's first load, and the FIFO keeps the first read's words through the gate's close.
+       With the bench DRAM's 4 UI toggling preamble the offsets the model reaches had exactly the r + 4
+       edges the old count needed; the new one leaves 2 to spare.
+     - ``make test``: deser unit bench, every offset 0..15 with exactly 9 edges after the last bit (the
+       old deser gave one word of two at offsets 1, 2, 9 and 10), 8 edges at offset 1 loses the word;
+       bench ``logic`` at tt (``signoff sim`` on commit 70a6508: 1300 checks, 0 failures, 26 cases), case
+       ``last_word`` (offsets 0 to 4, two reads back to back, 512 bits an offset compared) on the read
+       model of every corner (``tests/cases/rd_model/``, from the ``BLOCKS=rdmargin`` runs of commit
+       0a22732); bench ``blocks`` part rdmargin runs the same case at each corner with its own
+       parameters: 83 checks, 0 failed at all five.
+   * - R4-11
+     - The last word goes into the FIFO within 2 strobe edges of completing, not 4.
+     - low
+     - As R4-2: the odd demux's load is the second edge after completion, and the gate's close raises
+       ``wclk`` once the strobe has stopped.
+     - As R4-2 (deser unit bench; ``logic`` case ``last_word`` at the five corners' read models).
+   * - R4-3
+     - ``train``'s whole-UI offset scan probes codes 24 and 40, then 8 and 56, both ends (0, 63), then
+       every 8 and 4 codes; centring sweeps codes 0 to 63 at the offset found. Case: at ss_wire2 the
+       probes 4, 12, ... stepped over bits that read only in the lowest codes, and 5 bits were flagged.
+     - medium
+     - A window found at 24 or 40 is whole at every corner but ff_cold and lies in the lower codes,
+       where the strobe path's VDD sensitivity is smaller; a bit that reads only in codes 0..3 or 60..63
+       is found at the end probes.
+     - ``make test``: train unit bench, windows only in codes 0..3 and 60..63; bench ``logic`` at tt
+       (commit 70a6508), case ``end_windows``: the bit reading only in codes 0..3 trained at code 0, the
+       one reading only in 60..63 at code 63, no flag, 36 checks passed; bench ``blocks`` part rdmargin
+       at tt, ss_hot, ss_cold, ff_cold and ss_wire2: ``read_flagged_bits`` 0 and ``read_train_failures``
+       0 at each (commit 0a22732; tt by ``make training-plot`` on 70a6508).
+   * - R4-12
+     - A pass window that reaches code 0 or 63 is placed half a whole window inside its inner edge; the
+       whole width is the mean of the byte's uncut windows, or the widest part seen when every window of
+       the byte is cut, and never less than the part the bit shows (clamped to the line's range).
+       Case: at ff_cold the line's range is 1.14 UI and about half the bits have only cut windows, whose
+       middle lands about 0.12 UI off centre.
+     - low
+     - ff_cold: four of eight windows cut in each of the two trainings, read margin 0.339 UI on the model
+       (the slow corners 0.256 to 0.268); a window seen over less than half its width sits at the end code.
+     - ``make test``: train unit bench (cut windows at both ends, every window of a byte cut); bench
+       ``logic`` case ``end_windows`` (windows cut at each end with about 70 % inside); bench ``blocks``
+       rdmargin at ff_cold (commit 0a22732).

@@ -338,9 +338,18 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   r + 4 DQS edges after the edge that samples that bit, r = 0..7 being the bits of its byte still to
   come. At tt the edge that samples a bit is the strobe edge of the bit before it, so an 8 UI toggling
   postamble leaves 9 edges; with the first gated edge sampling the bit before D0 (offset 1), r = 7 and
-  11 are needed. Not fixed yet: a longer toggling postamble in the bench DRAM, or a gate placement that
-  puts the last bit at the end of a byte, or taking wd on the even-bit demux's load clock (one edge
-  fewer, 1 UI of set-up) are the choices; the lane does not run deser yet.
+  11 are needed. Fixed in the next note.
+- **deser lost a burst's last word with the 9 strobe edges that an 8 UI postamble leaves** (R4-2,
+  R4-11). The unit bench now drives wclk and wd edge by edge as spice/demux.sp loads them (even bits at
+  edge 8j+8, odd bits and wclk's fall at 8j+9, wclk's rise at 8j+11) with exactly 9 edges after the
+  last bit: the previous deser gave one word of two at offsets 1, 2, 9 and 10. Cause: it took a byte
+  only on wclk's rise two edges after the odd demux's load, and cleared its byte count when the gate
+  closed. Fix: closing the gate resets the odd demux's divider, which raises wclk at once, and deser
+  now takes a byte on that rise too; its byte count restarts at the first load after the gate opens
+  (a flop set by wrst, read on wclk's fall) instead of being cleared by wrst. The word is then written
+  2 edges after it completes at every offset. With the bench DRAM's 4 UI toggling preamble the old
+  count of r + 4 edges happened to fit exactly at the offsets the model reaches; the new one leaves 2
+  edges to spare.
 
 ## ZQ real-number model (model/, bench zqmodel)
 
@@ -481,7 +490,10 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   model's timing says it must be; the bit at +0.8 UI reads only at codes 56 to 63 (code 59, window at
   the range's end) and the bit at -1.0 UI only at the lowest codes, so the case's read margin is 0.066 UI. This is the open item of the read
   burst's last word (signoff/pending lane/last_read_word); a longer toggling postamble or a deser that
-  writes a burst's last word at the gate's closing would remove it.
+  writes a burst's last word at the gate's closing would remove it. Fixed: rtl/deser.sv now writes it
+  at the gate's closing (Data-path logic above) and the bench DRAM's toggling preamble is 4 UI, so
+  offsets 0 to 8 read whole; in the BLOCKS=rdmargin runs of commit 0a22732 bits trained at offsets 1 to
+  3 with no flag at every corner.
 
 - **read_margin_ui (stretch, 0.3 UI) missed on the model at tt, ss_hot and ss_cold; far missed at
   ff_cold.** Bench blocks' part rdmargin (tb/blocks/read_margin.py: cases gate_p1 and gate_p6, skews
@@ -503,6 +515,16 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   training's checks fail there), margin -0.059 UI (this run with the window rule of rtl/train.sv above).
   Open: the window's closure is mostly the stated jitter and bounce; the centring bias and the
   offset-1 last word are the parts the logic and the strobe's postamble can move.
+  After the fixes of R4-2, R4-3 and R4-12 (deser writes the last word at the gate's close; train's
+  offset scan probes 24, 40, 8, 56, 0, 63 and the rest, and places a window cut by code 0 or 63 half
+  the byte's whole window width inside its inner edge; the DRAM's toggling preamble 4 UI), BLOCKS=rdmargin
+  runs of commit 0a22732 (tt from `make training-plot` on 70a6508, the same logic and model) flag no bit
+  and fail no training check at any corner; read_margin_ui tt 0.289, ss_hot 0.256, ss_cold 0.268,
+  ff_cold 0.339, ss_wire2 0.263 UI. The slow corners stay short of 0.3 UI: a code there is 0.05 UI, so
+  rounding the centre down and the sweep's early edge leave the worst bit 0.45 UI into its bit (ss_hot,
+  gate_p1, DQ6: window 26..41, code 33). One version of the scan probed code 32 first, which put the
+  windows at codes 19 to 42 and gave ss_cold 0.245; the strobe path's VDD sensitivity grows with the
+  code, so the scan now starts in the lower codes.
 
 ## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
 
