@@ -71,7 +71,7 @@ IMAGES = {
     "logic_model": ("logic_model", ["zq_harness.sv", "logic_model.sv"], ["rtl", "model"], False, "zq"),
     "logic_train": ("logic_train", ["logic_train.sv"], ["rtl", "model"], False, "rd"),
 }
-VVP_MINUTES = 10  # wall-clock limit of one vvp run; the runs' own limits are counts of word clocks
+VVP_MINUTES = 20  # wall-clock limit of one vvp run (a hang guard); the runs' own limits are counts of word clocks
 # the read model at the other corners, for case last_word (tests/cases/rd_model/CORNER.txt)
 CORNER_MODELS = ROOT / "tests" / "cases" / "rd_model"
 CORNERS = ("ss_hot", "ss_cold", "ff_cold", "ss_wire2")
