@@ -1,9 +1,9 @@
 // deser: one DQ lane's read stream, bytes from the demux pair in the read-DQS domain, cut into 16-bit words
-// at a trained whole-UI offset and passed through an asynchronous FIFO to the 500 MHz word clock. Each
-// rising edge of wclk takes the byte on wd; the demux's load raises wclk two strobe edges after its
-// load, and closing the gate resets the demux, which raises wclk at once, so a burst's last byte is
-// written without any strobe edge after its load (R4-2, R4-11). The byte count restarts at the first
-// load after the gate opens, never at the gate's close.
+// at a trained whole-UI offset and passed through an asynchronous FIFO to the 500 MHz word clock. wclk
+// falls when the odd-bit demux loads a byte and rises two strobe edges later, and every rising edge takes
+// the byte on wd. Closing the gate resets the demux, which raises wclk at once, so the byte loaded last
+// is written even when no strobe edge follows it (R4-2, R4-11). The byte count restarts at the first
+// load after the gate opens.
 
 `timescale 1ns / 1ps
 
