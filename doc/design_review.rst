@@ -330,7 +330,9 @@ Changes to the architecture made while building it, each with the cases worked t
        is found at the end probes.
      - ``make test``: train unit bench, windows only in codes 0..3 and 60..63; bench ``logic`` at tt
        (commit 70a6508), case ``end_windows``: the bit reading only in codes 0..3 trained at code 0, the
-       one reading only in 60..63 at code 63, no flag, 36 checks passed; bench ``blocks`` part rdmargin
+       one reading only in 60..63 at code 63, no flag, 36 checks passed (the same case and ``whole_ui``
+       by hand with vvp on ``tests/cases/rd_model/`` at the four other corners, commit 2fad598: no flag,
+       36 checks each, 0 failed); bench ``blocks`` part rdmargin
        at tt, ss_hot, ss_cold, ff_cold and ss_wire2: ``read_flagged_bits`` 0 and ``read_train_failures``
        0 at each (commit 0a22732; tt by ``make training-plot`` on 70a6508).
    * - R4-12
