@@ -524,7 +524,9 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   rounding the centre down and the sweep's early edge leave the worst bit 0.45 UI into its bit (ss_hot,
   gate_p1, DQ6: window 26..41, code 33). One version of the scan probed code 32 first, which put the
   windows at codes 19 to 42 and gave ss_cold 0.245; the strobe path's VDD sensitivity grows with the
-  code, so the scan now starts in the lower codes.
+  code, so the scan now starts in the lower codes. With train.sv of commit 8a750fc in the same bench,
+  case end_windows at tt (by hand with vvp) fails 4 of its 36 checks: its cut windows are centred on the
+  part seen, 0.39 to 0.77 UI into the bit.
 
 ## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
 
