@@ -1,26 +1,50 @@
-dqs_rx: gated against a write strobe and crosstalk on the lines, delay and duty-cycle distortion at 4 GHz
-* The lines at the controller pads (each 200 fF of pad and ESD) through 20 ohm (DRAM driver 40 ohm in
-* parallel with the 40 ohm ODT), as the receiver sees them after the channel. gate: 100 ohm, 20 ps.
-*   0.1 to 0.95 ns: gate closed; the controller's own write strobe on the lines (3 cycles, 0.04 to
-*                   0.21 V each line), which must not reach the demux (DR-8).
-*   1.0 to 2.75 ns: idle (both lines at VSSQ through the ODT), dqs_t carrying 30 mV of crosstalk from
-*                   a neighbour's 8 Gb/s pattern (20 ps edges), dqs_c quiet: 30 mV differential;
-*                   gate closed until 1.9 ns, open from 1.9 to 2.8 ns.
-*   2.8 ns: gate closed; 2.9 ns: static preamble (dqs_t 0, dqs_c 0.25 V); 3.2 ns: gate opens.
-*   3.45 to 6.45 ns: the read strobe, 12 cycles at 4 GHz, 0.04 V to 0.21 V on each line (common mode
-*                   0.125 V, 170 mV of single-ended swing left after the channel), 40 ps 20-80% edges.
-* next stage: out drives the DQ bit's delay line (its first cell: about a 4+4-fin inverter, 2 fF of
-* wire); outb gets the same load so that the two sides switch alike.
-* dqs_rx_gated_toggles: VDD/2 crossings of out or outb while the gate is closed (0.05 to 1.9 ns less
-*   the first 30 ps, 2.85 to 3.2 ns) and while it opens on the static preamble (3.2 to 3.55 ns).
-* dqs_rx_open_toggles: the same count with the gate open on the idle lines and crosstalk (1.95 to
-*   2.8 ns), for comparison.
-* dqs_rx_delay_ps: mean of the rising and falling delays from the differential crossing to out at VDD/2,
-*   over cycles 2 to 9; dqs_rx_dcd_ps: |falling - rising delay| of out (its high time against the
-*   input's), the worse of out and outb.
+dqs_rx: the read strobe through the channel onto the ODT, ideal strobes of 150 and 300 mV, and the gate
+* Four receivers in one run, each with a 4+4-fin inverter and 2 fF on out and on outb (the delay line's
+* first cell and its wire).
+*   Xg:   the gate's checks. The pads through 20 ohm with 200 fF each (DRAM driver and ODT as a
+*         Thevenin pair). 0.1 to 0.95 ns, gate closed: the controller's own write strobe on the lines
+*         (0.04 to 0.21 V a line). 1.0 to 2.75 ns: idle lines with 30 mV of crosstalk from a neighbour's
+*         8 Gb/s pattern on dqs_t, gate closed until 1.9 ns and open from 1.9 to 2.8 ns. 2.9 ns: static
+*         preamble (dqs_c at 0.25 V), gate opens at 3.2 ns. From 3.45 ns: 12 cycles at 4 GHz.
+*   X150, X300: an ideal pair through the same 20 ohm and 200 fF, common mode VDDQ/4, 150 and 300 mV of
+*         differential peak (each line swings half of it either side), 40 ps 20-80%; static preamble
+*         from the start, gate opened at 0.3 ns, 16 cycles at 4 GHz from 0.6 ns.
+*   Xch:  the strobe as the lane receives it. The bench DRAM's 40 ohm sources (0 / VDDQ, 25 ps 20-80%)
+*         idle at 0 V (its ODT) until 0.3 ns, then 4 UI of static preamble (dqs_c high), 4 UI of
+*         toggling preamble, 16 UI of burst and 8 UI of toggling postamble from 0.8 ns (28 edges,
+*         dqs_t rising first), 4 UI of static postamble, then both at 0 V. Through chan3 (lines 1 and 2,
+*         line 3 quiet on 40 ohm at both ends) onto the controller's pads, each on a drv's ODT (in and
+*         oe low, odt high) at the pull-down code nearest 240 ohm a leg at this corner. The gate opens
+*         2 UI into the static preamble as it arrives at the pads (0.807 ns, chan3 taken as 257 ps) and
+*         closes 2 UI into the static postamble (4.807 ns).
+* The ODT code comes from a sweep of one drv_leg's pull-down side at VDDQ/2 (as tb/blocks/drv_leg.sp)
+* ahead of the transient, rounded as tb/lane.py rounds it.
+* Figures of the deck:
+*   dqs_rx_gated_toggles  VDD/2 crossings of Xg's out or outb while its gate is closed (0.08 to 1.9 ns,
+*                         2.85 to 3.2 ns) and while it opens on the static preamble (3.2 to 3.55 ns)
+*   dqs_rx_open_toggles   the same with the gate open on the idle lines and crosstalk (1.95 to 2.8 ns),
+*                         for comparison
+*   dqs_rx_swing_pct      Xg's out, peak to peak over the strobe, in % of VDD
+*   dqs_rx_odt_code       the ODT's pull-down code
+* The companion dqs_rx.py measures the rest from dqs_rx.txt.
+.include spice/drv.sp
+.include bench/chan3.sp
 .csparam vdd_c = {vdd}
+.csparam vddq_c = {vddq}
+.param cm = {vddq/4}
 Vdd vdd 0 {vdd}
-Vt tsrc 0 pwl(0.0p 0.0m 66.7p 0.0m 133.3p 40.0m 191.7p 40.0m 258.3p 210.0m 316.7p 210.0m 383.3p 40.0m
+Vq vddq 0 {vddq}
+
+* next stage
+.subckt rx_load a vdd
+Np y a vdd vdd pmos_lvt l=20n nfin=4
+Nn y a 0 0 nmos_lvt l=20n nfin=4
+Ca a 0 2f
+Cy y 0 1f
+.ends rx_load
+
+* gate checks
+Vgt xtsrc 0 pwl(0.0p 0.0m 66.7p 0.0m 133.3p 40.0m 191.7p 40.0m 258.3p 210.0m 316.7p 210.0m 383.3p 40.0m
 + 441.7p 40.0m 508.3p 210.0m 566.7p 210.0m 633.3p 40.0m 691.7p 40.0m 758.3p 210.0m 816.7p 210.0m 883.3p 40.0m
 + 916.7p 40.0m 983.3p 0.0m 1033.3p 0.0m 1066.7p 30.0m 1158.3p 30.0m 1191.7p 0.0m 1283.3p 0.0m 1316.7p 30.0m
 + 1533.3p 30.0m 1566.7p 0.0m 1783.3p 0.0m 1816.7p 30.0m 1908.3p 30.0m 1941.7p 0.0m 2033.3p 0.0m 2066.7p 30.0m
@@ -32,9 +56,9 @@ Vt tsrc 0 pwl(0.0p 0.0m 66.7p 0.0m 133.3p 40.0m 191.7p 40.0m 258.3p 210.0m 316.7
 + 5291.7p 40.0m 5358.3p 210.0m 5416.7p 210.0m 5483.3p 40.0m 5541.7p 40.0m 5608.3p 210.0m 5666.7p 210.0m
 + 5733.3p 40.0m 5791.7p 40.0m 5858.3p 210.0m 5916.7p 210.0m 5983.3p 40.0m 6041.7p 40.0m 6108.3p 210.0m
 + 6166.7p 210.0m 6233.3p 40.0m 6291.7p 40.0m 6358.3p 210.0m 6416.7p 210.0m 6483.3p 40.0m)
-Rt tsrc dqs_t 20
-Ct dqs_t 0 {200f*cfac}
-Vc csrc 0 pwl(0.0p 0.0m 66.7p 0.0m 133.3p 210.0m 191.7p 210.0m 258.3p 40.0m 316.7p 40.0m 383.3p 210.0m
+Rgt xtsrc xt 20
+Cgt xt 0 {200f*cfac}
+Vgc xcsrc 0 pwl(0.0p 0.0m 66.7p 0.0m 133.3p 210.0m 191.7p 210.0m 258.3p 40.0m 316.7p 40.0m 383.3p 210.0m
 + 441.7p 210.0m 508.3p 40.0m 566.7p 40.0m 633.3p 210.0m 691.7p 210.0m 758.3p 40.0m 816.7p 40.0m 883.3p 210.0m
 + 916.7p 210.0m 983.3p 0.0m 2866.7p 0.0m 2933.3p 250.0m 3416.7p 250.0m 3483.3p 210.0m 3541.7p 210.0m
 + 3608.3p 40.0m 3666.7p 40.0m 3733.3p 210.0m 3791.7p 210.0m 3858.3p 40.0m 3916.7p 40.0m 3983.3p 210.0m
@@ -44,26 +68,86 @@ Vc csrc 0 pwl(0.0p 0.0m 66.7p 0.0m 133.3p 210.0m 191.7p 210.0m 258.3p 40.0m 316.
 + 5358.3p 40.0m 5416.7p 40.0m 5483.3p 210.0m 5541.7p 210.0m 5608.3p 40.0m 5666.7p 40.0m 5733.3p 210.0m
 + 5791.7p 210.0m 5858.3p 40.0m 5916.7p 40.0m 5983.3p 210.0m 6041.7p 210.0m 6108.3p 40.0m 6166.7p 40.0m
 + 6233.3p 210.0m 6291.7p 210.0m 6358.3p 40.0m 6416.7p 40.0m 6483.3p 210.0m)
-Rc csrc dqs_c 20
-Cc dqs_c 0 {200f*cfac}
-Vg gsrc 0 pwl(0 0 1883.5p 0 1916.5p {vdd} 2783.5p {vdd} 2816.5p 0 3183.5p 0 3216.5p {vdd})
-Rg gsrc gate 100
-X1 dqs_t dqs_c gate out outb vdd 0 dqs_rx
-* loads: a 4+4-fin inverter and 2 fF on each output
-Nlop lo out vdd vdd pmos_lvt l=20n nfin=4
-Nlon lo out 0 0 nmos_lvt l=20n nfin=4
-Nlbp lb outb vdd vdd pmos_lvt l=20n nfin=4
-Nlbn lb outb 0 0 nmos_lvt l=20n nfin=4
-Clo out 0 2f
-Clb outb 0 2f
-Clol lo 0 1f
-Clbl lb 0 1f
-.tran 1p 6.5n
+Rgc xcsrc xc 20
+Cgc xc 0 {200f*cfac}
+Vgg xgsrc 0 pwl(0 0 1883.5p 0 1916.5p {vdd} 2783.5p {vdd} 2816.5p 0 3183.5p 0 3216.5p {vdd})
+Rgg xgsrc xg 100
+Xg xt xc xg out outb vdd 0 dqs_rx
+Xlg out vdd rx_load
+Xlgb outb vdd rx_load
+
+* ideal strobes, 150 and 300 mV
+Vit1 it1s 0 pulse({cm-0.075} {cm+0.075} {600p-33.3p} 66.7p 66.7p 58.3p 250p 16)
+Vic1 ic1s 0 pulse({cm+0.075} {cm-0.075} {600p-33.3p} 66.7p 66.7p 58.3p 250p 16)
+Vit2 it2s 0 pulse({cm-0.15} {cm+0.15} {600p-33.3p} 66.7p 66.7p 58.3p 250p 16)
+Vic2 ic2s 0 pulse({cm+0.15} {cm-0.15} {600p-33.3p} 66.7p 66.7p 58.3p 250p 16)
+Rit1 it1s it1 20
+Ric1 ic1s ic1 20
+Rit2 it2s it2 20
+Ric2 ic2s ic2 20
+Cit1 it1 0 {200f*cfac}
+Cic1 ic1 0 {200f*cfac}
+Cit2 it2 0 {200f*cfac}
+Cic2 ic2 0 {200f*cfac}
+Vgi gisrc 0 pwl(0 0 283.3p 0 316.7p {vdd})
+Rgi gisrc gi 100
+X150 it1 ic1 gi o150 ob150 vdd 0 dqs_rx
+X300 it2 ic2 gi o300 ob300 vdd 0 dqs_rx
+Xl150 o150 vdd rx_load
+Xl150b ob150 vdd rx_load
+Xl300 o300 vdd rx_load
+Xl300b ob300 vdd rx_load
+
+* DRAM read strobe: dqs_c is its static level less the toggling dqs_t
+Vst st 0 pulse(0 {vddq} {800p-20.8p} 41.7p 41.7p 83.3p 250p 14)
+Vsc0 sc0 0 pwl(0 0 279.2p 0 320.8p {vddq} 4779.2p {vddq} 4820.8p 0)
+Vsc sc sc0 pulse(0 {-vddq} {800p-20.8p} 41.7p 41.7p 83.3p 250p 14)
+Rst st ft 40
+Rsc sc fc 40
+Xchs rt rc q3n ft fc q3f 0 0 chan3
+Rq3n q3n 0 40
+Rq3f q3f 0 40
+
+* ODT at the code
+Vcode code 0 0
+Bc0 b0 0 V = {vdd}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.005))
+Bc1 b1 0 V = {vdd}*(floor(v(code)/2+0.005) - 2*floor(v(code)/4+0.0025))
+Bc2 b2 0 V = {vdd}*(floor(v(code)/4+0.0025) - 2*floor(v(code)/8+0.00125))
+Bc3 b3 0 V = {vdd}*(floor(v(code)/8+0.00125) - 2*floor(v(code)/16+0.000625))
+Bc4 b4 0 V = {vdd}*(floor(v(code)/16+0.000625) - 2*floor(v(code)/32+0.0003125))
+Bc5 b5 0 V = {vdd}*(floor(v(code)/32+0.0003125) - 2*floor(v(code)/64+0.00015625))
+Vdl vddl 0 {vdd}
+Vql vddql 0 {vddq}
+XD 0 0 0 0 0 0 0 b0 b1 b2 b3 b4 b5 vddl padd vddql 0 drv_leg
+Vpd padd 0 {vddq/2}
+Xot 0 0 vdd 0 0 0 0 0 0 b0 b1 b2 b3 b4 b5 rt vdd 0 vddq 0 drv
+Xoc 0 0 vdd 0 0 0 0 0 0 b0 b1 b2 b3 b4 b5 rc vdd 0 vddq 0 drv
+
+* the read gate, 100 ohm, 20 ps
+Vgch gchsrc 0 pwl(0 0 790.3p 0 823.7p {vdd} 4790.3p {vdd} 4823.7p 0)
+Rgch gchsrc gch 100
+Xch rt rc gch och obch vdd 0 dqs_rx
+Xlch och vdd rx_load
+Xlchb obch vdd rx_load
+
+* breakpoints of the channel's T lines can fall closer together than a time step can resolve
+.option minbreak=5e-15
 .control
-run
+* ODT code, the rest of the deck unpowered
+alter vdd dc=0
+alter vq dc=0
+dc vcode 0 63 1
+let gd = -i(vpd)/(vddq_c/2)
+let gthr = 1/240
+meas dc code240 when gd=gthr
+let odt = floor(code240 + 0.5)
+set odt_code = "$&odt"
+alter vcode dc = $odt_code
+alter vdd dc = $&vdd_c
+alter vq dc = $&vddq_c
+tran 1p 6.5n
 let vh = vdd_c/2
-let vd = v(dqs_t) - v(dqs_c)
-* toggles: VDD/2 crossings of out and outb between successive time points, in a window
+* gate checks: VDD/2 crossings of out and outb between successive time points, in a window
 let so = v(out) gt vh
 let sb = v(outb) gt vh
 let n = length(so)
@@ -75,74 +159,20 @@ let wclosed = ((tt gt 0.08e-9) * (tt lt 1.9e-9)) + ((tt gt 2.85e-9) * (tt lt 3.5
 let wopen = (tt gt 1.95e-9) * (tt lt 2.8e-9)
 let dqs_rx_gated_toggles = mean(edge * wclosed) * length(edge)
 let dqs_rx_open_toggles = mean(edge * wopen) * length(edge)
-meas tran tir2 when vd=0 rise=1 td=4.0150e-09
-meas tran tif2 when vd=0 fall=1 td=4.1400e-09
-meas tran tor2 when v(out)=$&vh rise=1 td=$&tir2
-meas tran tof2 when v(out)=$&vh fall=1 td=$&tif2
-meas tran tobf2 when v(outb)=$&vh fall=1 td=$&tir2
-meas tran tobr2 when v(outb)=$&vh rise=1 td=$&tif2
-meas tran tir3 when vd=0 rise=1 td=4.2650e-09
-meas tran tif3 when vd=0 fall=1 td=4.3900e-09
-meas tran tor3 when v(out)=$&vh rise=1 td=$&tir3
-meas tran tof3 when v(out)=$&vh fall=1 td=$&tif3
-meas tran tobf3 when v(outb)=$&vh fall=1 td=$&tir3
-meas tran tobr3 when v(outb)=$&vh rise=1 td=$&tif3
-meas tran tir4 when vd=0 rise=1 td=4.5150e-09
-meas tran tif4 when vd=0 fall=1 td=4.6400e-09
-meas tran tor4 when v(out)=$&vh rise=1 td=$&tir4
-meas tran tof4 when v(out)=$&vh fall=1 td=$&tif4
-meas tran tobf4 when v(outb)=$&vh fall=1 td=$&tir4
-meas tran tobr4 when v(outb)=$&vh rise=1 td=$&tif4
-meas tran tir5 when vd=0 rise=1 td=4.7650e-09
-meas tran tif5 when vd=0 fall=1 td=4.8900e-09
-meas tran tor5 when v(out)=$&vh rise=1 td=$&tir5
-meas tran tof5 when v(out)=$&vh fall=1 td=$&tif5
-meas tran tobf5 when v(outb)=$&vh fall=1 td=$&tir5
-meas tran tobr5 when v(outb)=$&vh rise=1 td=$&tif5
-meas tran tir6 when vd=0 rise=1 td=5.0150e-09
-meas tran tif6 when vd=0 fall=1 td=5.1400e-09
-meas tran tor6 when v(out)=$&vh rise=1 td=$&tir6
-meas tran tof6 when v(out)=$&vh fall=1 td=$&tif6
-meas tran tobf6 when v(outb)=$&vh fall=1 td=$&tir6
-meas tran tobr6 when v(outb)=$&vh rise=1 td=$&tif6
-meas tran tir7 when vd=0 rise=1 td=5.2650e-09
-meas tran tif7 when vd=0 fall=1 td=5.3900e-09
-meas tran tor7 when v(out)=$&vh rise=1 td=$&tir7
-meas tran tof7 when v(out)=$&vh fall=1 td=$&tif7
-meas tran tobf7 when v(outb)=$&vh fall=1 td=$&tir7
-meas tran tobr7 when v(outb)=$&vh rise=1 td=$&tif7
-meas tran tir8 when vd=0 rise=1 td=5.5150e-09
-meas tran tif8 when vd=0 fall=1 td=5.6400e-09
-meas tran tor8 when v(out)=$&vh rise=1 td=$&tir8
-meas tran tof8 when v(out)=$&vh fall=1 td=$&tif8
-meas tran tobf8 when v(outb)=$&vh fall=1 td=$&tir8
-meas tran tobr8 when v(outb)=$&vh rise=1 td=$&tif8
-meas tran tir9 when vd=0 rise=1 td=5.7650e-09
-meas tran tif9 when vd=0 fall=1 td=5.8900e-09
-meas tran tor9 when v(out)=$&vh rise=1 td=$&tir9
-meas tran tof9 when v(out)=$&vh fall=1 td=$&tif9
-meas tran tobf9 when v(outb)=$&vh fall=1 td=$&tir9
-meas tran tobr9 when v(outb)=$&vh rise=1 td=$&tif9
-let dr = (tor2 - tir2 + tor3 - tir3 + tor4 - tir4 + tor5 - tir5 + tor6 - tir6 + tor7 - tir7 + tor8 - tir8 + tor9 - tir9)/8
-let df = (tof2 - tif2 + tof3 - tif3 + tof4 - tif4 + tof5 - tif5 + tof6 - tif6 + tof7 - tif7 + tof8 - tif8 + tof9 - tif9)/8
-let dbf = (tobf2 - tir2 + tobf3 - tir3 + tobf4 - tir4 + tobf5 - tir5 + tobf6 - tir6 + tobf7 - tir7 + tobf8 - tir8 + tobf9 - tir9)/8
-let dbr = (tobr2 - tif2 + tobr3 - tif3 + tobr4 - tif4 + tobr5 - tif5 + tobr6 - tif6 + tobr7 - tif7 + tobr8 - tif8 + tobr9 - tif9)/8
-let dqs_rx_delay_ps = 1e12*(dr + df)/2
-let dcd_out = abs(df - dr)
-let dcd_outb = abs(dbf - dbr)
-let dcd = dcd_out
-if dcd_outb gt dcd
-  let dcd = dcd_outb
-end
-let dqs_rx_dcd_ps = 1e12*dcd
 meas tran omax max v(out) from=4.0n to=6.2n
 meas tran omin min v(out) from=4.0n to=6.2n
 let dqs_rx_swing_pct = 100*(omax - omin)/vdd_c
+set wr_singlescale
+set wr_vecnames
+let d150 = v(it1) - v(ic1)
+let d300 = v(it2) - v(ic2)
+let dch = v(rt) - v(rc)
+wrdata dqs_rx.txt v(out) v(outb) v(xg) v(xt) v(xc) d150 v(o150) v(ob150) d300 v(o300) v(ob300) dch v(och) v(obch)
 echo "dqs_rx_gated_toggles = $&dqs_rx_gated_toggles"
 echo "dqs_rx_open_toggles = $&dqs_rx_open_toggles"
-echo "dqs_rx_delay_ps = $&dqs_rx_delay_ps"
-echo "dqs_rx_dcd_ps = $&dqs_rx_dcd_ps"
 echo "dqs_rx_swing_pct = $&dqs_rx_swing_pct"
+echo "dqs_rx_odt_code = $odt_code"
+echo "dqs_rx_vdd_v = $&vdd_c"
 echo "deck_done = 1"
 .endc
 .end
