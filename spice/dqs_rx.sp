@@ -1,13 +1,13 @@
 * dqs_rx: read-DQS receiver, PMOS input at a common mode near VDDQ/4; out follows dqs_t, outb dqs_c
-* The pair's drain currents are copied onto yt and yc, each against a fixed half-tail current from the
-* same bias, so each node swings rail to rail where the lines cross, with no latch in the path (R4-1).
-* The bias is a constant-gm loop: its current follows 1/(R gm), so the pair's gain and the nodes' speed
-* hold over process, temperature and VDD, and move only with rfac. gate low (DR-8) switches off the tail
-* and both half-tail sources and clamps yt low and yc high (out = 0, outb = 1); the clamps let go two
-* gate delays after the tail is on, so opening the gate in the static preamble makes no edge (R4-9).
+* We copy the pair's drain currents onto yt and yc, each against a fixed half-tail current from the same
+* bias, so each node switches where the lines cross, with no latch in the path (R4-1). The bias is a
+* constant-gm loop, which holds the sources' gm near a fixed multiple of 1/R over process, temperature
+* and VDD, so only rfac moves it. gate low (DR-8) turns off the tail and both half-tail sources through
+* their gate line and clamps yt low and c1 and yc high (out = 0, outb = 1). The clamps let go two gate
+* delays after the gate opens, so opening it in the static preamble makes no edge (R4-9).
 .subckt dqs_rx dqs_t dqs_c gate out outb vdd vss
 
-* bias: constant gm, Nbp2 4x Nbp1; about 30 uA at ss_hot, 25 uA at tt
+* bias: constant gm, Nbp2 4x Nbp1
 Nbp1 pb pb vdd vdd pmos_lvt l=20n nfin=4
 Nbp2 nb pb rs vdd pmos_lvt l=20n nfin=4 nf=4
 Rbias vdd rs {3k*rfac}
@@ -21,8 +21,8 @@ Nsup3 s2 vss vdd vdd pmos_lvt l=20n nfin=1
 Nsun st nb vss vss nmos_lvt l=20n nfin=4
 Nstart pb st vss vss nmos_lvt l=20n nfin=1
 
-* gate logic: kt = gate NAND its delayed copy (on at once on closing, off two
-* gate delays after opening); kc its inverse
+* gate logic: kt = gate NAND its delayed copy (on one gate delay after closing, off two after opening);
+* kc its inverse
 Ng1p g1 gate vdd vdd pmos_lvt l=20n nfin=1
 Ng1n g1 gate vss vss nmos_lvt l=20n nfin=1
 Ng2p g2 g1 vdd vdd pmos_lvt l=20n nfin=1
@@ -38,7 +38,7 @@ Nkcn kc kt vss vss nmos_lvt l=20n nfin=1
 Npass pbs gate pb vss nmos_lvt l=20n nfin=4
 Npoff pbs gate vdd vdd pmos_lvt l=20n nfin=2
 
-* tail 4x the bias; pair slvt, 32 fins a side, in weak inversion, so that 150 mV steers nearly the whole
+* tail 4x Nbp1; pair slvt, 32 fins a side, in weak inversion, so that 150 mV steers nearly the whole
 * tail; slvt diodes keep a and b low enough for the pair to stay out of triode at VDD - 5 %
 Ntail tl pbs vdd vdd pmos_lvt l=20n nfin=4 nf=4
 Nin1 a dqs_t tl vdd pmos_slvt l=20n nfin=4 nf=8
@@ -46,7 +46,7 @@ Nin2 b dqs_c tl vdd pmos_slvt l=20n nfin=4 nf=8
 Nda a a vss vss nmos_slvt l=20n nfin=4 nf=4
 Ndb b b vss vss nmos_slvt l=20n nfin=4 nf=4
 
-* comparators: yt pulled down by a 1:1 copy of the dqs_t side's current, up by half the tail
+* comparators: yt pulled down by a 1:1 copy of the dqs_t side's current, up by half the tail (8 fins)
 Nyt_n yt a vss vss nmos_slvt l=20n nfin=4 nf=4
 Nyt_p yt pbs vdd vdd pmos_lvt l=20n nfin=4 nf=2
 Nyc_n yc b vss vss nmos_slvt l=20n nfin=4 nf=4
@@ -61,8 +61,8 @@ Ndmc yc vss vss vss nmos_lvt l=20n nfin=2
 Nclb c1 kt vss vss nmos_lvt l=20n nfin=4
 Ndm1 t1 vss vss vss nmos_lvt l=20n nfin=4
 
-* output inverters: the first skewed 3:4 so that its threshold sits at the level yt and yc rest at when
-* the lines cross (DCD within 1.5 ps over the corners)
+* output inverters: the first skewed 4:5 so that its threshold sits at the level yt and yc rest at when
+* the lines cross (one fin either way moves the DCD by about 5 ps)
 Nt1p t1 yt vdd vdd pmos_lvt l=20n nfin=4
 Nt1n t1 yt vss vss nmos_lvt l=20n nfin=5
 Nt2p out t1 vdd vdd pmos_lvt l=20n nfin=4

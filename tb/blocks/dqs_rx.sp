@@ -167,7 +167,7 @@ set wr_vecnames
 let d150 = v(it1) - v(ic1)
 let d300 = v(it2) - v(ic2)
 let dch = v(rt) - v(rc)
-wrdata dqs_rx.txt v(out) v(outb) v(xg) v(xt) v(xc) d150 v(o150) v(ob150) d300 v(o300) v(ob300) dch v(och) v(obch)
+wrdata dqs_rx.txt d150 v(o150) v(ob150) d300 v(o300) v(ob300) dch v(och) v(obch)
 echo "dqs_rx_gated_toggles = $&dqs_rx_gated_toggles"
 echo "dqs_rx_open_toggles = $&dqs_rx_open_toggles"
 echo "dqs_rx_swing_pct = $&dqs_rx_swing_pct"
