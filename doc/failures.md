@@ -482,6 +482,19 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   the range's end) and the bit at -1.0 UI only at the lowest codes, so the case's read margin is 0.066 UI. This is the open item of the read
   burst's last word (signoff/pending lane/last_read_word); a longer toggling postamble or a deser that
   writes a burst's last word at the gate's closing would remove it.
+- **Training the lane's one DQ bit alone on the read model opened holes in its pass window.** tb/lane_train.sv
+  with NB = 1 (train, deser, prbs7 and gate_edges on model/rd_*.sv), on the read model built from the
+  lane's delays table at tt (read path 175.3 ps at code 0, slicer clock-to-q 39.08 ps): codes 27 to 40
+  and 49 to 50 passed, 41 to 48 failed, although the model's window runs from about code 27 to 50; the
+  same parameter file trained as a byte (NB = 8, every bit with the same timing) passed 27 to 50 on
+  every bit. The failing reads had one wrong bit each, always one whose next line crossing fell about
+  39 ps after the sampling edge. Cause: rd_slicer samples the line (`v = dq`) clk-to-q after the edge and
+  takes the crossing time from a separate `always @(dq)`; at 1 ps resolution the clock-to-q rounds to
+  39 ps, and when a crossing lands in that same picosecond the sampler can see the new level with the
+  old crossing time and keep the wrong bit. The order of the two processes within a time step, and so
+  the holes, changes with the number of bits. Fix in the lane's training: a byte of eight bits, the
+  victim as bit 0 (25 CPU-s instead of 6). The race itself stays in model/rd_slicer.sv: the level and
+  its crossing time should be recorded together in one process.
 
 - **read_margin_ui (stretch, 0.3 UI) missed on the model at tt, ss_hot and ss_cold; far missed at
   ff_cold.** Bench blocks' part rdmargin (tb/blocks/read_margin.py: cases gate_p1 and gate_p6, skews
