@@ -14,12 +14,13 @@ sys.path.insert(0, str(ROOT))
 from lofzq import model_param, rd_model, zq_model  # noqa: E402
 from lofzq.edges import MeasureError, number  # noqa: E402
 from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
+from lofzq.waves import WaveError  # noqa: E402
 
 UI = 125e-12             # s, 8 Gb/s
 FRAME = 1e-9             # s, the 1 GHz frame; its edges lie on the mux's slot grid
 
-# The lane's read, as the bench DRAM sends it: static preamble, toggling preamble, two bursts of 16 back
-# to back, toggling postamble, static postamble (UI).
+# A read as the bench DRAM sends it for one command: static preamble, toggling preamble, two 16-bit words
+# (train's BURST = 2), toggling postamble, static postamble (UI).
 PRE_STATIC, PRE_TOGGLE, POST_TOGGLE, POST_STATIC = 4, 4, 8, 4
 BURST_BITS = 32
 
@@ -38,8 +39,8 @@ NOISE = 0.25
 
 SLICER_KEYS = ("slicer_offset_mv", "slicer_hyst_mv", "slicer_clk_q_ps")
 TRAIN_KEYS = ("done", "clocks", "step_fail", "timeout", "off_fail", "win_flag", "win_edge", "wr_edge", "gate_open",
-              "gate_close", "dq_uioff", "dq_dly", "byte_dly_min", "byte_dly_max", "byte_uioff_min", "byte_uioff_max", "wdqs_trim",
-              "wdqs_early", "ovf_clocks", "end")
+              "gate_close", "dq_uioff", "dq_dly", "byte_dly_min", "byte_dly_max", "byte_uioff_min", "byte_uioff_max",
+              "wdqs_trim", "wdqs_early", "ovf_clocks", "end")
 TRAIN_TOP = ROOT / "tb" / "lane_train.sv"
 TRAIN_RTL = [ROOT / "rtl" / name for name in ("train.sv", "deser.sv", "prbs7.sv", "gate_edges.sv")]
 _TRAIN_LINE = re.compile(r"^lane_train: (\w+) = (\S+)$", re.M)
@@ -261,8 +262,8 @@ def lane_codes(prefix, delays, channel_delay_s, gate_delay_s):
     ZQ: zq_fsm and zq_cnt calibrate once on the ZQ model (lofzq/zq_model.py), its parameters from
     drv_leg.sp, tdcmp.sp and zqmodel_path.sp run here, with the 15 aggressors. Read and write: train
     (rtl/train.sv, with deser, prbs7 and gate_edges) runs on the read model (model/rd_*.sv) built from the
-    lane's own table and tb/blocks/slicer.sp, the strobe placed by arrival_ui(), on the victim bit alone
-    (tb/lane_train.sv).
+    lane's own table and tb/blocks/slicer.sp, the strobe placed by arrival_ui(), on a byte whose eight bits
+    all carry the victim's timing; bit 0's settings are the lane's (tb/lane_train.sv).
 
     Returns {'pu', 'pd': driver codes; 'zq_cal_us', 'zq_open', 'zq_short', 'zq_rail', 'zq_timeout': the
     calibration's time and flags; 'gate_open_ui', 'gate_close_ui': the gate stream's UIs (gate_slot());
@@ -278,7 +279,10 @@ def lane_codes(prefix, delays, channel_delay_s, gate_delay_s):
     """
     header, _ = corner_files()
     codes, cpu = driver_codes(prefix, header)
-    table, delays_cpu = delays({"pu": codes["pu"], "pd": codes["pd"]})
+    try:
+        table, delays_cpu = delays({"pu": codes["pu"], "pd": codes["pd"]})
+    except (MeasureError, WaveError) as error:
+        raise RunError(f"the lane's delays run: {error}") from None
 
     folder = work_dir(f"{prefix}train")
     slicer, _, cpu_s = run_deck("tb/blocks/slicer.sp", f"{prefix}slicer")
@@ -307,6 +311,7 @@ def lane_codes(prefix, delays, channel_delay_s, gate_delay_s):
     if "read_lost" not in table:
         raise RunError("the lane's delays table holds no read_lost")
     return codes | settings | {
-        "wdqs_delay_s": write_delay, "read_lost": int(table["read_lost"]), "table": table, "model_e_ui": e_ui, "model_wr_off_ui": wr_off, "model_path_c0_ps": float(path_ps[0]),
+        "wdqs_delay_s": write_delay, "read_lost": int(table["read_lost"]), "table": table, "model_e_ui": e_ui,
+        "model_wr_off_ui": wr_off, "model_path_c0_ps": float(path_ps[0]),
         "model_path_c63_ps": float(path_ps[63]), "model_vdd_ps_per_mv_c0": float(sens[0]),
         "train_clocks": found["clocks"], "delays_cpu_s": delays_cpu, "cpu_s": cpu}

@@ -1,14 +1,14 @@
-// lane_train: one training of the lane's DQ bit by train (rtl/train.sv) with deser, a prbs7 checker and
+// lane_train: one training of the lane's read and write by train (rtl/train.sv) with deser, prbs7 and
 // gate_edges (rtl/) on the read path's real-number model (model/rd_*.sv), the strobe placed where the
 // transistor lane has it (tb/lane_codes.py works out the plusargs from the lane's own measurements).
 //
 //   vvp -n lane_train.vvp +rd_model=rd_model.txt +e_ui=UI +wr_off_ui=UI [+noise=P] [+vdd_phase=RAD]
 //
-// train runs on a byte whose eight bits all have the lane's victim timing (skew 0: the lane's measured read
-// delay already holds the DQ-to-DQS skew of its channels); bit 0 stands for the victim, and the spread of the
-// other bits' codes shows the model's own scatter. (On one bit alone, rd_slicer's sampling raced the line's
-// crossing when the two fell on the same picosecond, which cut holes in the pass window.) The DRAM sends two bursts of 16 back to back
-// (BURST = 2) with a 4 UI toggling preamble and an 8 UI toggling postamble, as the lane's DRAM does.
+// We train a byte whose eight bits all have the victim's timing (skew 0, as the lane's measured read delay
+// already holds its channels' DQ-to-DQS skew); bit 0 stands for the victim, and the other bits' codes show
+// the model's own scatter. On one bit alone, rd_slicer's sampling raced the line's crossing when the two
+// fell on the same picosecond, which cut holes in the pass window. A read is two 16-bit words (BURST = 2)
+// between a 4 UI toggling preamble and an 8 UI toggling postamble, as the lane's DRAM sends it.
 // The run prints 'lane_train: name = number' lines and ends with 'lane_train: end = 1'.
 
 `timescale 1ns / 1ps

@@ -159,3 +159,29 @@ def test_settings_refused_when_the_training_did_not_pass(change):
     found = lane_codes.parse_train((CASES / "train_pass.log").read_text()) | change
     with pytest.raises(MeasureError):
         lane_codes.trained(found)
+
+
+# ---- the training on the read model, a table with a known answer ----
+
+def test_training_on_a_known_table(tmp_path):
+    # read path 175.3 ps at code 0 (1.40 UI), 3.60 ps a code; the first probe, code 32, lies at 2.32 UI, so
+    # the bit trains at offset floor(4 - 2.32) + 1 = 2 and a code whose path is 2.5 UI (code 38.5) +- 3;
+    # the write line's 125.6 ps at code 0 and the same steps put the DRAM's capture 0.5 UI into its bit
+    # at 1 UI early and code 17.9, or 2 UI early and code 52.6
+    t = table()
+    path = lane_codes.read_path_ps(t)
+    rows = lane_codes.rd_rows(path, lane_codes.read_sensitivity(t),
+                              {"slicer_offset_mv": -0.4, "slicer_hyst_mv": 0.9, "slicer_clk_q_ps": 39.1})
+    params = lane_codes.model_param.write_parameters(tmp_path / "rd_model.txt", rows, "test")
+    e = lane_codes.arrival_ui(257 * PS, 40 * PS)
+    vvp, _ = lane_codes.compile_train(tmp_path)
+    found, _ = lane_codes.run_train(vvp, params.name, tmp_path, e, lane_codes.write_offset_ui(t))
+    got = lane_codes.trained(found)
+    ne = 4 + 32 + 8
+    assert e - 3.5 <= got["gate_open_ui"] <= e - 0.5
+    assert e + ne - 0.5 <= got["gate_close_ui"] <= e + ne + 3.5
+    assert got["read_offset"] == 2
+    assert abs(got["rdqs"] - 38.5) <= 3
+    step = (t["write"][1] - t["write"][0]) / 21
+    capture = (t["write"][0] + got["wdqs"] * step) / UI - got["wdqs_launch_ui"]
+    assert 0.35 <= capture <= 0.65
