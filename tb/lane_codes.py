@@ -77,6 +77,24 @@ def arrival_ui(channel_delay_s, gate_delay_s):
     return e
 
 
+def gate_path_delay(prefix):
+    """mux4to1's delay from its clock to its output at the corner (tb/blocks/mux4to1.sp and its companion,
+    in folder prefix + 'mux4to1'), for a gate sent through the lane's quarter-rate mux: (s, CPU seconds)."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("lane_codes_mux4to1", ROOT / "tb" / "blocks" / "mux4to1.py")
+    companion = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(companion)
+    values, folder, cpu_s = run_deck("tb/blocks/mux4to1.sp", f"{prefix}mux4to1")
+    try:
+        delay = number(companion.measure(values, folder)["mux_delay_ps"], "mux_delay_ps")
+    except (MeasureError, WaveError) as error:
+        raise RunError(f"{folder}: {error}") from None
+    if not 0 < delay < 125:
+        raise RunError(f"{folder}: mux_delay_ps = {delay}")
+    return delay * 1e-12, cpu_s
+
+
 # ---- the read model's parameters from the lane's table ----
 
 def read_path_ps(table):
@@ -257,7 +275,8 @@ def lane_codes(prefix, delays, channel_delay_s, gate_delay_s):
         path's delay against VDD, measured the same way), one a code; and 'read_lost', the strobe edges that
         the lane's dqs_rx swallowed after the static preamble.
     channel_delay_s: DRAM pins to controller pads (s), for the gate's place only.
-    gate_delay_s: from the start of a mux slot to the gate at dqs_rx (s), for the gate's place only.
+    gate_delay_s: from the start of a mux slot to the gate at dqs_rx (s), for the gate's place only
+        (gate_path_delay() measures the mux's share).
 
     ZQ: zq_fsm and zq_cnt calibrate once on the ZQ model (lofzq/zq_model.py), its parameters from
     drv_leg.sp, tdcmp.sp and zqmodel_path.sp run here, with the 15 aggressors. Read and write: train

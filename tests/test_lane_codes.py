@@ -56,10 +56,10 @@ def test_time_origin_on_the_lane_timeline():
 def test_read_path_is_the_mean_of_both_clocks_between_the_codes():
     path = lane_codes.read_path_ps(table())
     assert path.size == 64
-    assert path[0] == pytest.approx(175.261, abs=1e-3)
-    assert path[63] == pytest.approx(401.927, abs=1e-3)
-    assert path[21] == pytest.approx(248.581, abs=1e-3)
-    assert path[10] == pytest.approx(175.261 + (248.581 - 175.261) * 10 / 21, abs=1e-3)
+    assert path[0] == pytest.approx(176.115, abs=1e-3)
+    assert path[63] == pytest.approx(402.781, abs=1e-3)
+    assert path[21] == pytest.approx(249.434, abs=1e-3)
+    assert path[10] == pytest.approx(176.115 + (249.434 - 176.115) * 10 / 21, abs=1e-3)
 
 
 def test_read_path_same_with_even_and_odd_swapped():
@@ -91,8 +91,9 @@ def test_read_path_refuses_a_missing_column(key):
 
 def test_sensitivity_between_the_codes_and_refused_without_it():
     sens = lane_codes.read_sensitivity(table())
-    assert sens[0] == pytest.approx(-0.4) and sens[63] == pytest.approx(-0.7)
-    assert sens[42] == pytest.approx(-0.6)
+    assert sens[0] == pytest.approx(-0.142809) and sens[63] == pytest.approx(-0.546672)
+    assert sens[42] == pytest.approx(-0.408181)
+    assert sens[10] == pytest.approx(-0.142809 + (-0.272267 + 0.142809) * 10 / 21)
     t = table()
     del t["read_vdd_ps_per_mv"]
     with pytest.raises(MeasureError):
@@ -164,8 +165,8 @@ def test_settings_refused_when_the_training_did_not_pass(change):
 # ---- the training on the read model, a table with a known answer ----
 
 def test_training_on_a_known_table(tmp_path):
-    # read path 175.3 ps at code 0 (1.40 UI), 3.60 ps a code; the first probe, code 32, lies at 2.32 UI, so
-    # the bit trains at offset floor(4 - 2.32) + 1 = 2 and a code whose path is 2.5 UI (code 38.5) +- 3;
+    # read path 176.1 ps at code 0 (1.41 UI), 3.60 ps a code; the first probe, code 32, lies at 2.33 UI, so
+    # the bit trains at offset floor(4 - 2.33) + 1 = 2 and a code whose path is 2.5 UI (code 38.3) +- 3;
     # the write line's 125.6 ps at code 0 and the same steps put the DRAM's capture 0.5 UI into its bit
     # at 1 UI early and code 17.9, or 2 UI early and code 52.6
     t = table()
@@ -181,7 +182,7 @@ def test_training_on_a_known_table(tmp_path):
     assert e - 3.5 <= got["gate_open_ui"] <= e - 0.5
     assert e + ne - 0.5 <= got["gate_close_ui"] <= e + ne + 3.5
     assert got["read_offset"] == 2
-    assert abs(got["rdqs"] - 38.5) <= 3
+    assert abs(got["rdqs"] - 38.3) <= 3
     step = (t["write"][1] - t["write"][0]) / 21
     capture = (t["write"][0] + got["wdqs"] * step) / UI - got["wdqs_launch_ui"]
     assert 0.35 <= capture <= 0.65
