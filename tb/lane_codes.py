@@ -334,3 +334,15 @@ def lane_codes(prefix, delays, channel_delay_s, gate_delay_s):
         "model_wr_off_ui": wr_off, "model_path_c0_ps": float(path_ps[0]),
         "model_path_c63_ps": float(path_ps[63]), "model_vdd_ps_per_mv_c0": float(sens[0]),
         "train_clocks": found["clocks"], "delays_cpu_s": delays_cpu, "cpu_s": cpu}
+
+
+def plan_codes(found):
+    """The settings of lane_codes() as tb/lane.py's Plan takes its codes: {'pu', 'pd', 'wdqs', 'wdqs_late',
+    'wdqs_delay' (s), 'rdqs', 'rdqs_delay' (s, the read path at that code, the mean of both clocks),
+    'read_offset', 'gate_open_ui', 'gate_close_ui'}."""
+    table = found["table"]
+    read = (np.asarray(table["read_even"]) + np.asarray(table["read_odd"])) / 2
+    return {"pu": found["pu"], "pd": found["pd"], "wdqs": found["wdqs"], "wdqs_late": found["wdqs_launch_ui"],
+            "wdqs_delay": found["wdqs_delay_s"], "rdqs": found["rdqs"],
+            "rdqs_delay": float(np.interp(found["rdqs"], table["codes"], read)), "read_offset": found["read_offset"],
+            "gate_open_ui": found["gate_open_ui"], "gate_close_ui": found["gate_close_ui"]}

@@ -162,6 +162,16 @@ def test_settings_refused_when_the_training_did_not_pass(change):
         lane_codes.trained(found)
 
 
+def test_plan_codes_from_the_settings():
+    found = lane_codes.trained(lane_codes.parse_train((CASES / "train_pass.log").read_text()))
+    found |= {"pu": 26, "pd": 23, "wdqs_delay_s": 185e-12, "table": table()}
+    got = lane_codes.plan_codes(found)
+    assert got["wdqs"] == 17 and got["wdqs_late"] == 1 and got["wdqs_delay"] == 185e-12
+    assert got["rdqs"] == 9 and got["read_offset"] == 3
+    assert got["rdqs_delay"] == pytest.approx((176.115 + (249.434 - 176.115) * 9 / 21) * PS, abs=1e-15)
+    assert (got["pu"], got["pd"], got["gate_open_ui"], got["gate_close_ui"]) == (26, 23, 8, 54)
+
+
 # ---- the training on the read model, a table with a known answer ----
 
 def test_training_on_a_known_table(tmp_path):
