@@ -175,10 +175,11 @@ def test_plan_codes_from_the_settings():
 # ---- the training on the read model, a table with a known answer ----
 
 def test_training_on_a_known_table(tmp_path):
-    # read path 176.1 ps at code 0 (1.41 UI), 3.60 ps a code; the first probe, code 32, lies at 2.33 UI, so
-    # the bit trains at offset floor(4 - 2.33) + 1 = 2 and a code whose path is 2.5 UI (code 38.3) +- 3;
+    # read path 176.1 ps at code 0 (1.41 UI), 3.49 ps a code; the first probe, code 24, samples 0.08 UI into a
+    # bit and fails, the second, code 40 at 2.53 UI, reads, so the bit trains at offset floor(4 - 2.53) + 1 = 2
+    # and a code whose path is 2.5 UI (code 39.1) +- 3;
     # the write line's 125.6 ps at code 0 and the same steps put the DRAM's capture 0.5 UI into its bit
-    # at 1 UI early and code 17.9, or 2 UI early and code 52.6
+    # at 1 UI early and code 17.7, or 2 UI early and code 53.5
     t = table()
     path = lane_codes.read_path_ps(t)
     rows = lane_codes.rd_rows(path, lane_codes.read_sensitivity(t),
@@ -192,7 +193,7 @@ def test_training_on_a_known_table(tmp_path):
     assert e - 3.5 <= got["gate_open_ui"] <= e - 0.5
     assert e + ne - 0.5 <= got["gate_close_ui"] <= e + ne + 3.5
     assert got["read_offset"] == 2
-    assert abs(got["rdqs"] - 38.3) <= 3
+    assert abs(got["rdqs"] - 39.1) <= 3
     step = (t["write"][1] - t["write"][0]) / 21
     capture = (t["write"][0] + got["wdqs"] * step) / UI - got["wdqs_launch_ui"]
     assert 0.35 <= capture <= 0.65

@@ -163,21 +163,19 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
-- **Read codes trained on the model put D0 on a strobe edge that dqs_rx swallows at the slow corners.**
-  tb/lane_codes.py (train on the read model built from the lane's own delays table, signoff sim of bench
-  lane on a copy of the tree with LANE_PARTS=checks,codes) trains the read a UI later than the table's
-  choice at tt, ss_hot and ss_wire2: offset 2 and code 37 (2.48 UI) against code 3 (1.49 UI) at tt,
-  offset 1 and code 29 (3.50 UI) against 8 (2.52 UI) at ss_hot, offset 0 and code 39 (4.47 UI) against
-  16 (3.50 UI) at ss_wire2. train's offset scan probes code 32 first and keeps the window that holds it,
-  while the table takes the shortest path. Both sample each bit 0.47 to 0.52 UI in, but the later window
-  samples D0 with an earlier strobe edge (edge 1 at ss_hot, edge 0 at ss_wire2), and the model passes
-  every edge where the delays deck saw dqs_rx swallow the first 2 (ss_hot) and 6 (ss_wire2) edges after
-  the static preamble (rdqs_wake_edges, returned as read_lost). So the lane read at the trained offset
-  will miss D0 there until dqs_rx passes every preamble toggle (the note above), and a transistor lane
+- **Read codes trained on the model put D0 on a strobe edge that dqs_rx swallows at ss_hot.**
+  tb/lane_codes.py (train on the read model built from the lane's own delays table; signoff sim of bench
+  lane on a copy of the tree with LANE_PARTS=checks,codes, trainings rerun on those runs' models with
+  rtl/train.sv of commit c775a62) trains the read a UI later than the table's choice at tt and ss_hot:
+  offset 2 and code 38 (2.47 UI) against code 3 (1.49 UI) at tt, offset 1 and code 29 (3.45 UI) against
+  8 (2.52 UI) at ss_hot; at ss_wire2 both take the same window (offset 1, code 15 at 3.46 UI against 16).
+  train's offset scan probes codes 24 and 40 first and keeps the window of the first probe that reads,
+  while the table takes the shortest path. Both sample each bit 0.45 to 0.52 UI in, but the later window
+  samples D0 with an earlier strobe edge (edge 1 at ss_hot instead of 2), and the model passes every edge
+  where the delays deck saw dqs_rx swallow the first 2 (ss_hot) and 6 (ss_wire2) edges after the static
+  preamble (rdqs_wake_edges, returned as read_lost). So the lane read at the trained offset will miss D0
+  at ss_hot and ss_wire2 until dqs_rx passes every preamble toggle (the note above), and a transistor lane
   training on itself would not find its gate (gate_edges would count 2 to 6 edges short).
-
-## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
-
 - **mux4to1 had 4.5 to 4.7 ps of DCD at tt** (7.1 ps at ss_hot) with equal 4-fin stacks. Cause: the
   three-high PMOS stack was slower, so `out` fell later than it rose. Fix: PMOS stack 5 fins, output NMOS 5,
   output PMOS 4: 0.1 to 1.2 ps at every corner.
