@@ -163,9 +163,19 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
-
-## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
-
+- **Read codes trained on the model put D0 on a strobe edge that dqs_rx swallows at ss_hot.**
+  tb/lane_codes.py (train on the read model built from the lane's own delays table; signoff sim of bench
+  lane on a copy of the tree with LANE_PARTS=checks,codes, trainings rerun on those runs' models with
+  rtl/train.sv of commit c775a62) trains the read a UI later than the table's choice at tt and ss_hot:
+  offset 2 and code 38 (2.47 UI) against code 3 (1.49 UI) at tt, offset 1 and code 29 (3.45 UI) against
+  8 (2.52 UI) at ss_hot; at ss_wire2 both take the same window (offset 1, code 15 at 3.46 UI against 16).
+  train's offset scan probes codes 24 and 40 first and keeps the window of the first probe that reads,
+  while the table takes the shortest path. Both sample each bit 0.45 to 0.52 UI in, but the later window
+  samples D0 with an earlier strobe edge (edge 1 at ss_hot instead of 2), and the model passes every edge
+  where the delays deck saw dqs_rx swallow the first 2 (ss_hot) and 6 (ss_wire2) edges after the static
+  preamble (rdqs_wake_edges, returned as read_lost). So the lane read at the trained offset will miss D0
+  at ss_hot and ss_wire2 until dqs_rx passes every preamble toggle (the note above), and a transistor lane
+  training on itself would not find its gate (gate_edges would count 2 to 6 edges short).
 - **mux4to1 had 4.5 to 4.7 ps of DCD at tt** (7.1 ps at ss_hot) with equal 4-fin stacks. Cause: the
   three-high PMOS stack was slower, so `out` fell later than it rose. Fix: PMOS stack 5 fins, output NMOS 5,
   output PMOS 4: 0.1 to 1.2 ps at every corner.
@@ -494,6 +504,19 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   at the gate's closing (Data-path logic above) and the bench DRAM's toggling preamble is 4 UI, so
   offsets 0 to 8 read whole; in the BLOCKS=rdmargin runs of commit 0a22732 bits trained at offsets 1 to
   3 with no flag at every corner.
+- **Training the lane's one DQ bit alone on the read model opened holes in its pass window.** tb/lane_train.sv
+  with NB = 1 (train, deser, prbs7 and gate_edges on model/rd_*.sv), on the read model built from the
+  lane's delays table at tt (read path 175.3 ps at code 0, slicer clock-to-q 39.08 ps): codes 27 to 40
+  and 49 to 50 passed, 41 to 48 failed, although the model's window runs from about code 27 to 50; the
+  same parameter file trained as a byte (NB = 8, every bit with the same timing) passed 27 to 50 on
+  every bit. The failing reads had one wrong bit each, always one whose next line crossing fell about
+  39 ps after the sampling edge. Cause: rd_slicer samples the line (`v = dq`) clk-to-q after the edge and
+  takes the crossing time from a separate `always @(dq)`; at 1 ps resolution the clock-to-q rounds to
+  39 ps, and when a crossing lands in that same picosecond the sampler can see the new level with the
+  old crossing time and keep the wrong bit. The order of the two processes within a time step, and so
+  the holes, changes with the number of bits. Fix in the lane's training: a byte of eight bits, the
+  victim as bit 0 (25 CPU-s instead of 6). The race itself stays in model/rd_slicer.sv: the level and
+  its crossing time should be recorded together in one process.
 
 - **read_margin_ui (stretch, 0.3 UI) missed on the model at tt, ss_hot and ss_cold; far missed at
   ff_cold.** Bench blocks' part rdmargin (tb/blocks/read_margin.py: cases gate_p1 and gate_p6, skews
