@@ -72,6 +72,13 @@ Nc1n c1 yc vss vss nmos_lvt l=20n nfin=5
 Nc2p outb c1 vdd vdd pmos_lvt l=20n nfin=4
 Nc2n outb c1 vss vss nmos_lvt l=20n nfin=4
 
+* coupling t1 and c1 at a quarter of the first inverters' strength: no latch, but out and outb, whose
+* DCDs have opposite signs, are drawn together (4.0 ps at ff, 110 C, VDD - 5 % without it)
+Nxtp t1 c1 vdd vdd pmos_lvt l=20n nfin=1
+Nxtn t1 c1 vss vss nmos_lvt l=20n nfin=1
+Nxcp c1 t1 vdd vdd pmos_lvt l=20n nfin=1
+Nxcn c1 t1 vss vss nmos_lvt l=20n nfin=1
+
 * wire
 Cw_dqs_t dqs_t vss {0.15f*wire_x}
 Cw_dqs_c dqs_c vss {0.15f*wire_x}
