@@ -91,6 +91,15 @@ machine more than during C and D, which accounts for most of their higher figure
 | locked ff_cold | 233.1 | 56.1 | 31.3 | 89.3 | 323.5 + 91.3 | |
 | `dqs_vdd` at ss_cold / ss_hot / ff_cold | 42.8 / 40.1 / 31.7 | | | | 44.3 / 41.6 / 33.3 | |
 
+**dqs_rx after R4-1.** The receiver and its deck were rebuilt after these runs (no latch, a
+constant-gm bias, and in the deck the bench DRAM's strobe through chan3 onto the ODT, `doc/failures.md`).
+The table's dqs_rx rows are from its deck alone at commit dd6ccf9, at the four crossings (e.g.
+`BLOCKS=dqs_rx signoff sim signoff/lofzq.toml blocks -j 1 --corner ss_cold --at rfac=0.85 --at cfac=0.9
+--at rzq=237.6 --out build/signoff/dqsrx-x2-A`) and at the five locked corners (`-j 2 --corner
+tt,ss_hot,ss_cold,ff_cold,ss_wire2 --out build/signoff/dqsrx-c5b`), 132 to 195 CPU-s a run. At
+ss_wire2 it gives 41.2 / 35.9 ps at 150 / 300 mV, 43.9 ps on the channel's strobe and 0.74 ps of DCD.
+The `dqs_vdd` rows below are still the earlier receiver's.
+
 Besides these, two `dqs_rx` runs at ss_hot with one passive moved at a time (`BLOCKS=dqs_rx ...
 --corner ss_hot --at rfac=0.85`, then `--at cfac=0.9`: 4.5 and 3.0 CPU-s) and four short transients of
 the `dqs_rx` run decks of C and ss_hot with their `.control` replaced by node-level measures (in
@@ -151,8 +160,10 @@ locked corner of A is ss_cold, of C ss_hot, of B and D ff_cold. A figure outside
 | pad swing at code 24, mV | | 223.8 | 223.6 | 218.9 | 218.7 | 266.7 | 316.8 | 317.7 |
 | codereg settling at the bus's far end, ps | deck < 600 | 307.5 | 365.6 | 335.7 | 398.6 | 261.4 | 247.5 | 205.0 |
 | **blocks**: read path | | | | | | | | |
-| dqs_rx DCD, ps | plan ≤ 3 | 1.10 | 0.94 | 2.26 | 1.75 | 0.59 | 0.19 | 0.30 |
-| dqs_rx delay, ps | | 56.2 | 53.6 | 80.6 | 72.4 | 51.3 | 38.5 | 39.8 |
+| dqs_rx (commit dd6ccf9): channel strobe edges passed by out and by outb, of 28 | 28 | 28 | 28 | 28 | 28 | 28 | 28 | 28 |
+| dqs_rx delay at 150 / 300 mV, ps | plan ≤ 60 at ss_wire2, change ≤ 10 | 32.3 / 28.3 | 34.3 / 30.2 | 36.8 / 32.1 | 37.9 / 32.9 | 30.1 / 26.0 | 28.7 / 25.2 | 25.8 / 22.4 |
+| dqs_rx delay on the channel's strobe; its first edge, ps | | 33.6; 34.3 | 35.8; 37.5 | 38.9; 40.3 | 40.1; 42.7 | 31.4; 34.4 | 28.8; 30.7 | 25.7; 27.3 |
+| dqs_rx DCD, worst of out and outb over the three strobes, ps | plan ≤ 3 | 2.27 | 0.67 | 2.46 | 0.51 | 1.75 | 0.93 | 0.51 |
 | dqs_rx toggles through the closed gate | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | read-DQS path delay at code 0 / 63, ps (`dqs_vdd`, commit 52ca47e) | | 208.2 / 477.6 | 207.7 / 546.7 | 245.7 / 533.7 | 239.8 / 601.0 | 166.5 / 364.2 | 134.9 / 314.8 | 135.0 / 277.5 |
 | read-DQS path delay against VDD, worst, ps/mV | (R3-5: carried by the model) | 0.94 | 1.11 | 0.83 | 1.02 | 0.60 | 0.45 | 0.38 |
@@ -199,20 +210,13 @@ three of them (1 to 3) at a locked corner as well; the crossings set new extreme
    the locked set holds slow passives only with ss devices. 5 τ = 5.9 ns, still inside 6 ns; a 2.4 mV
    one-LSB step leaves about 0.015 mV after 6 ns (0.012 mV at ss_hot; the plan's text says 0.01 mV).
    Mend: none needed for the decision; restate the plan's range as 0.72 to 1.18 ns.
-5. **dqs_rx at C: 80.6 ps delay (+8.2 ps on ss_hot) and 2.26 ps DCD (plan ≤ 3; ss_hot 1.75)**. Within
-   the plan, but the largest DCD of these runs (ss_wire2 was not run) and at the corner where the lane's
-   reads already fail (`signoff/pending`, `prbs_corners`: at ss_hot the read clock lands late). Cause,
-   from two runs at ss_hot with one passive moved at a time: rfac 0.85 alone gives 80.9 ps and 2.26 ps,
-   cfac 0.9 alone 72.3 ps and 1.75 ps, so it is the receiver's bias resistor (`Rb`, 10 kohm x rfac in
-   `spice/dqs_rx.sp`). With 8.5 kohm the bias node sits 26 mV lower (0.252 against 0.278 V), the tail
-   device gets 20 mV more gate drive and carries more current at the same 170 mV of input swing, and the
-   output node `yt` swings less and stops further below VDD (0.125 to 0.445 V against 0.115 to 0.476 V
-   over the strobe, 4 to 6 ns), so the first inverter switches later; that the smaller swing is the
-   whole cause was not separated further. The read-DQS path at code 0 is 5.9 ps later than at ss_hot
-   (245.7 against 239.8 ps, `dqs_vdd`), the faster delay line taking back 2.3 ps. Mend I would make:
-   bias the receiver's tail from a source that does not follow the on-die resistor spread (a
-   device-referenced bias in place of `Rb`), then run `dqs_rx` and `dqs_vdd` at ss_hot with rfac 0.85
-   and 1.15, and the lane's read at C.
+5. **dqs_rx at C, before R4-1's fix: 80.6 ps delay (+8.2 ps on ss_hot) and 2.26 ps DCD.** That
+   receiver's tail came from a 10 kohm bias resistor (rfac 0.85 alone gave 80.9 ps and 2.26 ps at
+   ss_hot, cfac 0.9 alone 72.3 ps and 1.75 ps). Its replacement takes its tail from a constant-gm loop,
+   and its worst DCD now sits at the crossings: 2.46 ps at C and 2.27 ps at A against 0.51 and 0.67 ps
+   at ss_hot and ss_cold, both with fast passives (more bias current). Without the quarter-strength
+   coupling of its first inverters it reached 4.4 ps at A and 4.0 ps at B (commit ad5a214). Its delay at
+   C is 36.8 ps at 150 mV, 1.1 ps less than at ss_hot.
 
 Other moves, all inside their limits and budgets: the leg code at 240 ohm at B, 18.0 / 18.8, between
 ff_cold's and tt's (hot fast devices need more code than cold ones); the comparator's leakage at B,
@@ -227,5 +231,5 @@ D.
 
 The benches `lane` and `zq` were not run at the crossings (about 50 and 25 CPU-min a corner), and
 neither was the `zqmodel` bench that closes ZQ on the real-number model, which came after these runs.
-The lane's read at C is the run that the dqs_rx finding above asks for. ss_wire2's doubled wire load was
-not crossed with anything.
+The lane's read at C, which the earlier dqs_rx finding asked for, was not run either. ss_wire2's doubled
+wire load was not crossed with anything.

@@ -48,6 +48,47 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   ngspice's control language. Fix: `gt`.
 - **The demux deck stopped with "Timestep too small" at a 5 ps print step.** Fix: a 3 ps print step (the
   figures equal those at 2 ps at tt).
+- **dqs_rx swallowed the first preamble toggles at ss_hot and ss_wire2 (R4-1)**: 104 of 106 strobe edges
+  in the lane, and 82 ps of delay at ss_wire2 on the blocks deck's ideal ±170 mV strobe. Cause: its
+  cross-coupled first inverters were a latch at the forward devices' strength, whose hysteresis the mirror
+  nodes beat only once the strobe's swing had built up, and its tail came from 10 kohm off a PMOS diode,
+  which fell with slow devices, 110 °C, VDD −5 % and rfac 1.15 together. Fix: no latch. yt and yc are
+  current comparators (a 1:1 copy of one side's current against half the tail), and the tail and
+  half-tail sources mirror a constant-gm loop (3 kohm x rfac, 4:1, with a start-up). The blocks deck now drives it with the bench DRAM's strobe through chan3 onto
+  the ODT: 28 of 28 edges passed from the first preamble toggle at the five corners, 43.9 ps on that
+  strobe at ss_wire2, 41.2 ps at 150 mV and 35.9 ps at 300 mV, DCD at most 0.74 ps (`signoff sim`,
+  BLOCKS=dqs_rx, commit dd6ccf9). In the lane's delays deck no strobe edge is swallowed any more at
+  ss_hot and ss_wire2 (rdqs_wake_edges 0, commits ad5a214 and dd6ccf9).
+- **The half-tail sources on a switched supply lost 70 mV and leaked while gated.** The first version fed
+  the tail and the half-tail sources through a 24-fin PMOS switch: 69 mV dropped across it at ss_wire2,
+  and while the gate was closed the source on yc (clamped to VDD) conducted backwards into the floating
+  supply node, 27 µA through the pair. Fix: no switch. The sources' gate line follows pb through an NMOS
+  while the gate is open and is pulled to VDD while it is closed.
+- **outb came back high 107 ps after the gate closed at ss_wire2**, inside the deck's closed-gate window,
+  which counted one toggle. Cause: one 1+1-fin inverter drove both the 48-fin switch and the clamp logic,
+  and the clamp on yc sat two gate delays behind the gate while the mirror under it still ran. Fix: the
+  clamps on yt and on c1 (which sets outb high without waiting for yc) are driven by a NAND of the gate
+  and its delayed copy with a 3-fin pull-up, so they act one gate delay after closing and let go two
+  after opening. outb then rose 33 ps after the gate's edge at ss_wire2 (commit ad5a214).
+- **dqs_rx's DCD moved 5.5 ps for one fin of its first inverter** (2:2 gave −2.9 ps and 2:3 gave +2.6 ps
+  at ss_wire2, runs of the receiver alone on the 150 mV strobe). Cause: yt and yc rest at a level set by two drains rather than at the inverter's
+  threshold, and move slowly near it. Fix: a 4:5 inverter, −0.8 to +1.5 ps over the corners.
+- **dqs_rx's DCD reached 4.0 and 4.4 ps at two crossed corners** (ff, 110 °C, VDD −5 %, and ss, 0 °C,
+  rfac 0.85, cfac 0.9; at most 1.5 ps at the five locked corners; `signoff sim`, BLOCKS=dqs_rx, commit
+  ad5a214). Cause: yt and yc rise on the half-tail source and fall on the mirrored pair current, and the
+  balance of the two moves with the devices' speed and with the bias current, so out and outb err by
+  equal and opposite amounts (−4.0 and +3.8 ps at the first). A 20 kohm feedback resistor around each
+  first inverter, which holds yt at that inverter's threshold, moved both corners alike and left 4 to
+  5 ps between them on the 150 mV strobe (runs of the receiver alone). Fix: t1 and c1 cross-coupled at a
+  quarter of the first inverters' strength (1+1 fins against 4+5), which draws out and outb together:
+  DCD 2.27, 1.75, 2.46 and 0.93 ps at the four crossings and 0.38 to 0.74 ps at the locked corners
+  (commit dd6ccf9), for about 2 ps more delay.
+- **The dqs_rx deck's sweep of the ODT code stalled** in gmin stepping at every code (8 minutes, then a
+  failure at code 38). Cause: the sweep solved the whole deck at each code. Fix: the deck's supplies
+  are set to 0 V for the sweep, so that only the measured leg is powered, and restored for the
+  transient.
+- **A `wrdata` line failed on a node named `gt`**, which the control language reads as its comparison.
+  Fix: the gate deck's nodes are named xt, xc and xg.
 
 ## Bench models and the lane on behavioural twins
 
