@@ -5,6 +5,7 @@ linearly interpolated, is above the threshold, 0 where it is at or below it.
 
 compare() aligns what was received with what was sent by a whole-bit shift s, comparing received[k]
 with sent[k + s] for every k at which both exist, and counts the mismatches at the best shift.
+compare_at() compares at one given offset, with no search: a read at its trained offset.
 """
 
 from typing import NamedTuple
@@ -59,3 +60,22 @@ def compare(sent, received, max_shift=16):
         raise MeasureError(f"fewer than {MIN_OVERLAP} bits overlap at every shift up to {max_shift} "
                            f"({len(sent)} sent, {len(received)} received)")
     return best
+
+
+def compare_at(sent, received, offset):
+    """Return BitCompare(bits, errors, shift=offset): sent[k] against received[k + offset] for every k of
+    sent whose place lies inside received. bits counts those compared; a sent bit with no place in
+    received is not compared (len(sent) - bits of them)."""
+    sent, received = as_bits(sent), as_bits(received)
+    try:
+        ok = int(offset) == offset
+    except (TypeError, ValueError, OverflowError):
+        ok = False
+    if not ok:
+        raise MeasureError(f"offset = {offset!r} is not a whole number")
+    offset = int(offset)
+    first, last = max(0, -offset), min(len(sent), len(received) - offset)   # k in [first, last)
+    if last <= first:
+        return BitCompare(0, 0, offset)
+    errors = int(np.count_nonzero(sent[first:last] != received[first + offset:last + offset]))
+    return BitCompare(last - first, errors, offset)

@@ -134,18 +134,18 @@ def filesource(name, nodes, path, scale=1.0, r_source=None, ref="0"):
     return "\n".join(lines) + "\n"
 
 
-def dram_read(reads, ui, t2080, t_end, pre_static=4, pre_toggle=2, post_toggle=8):
+def dram_read(reads, ui, t2080, t_end, pre_static=4, pre_toggle=4, post_toggle=8, post_static=4):
     """Return the bench DRAM's five read sources [dq1, dq2, dq3, dqs_t, dqs_c] as (t, v), v in units of VDDQ.
 
     reads: list of (t_d0, rows): t_d0 (s) the start of bit 0 at the DRAM's pads, rows three bit arrays
-    of one length (dq1, dq2, dq3). For each read, in unit intervals before bit 0: DQS_t low and DQS_c high
-    for pre_static UI (the static preamble), then pre_toggle UI of toggling (even, so that DQS_t rises at
-    the start of bit 0), then DQS toggles at the start of every bit (edge-aligned with DQ), then
-    post_toggle UI of toggling postamble and one UI static, after which every source returns to 0 (the
+    of one length (dq1, dq2, dq3). For each read, in unit intervals: DQS_t low and DQS_c high for
+    pre_static UI (the static preamble), pre_toggle UI of toggling (even, so that DQS_t rises at the
+    start of bit 0), DQS toggling at the start of every bit (edge-aligned with DQ), post_toggle UI of
+    toggling postamble, post_static UI static (DQS_t low), after which every source returns to 0 (the
     DRAM's ODT to VSSQ). Outside reads every source is 0.
     """
     pre_static, pre_toggle = whole(pre_static, "pre_static", 1), whole(pre_toggle, "pre_toggle")
-    post_toggle = whole(post_toggle, "post_toggle")
+    post_toggle, post_static = whole(post_toggle, "post_toggle"), whole(post_static, "post_static", 1)
     if pre_toggle % 2:
         raise MeasureError(f"pre_toggle = {pre_toggle} UI is odd: DQS_t would fall at the start of bit 0")
     ui = number(ui, "ui")
@@ -157,7 +157,7 @@ def dram_read(reads, ui, t2080, t_end, pre_static=4, pre_toggle=2, post_toggle=8
             raise MeasureError("each read needs three bit rows (dq1, dq2, dq3) of one length")
         n = rows[0].size
         first = -(pre_static + pre_toggle)
-        slots = np.arange(first, n + post_toggle + 1)  # the last slot is the static end
+        slots = np.arange(first, n + post_toggle + post_static)
         toggling = (slots >= -pre_toggle) & (slots < n + post_toggle)
         dqs_t = np.where(toggling, (slots + pre_toggle + 1) % 2, 0)
         start = number(t_d0, "t_d0") + first * ui

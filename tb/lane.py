@@ -1,48 +1,6 @@
-"""Bench `lane`: the bench models' checks, then PRBS7 written and read back through the lane.
-
-Parts, each printing its CPU seconds (LANE_PARTS=checks,zq,delays,lane picks some while designing;
-delays needs zq (its read runs on the driver codes' ODT), and lane needs both):
-
-  checks  the bench-only models at the corner (bench/check_chan3.sp, check_pkg.sp, check_dram.sp),
-          figures chan_*, pkg_* and dram_*;
-  zq      the driver codes: by default (LANE_ZQ=sweep, while neither the model and logic nor a transistor
-          ZQ loop that ends within the lane's CPU budget exist) the codes nearest to 240 ohm a leg in
-          drv_leg's one-leg sweep, run at the corner in this run (tb/blocks/drv_leg.sp); with
-          LANE_ZQ=fixed, LANE_PU_CODE and LANE_PD_CODE (by default 25 and 22); with LANE_ZQ=loop, the
-          transistor ZQ loop of tb/zq.py (calibrate(), without its aggressors);
-  delays  the write-DQS path (dly_line into drv) at a grid of codes and the read-DQS path (the DRAM's
-          DQS and a toggling DQ through the lane's channels onto the ODT at the zq part's PD code, dqs_rx,
-          then dly_line into the slicers and demuxes, timed from the DQ pad's crossing) at one
-          (tb/lane_delays.sp); the codes that centre each strobe in its bits are chosen from that table
-          (lofzq.centring), unless LANE_WDQS_CODE or LANE_RDQS_CODE fix them;
-  lane    the lane deck, made from the template tb/lane.sp.
-
-The lane deck (tb/lane.sp, every block of the lane in it) is played three times, one after another
-(LANE_WORKERS=3: side by side), each run with a sequence of its own (RUNS, every burst PRBS7 from the
-run's own seed):
-  codes  burst 1 (16 bits) at code 31 for pull-up and pull-down; the code update 31 -> 32 with oe and
-         odt off (all six code bits change at once: DR-9); burst 2 (16 bits) at code 32;
-  eye    one burst of 128 bits at the ZQ loop's codes, whose eye and energy are measured;
-  read   a burst (16 bits) at the ZQ loop's codes; a write-to-read turnaround; one read burst
-         (96 bits) from the DRAM on the controller's ODT (PD code).
-272 bits in all. Each new code is presented while the burst before it still runs, so loading it early
-would show. (One transient holding all of it took over 90 CPU-min at tt.)
-
-Write bits are those that the DRAM captures on its received DQS at its pads (lofzq.dram.capture);
-read bits are the two demuxes' words. Each burst is compared whole with what was sent, allowing only a
-whole-bit shift (lofzq.bits.compare); a bit of the burst that the capture missed counts as an error, so
-every burst's bits are counted, the first and last included. The write eye is that of the victim at
-the DRAM pad over the eye run's burst, with the neighbours and the mult=13 aggressor switching; the
-energy is that of the same burst as the plan's budget counts it: the victim's write path (clock buffer, divider, retimer,
-serializer, mux, pre-driver and driver from VDD, driver and termination from VDDQ), the bit's read
-delay line (idle during a write), and a quarter of the write-DQS path (its clock buffer, two muxes,
-two delay lines and two drivers), per bit.
-
-Blocks are the transistor blocks of spice/ unless LANE_TWINS names their behavioural twins
-(tb/twins.sp, for bring-up only): LANE_TWINS=all, or a list such as LANE_TWINS=predrv,drv_leg (a level
-above, drv or dly_line, is then built from the real file with those children swapped). The default
-is none. The timing of the bench around the blocks (LANE_FRAME0_PS, LANE_WRITE_LATENCY_PS) is stated
-where it is set.
+"""Bench `lane`: the bench models' checks, the driver and delay codes at the corner, then PRBS7 written
+and read back through the transistor lane, three runs of tb/lane.sp each holding what its sequence drives.
+LANE_PARTS picks parts, LANE_WORKERS runs side by side, LANE_TWINS behavioural twins (bring-up only).
 """
 
 import os
@@ -57,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import bits as bitcmp  # noqa: E402
-from lofzq import centring, channel, dram, edges, energy, eye, prbs, stimulus, wr_model  # noqa: E402
+from lofzq import bounce, centring, channel, dram, edges, energy, eye, prbs, stimulus, wr_model  # noqa: E402
 from lofzq.run import RunError, run_deck, work_dir  # noqa: E402
 from lofzq.waves import WaveError, read_wrdata  # noqa: E402
 
@@ -73,25 +31,32 @@ BLOCKS = ["clkbuf", "div2", "retime8", "ser8to4", "mux4to1", "codereg", "predrv"
           "dly_cell", "dly_line", "slicer", "demux"]
 LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 
-# The lane deck is played three times, each run a sequence of its own on the same netlist (one ngspice thread
-# each, LANE_WORKERS at a time): a whole sequence in one transient took over 90 CPU-min at tt.
-# Write bursts: (first word's 1 GHz frame, words, code), frames counted from the first rising edge of
-# ck1g; code 'zq' is the ZQ loop's (pull-up, pull-down), a number is that code on both sides. Each run
-# draws its data from its own PRBS7 state.
+# The lane deck is played three times, each run a sequence of its own and only the sections of tb/lane.sp
+# that the sequence drives (one ngspice thread each, LANE_WORKERS at a time). Write bursts are (start,
+# words, code): start is the first word's 1 GHz frame, counted from ck1g's first rising edge, where the
+# serializer is in the run, else the mux slot of the first bit (its inputs then come from the bench's
+# sources, as the write DQS pattern does). Code 'zq' is the driver codes (pull-up, pull-down); a number is
+# that code on both sides. Without codereg the code bus is tied to the rails at the run's codes.
 #   codes: burst 1 at code 31, the update 31 -> 32 with oe and odt off (all six bits change: DR-9), burst 2;
-#   eye:   one burst of 128 bits at the ZQ loop's codes, whose eye and energy are measured;
-#   read:  a burst at the ZQ loop's codes, the write-to-read turnaround (DR-8), and a read of READ_BITS.
+#   eye:   one burst of 128 bits, whose eye, VDD bounce and energy are measured;
+#   read:  a burst from the mux, the write-to-read turnaround (DR-8), and two reads back to back.
 RUNS = {
-    "codes": {"writes": [(1, 2, 31), (5, 2, 32)], "read": False, "state": 0x7F},
-    "eye": {"writes": [(1, 16, "zq")], "read": False, "state": 0x2D},
-    "read": {"writes": [(1, 2, "zq")], "read": True, "state": 0x51},
+    "codes": {"sections": {"codereg", "serializer"}, "writes": [(1, 2, 31), (5, 2, 32)], "reads": 0,
+              "state": 0x7F},
+    "eye": {"sections": {"serializer"}, "writes": [(0, 16, "zq")], "reads": 0, "state": 0x2D},
+    "read": {"sections": {"read"}, "writes": [(12, 2, "zq")], "reads": 2, "state": 0x51},
 }
+SECTIONS = {"codereg", "serializer", "read"}
 EYE_RUN = "eye"
-READ_BITS = 96            # with the 176 written, 272 bits: the rows ask for 254
+READ_BITS = 40            # a read; with the 176 written, 256 bits: the rows ask for 254
+READ_STATES = [(0x4A, 0x35, 0x13), (0x6E, 0x27, 0x59)]   # PRBS7 of each read on dq1, dq2 (victim), dq3
+READ_GAP = 2              # UI of released lines between the two reads
 PRE_STATIC_W, POST_STATIC_W = 4, 2       # write DQS: static preamble and postamble, UI
-PRE_STATIC_R, PRE_TOGGLE_R, POST_TOGGLE_R = 4, 2, 8   # read DQS from the DRAM, UI (stimulus.dram_read)
-# Largest time step of the lane deck. Against 1.5 ps, 2.5 ps moved the clock edges of the first 1.5 ns at
-# tt by at most 0.34 ps and cut the time points from 1101 to 725 (CPU by 38%); LANE_TMAX overrides it.
+PRE_STATIC_R, PRE_TOGGLE_R, POST_TOGGLE_R, POST_STATIC_R = 4, 4, 8, 4   # read DQS (stimulus.dram_read), UI
+# After the strobe edge that loads the last word: the demux's ckd and load flops (a few gate delays).
+LOAD_TIME = 50e-12
+# Largest time step. Against 1.5 ps, 2.5 ps moved the clock edges of the first 1.5 ns at tt by at most
+# 0.34 ps and cut the time points from 1101 to 725; LANE_TMAX overrides it.
 TMAX = "2.5p"
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
 
@@ -156,54 +121,86 @@ def code_nodes(code, high="vdd_d", low="vss_d"):
 
 
 class Plan:
-    """The run's timeline, patterns and source files (times in s).
+    """A run's timeline, patterns and source files (times in s).
 
-    codes: {'pu', 'pd'} the driver codes of the bursts marked 'zq' and of the read's ODT; {'wdqs', 'wdqs_late',
-    'wdqs_delay'} the write-DQS delay code, the bits by which its line makes DQS late (its pattern is
-    sent that many bits early) and the line's delay (s) at that code; {'rdqs'} the read-DQS delay code.
+    codes: {'pu', 'pd'} the driver codes of the bursts marked 'zq' and of the read's ODT; {'wdqs',
+    'wdqs_late', 'wdqs_delay'} the write-DQS delay code, the bits by which its line makes DQS late (its
+    pattern leaves that many bits early) and the line's delay; {'rdqs', 'rdqs_late', 'rdqs_delay'} the
+    read-DQS code, the bits by which the read path makes the strobe late and its delay from the DQ pad.
     """
 
-    def __init__(self, codes, writes, read, state):
+    def __init__(self, codes, spec):
         for key in ("pu", "pd", "wdqs", "rdqs"):
             if not 0 <= codes[key] <= 63:
                 raise RunError(f"the {key} code {codes[key]} is outside 0..63")
         self.codes = codes
+        self.sections = spec["sections"]
+        if unknown := self.sections - SECTIONS:
+            raise RunError(f"a run names no section of tb/lane.sp: {', '.join(sorted(unknown))}")
+        self.serializer = "serializer" in self.sections
         # First rising edge of ck1g: div2 retimes rstb on the ck0 edge after its release (0.625 ns) and
-        # ck1g rises on the next (1.125 ns), in spice/div2.sp and its twin alike; a divider that left reset
-        # one period later would move every frame by 500 ps.
+        # ck1g rises on the next (1.125 ns), in spice/div2.sp and its twin alike.
         self.frame0 = env_number("LANE_FRAME0_PS", 1125.0) * 1e-12
         # From the ck1g edge at which retime8 takes a word to its bit 0 at the mux output: ser8to4 takes
-        # retime8's word from 250 ps after that edge and the mux sends bit 0 from 500 ps (spice/ser8to4.sp
-        # and its twin alike).
+        # retime8's word from 250 ps after that edge and the mux sends bit 0 from 500 ps.
         self.latency = env_number("LANE_WRITE_LATENCY_PS", 500.0) * 1e-12
 
-        data = prbs.prbs7(sum(words for _, words, _ in writes) * 8, state=state)
+        writes = spec["writes"]
+        data = prbs.prbs7(sum(words for _, words, _ in writes) * 8, state=spec["state"])
         self.writes, used = [], 0
-        for frame, words, _ in writes:
+        for start, words, _ in writes:
             n = words * 8
-            start = self.slot_time(self.frame(frame) + self.latency)
-            self.writes.append({"frame": frame, "words": words, "bits": data[used:used + n], "t0": start,
-                                "t1": start + n * UI})
+            t0 = self.slot_time(self.frame(start) + self.latency) if self.serializer else T_CK0 + start * UI
+            self.writes.append({"frame": start, "words": words, "bits": data[used:used + n], "t0": t0,
+                                "t1": t0 + n * UI})
             used += n
-        # the code each burst runs at, (pull-up, pull-down)
         self.burst_codes = [(codes["pu"], codes["pd"]) if code == "zq" else (code, code) for _, _, code in writes]
+        if len(set(self.burst_codes)) > 1 and "codereg" not in self.sections:
+            raise RunError("a run whose bursts change the driver codes needs codereg")
         last = self.writes[-1]["t1"]
-        self.read = bool(read)
-        if not self.read:
-            # no read: the run ends once the DRAM has taken the last bit (the channel's delay, the write
-            # DQS postamble and its delay line's delay, with margin)
-            self.gate_open = self.gate_close = None
+        self.reads = []
+        if not spec["reads"]:
+            # the run ends once the DRAM has taken the last bit (channel, DQS postamble and its delay line)
             self.t_end = last + CHANNEL_DELAY + self.codes["wdqs_delay"] + 0.6e-9
             return
+        if "read" not in self.sections:
+            raise RunError("a run with reads needs the read section")
         self.odt_on = last + 1.0e-9                   # oe fell 2 UI after the last bit
-        dram_start = self.odt_on + 0.5e-9
-        self.read_d0 = dram_start + (PRE_STATIC_R + PRE_TOGGLE_R) * UI
-        self.read_bits = prbs.prbs7(READ_BITS, state=0x35)
-        self.read_nb = [prbs.prbs7(READ_BITS, state=0x4A), prbs.prbs7(READ_BITS, state=0x13)]
-        at_pad = self.read_d0 + CHANNEL_DELAY
-        self.gate_open = at_pad - (PRE_TOGGLE_R + PRE_STATIC_R / 2) * UI
-        self.gate_close = at_pad + (READ_BITS + POST_TOGGLE_R + 3) * UI
-        self.t_end = self.gate_close + 0.6e-9
+        d0 = self.odt_on + 0.5e-9 + (PRE_STATIC_R + PRE_TOGGLE_R) * UI
+        for k in range(spec["reads"]):
+            self.reads.append(self.read_window(d0, [prbs.prbs7(READ_BITS, state=s) for s in READ_STATES[k]]))
+            d0 += (READ_BITS + POST_TOGGLE_R + POST_STATIC_R + READ_GAP + PRE_STATIC_R + PRE_TOGGLE_R) * UI
+        self.t_end = self.reads[-1]["close"] + 0.7e-9
+
+    def read_window(self, d0, rows):
+        """One read: bit 0 at the DRAM at d0; its gate's slots and the offset of D0 in the demuxes' bits.
+
+        The gate opens in the middle of the static preamble at the pads and closes after the strobe edge
+        that loads the word holding the burst's last bit, inside the static postamble. Both are whole mux
+        slots (the gate stream, one bit a UI); the read path's delay and lateness come from the lane's own
+        read table.
+        """
+        n = READ_BITS
+        pad = d0 + CHANNEL_DELAY
+        open_slot = round((pad - (PRE_TOGGLE_R + PRE_STATIC_R / 2) * UI - T_CK0) / UI)
+        # the demuxes' bits from the first preamble toggle: bit k of the burst is the (offset + k)-th
+        offset = PRE_TOGGLE_R - self.codes["rdqs_late"]
+        last_word = (offset + n - 1) // 8
+        # the word's load: each demux's rising edge after its four bits, the odd one on the falling strobe
+        load_edge = -PRE_TOGGLE_R + 1 + 8 * (last_word + 1)
+        if load_edge > n + POST_TOGGLE_R - 1:
+            raise RunError(f"the toggling postamble ({POST_TOGGLE_R} UI) ends before the edge that loads the "
+                           f"last word (UI {load_edge} of the read at offset {offset})")
+        need = pad + load_edge * UI + self.codes["rdqs_delay"] + LOAD_TIME
+        close_slot = int(np.ceil((need - T_CK0) / UI))
+        release = pad + (n + POST_TOGGLE_R + POST_STATIC_R) * UI
+        if T_CK0 + (close_slot + 1) * UI > release:
+            raise RunError(f"the gate cannot close inside the static postamble: the last load at {need * 1e9:.3f} "
+                           f"ns, the lines released at the pads at {release * 1e9:.3f} ns")
+        start_slot = round((d0 - (PRE_STATIC_R + PRE_TOGGLE_R) * UI - T_CK0) / UI)
+        return {"d0": d0, "rows": rows, "bits": rows[1], "offset": offset, "open_slot": open_slot,
+                "close_slot": close_slot, "open": T_CK0 + open_slot * UI, "close": T_CK0 + close_slot * UI,
+                "start_slot": start_slot}
 
     def frame(self, k):
         return self.frame0 + k * FRAME
@@ -214,21 +211,30 @@ class Plan:
         return T_CK0 + round((t - T_CK0) / UI) * UI
 
     def write_files(self, folder):
+        """Write the run's source files; return {name: (path, nodes)}."""
         t_end = self.t_end
+        n_slots = int((t_end - T_CK0) / UI) + 8
         files = {}
-        # the logic's 8-bit words: word k on frame k's ck1g edge, changing half a frame before it
-        n_frames = int((t_end - self.frame0) / FRAME)
-        words = np.zeros((n_frames, 8), dtype=int)
-        for burst in self.writes:
-            words[burst["frame"]:burst["frame"] + burst["words"]] = stimulus.word_columns(burst["bits"])
-        change = np.array([self.frame(k) - FRAME / 2 for k in range(n_frames)])
-        cols = [stimulus.steps(change, words[:, i], 0, T2080, t_end) for i in range(8)]
-        files["words"] = self.file(folder, "words", cols)
+        if self.serializer:
+            # the logic's 8-bit words: word k on frame k's ck1g edge, changing half a frame before it
+            n_frames = int((t_end - self.frame0) / FRAME)
+            words = np.zeros((n_frames, 8), dtype=int)
+            for burst in self.writes:
+                words[burst["frame"]:burst["frame"] + burst["words"]] = stimulus.word_columns(burst["bits"])
+            change = np.array([self.frame(k) - FRAME / 2 for k in range(n_frames)])
+            cols = [stimulus.steps(change, words[:, i], 0, T2080, t_end) for i in range(8)]
+            files["words"] = (self.file(folder, "words", cols), [f"w{i}" for i in range(8)])
+        else:
+            # the victim's bits at its mux, as the write DQS pattern below
+            slots = np.zeros(n_slots, dtype=int)
+            for burst in self.writes:
+                s = round((burst["t0"] - T_CK0) / UI)
+                slots[s:s + burst["bits"].size] = burst["bits"]
+            files["mux"] = (self.file(folder, "mux", self.mux_inputs(slots, t_end)), [f"s{i}" for i in range(4)])
 
         # write DQS at the mux: the serial slots of DQS_t; DQS_c is its complement while driven. The
         # pattern leaves wdqs_late bits ahead of its data, so that the delay line puts each edge in the
         # middle of its own bit.
-        n_slots = int((t_end - T_CK0) / UI) + 8
         slot_t, slot_c = np.zeros(n_slots, dtype=int), np.zeros(n_slots, dtype=int)
         self.dqs_windows = []
         for burst in self.writes:
@@ -236,44 +242,43 @@ class Plan:
             n = burst["bits"].size
             slot_t[s:s + n] = (np.arange(n) + 1) % 2          # 1, 0, 1, ...: rises at the start of slot s
             first, last = s - PRE_STATIC_W, s + n + POST_STATIC_W
+            if first < 2:
+                raise RunError(f"a burst at slot {s} leaves its DQS preamble no room after power-up")
             slot_c[first:last] = 1 - slot_t[first:last]
             self.dqs_windows.append((T_CK0 + first * UI, T_CK0 + last * UI))
-        cols = []
-        for pattern in (slot_t, slot_c):
-            for i in range(4):
-                cycles = pattern[i::4]                      # d_i carries slot 4c + i in mux cycle c
-                times = T_CK0 + (4 * np.arange(cycles.size) + i) * UI - 250e-12
-                keep = times > T2080
-                cols.append(stimulus.steps(times[keep], cycles[keep], 0, T2080, t_end))
-        files["dqs"] = self.file(folder, "dqs", cols)
+        cols = self.mux_inputs(slot_t, t_end) + self.mux_inputs(slot_c, t_end)
+        files["dqs"] = (self.file(folder, "dqs", cols), [f"qt{i}" for i in range(4)] + [f"qc{i}" for i in range(4)])
 
-        # controls: rstb, oe/odt of DQ (victim and neighbours), oe/odt of DQS, ld, the read gate and the
-        # demux reset, and the aggressors' 1 GHz clock (ck1g of their lanes)
+        # controls
         dly = self.codes["wdqs_delay"]
-        oe_dq = self.windows([(b["t0"] - 2 * UI, b["t1"] + 2 * UI) for b in self.writes], t_end)
-        oe_dqs = self.windows([(a + dly, b + dly) for a, b in self.dqs_windows], t_end)
-        odt = self.windows([(self.odt_on, self.gate_close + 0.3e-9)] if self.read else [], t_end)
-        # ld: high around the first load (the first burst's code, on the first ck1g edge) and, after each
-        # burst but the last, from 1 ns before its oe falls to 1 ns after: the ck1g edge while oe is still
-        # high must not load (DR-9), the next one loads, and oe stays low for the cycle after it
-        ends = [b["t1"] + 2 * UI for b in self.writes[:-1]]
-        ld = self.windows([(self.frame(0) - 0.3e-9, self.frame(0) + 0.4e-9)]
-                          + [(e - 1.0e-9, e + 1.0e-9) for e in ends], t_end)
-        gate = self.windows([(self.gate_open, self.gate_close)] if self.read else [], t_end)
-        rst = (gate[0], 1 - gate[1])
-        rstb = stimulus.steps([RSTB_RELEASE], [1], 0, T2080, t_end)
-        ck1g = stimulus.clock_wave(FRAME, self.frame0, 0, 1, T2080, t_end)
-        files["ctl"] = self.file(folder, "ctl", [rstb, oe_dq, odt, oe_dqs, odt, ld, gate, rst, ck1g])
+        ctl = {"oe_dq": self.windows([(b["t0"] - 2 * UI, b["t1"] + 2 * UI) for b in self.writes], t_end),
+               "oe_dqs": self.windows([(a + dly, b + dly) for a, b in self.dqs_windows], t_end)}
+        odt = self.windows([(self.odt_on, self.reads[-1]["close"] + 0.3e-9)] if self.reads else [], t_end)
+        ctl |= {"odt_dq": odt, "odt_dqs": odt}
+        if self.serializer:
+            ctl["rstb"] = stimulus.steps([RSTB_RELEASE], [1], 0, T2080, t_end)
+        if "codereg" in self.sections:
+            # ld: high around the first load (the first burst's code, on the first ck1g edge) and, after each
+            # burst but the last, from 1 ns before its oe falls to 1 ns after: the ck1g edge while oe is
+            # still high must not load (DR-9), the next one loads, and oe stays low for the cycle after it.
+            # ck1g_b: the byte's 1 GHz clock, the bench's stand-in for it.
+            ends = [b["t1"] + 2 * UI for b in self.writes[:-1]]
+            ctl["ld"] = self.windows([(self.frame(0) - 0.3e-9, self.frame(0) + 0.4e-9)]
+                                     + [(e - 1.0e-9, e + 1.0e-9) for e in ends], t_end)
+            ctl["ck1g_b"] = stimulus.clock_wave(FRAME, self.frame0, 0, 1, T2080, t_end)
+        files["ctl"] = (self.file(folder, "ctl", list(ctl.values())), list(ctl))
 
-        # codes: 31 from the start; each burst's successor presented in the middle of the burst before it
-        # (loaded only after that burst's oe falls)
-        change = [0.5e-9] + [(b["t0"] + b["t1"]) / 2 for b in self.writes[:-1]]
-        cols = []
-        for side in (0, 1):                                  # pull-up codes, then pull-down codes
-            for k in range(6):
-                levels = [(codes[side] >> k) & 1 for codes in self.burst_codes]
-                cols.append(stimulus.steps(change, levels, 0, T2080, t_end))
-        files["codes"] = self.file(folder, "codes", cols)
+        if "codereg" in self.sections:
+            # codes: 31 from the start; each burst's successor presented in the middle of the burst before
+            # it (loaded only after that burst's oe falls)
+            change = [0.5e-9] + [(b["t0"] + b["t1"]) / 2 for b in self.writes[:-1]]
+            cols = []
+            for side in (0, 1):                                  # pull-up codes, then pull-down codes
+                for k in range(6):
+                    levels = [(codes[side] >> k) & 1 for codes in self.burst_codes]
+                    cols.append(stimulus.steps(change, levels, 0, T2080, t_end))
+            files["codes"] = (self.file(folder, "codes", cols),
+                              [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)])
 
         # aggressor data at their drivers' inputs: own PRBS7 on the victim's slots while it writes
         cols = []
@@ -283,18 +288,36 @@ class Plan:
                 s, n = round((burst["t0"] - T_CK0) / UI), burst["bits"].size
                 levels[s:s + n] = prbs.prbs7(n, state=state)
             cols.append(stimulus.steps(T_CK0 + np.arange(n_slots) * UI, levels, 0, T2080, t_end))
-        files["aggr"] = self.file(folder, "aggr", cols)
+        files["aggr"] = (self.file(folder, "aggr", cols), ["nb1_in", "nb3_in", "agg_in"])
 
-        # the DRAM: reads the burst on the victim and its neighbours (in the read run; else its ODT only)
-        if self.read:
-            rows = [self.read_nb[0], self.read_bits, self.read_nb[1]]
-            waves = stimulus.dram_read([(self.read_d0, rows)], UI, T2080_DRAM, t_end, PRE_STATIC_R,
-                                       PRE_TOGGLE_R, POST_TOGGLE_R)
+        if self.reads:
+            # the read gate stream at its mux: high on the slots from each read's opening to its closing
+            gate = np.zeros(n_slots, dtype=int)
+            for read in self.reads:
+                gate[read["open_slot"]:read["close_slot"]] = 1
+            files["gate"] = (self.file(folder, "gate", self.mux_inputs(gate, t_end)), [f"g{i}" for i in range(4)])
+
+        # the DRAM: the reads on the victim and its neighbours (else its ODT only)
+        if self.reads:
+            waves = stimulus.dram_read([(r["d0"], r["rows"]) for r in self.reads], UI, T2080_DRAM, t_end,
+                                       PRE_STATIC_R, PRE_TOGGLE_R, POST_TOGGLE_R, POST_STATIC_R)
         else:
             waves = [stimulus.steps([], [], 0, T2080_DRAM, t_end) for _ in range(5)]
         t, v = stimulus.merge(waves)
         stimulus.write_pwl(folder / "dram.pwl", t, v)
         return files
+
+    @staticmethod
+    def mux_inputs(slots, t_end):
+        """The four inputs of a mux4to1 that sends slots[u] in slot u: d_i carries slot 4c + i in mux
+        cycle c and changes 250 ps ahead of its window."""
+        cols = []
+        for i in range(4):
+            cycles = slots[i::4]
+            times = T_CK0 + (4 * np.arange(cycles.size) + i) * UI - 250e-12
+            keep = times > T2080
+            cols.append(stimulus.steps(times[keep], cycles[keep], 0, T2080, t_end))
+        return cols
 
     @staticmethod
     def windows(spans, t_end):
@@ -311,15 +334,25 @@ class Plan:
 
 
 def sources_text(files):
-    s = stimulus.filesource
-    return "".join([
-        s("words", [f"w{i}" for i in range(8)], files["words"], "{vdd}", 100, "vss_d"),
-        s("dqs", [f"qt{i}" for i in range(4)] + [f"qc{i}" for i in range(4)], files["dqs"], "{vdd}", 100, "vss_d"),
-        s("ctl", ["rstb", "oe_dq", "odt_dq", "oe_dqs", "odt_dqs", "ld", "gate", "rst", "ck1g_b"], files["ctl"],
-          "{vdd}", 100, "vss_d"),
-        s("codes", [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)], files["codes"], "{vdd}", 100, "vss_d"),
-        s("aggr", ["nb1_in", "nb3_in", "agg_in"], files["aggr"], "{vdd}", 100, "vss_d"),
-    ])
+    return "".join(stimulus.filesource(name, nodes, path, "{vdd}", 100, "vss_d")
+                   for name, (path, nodes) in files.items())
+
+
+def deck_sections(text, keep):
+    """The template with the lines between @if NAME@ and @endif@ kept for NAME in `keep`, dropped else."""
+    out, on = [], True
+    for line in text.splitlines():
+        if m := re.fullmatch(r"@if (\w+)@", line.strip()):
+            if m.group(1) not in SECTIONS or not on:
+                raise RunError(f"tb/lane.sp: unknown or nested section {line.strip()}")
+            on = m.group(1) in keep
+            continue
+        if line.strip() == "@endif@":
+            on = True
+            continue
+        if on:
+            out.append(line)
+    return "\n".join(out) + "\n"
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -377,7 +410,7 @@ def write_dram_check_files(folder):
     stimulus.write_pwl(folder / "ctl.pwl", t, cols)
     rows = [prbs.prbs7(16, state=0x11), sent, prbs.prbs7(16, state=0x66)]
     waves = stimulus.dram_read([(9.0e-9 + (PRE_STATIC_R + PRE_TOGGLE_R) * UI, rows)], UI, T2080_DRAM, t_end,
-                               PRE_STATIC_R, PRE_TOGGLE_R, POST_TOGGLE_R)
+                               PRE_STATIC_R, PRE_TOGGLE_R, POST_TOGGLE_R, POST_STATIC_R)
     t, cols = stimulus.merge(waves)
     stimulus.write_pwl(folder / "dram.pwl", t, cols)
     return sent
@@ -415,6 +448,12 @@ def measure_dram_check(folder, values, sent):
     st = dram.strobes(t, w["v(dqs_t)"][on], w["v(dqs_c)"][on])
     figures["dram_read_pre_edges"] = int(np.count_nonzero(st < d0 - UI / 4))
     figures["dram_read_post_edges"] = int(np.count_nonzero(st > d0 + 16 * UI - UI / 4))
+    # static preamble and postamble: DQS_c driven high with no strobe edge; the last edge (DQS_t falling)
+    # opens the toggling postamble's last UI
+    c_rise = edges.crossings(t, w["v(dqs_c)"][on], high_level / 2, +1)[0]
+    c_fall = edges.crossings(t, w["v(dqs_c)"][on], high_level / 2, -1)[-1]
+    figures["dram_read_pre_static_ui"] = (st[0] - c_rise) / UI
+    figures["dram_read_post_static_ui"] = (c_fall - st[-1]) / UI - 1
     mid = edges.crossings(t, dq, high_level / 2, 0)
     near = st[np.argmin(np.abs(st[None, :] - mid[:, None]), axis=1)]
     figures["dram_read_skew_ps"] = float(np.max(np.abs(mid - near))) * 1e12
@@ -452,13 +491,10 @@ def run_zq():
 
 DELAY_CODES = [0, 21, 42, 63]   # the write table's grid; between them the line is linear (thermometer)
 READ_CODE = 0                   # the read chain's code: its table is the write table moved to this point
-# The read in the delays deck, as the bench DRAM starts a read in the lane: both lines idle (ODT) until
-# READ_T0 (far end), the static preamble (PRE_STATIC_R UI), READ_TOGGLES toggles, then READ_EDGES data
-# edges with the strobe; the first READ_SKIP of them are left out of the mean. The gate opens in the
-# middle of the static preamble at the pads, as in the lane (Plan: gate_open). The toggling preamble is
-# longer than the lane's (PRE_TOGGLE_R): at the slow corners dqs_rx swallows the first two to four edges
-# after the static preamble (its mirror nodes swing too little to flip its output pair until the swing has
-# built up), and the table wants the delay of a strobe that runs; how many it swallowed is a figure.
+# The read in the delays deck: both lines idle (ODT) until READ_T0 (far end), the static preamble, then
+# READ_TOGGLES toggles and READ_EDGES data edges with the strobe; the first READ_SKIP of them are left out of
+# the mean. The gate opens in the middle of the static preamble at the pads, as in the lane. Six toggles:
+# the table wants the delay of a running strobe, and the edges that dqs_rx swallows are a figure.
 READ_T0, READ_TOGGLES, READ_EDGES, READ_SKIP = 0.3e-9, 6, 6, 2
 
 
@@ -568,49 +604,92 @@ def choose_delays(table):
     return out
 
 
+def run_files(plan, names, include, codes, folder):
+    """The run's deck text: its sections of tb/lane.sp, the fields filled in."""
+    files = plan.write_files(folder)
+    if "codereg" in plan.sections:
+        bus = " ".join([f"pc{k}" for k in range(6)] + [f"dc{k}" for k in range(6)])
+    else:
+        bus = f"{code_nodes(codes['pu'])} {code_nodes(codes['pd'])}"
+    vectors = ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "v(dq_pad)", "v(dq_in)", "v(dqst_dl)",
+               "v(vddq_d,vssq_d)", "v(vdd_d,vss_d)"]
+    senses = ["Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr"] if plan.serializer else [])
+    saves = [v for v in vectors if "," not in v] + ["v(vdd_d)", "v(vss_d)", "v(vddq_d)", "v(vssq_d)"]
+    saves += [f"i({s})" for s in senses + ["Vq_dr", "Vs_cbs", "Vs_mxt", "Vs_mxc", "Vs_dlt", "Vs_dlc", "Vs_drt",
+                                           "Vs_drc", "Vq_drt", "Vq_drc"]]
+    lets = [f"let i_vic_vdd = {' + '.join(f'i({s})' for s in senses)}",
+            "let i_vic_vddq = i(Vq_dr)",
+            "let i_dqs_vdd = i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)",
+            "let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)"]
+    vectors += ["i_vic_vdd", "i_vic_vddq", "i_dqs_vdd", "i_dqs_vddq"]
+    ic = ""
+    if plan.reads:
+        read = [f"v({side}{k})" for side in "ab" for k in range(4)] + ["v(a_ckd)", "v(b_ckd)", "v(rd_ck)",
+                                                                       "v(rd_ckb)", "v(qa)", "v(qb)", "v(gate)"]
+        saves += read + ["i(Vs_dlr)"]
+        vectors += read + ["i_rdline"]
+        lets.append("let i_rdline = i(Vs_dlr)")
+        ic = ".ic v(vref1)={vddq/4} v(vref2)={vddq/2} v(vref3)={3*vddq/4}"
+    fill = {"includes": include, "sources": sources_text(files), "wcode": code_nodes(codes["wdqs"]),
+            "rcode": code_nodes(codes["rdqs"]), "bus": bus, "tstop": f"{plan.t_end * 1e9:.3f}n",
+            "tmax": os.environ.get("LANE_TMAX", TMAX), "ic": ic, "save": " ".join(saves),
+            "let": "\n".join(lets), "wrdata": " ".join(vectors)} | names
+    text = deck_sections((ROOT / "tb" / "lane.sp").read_text(), plan.sections)
+    return re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], text), vectors
+
+
 def run_lane(names, include, codes):
     """Play the lane deck once for each of RUNS, LANE_WORKERS of them at a time (default 1); return
-    (figures, cpu_s). Under signoff every corner's lane is a job of its own beside the other benches' jobs:
-    three runs at once in each of five lanes put about 18 ngspice threads on 8 cores and slowed the short
-    benches that signoff starts before the zq job (CI run of commit 6cd4691), so the runs go one after
-    another there; LANE_WORKERS=3 plays them side by side for a lane run alone."""
-    jobs = {}
-    for name, spec in RUNS.items():
-        plan = Plan(codes, spec["writes"], spec["read"], spec["state"])
-        folder = work_dir(f"lane_{name}")
-        files = plan.write_files(folder)
-        fill = {"includes": include, "sources": sources_text(files), "wcode": code_nodes(codes["wdqs"]),
-                "rcode": code_nodes(codes["rdqs"]), "tstop": f"{plan.t_end * 1e9:.3f}n",
-                "tmax": os.environ.get("LANE_TMAX", TMAX)} | names
-        text = re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], (ROOT / "tb" / "lane.sp").read_text())
-        (folder / "lane.sp").write_text(text)
-        jobs[name] = (plan, text)
+    (figures, cpu_s). Under signoff the five corners' lanes are jobs side by side with the other benches,
+    so the runs go one after another there; LANE_WORKERS=3 plays them side by side for a lane alone."""
+    jobs = prepare_runs(names, include, codes)
     workers = env_number("LANE_WORKERS", 1)
     if not 1 <= workers <= len(jobs):
         raise RunError(f"LANE_WORKERS={workers}: give 1 to {len(jobs)}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         started = {name: pool.submit(run_deck, None, f"lane_{name}", text=text, minutes=300)
-                   for name, (_, text) in jobs.items()}
+                   for name, (_, text, _) in jobs.items()}
         done = {name: job.result() for name, job in started.items()}
-    fig, cpu = {}, 0.0
+    return measure_runs(jobs, done)
+
+
+def prepare_runs(names, include, codes):
+    """{run: (plan, deck text, vectors)} for each of RUNS, its files written in its folder."""
+    jobs = {}
+    for name, spec in RUNS.items():
+        plan = Plan(codes, spec)
+        folder = work_dir(f"lane_{name}")
+        text, vectors = run_files(plan, names, include, codes, folder)
+        (folder / "lane.sp").write_text(text)
+        jobs[name] = (plan, text, vectors)
+    return jobs
+
+
+def measure_runs(jobs, done):
+    """The lane's figures and CPU seconds from the runs' results {run: (values, folder, cpu_s)}."""
+    fig, cpu = {"lane_codes_source": 0}, 0.0
     write_bits = write_errors = 0
-    for name, (plan, _) in jobs.items():
+    read_line = None
+    for name, (plan, _, vectors) in jobs.items():
         values, folder, cpu_s = done[name]
         cpu += cpu_s
         fig[f"lane_{name}_cpu_s"] = cpu_s
-        w = read_wrdata(folder / "lane.txt", ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "i_vic_vdd", "i_vic_vddq",
-                                              "i_dqs_vdd", "i_dqs_vddq", "v(a_ckd)", "v(b_ckd)"])
+        w = read_wrdata(folder / "lane.txt", vectors)
         bits, errors, per_burst = measure_writes(w, values, plan)
         write_bits += bits
         write_errors += errors
         fig |= {f"{name}_{key}": value for key, value in per_burst.items()}
-        if plan.read:
-            fig |= measure_read(w, values, plan)
+        if plan.reads:
+            fig |= measure_reads(w, values, plan)
+            read_line = read_line_energy(w, values, plan)
         if name == EYE_RUN:
             fig |= measure_eye_energy(w, values, plan)
             fig |= model_agreement(w, values, plan, fig["eye_height_mv"])
     if "read_bits" not in fig or "eye_height_mv" not in fig:
         raise RunError("RUNS holds no read run or no eye run")
+    # the bit's read delay line idles during a write: its energy a bit, from the read run's write burst
+    fig["energy_read_line_pj_bit"] = read_line * 1e12
+    fig["energy_pj_bit"] += fig["energy_read_line_pj_bit"]
     fig |= {"write_bits": write_bits, "write_errors": write_errors}
     fig["bits"] = write_bits + fig["read_bits"]
     fig["bit_errors"] = write_errors + fig["read_errors"]
@@ -635,28 +714,46 @@ def measure_writes(w, values, plan):
     return bits, errors, fig
 
 
-def measure_read(w, values, plan):
-    """The read: the two demuxes' words, taken 0.4 ns after each ckd rise while the gate is open (the
-    demux's d change within a flop delay of ckd rising and hold for 1 ns), against what the DRAM sent."""
+def measure_reads(w, values, plan):
+    """Each read: the two demuxes' words, taken 0.4 ns after each ckd rise in its gate window (the demux's
+    d change within a flop delay of ckd rising and hold until the next load), compared bit for bit with
+    what the DRAM sent at the read's offset. A bit of the burst not delivered counts as an error and
+    not as a bit."""
     time, vdd = w["time"], values["lane_vdd"]
-    words = []
-    for side in "ab":
-        rises = edges.crossings(time, w[f"v({side}_ckd)"], vdd / 2, +1, need=0)
-        rises = rises[(rises > plan.gate_open) & (rises < plan.gate_close)]
-        cols = [bitcmp.sample(time, w[f"v({side}{k})"], rises + 0.4e-9, vdd / 2) for k in range(4)]
-        words.append(np.array(cols).T)
-    n = min(len(words[0]), len(words[1]))
-    if n == 0:
-        raise RunError("the demuxes delivered no word during the read")
-    received = np.stack([words[0][:n], words[1][:n]], axis=2).reshape(-1)   # a0 b0 a1 b1 ... per word
-    result = bitcmp.compare(plan.read_bits, received)
-    return {"read_shift": result.shift, "read_bits": READ_BITS,
-            "read_errors": result.errors + (READ_BITS - result.bits)}
+    fig = {"read_bits": 0, "read_errors": 0}
+    for k, read in enumerate(plan.reads, start=1):
+        words = []
+        for side in "ab":
+            rises = edges.crossings(time, w[f"v({side}_ckd)"], vdd / 2, +1, need=0)
+            rises = rises[(rises > read["open"]) & (rises < read["close"] + 0.2e-9)]
+            if rises.size == 0:
+                raise RunError(f"read {k}: demux {side} delivered no word")
+            cols = [bitcmp.sample(time, w[f"v({side}{j})"], rises + 0.4e-9, vdd / 2) for j in range(4)]
+            words.append(np.array(cols).T)
+        n = min(len(words[0]), len(words[1]))
+        received = np.stack([words[0][:n], words[1][:n]], axis=2).reshape(-1)   # a0 b0 a1 b1 ... per word
+        result = bitcmp.compare_at(read["bits"], received, read["offset"])
+        missing = read["bits"].size - result.bits
+        fig[f"read{k}_bits"] = result.bits
+        fig[f"read{k}_errors"] = result.errors + missing
+        fig[f"read{k}_gate_open_ui"] = read["open_slot"] - read["start_slot"]
+        fig[f"read{k}_gate_close_ui"] = read["close_slot"] - read["start_slot"]
+        fig["read_bits"] += result.bits
+        fig["read_errors"] += result.errors + missing
+    fig["read_offset"] = plan.reads[0]["offset"]
+    return fig
+
+
+def read_line_energy(w, values, plan):
+    """The read delay line's energy a bit (J) over the run's write bursts, while it idles."""
+    time, vdd = w["time"], values["lane_vdd"]
+    joules = sum(energy.energy(time, [(vdd, w["i_rdline"])], b["t0"], b["t1"]) for b in plan.writes)
+    return energy.per_bit(joules, sum(b["bits"].size for b in plan.writes))
 
 
 def measure_eye_energy(w, values, plan):
-    """Write eye of the victim at the DRAM pad over the run's one burst, and that burst's energy: the
-    victim's write path and a quarter of the write-DQS path."""
+    """Write eye of the victim at the DRAM pad over the run's one burst, the die's VDD bounce over it
+    (peak to peak), and the burst's energy: the victim's write path and a quarter of the write-DQS path."""
     if len(plan.writes) != 1:
         raise RunError("the eye run must hold one burst")
     time, vdd, vddq = w["time"], values["lane_vdd"], values["lane_vddq"]
@@ -664,6 +761,7 @@ def measure_eye_energy(w, values, plan):
     height, width, _ = victim_eye(time, w["v(dq_far)"], burst, vddq / 4)
     fig = {"eye_height_mv": height * 1e3, "eye_width_ui": width, "eye_bits": burst["bits"].size}
     t0, t1 = burst["t0"], burst["t1"]
+    fig["vdd_bounce_mv"] = bounce.peak_to_peak(time, w["v(vdd_d,vss_d)"], t0, t1) * 1e3
     e_vic = energy.energy(time, [(vdd, w["i_vic_vdd"]), (vddq, w["i_vic_vddq"])], t0, t1)
     e_dqs = energy.energy(time, [(vdd, w["i_dqs_vdd"]), (vddq, w["i_dqs_vddq"])], t0, t1)
     fig["energy_pj_bit"] = energy.per_bit(e_vic + e_dqs / 4, burst["bits"].size) * 1e12

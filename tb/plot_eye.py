@@ -33,8 +33,9 @@ def main(folder, name="write_eye_tt.png"):
     time, wave = w["time"], w["v(dq_far)"]
     # the burst timing does not depend on the codes; the codes given here only fill the plan
     spec = RUNS[EYE_RUN]
-    codes = {"pu": 24, "pd": 24, "wdqs": 0, "wdqs_late": 0, "wdqs_delay": 0.0, "rdqs": 0}
-    burst = Plan(codes, spec["writes"], spec["read"], spec["state"]).writes[0]
+    codes = {"pu": 24, "pd": 24, "wdqs": 0, "wdqs_late": 0, "wdqs_delay": 0.0, "rdqs": 0, "rdqs_late": 0,
+             "rdqs_delay": 0.0}
+    burst = Plan(codes, spec).writes[0]
     vddq = float(np.median(w["v(vddq_d,vssq_d)"]))
     threshold = vddq / 4
     height, width, t0 = victim_eye(time, wave, burst, threshold)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lofzq.bits import BitCompare, compare, sample
+from lofzq.bits import BitCompare, compare, compare_at, sample
 from lofzq.edges import MeasureError
 from lofzq.prbs import prbs7
 
@@ -92,3 +92,37 @@ def test_shifts_with_fewer_than_8_bits_overlapping_do_not_count():
 def test_compare_refuses(sent, received, max_shift):
     with pytest.raises(MeasureError):
         compare(sent, received, max_shift)
+
+
+def test_compare_at_reads_the_burst_at_its_offset_first_and_last_bit_included():
+    sent = prbs7(40, state=0x35)
+    received = np.r_[[1, 0, 1], sent, [0, 1]]
+    assert compare_at(sent, received, 3) == BitCompare(40, 0, 3)
+
+
+def test_compare_at_does_no_shift_search():
+    sent = prbs7(40, state=0x35)
+    received = np.r_[[1, 0, 1], sent, [0, 1]]
+    wrong = compare_at(sent, received, 2)
+    assert wrong.shift == 2 and wrong.bits == 40 and wrong.errors > 5
+    assert compare_at(sent, received, 4).errors > 5
+
+
+def test_compare_at_counts_only_bits_with_a_place_and_every_error():
+    sent = prbs7(40, state=0x35)
+    received = sent[2:38].copy()              # the first two and last two bits never received
+    received[[0, 35]] ^= 1                    # and the first and last received ones wrong
+    assert compare_at(sent, received, -2) == BitCompare(36, 2, -2)
+    assert compare_at(sent, sent[:10], 0) == BitCompare(10, 0, 0)
+    assert compare_at(sent, sent[:10], 12) == BitCompare(0, 0, 12)
+
+
+@pytest.mark.parametrize("offset", [1.5, "two", None])
+def test_compare_at_refuses_an_offset_that_is_not_whole(offset):
+    with pytest.raises(MeasureError):
+        compare_at(prbs7(16), prbs7(16), offset)
+
+
+def test_compare_at_refuses_garbled_bits():
+    with pytest.raises(MeasureError):
+        compare_at([0, 1, 2], prbs7(16), 0)

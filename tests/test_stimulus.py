@@ -96,7 +96,8 @@ def test_filesource_lines_name_every_node_behind_its_resistor():
 def test_dram_read_dqs_is_edge_aligned_with_its_preamble_and_postamble():
     ui, d0, n = 125 * PS, 3 * NS, 16
     rows = [np.zeros(n, int), np.tile([1, 0, 0, 1], 4), np.ones(n, int)]
-    waves = stimulus.dram_read([(d0, rows)], ui, 25 * PS, 8 * NS, pre_static=4, pre_toggle=2, post_toggle=6)
+    waves = stimulus.dram_read([(d0, rows)], ui, 25 * PS, 8 * NS, pre_static=4, pre_toggle=2, post_toggle=6,
+                               post_static=3)
     (t1, v1), (t2, v2), (t3, v3), (tt, vt), (tc, vc) = waves
     t, (dq, dqs_t, dqs_c) = stimulus.merge([(t2, v2), (tt, vt), (tc, vc)])
     centres = d0 + (np.arange(n) + 0.5) * ui
@@ -109,8 +110,25 @@ def test_dram_read_dqs_is_edge_aligned_with_its_preamble_and_postamble():
     assert np.interp(d0 - 5 * ui, t, dqs_c) == pytest.approx(1)          # static preamble: DQS_c high
     assert np.interp(d0 - 5 * ui, t, dqs_t) == pytest.approx(0)
     assert np.interp(d0 - 7 * ui, t, dqs_c) == pytest.approx(0)          # before it: ODT, both at 0
-    assert np.interp(7.5 * NS, t, dqs_c) == pytest.approx(0)
+    end = d0 + (n + 6) * ui                                              # static postamble: 3 UI, DQS_c high
+    assert np.interp(end + 2.5 * ui, t, dqs_c) == pytest.approx(1)
+    assert np.interp(end + 2.5 * ui, t, dqs_t) == pytest.approx(0)
+    assert np.interp(end + 3.5 * ui, t, dqs_c) == pytest.approx(0)       # then released
     assert crossings(t, dqs_t, 0.5, +1)[1] == pytest.approx(d0)          # DQS_t rises at bit 0, one cycle in
+
+
+def test_dram_read_defaults_are_the_lanes_pre_and_postamble():
+    ui, d0, n = 125 * PS, 3 * NS, 8
+    rows = [np.zeros(n, int), np.ones(n, int), np.zeros(n, int)]
+    _, _, _, (tt, vt), (tc, vc) = stimulus.dram_read([(d0, rows)], ui, 25 * PS, 8 * NS)
+    t, (dqs_t, dqs_c) = stimulus.merge([(tt, vt), (tc, vc)])
+    edges = strobes(t, dqs_t, dqs_c, 0.05)
+    assert np.count_nonzero(edges < d0 - ui / 4) == 4
+    assert np.count_nonzero(edges > d0 + n * ui - ui / 4) == 8
+    assert np.interp(d0 - 7.5 * ui, t, dqs_c) == pytest.approx(1)        # 4 UI static preamble
+    assert np.interp(d0 - 8.5 * ui, t, dqs_c) == pytest.approx(0)
+    assert np.interp(d0 + (n + 11.5) * ui, t, dqs_c) == pytest.approx(1) # 4 UI static postamble
+    assert np.interp(d0 + (n + 12.5) * ui, t, dqs_c) == pytest.approx(0)
 
 
 def test_dram_read_rejects_odd_preamble_and_overlap():
@@ -121,3 +139,5 @@ def test_dram_read_rejects_odd_preamble_and_overlap():
         stimulus.dram_read([(3 * NS, rows), (4 * NS, rows)], 125 * PS, 25 * PS, 8 * NS)
     with pytest.raises(MeasureError):
         stimulus.dram_read([(3 * NS, rows[:2])], 125 * PS, 25 * PS, 8 * NS)
+    with pytest.raises(MeasureError):
+        stimulus.dram_read([(3 * NS, rows)], 125 * PS, 25 * PS, 8 * NS, post_static=0)

@@ -67,6 +67,10 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   Fix: the twin's timing follows spice/ser8to4.sp.
 - **The partial-swap rewrite of the lane deck matched empty lines.** Cause: an empty string is in every
   string. Fix: compare the first character.
+- **A lane run failed at its lane stage with a KeyError on a template field.** Cause: tb/lane.py reads
+  tb/lane.sp only when it reaches the lane, and the template had been edited in the same tree while the
+  bench ran its delay table. Fix: a baseline runs from a copy of the commit (git archive), never from a
+  tree being edited.
 
 ## The transistor lane (bench lane)
 
@@ -163,6 +167,19 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
+- **Each lane run simulated every block, used or not: 4268 CPU-s at tt for the three runs** (codes 801,
+  eye 1959, read 1508; the deck of commit 8a750fc on this machine, three runs side by side beside other
+  benches). Device evaluation is about 78 % of a run (ngspice's matrix load: 925 of 1180 s in the codes
+  run, 1801 of 2290 s in the read run), at about 2.0 ps a time point and 3.5 Newton iterations a point.
+  Fix: each run holds only the sections of tb/lane.sp that its sequence drives. The codes and eye runs
+  have no read path and no reference; the eye and read runs tie the code bus to their codes instead of
+  the code register; the read run's write burst starts at its mux (no divider, retimer or 8:4 stage).
+  The three runs then took 562, 1133 and 1098 CPU-s (2794 in all, 65 %), with the write eye unchanged
+  (115.08 mV and 0.61 UI before, 115.15 mV and 0.61 UI after; the die's VDD over the burst 6.19 and 6.29
+  mV peak to peak; 0.317 pJ/bit both). Open: the aim was 40 %. The saving counted on from the
+  aggressors was already in the deck (each group is one predrv and one drv_leg with mult since the
+  code register change), and what is left costs per device and time point: the write DQS path (698
+  FinFETs) and the aggressors (381) run in every run, and the eye run's 128 bits set its length.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
