@@ -1,30 +1,9 @@
 lane delays: the write-DQS and read-DQS delay paths at a grid of codes, each on its real next stage
-* Template: tb/lane.py fills in the fields between at-signs (the blocks or their twins, one instance group per
-* code, the sources, the stop time) and runs it before the lane deck; the lane's delay codes are chosen from
-* its table (lofzq.centring), so that the strobes sit in the middle of the bits at this corner.
-*   write: the DQS pattern as mux4to1 hands it to its delay line (full swing, 20 ps 20-80%, 100 ohm),
-*          one dly_line per code of the grid, each loaded by a driver (drv, pad to 40 ohm); delay from
-*          the line's input to its output, both at VDD/2.
-*   read:  the read as the lane receives it: the bench DRAM (bench/dram.sp's 40 ohm sources, 0 / VDDQ,
-*          25 ps 20-80%) sends, after idling on its ODT, a static preamble of 4 UI as in the lane, six
-*          toggles (the lane's DRAM sends two: dqs_rx may swallow up to four at the slow corners, and the
-*          table wants a running strobe), then DQS_t/DQS_c and a toggling DQ, edge-aligned, through the
-*          lane's channels (DQS on chan3 lines 1 and 2 with line 3 quiet, DQ on the victim line 2 with
-*          its neighbours quiet) onto the controller's pads, each on a drv's ODT at the corner's PD code
-*          as in tb/lane.sp;
-*          one dqs_rx (gated open in the static preamble, as the lane's gate opens), its out through a
-*          dly_line at one code into the even slicer's and demux's clocks and, through lane_inv (as in
-*          tb/lane.sp), the odd ones; the slicers decide the DQ pad against VDDQ/4 from a vref block of
-*          their own. Delay from the DQ pad's crossing of VDDQ/4 to the even clock and to the odd clock
-*          (the inverse sense) at VDD/2, through the DQS edge sent with that data edge: the path's delay
-*          and the two channels' skew, the strobe's position in the bit that the lane's slicers see.
-*          (Driven by an ideal pair of 40 ps edges through 20 ohm instead, the path was 40 to 50 ps
-*          shorter at ss_hot than in the lane: doc/failures.md.)
-* The write delays are the mean of the edges of two 4 GHz pulses, the first rise (out of idle) left out;
-* the read delays the mean over the data edges after the first two (tb/lane.py: run_delays), and the
-* strobe edges the read path swallowed after the static preamble are counted (rdqs_wake_edges).
-* The run starts from a power-up (uic), every node at 0 V but the supplies and the reference: the
-* operating point of the latches costs more than the 0.25 ns of power-up ahead of the first edge.
+* Template of the lane's delay table: tb/lane.py fills in the fields between at-signs and picks the lane's
+* delay codes from the table (lofzq.centring).
+* The read is the lane's: the bench DRAM after its ODT, a 4 UI static preamble and six toggles (a running
+* strobe; the edges swallowed are counted), then DQS and a toggling DQ through the lane's channels onto the
+* pads on drv's ODT. Driven by an ideal pair instead, the path was 40 to 50 ps short at ss_hot.
 .include bench/chan3.sp
 @includes@
 .csparam vdd_c = {vdd}

@@ -180,6 +180,9 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   aggressors was already in the deck (each group is one predrv and one drv_leg with mult since the
   code register change), and what is left costs per device and time point: the write DQS path (698
   FinFETs) and the aggressors (381) run in every run, and the eye run's 128 bits set its length.
+  Looser steps do not pay here: the eye run with `reltol=2e-3` and a 5 ps step limit stopped at 1.65 ns
+  ('Timestep too small' at the package's VDDQ node), where the present settings took its first 4 ns in
+  205 CPU-s (2578 time points, 17 % rejected).
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
