@@ -183,6 +183,13 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   Looser steps do not pay here: the eye run with `reltol=2e-3` and a 5 ps step limit stopped at 1.65 ns
   ('Timestep too small' at the package's VDDQ node), where the present settings took its first 4 ns in
   205 CPU-s (2578 time points, 17 % rejected).
+- **At ss_wire2 both reads, compared at their offset, had 17 and 24 errors in 40 bits** (signoff sim of
+  bench lane, commit a573fe1: writes 176 bits without error, eye 88.8 mV and 0.59 UI, VDD bounce 5.9 mV,
+  model error 8.5 %). The read path is 3.5 UI long there (code 17, 3 bits late), so D0 is sampled by the
+  second preamble toggle (offset 1); dqs_rx swallowed the first four toggles (46 read-clock crossings in
+  the gate where 50 were sent), so the demuxes' stream started at D3: every bit they delivered matches
+  what was sent three bits on (from the run's waves, a shift search for diagnosis only). Cause and fix as
+  in the note on dqs_rx above: the comparison now counts the swallowed toggles as errors.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
