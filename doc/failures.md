@@ -190,6 +190,19 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   the gate where 50 were sent), so the demuxes' stream started at D3: every bit they delivered matches
   what was sent three bits on (from the run's waves, a shift search for diagnosis only). Cause and fix as
   in the note on dqs_rx above: the comparison now counts the swallowed toggles as errors.
+- **Read codes trained on the model put D0 on a strobe edge that dqs_rx swallows at ss_hot.**
+  tb/lane_codes.py (train on the read model built from the lane's own delays table; signoff sim of bench
+  lane on a copy of the tree with LANE_PARTS=checks,codes, trainings rerun on those runs' models with
+  rtl/train.sv of commit c775a62) trains the read a UI later than the table's choice at tt and ss_hot:
+  offset 2 and code 38 (2.47 UI) against code 3 (1.49 UI) at tt, offset 1 and code 29 (3.45 UI) against
+  8 (2.52 UI) at ss_hot; at ss_wire2 both take the same window (offset 1, code 15 at 3.46 UI against 16).
+  train's offset scan probes codes 24 and 40 first and keeps the window of the first probe that reads,
+  while the table takes the shortest path. Both sample each bit 0.45 to 0.52 UI in, but the later window
+  samples D0 with an earlier strobe edge (edge 1 at ss_hot instead of 2), and the model passes every edge
+  where the delays deck saw dqs_rx swallow the first 2 (ss_hot) and 6 (ss_wire2) edges after the static
+  preamble (rdqs_wake_edges, returned as read_lost). So the lane read at the trained offset will miss D0
+  at ss_hot and ss_wire2 until dqs_rx passes every preamble toggle (the note above), and a transistor lane
+  training on itself would not find its gate (gate_edges would count 2 to 6 edges short).
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
@@ -365,9 +378,18 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   r + 4 DQS edges after the edge that samples that bit, r = 0..7 being the bits of its byte still to
   come. At tt the edge that samples a bit is the strobe edge of the bit before it, so an 8 UI toggling
   postamble leaves 9 edges; with the first gated edge sampling the bit before D0 (offset 1), r = 7 and
-  11 are needed. Not fixed yet: a longer toggling postamble in the bench DRAM, or a gate placement that
-  puts the last bit at the end of a byte, or taking wd on the even-bit demux's load clock (one edge
-  fewer, 1 UI of set-up) are the choices; the lane does not run deser yet.
+  11 are needed. Fixed in the next note.
+- **deser lost a burst's last word with the 9 strobe edges that an 8 UI postamble leaves** (R4-2,
+  R4-11). The unit bench now drives wclk and wd edge by edge as spice/demux.sp loads them (even bits at
+  edge 8j+8, odd bits and wclk's fall at 8j+9, wclk's rise at 8j+11) with exactly 9 edges after the
+  last bit: the previous deser gave one word of two at offsets 1, 2, 9 and 10. Cause: it took a byte
+  only on wclk's rise two edges after the odd demux's load, and cleared its byte count when the gate
+  closed. Fix: closing the gate resets the odd demux's divider, which raises wclk at once, and deser
+  now takes a byte on that rise too; its byte count restarts at the first load after the gate opens
+  (a flop set by wrst, read on wclk's fall) instead of being cleared by wrst. The word is then written
+  2 edges after it completes at every offset. With the bench DRAM's 4 UI toggling preamble the old
+  count of r + 4 edges happened to fit exactly at the offsets the model reaches; the new one leaves 2
+  edges to spare.
 
 ## ZQ real-number model (model/, bench zqmodel)
 
@@ -508,7 +530,23 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   model's timing says it must be; the bit at +0.8 UI reads only at codes 56 to 63 (code 59, window at
   the range's end) and the bit at -1.0 UI only at the lowest codes, so the case's read margin is 0.066 UI. This is the open item of the read
   burst's last word (signoff/pending lane/last_read_word); a longer toggling postamble or a deser that
-  writes a burst's last word at the gate's closing would remove it.
+  writes a burst's last word at the gate's closing would remove it. Fixed: rtl/deser.sv now writes it
+  at the gate's closing (Data-path logic above) and the bench DRAM's toggling preamble is 4 UI, so
+  offsets 0 to 8 read whole; in the BLOCKS=rdmargin runs of commit 0a22732 bits trained at offsets 1 to
+  3 with no flag at every corner.
+- **Training the lane's one DQ bit alone on the read model opened holes in its pass window.** tb/lane_train.sv
+  with NB = 1 (train, deser, prbs7 and gate_edges on model/rd_*.sv), on the read model built from the
+  lane's delays table at tt (read path 175.3 ps at code 0, slicer clock-to-q 39.08 ps): codes 27 to 40
+  and 49 to 50 passed, 41 to 48 failed, although the model's window runs from about code 27 to 50; the
+  same parameter file trained as a byte (NB = 8, every bit with the same timing) passed 27 to 50 on
+  every bit. The failing reads had one wrong bit each, always one whose next line crossing fell about
+  39 ps after the sampling edge. Cause: rd_slicer samples the line (`v = dq`) clk-to-q after the edge and
+  takes the crossing time from a separate `always @(dq)`; at 1 ps resolution the clock-to-q rounds to
+  39 ps, and when a crossing lands in that same picosecond the sampler can see the new level with the
+  old crossing time and keep the wrong bit. The order of the two processes within a time step, and so
+  the holes, changes with the number of bits. Fix in the lane's training: a byte of eight bits, the
+  victim as bit 0 (25 CPU-s instead of 6). The race itself stays in model/rd_slicer.sv: the level and
+  its crossing time should be recorded together in one process.
 
 - **read_margin_ui (stretch, 0.3 UI) missed on the model at tt, ss_hot and ss_cold; far missed at
   ff_cold.** Bench blocks' part rdmargin (tb/blocks/read_margin.py: cases gate_p1 and gate_p6, skews
@@ -530,6 +568,18 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   training's checks fail there), margin -0.059 UI (this run with the window rule of rtl/train.sv above).
   Open: the window's closure is mostly the stated jitter and bounce; the centring bias and the
   offset-1 last word are the parts the logic and the strobe's postamble can move.
+  After the fixes of R4-2, R4-3 and R4-12 (deser writes the last word at the gate's close; train's
+  offset scan probes 24, 40, 8, 56, 0, 63 and the rest, and places a window cut by code 0 or 63 half
+  the byte's whole window width inside its inner edge; the DRAM's toggling preamble 4 UI), BLOCKS=rdmargin
+  runs of commit 0a22732 (tt from `make training-plot` on 70a6508, the same logic and model) flag no bit
+  and fail no training check at any corner; read_margin_ui tt 0.289, ss_hot 0.256, ss_cold 0.268,
+  ff_cold 0.339, ss_wire2 0.263 UI. The slow corners stay short of 0.3 UI: a code there is 0.05 UI, so
+  rounding the centre down and the sweep's early edge leave the worst bit 0.45 UI into its bit (ss_hot,
+  gate_p1, DQ6: window 26..41, code 33). One version of the scan probed code 32 first, which put the
+  windows at codes 19 to 42 and gave ss_cold 0.245; the strobe path's VDD sensitivity grows with the
+  code, so the scan now starts in the lower codes. With train.sv of commit 8a750fc in the same bench,
+  case end_windows at tt (by hand with vvp) fails 4 of its 36 checks: its cut windows are centred on the
+  part seen, 0.39 to 0.77 UI into the bit.
 
 ## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
 
