@@ -1,6 +1,6 @@
-"""Bench `lane`: the bench models' checks, the driver and delay codes at the corner, then PRBS7 written
-and read back through the transistor lane, three runs of tb/lane.sp each holding what its sequence drives.
-LANE_PARTS picks parts, LANE_WORKERS runs side by side, LANE_TWINS behavioural twins (bring-up only).
+"""Bench `lane`: the bench models' checks, the lane's codes from its logic on the models at the corner, then
+PRBS7 written and read back through the transistor lane, three runs of tb/lane.sp each holding what its
+sequence drives. LANE_PARTS picks parts, LANE_WORKERS runs side by side, LANE_TWINS twins (bring-up only).
 """
 
 import os
@@ -18,6 +18,9 @@ from lofzq import bits as bitcmp  # noqa: E402
 from lofzq import bounce, centring, channel, dram, edges, energy, eye, prbs, stimulus, wr_model  # noqa: E402
 from lofzq.run import RunError, run_deck, work_dir  # noqa: E402
 from lofzq.waves import WaveError, read_wrdata  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tb"))
+import lane_codes  # noqa: E402
 
 UI = 125e-12            # s, 8 Gb/s
 FRAME = 1e-9            # s, one 1 GHz period: 8 UI
@@ -41,20 +44,21 @@ LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 #   eye:   one burst of 128 bits, whose eye, VDD bounce and energy are measured;
 #   read:  a burst from the mux, the write-to-read turnaround (DR-8), and two reads back to back.
 RUNS = {
-    "codes": {"sections": {"codereg", "serializer"}, "writes": [(1, 2, 31), (5, 2, 32)], "reads": 0,
+    "codes": {"sections": {"codereg", "serializer"}, "writes": [(1, 3, 31), (6, 3, 32)], "reads": 0,
               "state": 0x7F},
     "eye": {"sections": {"serializer"}, "writes": [(0, 16, "zq")], "reads": 0, "state": 0x2D},
     "read": {"sections": {"read"}, "writes": [(12, 2, "zq")], "reads": 2, "state": 0x51},
 }
 SECTIONS = {"codereg", "serializer", "read"}
 EYE_RUN = "eye"
-READ_BITS = 40            # a read; with the 176 written, 256 bits: the rows ask for 254
+# A read is the burst that the training ran on (tb/lane_codes.py), with its pre- and postamble; with the
+# 192 bits written, two reads make 256 bits: the rows ask for 254.
+READ_BITS = lane_codes.BURST_BITS
+PRE_STATIC_R, PRE_TOGGLE_R = lane_codes.PRE_STATIC, lane_codes.PRE_TOGGLE
+POST_TOGGLE_R, POST_STATIC_R = lane_codes.POST_TOGGLE, lane_codes.POST_STATIC
 READ_STATES = [(0x4A, 0x35, 0x13), (0x6E, 0x27, 0x59)]   # PRBS7 of each read on dq1, dq2 (victim), dq3
-READ_GAP = 2              # UI of released lines between the two reads
+READ_GAP = 2              # UI of released lines at least between the two reads
 PRE_STATIC_W, POST_STATIC_W = 4, 2       # write DQS: static preamble and postamble, UI
-PRE_STATIC_R, PRE_TOGGLE_R, POST_TOGGLE_R, POST_STATIC_R = 4, 4, 8, 4   # read DQS (stimulus.dram_read), UI
-# After the strobe edge that loads the last word: the demux's ckd and load flops (a few gate delays).
-LOAD_TIME = 50e-12
 # Largest time step. Against 1.5 ps, 2.5 ps moved the clock edges of the first 1.5 ns at tt by at most
 # 0.34 ps and cut the time points from 1101 to 725; LANE_TMAX overrides it.
 TMAX = "2.5p"
@@ -124,9 +128,10 @@ class Plan:
     """A run's timeline, patterns and source files (times in s).
 
     codes: {'pu', 'pd'} the driver codes of the bursts marked 'zq' and of the read's ODT; {'wdqs',
-    'wdqs_late', 'wdqs_delay'} the write-DQS delay code, the bits by which its line makes DQS late (its
-    pattern leaves that many bits early) and the line's delay; {'rdqs', 'rdqs_late', 'rdqs_delay'} the
-    read-DQS code, the bits by which the read path makes the strobe late and its delay from the DQ pad.
+    'wdqs_late', 'wdqs_delay'} the write-DQS delay code, the UIs by which its pattern leads its data and
+    the line's delay; {'rdqs', 'read_offset', 'gate_open_ui', 'gate_close_ui'} the read-DQS code, D0's
+    place in the demuxes' stream after the gate opens, and the gate stream's UIs from the read command
+    (tb/lane_codes.py: plan_codes).
     """
 
     def __init__(self, codes, spec):
@@ -166,41 +171,27 @@ class Plan:
         if "read" not in self.sections:
             raise RunError("a run with reads needs the read section")
         self.odt_on = last + 1.0e-9                   # oe fell 2 UI after the last bit
-        d0 = self.odt_on + 0.5e-9 + (PRE_STATIC_R + PRE_TOGGLE_R) * UI
-        for k in range(spec["reads"]):
-            self.reads.append(self.read_window(d0, [prbs.prbs7(READ_BITS, state=s) for s in READ_STATES[k]]))
-            d0 += (READ_BITS + POST_TOGGLE_R + POST_STATIC_R + READ_GAP + PRE_STATIC_R + PRE_TOGGLE_R) * UI
-        self.t_end = self.reads[-1]["close"] + 0.7e-9
+        # read commands on 1 GHz frame edges: the first whose read starts 0.5 ns after the ODT is on
+        k = int(np.ceil((self.odt_on + 0.5e-9 - lane_codes.dram_start(0.0) - self.frame0) / FRAME))
+        length = (PRE_STATIC_R + PRE_TOGGLE_R + READ_BITS + POST_TOGGLE_R + POST_STATIC_R + READ_GAP) * UI
+        for n in range(spec["reads"]):
+            rows = [prbs.prbs7(READ_BITS, state=s) for s in READ_STATES[n]]
+            self.reads.append(self.read_window(self.frame(k), rows))
+            k += int(np.ceil(length / FRAME))
+        release = self.reads[-1]["d0"] + (READ_BITS + POST_TOGGLE_R + POST_STATIC_R) * UI + CHANNEL_DELAY
+        self.t_end = max(self.reads[-1]["close"], release) + 0.7e-9
 
-    def read_window(self, d0, rows):
-        """One read: bit 0 at the DRAM at d0; its gate's slots and the offset of D0 in the demuxes' bits.
-
-        The gate opens in the middle of the static preamble at the pads and closes after the strobe edge
-        that loads the word holding the burst's last bit, inside the static postamble. Both are whole mux
-        slots (the gate stream, one bit a UI); the read path's delay and lateness come from the lane's own
-        read table.
-        """
-        n = READ_BITS
-        pad = d0 + CHANNEL_DELAY
-        open_slot = round((pad - (PRE_TOGGLE_R + PRE_STATIC_R / 2) * UI - T_CK0) / UI)
-        # the demuxes' bits from the first preamble toggle: bit k of the burst is the (offset + k)-th
-        offset = PRE_TOGGLE_R - self.codes["rdqs_late"]
-        last_word = (offset + n - 1) // 8
-        # the word's load: each demux's rising edge after its four bits, the odd one on the falling strobe
-        load_edge = -PRE_TOGGLE_R + 1 + 8 * (last_word + 1)
-        if load_edge > n + POST_TOGGLE_R - 1:
-            raise RunError(f"the toggling postamble ({POST_TOGGLE_R} UI) ends before the edge that loads the "
-                           f"last word (UI {load_edge} of the read at offset {offset})")
-        need = pad + load_edge * UI + self.codes["rdqs_delay"] + LOAD_TIME
-        close_slot = int(np.ceil((need - T_CK0) / UI))
-        release = pad + (n + POST_TOGGLE_R + POST_STATIC_R) * UI
-        if T_CK0 + (close_slot + 1) * UI > release:
-            raise RunError(f"the gate cannot close inside the static postamble: the last load at {need * 1e9:.3f} "
-                           f"ns, the lines released at the pads at {release * 1e9:.3f} ns")
-        start_slot = round((d0 - (PRE_STATIC_R + PRE_TOGGLE_R) * UI - T_CK0) / UI)
-        return {"d0": d0, "rows": rows, "bits": rows[1], "offset": offset, "open_slot": open_slot,
-                "close_slot": close_slot, "open": T_CK0 + open_slot * UI, "close": T_CK0 + close_slot * UI,
-                "start_slot": start_slot}
+    def read_window(self, t_cmd, rows):
+        """One read for the command at frame edge t_cmd: bit 0 at the DRAM, the gate's slots and D0's
+        offset in the demuxes' stream, as the logic trained them."""
+        slot = [round((lane_codes.gate_slot(t_cmd, self.codes[key]) - T_CK0) / UI)
+                for key in ("gate_open_ui", "gate_close_ui")]
+        if not 0 < slot[0] < slot[1]:
+            raise RunError(f"the gate opens at UI {self.codes['gate_open_ui']} and closes at "
+                           f"{self.codes['gate_close_ui']}")
+        return {"d0": lane_codes.first_bit(t_cmd), "rows": rows, "bits": rows[1], "offset": self.codes["read_offset"],
+                "open_slot": slot[0], "close_slot": slot[1], "open": T_CK0 + slot[0] * UI,
+                "close": T_CK0 + slot[1] * UI}
 
     def frame(self, k):
         return self.frame0 + k * FRAME
@@ -461,53 +452,30 @@ def measure_dram_check(folder, values, sent):
 
 
 # ---------------------------------------------------------------------------------------------------
-def run_zq():
-    """The driver codes ({'pu', 'pd', 'zq_standin'}) and the CPU seconds spent finding them."""
-    mode = os.environ.get("LANE_ZQ", "sweep").strip()
-    if mode == "sweep":
-        # drv_leg's one-leg sweep at this corner, in this run (tb/blocks/drv_leg.sp): the codes nearest
-        # to 240 ohm a leg on each side, as a calibration would find them with an ideal comparator
-        values, folder, cpu_s = run_deck("tb/blocks/drv_leg.sp", "drv_leg_sweep")
-        for key in ("leg_pu_code240", "leg_pd_code240"):
-            if key not in values or not 0 <= values[key] <= 63:
-                raise RunError(f"{folder}/run.log: no {key} in 0..63: no codes for the lane")
-        pu, pd = (int(np.floor(values[k] + 0.5)) for k in ("leg_pu_code240", "leg_pd_code240"))
-        return {"pu": pu, "pd": pd, "zq_fixed": 0, "zq_sweep": 1}, cpu_s
-    if mode == "fixed":
-        # drv_leg's one-leg sweep at tt puts 240 ohm at code 24.6 (pull-up) and 21.9 (pull-down)
-        pu, pd = env_number("LANE_PU_CODE", 25), env_number("LANE_PD_CODE", 22)
-        return {"pu": pu, "pd": pd, "zq_fixed": 1}, 0.0
-    if mode != "loop":
-        raise RunError(f"LANE_ZQ={mode!r}: give 'sweep' (drv_leg's sweep), 'loop' (the transistor ZQ loop) or 'fixed'")
-    sys.path.insert(0, str(ROOT / "tb"))
-    from zq import calibrate  # noqa: E402  (tb/zq.py: the bench `zq`'s loop, without its aggressors here)
-    result = calibrate("zq", aggressor=False)
-    for flag in ("zq_open", "zq_short", "zq_timeout"):
-        if result[flag]:
-            raise RunError(f"the ZQ loop raised {flag}: no codes for the lane")
-    return {"pu": result["pu_code"], "pd": result["pd_code"], "zq_fixed": 0, "zq_cal_us": result["cal_us"],
-            "zq_standin": int(result["standin"])}, result["cpu_s"]
-
-
 DELAY_CODES = [0, 21, 42, 63]   # the write table's grid; between them the line is linear (thermometer)
 READ_CODE = 0                   # the read chain's code: its table is the write table moved to this point
 # The read in the delays deck: both lines idle (ODT) until READ_T0 (far end), the static preamble, then
-# READ_TOGGLES toggles and READ_EDGES data edges with the strobe; the first READ_SKIP of them are left out of
-# the mean. The gate opens in the middle of the static preamble at the pads, as in the lane. Six toggles:
-# the table wants the delay of a running strobe, and the edges that dqs_rx swallows are a figure.
-READ_T0, READ_TOGGLES, READ_EDGES, READ_SKIP = 0.3e-9, 6, 6, 2
+# READ_TOGGLES toggles and READ_EDGES data edges with the strobe. The gate opens in the middle of the static
+# preamble at the pads, as in the lane. Six toggles: the table wants the delay of a running strobe, and the
+# edges that dqs_rx swallows are a figure. VDD then steps by VDD_STEP (ideal source) in the middle of data
+# bit VDD_STEP_EDGE at the pads: the data edges READ_SKIP to BEFORE_STEP give the delay, those from
+# AFTER_STEP on its change with VDD (the clocks of the edges between are on their way through the path).
+# Two write pulses before the step and two after give the write lines' change.
+READ_T0, READ_TOGGLES, READ_EDGES, READ_SKIP = 0.3e-9, 6, 18, 2
+BEFORE_STEP, VDD_STEP_EDGE, AFTER_STEP = 6, 9, 12
+VDD_STEP = 0.02           # V
 
 
 def run_delays(names, include, odt):
     """Measure the write-DQS path at DELAY_CODES and the read-DQS path at READ_CODE; return (table, cpu_s).
 
     odt: {'pu', 'pd'}, the driver codes whose ODT (PD legs) terminates the read at the controller's pads.
-    table: {'codes', 'write', 'read_even', 'read_odd'}, delays in s per code. The write delay runs from the
-    line's input to its output. The read delay runs from the DQ pad's crossing of VDDQ/4 to the even and
-    odd read clocks, the DQS and DQ sent edge-aligned by the bench DRAM through the lane's channels
-    (tb/lane_delays.sp); it is the strobe's place in the bit as the lane's slicers see it. Its table is
-    its delay at READ_CODE plus the write line's change from READ_CODE to each code (the switched loads
-    are inside the line, so the step does not depend on the load to first order).
+    table: {'codes', 'write', 'read_even', 'read_odd', 'read_vdd_ps_per_mv', 'read_lost'}, delays in s per
+    code. The write delay runs from the line's input to its output. The read delay runs from the DQ pad's
+    crossing of VDDQ/4 to the even and odd read clocks, the DQS and DQ sent edge-aligned by the bench DRAM
+    through the lane's channels (tb/lane_delays.sp). Its table is its delay at READ_CODE plus the write
+    line's change from READ_CODE to each code (the switched loads are inside the line, so the step does not
+    depend on the load to first order); its change with VDD likewise (ps/mV, the mean of both clocks).
     """
     groups = []
     pu = pd = code_nodes(24, "vdd", "0")
@@ -533,16 +501,20 @@ def run_delays(names, include, odt):
                   f"Xde qe re 0 de0 de1 de2 de3 dek vdd 0 {names['demux']}\n"
                   f"Xdo qo rd 0 do0 do1 do2 do3 dok vdd 0 {names['demux']}\n")
     probes = " ".join(f"v(wo{c})" for c in DELAY_CODES) + " v(re) v(rd)"
-    edges_at = [250e-12 + 125e-12 * k for k in range(4)]          # two pulses: rise, fall, rise, fall
-    levels = [1, 0] * 2
     # the read: DQS_c rises at READ_T0 (static preamble), DQS_t toggles PRE_STATIC_R UI later (rising
     # first), DQ READ_TOGGLES UI after that with DQS_t's levels; every source low (the ODT) before READ_T0
     first = READ_T0 + PRE_STATIC_R * UI
     toggles = first + UI * np.arange(READ_TOGGLES + READ_EDGES)
     dqs = (np.arange(toggles.size) + 1) % 2
     gate_open = first + CHANNEL_DELAY - PRE_STATIC_R / 2 * UI
+    t_step = toggles[READ_TOGGLES + VDD_STEP_EDGE] + CHANNEL_DELAY + UI / 2
     t_stop = toggles[-1] + CHANNEL_DELAY + 0.6e-9
+    # write pulses (rise, fall, rise, fall) at 0.25 ns and again 0.3 ns after the step
+    edges_at = np.r_[250e-12 + 125e-12 * np.arange(4), t_step + 300e-12 + 125e-12 * np.arange(4)]
+    levels = [1, 0] * 4
     fill = {"includes": include, "groups": "\n".join(groups), "probes": probes,
+            "vpwl": (f"0 {{vdd}} {(t_step - T2080) * 1e12:.3f}p {{vdd}} "
+                     f"{(t_step + T2080) * 1e12:.3f}p {{vdd+{VDD_STEP}}}"),
             "wpwl": pwl_text(edges_at, levels, 0, "{vdd}", T2080),
             "tpwl": pwl_text(toggles, dqs, 0, "{vddq}", T2080_DRAM),
             "cpwl": pwl_text(np.r_[READ_T0, toggles], np.r_[1, 1 - dqs], 0, "{vddq}", T2080_DRAM),
@@ -559,22 +531,27 @@ def run_delays(names, include, odt):
     time, half = w["time"], values["delays_vdd"] / 2
     after = time > 0.15e-9                           # powered up, ahead of the first edge (0.23 ns)
 
-    def mean_delay(vin, vout, invert=False):
-        d = centring.ordered_delays(time[after], vin[after], vout[after], half, invert=invert)
-        return float(np.mean(d[1:]))                 # the first rise (out of idle) left out
+    def write_delays(vin, vout):
+        d = centring.ordered_delays(time[after], vin[after], vout[after], half)
+        return float(np.mean(d[1:4])), float(np.mean(d[5:]))   # the first rise out of idle left out
 
-    write = [mean_delay(w["v(win)"], w[f"v(wo{c})"]) for c in DELAY_CODES]
-    step = np.array(write) - np.interp(READ_CODE, DELAY_CODES, write)
+    write, write_after = np.array([write_delays(w["v(win)"], w[f"v(wo{c})"]) for c in DELAY_CODES]).T
+    step = write - np.interp(READ_CODE, DELAY_CODES, write)
+    write_slope = (write_after - write) / (VDD_STEP * 1e3)
     read = time > gate_open                          # the pads settled in the static preamble
 
     def read_delay(vout, invert=False):
         got = centring.data_to_clock_delays(time[read], w["v(dqp)"][read], values["delays_vddq"] / 4,
                                             w["rdiff"][read], vout[read], half, READ_TOGGLES, invert=invert)
-        return float(np.mean(got.delays_s[READ_SKIP:])), got.lost
+        d = got.delays_s
+        return float(np.mean(d[READ_SKIP:BEFORE_STEP])), float(np.mean(d[AFTER_STEP:])), got.lost
 
-    (even, lost_even), (odd, lost_odd) = read_delay(w["v(re)"]), read_delay(w["v(rd)"], invert=True)
-    table = {"codes": list(DELAY_CODES), "write": write, "read_even": list(even + step),
-             "read_odd": list(odd + step), "read_lost": max(lost_even, lost_odd)}
+    (even, even_up, lost_even), (odd, odd_up, lost_odd) = read_delay(w["v(re)"]), read_delay(w["v(rd)"], True)
+    read_slope = ((even_up - even) + (odd_up - odd)) / 2 / (VDD_STEP * 1e3)
+    slope = read_slope + write_slope - np.interp(READ_CODE, DELAY_CODES, write_slope)
+    table = {"codes": list(DELAY_CODES), "write": list(write), "read_even": list(even + step),
+             "read_odd": list(odd + step), "read_vdd_ps_per_mv": list(slope * 1e12),
+             "read_lost": max(lost_even, lost_odd)}
     return table, cpu_s
 
 
@@ -585,23 +562,30 @@ def pwl_text(times, levels, start, high, t2080):
     return " ".join(f"{ti * 1e12:.3f}p {{{vi}*{high.strip('{}')}}}" for ti, vi in zip(t, v))
 
 
-def choose_delays(table):
-    """The write- and read-DQS codes from the table (or LANE_WDQS_CODE / LANE_RDQS_CODE), as a dict."""
-    codes = table["codes"]
-    read = (np.array(table["read_even"]) + np.array(table["read_odd"])) / 2
-    out = {}
-    for key, delays in (("wdqs", np.array(table["write"])), ("rdqs", read)):
-        fixed = os.environ.get(f"LANE_{key.upper()}_CODE", "").strip()
-        if fixed:
-            code = env_number(f"LANE_{key.upper()}_CODE", 0)
-            if not 0 <= code <= 63:
-                raise RunError(f"LANE_{key.upper()}_CODE={code} is outside 0..63")
-            d = float(np.interp(code, codes, delays))
-            late = max(0, int(round((d - UI / 2) / UI)))
-        else:
-            code, late, d = centring.choose_code(codes, delays, UI / 2, UI)
-        out[key], out[f"{key}_late"], out[f"{key}_delay"] = code, late, d
-    return out
+def run_codes(names, include):
+    """The lane's settings at the corner from its own logic on the models (tb/lane_codes.py: zq_fsm and
+    zq_cnt on the ZQ model, train on the read model built from this bench's delays table): (Plan's codes,
+    figures, CPU seconds)."""
+    gate_delay, cpu = lane_codes.gate_path_delay("codes_")
+    found = lane_codes.lane_codes("codes_", lambda odt: run_delays(names, include, odt), CHANNEL_DELAY, gate_delay)
+    codes = lane_codes.plan_codes(found)
+    fig = {"lane_codes_source": 1, "pu_code": codes["pu"], "pd_code": codes["pd"], "rdqs_code": codes["rdqs"],
+           "read_offset": codes["read_offset"], "gate_open_ui": codes["gate_open_ui"],
+           "gate_close_ui": codes["gate_close_ui"], "wdqs_code": codes["wdqs"],
+           "wdqs_launch_ui": codes["wdqs_late"], "rdqs_path_ps": codes["rdqs_delay"] * 1e12,
+           "wdqs_path_ps": codes["wdqs_delay"] * 1e12, "gate_mux_delay_ps": gate_delay * 1e12}
+    fig |= {key: found[key] for key in ("zq_cal_us", "zq_open", "zq_short", "zq_rail", "zq_timeout", "read_lost",
+                                        "win_edge", "wr_edge", "model_e_ui", "model_wr_off_ui", "train_clocks")}
+    fig |= {key: found[key] for key in found if key.startswith("model_byte_")}
+    table = found["table"]
+    for c, dw, de, do, dv in zip(table["codes"], table["write"], table["read_even"], table["read_odd"],
+                                 table["read_vdd_ps_per_mv"]):
+        fig[f"wdqs_delay_ps_{c}"] = dw * 1e12
+        fig[f"rdqs_delay_ps_{c}"] = (de + do) / 2 * 1e12
+        fig[f"rdqs_odd_skew_ps_{c}"] = (do - de) * 1e12
+        fig[f"rdqs_vdd_ps_per_mv_{c}"] = dv
+    fig["delays_cpu_s"] = found["delays_cpu_s"]
+    return codes, fig, cpu + found["delays_cpu_s"] + found["cpu_s"]
 
 
 def run_files(plan, names, include, codes, folder):
@@ -667,7 +651,7 @@ def prepare_runs(names, include, codes):
 
 def measure_runs(jobs, done):
     """The lane's figures and CPU seconds from the runs' results {run: (values, folder, cpu_s)}."""
-    fig, cpu = {"lane_codes_source": 0}, 0.0
+    fig, cpu = {}, 0.0
     write_bits = write_errors = 0
     read_line = None
     for name, (plan, _, vectors) in jobs.items():
@@ -736,11 +720,8 @@ def measure_reads(w, values, plan):
         missing = read["bits"].size - result.bits
         fig[f"read{k}_bits"] = result.bits
         fig[f"read{k}_errors"] = result.errors + missing
-        fig[f"read{k}_gate_open_ui"] = read["open_slot"] - read["start_slot"]
-        fig[f"read{k}_gate_close_ui"] = read["close_slot"] - read["start_slot"]
         fig["read_bits"] += result.bits
         fig["read_errors"] += result.errors + missing
-    fig["read_offset"] = plan.reads[0]["offset"]
     return fig
 
 
@@ -805,13 +786,11 @@ def victim_eye(time, wave, burst, threshold):
 
 
 def main():
-    parts = os.environ.get("LANE_PARTS", "checks,zq,delays,lane").split(",")
-    if unknown := set(parts) - {"checks", "zq", "delays", "lane"}:
+    parts = os.environ.get("LANE_PARTS", "checks,codes,lane").split(",")
+    if unknown := set(parts) - {"checks", "codes", "lane"}:
         raise RunError(f"LANE_PARTS names no part: {', '.join(sorted(unknown))}")
-    if "lane" in parts and not {"zq", "delays"} <= set(parts):
-        raise RunError("LANE_PARTS: the lane needs its codes: give zq and delays with it")
-    if "delays" in parts and "zq" not in parts:
-        raise RunError("LANE_PARTS: the read delays run on the ODT at the driver codes: give zq with delays")
+    if "lane" in parts and "codes" not in parts:
+        raise RunError("LANE_PARTS: the lane needs its codes: give codes with it")
     twinned = twins()
     names, include = netlist_blocks(twinned)
     figures, total = {}, 0.0
@@ -822,29 +801,13 @@ def main():
         figures |= checks
         figures["checks_cpu_s"] = cpu
         total += cpu
-    if "zq" in parts:
-        zq_codes, cpu = run_zq()
-        figures |= {"pu_code": zq_codes["pu"], "pd_code": zq_codes["pd"]}
-        figures |= {k: v for k, v in zq_codes.items() if k.startswith("zq_")}
-        figures["zq_cpu_s"] = cpu
-        total += cpu
-    if "delays" in parts:
-        table, cpu = run_delays(names, include, zq_codes)
-        for c, dw, de, do in zip(table["codes"], table["write"], table["read_even"], table["read_odd"]):
-            figures[f"wdqs_delay_ps_{c}"] = dw * 1e12
-            figures[f"rdqs_delay_ps_{c}"] = (de + do) / 2 * 1e12
-            figures[f"rdqs_odd_skew_ps_{c}"] = (do - de) * 1e12
-        # read-DQS edges that the read path swallowed after the static preamble (of READ_TOGGLES toggles;
-        # the lane's DRAM sends PRE_TOGGLE_R before its first bit)
-        figures["rdqs_wake_edges"] = table["read_lost"]
-        chosen = choose_delays(table)
-        figures |= {"wdqs_code": chosen["wdqs"], "wdqs_late_ui": chosen["wdqs_late"],
-                    "wdqs_path_ps": chosen["wdqs_delay"] * 1e12, "rdqs_code": chosen["rdqs"],
-                    "rdqs_late_ui": chosen["rdqs_late"], "rdqs_path_ps": chosen["rdqs_delay"] * 1e12}
-        figures["delays_cpu_s"] = cpu
+    if "codes" in parts:
+        codes, found, cpu = run_codes(names, include)
+        figures |= found
+        figures["codes_cpu_s"] = cpu
         total += cpu
     if "lane" in parts:
-        lane, cpu = run_lane(names, include, {"pu": zq_codes["pu"], "pd": zq_codes["pd"]} | chosen)
+        lane, cpu = run_lane(names, include, codes)
         figures |= lane
         figures["lane_cpu_s"] = cpu
         total += cpu

@@ -9,7 +9,8 @@ lane delays: the write-DQS and read-DQS delay paths at a grid of codes, each on 
 .csparam vdd_c = {vdd}
 .csparam vddq_c = {vddq}
 
-Vd vdd 0 {vdd}
+* VDD steps up during the read, for the paths' change with VDD
+Vd vdd 0 pwl(@vpwl@)
 Vq vddq 0 {vddq}
 
 * write DQS at the line's input: two 250 ps periods from 0.25 ns, then low; 20 ps 20-80%, 100 ohm
