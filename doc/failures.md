@@ -189,7 +189,10 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   second preamble toggle (offset 1); dqs_rx swallowed the first four toggles (46 read-clock crossings in
   the gate where 50 were sent), so the demuxes' stream started at D3: every bit they delivered matches
   what was sent three bits on (from the run's waves, a shift search for diagnosis only). Cause and fix as
-  in the note on dqs_rx above: the comparison now counts the swallowed toggles as errors.
+  in the note on dqs_rx above: the comparison now counts the swallowed toggles as errors. With dqs_rx
+  from main (commit 724a1ee), the lane's delays deck at ss_wire2 lost no strobe edge (read_lost 0; the
+  bench's codes part alone, signoff sim: pu 46, pd 41, rdqs 32, offset 1, gate UIs 8 and 54, wdqs 14
+  launched 2 UI early); the lane's runs at ss_wire2 were not run on that deck.
 - **Read codes trained on the model put D0 on a strobe edge that dqs_rx swallows at ss_hot.**
   tb/lane_codes.py (train on the read model built from the lane's own delays table; signoff sim of bench
   lane on a copy of the tree with LANE_PARTS=checks,codes, trainings rerun on those runs' models with
