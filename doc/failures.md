@@ -108,6 +108,10 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   Fix: the twin's timing follows spice/ser8to4.sp.
 - **The partial-swap rewrite of the lane deck matched empty lines.** Cause: an empty string is in every
   string. Fix: compare the first character.
+- **A lane run failed at its lane stage with a KeyError on a template field.** Cause: tb/lane.py reads
+  tb/lane.sp only when it reaches the lane, and the template had been edited in the same tree while the
+  bench ran its delay table. Fix: a baseline runs from a copy of the commit (git archive), never from a
+  tree being edited.
 
 ## The transistor lane (bench lane)
 
@@ -204,6 +208,32 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The lane's driver codes were fixed at tt's values at every corner** while the transistor ZQ loop could
   not run inside the lane's budget. Fix until the model and the logic exist: the codes nearest to 240 ohm a
   leg from drv_leg's one-leg sweep, run at the corner in the same run.
+- **Each lane run simulated every block, used or not: 4268 CPU-s at tt for the three runs** (codes 801,
+  eye 1959, read 1508; the deck of commit 8a750fc on this machine, three runs side by side beside other
+  benches). Device evaluation is about 78 % of a run (ngspice's matrix load: 925 of 1180 s in the codes
+  run, 1801 of 2290 s in the read run), at about 2.0 ps a time point and 3.5 Newton iterations a point.
+  Fix: each run holds only the sections of tb/lane.sp that its sequence drives. The codes and eye runs
+  have no read path and no reference; the eye and read runs tie the code bus to their codes instead of
+  the code register; the read run's write burst starts at its mux (no divider, retimer or 8:4 stage).
+  The three runs then took 562, 1133 and 1098 CPU-s (2794 in all, 65 %), with the write eye unchanged
+  (115.08 mV and 0.61 UI before, 115.15 mV and 0.61 UI after; the die's VDD over the burst 6.19 and 6.29
+  mV peak to peak; 0.317 pJ/bit both). Open: the aim was 40 %. The saving counted on from the
+  aggressors was already in the deck (each group is one predrv and one drv_leg with mult since the
+  code register change), and what is left costs per device and time point: the write DQS path (698
+  FinFETs) and the aggressors (381) run in every run, and the eye run's 128 bits set its length.
+  Looser steps do not pay here: the eye run with `reltol=2e-3` and a 5 ps step limit stopped at 1.65 ns
+  ('Timestep too small' at the package's VDDQ node), where the present settings took its first 4 ns in
+  205 CPU-s (2578 time points, 17 % rejected).
+- **At ss_wire2 both reads, compared at their offset, had 17 and 24 errors in 40 bits** (signoff sim of
+  bench lane, commit a573fe1: writes 176 bits without error, eye 88.8 mV and 0.59 UI, VDD bounce 5.9 mV,
+  model error 8.5 %). The read path is 3.5 UI long there (code 17, 3 bits late), so D0 is sampled by the
+  second preamble toggle (offset 1); dqs_rx swallowed the first four toggles (46 read-clock crossings in
+  the gate where 50 were sent), so the demuxes' stream started at D3: every bit they delivered matches
+  what was sent three bits on (from the run's waves, a shift search for diagnosis only). Cause and fix as
+  in the note on dqs_rx above: the comparison now counts the swallowed toggles as errors. With dqs_rx
+  from main (commit 724a1ee), the lane's delays deck at ss_wire2 lost no strobe edge (read_lost 0; the
+  bench's codes part alone, signoff sim: pu 46, pd 41, rdqs 32, offset 1, gate UIs 8 and 54, wdqs 14
+  launched 2 UI early); the lane's runs at ss_wire2 were not run on that deck.
 - **Read codes trained on the model put D0 on a strobe edge that dqs_rx swallows at ss_hot.**
   tb/lane_codes.py (train on the read model built from the lane's own delays table; signoff sim of bench
   lane on a copy of the tree with LANE_PARTS=checks,codes, trainings rerun on those runs' models with
@@ -217,6 +247,9 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   preamble (rdqs_wake_edges, returned as read_lost). So the lane read at the trained offset will miss D0
   at ss_hot and ss_wire2 until dqs_rx passes every preamble toggle (the note above), and a transistor lane
   training on itself would not find its gate (gate_edges would count 2 to 6 edges short).
+
+## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
+
 - **mux4to1 had 4.5 to 4.7 ps of DCD at tt** (7.1 ps at ss_hot) with equal 4-fin stacks. Cause: the
   three-high PMOS stack was slower, so `out` fell later than it rose. Fix: PMOS stack 5 fins, output NMOS 5,
   output PMOS 4: 0.1 to 1.2 ps at every corner.
