@@ -1,60 +1,5 @@
-"""Bench `zq`: the ZQ calibration loop closed on the transistor comparator at signoff's corner.
-
-tb/zq.sp holds the circuit: the package and decoupling (bench/pkg.sp), RZQ from the ZQ pin to the
-board's VDDQ, the references (vref), the replicas (spice/zq_replica.sp on drv_leg), the input selects
-(zq_mux), the comparator (spice/tdcmp.sp), the aggressor (15 drivers in phase on a PRBS7 into 40 ohm
-each, as one transistor leg whose supply currents are copied onto the package; see the deck), and the
-logic, rtl/zq_top.sv (zq_fsm and zq_cnt), in Icarus through d_cosim.
-This script compiles the logic into the run's folder, writes the aggressor's gate drive there
-(zq_aggr.sp, from gate_drive()), runs the deck at the corner that signoff hands it
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and prints:
-
-    pd_code, pu_code    the staged codes when the logic raised done (split: run A's pull-down code, run B's
-                        pull-up code)
-    cal_us              enable to done (split: run A's enable to sel_mid plus run B's sel_mid to done)
-    zq_open, zq_short, zq_rail, zq_timeout    the logic's flags (0 or 1)
-    zq_steps            comparator steps taken (split: run A's decisions and run B's own)
-    vddq_bounce_mv      peak-to-peak of the die's VDDQ - VSSQ from enable to done (split: the larger of run
-                        A's over its loop and run B's from 30 ns after its aggressors start)
-    zq_cpu_s            ngspice's CPU seconds
-
-and, from the same logic closed on the real-number model (model/*.sv, tb/zqmodel_top.sv) at the same corner
-in the same run, its parameters measured in this run (model_calibration()):
-
-    code_error_lsb      the largest |transistor - model| final code, PD or PU; printed only when both
-                        loops ended with codes (no open, short or time-out flag)
-    model_pd_code, model_pu_code    the model's codes
-    model_cal_us        the model's enable (10 ns) to done, at the logic's own edges (cal_us reads done
-                        after the transistor bench's output bridge, 0.12 ns later for the same edge)
-    model_zq_open, model_zq_short, model_zq_rail, model_zq_timeout    the model's flags
-    model_steps         the model's comparator decisions
-    model_aggr_phase_ui the model's aggressor phase knob (see MODEL_PHASE_UI)
-    model_cpu_s         CPU seconds of the model's three decks, its compile and its calibration
-
-The model and the transistors must end with the same flags: with ZQ_RZQ=open both must say open. A flag on
-which they differ, a model run that fails or does not reach done, and a missing figure fail the bench
-(exit 1) after the figures that were found are printed.
-Each loop's codes step by step go to zq_steps.txt in its folder ($SIGNOFF_DIR/zq and zq_model, or zq_open
-and zq_open_model), for tb/plot_zq.py.
-
-Two runs side by side (calibrate_split): with the aggressors switching, each ZQ loop costs about half an
-hour of one core (about 2.9 CPU-s per simulated ns at tt: every aggressor edge holds the step near 2 ps
-over the whole deck; looser tolerances stopped the run at the first comparisons with 'timestep too small',
-doc/failures.md). Run A closes the pull-down loop and stops when sel_mid rises; run B takes the model's
-decisions (same corner, logic, RZQ and pattern) up to that point through the bench-only wrapper
-tb/zq_replay.sv, with the aggressors off, then closes the pull-up loop on the transistor comparator under
-the aggressors. When run B's pull-down code is not run A's, run B is repeated replaying run A's decisions.
-Also printed: zq_pd_run_cpu_s, zq_pu_run_cpu_s, zq_replayed_decisions, zq_pu_rerun. ZQ_WHOLE=1 runs the
-whole calibration in one run instead (as for an open or shorted pin, where the model ends before the
-pull-up loop).
-
-ZQ_RZQ=open replaces RZQ by an open pin (1 Gohm) and adds open_us, the time from enable to the
-zq_open flag. ZQ_AGGR=0 leaves the aggressor out (a quiet supply), for a shorter run. While
-spice/tdcmp.sp says 'not built yet' on its first line, the loop closes on the bench-only stand-in
-tb/zq_standin.sp and the bench prints zq_standin = 1.
-
-The lane bench uses calibrate() (from zq import calibrate, with tb/ on sys.path).
-"""
+"""Bench zq: the ZQ loops closed on the transistor comparator and replicas under 15 switching aggressors,
+beside the same logic on the real-number model at the same corner."""
 
 import math
 import os
@@ -81,12 +26,6 @@ MINUTES = 120       # one run's wall-clock limit (a hang only): runs A and B sid
                     # after them, inside the bench's 170 minutes (signoff/lofzq.toml)
 
 
-def tdcmp_built():
-    """False while the comparator's file says on its first line that it is not built yet."""
-    first = (ROOT / "spice" / "tdcmp.sp").read_text().splitlines()[0]
-    return "not built yet" not in first
-
-
 AGGR_BEGIN = "* ---- aggressor: begin"
 AGGR_END = "* ---- aggressor: end ----\n"
 AGGR_FILE = "zq_aggr.sp"  # the aggressor's gate drive, written into the run's folder; tb/zq.sp includes it
@@ -94,28 +33,14 @@ UI_NS = 0.125             # 8 Gb/s
 EDGE_NS = 0.020           # 20-80 % of the gate drive's edges: a pre-driver's (spice/predrv.sp: within 20 ps)
 AGGR_PRBS_STATE = 0x7E    # fixed: the sequence that the bench's XSPICE flip-flops sent (register 1000000)
 EDGE_CENTRE_NS = 0.01665  # the edge into bit k is centred this long after the bit's start, (k - 0.5) UI
+BREAK_AHEAD_NS = 0.040   # a breakpoint this long ahead of each edge (2.8 tau)
 
-# The model beside the transistor loop (model_calibration()): the same logic, RZQ, aggressors (15 drivers,
-# PRBS7 from register 0x7E, 20 ps edges: lofzq/zq_model.py's DESIGN) and start of the pattern.
-# Timing. Both logics start from the word clock's rising edge at 11 ns. tb/zq.sp's d_osc (init_phase 0)
-# rises at 1, 3, 5, ... ns (the oscillator alone, hand run at tt: first rising edge at 1.0005 ns) and its
-# enable crosses VDD/2 at t_en + 15 ps = 10.015 ns; tb/zqmodel_top.sv's clock rises at 1, 3, 5, ... ns and
-# it raises zq_en on the first falling edge after t_en_ns: 9.5 gives the edge at 10 ns. (At 10 the enable and
-# that falling edge fall at one instant and their order is the simulator's.) So the two logics' steps
-# fall at the same times, within the oscillator's 0.5 ps. tb/zq.sp's logic outputs then reach its analog
-# side LOGIC_OUT_NS later (d_cosim's delay=100p, then half the dac bridge's 33 ps ramp), the model's at the
-# clock edge; MODEL_PHASE_UI puts the model's pattern that much ahead of tb/zq.sp's gate drive (whose
-# edge into bit k is centred at (k - 0.5) UI + 16.65 ps of spice time, gate_drive()), so that each
-# comparator clock edge and code change meets the same bit of the PRBS7 in both. (The bench at tt, with RZQ
-# 240 ohm and open: the model's decisions and the transistor loop's step clock edges, read from its 1 ns
-# trace, fell on the same word-clock edges step for step.)
-# Not equal, and not measured: the output cell's (lbuf) delay on the step clock, a few ps; the transistor
-# leg's turn-on behind its 100 ohm gate resistors; the model's rails, averaged over its 25 ps tick (12.5 ps
-# late on average); and the sampling itself: the model decides on its filtered inputs at the clock edge, the
-# transistor rings integrate theirs over the decision time (about 0.6 ns at tt). The pattern's phase is
-# equal to an estimated few tens of ps; the instant that a decision weighs is not the same.
-# No offset is injected into the model: the transistor comparator has its own, which is not known (each
-# loop's 12 straight and 12 chopped decisions cancel a constant one in their mean, to its rounding).
+# The model beside the transistor loop runs the same logic, RZQ and aggressor pattern. Both logics take
+# their first step on the word clock's rising edge at 11 ns: tb/zq.sp raises its enable at 10 ns, and
+# tb/zqmodel_top.sv raises zq_en on the first falling clock edge after MODEL_T_EN_NS. tb/zq.sp's logic
+# outputs reach the analog LOGIC_OUT_NS after the clock edge (d_cosim's 100 ps, then half the dac bridge's
+# 33 ps ramp), so MODEL_PHASE_UI puts the model's pattern that much ahead, and each step meets the same bit
+# of the PRBS7 in both. No offset is injected into the model; the transistor comparator has its own.
 LOGIC_OUT_NS = 0.100 + 0.033 / 2
 MODEL_T_EN_NS = 9.5
 MODEL_PHASE_UI = zq_model.aggr_phase_ui(EDGE_CENTRE_NS, LOGIC_OUT_NS, UI_NS)
@@ -156,6 +81,10 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS, on_ns=None):
     lines[0] = f"{bits[first]} {lines[0]}"
     shift = period - wrap
     window = "" if on_ns is None else f"*0.5*(1+tanh((time*1e9-{on_ns:.4f})/2))"
+    # breakpoints BREAK_AHEAD_NS ahead of each edge, from a whole period before the aggressors start
+    ahead = sorted((((k - 0.5) * ui_ns + EDGE_CENTRE_NS - BREAK_AHEAD_NS) % period) for k in range(n) if bits[k] != bits[k - 1])
+    marks = " ".join(f"{time:.5f}n {(i + 1) % 2}" for i, time in enumerate(ahead))
+    delay = 0.0 if on_ns is None else max(0.0, math.floor(on_ns / period) - 1) * period
     return (f"* {AGGR_FILE}: the aggressor's gate drive, written by tb/zq.py for this run (bench only).\n"
             f"* PRBS7 (x^7 + x^6 + 1) at {1 / ui_ns:g} Gb/s, period {period:g} ns; edges 0.5 (1 + tanh), "
             f"{edge_ns * 1e3:g} ps 20-80 %, tau {tau * 1e3:.2f} ps.\n"
@@ -166,23 +95,21 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS, on_ns=None):
             + f"Bain ain_g 0 V = {{aggr*vdd}}{window}*({lines[0]}\n"
             + "".join(f"+ {line}\n" for line in lines[1:])
             + "+ )\n"
-            f"Bainb ainb_g 0 V = {{aggr*vdd}}{window} - v(ain_g)\n")
+            f"Bainb ainb_g 0 V = {{aggr*vdd}}{window} - v(ain_g)\n"
+            f"* breakpoints {BREAK_AHEAD_NS * 1e3:g} ps ahead of each edge, so that no step leaps into one\n"
+            f"Vbrk aggr_brk 0 PWL(0 0 {marks} {period:.5f}n 0) r=0 td={delay:.5f}n\n"
+            f"Rbrk aggr_brk 0 1k\n")
 
 
-def deck_text(use_standin, aggressor=True):
-    """tb/zq.sp, with the comparator's stand-in in place if asked, and without the aggressor's
-    section when the aggressor is off (its leg, copies and gate drive would still cost time steps)."""
+def deck_text(aggressor=True):
+    """tb/zq.sp, without the aggressor's section when the aggressors are off (its leg, copies and gate
+    drive would still cost time steps)."""
     text = DECK.read_text()
     if not aggressor:
         begin, end = text.find(AGGR_BEGIN), text.find(AGGR_END)
         if begin < 0 or end < begin:
             raise RunError("tb/zq.sp: the aggressor's section is not marked")
         text = text[:begin] + text[end + len(AGGR_END):]
-    if use_standin:
-        text = text.replace(".include spice/tdcmp.sp", ".include tb/zq_standin.sp")
-        text = text.replace(" vdd vss tdcmp\n", " vdd vss tdcmp_standin\n")
-        if "tdcmp_standin" not in text:
-            raise RunError("tb/zq.sp: could not put the comparator's stand-in in place")
     return text
 
 
@@ -234,9 +161,9 @@ def calibrate(name, aggressor=True, rzq=None, stop_at_mid=False, replay=None, ag
     the bounce is measured from then.
     Keys: pd_code, pu_code (staged), live_pd_code, live_pu_code (at the replicas when the run stopped), done,
     cal_us (None unless done), t_en_ns, t_mid_ns (sel_mid's first rise, or None), t_end_ns, zq_open,
-    zq_short, zq_rail, zq_timeout, open_us (None unless zq_open), vddq_bounce_mv, cpu_s, standin (True
-    while the comparator is a stand-in), trace = [(step, pd, pu), ...] (the codes judged in each comparator
-    step, from the 1 ns trace) and decisions (read_decisions of the run's decisions.txt).
+    zq_short, zq_rail, zq_timeout, open_us (None unless zq_open), vddq_bounce_mv, cpu_s, trace =
+    [(step, pd, pu), ...] (the codes judged in each comparator step, from the 1 ns trace) and decisions
+    (read_decisions of the run's decisions.txt).
     """
     corner_files()
     folder = work_dir(name)
@@ -249,17 +176,16 @@ def calibrate(name, aggressor=True, rzq=None, stop_at_mid=False, replay=None, ag
         replay_file.write_text("".join(f"{int(bit)}\n" for bit in replay))
     elif replay_file.exists():
         replay_file.unlink()
-    standin = not tdcmp_built()
     params = {"aggr": 1 if aggressor else 0}
     if rzq is not None:
         params["rzq"] = rzq
     if meas_from_ns is not None:
         params["t_meas"] = f"{meas_from_ns:.4f}n"
-    text = deck_text(standin, aggressor)
+    text = deck_text(aggressor)
     if stop_at_mid:
         if STOP_MID not in text:
             raise RunError("tb/zq.sp: no place marked for the stop at sel_mid")
-        text = text.replace(STOP_MID, "stop when v(selmid) > 0.6")
+        text = text.replace(STOP_MID, "let stop_mid = 1")
     values, folder, cpu_s = run_deck("tb/zq.sp", name, params=params, minutes=MINUTES, text=text)
     for key in ("pd_code", "pu_code", "live_pd_code", "live_pu_code", "done", "zq_open", "zq_short", "zq_rail",
                 "zq_timeout", "t_en", "t_end", "vddq_bounce_mv"):
@@ -293,20 +219,19 @@ def calibrate(name, aggressor=True, rzq=None, stop_at_mid=False, replay=None, ag
         "t_mid_ns": values["t_mid"] * 1e9 if "t_mid" in values else None,
         "zq_open": int(values["zq_open"]), "zq_short": int(values["zq_short"]), "zq_rail": int(values["zq_rail"]),
         "zq_timeout": int(values["zq_timeout"]), "open_us": open_us, "vddq_bounce_mv": values["vddq_bounce_mv"],
-        "cpu_s": cpu_s, "standin": standin, "trace": trace, "decisions": read_decisions(folder / "decisions.txt"),
+        "cpu_s": cpu_s, "trace": trace, "decisions": read_decisions(folder / "decisions.txt"),
     }
     if result["done"]:
         # the steps for tb/plot_zq.py: a header of figures, then 'step pd pu' a line
         figures = {key: result[key] for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail",
                                                 "open_us", "vddq_bounce_mv") if result[key] is not None}
-        figures |= {"standin": int(standin), **run_labels("schematic", rzq)}
+        figures |= run_labels("schematic", rzq)
         write_steps(folder / "zq_steps.txt", figures, trace)
     return result
 
 
 def calibrate_split(name, model, aggressor=True, rzq=None):
-    """The calibration in two transistor runs side by side, for the wall time of the bench: each ZQ loop
-    costs about half an hour of one core with the aggressors on, and the two loops run at once.
+    """The calibration in two transistor runs side by side, for the bench's wall time.
 
     Run A (folder NAME_pd): the whole deck from enable, stopped when sel_mid rises: the pull-down loop on
     the transistor comparator under the aggressors; its code is the live PD code then.
@@ -323,8 +248,8 @@ def calibrate_split(name, model, aggressor=True, rzq=None):
     Returns calibrate()'s keys for the whole calibration: pd_code (run A's), pu_code, flags and done from
     the run that ended it, cal_us = run A's enable to sel_mid + run B's sel_mid to done, vddq_bounce_mv
     the larger of the two runs' (each over its loop), trace (run A's steps, then run B's from its pull-up
-    loop on, from the logic's decision log), cpu_s (all runs); and split = {cpu_pd_s, cpu_pu_s, replayed,
-    rerun}.
+    loop on, from the logic's decision log), cpu_s (all runs); and split = {cpu_pd_s, cpu_pu_s, ns_pd,
+    ns_pu (simulated ns of each), replayed, rerun}.
     """
     replay = [line[5] for line in model["trace"]]
     mids = [line[0] for line in model["trace"] if line[3] == 1]
@@ -336,9 +261,10 @@ def calibrate_split(name, model, aggressor=True, rzq=None):
         run_b = pool.submit(calibrate, f"{name}_pu", aggressor, rzq, replay=replay, aggr_on_ns=on_ns,
                             meas_from_ns=mids[0] - AGGR_LEAD_NS / 2)
         a, b = run_a.result(), run_b.result()
-    cpu_pu = b["cpu_s"]
+    cpu_pu, ns_pu = b["cpu_s"], b["t_end_ns"]
     if a["done"] or a["t_mid_ns"] is None:
-        a["split"] = {"cpu_pd_s": a["cpu_s"], "cpu_pu_s": cpu_pu, "replayed": 0, "rerun": 0}
+        a["split"] = {"cpu_pd_s": a["cpu_s"], "cpu_pu_s": cpu_pu, "ns_pd": a["t_end_ns"], "ns_pu": ns_pu,
+                      "replayed": 0, "rerun": 0}
         a["cpu_s"] += cpu_pu
         return a
     rerun = 0
@@ -348,6 +274,7 @@ def calibrate_split(name, model, aggressor=True, rzq=None):
         b = calibrate(f"{name}_pu2", aggressor, rzq, replay=replay, aggr_on_ns=a["t_mid_ns"] - AGGR_LEAD_NS,
                       meas_from_ns=a["t_mid_ns"] - AGGR_LEAD_NS / 2)
         cpu_pu += b["cpu_s"]
+        ns_pu += b["t_end_ns"]
         if b["pd_code"] != a["live_pd_code"]:
             raise RunError(f"run B replayed run A's pull-down decisions to code {b['pd_code']}, run A's code is "
                            f"{a['live_pd_code']}")
@@ -358,17 +285,25 @@ def calibrate_split(name, model, aggressor=True, rzq=None):
     trace = [(k, line[3], line[4]) for k, line in enumerate([*a["decisions"], *pu_steps], start=1)]
     cal_us = (a["t_mid_ns"] - a["t_en_ns"]) * 1e-3 + (b["t_en_ns"] * 1e-3 + b["cal_us"] - b["t_mid_ns"] * 1e-3)
     result = {key: b[key] for key in ("pd_code", "pu_code", "done", "zq_open", "zq_short", "zq_rail", "zq_timeout",
-                                      "open_us", "standin")}
+                                      "open_us")}
     result |= {"pd_code": a["live_pd_code"], "live_pd_code": b["live_pd_code"], "live_pu_code": b["live_pu_code"],
                "cal_us": cal_us, "t_en_ns": a["t_en_ns"], "t_mid_ns": a["t_mid_ns"], "t_end_ns": None,
                "vddq_bounce_mv": max(a["vddq_bounce_mv"], b["vddq_bounce_mv"]), "cpu_s": a["cpu_s"] + cpu_pu,
                "trace": trace, "decisions": [*a["decisions"], *pu_steps],
-               "split": {"cpu_pd_s": a["cpu_s"], "cpu_pu_s": cpu_pu, "replayed": replayed, "rerun": rerun}}
+               "split": {"cpu_pd_s": a["cpu_s"], "cpu_pu_s": cpu_pu, "ns_pd": a["t_end_ns"], "ns_pu": ns_pu,
+                         "replayed": replayed, "rerun": rerun}}
     figures = {key: result[key] for key in ("pd_code", "pu_code", "cal_us", "zq_open", "zq_short", "zq_rail",
                                             "open_us", "vddq_bounce_mv") if result[key] is not None}
-    figures |= {"standin": int(result["standin"]), "split": 1, **run_labels("schematic", rzq)}
+    figures |= {"split": 1, **run_labels("schematic", rzq)}
     write_steps(work_dir(name) / "zq_steps.txt", figures, trace)
     return result
+
+
+def cpu_per_ns(cpu_s, sim_ns):
+    """CPU seconds per simulated ns of a run; RunError for a run with no simulated time or CPU figure."""
+    if not isinstance(sim_ns, (int, float)) or not isinstance(cpu_s, (int, float)) or not sim_ns > 0 or not cpu_s >= 0:
+        raise RunError(f"no CPU per ns from {cpu_s!r} CPU-s over {sim_ns!r} ns")
+    return cpu_s / sim_ns
 
 
 def run_labels(source, rzq):
@@ -428,6 +363,7 @@ def model_calibration(name, aggressor=True, rzq=None):
 
 
 def main():
+    # ZQ_RZQ: ohms or 'open' (default: the corner's); ZQ_AGGR=0: no aggressors; ZQ_WHOLE=1: one run
     pin = os.environ.get("ZQ_RZQ", "").strip().lower()
     if pin not in ("", "open"):
         try:
@@ -438,7 +374,7 @@ def main():
         rzq = OPEN_OHM if pin == "open" else None
     aggressor = os.environ.get("ZQ_AGGR", "1").strip() != "0"
     name = "zq_open" if pin == "open" else "zq"
-    # the model first: a minute, where the transistor loop takes most of an hour
+    # the model first: it takes a minute
     model = model_calibration(name, aggressor=aggressor, rzq=rzq)
     # the two loops in two runs side by side, unless the model's calibration ends before the pull-up loop
     # (an open or shorted pin): then one run, as the whole calibration
@@ -452,13 +388,16 @@ def main():
     if result["open_us"] is not None:
         print(f"open_us = {result['open_us']:.6g}")
     print(f"zq_steps = {len(result['trace'])}")
-    print(f"zq_standin = {int(result['standin'])}")
     print(f"zq_aggressors = {15 if aggressor else 0}")
     print(f"zq_cpu_s = {result['cpu_s']:.1f}")
+    if "split" not in result:
+        print(f"zq_cpu_s_per_ns = {cpu_per_ns(result['cpu_s'], result['t_end_ns']):.3f}")
     if "split" in result:
         split = result["split"]
         print(f"zq_pd_run_cpu_s = {split['cpu_pd_s']:.1f}")
         print(f"zq_pu_run_cpu_s = {split['cpu_pu_s']:.1f}")
+        print(f"zq_pd_run_cpu_s_per_ns = {cpu_per_ns(split['cpu_pd_s'], split['ns_pd']):.3f}")
+        print(f"zq_pu_run_cpu_s_per_ns = {cpu_per_ns(split['cpu_pu_s'], split['ns_pu']):.3f}")
         print(f"zq_replayed_decisions = {split['replayed']:d}")
         print(f"zq_pu_rerun = {split['rerun']:d}")
     for key in ("pd_code", "pu_code", "zq_open", "zq_short", "zq_rail", "zq_timeout", "steps"):

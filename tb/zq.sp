@@ -1,11 +1,6 @@
 zq: ZQ calibration closed on the transistor comparator, replicas and input selects, logic in Icarus, VDDQ bouncing under 15 drivers
-* The logic (rtl/zq_top.sv: zq_fsm and zq_cnt) runs in Icarus through d_cosim; tb/zq.py compiles it, inside
-* the bench-only wrapper tb/zq_replay.sv (the same ports; it can replay recorded comparator decisions until
-* the pull-up loop starts, and logs every decision to decisions.txt), to zq_top.vvp in the run's folder. Its outputs reach the analog through the logic's output cells (lbuf);
-* the replicas' and selects' own input inverters follow. The run stops when the logic raises done.
-* Parameters: rzq from the corner (tb/zq.py sets 1 G for an open pin), aggr = 1 switches the aggressor
-* (with aggr = 0 tb/zq.py also leaves the aggressor's section out: no leg, no gate drive, no copies),
-* t_en the enable time.
+* The logic runs in Icarus through d_cosim inside tb/zq_replay.sv, compiled by tb/zq.py; the run stops at done.
+* aggr = 0 turns the aggressors off (tb/zq.py then cuts their section out).
 .param aggr=1
 .param t_en=10n
 * the die's VDDQ - VSSQ bounce is measured from t_en, or from t_meas when that is later (tb/zq.py's pull-up
@@ -35,19 +30,10 @@ Xcmp vinp vinn chop stepclk cmprstb outp clk_cn vdd vss tdcmp
 
 * ---- aggressor: begin (tb/zq.py cuts from here to 'aggressor: end' when aggr = 0) ----
 * ---- 15 aggressor drivers in phase on a PRBS7 at 8 Gb/s, each into 40 ohm at its far end ----
-* One transistor leg of the driver (drv_leg, 240 ohm at code 22 = 010110 on both sides) switches into its
-* share of the load, 240 ohm to the board and 200 fF / 6 of pad; the package sees its VDDQ and VSSQ
-* currents 90 times (15 drivers x 6 legs): the leg's own and 89 copies from current-controlled sources,
-* bench only. Everything that the leg and its load return to the die's VSSQ passes Vss_agg, so the
-* copies stand for 89 whole legs with their loads: what leaves VDDQ through them reaches VSSQ or the
-* board exactly as through 89 more legs. (The pad capacitance once sat on the die's VSSQ outside the
-* copied branch: the copies then sent 89 times its charging current to the board instead of VSSQ, the
-* copied loop was no longer a passive circuit, and while the pull-up was on the die's rails oscillated
-* against the board near 115 GHz (VDDQ -0.4 to 1.5 V), which held the time step near 0.2 ps and cost
-* 12 to 16 CPU-s per simulated ns; hand runs of 5 and 20 ns at tt, ngspice rusage.)
-* (A drv instance with m=15 is not used: ngspice passes no subcircuit m to the kit's FinFETs, which run
-* as compiled models, so it would be one driver. drv_leg with mult=90 and its loads scaled gave the same
-* VDDQ - VSSQ bounce, 37.8 mV pk-pk, with 1.8 times the Newton iterations: hand runs of 20 ns at tt.)
+* One drv_leg at code 22 switches 240 ohm and a sixth of the pad; F sources copy its VDDQ and VSSQ currents
+* 89 more times onto the die (15 drivers x 6 legs). The pad capacitance must return into avs, inside the
+* copied branch: outside it the copied loop was not passive and oscillated near 115 GHz.
+* A drv_leg with mult=90 gave the same bounce with 1.8 times the Newton iterations.
 Vsq_agg vddq avq 0
 Vss_agg avs vssq 0
 Xagg vss ain ain vss ain vss ain vss ainb ainb vss ainb vss ainb apad avq avs drv_leg
@@ -56,12 +42,8 @@ Caload apad avs {200f/6*cfac}
 * the other 89 legs' supply currents: drawn from the die's VDDQ, returned into its VSSQ
 Fagg_q vddq 0 Vsq_agg {aggr*89}
 Fagg_s 0 vssq Vss_agg {aggr*89}
-* The leg's gates from the pre-driver's place: PRBS7 (x^7 + x^6 + 1) at 8 Gb/s, edges of 20 ps 20-80 %
-* (a pre-driver's) shaped 0.5 (1 + tanh), through 100 ohm; the pull-down gates are the complement.
-* tb/zq.py writes the two sources into the run's folder (zq_aggr.sp, see gate_drive there): a smooth
-* behavioural source, bench only, with no breakpoints. Against the PRBS7 from XSPICE flip-flops into
-* 33 ps linear ramps, over the same 20 ns at tt (logic idle, hand runs): 24502 Newton iterations against
-* 32534, VDDQ - VSSQ 37.8 against 39.3 mV pk-pk. A PWL source with the linear ramps took 45182.
+* gate drive: PRBS7 with 20 ps tanh edges through 100 ohm, written by tb/zq.py (gate_drive). A smooth
+* source sets no breakpoints; a PWL source with linear ramps took 1.8 times the Newton iterations.
 .include zq_aggr.sp
 Rain ain_g ain 100
 Rainb ainb_g ainb 100
@@ -111,24 +93,88 @@ Cw_y y vss {0.15f*wire_x}
 * sides), and the transient then left it there to grow as an alternating error under the trapezoidal
 * rule. A latch powers up on one side: outp = 0 is held for the operating point and released at t = 0.
 .ic v(outp)=0
-* Time step: at most 20 ps, the rest set by the truncation-error control with the charge tolerance
-* scaled to this kit: ngspice's default chgtol (1e-14 C) is a hundred times the charge of a local node
-* here (0.15 fF x 0.7 V = 1e-16 C), which leaves the error control blind to the small nodes: with the
-* default, this deck at tt with the aggressor on stopped at 71 ns, the first comparison ("Timestep too
-* small ... cause unrecorded", hand run). chgtol = 1e-16 is a tighter tolerance, not a looser one.
-* The 20 ps largest step against 2 ps, both with chgtol = 1e-16, over a whole calibration at tt with the
-* aggressor on (RZQ 240, hand runs of this deck): the same 38 decisions and the same codes step for step,
-* CLK_CN within 1.2 ps (clk to CLK_CN 0.45 to 0.56 ns), pd_code 23, pu_code 27, bounce 34.62 against
-* 34.63 mV; 680 k Newton iterations against 886 k.
+* Time step: at most 20 ps, set by the truncation-error control. The default chgtol (1e-14 C) is a hundred
+* times a local node's charge here and stopped the deck at its first comparison ("Timestep too small"), so
+* chgtol is tightened to 1e-16. 20 ps against 2 ps gave the same decisions and codes step for step.
 .option chgtol=1e-16
+* With XSPICE 'A' devices in a deck ngspice cuts trtol from 7 to 1, which cost about 70 time points an
+* aggressor edge. Between comparisons the run goes at xtrtol=5 with xmu=0.4 (trapezoidal damped toward
+* backward Euler) and about half the points; from each rise of the step clock until 0.2 ns after CLK_CN,
+* and for 0.3 ns after its fall, the control block below puts trtol back to 1. A comparison at trtol 3 or
+* more stopped with "Timestep too small" inside the rings (doc/failures.md).
+.option xtrtol=5 xmu=0.4
+* only what the control block reads
+.save v(done) v(selmid) v(stepclk_q) v(clk_cn) v(vddq) v(vssq) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5)
++ v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5) v(spd0_a) v(spd1_a) v(spd2_a) v(spd3_a) v(spd4_a) v(spd5_a)
++ v(spu0_a) v(spu1_a) v(spu2_a) v(spu3_a) v(spu4_a) v(spu5_a) v(zq_open_a) v(zq_short_a) v(zq_rail_a) v(zq_tmo_a)
 * The longest calibration ends 1.45 us after enable (rtl/zq_fsm.sv), the time-out 1.9 us after it.
 .tran 1n 1.95u 0 20p
+.csparam t_stop_c = 1.95e-6
 .control
-* stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data;
-* tb/zq.py's pull-down run also stops once sel_mid is up (the next line, which it adds)
-stop when v(done) > 0.6
+* tb/zq.py's pull-down run sets stop_mid: it also stops once sel_mid is up
+let stop_mid = 0
 * @stop_mid@
+let half = vdd_c/2
+let fall_at = vdd_c - 0.05
+* stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data
+stop when v(done) > 0.6
+if stop_mid
+  stop when v(selmid) > 0.6
+end
+stop when v(stepclk_q) > 0.05
 run
+* mode 0: loose until the step clock rises; 1: tight until CLK_CN; 2: tight 0.2 ns more; 3: loose until
+* the step clock falls; 4: tight 0.3 ns more
+let mode = 0
+let going = 1
+while going
+  let last = length(time) - 1
+  let t_now = time[last]
+  let finished = (v(done)[last] gt 0.6) + (t_now gt t_stop_c - 1e-12)
+  if stop_mid
+    let finished = finished + (v(selmid)[last] gt 0.6)
+  end
+  if finished
+    let going = 0
+  else
+    delete all
+    stop when v(done) > 0.6
+    if stop_mid
+      stop when v(selmid) > 0.6
+    end
+    if mode eq 0
+      let mode = 1
+      set xtrtol=1
+      let t_next = t_now + 2e-9
+      stop when v(clk_cn) > $&half
+      stop when time > $&t_next
+    else
+      if mode eq 1
+        let mode = 2
+        let t_next = t_now + 0.2e-9
+        stop when time > $&t_next
+      else
+        if mode eq 2
+          let mode = 3
+          set xtrtol=5
+          stop when v(stepclk_q) < $&fall_at
+        else
+          if mode eq 3
+            let mode = 4
+            set xtrtol=1
+            let t_next = t_now + 0.3e-9
+            stop when time > $&t_next
+          else
+            let mode = 0
+            set xtrtol=5
+            stop when v(stepclk_q) > 0.05
+          end
+        end
+      end
+    end
+    resume
+  end
+end
 * the run's time points, Newton iterations and analysis time, for the CPU per simulated ns
 rusage traniter tranpoints accept rejected trantime
 let t_end = time[length(time)-1]

@@ -1,25 +1,10 @@
-// zq_replay: bench only (tb/zq.sp through d_cosim, tb/zq.py). zq_top with the same ports in the same order,
-// and in front of its comparator inputs a replay of recorded decisions.
+// zq_replay: bench-only wrapper of zq_top for tb/zq.sp. Until sel_mid rises it can feed the logic recorded
+// decisions (replay.txt) instead of the comparator's, and it logs every decision to decisions.txt.
 //
-// The zq bench closes the two ZQ loops in two transient runs side by side (tb/zq.py): run A the pull-down
-// loop, run B the pull-up loop. Run B must reach the pull-up loop with the pull-down loop already done,
-// without spending CPU on it: until zq_top raises sel_mid (the pull-up loop's start), run B's logic takes
-// its decisions from replay.txt in the run's folder, one decision (0 or 1, the comparator's raw outp) a
-// line, in order, instead of from the transistor comparator. The logic is the same logic, so the same
-// decisions take it through the same states to the same pull-down code, step count and LFSR state.
-//
-// Replayed decision k (k = 0, 1, ...): on a rising step_clk while cmp_rst_n is high, outp takes the
-// decision T_OUTP_NS after the edge and clk_cn rises T_CN_NS after it (about the transistor comparator's
-// clk to CLK_CN at tt, 0.45 to 0.56 ns); clk_cn falls with step_clk, as tdcmp's does.
-// The source changes only on a rising step_clk, when both clk_cn lines are low (each falls with
-// step_clk): from the first rising step_clk after sel_mid has risen, or after the list has run out, the
-// transistor comparator's outp and clk_cn pass straight through. An empty or missing replay.txt passes
-// them through from the start (run A).
-//
-// Every decision that reaches zq_top (a rising clk_cn) is written to decisions.txt, flushed at once (the run
-// may stop at any time): 'TIME_NS OUTP SEL_MID PD PU SOURCE', with sel_mid and the codes as they stood at
-// the step's rising step_clk (the codes judged in that step) and SOURCE r for replayed, t for the
-// transistor comparator's; a run B can replay a run A's pull-down decisions from it.
+// A replayed decision reaches outp T_OUTP_NS after the rising step_clk and clk_cn rises T_CN_NS after it
+// (about the transistor comparator's 0.45 to 0.56 ns at tt). The source is switched only on a rising
+// step_clk, when both clk_cn lines are low. Log lines read 'TIME_NS OUTP SEL_MID PD PU SOURCE', with the
+// select and codes as they stood at the step's rising step_clk and SOURCE r (replayed) or t (transistor).
 
 `timescale 1ns / 1ps
 

@@ -320,6 +320,23 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   34.63 mV of bounce, as the whole run in CI (PD 23, PU 27, 114 steps, 1.3071 us, 34.63 mV), the model's
   57 pull-down decisions replayed and no rerun: runs of 1726 and 2101 CPU-s side by side, 35 minutes of
   wall time on a shared machine against 64. The CPU (3827 s) stays above the plan's 26 CPU-min.
+- **The zq deck ran at trtol 1, whatever trtol it was given.** ngspice cuts trtol from 7 to 1 for the whole
+  deck once it holds XSPICE 'A' devices ("Reducing trtol to 1 for xspice 'A' devices" in every run.log),
+  so `trtol=14` earlier, and `trtol=1` here, gave the same 203072 and 24557 iterations; the shell variable
+  `xtrtol` overrides it, and is read again at each `resume`. At trtol 1 each aggressor edge cost about 70
+  time points (400 a simulated ns against 55 without the aggressors). Hand runs on this machine, loaded,
+  at tt (ngspice rusage; 60 ns, no comparison yet): the deck 74979 iterations and 24162 points, 345 CPU-s;
+  the leg without its copies (F gain 0) 121881 and 39192 (the leg's own nodes set the steps, not the
+  rails' bounce); `chgtol=1e-14` 61204. Over 20 ns: `xtrtol=3` 73 % of the iterations, with `xmu=0.4`
+  59 %, `xtrtol=5 xmu=0.4` 45 %. But every loose setting stopped with "Timestep too small" (step cut to
+  2.5e-23 s): `xtrtol=7` at the first aggressor edge after reset (6.57 ns), 5 at an edge entered with a
+  20 ps step (47 ns), and 3, or 5 with a 5 ps largest step, inside the rings of a comparison (63 to 99 ns).
+  Fix: a breakpoint 40 ps ahead of each aggressor edge (a dummy PWL source beside the gate drive), and
+  the control block switches between `xtrtol=5 xmu=0.4` while the comparator is stopped and trtol 1 from
+  each rise of the step clock until 0.2 ns after CLK_CN and for 0.3 ns after its fall. First 160 ns, same
+  load as the deck before (930 CPU-s, 203072 iterations, 64136 points): 497 CPU-s, 111371 iterations,
+  32431 points, the same eight decisions with CLK_CN within 3 ps, 34.40 against 34.63 mV of bounce;
+  with `xmu` left at 0.5, 570 CPU-s for seven decisions (the same, within 1 ps).
 
 ## Data-path logic (prbs7, ser16to8, deser, regs)
 
