@@ -1,17 +1,7 @@
-"""Generates doc/img/zq_codes.png: the ZQ loops' codes against comparator steps from one zq bench run, the
-loop closed on the transistor comparator and replicas (the schematic) and the same logic on the real-number
-model at the same corner, on the same axes.
+"""Draws doc/img/zq_codes.png: the ZQ codes step by step from zq bench runs (RZQ 240 and open), schematic
+and model on the same axes.
 
-    python3 tb/plot_zq.py TRACE [TRACE_OPEN] [--model MODEL] [--model-open MODEL_OPEN] [--out doc/img/zq_codes.png]
-
-TRACE is the zq_steps.txt that the zq bench writes in its transistor loop's folder (build/signoff/zq/spec/
-zq/tt/zq/zq_steps.txt after `signoff sim signoff/lofzq.toml zq --corner tt --out build/signoff/zq`): a
-header line of figures and labels (source, corner, run, rzq), then one line 'step pd pu' per comparator
-step (lofzq/zq_model.py, read_steps). MODEL is the model's file from the same run, by default the one in
-the sibling folder that the bench gives it (zq_model/zq_steps.txt beside zq/). TRACE_OPEN, if given, is the
-transistor loop's file from a run with ZQ_RZQ=open (its model's beside it, zq_open_model/), drawn in a second
-panel. Each panel names the run, the corner and RZQ; solid lines are the schematic, dashed the model. The
-two files of a panel must come from one run at one corner, with the sources they are taken for.
+    python3 tb/plot_zq.py RUN/zq/zq_steps.txt [RUN_OPEN/zq_open/zq_steps.txt] [--out doc/img/zq_codes.png]
 """
 
 import argparse

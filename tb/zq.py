@@ -56,10 +56,10 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS, on_ns=None):
     Each edge is 0.5 (1 + tanh((t - t_k) / tau)), smooth like a pre-driver's output, with
     tau = edge_ns / (2 atanh 0.6) for its 20-80 % time; bit k lasts from (k - 0.5) ui to (k + 0.5) ui
     and the edge into it is centred 16.65 ps after its start (the middle of the 33 ps linear ramps
-    that the bench's XSPICE source had). The sources hold no breakpoints, unlike a PWL source, so the
-    step control alone follows the edges. The pattern repeats on a time node (aggr_t, ns within the
+    that the bench's XSPICE source had). The pattern repeats on a time node (aggr_t, ns within the
     period) that wraps in the middle of the pattern's longest run, where every tanh term is flat to
-    1e-20 (the nearest edge is more than 25 tau away).
+    1e-20 (the nearest edge is more than 25 tau away). A dummy PWL source beside them sets a breakpoint
+    BREAK_AHEAD_NS ahead of each edge: at xtrtol 5 a 20 ps step that leapt into an edge stopped the run.
     """
     n = len(bits)
     period = n * ui_ns

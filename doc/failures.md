@@ -333,10 +333,14 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   20 ps step (47 ns), and 3, or 5 with a 5 ps largest step, inside the rings of a comparison (63 to 99 ns).
   Fix: a breakpoint 40 ps ahead of each aggressor edge (a dummy PWL source beside the gate drive), and
   the control block switches between `xtrtol=5 xmu=0.4` while the comparator is stopped and trtol 1 from
-  each rise of the step clock until 0.2 ns after CLK_CN and for 0.3 ns after its fall. First 160 ns, same
-  load as the deck before (930 CPU-s, 203072 iterations, 64136 points): 497 CPU-s, 111371 iterations,
+  each rise of the step clock until 0.2 ns after CLK_CN and for 0.3 ns after its fall. First 160 ns
+  against the deck before (930 CPU-s, 203072 iterations, 64136 points): 497 CPU-s, 111371 iterations,
   32431 points, the same eight decisions with CLK_CN within 3 ps, 34.40 against 34.63 mV of bounce;
-  with `xmu` left at 0.5, 570 CPU-s for seven decisions (the same, within 1 ps).
+  with `xmu` left at 0.5, 570 CPU-s for seven decisions (the same, within 1 ps). With the 011111 start,
+  trtol 1 throughout over the first 250 ns (hand run beside the bench's run A, same load) gave run A's 16
+  decisions step for step, CLK_CN within 3 ps, at 5.30 CPU-s a ns and 1334 iterations a ns; run A took
+  751 iterations a ns over its 698 ns (56 %) and 3.44 CPU-s a ns (65 %), its CPU an iteration 15 % higher
+  (cause not found; its 283 stop-and-resume cycles are one suspect). Short of the 55 % aimed at.
 
 ## Data-path logic (prbs7, ser16to8, deser, regs)
 
