@@ -26,7 +26,7 @@ def test_deck_without_aggressors_loses_their_section_only():
     whole, quiet = zq.deck_text(True), zq.deck_text(False)
     for line in ("Xagg ", "Fagg_q ", "Fagg_s ", ".include zq_aggr.sp"):
         assert line in whole and line not in quiet
-    for line in ("Xcmp ", "Xrep ", "Alogic ", ".tran ", "xtrtol="):
+    for line in ("Xcmp ", "Xrep ", "Alogic ", ".tran ", ".save "):
         assert line in whole and line in quiet
     assert quiet.count("\n") < whole.count("\n")
 

@@ -340,7 +340,11 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   trtol 1 throughout over the first 250 ns (hand run beside the bench's run A, same load) gave run A's 16
   decisions step for step, CLK_CN within 3 ps, at 5.30 CPU-s a ns and 1334 iterations a ns; run A took
   751 iterations a ns over its 698 ns (56 %) and 3.44 CPU-s a ns (65 %), its CPU an iteration 15 % higher
-  (cause not found; its 283 stop-and-resume cycles are one suspect). Short of the 55 % aimed at.
+  (cause not found; its 283 stop-and-resume cycles are one suspect). Short of the 55 % aimed at, and the
+  bench's run B (signoff sim, build/signoff/zq-final) then stalled: after the step clock fell at about
+  1175.6 ns, in the pull-up loop, no decision came for 15 CPU-minutes (the last at 1171.66 ns, PU 28
+  against the model's 26) and the run was stopped. Cause not found. The deck went back to trtol 1 all
+  through, without the breakpoints; it keeps only the .save of what the control block reads. Open.
 
 ## Data-path logic (prbs7, ser16to8, deser, regs)
 
