@@ -84,15 +84,22 @@ def run_deck(deck, name, params=None, minutes=30, text=None):
     cpu_s = usage.ru_utime + usage.ru_stime
     log = (folder / "run.log").read_text(errors="replace")
     if proc.returncode != 0:
-        raise RunError(f"{folder}/run.log: ngspice exited with {proc.returncode}")
+        raise _failed(f"{folder}/run.log: ngspice exited with {proc.returncode}", cpu_s)
     if bad := _ERROR.search(log):
-        raise RunError(f"{folder}/run.log: {bad.group(0).strip()}")
+        raise _failed(f"{folder}/run.log: {bad.group(0).strip()}", cpu_s)
     if failed := _FAILED.search(log):
-        raise RunError(f"{folder}/run.log: a measure failed: {failed.group(0).strip()}")
+        raise _failed(f"{folder}/run.log: a measure failed: {failed.group(0).strip()}", cpu_s)
     try:
         values = {key: float(value) for key, value in _VALUE.findall(log)}
     except ValueError as error:
-        raise RunError(f"{folder}/run.log: a figure is not a number: {error}") from None
+        raise _failed(f"{folder}/run.log: a figure is not a number: {error}", cpu_s) from None
     if values.get("deck_done") != 1:
-        raise RunError(f"{folder}/run.log: the deck did not reach its end (no 'deck_done = 1')")
+        raise _failed(f"{folder}/run.log: the deck did not reach its end (no 'deck_done = 1')", cpu_s)
     return values, folder, cpu_s
+
+
+def _failed(message, cpu_s):
+    """A RunError for a run that ended, carrying its CPU seconds (cpu_s) for a bench that counts them."""
+    error = RunError(message)
+    error.cpu_s = cpu_s
+    return error

@@ -62,6 +62,7 @@ PRE_STATIC_W, POST_STATIC_W = 4, 2       # write DQS: static preamble and postam
 # Largest time step. Against 1.5 ps, 2.5 ps moved the clock edges of the first 1.5 ns at tt by at most
 # 0.34 ps and cut the time points from 1101 to 725; LANE_TMAX overrides it.
 TMAX = "2.5p"
+RETRY_TMAX = "2p"        # the largest step of a run played again after 'Timestep too small' (play)
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
 
 
@@ -631,10 +632,34 @@ def run_lane(names, include, codes):
     if not 1 <= workers <= len(jobs):
         raise RunError(f"LANE_WORKERS={workers}: give 1 to {len(jobs)}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        started = {name: pool.submit(run_deck, None, f"lane_{name}", text=text, minutes=300)
-                   for name, (_, text, _) in jobs.items()}
+        started = {name: pool.submit(play, name, text) for name, (_, text, _) in jobs.items()}
         done = {name: job.result() for name, job in started.items()}
     return measure_runs(jobs, done)
+
+
+def play(name, text):
+    """One run of the deck: (values, folder, cpu_s, retried).
+
+    ngspice's 'Timestep too small' at a node resting at a rail comes and goes with the largest step (the
+    read run at ff_cold once stopped so at 2.88 ns, on the package's VDDQ: doc/failures.md). A run that
+    stops so is played once more with the largest step at RETRY_TMAX; its first log is kept as
+    run_first.log and its CPU is counted. Any other failure, or a second one, stops the bench."""
+    try:
+        return run_deck(None, f"lane_{name}", text=text, minutes=300) + (0,)
+    except RunError as error:
+        log = work_dir(f"lane_{name}") / "run.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        first_cpu = getattr(error, "cpu_s", None)
+        if first_cpu is None:
+            raise
+        log.rename(log.with_name("run_first.log"))
+    shorter, count = re.subn(r"^(\.tran(?:[ \t]+\S+){3}[ \t]+)\S+", rf"\g<1>{RETRY_TMAX}", text, count=1,
+                             flags=re.M)
+    if count != 1:
+        raise RunError(f"lane_{name}: the deck has no .tran line with a largest step to shorten")
+    values, folder, cpu_s = run_deck(None, f"lane_{name}", text=shorter, minutes=300)
+    return values, folder, cpu_s + first_cpu, 1
 
 
 def prepare_runs(names, include, codes):
@@ -650,14 +675,15 @@ def prepare_runs(names, include, codes):
 
 
 def measure_runs(jobs, done):
-    """The lane's figures and CPU seconds from the runs' results {run: (values, folder, cpu_s)}."""
+    """The lane's figures and CPU seconds from the runs' results {run: (values, folder, cpu_s, retried)}."""
     fig, cpu = {}, 0.0
     write_bits = write_errors = 0
     read_line = None
     for name, (plan, _, vectors) in jobs.items():
-        values, folder, cpu_s = done[name]
+        values, folder, cpu_s, retried = done[name]
         cpu += cpu_s
         fig[f"lane_{name}_cpu_s"] = cpu_s
+        fig[f"lane_{name}_retried"] = retried
         w = read_wrdata(folder / "lane.txt", vectors)
         bits, errors, per_burst = measure_writes(w, values, plan)
         write_bits += bits

@@ -4,8 +4,9 @@ Lofzq is the DQ/DQS slice of a memory-controller PHY in the style of LPDDR5 at 8
 controller on an ASAP7 SoC: a transistor-level write path, read path and ZQ calibration, the
 controller's logic in SystemVerilog (ZQ sequencer and counters, serializer, deserializer with its FIFO,
 PRBS generator and checker, training sequencer, register block), and real-number SystemVerilog models
-that close its loops at 16 bits (the ZQ loop, the write eye at full width, and read training; the
-lane does not take its codes from them yet). It is a pre-layout design on ASAP7's predictive 0.7 V FinFET models: VDD 0.7 V and VDDQ 0.5 V,
+that close its loops at 16 bits (the ZQ loop, the write eye at full width, and read training). At
+each corner the transistor lane takes its driver codes, read gate, read offset and delay codes and
+write-DQS launch from the real logic run on those models in the same run. It is a pre-layout design on ASAP7's predictive 0.7 V FinFET models: VDD 0.7 V and VDDQ 0.5 V,
 each 5% either way, over 0 to 110 °C.
 
 Its technique is ZQ calibration with a VCO-based time-domain comparator: two 3-stage current-starved
@@ -157,8 +158,9 @@ cores to the short jobs.
 
 | command | what it does |
 |---|---|
+| `make` | this table, from the Makefile's header |
 | `make test` | the project's own tests: the measurement code (`pytest tests`), the logic's unit benches in Icarus (zq_fsm and zq_cnt, prbs7, ser16to8, deser, regs, train, gate_edges) and a Yosys synthesis of each block with no latch. This is the test command that `.ci/run` calls. |
-| `make lane CORNER=ss TEMP=110` | PRBS7 through the transistor write path, channel and read path at that corner (tt; ss with 110 or 0; ff with 0; or a corner's name, e.g. `CORNER=ss_wire2`); prints bits, errors, eye, energy and CPU seconds |
+| `make lane CORNER=ss TEMP=110` | PRBS7 through the transistor write path, channel and read path at that corner (tt; ss with 110 or 0; ff with 0; or a corner's name, e.g. `CORNER=ss_wire2`); first the logic on the models at that corner (ZQ codes, read training), then the deck on those codes; prints the codes used, bits, errors, eye, VDD bounce, energy and CPU seconds |
 | `make zq RZQ=240` | ZQ calibration closed on the transistor comparator and replicas at tt, the pull-down and pull-up loops in two runs side by side (`ZQ_WHOLE=1`: one run); prints both codes and the model's beside them |
 | `make zq RZQ=open` | the same with the ZQ pin open: the open flag and when it was raised |
 | `make blocks CORNER=tt` | the leaf blocks' decks at one corner, but the delay line's and the ZQ model's; the write path's model at full width (model eye) and read training on the read path's model (read margin) |
@@ -166,7 +168,7 @@ cores to the short jobs.
 | `make training-plot` | read training on the read path's model at tt: `doc/img/training_trace_tt.png` |
 | `make delay CORNER=tt` | the delay line's deck alone: DQS delay step and range, swing and DCD at every code |
 | `make zqmodel CORNER=tt` | ZQ on the real-number model at that corner: the legs, the comparator and its input paths measured in transistors, 32 calibrations of the real logic on the model with 15 aggressors at random phase and 6 mV of offset of each sign, then the transistor driver at the codes found; prints impedances, mismatch, calibration time, dither |
-| `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run), a bench-only ideal comparator, and the read path's model (nine trainings of a byte), and the reset test; prints failures, checks, cases, reset_unknowns |
+| `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run), a bench-only ideal comparator, and the read path's model (trainings of a byte, cut windows at both ends of the line, two reads back to back at offsets 0 to 4 on five corners' read models), and the reset test; prints failures, checks, cases, reset_unknowns |
 | `make offset CORNER=tt` | the comparator's input offset over 16 fixed mismatch seeds |
 | `make plots` | the PNGs of `doc/img/` from fresh runs at tt (lane, `zq` with RZQ 240 ohm and open) |
 | `make signoff` | the whole sign-off run, as CI does |

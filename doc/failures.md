@@ -247,6 +247,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   preamble (rdqs_wake_edges, returned as read_lost). So the lane read at the trained offset will miss D0
   at ss_hot and ss_wire2 until dqs_rx passes every preamble toggle (the note above), and a transistor lane
   training on itself would not find its gate (gate_edges would count 2 to 6 edges short).
+- **The read run at ff_cold stopped at 2.88 ns with "Timestep too small" on the package's VDDQ node**
+  (`xpkg.q1`, CI run on a clean clone of commit 3fc3d5b; tt, ss_hot, ss_cold and ss_wire2 ran through).
+  Cause not found beyond the kit's known trap: the failure comes and goes with the largest step. The same
+  deck and sources played by hand with the largest step at 2 ps and at 2.2 ps both ran to the end (1011
+  and 938 s of analysis). Fix: a run that ngspice stops so is played once more at 2 ps (tb/lane.py,
+  `play`), its first log kept as run_first.log, its CPU counted, and `lane_RUN_retried` printed.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
