@@ -367,3 +367,107 @@ Changes to the architecture made while building it, each with the cases worked t
      - ``make test``: train unit bench (cut windows at both ends, every window of a byte cut); bench
        ``logic`` case ``end_windows`` (windows cut at each end with about 70 % inside); bench ``blocks``
        rdmargin at ff_cold (commit 0a22732).
+
+Revision 3 (R4-1 to R4-12)
+--------------------------
+
+Found by reading the landed lane, its decks and logic and the CI figures, and by an independent reading of
+the revised plan. R4-2, R4-3, R4-5, R4-11 and R4-12 changed the logic; their rows in the table of changes
+above give the cases worked through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R4-1
+     - ``dqs_rx`` passed 104 of 106 strobe edges at ss_hot and ss_wire2: a full-strength cross-coupled
+       pair after its mirrors formed a latch that the first, small preamble toggles after the channel
+       could not flip, and its tail came from 10 kohm under a PMOS diode, so it fell at slow, hot, low VDD
+       and high rfac together.
+     - high
+     - Each output node is pulled down by a copy of one input side's current and up by half the tail, so
+       it switches at the lines' crossing; the tail and half-tail take their gate from a constant-gm loop
+       (3 kohm x rfac, with a start-up); the first inverters are coupled at a quarter of their strength
+       (DCD at the crossed corners).
+     - Bench ``blocks`` (``tb/blocks/dqs_rx.sp``): the DRAM's read strobe through ``chan3`` onto the ODT,
+       28 of 28 edges passed from the first toggle at all five corners and the four crossed corners;
+       delay 29.9 / 26.1 ps at 150 / 300 mV at tt, 41.2 / 35.9 ps at ss_wire2, DCD at most 0.74 ps at the
+       locked corners and 2.46 ps at the crossings (commit dd6ccf9); the lane's delays deck swallows no
+       edge at ss_hot or ss_wire2; rows ``prbs_corners`` in CI.
+   * - R4-2
+     - The last word reached the FIFO r + 4 edges after the last bit's sampling edge.
+     - high
+     - See R4-2 in the changes above.
+     - ``make test`` (deser); bench ``logic`` case ``last_word`` at five corners' read models. The
+       transistor lane does not read through ``deser`` (``signoff/pending``, ``lane/last_read_word``).
+   * - R4-3
+     - The offset scan stepped over windows in the lowest codes at ss_wire2.
+     - medium
+     - See R4-3 above.
+     - Bench ``blocks`` part rdmargin: no flag at all five corners; bench ``logic`` case ``end_windows``.
+   * - R4-4
+     - The lane took its driver codes from a one-leg sweep, its delays from its own table and its gate
+       from a bench control, so no logic fault could move a lane row.
+     - high
+     - At each corner the lane runs ``zq_fsm``/``zq_cnt`` once on the ZQ model (15 aggressors) and
+       ``train`` on the read model built from its own delays table (the read path through the channels onto
+       the ODT, its VDD slope from a 20 mV step in the same deck) and the slicer deck (``tb/lane_codes.py``,
+       ``tb/lane_train.sv``); the codes, the gate's UIs, the read offset and code and the write-DQS launch
+       and code go into the deck.
+     - Bench ``lane``: the codes it used are printed beside its figures at every corner. In the CI run
+       of commit 3fc3d5b both reads read every bit at tt, ss_hot and ss_cold (256 bits, no error); at
+       ss_wire2 one bit of each read was not delivered (``signoff/pending``, ``prbs_corners``).
+   * - R4-5
+     - The ZQ SAR started at 100000.
+     - low
+     - See R4-5 above.
+     - ``make test`` (zq_unit: first code 011111 in each loop).
+   * - R4-6
+     - CI took 71 minutes on 8 cores and 116.5 on a slower machine, set by the lane and the ``zq`` runs.
+     - high
+     - Lock reordered (the ZQ loop's rows first); each lane run holds only what its sequence drives; the
+       ``zq`` deck's cost per simulated ns looked into (R4-8).
+     - CPU per bench and corner and ``.ci/run``'s wall time in the README. The lane's three runs cost
+       65 % of the old deck's on one machine (aim 40 %) and ``zq`` is unchanged (doc/failures.md): not
+       met.
+   * - R4-7
+     - No byte top for the flow; a stale ZQ plot; comments citing a plan; long file headers.
+     - medium
+     - Headers cut and plan citations removed in the files changed here; ``rtl/phy_byte.sv`` comes with the
+       flow.
+     - ``rtl/phy_byte.sv`` and the ZQ plot from the current logic are not built yet.
+   * - R4-8
+     - Cutting the ZQ loop into more seams would close part of it on the model's state.
+     - high
+     - The two runs stay, each closed on transistors from its start. The cost per ns comes from ngspice
+       cutting trtol to 1 for the whole deck once it holds XSPICE devices: each aggressor edge then costs
+       about 70 time points. A looser trtol between comparisons halved the iterations but stalled run B.
+     - Bench ``zq`` prints its CPU per simulated ns for each run; the attempts are in doc/failures.md.
+   * - R4-9
+     - A gate opened after the preamble would block D0's sampling edge, a preamble toggle.
+     - medium
+     - The gate opens in the static preamble before the first toggle and closes in the static postamble,
+       placed by gate training, through a ``mux4to1`` on the quarter-rate phases.
+     - Bench ``blocks`` (``dqs_rx`` counts edges from the gate's opening in the static preamble); bench
+       ``lane``: two reads back to back, every bit compared at the trained offset.
+   * - R4-10
+     - Aggressor leg gates driven from sources would drop their pre-drivers' charge from the die's VDD.
+     - medium
+     - Each aggressor group is one ``predrv`` and one ``drv_leg`` with the same ``mult`` on the die's VDD
+       (already so in the landed deck).
+     - Bench ``lane`` prints the die's VDD bounce over the eye burst (``vdd_bounce_mv``, 6.3 mV at tt).
+   * - R4-11
+     - "Within 4 strobe edges" could not be built.
+     - low
+     - See R4-11 above.
+     - As R4-2.
+   * - R4-12
+     - Windows cut at code 0 or 63 were centred on what passed.
+     - low
+     - See R4-12 above.
+     - Bench ``blocks`` rdmargin at ff_cold; ``logic`` case ``end_windows``.
