@@ -43,9 +43,13 @@ taken as ideal.
 Figures are from the schematic (transistor blocks with estimated wire loads, no layout) unless the row
 says **model** (the real-number SystemVerilog model, in Icarus or, for the write path, Verilator, its
 parameters measured by the same run at the same corner; no noise or jitter beyond what the blocks give
-unless the row says so). Each names the run that made it. **CI** is `.ci/run` on a clean clone of commit
-3bc3d5b with an empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners; SIGNOFF OPEN with 24 of 31 specification items passed,
-all three planted faults caught). `signoff/pending` lists every row not yet met, with its reason.
+unless the row says so). Each names the run that made it. **CI** is `.ci/run` on a clean clone with an
+empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners). **CI 3fc3d5b** is the run of
+commit 3fc3d5b: make test passed, all three planted faults caught, 20 of 31 specification items passed,
+and SIGNOFF FAIL because the lane at ff_cold gave no figure (its read run stopped on ngspice's "Timestep
+too small"; a later commit plays such a run again at a shorter step). Rows that name plain CI are from
+the run of commit 3bc3d5b (SIGNOFF OPEN, 24 of 31); the delay, offset and zqmodel figures were the same
+in both. `signoff/pending` lists every row not yet met, with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
 |---|---|---|---|---|---|---|
@@ -60,88 +64,97 @@ all three planted faults caught). `signoff/pending` lists every row not yet met,
 | pull-up to pull-down mismatch (at most 8 %) | 0.50 | 0.87 | 0.08 | 0.12 | 0.87 | CI, bench `zqmodel` |
 | **model**: ZQ calibration time, worst of 32 with 15 aggressors (at most 2 us) | 1.413 | 1.461 | 1.449 | 1.391 | 1.461 | CI, bench `zqmodel` |
 | **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI, bench `zqmodel` |
-| ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI, bench `zq` (tt only) |
-| **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB); model codes | 1; 23 / 26 | | | | | CI, bench `zq` |
+| ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI 3fc3d5b, bench `zq` (tt only) |
+| **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB); model codes | 1; 23 / 26 | | | | | CI 3fc3d5b, bench `zq` |
 | **model**: write eye height at the DRAM pad, 16 lanes on PRBS7 each from its own state, worst of lanes 1 to 14 over 127 bits, 6192 bits simulated (at least 70 mV) | 145.9 | 136.9 | 137.8 | 151.9 | 136.6 | CI, bench `blocks` |
 | **model**: write eye width, the same (at least 0.40 UI) | 0.67 | 0.69 | 0.68 | 0.72 | 0.69 | CI, bench `blocks` |
-| **model**: read margin after training, two trainings (stretch: at least 0.3 UI); jitter 1.5 ps rms on DQS and DQ, 8 ps pk-pk DQ spread, 30 mV VDD bounce, 6 ps slicer aperture assumed; at ff_cold and ss_wire2 training flags bits (`signoff/pending`) | 0.286 | 0.279 | 0.268 | -1.345 | -0.059 | CI, bench `blocks` |
-| read-DQS path delay against VDD, worst of codes 0 and 63 (R3-5), ps/mV | 0.64 | 1.02 | 1.11 | 0.38 | 1.09 | CI, bench `blocks` (tb/blocks/dqs_vdd.sp) |
+| **model**: read margin after training, two trainings, no bit flagged at any corner (stretch: at least 0.3 UI); jitter 1.5 ps rms on DQS and DQ, 8 ps pk-pk DQ spread, 30 mV VDD bounce, 6 ps slicer aperture assumed | 0.302 | 0.254 | 0.272 | 0.332 | 0.251 | CI 3fc3d5b, bench `blocks` |
+| `dqs_rx` on the DRAM's read strobe through `chan3` onto the ODT: edges out of edges in from the first preamble toggle | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | CI 3fc3d5b, bench `blocks` |
+| `dqs_rx` delay at 150 / 300 mV differential (plan: at most 60 ps), ps; DCD on the channel's strobe (plan: at most 3 ps) | 29.9 / 26.1; 0.38 | 37.9 / 32.9; 0.51 | 34.3 / 30.2; 0.67 | 25.8 / 22.4; 0.51 | 41.2 / 35.9; 0.74 | CI 3fc3d5b, bench `blocks` |
+| read-DQS path delay against VDD, worst of codes 0 and 63 (R3-5), ps/mV | 0.66 | 1.06 | 1.13 | 0.40 | 1.13 | CI 3fc3d5b, bench `blocks` (tb/blocks/dqs_vdd.sp) |
 | two lanes from opposite divider states: UIs alike of 16 | 16 | 16 | 16 | 16 | 16 | CI, bench `blocks` (tb/blocks/lanes2.sp) |
 | serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI, bench `blocks` |
 
 The logic (bench `logic`, Icarus, at tt; the models' parameters from the decks at tt in the same run):
-0 failures in 847 checks over 20 cases: RZQ 240 ohm,
+0 failures in 1300 checks over 26 cases (CI 3fc3d5b): RZQ 240 ohm,
 open, shorted, two rails, bounce at 8 random phases, 6 mV offset of each sign, reset in a calibration on
 the ZQ model; every threshold n + 0.5 and n + 0.25, zq_en while busy, time-out and the reset test on an
 ideal comparator; nine trainings of one byte (train, eight deser and prbs7 checkers, gate_edges) on the
 read path's model: the strobe at every UI position and eight fractional phases across 1 ns, per-bit skews,
-noisy released lines, write DQS offsets, and skews from -1.0 to +1.2 UI (tb/logic/logic_train.sv);
-0 unknown outputs after reset; CI. The logic's unit benches in `make test` (same CI run): zq_fsm
-and zq_cnt 309 checks, prbs7 129, ser16to8 19, deser 40, regs 287, train 996, gate_edges 104, none failed,
+noisy released lines, write DQS offsets, skews from -1.0 to +1.2 UI, windows only in the line's first or
+last four codes, and two reads back to back at offsets 0 to 4 on the read models of all five corners with
+every bit compared (tb/logic/logic_train.sv; the four other corners' model parameters are typed in from
+runs with the earlier `dqs_rx`, tests/cases/rd_model/); 0 unknown outputs after reset. The logic's unit
+benches in `make test` (same CI run): zq_fsm and zq_cnt 310 checks (the first code of each loop is 011111),
+prbs7 129, ser16to8 19, deser 63, regs 287, train 1100, gate_edges 104, none failed,
 and each block synthesises in Yosys with no latch. The training trace on the model at tt:
 `doc/img/training_trace_tt.png` (`make training-plot`).
 
-The lane (bench `lane`: PRBS7 written through the transistor write path, channel and package with the
-two neighbours and 13 more aggressors switching, captured by the DRAM on its DQS, read back through ODT,
-`dqs_rx`, the delay line, slicers and demuxes after a turnaround; 272 bits in three runs of one deck,
-2635 FinFETs), CI, schematic:
+The lane (bench `lane`) closes itself at each corner. It first runs the real logic on the models at
+that corner: `zq_fsm` and `zq_cnt` once on the ZQ model with 15 aggressors for the driver codes, and
+`train` on the read model built from the lane's own read-path table (the DRAM's strobe and a toggling DQ
+through the channels onto the ODT, with a 20 mV VDD step for the path's VDD slope) for the read gate's
+UIs, the read offset and delay code and the write-DQS launch and code (tb/lane_codes.py). Then three runs
+of one transistor deck, each holding only what its sequence drives: a code update between two bursts
+through the byte's code register, a 128-bit eye burst, and a write, a turnaround and two reads back to
+back, each read with the DRAM's 4 UI static and 4 UI toggling preamble and 8 UI toggling and 4 UI static
+postamble, its gate through a `mux4to1` on the quarter-rate phases, and every bit compared at the trained
+offset, first and last included. The two neighbours and the other 13 lanes switch as a `predrv` and a
+`drv_leg` with `mult` each. CI 3fc3d5b, schematic:
 
 | lane figure (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
-| bits compared, both directions (at least 254) | 272 | 272 | 272 | 272 | 272 |
-| bit errors (0): writes / reads | 0 / 0 | 0 / 2 | 0 / 0 | 0 / 0 | 0 / 3 |
-| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 115.1 | 97.0 | 95.6 | 128.6 | 88.6 |
-| write eye width (at least 0.40 UI) | 0.61 | 0.61 | 0.63 | 0.60 | 0.59 |
-| write energy (at most 1.0 pJ/bit; the row is at tt) | 0.317 | 0.289 | 0.283 | 0.345 | 0.294 |
-| **model** on the eye run's own bits and codes: write eye height (mV) | 118.7 | 102.1 | 106.2 | 128.7 | 96.3 |
-| model against transistors on the write eye height (at most 20 %) | 3.1 | 5.2 | 11.1 | 0.1 | 8.6 |
-| driver codes PU / PD (drv_leg's sweep at the corner) | 25 / 22 | 45 / 40 | 43 / 32 | 10 / 11 | 45 / 40 |
+| bits compared at the trained offsets, both directions (at least 254) | 256 | 256 | 256 | not run through (below) | 254 |
+| bit errors (0): writes / reads | 0 / 0 | 0 / 0 | 0 / 0 | | 0 / 2 |
+| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 116.6 | 98.3 | 96.3 | | 89.8 |
+| write eye width (at least 0.40 UI) | 0.62 | 0.60 | 0.62 | | 0.57 |
+| die VDD bounce over the eye burst, pk-pk (mV) | 6.5 | 6.2 | 6.1 | | 6.1 |
+| write energy (at most 1.0 pJ/bit; the row is at tt) | 0.320 | 0.295 | 0.287 | | 0.296 |
+| **model** on the eye run's own bits and codes: write eye height (mV) | 119.5 | 102.7 | 106.7 | | 96.8 |
+| model against transistors on the write eye height (at most 20 %) | 2.5 | 4.5 | 10.7 | | 7.8 |
+| codes from the logic on the models: driver PU / PD | 26 / 23 | 46 / 41 | 44 / 33 | | 46 / 41 |
+| read delay code and offset; gate UIs; write-DQS code and launch (UI early) | 12, 3; 8..54; 17, 1 | 20, 2; 8..54; 46, 3 | 24, 2; 8..54; 52, 3 | | 31, 1; 8..54; 14, 2 |
 
-The read table (tb/lane_delays.sp) is now measured as the lane receives a read, through the channels
-onto the ODT: driven by an ideal pair it had put the read strobe 40 to 50 ps early at ss_hot, where the
-reads had 6 errors in 96 (11 at ss_wire2) in the CI run of commit 6cd4691. Every bit that the demuxes
-deliver is now right; the errors left at ss_hot and ss_wire2 are the first bits of the read, which are
-never sampled, because `dqs_rx` swallows the DRAM's two preamble toggles after the channel at the slow
-corners (`signoff/pending`, row `prbs_corners`; doc/failures.md). The write eye at tt:
-`doc/img/write_eye_tt.png` (128 bits, 15 aggressors; the plot names its height and width). The model's
-write eye at ss_hot with sixteen lanes switching: `doc/img/model_write_eye_ss_hot.png` (`make model-eye`).
-The lane's driver codes are still those nearest to 240 ohm a leg in `drv_leg`'s one-leg sweep, run at the
-lane's corner in the same run, and its delay codes come from its own tables measured in the same run;
-codes found by the logic on the model are not yet handed to it (`signoff/pending`). The energy counts the victim's write path and a quarter of the write-DQS path per bit; the byte's
-code register (`codereg`) is static during a burst and not counted. The ZQ codes against comparator
-steps, transistor loop and model on the same axes at tt, RZQ 240 ohm and open:
-`doc/img/zq_codes.png` (from `signoff sim signoff/lofzq.toml zq --corner tt` with and without
-`ZQ_RZQ=open` on the tree of commit 40c7781, before the SAR start of design change C-2).
+At ss_wire2 one bit of each read was not delivered (read_errors 2, every delivered bit right;
+`signoff/pending`, row `prbs_corners`). At ff_cold the read run stopped at 2.88 ns with ngspice's
+"Timestep too small" on the package's VDDQ, so the lane gave no figure there in that CI run; the same deck
+ran through at a 2 ps and a 2.2 ps largest step by hand, and the bench now plays such a run once more at
+2 ps (doc/failures.md). The write eye at tt: `doc/img/write_eye_tt.png` (from an earlier run: 128 bits,
+15 aggressors). The model's write eye at ss_hot with sixteen lanes switching:
+`doc/img/model_write_eye_ss_hot.png` (`make model-eye`). The energy counts the victim's write path, its
+idle read delay line and a quarter of the write-DQS path per bit; the byte's code register is static
+during a burst and not counted. The ZQ codes against comparator steps at tt, RZQ 240 ohm and open:
+`doc/img/zq_codes.png` (RZQ 240 ohm from the CI run of commit 3fc3d5b, the SAR starting at 011111;
+open from `ZQ_RZQ=open signoff sim signoff/lofzq.toml zq --corner tt` on the same tree).
 
 Crossed corners (slow devices cold with fast passives, fast devices hot at low supply, and slow or fast
 devices with the other passives), outside CI: every block's deck of `blocks`, `delay`, `zqmodel` and
-`offset` ran at each and no limit failed; the plan budgets they move are listed in
-`doc/crossed_corners.md`.
+`offset` ran at each and no limit failed, and the new `dqs_rx` passed 28 of 28 channel strobe edges at
+each (DCD at most 2.46 ps); the budgets they move are listed in `doc/crossed_corners.md`.
 
-CPU seconds of each bench at each corner in the CI run (one ngspice or vvp thread a run; the machine was
-loaded with every bench at once, which raises CPU seconds by a third to a half against a run alone):
+CPU seconds of each bench at each corner in the CI run of commit 3fc3d5b on this machine (8 cores, every
+bench at once; one ngspice or vvp thread a run), beside the CI run of commit 3bc3d5b:
 
-| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
-|---|---|---|---|---|---|
-| `zq` (tt only; pull-down run + pull-up run side by side, and the model) | 2268 + 2724 + 32 | | | | |
-| `lane` (its checks, driver codes and delay table included) | 2931 | 2619 | 2863 | 3159 | 2474 |
-| `blocks` | 382 | 372 | 377 | 384 | 382 |
-| `delay` | 60 | 61 | 71 | 56 | 48 |
-| `zqmodel` | 148 | 153 | 152 | 133 | 138 |
-| `offset` | 94 | 91 | 110 | 59 | 97 |
-| `logic` (tt only) | 288 | | | | |
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | 3bc3d5b |
+|---|---|---|---|---|---|---|
+| `lane`: logic on the models with the delays deck, then its three runs | 857 + 2571 | 854 + 2214 | 893 + 2500 | stopped | 878 + 2134 | 2474 to 3159 a corner |
+| `blocks` | 802 | 803 | 868 | 817 | 641 | 372 to 384 |
+| `delay` | 87 | 74 | 84 | 84 | 71 | 48 to 71 |
+| `zqmodel` | 235 | 238 | 240 | 235 | 230 | 133 to 153 |
+| `offset` | 136 | 159 | 177 | 95 | 130 | 59 to 110 |
+| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 3402 + 3938 + 65 | | | | | 2268 + 2724 + 32 |
+| `logic` (tt only) | 549 | | | | | 288 |
 
-In all about 379 CPU-min of benches (faults apart: 304 s of wall time), against the plan's 200: the lane
-(234 CPU-min over five corners, against 12 a corner planned; `doc/failures.md`) and the transistor `zq`
-runs (84 CPU-min on the loaded machine; 64 for the same two runs on a quieter one, against 26 planned)
-set it. The transistor `zq` deck costs about 2.9 CPU-s a simulated ns with the aggressors on: each
-aggressor edge holds the whole deck's step near 2 ps, and looser tolerances stopped the run at its first
-comparisons (`doc/failures.md`). `.ci/run`'s wall time on 8 cores: 4280 s, against 6397 s in the CI
-run of commit 6cd4691 (the aim is 30 minutes): signoff takes the benches in the order of the
-specification's rows and so starts the `zq` job after the corner benches' short jobs (20 minutes in
-here, 35 before); its two loops now run side by side (46 minutes of wall time) instead of one after
-the other (65), and each lane plays its three runs one after another, so that the five lanes leave three
-cores to the short jobs.
+The lane's three runs now hold only what their sequences drive, which took their CPU to 65 % of the old
+deck's in a side-by-side run at tt on one machine, against the 40 % aimed at: the aggressors were already
+one pre-driver and one leg with `mult` a group, and device evaluation is about 78 % of each run. The
+lane's logic part adds about 860 CPU-s a corner, most of it the read-path table's deck, which now steps
+VDD for the read model and carries the new `dqs_rx`. `blocks` doubled with the `dqs_rx` deck on the
+channel's strobe (130 to 195 CPU-s) and the read model's back-to-back reads. The transistor `zq` deck costs
+about 2.9 CPU-s a simulated ns because ngspice cuts trtol to 1 for the whole deck once it holds XSPICE
+devices, so every aggressor edge costs about 70 time points; a looser trtol between comparisons halved
+the iterations but stalled the pull-up run, and the deck is unchanged (doc/failures.md). `zq` now prints
+its CPU per simulated ns for each run.
 
 ## Tools the project needs
 
@@ -174,8 +187,9 @@ cores to the short jobs.
 | `make signoff` | the whole sign-off run, as CI does |
 | `make ssn AGGR=15`, `make wireload X=2`, `make datasheet` | not built yet (they say so and fail) |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone of commit 3bc3d5b: 4280 s, set by the transistor
-`zq` runs and the lanes (the aim is 30 minutes). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
+`.ci/run`'s wall time on 8 cores, on a clean clone of commit 3fc3d5b: 5526 s (4280 s for commit
+3bc3d5b), set by the transistor `zq` pull-up run (3938 CPU-s, started first) and the lanes, with the
+machine loaded past its cores by other runs for part of it (the aim is 30 minutes, and 40 with the flow). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
 `build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.
 
