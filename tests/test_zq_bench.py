@@ -38,3 +38,59 @@ def test_deck_without_marks_fails(tmp_path, monkeypatch):
     assert "Xagg " in zq.deck_text(True)
     with pytest.raises(zq.RunError, match="not marked"):
         zq.deck_text(False)
+
+
+def test_gate_drive_breaks_ahead_of_each_edge():
+    bits = [0, 0, 1, 1, 1, 0, 1, 0]
+    text = zq.gate_drive(bits)
+    brk = next(line for line in text.splitlines() if line.startswith("Vbrk "))
+    marks = brk.split("PWL(")[1].split(")")[0].split()
+    times = [float(word[:-1]) for word in marks[2:-2:2]]
+    edges = sorted(((k - 0.5) * zq.UI_NS + zq.EDGE_CENTRE_NS) % (len(bits) * zq.UI_NS)
+                   for k in range(len(bits)) if bits[k] != bits[k - 1])
+    assert times == pytest.approx([edge - zq.BREAK_AHEAD_NS for edge in edges], rel=0, abs=1e-5)
+    assert brk.endswith("r=0 td=0.00000n")
+    # a late start: the breakpoints begin a whole period before it
+    late = zq.gate_drive(bits, on_ns=10.0)
+    assert late.count("r=0 td=9.00000n") == 1
+
+
+def test_play_tightens_trtol_after_timestep_too_small(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    texts = []
+
+    def fake_run(deck, name, params=None, minutes=30, text=None):
+        texts.append(text)
+        if len(texts) == 1:
+            (tmp_path / name).mkdir(exist_ok=True)
+            (tmp_path / name / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 7e-08\n")
+            error = zq.RunError("stopped")
+            error.cpu_s = 100.0
+            raise error
+        return {"done": 1.0}, tmp_path / name, 40.0
+
+    monkeypatch.setattr(zq, "run_deck", fake_run)
+    deck = "x\nlet trtol_loose = 14\nlet trtol_tight = 3\n"
+    values, _, cpu_s = zq.play("zq_pd", {}, deck)
+    assert values == {"done": 1.0} and cpu_s == 140.0
+    assert texts == [deck, "x\nlet trtol_loose = 1\nlet trtol_tight = 3\n"]
+    assert (tmp_path / "zq_pd" / "run_first.log").is_file()
+
+
+def test_play_passes_other_failures_on(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def fake_run(deck, name, params=None, minutes=30, text=None):
+        (tmp_path / name).mkdir(exist_ok=True)
+        (tmp_path / name / "run.log").write_text("Error: unknown subckt\n")
+        error = zq.RunError("stopped")
+        error.cpu_s = 5.0
+        raise error
+
+    monkeypatch.setattr(zq, "run_deck", fake_run)
+    with pytest.raises(zq.RunError, match="stopped"):
+        zq.play("zq_pd", {}, "let trtol_loose = 14\n")
+
+
+def test_deck_holds_one_loose_trtol():
+    assert zq.DECK.read_text().count("\nlet trtol_loose = ") == 1
