@@ -131,16 +131,12 @@ stop when v(stepclk_q) > 0.05
 run
 * mode 0: loose until the step clock rises; 1: tight until CLK_CN; 2: tight 0.2 ns more; 3: loose until
 * the step clock falls; 4: tight 0.3 ns more
-* After "Timestep too small" ngspice went on running under resume (a hand run, for minutes): the loop
-* ends when time has not moved on since the last stop.
 let mode = 0
 let going = 1
-let t_last = -1
 while going
   let last = length(time) - 1
   let t_now = time[last]
-  let finished = (v(done)[last] gt 0.6) + (t_now gt t_stop_c - 1e-12) + (t_now le t_last)
-  let t_last = t_now
+  let finished = (v(done)[last] gt 0.6) + (t_now gt t_stop_c - 1e-12)
   if stop_mid
     let finished = finished + (v(selmid)[last] gt 0.6)
   end
