@@ -3,7 +3,6 @@ beside the same logic on the real-number model at the same corner."""
 
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
@@ -34,7 +33,6 @@ UI_NS = 0.125             # 8 Gb/s
 EDGE_NS = 0.020           # 20-80 % of the gate drive's edges: a pre-driver's (spice/predrv.sp: within 20 ps)
 AGGR_PRBS_STATE = 0x7E    # fixed: the sequence that the bench's XSPICE flip-flops sent (register 1000000)
 EDGE_CENTRE_NS = 0.01665  # the edge into bit k is centred this long after the bit's start, (k - 0.5) UI
-BREAK_AHEAD_NS = 0.040   # a breakpoint this long ahead of each edge (2.8 tau)
 
 # The model beside the transistor loop runs the same logic, RZQ and aggressor pattern. Both logics take
 # their first step on the word clock's rising edge at 11 ns: tb/zq.sp raises its enable at 10 ns, and
@@ -59,8 +57,7 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS, on_ns=None):
     and the edge into it is centred 16.65 ps after its start (the middle of the 33 ps linear ramps
     that the bench's XSPICE source had). The pattern repeats on a time node (aggr_t, ns within the
     period) that wraps in the middle of the pattern's longest run, where every tanh term is flat to
-    1e-20 (the nearest edge is more than 25 tau away). A dummy PWL source beside them sets a breakpoint
-    BREAK_AHEAD_NS ahead of each edge: at a loose trtol a step that leapt into an edge stopped the run.
+    1e-20 (the nearest edge is more than 25 tau away). The sources set no breakpoints.
     """
     n = len(bits)
     period = n * ui_ns
@@ -82,11 +79,6 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS, on_ns=None):
     lines[0] = f"{bits[first]} {lines[0]}"
     shift = period - wrap
     window = "" if on_ns is None else f"*0.5*(1+tanh((time*1e9-{on_ns:.4f})/2))"
-    # breakpoints BREAK_AHEAD_NS ahead of each edge, from a whole period before the aggressors start
-    ahead = sorted((((k - 0.5) * ui_ns + EDGE_CENTRE_NS - BREAK_AHEAD_NS) % period) for k in range(n)
-                   if bits[k] != bits[k - 1])
-    marks = " ".join(f"{time:.5f}n {(i + 1) % 2}" for i, time in enumerate(ahead))
-    delay = 0.0 if on_ns is None else max(0.0, math.floor(on_ns / period) - 1) * period
     return (f"* {AGGR_FILE}: the aggressor's gate drive, written by tb/zq.py for this run (bench only).\n"
             f"* PRBS7 (x^7 + x^6 + 1) at {1 / ui_ns:g} Gb/s, period {period:g} ns; edges 0.5 (1 + tanh), "
             f"{edge_ns * 1e3:g} ps 20-80 %, tau {tau * 1e3:.2f} ps.\n"
@@ -97,10 +89,7 @@ def gate_drive(bits, ui_ns=UI_NS, edge_ns=EDGE_NS, on_ns=None):
             + f"Bain ain_g 0 V = {{aggr*vdd}}{window}*({lines[0]}\n"
             + "".join(f"+ {line}\n" for line in lines[1:])
             + "+ )\n"
-            f"Bainb ainb_g 0 V = {{aggr*vdd}}{window} - v(ain_g)\n"
-            f"* breakpoints {BREAK_AHEAD_NS * 1e3:g} ps ahead of each edge, so that no step leaps into one\n"
-            f"Vbrk aggr_brk 0 PWL(0 0 {marks} {period:.5f}n 0) r=0 td={delay:.5f}n\n"
-            f"Rbrk aggr_brk 0 1k\n")
+            f"Bainb ainb_g 0 V = {{aggr*vdd}}{window} - v(ain_g)\n")
 
 
 def deck_text(aggressor=True):
@@ -187,8 +176,8 @@ def calibrate(name, aggressor=True, rzq=None, stop_at_mid=False, replay=None, ag
     if stop_at_mid:
         if STOP_MID not in text:
             raise RunError("tb/zq.sp: no place marked for the stop at sel_mid")
-        text = text.replace(STOP_MID, "let stop_mid = 1")
-    values, folder, cpu_s = play(name, params, text)
+        text = text.replace(STOP_MID, "stop when v(selmid) > 0.6")
+    values, folder, cpu_s = run_deck("tb/zq.sp", name, params=params, minutes=MINUTES, text=text)
     for key in ("pd_code", "pu_code", "live_pd_code", "live_pu_code", "done", "zq_open", "zq_short", "zq_rail",
                 "zq_timeout", "t_en", "t_end", "vddq_bounce_mv"):
         if key not in values:
@@ -230,27 +219,6 @@ def calibrate(name, aggressor=True, rzq=None, stop_at_mid=False, replay=None, ag
         figures |= run_labels("schematic", rzq)
         write_steps(folder / "zq_steps.txt", figures, trace)
     return result
-
-
-def play(name, params, text):
-    """run_deck of the deck `text` in folder `name`: (values, folder, cpu_s).
-
-    The deck runs at a loose trtol while the comparator is idle (tb/zq.sp). A run that ngspice stops with
-    'Timestep too small' is played once more at trtol 1 throughout; its first log is kept as run_first.log
-    and its CPU is counted. Any other failure, or a second one, stops the bench."""
-    try:
-        return run_deck("tb/zq.sp", name, params=params, minutes=MINUTES, text=text)
-    except RunError as error:
-        log = work_dir(name) / "run.log"
-        first_cpu = getattr(error, "cpu_s", None)
-        if first_cpu is None or not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-        log.replace(log.with_name("run_first.log"))
-    tight, count = re.subn(r"^let trtol_loose = \S+$", "let trtol_loose = 1", text, count=1, flags=re.M)
-    if count != 1:
-        raise RunError("tb/zq.sp: no 'let trtol_loose' line to tighten")
-    values, folder, cpu_s = run_deck("tb/zq.sp", name, params=params, minutes=MINUTES, text=tight)
-    return values, folder, cpu_s + first_cpu
 
 
 def calibrate_split(name, model, aggressor=True, rzq=None):

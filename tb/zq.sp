@@ -42,9 +42,8 @@ Caload apad avs {200f/6*cfac}
 * the other 89 legs' supply currents: drawn from the die's VDDQ, returned into its VSSQ
 Fagg_q vddq 0 Vsq_agg {aggr*89}
 Fagg_s 0 vssq Vss_agg {aggr*89}
-* gate drive: PRBS7 with 20 ps tanh edges through 100 ohm, written by tb/zq.py (gate_drive). A PWL drive
-* with linear ramps took 1.8 times the Newton iterations of these smooth sources. A dummy PWL source beside
-* them puts a breakpoint 40 ps ahead of each edge: at trtol 14 a step that leapt into an edge stopped the run.
+* gate drive: PRBS7 with 20 ps tanh edges through 100 ohm, written by tb/zq.py (gate_drive). A smooth
+* source sets no breakpoints; a PWL source with linear ramps took 1.8 times the Newton iterations.
 .include zq_aggr.sp
 Rain ain_g ain 100
 Rainb ainb_g ainb 100
@@ -98,89 +97,20 @@ Cw_y y vss {0.15f*wire_x}
 * times a local node's charge here and stopped the deck at its first comparison ("Timestep too small"), so
 * chgtol is tightened to 1e-16. 20 ps against 2 ps gave the same decisions and codes step for step.
 .option chgtol=1e-16
-* Gear integration, abstol 100 pA, and trtol set by the control block below (with XSPICE 'A' devices in
-* the deck ngspice would hold trtol at 1 throughout). Under the trapezoidal rule at trtol 7 the deck
-* stopped at an aggressor edge ("Timestep too small" at xpkg.q1, with or without the logic), and Gear at
-* trtol 7 all through stopped inside the second comparison (doc/failures.md, ZQ loop).
-.option method=gear abstol=1e-10
+* ngspice runs this deck at trtol 1 (it cuts trtol to 1 once XSPICE 'A' devices are in). Looser settings
+* between comparisons halved the iterations but stalled or stopped the run (doc/failures.md, ZQ loop).
 * only what the control block reads
-.save v(done) v(selmid) v(stepclk_q) v(clk_cn) v(vddq) v(vssq) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5)
+.save v(done) v(selmid) v(stepclk_q) v(vddq) v(vssq) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5)
 + v(pu0) v(pu1) v(pu2) v(pu3) v(pu4) v(pu5) v(spd0_a) v(spd1_a) v(spd2_a) v(spd3_a) v(spd4_a) v(spd5_a)
 + v(spu0_a) v(spu1_a) v(spu2_a) v(spu3_a) v(spu4_a) v(spu5_a) v(zq_open_a) v(zq_short_a) v(zq_rail_a) v(zq_tmo_a)
 * The longest calibration ends 1.45 us after enable (rtl/zq_fsm.sv), the time-out 1.9 us after it.
 .tran 1n 1.95u 0 20p
-.csparam t_stop_c = 1.95e-6
 .control
-* tb/zq.py's pull-down run sets stop_mid: it also stops once sel_mid is up
-let stop_mid = 0
-* @stop_mid@
-let half = vdd_c/2
-let fall_at = vdd_c - 0.05
-* trtol: loose while the comparator is idle, tight from each rise of the step clock until 0.2 ns after
-* CLK_CN and for 0.3 ns after the step clock's fall (the rings and the phase detector's dynamic nodes
-* stopped the run at a loose trtol)
-let trtol_loose = 10
-let trtol_tight = 3
-set xtrtol=$&trtol_loose
-* stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data
+* stop once done is well up (0.6 V: above half of VDD at every corner), so its half-way crossing is in the data;
+* tb/zq.py's pull-down run also stops once sel_mid is up (the next line, which it adds)
 stop when v(done) > 0.6
-if stop_mid
-  stop when v(selmid) > 0.6
-end
-stop when v(stepclk_q) > 0.05
+* @stop_mid@
 run
-* mode 0: loose until the step clock rises; 1: tight until CLK_CN; 2: tight 0.2 ns more; 3: loose until
-* the step clock falls; 4: tight 0.3 ns more
-let mode = 0
-let going = 1
-while going
-  let last = length(time) - 1
-  let t_now = time[last]
-  let finished = (v(done)[last] gt 0.6) + (t_now gt t_stop_c - 1e-12)
-  if stop_mid
-    let finished = finished + (v(selmid)[last] gt 0.6)
-  end
-  if finished
-    let going = 0
-  else
-    delete all
-    stop when v(done) > 0.6
-    if stop_mid
-      stop when v(selmid) > 0.6
-    end
-    if mode eq 0
-      let mode = 1
-      set xtrtol=$&trtol_tight
-      let t_next = t_now + 2e-9
-      stop when v(clk_cn) > $&half
-      stop when time > $&t_next
-    else
-      if mode eq 1
-        let mode = 2
-        let t_next = t_now + 0.2e-9
-        stop when time > $&t_next
-      else
-        if mode eq 2
-          let mode = 3
-          set xtrtol=$&trtol_loose
-          stop when v(stepclk_q) < $&fall_at
-        else
-          if mode eq 3
-            let mode = 4
-            set xtrtol=$&trtol_tight
-            let t_next = t_now + 0.3e-9
-            stop when time > $&t_next
-          else
-            let mode = 0
-            set xtrtol=$&trtol_loose
-            stop when v(stepclk_q) > 0.05
-          end
-        end
-      end
-    end
-    resume
-  end
-end
 * the run's time points, Newton iterations and analysis time, for the CPU per simulated ns
 rusage traniter tranpoints accept rejected trantime
 let t_end = time[length(time)-1]
