@@ -446,7 +446,8 @@ above give the cases worked through them.
      - high
      - The two runs stay, each closed on transistors from its start. The cost per ns comes from ngspice
        cutting trtol to 1 for the whole deck once it holds XSPICE devices: each aggressor edge then costs
-       about 70 time points. A looser trtol between comparisons halved the iterations but stalled run B.
+       about 70 time points. A looser trtol between comparisons halved the iterations but stalled run B;
+       Gear with it cut run A's iterations by 41 % but stopped run B at the same step (1175 ns).
      - Bench ``zq`` prints its CPU per simulated ns for each run; the attempts are in doc/failures.md.
    * - R4-9
      - A gate opened after the preamble would block D0's sampling edge, a preamble toggle.

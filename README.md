@@ -153,7 +153,8 @@ VDD for the read model and carries the new `dqs_rx`. `blocks` doubled with the `
 channel's strobe (130 to 195 CPU-s) and the read model's back-to-back reads. The transistor `zq` deck costs
 about 2.9 CPU-s a simulated ns because ngspice cuts trtol to 1 for the whole deck once it holds XSPICE
 devices, so every aggressor edge costs about 70 time points; a looser trtol between comparisons halved
-the iterations but stalled the pull-up run, and the deck is unchanged (doc/failures.md). `zq` now prints
+the iterations but stalled the pull-up run, and Gear with it cut the pull-down run's iterations by 41 %
+but stopped the pull-up run at the same step (1175 ns), so the deck is unchanged (doc/failures.md). `zq` now prints
 its CPU per simulated ns for each run.
 
 ## Tools the project needs

@@ -435,6 +435,39 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   1175.6 ns, in the pull-up loop, no decision came for 15 CPU-minutes (the last at 1171.66 ns, PU 28
   against the model's 26) and the run was stopped. Cause not found. The deck went back to trtol 1 all
   through, without the breakpoints; it keeps only the .save of what the control block reads. Open.
+- **Gear with a switched trtol cut run A's Newton iterations by 41 %, but run B stopped at 1175 ns, where
+  the earlier scheme stalled.** Hand runs of run A's deck at tt (the deck of CI's run of 3fc3d5b, ngspice
+  rusage, a loaded machine). The present deck (trapezoidal, trtol 1) over 100 ns: 127870 iterations, 40881
+  time points (13177 rejected), 443 CPU-s, 4 decisions. With the logic and bridges replaced by fixed sources
+  (no 'A' device, so trtol stays 7) the deck still stopped at an aggressor edge at 3.32 ns ("Timestep too
+  small" at the package node xpkg.q1), and at 6.57 ns with `abstol=1e-10`, with `itl4=40` too, so the XSPICE
+  bridge is not what needs the tight truncation; `xmu=0.4` at trtol 7 (logic in) stopped at 6.57 ns as well.
+  Gear with `abstol=1e-10` ran those 20 ns in 14061 iterations and 4266 points against 24359 and 7730 at
+  trtol 1. With the logic, Gear at trtol 7 all through stopped inside the second comparison (73.29 to 73.57
+  ns, "cause unrecorded", the phase detector's dynamic nodes switching while an aggressor edge came); over
+  the first 75 ns (a run stopped every 5 ns, which got past it) it took 768 iterations a ns against 1292,
+  and 61 % of the CPU side by side. Gear, `abstol=1e-10`, and trtol loose while the comparator is idle and
+  tight from each step clock rise to 0.2 ns after CLK_CN and for 0.3 ns after the clock's fall, over 110 ns
+  (5 decisions, each the present deck's, CLK_CN within 2 ps): 7 and 1, 94099 iterations; the same with a
+  breakpoint 40 ps ahead of each aggressor edge, 96591; 14 and 1 with the breakpoints, 75159; 14 and 3,
+  69721 (50 % of the present deck's iterations a ns); a 50 ps largest step, 68651, and `abstol=1e-9`, 69079
+  (neither kept). Trtol 14 without the breakpoints stopped at 65.07 ns, 20 at 2.83 ns, with the breakpoints
+  at 71.2 ns (93.2 ns with a second one 20 ps ahead), and 28 at 1.57 ns. After such a stop ngspice went on
+  under the control block's `resume`. The bench with 10 and 3 and the breakpoints (`signoff sim`,
+  /work/runs/zqcpu-full, commit 8f06fa7 with df09544): run A gave live PD code 23 at 697.789 ns (CI
+  697.788), 34.65 mV, 533945 iterations and 160001 points (CI 906380 and 282904) and 2542 s of analysis
+  time; of its 57 decisions two pairs differed at code 23 (steps 21 and 22, 43 and 44: a decision flipped at
+  a near-balanced input, CLK_CN 11 ps later than usual in one of the two runs, and the code went to 24
+  instead of 22 and back), the others matched with CLK_CN within 4 ps (13 ps on the step after a flip). Run
+  B's first 95 decisions (56 replayed, 39 pull-up, to 1099.68 ns) matched CI's with CLK_CN within 1 ps; it
+  then stopped at 1175.12 ns ("Timestep too small", cause unrecorded), about 0.1 ns after the step clock's
+  fall, in the tight window; PU had gone from 28 to 27 after the decision at about 1171.7 ns (the run's
+  trace). It had taken 2874 s of analysis time by then, against CI's 3938 CPU-s for the whole run. The
+  earlier scheme's run B stalled after a fall at about 1175.6 ns. Its retry at trtol 1 would not have ended
+  within the time at hand, so the bench was stopped and the deck reverted to trtol 1 all through (commits
+  915cc8d, 7c9e2e2). Open: what at that step clock's fall needs trtol 1 and the trapezoidal rule. Note also
+  that run B's replay part ran at about 1.2 CPU-s a ns under Gear, above the present deck's 0.5 without
+  aggressors (the note above).
 
 ## Data-path logic (prbs7, ser16to8, deser, regs)
 
