@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import bits as bitcmp  # noqa: E402
-from lofzq import bounce, centring, channel, dram, edges, energy, eye, prbs, stimulus, wr_model  # noqa: E402
+from lofzq import bounce, centring, channel, dram, edges, energy, eye, last_word, prbs, stimulus, wr_model  # noqa: E402
 from lofzq.run import RunError, run_deck, work_dir  # noqa: E402
 from lofzq.waves import WaveError, read_wrdata  # noqa: E402
 
@@ -180,7 +180,8 @@ class Plan:
             self.reads.append(self.read_window(self.frame(k), rows))
             k += int(np.ceil(length / FRAME))
         release = self.reads[-1]["d0"] + (READ_BITS + POST_TOGGLE_R + POST_STATIC_R) * UI + CHANNEL_DELAY
-        self.t_end = max(self.reads[-1]["close"], release) + 0.7e-9
+        # the gate's close reaches the demuxes one read path later (tb/lane.sp: gate_d)
+        self.t_end = max(self.reads[-1]["close"] + codes["rdqs_delay"], release) + 0.7e-9
 
     def read_window(self, t_cmd, rows):
         """One read for the command at frame edge t_cmd: bit 0 at the DRAM, the gate's slots and D0's
@@ -610,7 +611,8 @@ def run_files(plan, names, include, codes, folder):
     ic = ""
     if plan.reads:
         read = [f"v({side}{k})" for side in "ab" for k in range(4)] + ["v(a_ckd)", "v(b_ckd)", "v(rd_ck)",
-                                                                       "v(rd_ckb)", "v(qa)", "v(qb)", "v(gate)"]
+                                                                       "v(rd_ckb)", "v(qa)", "v(qb)", "v(gate)",
+                                                                       "v(gate_d)", "v(rst)"]
         saves += read + ["i(Vs_dlr)"]
         vectors += read + ["i_rdline"]
         lets.append("let i_rdline = i(Vs_dlr)")
@@ -725,17 +727,26 @@ def measure_writes(w, values, plan):
 
 
 def measure_reads(w, values, plan):
-    """Each read: the two demuxes' words, taken 0.4 ns after each ckd rise in its gate window (the demux's
-    d change within a flop delay of ckd rising and hold until the next load), compared bit for bit with
-    what the DRAM sent at the read's offset. A bit of the burst not delivered counts as an error and
-    not as a bit."""
+    """Each read: the two demuxes' words, taken 0.4 ns after each ckd rise while rst is low (the demux's d
+    change within a flop delay of ckd rising and hold until the next load), compared bit for bit with what
+    the DRAM sent at the read's offset. A bit of the burst not delivered counts as an error and not as a
+    bit. The word that holds the burst's last bit is compared on its own (read{k}_last_word_bits, _errors),
+    and lofzq/last_word.py times it: from its outputs settled to wclk's rise after the odd demux's last
+    load (read{k}_wclk_margin_ps) and to rst's rise, the gate's close at the demuxes (read{k}_rst_margin_ps);
+    read{k}_wclk_by_reset is 1 where rst made that rise."""
     time, vdd = w["time"], values["lane_vdd"]
     fig = {"read_bits": 0, "read_errors": 0}
     for k, read in enumerate(plan.reads, start=1):
+        try:
+            window = last_word.reset_window(time, w["v(rst)"], vdd, read["open"])
+            timing = last_word.last_word(time, w["v(a_ckd)"], w["v(b_ckd)"], w["v(rst)"],
+                                         [w[f"v(a{j})"] for j in range(4)], [w[f"v(b{j})"] for j in range(4)],
+                                         vdd, read["open"])
+        except edges.MeasureError as error:
+            raise RunError(f"read {k}: {error}") from None
         words = []
         for side in "ab":
-            rises = edges.crossings(time, w[f"v({side}_ckd)"], vdd / 2, +1, need=0)
-            rises = rises[(rises > read["open"]) & (rises < read["close"] + 0.2e-9)]
+            rises = last_word.loads(time, w[f"v({side}_ckd)"], vdd, window)
             if rises.size == 0:
                 raise RunError(f"read {k}: demux {side} delivered no word")
             cols = [bitcmp.sample(time, w[f"v({side}{j})"], rises + 0.4e-9, vdd / 2) for j in range(4)]
@@ -748,11 +759,17 @@ def measure_reads(w, values, plan):
         fig[f"read{k}_errors"] = result.errors + missing
         fig["read_bits"] += result.bits
         fig["read_errors"] += result.errors + missing
+        fig[f"read{k}_last_word_bits"], fig[f"read{k}_last_word_errors"] = last_word.last_word_bits(
+            read["bits"], received, read["offset"])
+        fig[f"read{k}_wclk_margin_ps"] = timing.wclk_margin_s * 1e12
+        fig[f"read{k}_rst_margin_ps"] = timing.rst_margin_s * 1e12
+        fig[f"read{k}_wclk_by_reset"] = timing.by_reset
     return fig
 
 
 def read_line_energy(w, values, plan):
-    """The read delay line's energy a bit (J) over the run's write bursts, while it idles."""
+    """The read delay lines' energy a bit (J) over the run's write bursts, while they idle: the strobe's
+    and the gate's (tb/lane.sp: Xdlr, Xdlg)."""
     time, vdd = w["time"], values["lane_vdd"]
     joules = sum(energy.energy(time, [(vdd, w["i_rdline"])], b["t0"], b["t1"]) for b in plan.writes)
     return energy.per_bit(joules, sum(b["bits"].size for b in plan.writes))

@@ -96,10 +96,14 @@ Xvref vref1 vref2 vref3 vddq_d vssq_d vref
 * the read gate, one bit a UI from the gate stream on the four 2 GHz phases, as the write DQS pattern
 Xcbg ck0 ck1 ck2 ck3 gck0 gck1 gck2 gck3 vdd_d vss_d @clkbuf@
 Xmxg g0 g1 g2 g3 gck0 gck1 gck2 gck3 gate vdd_d vss_d @mux4to1@
-* demux reset, the gate's complement: 2+2 fins into the two demuxes' rst inverters (8 fins); a control,
-* it only has to rise after the last load and fall a few UI ahead of the first strobe edge
-Nrst_p rst gate vdd_d vdd_d pmos_lvt l=20n nfin=2
-Nrst_n rst gate vss_d vss_d nmos_lvt l=20n nfin=2
+* demux reset: the gate carried through a copy of the read line at the read code, then inverted. Edges
+* still in the line when the gate closes must reach the demuxes, and at ss_wire2 the line holds 3.5 UI,
+* so a reset taken from the gate itself cut the odd demux's last load. rst thus rises as far after the
+* last edge at the demuxes as the gate closes after it at dqs_rx, at every code (doc/failures.md).
+* 2+2 fins into the two demuxes' rst inverters (8 fins)
+Xdlg gate @rcode@ gate_d vdd_dlr vss_d @dly_line@
+Nrst_p rst gate_d vdd_d vdd_d pmos_lvt l=20n nfin=2
+Nrst_n rst gate_d vss_d vss_d nmos_lvt l=20n nfin=2
 Cw_rst rst vss_d {0.3f*wire_x}
 Xrx dqst_pad dqsc_pad gate rx_out rx_outb vdd_d vss_d @dqs_rx@
 Xdlr rx_out @rcode@ rd_ck vdd_dlr vss_d @dly_line@
