@@ -612,7 +612,7 @@ def run_files(plan, names, include, codes, folder):
     if plan.reads:
         read = [f"v({side}{k})" for side in "ab" for k in range(4)] + ["v(a_ckd)", "v(b_ckd)", "v(rd_ck)",
                                                                        "v(rd_ckb)", "v(qa)", "v(qb)", "v(gate)",
-                                                                       "v(gate_d)", "v(rst)"]
+                                                                       "v(gate_d)", "v(rst)", "v(vss_d)"]
         saves += read + ["i(Vs_dlr)"]
         vectors += read + ["i_rdline"]
         lets.append("let i_rdline = i(Vs_dlr)")
@@ -733,17 +733,24 @@ def measure_reads(w, values, plan):
     bit. The word that holds the burst's last bit is compared on its own (read{k}_last_word_bits, _errors),
     and lofzq/last_word.py times it: from its outputs settled to wclk's rise after the odd demux's last
     load (read{k}_wclk_margin_ps) and to rst's rise, the gate's close at the demuxes (read{k}_rst_margin_ps);
-    read{k}_wclk_by_reset is 1 where rst made that rise."""
+    read{k}_wclk_by_reset is 1 where rst made that rise. A last word that cannot be timed (cut by the reset)
+    gives read{k}_last_word_timed = 0 and no margins."""
     time, vdd = w["time"], values["lane_vdd"]
     fig = {"read_bits": 0, "read_errors": 0}
     for k, read in enumerate(plan.reads, start=1):
         try:
             window = last_word.reset_window(time, w["v(rst)"], vdd, read["open"])
-            timing = last_word.last_word(time, w["v(a_ckd)"], w["v(b_ckd)"], w["v(rst)"],
-                                         [w[f"v(a{j})"] for j in range(4)], [w[f"v(b{j})"] for j in range(4)],
-                                         vdd, read["open"])
         except edges.MeasureError as error:
             raise RunError(f"read {k}: {error}") from None
+        # A word cut by the reset is counted by the compare below; it has no timing. The data are taken
+        # against the die's VSS: the ODT's turn-off bounces it by some 80 mV at tt.
+        data = {side: [w[f"v({side}{j})"] - w["v(vss_d)"] for j in range(4)] for side in "ab"}
+        try:
+            timing = last_word.last_word(time, w["v(a_ckd)"], w["v(b_ckd)"], w["v(rst)"], data["a"], data["b"],
+                                         vdd, read["open"])
+        except edges.MeasureError as error:
+            print(f"lane: read {k}: the last word has no timing: {error}", file=sys.stderr)
+            timing = None
         words = []
         for side in "ab":
             rises = last_word.loads(time, w[f"v({side}_ckd)"], vdd, window)
@@ -761,9 +768,11 @@ def measure_reads(w, values, plan):
         fig["read_errors"] += result.errors + missing
         fig[f"read{k}_last_word_bits"], fig[f"read{k}_last_word_errors"] = last_word.last_word_bits(
             read["bits"], received, read["offset"])
-        fig[f"read{k}_wclk_margin_ps"] = timing.wclk_margin_s * 1e12
-        fig[f"read{k}_rst_margin_ps"] = timing.rst_margin_s * 1e12
-        fig[f"read{k}_wclk_by_reset"] = timing.by_reset
+        fig[f"read{k}_last_word_timed"] = int(timing is not None)
+        if timing is not None:
+            fig[f"read{k}_wclk_margin_ps"] = timing.wclk_margin_s * 1e12
+            fig[f"read{k}_rst_margin_ps"] = timing.rst_margin_s * 1e12
+            fig[f"read{k}_wclk_by_reset"] = timing.by_reset
     return fig
 
 
