@@ -159,8 +159,8 @@ revision 2 answers them with its DQS timing rules. Each held for the plan as it 
        built yet, ``signoff/pending``), the gate closes after them, and every read bit is counted (a word
        left in the demux counts as errors). ``rtl/deser.sv`` (its unit bench: two bursts back to back, a
        DQS clock that stops after the postamble, every bit checked) needs up to 11 DQS edges after the
-       last bit at offset 1, where an 8 UI postamble gives 9 at tt: still open
-       (``lane/last_read_word`` in ``signoff/pending``).
+       last bit at offset 1, where an 8 UI postamble gives 9 at tt: closed by R4-2, and the lane times
+       the last word on the transistor demuxes (R4-2 below).
    * - R2-2
      - The read-DQS path's insertion (receiver and 16 cells) makes the first strobe edge sample D1 or
        later; a self-synchronising checker would hide the lost D0.
@@ -403,8 +403,13 @@ above give the cases worked through them.
      - The last word reached the FIFO r + 4 edges after the last bit's sampling edge.
      - high
      - See R4-2 in the changes above.
-     - ``make test`` (deser); bench ``logic`` case ``last_word`` at five corners' read models. The
-       transistor lane does not read through ``deser`` (``signoff/pending``, ``lane/last_read_word``).
+     - ``make test`` (deser); bench ``logic`` case ``last_word`` at five corners' read models. Bench
+       ``lane``: its read run times the word holding each read's last bit on ``spice/demux.sp``, its
+       outputs settled ahead of wclk's rise and of the reset's (``read1_wclk_margin_ps``,
+       ``read1_rst_margin_ps``), and compares it; ``signoff sim`` on commit 357017c, schematic: 221 and
+       279 ps at ss_wire2, 236 and 316 ps at tt, every bit of both reads right. The demux reset is the
+       gate carried through a copy of the read line, so the gate's close reaches the demuxes after the
+       edges still in the line.
    * - R4-3
      - The offset scan stepped over windows in the lowest codes at ss_wire2.
      - medium

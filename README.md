@@ -115,17 +115,21 @@ offset, first and last included. The two neighbours and the other 13 lanes switc
 | codes from the logic on the models: driver PU / PD | 26 / 23 | 46 / 41 | 44 / 33 | | 46 / 41 |
 | read delay code and offset; gate UIs; write-DQS code and launch (UI early) | 12, 3; 8..54; 17, 1 | 20, 2; 8..54; 46, 3 | 24, 2; 8..54; 52, 3 | | 31, 1; 8..54; 14, 2 |
 
-At ss_wire2 one bit of each read was not delivered (read_errors 2, every delivered bit right;
-`signoff/pending`, row `prbs_corners`). At ff_cold the read run stopped at 2.88 ns with ngspice's
-"Timestep too small" on the package's VDDQ, so the lane gave no figure there in that CI run; the same deck
-ran through at a 2 ps and a 2.2 ps largest step by hand, and the bench now plays such a run once more at
-2 ps (doc/failures.md). The write eye at tt: `doc/img/write_eye_tt.png` (from an earlier run: 128 bits,
-15 aggressors). The model's write eye at ss_hot with sixteen lanes switching:
-`doc/img/model_write_eye_ss_hot.png` (`make model-eye`). The energy counts the victim's write path, its
-idle read delay line and a quarter of the write-DQS path per bit; the byte's code register is static
-during a burst and not counted. The ZQ codes against comparator steps at tt, RZQ 240 ohm and open:
-`doc/img/zq_codes.png` (RZQ 240 ohm from the CI run of commit 3fc3d5b, the SAR starting at 011111;
-open from `ZQ_RZQ=open signoff sim signoff/lofzq.toml zq --corner tt` on the same tree).
+At ss_wire2 one bit of each read was not delivered (read_errors 2, every delivered bit right): the demux
+reset, then the gate's complement, came before the odd demux's last load, which the read line still held.
+The reset now follows the gate through a copy of the read line at the read code (doc/failures.md). On commit
+357017c, `signoff sim` of the lane at ss_wire2 reads 64 of 64 bits and at tt 64 of 64, without error, and
+the last word of each read settles 221 ps (tt 236 ps) before wclk rises and 279 ps (tt 316 ps) before the
+reset does (schematic; figures read1_wclk_margin_ps and read1_rst_margin_ps). At ff_cold the read run
+stopped at 2.88 ns with ngspice's "Timestep too small" on the package's VDDQ, so the lane gave no figure
+there in that CI run; the same deck ran through at a 2 ps and a 2.2 ps largest step by hand, and the bench
+now plays such a run once more at 2 ps (doc/failures.md). The write eye at tt: `doc/img/write_eye_tt.png`
+(from an earlier run: 128 bits, 15 aggressors). The model's write eye at ss_hot with sixteen lanes
+switching: `doc/img/model_write_eye_ss_hot.png` (`make model-eye`). The energy counts the victim's write
+path, its idle read delay lines (the strobe's and the gate's) and a quarter of the write-DQS path per bit;
+the byte's code register is static during a burst and not counted. The ZQ codes against comparator steps at
+tt, RZQ 240 ohm and open: `doc/img/zq_codes.png` (RZQ 240 ohm from the CI run of commit 3fc3d5b, the SAR
+starting at 011111; open from `ZQ_RZQ=open signoff sim signoff/lofzq.toml zq --corner tt` on the same tree).
 
 Crossed corners (slow devices cold with fast passives, fast devices hot at low supply, and slow or fast
 devices with the other passives), outside CI: every block's deck of `blocks`, `delay`, `zqmodel` and

@@ -30,6 +30,10 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   the input's. Fix: at or after it, with a test that a wave against itself gives 0.
 - **waves.py took a blank line as a row and kept the last of two columns of one name.** Fix: blank lines
   are dropped before the row count, and a repeated name raises.
+- **The read's last word settled 296 ps after wclk rose at tt** (lofzq/last_word.py on the waves of the
+  CI run of commit 3fc3d5b, second read). Cause: the data outputs were taken against ground, and when
+  the ODT turns off the die's VSS moves by some 80 mV, which took every output across 10 % of VDD. Fix:
+  the lane gives the measurement its data against v(vss_d).
 
 ## Read path (dqs_rx, slicer, demux)
 
@@ -253,6 +257,22 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   deck and sources played by hand with the largest step at 2 ps and at 2.2 ps both ran to the end (1011
   and 938 s of analysis). Fix: a run that ngspice stops so is played once more at 2 ps (tb/lane.py,
   `play`), its first log kept as run_first.log, its CPU counted, and `lane_RUN_retried` printed.
+- **At ss_wire2 each of the two reads lost the word holding D31** (CI run on a clean clone of commit
+  3fc3d5b: 31 of 32 bits a read, every delivered bit right). From that run's waves: the gate closed at
+  dqs_rx at 11.425 ns, 42 ps into the static postamble, as training placed it, and the even demux had
+  loaded its fifth word at 11.391 ns, but the odd demux's load edge (strobe edge 41 of 44) reached it at
+  11.447 ns, after rst had risen. With offset 1, D31 is the fifth word's first bit, and a word that only
+  one demux loads is not delivered. Cause: rst was the gate's complement, while the strobe reaches the
+  demuxes one read line later (433.6 ps, 3.5 UI at code 31), so the last 3.5 UI of edges were still in
+  the line when the demuxes were reset. tt (186 ps), ss_hot and ss_cold (about 310 ps) read every bit only
+  because their lines are shorter. The gate's UIs (8 and 54 at every corner) were right, because the
+  strobe reaches dqs_rx at the same UI at every corner. Fix: the demux reset is the gate carried through
+  a copy of the read line at the read code (tb/lane.sp, `Xdlg`), as the read model's gate_d is, so rst
+  rises as far after the last edge at the demuxes as the gate closes after it at dqs_rx, at any code and
+  offset. signoff sim of bench lane at ss_wire2, commit 357017c (run rdlast-w2, schematic): 64 of 64 read
+  bits and 256 in all, no error; rst falls 240 ps ahead of the first read clock edge and rises 150 ps
+  after the last of the 44; the last word's outputs settle 221 ps before wclk rises (made by the last
+  postamble edge) and 279 ps before rst rises. At tt (run rdlast-tt): 256 bits, no error, 236 and 316 ps.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
