@@ -63,6 +63,11 @@ PRE_STATIC_W, POST_STATIC_W = 4, 2       # write DQS: static preamble and postam
 # 0.34 ps and cut the time points from 1101 to 725; LANE_TMAX overrides it.
 TMAX = "2.5p"
 RETRY_TMAX = "2p"        # the largest step of a run played again after 'Timestep too small' (play)
+# ngspice cuts trtol from 7 to 1 in a deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A'
+# devices"). The lane's only ones are its filesources, PWL players without a state of their own, so these
+# runs set ngspice's default back: at tt the eye run's Newton iterations fell from 47843 to 33154 (2632
+# steps rejected to 2), the DRAM pad's edges moved by at most 0.3 ps, DQS's by 0.8 ps, the eye by 0.4 mV.
+XTRTOL = {"codes": 7, "eye": 7}
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
 
 
@@ -166,8 +171,10 @@ class Plan:
         last = self.writes[-1]["t1"]
         self.reads = []
         if not spec["reads"]:
-            # the run ends once the DRAM has taken the last bit (channel, DQS postamble and its delay line)
-            self.t_end = last + CHANNEL_DELAY + self.codes["wdqs_delay"] + 0.6e-9
+            # the run ends once the DRAM has taken the last bit (channel, DQS postamble and its delay line):
+            # at tt its last strobe edge reaches the DRAM 0.24 ns after the last bit leaves the mux, 0.5 ns
+            # before the end
+            self.t_end = last + CHANNEL_DELAY + self.codes["wdqs_delay"] + 0.3e-9
             return
         if "read" not in self.sections:
             raise RunError("a run with reads needs the read section")
@@ -330,17 +337,17 @@ def sources_text(files):
                    for name, (path, nodes) in files.items())
 
 
-def deck_sections(text, keep):
+def deck_sections(text, keep, known=SECTIONS):
     """The template with the lines between @if NAME@ and @endif@ kept for NAME in `keep`, dropped else."""
-    out, on = [], True
+    out, on, inside = [], True, False
     for line in text.splitlines():
         if m := re.fullmatch(r"@if (\w+)@", line.strip()):
-            if m.group(1) not in SECTIONS or not on:
-                raise RunError(f"tb/lane.sp: unknown or nested section {line.strip()}")
-            on = m.group(1) in keep
+            if m.group(1) not in known or inside:
+                raise RunError(f"the deck template: unknown or nested section {line.strip()}")
+            on, inside = m.group(1) in keep, True
             continue
         if line.strip() == "@endif@":
-            on = True
+            on, inside = True, False
             continue
         if on:
             out.append(line)
@@ -461,10 +468,15 @@ READ_CODE = 0                   # the read chain's code: its table is the write 
 # edges that dqs_rx swallows are a figure. VDD then steps by VDD_STEP (ideal source) in the middle of data
 # bit VDD_STEP_EDGE at the pads: the data edges READ_SKIP to BEFORE_STEP give the delay, those from
 # AFTER_STEP on its change with VDD (the clocks of the edges between are on their way through the path).
-# Two write pulses before the step and two after give the write lines' change.
+# The write lines run alone, two pulses before their own VDD step and two after: they would idle through
+# most of the read, and they are half the FinFETs of a deck holding both.
 READ_T0, READ_TOGGLES, READ_EDGES, READ_SKIP = 0.3e-9, 6, 18, 2
 BEFORE_STEP, VDD_STEP_EDGE, AFTER_STEP = 6, 9, 12
 VDD_STEP = 0.02           # V
+WRITE_LONGEST = 0.75e-9   # s, beyond the write line's delay at code 63 at every corner (567 ps at ss_wire2)
+# Largest step of both runs. Against 0.5 ps, 1 ps moved the table at tt by at most 0.21 ps (1.5 ps by
+# 0.55 ps, 2.5 ps by 1.6 ps) for half the CPU; LANE_DELAYS_TMAX overrides it.
+DELAYS_TMAX = "1p"
 
 
 def run_delays(names, include, odt):
@@ -478,6 +490,29 @@ def run_delays(names, include, odt):
     line's change from READ_CODE to each code (the switched loads are inside the line, so the step does not
     depend on the load to first order); its change with VDD likewise (ps/mV, the mean of both clocks).
     """
+    (write, write_slope), write_cpu = run_write_delays(names, include)
+    (even, odd, read_slope, lost), read_cpu = run_read_delays(names, include, odt)
+    step = write - np.interp(READ_CODE, DELAY_CODES, write)
+    slope = read_slope + write_slope - np.interp(READ_CODE, DELAY_CODES, write_slope)
+    table = {"codes": list(DELAY_CODES), "write": list(write), "read_even": list(even + step),
+             "read_odd": list(odd + step), "read_vdd_ps_per_mv": list(slope * 1e12), "read_lost": lost}
+    return table, write_cpu + read_cpu
+
+
+def delays_deck(section, fill, folder):
+    """Play the section of tb/lane_delays.sp with its fields filled in: (values, folder, cpu_s)."""
+    text = deck_sections((ROOT / "tb" / "lane_delays.sp").read_text(), {section}, {"write", "read"})
+    fill = fill | {"tmax": os.environ.get("LANE_DELAYS_TMAX", DELAYS_TMAX)}
+    values, folder, cpu_s = run_deck(None, folder, text=re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], text),
+                                     minutes=60)
+    for key in ("delays_vdd", "delays_vddq"):
+        if key not in values:
+            raise RunError(f"{folder}/run.log: the deck printed no {key}")
+    return values, folder, cpu_s
+
+
+def run_write_delays(names, include):
+    """The write lines at DELAY_CODES, each on a driver: (delays s, their change with VDD s/mV), cpu_s."""
     groups = []
     pu = pd = code_nodes(24, "vdd", "0")
     for c in DELAY_CODES:
@@ -486,59 +521,62 @@ def run_delays(names, include, odt):
                       f"Xw{c} win {code} wo{c} vdd 0 {names['dly_line']}\n"
                       f"Xwd{c} wo{c} vdd 0 {pu} {pd} wpad{c} vdd 0 vddq 0 {names['drv']}\n"
                       f"Rwp{c} wpad{c} 0 40\n")
+    # pulses (rise, fall, rise, fall) from 0.25 ns, VDD's step once the last has left every line, and the
+    # pulses again 0.3 ns after it
+    first = 250e-12 + 125e-12 * np.arange(4)
+    t_step = first[-1] + WRITE_LONGEST
+    edges_at = np.r_[first, t_step + 300e-12 + first - first[0]]
+    probes = "v(win) " + " ".join(f"v(wo{c})" for c in DELAY_CODES)
+    fill = {"includes": include, "groups": "\n".join(groups), "probes": probes,
+            "vpwl": vdd_step(t_step), "wpwl": pwl_text(edges_at, [1, 0] * 4, 0, "{vdd}", T2080),
+            "tstop": f"{(edges_at[-1] + WRITE_LONGEST) * 1e9:.3f}n"}
+    values, folder, cpu_s = delays_deck("write", fill, "delays_write")
+    w = read_wrdata(folder / "delays.txt", ["v(win)"] + [f"v(wo{c})" for c in DELAY_CODES])
+    time, half = w["time"], values["delays_vdd"] / 2
+    after = time > 0.15e-9                           # powered up, ahead of the first edge (0.23 ns)
+
+    def write_delays(vout):
+        d = centring.ordered_delays(time[after], w["v(win)"][after], vout[after], half)
+        return float(np.mean(d[1:4])), float(np.mean(d[5:]))   # the first rise out of idle left out
+
+    write, write_after = np.array([write_delays(w[f"v(wo{c})"]) for c in DELAY_CODES]).T
+    return (write, (write_after - write) / (VDD_STEP * 1e3)), cpu_s
+
+
+def run_read_delays(names, include, odt):
+    """The read path at READ_CODE: (even clock's delay s, odd clock's, their mean change with VDD s/mV,
+    strobe edges swallowed), cpu_s."""
     code = code_nodes(READ_CODE, "vdd", "0")
     term = f"{code_nodes(odt['pu'], 'vdd', '0')} {code_nodes(odt['pd'], 'vdd', '0')}"
-    groups.append(f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high)\n"
-                  f"Xot 0 0 vdd {term} rt vdd 0 vddq 0 {names['drv']}\n"
-                  f"Xoc 0 0 vdd {term} rc vdd 0 vddq 0 {names['drv']}\n"
-                  f"Xoq 0 0 vdd {term} dqp vdd 0 vddq 0 {names['drv']}\n"
-                  f"Xr rt rc gate ro rob vdd 0 {names['dqs_rx']}\n"
-                  f"Crb rob 0 1f\n"
-                  f"Xre ro {code} re vdd 0 {names['dly_line']}\n"
-                  f"Xri re rd vdd 0 lane_inv\n"
-                  f"Xvr vr vm vh vddq 0 vref\n"
-                  f"Xse dqp vr re qe qeb vdd 0 {names['slicer']}\n"
-                  f"Xso dqp vr rd qo qob vdd 0 {names['slicer']}\n"
-                  f"Xde qe re 0 de0 de1 de2 de3 dek vdd 0 {names['demux']}\n"
-                  f"Xdo qo rd 0 do0 do1 do2 do3 dok vdd 0 {names['demux']}\n")
-    probes = " ".join(f"v(wo{c})" for c in DELAY_CODES) + " v(re) v(rd)"
-    # the read: DQS_c rises at READ_T0 (static preamble), DQS_t toggles PRE_STATIC_R UI later (rising
-    # first), DQ READ_TOGGLES UI after that with DQS_t's levels; every source low (the ODT) before READ_T0
+    group = (f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high)\n"
+             f"Xot 0 0 vdd {term} rt vdd 0 vddq 0 {names['drv']}\n"
+             f"Xoc 0 0 vdd {term} rc vdd 0 vddq 0 {names['drv']}\n"
+             f"Xoq 0 0 vdd {term} dqp vdd 0 vddq 0 {names['drv']}\n"
+             f"Xr rt rc gate ro rob vdd 0 {names['dqs_rx']}\n"
+             f"Crb rob 0 1f\n"
+             f"Xre ro {code} re vdd 0 {names['dly_line']}\n"
+             f"Xri re rd vdd 0 lane_inv\n"
+             f"Xvr vr vm vh vddq 0 vref\n"
+             f"Xse dqp vr re qe qeb vdd 0 {names['slicer']}\n"
+             f"Xso dqp vr rd qo qob vdd 0 {names['slicer']}\n"
+             f"Xde qe re 0 de0 de1 de2 de3 dek vdd 0 {names['demux']}\n"
+             f"Xdo qo rd 0 do0 do1 do2 do3 dok vdd 0 {names['demux']}\n")
+    # DQS_c rises at READ_T0 (static preamble), DQS_t toggles PRE_STATIC_R UI later (rising first), DQ
+    # READ_TOGGLES UI after that with DQS_t's levels; every source low (the ODT) before READ_T0
     first = READ_T0 + PRE_STATIC_R * UI
     toggles = first + UI * np.arange(READ_TOGGLES + READ_EDGES)
     dqs = (np.arange(toggles.size) + 1) % 2
     gate_open = first + CHANNEL_DELAY - PRE_STATIC_R / 2 * UI
     t_step = toggles[READ_TOGGLES + VDD_STEP_EDGE] + CHANNEL_DELAY + UI / 2
-    t_stop = toggles[-1] + CHANNEL_DELAY + 0.6e-9
-    # write pulses (rise, fall, rise, fall) at 0.25 ns and again 0.3 ns after the step
-    edges_at = np.r_[250e-12 + 125e-12 * np.arange(4), t_step + 300e-12 + 125e-12 * np.arange(4)]
-    levels = [1, 0] * 4
-    fill = {"includes": include, "groups": "\n".join(groups), "probes": probes,
-            "vpwl": (f"0 {{vdd}} {(t_step - T2080) * 1e12:.3f}p {{vdd}} "
-                     f"{(t_step + T2080) * 1e12:.3f}p {{vdd+{VDD_STEP}}}"),
-            "wpwl": pwl_text(edges_at, levels, 0, "{vdd}", T2080),
+    fill = {"includes": include, "groups": group, "probes": "rdiff v(dqp) v(re) v(rd)", "vpwl": vdd_step(t_step),
             "tpwl": pwl_text(toggles, dqs, 0, "{vddq}", T2080_DRAM),
             "cpwl": pwl_text(np.r_[READ_T0, toggles], np.r_[1, 1 - dqs], 0, "{vddq}", T2080_DRAM),
             "dqpwl": pwl_text(toggles[READ_TOGGLES:], dqs[READ_TOGGLES:], 0, "{vddq}", T2080_DRAM),
             "gpwl": pwl_text([gate_open], [1], 0, "{vdd}", T2080),
-            "tstop": f"{t_stop * 1e9:.3f}n"}
-    text = re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], (ROOT / "tb" / "lane_delays.sp").read_text())
-    values, folder, cpu_s = run_deck(None, "delays", text=text, minutes=60)
-    w = read_wrdata(folder / "delays.txt", ["v(win)", "rdiff", "v(dqp)", "v(re)", "v(rd)"]
-                    + [f"v(wo{c})" for c in DELAY_CODES])
-    for key in ("delays_vdd", "delays_vddq"):
-        if key not in values:
-            raise RunError(f"{folder}/run.log: the deck printed no {key}")
+            "tstop": f"{(toggles[-1] + CHANNEL_DELAY + 0.6e-9) * 1e9:.3f}n"}
+    values, folder, cpu_s = delays_deck("read", fill, "delays_read")
+    w = read_wrdata(folder / "delays.txt", ["rdiff", "v(dqp)", "v(re)", "v(rd)"])
     time, half = w["time"], values["delays_vdd"] / 2
-    after = time > 0.15e-9                           # powered up, ahead of the first edge (0.23 ns)
-
-    def write_delays(vin, vout):
-        d = centring.ordered_delays(time[after], vin[after], vout[after], half)
-        return float(np.mean(d[1:4])), float(np.mean(d[5:]))   # the first rise out of idle left out
-
-    write, write_after = np.array([write_delays(w["v(win)"], w[f"v(wo{c})"]) for c in DELAY_CODES]).T
-    step = write - np.interp(READ_CODE, DELAY_CODES, write)
-    write_slope = (write_after - write) / (VDD_STEP * 1e3)
     read = time > gate_open                          # the pads settled in the static preamble
 
     def read_delay(vout, invert=False):
@@ -548,12 +586,13 @@ def run_delays(names, include, odt):
         return float(np.mean(d[READ_SKIP:BEFORE_STEP])), float(np.mean(d[AFTER_STEP:])), got.lost
 
     (even, even_up, lost_even), (odd, odd_up, lost_odd) = read_delay(w["v(re)"]), read_delay(w["v(rd)"], True)
-    read_slope = ((even_up - even) + (odd_up - odd)) / 2 / (VDD_STEP * 1e3)
-    slope = read_slope + write_slope - np.interp(READ_CODE, DELAY_CODES, write_slope)
-    table = {"codes": list(DELAY_CODES), "write": list(write), "read_even": list(even + step),
-             "read_odd": list(odd + step), "read_vdd_ps_per_mv": list(slope * 1e12),
-             "read_lost": max(lost_even, lost_odd)}
-    return table, cpu_s
+    slope = ((even_up - even) + (odd_up - odd)) / 2 / (VDD_STEP * 1e3)
+    return (even, odd, slope, max(lost_even, lost_odd)), cpu_s
+
+
+def vdd_step(t):
+    """The VDD source's points: VDD_STEP up, centred on t."""
+    return f"0 {{vdd}} {(t - T2080) * 1e12:.3f}p {{vdd}} {(t + T2080) * 1e12:.3f}p {{vdd+{VDD_STEP}}}"
 
 
 def pwl_text(times, levels, start, high, t2080):
@@ -669,9 +708,21 @@ def prepare_runs(names, include, codes):
         plan = Plan(codes, spec)
         folder = work_dir(f"lane_{name}")
         text, vectors = run_files(plan, names, include, codes, folder)
+        if name in XTRTOL:
+            text = set_xtrtol(text, XTRTOL[name])
         (folder / "lane.sp").write_text(text)
         jobs[name] = (plan, text, vectors)
     return jobs
+
+
+def set_xtrtol(text, value):
+    """The deck with `set xtrtol` first in its .control block, before its run."""
+    if not value > 0:
+        raise RunError(f"xtrtol {value} is not a positive number")
+    out, count = re.subn(r"^\.control[ \t]*$", f".control\nset xtrtol={value:g}", text, count=1, flags=re.M)
+    if count != 1 or not re.search(r"^set xtrtol=\S+\nrun$", out, re.M):
+        raise RunError("the lane deck has no .control block that starts with its run")
+    return out
 
 
 def measure_runs(jobs, done):

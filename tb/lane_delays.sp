@@ -1,6 +1,6 @@
 lane delays: the write-DQS and read-DQS delay paths at a grid of codes, each on its real next stage
-* Template of the lane's delay table: tb/lane.py fills in the fields between at-signs and picks the lane's
-* delay codes from the table (lofzq.centring).
+* Template of the lane's delay table: tb/lane.py fills in the fields between at-signs, plays the write and
+* the read sections as two runs and picks the lane's delay codes from the table (lofzq.centring).
 * The read is the lane's: the bench DRAM after its ODT, a 4 UI static preamble and six toggles (a running
 * strobe; the edges swallowed are counted), then DQS and a toggling DQ through the lane's channels onto the
 * pads on drv's ODT. Driven by an ideal pair instead, the path was 40 to 50 ps short at ss_hot.
@@ -9,13 +9,17 @@ lane delays: the write-DQS and read-DQS delay paths at a grid of codes, each on 
 .csparam vdd_c = {vdd}
 .csparam vddq_c = {vddq}
 
-* VDD steps up during the read, for the paths' change with VDD
+* VDD steps up once in each run, for the paths' change with VDD
 Vd vdd 0 pwl(@vpwl@)
 Vq vddq 0 {vddq}
 
+@if write@
 * write DQS at the line's input: two 250 ps periods from 0.25 ns, then low; 20 ps 20-80%, 100 ohm
 Vw sw 0 pwl(@wpwl@)
 Rw sw win 100
+@endif@
+
+@if read@
 * read: the DRAM's sources (low while idle: its ODT; DQS_c high in the static preamble), 40 ohm each
 Vt st 0 pwl(@tpwl@)
 Vc sc 0 pwl(@cpwl@)
@@ -42,19 +46,24 @@ Np y a vdd vdd pmos_lvt l=20n nfin=4
 Nn y a vss vss nmos_lvt l=20n nfin=4
 Cw y vss {0.15f*wire_x}
 .ends lane_inv
+@endif@
 
 @groups@
 
 * breakpoints of the channels' T lines can fall closer together than a time step can resolve
 .option minbreak=5e-15
+@if read@
 .ic v(vr)={vddq/4} v(vm)={vddq/2} v(vh)={3*vddq/4}
-.tran 0.5p @tstop@ 0 0.5p uic
+@endif@
+.tran 0.5p @tstop@ 0 @tmax@ uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
+@if read@
 let rdiff = v(rt) - v(rc) + vdd_c/2
-wrdata delays.txt v(win) rdiff v(dqp) @probes@
+@endif@
+wrdata delays.txt @probes@
 echo "delays_vdd = $&vdd_c"
 echo "delays_vddq = $&vddq_c"
 echo "deck_done = 1"

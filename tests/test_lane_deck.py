@@ -1,0 +1,54 @@
+"""tb/lane.py's deck edits: sections kept or dropped, and ngspice's trtol set back in a run's .control."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+import lane  # noqa: E402
+
+DECK = "title\nR1 a 0 1\n.control\nrun\nwrdata x.txt v(a)\n.endc\n.end\n"
+
+
+def test_xtrtol_goes_first_in_the_control_block():
+    assert lane.set_xtrtol(DECK, 7) == DECK.replace(".control\n", ".control\nset xtrtol=7\n")
+    assert lane.set_xtrtol(DECK, 3.5).count("set xtrtol=3.5\nrun\n") == 1
+
+
+@pytest.mark.parametrize("text, value", [
+    ("title\nR1 a 0 1\n.end\n", 7),                                      # no .control
+    ("title\n.control\nset wr_vecnames\nrun\n.endc\n.end\n", 7),          # run not first
+    (DECK, 0),
+    (DECK, -7),
+])
+def test_xtrtol_refuses_what_it_cannot_place(text, value):
+    with pytest.raises(lane.RunError):
+        lane.set_xtrtol(text, value)
+
+
+SECTIONED = "a\n@if write@\nw\n@endif@\n@if read@\nr\n@endif@\nb\n"
+
+
+@pytest.mark.parametrize("keep, lines", [({"write"}, "a w b"), ({"read"}, "a r b"), ({"read", "write"}, "a w r b"),
+                                         (set(), "a b")])
+def test_sections_kept_and_dropped(keep, lines):
+    assert lane.deck_sections(SECTIONED, keep, {"write", "read"}).split() == lines.split()
+
+
+@pytest.mark.parametrize("text", ["@if other@\nx\n@endif@\n", "@if write@\n@if read@\nx\n@endif@\n@endif@\n"])
+def test_unknown_or_nested_sections_fail(text):
+    with pytest.raises(lane.RunError):
+        lane.deck_sections(text, {"write"}, {"write", "read"})
+
+
+def test_the_delays_template_splits_into_a_write_and_a_read_run():
+    text = (ROOT / "tb" / "lane_delays.sp").read_text()
+    write = lane.deck_sections(text, {"write"}, {"write", "read"})
+    read = lane.deck_sections(text, {"read"}, {"write", "read"})
+    assert "Vw sw 0" in write and "Vt st 0" not in write and ".ic " not in write and "rdiff" not in write
+    assert "Vw sw 0" not in read and "Vt st 0" in read and ".ic " in read and "let rdiff" in read
+    for deck in (write, read):
+        assert "@if" not in deck and "@endif@" not in deck
+        assert ".tran 0.5p @tstop@ 0 @tmax@ uic" in deck

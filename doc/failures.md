@@ -253,6 +253,32 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   deck and sources played by hand with the largest step at 2 ps and at 2.2 ps both ran to the end (1011
   and 938 s of analysis). Fix: a run that ngspice stops so is played once more at 2 ps (tb/lane.py,
   `play`), its first log kept as run_first.log, its CPU counted, and `lane_RUN_retried` printed.
+- **The lane cost 3431 CPU-s at tt in CI of commit 3fc3d5b** (delays deck 750, the rest of the codes part
+  107, code-update run 704, eye run 1025, read run 842). The delays deck ran at a 0.5 ps largest step
+  against the lane's 2.5 ps, and held the four write lines with their drivers (1260 of its 2385 FinFETs)
+  through the whole 4.5 ns read although they switch in two short bursts. The lane runs lost a fifth of
+  their time points to rejected steps (2632 of 12892 in the eye run), because ngspice cuts trtol from 7 to
+  1 in a deck with any XSPICE device, and the filesources are such devices. Fix: the delays deck's largest
+  step at 1 ps (the table moved by at most 0.21 ps at tt, the codes the same), its write lines in a run of
+  their own of 2.8 ns (the table the same to 0.002 ps); `set xtrtol=7` in the code-update and eye runs
+  (the CI decks replayed at tt: Newton iterations 25655 to 19239 and 47843 to 33154, rejected steps 1139
+  to 3 and 2632 to 2, eye 116.59 to 116.18 mV, width 0.62 UI both, VDD bounce 6.54 to 6.48 mV, energy
+  0.3200 to 0.3199 pJ/bit); and the two write-only runs end 0.3 ns after the last strobe edge's arrival
+  instead of 0.6 (their figures the same on the CI waves cut there).
+- **Looser steps in the delays deck moved its table too far.** Against 0.5 ps, a 2.5 ps largest step
+  moved the delays at tt by up to 1.6 ps (the read path at code 0) and 1.5 ps by up to 0.55 ps, while the
+  steps stayed at the cap throughout; the lane's codes came out the same at all three. Only fewer codes
+  would have cut more, but the write line is 2.2 ps off a straight line at code 21, so the grid of four
+  codes stays.
+- **The lane's code-update run cannot shrink by its bursts.** Its 48 bits count towards the 254 bits that
+  prbs_typical_bits asks for, and the run has 256; two words a burst would leave 240. The gap between the
+  bursts is the least that DR-9 allows (the edge while oe is high, the edge that loads, then a cycle with
+  oe low), and the first burst cannot move to frame 0, whose ck1g edge loads the first codes.
+- **Other step controls did not pay in the eye run** (its first 5 ns at tt, the CI deck replayed):
+  `trtol=14` changed nothing (ngspice sets it to 1 again); `chgtol=1e-13` cut the rejected steps from
+  576 to 69 but works around the cause rather than on it; the four clocks from a filesource instead of
+  pulse sources (no breakpoints) saved 5 % of the Newton iterations and no CPU; `reltol=2e-3` on top of
+  xtrtol saved 2 % of them.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
