@@ -681,8 +681,9 @@ def play(name, text):
 
     ngspice's 'Timestep too small' at a node resting at a rail comes and goes with the largest step (the
     read run at ff_cold once stopped so at 2.88 ns, on the package's VDDQ: doc/failures.md). A run that
-    stops so is played once more with the largest step at RETRY_TMAX; its first log is kept as
-    run_first.log and its CPU is counted. Any other failure, or a second one, stops the bench."""
+    stops so is played once more with the largest step at RETRY_TMAX and at ngspice's trtol of 1 (no
+    xtrtol); its first log is kept as run_first.log and its CPU is counted. Any other failure, or a second
+    one, stops the bench."""
     try:
         return run_deck(None, f"lane_{name}", text=text, minutes=300) + (0,)
     except RunError as error:
@@ -697,6 +698,7 @@ def play(name, text):
                              flags=re.M)
     if count != 1:
         raise RunError(f"lane_{name}: the deck has no .tran line with a largest step to shorten")
+    shorter = re.sub(r"^set xtrtol=\S+\n", "", shorter, flags=re.M)
     values, folder, cpu_s = run_deck(None, f"lane_{name}", text=shorter, minutes=300)
     return values, folder, cpu_s + first_cpu, 1
 

@@ -264,7 +264,9 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   (the CI decks replayed at tt: Newton iterations 25655 to 19239 and 47843 to 33154, rejected steps 1139
   to 3 and 2632 to 2, eye 116.59 to 116.18 mV, width 0.62 UI both, VDD bounce 6.54 to 6.48 mV, energy
   0.3200 to 0.3199 pJ/bit); and the two write-only runs end 0.3 ns after the last strobe edge's arrival
-  instead of 0.6 (their figures the same on the CI waves cut there).
+  instead of 0.6 (their figures the same on the CI waves cut there). xtrtol stopped the zq deck with
+  "Timestep too small" (the note on the zq deck below), so a lane run that stops so is played again
+  without it as well as at the shorter step.
 - **Looser steps in the delays deck moved its table too far.** Against 0.5 ps, a 2.5 ps largest step
   moved the delays at tt by up to 1.6 ps (the read path at code 0) and 1.5 ps by up to 0.55 ps, while the
   steps stayed at the cap throughout; the lane's codes came out the same at all three. Only fewer codes
