@@ -260,13 +260,23 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   their time points to rejected steps (2632 of 12892 in the eye run), because ngspice cuts trtol from 7 to
   1 in a deck with any XSPICE device, and the filesources are such devices. Fix: the delays deck's largest
   step at 1 ps (the table moved by at most 0.21 ps at tt, the codes the same), its write lines in a run of
-  their own of 2.8 ns (the table the same to 0.002 ps); `set xtrtol=7` in the code-update and eye runs
-  (the CI decks replayed at tt: Newton iterations 25655 to 19239 and 47843 to 33154, rejected steps 1139
-  to 3 and 2632 to 2, eye 116.59 to 116.18 mV, width 0.62 UI both, VDD bounce 6.54 to 6.48 mV, energy
-  0.3200 to 0.3199 pJ/bit); and the two write-only runs end 0.3 ns after the last strobe edge's arrival
-  instead of 0.6 (their figures the same on the CI waves cut there). xtrtol stopped the zq deck with
-  "Timestep too small" (the note on the zq deck below), so a lane run that stops so is played again
-  without it as well as at the shorter step.
+  their own of 2.8 ns (the table the same to 0.002 ps); `set xtrtol=7` in the code-update and eye runs;
+  and the two write-only runs end 0.3 ns after the last strobe edge's arrival instead of 0.6 (their
+  figures the same on the CI waves cut there). xtrtol stopped the zq deck with "Timestep too small" (the
+  note on the zq deck below), so a lane run that stops so is played again without it as well as at the
+  shorter step. Side by side at tt on this machine (signoff sim of bench lane, commit b2ed79e in
+  runs/lanecpu-base-tt against 20c8d44 in runs/lanecpu-new-tt, both beside other runs): 3727 against
+  2675 CPU-s; delays 768 against 324, code-update run 679 against 434 (Newton iterations 18841, 3
+  steps rejected), eye run 1106 against 732 (32757 iterations, 2 rejected), the read run unchanged (1069
+  and 1044). The codes were the same; eye 116.59 against 116.18 mV, 0.62 UI both, VDD bounce 6.54 against
+  6.48 mV, energy 0.3200 against 0.3199 pJ/bit, model error 2.46 against 2.80 %, 256 bits without error in
+  both.
+- **At ff_cold the 1 ps delays deck moved the write DQS code from 39 to 40** (signoff sim of bench lane,
+  runs/lanecpu-new-ff_cold, against CI of commit 3fc3d5b; the read code 32, offset 3 and gate UIs 8 and 54
+  the same). The read model's path rose by 0.10 to 0.26 ps a code. Cause: train's choices at ff_cold sit on
+  a boundary. With CI's model moved by 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 and 1 times that change (vvp by
+  hand), the write trim went 40, 40, 39, 39, 40, 39, 39, 40, and the read code to 33 at 0.1, so no step
+  short of the old table itself keeps them. Not mended: a code of the write line is 3.6 ps at tt.
 - **Looser steps in the delays deck moved its table too far.** Against 0.5 ps, a 2.5 ps largest step
   moved the delays at tt by up to 1.6 ps (the read path at code 0) and 1.5 ps by up to 0.55 ps, while the
   steps stayed at the cap throughout; the lane's codes came out the same at all three. Only fewer codes
