@@ -1,0 +1,81 @@
+"""tb/lane.py's deck edits: sections kept or dropped, and ngspice's trtol set back in a run's .control."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+import lane  # noqa: E402
+
+DECK = "title\nR1 a 0 1\n.control\nrun\nwrdata x.txt v(a)\n.endc\n.end\n"
+
+
+def test_xtrtol_goes_first_in_the_control_block():
+    assert lane.set_xtrtol(DECK, 7) == DECK.replace(".control\n", ".control\nset xtrtol=7\n")
+    assert lane.set_xtrtol(DECK, 3.5).count("set xtrtol=3.5\nrun\n") == 1
+
+
+@pytest.mark.parametrize("text, value", [
+    ("title\nR1 a 0 1\n.end\n", 7),                                      # no .control
+    ("title\n.control\nset wr_vecnames\nrun\n.endc\n.end\n", 7),          # run not first
+    (DECK, 0),
+    (DECK, -7),
+])
+def test_xtrtol_refuses_what_it_cannot_place(text, value):
+    with pytest.raises(lane.RunError):
+        lane.set_xtrtol(text, value)
+
+
+SECTIONED = "a\n@if write@\nw\n@endif@\n@if read@\nr\n@endif@\nb\n"
+
+
+@pytest.mark.parametrize("keep, lines", [({"write"}, "a w b"), ({"read"}, "a r b"), ({"read", "write"}, "a w r b"),
+                                         (set(), "a b")])
+def test_sections_kept_and_dropped(keep, lines):
+    assert lane.deck_sections(SECTIONED, keep, {"write", "read"}).split() == lines.split()
+
+
+@pytest.mark.parametrize("text", ["@if other@\nx\n@endif@\n", "@if write@\n@if read@\nx\n@endif@\n@endif@\n"])
+def test_unknown_or_nested_sections_fail(text):
+    with pytest.raises(lane.RunError):
+        lane.deck_sections(text, {"write"}, {"write", "read"})
+
+
+def test_the_delays_template_splits_into_a_write_and_a_read_run():
+    text = (ROOT / "tb" / "lane_delays.sp").read_text()
+    write = lane.deck_sections(text, {"write"}, {"write", "read"})
+    read = lane.deck_sections(text, {"read"}, {"write", "read"})
+    assert "Vw sw 0" in write and "Vt st 0" not in write and ".ic " not in write and "rdiff" not in write
+    assert "Vw sw 0" not in read and "Vt st 0" in read and ".ic " in read and "let rdiff" in read
+    for deck in (write, read):
+        assert "@if" not in deck and "@endif@" not in deck
+        assert ".tran 0.5p @tstop@ 0 @tmax@ uic" in deck
+
+
+def test_a_run_played_again_drops_xtrtol(monkeypatch, tmp_path):
+    calls = []
+
+    def work_dir(name):
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        return folder
+
+    def run_deck(deck, name, text=None, minutes=30):
+        calls.append(text)
+        folder = work_dir(name)
+        if len(calls) == 1:
+            (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            error = lane.RunError("failed")
+            error.cpu_s = 40.0
+            raise error
+        (folder / "run.log").write_text("deck_done = 1\n")
+        return {"deck_done": 1.0}, folder, 100.0
+
+    monkeypatch.setattr(lane, "run_deck", run_deck)
+    monkeypatch.setattr(lane, "work_dir", work_dir)
+    deck = lane.set_xtrtol("title\n.tran 0.5p 18n 0 2.5p uic\n.control\nrun\n.endc\n.end\n", 7)
+    lane.play("eye", deck)
+    assert "set xtrtol=7\nrun" in calls[0]
+    assert "xtrtol" not in calls[1] and ".control\nrun\n" in calls[1] and " 2p uic" in calls[1]

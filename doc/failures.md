@@ -273,6 +273,44 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   bits and 256 in all, no error; rst falls 240 ps ahead of the first read clock edge and rises 150 ps
   after the last of the 44; the last word's outputs settle 221 ps before wclk rises (made by the last
   postamble edge) and 279 ps before rst rises. At tt (run rdlast-tt): 256 bits, no error, 236 and 316 ps.
+- **The lane cost 3431 CPU-s at tt in CI of commit 3fc3d5b** (delays deck 750, the rest of the codes part
+  107, code-update run 704, eye run 1025, read run 842). The delays deck ran at a 0.5 ps largest step
+  against the lane's 2.5 ps, and held the four write lines with their drivers (1260 of its 2385 FinFETs)
+  through the whole 4.5 ns read although they switch in two short bursts. The lane runs lost a fifth of
+  their time points to rejected steps (2632 of 12892 in the eye run), because ngspice cuts trtol from 7 to
+  1 in a deck with any XSPICE device, and the filesources are such devices. Fix: the delays deck's largest
+  step at 1 ps (the table moved by at most 0.21 ps at tt, the codes the same), its write lines in a run of
+  their own of 2.8 ns (the table the same to 0.002 ps); `set xtrtol=7` in the code-update and eye runs;
+  and the two write-only runs end 0.3 ns after the last strobe edge's arrival instead of 0.6 (their
+  figures the same on the CI waves cut there). xtrtol stopped the zq deck with "Timestep too small" (the
+  note on the zq deck below), so a lane run that stops so is played again without it as well as at the
+  shorter step. Side by side at tt on this machine (signoff sim of bench lane, commit b2ed79e in
+  runs/lanecpu-base-tt against 20c8d44 in runs/lanecpu-new-tt, both beside other runs): 3727 against
+  2675 CPU-s; delays 768 against 324, code-update run 679 against 434 (Newton iterations 18841, 3
+  steps rejected), eye run 1106 against 732 (32757 iterations, 2 rejected), the read run unchanged (1069
+  and 1044). The codes were the same; eye 116.59 against 116.18 mV, 0.62 UI both, VDD bounce 6.54 against
+  6.48 mV, energy 0.3200 against 0.3199 pJ/bit, model error 2.46 against 2.80 %, 256 bits without error in
+  both.
+- **At ff_cold the 1 ps delays deck moved the write DQS code from 39 to 40** (signoff sim of bench lane,
+  runs/lanecpu-new-ff_cold, against CI of commit 3fc3d5b; the read code 32, offset 3 and gate UIs 8 and 54
+  the same). The read model's path rose by 0.10 to 0.26 ps a code. Cause: train's choices at ff_cold sit on
+  a boundary. With CI's model moved by 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 and 1 times that change (vvp by
+  hand), the write trim went 40, 40, 39, 39, 40, 39, 39, 40, and the read code to 33 at 0.1, so no step
+  short of the old table itself keeps them. Not mended: a code of the write line is 3.6 ps at tt.
+- **Looser steps in the delays deck moved its table too far.** Against 0.5 ps, a 2.5 ps largest step
+  moved the delays at tt by up to 1.6 ps (the read path at code 0) and 1.5 ps by up to 0.55 ps, while the
+  steps stayed at the cap throughout; the lane's codes came out the same at all three. Only fewer codes
+  would have cut more, but the write line is 2.2 ps off a straight line at code 21, so the grid of four
+  codes stays.
+- **The lane's code-update run cannot shrink by its bursts.** Its 48 bits count towards the 254 bits that
+  prbs_typical_bits asks for, and the run has 256; two words a burst would leave 240. The gap between the
+  bursts is the least that DR-9 allows (the edge while oe is high, the edge that loads, then a cycle with
+  oe low), and the first burst cannot move to frame 0, whose ck1g edge loads the first codes.
+- **Other step controls did not pay in the eye run** (its first 5 ns at tt, the CI deck replayed):
+  `trtol=14` changed nothing (ngspice sets it to 1 again); `chgtol=1e-13` cut the rejected steps from
+  576 to 69 but works around the cause rather than on it; the four clocks from a filesource instead of
+  pulse sources (no breakpoints) saved 5 % of the Newton iterations and no CPU; `reltol=2e-3` on top of
+  xtrtol saved 2 % of them.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
