@@ -118,7 +118,7 @@ offset, first and last included. The two neighbours and the other 13 lanes switc
 At ss_wire2 one bit of each read was not delivered (read_errors 2, every delivered bit right): the demux
 reset, then the gate's complement, came before the odd demux's last load, which the read line still held.
 The reset now follows the gate through a copy of the read line at the read code (doc/failures.md). On commit
-357017c, `signoff sim` of the lane at ss_wire2 reads 64 of 64 bits and at tt 64 of 64, without error, and
+357017c, `signoff sim` of the lane at ss_wire2, tt and ff_cold reads 64 of 64 bits each, without error, and
 the last word of each read settles 221 ps (tt 236 ps) before wclk rises and 279 ps (tt 316 ps) before the
 reset does (schematic; figures read1_wclk_margin_ps and read1_rst_margin_ps). At ff_cold the read run
 stopped at 2.88 ns with ngspice's "Timestep too small" on the package's VDDQ, so the lane gave no figure

@@ -272,7 +272,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   offset. signoff sim of bench lane at ss_wire2, commit 357017c (run rdlast-w2, schematic): 64 of 64 read
   bits and 256 in all, no error; rst falls 240 ps ahead of the first read clock edge and rises 150 ps
   after the last of the 44; the last word's outputs settle 221 ps before wclk rises (made by the last
-  postamble edge) and 279 ps before rst rises. At tt (run rdlast-tt): 256 bits, no error, 236 and 316 ps.
+  postamble edge) and 279 ps before rst rises. At tt (run rdlast-tt): 256 bits, no error, 236 and 316 ps;
+  at ff_cold (run rdlast-ff, its read run played again at 2 ps after "Timestep too small" at 2.886 ns on
+  `xpkg.q1`): 256 bits, no error, 239 and 328 ps. The read run alone at ss_hot and ss_cold on the codes of
+  the CI run of 3fc3d5b (by hand, runs rdlast-hot and rdlast-cold): 64 of 64 read bits, 231 and 295 ps,
+  233 and 303 ps. rst falls 240 to 248 ps ahead of the first edge and rises 139 to 150 ps after the last
+  at codes 12 to 31. The copy of the line adds 7 % to the read run's circuit equations (6655 to 7143).
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
