@@ -276,7 +276,10 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   the same). The read model's path rose by 0.10 to 0.26 ps a code. Cause: train's choices at ff_cold sit on
   a boundary. With CI's model moved by 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8 and 1 times that change (vvp by
   hand), the write trim went 40, 40, 39, 39, 40, 39, 39, 40, and the read code to 33 at 0.1, so no step
-  short of the old table itself keeps them. Not mended: a code of the write line is 3.6 ps at tt.
+  short of the old table itself keeps them. Not mended: a code of the write line is 3.6 ps at tt. The
+  lane there (156c6d6) ran through at 2951 CPU-s, no run played again, against 3773 in runs/lane-ff (the
+  tree before, its read run played again): eye 131.82 against 132.21 mV, 0.61 UI both, energy 0.3526
+  against 0.3527 pJ/bit, model error 0.58 against 0.87 %, 256 bits without error in both.
 - **Looser steps in the delays deck moved its table too far.** Against 0.5 ps, a 2.5 ps largest step
   moved the delays at tt by up to 1.6 ps (the read path at code 0) and 1.5 ps by up to 0.55 ps, while the
   steps stayed at the cap throughout; the lane's codes came out the same at all three. Only fewer codes
