@@ -155,9 +155,8 @@ revision 2 answers them with its DQS timing rules. Each held for the plan as it 
        the last bit, and the gate then resets the dividers.
      - high
      - A toggling read postamble long enough to push the last word into the FIFO; the gate closes after it.
-     - Lane: the bench DRAM sends an 8 UI toggling postamble and 1 UI static (revision 2 asks 4 UI: not
-       built yet, ``signoff/pending``), the gate closes after them, and every read bit is counted (a word
-       left in the demux counts as errors). ``rtl/deser.sv`` (its unit bench: two bursts back to back, a
+     - Lane: the bench DRAM sends an 8 UI toggling postamble and 4 UI static, the gate closes in the static
+       part, and every read bit is counted (a word left in the demux counts as errors). ``rtl/deser.sv`` (its unit bench: two bursts back to back, a
        DQS clock that stops after the postamble, every bit checked) needs up to 11 DQS edges after the
        last bit at offset 1, where an 8 UI postamble gives 9 at tt: closed by R4-2, and the lane times
        the last word on the transistor demuxes (R4-2 below).
@@ -166,12 +165,13 @@ revision 2 answers them with its DQS timing rules. Each held for the plan as it 
        later; a self-synchronising checker would hide the lost D0.
      - high
      - A toggling read preamble, write DQS launched whole UIs early, the whole-UI offset trained per bit.
-     - Lane: a 2 UI toggling preamble; write DQS is sent whole bits early from the delay table of the same
-       run; each burst is compared whole against what was sent and a bit not delivered counts as an
-       error. ``rtl/deser.sv`` takes each word at a trained offset 0 to 15 and ``rtl/ser16to8.sv`` shifts
-       the write stream by whole UIs (unit benches in ``make test``). Whole-UI training in the logic
-       (``rtl/train``) and the lane's two reads compared at their trained offset are not built yet
-       (``signoff/pending``).
+     - Lane: a 4 UI toggling preamble, whose toggles dqs_rx passes from the first (R4-1, R4-9); write DQS
+       is launched whole UIs early and trimmed as ``rtl/train`` finds on the model with the lane's own
+       delay table (tb/lane_codes.py); ``rtl/train`` finds each bit's
+       whole-UI offset on the read model from a word that no rotation maps onto itself, and the lane
+       compares both of its back-to-back reads bit for bit at that offset, D0 and D31 included (R4-4).
+       ``rtl/deser.sv`` takes each word at a trained offset 0 to 15 and ``rtl/ser16to8.sv`` shifts the
+       write stream by whole UIs (unit benches in ``make test``).
    * - R2-3
      - Lane dividers without a reset start 500 ps (4 UI) apart.
      - high
