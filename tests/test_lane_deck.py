@@ -52,30 +52,3 @@ def test_the_delays_template_splits_into_a_write_and_a_read_run():
     for deck in (write, read):
         assert "@if" not in deck and "@endif@" not in deck
         assert ".tran 0.5p @tstop@ 0 @tmax@ uic" in deck
-
-
-def test_a_run_played_again_drops_xtrtol(monkeypatch, tmp_path):
-    calls = []
-
-    def work_dir(name):
-        folder = tmp_path / name
-        folder.mkdir(exist_ok=True)
-        return folder
-
-    def run_deck(deck, name, text=None, minutes=30):
-        calls.append(text)
-        folder = work_dir(name)
-        if len(calls) == 1:
-            (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
-            error = lane.RunError("failed")
-            error.cpu_s = 40.0
-            raise error
-        (folder / "run.log").write_text("deck_done = 1\n")
-        return {"deck_done": 1.0}, folder, 100.0
-
-    monkeypatch.setattr(lane, "run_deck", run_deck)
-    monkeypatch.setattr(lane, "work_dir", work_dir)
-    deck = lane.set_xtrtol("title\n.tran 0.5p 18n 0 2.5p uic\n.control\nrun\n.endc\n.end\n", 7)
-    lane.play("eye", deck)
-    assert "set xtrtol=7\nrun" in calls[0]
-    assert "xtrtol" not in calls[1] and ".control\nrun\n" in calls[1] and " 2p uic" in calls[1]

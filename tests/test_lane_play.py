@@ -72,3 +72,11 @@ def test_a_deck_without_a_largest_step_stops(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, ["step", "ok"])
     with pytest.raises(lane.RunError):
         lane.play("read", "title\n.tran 0.5p 19.582n\n.end\n")
+
+
+def test_a_run_played_again_drops_xtrtol(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["step", "ok"])
+    deck = lane.set_xtrtol("title\n.tran 0.5p 18n 0 2.5p uic\n.control\nrun\n.endc\n.end\n", 7)
+    lane.play("eye", deck)
+    assert "set xtrtol=7\nrun" in calls[0]
+    assert "xtrtol" not in calls[1] and ".control\nrun\n" in calls[1] and " 2p uic" in calls[1]
