@@ -19,7 +19,7 @@
 #                                  doc/img/model_write_eye_ss_hot.png
 #   make training-plot             read training on the read path's model at tt (bench blocks' part rdmargin
 #                                  alone): doc/img/training_trace_tt.png, the pass window per bit and the codes
-#   make signoff                   the whole sign-off run (as CI does; about an hour on 8 cores, set by the lane)
+#   make signoff                   the whole sign-off run (as CI does; about 100 minutes on 8 cores, set by the transistor zq run)
 
 SHELL      := /bin/bash
 CONFIG     := signoff/lofzq.toml

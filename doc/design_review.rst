@@ -438,8 +438,9 @@ above give the cases worked through them.
      - Lock reordered (the ZQ loop's rows first); each lane run holds only what its sequence drives; the
        ``zq`` deck's cost per simulated ns looked into (R4-8).
      - CPU per bench and corner and ``.ci/run``'s wall time in the README. The lane's three runs cost
-       65 % of the old deck's on one machine (aim 40 %) and ``zq`` is unchanged (doc/failures.md): not
-       met.
+       65 % of the old deck's on one machine (aim 40 %); the whole bench then went from 3727 to 2675 CPU-s
+       at tt side by side, with the delays deck's step and split and trtol 7 in the write runs; ``zq`` is
+       unchanged and sets the wall time (doc/failures.md): not met.
    * - R4-7
      - No byte top for the flow; a stale ZQ plot; comments citing a plan; long file headers.
      - medium

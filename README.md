@@ -44,48 +44,46 @@ Figures are from the schematic (transistor blocks with estimated wire loads, no 
 says **model** (the real-number SystemVerilog model, in Icarus or, for the write path, Verilator, its
 parameters measured by the same run at the same corner; no noise or jitter beyond what the blocks give
 unless the row says so). Each names the run that made it. **CI** is `.ci/run` on a clean clone with an
-empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners). **CI 3fc3d5b** is the run of
-commit 3fc3d5b: make test passed, all three planted faults caught, 20 of 31 specification items passed,
-and SIGNOFF FAIL because the lane at ff_cold gave no figure (its read run stopped on ngspice's "Timestep
-too small"; a later commit plays such a run again at a shorter step). Rows that name plain CI are from
-the run of commit 3bc3d5b (SIGNOFF OPEN, 24 of 31); the delay, offset and zqmodel figures were the same
-in both. `signoff/pending` lists every row not yet met, with its reason.
+empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners). **CI ea09dbe** is the run
+of commit ea09dbe: make test passed, SIGNOFF OPEN with 25 of 31 specification items passed (all but the
+six flow rows, which are not built), every lane row met at all five corners. Every figure outside the
+lane's table was the same as in the CI run of commit 3fc3d5b before it. `signoff/pending` lists every row not yet met, with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
 |---|---|---|---|---|---|---|
-| DQS delay step (at most 8 ps) | 4.13 | 6.77 | 6.33 | 2.65 | 6.65 | CI, bench `delay` |
-| DQS delay range (at least 125 ps) | 224.9 | 361.1 | 338.5 | 142.2 | 324.6 | CI, bench `delay` |
-| delay line DCD, worst code (plan: at most 3 ps) | 1.22 | 1.46 | 1.20 | 0.83 | 1.98 | CI, bench `delay` |
-| comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.63 | 2.67 | 2.96 | 3.61 | CI, bench `offset` |
-| comparator decision at 1 mV (plan: at most 10 ns) | 0.61 | 0.73 | 1.11 | 0.41 | 0.76 | CI, bench `zqmodel` |
-| leg code at 240 ohm, PU / PD (0 to 63; span 3.25 on both sides) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI, bench `zqmodel` |
-| pull-up impedance at VDDQ/2, transistor driver at the codes that the logic found on the model (36 to 44 ohm) | 38.94 | 39.18 | 39.53 | 38.47 | 39.18 | CI, bench `zqmodel` |
-| pull-down impedance, the same (36 to 44 ohm) | 39.14 | 39.52 | 39.56 | 38.44 | 39.52 | CI, bench `zqmodel` |
-| pull-up to pull-down mismatch (at most 8 %) | 0.50 | 0.87 | 0.08 | 0.12 | 0.87 | CI, bench `zqmodel` |
-| **model**: ZQ calibration time, worst of 32 with 15 aggressors (at most 2 us) | 1.413 | 1.461 | 1.449 | 1.391 | 1.461 | CI, bench `zqmodel` |
-| **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI, bench `zqmodel` |
-| ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI 3fc3d5b, bench `zq` (tt only) |
-| **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB); model codes | 1; 23 / 26 | | | | | CI 3fc3d5b, bench `zq` |
-| **model**: write eye height at the DRAM pad, 16 lanes on PRBS7 each from its own state, worst of lanes 1 to 14 over 127 bits, 6192 bits simulated (at least 70 mV) | 145.9 | 136.9 | 137.8 | 151.9 | 136.6 | CI, bench `blocks` |
-| **model**: write eye width, the same (at least 0.40 UI) | 0.67 | 0.69 | 0.68 | 0.72 | 0.69 | CI, bench `blocks` |
-| **model**: read margin after training, two trainings, no bit flagged at any corner (stretch: at least 0.3 UI); jitter 1.5 ps rms on DQS and DQ, 8 ps pk-pk DQ spread, 30 mV VDD bounce, 6 ps slicer aperture assumed | 0.302 | 0.254 | 0.272 | 0.332 | 0.251 | CI 3fc3d5b, bench `blocks` |
-| `dqs_rx` on the DRAM's read strobe through `chan3` onto the ODT: edges out of edges in from the first preamble toggle | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | CI 3fc3d5b, bench `blocks` |
-| `dqs_rx` delay at 150 / 300 mV differential (plan: at most 60 ps), ps; DCD on the channel's strobe (plan: at most 3 ps) | 29.9 / 26.1; 0.38 | 37.9 / 32.9; 0.51 | 34.3 / 30.2; 0.67 | 25.8 / 22.4; 0.51 | 41.2 / 35.9; 0.74 | CI 3fc3d5b, bench `blocks` |
-| read-DQS path delay against VDD, worst of codes 0 and 63 (R3-5), ps/mV | 0.66 | 1.06 | 1.13 | 0.40 | 1.13 | CI 3fc3d5b, bench `blocks` (tb/blocks/dqs_vdd.sp) |
-| two lanes from opposite divider states: UIs alike of 16 | 16 | 16 | 16 | 16 | 16 | CI, bench `blocks` (tb/blocks/lanes2.sp) |
-| serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI, bench `blocks` |
+| DQS delay step (at most 8 ps) | 4.13 | 6.77 | 6.33 | 2.65 | 6.65 | CI ea09dbe, bench `delay` |
+| DQS delay range (at least 125 ps) | 224.9 | 361.1 | 338.5 | 142.2 | 324.6 | CI ea09dbe, bench `delay` |
+| delay line DCD, worst code (plan: at most 3 ps) | 1.22 | 1.46 | 1.20 | 0.83 | 1.98 | CI ea09dbe, bench `delay` |
+| comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.63 | 2.67 | 2.96 | 3.61 | CI ea09dbe, bench `offset` |
+| comparator decision at 1 mV (plan: at most 10 ns) | 0.61 | 0.73 | 1.11 | 0.41 | 0.76 | CI ea09dbe, bench `zqmodel` |
+| leg code at 240 ohm, PU / PD (0 to 63; span 3.25 on both sides) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI ea09dbe, bench `zqmodel` |
+| pull-up impedance at VDDQ/2, transistor driver at the codes that the logic found on the model (36 to 44 ohm) | 38.94 | 39.18 | 39.53 | 38.47 | 39.18 | CI ea09dbe, bench `zqmodel` |
+| pull-down impedance, the same (36 to 44 ohm) | 39.14 | 39.52 | 39.56 | 38.44 | 39.52 | CI ea09dbe, bench `zqmodel` |
+| pull-up to pull-down mismatch (at most 8 %) | 0.50 | 0.87 | 0.08 | 0.12 | 0.87 | CI ea09dbe, bench `zqmodel` |
+| **model**: ZQ calibration time, worst of 32 with 15 aggressors (at most 2 us) | 1.413 | 1.461 | 1.449 | 1.391 | 1.461 | CI ea09dbe, bench `zqmodel` |
+| **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI ea09dbe, bench `zqmodel` |
+| ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI ea09dbe, bench `zq` (tt only) |
+| **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB); model codes | 1; 23 / 26 | | | | | CI ea09dbe, bench `zq` |
+| **model**: write eye height at the DRAM pad, 16 lanes on PRBS7 each from its own state, worst of lanes 1 to 14 over 127 bits, 6192 bits simulated (at least 70 mV) | 145.9 | 136.9 | 137.8 | 151.9 | 136.6 | CI ea09dbe, bench `blocks` |
+| **model**: write eye width, the same (at least 0.40 UI) | 0.67 | 0.69 | 0.68 | 0.72 | 0.69 | CI ea09dbe, bench `blocks` |
+| **model**: read margin after training, two trainings, no bit flagged at any corner (stretch: at least 0.3 UI); jitter 1.5 ps rms on DQS and DQ, 8 ps pk-pk DQ spread, 30 mV VDD bounce, 6 ps slicer aperture assumed | 0.302 | 0.254 | 0.272 | 0.332 | 0.251 | CI ea09dbe, bench `blocks` |
+| `dqs_rx` on the DRAM's read strobe through `chan3` onto the ODT: edges out of edges in from the first preamble toggle | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | CI ea09dbe, bench `blocks` |
+| `dqs_rx` delay at 150 / 300 mV differential (plan: at most 60 ps), ps; DCD on the channel's strobe (plan: at most 3 ps) | 29.9 / 26.1; 0.38 | 37.9 / 32.9; 0.51 | 34.3 / 30.2; 0.67 | 25.8 / 22.4; 0.51 | 41.2 / 35.9; 0.74 | CI ea09dbe, bench `blocks` |
+| read-DQS path delay against VDD, worst of codes 0 and 63 (R3-5), ps/mV | 0.66 | 1.06 | 1.13 | 0.40 | 1.13 | CI ea09dbe, bench `blocks` (tb/blocks/dqs_vdd.sp) |
+| two lanes from opposite divider states: UIs alike of 16 | 16 | 16 | 16 | 16 | 16 | CI ea09dbe, bench `blocks` (tb/blocks/lanes2.sp) |
+| serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI ea09dbe, bench `blocks` |
 
 The logic (bench `logic`, Icarus, at tt; the models' parameters from the decks at tt in the same run):
-0 failures in 1300 checks over 26 cases (CI 3fc3d5b): RZQ 240 ohm,
+0 failures in 1300 checks over 26 cases (CI ea09dbe): RZQ 240 ohm,
 open, shorted, two rails, bounce at 8 random phases, 6 mV offset of each sign, reset in a calibration on
 the ZQ model; every threshold n + 0.5 and n + 0.25, zq_en while busy, time-out and the reset test on an
 ideal comparator; nine trainings of one byte (train, eight deser and prbs7 checkers, gate_edges) on the
 read path's model: the strobe at every UI position and eight fractional phases across 1 ns, per-bit skews,
 noisy released lines, write DQS offsets, skews from -1.0 to +1.2 UI, windows only in the line's first or
 last four codes, and two reads back to back at offsets 0 to 4 on the read models of all five corners with
-every bit compared (tb/logic/logic_train.sv; the four other corners' model parameters are typed in from
-runs with the earlier `dqs_rx`, tests/cases/rd_model/); 0 unknown outputs after reset. The logic's unit
-benches in `make test` (same CI run): zq_fsm and zq_cnt 310 checks (the first code of each loop is 011111),
+every bit compared (tb/logic/logic_train.sv; the four other corners' model parameters are copied from `BLOCKS=rdmargin`
+runs of `blocks` at those corners, tests/cases/rd_model/); 0 unknown outputs after reset. The logic's unit
+benches in `make test` (CI ea09dbe): zq_fsm and zq_cnt 310 checks (the first code of each loop is 011111),
 prbs7 129, ser16to8 19, deser 63, regs 287, train 1100, gate_edges 104, none failed,
 and each block synthesises in Yosys with no latch. The training trace on the model at tt:
 `doc/img/training_trace_tt.png` (`make training-plot`).
@@ -99,31 +97,31 @@ of one transistor deck, each holding only what its sequence drives: a code updat
 through the byte's code register, a 128-bit eye burst, and a write, a turnaround and two reads back to
 back, each read with the DRAM's 4 UI static and 4 UI toggling preamble and 8 UI toggling and 4 UI static
 postamble, its gate through a `mux4to1` on the quarter-rate phases, and every bit compared at the trained
-offset, first and last included. The two neighbours and the other 13 lanes switch as a `predrv` and a
-`drv_leg` with `mult` each. CI 3fc3d5b, schematic:
+offset, first and last included. The demuxes' reset is the gate carried through a copy of the read line
+at the read code, so it rises after the last strobe edge reaches them at any code. The two neighbours
+and the other 13 lanes switch as a `predrv` and a `drv_leg` with `mult` each. CI ea09dbe, schematic:
 
 | lane figure (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
-| bits compared at the trained offsets, both directions (at least 254) | 256 | 256 | 256 | not run through (below) | 254 |
-| bit errors (0): writes / reads | 0 / 0 | 0 / 0 | 0 / 0 | | 0 / 2 |
-| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 116.6 | 98.3 | 96.3 | | 89.8 |
-| write eye width (at least 0.40 UI) | 0.62 | 0.60 | 0.62 | | 0.57 |
-| die VDD bounce over the eye burst, pk-pk (mV) | 6.5 | 6.2 | 6.1 | | 6.1 |
-| write energy (at most 1.0 pJ/bit; the row is at tt) | 0.320 | 0.295 | 0.287 | | 0.296 |
-| **model** on the eye run's own bits and codes: write eye height (mV) | 119.5 | 102.7 | 106.7 | | 96.8 |
-| model against transistors on the write eye height (at most 20 %) | 2.5 | 4.5 | 10.7 | | 7.8 |
-| codes from the logic on the models: driver PU / PD | 26 / 23 | 46 / 41 | 44 / 33 | | 46 / 41 |
-| read delay code and offset; gate UIs; write-DQS code and launch (UI early) | 12, 3; 8..54; 17, 1 | 20, 2; 8..54; 46, 3 | 24, 2; 8..54; 52, 3 | | 31, 1; 8..54; 14, 2 |
+| bits compared at the trained offsets, both directions (at least 254) | 256 | 256 | 256 | 256 | 256 |
+| bit errors (0): writes / reads | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 116.2 | 98.1 | 96.1 | 131.8 | 89.7 |
+| write eye width (at least 0.40 UI) | 0.62 | 0.60 | 0.62 | 0.61 | 0.56 |
+| die VDD bounce over the eye burst, pk-pk (mV) | 6.5 | 6.2 | 6.0 | 6.4 | 6.1 |
+| write energy (at most 1.0 pJ/bit; the row is at tt) | 0.320 | 0.295 | 0.286 | 0.353 | 0.296 |
+| **model** on the eye run's own bits and codes: write eye height (mV) | 119.4 | 102.7 | 106.7 | 131.0 | 96.8 |
+| model against transistors on the write eye height (at most 20 %) | 2.8 | 4.7 | 11.0 | 0.6 | 8.0 |
+| codes from the logic on the models: driver PU / PD | 26 / 23 | 46 / 41 | 44 / 33 | 12 / 13 | 46 / 41 |
+| read delay code and offset; gate UIs; write-DQS code and launch (UI early) | 12, 3; 8..54; 17, 1 | 20, 2; 8..54; 46, 3 | 24, 2; 8..54; 29, 2 | 32, 3; 8..54; 40, 1 | 31, 1; 8..54; 14, 2 |
+| last word of each read: its outputs settled before wclk rises / before the reset rises, worst of two reads (ps) | 236 / 316 | 231 / 295 | 233 / 303 | 239 / 328 | 220 / 279 |
 
-At ss_wire2 one bit of each read was not delivered (read_errors 2, every delivered bit right): the demux
-reset, then the gate's complement, came before the odd demux's last load, which the read line still held.
-The reset now follows the gate through a copy of the read line at the read code (doc/failures.md). On commit
-357017c, `signoff sim` of the lane at ss_wire2, tt and ff_cold reads 64 of 64 bits each, without error, and
-the last word of each read settles 221 ps (tt 236 ps) before wclk rises and 279 ps (tt 316 ps) before the
-reset does (schematic; figures read1_wclk_margin_ps and read1_rst_margin_ps). At ff_cold the read run
-stopped at 2.88 ns with ngspice's "Timestep too small" on the package's VDDQ, so the lane gave no figure
-there in that CI run; the same deck ran through at a 2 ps and a 2.2 ps largest step by hand, and the bench
-now plays such a run once more at 2 ps (doc/failures.md). The write eye at tt: `doc/img/write_eye_tt.png`
+In every read of that run wclk's last rise came from the last postamble strobe edge, 58 to 89 ps ahead of
+the reset; a read whose last load had no later edge, where the reset itself makes that rise, was not
+simulated on transistors (the deser unit bench and `logic`'s case last_word cover it in the logic). In the
+CI run before (commit 3fc3d5b) each read at ss_wire2 lost the word holding D31, because the reset was the
+gate's complement and came while the read line still held the odd demux's last load edge
+(doc/failures.md). No lane run of this CI run was played again after "Timestep too small".
+The write eye at tt: `doc/img/write_eye_tt.png`
 (from an earlier run: 128 bits, 15 aggressors). The model's write eye at ss_hot with sixteen lanes
 switching: `doc/img/model_write_eye_ss_hot.png` (`make model-eye`). The energy counts the victim's write
 path, its idle read delay lines (the strobe's and the gate's) and a quarter of the write-DQS path per bit;
@@ -136,30 +134,32 @@ devices with the other passives), outside CI: every block's deck of `blocks`, `d
 `offset` ran at each and no limit failed, and the new `dqs_rx` passed 28 of 28 channel strobe edges at
 each (DCD at most 2.46 ps); the budgets they move are listed in `doc/crossed_corners.md`.
 
-CPU seconds of each bench at each corner in the CI run of commit 3fc3d5b on this machine (8 cores, every
-bench at once; one ngspice or vvp thread a run), beside the CI run of commit 3bc3d5b:
+CPU seconds of each bench at each corner in CI ea09dbe on this machine (8 cores, every bench at once; one
+ngspice or vvp thread a run, the two `zq` runs side by side), against CI 3fc3d5b on the same machine:
 
-| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | 3bc3d5b |
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | CI 3fc3d5b |
 |---|---|---|---|---|---|---|
-| `lane`: logic on the models with the delays deck, then its three runs | 857 + 2571 | 854 + 2214 | 893 + 2500 | stopped | 878 + 2134 | 2474 to 3159 a corner |
-| `blocks` | 802 | 803 | 868 | 817 | 641 | 372 to 384 |
-| `delay` | 87 | 74 | 84 | 84 | 71 | 48 to 71 |
-| `zqmodel` | 235 | 238 | 240 | 235 | 230 | 133 to 153 |
-| `offset` | 136 | 159 | 177 | 95 | 130 | 59 to 110 |
-| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 3402 + 3938 + 65 | | | | | 2268 + 2724 + 32 |
-| `logic` (tt only) | 549 | | | | | 288 |
+| `lane`: logic on the models with the delays deck, then its three runs | 470 + 2366 | 477 + 2286 | 488 + 2315 | 495 + 2374 | 493 + 2237 | 857 + 2571, 854 + 2214, 893 + 2500, (stopped), 878 + 2134 |
+| `blocks` | 845 | 848 | 954 | 905 | 771 | 641 to 868 |
+| `delay` | 86 | 86 | 80 | 74 | 71 | 71 to 87 |
+| `zqmodel` | 276 | 277 | 269 | 273 | 261 | 230 to 240 |
+| `offset` | 156 | 176 | 201 | 93 | 138 | 95 to 177 |
+| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 3961 + 4573 + 85 | | | | | 3402 + 3938 + 65 |
+| `logic` (tt only) | 612 | | | | | 549 |
 
-The lane's three runs now hold only what their sequences drive, which took their CPU to 65 % of the old
-deck's in a side-by-side run at tt on one machine, against the 40 % aimed at: the aggressors were already
-one pre-driver and one leg with `mult` a group, and device evaluation is about 78 % of each run. The
-lane's logic part adds about 860 CPU-s a corner, most of it the read-path table's deck, which now steps
-VDD for the read model and carries the new `dqs_rx`. `blocks` doubled with the `dqs_rx` deck on the
-channel's strobe (130 to 195 CPU-s) and the read model's back-to-back reads. The transistor `zq` deck costs
-about 2.9 CPU-s a simulated ns because ngspice cuts trtol to 1 for the whole deck once it holds XSPICE
-devices, so every aggressor edge costs about 70 time points; a looser trtol between comparisons halved
-the iterations but stalled the pull-up run, and Gear with it cut the pull-down run's iterations by 41 %
-but stopped the pull-up run at the same step (1175 ns), so the deck is unchanged (doc/failures.md). `zq` now prints
-its CPU per simulated ns for each run.
+The lane's three runs cost 2237 to 2374 CPU-s a corner, its logic part 470 to 495. Side by side at tt on
+one machine, before the read run's reset line was added (signoff sim of bench lane, runs lanecpu-base-tt
+on commit b2ed79e and lanecpu-new-tt on 20c8d44): 3727 against 2675 CPU-s, from the delays deck at a 1 ps
+largest step with its write lines in a short run of their own (768 to 324), and ngspice's trtol set back
+to 7 in the code-update and eye runs (679 to 434, 1106 to 732), where the file sources, XSPICE devices,
+had made ngspice cut it to 1. The read run (about 1100 CPU-s) keeps trtol 1; the lane stays above the
+40 % of the landed lane's CPU aimed at. The benches that did not change took up to 17 % more CPU than in
+CI 3fc3d5b: the machine ran past its cores while the lanes ran (load average 9 to 10.6 on 8 cores). The transistor `zq` deck
+costs 3.5 to 5.7 CPU-s a simulated ns (2.9 in CI 3fc3d5b) because ngspice cuts trtol to 1 for the whole
+deck once it holds XSPICE devices, so every aggressor edge costs about 70 time points; a looser trtol
+between comparisons halved the iterations but stalled the pull-up run, and Gear with it cut the pull-down
+run's iterations by 41 % but stopped the pull-up run at the same step (1175 ns), so the deck is unchanged
+(doc/failures.md). Its pull-up run sets CI's wall time.
 
 ## Tools the project needs
 
@@ -192,9 +192,11 @@ its CPU per simulated ns for each run.
 | `make signoff` | the whole sign-off run, as CI does |
 | `make ssn AGGR=15`, `make wireload X=2`, `make datasheet` | not built yet (they say so and fail) |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone of commit 3fc3d5b: 5526 s (4280 s for commit
-3bc3d5b), set by the transistor `zq` pull-up run (3938 CPU-s, started first) and the lanes, with the
-machine loaded past its cores by other runs for part of it (the aim is 30 minutes, and 40 with the flow). `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
+`.ci/run`'s wall time on 8 cores, on a clean clone of commit ea09dbe with an empty HOME: 6249 s (set-up and make test
+262 s, the specification's benches 5436 s, the three faults 551 s; 5526 s for commit 3fc3d5b on
+the same machine, then also running other work). It is set by the transistor `zq` pull-up run (4573 CPU-s,
+started first, on a machine past its cores while the five lanes ran), against the 40 minutes aimed at:
+not met. `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
 `build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.
 
