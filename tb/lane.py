@@ -338,6 +338,12 @@ def sources_text(files):
                    for name, (path, nodes) in files.items())
 
 
+def template(name, keep, fill, known=SECTIONS):
+    """tb/NAME with the sections in `keep` (deck_sections) and its @fields@ filled in from `fill`."""
+    text = deck_sections((ROOT / "tb" / name).read_text(), keep, known)
+    return re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], text)
+
+
 def deck_sections(text, keep, known=SECTIONS):
     """The template with the lines between @if NAME@ and @endif@ kept for NAME in `keep`, dropped else."""
     out, on, inside = [], True, False
@@ -502,10 +508,9 @@ def run_delays(names, include, odt):
 
 def delays_deck(section, fill, folder):
     """Play the section of tb/lane_delays.sp with its fields filled in: (values, folder, cpu_s)."""
-    text = deck_sections((ROOT / "tb" / "lane_delays.sp").read_text(), {section}, {"write", "read"})
     fill = fill | {"tmax": os.environ.get("LANE_DELAYS_TMAX", DELAYS_TMAX)}
-    values, folder, cpu_s = run_deck(None, folder, text=re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], text),
-                                     minutes=60)
+    text = template("lane_delays.sp", {section}, fill, {"write", "read"})
+    values, folder, cpu_s = run_deck(None, folder, text=text, minutes=60)
     for key in ("delays_vdd", "delays_vddq"):
         if key not in values:
             raise RunError(f"{folder}/run.log: the deck printed no {key}")
@@ -660,8 +665,7 @@ def run_files(plan, names, include, codes, folder):
             "rcode": code_nodes(codes["rdqs"]), "bus": bus, "tstop": f"{plan.t_end * 1e9:.3f}n",
             "tmax": os.environ.get("LANE_TMAX", TMAX), "ic": ic, "save": " ".join(saves),
             "let": "\n".join(lets), "wrdata": " ".join(vectors)} | names
-    text = deck_sections((ROOT / "tb" / "lane.sp").read_text(), plan.sections)
-    return re.sub(r"@(\w+)@", lambda m: fill[m.group(1)], text), vectors
+    return template("lane.sp", plan.sections, fill), vectors
 
 
 def run_lane(names, include, codes):
