@@ -15,6 +15,7 @@
 #   make logic                     the logic in Icarus around the ZQ model and an ideal comparator, and the
 #                                  reset test (tt only: the model's parameters from the decks at tt)
 #   make plots                     the committed PNGs in doc/img from fresh runs
+#   make floorplan                 the byte's floorplan and long nets: doc/img/floorplan.png (no run)
 #   make model-eye                 the write model at full width at ss_hot (bench blocks' model part alone):
 #                                  doc/img/model_write_eye_ss_hot.png
 #   make training-plot             read training on the read path's model at tt (bench blocks' part rdmargin
@@ -36,7 +37,7 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: help test lane zq blocks delay zqmodel offset logic plots model-eye training-plot signoff ssn wireload datasheet check-corner
+.PHONY: help test lane zq blocks delay zqmodel offset logic plots floorplan model-eye training-plot signoff ssn wireload datasheet check-corner
 
 # a bare `make`: the command table above
 help:
@@ -75,14 +76,17 @@ logic:
 	signoff sim $(CONFIG) logic --corner tt --out $(OUT)/make-logic
 
 # The committed PNGs of doc/img from fresh runs at tt: the lane (channel loss and pulse, write eye) and
-# the transistor ZQ loop with RZQ 240 ohm and with the pin open.
-plots:
+# the transistor ZQ loop with RZQ 240 ohm and with the pin open; and the floorplan, which needs no run.
+plots: floorplan
 	$(MAKE) lane CORNER=tt
 	$(MAKE) zq RZQ=240
 	$(MAKE) zq RZQ=open
 	$(PYTHON) tb/plot_channel.py $(OUT)/make-lane-tt/spec/lane/tt/check_chan3
 	$(PYTHON) tb/plot_eye.py $(OUT)/make-lane-tt/spec/lane/tt/lane_eye
 	$(PYTHON) tb/plot_zq.py $(OUT)/make-zq-240/spec/zq/tt/zq/zq_steps.txt $(OUT)/make-zq-open/spec/zq/tt/zq_open/zq_steps.txt
+
+floorplan:
+	$(PYTHON) doc/floorplan.py
 
 # The write model's eye at full width (sixteen lanes, PRBS7 each, 15 aggressors about every victim) at ss_hot:
 # bench blocks with BLOCKS=wrmodel runs the three decks that the model is measured from and the model alone.
