@@ -20,6 +20,9 @@
 #                                  doc/img/model_write_eye_ss_hot.png
 #   make training-plot             read training on the read path's model at tt (bench blocks' part rdmargin
 #                                  alone): doc/img/training_trace_tt.png, the pass window per bit and the codes
+#   make wireload X=2              the wire loads and long nets at X times their estimate (X=2 is corner
+#                                  ss_wire2) against 1: margins at ss_hot, write energy at tt, one table of
+#                                  both (long: four lane runs); WIRELOAD_BENCHES=delay runs a part of it
 #   make signoff                   the whole sign-off run (as CI does; about 100 minutes on 8 cores, set by the transistor zq run)
 
 SHELL      := /bin/bash
@@ -29,6 +32,9 @@ CORNER     ?= tt
 TEMP       ?=
 RZQ        ?= 240
 OUT        := build/signoff
+X          ?= 2
+WIRELOAD_BENCHES ?= lane blocks delay zqmodel offset
+WIRELOAD_CORES   ?= 2
 
 # A corner is named as the locked file names it (tt, ss_hot, ss_cold, ff_cold, ss_wire2), or by process
 # and temperature: ss with TEMP=110 is ss_hot, ss with TEMP=0 ss_cold, ff with TEMP=0 ff_cold.
@@ -106,6 +112,31 @@ training-plot:
 signoff:
 	signoff run $(CONFIG)
 
+# The local wire loads and the long nets (spice/wire.sp) at X times their estimate: the margins at ss_hot and
+# the write energy at tt, each at wire_x 1 and X through --at, in build/wireload/X<X>/, then one table of
+# both (tb/wireload.py). Bench blocks runs its write model alone (BLOCKS=wrmodel), in a folder of its own
+# because BLOCKS would empty the delay bench; the lane runs its codes and its deck (no model checks).
+# signoff sim exits 1 when a row misses its limit, which a heavier wire load may do, so 1 goes on to the
+# table; a run that failed leaves its rows without values, and the table stops on any figure missing.
+# Any other status (2: signoff could not run) stops here.
+WIRELOAD  = build/wireload/X$(X)
+wl_blocks = $(filter blocks,$(WIRELOAD_BENCHES))
+wl_others = $(filter-out blocks,$(WIRELOAD_BENCHES))
+wl_sim    = signoff sim $(CONFIG) -j $(WIRELOAD_CORES) --at wire_x=1,$(X)
+wl_lane   = LANE_PARTS=codes,lane LANE_WORKERS=2
+
+wireload:
+	@if ! [[ "$(X)" =~ ^[0-9]+(\.[0-9]+)?$$ ]] || [[ "$(X)" =~ ^0*1(\.0*)?$$ ]]; then \
+	  echo "make wireload: X=$(X): give a wire-load multiple other than 1, e.g. X=2"; exit 2; fi
+	@if [ -z "$(strip $(WIRELOAD_BENCHES))" ]; then echo "make wireload: WIRELOAD_BENCHES is empty"; exit 2; fi
+	rm -rf $(WIRELOAD)
+	$(if $(wl_others),$(wl_lane) $(wl_sim) $(wl_others) --corner ss_hot --out $(WIRELOAD)/ss_hot || [ $$? = 1 ])
+	$(if $(wl_blocks),BLOCKS=wrmodel $(wl_sim) blocks --corner ss_hot --out $(WIRELOAD)/blocks || [ $$? = 1 ])
+	$(if $(filter lane,$(WIRELOAD_BENCHES)),$(wl_lane) $(wl_sim) lane --corner tt --out $(WIRELOAD)/tt || [ $$? = 1 ])
+	$(PYTHON) tb/wireload.py --x $(X) --benches "$(strip $(WIRELOAD_BENCHES))" \
+	  $(if $(wl_others),$(WIRELOAD)/ss_hot) $(if $(wl_blocks),$(WIRELOAD)/blocks) \
+	  $(if $(filter lane,$(WIRELOAD_BENCHES)),$(WIRELOAD)/tt)
+
 # Not built yet; each stands in signoff/pending. A target that can't run fails.
-ssn wireload datasheet:
+ssn datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

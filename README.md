@@ -188,9 +188,11 @@ run's iterations by 41 % but stopped the pull-up run at the same step (1175 ns),
 | `make zqmodel CORNER=tt` | ZQ on the real-number model at that corner: the legs, the comparator and its input paths measured in transistors, 32 calibrations of the real logic on the model with 15 aggressors at random phase and 6 mV of offset of each sign, then the transistor driver at the codes found; prints impedances, mismatch, calibration time, dither |
 | `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run), a bench-only ideal comparator, and the read path's model (trainings of a byte, cut windows at both ends of the line, two reads back to back at offsets 0 to 4 on five corners' read models), and the reset test; prints failures, checks, cases, reset_unknowns |
 | `make offset CORNER=tt` | the comparator's input offset over 16 fixed mismatch seeds |
-| `make plots` | the PNGs of `doc/img/` from fresh runs at tt (lane, `zq` with RZQ 240 ohm and open) |
+| `make plots` | the PNGs of `doc/img/` from fresh runs at tt (lane, `zq` with RZQ 240 ohm and open) and the floorplan |
+| `make floorplan` | `doc/img/floorplan.png` from the table in `doc/floorplan.py`: the byte's slices, centre block and long nets (`doc/floorplan.md`) |
 | `make signoff` | the whole sign-off run, as CI does |
-| `make ssn AGGR=15`, `make wireload X=2`, `make datasheet` | not built yet (they say so and fail) |
+| `make wireload X=2` | the wire loads and long nets at X times their estimate (X=2 is corner ss_wire2) against 1: the lane, the write model, delay, zqmodel and offset at ss_hot and the lane at tt, each through `signoff sim --at wire_x=1,X` into `build/wireload/X2/`, then one table of the figures at both (`tb/wireload.py`; it judges nothing). `WIRELOAD_BENCHES=delay` runs a part of it |
+| `make ssn AGGR=15`, `make datasheet` | not built yet (they say so and fail) |
 
 `.ci/run`'s wall time on 8 cores, on a clean clone of commit ea09dbe with an empty HOME: 6249 s (set-up and make test
 262 s, the specification's benches 5436 s, the three faults 551 s; 5526 s for commit 3fc3d5b on
@@ -211,7 +213,7 @@ not met. `.ci/run` installs what it uses (system packages if missing; a Python v
 | `rtl/`, `tb/rtl/` | the controller's logic (ZQ sequencer and counters, serializer, deserializer and FIFO, PRBS7, training sequencer, register block: `doc/regs.md`) and a unit bench for each |
 | `model/` | the real-number models (today the ZQ analog side: legs, package under 15 aggressors, pad network, comparator), whose parameters each bench measures at its corner |
 | `signoff/` | the configuration, the locked limits (an equal copy) and the pending list |
-| `doc/` | design conventions, the design review, design failures, plots |
+| `doc/` | design conventions, the byte's floorplan and long nets, the design review, design failures, plots |
 | `tests/` | pytest tests, `cases/` (inputs the project wrote), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
 
 ## References

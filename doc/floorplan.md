@@ -71,9 +71,10 @@ which is 0.4 % of 240 ohm (0.8 % at wire_x = 2), below the resistor's own 1 % to
 
 The four 2 GHz phases ck0..ck3 and the divider reset rstb leave the clock entry on a balanced tree,
 repeated every 100 um, whose leaves are all the same length. A slice sees the tree's last repeater
-and a 100 um leaf. No 1 GHz clock crosses the byte, because every slice makes its own ck1g in div2
-from ck0 and ck2. What crosses the byte in the 1 GHz domain is rstb and the 8-bit word buses w0..w7
-from the logic's 16:8 stage to each slice's retime8.
+and a 100 um leaf. Every slice makes its own ck1g in div2 from ck0 and ck2, so ck1g keeps its phase
+to the slice's own 2 GHz edges and no 1 GHz clock net crosses the byte. The dividers start together
+because rstb reaches them on the same balanced tree. What crosses the byte in the 1 GHz domain is
+rstb and the 8-bit word buses w0..w7 from the logic's 16:8 stage to each slice's retime8.
 
 The tree above the leaves is common to all slices and is not simulated. We assume a balanced binary
 tree along the column with three levels above the leaves: the clock entry to the two half-column
