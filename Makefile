@@ -114,10 +114,12 @@ signoff:
 
 # The local wire loads and the long nets (spice/wire.sp) at X times their estimate: the margins at ss_hot and
 # the write energy at tt, each at wire_x 1 and X through --at, in build/wireload/X<X>/, then one table of
-# both (tb/wireload.py). Bench blocks runs its write model alone (BLOCKS=wrmodel), in a folder of its own
-# because BLOCKS would empty the delay bench; the lane runs its codes and its deck (no model checks).
-# signoff sim exits 1 when a row misses its limit, which a heavier wire load may do, so 1 goes on to the
-# table; a run that failed leaves its rows without values, and the table stops on any figure missing.
+# both (tb/wireload.py). Bench blocks runs its write model alone (BLOCKS=wrmodel) in a folder of its own,
+# because BLOCKS would leave the delay bench with no deck. The lane skips its bench models' checks and keeps
+# its read run, whose idle read line the write energy counts. WIRELOAD_CORES runs go at a time, and each
+# lane plays two of its runs side by side.
+# signoff sim exits 1 when a row misses its limit, which a heavier wire load may do, so status 1 goes on to
+# the table. A run that failed leaves its rows without values, and the table stops on any figure missing.
 # Any other status (2: signoff could not run) stops here.
 WIRELOAD  = build/wireload/X$(X)
 wl_blocks = $(filter blocks,$(WIRELOAD_BENCHES))
