@@ -8,8 +8,8 @@
 * construction, and no node carries more than 4 LSB (DR-7): a coarse unit puts 2 LSB on each of two
 * nodes, and each coarse cell holds two units.
 *
-*   in -> [fine cell: c0, c1] -> [cell 8: t15, off] -> [cell 7: t13, t14] -> ... -> [cell 1: t1, t2]
-*      -> output buffer -> out
+*   in -> input stage -> [fine cell: c0, c1] -> [cell 8: t15, off] -> [cell 7: t13, t14] -> ...
+*      -> [cell 1: t1, t2] -> output buffer -> out
 *
 * Decode of c[5:2]: with tp_m = (c5 c4 c3 >= m), the 3-bit thermometer,
 *   t(2m) = tp_m and t(2m+1) = tp_(m+1) | (tp_m & c2)   (tp_0 = 1, tp_8 = 0).
@@ -20,10 +20,17 @@
 .subckt dly_line in c0 c1 c2 c3 c4 c5 out vdd vss
 
 * ---- the line ----
+* input stage: two 2-fin inverters, so the fine cell always sees an edge like the one a cell gives the
+* next. Fed straight from the read strobe's spine (spice/dqs_spine.sp, 52 to 57 ps 20-80% at ss_wire2),
+* the fine cell's units took 4/3 of their weight and code 4 came out no later than code 3
+Nni1 ia in vss vss nmos_lvt l=20n nfin=2
+Npi1 ia in vdd vdd pmos_lvt l=20n nfin=2
+Nni2 ib ia vss vss nmos_lvt l=20n nfin=2
+Npi2 ib ia vdd vdd pmos_lvt l=20n nfin=2
 * fine cell: unit a 1 LSB on c0, unit b 2 LSB on c1. Weights 0.34 and 0.605 of a coarse unit, not 0.25
 * and 0.5: the plate's fixed parasitics (switch junction, wire) take a larger share of a small
 * capacitor; set from the bench so that the steps into and out of the fine range match at ss_hot
-Xf in c0 c0b c1 c1b o0 vdd vss dly_cell wa=0.34 wb=0.605 na=1 nb=2
+Xf ib c0 c0b c1 c1b o0 vdd vss dly_cell wa=0.34 wb=0.605 na=1 nb=2
 * coarse cells, two units of 4 LSB each, the last units to turn on nearest the input: ahead of a unit
 * that turns on there are only off units, so an edge that has entered clears it soon, and a code can
 * step between pulses (tb/blocks/dly_line.sp steps it so)
@@ -180,6 +187,8 @@ Nnab8 sab8 sa8 vss vss nmos_lvt l=20n nfin=1
 Npab8 sab8 sa8 vdd vdd pmos_lvt l=20n nfin=1
 * estimated wire load on each local net; o0..o8 carry theirs inside dly_cell (its `out`), and `out`
 * carries the next stage's, in the deck
+Cw_ia ia vss {0.15f*wire_x}
+Cw_ib ib vss {0.15f*wire_x}
 Cw_ob ob vss {0.15f*wire_x}
 Cw_c0b c0b vss {0.15f*wire_x}
 Cw_c1b c1b vss {0.15f*wire_x}

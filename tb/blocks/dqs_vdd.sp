@@ -6,9 +6,11 @@ dqs_vdd: the read-DQS path's delay against VDD (R3-5), DQS pads to the slicers' 
 * the step's error is nearly common to the three supplies of a code.
 * One copy (dqs_vdd_path, below): the DQS pair at the controller's pads, DRAM driver 40 ohm against the
 * 40 ohm ODT (20 ohm Thevenin) and 200 fF of pad and ESD each; dqs_rx with its gate tied open; its out
-* through dly_line at the code into the even slicer's clock and the even demux's, and through lane_inv
-* (the lane's inverter, as in tb/lane.sp) into the odd slicer's and odd demux's clocks. Each demux is
-* its clock input as spice/demux.sp builds it (2+2 fins into 4+4 fins; its flops hang two inverters
+* through the half byte's spine (spice/dqs_spine.sp) to the far tap (160 um), the three nearer taps each
+* carrying a line's first inverter (a dly_cell with its units off); from there through dly_line at the
+* code into the even slicer's clock and the even demux's, and through lane_inv (the lane's inverter, as in
+* tb/lane.sp) into the odd slicer's and odd demux's clocks. Each demux is its clock input as
+* spice/demux.sp builds it (2+2 fins into 4+4 fins; its flops hang two inverters
 * away from the slicer's clock); at tt the delays agree within 0.8 ps and the slopes within 0.003 ps/mV
 * with a run of three DQS cycles at a 1 ps step with the whole demuxes, from the operating point (303
 * CPU-s, about 130 of them in the operating point's source stepping). dqs_rx's outb and the slicers' q and qb carry 1 fF each (the deserializer's
@@ -31,6 +33,8 @@ dqs_vdd: the read-DQS path's delay against VDD (R3-5), DQS pads to the slicers' 
 * (lofzq.supply).
 * Time step 2 ps; the path's edges inside the line take 15 to 40 ps.
 .include spice/dly_line.sp
+.include spice/dqs_spine.sp
+.include spice/wire.sp
 .csparam vdd_c = {vdd}
 .param dv = 10m
 .csparam dv_c = {dv}
@@ -75,7 +79,11 @@ Rq sq dq 20
 Cq dq vss {200f*cfac}
 Xvr vr vm vh vddq vss vref
 Xrx rt rc vddc ro rob vddc vss dqs_rx
-Xdl ro c0 c1 c2 c3 c4 c5 re vddc vss dly_line
+Xsp ro t1 t2 t3 dl vddc vss dqs_spine
+Xt1 t1 vss vddc vss vddc u1 vddc vss dly_cell wa=0.34 wb=0.605 na=1 nb=2
+Xt2 t2 vss vddc vss vddc u2 vddc vss dly_cell wa=0.34 wb=0.605 na=1 nb=2
+Xt3 t3 vss vddc vss vddc u3 vddc vss dly_cell wa=0.34 wb=0.605 na=1 nb=2
+Xdl dl c0 c1 c2 c3 c4 c5 re vddc vss dly_line
 Xinv re rd vddc vss lane_inv
 Xse dq vr re qe qeb vddc vss slicer
 Xso dq vr rd qo qob vddc vss slicer
@@ -102,7 +110,8 @@ X63m st sc sq vdd_m vdd_m vdd_m vdd_m vdd_m vdd_m rt63m rc63m re63m rd63m vdd_m 
 X630 st sc sq vdd_0 vdd_0 vdd_0 vdd_0 vdd_0 vdd_0 rt630 rc630 re630 rd630 vdd_0 vddq 0 dqs_vdd_path
 X63p st sc sq vdd_p vdd_p vdd_p vdd_p vdd_p vdd_p rt63p rc63p re63p rd63p vdd_p vddq 0 dqs_vdd_path
 
-* the last edge enters at 625 ps; the path at code 63 is 0.40 ns at tt and 0.65 ns at ss_wire2 (measured)
+* the last edge enters at 625 ps; the path at code 63 was 0.40 ns at tt and 0.65 ns at ss_wire2 without the
+* spine, which adds 40 to 115 ps
 .ic v(x0m.vr)={vddq/4} v(x00.vr)={vddq/4} v(x0p.vr)={vddq/4} v(x63m.vr)={vddq/4} v(x630.vr)={vddq/4}
 + v(x63p.vr)={vddq/4} v(x0m.vm)={vddq/2} v(x00.vm)={vddq/2} v(x0p.vm)={vddq/2} v(x63m.vm)={vddq/2}
 + v(x630.vm)={vddq/2} v(x63p.vm)={vddq/2} v(x0m.vh)={3*vddq/4} v(x00.vh)={3*vddq/4} v(x0p.vh)={3*vddq/4}
