@@ -7,6 +7,8 @@ wrmodel_chan: the channel's impedance and transfer step responses for the write 
 * (volts per mA: Zij the near end of line i, Tij the far end of line i, for a current into the near end of
 * line j). The same sources at their DC value (1 mA, .op) give each response's final value. lofzq/wr_model.py
 * turns both into the model's kernels.
+* Each driver's pad strap is on the driver's side of its pad and goes with the driver (tb/wrmodel_drv.sp),
+* so the responses start at the pads.
 .include bench/chan3.sp
 .csparam cfac_c = {cfac}
 Ia 0 na1 dc 1m pwl(0 0 1p 1m)
