@@ -45,9 +45,9 @@ X3 o5 sa3 sab3 sb3 np3 o6 vdd vss dly_cell
 X2 o6 sa2 sab2 sb2 np2 o7 vdd vss dly_cell
 X1 o7 sa1 sab1 sb1 np1 o8 vdd vss dly_cell
 * output buffer: 2 fins, then 4 fins into the next stage (two slicer clock inputs, or a pre-driver
-* input). The last PMOS has 3 fins: its rising edge lags by 1 to 2 ps, which centres the line's
-* duty-cycle distortion (the loaded units slow falling edges a little more, see dly_cell) on zero
-* over the code range: -1.2 to +0.8 ps at ss_wire2, codes 0 to 60
+* input). The last PMOS has 3 fins: its rising edge lags by 1 to 2 ps, which keeps the line's
+* duty-cycle distortion (the loaded units slow falling edges a little more, see dly_cell) near zero
+* over the code range: -0.2 to +1.9 ps at ss_wire2, codes 0 to 60, with the input stage
 Nnq1 ob o8 vss vss nmos_lvt l=20n nfin=2
 Npq1 ob o8 vdd vdd pmos_lvt l=20n nfin=2
 Nnq2 out ob vss vss nmos_lvt l=20n nfin=4

@@ -5,7 +5,7 @@
 .subckt dqs_buf a y vdd vss
 Nn1 x a vss vss nmos_slvt l=20n nfin=12 $ fan-out 3 from dqs_rx's 4-fin output stage, 4 into the output stage
 Np1 x a vdd vdd pmos_slvt l=20n nfin=12 $ as the NMOS
-Nn2 y x vss vss nmos_slvt l=20n nfin=48 $ the far tap swings 91 % of VDD at 4 GHz, ss_wire2; 32 fins (LVT): 0.54 of 0.665 V top
+Nn2 y x vss vss nmos_slvt l=20n nfin=48 $ the far tap swings 92 % of VDD at 4 GHz, ss_wire2; 32 fins (LVT): 0.54 of 0.665 V top
 Np2 y x vdd vdd pmos_slvt l=20n nfin=56 $ 56, not 48: far-tap DCD 14 ps at ss_wire2 with 48 (LVT); 56: -0.6 ps there, -2.5 at tt
 Cw_x x vss {0.15f*wire_x}
 .ends dqs_buf

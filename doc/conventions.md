@@ -6,7 +6,7 @@ How the blocks, benches and scripts of Lofzq are written, so that any deck can l
 
 | folder | holds |
 |---|---|
-| `spice/` | the IP: one block a file, `spice/BLOCK.sp`, one `.subckt BLOCK` each. Leaf blocks are listed in `signoff/lofzq.toml`; the levels above (`drv`, `dly_line`, `tdcmp`, `zq_replica`) are `.include`d by the decks that use them. |
+| `spice/` | the IP: one block a file, `spice/BLOCK.sp`, one `.subckt BLOCK` each. Leaf blocks are listed in `signoff/lofzq.toml`; the levels above (`drv`, `dly_line`, `dqs_spine`, `tdcmp`, `zq_replica`) are `.include`d by the decks that use them. |
 | `bench/` | bench-only models, not IP: channel, package, DRAM, sources, each with a deck that checks it. |
 | `tb/blocks/` | one deck per leaf block, `tb/blocks/BLOCK.sp`, and where needed a companion `BLOCK.py` with `measure(values, folder)`. `tb/blocks.py` runs them all (bench `blocks`). |
 | `tb/` | the other bench commands (`lane.py`, `zq.py`, `offset.py`) and their decks. |

@@ -35,7 +35,7 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   the ODT turns off the die's VSS moves by some 80 mV, which took every output across 10 % of VDD. Fix:
   the lane gives the measurement its data against v(vss_d).
 
-## Read path (dqs_rx, slicer, demux)
+## Read path (dqs_rx, dqs_buf and dqs_spine, slicer, demux)
 
 - **Kit flip-flops as loads made the slicer deck ten times slower** (56 to 578 CPU-s for 23 ns). Cause: the
   kit's `.sp` cells carry their extracted RC, about 100 nodes a flop. Fix: the demux uses hand-written static
@@ -93,6 +93,25 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   transient.
 - **A `wrdata` line failed on a node named `gt`**, which the control language reads as its comparison.
   Fix: the gate deck's nodes are named xt, xc and xg.
+- **The read strobe's spine did not carry 4 GHz at ss_wire2.** dqs_rx's output drives one buffer per half
+  byte onto 160 um of M7 (4 tracks), tapped at 40, 80, 120 and 160 um by the DQ slices' delay lines. From
+  one two-inverter buffer the far tap swung 0.18 to 0.42 V of 0.665 V with 32 output fins, and 0.14 to
+  0.50 V with 128 (schematic, a sizing deck at ss_wire2 outside the benches). Cause: the wire's own R C is
+  189 ps at wire_x = 2, against a 125 ps half period. R and C both double there, and more tracks leave
+  their product unchanged. Fix: a second dqs_buf at the 80 um tap (spice/dqs_spine.sp), so each half has
+  a quarter of that R C. The far tap then swings 92 % of VDD at ss_wire2 (52 ps 20-80 %, the first edge
+  out of the preamble 2.5 ps late) and 101 % at tt (schematic, tb/blocks/dqs_buf.sp, runs
+  blockswire-blocks-ss_wire2 and blockswire-blocks-tt on commit f7fd12d).
+- **The spine's far tap had 14 ps of DCD at ss_wire2** with 48 fins on both sides of dqs_buf's output
+  stage (sizing deck). Cause: the far tap swings short of the rails, and the weaker PMOS at ss and 110 C
+  leaves the middle of its swing below VDD/2. Fix: 56 PMOS fins, -0.6 ps at ss_wire2 and -2.5 ps at tt
+  (same runs).
+- **The spine made the read strobe's delay more sensitive to VDD.** With dqs_buf in LVT, dqs_vdd's slope
+  at code 63 rose from 1.13 to 1.28 ps/mV at ss_wire2 and read_margin_ui fell from 0.251 to 0.234 UI
+  (dqs_vdd on the schematic, the margin on the model; CI ea09dbe against a run of bench blocks on commit
+  9fc9e23 whose folder was reused). Cause: four more inverters in the strobe's path. Fix: dqs_buf in
+  SLVT, whose spine moves 0.08 ps/mV against 0.13 at ss_wire2 (sizing deck): 1.24 ps/mV and 0.242 UI
+  (run blockswire-blocks-ss_wire2 on f7fd12d).
 
 ## Bench models and the lane on behavioural twins
 
@@ -402,6 +421,18 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **One run stopped with "Timestep too small"** (ff_cold, 3 ps step); the cause was not found. Fix: a 2.5 ps
   step, clean in six runs over the five corners since.
 - **The deck took 93 CPU-s at tt** (budget 90). Fix: shorter code groups (1.68 ns) and a 2.5 ps step.
+
+- **Fed from the spine, the delay line's fine range came out a third too long at ss_wire2.** tb/blocks/
+  dly_table.sp on the spine's far tap, on commit f7fd12d with the line's input stage taken out (run
+  blockswire-noinput-ss_wire2, schematic): codes 0 to 4 at 255.7, 261.4, 268.7, 274.3 and 274.6 ps, so
+  code 4 came 0.3 ps after code 3 instead of a coarse step later. The fine steps were 5.7, 7.3 and 5.7 ps
+  against 4.3, 5.9 and 4.7 with the deck's own sharp edge. Cause: the far tap's 52 ps edges (20-80 %)
+  slow the fine cell's first inverter, and the fine units' capacitance then costs more time, so their
+  3 LSB were as long as a coarse unit's 4. Fix: the line's own input stage, two 2-fin inverters, so the
+  fine cell sees the edge one cell gives the next: steps 4.2, 6.0, 4.7 and 4.0 ps (run
+  blockswire-blocks-ss_wire2). The line is 13 ps longer at code 0, and bench delay at ss_wire2 gives a
+  step of 6.61 ps, a range of 324.7 ps and DCD within 1.86 ps (runs blockswire-delay-ss_wire2 and, before
+  the change, blockswire-at).
 
 ## Time-domain comparator (tdc_vco, tdc_pd, tdc_clkgen, tdcmp)
 
@@ -754,6 +785,18 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   code, so the scan now starts in the lower codes. With train.sv of commit 8a750fc in the same bench,
   case end_windows at tt (by hand with vvp) fails 4 of its 36 checks: its cut windows are centred on the
   part seen, 0.39 to 0.77 UI into the bit.
+
+- **read_margin_ui fell at every corner with the spine, and tt went below the 0.3 UI goal.** On commit
+  f7fd12d (model; bench blocks at tt and ss_wire2, runs blockswire-blocks-tt and blockswire-blocks-ss_wire2,
+  and BLOCKS=rdmargin,dqs_buf at the others, runs blockswire-rdmargin-CORNER): tt 0.296, ss_hot 0.248,
+  ss_cold 0.251, ff_cold 0.316 and ss_wire2 0.242 UI, against 0.302, 0.254, 0.272, 0.332 and 0.251 in CI
+  ea09dbe (tt 0.3015 here on 88f7089, run blockswire-base-rdmargin-tt). Cause: the spine and the line's
+  input stage add 0.06 ps/mV to the path's slope at tt (0.711 against 0.649 ps/mV at code 63), which the
+  stated 30 mV bounce turns into about 0.9 ps more closure a side at the worst bit's code; and their 57 ps
+  move the trained codes (18 to 39 against 10 to 41), and with them the centre's rounding. The rounding
+  weighs as much: the input stage in SLVT took 0.01 ps/mV off the slope and 2 ps off the path, and gave
+  0.287 UI at tt (a BLOCKS=rdmargin run, not kept). Open, with the closure and rounding of the entry
+  above.
 
 ## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
 
