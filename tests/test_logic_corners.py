@@ -29,7 +29,7 @@ def test_every_corner_has_a_read_model_that_names_its_run():
         table = read_parameters(path)
         path_ps = [table["path_ps"][code] for code in range(CODES)]
         assert all(b > a for a, b in zip(path_ps, path_ps[1:]))
-        assert 100.0 < path_ps[0] < 400.0          # 0.8 to 3.2 UI of strobe insertion at code 0
+        assert 100.0 < path_ps[0] < 450.0          # 0.8 to 3.6 UI of strobe insertion at code 0 (3.3 at ss_wire2)
         assert sorted(table["vdd_ps_per_mv"]) == list(range(CODES))
         for name in ("slicer_offset_mv", "slicer_hyst_mv", "slicer_clk_q_ps"):
             assert 0 in table[name]
