@@ -14,9 +14,9 @@ dly_table: the delay line's delay per code for the read path's model, 20 codes m
 * falling edge has entered (tb/blocks/dly_line.sp says why each edge then sees one code end to end).
 * The strobe reaches the line as in the lane: dqs_rx's output stage drives the half byte's spine
 * (spice/dqs_spine.sp), and the line measured is the victim's at its far tap (160 um), the three nearer
-* taps each carrying a delay line's input stage. The code bits pass copies of the spine, so each code
-* step keeps its place against the strobe edges at the line's input at every corner (the spine takes
-* 40 to 115 ps, from ff_cold to ss_wire2); the times below are at the spine's input.
+* taps each carrying a line's first inverter. The code bits pass copies of the spine, so each code step
+* keeps its place against the strobe edges at the line's input at every corner (the spine takes 38 to
+* 100 ps, from ff_cold to ss_wire2); the times below are at the spine's input.
 * Time step 2.5 ps, as in tb/blocks/dly_line.sp.
 .include spice/dly_line.sp
 .include spice/dqs_spine.sp

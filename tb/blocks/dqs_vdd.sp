@@ -111,7 +111,7 @@ X630 st sc sq vdd_0 vdd_0 vdd_0 vdd_0 vdd_0 vdd_0 rt630 rc630 re630 rd630 vdd_0 
 X63p st sc sq vdd_p vdd_p vdd_p vdd_p vdd_p vdd_p rt63p rc63p re63p rd63p vdd_p vddq 0 dqs_vdd_path
 
 * the last edge enters at 625 ps; the path at code 63 was 0.40 ns at tt and 0.65 ns at ss_wire2 without the
-* spine, which adds 40 to 115 ps
+* spine, which adds 38 to 100 ps
 .ic v(x0m.vr)={vddq/4} v(x00.vr)={vddq/4} v(x0p.vr)={vddq/4} v(x63m.vr)={vddq/4} v(x630.vr)={vddq/4}
 + v(x63p.vr)={vddq/4} v(x0m.vm)={vddq/2} v(x00.vm)={vddq/2} v(x0p.vm)={vddq/2} v(x63m.vm)={vddq/2}
 + v(x630.vm)={vddq/2} v(x63p.vm)={vddq/2} v(x0m.vh)={3*vddq/4} v(x00.vh)={3*vddq/4} v(x0p.vh)={3*vddq/4}
