@@ -223,7 +223,7 @@ class Plan:
                 words[burst["frame"]:burst["frame"] + burst["words"]] = stimulus.word_columns(burst["bits"])
             change = np.array([self.frame(k) - FRAME / 2 for k in range(n_frames)])
             cols = [stimulus.steps(change, words[:, i], 0, T2080, t_end) for i in range(8)]
-            files["words"] = (self.file(folder, "words", cols), [f"w{i}" for i in range(8)])
+            files["words"] = (self.file(folder, "words", cols), [f"ws{i}" for i in range(8)])
         else:
             # the victim's bits at its mux, as the write DQS pattern below
             slots = np.zeros(n_slots, dtype=int)
@@ -256,7 +256,7 @@ class Plan:
         odt = self.windows([(self.odt_on, self.reads[-1]["close"] + 0.3e-9)] if self.reads else [], t_end)
         ctl |= {"odt_dq": odt, "odt_dqs": odt}
         if self.serializer:
-            ctl["rstb"] = stimulus.steps([RSTB_RELEASE], [1], 0, T2080, t_end)
+            ctl["rstb_s"] = stimulus.steps([RSTB_RELEASE], [1], 0, T2080, t_end)
         if "codereg" in self.sections:
             # ld: high around the first load (the first burst's code, on the first ck1g edge) and, after each
             # burst but the last, from 1 ns before its oe falls to 1 ns after: the ck1g edge while oe is
@@ -554,13 +554,18 @@ def run_read_delays(names, include, odt):
     strobe edges swallowed), cpu_s."""
     code = code_nodes(READ_CODE, "vdd", "0")
     term = f"{code_nodes(odt['pu'], 'vdd', '0')} {code_nodes(odt['pd'], 'vdd', '0')}"
-    group = (f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high)\n"
-             f"Xot 0 0 vdd {term} rt vdd 0 vddq 0 {names['drv']}\n"
-             f"Xoc 0 0 vdd {term} rc vdd 0 vddq 0 {names['drv']}\n"
-             f"Xoq 0 0 vdd {term} dqp vdd 0 vddq 0 {names['drv']}\n"
+    group = (f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high) through their straps\n"
+             f"Xot 0 0 vdd {term} rtd vdd 0 vddq 0 {names['drv']}\n"
+             f"Xoc 0 0 vdd {term} rcd vdd 0 vddq 0 {names['drv']}\n"
+             f"Xoq 0 0 vdd {term} dqd vdd 0 vddq 0 {names['drv']}\n"
+             f"Xst rtd rt 0 lane_strap\n"
+             f"Xsc rcd rc 0 lane_strap\n"
+             f"Xsq dqd dqp 0 lane_strap\n"
              f"Xr rt rc gate ro rob vdd 0 {names['dqs_rx']}\n"
              f"Crb rob 0 1f\n"
-             f"Xre ro {code} re vdd 0 {names['dly_line']}\n"
+             f"* the spine to the far tap, as in tb/lane.sp\n"
+             f"Xsp ro rsp vdd 0 lane_spine\n"
+             f"Xre rsp {code} re vdd 0 {names['dly_line']}\n"
              f"Xri re rd vdd 0 lane_inv\n"
              f"Xvr vr vm vh vddq 0 vref\n"
              f"Xse dqp vr re qe qeb vdd 0 {names['slicer']}\n"
@@ -643,13 +648,15 @@ def run_files(plan, names, include, codes, folder):
         bus = f"{code_nodes(codes['pu'])} {code_nodes(codes['pd'])}"
     vectors = ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "v(dq_pad)", "v(dq_in)", "v(dqst_dl)",
                "v(vddq_d,vssq_d)", "v(vdd_d,vss_d)"]
-    senses = ["Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr"] if plan.serializer else [])
+    # the clock leaf's repeaters (Vs_ck) count as the clkbufs do: the victim slice's own leaf in full, and the
+    # DQS slice's leaf, the same circuit, as a quarter with the rest of the write-DQS path
+    senses = ["Vs_ck", "Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr"] if plan.serializer else [])
     saves = [v for v in vectors if "," not in v] + ["v(vdd_d)", "v(vss_d)", "v(vddq_d)", "v(vssq_d)"]
     saves += [f"i({s})" for s in senses + ["Vq_dr", "Vs_cbs", "Vs_mxt", "Vs_mxc", "Vs_dlt", "Vs_dlc", "Vs_drt",
                                            "Vs_drc", "Vq_drt", "Vq_drc"]]
     lets = [f"let i_vic_vdd = {' + '.join(f'i({s})' for s in senses)}",
             "let i_vic_vddq = i(Vq_dr)",
-            "let i_dqs_vdd = i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)",
+            "let i_dqs_vdd = i(Vs_ck) + i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)",
             "let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)"]
     vectors += ["i_vic_vdd", "i_vic_vddq", "i_dqs_vdd", "i_dqs_vddq"]
     ic = ""

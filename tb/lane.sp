@@ -5,6 +5,7 @@ lane: PRBS7 written through the write path, channel and package, captured by the
 .include bench/pkg.sp
 .include bench/dram.sp
 .include bench/sources.sp
+.include spice/wire.sp
 @includes@
 .csparam vdd_c = {vdd}
 .csparam vddq_c = {vddq}
@@ -19,6 +20,56 @@ Nn y a vss vss nmos_lvt l=20n nfin=4
 Cw y vss {0.15f*wire_x}
 .ends lane_inv
 
+* Clock repeater: the last stage of the byte's clock tree, which drives a slice's 100 um leaf (M7, 4 tracks).
+* 48+48 fins: the leaf is 59 fF and 313 ohm at wire_x = 1 (twice both at ss_wire2), and the far end's 20-80 %
+* edge is then 84 ps at ss_wire2 (the floorplan's ideal 100 ohm source gives 61 ps). Rise and fall match
+* within 6 ps at ss_wire2 and 1 ps at tt, so the four phases keep their spacing and duty.
+.subckt lane_rep a y vdd vss
+* 8+8 fins: a fan-out of 6 into the output stage, and little load on the 100 ohm phase source
+Np1 x a vdd vdd pmos_lvt l=20n nfin=8
+Nn1 x a vss vss nmos_lvt l=20n nfin=8
+Np2 y x vdd vdd pmos_lvt l=20n nfin=48
+Nn2 y x vss vss nmos_lvt l=20n nfin=48
+Cw x vss {0.15f*wire_x}
+.ends lane_rep
+
+* Read DQS spine of a half byte: dqs_rx's output to the four DQ slices' read lines, 160 um of M7, 4 tracks,
+* tapped at 40, 80, 120 and 160 um; y is the far tap. One buffer could not drive it: at ss_wire2 the 160 um
+* are 1.0 kohm and 188 fF, and the far end of a 4 GHz strobe swung 0.17 to 0.45 V behind 48 fins, so a
+* second buffer sits at the middle tap. Each 80 um then swings 0.06 to 0.60 V at its far end (ss_wire2).
+.subckt lane_spine a y vdd vss
+Xb0 a s0 vdd vss lane_spine_buf
+Xw1 s0 t1 vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
+Xw2 t1 t2 vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
+Xb2 t2 s2 vdd vss lane_spine_buf
+Xw3 s2 t3 vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
+Xw4 t3 y vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
+* the nearer slices' read lines: dly_line's input is 0.21 fF at ss_wire2, 0.23 at tt and 0.27 at ff_cold
+* (charge into it over a full edge), with its stub
+Ct1 t1 vss {0.27f+0.15f*wire_x}
+Ct2 t2 vss {0.27f+0.15f*wire_x}
+Ct3 t3 vss {0.27f+0.15f*wire_x}
+.ends lane_spine
+
+* Spine buffer, non-inverting, so that the read lines' inputs idle low as dqs_rx's output does
+.subckt lane_spine_buf a y vdd vss
+* 8+8 fins: a fan-out of 4 on dqs_rx's 4+4 fin output stage
+Np1 x a vdd vdd pmos_lvt l=20n nfin=8
+Nn1 x a vss vss nmos_lvt l=20n nfin=8
+* 32 fins into 80 um (94 fF at ss_wire2); PMOS 40 fins, as the kit's PMOS is the weaker: the spine's rising
+* and falling delays from a 4+4 fin inverter match within 2 ps at ss_wire2 and 5 ps at tt (31 ps apart with
+* equal fins)
+Np2 y x vdd vdd pmos_lvt l=20n nfin=40
+Nn2 y x vss vss nmos_lvt l=20n nfin=32
+Cw x vss {0.15f*wire_x}
+.ends lane_spine_buf
+
+* Pad strap: a driver's output to its bump, 5 um of M6 and of M7 in parallel, 32 tracks each a lane
+.subckt lane_strap a b vss lanes=1
+X6 a b vss wire len=5 rum={m6_rum} cum={m6_cum} tracks={32*lanes}
+X7 a b vss wire len=5 rum={m7_rum} cum={m7_cum} tracks={32*lanes}
+.ends lane_strap
+
 * ---- supplies: the board's sources, the package and the on-die decoupling ----
 Vbq vddq_b 0 {vddq}
 Vbd vdd_b 0 {vdd}
@@ -30,16 +81,44 @@ Vs_drt vdd_drt vdd_d 0
 Vs_drc vdd_drc vdd_d 0
 Vq_drt vddq_drt vddq_d 0
 Vq_drc vddq_drc vddq_d 0
+* the clock repeaters: the victim's leaf, and the DQS slice's own leaf as a quarter (tb/lane.py)
+Vs_ck vdd_ck vdd_d 0
 
 * ---- bench sources: 2 GHz phases, and the run's files ----
-Xck ck0 ck1 ck2 ck3 vss_d clk4ph vhi={vdd}
+* The phases start 50 ps early: repeater and leaf delay them by 34 ps at tt and 77 ps at ss_wire2, so they
+* reach the clkbufs near the times that the other bench sources are planned on (T_CK0 in tb/lane.py).
+Xck ckb0 ckb1 ckb2 ckb3 vss_d clk4ph vhi={vdd} t0=75p
 @sources@
+
+* ---- clock leaves: the tree's last repeater and 100 um of M7, 4 tracks, to the slice's clkbufs ----
+Xrp0 ckb0 ckr0 vdd_ck vss_d lane_rep
+Xrp1 ckb1 ckr1 vdd_ck vss_d lane_rep
+Xrp2 ckb2 ckr2 vdd_ck vss_d lane_rep
+Xrp3 ckb3 ckr3 vdd_ck vss_d lane_rep
+Xlf0 ckr0 ck0 vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=4
+Xlf1 ckr1 ck1 vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=4
+Xlf2 ckr2 ck2 vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=4
+Xlf3 ckr3 ck3 vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=4
 
 @if codereg@
 * ---- the byte's code register: staged codes loaded on one ck1g_b edge while ld is high and every oe and
 * odt of the byte is off (DR-9); its bus reaches six drivers here, 18 pre-drivers' worth of load ----
 Xcr pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 ld ck1g_b oe_dq odt_dq oe_dqs odt_dqs
-+ pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 vdd_d vss_d @codereg@
++ pcn0 pcn1 pcn2 pcn3 pcn4 pcn5 dcn0 dcn1 dcn2 dcn3 dcn4 dcn5 vdd_d vss_d @codereg@
+* the bus to the farthest slice: 400 um of M5, 1 track a bit, the drivers at its far end. codereg keeps its
+* own bus estimate (one pi section), so the wire is counted twice here: the pessimistic side.
+Xbp0 pcn0 pc0 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbp1 pcn1 pc1 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbp2 pcn2 pc2 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbp3 pcn3 pc3 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbp4 pcn4 pc4 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbp5 pcn5 pc5 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbd0 dcn0 dc0 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbd1 dcn1 dc1 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbd2 dcn2 dc2 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbd3 dcn3 dc3 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbd4 dcn4 dc4 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+Xbd5 dcn5 dc5 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
 @endif@
 
 * ---- victim write path: the serializer where the run's words start, then mux and driver ----
@@ -50,12 +129,25 @@ Xcbv ck0 ck1 ck2 ck3 vck0 vck1 vck2 vck3 vdd_cbv vss_d @clkbuf@
 Vs_dv vdd_dv vdd_d 0
 Vs_rt vdd_rt vdd_d 0
 Vs_sr vdd_sr vdd_d 0
+* The bench sources stand for the last repeaters of the divider reset and the word bus: each reaches the
+* slice over a 100 um leaf, rstb on M7 and the words on M5, 1 track each. rstb is released once, between
+* two ck0 edges, and is static after that, so no repeater is simulated for it.
+Xlfr rstb_s rstb vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=1
+Xlw0 ws0 w0 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xlw1 ws1 w1 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xlw2 ws2 w2 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xlw3 ws3 w3 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xlw4 ws4 w4 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xlw5 ws5 w5 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xlw6 ws6 w6 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xlw7 ws7 w7 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
 Xdv vck0 vck2 rstb vck1g vck1gb vdd_dv vss_d @div2@
 Xrt w0 w1 w2 w3 w4 w5 w6 w7 vck1g r0 r1 r2 r3 r4 r5 r6 r7 vdd_rt vss_d @retime8@
 Xsr r0 r1 r2 r3 r4 r5 r6 r7 vck1g vck1gb vck0 vck1 vck2 vck3 s0 s1 s2 s3 vdd_sr vss_d @ser8to4@
 @endif@
 Xmx s0 s1 s2 s3 vck0 vck1 vck2 vck3 dq_in vdd_mx vss_d @mux4to1@
-Xdr dq_in oe_dq odt_dq @bus@ dq_pad vdd_dr vss_d vddq_dr vssq_d @drv@
+Xdr dq_in oe_dq odt_dq @bus@ dq_drv vdd_dr vss_d vddq_dr vssq_d @drv@
+Xsdr dq_drv dq_pad vssq_d lane_strap
 
 * ---- write DQS: its own clock buffer; DQS_t and DQS_c each a mux, a delay line and a driver ----
 Vs_cbs vdd_cbs vdd_d 0
@@ -68,15 +160,20 @@ Xmxt qt0 qt1 qt2 qt3 sck0 sck1 sck2 sck3 dqst_in vdd_mxt vss_d @mux4to1@
 Xmxc qc0 qc1 qc2 qc3 sck0 sck1 sck2 sck3 dqsc_in vdd_mxc vss_d @mux4to1@
 Xdlt dqst_in @wcode@ dqst_dl vdd_dlt vss_d @dly_line@
 Xdlc dqsc_in @wcode@ dqsc_dl vdd_dlc vss_d @dly_line@
-Xdrt dqst_dl oe_dqs odt_dqs @bus@ dqst_pad vdd_drt vss_d vddq_drt vssq_d @drv@
-Xdrc dqsc_dl oe_dqs odt_dqs @bus@ dqsc_pad vdd_drc vss_d vddq_drc vssq_d @drv@
+Xdrt dqst_dl oe_dqs odt_dqs @bus@ dqst_drv vdd_drt vss_d vddq_drt vssq_d @drv@
+Xdrc dqsc_dl oe_dqs odt_dqs @bus@ dqsc_drv vdd_drc vss_d vddq_drc vssq_d @drv@
+Xsdt dqst_drv dqst_pad vssq_d lane_strap
+Xsdc dqsc_drv dqsc_pad vssq_d lane_strap
 
 * ---- aggressors: the two neighbours, and the other 13 lanes as one driver of mult=13 ----
 * A driver is predrv and six drv_leg in parallel (spice/drv.sp): the 13 lanes are a predrv of mult=13 and
 * legs of mult=78 on the die's VDD and VDDQ, so their gate charge bounces VDD as 13 drivers would.
-Xdn1 nb1_in oe_dq odt_dq @bus@ dq1_pad vdd_d vss_d vddq_d vssq_d @drv@
-Xdn3 nb3_in oe_dq odt_dq @bus@ dq3_pad vdd_d vss_d vddq_d vssq_d @drv@
-Xagg agg_in oe_dq vss_d @bus@ agg_pad vdd_d vss_d vddq_d vssq_d @drv@ mult=13
+Xdn1 nb1_in oe_dq odt_dq @bus@ dq1_drv vdd_d vss_d vddq_d vssq_d @drv@
+Xdn3 nb3_in oe_dq odt_dq @bus@ dq3_drv vdd_d vss_d vddq_d vssq_d @drv@
+Xagg agg_in oe_dq vss_d @bus@ agg_drv vdd_d vss_d vddq_d vssq_d @drv@ mult=13
+Xsn1 dq1_drv dq1_pad vssq_d lane_strap
+Xsn3 dq3_drv dq3_pad vssq_d lane_strap
+Xsag agg_drv agg_pad vssq_d lane_strap lanes=13
 * their matched load: 13 lines of 40 ohm terminated at the far end, and 13 pads of 200 fF
 Ragg agg_pad 0 {40/13}
 Cagg agg_pad vssq_d {13*200f*cfac}
@@ -96,17 +193,21 @@ Xvref vref1 vref2 vref3 vddq_d vssq_d vref
 * the read gate, one bit a UI from the gate stream on the four 2 GHz phases, as the write DQS pattern
 Xcbg ck0 ck1 ck2 ck3 gck0 gck1 gck2 gck3 vdd_d vss_d @clkbuf@
 Xmxg g0 g1 g2 g3 gck0 gck1 gck2 gck3 gate vdd_d vss_d @mux4to1@
-* demux reset: the gate carried through a copy of the read line at the read code, then inverted. Edges
-* still in the line when the gate closes must reach the demuxes, and at ss_wire2 the line holds 3.5 UI,
-* so a reset taken from the gate itself cut the odd demux's last load. rst thus rises as far after the
-* last edge at the demuxes as the gate closes after it at dqs_rx, at every code (doc/failures.md).
+* demux reset: the gate carried on a spine like the strobe's and through a copy of the read line at the
+* read code, then inverted. Edges still in the line when the gate closes must reach the demuxes, and at
+* ss_wire2 the line holds 3.5 UI, so a reset taken from the gate itself cut the odd demux's last load. rst
+* thus rises as far after the last edge at the demuxes as the gate closes after it at dqs_rx, at every
+* code (doc/failures.md).
 * 2+2 fins into the two demuxes' rst inverters (8 fins)
-Xdlg gate @rcode@ gate_d vdd_dlr vss_d @dly_line@
+Xspg gate gate_sp vdd_d vss_d lane_spine
+Xdlg gate_sp @rcode@ gate_d vdd_dlr vss_d @dly_line@
 Nrst_p rst gate_d vdd_d vdd_d pmos_lvt l=20n nfin=2
 Nrst_n rst gate_d vss_d vss_d nmos_lvt l=20n nfin=2
 Cw_rst rst vss_d {0.3f*wire_x}
 Xrx dqst_pad dqsc_pad gate rx_out rx_outb vdd_d vss_d @dqs_rx@
-Xdlr rx_out @rcode@ rd_ck vdd_dlr vss_d @dly_line@
+* the half byte's read DQS spine; the victim's read line at its far tap
+Xsp rx_out rx_sp vdd_d vss_d lane_spine
+Xdlr rx_sp @rcode@ rd_ck vdd_dlr vss_d @dly_line@
 Xinv rd_ck rd_ckb vdd_d vss_d lane_inv
 Xsla dq_pad vref1 rd_ck qa qab vdd_d vss_d @slicer@
 Xslb dq_pad vref1 rd_ckb qb qbb vdd_d vss_d @slicer@

@@ -52,3 +52,26 @@ def test_the_delays_template_splits_into_a_write_and_a_read_run():
     for deck in (write, read):
         assert "@if" not in deck and "@endif@" not in deck
         assert ".tran 0.5p @tstop@ 0 @tmax@ uic" in deck
+
+
+def subckt(text, name):
+    """The lines of subcircuit `name` in a deck, .subckt to .ends."""
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(k for k, line in enumerate(lines) if line == f".ends {name}")
+    return lines[start:end + 1]
+
+
+@pytest.mark.parametrize("name", ["lane_inv", "lane_spine", "lane_spine_buf", "lane_strap"])
+def test_the_delays_deck_reads_on_the_lanes_own_circuits(name):
+    lane_deck = (ROOT / "tb" / "lane.sp").read_text()
+    delays = lane.deck_sections((ROOT / "tb" / "lane_delays.sp").read_text(), {"read"}, {"write", "read"})
+    assert subckt(delays, name) == subckt(lane_deck, name)
+
+
+def test_the_read_line_and_the_reset_copy_sit_at_the_far_end_of_equal_spines():
+    read = lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"read"}, lane.SECTIONS)
+    assert "Xsp rx_out rx_sp vdd_d vss_d lane_spine" in read and "Xdlr rx_sp " in read
+    assert "Xspg gate gate_sp vdd_d vss_d lane_spine" in read and "Xdlg gate_sp " in read
+    spine = "\n".join(subckt(read, "lane_spine"))
+    assert spine.count("wire len=40 rum={m7_rum} cum={m7_cum} tracks=4") == 4
