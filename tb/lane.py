@@ -69,6 +69,8 @@ RETRY_TMAX = "2p"        # the largest step of a run played again after 'Timeste
 # steps rejected to 2), the DRAM pad's edges moved by at most 0.3 ps, DQS's by 0.8 ps, the eye by 0.4 mV.
 XTRTOL = {"codes": 7, "eye": 7}
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
+CLOCK_PERIOD = 4 * UI     # s, the 2 GHz phases
+LEAF_TSTOP = 1.6e-9       # s, three clock periods after the first edge (tb/lane_leaf.sp)
 
 
 def env_number(name, default):
@@ -639,7 +641,7 @@ def run_codes(names, include):
     return codes, fig, cpu + found["delays_cpu_s"] + found["cpu_s"]
 
 
-def run_files(plan, names, include, codes, folder):
+def run_files(plan, names, include, codes, folder, ck_t0):
     """The run's deck text: its sections of tb/lane.sp, the fields filled in."""
     files = plan.write_files(folder)
     if "codereg" in plan.sections:
@@ -671,22 +673,61 @@ def run_files(plan, names, include, codes, folder):
     fill = {"includes": include, "sources": sources_text(files), "wcode": code_nodes(codes["wdqs"]),
             "rcode": code_nodes(codes["rdqs"]), "bus": bus, "tstop": f"{plan.t_end * 1e9:.3f}n",
             "tmax": os.environ.get("LANE_TMAX", TMAX), "ic": ic, "save": " ".join(saves),
-            "let": "\n".join(lets), "wrdata": " ".join(vectors)} | names
+            "let": "\n".join(lets), "wrdata": " ".join(vectors), "ck_t0": f"{ck_t0 * 1e12:.2f}p"} | names
     return template("lane.sp", plan.sections, fill), vectors
 
 
 def run_lane(names, include, codes):
     """Play the lane deck once for each of RUNS, LANE_WORKERS of them at a time (default 1); return
     (figures, cpu_s). Under signoff the five corners' lanes are jobs side by side with the other benches,
-    so the runs go one after another there; LANE_WORKERS=3 plays them side by side for a lane alone."""
-    jobs = prepare_runs(names, include, codes)
+    so the runs go one after another there; LANE_WORKERS=3 plays them side by side for a lane alone.
+    The bench's phases start early by the clock leaf's delay at the corner (run_leaf)."""
+    leaf, leaf_cpu = run_leaf(names)
+    ck_t0 = T_CK0 - leaf
+    if ck_t0 < T2080:
+        raise RunError(f"the clock leaf's delay {leaf * 1e12:.1f} ps leaves the bench phases no room to start early")
+    jobs = prepare_runs(names, include, codes, ck_t0)
     workers = env_number("LANE_WORKERS", 1)
     if not 1 <= workers <= len(jobs):
         raise RunError(f"LANE_WORKERS={workers}: give 1 to {len(jobs)}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         started = {name: pool.submit(play, name, text) for name, (_, text, _) in jobs.items()}
         done = {name: job.result() for name, job in started.items()}
-    return measure_runs(jobs, done)
+    fig, cpu = measure_runs(jobs, done)
+    fig |= {"clock_leaf_delay_ps": leaf * 1e12, "lane_leaf_cpu_s": leaf_cpu}
+    return fig, cpu + leaf_cpu
+
+
+def run_leaf(names):
+    """The clock's delay (s) from the bench phase to the slice's clkbufs through the tree's last repeater
+    and the leaf (tb/lane_leaf.sp), and the run's CPU seconds."""
+    text = template("lane_leaf.sp", set(), {"clkbuf": names["clkbuf"], "tstop": f"{LEAF_TSTOP * 1e9:.3f}n"})
+    values, folder, cpu_s = run_deck(None, "lane_leaf", text=text)
+    if "leaf_vdd" not in values:
+        raise RunError(f"{folder}/run.log: the deck printed no leaf_vdd")
+    w = read_wrdata(folder / "leaf.txt", ["v(ck0)"])
+    return leaf_delay(w["time"], w["v(ck0)"], values["leaf_vdd"] / 2, T_CK0, CLOCK_PERIOD), cpu_s
+
+
+def leaf_delay(time, wave, level, t0, period):
+    """Mean delay (s) of a clock's crossings of `level` after its source's: rising at t0 + k period and
+    falling half a period later. The first period is left out (the supplies settle); the mean of the rising
+    and the falling delays, so that a duty error moves neither. MeasureError unless the later periods hold
+    at least two rises and two falls, each within a quarter period after its source's edge."""
+    time, wave = edges.checked(time, wave)
+    got = []
+    for direction, start in ((+1, t0), (-1, t0 + period / 2)):
+        at = edges.crossings(time, wave, level, direction)
+        at = at[at > t0 + period]
+        if at.size < 2:
+            raise edges.MeasureError(f"the clock has {at.size} {'rising' if direction > 0 else 'falling'} "
+                                     f"edges after its first period; two at least are needed")
+        delay = (at - start) - np.floor((at - start) / period) * period
+        if np.any(delay >= period / 4):
+            raise edges.MeasureError(f"a clock edge lags its source by {delay.max() * 1e12:.1f} ps, over a "
+                                     f"quarter period")
+        got.append(float(np.mean(delay)))
+    return (got[0] + got[1]) / 2
 
 
 def play(name, text):
@@ -716,13 +757,14 @@ def play(name, text):
     return values, folder, cpu_s + first_cpu, 1
 
 
-def prepare_runs(names, include, codes):
-    """{run: (plan, deck text, vectors)} for each of RUNS, its files written in its folder."""
+def prepare_runs(names, include, codes, ck_t0):
+    """{run: (plan, deck text, vectors)} for each of RUNS, its files written in its folder; the bench phases'
+    first edge at ck_t0 (s)."""
     jobs = {}
     for name, spec in RUNS.items():
         plan = Plan(codes, spec)
         folder = work_dir(f"lane_{name}")
-        text, vectors = run_files(plan, names, include, codes, folder)
+        text, vectors = run_files(plan, names, include, codes, folder, ck_t0)
         if name in XTRTOL:
             text = set_xtrtol(text, XTRTOL[name])
         (folder / "lane.sp").write_text(text)

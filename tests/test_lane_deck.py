@@ -62,16 +62,17 @@ def subckt(text, name):
     return lines[start:end + 1]
 
 
-@pytest.mark.parametrize("name", ["lane_inv", "lane_spine", "lane_spine_buf", "lane_strap"])
-def test_the_delays_deck_reads_on_the_lanes_own_circuits(name):
+def test_the_delays_deck_reads_on_the_lanes_own_circuits():
     lane_deck = (ROOT / "tb" / "lane.sp").read_text()
     delays = lane.deck_sections((ROOT / "tb" / "lane_delays.sp").read_text(), {"read"}, {"write", "read"})
-    assert subckt(delays, name) == subckt(lane_deck, name)
+    assert subckt(delays, "lane_inv") == subckt(lane_deck, "lane_inv")
+    for deck in (lane_deck, delays, (ROOT / "tb" / "lane_leaf.sp").read_text()):
+        assert ".include tb/lane_nets.sp" in deck.splitlines()
 
 
 def test_the_read_line_and_the_reset_copy_sit_at_the_far_end_of_equal_spines():
     read = lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"read"}, lane.SECTIONS)
     assert "Xsp rx_out rx_sp vdd_d vss_d lane_spine" in read and "Xdlr rx_sp " in read
     assert "Xspg gate gate_sp vdd_d vss_d lane_spine" in read and "Xdlg gate_sp " in read
-    spine = "\n".join(subckt(read, "lane_spine"))
+    spine = "\n".join(subckt((ROOT / "tb" / "lane_nets.sp").read_text(), "lane_spine"))
     assert spine.count("wire len=40 rum={m7_rum} cum={m7_cum} tracks=4") == 4
