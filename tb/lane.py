@@ -699,34 +699,40 @@ def run_lane(names, include, codes):
 
 
 def run_leaf(names):
-    """The clock's delay (s) from the bench phase to the slice's clkbufs through the tree's last repeater
-    and the leaf (tb/lane_leaf.sp), and the run's CPU seconds."""
+    """The clock's delay (s) at the clkbufs' outputs from the tree's last repeater and the leaf
+    (tb/lane_leaf.sp): against a clkbuf that the bench phase drives straight, so that it also holds the
+    clkbuf's slower answer to the leaf's edge; and the run's CPU seconds."""
     text = template("lane_leaf.sp", set(), {"clkbuf": names["clkbuf"], "tstop": f"{LEAF_TSTOP * 1e9:.3f}n"})
     values, folder, cpu_s = run_deck(None, "lane_leaf", text=text)
     if "leaf_vdd" not in values:
         raise RunError(f"{folder}/run.log: the deck printed no leaf_vdd")
-    w = read_wrdata(folder / "leaf.txt", ["v(ck0)"])
-    return leaf_delay(w["time"], w["v(ck0)"], values["leaf_vdd"] / 2, T_CK0, CLOCK_PERIOD), cpu_s
+    w = read_wrdata(folder / "leaf.txt", ["v(a0)", "v(s0)"])
+    return clock_lag(w["time"], w["v(a0)"], w["v(s0)"], values["leaf_vdd"] / 2, T_CK0 + CLOCK_PERIOD,
+                     CLOCK_PERIOD), cpu_s
 
 
-def leaf_delay(time, wave, level, t0, period):
-    """Mean delay (s) of a clock's crossings of `level` after its source's: rising at t0 + k period and
-    falling half a period later. The first period is left out (the supplies settle); the mean of the rising
-    and the falling delays, so that a duty error moves neither. MeasureError unless the later periods hold
-    at least two rises and two falls, each within a quarter period after its source's edge."""
-    time, wave = edges.checked(time, wave)
+def clock_lag(time, wave, reference, level, start, period):
+    """Mean lag (s) of a clock's crossings of `level` behind a reference clock's, each edge against the
+    reference's last edge of the same sense, from `start` on (the supplies settled); the mean of the
+    rising and the falling lags, so that a duty error moves neither. MeasureError unless the clock has at
+    least two rises and two falls from `start`, each lagging one of the reference's by under a quarter
+    period."""
+    time, wave, reference = edges.checked(time, wave, reference)
     got = []
-    for direction, start in ((+1, t0), (-1, t0 + period / 2)):
-        at = edges.crossings(time, wave, level, direction)
-        at = at[at > t0 + period]
-        if at.size < 2:
-            raise edges.MeasureError(f"the clock has {at.size} {'rising' if direction > 0 else 'falling'} "
-                                     f"edges after its first period; two at least are needed")
-        delay = (at - start) - np.floor((at - start) / period) * period
-        if np.any(delay >= period / 4):
-            raise edges.MeasureError(f"a clock edge lags its source by {delay.max() * 1e12:.1f} ps, over a "
-                                     f"quarter period")
-        got.append(float(np.mean(delay)))
+    for direction in (+1, -1):
+        sense = "rising" if direction > 0 else "falling"
+        at, ref = (edges.crossings(time, w, level, direction) for w in (wave, reference))
+        at, ref = at[at >= start], ref[ref >= start - period / 4]
+        if at.size < 2 or ref.size < 2:
+            raise edges.MeasureError(f"under two {sense} edges of a clock from {start * 1e9:.3f} ns")
+        k = np.searchsorted(ref, at, side="right") - 1
+        if np.any(k < 0):
+            raise edges.MeasureError(f"a {sense} edge of the clock comes before any of the reference's")
+        lag = at - ref[k]
+        if np.any(lag >= period / 4):
+            raise edges.MeasureError(f"a {sense} edge lags the reference's by {lag.max() * 1e12:.1f} ps, a "
+                                     f"quarter period or more")
+        got.append(float(np.mean(lag)))
     return (got[0] + got[1]) / 2
 
 

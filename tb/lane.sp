@@ -36,9 +36,9 @@ Vq_drc vddq_drc vddq_d 0
 Vs_ck vdd_ck vdd_d 0
 
 * ---- bench sources: 2 GHz phases, and the run's files ----
-* The phases start early by the repeater and leaf's delay at the corner (tb/lane_leaf.sp), so they reach the
-* clkbufs at the times that every other bench source is planned on: the other lanes' data above all, which
-* the byte's balanced tree clocks in step with the victim's.
+* The phases start early by the delay that repeater and leaf add at the clkbufs' outputs at the corner
+* (tb/lane_leaf.sp), so the clocks leave the clkbufs at the times that every other bench source is planned
+* on: the other lanes' data above all, which the byte's balanced tree clocks in step with the victim's.
 Xck ckb0 ckb1 ckb2 ckb3 vss_d clk4ph vhi={vdd} t0=@ck_t0@
 @sources@
 
