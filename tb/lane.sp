@@ -57,20 +57,20 @@ Xlf3 ckr3 ck3 vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=4
 * odt of the byte is off (DR-9); its bus reaches six drivers here, 18 pre-drivers' worth of load ----
 Xcr pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 ld ck1g_b oe_dq odt_dq oe_dqs odt_dqs
 + pcn0 pcn1 pcn2 pcn3 pcn4 pcn5 dcn0 dcn1 dcn2 dcn3 dcn4 dcn5 vdd_d vss_d @codereg@
-* the bus to the farthest slice: 400 um of M5, 1 track a bit, the drivers at its far end. codereg keeps its
-* own bus estimate (one pi section), so the wire is counted twice here: the pessimistic side.
-Xbp0 pcn0 pc0 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbp1 pcn1 pc1 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbp2 pcn2 pc2 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbp3 pcn3 pc3 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbp4 pcn4 pc4 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbp5 pcn5 pc5 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbd0 dcn0 dc0 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbd1 dcn1 dc1 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbd2 dcn2 dc2 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbd3 dcn3 dc3 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbd4 dcn4 dc4 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
-Xbd5 dcn5 dc5 vss_d wire len=400 rum={m5_rum} cum={m5_cum} tracks=1
+* the bus to the farthest slice, the drivers at its far end (tb/lane_nets.sp: lane_code_bus). codereg keeps
+* its own bus estimate (one pi section), so some of the wire is counted twice: the pessimistic side.
+Xbp0 pcn0 pc0 vdd_d vss_d lane_code_bus
+Xbp1 pcn1 pc1 vdd_d vss_d lane_code_bus
+Xbp2 pcn2 pc2 vdd_d vss_d lane_code_bus
+Xbp3 pcn3 pc3 vdd_d vss_d lane_code_bus
+Xbp4 pcn4 pc4 vdd_d vss_d lane_code_bus
+Xbp5 pcn5 pc5 vdd_d vss_d lane_code_bus
+Xbd0 dcn0 dc0 vdd_d vss_d lane_code_bus
+Xbd1 dcn1 dc1 vdd_d vss_d lane_code_bus
+Xbd2 dcn2 dc2 vdd_d vss_d lane_code_bus
+Xbd3 dcn3 dc3 vdd_d vss_d lane_code_bus
+Xbd4 dcn4 dc4 vdd_d vss_d lane_code_bus
+Xbd5 dcn5 dc5 vdd_d vss_d lane_code_bus
 @endif@
 
 * ---- victim write path: the serializer where the run's words start, then mux and driver ----

@@ -51,3 +51,29 @@ Cw x vss {0.15f*wire_x}
 X6 a b vss wire len=5 rum={m6_rum} cum={m6_cum} tracks={32*lanes}
 X7 a b vss wire len=5 rum={m7_rum} cum={m7_cum} tracks={32*lanes}
 .ends lane_strap
+
+* Code bus bit: the code register's bus to the farthest slice, 400 um of M5 (1 track), repeated every 100 um.
+* The bus is static, but the logic gives it one 1 GHz cycle after a load (DR-9). Unrepeated, the far end
+* settled to 90 % 2.9 ns after the bus driver's input at ss_wire2 (0.91 ns at tt), and the lane's second
+* code burst began with the codes near mid-rail; repeated, 0.75 ns (0.29 ns at tt), with dc5's 18
+* pre-drivers at the far end.
+.subckt lane_code_bus a y vdd vss
+Xw1 a r1 vss wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xr1 r1 s1 vdd vss lane_bus_rep
+Xw2 s1 r2 vss wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xr2 r2 s2 vdd vss lane_bus_rep
+Xw3 s2 r3 vss wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+Xr3 r3 s3 vdd vss lane_bus_rep
+Xw4 s3 y vss wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+.ends lane_code_bus
+
+* Code bus repeater, non-inverting. The segment's wire (3.9 kohm at ss_wire2) sets the settle: 12/18 fins in
+* the second stage instead of 8/12 gained 47 ps.
+.subckt lane_bus_rep a y vdd vss
+Np1 x a vdd vdd pmos_lvt l=20n nfin=3
+Nn1 x a vss vss nmos_lvt l=20n nfin=2
+* PMOS 1.5 times the NMOS, as in codereg's bus driver: the kit's PMOS is the weaker at ss
+Np2 y x vdd vdd pmos_lvt l=20n nfin=12
+Nn2 y x vss vss nmos_lvt l=20n nfin=8
+Cw x vss {0.15f*wire_x}
+.ends lane_bus_rep

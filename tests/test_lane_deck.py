@@ -76,3 +76,10 @@ def test_the_read_line_and_the_reset_copy_sit_at_the_far_end_of_equal_spines():
     assert "Xspg gate gate_sp vdd_d vss_d lane_spine" in read and "Xdlg gate_sp " in read
     spine = "\n".join(subckt((ROOT / "tb" / "lane_nets.sp").read_text(), "lane_spine"))
     assert spine.count("wire len=40 rum={m7_rum} cum={m7_cum} tracks=4") == 4
+
+
+def test_the_code_bus_runs_400_um_of_m5_in_four_repeated_segments():
+    bus = "\n".join(subckt((ROOT / "tb" / "lane_nets.sp").read_text(), "lane_code_bus"))
+    assert bus.count("wire len=100 rum={m5_rum} cum={m5_cum} tracks=1") == 4 and bus.count("lane_bus_rep") == 3
+    codes = lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"codereg"}, lane.SECTIONS)
+    assert sum(line.endswith("lane_code_bus") for line in codes.splitlines()) == 12

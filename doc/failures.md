@@ -319,6 +319,26 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   576 to 69 but works around the cause rather than on it; the four clocks from a filesource instead of
   pulse sources (no breakpoints) saved 5 % of the Newton iterations and no CPU; `reltol=2e-3` on top of
   xtrtol saved 2 % of them.
+- **One buffer could not drive the read DQS spine.** With the floorplan's 160 um of M7 (4 tracks) behind a
+  single 48-fin buffer, the far end of a 4 GHz strobe swung only 0.17 to 0.45 V at ss_wire2 (a hand-run
+  deck of the spine alone, from a 4+4 fin inverter). Cause: the 160 um are 1.0 kohm and 188 fF at
+  wire_x = 2, an RC of 188 ps against a 125 ps half period, and tracks in parallel do not change it. Fix:
+  a second buffer at the middle tap (tb/lane_nets.sp, `lane_spine`): each 80 um then swings 0.06 to 0.60 V
+  at its far end. Equal PMOS and NMOS fins in the buffers put the rising edge 31 ps behind the falling one
+  at the far tap; 40 PMOS to 32 NMOS fins bring them within 2 ps at ss_wire2 and 5 ps at tt.
+- **With the byte's long nets in, the write eye at ss_wire2 fell from 89.7 to 53.9 mV** (0.32 UI, one bit
+  wrong; runs/lanewire-ss_wire2-1 on commit bd7f5a4, against runs/lanewire-base-ss_wire2 on 88f7089).
+  Cause: the other lanes' data are bench sources timed on the bench phase, and the clock leaf delayed
+  the victim's clocks by 74 ps at ss_wire2 while the phases started only a fixed 50 ps early, so the
+  victim's mux output moved 37 ps later against them. That run's eye deck, edited and run by hand: the other
+  lanes' sources 37 ps later, 90.5 mV; the phases 37 ps earlier instead, 90.5 mV; the phases straight into
+  the clkbufs, 88.2 mV; the clock repeater at 48/56 or 96/112 NMOS/PMOS fins, 53.8 and 51.5 mV; the straps left
+  out, 60.0 mV. Fix: the phases start early by the delay that repeater and leaf add at the clkbufs'
+  outputs, measured at the corner (tb/lane_leaf.sp), as the byte's balanced tree clocks every lane in
+  step. Taken at the clkbufs' inputs (74 ps) it left the victim 9 ps late, because the clkbuf answers the
+  leaf's 84 ps edge later, and the eye was 68.7 mV (runs/lanewire-ss_wire2-2, 779b5c2); at the outputs
+  (83 ps) it is 86.6 mV (runs/lanewire-ss_wire2-3, d8c651e). The victim's eye at ss_wire2 thus moves by
+  some 20 mV for 10 ps of the other lanes' phase.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
