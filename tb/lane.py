@@ -658,7 +658,8 @@ def run_files(plan, names, include, codes, folder, ck_t0):
                                            "Vs_drc", "Vq_drt", "Vq_drc"]]
     lets = [f"let i_vic_vdd = {' + '.join(f'i({s})' for s in senses)}",
             "let i_vic_vddq = i(Vq_dr)",
-            "let i_dqs_vdd = i(Vs_ck) + i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)",
+            "let i_dqs_vdd = i(Vs_ck) + i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt)"
+            " + i(Vs_drc)",
             "let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)"]
     vectors += ["i_vic_vdd", "i_vic_vddq", "i_dqs_vdd", "i_dqs_vddq"]
     ic = ""

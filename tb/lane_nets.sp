@@ -54,9 +54,8 @@ X7 a b vss wire len=5 rum={m7_rum} cum={m7_cum} tracks={32*lanes}
 
 * Code bus bit: the code register's bus to the farthest slice, 400 um of M5 (1 track), repeated every 100 um.
 * The bus is static, but the logic gives it one 1 GHz cycle after a load (DR-9). Unrepeated, the far end
-* settled to 90 % 2.9 ns after the bus driver's input at ss_wire2 (0.91 ns at tt), and the lane's second
-* code burst began with the codes near mid-rail; repeated, 0.75 ns (0.29 ns at tt), with dc5's 18
-* pre-drivers at the far end.
+* crossed 90 % 2.3 ns after the loading ck1g edge in the lane at ss_wire2, and the second code burst began
+* with the codes near mid-rail; repeated, 0.85 to 0.95 ns.
 .subckt lane_code_bus a y vdd vss
 Xw1 a r1 vss wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
 Xr1 r1 s1 vdd vss lane_bus_rep

@@ -339,6 +339,14 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   leaf's 84 ps edge later, and the eye was 68.7 mV (runs/lanewire-ss_wire2-2, 779b5c2); at the outputs
   (83 ps) it is 86.6 mV (runs/lanewire-ss_wire2-3, d8c651e). The victim's eye at ss_wire2 thus moves by
   some 20 mV for 10 ps of the other lanes' phase.
+- **The code bus did not settle within the cycle after a load.** With the floorplan's 400 um of M5 (1 track)
+  and no repeater, the code run at ss_wire2 (runs/lanewire-ss_wire2-3, its deck run again by hand with the
+  bus saved) loaded on the ck1g edge at 6.125 ns, and when oe rose for the second burst 1.25 ns later the
+  far end of every bit still stood at 0.30 to 0.35 V; it crossed 90 % of its swing 2.30 ns after the load.
+  No bit was wrong, but DR-9 gives the bus that one cycle. Cause: the bus is 15.4 kohm and 137 fF at
+  wire_x = 2 (RC 2.1 ns), which its driver cannot change. Fix: a repeater every 100 um (tb/lane_nets.sp,
+  `lane_code_bus`): every bit crosses 90 % 0.85 to 0.95 ns after the load (runs/lanewire-ss_wire2-4 on
+  ea1350d, its code deck run again by hand the same way).
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 
