@@ -150,9 +150,9 @@ Xmxg g0 g1 g2 g3 gck0 gck1 gck2 gck3 gate vdd_d vss_d @mux4to1@
 * ss_wire2 the line holds 3.5 UI, so a reset taken from the gate itself cut the odd demux's last load. rst
 * thus rises as far after the last edge at the demuxes as the gate closes after it at dqs_rx, at every
 * code (doc/failures.md).
-* 2+2 fins into the two demuxes' rst inverters (8 fins)
 Xspg gate gate_sp vdd_d vss_d lane_spine
 Xdlg gate_sp @rcode@ gate_d vdd_dlr vss_d @dly_line@
+* 2+2 fins into the two demuxes' rst inverters (8 fins)
 Nrst_p rst gate_d vdd_d vdd_d pmos_lvt l=20n nfin=2
 Nrst_n rst gate_d vss_d vss_d nmos_lvt l=20n nfin=2
 Cw_rst rst vss_d {0.3f*wire_x}
