@@ -69,6 +69,8 @@ RETRY_TMAX = "2p"        # the largest step of a run played again after 'Timeste
 # steps rejected to 2), the DRAM pad's edges moved by at most 0.3 ps, DQS's by 0.8 ps, the eye by 0.4 mV.
 XTRTOL = {"codes": 7, "eye": 7}
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
+CLOCK_PERIOD = 4 * UI     # s, the 2 GHz phases
+LEAF_TSTOP = 1.6e-9       # s, three clock periods after the first edge (tb/lane_leaf.sp)
 
 
 def env_number(name, default):
@@ -223,7 +225,7 @@ class Plan:
                 words[burst["frame"]:burst["frame"] + burst["words"]] = stimulus.word_columns(burst["bits"])
             change = np.array([self.frame(k) - FRAME / 2 for k in range(n_frames)])
             cols = [stimulus.steps(change, words[:, i], 0, T2080, t_end) for i in range(8)]
-            files["words"] = (self.file(folder, "words", cols), [f"w{i}" for i in range(8)])
+            files["words"] = (self.file(folder, "words", cols), [f"ws{i}" for i in range(8)])
         else:
             # the victim's bits at its mux, as the write DQS pattern below
             slots = np.zeros(n_slots, dtype=int)
@@ -256,7 +258,7 @@ class Plan:
         odt = self.windows([(self.odt_on, self.reads[-1]["close"] + 0.3e-9)] if self.reads else [], t_end)
         ctl |= {"odt_dq": odt, "odt_dqs": odt}
         if self.serializer:
-            ctl["rstb"] = stimulus.steps([RSTB_RELEASE], [1], 0, T2080, t_end)
+            ctl["rstb_s"] = stimulus.steps([RSTB_RELEASE], [1], 0, T2080, t_end)
         if "codereg" in self.sections:
             # ld: high around the first load (the first burst's code, on the first ck1g edge) and, after each
             # burst but the last, from 1 ns before its oe falls to 1 ns after: the ck1g edge while oe is
@@ -554,13 +556,18 @@ def run_read_delays(names, include, odt):
     strobe edges swallowed), cpu_s."""
     code = code_nodes(READ_CODE, "vdd", "0")
     term = f"{code_nodes(odt['pu'], 'vdd', '0')} {code_nodes(odt['pd'], 'vdd', '0')}"
-    group = (f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high)\n"
-             f"Xot 0 0 vdd {term} rt vdd 0 vddq 0 {names['drv']}\n"
-             f"Xoc 0 0 vdd {term} rc vdd 0 vddq 0 {names['drv']}\n"
-             f"Xoq 0 0 vdd {term} dqp vdd 0 vddq 0 {names['drv']}\n"
+    group = (f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high) through their straps\n"
+             f"Xot 0 0 vdd {term} rtd vdd 0 vddq 0 {names['drv']}\n"
+             f"Xoc 0 0 vdd {term} rcd vdd 0 vddq 0 {names['drv']}\n"
+             f"Xoq 0 0 vdd {term} dqd vdd 0 vddq 0 {names['drv']}\n"
+             f"Xst rtd rt 0 lane_strap\n"
+             f"Xsc rcd rc 0 lane_strap\n"
+             f"Xsq dqd dqp 0 lane_strap\n"
              f"Xr rt rc gate ro rob vdd 0 {names['dqs_rx']}\n"
              f"Crb rob 0 1f\n"
-             f"Xre ro {code} re vdd 0 {names['dly_line']}\n"
+             f"* the spine to the far tap, as in tb/lane.sp\n"
+             f"Xsp ro rsp vdd 0 lane_spine\n"
+             f"Xre rsp {code} re vdd 0 {names['dly_line']}\n"
              f"Xri re rd vdd 0 lane_inv\n"
              f"Xvr vr vm vh vddq 0 vref\n"
              f"Xse dqp vr re qe qeb vdd 0 {names['slicer']}\n"
@@ -634,7 +641,7 @@ def run_codes(names, include):
     return codes, fig, cpu + found["delays_cpu_s"] + found["cpu_s"]
 
 
-def run_files(plan, names, include, codes, folder):
+def run_files(plan, names, include, codes, folder, ck_t0):
     """The run's deck text: its sections of tb/lane.sp, the fields filled in."""
     files = plan.write_files(folder)
     if "codereg" in plan.sections:
@@ -643,13 +650,16 @@ def run_files(plan, names, include, codes, folder):
         bus = f"{code_nodes(codes['pu'])} {code_nodes(codes['pd'])}"
     vectors = ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "v(dq_pad)", "v(dq_in)", "v(dqst_dl)",
                "v(vddq_d,vssq_d)", "v(vdd_d,vss_d)"]
-    senses = ["Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr"] if plan.serializer else [])
+    # the clock leaf's repeaters (Vs_ck) count as the clkbufs do: the victim slice's own leaf in full, and the
+    # DQS slice's leaf, the same circuit, as a quarter with the rest of the write-DQS path
+    senses = ["Vs_ck", "Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr"] if plan.serializer else [])
     saves = [v for v in vectors if "," not in v] + ["v(vdd_d)", "v(vss_d)", "v(vddq_d)", "v(vssq_d)"]
     saves += [f"i({s})" for s in senses + ["Vq_dr", "Vs_cbs", "Vs_mxt", "Vs_mxc", "Vs_dlt", "Vs_dlc", "Vs_drt",
                                            "Vs_drc", "Vq_drt", "Vq_drc"]]
     lets = [f"let i_vic_vdd = {' + '.join(f'i({s})' for s in senses)}",
             "let i_vic_vddq = i(Vq_dr)",
-            "let i_dqs_vdd = i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt) + i(Vs_drc)",
+            "let i_dqs_vdd = i(Vs_ck) + i(Vs_cbs) + i(Vs_mxt) + i(Vs_mxc) + i(Vs_dlt) + i(Vs_dlc) + i(Vs_drt)"
+            " + i(Vs_drc)",
             "let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)"]
     vectors += ["i_vic_vdd", "i_vic_vddq", "i_dqs_vdd", "i_dqs_vddq"]
     ic = ""
@@ -664,22 +674,67 @@ def run_files(plan, names, include, codes, folder):
     fill = {"includes": include, "sources": sources_text(files), "wcode": code_nodes(codes["wdqs"]),
             "rcode": code_nodes(codes["rdqs"]), "bus": bus, "tstop": f"{plan.t_end * 1e9:.3f}n",
             "tmax": os.environ.get("LANE_TMAX", TMAX), "ic": ic, "save": " ".join(saves),
-            "let": "\n".join(lets), "wrdata": " ".join(vectors)} | names
+            "let": "\n".join(lets), "wrdata": " ".join(vectors), "ck_t0": f"{ck_t0 * 1e12:.2f}p"} | names
     return template("lane.sp", plan.sections, fill), vectors
 
 
 def run_lane(names, include, codes):
     """Play the lane deck once for each of RUNS, LANE_WORKERS of them at a time (default 1); return
     (figures, cpu_s). Under signoff the five corners' lanes are jobs side by side with the other benches,
-    so the runs go one after another there; LANE_WORKERS=3 plays them side by side for a lane alone."""
-    jobs = prepare_runs(names, include, codes)
+    so the runs go one after another there; LANE_WORKERS=3 plays them side by side for a lane alone.
+    The bench's phases start early by the clock leaf's delay at the corner (run_leaf)."""
+    leaf, leaf_cpu = run_leaf(names)
+    ck_t0 = T_CK0 - leaf
+    if ck_t0 < T2080:
+        raise RunError(f"the clock leaf's delay {leaf * 1e12:.1f} ps leaves the bench phases no room to start early")
+    jobs = prepare_runs(names, include, codes, ck_t0)
     workers = env_number("LANE_WORKERS", 1)
     if not 1 <= workers <= len(jobs):
         raise RunError(f"LANE_WORKERS={workers}: give 1 to {len(jobs)}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         started = {name: pool.submit(play, name, text) for name, (_, text, _) in jobs.items()}
         done = {name: job.result() for name, job in started.items()}
-    return measure_runs(jobs, done)
+    fig, cpu = measure_runs(jobs, done)
+    fig |= {"clock_leaf_delay_ps": leaf * 1e12, "lane_leaf_cpu_s": leaf_cpu}
+    return fig, cpu + leaf_cpu
+
+
+def run_leaf(names):
+    """The clock's delay (s) at the clkbufs' outputs from the tree's last repeater and the leaf
+    (tb/lane_leaf.sp): against a clkbuf that the bench phase drives straight, so that it also holds the
+    clkbuf's slower answer to the leaf's edge; and the run's CPU seconds."""
+    text = template("lane_leaf.sp", set(), {"clkbuf": names["clkbuf"], "tstop": f"{LEAF_TSTOP * 1e9:.3f}n"})
+    values, folder, cpu_s = run_deck(None, "lane_leaf", text=text)
+    if "leaf_vdd" not in values:
+        raise RunError(f"{folder}/run.log: the deck printed no leaf_vdd")
+    w = read_wrdata(folder / "leaf.txt", ["v(a0)", "v(s0)"])
+    return clock_lag(w["time"], w["v(a0)"], w["v(s0)"], values["leaf_vdd"] / 2, T_CK0 + CLOCK_PERIOD,
+                     CLOCK_PERIOD), cpu_s
+
+
+def clock_lag(time, wave, reference, level, start, period):
+    """Mean lag (s) of a clock's crossings of `level` behind a reference clock's, each edge against the
+    reference's last edge of the same sense, from `start` on (the supplies settled); the mean of the
+    rising and the falling lags, so that a duty error moves neither. MeasureError unless the clock has at
+    least two rises and two falls from `start`, each lagging one of the reference's by under a quarter
+    period."""
+    time, wave, reference = edges.checked(time, wave, reference)
+    got = []
+    for direction in (+1, -1):
+        sense = "rising" if direction > 0 else "falling"
+        at, ref = (edges.crossings(time, w, level, direction) for w in (wave, reference))
+        at, ref = at[at >= start], ref[ref >= start - period / 4]
+        if at.size < 2 or ref.size < 2:
+            raise edges.MeasureError(f"under two {sense} edges of a clock from {start * 1e9:.3f} ns")
+        k = np.searchsorted(ref, at, side="right") - 1
+        if np.any(k < 0):
+            raise edges.MeasureError(f"a {sense} edge of the clock comes before any of the reference's")
+        lag = at - ref[k]
+        if np.any(lag >= period / 4):
+            raise edges.MeasureError(f"a {sense} edge lags the reference's by {lag.max() * 1e12:.1f} ps, a "
+                                     f"quarter period or more")
+        got.append(float(np.mean(lag)))
+    return (got[0] + got[1]) / 2
 
 
 def play(name, text):
@@ -709,13 +764,14 @@ def play(name, text):
     return values, folder, cpu_s + first_cpu, 1
 
 
-def prepare_runs(names, include, codes):
-    """{run: (plan, deck text, vectors)} for each of RUNS, its files written in its folder."""
+def prepare_runs(names, include, codes, ck_t0):
+    """{run: (plan, deck text, vectors)} for each of RUNS, its files written in its folder; the bench phases'
+    first edge at ck_t0 (s)."""
     jobs = {}
     for name, spec in RUNS.items():
         plan = Plan(codes, spec)
         folder = work_dir(f"lane_{name}")
-        text, vectors = run_files(plan, names, include, codes, folder)
+        text, vectors = run_files(plan, names, include, codes, folder, ck_t0)
         if name in XTRTOL:
             text = set_xtrtol(text, XTRTOL[name])
         (folder / "lane.sp").write_text(text)

@@ -52,3 +52,34 @@ def test_the_delays_template_splits_into_a_write_and_a_read_run():
     for deck in (write, read):
         assert "@if" not in deck and "@endif@" not in deck
         assert ".tran 0.5p @tstop@ 0 @tmax@ uic" in deck
+
+
+def subckt(text, name):
+    """The lines of subcircuit `name` in a deck, .subckt to .ends."""
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(k for k, line in enumerate(lines) if line == f".ends {name}")
+    return lines[start:end + 1]
+
+
+def test_the_delays_deck_reads_on_the_lanes_own_circuits():
+    lane_deck = (ROOT / "tb" / "lane.sp").read_text()
+    delays = lane.deck_sections((ROOT / "tb" / "lane_delays.sp").read_text(), {"read"}, {"write", "read"})
+    assert subckt(delays, "lane_inv") == subckt(lane_deck, "lane_inv")
+    for deck in (lane_deck, delays, (ROOT / "tb" / "lane_leaf.sp").read_text()):
+        assert ".include tb/lane_nets.sp" in deck.splitlines()
+
+
+def test_the_read_line_and_the_reset_copy_sit_at_the_far_end_of_equal_spines():
+    read = lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"read"}, lane.SECTIONS)
+    assert "Xsp rx_out rx_sp vdd_d vss_d lane_spine" in read and "Xdlr rx_sp " in read
+    assert "Xspg gate gate_sp vdd_d vss_d lane_spine" in read and "Xdlg gate_sp " in read
+    spine = "\n".join(subckt((ROOT / "tb" / "lane_nets.sp").read_text(), "lane_spine"))
+    assert spine.count("wire len=40 rum={m7_rum} cum={m7_cum} tracks=4") == 4
+
+
+def test_the_code_bus_runs_400_um_of_m5_in_four_repeated_segments():
+    bus = "\n".join(subckt((ROOT / "tb" / "lane_nets.sp").read_text(), "lane_code_bus"))
+    assert bus.count("wire len=100 rum={m5_rum} cum={m5_cum} tracks=1") == 4 and bus.count("lane_bus_rep") == 3
+    codes = lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"codereg"}, lane.SECTIONS)
+    assert sum(line.endswith("lane_code_bus") for line in codes.splitlines()) == 12
