@@ -6,6 +6,7 @@ lane: PRBS7 written through the write path, channel and package, captured by the
 .include bench/dram.sp
 .include bench/sources.sp
 .include spice/wire.sp
+.include spice/dqs_spine.sp
 .include tb/lane_nets.sp
 @includes@
 .csparam vdd_c = {vdd}

@@ -6,6 +6,7 @@ lane delays: the write-DQS and read-DQS delay paths at a grid of codes, each on 
 * pads on drv's ODT. Driven by an ideal pair instead, the path was 40 to 50 ps short at ss_hot.
 .include bench/chan3.sp
 .include spice/wire.sp
+.include spice/dqs_spine.sp
 .include tb/lane_nets.sp
 @includes@
 .csparam vdd_c = {vdd}

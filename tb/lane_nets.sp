@@ -15,36 +15,15 @@ Nn2 y x vss vss nmos_lvt l=20n nfin=48
 Cw x vss {0.15f*wire_x}
 .ends lane_rep
 
-* Read DQS spine of a half byte: dqs_rx's output to the four DQ slices' read lines, 160 um of M7, 4 tracks,
-* tapped at 40, 80, 120 and 160 um; y is the far tap. One buffer could not drive it: at ss_wire2 the 160 um
-* are 1.0 kohm and 188 fF, and the far end of a 4 GHz strobe swung 0.17 to 0.45 V behind 48 fins, so a
-* second buffer sits at the middle tap. Each 80 um then swings 0.06 to 0.60 V at its far end (ss_wire2).
+* Read DQS spine of a half byte (spice/dqs_spine.sp), y its far tap at 160 um. The nearer taps carry the
+* other slices' read lines: dly_line's input is 0.21 fF at ss_wire2, 0.23 at tt and 0.27 at ff_cold
+* (charge into it over a full edge), with its stub.
 .subckt lane_spine a y vdd vss
-Xb0 a s0 vdd vss lane_spine_buf
-Xw1 s0 t1 vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
-Xw2 t1 t2 vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
-Xb2 t2 s2 vdd vss lane_spine_buf
-Xw3 s2 t3 vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
-Xw4 t3 y vss wire len=40 rum={m7_rum} cum={m7_cum} tracks=4
-* the nearer slices' read lines: dly_line's input is 0.21 fF at ss_wire2, 0.23 at tt and 0.27 at ff_cold
-* (charge into it over a full edge), with its stub
+Xsp a t1 t2 t3 y vdd vss dqs_spine
 Ct1 t1 vss {0.27f+0.15f*wire_x}
 Ct2 t2 vss {0.27f+0.15f*wire_x}
 Ct3 t3 vss {0.27f+0.15f*wire_x}
 .ends lane_spine
-
-* Spine buffer, non-inverting, so that the read lines' inputs idle low as dqs_rx's output does
-.subckt lane_spine_buf a y vdd vss
-* 8+8 fins: a fan-out of 4 on dqs_rx's 4+4 fin output stage
-Np1 x a vdd vdd pmos_lvt l=20n nfin=8
-Nn1 x a vss vss nmos_lvt l=20n nfin=8
-* 32 fins into 80 um (94 fF at ss_wire2); PMOS 40 fins, as the kit's PMOS is the weaker: the spine's rising
-* and falling delays from a 4+4 fin inverter match within 2 ps at ss_wire2 and 5 ps at tt (31 ps apart with
-* equal fins)
-Np2 y x vdd vdd pmos_lvt l=20n nfin=40
-Nn2 y x vss vss nmos_lvt l=20n nfin=32
-Cw x vss {0.15f*wire_x}
-.ends lane_spine_buf
 
 * Pad strap: a driver's output to its bump, 5 um of M6 and of M7 in parallel, 32 tracks each a lane
 .subckt lane_strap a b vss lanes=1

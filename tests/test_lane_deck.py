@@ -75,7 +75,9 @@ def test_the_read_line_and_the_reset_copy_sit_at_the_far_end_of_equal_spines():
     assert "Xsp rx_out rx_sp vdd_d vss_d lane_spine" in read and "Xdlr rx_sp " in read
     assert "Xspg gate gate_sp vdd_d vss_d lane_spine" in read and "Xdlg gate_sp " in read
     spine = "\n".join(subckt((ROOT / "tb" / "lane_nets.sp").read_text(), "lane_spine"))
-    assert spine.count("wire len=40 rum={m7_rum} cum={m7_cum} tracks=4") == 4
+    assert "Xsp a t1 t2 t3 y vdd vss dqs_spine" in spine
+    halves = "\n".join(subckt((ROOT / "spice" / "dqs_spine.sp").read_text(), "dqs_spine"))
+    assert halves.count("wire len=40 rum={m7_rum} cum={m7_cum} tracks=4") == 4 and halves.count("dqs_buf") == 2
 
 
 def test_the_code_bus_runs_400_um_of_m5_in_four_repeated_segments():

@@ -54,11 +54,11 @@ deck carries the worst slice's net.
 | ck0..ck3, each | last repeater of the clock tree | the slice's clkbuf | M7 | 4 | 100 | 313.3 | 58.80 | the bench phase (100 ohm, 20 ps edges) into a repeater on the die's VDD, then the leaf | tb/lane.sp |
 | rstb | last repeater of the clock tree | the slice's div2 | M7 | 1 | 100 | 1253 | 14.70 | the same repeater and leaf, one track | tb/lane.sp |
 | w0..w7, each | last repeater from the 16:8 stage | the slice's retime8 | M5 | 1 | 100 | 1930 | 17.16 | the bench word source (100 ohm) as the repeater, then the leaf | tb/lane.sp |
-| read DQS spine | spine buffer in the DQS slice | four delay lines, taps at 40, 80, 120, 160 um | M7 | 4 | 160 | 501.2 | 94.08 | the victim at the far tap, a delay line's input load at each nearer tap | tb/lane.sp |
-| read gate spine | spine buffer beside the DQS spine | four gate copy lines (Xdlg) | M7 | 4 | 160 | 501.2 | 94.08 | the same spine as the strobe's | tb/lane.sp |
-| pc0..pc5, dc0..dc5, each | code register in the centre block | the 18 pre-drivers | M5 | 1 | 400 | 7720 | 68.64 | 400 um to DQ0, the pre-drivers' load at the far end | tb/lane.sp |
-| pad strap, M6 | driver output | bump | M6 | 32 | 5 | 1.853 | 28.18 | in parallel with the M7 strap, 0.952 ohm and 51.70 fF together | tb/lane.sp |
-| pad strap, M7 | driver output | bump | M7 | 32 | 5 | 1.958 | 23.52 | in parallel with the M6 strap | tb/lane.sp |
+| read DQS spine | dqs_buf in the DQS slice, a second dqs_buf at 80 um | four delay lines, taps at 40, 80, 120, 160 um | M7 | 4 | 160 | 501.2 | 94.08 | the victim at the far tap, a delay line's input load at each nearer tap | tb/lane.sp, tb/lane_delays.sp, tb/blocks/dly_table.sp, tb/blocks/dqs_vdd.sp |
+| read gate spine | dqs_buf beside the strobe's, a second at 80 um | four gate copy lines (Xdlg) | M7 | 4 | 160 | 501.2 | 94.08 | the same spine as the strobe's | tb/lane.sp |
+| pc0..pc5, dc0..dc5, each | code register in the centre block | the 18 pre-drivers | M5 | 1 | 400 | 7720 | 68.64 | four 100 um segments with a repeater after each of the first three, the pre-drivers' load at the far end | tb/lane.sp |
+| pad strap, M6 | driver output | bump | M6 | 32 | 5 | 1.853 | 28.18 | in parallel with the M7 strap, 0.952 ohm and 51.70 fF together | tb/lane.sp, tb/lane_delays.sp, tb/wrmodel_drv.sp |
+| pad strap, M7 | driver output | bump | M7 | 32 | 5 | 1.958 | 23.52 | in parallel with the M6 strap | tb/lane.sp, tb/lane_delays.sp, tb/wrmodel_drv.sp |
 
 Each DQS slice serves the eight DQ slices around it, four on either side, through one spine buffer
 each way. The read gate runs on an identical spine beside the strobe's, so the demux reset keeps its
@@ -90,4 +90,19 @@ These figures are computed from the per-track table above, not simulated.
 
 ## Deck details
 
-(deck details: to be filled from the lane's deck)
+The circuits on the long nets are in `tb/lane_nets.sp` (lane and delays decks) and in
+`spice/dqs_spine.sp` with its leaf block `spice/dqs_buf.sp` (every deck that reads through the
+strobe's spine).
+
+| net | circuit in the decks |
+|---|---|
+| clock leaf | `lane_rep`: 8 + 8 fins, then 48 N and 56 P fins into the leaf. The extra P fins keep the phases' duty at the clkbuf outputs within 0.7 ps of a directly driven clkbuf at ss_wire2. |
+| read DQS and gate spines | `dqs_spine`: a `dqs_buf` (SLVT, 12 + 12 fins, then 48 N and 56 P) at 0 um and another at 80 um. One buffer cannot carry a 4 GHz strobe over 160 um at wire_x = 2, because the wire's own RC is 189 ps there whatever the track count. |
+| code bus | `lane_code_bus`: 100 um segments with a `lane_bus_rep` (2 N / 3 P, then 8 N / 12 P fins) after each of the first three. Unrepeated, the far end was near mid-rail when the next burst began at ss_wire2. |
+| pad straps | `lane_strap` on the victim, both neighbours, DQS_t and DQS_c, and 13 times the tracks on the aggressor group. |
+
+Only the victim's slice has transistors in the lane: the other lanes' data come from bench sources
+planned on the ideal phases. The bench phases therefore start early by the delay that the repeater
+and leaf add at the clkbufs' outputs at the corner, which `tb/lane_leaf.sp` measures before each
+lane (35.5 ps at tt, 83.0 ps at ss_wire2), so the victim stays in step with its neighbours as it
+would behind a balanced tree. The write eye moves by about 20 mV for 10 ps of that phase at ss_wire2.
