@@ -131,41 +131,23 @@ counted. The ZQ codes against comparator steps at
 tt, RZQ 240 ohm and open: `doc/img/zq_codes.png` (RZQ 240 ohm from the CI run of commit 3fc3d5b, the SAR
 starting at 011111; open from `ZQ_RZQ=open signoff sim signoff/lofzq.toml zq --corner tt` on the same tree).
 
-The lane deck carries the byte's long nets as R-C lines of three pi sections (spice/wire.sp, per-track R
-and C of the flow's RC table, both doubled at ss_wire2), with the hand-written repeaters and buffers of
-tb/lane_nets.sp:
+The lane deck carries the byte's long nets (`doc/floorplan.md`): the clock leaves behind a repeater, the
+word bus and divider reset, the read strobe's and gate's spines (`spice/dqs_spine.sp`, a `dqs_buf` at 0
+and 80 um), the repeated code bus and the pad straps, as R-C lines of `spice/wire.sp` whose R and C both
+double at ss_wire2. The delays deck, the read model's decks and the write model's driver deck read
+through the same spine and straps. Runs `main-lane-CORNER` (`signoff sim` of bench lane at each corner,
+commit 9dd3637, schematic, a faster build of ngspice 45 than CI's) against CI ea09dbe before the long nets:
 
-| net | from, to | wire | repeaters and buffers |
-|---|---|---|---|
-| ck0..ck3 | tree's last repeater to the slice's clkbufs | 100 um M7, 4 tracks | repeater 8+8 then 48 N / 56 P fins, on the die's VDD |
-| rstb | bench source to div2 | 100 um M7, 1 track | none (released once, static) |
-| w0..w7 | bench sources (the last repeaters) to retime8 | 100 um M5, 1 track | none |
-| read DQS | dqs_rx to the read lines, taps at 40, 80, 120 um, victim at 160 um | 4 x 40 um M7, 4 tracks | buffer 8+8 then 32 N / 40 P fins at 0 and at 80 um |
-| read gate | gate mux to the gate's copy line | as the read DQS | as the read DQS |
-| pc0..pc5, dc0..dc5 | code register to the drivers | 4 x 100 um M5, 1 track | 2 N / 3 P then 8 N / 12 P fins at 100, 200, 300 um |
-| pad straps | each driver (the 13 aggressors' with 13 times the tracks) to its pad | 5 um M6 and 5 um M7, 32 tracks each | none |
+| lane figure | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
+|---|---|---|---|---|---|
+| bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
+| write eye height (mV), width (UI) | 111.6, 0.61 | 94.8, 0.58 | 92.1, 0.61 | 126.7, 0.61 | 86.7, 0.53 |
+| the same in CI ea09dbe | 116.2, 0.62 | 98.1, 0.60 | 96.1, 0.62 | 131.8, 0.61 | 89.7, 0.56 |
+| model against transistors on the eye height (%) | 4.6 | 5.4 | 12.5 | 1.3 | 5.4 |
+| write energy (pJ/bit) | 0.365 | 0.334 | 0.327 | 0.403 | 0.364 |
+| last word settled before wclk / reset, worst of two reads (ps) | 236 / 317 | 229 / 297 | 231 / 305 | 239 / 329 | 222 / 282 |
 
-The delays deck reads on the same spine and straps, and the bench phases start early by the delay that
-repeater and leaf add at the clkbufs' outputs (tb/lane_leaf.sp: 83.0 ps at ss_wire2, 35.5 ps at tt), so
-the other lanes' data stay in step with the victim. The taps carry dly_line's input, 0.27 fF (the largest
-of 0.21, 0.23 and 0.27 fF that a hand-run deck measured at ss_wire2, tt and ff_cold) and a local stub. Runs of commit ea1350d,
-schematic (`signoff sim` of bench lane, runs/lanewire-ss_wire2-4 and runs/lanewire-tt-2), against the tree
-before (88f7089, runs/lanewire-base-ss_wire2 and runs/lanewire-base-tt):
-
-| lane figure | ss_wire2 | ss_wire2 before | tt | tt before |
-|---|---|---|---|---|
-| bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
-| write eye height (mV), width (UI) | 86.6, 0.53 | 89.7, 0.56 | 111.6, 0.61 | 116.2, 0.62 |
-| model against transistors on the eye height (%) | 10.2 | 8.0 | 6.7 | 2.8 |
-| write energy (pJ/bit) | 0.364 | 0.296 | 0.365 | 0.320 |
-| last word, settled before wclk / reset, worst of two reads (ps) | 221.8 / 290.8 | 220.4 / 278.6 | 236.0 / 317.4 | 235.9 / 316.1 |
-| read code, offset; write-DQS code | 27, 0; 14 | 31, 1; 14 | 28, 2; 18 | 12, 3; 17 |
-| Newton iterations: code, eye and read runs (thousands) | 18.1, 30.4, 31.2 | 17.9, 30.4, 30.9 | 19.1, 32.6, 34.4 | 18.8, 32.8, 34.4 |
-
-The eye and read runs hold 2 % more equations and the code run 10 % (its bus repeaters); the Newton
-iterations stay within 2 %. The CPU seconds that the runs print moved by up to 30 % either way between
-runs of the same deck on this shared machine (the eye run at ss_wire2: 58.6 and 89.8 CPU-s on two trees
-that differ only in the phases' start), so they do not resolve the change.
+The energy rises by the clock leaves' repeaters, which the write energy now counts.
 
 Crossed corners (slow devices cold with fast passives, fast devices hot at low supply, and slow or fast
 devices with the other passives), outside CI: every block's deck of `blocks`, `delay`, `zqmodel` and
