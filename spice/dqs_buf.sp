@@ -1,5 +1,5 @@
 * dqs_buf: the read strobe's buffer onto the half byte's spine, and its repeater halfway (spice/dqs_spine.sp).
-* Two inverters into 80 um of M7, 4 tracks (94 fF and 500 ohm at wire_x = 1, twice both at wire_x = 2),
+* Two inverters into 80 um of M7, 4 tracks (47 fF and 251 ohm at wire_x = 1, twice both at wire_x = 2),
 * and two delay lines' inputs. SLVT: the spine's delay then moves 0.08 ps/mV with VDD at ss_wire2 against
 * 0.13 with LVT, which the read margin's VDD bounce takes out of the window.
 .subckt dqs_buf a y vdd vss
