@@ -23,6 +23,9 @@
 #   make wireload X=2              the wire loads and long nets at X times their estimate (X=2 is corner
 #                                  ss_wire2) against 1: margins at ss_hot, write energy at tt, one table of
 #                                  both (long: four lane runs); WIRELOAD_BENCHES=delay runs a part of it
+#   make ssn AGGR=15 CORNER=tt     the write model at full width and the ZQ model against the count (0..AGGR) and
+#                                  pattern (PRBS7, bursts of 1..60 ones and zeros) of switching aggressors
+#                                  (bench blocks' part ssn, about 15 CPU-min): one table, doc/img/ssn.png at tt
 #   make signoff                   the whole sign-off run (as CI does; about 100 minutes on 8 cores, set by the transistor zq run)
 
 SHELL      := /bin/bash
@@ -33,6 +36,7 @@ TEMP       ?=
 RZQ        ?= 240
 OUT        := build/signoff
 X          ?= 2
+AGGR       ?= 15
 WIRELOAD_BENCHES ?= lane blocks delay zqmodel offset
 WIRELOAD_CORES   ?= 2
 
@@ -139,6 +143,18 @@ wireload:
 	  $(if $(wl_others),$(WIRELOAD)/ss_hot) $(if $(wl_blocks),$(WIRELOAD)/blocks) \
 	  $(if $(filter lane,$(WIRELOAD_BENCHES)),$(WIRELOAD)/tt)
 
-# Not built yet; each stands in signoff/pending. A target that can't run fails.
-ssn datasheet:
+# The write eye and the ZQ codes against switching aggressors (tb/blocks/ssn.py says the grid) in build/ssn/,
+# then their table and plot (tb/plot_ssn.py): doc/img/ssn.png at tt, build/ssn/ssn_CORNER.png at the other
+# corners. The table is printed when a ZQ point failed too, and make fails with signoff's status.
+ssn_dir = build/ssn/$(corner)
+ssn_png = $(if $(filter tt,$(corner)),doc/img/ssn.png,build/ssn/ssn_$(corner).png)
+
+ssn: check-corner
+	@if ! [[ "$(AGGR)" =~ ^[0-9]+$$ ]] || [ "$(AGGR)" -lt 1 ] || [ "$(AGGR)" -gt 15 ]; then \
+	  echo "make ssn: AGGR=$(AGGR): give a count of aggressors from 1 to 15"; exit 2; fi
+	BLOCKS=ssn SSN_AGGR=$(AGGR) signoff sim $(CONFIG) blocks --corner $(corner) --out $(ssn_dir); status=$$?; \
+	  $(PYTHON) tb/plot_ssn.py $(ssn_dir)/spec/blocks/$(corner)/ssn --out $(ssn_png) && exit $$status
+
+# Not built yet; it stands in signoff/pending. A target that can't run fails.
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

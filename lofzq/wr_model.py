@@ -228,7 +228,8 @@ def package_rows(corner):
 
 def lane_rows(lanes, n_ui, rec_ui):
     """The lanes' rows. lanes: dicts with state, nbits (-1: PRBS7 from UI 0 on), start_ui, t0_ps, mult,
-    line (1 on the coupled lines, 0 on a plain load)."""
+    line (1 on the coupled lines, 0 on a plain load), and optionally burst (0 unless given: the PRBS7 of
+    state; n > 0: n ones then n zeros over and over; -1: the lane holds its pad low)."""
     if not 1 <= len(lanes) <= N_LANES:
         raise ModelError(f"{len(lanes)} lanes: the model holds 1 to {N_LANES}")
     rows = [("wr_n_lanes", 0, len(lanes)), ("wr_ui_ps", 0, UI_PS), ("wr_step_ps", 0, STEP_PS),
@@ -239,6 +240,10 @@ def lane_rows(lanes, n_ui, rec_ui):
             if key not in lane:
                 raise ModelError(f"lane {k}: no {key}")
             rows.append((f"lane_{key}", k, lane[key]))
+        burst = lane.get("burst", 0)
+        if isinstance(burst, bool) or int(burst) != burst or burst < -1:
+            raise ModelError(f"lane {k}: burst {burst!r} is not -1, 0 or a length")
+        rows.append(("lane_burst", k, int(burst)))
     return rows
 
 
@@ -365,26 +370,36 @@ def full_width(folder, header, leg_folder, drv_folder, chan_folder, chan_values,
         model_bounce_mv, model_droop_mv            the die's VDDQ - VSSQ and VDDQ peak-to-peak, last period
         model_eye_cpu_s       Verilator's compile and the run
     """
-    n_ui = periods * PERIOD + 6                 # the last bit's far end (driver and channel, ~0.3 ns) on the wave
-    rec_ui = (periods - 1) * PERIOD - 2
-    lanes = full_width_lanes()
-    build(folder, header, leg_folder, drv_folder, chan_folder, chan_values, codes, lanes, n_ui, rec_ui,
-          f"full width, codes PU {codes[0]} PD {codes[1]}, corner files {header}",
-          extra=[("wr_eye_first_ui", 0, (periods - 1) * PERIOD), ("wr_eye_delay_ps", 0, EYE_DELAY_PS)])
     exe, cpu = compile_model(folder)
-    figures, cpu_run = run_model(exe, folder)
+    figures, cpu_run = full_width_run(exe, folder, header, leg_folder, drv_folder, chan_folder, chan_values, codes,
+                                      full_width_lanes(), periods)
     eyes = full_width_eyes(folder)
     lane, worst = worst_lane({k: result for k, (result, _) in eyes.items()})
     return {"model_eye_height_mv": worst.height_v * 1e3, "model_eye_width_ui": worst.width_ui,
-            "model_eye_lane": lane, "model_eye_bits": PERIOD, "model_bits": N_LANES * n_ui,
+            "model_eye_lane": lane, "model_eye_bits": PERIOD, "model_bits": figures["bits"],
             "model_bounce_mv": figures["bounce_mv"], "model_droop_mv": figures["droop_mv"],
             "model_eye_cpu_s": cpu + cpu_run}
 
 
-def full_width_eyes(folder):
+def full_width_run(exe, folder, header, leg_folder, drv_folder, chan_folder, chan_values, codes, lanes, periods=3):
+    """One full-width run of the compiled model exe in folder: the lanes (full_width_lanes(), or sixteen of
+    another pattern) for periods of 127 UI, the eye's rows for full_width_eyes(). Returns (the run's figures
+    with 'bits', the bits simulated over every lane, CPU seconds)."""
+    n_ui = periods * PERIOD + 6                 # the last bit's far end (driver and channel, ~0.3 ns) on the wave
+    rec_ui = (periods - 1) * PERIOD - 2
+    build(folder, header, leg_folder, drv_folder, chan_folder, chan_values, codes, lanes, n_ui, rec_ui,
+          f"full width, codes PU {codes[0]} PD {codes[1]}, corner files {header}",
+          extra=[("wr_eye_first_ui", 0, (periods - 1) * PERIOD), ("wr_eye_delay_ps", 0, EYE_DELAY_PS)])
+    figures, cpu = run_model(exe, folder)
+    figures["bits"] = len(lanes) * n_ui
+    return figures, cpu
+
+
+def full_width_eyes(folder, lanes=None):
     """{lane: (Eye, t0)} of every lane between two neighbours (1..14) of a full-width run in folder (its
-    wr_model.txt and wr_far.txt): each lane's 127 bits from wr_eye_first_ui at VDDQ/4 (pad_eye(), its grid
-    searched from wr_eye_delay_ps after their start)."""
+    wr_model.txt and wr_far.txt), or of those of them in lanes: each lane's 127 bits from wr_eye_first_ui at
+    VDDQ/4 (pad_eye(), its grid searched from wr_eye_delay_ps after their start). A lane asked for that is
+    not on its PRBS7 (lane_burst other than 0) raises ModelError."""
     table = zq_model.read_parameters(Path(folder) / PARAM_NAME)
     try:
         n_lanes = int(table["wr_n_lanes"][0])
@@ -393,13 +408,18 @@ def full_width_eyes(folder):
         delay = table["wr_eye_delay_ps"][0] * 1e-12
         vddq = table["vddq"][0]
         states = [int(table["lane_state"][k]) for k in range(n_lanes)]
+        bursts = [int(table["lane_burst"][k]) for k in range(n_lanes)]
     except KeyError as missing:
         raise ModelError(f"{folder}/{PARAM_NAME}: no {missing}") from None
     if n_lanes < 3 or first + PERIOD > n_ui:
         raise ModelError(f"{folder}/{PARAM_NAME}: {n_lanes} lanes, eye from UI {first} of {n_ui}: no full-width run")
+    inner = range(1, n_lanes - 1)
+    wanted = inner if lanes is None else list(lanes)
+    if bad := [k for k in wanted if k not in inner or bursts[k] != 0]:
+        raise ModelError(f"{folder}/{PARAM_NAME}: lanes {bad} are not between two neighbours on their PRBS7")
     waves = read_far(folder, n_lanes)
     eyes = {}
-    for k in range(1, n_lanes - 1):
+    for k in wanted:
         bits = prbs7(n_ui, state=states[k])[first:first + PERIOD]
         eyes[k] = pad_eye(waves["time"], waves[f"far{k}"], bits, first * UI_PS * 1e-12 + delay, UI_PS * 1e-12,
                           vddq / 4)

@@ -50,13 +50,14 @@ VVP_NAME = "zqmodel.vvp"
 
 # Design values of what the model stands for, before the corner's rfac and cfac (not measured):
 # bench/pkg.sp (package and on-die decap), tb/zq.sp (aggressors: 15 drivers of six legs each into 40 ohm,
-# 200 fF of pad each, PRBS7 from register 0x7E at 8 Gb/s, 20 ps edges), the ZQ pad's 200 fF, spice/vref.sp
-# (2.5 kohm and 0.5 pF a tap), tdc_vco's filter capacitor (0.6 pF) and its stacks' gates (76 fF, fixed).
+# 200 fF of pad each, PRBS7 from register 0x7E at 8 Gb/s, 20 ps edges; aggr_burst 0 keeps that PRBS7), the ZQ
+# pad's 200 fF, spice/vref.sp (2.5 kohm and 0.5 pF a tap), tdc_vco's filter capacitor (0.6 pF) and its stacks'
+# gates (76 fF, fixed).
 # The aggressors' legs sit at the codes whose measured G is nearest 1/240 S on each side (aggressor_codes).
 DESIGN = {
     "pkg_l_h": 0.25e-9, "pkg_r_ohm": 0.02, "pkg_cdie_f": 8e-9, "pkg_rdie_ohm": 0.25,
     "aggr_n": 15, "aggr_legs": 6, "aggr_rload_ohm": 40.0, "aggr_cpad_f": 200e-15,
-    "aggr_ui_ps": 125.0, "aggr_edge_ps": 20.0, "aggr_prbs_state": 0x7E,
+    "aggr_ui_ps": 125.0, "aggr_edge_ps": 20.0, "aggr_prbs_state": 0x7E, "aggr_burst": 0,
     "pad_c_f": 200e-15, "vref_r_ohm": 2.5e3, "vref_c_f": 0.5e-12,
     "cmp_c_filter_f": 0.6e-12, "cmp_c_gates_f": 76e-15,
 }

@@ -26,6 +26,8 @@
 //
 // Lanes (wr_n_lanes, at most NMAX), each from the parameter file:
 //   lane_state   PRBS7 register (lofzq.prbs.prbs7's sequence, x^7 + x^6 + 1)
+//   lane_burst   0: that PRBS7; n > 0: n ones then n zeros over and over from the lane's first bit;
+//                -1: zeros (the lane holds its pad low)
 //   lane_nbits   -1: the PRBS7 repeats from t0 on, oe always 1; n >= 0: a burst of n bits from UI
 //                lane_start_ui (bits 0 before and after), oe from 2 UI before the burst to 2 UI after it
 //   lane_start_ui, lane_t0_ps   the burst's first UI; the input's crossing into UI 0 (ps)
@@ -65,7 +67,7 @@ module wr_drv #(
 
   initial begin : read_params
     string path;
-    int l, k, state, nb, start;
+    int l, k, state, nb, start, burst, first;
     bit b;
     path = model_param::path_of(PARAM_FILE, "zq_model");
     vb = model_param::get("wr_drv", path, "vddq");
@@ -96,16 +98,20 @@ module wr_drv #(
       start = $rtoi(model_param::get("wr_drv", path, "lane_start_ui", l));
       t0[l] = model_param::get("wr_drv", path, "lane_t0_ps", l);
       mult[l] = model_param::get("wr_drv", path, "lane_mult", l);
-      if (state < 1 || state > 127 || nb < -1 || start < 0 || mult[l] <= 0.0)
-        $fatal(1, "wr_drv: %s: lane %0d: state %0d, %0d bits from UI %0d, mult %g", path, l, state, nb, start,
-               mult[l]);
+      burst = $rtoi(model_param::get("wr_drv", path, "lane_burst", l));
+      if (state < 1 || state > 127 || nb < -1 || start < 0 || mult[l] <= 0.0 || burst < -1)
+        $fatal(1, "wr_drv: %s: lane %0d: state %0d, %0d bits from UI %0d, mult %g, burst %0d", path, l, state, nb,
+               start, mult[l], burst);
       for (k = 0; k < n_ui; k++) begin
         bits[l][k] = 1'b0;
         oe_ui[l][k] = (nb < 0) || (k >= start - 2 && k < start + nb + 2);
       end
-      for (k = (nb < 0 ? 0 : start); k < (nb < 0 ? n_ui : start + nb) && k < n_ui; k++) begin
+      first = nb < 0 ? 0 : start;
+      for (k = first; k < (nb < 0 ? n_ui : start + nb) && k < n_ui; k++) begin
         b = ((state >> 6) ^ (state >> 5)) & 1;
         state = ((state << 1) | b) & 127;
+        if (burst > 0) b = ((k - first) / burst) % 2 == 0;
+        else if (burst < 0) b = 1'b0;
         bits[l][k] = b;
       end
     end

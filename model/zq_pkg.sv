@@ -27,8 +27,8 @@
 // The third equation gives vp from vs; the other two are a 2 x 2 system, solved in closed form. The
 // aggressors' supply current is i_aggr = Iu.
 //
-// Periodic steady state: the drivers repeat their 127-bit pattern and the package, a passive circuit
-// damped below Q = 1, settles onto it, so the rails repeat with the pattern's period (15.875 ns). At
+// Periodic steady state: the drivers repeat their pattern (zq_aggr: P bits) and the package, a passive circuit
+// damped below Q = 1, settles onto it, so the rails repeat with the pattern's period (15.875 ns for PRBS7). At
 // time 0, and whenever aggr_on or aggr_phase_ui changes, the block starts from the DC solution at the
 // pattern's mean share (the same equations with L/h, the decap and the pad capacitance left out, 20
 // Newton steps) and steps whole periods until one period repeats the last to 1 uV at every step; that

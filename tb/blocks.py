@@ -29,6 +29,10 @@ third period, the worst of them reported:
     model_eye_cpu_s      CPU seconds of the three decks, Verilator's compile and the run
 BLOCKS=wrmodel runs that part alone.
 
+BLOCKS=ssn runs the switching sweep (part `ssn`, tb/blocks/ssn.py, which says what it prints): the same
+model and decks at every count of switching aggressors and burst length, and the ZQ model at a few of
+them. It runs only when BLOCKS names it.
+
 Bench blocks also trains the read path's model (part `rdmargin`, tb/blocks/read_margin.py, which says what it
 prints): read_margin_ui and its companions, from the bench's own runs of tb/blocks/dly_table.sp, dqs_vdd.sp
 and slicer.sp. BLOCKS=rdmargin runs that part alone (with those three decks).
@@ -54,7 +58,8 @@ from lofzq.run import RunError, corner_files, run_deck, work_dir  # noqa: E402
 
 MODEL_PART = "wrmodel"   # BLOCKS' name for the write model's part of bench blocks
 READ_PART = "rdmargin"   # and for the read margin's (tb/blocks/read_margin.py)
-PARTS = (MODEL_PART, READ_PART)
+SSN_PART = "ssn"         # and for the switching sweep's (tb/blocks/ssn.py), which runs only when named
+PARTS = (MODEL_PART, READ_PART, SSN_PART)
 
 # Decks that belong to a bench other than `blocks`.
 OWNED = {"delay": ["dly_line"], "zqmodel": ["drv_leg", "tdcmp"]}
@@ -85,16 +90,21 @@ def model_wanted(bench, part=MODEL_PART):
     return bench == "blocks" and (not named or part in named)
 
 
-def read_margin(results):
-    """The read margin's part (tb/blocks/read_margin.py) on the bench's deck runs; returns its CPU seconds."""
-    spec = importlib.util.spec_from_file_location("tb_blocks_read_margin", ROOT / "tb" / "blocks" / "read_margin.py")
+def part_module(name):
+    spec = importlib.util.spec_from_file_location(f"tb_blocks_{name}", ROOT / "tb" / "blocks" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.run(results)
+    return module
 
 
-def write_model():
-    """The write model at full width at signoff's corner; prints its figures, returns its CPU seconds."""
+def read_margin(results):
+    """The read margin's part (tb/blocks/read_margin.py) on the bench's deck runs; returns its CPU seconds."""
+    return part_module("read_margin").run(results)
+
+
+def write_model_decks():
+    """The write model's three decks at signoff's corner: (the model's inputs as wr_model.full_width() takes
+    them after its folder, CPU seconds)."""
     header, _ = corner_files()
     legs, leg_folder, cpu = run_deck("tb/blocks/drv_leg.sp", "wrmodel_drv_leg")
     for key in ("leg_pu_code240", "leg_pd_code240"):
@@ -105,8 +115,15 @@ def write_model():
     cpu += cpu_s
     chan, chan_folder, cpu_s = run_deck("tb/wrmodel_chan.sp", "wrmodel_chan")
     cpu += cpu_s
-    figures = wr_model.full_width(work_dir("wrmodel"), header, leg_folder, drv_folder, chan_folder, chan, (pu, pd))
+    return (header, leg_folder, drv_folder, chan_folder, chan, (pu, pd)), cpu
+
+
+def write_model():
+    """The write model at full width at signoff's corner; prints its figures, returns its CPU seconds."""
+    inputs, cpu = write_model_decks()
+    figures = wr_model.full_width(work_dir("wrmodel"), *inputs)
     figures["model_eye_cpu_s"] += cpu
+    pu, pd = inputs[-1]
     figures |= {"model_pu_code": pu, "model_pd_code": pd}
     for key in ("model_eye_height_mv", "model_eye_width_ui", "model_eye_lane", "model_eye_bits", "model_bits",
                 "model_pu_code", "model_pd_code", "model_bounce_mv", "model_droop_mv", "model_eye_cpu_s"):
@@ -152,6 +169,8 @@ def main(argv):
         total += write_model()
     if model_wanted(bench, READ_PART):
         total += read_margin(results)
+    if bench == "blocks" and SSN_PART in os.environ.get("BLOCKS", "").split(","):
+        total += part_module("ssn").run()
     print(f"{bench}_cpu_s = {total:.1f}")
 
 

@@ -56,22 +56,25 @@ TARGET_OHM = 40.0
 PARALLEL = 2         # vvp runs at once
 
 
-def calibrations(vvp, params, folder):
-    """The 32 calibrations and the two references; returns (runs, references, CPU seconds)."""
+def calibrations(vvp, params, folder, runs=RUNS, references=True, aggressors=True):
+    """The 2 x runs calibrations (the first runs phases of the seed's, each with both offsets) and the two
+    references, unless references is False; returns (runs, references, CPU seconds). aggressors False
+    holds the aggressors low in every calibration."""
     rng = random.Random(SEED)
-    phases = [rng.uniform(0.0, 127.0) for _ in range(RUNS)]
+    phases = [rng.uniform(0.0, 127.0) for _ in range(RUNS)][:runs]
     cases = [(sign, k, sign * OFFSET_MV, phase) for sign in (1, -1) for k, phase in enumerate(phases)]
 
     def one(case):
         sign, k, offset, phase = case
         name = f"cal_{'pos' if sign > 0 else 'neg'}_{k:02d}.log"
-        return case, zq_model.calibrate(vvp, params, folder, offset_mv=offset, phase_ui=phase, log_name=name)
+        return case, zq_model.calibrate(vvp, params, folder, offset_mv=offset, phase_ui=phase, aggressors=aggressors,
+                                        log_name=name)
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         runs = list(pool.map(one, cases))
         refs = list(pool.map(lambda kw: zq_model.calibrate(vvp, params, folder, **kw),
                              [dict(offset_mv=0.0, phase_ui=0.0, log_name="cal_0mv.log"),
-                              dict(offset_mv=0.0, aggressors=False, log_name="cal_quiet.log")]))
+                              dict(offset_mv=0.0, aggressors=False, log_name="cal_quiet.log")] if references else []))
     cpu = sum(result["cpu_s"] for _, result in runs) + sum(result["cpu_s"] for result in refs)
     lines = ["# sign k offset_mv phase_ui pd_code pu_code cal_us steps zq_open zq_short zq_rail zq_timeout done_seen cpu_s"]
     for (sign, k, offset, phase), r in runs:
@@ -85,6 +88,19 @@ def calibrations(vvp, params, folder):
     if bad:
         raise RunError(f"{folder}: calibrations on the model did not end with codes:\n  " + "\n  ".join(bad))
     return runs, refs, cpu
+
+
+def dither(runs):
+    """The final codes' range of calibrations() runs for each offset sign and side, and the largest
+    max - min among them: ({'pd_pos': (min, max), ..., 'pu_neg': (min, max)}, spread in LSB)."""
+    ranges, spreads = {}, []
+    for sign, tag in ((1, "pos"), (-1, "neg")):
+        mine = [r for (s, _, _, _), r in runs if s == sign]
+        for side in ("pd", "pu"):
+            codes = [r[f"{side}_code"] for r in mine]
+            spreads.append(zq_model.code_spread(codes))
+            ranges[f"{side}_{tag}"] = (min(codes), max(codes))
+    return ranges, max(spreads)
 
 
 def main():
@@ -113,15 +129,12 @@ def main():
     total += cpu
     print(f"zq_model_cpu_s = {cpu:.1f}")
     print(f"zq_cal_us = {max(r['cal_us'] for _, r in runs):.6g}")
-    spreads = []
-    for sign, tag in ((1, "pos"), (-1, "neg")):
-        mine = [r for (s, _, _, _), r in runs if s == sign]
+    ranges, spread = dither(runs)
+    for tag in ("pos", "neg"):
         for side in ("pd", "pu"):
-            codes = [r[f"{side}_code"] for r in mine]
-            spreads.append(zq_model.code_spread(codes))
-            print(f"zq_{side}_code_{tag}_min = {min(codes)}")
-            print(f"zq_{side}_code_{tag}_max = {max(codes)}")
-    print(f"zq_dither_lsb = {max(spreads)}")
+            print(f"zq_{side}_code_{tag}_min = {ranges[f'{side}_{tag}'][0]}")
+            print(f"zq_{side}_code_{tag}_max = {ranges[f'{side}_{tag}'][1]}")
+    print(f"zq_dither_lsb = {spread}")
     print(f"zq_pd_code_0mv = {at_0mv['pd_code']}")
     print(f"zq_pu_code_0mv = {at_0mv['pu_code']}")
     print(f"zq_cal_us_0mv = {at_0mv['cal_us']:.6g}")
