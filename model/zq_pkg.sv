@@ -31,7 +31,8 @@
 // damped below Q = 1, settles onto it, so the rails repeat with the pattern's period (15.875 ns for PRBS7). At
 // time 0, and whenever aggr_on or aggr_phase_ui changes, the block starts from the DC solution at the
 // pattern's mean share (the same equations with L/h, the decap and the pad capacitance left out, 20
-// Newton steps) and steps whole periods until one period repeats the last to 1 uV at every step; that
+// Newton steps) and steps whole periods until one period repeats the last to 1 uV at every step (within
+// SETTLE_PS: 60 periods of PRBS7, as many more of a shorter pattern as fill that time); that
 // period, averaged over each analog tick (DT_PS), is the table that the tick reads:
 //   vq(t) = VQ[t mod period] - Rl Iq,   vs(t) = VS[t mod period] + Rl Is
 // The replicas' and references' 2 to 3 mA enter as the leads' resistive drop only: they change by some
@@ -76,6 +77,7 @@ module zq_pkg #(
   bit  on_now;
   real phase_now, bounce_pp_mv, droop_pp_mv;
   int  periods;                            // periods stepped to reach the steady state
+  localparam real SETTLE_PS = 60 * 127 * 125.0;  // a burst of 2 UI settles over the same time as PRBS7
 
   initial begin : read_params
     string path;
@@ -171,7 +173,8 @@ module zq_pkg #(
     periods = 0;
     change = 1.0;
     while (change > 1e-6) begin
-      if (periods == 60) $fatal(1, "zq_pkg: no periodic steady state after 60 periods (change %g V)", change);
+      if (periods * u_aggr.period_ps() >= SETTLE_PS)
+        $fatal(1, "zq_pkg: no periodic steady state after %0d periods (change %g V)", periods, change);
       change = 0.0;
       for (i = 0; i < n_fine; i++) begin
         step(s_tab[i], lh, gd, cp);

@@ -74,8 +74,8 @@ def zq_point(vvp, table, aggressors, burst):
     try:
         runs, _, cpu = zqmodel.calibrations(vvp, params.name, folder, runs=ZQ_RUNS, references=False,
                                             aggressors=aggressors > 0)
-    except RunError as error:
-        return {"zq_failed": str(error)}, getattr(error, "cpu_s", 0.0)
+    except (RunError, zq_model.ModelError) as error:
+        return {"zq_failed": " ".join(str(error).split())[:400]}, 0.0
     ranges, spread = zqmodel.dither(runs)
     pd = [code for key, pair in ranges.items() if key.startswith("pd") for code in pair]
     pu = [code for key, pair in ranges.items() if key.startswith("pu") for code in pair]
