@@ -145,15 +145,16 @@ wireload:
 
 # The write eye and the ZQ codes against switching aggressors (tb/blocks/ssn.py says the grid) in build/ssn/,
 # then their table and plot (tb/plot_ssn.py): doc/img/ssn.png at tt, build/ssn/ssn_CORNER.png at the other
-# corners. The table is printed when a ZQ point failed too, and make fails with signoff's status.
+# corners. signoff sim exits 1 here, because the part judges none of bench blocks' rows, so status 1 goes on
+# to the table; a part that failed leaves no results, or a failed ZQ point in them, and the table script fails.
 ssn_dir = build/ssn/$(corner)
 ssn_png = $(if $(filter tt,$(corner)),doc/img/ssn.png,build/ssn/ssn_$(corner).png)
 
 ssn: check-corner
 	@if ! [[ "$(AGGR)" =~ ^[0-9]+$$ ]] || [ "$(AGGR)" -lt 1 ] || [ "$(AGGR)" -gt 15 ]; then \
 	  echo "make ssn: AGGR=$(AGGR): give a count of aggressors from 1 to 15"; exit 2; fi
-	BLOCKS=ssn SSN_AGGR=$(AGGR) signoff sim $(CONFIG) blocks --corner $(corner) --out $(ssn_dir); status=$$?; \
-	  $(PYTHON) tb/plot_ssn.py $(ssn_dir)/spec/blocks/$(corner)/ssn --out $(ssn_png) && exit $$status
+	BLOCKS=ssn SSN_AGGR=$(AGGR) signoff sim $(CONFIG) blocks --corner $(corner) --out $(ssn_dir) || [ $$? = 1 ]
+	$(PYTHON) tb/plot_ssn.py $(ssn_dir)/spec/blocks/$(corner)/ssn --out $(ssn_png)
 
 # Not built yet; it stands in signoff/pending. A target that can't run fails.
 datasheet:

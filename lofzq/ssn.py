@@ -69,9 +69,10 @@ def worst_point(points):
     return min(enumerate(points), key=lambda item: (item[1]["eye_height_mv"], item[1]["eye_width_ui"], item[0]))[1]
 
 
-def write_points(path, points, note=""):
-    """The results file; a point without one of COLUMNS raises MeasureError."""
-    lines = [f"# {note}"] if note else []
+def write_points(path, points, note="", failures=()):
+    """The results file, with a line '# failed: ...' for each of failures (points whose ZQ model failed);
+    a point without one of COLUMNS raises MeasureError."""
+    lines = ([f"# {note}"] if note else []) + [f"# failed: {' '.join(str(text).split())}" for text in failures]
     lines.append(" ".join(COLUMNS))
     for point in points:
         if missing := [key for key in COLUMNS if key not in point]:
@@ -79,6 +80,11 @@ def write_points(path, points, note=""):
         lines.append(" ".join("-" if point[key] is None else f"{point[key]:.6g}" for key in COLUMNS))
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+def failures(path):
+    """The '# failed: ' lines of a results file (read_points() reads its points)."""
+    return [line[len("# failed: "):] for line in Path(path).read_text().splitlines() if line.startswith("# failed: ")]
 
 
 def read_points(path):

@@ -6,7 +6,8 @@ reads ssn_points.txt in the folder of bench blocks' part ssn (tb/blocks/ssn.py),
 Markdown table (lofzq.ssn.table) and the worst of them, and draws the victim's eye height at the DRAM pad
 against the count of switching aggressors (PRBS7, and the burst length of the lowest eye) and against the
 burst length at the largest count, with the die's VDDQ - VSSQ bounce beside it. MODEL figures: no noise or
-jitter beyond what the model's blocks give. A missing or garbled results file fails.
+jitter beyond what the model's blocks give. A missing or garbled results file fails, and so does one that
+records a failed ZQ point (after its table and plot).
 """
 
 import argparse
@@ -80,8 +81,10 @@ def main(argv):
     parser.add_argument("folder", type=Path)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "img" / "ssn.png")
     args = parser.parse_args(argv)
-    points = ssn.read_points(args.folder / "ssn_points.txt")
-    notes = [line[2:] for line in (args.folder / "ssn_points.txt").read_text().splitlines() if line.startswith("# ")]
+    path = args.folder / "ssn_points.txt"
+    points = ssn.read_points(path)
+    failed = ssn.failures(path)
+    notes = [line[2:] for line in path.read_text().splitlines() if line.startswith("# ") and not line.startswith("# failed")]
     print(ssn.table(points))
     worst = ssn.worst_point(points)
     print(f"\n{'; '.join(notes)}")
@@ -89,6 +92,8 @@ def main(argv):
           f"aggressors, {ssn.pattern_name(worst['burst'])}; {points[0]['bits']} bits simulated a point (MODEL)")
     plot(points, args.folder.resolve(), args.out)
     print(f"wrote {args.out}")
+    if failed:
+        raise MeasureError("the ZQ model failed at:\n  " + "\n  ".join(failed))
 
 
 if __name__ == "__main__":

@@ -184,3 +184,11 @@ def test_zq_aggressors_burst_pattern(tmp_path, burst):
 def test_zq_aggressors_refuse_a_burst_too_long(tmp_path):
     text = zq_aggressors(tmp_path, 161)
     assert "burst 161" in text and "period_ps" not in text
+
+
+def test_results_file_keeps_its_failures(tmp_path):
+    path = ssn.write_points(tmp_path / "ssn_points.txt", [point(15, 1, 130.0, 0.6)], "note",
+                            failures=["15 aggressors, burst 1: vvp exited\nwith 1"])
+    assert ssn.failures(path) == ["15 aggressors, burst 1: vvp exited with 1"]
+    assert len(ssn.read_points(path)) == 1
+    assert ssn.failures(ssn.write_points(tmp_path / "ok.txt", [point(15, 1, 130.0, 0.6)])) == []

@@ -11,8 +11,8 @@ Run only when BLOCKS names it (make ssn AGGR=15), never in the sign-off run. At 
      first ZQ_RUNS of its phases with +6 and -6 mV of comparator offset), with aggr_n = k aggressors on
      the point's pattern (k = 0: its fifteen drivers held low); the codes' range and the largest spread
      of one offset sign and side (tb/zqmodel.py dither());
-  3. writes the points to ssn_points.txt in $SIGNOFF_DIR/ssn/ (lofzq/ssn.py's format; tb/plot_ssn.py
-     prints their table and draws them) and prints ssn_points, ssn_zq_points, ssn_worst_eye_height_mv,
+  3. writes the points to ssn_points.txt in $SIGNOFF_DIR/ssn/ (lofzq/ssn.py's format, with a line for
+     each ZQ point that failed; tb/plot_ssn.py prints their table and draws them) and prints ssn_points, ssn_zq_points, ssn_worst_eye_height_mv,
      its aggressors and burst, and ssn_cpu_s.
 
 The grid, with A = SSN_AGGR (15 unless given, 1 to 15):
@@ -132,7 +132,8 @@ def run():
     total = cpu + time.process_time() - started
     ssn.write_points(folder / "ssn_points.txt", points,
                      f"make ssn at {Path(header).parent.name}: victim lane {ssn.VICTIM}, SSN_AGGR {limit}, "
-                     f"the worst burst {worst_burst}; ZQ {2 * ZQ_RUNS} calibrations a point")
+                     f"the worst burst {worst_burst}; ZQ {2 * ZQ_RUNS} calibrations a point",
+                     failures=failures)
     worst = ssn.worst_point(points)
     print(f"ssn_points = {len(points)}")
     print(f"ssn_zq_points = {len(zq_grid) - len(failures)}")

@@ -192,7 +192,8 @@ run's iterations by 41 % but stopped the pull-up run at the same step (1175 ns),
 | `make floorplan` | `doc/img/floorplan.png` from the table in `doc/floorplan.py`: the byte's slices, centre block and long nets (`doc/floorplan.md`) |
 | `make signoff` | the whole sign-off run, as CI does |
 | `make wireload X=2` | the wire loads and long nets at X times their estimate (X=2 is corner ss_wire2) against 1: the lane, the write model, delay, zqmodel and offset at ss_hot and the lane at tt, each through `signoff sim --at wire_x=1,X` into `build/wireload/X2/`, then one table of the figures at both (`tb/wireload.py`; it judges nothing). `WIRELOAD_BENCHES=delay` runs a part of it |
-| `make ssn AGGR=15`, `make datasheet` | not built yet (they say so and fail) |
+| `make ssn AGGR=15` | the write model at full width and the ZQ model against the count (0 to AGGR) and pattern of switching aggressors at a corner (`CORNER=` as for `make blocks`; bench `blocks` with `BLOCKS=ssn`, about 15 CPU-min): one table, `doc/img/ssn.png` at tt (`build/ssn/ssn_CORNER.png` at the others), raw results in `build/ssn/CORNER/` |
+| `make datasheet` | not built yet (it says so and fails) |
 
 `.ci/run`'s wall time on 8 cores, on a clean clone of commit ea09dbe with an empty HOME: 6249 s (set-up and make test
 262 s, the specification's benches 5436 s, the three faults 551 s; 5526 s for commit 3fc3d5b on
