@@ -41,7 +41,7 @@ from lofzq.run import RunError, corner_files, work_dir  # noqa: E402
 
 BURSTS = range(1, 61)
 COUNTS = (1, 2, 4, 8, 12)
-ZQ_BURSTS = (1, 16, 32, 40, 50, 60)
+ZQ_BURSTS = (1, 2, 4, 8, 16, 32, 50, 60)   # 1, 2, 4, 8: periods that divide the word clock's 2 ns
 ZQ_RUNS = 4          # phases per offset sign
 PARALLEL = 2         # model runs at once
 

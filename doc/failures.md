@@ -798,6 +798,14 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   0.287 UI at tt (a BLOCKS=rdmargin run, not kept). Open, with the closure and rounding of the entry
   above.
 
+- **The ZQ model stopped on a burst of one one and one zero.** First `make ssn AGGR=15` at tt (commit
+  517e775, run build/ssn/tt): zq_pkg found no periodic steady state after 60 periods (change 3.75 uV
+  against its 1 uV), and the sweep stopped at its first ZQ burst point. Cause: the limit counted
+  periods, sized for PRBS7's 15.9 ns, and a 2 UI pattern's 60 periods are 15 ns, about four of the
+  package's decay times (2L/R, about 3.4 ns). Fix: the limit is the same time, 60 periods of PRBS7
+  (952.5 ns), whatever the pattern's period; PRBS7 is stepped exactly as before. The same point then
+  ended with codes in all eight calibrations (commit 707d001).
+
 ## Write model (model/wr_*.sv, bench blocks' full-width eye, lane's model agreement)
 
 - **The package took the drivers' currents a step late and diverged.** First full-width run at tt
