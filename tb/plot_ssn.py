@@ -26,7 +26,7 @@ from lofzq import ssn  # noqa: E402
 from lofzq.edges import MeasureError  # noqa: E402
 
 UI_PS = 125.0
-PEAK_BURSTS = (32, 50)   # fundamentals of 125 and 80 MHz
+PEAK_BURSTS = (32, 40, 50)   # 125 and 99 MHz, check_pkg's impedance peak at ss and tt; 80 MHz, the LC resonance
 
 
 def series(points, key, **match):
@@ -62,7 +62,7 @@ def plot(points, folder, out):
     bounce = by_burst.twinx()
     bounce.plot(lengths, [p["bounce_mv"] for p in chosen], "^-", color="tab:red", ms=3, lw=0.8)
     bounce.set_ylabel("die VDDQ - VSSQ pk-pk (mV)", color="tab:red")
-    # the burst's fundamental, 1 / (2 n UI), on the package's impedance peak (bench/check_pkg.sp)
+    # the burst's fundamental, 1 / (2 n UI), on the package's impedance peak and its resonance
     for n in PEAK_BURSTS:
         by_burst.axvline(n, color="grey", lw=0.6)
         by_burst.text(n, by_burst.get_ylim()[1], f" {1e6 / (2 * UI_PS * n):.0f} MHz", fontsize=7, va="top")

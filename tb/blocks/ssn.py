@@ -12,8 +12,9 @@ Run only when BLOCKS names it (make ssn AGGR=15), never in the sign-off run. At 
      the point's pattern (k = 0: its fifteen drivers held low); the codes' range and the largest spread
      of one offset sign and side (tb/zqmodel.py dither());
   3. writes the points to ssn_points.txt in $SIGNOFF_DIR/ssn/ (lofzq/ssn.py's format, with a line for
-     each ZQ point that failed; tb/plot_ssn.py prints their table and draws them) and prints ssn_points, ssn_zq_points, ssn_worst_eye_height_mv,
-     its aggressors and burst, and ssn_cpu_s.
+     each ZQ point that failed; tb/plot_ssn.py prints their table and draws them) and prints ssn_points,
+     ssn_zq_points, ssn_bits_per_point, the worst eye (ssn_worst_eye_height_mv, its width, aggressors and
+     burst), ssn_cpu_s, and at A = 15 the worst lane of its PRBS7 point, which is bench blocks' own run.
 
 The grid, with A = SSN_AGGR (15 unless given, 1 to 15):
     PRBS7 at every count 0 .. A
