@@ -166,22 +166,23 @@ run's iterations by 41 % but stopped the pull-up run at the same step (1175 ns),
 `make ssn AGGR=15` runs the write path's model at full width, the model and decks of bench `blocks`
 (`BLOCKS=ssn`, tb/blocks/ssn.py), with the victim (lane 8) on its own PRBS7 and the k nearest of its 15
 neighbours switching, while the others hold their pads low. The aggressors send PRBS7, each from its own
-register state as in bench `blocks`, or bursts of n ones then n zeros, all in phase. A burst's
-fundamental is 4000/n MHz, so n = 40 and n = 32 sit on the impedance peak that bench/check_pkg.sp reports
-(99 MHz at tt in run main-lane-tt, 125 MHz at ss_wire2 in run lanewire-base-ss_wire2), and n = 50 on the
-package's 80 MHz LC resonance. At some of the points the logic calibrates ZQ on the ZQ model with k
-aggressors on the same pattern, eight times as bench `zqmodel` does it (its first four aggressor phases,
-each with +6 and -6 mV of comparator offset; with k = 0 the fifteen drivers are held low). The spread is the largest max - min of one offset sign's final codes, PD or PU.
+register state as in bench `blocks`, or bursts of n ones then n zeros, all in phase. A burst's fundamental
+is 4000/n MHz, so n = 40 and n = 32 sit on the impedance peak that bench/check_pkg.sp reports (99 MHz at tt
+in run main-lane-tt, 125 MHz at ss_wire2 in run lanewire-base-ss_wire2), and n = 50 on the package's 80 MHz
+LC resonance. At some of the points the logic calibrates ZQ on the ZQ model with k aggressors on the same
+pattern, eight times as bench `zqmodel` does it (its first four aggressor phases, each with +6 and -6 mV of
+comparator offset; with k = 0 the fifteen drivers are held low). The spread is the largest max - min of one
+offset sign's final codes, PD or PU.
 
 The grid is PRBS7 at every count from 0 to 15, bursts of n = 1 to 60 at 15 aggressors, the burst with the
-lowest eye at 1, 2, 4, 8 and 12 aggressors, and ZQ at PRBS7 with 0 and 15 aggressors and at bursts of
-1, 2, 4, 8, 16, 32, 50 and 60 with 15 (the tt run before it, on commit 707d001 with the same write
-points, had ZQ at n = 40 in place of 2, 4 and 8: codes 22 / 25, spread 0). Every point simulates 6192
-bits (16 lanes of 387 UI), and the eye is the victim's at VDDQ/4 at the DRAM pad over its last 127 bits. These are **model** figures: the bits'
-edges sit on an ideal grid with no noise or jitter beyond what the blocks give, so an eye is that of the
-simulated bits, a count and not a rate. Runs: tt on commit fcef9ea (build/ssn/tt, 942 CPU-s, 8 min 34 s
-on two cores) and ss_hot on ab243d7 (build/ssn/ss_hot, 877 CPU-s, 7 min 48 s), whose ZQ points were
-bursts of 1, 16, 32, 40, 50 and 60; the write model is the same in both commits. A selection of the 81
+lowest eye at 1, 2, 4, 8 and 12 aggressors, and ZQ at PRBS7 with 0 and 15 aggressors and at bursts of 1, 2,
+4, 8, 16, 32, 50 and 60 with 15 (the tt run before it, on commit 707d001 with the same write points, had ZQ
+at n = 40 in place of 2, 4 and 8: codes 22 / 25, spread 0). Every point simulates 6192 bits (16 lanes of 387
+UI), and the eye is the victim's at VDDQ/4 at the DRAM pad over its last 127 bits. These are **model**
+figures: the bits' edges sit on an ideal grid with no noise or jitter beyond what the blocks give, so an eye
+is that of the simulated bits, a count and not a rate. Runs: tt on commit fcef9ea (build/ssn/tt, 942 CPU-s,
+8 min 34 s on two cores) and ss_hot on ab243d7 (build/ssn/ss_hot, 877 CPU-s, 7 min 48 s), whose ZQ points
+were bursts of 1, 16, 32, 40, 50 and 60; the write model is the same in both commits. A selection of the 81
 points (the full table is printed by the target, the plot is `doc/img/ssn.png`):
 
 | aggressors, pattern | tt: eye (mV / UI) | tt: VDDQ-VSSQ pk-pk (mV) | tt: ZQ PD / PU codes, spread (LSB) | ss_hot: eye (mV / UI) | ss_hot: ZQ PD / PU codes, spread (LSB) |
@@ -200,28 +201,28 @@ points (the full table is printed by the target, the plot is `doc/img/ssn.png`):
 | 15, burst 60 | 145.2 / 0.74 | 39.0 | 22 / 25, 0 | 136.2 / 0.76 | 40 / 45..46, 1 |
 | 4 / 8 / 12, the worst burst (tt 6, ss_hot 15) | 141.6, 138.9, 135.9 / 0.73, 0.67, 0.61 | 9.6, 17.3, 23.2 | | 132.5, 130.3, 127.9 / 0.73, 0.68, 0.62 | |
 
-The eye is lowest with short bursts in phase (n = 1, 2, 3, 5, 6, 15, 17 and 18: 134.2 to 136.8 mV at
-tt), not at the package's resonance. The die's VDDQ - VSSQ bounce grows with the burst's length, to 39 mV peak-to-peak at n = 60
-(tt), but from n = 24 on the eye stays within 4 mV of the quiet victim's except at n = 33, 38 and 51, where
-the victim's worst bits meet the aggressors' edges. At the worst burst the loss from the quiet 145.8 mV
-(tt) is 4.2 mV from the four neighbours that the channel couples (k = 4) and 7.4 mV more from the package
-under the other eleven (k = 15); at ss_hot 5.8 mV of it comes from the eleven. We take this to be each
-edge of the drivers in phase lifting the die's VSSQ by its L di/dt, which a short burst puts beside every
-victim bit. With PRBS7 aggressors from their own states the height stays within 143.8 to 147.2 mV at tt at
-every count, and the width falls from 0.91 UI to 0.74 UI with the two neighbours and to 0.71 UI with
-more. Every point keeps at least 126.7 mV and 0.56 UI, above the specification's 70 mV and 0.40 UI. The
+The eye is lowest with short bursts in phase (n = 1, 2, 3, 5, 6, 15, 17 and 18: 134.2 to 136.8 mV at tt),
+not at the package's resonance. The die's VDDQ - VSSQ bounce grows with the burst's length, to 39 mV
+peak-to-peak at n = 60 (tt), but from n = 24 on the eye stays within 4 mV of the quiet victim's except at n
+= 33, 38 and 51, where the victim's worst bits meet the aggressors' edges. At the worst burst the loss from
+the quiet 145.8 mV (tt) is 4.2 mV from the four neighbours that the channel couples (k = 4) and 7.4 mV more
+from the package under the other eleven (k = 15); at ss_hot 5.8 mV of it comes from the eleven. We take this
+to be each edge of the drivers in phase lifting the die's VSSQ by its L di/dt, which a short burst puts
+beside every victim bit. With PRBS7 aggressors from their own states the height stays within 143.8 to 147.2
+mV at tt at every count, and the width falls from 0.91 UI to 0.74 UI with the two neighbours and to 0.71 UI
+with more. Every point keeps at least 126.7 mV and 0.56 UI, above the specification's 70 mV and 0.40 UI. The
 k = 15 PRBS7 point is bench `blocks`' own run: its worst lane (13) gives 143.32 mV at tt, as
 `BLOCKS=wrmodel` gave on commit 7303b83 (run ssn-probe-tt).
 
 The ZQ codes do not dither by more than 1 LSB with PRBS7 aggressors, but they do with bursts whose period
 divides the word clock's 2 ns: 2 LSB at tt with n = 8 and at ss_hot with n = 1. There every decision sees
 the aggressors at the same phase, because the sequencer lengthens its steps by whole word clocks, so the
-code follows the aggressors' phase at the start (both offset signs give the same code at each phase).
-This is the model's figure, and the specification's dither row is met with PRBS7 aggressors. In-phase
-bursts at 15 aggressors also move the die's VDDQ against the board's ground by up to 2.0 V peak-to-peak
-in the write model (0.74 V with PRBS7), where, as in bench/pkg.sp, the leads are the rails' only return
-to the board. The first tt run stopped on the ZQ model at n = 1, which found no steady state within
-60 of the pattern's periods; the fix and the run are in doc/failures.md.
+code follows the aggressors' phase at the start (both offset signs give the same code at each phase). This
+is the model's figure, and the specification's dither row is met with PRBS7 aggressors. In-phase bursts at
+15 aggressors also move the die's VDDQ against the board's ground by up to 2.0 V peak-to-peak in the write
+model (0.74 V with PRBS7), where, as in bench/pkg.sp, the leads are the rails' only return to the board. The
+first tt run stopped on the ZQ model at n = 1, which found no steady state within 60 of the pattern's
+periods; the fix and the run are in doc/failures.md.
 
 ## Tools the project needs
 
