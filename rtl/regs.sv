@@ -43,11 +43,12 @@
 // odt_dq, oe_dqs, odt_dqs) is off in that clock (a combinational AND of flop outputs of the command
 // logic); the update stays pending, with code_ld low, while any of them is on, and clears at the end of
 // a clock in which code_ld was high (unless the codes changed again in that clock: then it stays).
-// stg_pd/stg_pu are registers, constant through any clock; when they change at the end of a clock in
-// which code_ld was high, the update is pending again and loads in a later idle clock. code_hold is code_ld one clock late: the command logic keeps the byte's oe
-// and odt off while it is high (the code bus, repeated every 100 um to the
-// farthest slice, settles within 0.95 ns of the load at ss_wire2 in the lane's code run). After reset both bytes have an update pending, so the reset codes (011111)
-// load once each byte is idle.
+// stg_pd/stg_pu are registers, constant through any clock; when they change at the end of a clock in which
+// code_ld was high, the update is pending again and loads in a later idle clock. code_hold is code_ld one
+// clock late: the command logic keeps the byte's oe and odt off while it is high (the code bus, repeated
+// every 100 um to the farthest slice, settles within 0.95 ns of the load at ss_wire2 in the lane's code
+// run). After reset both bytes have an update pending, so the reset codes (011111) load once each byte is
+// idle.
 
 `timescale 1ns / 1ps
 
