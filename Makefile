@@ -26,6 +26,9 @@
 #   make ssn AGGR=15 CORNER=tt     the write model at full width and the ZQ model against the count (0..AGGR) and
 #                                  pattern (PRBS7, bursts of 1..60 ones and zeros) of switching aggressors
 #                                  (bench blocks' part ssn, about 15 CPU-min): one table, doc/img/ssn.png at tt
+#   make datasheet RUN=<commit> SSN_RUNS='build/ssn/tt@<commit> ...' WIRELOAD_RUN=build/wireload/X2@<commit>
+#                                  doc/datasheet.md from the last signoff run (build/signoff/lofzq) and the sweeps'
+#                                  results (SSN_RUNS=none or WIRELOAD_RUN=none leaves a sweep out)
 #   make signoff                   the whole sign-off run (as CI does; about 100 minutes on 8 cores, set by the transistor zq run)
 
 SHELL      := /bin/bash
@@ -156,6 +159,15 @@ ssn: check-corner
 	BLOCKS=ssn SSN_AGGR=$(AGGR) signoff sim $(CONFIG) blocks --corner $(corner) --out $(ssn_dir) || [ $$? = 1 ]
 	$(PYTHON) tb/plot_ssn.py $(ssn_dir)/spec/blocks/$(corner)/ssn --out $(ssn_png)
 
-# Not built yet; it stands in signoff/pending. A target that can't run fails.
+# doc/datasheet.md from the last signoff run's folder (REPORT) and the sweeps' results (doc/datasheet.py).
+# RUN names the commit that the signoff run was made on: git is asked to show that the run's hashed inputs
+# are that commit's files. SSN_RUNS and WIRELOAD_RUN name each sweep's folder and its run's commit as FOLDER@COMMIT,
+# or none to leave that sweep out; a folder, file or figure missing stops it with no datasheet written.
+RUN          ?=
+REPORT       ?= $(OUT)/lofzq
+SSN_RUNS     ?=
+WIRELOAD_RUN ?=
+
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --report $(REPORT) --ssn "$(SSN_RUNS)" --wireload "$(WIRELOAD_RUN)" \
+	  --out doc/datasheet.md

@@ -276,7 +276,7 @@ periods; the fix and the run are in doc/failures.md.
 | `make signoff` | the whole sign-off run, as CI does |
 | `make wireload X=2` | the wire loads and long nets at X times their estimate (X=2 is corner ss_wire2) against 1: the lane, the write model, delay, zqmodel and offset at ss_hot and the lane at tt, each through `signoff sim --at wire_x=1,X` into `build/wireload/X2/`, then one table of the figures at both (`tb/wireload.py`; it judges nothing). `WIRELOAD_BENCHES=delay` runs a part of it |
 | `make ssn AGGR=15` | the write model at full width and the ZQ model against the count (0 to AGGR) and pattern of switching aggressors at a corner (`CORNER=` as for `make blocks`; bench `blocks` with `BLOCKS=ssn`, about 15 CPU-min): one table, `doc/img/ssn.png` at tt (`build/ssn/ssn_CORNER.png` at the others), raw results in `build/ssn/CORNER/` |
-| `make datasheet` | not built yet (it says so and fails) |
+| `make datasheet RUN=<commit> SSN_RUNS='build/ssn/tt@<commit> ...' WIRELOAD_RUN=build/wireload/X2@<commit>` | `doc/datasheet.md` (`doc/datasheet.py`) from the last `signoff run`'s folder `build/signoff/lofzq` (its report.json, `spec/values.csv`, `spec/table.md` and the lane's and blocks' printed figures) and the sweeps' results: the rows' least, typical and greatest values over the corners, model or schematic, bits simulated, the write energy's parts, the sweeps' summaries, the plots and what is not met. RUN is the commit the run was made on (git must hold the run's hashed inputs at that commit); each sweep is named FOLDER@COMMIT, or `none` to leave it out. A missing or garbled input stops it and writes nothing. No datasheet is committed yet: it is generated from the next whole CI run, and this line will name that run and the sweeps' runs |
 
 `.ci/run`'s wall time on 8 cores, on a clean clone of commit ea09dbe with an empty HOME: 6249 s (set-up and make test
 262 s, the specification's benches 5436 s, the three faults 551 s; 5526 s for commit 3fc3d5b on
