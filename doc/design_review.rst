@@ -478,3 +478,91 @@ above give the cases worked through them.
      - low
      - See R4-12 above.
      - Bench ``blocks`` rdmargin at ff_cold; ``logic`` case ``end_windows``.
+
+Revision 4: the byte's floorplan (R5-1 to R5-9)
+-----------------------------------------------
+
+The floorplan and its long nets (``doc/floorplan.md``) change the plan, so they were reviewed the same
+way: a reader with no part in them, given the specification, the plan and the floorplan with the
+circuits on its nets, worked cases by hand (RC ladders from the flow's RC table, wire_x = 2 on R and C)
+and ran no simulation. R5-9 came from ``make ssn``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R5-1
+     - The word buses cross the byte from the 16:8 stage in the centre block to each slice's retime8,
+       up to 400 um, but the deck carried a 100 um leaf from an ideal 100 ohm source. Repeated like the
+       code bus, DQ0's word would land about 0.9 ns after launch and DQ7's after 0.2 ns, all captured
+       on the same balanced ck1g edge.
+     - high
+     - @R5-1-fix@
+     - @R5-1-test@
+   * - R5-2
+     - The pad strap (0.95 ohm, 1.9 ohm at wire_x = 2) is in series with the 40 ohm driver and not
+       calibrated out, vias were not modelled (one cut per strap track adds about 2.5 ohm), and the
+       impedance rows were measured at the driver, not at the bump.
+     - high
+     - @R5-2-fix@
+     - @R5-2-test@
+   * - R5-3
+     - The read words and their DQS-domain clocks cross from each DQ slice to ``deser`` in the centre
+       block, up to 400 um, and were not listed among the long nets.
+     - medium
+     - Each slice's eight read bits and the demuxes' clock travel as one matched bundle (same layer,
+       tracks and repeaters), so their flights cancel at the FIFO's write.
+     - Not built: a deck of DQ0's read bundle into the FIFO's write at ss_wire2 and ff_cold
+       (``signoff/pending``, ``lane/read_return_bundle``).
+   * - R5-4
+     - The code bus's 0.85 to 0.95 ns settle at ss_wire2 leaves out a temperature coefficient on the
+       metal (about +74 ps at 110 C), the other half byte's branch on the same driver and two more
+       pre-drivers (20, not 18): about 1.05 ns, past one 1 GHz cycle.
+     - medium
+     - None needed: ``regs`` holds every oe and odt off for a whole 500 MHz clock after a load
+       (``code_hold``), 2 ns, and the lane's code run starts its next burst 1.25 ns after the load.
+       ``spice/wire.sp`` carries no temperature coefficient (``doc/floorplan.md``).
+     - ``make test`` (regs unit bench: code_hold); bench ``lane`` (code run, a 31 to 32 update between
+       bursts) at every corner.
+   * - R5-5
+     - The tree above the clock leaf has about four repeater stages; at 2.2 ps of duty error a stage
+       (the leaf's figure at tt) the phases could reach the clkbufs 11 ps off duty.
+     - medium
+     - The tree's stages are inverting, so a stage's duty error is undone by the next
+       (``doc/floorplan.md``).
+     - Not built: a deck of the tree from the clock entry to a clkbuf at tt, ff_cold and ss_wire2
+       (``signoff/pending``, ``lane/clock_tree``).
+   * - R5-6
+     - rstb on one track reaches the slices 70 to 85 ps ahead of the clock phases over the whole tree;
+       launched on a ck0 rising edge it could meet div2's retiming edge.
+     - medium
+     - rstb is launched at the clock entry on ck0's falling edge, so it reaches div2 about 250 ps from
+       the retiming edge, less that difference (``doc/floorplan.md``).
+     - Bench ``lane``: rstb released between two ck0 edges over its leaf; bench ``blocks``
+       (tb/blocks/lanes2.sp): two lanes from opposite divider states.
+   * - R5-7
+     - Complementary phases on adjacent tracks would couple about 4 ps per level into the 90 degree
+       spacing.
+     - low
+     - The phases run in the order ck0, ck1, ck2, ck3 with a VSS shield between each pair
+       (``doc/floorplan.md``).
+     - None beyond the statement; the leaf in the lane has no coupling capacitance.
+   * - R5-8
+     - ``dqs_buf``'s sizing comment gave its load at wire_x = 1 twice too high.
+     - low
+     - Comment corrected (47 fF and 251 ohm).
+     - Read.
+   * - R5-9
+     - ``make ssn``: with 15 aggressors on bursts whose period divides the 2 ns word clock, the ZQ
+       model's codes spread 2 LSB (tt with bursts of 8, ss_hot with bursts of 1), because the
+       sequencer's random step lengths move in whole word clocks and every decision sees the
+       aggressors at the same phase.
+     - medium
+     - Open: step lengths in fractions of a word clock, or decisions averaged over a burst period.
+       The specification's dither row, with PRBS7 aggressors, is met at every corner.
+     - ``make ssn AGGR=15`` (README); ``signoff/pending``, ``zq/burst_dither``.
