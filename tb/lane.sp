@@ -7,6 +7,7 @@ lane: PRBS7 written through the write path, channel and package, captured by the
 .include bench/sources.sp
 .include spice/wire.sp
 .include spice/dqs_spine.sp
+.include spice/pad_strap.sp
 .include tb/lane_nets.sp
 @includes@
 .csparam vdd_c = {vdd}
@@ -100,7 +101,7 @@ Xsr r0 r1 r2 r3 r4 r5 r6 r7 vck1g vck1gb vck0 vck1 vck2 vck3 s0 s1 s2 s3 vdd_sr 
 @endif@
 Xmx s0 s1 s2 s3 vck0 vck1 vck2 vck3 dq_in vdd_mx vss_d @mux4to1@
 Xdr dq_in oe_dq odt_dq @bus@ dq_drv vdd_dr vss_d vddq_dr vssq_d @drv@
-Xsdr dq_drv dq_pad vssq_d lane_strap
+Xsdr dq_drv dq_pad vssq_d pad_strap
 
 * ---- write DQS: its own clock buffer; DQS_t and DQS_c each a mux, a delay line and a driver ----
 Vs_cbs vdd_cbs vdd_d 0
@@ -115,8 +116,8 @@ Xdlt dqst_in @wcode@ dqst_dl vdd_dlt vss_d @dly_line@
 Xdlc dqsc_in @wcode@ dqsc_dl vdd_dlc vss_d @dly_line@
 Xdrt dqst_dl oe_dqs odt_dqs @bus@ dqst_drv vdd_drt vss_d vddq_drt vssq_d @drv@
 Xdrc dqsc_dl oe_dqs odt_dqs @bus@ dqsc_drv vdd_drc vss_d vddq_drc vssq_d @drv@
-Xsdt dqst_drv dqst_pad vssq_d lane_strap
-Xsdc dqsc_drv dqsc_pad vssq_d lane_strap
+Xsdt dqst_drv dqst_pad vssq_d pad_strap
+Xsdc dqsc_drv dqsc_pad vssq_d pad_strap
 
 * ---- aggressors: the two neighbours, and the other 13 lanes as one driver of mult=13 ----
 * A driver is predrv and six drv_leg in parallel (spice/drv.sp): the 13 lanes are a predrv of mult=13 and
@@ -124,9 +125,9 @@ Xsdc dqsc_drv dqsc_pad vssq_d lane_strap
 Xdn1 nb1_in oe_dq odt_dq @bus@ dq1_drv vdd_d vss_d vddq_d vssq_d @drv@
 Xdn3 nb3_in oe_dq odt_dq @bus@ dq3_drv vdd_d vss_d vddq_d vssq_d @drv@
 Xagg agg_in oe_dq vss_d @bus@ agg_drv vdd_d vss_d vddq_d vssq_d @drv@ mult=13
-Xsn1 dq1_drv dq1_pad vssq_d lane_strap
-Xsn3 dq3_drv dq3_pad vssq_d lane_strap
-Xsag agg_drv agg_pad vssq_d lane_strap lanes=13
+Xsn1 dq1_drv dq1_pad vssq_d pad_strap
+Xsn3 dq3_drv dq3_pad vssq_d pad_strap
+Xsag agg_drv agg_pad vssq_d pad_strap lanes=13
 * their matched load: 13 lines of 40 ohm terminated at the far end, and 13 pads of 200 fF
 Ragg agg_pad 0 {40/13}
 Cagg agg_pad vssq_d {13*200f*cfac}

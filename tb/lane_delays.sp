@@ -7,6 +7,7 @@ lane delays: the write-DQS and read-DQS delay paths at a grid of codes, each on 
 .include bench/chan3.sp
 .include spice/wire.sp
 .include spice/dqs_spine.sp
+.include spice/pad_strap.sp
 .include tb/lane_nets.sp
 @includes@
 .csparam vdd_c = {vdd}

@@ -1,4 +1,4 @@
-* lane nets: the hand-written repeaters and buffers of the byte's long nets, and the pad straps
+* lane nets: the hand-written repeaters and buffers of the byte's long nets
 
 * Clock repeater: the last stage of the byte's clock tree, which drives a slice's 100 um leaf (M7, 4 tracks)
 .subckt lane_rep a y vdd vss
@@ -24,12 +24,6 @@ Ct1 t1 vss {0.27f+0.15f*wire_x}
 Ct2 t2 vss {0.27f+0.15f*wire_x}
 Ct3 t3 vss {0.27f+0.15f*wire_x}
 .ends lane_spine
-
-* Pad strap: a driver's output to its bump, 5 um of M6 and of M7 in parallel, 32 tracks each a lane
-.subckt lane_strap a b vss lanes=1
-X6 a b vss wire len=5 rum={m6_rum} cum={m6_cum} tracks={32*lanes}
-X7 a b vss wire len=5 rum={m7_rum} cum={m7_cum} tracks={32*lanes}
-.ends lane_strap
 
 * Code bus bit: the code register's bus to the farthest slice, 400 um of M5 (1 track), repeated every 100 um.
 * The bus is static, but the logic gives it one 1 GHz cycle after a load (DR-9). Unrepeated, the far end

@@ -1,8 +1,8 @@
 wrmodel_drv: the driver's pad edges for the write model (model/wr_drv.sv), at the codes pu and pd
 * spice/drv.sp (pre-driver and six legs) at the pull-up and pull-down codes pu, pd (parameters given by the
 * bench; no default, so a run without them fails), quiet supplies, into the channel's input as the
-* pre-driver's deck loads it: 40 ohm to ground and the pad's 200 fF (x cfac), behind the pad strap as in
-* the lane (5 um of M6 and 5 um of M7 in parallel, 32 tracks each, from the driver's output to its pad).
+* pre-driver's deck loads it: 40 ohm to ground and the pad's 200 fF (x cfac), behind the pad strap and its
+* via arrays as in the lane (spice/pad_strap.sp, from the driver's output to its pad).
 * The data input comes from a bench source with 20 ps 20-80% edges through 100 ohm: low, then two isolated
 * pulses of 4 UI (rises at 0.8 and 1.8 ns, falls at 1.3 and 2.3 ns), every edge 500 ps from the next so that
 * each settles. oe rises at 0.3 ns, odt stays low. Vsense measures the current into the load.
@@ -11,6 +11,7 @@ wrmodel_drv: the driver's pad edges for the write model (model/wr_drv.sv), at th
 * (tb/wrmodel_chan.sp) start at the pad as before.
 .include spice/drv.sp
 .include spice/wire.sp
+.include spice/pad_strap.sp
 .csparam vdd_c = {vdd}
 .csparam vddq_c = {vddq}
 .param tr = 33.3p
@@ -36,8 +37,7 @@ Vdc3 dc3 0 {vdd*(floor(pd/8+0.0625) - 2*floor(pd/16+0.03125))}
 Vdc4 dc4 0 {vdd*(floor(pd/16+0.03125) - 2*floor(pd/32+0.015625))}
 Vdc5 dc5 0 {vdd*(floor(pd/32+0.015625) - 2*floor(pd/64+0.0078125))}
 Xd in oe odt pc0 pc1 pc2 pc3 pc4 pc5 dc0 dc1 dc2 dc3 dc4 dc5 out vdd 0 vddq 0 drv
-Xs6 out pad 0 wire len=5 rum={m6_rum} cum={m6_cum} tracks=32
-Xs7 out pad 0 wire len=5 rum={m7_rum} cum={m7_cum} tracks=32
+Xs out pad 0 pad_strap
 Vsense pad padl 0
 Rl padl 0 40
 Cl padl 0 {200f*cfac}

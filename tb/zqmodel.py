@@ -12,8 +12,8 @@ and the transistor driver checked at the codes it found.
    aggressors' PRBS7 drawn from a fixed seed (the same 16 for both signs); and two for reference, at
    0 mV with the aggressors at phase 0 and with them quiet. A calibration that does not end with its
    codes (no done, a time-out, an open or short flag with RZQ fitted) fails the bench.
-3. The transistor driver (spice/drv.sp, tb/zqmodel_drv.sp) at every distinct code pair of the 32, pad
-   at VDDQ/2.
+3. The transistor driver (spice/drv.sp, tb/zqmodel_drv.sp) at every distinct code pair of the 32, the
+   bump at VDDQ/2 behind the pad strap and its via arrays (spice/pad_strap.sp).
 
 Figures (printed 'name = number', one a line), besides the decks' own:
     zq_cal_us            MODEL: the longest enable-to-done of the 32 calibrations
@@ -27,7 +27,7 @@ Figures (printed 'name = number', one a line), besides the decks' own:
                          periodic steady state, 5 ps steps)
     zq_model_droop_mv    MODEL: the same of the die's VDDQ against the board's ground
     zq_pairs             distinct (PU, PD) code pairs among the 32
-    drv_r_pu_ohm_pPU_dPD, drv_r_pd_ohm_pPU_dPD       TRANSISTORS: the driver at each pair
+    drv_r_pu_ohm_pPU_dPD, drv_r_pd_ohm_pPU_dPD       TRANSISTORS: the driver at each pair, at the bump
     r_pu_ohm, r_pd_ohm   TRANSISTORS at the model's codes: of the pairs' impedances, the one farthest
                          from 40 ohm
     pu_pd_mismatch_pct   TRANSISTORS at the model's codes: the largest 100 |R_pu - R_pd| / R_pd
