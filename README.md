@@ -57,9 +57,9 @@ lane's table was the same as in the CI run of commit 3fc3d5b before it. `signoff
 | comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.63 | 2.67 | 2.96 | 3.61 | CI ea09dbe, bench `offset` |
 | comparator decision at 1 mV (plan: at most 10 ns) | 0.61 | 0.73 | 1.11 | 0.41 | 0.76 | CI ea09dbe, bench `zqmodel` |
 | leg code at 240 ohm, PU / PD (0 to 63; span 3.25 on both sides) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI ea09dbe, bench `zqmodel` |
-| pull-up impedance at VDDQ/2, transistor driver at the codes that the logic found on the model (36 to 44 ohm) | 38.94 | 39.18 | 39.53 | 38.47 | 39.18 | CI ea09dbe, bench `zqmodel` |
-| pull-down impedance, the same (36 to 44 ohm) | 39.14 | 39.52 | 39.56 | 38.44 | 39.52 | CI ea09dbe, bench `zqmodel` |
-| pull-up to pull-down mismatch (at most 8 %) | 0.50 | 0.87 | 0.08 | 0.12 | 0.87 | CI ea09dbe, bench `zqmodel` |
+| pull-up impedance at VDDQ/2 at the bump, behind the pad strap and its vias, transistor driver at the codes that the logic found on the model (36 to 44 ohm) | 40.50 | 41.27 | 41.24 | 40.95 | 42.81 | `signoff sim` runs strap-zqmodel-CORNER on fdb8d7a, bench `zqmodel` |
+| pull-down impedance, the same (36 to 44 ohm) | 39.94 | 40.31 | 40.31 | 39.29 | 41.13 | `signoff sim` runs strap-zqmodel-CORNER on fdb8d7a, bench `zqmodel` |
+| pull-up to pull-down mismatch (at most 8 %) | 1.40 | 2.36 | 2.32 | 1.74 | 4.10 | `signoff sim` runs strap-zqmodel-CORNER on fdb8d7a, bench `zqmodel` |
 | **model**: ZQ calibration time, worst of 32 with 15 aggressors (at most 2 us) | 1.413 | 1.461 | 1.449 | 1.391 | 1.461 | CI ea09dbe, bench `zqmodel` |
 | **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI ea09dbe, bench `zqmodel` |
 | ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI ea09dbe, bench `zq` (tt only) |

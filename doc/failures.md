@@ -422,6 +422,13 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   `.option abstol=1e-10` in tb/blocks/drv.sp: 0.9 CPU-s at ff_cold, the three impedances unchanged to
   0.1 mohm at ff_cold and tt (`BLOCKS=drv signoff sim ... blocks`).
 
+- **The pull-up impedance at the bump is 42.81 ohm at ss_wire2**, outside the printed 38 to 42 ohm range
+  (which gates nothing) and 1.19 ohm inside the 36 to 44 ohm row, and the mismatch rose from 0.87 to
+  4.10 % (run strap-zqmodel-ss_wire2 against CI ea09dbe, which read the impedance on the driver's output).
+  Cause: the pad strap and its via arrays, 2.29 ohm at wire_x = 2, are outside the ZQ loop's replicas,
+  and the pull-up NMOS loses gate drive as its source rises by the strap's drop. Not fixed: every
+  binding row holds, so the strap stays uncalibrated (doc/floorplan.md, Pad strap).
+
 ## DQS delay line (dly_cell, dly_line)
 
 - **The operating point did not converge.** Cause: load capacitors hung on a node through a series NMOS

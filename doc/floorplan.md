@@ -46,8 +46,8 @@ per-track figures are those of the kit flow's RC table, `$FLOW_HOME/platforms/as
 | M7 | 12.53 | 0.1470 |
 
 The table below gives R and C at wire_x = 1, computed from these figures. Both scale with wire_x, so
-corner `ss_wire2` doubles them together with every local wire load. Vias are not modelled. Each
-deck carries the worst slice's net.
+corner `ss_wire2` doubles them together with every local wire load. Only the pad strap carries its
+vias (below). Each deck carries the worst slice's net.
 
 | net | from | to | layer | tracks | length (um) | R (ohm) | C (fF) | the deck carries | deck |
 |---|---|---|---|---|---|---|---|---|---|
@@ -57,15 +57,84 @@ deck carries the worst slice's net.
 | read DQS spine | dqs_buf in the DQS slice, a second dqs_buf at 80 um | four delay lines, taps at 40, 80, 120, 160 um | M7 | 4 | 160 | 501.2 | 94.08 | the victim at the far tap, a delay line's input load at each nearer tap | tb/lane.sp, tb/lane_delays.sp, tb/blocks/dly_table.sp, tb/blocks/dqs_vdd.sp |
 | read gate spine | dqs_buf beside the strobe's, a second at 80 um | four gate copy lines (Xdlg) | M7 | 4 | 160 | 501.2 | 94.08 | the same spine as the strobe's | tb/lane.sp |
 | pc0..pc5, dc0..dc5, each | code register in the centre block | the 18 pre-drivers | M5 | 1 | 400 | 7720 | 68.64 | four 100 um segments with a repeater after each of the first three, the pre-drivers' load at the far end | tb/lane.sp |
-| pad strap, M6 | driver output | bump | M6 | 32 | 5 | 1.853 | 28.18 | in parallel with the M7 strap, 0.952 ohm and 51.70 fF together | tb/lane.sp, tb/lane_delays.sp, tb/wrmodel_drv.sp |
-| pad strap, M7 | driver output | bump | M7 | 32 | 5 | 1.958 | 23.52 | in parallel with the M6 strap | tb/lane.sp, tb/lane_delays.sp, tb/wrmodel_drv.sp |
+| pad strap, M6 | driver output | bump | M6 | 32 | 5 | 1.853 | 28.18 | in parallel with the M7 strap, 0.952 ohm and 51.70 fF together, and in series with the via arrays (`pad_strap`) | tb/lane.sp, tb/lane_delays.sp, tb/wrmodel_drv.sp, tb/zqmodel_drv.sp |
+| pad strap, M7 | driver output | bump | M7 | 32 | 5 | 1.958 | 23.52 | in parallel with the M6 strap, joined to it by a V6 array at either end | tb/lane.sp, tb/lane_delays.sp, tb/wrmodel_drv.sp, tb/zqmodel_drv.sp |
 
 Each DQS slice serves the eight DQ slices around it, four on either side, through one spine buffer
 each way. The read gate runs on an identical spine beside the strobe's, so the demux reset keeps its
 place behind the last strobe edge in every slice.
 
-The ZQ pin has no strap in the zq decks. Its strap would be the same 0.95 ohm in series with RZQ,
-which is 0.4 % of 240 ohm (0.8 % at wire_x = 2), below the resistor's own 1 % tolerance.
+## Pad strap
+
+Every driver reaches its bump through `pad_strap` (`spice/pad_strap.sp`), which every deck with a
+driver on its pad includes. The driver's output climbs from M1 to M6 over the driver, the M6 and M7
+straps of the table above run 5 um side by side, a V6 array joins them at either end, and the bump end
+climbs from M7 to the bump on the Pad layer. The arrays are chosen, not drawn, as nothing analog is
+drawn on ASAP7. The lower arrays spread over the output fingers of the six legs. From V6 up each array
+is 16 by 16 cuts, at most 1.55 um a side at the cut widths and spacings of the kit's technology LEF, so
+it fits inside the strap's 2 um width (32 tracks at the 64 nm pitch of M6 and M7).
+The figure per cut is the `set_layer_rc -via` row of setRC.tcl, in its liberty unit. V9 has no row
+there, but its cut has V8's width and spacing in the kit's technology LEF, so it takes V8's figure.
+Like the wire's, the vias' resistance scales with wire_x. They carry no capacitance of their own.
+`tests/test_floorplan.py` checks this table against the parameters of `spice/pad_strap.sp`, apart
+from the long-net table.
+
+| via | from | to | where | kohm per cut | cuts | R (ohm) |
+|---|---|---|---|---|---|---|
+| V1 | M1 | M2 | over the driver | 0.0172 | 1024 | 0.01680 |
+| V2 | M2 | M3 | over the driver | 0.0172 | 1024 | 0.01680 |
+| V3 | M3 | M4 | over the driver | 0.0172 | 1024 | 0.01680 |
+| V4 | M4 | M5 | over the driver | 0.0118 | 512 | 0.02305 |
+| V5 | M5 | M6 | over the driver | 0.0118 | 512 | 0.02305 |
+| V6 | M6 | M7 | at either end of the strap, each | 0.0082 | 256 | 0.03203 |
+| V7 | M7 | M8 | under the bump | 0.0082 | 256 | 0.03203 |
+| V8 | M8 | M9 | under the bump | 0.0063 | 256 | 0.02461 |
+| V9 | M9 | Pad | under the bump | 0.0063 | 256 | 0.02461 |
+
+From the driver's output to the bump the strap is 1.146 ohm at wire_x = 1 (tt, ss_hot, ss_cold,
+ff_cold), of which the vias are 0.194 ohm, and 2.292 ohm at wire_x = 2 (ss_wire2). These are computed
+from the tables. `tb/zqmodel_drv.sp` gives the same to four digits as its impedance at the bump less
+that at the driver's output (runs strap-zqmodel-tt and strap-zqmodel-ss_wire2, schematic).
+
+### Impedance at the bump
+
+The ZQ loop calibrates a leg with no strap in its path: the pull-down replica against RZQ on the ZQ
+pin, and the pull-up replica against a pull-down replica on chip. The strap therefore stays in series
+with the calibrated driver, and the DRAM sees both. `tb/zqmodel_drv.sp` holds the bump at VDDQ/2
+behind the strap, so the impedance rows are read at the bump. The pull-up gains more than the strap,
+because its NMOS has its source on the driver's output, which then sits above VDDQ/2 by the strap's
+drop, so the device loses that much gate drive. The pull-down gains less than the strap, because
+its stack sees less voltage than VDDQ/2 and sits deeper in its linear region.
+
+| corner | strap (ohm) | codes PU / PD | pull-up at the driver's output (ohm) | pull-up at the bump (ohm) | pull-down at the driver's output (ohm) | pull-down at the bump (ohm) |
+|---|---|---|---|---|---|---|
+| tt | 1.146 | 26 / 23 | 39.35 | 40.50 | 38.79 | 39.94 |
+| ss_hot | 1.146 | 46 / 41 | 40.12 | 41.27 | 39.17 | 40.31 |
+| ss_hot | 1.146 | 47 / 41 | 39.59 | 40.74 | 39.17 | 40.31 |
+| ss_cold | 1.146 | 44 / 33 | 40.10 | 41.24 | 39.17 | 40.31 |
+| ff_cold | 1.146 | 11 / 12 | 39.80 | 40.95 | 39.10 | 40.25 |
+| ff_cold | 1.146 | 12 / 13 | 38.82 | 39.96 | 38.14 | 39.29 |
+| ss_wire2 | 2.292 | 46 / 41 | 40.52 | 42.81 | 38.84 | 41.13 |
+| ss_wire2 | 2.292 | 47 / 41 | 39.99 | 42.28 | 38.84 | 41.13 |
+
+The table gives every code pair that the 32 calibrations on the model found (runs strap-zqmodel-CORNER,
+schematic, the transistor driver). The figure at the driver's output is taken at the output's own
+voltage, which sits off VDDQ/2 by the strap's drop. The rows take, at each corner, the impedance
+farthest from 40 ohm: pull-up 40.50, 41.27, 41.24, 40.95 and 42.81 ohm, pull-down 39.94, 40.31,
+40.31, 39.29 and 41.13 ohm, mismatch 1.40, 2.36, 2.32, 1.74 and 4.10 % (tt, ss_hot, ss_cold, ff_cold,
+ss_wire2). With the pad held on the driver's output instead (CI ea09dbe) they were pull-up 38.94,
+39.18, 39.53, 38.47 and 39.18 ohm, pull-down 39.14, 39.52, 39.56, 38.44 and 39.52 ohm, and mismatch
+0.50, 0.87, 0.08, 0.12 and 0.87 %.
+
+We keep the strap outside the calibration. Every binding row holds with it, the closest being the
+pull-up at ss_wire2, 1.19 ohm inside its 44 ohm limit. Taking the strap out would need a replica
+strap of six times its resistance, tracking wire_x, in the ZQ pin's path of the zq decks and the ZQ
+model, and a new run of the transistor loop. It would bring the bump back to about 40 ohm, but the
+simpler design meets every row that gates. The pull-up at ss_wire2 is outside the printed 38 to 42 ohm
+range, which gates nothing.
+
+The ZQ pin has no strap in the zq decks. A strap like the DQ pin's in series with RZQ would be
+1.146 ohm, 0.48 % of 240 ohm (0.95 % at wire_x = 2), inside the resistor's own 1 % tolerance.
 
 ## Clocks
 
@@ -90,16 +159,16 @@ These figures are computed from the per-track table above, not simulated.
 
 ## Deck details
 
-The circuits on the long nets are in `tb/lane_nets.sp` (lane and delays decks) and in
+The circuits on the long nets are in `tb/lane_nets.sp` (lane and delays decks), in
 `spice/dqs_spine.sp` with its leaf block `spice/dqs_buf.sp` (every deck that reads through the
-strobe's spine).
+strobe's spine) and in `spice/pad_strap.sp` (every deck with a driver on its pad).
 
 | net | circuit in the decks |
 |---|---|
 | clock leaf | `lane_rep`: 8 + 8 fins, then 48 N and 56 P fins into the leaf. The extra P fins keep the phases' duty at the clkbuf outputs within 0.7 ps of a directly driven clkbuf at ss_wire2. |
 | read DQS and gate spines | `dqs_spine`: a `dqs_buf` (SLVT, 12 + 12 fins, then 48 N and 56 P) at 0 um and another at 80 um. One buffer cannot carry a 4 GHz strobe over 160 um at wire_x = 2, because the wire's own RC is 189 ps there whatever the track count. |
 | code bus | `lane_code_bus`: 100 um segments with a `lane_bus_rep` (2 N / 3 P, then 8 N / 12 P fins) after each of the first three. Unrepeated, the far end was near mid-rail when the next burst began at ss_wire2. |
-| pad straps | `lane_strap` on the victim, both neighbours, DQS_t and DQS_c, and 13 times the tracks on the aggressor group. |
+| pad straps | `pad_strap` on the victim, both neighbours, DQS_t and DQS_c, and 13 straps in parallel (`lanes=13`) on the aggressor group. |
 
 Only the victim's slice has transistors in the lane: the other lanes' data come from bench sources
 planned on the ideal phases. The bench phases therefore start early by the delay that the repeater
