@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import bits as bitcmp  # noqa: E402
+from lofzq import capture  # noqa: E402
 from lofzq import bounce, centring, channel, dram, edges, energy, eye, last_word, prbs, stimulus, wr_model  # noqa: E402
 from lofzq.run import RunError, run_deck, work_dir  # noqa: E402
 from lofzq.waves import WaveError, read_wrdata  # noqa: E402
@@ -38,7 +39,8 @@ LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 # that the sequence drives (one ngspice thread each, LANE_WORKERS at a time). Write bursts are (start,
 # words, code): start is the first word's 1 GHz frame, counted from ck1g's first rising edge, where the
 # serializer is in the run, else the mux slot of the first bit (its inputs then come from the bench's
-# sources, as the write DQS pattern does). Code 'zq' is the driver codes (pull-up, pull-down); a number is
+# sources, as the write DQS pattern does). The logic launches a word on the ck1g edge before the one that
+# captures it, so a serializer run's first burst is at frame 1 or later. Code 'zq' is the driver codes (pull-up, pull-down); a number is
 # that code on both sides. Without codereg the code bus is tied to the rails at the run's codes.
 #   codes: burst 1 at code 31, the update 31 -> 32 with oe and odt off (all six bits change: DR-9), burst 2;
 #   eye:   one burst of 128 bits, whose eye, VDD bounce and energy are measured;
@@ -46,7 +48,7 @@ LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 RUNS = {
     "codes": {"sections": {"codereg", "serializer"}, "writes": [(1, 3, 31), (6, 3, 32)], "reads": 0,
               "state": 0x7F},
-    "eye": {"sections": {"serializer"}, "writes": [(0, 16, "zq")], "reads": 0, "state": 0x2D},
+    "eye": {"sections": {"serializer"}, "writes": [(1, 16, "zq")], "reads": 0, "state": 0x2D},
     "read": {"sections": {"read"}, "writes": [(12, 2, "zq")], "reads": 2, "state": 0x51},
 }
 SECTIONS = {"codereg", "serializer", "read"}
@@ -70,6 +72,7 @@ RETRY_TMAX = "2p"        # the largest step of a run played again after 'Timeste
 XTRTOL = {"codes": 7, "eye": 7}
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
 CLOCK_PERIOD = 4 * UI     # s, the 2 GHz phases
+WORD_NODES = [f"v(w{i})" for i in range(8)]   # the words at retime8's inputs, at the far end of their bus
 LEAF_TSTOP = 1.6e-9       # s, three clock periods after the first edge (tb/lane_leaf.sp)
 
 
@@ -159,6 +162,9 @@ class Plan:
         self.latency = env_number("LANE_WRITE_LATENCY_PS", 500.0) * 1e-12
 
         writes = spec["writes"]
+        if self.serializer and min(start for start, _, _ in writes) < 1:
+            raise RunError("the logic launches a word on the ck1g edge before the one that captures it: a "
+                           "serializer run's first burst must be at frame 1 or later")
         data = prbs.prbs7(sum(words for _, words, _ in writes) * 8, state=spec["state"])
         self.writes, used = [], 0
         for start, words, _ in writes:
@@ -218,13 +224,15 @@ class Plan:
         n_slots = int((t_end - T_CK0) / UI) + 8
         files = {}
         if self.serializer:
-            # the logic's 8-bit words: word k on frame k's ck1g edge, changing half a frame before it
+            # the logic's 8-bit words: word k is launched on frame k - 1's ck1g edge and captured by retime8
+            # on frame k's, so it reaches the launch flops half a frame before frame k - 1. Word 0 is the
+            # flops' reset state.
             n_frames = int((t_end - self.frame0) / FRAME)
             words = np.zeros((n_frames, 8), dtype=int)
             for burst in self.writes:
                 words[burst["frame"]:burst["frame"] + burst["words"]] = stimulus.word_columns(burst["bits"])
-            change = np.array([self.frame(k) - FRAME / 2 for k in range(n_frames)])
-            cols = [stimulus.steps(change, words[:, i], 0, T2080, t_end) for i in range(8)]
+            change = np.array([self.frame(k - 1) - FRAME / 2 for k in range(1, n_frames)])
+            cols = [stimulus.steps(change, words[1:, i], 0, T2080, t_end) for i in range(8)]
             files["words"] = (self.file(folder, "words", cols), [f"ws{i}" for i in range(8)])
         else:
             # the victim's bits at its mux, as the write DQS pattern below
@@ -652,7 +660,9 @@ def run_files(plan, names, include, codes, folder, ck_t0):
                "v(vddq_d,vssq_d)", "v(vdd_d,vss_d)"]
     # the clock leaf's repeaters (Vs_ck) count as the clkbufs do: the victim slice's own leaf in full, and the
     # DQS slice's leaf, the same circuit, as a quarter with the rest of the write-DQS path
-    senses = ["Vs_ck", "Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr"] if plan.serializer else [])
+    # the word bus (Vs_wb) is the slice's own; the logic's divider and flops are not counted, as codereg
+    senses = ["Vs_ck", "Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr", "Vs_wb"] if plan.serializer
+                                                      else [])
     saves = [v for v in vectors if "," not in v] + ["v(vdd_d)", "v(vss_d)", "v(vddq_d)", "v(vssq_d)"]
     saves += [f"i({s})" for s in senses + ["Vq_dr", "Vs_cbs", "Vs_mxt", "Vs_mxc", "Vs_dlt", "Vs_dlc", "Vs_drt",
                                            "Vs_drc", "Vq_drt", "Vq_drc"]]
@@ -663,6 +673,11 @@ def run_files(plan, names, include, codes, folder, ck_t0):
             "let i_dqs_vddq = i(Vq_drt) + i(Vq_drc)"]
     vectors += ["i_vic_vdd", "i_vic_vddq", "i_dqs_vdd", "i_dqs_vddq"]
     ic = ""
+    if plan.serializer:
+        word = WORD_NODES + ["v(vck1g)"]
+        saves += word
+        vectors += word
+        ic = launch_reset(names["retime8"])
     if plan.reads:
         read = [f"v({side}{k})" for side in "ab" for k in range(4)] + ["v(a_ckd)", "v(b_ckd)", "v(rd_ck)",
                                                                        "v(rd_ckb)", "v(qa)", "v(qb)", "v(gate)",
@@ -670,12 +685,29 @@ def run_files(plan, names, include, codes, folder, ck_t0):
         saves += read + ["i(Vs_dlr)"]
         vectors += read + ["i_rdline"]
         lets.append("let i_rdline = i(Vs_dlr)")
-        ic = ".ic v(vref1)={vddq/4} v(vref2)={vddq/2} v(vref3)={3*vddq/4}"
+        ic += ".ic v(vref1)={vddq/4} v(vref2)={vddq/2} v(vref3)={3*vddq/4}"
     fill = {"includes": include, "sources": sources_text(files), "wcode": code_nodes(codes["wdqs"]),
             "rcode": code_nodes(codes["rdqs"]), "bus": bus, "tstop": f"{plan.t_end * 1e9:.3f}n",
             "tmax": os.environ.get("LANE_TMAX", TMAX), "ic": ic, "save": " ".join(saves),
             "let": "\n".join(lets), "wrdata": " ".join(vectors), "ck_t0": f"{ck_t0 * 1e12:.2f}p"} | names
     return template("lane.sp", plan.sections, fill), vectors
+
+
+def launch_reset(retime8):
+    """.ic lines that hold the logic's word flops (tb/lane.sp: Xlr) at 0 until the first ck1g edge: each
+    flop's slave node high, its inverter low, q low. A retime8 twin has no such nodes and keeps its own."""
+    if retime8 != "retime8":
+        return ""
+    nodes = [f"v(xlr.xf{i}.s)={{vdd}} v(xlr.xf{i}.sb)=0 v(l{i})=0" for i in range(8)]
+    return "".join(f".ic {line}\n" for line in nodes)
+
+
+def measure_words(w, values, plan):
+    """Setup and hold (s) of the words at retime8's inputs against its capturing ck1g edges, each bit's
+    50 % crossings against ck1g's rising ones from the first edge on (lofzq/capture.py)."""
+    level = values["lane_vdd"] / 2
+    return capture.setup_hold(w["time"], w["v(vck1g)"], [w[v] for v in WORD_NODES], level,
+                              plan.frame0 - FRAME / 4)
 
 
 def run_lane(names, include, codes):
@@ -804,6 +836,11 @@ def measure_runs(jobs, done):
         write_bits += bits
         write_errors += errors
         fig |= {f"{name}_{key}": value for key, value in per_burst.items()}
+        if plan.serializer:
+            timing = measure_words(w, values, plan)
+            fig[f"{name}_word_setup_ps"] = timing.setup_s * 1e12
+            fig[f"{name}_word_hold_ps"] = timing.hold_s * 1e12
+            fig[f"{name}_word_edges"] = timing.crossings
         if plan.reads:
             fig |= measure_reads(w, values, plan)
             read_line = read_line_energy(w, values, plan)
@@ -816,6 +853,11 @@ def measure_runs(jobs, done):
     fig["energy_read_line_pj_bit"] = read_line * 1e12
     fig["energy_pj_bit"] += fig["energy_read_line_pj_bit"]
     fig |= {"write_bits": write_bits, "write_errors": write_errors}
+    words = [name for name, (plan, _, _) in jobs.items() if plan.serializer]
+    if not words:
+        raise RunError("RUNS holds no run with the serializer")
+    fig["word_setup_ps"] = min(fig[f"{name}_word_setup_ps"] for name in words)
+    fig["word_hold_ps"] = min(fig[f"{name}_word_hold_ps"] for name in words)
     fig["bits"] = write_bits + fig["read_bits"]
     fig["bit_errors"] = write_errors + fig["read_errors"]
     return fig, cpu

@@ -82,18 +82,27 @@ Xcbv ck0 ck1 ck2 ck3 vck0 vck1 vck2 vck3 vdd_cbv vss_d @clkbuf@
 Vs_dv vdd_dv vdd_d 0
 Vs_rt vdd_rt vdd_d 0
 Vs_sr vdd_sr vdd_d 0
-* The bench sources stand for the last repeaters of the divider reset and the word bus: each reaches the
-* slice over a 100 um leaf, rstb on M7 and the words on M5, 1 track each. rstb is released once, between
-* two ck0 edges, and is static after that, so no repeater is simulated for it.
+Vs_wb vdd_wb vdd_d 0
+* The bench source stands for the last repeater of the divider reset, which reaches the slice over a 100 um
+* leaf of M7, 1 track. rstb is released once, between two ck0 edges, and is static after that, so no
+* repeater is simulated for it.
 Xlfr rstb_s rstb vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=1
-Xlw0 ws0 w0 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
-Xlw1 ws1 w1 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
-Xlw2 ws2 w2 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
-Xlw3 ws3 w3 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
-Xlw4 ws4 w4 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
-Xlw5 ws5 w5 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
-Xlw6 ws6 w6 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
-Xlw7 ws7 w7 vss_d wire len=100 rum={m5_rum} cum={m5_cum} tracks=1
+* The logic launches each word on its own ck1g, made by a divider like the slice's from the same balanced
+* tree and the same rstb, so the two ck1g edges coincide (here it hangs on the victim's clkbuf). Its word
+* flops are retime8's (LVT, a shorter clock-to-q than the kit's flops: the hold side), held at 0 until the
+* first edge as the logic's reset holds them (tb/lane.py: .ic). The bench sources feed them half a cycle
+* ahead of the launching edge.
+Xdvl vck0 vck2 rstb lck1g lck1gb vdd_d vss_d @div2@
+Xlr ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 lck1g l0 l1 l2 l3 l4 l5 l6 l7 vdd_d vss_d @retime8@
+* the word bus to the farthest slice, the logic's BUFx2 then 400 um repeated (tb/lane_nets.sp)
+Xwb0 l0 w0 vdd_wb vss_d lane_word_bus
+Xwb1 l1 w1 vdd_wb vss_d lane_word_bus
+Xwb2 l2 w2 vdd_wb vss_d lane_word_bus
+Xwb3 l3 w3 vdd_wb vss_d lane_word_bus
+Xwb4 l4 w4 vdd_wb vss_d lane_word_bus
+Xwb5 l5 w5 vdd_wb vss_d lane_word_bus
+Xwb6 l6 w6 vdd_wb vss_d lane_word_bus
+Xwb7 l7 w7 vdd_wb vss_d lane_word_bus
 Xdv vck0 vck2 rstb vck1g vck1gb vdd_dv vss_d @div2@
 Xrt w0 w1 w2 w3 w4 w5 w6 w7 vck1g r0 r1 r2 r3 r4 r5 r6 r7 vdd_rt vss_d @retime8@
 Xsr r0 r1 r2 r3 r4 r5 r6 r7 vck1g vck1gb vck0 vck1 vck2 vck3 s0 s1 s2 s3 vdd_sr vss_d @ser8to4@

@@ -55,3 +55,20 @@ Np2 y x vdd vdd pmos_lvt l=20n nfin=12
 Nn2 y x vss vss nmos_lvt l=20n nfin=8
 Cw x vss {0.15f*wire_x}
 .ends lane_bus_rep
+
+* Word bus bit: the logic's 16:8 stage to the farthest slice's retime8, 400 um of M5 (1 track) repeated as
+* the code bus is. Every slice's bus is routed at this length, so the words reach all slices together.
+.subckt lane_word_bus a y vdd vss
+Xd a d vdd vss lane_word_drv
+Xb d y vdd vss lane_code_bus
+.ends lane_word_bus
+
+* The logic's output cell: the devices of the kit's BUFx2 (2 fins, then two fingers of 3 fins, regular Vt)
+* without its extraction parasitics, which stall ngspice.
+.subckt lane_word_drv a y vdd vss
+Nn1 x a vss vss nmos_rvt l=20n nfin=2
+Np1 x a vdd vdd pmos_rvt l=20n nfin=2
+Nn2 y x vss vss nmos_rvt l=20n nfin=6
+Np2 y x vdd vdd pmos_rvt l=20n nfin=6
+Cw x vss {0.15f*wire_x}
+.ends lane_word_drv
