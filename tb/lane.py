@@ -660,7 +660,7 @@ def run_files(plan, names, include, codes, folder, ck_t0):
                "v(vddq_d,vssq_d)", "v(vdd_d,vss_d)"]
     # the clock leaf's repeaters (Vs_ck) count as the clkbufs do: the victim slice's own leaf in full, and the
     # DQS slice's leaf, the same circuit, as a quarter with the rest of the write-DQS path
-    # the word bus (Vs_wb) is the slice's own; the logic's divider and flops are not counted, as codereg
+    # the word bus (Vs_wb) is the slice's own; the logic's word flops are not counted, as codereg is not
     senses = ["Vs_ck", "Vs_cbv", "Vs_mx", "Vs_dr"] + (["Vs_dv", "Vs_rt", "Vs_sr", "Vs_wb"] if plan.serializer
                                                       else [])
     saves = [v for v in vectors if "," not in v] + ["v(vdd_d)", "v(vss_d)", "v(vddq_d)", "v(vssq_d)"]

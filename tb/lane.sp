@@ -87,13 +87,12 @@ Vs_wb vdd_wb vdd_d 0
 * leaf of M7, 1 track. rstb is released once, between two ck0 edges, and is static after that, so no
 * repeater is simulated for it.
 Xlfr rstb_s rstb vss_d wire len=100 rum={m7_rum} cum={m7_cum} tracks=1
-* The logic launches each word on its own ck1g, made by a divider like the slice's from the same balanced
-* tree and the same rstb, so the two ck1g edges coincide (here it hangs on the victim's clkbuf). Its word
-* flops are retime8's (LVT, a shorter clock-to-q than the kit's flops: the hold side), held at 0 until the
-* first edge as the logic's reset holds them (tb/lane.py: .ic). The bench sources feed them half a cycle
-* ahead of the launching edge.
-Xdvl vck0 vck2 rstb lck1g lck1gb vdd_d vss_d @div2@
-Xlr ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 lck1g l0 l1 l2 l3 l4 l5 l6 l7 vdd_d vss_d @retime8@
+* The logic launches each word on its ck1g, made by a divider like the slice's from the same balanced tree
+* and started by the same rstb, so the victim's ck1g stands for it (div2's output is sized for the logic's
+* clock). The word flops are retime8's (LVT, a shorter clock-to-q than the kit's flops: the hold side),
+* held at 0 until the first edge as the logic's reset holds them (tb/lane.py: .ic). The bench sources feed
+* them half a cycle ahead of the launching edge.
+Xlr ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 vck1g l0 l1 l2 l3 l4 l5 l6 l7 vdd_d vss_d @retime8@
 * the word bus to the farthest slice, the logic's BUFx2 then 400 um repeated (tb/lane_nets.sp)
 Xwb0 l0 w0 vdd_wb vss_d lane_word_bus
 Xwb1 l1 w1 vdd_wb vss_d lane_word_bus

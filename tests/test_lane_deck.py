@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,3 +86,43 @@ def test_the_code_bus_runs_400_um_of_m5_in_four_repeated_segments():
     assert bus.count("wire len=100 rum={m5_rum} cum={m5_cum} tracks=1") == 4 and bus.count("lane_bus_rep") == 3
     codes = lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"codereg"}, lane.SECTIONS)
     assert sum(line.endswith("lane_code_bus") for line in codes.splitlines()) == 12
+
+
+CODES = {"pu": 30, "pd": 28, "wdqs": 20, "rdqs": 10, "wdqs_late": 2, "wdqs_delay": 300e-12}
+
+
+def test_a_word_reaches_the_launch_flops_half_a_frame_before_its_launching_edge(tmp_path):
+    plan = lane.Plan(CODES, lane.RUNS["eye"])
+    path, nodes = plan.write_files(tmp_path)["words"]
+    assert nodes == [f"ws{i}" for i in range(8)]
+    rows = np.loadtxt(path)
+    first = plan.writes[0]
+    launch = plan.frame(first["frame"] - 1)
+    word = [int(b) for b in first["bits"][:8]]
+    # a bit of the burst's first word ramps from 0 to 1 centred half a frame before the launch
+    column = rows[:, 1 + word.index(1)]
+    k = np.argmax(column > 0)
+    assert column[k] == 1 and (rows[k - 1, 0] + rows[k, 0]) / 2 == pytest.approx(launch - lane.FRAME / 2, abs=1e-15)
+    after = rows[np.searchsorted(rows[:, 0], launch)]
+    assert [int(v) for v in after[1:]] == word
+
+
+def test_a_serializer_run_cannot_capture_at_the_first_edge():
+    with pytest.raises(lane.RunError):
+        lane.Plan(CODES, {"sections": {"serializer"}, "writes": [(0, 2, "zq")], "reads": 0, "state": 0x11})
+    assert lane.Plan(CODES, {"sections": {"serializer"}, "writes": [(1, 2, "zq")], "reads": 0, "state": 0x11})
+
+
+def test_the_launch_flops_start_at_0_unless_a_twin():
+    lines = lane.launch_reset("retime8").splitlines()
+    assert len(lines) == 8 and lines[3] == ".ic v(xlr.xf3.s)={vdd} v(xlr.xf3.sb)=0 v(l3)=0"
+    assert lane.launch_reset("retime8_twin") == ""
+
+
+def test_the_word_bus_is_the_code_bus_behind_the_logic_cell():
+    nets = (ROOT / "tb" / "lane_nets.sp").read_text()
+    assert subckt(nets, "lane_word_bus")[1:3] == ["Xd a d vdd vss lane_word_drv", "Xb d y vdd vss lane_code_bus"]
+    serializer = lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"serializer"}, lane.SECTIONS)
+    for i in range(8):
+        assert f"Xwb{i} l{i} w{i} vdd_wb vss_d lane_word_bus" in serializer
+    assert "lane_word_bus" not in lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"read"}, lane.SECTIONS)

@@ -126,16 +126,16 @@ The write eye at tt: `doc/img/write_eye_tt.png`
 switching: `doc/img/model_write_eye_ss_hot.png` (`make model-eye`). The energy counts the victim's write
 path, its idle read delay lines (the strobe's and the gate's) and a quarter of the write-DQS path per bit,
 and, since the long nets are in the deck, the clock leaves' repeaters (the victim slice's leaf, and a
-quarter for the DQS slice's); the byte's code register and its bus are static during a burst and not
-counted. The ZQ codes against comparator steps at
+quarter for the DQS slice's) and the word bus (the logic's output cell and the repeaters); the byte's
+code register and its bus are static during a burst and not counted. The ZQ codes against comparator steps at
 tt, RZQ 240 ohm and open: `doc/img/zq_codes.png` (RZQ 240 ohm from the CI run of commit 3fc3d5b, the SAR
 starting at 011111; open from `ZQ_RZQ=open signoff sim signoff/lofzq.toml zq --corner tt` on the same tree).
 
 The lane deck carries the byte's long nets (`doc/floorplan.md`): the clock leaves behind a repeater, the
-word bus and divider reset, the read strobe's and gate's spines (`spice/dqs_spine.sp`, a `dqs_buf` at 0
-and 80 um), the repeated code bus and the pad straps, as R-C lines of `spice/wire.sp` whose R and C both
-double at ss_wire2. The delays deck, the read model's decks and the write model's driver deck read
-through the same spine and straps. Runs `main-lane-CORNER` (`signoff sim` of bench lane at each corner,
+balanced word bus from the logic's flops, the divider reset, the read strobe's and gate's spines
+(`spice/dqs_spine.sp`, a `dqs_buf` at 0 and 80 um), the repeated code bus and the pad straps, as R-C
+lines of `spice/wire.sp` whose R and C both double at ss_wire2. The delays deck, the read model's decks
+and the write model's driver deck read through the same spine and straps. Runs `main-lane-CORNER` (`signoff sim` of bench lane at each corner,
 commit 9dd3637, schematic, a faster build of ngspice 45 than CI's) against CI ea09dbe before the long nets:
 
 | lane figure | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |

@@ -53,7 +53,7 @@ deck carries the worst slice's net.
 |---|---|---|---|---|---|---|---|---|---|
 | ck0..ck3, each | last repeater of the clock tree | the slice's clkbuf | M7 | 4 | 100 | 313.3 | 58.80 | the bench phase (100 ohm, 20 ps edges) into a repeater on the die's VDD, then the leaf | tb/lane.sp |
 | rstb | last repeater of the clock tree | the slice's div2 | M7 | 1 | 100 | 1253 | 14.70 | the same repeater and leaf, one track | tb/lane.sp |
-| w0..w7, each | last repeater from the 16:8 stage | the slice's retime8 | M5 | 1 | 100 | 1930 | 17.16 | the bench word source (100 ohm) as the repeater, then the leaf | tb/lane.sp |
+| w0..w7, each | the logic's output cell after the 16:8 stage | the slice's retime8 | M5 | 1 | 400 | 7720 | 68.64 | the logic's word flops and output cell, then four 100 um segments with a repeater after each of the first three | tb/lane.sp |
 | read DQS spine | dqs_buf in the DQS slice, a second dqs_buf at 80 um | four delay lines, taps at 40, 80, 120, 160 um | M7 | 4 | 160 | 501.2 | 94.08 | the victim at the far tap, a delay line's input load at each nearer tap | tb/lane.sp, tb/lane_delays.sp, tb/blocks/dly_table.sp, tb/blocks/dqs_vdd.sp |
 | read gate spine | dqs_buf beside the strobe's, a second at 80 um | four gate copy lines (Xdlg) | M7 | 4 | 160 | 501.2 | 94.08 | the same spine as the strobe's | tb/lane.sp |
 | pc0..pc5, dc0..dc5, each | code register in the centre block | the 18 pre-drivers | M5 | 1 | 400 | 7720 | 68.64 | four 100 um segments with a repeater after each of the first three, the pre-drivers' load at the far end | tb/lane.sp |
@@ -75,6 +75,24 @@ and a 100 um leaf. Every slice makes its own ck1g in div2 from ck0 and ck2, so c
 to the slice's own 2 GHz edges and no 1 GHz clock net crosses the byte. The dividers start together
 because rstb reaches them on the same balanced tree. What crosses the byte in the 1 GHz domain is
 rstb and the 8-bit word buses w0..w7 from the logic's 16:8 stage to each slice's retime8.
+
+The word buses are balanced as the clock leaves are. Every slice's bus is routed at the farthest
+slice's length (400 um, to DQ0 and DQ15) on M5, one track a bit, with a repeater every 100 um as on the
+code bus, so the words reach every slice at the same time. The logic launches each word on its own
+ck1g, which it makes from ck0 and ck2 of the same balanced tree in a divider like the slices' and
+starts with the same rstb. Its ck1g edges therefore coincide with the slices', and retime8 takes a word
+on the ck1g edge after the one that launched it. A word leaves the logic through an output cell of the
+kit's BUFx2 strength. Setup at retime8 is counted from a bit's last 50 % crossing to the capturing
+ck1g edge and hold from the launching edge to the bit's first crossing, the worst of the eight bits
+over the lane's codes and eye runs (lane figures `word_setup_ps` and `word_hold_ps`, schematic):
+
+| corner | setup (ps) | hold (ps) | run |
+|---|---|---|---|
+| ss_wire2 | 418 | 513 | wordbus-ss_wire2-1 |
+| ff_cold | @FF_SETUP@ | @FF_HOLD@ | wordbus-ff_cold-1 |
+
+At ss_wire2 a bit's far end can cross mid-rail three times within 30 ps, where its edge meets the ck1g
+fall. The figures take the first and the last of those crossings.
 
 The tree above the leaves is common to all slices and is not simulated. We assume a balanced binary
 tree along the column with three levels above the leaves: the clock entry to the two half-column
@@ -98,11 +116,13 @@ strobe's spine).
 |---|---|
 | clock leaf | `lane_rep`: 8 + 8 fins, then 48 N and 56 P fins into the leaf. The extra P fins keep the phases' duty at the clkbuf outputs within 0.7 ps of a directly driven clkbuf at ss_wire2. |
 | read DQS and gate spines | `dqs_spine`: a `dqs_buf` (SLVT, 12 + 12 fins, then 48 N and 56 P) at 0 um and another at 80 um. One buffer cannot carry a 4 GHz strobe over 160 um at wire_x = 2, because the wire's own RC is 189 ps there whatever the track count. |
+| word bus | `lane_word_bus`: `lane_word_drv` (the devices of the kit's BUFx2, regular Vt, 2 then 6 fins) into a `lane_code_bus`. The logic's word flops are a `retime8` on the victim's ck1g, held at 0 until the first ck1g edge as the logic's reset holds them. |
 | code bus | `lane_code_bus`: 100 um segments with a `lane_bus_rep` (2 N / 3 P, then 8 N / 12 P fins) after each of the first three. Unrepeated, the far end was near mid-rail when the next burst began at ss_wire2. |
 | pad straps | `lane_strap` on the victim, both neighbours, DQS_t and DQS_c, and 13 times the tracks on the aggressor group. |
 
 Only the victim's slice has transistors in the lane: the other lanes' data come from bench sources
-planned on the ideal phases. The bench phases therefore start early by the delay that the repeater
+planned on the ideal phases, and so do the logic's words, which reach the word flops half a cycle
+ahead of their launching edge. The bench phases therefore start early by the delay that the repeater
 and leaf add at the clkbufs' outputs at the corner, which `tb/lane_leaf.sp` measures before each
 lane (35.5 ps at tt, 83.0 ps at ss_wire2), so the victim stays in step with its neighbours as it
 would behind a balanced tree. The write eye moves by about 20 mV for 10 ps of that phase at ss_wire2.
