@@ -366,6 +366,13 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   wire_x = 2 (RC 2.1 ns), which its driver cannot change. Fix: a repeater every 100 um (tb/lane_nets.sp,
   `lane_code_bus`): every bit crosses 90 % 0.85 to 0.95 ns after the load (runs/lanewire-ss_wire2-4 on
   ea1350d, its code deck run again by hand the same way).
+- **The code run at ff_cold stopped twice with "Timestep too small" on the package's VDDQ node**
+  (`xpkg.q1`) once the word bus was in, at 4.16 ns and, played again at 2 ps, at 10.16 ns, each at a
+  ck1g rising edge (runs/wordbus-ff_cold-1, d20a6a1). The logic's word flops then had a div2 of their own
+  on the victim's clkbuf, whose outputs carried only the flops' clock inverters. Its deck played by hand
+  also stopped at 2.2 ps (7.16 ns) and with `method=gear` at 2.5 ps (1.16 ns), again on ck1g edges. Cause
+  not found beyond the kit's known trap. Fix: the flops take the victim's ck1g, whose divider is sized to
+  carry the logic's clock, and the same deck then ran to its end at 2.5 ps.
 
 ## Clocking and serializer (clkbuf, div2, retime8, ser8to4, mux4to1)
 

@@ -84,15 +84,16 @@ starts with the same rstb. Its ck1g edges therefore coincide with the slices', a
 on the ck1g edge after the one that launched it. A word leaves the logic through an output cell of the
 kit's BUFx2 strength. Setup at retime8 is counted from a bit's last 50 % crossing to the capturing
 ck1g edge and hold from the launching edge to the bit's first crossing, the worst of the eight bits
-over the lane's codes and eye runs (lane figures `word_setup_ps` and `word_hold_ps`, schematic):
+over the lane's codes and eye runs (lane figures `word_setup_ps` and `word_hold_ps`, schematic, runs
+`signoff sim` of bench lane on commit 205e278):
 
 | corner | setup (ps) | hold (ps) | run |
 |---|---|---|---|
-| ss_wire2 | 418 | 513 | wordbus-ss_wire2-1 |
-| ff_cold | @FF_SETUP@ | @FF_HOLD@ | wordbus-ff_cold-1 |
+| ss_wire2 | 409 | 532 | wordbus-ss_wire2-2 |
+| ff_cold | 822 | 174 | wordbus-ff_cold-2 |
 
-At ss_wire2 a bit's far end can cross mid-rail three times within 30 ps, where its edge meets the ck1g
-fall. The figures take the first and the last of those crossings.
+The code bus's single track and repeaters leave 409 ps of setup at ss_wire2, so the word bus takes
+the same wire. Hold is the word's flight from the launching edge, which is shortest at ff_cold.
 
 The tree above the leaves is common to all slices and is not simulated. We assume a balanced binary
 tree along the column with three levels above the leaves: the clock entry to the two half-column
