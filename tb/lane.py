@@ -40,8 +40,9 @@ LEVELS = {"drv": ["predrv", "drv_leg"], "dly_line": ["dly_cell"]}
 # words, code): start is the first word's 1 GHz frame, counted from ck1g's first rising edge, where the
 # serializer is in the run, else the mux slot of the first bit (its inputs then come from the bench's
 # sources, as the write DQS pattern does). The logic launches a word on the ck1g edge before the one that
-# captures it, so a serializer run's first burst is at frame 1 or later. Code 'zq' is the driver codes (pull-up, pull-down); a number is
-# that code on both sides. Without codereg the code bus is tied to the rails at the run's codes.
+# captures it, so a serializer run's first burst is at frame 1 or later. Code 'zq' is the driver codes
+# (pull-up, pull-down); a number is that code on both sides. Without codereg the code bus is tied to the
+# rails at the run's codes.
 #   codes: burst 1 at code 31, the update 31 -> 32 with oe and odt off (all six bits change: DR-9), burst 2;
 #   eye:   one burst of 128 bits, whose eye, VDD bounce and energy are measured;
 #   read:  a burst from the mux, the write-to-read turnaround (DR-8), and two reads back to back.
