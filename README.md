@@ -148,9 +148,9 @@ commit 9dd3637, schematic, a faster build of ngspice 45 than CI's) against CI ea
 | last word settled before wclk / reset, worst of two reads (ps) | 236 / 317 | 229 / 297 | 231 / 305 | 239 / 329 | 222 / 282 |
 
 The energy rises by the clock leaves' repeaters, which the write energy now counts. With the balanced
-word bus in the deck (runs `wordbus-ss_wire2-2` and `wordbus-ff_cold-2`, commit 205e278) the bits, errors
-and write eye stay within 0.2 mV of the table, and the energy is 0.380 pJ/bit at ss_wire2 and 0.413 at
-ff_cold, the bus's output cells and repeaters counted.
+word bus in the deck (runs `wordbus-tt-1`, `wordbus-ss_wire2-2` and `wordbus-ff_cold-2`, commit 205e278)
+the bits, errors and write eye stay within 0.2 mV of the table, and the energy is 0.374 pJ/bit at tt,
+0.380 at ss_wire2 and 0.413 at ff_cold, the bus's output cells and repeaters counted.
 
 Crossed corners (slow devices cold with fast passives, fast devices hot at low supply, and slow or fast
 devices with the other passives), outside CI: every block's deck of `blocks`, `delay`, `zqmodel` and

@@ -89,6 +89,7 @@ over the lane's codes and eye runs (lane figures `word_setup_ps` and `word_hold_
 
 | corner | setup (ps) | hold (ps) | run |
 |---|---|---|---|
+| tt | 781 | 210 | wordbus-tt-1 |
 | ss_wire2 | 409 | 532 | wordbus-ss_wire2-2 |
 | ff_cold | 822 | 174 | wordbus-ff_cold-2 |
 
