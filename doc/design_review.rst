@@ -517,8 +517,8 @@ and ran no simulation. R5-9 came from ``make ssn``.
      - medium
      - Each slice's eight read bits and the demuxes' clock travel as one matched bundle (same layer,
        tracks and repeaters), so their flights cancel at the FIFO's write.
-     - Not built: a deck of DQ0's read bundle into the FIFO's write at ss_wire2 and ff_cold
-       (``signoff/pending``, ``lane/read_return_bundle``).
+     - Bench ``blocks`` at every corner (tb/blocks/read_bundle.sp): a DQ slice's bundle over 400 um into
+       deser's write edge, with the bits' setup, hold and flight against the clock's.
    * - R5-4
      - The code bus's 0.85 to 0.95 ns settle at ss_wire2 leaves out a temperature coefficient on the
        metal (about +74 ps at 110 C), the other half byte's branch on the same driver and two more
@@ -535,8 +535,8 @@ and ran no simulation. R5-9 came from ``make ssn``.
      - medium
      - The tree's stages are inverting, so a stage's duty error is undone by the next
        (``doc/floorplan.md``).
-     - Not built: a deck of the tree from the clock entry to a clkbuf at tt, ff_cold and ss_wire2
-       (``signoff/pending``, ``lane/clock_tree``).
+     - Bench ``blocks`` at every corner (tb/blocks/clock_tree.sp): the tree from the clock entry to a
+       clkbuf, with the phases' duty and spacing (doc/failures.md).
    * - R5-6
      - rstb on one track reaches the slices 70 to 85 ps ahead of the clock phases over the whole tree;
        launched on a ck0 rising edge it could meet div2's retiming edge.
@@ -544,7 +544,8 @@ and ran no simulation. R5-9 came from ``make ssn``.
      - rstb is launched at the clock entry on ck0's falling edge, so it reaches div2 about 250 ps from
        the retiming edge, less that difference (``doc/floorplan.md``).
      - Bench ``lane``: rstb released between two ck0 edges over its leaf; bench ``blocks``
-       (tb/blocks/lanes2.sp): two lanes from opposite divider states.
+       (tb/blocks/lanes2.sp): two lanes from opposite divider states; (tb/blocks/clock_tree.sp): rstb
+       over the whole tree, its margin to div2's retiming edge.
    * - R5-7
      - Complementary phases on adjacent tracks would couple about 4 ps per level into the 90 degree
        spacing.

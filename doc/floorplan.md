@@ -67,26 +67,40 @@ place behind the last strobe edge in every slice.
 The ZQ pin has no strap in the zq decks. Its strap would be the same 0.95 ohm in series with RZQ,
 which is 0.4 % of 240 ohm (0.8 % at wire_x = 2), below the resistor's own 1 % tolerance.
 
+A DQ slice's read return to `deser`, its eight read bits and the odd demux's load clock as one bundle of
+400 um on M5 with the same repeater every 100 um (`tb/blocks/read_bundle.sp`), gives the bits 248, 248
+and 200 ps of setup and 618, 616 and 670 ps of hold at deser's write edge at tt, ff_cold and ss_wire2,
+with every bit's flight within 0.9, 1.2 and 19.5 ps of the clock's, whose 250 ps high pulse does not
+settle in the M5 segments at ss_wire2, so its falls come early (bench blocks at commit 3df343e, the runs
+named under Clocks, schematic).
+
 ## Clocks
 
 The four 2 GHz phases ck0..ck3 and the divider reset rstb leave the clock entry on a balanced tree,
-repeated every 100 um, whose leaves are all the same length. A slice sees the tree's last repeater
-and a 100 um leaf. Every slice makes its own ck1g in div2 from ck0 and ck2, so ck1g keeps its phase
-to the slice's own 2 GHz edges and no 1 GHz clock net crosses the byte. The dividers start together
-because rstb reaches them on the same balanced tree. What crosses the byte in the 1 GHz domain is
-rstb and the 8-bit word buses w0..w7 from the logic's 16:8 stage to each slice's retime8.
+with repeaters at most 120 um apart, whose leaves are all the same length. A slice sees the tree's last
+repeater and a 100 um leaf. Every slice makes its own ck1g in div2 from ck0 and ck2, so ck1g keeps its
+phase to the slice's own 2 GHz edges and no 1 GHz clock net crosses the byte. The dividers start
+together because rstb reaches them on the same balanced tree. What crosses the byte in the 1 GHz domain
+is rstb and the 8-bit word buses w0..w7 from the logic's 16:8 stage to each slice's retime8.
 
-The tree above the leaves is common to all slices and is not simulated. We assume a balanced binary
-tree along the column with three levels above the leaves: the clock entry to the two half-column
-centres (240 um each), then to four points (90 um each), then to eight (45 um each), on the leaf's
-M7 with 4 tracks. That is 1200 um, or 706 fF, a phase at wire_x = 1. Each phase charges it once a
-cycle, so at tt (VDD 0.7 V, 2 GHz) the four phases take 4 x 706 fF x (0.7 V)^2 x 2 GHz = 2.77 mW.
-Over sixteen data bits at 8 Gb/s (128 Gb/s) that is 0.022 pJ/bit, 2.2 % of the write-energy limit of
-1.0 pJ/bit. The repeaters' own capacitance is not counted; a tree of twice the wire would still
-take only 0.043 pJ/bit. The leaves and the last repeater are in the deck, and their energy is
-counted in the write energy.
+The tree above the leaves is common to all slices. It is a balanced binary tree along the column with
+three levels above the leaves: the clock entry to the two half-column centres (240 um each), then to
+four points (90 um each), then to eight (45 um each), on the leaf's M7 with 4 tracks. That is 1200 um,
+or 706 fF, a phase at wire_x = 1. Each phase charges it once a cycle, so at tt (VDD 0.7 V, 2 GHz) the
+four phases take 4 x 706 fF x (0.7 V)^2 x 2 GHz = 2.77 mW. Over sixteen data bits at 8 Gb/s (128 Gb/s)
+that is 0.022 pJ/bit, 2.2 % of the write-energy limit of 1.0 pJ/bit. The repeaters' own capacitance is
+not counted; a tree of twice the wire would still take only 0.043 pJ/bit. The leaves and the last
+repeater are in the deck, and their energy is counted in the write energy.
 
 These figures are computed from the per-track table above, not simulated.
+
+`tb/blocks/clock_tree.sp` (bench blocks, every corner) carries the tree from the clock entry to one far
+slice's clkbuf, with an inverting repeater at the entry, halfway along each trunk, at the half-column
+centres and at the quarter points, so each path has four stages and the phases keep their polarity.
+In bench blocks at commit 3df343e (schematic, runs crossing-tt, crossing-ff_cold and crossing-ss_wire2),
+the phases leave the clkbuf 1.6, 1.5 and 0.2 ps off duty at tt, ff_cold and ss_wire2, adjacent phases
+are within 0.6, 0.5 and 2.7 ps of their 125 ps spacing, the insertion delay is 163, 137 and 420 ps, and
+rstb, launched on a falling ck0 edge, reaches div2 203, 225 and 126 ps from the nearest retiming edge.
 
 ## Deck details
 
