@@ -385,12 +385,14 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **The first ser8to4 deck measured overlapping windows.** Cause: the bench's ck2 and ck3 started low at
   t = 0, though they are high then in a running clock. Fix: inverted pulses that start high.
 
-- **The clock tree left the phases 6.8 ps off duty at the clkbufs at ss_wire2** (3.5 ps at tt) with four
-  equal inverting repeaters of 48 N and 56 P fins (tb/blocks/clock_tree.sp, by hand at ss_wire2, tt and
-  ff_cold, schematic). Cause: a stage's duty error is undone by the next only where the two are alike.
-  The entry stage sees the bench phase's 20 ps edges where every later stage sees a wire's slow ones,
-  and at ss_wire2 its slow rise grew by 3.7 ps more over the first 120 um of trunk. The same P fins on
-  every stage (60 or 64) moved the error by 1 ps at most, because that change cancels from stage to
+- **The clock tree left the phases 6.8 ps off duty at the clkbufs at ss_wire2** (3.5 ps at tt, 2.8 ps at
+  ff_cold) with four equal inverting repeaters of 48 N and 56 P fins (tb/blocks/clock_tree.sp of commit
+  3df343e with 56 P fins in the entry stage, bench blocks, runs crossing-equal-ss_wire2, crossing-equal-tt
+  and crossing-equal-ff_cold, schematic). Cause: a stage's duty error is undone by the next only where the
+  two are alike, and the entry stage sees the bench phase's 20 ps edges where every later stage sees a
+  wire's slow ones. In ngspice runs by hand on the same deck (not kept), the error at ss_wire2 grew by 5.9
+  ps over the entry stage and its 120 um of trunk and lost only 4.5 ps over the next stage, and the same P
+  fins on every stage (60 or 64) moved it by 1 ps at most, because that change cancels from stage to
   stage. Fix: 62 P fins in the entry stage alone. At commit 3df343e (runs crossing-ss_wire2,
   crossing-ff_cold, crossing-tt) the phases are 0.2, 1.5 and 1.6 ps off duty.
 
