@@ -502,15 +502,26 @@ and ran no simulation. R5-9 came from ``make ssn``.
        code bus, DQ0's word would land about 0.9 ns after launch and DQ7's after 0.2 ns, all captured
        on the same balanced ck1g edge.
      - high
-     - @R5-1-fix@
-     - @R5-1-test@
+     - Every slice's word bus is routed at the farthest slice's length, 400 um of M5 with a repeater
+       every 100 um, driven by an output cell of the kit's BUFx2 strength and launched by the logic's
+       flops on a ck1g made from the same balanced tree and rstb; retime8 takes each word one ck1g
+       edge after its launch.
+     - Bench ``lane``: the launch flops, driver and 400 um bus in the victim's serializer runs, and
+       the worst setup and hold at retime8 over the codes and eye runs (``word_setup_ps``,
+       ``word_hold_ps``; lofzq/capture.py): 409 / 532 ps at ss_wire2, 822 / 174 ps at ff_cold, 781 / 210
+       ps at tt (``signoff sim``, commit 205e278).
    * - R5-2
      - The pad strap (0.95 ohm, 1.9 ohm at wire_x = 2) is in series with the 40 ohm driver and not
        calibrated out, vias were not modelled (one cut per strap track adds about 2.5 ohm), and the
        impedance rows were measured at the driver, not at the bump.
      - high
-     - @R5-2-fix@
-     - @R5-2-test@
+     - Via arrays per level (1024 cuts for V1 to V3, 512 for V4 and V5, 256 above) in one strap
+       block, ``spice/pad_strap.sp`` (1.15 ohm, 2.29 ohm at wire_x = 2), used by every deck with a
+       driver on its pad. The impedance rows are measured at the bump through it. The strap is not
+       calibrated out: every binding impedance row holds with it (``doc/floorplan.md``).
+     - Bench ``zqmodel`` at every corner (tb/zqmodel_drv.sp at the bump): pull-up 40.50 to 42.81 ohm,
+       pull-down 39.29 to 41.13 ohm, mismatch at most 4.10 % (``signoff sim``, commit fdb8d7a); the
+       stretch pull-up row misses at ss_wire2 (42.81 against 42 ohm).
    * - R5-3
      - The read words and their DQS-domain clocks cross from each DQ slice to ``deser`` in the centre
        block, up to 400 um, and were not listed among the long nets.
@@ -552,7 +563,8 @@ and ran no simulation. R5-9 came from ``make ssn``.
      - low
      - The phases run in the order ck0, ck1, ck2, ck3 with a VSS shield between each pair
        (``doc/floorplan.md``).
-     - None beyond the statement; the leaf in the lane has no coupling capacitance.
+     - Bench ``blocks`` (tb/blocks/clock_tree.sp) with each phase's coupling to its shields as capacitance
+       to ground.
    * - R5-8
      - ``dqs_buf``'s sizing comment gave its load at wire_x = 1 twice too high.
      - low

@@ -46,7 +46,8 @@ per-track figures are those of the kit flow's RC table, `$FLOW_HOME/platforms/as
 | M7 | 12.53 | 0.1470 |
 
 The table below gives R and C at wire_x = 1, computed from these figures. Both scale with wire_x, so
-corner `ss_wire2` doubles them together with every local wire load. Only the pad strap carries its
+corner `ss_wire2` doubles them together with every local wire load. The RC table has no temperature
+coefficient, so the same R is used from 0 to 110 C. Only the pad strap carries its
 vias (below). Each deck carries the worst slice's net.
 
 | net | from | to | layer | tracks | length (um) | R (ohm) | C (fF) | the deck carries | deck |
@@ -190,6 +191,8 @@ In bench blocks at commit 3df343e (schematic, runs crossing-tt, crossing-ff_cold
 the phases leave the clkbuf 1.6, 1.5 and 0.2 ps off duty at tt, ff_cold and ss_wire2, adjacent phases
 are within 0.6, 0.5 and 2.7 ps of their 125 ps spacing, the insertion delay is 163, 137 and 420 ps, and
 rstb, launched on a falling ck0 edge, reaches div2 203, 225 and 126 ps from the nearest retiming edge.
+The four phases run side by side in the order ck0, ck1, ck2, ck3 with a VSS shield between each pair,
+so no phase couples to another; the deck puts each phase's coupling capacitance to ground.
 
 ## Deck details
 
