@@ -446,7 +446,9 @@ above give the cases worked through them.
      - medium
      - Headers cut and plan citations removed in the files changed here; ``rtl/phy_byte.sv`` comes with the
        flow.
-     - ``rtl/phy_byte.sv`` and the ZQ plot from the current logic are not built yet.
+     - ``make test``: ``rtl/phy_byte.sv`` (eight DQ lanes, a byte of the two) in its unit bench, 22 checks with the
+       reset test, and in Yosys with no latch (17 878 cells). Its flow and the ZQ plot from the current
+       logic are not built yet.
    * - R4-8
      - Cutting the ZQ loop into more seams would close part of it on the model's state.
      - high

@@ -263,7 +263,7 @@ periods; the fix and the run are in doc/failures.md.
 | command | what it does |
 |---|---|
 | `make` | this table, from the Makefile's header |
-| `make test` | the project's own tests: the measurement code (`pytest tests`), the logic's unit benches in Icarus (zq_fsm and zq_cnt, prbs7, ser16to8, deser, regs, train, gate_edges) and a Yosys synthesis of each block with no latch. This is the test command that `.ci/run` calls. |
+| `make test` | the project's own tests: the measurement code (`pytest tests`), the logic's unit benches in Icarus (zq_fsm and zq_cnt, prbs7, ser16to8, deser, regs, train, gate_edges, and the byte top phy_byte with a reset test) and a Yosys synthesis of each block and of phy_byte with no latch. This is the test command that `.ci/run` calls. |
 | `make lane CORNER=ss TEMP=110` | PRBS7 through the transistor write path, channel and read path at that corner (tt; ss with 110 or 0; ff with 0; or a corner's name, e.g. `CORNER=ss_wire2`); first the logic on the models at that corner (ZQ codes, read training), then the deck on those codes; prints the codes used, bits, errors, eye, VDD bounce, energy and CPU seconds |
 | `make zq RZQ=240` | ZQ calibration closed on the transistor comparator and replicas at tt, the pull-down and pull-up loops in two runs side by side (`ZQ_WHOLE=1`: one run); prints both codes and the model's beside them |
 | `make zq RZQ=open` | the same with the ZQ pin open: the open flag and when it was raised |

@@ -880,3 +880,16 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   block and a function name gave syntax errors in both Icarus and Verilator, and a header comment line
   beginning `// verilator` was read by Verilator as a directive. Fix: other names (drive, edge_of,
   pkg_step) and the comment reworded.
+
+## Flow (rtl/phy_byte through the kit's OpenROAD flow)
+
+- **A first flow did not finish.** A script on the kit's stock flow (synthesis at WC, slow and fast
+  corners, 5 % derate, ck1g at 1.0 ns and the word clock at 2.0 ns), on a byte top of about 21 000
+  cells: 1384 CPU-s to the end of global routing, and detailed routing still running at 30 minutes on
+  one core. After the clock tree the worst setup slack at the slow corner was -84 ps, on deser's write
+  pointer, which has 250 ps from wclk's fall to its rise less about 50 ps of clock skew. On the way,
+  train's end of centring (a division and eight code updates in one 2 ns clock) missed by 5 ns, and
+  gate_edges' 7-bit counters took 550 ps against a 250 ps strobe. Not fixed here: the flow, its bench
+  and its fault stay in `signoff/pending`. Next: a smaller placed block (the byte's per-lane logic
+  once, or fewer TIEHI cells), a serial divider in train, ring counters in gate_edges, and the write
+  pointer's step taken a full wclk cycle ahead.
