@@ -1,16 +1,14 @@
 """A forwarded-clock bundle's flights, setup and hold on known answers; and the read_bundle bench's
 companion on a wave file."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from lofzq.bundle import flight, window
 from lofzq.edges import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
+from block_decks import companion, write_waves
+
 PS = 1e-12
 NS = 1e-9
 TIME = np.arange(0, 5.3e-9, 1 * PS)
@@ -87,20 +85,6 @@ def test_window_with_a_net_that_misses_a_load_or_too_few_edges_fails():
 BITS = ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")
 
 
-def companion():
-    spec = importlib.util.spec_from_file_location("read_bundle_companion", ROOT / "tb" / "blocks" / "read_bundle.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def write_waves(folder, columns):
-    names = ["time", *columns]
-    rows = np.column_stack([TIME, *columns.values()])
-    (folder / "read_bundle.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row)
-                                                                            for row in rows) + "\n")
-
-
 def deck_waves(lates=(("b2", 30 * PS),), clock_flight=200 * PS):
     """Even bits change at 1.31 + k ns, odd ones at 1.44 + k ns; every flight 200 ps, plus `lates`."""
     lates = dict(lates)
@@ -115,8 +99,8 @@ def deck_waves(lates=(("b2", 30 * PS),), clock_flight=200 * PS):
 
 
 def test_companion_on_known_waves(tmp_path):
-    write_waves(tmp_path, deck_waves())
-    got = companion().measure({"read_bundle_vdd_v": 1.0}, tmp_path)
+    write_waves(tmp_path, "read_bundle", TIME, deck_waves())
+    got = companion("read_bundle").measure({"read_bundle_vdd_v": 1.0}, tmp_path)
     assert got["read_bundle_flight_ps"] == pytest.approx(200, abs=0.05)
     assert got["read_bundle_skew_b2_ps"] == pytest.approx(30, abs=0.05)
     assert got["read_bundle_skew_a0_ps"] == pytest.approx(0, abs=0.05)
@@ -129,16 +113,16 @@ def test_companion_on_known_waves(tmp_path):
 @pytest.mark.parametrize("lates, worst", [((("b2", 30 * PS), ("a1", -40 * PS)), -40),
                                           ((("b2", 40 * PS), ("a1", -30 * PS)), 40)])
 def test_companion_takes_the_largest_skew_in_either_sign(tmp_path, lates, worst):
-    write_waves(tmp_path, deck_waves(lates))
-    got = companion().measure({"read_bundle_vdd_v": 1.0}, tmp_path)
+    write_waves(tmp_path, "read_bundle", TIME, deck_waves(lates))
+    got = companion("read_bundle").measure({"read_bundle_vdd_v": 1.0}, tmp_path)
     assert got["read_bundle_skew_ps"] == pytest.approx(worst, abs=0.05)
 
 
 def test_companion_without_a_wave_or_its_vdd_fails(tmp_path):
     columns = deck_waves()
     del columns["v(fb3)"]
-    write_waves(tmp_path, columns)
+    write_waves(tmp_path, "read_bundle", TIME, columns)
     with pytest.raises(ValueError):
-        companion().measure({"read_bundle_vdd_v": 1.0}, tmp_path)
+        companion("read_bundle").measure({"read_bundle_vdd_v": 1.0}, tmp_path)
     with pytest.raises(MeasureError):
-        companion().measure({}, tmp_path)
+        companion("read_bundle").measure({}, tmp_path)

@@ -1,16 +1,14 @@
 """The clock tree's figures on known answers: insertion delay past a period, signed duty error, phase
 spacing and rstb's margin; and the bench's companion on a wave file."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from lofzq.clock_tree import duty_error, insertion, reset_margin, spacing_error
 from lofzq.edges import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
+from block_decks import companion, write_waves
+
 PS = 1e-12
 PERIOD = 500 * PS
 TIME = np.arange(0, 3.2e-9, 0.5 * PS)
@@ -116,20 +114,6 @@ def test_reset_margin_with_the_wrong_edge_count_or_no_clock_edge_around_fails():
         reset_margin(TIME, reset, wave([1.6e-9], [1.8e-9]), 0.5, 2)
 
 
-def companion():
-    spec = importlib.util.spec_from_file_location("clock_tree_companion", ROOT / "tb" / "blocks" / "clock_tree.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def write_waves(folder, columns):
-    names = ["time", *columns]
-    rows = np.column_stack([TIME, *columns.values()])
-    (folder / "clock_tree.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row)
-                                                                           for row in rows) + "\n")
-
-
 def deck_waves(delay=300 * PS):
     columns = {"v(e0)": clock(125 * PS), "v(er)": wave([2.375e-9], [1.375e-9], start_high=True)}
     columns |= {f"v(co{k})": clock(125 * PS + k * 125 * PS + delay) for k in range(4)}
@@ -138,8 +122,8 @@ def deck_waves(delay=300 * PS):
 
 
 def test_companion_on_known_waves(tmp_path):
-    write_waves(tmp_path, deck_waves())
-    got = companion().measure({"clock_tree_vdd_v": 1.0}, tmp_path)
+    write_waves(tmp_path, "clock_tree", TIME, deck_waves())
+    got = companion("clock_tree").measure({"clock_tree_vdd_v": 1.0}, tmp_path)
     assert got["clock_tree_insertion_ps"] == pytest.approx(300, abs=0.05)
     assert got["clock_tree_rstb_delay_ps"] == pytest.approx(200, abs=0.05)
     # rstb at 1575 and 2575 ps, co0 rising at 425 + 500k ps: 150 after one, 350 before the next
@@ -152,8 +136,8 @@ def test_companion_on_known_waves(tmp_path):
 def test_companion_without_a_wave_or_its_vdd_fails(tmp_path):
     columns = deck_waves()
     del columns["v(rstb)"]
-    write_waves(tmp_path, columns)
+    write_waves(tmp_path, "clock_tree", TIME, columns)
     with pytest.raises(ValueError):
-        companion().measure({"clock_tree_vdd_v": 1.0}, tmp_path)
+        companion("clock_tree").measure({"clock_tree_vdd_v": 1.0}, tmp_path)
     with pytest.raises(MeasureError):
-        companion().measure({}, tmp_path)
+        companion("clock_tree").measure({}, tmp_path)
