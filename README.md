@@ -44,37 +44,41 @@ Figures are from the schematic (transistor blocks with estimated wire loads, no 
 says **model** (the real-number SystemVerilog model, in Icarus or, for the write path, Verilator, its
 parameters measured by the same run at the same corner; no noise or jitter beyond what the blocks give
 unless the row says so). Each names the run that made it. **CI** is `.ci/run` on a clean clone with an
-empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners). **CI ea09dbe** is the run
-of commit ea09dbe: make test passed, SIGNOFF OPEN with 25 of 31 specification items passed (all but the
-six flow rows, which are not built), every lane row met at all five corners. Every figure outside the
-lane's table was the same as in the CI run of commit 3fc3d5b before it. `signoff/pending` lists every row not yet met, with its reason.
+empty HOME (8 cores, `signoff run signoff/lofzq.toml`, five locked corners). **CI 3af6c1d** is the run
+of commit 3af6c1d with this machine's faster build of ngspice 45 (the same version; CI elsewhere runs the
+stock build, whose CPU seconds are about ten times these): make test passed, SIGNOFF OPEN with 25 of 31
+specification items passed (all but the six flow rows, which are not built), every lane row met at all
+five corners with the byte's long nets in the decks (`doc/floorplan.md`), and the three faults caught.
+`signoff/pending` lists every row not yet met, with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
 |---|---|---|---|---|---|---|
-| DQS delay step (at most 8 ps) | 4.13 | 6.77 | 6.33 | 2.65 | 6.65 | CI ea09dbe, bench `delay` |
-| DQS delay range (at least 125 ps) | 224.9 | 361.1 | 338.5 | 142.2 | 324.6 | CI ea09dbe, bench `delay` |
-| delay line DCD, worst code (plan: at most 3 ps) | 1.22 | 1.46 | 1.20 | 0.83 | 1.98 | CI ea09dbe, bench `delay` |
-| comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.63 | 2.67 | 2.96 | 3.61 | CI ea09dbe, bench `offset` |
-| comparator decision at 1 mV (plan: at most 10 ns) | 0.61 | 0.73 | 1.11 | 0.41 | 0.76 | CI ea09dbe, bench `zqmodel` |
-| leg code at 240 ohm, PU / PD (0 to 63; span 3.25 on both sides) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI ea09dbe, bench `zqmodel` |
-| pull-up impedance at VDDQ/2 at the bump, behind the pad strap and its vias, transistor driver at the codes that the logic found on the model (36 to 44 ohm) | 40.50 | 41.27 | 41.24 | 40.95 | 42.81 | `signoff sim` runs strap-zqmodel-CORNER on fdb8d7a, bench `zqmodel` |
-| pull-down impedance, the same (36 to 44 ohm) | 39.94 | 40.31 | 40.31 | 39.29 | 41.13 | `signoff sim` runs strap-zqmodel-CORNER on fdb8d7a, bench `zqmodel` |
-| pull-up to pull-down mismatch (at most 8 %) | 1.40 | 2.36 | 2.32 | 1.74 | 4.10 | `signoff sim` runs strap-zqmodel-CORNER on fdb8d7a, bench `zqmodel` |
-| **model**: ZQ calibration time, worst of 32 with 15 aggressors (at most 2 us) | 1.413 | 1.461 | 1.449 | 1.391 | 1.461 | CI ea09dbe, bench `zqmodel` |
-| **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI ea09dbe, bench `zqmodel` |
-| ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI ea09dbe, bench `zq` (tt only) |
-| **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB); model codes | 1; 23 / 26 | | | | | CI ea09dbe, bench `zq` |
-| **model**: write eye height at the DRAM pad, 16 lanes on PRBS7 each from its own state, worst of lanes 1 to 14 over 127 bits, 6192 bits simulated (at least 70 mV) | 145.9 | 136.9 | 137.8 | 151.9 | 136.6 | CI ea09dbe, bench `blocks` |
-| **model**: write eye width, the same (at least 0.40 UI) | 0.67 | 0.69 | 0.68 | 0.72 | 0.69 | CI ea09dbe, bench `blocks` |
-| **model**: read margin after training, two trainings, no bit flagged at any corner (stretch: at least 0.3 UI); jitter 1.5 ps rms on DQS and DQ, 8 ps pk-pk DQ spread, 30 mV VDD bounce, 6 ps slicer aperture assumed | 0.302 | 0.254 | 0.272 | 0.332 | 0.251 | CI ea09dbe, bench `blocks` |
-| `dqs_rx` on the DRAM's read strobe through `chan3` onto the ODT: edges out of edges in from the first preamble toggle | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | CI ea09dbe, bench `blocks` |
-| `dqs_rx` delay at 150 / 300 mV differential (plan: at most 60 ps), ps; DCD on the channel's strobe (plan: at most 3 ps) | 29.9 / 26.1; 0.38 | 37.9 / 32.9; 0.51 | 34.3 / 30.2; 0.67 | 25.8 / 22.4; 0.51 | 41.2 / 35.9; 0.74 | CI ea09dbe, bench `blocks` |
-| read-DQS path delay against VDD, worst of codes 0 and 63 (R3-5), ps/mV | 0.66 | 1.06 | 1.13 | 0.40 | 1.13 | CI ea09dbe, bench `blocks` (tb/blocks/dqs_vdd.sp) |
-| two lanes from opposite divider states: UIs alike of 16 | 16 | 16 | 16 | 16 | 16 | CI ea09dbe, bench `blocks` (tb/blocks/lanes2.sp) |
-| serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI ea09dbe, bench `blocks` |
+| DQS delay step (at most 8 ps) | 4.13 | 6.75 | 6.24 | 2.65 | 6.61 | CI 3af6c1d, bench `delay` |
+| DQS delay range (at least 125 ps) | 224.8 | 361.0 | 338.4 | 142.1 | 324.7 | CI 3af6c1d, bench `delay` |
+| delay line DCD, worst code (plan: at most 3 ps) | 0.98 | 1.43 | 1.09 | 0.97 | 1.86 | CI 3af6c1d, bench `delay` |
+| comparator offset, worst of 16 seeds (at most 6 mV) | 2.93 | 3.64 | 2.67 | 2.96 | 3.61 | CI 3af6c1d, bench `offset` |
+| comparator decision at 1 mV (plan: at most 10 ns) | 0.61 | 0.73 | 1.11 | 0.41 | 0.73 | CI 3af6c1d, bench `zqmodel` |
+| leg code at 240 ohm, PU / PD (0 to 63) | 24.6 / 21.9 | 45.4 / 40.2 | 43.2 / 32.3 | 10.5 / 11.4 | 45.4 / 40.2 | CI 3af6c1d, bench `zqmodel` |
+| pull-up impedance at VDDQ/2 at the bump, through the pad strap, transistor driver at the codes that the logic found on the model (36 to 44 ohm; stretch 38 to 42) | 40.50 | 41.27 | 41.24 | 40.95 | 42.81 | CI 3af6c1d, bench `zqmodel` |
+| pull-down impedance, the same (36 to 44 ohm; stretch 38 to 42) | 39.94 | 40.31 | 40.31 | 39.29 | 41.13 | CI 3af6c1d, bench `zqmodel` |
+| pull-up to pull-down mismatch (at most 8 %) | 1.40 | 2.36 | 2.32 | 1.74 | 4.10 | CI 3af6c1d, bench `zqmodel` |
+| **model**: ZQ calibration time, worst of 32 with 15 aggressors (at most 2 us) | 1.413 | 1.461 | 1.449 | 1.391 | 1.461 | CI 3af6c1d, bench `zqmodel` |
+| **model**: ZQ code dither, largest spread over 16 calibrations at random phase, 6 mV offset of either sign (at most 1 LSB) | 0 | 1 | 0 | 1 | 1 | CI 3af6c1d, bench `zqmodel` |
+| ZQ on the transistor loop, 15 aggressors: time (at most 2 us); codes PD / PU | 1.307 us; 23 / 27 | | | | | CI 3af6c1d, bench `zq` (tt only) |
+| **model** against the transistor loop, same corner and run: largest code difference (at most 1 LSB) | 1 | | | | | CI 3af6c1d, bench `zq` |
+| **model**: write eye height at the DRAM pad, 16 lanes on PRBS7 each from its own state, worst of lanes 1 to 14 over 127 bits, 6192 bits simulated (at least 70 mV) | 142.9 | 134.2 | 135.3 | 149.2 | 131.1 | CI 3af6c1d, bench `blocks` |
+| **model**: write eye width, the same (at least 0.40 UI) | 0.69 | 0.69 | 0.69 | 0.73 | 0.74 | CI 3af6c1d, bench `blocks` |
+| **model**: read margin after training, two trainings, no bit flagged at any corner (stretch: at least 0.3 UI); jitter 1.5 ps rms on DQS and DQ, 8 ps pk-pk DQ spread, 30 mV VDD bounce, 6 ps slicer aperture assumed | 0.296 | 0.248 | 0.251 | 0.316 | 0.242 | CI 3af6c1d, bench `blocks` |
+| `dqs_rx` on the DRAM's read strobe through `chan3` onto the ODT: edges out of edges in from the first preamble toggle | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | 28 of 28 | CI 3af6c1d, bench `blocks` |
+| `dqs_rx` delay at 150 / 300 mV differential (plan: at most 60 ps), ps; DCD on the channel's strobe (plan: at most 3 ps) | 29.9 / 26.1; 0.38 | 37.9 / 32.9; 0.51 | 34.3 / 30.2; 0.67 | 25.8 / 22.4; 0.51 | 41.2 / 35.9; 0.74 | CI 3af6c1d, bench `blocks` |
+| read-DQS path delay against VDD through the spine, worst of codes 0 and 63 (R3-5), ps/mV | 0.72 | 1.14 | 1.23 | 0.44 | 1.24 | CI 3af6c1d, bench `blocks` (tb/blocks/dqs_vdd.sp) |
+| two lanes from opposite divider states: UIs alike of 16 | 16 | 16 | 16 | 16 | 16 | CI 3af6c1d, bench `blocks` (tb/blocks/lanes2.sp) |
+| serializer set-up / hold against the mux windows, worst (plan: at least 60 ps) | 238 / 134 | 234 / 137 | 235 / 137 | 240 / 133 | 230 / 141 | CI 3af6c1d, bench `blocks` |
+| clock tree, entry to a far slice's clkbuf: worst phase spacing error (ps); insertion (ps); rstb's margin to the retiming edge (ps) | 0.6; 163; 203 | 0.7; 206; 172 | 0.6; 196; 179 | 0.5; 137; 225 | 2.7; 420; 126 | CI 3af6c1d, bench `blocks` (tb/blocks/clock_tree.sp) |
+| read bundle, a DQ slice's eight read bits and its demux clock over 400 um: set-up / hold at the FIFO's write (ps) | 248 / 618 | 246 / 623 | 246 / 619 | 248 / 616 | 200 / 670 | CI 3af6c1d, bench `blocks` (tb/blocks/read_bundle.sp) |
 
 The logic (bench `logic`, Icarus, at tt; the models' parameters from the decks at tt in the same run):
-0 failures in 1300 checks over 26 cases (CI ea09dbe): RZQ 240 ohm,
+0 failures in 1300 checks over 26 cases (CI 3af6c1d): RZQ 240 ohm,
 open, shorted, two rails, bounce at 8 random phases, 6 mV offset of each sign, reset in a calibration on
 the ZQ model; every threshold n + 0.5 and n + 0.25, zq_en while busy, time-out and the reset test on an
 ideal comparator; nine trainings of one byte (train, eight deser and prbs7 checkers, gate_edges) on the
@@ -83,9 +87,9 @@ noisy released lines, write DQS offsets, skews from -1.0 to +1.2 UI, windows onl
 last four codes, and two reads back to back at offsets 0 to 4 on the read models of all five corners with
 every bit compared (tb/logic/logic_train.sv; the four other corners' model parameters are copied from `BLOCKS=rdmargin`
 runs of `blocks` at those corners, tests/cases/rd_model/); 0 unknown outputs after reset. The logic's unit
-benches in `make test` (CI ea09dbe): zq_fsm and zq_cnt 310 checks (the first code of each loop is 011111),
-prbs7 129, ser16to8 19, deser 63, regs 287, train 1100, gate_edges 104, none failed,
-and each block synthesises in Yosys with no latch. The training trace on the model at tt:
+benches in `make test` (CI 3af6c1d): zq_fsm and zq_cnt 310 checks (the first code of each loop is 011111),
+prbs7 129, ser16to8 19, deser 63, regs 287, train 1100, gate_edges 104, and the byte top phy_byte 22 with its
+reset test, none failed, and each block and phy_byte (17 878 cells) synthesises in Yosys with no latch. The training trace on the model at tt:
 `doc/img/training_trace_tt.png` (`make training-plot`).
 
 The lane (bench `lane`) closes itself at each corner. It first runs the real logic on the models at
@@ -99,28 +103,37 @@ back, each read with the DRAM's 4 UI static and 4 UI toggling preamble and 8 UI 
 postamble, its gate through a `mux4to1` on the quarter-rate phases, and every bit compared at the trained
 offset, first and last included. The demuxes' reset is the gate carried through a copy of the read line
 at the read code, so it rises after the last strobe edge reaches them at any code. The two neighbours
-and the other 13 lanes switch as a `predrv` and a `drv_leg` with `mult` each. CI ea09dbe, schematic:
+and the other 13 lanes switch as a `predrv` and a `drv_leg` with `mult` each. The deck carries the byte's
+long nets (`doc/floorplan.md`): the clock leaves behind a repeater, the balanced word bus from the logic's
+flops, the divider reset, the read strobe's and gate's spines (`spice/dqs_spine.sp`), the repeated code bus
+and the pad straps with their vias (`spice/pad_strap.sp`), as R-C lines of `spice/wire.sp` whose R and C
+both double at ss_wire2. CI 3af6c1d, schematic:
 
 | lane figure (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
 |---|---|---|---|---|---|
 | bits compared at the trained offsets, both directions (at least 254) | 256 | 256 | 256 | 256 | 256 |
 | bit errors (0): writes / reads | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 116.2 | 98.1 | 96.1 | 131.8 | 89.7 |
-| write eye width (at least 0.40 UI) | 0.62 | 0.60 | 0.62 | 0.61 | 0.56 |
-| die VDD bounce over the eye burst, pk-pk (mV) | 6.5 | 6.2 | 6.0 | 6.4 | 6.1 |
-| write energy (at most 1.0 pJ/bit; the row is at tt) | 0.320 | 0.295 | 0.286 | 0.353 | 0.296 |
-| **model** on the eye run's own bits and codes: write eye height (mV) | 119.4 | 102.7 | 106.7 | 131.0 | 96.8 |
-| model against transistors on the write eye height (at most 20 %) | 2.8 | 4.7 | 11.0 | 0.6 | 8.0 |
+| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 111.1 | 94.4 | 91.7 | 126.2 | 85.9 |
+| write eye width (at least 0.40 UI) | 0.61 | 0.58 | 0.61 | 0.61 | 0.54 |
+| die VDD bounce over the eye burst, pk-pk (mV) | 6.5 | 6.2 | 6.0 | 6.3 | 6.3 |
+| write energy (at most 1.0 pJ/bit; the row is at tt) | 0.373 | 0.341 | 0.334 | 0.412 | 0.378 |
+| **model** on the eye run's own bits and codes: write eye height (mV) | 116.5 | 99.7 | 103.3 | 128.0 | 90.9 |
+| model against transistors on the write eye height (at most 20 %) | 4.8 | 5.6 | 12.7 | 1.5 | 5.8 |
 | codes from the logic on the models: driver PU / PD | 26 / 23 | 46 / 41 | 44 / 33 | 12 / 13 | 46 / 41 |
-| read delay code and offset; gate UIs; write-DQS code and launch (UI early) | 12, 3; 8..54; 17, 1 | 20, 2; 8..54; 46, 3 | 24, 2; 8..54; 29, 2 | 32, 3; 8..54; 40, 1 | 31, 1; 8..54; 14, 2 |
-| last word of each read: its outputs settled before wclk rises / before the reset rises, worst of two reads (ps) | 236 / 316 | 231 / 295 | 233 / 303 | 239 / 328 | 220 / 279 |
+| read delay code and offset; gate UIs; write-DQS code and launch (UI early) | 31, 2; 8..54; 16, 1 | 29, 1; 8..54; 24, 2 | 35, 1; 8..54; 27, 2 | 16, 3; 8..54; 38, 1 | 31, 0; 8..54; 11, 2 |
+| last word of each read: its outputs settled before wclk rises / before the reset rises, worst of two reads (ps) | 236 / 317 | 229 / 297 | 231 / 305 | 239 / 329 | 222 / 282 |
+| word bus at retime8: set-up / hold, worst of eight bits (ps) | 781 / 210 | 708 / 258 | 728 / 254 | 822 / 174 | 409 / 532 |
+| clock leaf's delay at the clkbufs (ps) | 35.5 | 45.0 | 42.2 | 29.9 | 83.0 |
 
-In every read of that run wclk's last rise came from the last postamble strobe edge, 58 to 89 ps ahead of
+Against CI ea09dbe, before the long nets, the write eye is 3.7 to 5.6 mV lower (89.7 mV at ss_wire2 then)
+and the energy 0.05 to 0.08 pJ/bit higher, the clock leaves' repeaters and the word bus now counted.
+In every read of CI ea09dbe wclk's last rise came from the last postamble strobe edge, 58 to 89 ps ahead of
 the reset; a read whose last load had no later edge, where the reset itself makes that rise, was not
 simulated on transistors (the deser unit bench and `logic`'s case last_word cover it in the logic). In the
 CI run before (commit 3fc3d5b) each read at ss_wire2 lost the word holding D31, because the reset was the
 gate's complement and came while the read line still held the odd demux's last load edge
-(doc/failures.md). No lane run of this CI run was played again after "Timestep too small".
+(doc/failures.md). In CI 3af6c1d the read run at ff_cold was played again after "Timestep too
+small", at a 2 ps largest step, and ran through.
 The write eye at tt: `doc/img/write_eye_tt.png`
 (from an earlier run: 128 bits, 15 aggressors). The model's write eye at ss_hot with sixteen lanes
 switching: `doc/img/model_write_eye_ss_hot.png` (`make model-eye`). The energy counts the victim's write
@@ -131,58 +144,37 @@ code register and its bus are static during a burst and not counted. The ZQ code
 tt, RZQ 240 ohm and open: `doc/img/zq_codes.png` (RZQ 240 ohm from the CI run of commit 3fc3d5b, the SAR
 starting at 011111; open from `ZQ_RZQ=open signoff sim signoff/lofzq.toml zq --corner tt` on the same tree).
 
-The lane deck carries the byte's long nets (`doc/floorplan.md`): the clock leaves behind a repeater, the
-balanced word bus from the logic's flops, the divider reset, the read strobe's and gate's spines
-(`spice/dqs_spine.sp`, a `dqs_buf` at 0 and 80 um), the repeated code bus and the pad straps, as R-C
-lines of `spice/wire.sp` whose R and C both double at ss_wire2. The delays deck, the read model's decks
-and the write model's driver deck read through the same spine and straps. Runs `main-lane-CORNER` (`signoff sim` of bench lane at each corner,
-commit 9dd3637, schematic, a faster build of ngspice 45 than CI's) against CI ea09dbe before the long nets:
-
-| lane figure | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
-|---|---|---|---|---|---|
-| bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
-| write eye height (mV), width (UI) | 111.6, 0.61 | 94.8, 0.58 | 92.1, 0.61 | 126.7, 0.61 | 86.7, 0.53 |
-| the same in CI ea09dbe | 116.2, 0.62 | 98.1, 0.60 | 96.1, 0.62 | 131.8, 0.61 | 89.7, 0.56 |
-| model against transistors on the eye height (%) | 4.6 | 5.4 | 12.5 | 1.3 | 5.4 |
-| write energy (pJ/bit) | 0.365 | 0.334 | 0.327 | 0.403 | 0.364 |
-| last word settled before wclk / reset, worst of two reads (ps) | 236 / 317 | 229 / 297 | 231 / 305 | 239 / 329 | 222 / 282 |
-
-The energy rises by the clock leaves' repeaters, which the write energy now counts. With the balanced
-word bus in the deck (runs `wordbus-tt-1`, `wordbus-ss_wire2-2` and `wordbus-ff_cold-2`, commit 205e278)
-the bits, errors and write eye stay within 0.2 mV of the table, and the energy is 0.374 pJ/bit at tt,
-0.380 at ss_wire2 and 0.413 at ff_cold, the bus's output cells and repeaters counted.
-
 Crossed corners (slow devices cold with fast passives, fast devices hot at low supply, and slow or fast
 devices with the other passives), outside CI: every block's deck of `blocks`, `delay`, `zqmodel` and
 `offset` ran at each and no limit failed, and the new `dqs_rx` passed 28 of 28 channel strobe edges at
 each (DCD at most 2.46 ps); the budgets they move are listed in `doc/crossed_corners.md`.
 
-CPU seconds of each bench at each corner in CI ea09dbe on this machine (8 cores, every bench at once; one
-ngspice or vvp thread a run, the two `zq` runs side by side), against CI 3fc3d5b on the same machine:
+CPU seconds of each bench at each corner in CI 3af6c1d (8 cores, every bench at once; one ngspice or vvp
+thread a run, the two `zq` runs side by side; this machine's faster ngspice build), and in CI ea09dbe with
+the stock build on the same kind of machine:
 
-| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | CI 3fc3d5b |
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | CI ea09dbe (stock ngspice) |
 |---|---|---|---|---|---|---|
-| `lane`: logic on the models with the delays deck, then its three runs | 470 + 2366 | 477 + 2286 | 488 + 2315 | 495 + 2374 | 493 + 2237 | 857 + 2571, 854 + 2214, 893 + 2500, (stopped), 878 + 2134 |
-| `blocks` | 845 | 848 | 954 | 905 | 771 | 641 to 868 |
-| `delay` | 86 | 86 | 80 | 74 | 71 | 71 to 87 |
-| `zqmodel` | 276 | 277 | 269 | 273 | 261 | 230 to 240 |
-| `offset` | 156 | 176 | 201 | 93 | 138 | 95 to 177 |
-| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 3961 + 4573 + 85 | | | | | 3402 + 3938 + 65 |
-| `logic` (tt only) | 612 | | | | | 549 |
+| `lane`: logic on the models with the delays deck, then its three runs | 64 + 294 | 59 + 298 | 60 + 301 | 69 + 391 | 63 + 291 | 470 to 495 + 2237 to 2374 |
+| `blocks` | 172 | 170 | 182 | 188 | 177 | 771 to 954 |
+| `delay` | 14 | 13 | 12 | 13 | 12 | 71 to 86 |
+| `zqmodel` | 89 | 89 | 109 | 111 | 98 | 261 to 277 |
+| `offset` | 47 | 46 | 43 | 40 | 42 | 93 to 201 |
+| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 400 + 474 + 12 | | | | | 3961 + 4573 + 85 |
+| `logic` (tt only) | 203 | | | | | 612 |
 
-The lane's three runs cost 2237 to 2374 CPU-s a corner, its logic part 470 to 495. Side by side at tt on
-one machine, before the read run's reset line was added (signoff sim of bench lane, runs lanecpu-base-tt
-on commit b2ed79e and lanecpu-new-tt on 20c8d44): 3727 against 2675 CPU-s, from the delays deck at a 1 ps
-largest step with its write lines in a short run of their own (768 to 324), and ngspice's trtol set back
-to 7 in the code-update and eye runs (679 to 434, 1106 to 732), where the file sources, XSPICE devices,
-had made ngspice cut it to 1. The read run (about 1100 CPU-s) keeps trtol 1; the lane stays above the
-40 % of the landed lane's CPU aimed at. The benches that did not change took up to 17 % more CPU than in
-CI 3fc3d5b: the machine ran past its cores while the lanes ran (load average 9 to 10.6 on 8 cores). The transistor `zq` deck
-costs 3.5 to 5.7 CPU-s a simulated ns (2.9 in CI 3fc3d5b) because ngspice cuts trtol to 1 for the whole
-deck once it holds XSPICE devices, so every aggressor edge costs about 70 time points; a looser trtol
-between comparisons halved the iterations but stalled the pull-up run, and Gear with it cut the pull-down
-run's iterations by 41 % but stopped the pull-up run at the same step (1175 ns), so the deck is unchanged
-(doc/failures.md). Its pull-up run sets CI's wall time.
+The lane's runs with the long nets hold 2 % (eye and read) to 10 % (code update) more equations than
+before, and its Newton iterations stayed within 2 % in runs side by side at ss_wire2 and tt. CI 3af6c1d
+took 1045 s on this machine (make test and set-up 179 s, the specification's benches 702 s, the three
+faults 164 s); with the stock ngspice build the transistor `zq` pull-up run (4573 CPU-s in CI ea09dbe)
+still sets CI's wall time, which was 6249 s for commit ea09dbe on this machine and 5628 s for its landing.
+The `zq` deck costs 3.5 to 5.7 CPU-s a simulated ns with the stock build because ngspice cuts trtol to 1
+for the whole deck once it holds XSPICE devices, so every aggressor edge costs about 70 time points; a
+looser trtol between comparisons halved the iterations but stalled the pull-up run, and Gear with it cut
+the pull-down run's iterations by 41 % but stopped the pull-up run at the same step (1175 ns), so the deck
+is unchanged (doc/failures.md). The lane's read run at trtol 7 gave the same figures at ss_wire2 as at
+trtol 1 and no CPU change beyond the spread between runs (runs readtol-ss_wire2 and lanewire-base-ss_wire2,
+commit 88f7089, before the long nets), so it stays at trtol 1.
 
 ### Switching aggressors on the models
 
@@ -281,10 +273,10 @@ periods; the fix and the run are in doc/failures.md.
 | `make ssn AGGR=15` | the write model at full width and the ZQ model against the count (0 to AGGR) and pattern of switching aggressors at a corner (`CORNER=` as for `make blocks`; bench `blocks` with `BLOCKS=ssn`, about 15 CPU-min): one table, `doc/img/ssn.png` at tt (`build/ssn/ssn_CORNER.png` at the others), raw results in `build/ssn/CORNER/` |
 | `make datasheet RUN=<commit> SSN_RUNS='build/ssn/tt@<commit> ...' WIRELOAD_RUN=build/wireload/X2@<commit>` | `doc/datasheet.md` (`doc/datasheet.py`) from the last `signoff run`'s folder `build/signoff/lofzq` (its report.json, `spec/values.csv`, `spec/table.md` and the lane's and blocks' printed figures) and the sweeps' results: the rows' least, typical and greatest values over the corners, model or schematic, bits simulated, the write energy's parts, the sweeps' summaries, the plots and what is not met. RUN is the commit the run was made on (git must hold the run's hashed inputs at that commit); each sweep is named FOLDER@COMMIT, or `none` to leave it out. A missing or garbled input stops it and writes nothing. No datasheet is committed yet: it is generated from the next whole CI run, and this line will name that run and the sweeps' runs |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone of commit ea09dbe with an empty HOME: 6249 s (set-up and make test
-262 s, the specification's benches 5436 s, the three faults 551 s; 5526 s for commit 3fc3d5b on
-the same machine, then also running other work). It is set by the transistor `zq` pull-up run (4573 CPU-s,
-started first, on a machine past its cores while the five lanes ran), against the 40 minutes aimed at:
+`.ci/run`'s wall time on 8 cores, on a clean clone with an empty HOME: 1045 s for commit 3af6c1d with this
+machine's faster ngspice build; 6249 s for commit ea09dbe with the stock build (set-up and make test 262 s,
+the specification's benches 5436 s, the three faults 551 s), and 5628 s for its landing. With the stock
+build it is set by the transistor `zq` pull-up run (4573 CPU-s), against the 40 minutes aimed at:
 not met. `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
 `build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.

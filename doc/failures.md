@@ -297,6 +297,11 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   the CI run of 3fc3d5b (by hand, runs rdlast-hot and rdlast-cold): 64 of 64 read bits, 231 and 295 ps,
   233 and 303 ps. rst falls 240 to 248 ps ahead of the first edge and rises 139 to 150 ps after the last
   at codes 12 to 31. The copy of the line adds 7 % to the read run's circuit equations (6655 to 7143).
+- **xtrtol 7 in the lane's read run saved nothing measurable.** At ss_wire2 on commit 88f7089 (signoff
+  sim of bench lane, runs readtol-ss_wire2 with `set xtrtol=7` in the read run against
+  lanewire-base-ss_wire2 without it, on the faster ngspice build): the same bits, eye and last-word
+  margins (221.675 against 221.669 ps), and 121.9 against 128.4 CPU-s for the read run, inside the
+  spread of the unchanged runs (the eye run 61.0 against 68.6). The read run keeps trtol 1.
 - **The lane cost 3431 CPU-s at tt in CI of commit 3fc3d5b** (delays deck 750, the rest of the codes part
   107, code-update run 704, eye run 1025, read run 842). The delays deck ran at a 0.5 ps largest step
   against the lane's 2.5 ps, and held the four write lines with their drivers (1260 of its 2385 FinFETs)
