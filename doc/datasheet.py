@@ -287,6 +287,16 @@ def spec_rows(rows, table, values):
     return lines
 
 
+def stretch_misses(rows, table):
+    """A line for each stretch row that signoff printed as missed, with its worst figure and corner."""
+    lines = []
+    for row, printed_row in zip(rows, table):
+        if row.get("stretch") and printed_row["Status"].startswith("missed"):
+            lines.append(f"- {row['name']}: {printed_row['Worst']} {row.get('unit', '')} at "
+                         f"{printed_row['Where']} ({limit_text(row)})")
+    return lines or ["- none"]
+
+
 def corner_rows(corners):
     lines = ["| corner | process | VDD (V) | VDDQ (V) | temperature (C) | R spread | C spread | wire load "
              "| RZQ (ohm) |",
@@ -449,8 +459,8 @@ def render(run_folder, run, ssn_inputs, wireload_input, root=ROOT):
             f"commit {commit} unless it names another run.", ""]
 
     out += ["## Block diagram", "", block_diagram(root / "README.md"), ""]
-    out += ["## Pins", "", "The byte top (`rtl/phy_byte`) is not built yet, so the table gives the ports of the "
-            "blocks that it will hold: sixteen DQ slices, two DQS slices and the centre block (`floorplan.md`).", "",
+    out += ["## Pins", "", "The byte's pins: sixteen DQ slices, two DQS slices and the centre block (`floorplan.md`). "
+            "The logic of one byte of eight DQ lanes is the top `rtl/phy_byte.sv`.", "",
             "| pin | direction | domain | function |", "|---|---|---|---|"]
     out += [f"| {name} | {direction} | {domain} | {text} |" for name, direction, domain, text in PINS]
     out += ["", "## Registers", "", "The register block (`rtl/regs.sv`) is on an APB-style bus at 500 MHz with "
@@ -500,6 +510,8 @@ def render(run_folder, run, ssn_inputs, wireload_input, root=ROOT):
     out += [f"![{Path(plot).stem}]({plot})\n\n{text}\n" for plot, text in PLOTS]
     out += ["## Not met", "", "Every item that failed in this run and every open item of `signoff/pending`.", ""]
     out += open_rows(report, read_pending(root / "signoff" / "pending"))
+    out += ["", "Stretch rows missed in this run (printed, gating nothing):", ""]
+    out += stretch_misses(rows, table)
     return "\n".join(out) + "\n"
 
 

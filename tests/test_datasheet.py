@@ -277,3 +277,17 @@ def test_pending_row_without_reason(tmp_path):
     path.write_text("# open items\nlofzq:spec:flow_derate\n")
     with pytest.raises(datasheet.SheetError):
         datasheet.read_pending(path)
+
+
+def test_stretch_misses_lists_only_missed_stretch_rows():
+    rows = [{"name": "a_stretch", "stretch": True, "min": 38, "max": 42, "unit": "ohm"},
+            {"name": "b_stretch", "stretch": True, "min": 0.3, "unit": "UI"},
+            {"name": "c", "max": 1, "unit": "LSB"}]
+    table = [{"Status": "missed on the schematic (stretch)", "Worst": "42.8", "Where": "ss_wire2"},
+             {"Status": "met on the schematic (stretch)", "Worst": "0.31", "Where": "tt"},
+             {"Status": "missed on the schematic", "Worst": "2", "Where": "tt"}]
+    lines = datasheet.stretch_misses(rows, table)
+    assert len(lines) == 1 and lines[0].startswith("- a_stretch: 42.8 ohm at ss_wire2")
+    table[1]["Status"] = "missed on the schematic (stretch)"
+    assert [line.split(":")[0] for line in datasheet.stretch_misses(rows, table)] == ["- a_stretch", "- b_stretch"]
+    assert datasheet.stretch_misses(rows[2:], table[2:]) == ["- none"]

@@ -229,6 +229,12 @@ with more. Every point keeps at least 126.7 mV and 0.56 UI, above the specificat
 k = 15 PRBS7 point is bench `blocks`' own run: its worst lane (13) gives 143.32 mV at tt, as
 `BLOCKS=wrmodel` gave on commit 7303b83 (run ssn-probe-tt).
 
+`make ssn AGGR=15` ran again at tt on the clean clone of CI 3af6c1d, with the long nets and pad straps in
+the write model's decks (`build/ssn/tt`, 706 CPU-s): 81 points of 6192 bits, the lowest eye 133.8 mV and
+0.60 UI at 15 aggressors on bursts of 6, the quiet victim 145.4 mV and 0.91 UI, the largest VDDQ-VSSQ
+bounce 39.0 mV pk-pk (bursts of 60) and the largest ZQ spread 2 LSB (bursts of 8); `doc/img/ssn.png` is
+from this run.
+
 The ZQ codes do not dither by more than 1 LSB with PRBS7 aggressors, but they do with bursts whose period
 divides the word clock's 2 ns: 2 LSB at tt with n = 8 and at ss_hot with n = 1. There every decision sees
 the aggressors at the same phase, because the sequencer lengthens its steps by whole word clocks, so the
@@ -238,6 +244,35 @@ is the model's figure, and the specification's dither row is met with PRBS7 aggr
 model (0.74 V with PRBS7), where, as in bench/pkg.sp, the leads are the rails' only return to the board. The
 first tt run stopped on the ZQ model at n = 1, which found no steady state within 60 of the pattern's
 periods; the fix and the run are in doc/failures.md.
+
+### Wire loads
+
+`make wireload X=2` ran from the clean clone of CI 3af6c1d (`build/wireload/X2`, schematic; the model's row is
+the real-number model on parameters measured at the same point): the lane, the write model, delay, zqmodel
+and offset at ss_hot and the lane at tt, each at wire_x = 1 and 2, every local net's load and every long
+net's R and C scaled together. X = 2 gives what corner ss_wire2 gives, and no limit is missed there.
+
+| figure | wire_x = 1 | wire_x = 2 | unit | corner |
+|---|---|---|---|---|
+| write eye height, transistors | 94.4 | 85.9 | mV | ss_hot |
+| write eye width, transistors | 0.58 | 0.54 | UI | ss_hot |
+| write eye height, model | 134.2 | 131.1 | mV | ss_hot |
+| DQS delay step | 6.75 | 6.61 | ps | ss_hot |
+| DQS delay range | 361.0 | 324.7 | ps | ss_hot |
+| pull-up impedance after calibration, at the bump | 41.27 | 42.81 | ohm | ss_hot |
+| pull-down impedance after calibration, at the bump | 40.31 | 41.13 | ohm | ss_hot |
+| pull-up to pull-down mismatch | 2.36 | 4.10 | % | ss_hot |
+| comparator offset, worst of 16 seeds | 3.64 | 3.61 | mV | ss_hot |
+| ZQ calibration time, model | 1.461 | 1.461 | us | ss_hot |
+| write energy | 0.373 | 0.420 | pJ/bit | tt |
+
+`make wireload X=4` (same clone, `build/wireload/X4`) fails, and prints no table. The lane runs at neither
+corner: at ss_hot its delays deck lost the strobe (an output crossing in the wrong sense for its strobe
+edge), because the read spine's 80 um halves at four times their R and C no longer carry a 4 GHz strobe,
+and at tt the clock leaf delayed the phases by more than a quarter period (149 ps), past what the leaf's
+measurement takes. The other benches ran: pull-up impedance 45.88 ohm (limit 44) and pull-down 42.82 ohm,
+mismatch 7.15 %, DQS delay step 6.38 ps and range 268.3 ps (DCD 3.65 ps), comparator offset 3.76 mV, ZQ
+calibration time 1.471 us, and the model's write eye 124.4 mV and 0.71 UI, all at ss_hot.
 
 ## Tools the project needs
 
@@ -271,7 +306,7 @@ periods; the fix and the run are in doc/failures.md.
 | `make signoff` | the whole sign-off run, as CI does |
 | `make wireload X=2` | the wire loads and long nets at X times their estimate (X=2 is corner ss_wire2) against 1: the lane, the write model, delay, zqmodel and offset at ss_hot and the lane at tt, each through `signoff sim --at wire_x=1,X` into `build/wireload/X2/`, then one table of the figures at both (`tb/wireload.py`; it judges nothing). `WIRELOAD_BENCHES=delay` runs a part of it |
 | `make ssn AGGR=15` | the write model at full width and the ZQ model against the count (0 to AGGR) and pattern of switching aggressors at a corner (`CORNER=` as for `make blocks`; bench `blocks` with `BLOCKS=ssn`, about 15 CPU-min): one table, `doc/img/ssn.png` at tt (`build/ssn/ssn_CORNER.png` at the others), raw results in `build/ssn/CORNER/` |
-| `make datasheet RUN=<commit> SSN_RUNS='build/ssn/tt@<commit> ...' WIRELOAD_RUN=build/wireload/X2@<commit>` | `doc/datasheet.md` (`doc/datasheet.py`) from the last `signoff run`'s folder `build/signoff/lofzq` (its report.json, `spec/values.csv`, `spec/table.md` and the lane's and blocks' printed figures) and the sweeps' results: the rows' least, typical and greatest values over the corners, model or schematic, bits simulated, the write energy's parts, the sweeps' summaries, the plots and what is not met. RUN is the commit the run was made on (git must hold the run's hashed inputs at that commit); each sweep is named FOLDER@COMMIT, or `none` to leave it out. A missing or garbled input stops it and writes nothing. No datasheet is committed yet: it is generated from the next whole CI run, and this line will name that run and the sweeps' runs |
+| `make datasheet RUN=<commit> SSN_RUNS='build/ssn/tt@<commit> ...' WIRELOAD_RUN=build/wireload/X2@<commit>` | `doc/datasheet.md` (`doc/datasheet.py`) from the last `signoff run`'s folder `build/signoff/lofzq` (its report.json, `spec/values.csv`, `spec/table.md` and the lane's and blocks' printed figures) and the sweeps' results: the rows' least, typical and greatest values over the corners, model or schematic, bits simulated, the write energy's parts, the sweeps' summaries, the plots and what is not met. RUN is the commit the run was made on (git must hold the run's hashed inputs at that commit); each sweep is named FOLDER@COMMIT, or `none` to leave it out. A missing or garbled input stops it and writes nothing. `doc/datasheet.md` is generated from CI 3af6c1d's run folder with `RUN=3af6c1d SSN_RUNS='build/ssn/tt@3af6c1d' WIRELOAD_RUN=build/wireload/X2@3af6c1d` |
 
 `.ci/run`'s wall time on 8 cores, on a clean clone with an empty HOME: 1045 s for commit 3af6c1d with this
 machine's faster ngspice build; 6249 s for commit ea09dbe with the stock build (set-up and make test 262 s,
