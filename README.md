@@ -308,8 +308,8 @@ calibration time 1.471 us, and the model's write eye 124.4 mV and 0.71 UI, all a
 | `make ssn AGGR=15` | the write model at full width and the ZQ model against the count (0 to AGGR) and pattern of switching aggressors at a corner (`CORNER=` as for `make blocks`; bench `blocks` with `BLOCKS=ssn`, about 15 CPU-min): one table, `doc/img/ssn.png` at tt (`build/ssn/ssn_CORNER.png` at the others), raw results in `build/ssn/CORNER/` |
 | `make datasheet RUN=<commit> SSN_RUNS='build/ssn/tt@<commit> ...' WIRELOAD_RUN=build/wireload/X2@<commit>` | `doc/datasheet.md` (`doc/datasheet.py`) from the last `signoff run`'s folder `build/signoff/lofzq` (its report.json, `spec/values.csv`, `spec/table.md` and the lane's and blocks' printed figures) and the sweeps' results: the rows' least, typical and greatest values over the corners, model or schematic, bits simulated, the write energy's parts, the sweeps' summaries, the plots and what is not met. RUN is the commit the run was made on (git must hold the run's hashed inputs at that commit); each sweep is named FOLDER@COMMIT, or `none` to leave it out. A missing or garbled input stops it and writes nothing. `doc/datasheet.md` is generated from CI 3af6c1d's run folder with `RUN=3af6c1d SSN_RUNS='build/ssn/tt@3af6c1d' WIRELOAD_RUN=build/wireload/X2@3af6c1d` |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone with an empty HOME: 1045 s for commit 3af6c1d with this
-machine's faster ngspice build; 6249 s for commit ea09dbe with the stock build (set-up and make test 262 s,
+`.ci/run`'s wall time on 8 cores, on a clean clone with an empty HOME: 1045 s for commit 3af6c1d and 752 s
+for commit 7d42f32 (every figure the same as 3af6c1d's) with this machine's faster ngspice build; 6249 s for commit ea09dbe with the stock build (set-up and make test 262 s,
 the specification's benches 5436 s, the three faults 551 s), and 5628 s for its landing. With the stock
 build it is set by the transistor `zq` pull-up run (4573 CPU-s), against the 40 minutes aimed at:
 not met. `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
