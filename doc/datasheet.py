@@ -1,7 +1,6 @@
 """Generates doc/datasheet.md from a signoff run's folder, the make ssn and make wireload results and the docs."""
 
 import argparse
-import csv
 import hashlib
 import json
 import math
@@ -21,7 +20,6 @@ import wireload  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_wire2")
 TYPICAL = "tt"
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 # figures that a row takes from the real-number model or from the logic on it; the rest are the netlist's
@@ -101,29 +99,17 @@ def read_report(folder):
 
 def read_values(folder):
     """spec/values.csv of a run folder: {row: {corner: (value, unit, netlist)}}, plain corners only."""
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        raise SheetError(f"{path}: no such file")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise SheetError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
+    try:
+        found = wireload.read_values(folder)
+    except wireload.TableError as error:
+        raise SheetError(str(error)) from None
     values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(VALUES_HEADER):
-            raise SheetError(f"{path}:{number}: {len(line)} fields, not {len(VALUES_HEADER)}")
-        row, where, value, unit, netlist = line
-        if where not in CORNERS:
-            raise SheetError(f"{path}:{number}: {where!r} is not one of the locked corners")
-        try:
-            value = float(value)
-        except ValueError:
-            raise SheetError(f"{path}:{number}: value {value!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SheetError(f"{path}:{number}: value {value!r} is not finite")
-        if where in values.setdefault(row, {}):
-            raise SheetError(f"{path}:{number}: row {row} at {where} twice")
-        values[row][where] = (value, unit, netlist)
+    for row, corner, settings, value, unit, netlist, place in found:
+        if corner not in CORNERS or settings:
+            raise SheetError(f"{place}: {corner!r} with {settings or 'nothing'} is not one of the locked corners")
+        if corner in values.setdefault(row, {}):
+            raise SheetError(f"{place}: row {row} at {corner} twice")
+        values[row][corner] = (value, unit, netlist)
     return values
 
 
