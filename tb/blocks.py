@@ -161,6 +161,8 @@ def run(bench):
 
 
 def main(argv):
+    # Below the transistor zq runs, which set CI's wall time on the same cores (as the lane).
+    os.nice(5)
     if len(argv) > 1:
         raise RunError("give at most one bench name")
     bench = argv[0] if argv else "blocks"

@@ -71,6 +71,7 @@ RETRY_TMAX = "2p"        # the largest step of a run played again after 'Timeste
 # runs set ngspice's default back: at tt the eye run's Newton iterations fell from 47843 to 33154 (2632
 # steps rejected to 2), the DRAM pad's edges moved by at most 0.3 ps, DQS's by 0.8 ps, the eye by 0.4 mV.
 XTRTOL = {"codes": 7, "eye": 7}
+LANE_NICE = 5            # niceness of the lane and its runs (main)
 CHANNEL_DELAY = 257e-12   # s, pad to pad at 4 GHz (check_chan3: chan_delay_ps), for windows and gate timing
 CLOCK_PERIOD = 4 * UI     # s, the 2 GHz phases
 WORD_NODES = [f"v(w{i})" for i in range(8)]   # the words at retime8's inputs, at the far end of their bus
@@ -994,6 +995,9 @@ def victim_eye(time, wave, burst, threshold):
 
 
 def main():
+    # The two transistor zq runs set CI's wall time while five lanes and the other benches run beside
+    # them on the same cores, so the lane and its ngspice runs take a lower priority.
+    os.nice(LANE_NICE)
     parts = os.environ.get("LANE_PARTS", "checks,codes,lane").split(",")
     if unknown := set(parts) - {"checks", "codes", "lane"}:
         raise RunError(f"LANE_PARTS names no part: {', '.join(sorted(unknown))}")
