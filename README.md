@@ -168,6 +168,8 @@ before, and its Newton iterations stayed within 2 % in runs side by side at ss_w
 took 1045 s on this machine (make test and set-up 179 s, the specification's benches 702 s, the three
 faults 164 s); with the stock ngspice build the transistor `zq` pull-up run (4573 CPU-s in CI ea09dbe)
 still sets CI's wall time, which was 6249 s for commit ea09dbe on this machine and 5628 s for its landing.
+Since commit 0078479 the lane and blocks benches run at niceness 5, so the two `zq` runs keep their cores
+while the lanes run; its effect on the stock build's wall time has not been measured.
 The `zq` deck costs 3.5 to 5.7 CPU-s a simulated ns with the stock build because ngspice cuts trtol to 1
 for the whole deck once it holds XSPICE devices, so every aggressor edge costs about 70 time points; a
 looser trtol between comparisons halved the iterations but stalled the pull-up run, and Gear with it cut
