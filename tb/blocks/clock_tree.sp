@@ -1,23 +1,12 @@
 clock_tree: the byte's clock tree from the clock entry to a far slice's clkbuf, four phases and rstb
-* The four bench phases (2 GHz, 20 ps 20-80%, 100 ohm) enter the tree at the clock entry. The tree of
-* doc/floorplan.md on M7, 4 tracks a phase: two trunks of 240 um to the half-column centres, each repeated
-* at 120 um, then branches of 90 um to the quarter points and of 45 um to the eighth points. A repeater
-* sits at the entry, at the trunk's middle, at the half-column centre and at the quarter point, so a path
-* has four inverting stages, so the phases keep their polarity and a stage's duty error is undone by
-* the next. At the eighth point three slices' lane_rep take the phase, and one of them drives the 100 um leaf
-* into that slice's three clkbufs (write, write DQS and read gate, as in the lane). The victim clkbuf's
-* outputs carry the lane's load (spice/clkbuf.sp): 36 fins of gates on co0 and co2 plus the real div2,
-* 30 fins on co1 and co3, and 1 fF of route each; the other two clkbufs' outputs carry their route only.
-* Other branches: at every branching point the branch not followed is a copy of the next stage's repeater
-* driving its own wire, open at the far end (the next inputs, a few fF against 35 to 70 fF of wire, are
-* left out).
-* Shields: the phases run in the order ck0, ck1, ck2, ck3 with a VSS shield between each pair, so a
-* track's coupling goes to the shield. spice/wire.sp puts a track's whole capacitance to ground, so no
-* phase couples to another here.
-* rstb: launched at the clock entry on ck0's falling edges (fall at 1375 ps, rise at 2375 ps, through
-* 100 ohm with 20 ps edges and no clock-to-output, the early side for div2's hold) and carried on one
-* M7 track through the same repeaters and a one-track leaf into the slice's div2.
-* The companion (clock_tree.py) measures duty, spacing, insertion delay and rstb's margin on the waves.
+* Tree of doc/floorplan.md on M7, 4 tracks a phase, with four inverting repeaters a path, so a stage's
+* duty error is undone by the next. The victim clkbuf carries the lane's load (spice/clkbuf.sp).
+* Branches not followed are a copy of the next repeater on its own wire, open at the far end (the next
+* inputs, a few fF against 35 to 70 fF of wire, are left out).
+* Phases run ck0, ck1, ck2, ck3 with a VSS shield between each pair, so all of a track's capacitance
+* goes to ground and no phase couples to another.
+* rstb is launched on ck0's falling edges (1375 and 2375 ps) with no clock-to-output, the early side for
+* div2's hold, on one track through the same repeaters.
 .include bench/sources.sp
 .include spice/wire.sp
 .include tb/lane_nets.sp

@@ -1,16 +1,8 @@
 read_bundle: one DQ slice's read return, the demux pair's byte and the odd demux's ckd over 400 um to deser
-* The slice's two demuxes as in the lane, each driven by bench sources through 100 ohm with 20 ps edges:
-* a 4 GHz strobe (cka rising at 300 + 250n ps, ckb its complement) and the slicer's output, which changes
-* 40 ps after its demux's rising clock edge and holds a period. rst falls at 100 ps, 200 ps ahead of the
-* first rising edge. Patterns: A 1011 0100, B 1100 0011, repeated, so every word is the complement of
-* the one before and every output bit changes at every load, in both senses in turn.
-* Bundle: a0..a3, b0..b3 and b_ckd, nine nets of 400 um on M5 (1 track each), with the same repeater at
-* the demuxes and after every 100 um. b_ckd is the odd demux's load clock, which deser takes inverted as
-* wclk and writes on its rise, so on b_ckd's fall at the far end. The tracks' coupling to each other is
-* not modelled: spice/wire.sp puts a track's whole capacitance to ground.
-* Far end, as deser's inputs: each bit into a static flop (demux_dff), clocked on wclk's rise; b_ckd into
-* a two-inverter clock buffer (wclk, and its complement for the flops).
-* The companion (read_bundle.py) measures the flights, setup and hold on the waves.
+* The demuxes' sources: 4 GHz strobe through 100 ohm with 20 ps edges, slicer output 40 ps after its
+* demux's rising edge. Patterns A 1011 0100, B 1100 0011, so every output bit changes at every load.
+* deser writes on wclk's rise, which is b_ckd's fall at the far end.
+* The tracks' coupling to each other is not modelled: all of a track's capacitance goes to ground.
 .include spice/wire.sp
 .csparam vdd_c = {vdd}
 
