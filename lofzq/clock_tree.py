@@ -42,6 +42,30 @@ def insertion(time, entry, out, level, start, least=2, spread=20e-12):
     return (means[0] + means[1]) / 2
 
 
+def clock_lag(time, wave, reference, level, start, period):
+    """Mean lag (s) of a clock's crossings of `level` behind a reference clock's, each edge against the
+    reference's last edge of the same sense, from `start` on (the supplies settled); the mean of the
+    rising and the falling lags, so that a duty error moves neither. MeasureError unless the clock has at
+    least two rises and two falls from `start`, each lagging one of the reference's by under a quarter
+    period."""
+    time, wave, reference = checked(time, wave, reference)
+    got = []
+    for direction in (+1, -1):
+        sense = "rising" if direction > 0 else "falling"
+        at, ref = (crossings(time, w, level, direction) for w in (wave, reference))
+        at, ref = at[at >= start], ref[ref >= start - period / 4]
+        if at.size < 2 or ref.size < 2:
+            raise MeasureError(f"under two {sense} edges of a clock from {start * 1e9:.3f} ns")
+        k = np.searchsorted(ref, at, side="right") - 1
+        if np.any(k < 0):
+            raise MeasureError(f"a {sense} edge of the clock comes before any of the reference's")
+        lag = at - ref[k]
+        if np.any(lag >= period / 4):
+            raise MeasureError(f"a {sense} edge lags the reference's by {lag.max() * 1e12:.1f} ps, a "
+                                     f"quarter period or more")
+        got.append(float(np.mean(lag)))
+    return (got[0] + got[1]) / 2
+
 def duty_error(time, wave, level, start):
     """Signed duty error (s): (mean high time - mean low time) / 2, over the whole periods from the first
     rising crossing at or after `start` to the last rising crossing (at least two periods). Positive when

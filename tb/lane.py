@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import bits as bitcmp  # noqa: E402
-from lofzq import capture  # noqa: E402
+from lofzq import capture, clock_tree  # noqa: E402
 from lofzq import bounce, centring, channel, dram, edges, energy, eye, last_word, prbs, stimulus, wr_model  # noqa: E402
 from lofzq.run import RunError, run_deck, work_dir  # noqa: E402
 from lofzq.waves import WaveError, read_wrdata  # noqa: E402
@@ -742,33 +742,8 @@ def run_leaf(names):
     if "leaf_vdd" not in values:
         raise RunError(f"{folder}/run.log: the deck printed no leaf_vdd")
     w = read_wrdata(folder / "leaf.txt", ["v(a0)", "v(s0)"])
-    return clock_lag(w["time"], w["v(a0)"], w["v(s0)"], values["leaf_vdd"] / 2, T_CK0 + CLOCK_PERIOD,
+    return clock_tree.clock_lag(w["time"], w["v(a0)"], w["v(s0)"], values["leaf_vdd"] / 2, T_CK0 + CLOCK_PERIOD,
                      CLOCK_PERIOD), cpu_s
-
-
-def clock_lag(time, wave, reference, level, start, period):
-    """Mean lag (s) of a clock's crossings of `level` behind a reference clock's, each edge against the
-    reference's last edge of the same sense, from `start` on (the supplies settled); the mean of the
-    rising and the falling lags, so that a duty error moves neither. MeasureError unless the clock has at
-    least two rises and two falls from `start`, each lagging one of the reference's by under a quarter
-    period."""
-    time, wave, reference = edges.checked(time, wave, reference)
-    got = []
-    for direction in (+1, -1):
-        sense = "rising" if direction > 0 else "falling"
-        at, ref = (edges.crossings(time, w, level, direction) for w in (wave, reference))
-        at, ref = at[at >= start], ref[ref >= start - period / 4]
-        if at.size < 2 or ref.size < 2:
-            raise edges.MeasureError(f"under two {sense} edges of a clock from {start * 1e9:.3f} ns")
-        k = np.searchsorted(ref, at, side="right") - 1
-        if np.any(k < 0):
-            raise edges.MeasureError(f"a {sense} edge of the clock comes before any of the reference's")
-        lag = at - ref[k]
-        if np.any(lag >= period / 4):
-            raise edges.MeasureError(f"a {sense} edge lags the reference's by {lag.max() * 1e12:.1f} ps, a "
-                                     f"quarter period or more")
-        got.append(float(np.mean(lag)))
-    return (got[0] + got[1]) / 2
 
 
 def play(name, text):

@@ -1,15 +1,11 @@
-"""tb/lane.py's clock leaf delay: a clock's crossings against a reference clock's."""
-
-import sys
-from pathlib import Path
+"""The clock leaf's delay (lofzq/clock_tree.py clock_lag, for tb/lane.py): a clock's crossings against a
+reference clock's."""
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tb"))
-import lane  # noqa: E402
-from lofzq.edges import MeasureError  # noqa: E402
+from lofzq import clock_tree
+from lofzq.edges import MeasureError
 
 T0, PERIOD = 125e-12, 500e-12
 START = T0 + PERIOD
@@ -31,7 +27,7 @@ def clock(rise_lag, fall_lag, edge=30e-12, invert=False):
 @pytest.mark.parametrize("rise, fall", [(60e-12, 40e-12), (40e-12, 60e-12), (77e-12, 77e-12)])
 def test_the_lag_is_the_mean_of_the_rising_and_the_falling_lags(rise, fall):
     reference = clock(20e-12, 22e-12)
-    got = lane.clock_lag(TIME, clock(20e-12 + rise, 22e-12 + fall), reference, 0.5, START, PERIOD)
+    got = clock_tree.clock_lag(TIME, clock(20e-12 + rise, 22e-12 + fall), reference, 0.5, START, PERIOD)
     assert got == pytest.approx((rise + fall) / 2, abs=0.05e-12)
 
 
@@ -39,14 +35,14 @@ def test_a_clock_ahead_of_its_reference_inverted_or_a_quarter_period_late_fails(
     reference = clock(20e-12, 20e-12)
     for wave in (clock(10e-12, 10e-12), clock(70e-12, 70e-12, invert=True), clock(150e-12, 150e-12)):
         with pytest.raises(MeasureError):
-            lane.clock_lag(TIME, wave, reference, 0.5, START, PERIOD)
+            clock_tree.clock_lag(TIME, wave, reference, 0.5, START, PERIOD)
 
 
 def test_too_few_edges_or_no_wave_fail():
     reference = clock(20e-12, 20e-12)
     with pytest.raises(MeasureError):
-        lane.clock_lag(TIME, clock(60e-12, 60e-12), reference, 0.5, TIME[-1] - PERIOD, PERIOD)
+        clock_tree.clock_lag(TIME, clock(60e-12, 60e-12), reference, 0.5, TIME[-1] - PERIOD, PERIOD)
     with pytest.raises(MeasureError):
-        lane.clock_lag(TIME, np.zeros_like(TIME), reference, 0.5, START, PERIOD)
+        clock_tree.clock_lag(TIME, np.zeros_like(TIME), reference, 0.5, START, PERIOD)
     with pytest.raises(MeasureError):
-        lane.clock_lag([], [], [], 0.5, START, PERIOD)
+        clock_tree.clock_lag([], [], [], 0.5, START, PERIOD)
