@@ -49,7 +49,8 @@ of commit 3af6c1d with this machine's faster build of ngspice 45 (the same versi
 stock build, whose CPU seconds are about ten times these): make test passed, SIGNOFF OPEN with 25 of 31
 specification items passed (all but the six flow rows, which are not built), every lane row met at all
 five corners with the byte's long nets in the decks (`doc/floorplan.md`), and the three faults caught.
-`signoff/pending` lists every row not yet met, with its reason.
+The final CI run, of commit b614da8, gave every figure of the specification's rows again, the same to the
+last digit printed. `signoff/pending` lists every row not yet met, with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | run |
 |---|---|---|---|---|---|---|
@@ -149,24 +150,28 @@ devices with the other passives), outside CI: every block's deck of `blocks`, `d
 `offset` ran at each and no limit failed, and the new `dqs_rx` passed 28 of 28 channel strobe edges at
 each (DCD at most 2.46 ps); the budgets they move are listed in `doc/crossed_corners.md`.
 
-CPU seconds of each bench at each corner in CI 3af6c1d (8 cores, every bench at once; one ngspice or vvp
-thread a run, the two `zq` runs side by side; this machine's faster ngspice build), and in CI ea09dbe with
-the stock build on the same kind of machine:
+CPU seconds of each bench at each corner in the final CI run, of commit b614da8 (8 cores, every bench at
+once; one ngspice or vvp thread a run, the two `zq` runs side by side, the lane and blocks benches at
+niceness 5; this machine's faster ngspice build), and in CI ea09dbe with the stock build on the same kind
+of machine:
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 | CI ea09dbe (stock ngspice) |
 |---|---|---|---|---|---|---|
-| `lane`: logic on the models with the delays deck, then its three runs | 64 + 294 | 59 + 298 | 60 + 301 | 69 + 391 | 63 + 291 | 470 to 495 + 2237 to 2374 |
-| `blocks` | 172 | 170 | 182 | 188 | 177 | 771 to 954 |
-| `delay` | 14 | 13 | 12 | 13 | 12 | 71 to 86 |
-| `zqmodel` | 89 | 89 | 109 | 111 | 98 | 261 to 277 |
-| `offset` | 47 | 46 | 43 | 40 | 42 | 93 to 201 |
-| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 400 + 474 + 12 | | | | | 3961 + 4573 + 85 |
-| `logic` (tt only) | 203 | | | | | 612 |
+| `lane`: logic on the models with the delays deck, then its three runs | 50 + 215 | 50 + 211 | 49 + 218 | 51 + 251 | 49 + 203 | 470 to 495 + 2237 to 2374 |
+| `blocks` | 132 | 130 | 137 | 134 | 125 | 771 to 954 |
+| `delay` | 10 | 10 | 10 | 10 | 9 | 71 to 86 |
+| `zqmodel` | 72 | 74 | 72 | 74 | 71 | 261 to 277 |
+| `offset` | 30 | 34 | 33 | 31 | 33 | 93 to 201 |
+| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 300 + 352 + 9 | | | | | 3961 + 4573 + 85 |
+| `logic` (tt only) | 151 | | | | | 612 |
 
+The lane's budget is 20 CPU-min (1200 CPU-s) a corner with the stock build. It is not met: 2729 to 2869
+CPU-s a corner in CI ea09dbe, and the long nets add to it, so about 2600 to 3000 CPU-s a corner can be
+expected from the ten-fold ratio of the two builds (not measured with the stock build on this tree).
 The lane's runs with the long nets hold 2 % (eye and read) to 10 % (code update) more equations than
-before, and its Newton iterations stayed within 2 % in runs side by side at ss_wire2 and tt. CI 3af6c1d
-took 1045 s on this machine (make test and set-up 179 s, the specification's benches 702 s, the three
-faults 164 s); with the stock ngspice build the transistor `zq` pull-up run (4573 CPU-s in CI ea09dbe)
+before, and its Newton iterations stayed within 2 % in runs side by side at ss_wire2 and tt. The final CI run
+took 814 s on this machine (make test and set-up 141 s, the specification's benches 523 s, the three
+faults 150 s); with the stock ngspice build the transistor `zq` pull-up run (4573 CPU-s in CI ea09dbe)
 still sets CI's wall time, which was 6249 s for commit ea09dbe on this machine and 5628 s for its landing.
 Since commit 0078479 the lane and blocks benches run at niceness 5, so the two `zq` runs keep their cores
 while the lanes run; its effect on the stock build's wall time has not been measured.
@@ -310,8 +315,9 @@ calibration time 1.471 us, and the model's write eye 124.4 mV and 0.71 UI, all a
 | `make ssn AGGR=15` | the write model at full width and the ZQ model against the count (0 to AGGR) and pattern of switching aggressors at a corner (`CORNER=` as for `make blocks`; bench `blocks` with `BLOCKS=ssn`, about 15 CPU-min): one table, `doc/img/ssn.png` at tt (`build/ssn/ssn_CORNER.png` at the others), raw results in `build/ssn/CORNER/` |
 | `make datasheet RUN=<commit> SSN_RUNS='build/ssn/tt@<commit> ...' WIRELOAD_RUN=build/wireload/X2@<commit>` | `doc/datasheet.md` (`doc/datasheet.py`) from the last `signoff run`'s folder `build/signoff/lofzq` (its report.json, `spec/values.csv`, `spec/table.md` and the lane's and blocks' printed figures) and the sweeps' results: the rows' least, typical and greatest values over the corners, model or schematic, bits simulated, the write energy's parts, the sweeps' summaries, the plots and what is not met. RUN is the commit the run was made on (git must hold the run's hashed inputs at that commit); each sweep is named FOLDER@COMMIT, or `none` to leave it out. A missing or garbled input stops it and writes nothing. `doc/datasheet.md` is generated from CI 3af6c1d's run folder with `RUN=3af6c1d SSN_RUNS='build/ssn/tt@3af6c1d' WIRELOAD_RUN=build/wireload/X2@3af6c1d` |
 
-`.ci/run`'s wall time on 8 cores, on a clean clone with an empty HOME: 1045 s for commit 3af6c1d and 752 s
-for commit 7d42f32 (every figure the same as 3af6c1d's) with this machine's faster ngspice build; 6249 s for commit ea09dbe with the stock build (set-up and make test 262 s,
+`.ci/run`'s wall time on 8 cores, on a clean clone with an empty HOME, with this machine's faster ngspice
+build: 814 s for commit b614da8, the final run (every figure the same as CI 3af6c1d's), 776 s for 0078479,
+752 s for 7d42f32 and 1045 s for 3af6c1d; 6249 s for commit ea09dbe with the stock build (set-up and make test 262 s,
 the specification's benches 5436 s, the three faults 551 s), and 5628 s for its landing. With the stock
 build it is set by the transistor `zq` pull-up run (4573 CPU-s), against the 40 minutes aimed at:
 not met. `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
