@@ -1,22 +1,4 @@
-"""The delay code that centres a strobe in its data eye, from a delay line's measured table.
-
-A strobe that leaves edge-aligned with its data (write DQS at the mux, read DQS at the pad) sits in
-the middle of a bit when its path's delay d(code) is
-
-    d(code) = phase + k * period,   k = 0, 1, 2, ...
-
-with phase = UI / 2 and period = UI for a strobe that toggles every bit. ordered_delays() measures a path whose delay may exceed the spacing of its edges (a long delay line
-holds up to three 4 GHz pulses at once): from idle, the path passes every edge in order, so the k-th
-output crossing answers the k-th input crossing. The table holds d at some
-codes (not necessarily all); between two measured codes d is taken as linear, which a thermometer
-line is by construction. choose_code() takes the smallest k whose target lies inside the table's
-range (the shortest path, least jitter), finds the code at which the interpolated d meets the
-target, and rounds it to the nearest whole code; it returns that code, k (the strobe then lands
-k bits later, so the bench sends its pattern k bits early) and d interpolated at the chosen code.
-data_to_clock_delays() measures a read strobe's place in its bit where the receiver sees both: from
-each data crossing at the pads to the clock edge that the strobe edge sent with it gives, allowing
-the receiver to swallow edges of the strobe's preamble (it counts them) but no later one.
-"""
+"""Strobe centring: the delay code that puts a strobe mid-bit, and the path delays it is chosen from."""
 
 from typing import NamedTuple
 
@@ -46,8 +28,10 @@ def table(codes, delays_s):
 def choose_code(codes, delays_s, phase_s, period_s, max_late=4):
     """Return Centre(code, bits_late, delay_s) for a strobe to land `phase_s` into a bit of `period_s`.
 
-    codes, delays_s: the measured table (s). The smallest k <= max_late with phase + k * period inside
-    [d(lowest code), d(highest code)] is taken; none raises MeasureError.
+    codes, delays_s: the measured table (s), taken as linear between measured codes, as a thermometer
+    line is. The smallest k <= max_late with phase + k * period inside [d(lowest code), d(highest code)]
+    is taken, the shortest path and so the least jitter; none raises MeasureError. The code where d meets
+    that target is rounded to the nearest whole code.
     """
     codes, delays_s = table(codes, delays_s)
     phase, period = number(phase_s, "phase_s"), number(period_s, "period_s")
@@ -90,11 +74,11 @@ def ordered_delays(time, vin, vout, level, invert=False):
 
 
 class DataClock(NamedTuple):
-    delays_s: np.ndarray   # from each data crossing to the output crossing that answers its strobe edge, s
+    delays_s: np.ndarray   # each data crossing to the output crossing answering its strobe edge, s; NaN if unused
     lost: int              # preamble edges of the strobe that the path did not pass on
 
 
-def data_to_clock_delays(time, vdata, data_level, vstrobe, vout, level, lead, invert=False):
+def data_to_clock_delays(time, vdata, data_level, vstrobe, vout, level, lead, invert=False, use=None):
     """Return DataClock(delays_s, lost): the delays (s) from each crossing of the data to the crossing
     of the strobe path's output that answers the strobe edge sent with it, and how many of the
     strobe's first edges the path swallowed.
@@ -105,24 +89,34 @@ def data_to_clock_delays(time, vdata, data_level, vstrobe, vout, level, lead, in
     the sense opposite to the strobe's). Both input waves are taken where they arrive (the receiver's
     pads), so the delay holds the path's own delay and the skew between the two lines. A receiver that
     wakes from a static preamble may swallow some of the preamble's edges but no later one: the output's
-    crossings answer the strobe's last ones, each in its sense. Raises MeasureError if the counts do not
-    fit that (strobe crossings = lead + data crossings; output crossings from data crossings to strobe
-    crossings), if an output crossing is in the wrong sense or ahead of its strobe edge, or if a data
-    crossing lies more than a quarter of the strobe's edge spacing from the strobe crossing sent with it.
+    crossings answer the strobe's last ones, each in its sense.
+
+    use: the data crossings (0 = the first after the preamble) whose delays the caller takes, all of
+    them if None. Each of these must lie within a quarter of the strobe's least edge spacing of the
+    strobe crossing sent with it, or it cannot be paired with that crossing. The others are counted but
+    not paired, and their delays are NaN, because a channel's first data edge out of idle can lie late
+    by more than that while the delay is read from the edges after it.
+
+    Raises MeasureError if the counts do not fit (strobe crossings = lead + data crossings; output
+    crossings from data crossings to strobe crossings), if an output crossing is in the wrong sense or
+    ahead of its strobe edge, if `use` names no crossing or one that does not exist, or if a used data
+    crossing cannot be paired, naming the first such crossing, its time and the strobe crossing.
     """
     time, vdata, vstrobe, vout = checked(time, vdata, vstrobe, vout)
     lead, level = int(number(lead, "lead")), number(level, "level")
+    data_level = number(data_level, "data_level")
     if lead < 0:
         raise MeasureError(f"lead = {lead} is negative")
     t_s = crossings(time, vstrobe, level, 0, need=1)
     t_o = crossings(time, vout, level, 0, need=1)
-    t_d = crossings(time, vdata, number(data_level, "data_level"), 0, need=1)
+    t_d = crossings(time, vdata, data_level, 0, need=1)
     if t_d.size != t_s.size - lead:
         raise MeasureError(f"{t_d.size} data crossings against {t_s.size} strobe crossings with {lead} of "
                            "preamble: an edge was lost or added")
     if not t_d.size <= t_o.size <= t_s.size:
         raise MeasureError(f"{t_o.size} output crossings for {t_s.size} strobe crossings ({lead} of preamble): "
                            "the path lost a data edge or added one")
+    used = used_edges(use, t_d.size)
     lost = t_s.size - t_o.size
     paired = t_s[lost:]
     up_in = np.interp(paired + 1e-15, time, vstrobe) > level
@@ -131,9 +125,39 @@ def data_to_clock_delays(time, vdata, data_level, vstrobe, vout, level, lead, in
         raise MeasureError("an output crossing is not in the sense that the path gives its strobe edge")
     if np.any(t_o < paired):
         raise MeasureError("an output edge comes before its strobe edge")
-    spacing = np.min(np.diff(t_s)) if t_s.size > 1 else np.inf
-    skew = t_s[lead:] - t_d
-    if np.any(np.abs(skew) > spacing / 4):
-        raise MeasureError(f"a data crossing lies {np.max(np.abs(skew)) * 1e12:.1f} ps from its strobe "
-                           "crossing: the two were not sent together")
-    return DataClock(t_o[t_o.size - t_d.size:] - t_d, lost)
+
+    # pairing guard, used edges only
+    guard = (np.min(np.diff(t_s)) if t_s.size > 1 else np.inf) / 4
+    skew = t_d - t_s[lead:]
+    far = [k for k in used if abs(skew[k]) > guard]
+    if far:
+        k = far[0]
+        sense = "rising" if np.interp(t_d[k] + 1e-15, time, vdata) > data_level else "falling"
+        more = f" ({len(far) - 1} more used edges as well)" if len(far) > 1 else ""
+        side = "after" if skew[k] > 0 else "before"
+        raise MeasureError(f"data edge {k} after the preamble ({sense}, at {t_d[k] * 1e9:.4f} ns) lies "
+                           f"{abs(skew[k]) * 1e12:.1f} ps {side} strobe crossing {lead + k} (at "
+                           f"{t_s[lead + k] * 1e9:.4f} ns), more than the {guard * 1e12:.2f} ps pairing guard "
+                           f"(a quarter of the least strobe spacing): it cannot be paired with it{more}")
+
+    delays = np.full(t_d.size, np.nan)
+    delays[used] = t_o[t_o.size - t_d.size:][used] - t_d[used]
+    return DataClock(delays, lost)
+
+
+def used_edges(use, count):
+    """Return the data crossings named by `use` (None: all `count`) as a sorted int array, checked."""
+    if use is None:
+        return np.arange(count)
+    try:
+        k = np.asarray(use, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise MeasureError(f"use = {use!r} is not a list of edge numbers") from None
+    if k.size == 0:
+        raise MeasureError("use names no data edge")
+    if np.any(k != np.round(k)) or np.any(k < 0) or np.any(k >= count):
+        raise MeasureError(f"use = {use!r} names an edge outside 0 .. {count - 1} (the run has {count} data edges)")
+    k = np.sort(k.astype(int))
+    if np.any(np.diff(k) == 0):
+        raise MeasureError(f"use = {use!r} names an edge twice")
+    return k

@@ -602,9 +602,14 @@ def run_read_delays(names, include, odt):
     time, half = w["time"], values["delays_vdd"] / 2
     read = time > gate_open                          # the pads settled in the static preamble
 
+    # Only the averaged edges are held to the pairing guard, because the first data edge out of idle can
+    # lie far from its strobe crossing.
+    used = np.r_[READ_SKIP:BEFORE_STEP, AFTER_STEP:READ_EDGES]
+
     def read_delay(vout, invert=False):
         got = centring.data_to_clock_delays(time[read], w["v(dqp)"][read], values["delays_vddq"] / 4,
-                                            w["rdiff"][read], vout[read], half, READ_TOGGLES, invert=invert)
+                                            w["rdiff"][read], vout[read], half, READ_TOGGLES, invert=invert,
+                                            use=used)
         d = got.delays_s
         return float(np.mean(d[READ_SKIP:BEFORE_STEP])), float(np.mean(d[AFTER_STEP:])), got.lost
 

@@ -166,3 +166,83 @@ def test_data_to_clock_miscounted_or_misaligned_fails():
         data_to_clock_delays(T, vd, 0.5, vs, vout[:-1], 0.5, lead=2)        # garbled output
     with pytest.raises(MeasureError):
         data_to_clock_delays(T, vd, 0.5, vs, vout, 0.5, lead=-1)
+
+
+# the pairing guard: a quarter of the strobe's 125 ps edge spacing, 31.25 ps
+def shifted_data(shifts_ps):
+    """The data of the tests above, 6 ps after the strobe, each of its four edges moved by its shift."""
+    edges_ps = np.array([450, 575, 700, 825]) + 6 + np.asarray(shifts_ps)
+    return pulses(edges_ps[0::2] * PS, edges_ps[1::2] * PS)
+
+
+VOUT = pulses(S_RISES + 300 * PS, S_FALLS + 310 * PS)
+
+
+@pytest.mark.parametrize("shift_ps", [27, -39])
+def test_first_edge_after_the_preamble_inside_the_guard_and_unused(shift_ps):
+    # 6 + 27 = 33 ps after its strobe crossing (or 33 ps before it), the edges after it 6 ps after theirs
+    vd = shifted_data([shift_ps, 0, 0, 0])
+    got = data_to_clock_delays(T, vd, 0.5, pulses(S_RISES, S_FALLS), VOUT, 0.5, lead=2, use=[1, 2, 3])
+    assert np.isnan(got.delays_s[0])
+    assert got.delays_s[1:] == pytest.approx(np.array([304, 294, 304]) * PS, abs=1e-15)
+    assert got.lost == 0
+
+
+def test_first_edge_inside_the_guard_fails_once_used():
+    vs = pulses(S_RISES, S_FALLS)
+    message = (r"data edge 0 after the preamble \(rising, at 0\.4830 ns\) lies 33\.0 ps after strobe crossing 2 "
+               r"\(at 0\.4500 ns\), more than the 31\.25 ps pairing guard")
+    with pytest.raises(MeasureError, match=message):
+        data_to_clock_delays(T, shifted_data([27, 0, 0, 0]), 0.5, vs, VOUT, 0.5, lead=2)
+    with pytest.raises(MeasureError, match=message):
+        data_to_clock_delays(T, shifted_data([27, 0, 0, 0]), 0.5, vs, VOUT, 0.5, lead=2, use=[0, 3])
+
+
+@pytest.mark.parametrize("edge, shift_ps, sense, at_ns, side, skew_ps, strobe, strobe_ns", [
+    (2, 34, "rising", "0.7400", "after", "40.0", 4, "0.7000"),
+    (3, -41, "falling", "0.7900", "before", "35.0", 5, "0.8250"),
+], ids=["late rise", "early fall"])
+def test_used_edge_inside_the_guard_fails_naming_it(edge, shift_ps, sense, at_ns, side, skew_ps, strobe, strobe_ns):
+    shifts = [0, 0, 0, 0]
+    shifts[edge] = shift_ps
+    vs, vd = pulses(S_RISES, S_FALLS), shifted_data(shifts)
+    message = (rf"data edge {edge} after the preamble \({sense}, at {at_ns} ns\) lies {skew_ps} ps {side} "
+               rf"strobe crossing {strobe} \(at {strobe_ns} ns\)")
+    with pytest.raises(MeasureError, match=message):
+        data_to_clock_delays(T, vd, 0.5, vs, VOUT, 0.5, lead=2, use=[1, 2, 3])
+    # left out of the edges used, it leaves the others' delays as they were
+    others = [k for k in (1, 2, 3) if k != edge]
+    got = data_to_clock_delays(T, vd, 0.5, vs, VOUT, 0.5, lead=2, use=others)
+    assert got.delays_s[others] == pytest.approx(np.array([304, 294, 304])[np.array(others) - 1] * PS, abs=1e-15)
+
+
+def test_guard_is_a_quarter_of_the_spacing():
+    # 30 ps off its crossing pairs and 33 ps does not: a guard half or twice as wide fails one of them
+    vs = pulses(S_RISES, S_FALLS)
+    got = data_to_clock_delays(T, shifted_data([0, 24, 0, 0]), 0.5, vs, VOUT, 0.5, lead=2)
+    assert got.delays_s == pytest.approx(np.array([294, 280, 294, 304]) * PS, abs=1e-15)
+    with pytest.raises(MeasureError, match=r"data edge 1 .* \(1 more used edges as well\)"):
+        data_to_clock_delays(T, shifted_data([0, 27, 0, -39]), 0.5, vs, VOUT, 0.5, lead=2)
+
+
+@pytest.mark.parametrize("vd, vout, level, lead, invert", [
+    (pulses(D_RISES + 6 * PS, D_FALLS + 6 * PS), VOUT, 0.5, 2, False),
+    (pulses(D_RISES - 9 * PS, D_FALLS - 9 * PS), VOUT, 0.5, 2, False),
+    (0.25 * pulses(D_RISES, D_FALLS), 1 - pulses(S_RISES + 40 * PS, S_FALLS + 20 * PS), 0.125, 2, True),
+    (pulses(D_RISES, D_FALLS), pulses(S_RISES[1:] + 100 * PS, S_FALLS[1:] + 110 * PS), 0.5, 2, False),
+], ids=["data late", "data early", "inverting", "preamble swallowed"])
+def test_edges_used_keep_their_delays(vd, vout, level, lead, invert):
+    vs = pulses(S_RISES, S_FALLS)
+    every = data_to_clock_delays(T, vd, level, vs, vout, 0.5, lead, invert=invert)
+    listed = data_to_clock_delays(T, vd, level, vs, vout, 0.5, lead, invert=invert, use=range(4))
+    some = data_to_clock_delays(T, vd, level, vs, vout, 0.5, lead, invert=invert, use=[3, 1])
+    assert np.array_equal(listed.delays_s, every.delays_s) and listed.lost == every.lost
+    assert np.array_equal(some.delays_s[[1, 3]], every.delays_s[[1, 3]])
+    assert np.all(np.isnan(some.delays_s[[0, 2]]))
+
+
+@pytest.mark.parametrize("use", [[], [4], [-1], [1.5], [1, 1], [np.nan], "edges", [[0, 1], [2, 3, 4]]])
+def test_garbled_edges_used_fail(use):
+    with pytest.raises(MeasureError):
+        data_to_clock_delays(T, shifted_data([0, 0, 0, 0]), 0.5, pulses(S_RISES, S_FALLS), VOUT, 0.5, lead=2,
+                             use=use)
