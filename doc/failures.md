@@ -34,6 +34,13 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   CI run of commit 3fc3d5b, second read). Cause: the data outputs were taken against ground, and when
   the ODT turns off the die's VSS moves by some 80 mV, which took every output across 10 % of VDD. Fix:
   the lane gives the measurement its data against v(vss_d).
+- **The lane stopped at ss_hot before training, on a channel a little lossier than chan3.** In that run
+  of the transistor lane (schematic), the first DQ edge after the read preamble lay 27.5 ps from its
+  strobe crossing, past the 27.07 ps pairing guard (a quarter of the least strobe spacing), and the read
+  delay measurement (lofzq.centring.data_to_clock_delays) refused the whole run, though no figure uses
+  that edge. Fix: the guard holds only the edges the lane averages (`use`), the others' delays are NaN,
+  and a used edge that cannot be paired fails with its number, its time and the strobe crossing. Delays
+  of the used edges are unchanged (tests/test_centring.py). The lane has not been rerun on that channel.
 
 ## Read path (dqs_rx, dqs_buf and dqs_spine, slicer, demux)
 
