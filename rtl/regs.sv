@@ -1,54 +1,8 @@
-// regs: the slice's register block on an APB-style bus, in the 500 MHz word-clock domain.
-//
-// Bus: PCLK is the word clock. Zero wait states (PREADY is always 1): a write takes effect at the end
-// of its access phase (PSEL, PENABLE, PWRITE high at a rising edge of clk); PRDATA and PSLVERR are
-// valid in the access phase. PSLVERR answers, with no effect and PRDATA 0: an address that is not
-// mapped, an address that is not a multiple of 4, and a write to a read-only register.
-//
-// Register map (32-bit registers, byte addresses; unlisted bits read 0 and ignore writes):
-//
-//   addr  name         access  bits                                                       reset
-//   0x00  ZQ_CTRL      RW      [0] enable; [1] start (write 1 starts a calibration; reads 0)  0x00000000
-//   0x04  ZQ_STATUS    RO      [0] busy [1] done [2] zq_open [3] zq_short [4] zq_rail          (inputs)
-//                              [5] zq_timeout [6] zq_en (the level given to zq_top)
-//                              [9:8] code_pend: a code update waits for byte 1, 0
-//   0x08  ZQ_CODES     RO      [5:0] pull-down code, [13:8] pull-up code, as zq_top staged     (inputs)
-//   0x0C  CODE_OVR     RW      [5:0] override pull-down code, [13:8] override pull-up code,    0x00001F1F
-//                              [16] pull-down override enable, [17] pull-up override enable
-//   0x10  CODE_STAGED  RO      [5:0] pull-down code, [13:8] pull-up code given to the bytes'   0x00001F1F
-//                              code registers (stg_pd, stg_pu)
-//   0x14  WDQS0        RW      byte 0: [5:0] write-DQS trim (its delay-line code),             0x00000000
-//                              [10:8] write-DQS launch, [14:12] write-DQ launch (ser16to8
-//                              whole-UI shifts of the DQS and of the byte's DQ lanes)
-//   0x18  WDQS1        RW      byte 1: as WDQS0                                                0x00000000
-//   0x1C  GATE0        RW      byte 0: [7:0] read gate's opening, [15:8] its closing (the      0x00000000
-//                              first UI off), in UI from the read command (train's
-//                              gate_open and gate_close; the gate is on for UIs [open, close))
-//   0x20  GATE1        RW      byte 1: as GATE0                                                0x00000000
-//   0x40 + 4i, i = 0..15       DQi, RW: [5:0] read delay code of bit i (its delay line),       0x00000000
-//                              [11:8] whole-UI offset of bit i (deser's offset, 0..15)
-// DQ0..DQ7 are byte 0, DQ8..DQ15 byte 1.
-//
-// ZQ control: zq_en is the level given to zq_top, whose rising edge starts a calibration (zq_top
-// ignores it while busy). Writing start with enable set (in the same write or before) takes zq_en low
-// for the clock after the write and high the clock after that: a rising edge whether it was low or
-// high. zq_en then stays high, so zq_top's done, flags and codes stay readable, until enable is cleared,
-// which takes zq_en low at once (zq_top then clears done). enable alone does not raise zq_en, and a
-// start written with enable clear does nothing.
-//
-// Code staging (DR-9). The codes offered to the bytes are, per side, the override code while its
-// enable is set, else zq_top's code; they are registered in stg_pd/stg_pu. Any change of them (a new
-// calibration's codes, an override written or switched) sets code_pend for both bytes. A byte's
-// code_ld is high in a clock where its update is pending and every oe and odt of that byte (oe_dq,
-// odt_dq, oe_dqs, odt_dqs) is off in that clock (a combinational AND of flop outputs of the command
-// logic); the update stays pending, with code_ld low, while any of them is on, and clears at the end of
-// a clock in which code_ld was high (unless the codes changed again in that clock: then it stays).
-// stg_pd/stg_pu are registers, constant through any clock; when they change at the end of a clock in which
-// code_ld was high, the update is pending again and loads in a later idle clock. code_hold is code_ld one
-// clock late: the command logic keeps the byte's oe and odt off while it is high (the code bus, repeated
-// every 100 um to the farthest slice, settles within 0.95 ns of the load at ss_wire2 in the lane's code
-// run). After reset both bytes have an update pending, so the reset codes (011111) load once each byte is
-// idle.
+// regs: the slice's register block, on an APB bus in the word-clock domain with zero wait states. It
+// holds the ZQ control, the code staging that hands each byte new driver codes only in a clock where that
+// byte drives and terminates nothing, and each byte's trained settings. A byte's res_load pulse loads its
+// train's results into its fields, and an APB write in the same clock wins for the register it writes.
+// doc/regs.md gives the map and the rules.
 
 `timescale 1ns / 1ps
 
@@ -90,7 +44,16 @@ module regs (
     output logic [1:0][2:0]  wdqs_launch,  // write-DQS whole-UI shift per byte (ser16to8)
     output logic [1:0][2:0]  wdq_launch,   // write-DQ whole-UI shift per byte (ser16to8)
     output logic [1:0][7:0]  gate_open,    // read gate's opening per byte, UI from the read command
-    output logic [1:0][7:0]  gate_close    // read gate's closing per byte (first UI off)
+    output logic [1:0][7:0]  gate_close,   // read gate's closing per byte (first UI off)
+    // train's results, per byte
+    input  logic [1:0]       res_load,
+    input  logic [15:0][5:0] res_dq_dly,
+    input  logic [15:0][3:0] res_dq_uioff,
+    input  logic [1:0][5:0]  res_wdqs_trim,
+    input  logic [1:0][2:0]  res_wdqs_launch,
+    input  logic [1:0][2:0]  res_wdq_launch,
+    input  logic [1:0][7:0]  res_gate_open,
+    input  logic [1:0][7:0]  res_gate_close
 );
 
   localparam logic [5:0] CODE_RST = 6'b011111;
@@ -203,38 +166,54 @@ module regs (
         dq_dly[i]   <= '0;
         dq_uioff[i] <= '0;
       end
-    end else if (wr) begin
-      if (is_dq) begin
-        dq_dly[dq_i]   <= pwdata[5:0];
-        dq_uioff[dq_i] <= pwdata[11:8];
-      end else begin
-        case (paddr)
-          A_CODE_OVR: begin
-            ovr_pd    <= pwdata[5:0];
-            ovr_pu    <= pwdata[13:8];
-            ovr_pd_en <= pwdata[16];
-            ovr_pu_en <= pwdata[17];
+    end else begin
+      for (int b = 0; b < 2; b++)
+        if (res_load[b]) begin
+          wdqs_trim[b]   <= res_wdqs_trim[b];
+          wdqs_launch[b] <= res_wdqs_launch[b];
+          wdq_launch[b]  <= res_wdq_launch[b];
+          gate_open[b]   <= res_gate_open[b];
+          gate_close[b]  <= res_gate_close[b];
+          for (int i = 0; i < 8; i++) begin
+            dq_dly[8 * b + i]   <= res_dq_dly[8 * b + i];
+            dq_uioff[8 * b + i] <= res_dq_uioff[8 * b + i];
           end
-          A_WDQS0: begin
-            wdqs_trim[0]   <= pwdata[5:0];
-            wdqs_launch[0] <= pwdata[10:8];
-            wdq_launch[0]  <= pwdata[14:12];
-          end
-          A_WDQS1: begin
-            wdqs_trim[1]   <= pwdata[5:0];
-            wdqs_launch[1] <= pwdata[10:8];
-            wdq_launch[1]  <= pwdata[14:12];
-          end
-          A_GATE0: begin
-            gate_open[0]  <= pwdata[7:0];
-            gate_close[0] <= pwdata[15:8];
-          end
-          A_GATE1: begin
-            gate_open[1]  <= pwdata[7:0];
-            gate_close[1] <= pwdata[15:8];
-          end
-          default: ;
-        endcase
+        end
+
+      // a write in the load's clock wins for its register
+      if (wr) begin
+        if (is_dq) begin
+          dq_dly[dq_i]   <= pwdata[5:0];
+          dq_uioff[dq_i] <= pwdata[11:8];
+        end else begin
+          case (paddr)
+            A_CODE_OVR: begin
+              ovr_pd    <= pwdata[5:0];
+              ovr_pu    <= pwdata[13:8];
+              ovr_pd_en <= pwdata[16];
+              ovr_pu_en <= pwdata[17];
+            end
+            A_WDQS0: begin
+              wdqs_trim[0]   <= pwdata[5:0];
+              wdqs_launch[0] <= pwdata[10:8];
+              wdq_launch[0]  <= pwdata[14:12];
+            end
+            A_WDQS1: begin
+              wdqs_trim[1]   <= pwdata[5:0];
+              wdqs_launch[1] <= pwdata[10:8];
+              wdq_launch[1]  <= pwdata[14:12];
+            end
+            A_GATE0: begin
+              gate_open[0]  <= pwdata[7:0];
+              gate_close[0] <= pwdata[15:8];
+            end
+            A_GATE1: begin
+              gate_open[1]  <= pwdata[7:0];
+              gate_close[1] <= pwdata[15:8];
+            end
+            default: ;
+          endcase
+        end
       end
     end
   end

@@ -1,17 +1,7 @@
-// regs_tb: unit bench of rtl/regs.sv in Icarus (iverilog -g2012), self-checking: it exits non-zero on
-// any failed check.
-//
-// An APB master of the bench writes and reads at zero wait states (setup phase, then access phase).
-// Cases: reset value of every register; each read-write register written with its own pattern and with
-// all ones and read back (unlisted bits read 0; no write disturbs another register; the outputs carry
-// the values); read-only registers follow their inputs bit by bit and refuse writes with PSLVERR; every
-// one of the 256 addresses answers PSLVERR exactly when it is unmapped or not a multiple of 4, and an
-// erroneous write changes nothing; ZQ enable and start (the rising edge of zq_en and its timing);
-// the code staging rule (DR-9): an update held while any oe or odt of a byte is on (each of the four in
-// turn) and loaded in the first clock with all of them off, bytes independent, per-side override enables,
-// a second update landing in the clock of a load. A monitor checks on every clock of the whole run that
-// code_ld is never high while an oe or odt of its byte is on, and a model of the byte's code register
-// keeps what each load delivered.
+// regs_tb: unit bench of rtl/regs.sv, self-checking (exits non-zero on a failed check). An APB master
+// writes and reads every register at zero wait states, and the bench drives zq_top's side, the bytes' oe
+// and odt and each byte's training results. A monitor checks the code staging rule on every clock and
+// keeps what each code load delivered.
 
 `timescale 1ns / 1ps
 
@@ -37,6 +27,12 @@ module regs_tb;
   logic [1:0][2:0]  wdq_launch;
   logic [1:0][7:0]  gate_open;
   logic [1:0][7:0]  gate_close;
+  logic [1:0]       res_load = '0;
+  logic [15:0][5:0] res_dq_dly = '0;
+  logic [15:0][3:0] res_dq_uioff = '0;
+  logic [1:0][5:0]  res_wdqs_trim = '0;
+  logic [1:0][2:0]  res_wdqs_launch = '0, res_wdq_launch = '0;
+  logic [1:0][7:0]  res_gate_open = '0, res_gate_close = '0;
 
   regs dut (.*);
 
@@ -132,6 +128,49 @@ module regs_tb;
   function automatic logic [31:0] pattern(input int a);
     return 32'hA5C3_5A3C ^ (32'(a) * 32'h0101_0101) ^ 32'h3F00_2B15;
   endfunction
+
+  // a set of training results for both bytes, each field its own value
+  task automatic set_results(input int seed);
+    for (int i = 0; i < 16; i++) begin
+      res_dq_dly[i]   = 6'(seed + 5 * i + 1);
+      res_dq_uioff[i] = 4'(seed + 3 * i + 2);
+    end
+    for (int b = 0; b < 2; b++) begin
+      res_wdqs_trim[b]   = 6'(seed + 17 * b + 9);
+      res_wdqs_launch[b] = 3'(seed + b + 1);
+      res_wdq_launch[b]  = 3'(seed + 2 * b + 3);
+      res_gate_open[b]   = 8'(seed + 40 + 7 * b);
+      res_gate_close[b]  = 8'(seed + 90 + 7 * b);
+    end
+  endtask
+
+  function automatic logic [31:0] res_dq_reg(input int i);
+    return {20'd0, res_dq_uioff[i], 2'd0, res_dq_dly[i]};
+  endfunction
+
+  function automatic logic [31:0] res_wdqs_reg(input int b);
+    return {17'd0, res_wdq_launch[b], 1'b0, res_wdqs_launch[b], 2'd0, res_wdqs_trim[b]};
+  endfunction
+
+  function automatic logic [31:0] res_gate_reg(input int b);
+    return {16'd0, res_gate_close[b], res_gate_open[b]};
+  endfunction
+
+  // res_load of byte b for one clock; with a write, in the clock of its access phase
+  task automatic load_results(input int b, input bit with_write = 1'b0, input logic [7:0] a = '0,
+                              input logic [31:0] d = '0);
+    logic [31:0] r;
+    logic        e;
+    fork
+      if (with_write) apb(1'b1, a, d, r, e);
+      begin
+        repeat (with_write ? 2 : 1) @(negedge clk);
+        res_load[b] = 1'b1;
+        @(negedge clk);
+        res_load[b] = 1'b0;
+      end
+    join
+  endtask
 
   task automatic idle_all();
     @(negedge clk);
@@ -359,6 +398,47 @@ module regs_tb;
     #0.1;
     check(reg_pd[0] == 6'd2 && reg_pd[1] == 6'd2 && nload[0] >= n0 + 2,
           $sformatf("back-to-back updates: the last one loaded (%0d)", reg_pd[0]));
+
+    // ---- training results: loaded per byte on res_load, overridden by a write ----
+    for (int k = 2; k < NRW; k++) wr(8'(rw_addr[k]), 32'h0);
+    set_results(3);
+    repeat (3) @(posedge clk);
+    for (int i = 0; i < 16; i++) rd(8'h40 + 4 * i, 32'h0, $sformatf("DQ%0d: results without res_load change nothing", i));
+    load_results(0);
+    for (int i = 0; i < 8; i++) rd(8'h40 + 4 * i, res_dq_reg(i), $sformatf("DQ%0d: byte 0's result loaded", i));
+    for (int i = 8; i < 16; i++) rd(8'h40 + 4 * i, 32'h0, $sformatf("DQ%0d: byte 1 untouched by byte 0's load", i));
+    rd(8'h14, res_wdqs_reg(0), "WDQS0: byte 0's result loaded");
+    rd(8'h1C, res_gate_reg(0), "GATE0: byte 0's result loaded");
+    rd(8'h18, 32'h0, "WDQS1: untouched by byte 0's load");
+    rd(8'h20, 32'h0, "GATE1: untouched by byte 0's load");
+    check(dq_dly[5] == res_dq_dly[5] && dq_uioff[5] == res_dq_uioff[5] && gate_open[0] == res_gate_open[0] &&
+          gate_close[0] == res_gate_close[0] && wdq_launch[0] == res_wdq_launch[0] && dq_dly[13] == 6'd0,
+          "the loaded fields drive the settings outputs");
+    set_results(11);
+    load_results(1);
+    for (int i = 8; i < 16; i++) rd(8'h40 + 4 * i, res_dq_reg(i), $sformatf("DQ%0d: byte 1's result loaded", i));
+    rd(8'h18, res_wdqs_reg(1), "WDQS1: byte 1's result loaded");
+    rd(8'h20, res_gate_reg(1), "GATE1: byte 1's result loaded");
+    rd(8'h1C, {16'd0, 8'(3 + 90), 8'(3 + 40)}, "GATE0 keeps byte 0's earlier result");
+    // an override after the load
+    wr(8'h1C, 32'h0000_5A0B);
+    wr(8'h4C, 32'h0000_0721);
+    rd(8'h1C, 32'h0000_5A0B, "GATE0 overridden after the load");
+    rd(8'h4C, 32'h0000_0721, "DQ3 overridden after the load");
+    check(gate_open[0] == 8'h0B && gate_close[0] == 8'h5A && dq_dly[3] == 6'h21 && dq_uioff[3] == 4'h7,
+          "the override drives the settings outputs");
+    rd(8'h48, {20'd0, 4'(3 + 3 * 2 + 2), 2'd0, 6'(3 + 5 * 2 + 1)}, "DQ2 keeps its loaded value past DQ3's override");
+    // a write in the clock of a load: the write wins for its register, the load takes the rest
+    set_results(29);
+    load_results(0, 1'b1, 8'h44, 32'h0000_0915);
+    rd(8'h44, 32'h0000_0915, "DQ1 written in the load's clock: the write wins");
+    rd(8'h40, res_dq_reg(0), "DQ0 in the same clock: loaded");
+    rd(8'h1C, res_gate_reg(0), "GATE0 in the same clock: loaded");
+    set_results(41);
+    load_results(1, 1'b1, 8'h20, 32'h0000_6606);
+    rd(8'h20, 32'h0000_6606, "GATE1 written in byte 1's load clock: the write wins");
+    rd(8'h18, res_wdqs_reg(1), "WDQS1 in the same clock: loaded");
+    rd(8'h7C, res_dq_reg(15), "DQ15 in the same clock: loaded");
 
     check(viol == 0, $sformatf("code_ld never high while an oe or odt of its byte is on, %0d clocks (%0d violations)",
                                nclk, viol));
