@@ -446,7 +446,7 @@ def render(run_folder, run, ssn_inputs, wireload_input, root=ROOT):
 
     out += ["## Block diagram", "", block_diagram(root / "README.md"), ""]
     out += ["## Pins", "", "The byte's pins: sixteen DQ slices, two DQS slices and the centre block (`floorplan.md`). "
-            "The logic of one byte of eight DQ lanes is the top `rtl/phy_byte.sv`.", "",
+            "The logic of the slice, two bytes of eight DQ lanes, is the top `rtl/phy_slice.sv`.", "",
             "| pin | direction | domain | function |", "|---|---|---|---|"]
     out += [f"| {name} | {direction} | {domain} | {text} |" for name, direction, domain, text in PINS]
     out += ["", "## Registers", "", "The register block (`rtl/regs.sv`) is on an APB-style bus at 500 MHz with "

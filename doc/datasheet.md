@@ -30,7 +30,7 @@ Figures come from the schematic (transistors with estimated wire loads) unless m
 
 ## Pins
 
-The byte's pins: sixteen DQ slices, two DQS slices and the centre block (`floorplan.md`). The logic of one byte of eight DQ lanes is the top `rtl/phy_byte.sv`.
+The byte's pins: sixteen DQ slices, two DQS slices and the centre block (`floorplan.md`). The logic of the slice, two bytes of eight DQ lanes, is the top `rtl/phy_slice.sv`.
 
 | pin | direction | domain | function |
 |---|---|---|---|

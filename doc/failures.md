@@ -898,3 +898,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   and its fault stay in `signoff/pending`. Next: a smaller placed block (the byte's per-lane logic
   once, or fewer TIEHI cells), a serial divider in train, ring counters in gate_edges, and the write
   pointer's step taken a full wclk cycle ahead.
+- **byte_ctl over its cell budget.** Mapped by Yosys to the kit's slow libraries with tie cells
+  (`make test`, rtl/phy_slice's three levels), byte_ctl counts 7,624 cells against its 4,500; train
+  alone maps to 7,130 of them. dq_lane (1,304 of 2,000) and phy_slice's own cells (2,188 of 3,000)
+  fit. Not fixed here: train's offset scan and centring are to run one bit at a time on one window
+  tracker, with its ports kept.
+- **A flattened train read as a logic loop.** `synth -flatten` on train, or on byte_ctl around it,
+  stopped on a logic loop through the gate stream's loop-local `pos`, which proc leaves as a mux that
+  holds its own old value while flatten runs before any clean-up. The value is used only inside the
+  loop, so the logic has no loop. Fix: proc and opt_clean ahead of synth in `tb/rtl/map_cells.sh`.
