@@ -1,8 +1,8 @@
 // byte_ctl: the control logic of one byte, placed once and instanced twice in phy_slice. It holds train
 // and gate_edges, builds the read gate's stream (train's while it runs, a controller read's window from
 // the registers after) and the write-DQS pattern, and serializes both to ck1g like a DQ lane. While train
-// runs its settings drive the byte; after, the register fields do, and train's results stand on the res_
-// ports with a res_load pulse at its end so that regs can take them.
+// runs, its settings drive the byte, and after it the register fields do. Train's results stand on the
+// res_ ports, with a res_load pulse at its end for regs to take them.
 
 `timescale 1ns / 1ps
 

@@ -1,8 +1,8 @@
-// regs: the slice's register block, on an APB bus in the word-clock domain with zero wait states. It
-// holds the ZQ control, the code staging that hands each byte new driver codes only in a clock where that
-// byte drives and terminates nothing, and each byte's trained settings. A byte's res_load pulse loads its
-// train's results into its fields, and an APB write in the same clock wins for the register it writes.
-// doc/regs.md gives the map and the rules.
+// regs: the slice's register block (map and rules in doc/regs.md), on an APB bus in the word-clock domain
+// with zero wait states. It holds the ZQ control, the code staging that hands each byte new driver codes
+// only in a clock where that byte drives and terminates nothing, and each byte's trained settings. A
+// byte's res_load pulse loads its train's results into its fields, and an APB write in the same clock
+// wins for the register it writes.
 
 `timescale 1ns / 1ps
 

@@ -1,10 +1,5 @@
-# The logic's unit benches in Icarus, self-checking (each exits non-zero on any failed check): zq_fsm and
-# zq_cnt (zq_unit), the data-path blocks prbs7, ser16to8, deser, regs, train, gate_edges (UNIT_unit, from
-# UNIT_tb.sv; train's bench also loads prbs7, the lane's checkers around it), and the slice top phy_slice
-# with every block under it, one byte trained on the read path's model. Each bench `includes check.svh.
-# Each data-path block is synthesised in yosys (read_slang; synth -top BLOCK), and the slice's three
-# levels are mapped to the kit's slow ASAP7 libraries with their cell counts against their budgets. Any
-# error, warning or latch fails the run, as does a missing tool or library; a count over its budget does not.
+# The logic's unit benches in Icarus and its synthesis in Yosys: a failed check, a Yosys error or
+# warning, or a latch fails.
 IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
@@ -30,7 +25,7 @@ $(OUT)/zq_unit.vvp: zq_unit_tb.sv check.svh $(SOURCES)
 	mkdir -p $(OUT)
 	$(IVERILOG) -g2012 -o $@ zq_unit_tb.sv $(SOURCES)
 
-# data-path unit benches
+# unit benches; phy_slice's trains byte 0 on the read model at the parameters of RD_MODEL
 units: $(UNITS:%=unit-%)
 
 $(filter-out unit-phy_slice,$(UNITS:%=unit-%)): unit-%: $(OUT)/%_unit.vvp
@@ -61,8 +56,8 @@ $(BLOCKS:%=synth-%): synth-%: $(RTL)/%.sv
 	  -p 'read_slang $<; synth -top $*; select -assert-none $(LATCHES); tee -q -o $(OUT)/$*.stat stat'
 	@grep -E '^ +[0-9]+ +cells$$' $(OUT)/$*.stat | head -1 | sed 's/^ */synth-$*: no latch, /'
 
-# the slice's levels on the kit's slow libraries (WC_NLDM_LIB_FILES of the platform's config.mk), copied
-# and unzipped into $(OUT)/lib at each run
+# The slice's levels on the kit's slow libraries, copied into $(OUT)/lib at each run. Each prints its
+# cells against its budget, and a level over budget does not fail.
 map: map-dq_lane map-byte_ctl map-phy_slice
 
 libs:

@@ -1,7 +1,5 @@
 #!/bin/sh
-# Maps one level of the slice's logic to the kit's slow ASAP7 cells in Yosys and prints its count
-# against its budget: map_cells.sh LEVEL BUDGET OUT LIBDIR [--blackboxed-module M ...] SOURCES...
-# Any error, warning or latch fails. A level over its budget is printed as over and does not fail.
+# map_cells.sh LEVEL BUDGET OUT LIBDIR [read_slang options] SOURCES: one level's cells on the slow libraries
 set -eu
 level=$1 budget=$2 out=$3 libdir=$4
 shift 4

@@ -1,5 +1,4 @@
-# The platform's slow liberty files as its config.mk defines them: `make -f wc_libs.mk PLATFORM_DIR=...`
-# prints WC_NLDM_LIB_FILES on the first line and WC_NLDM_DFF_LIB_FILE on the second.
+# The platform's WC_NLDM_LIB_FILES and WC_NLDM_DFF_LIB_FILE, one line each
 include $(PLATFORM_DIR)/config.mk
 
 print:
