@@ -2,8 +2,8 @@
 // at a trained whole-UI offset and passed through an asynchronous FIFO to the 500 MHz word clock. wclk
 // falls when the odd-bit demux loads a byte and rises two strobe edges later, and every rising edge takes
 // the byte on wd. Closing the gate resets the demux, which raises wclk at once, so the byte loaded last
-// is written even when no strobe edge follows it (R4-2, R4-11). The byte count restarts at the first
-// load after the gate opens.
+// is written even when no strobe edge follows it. The byte count restarts at the first rising edge after
+// the gate opens.
 
 `timescale 1ns / 1ps
 
@@ -12,7 +12,7 @@ module deser #(
 ) (
     // read-DQS domain
     input  logic        wclk,    // inverted load clock of the odd-bit demux; rests high while the gate is closed
-    input  logic        wrst,    // high while the gate is closed (the demuxes' reset)
+    input  logic        wrst,    // high while the gate is closed (the demuxes' reset); falls as it opens
     input  logic [7:0]  wd,      // one byte of the stream, wd[0] the earliest bit
     // word-clock domain
     input  logic        clk,     // 500 MHz
@@ -40,8 +40,9 @@ module deser #(
   logic [7:0]  b1, b2;      // the two bytes before the current one
   logic [1:0]  nb;          // index of the current byte, saturating at 3
   logic        jpar;        // parity of the current byte's index
-  logic        fresh;       // set while the gate is closed, cleared by the first load
-  logic        first;       // the byte being loaded is the burst's first
+  logic        opened;      // differs from taken from the gate's opening to the first rising edge
+  logic        taken;
+  logic        first;       // the byte taken is the burst's first
   logic [23:0] win;
   logic [1:0]  e0;          // byte holding the last bit of word 0
   logic [3:0]  pos;         // first bit of a word in win
@@ -50,30 +51,25 @@ module deser #(
   logic [AW:0] rq1, rq2;
   logic        full;
   logic        ovf_w;
-  logic        fresh_set;
-
-  assign fresh_set = wrst | ~rst_n;
 
   assign win    = {wd, b1, b2};
   assign e0     = 2'((5'(offset) + 5'd15) >> 3);
   assign pos    = {1'b0, 3'(offset - 4'd1)} + 4'd1;  // offset 0 -> 8, 1..8 -> 1..8, 9..15 -> 1..7
+  assign first  = opened ^ taken;
   assign emit   = !first && (nb >= e0) && (jpar == e0[0]);
   assign wbin_n = wbin + 1'b1;
   assign full   = (wgray == {~rq2[AW:AW-1], rq2[AW-2:0]});
 
-  // burst start, on the falling edges (the loads)
-  always_ff @(negedge wclk or posedge fresh_set) begin
-    if (fresh_set) fresh <= 1'b1;
-    else           fresh <= 1'b0;
+  // Burst start, on the gate's opening (wrst's fall). The first rising edge comes at least 11 UI after
+  // it, and taken is steady from the closing on, so both crossings have time to settle. wrst's rise must
+  // reach nothing on the rising edges: it comes just ahead of the edge that the closing makes, which
+  // writes the last word.
+  always_ff @(negedge wrst or negedge rst_n) begin
+    if (!rst_n) opened <= 1'b0;
+    else        opened <= ~taken;
   end
 
-  always_ff @(negedge wclk or negedge rst_n) begin
-    if (!rst_n) first <= 1'b1;
-    else        first <= fresh;
-  end
-
-  // word assembly and FIFO write, on the rising edges (including the one the gate's close makes).
-  // wrst must not clear anything here: its rise comes just ahead of that last edge.
+  // word assembly and FIFO write, on the rising edges (including the one the gate's close makes)
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       b1    <= '0;
@@ -85,7 +81,9 @@ module deser #(
       rq1   <= '0;
       rq2   <= '0;
       ovf_w <= 1'b0;
+      taken <= 1'b0;
     end else begin
+      taken <= opened;
       rq1 <= rgray;
       rq2 <= rq1;
       b2  <= b1;

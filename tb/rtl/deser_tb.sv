@@ -1,12 +1,4 @@
-// deser_tb: unit bench of rtl/deser.sv, self-checking (exits non-zero on a failed check).
-//
-// wclk and wd are driven as the transistor demux pair drives them (spice/demux.sp), edge by edge of the
-// strobe: gated edge n carries stream bit n; at edge 8j+8 the even demux loads byte j's even bits, at
-// 8j+9 the odd demux loads its bits and wclk falls, at 8j+11 wclk rises; the gate's close raises wrst
-// and, 50 ps later, wclk (the demux reset). Each gate opening carries `offset` preamble bits, the burst
-// and then `post` more edges: 9 is what an 8 UI toggling postamble leaves after the edge that samples
-// the last bit. The bits next to the burst are the complements of its first and last bits, so a word
-// taken a bit early or late shows.
+// deser_tb: unit bench of rtl/deser.sv, self-checking (exits non-zero on a failed check)
 
 `timescale 1ns / 1ps
 
@@ -44,8 +36,12 @@ module deser_tb;
 
   // One gate opening: k stream bits ahead of D0, nburst words, then `post` edges. Edges te = tw / 8 apart
   // (tw a wclk period), the first one tw after the gate opens `phase` ns after a clock edge; the gate
-  // closes `close` ns after the last edge. Words expected: those whose last byte the demux loads whole
-  // (its edge 8j+9 comes); the bench never expects a word the edges do not carry.
+  // closes `close` ns after the last edge. wclk and wd are driven as spice/demux.sp drives them: gated
+  // edge n carries stream bit n, at edge 8j+8 the even demux loads byte j's even bits, at 8j+9 the odd
+  // demux loads its bits and wclk falls, at 8j+11 wclk rises, and the close raises wrst and, 50 ps
+  // later, wclk. The bits next to the burst are the complements of its first and last bits, so a word
+  // taken a bit early or late shows. Words expected: those whose last byte the demux loads whole (its
+  // edge 8j+9 comes).
   task automatic gate(input int k, input int nburst, input real tw, input real phase, input int post,
                       input real close);
     bit          s[];
@@ -162,6 +158,15 @@ module deser_tb;
     expect_words("offset 1, 8 edges after the last bit");
     gate(1, 2, 0.987, 0.9, 9, 0.3);
     expect_words("offset 1 after a burst cut short");
+
+    // openings that load no byte, or one byte written by no edge but the closing's: the next read's
+    // byte count starts from its own opening
+    gate(1, 0, 1.0, 0.4, 4, 0.3);
+    gate(3, 2, 1.013, 0.3, 9, 0.3);
+    expect_words("offset 3 after an opening that loads no byte");
+    gate(1, 0, 0.987, 0.5, 9, 0.3);
+    gate(2, 2, 0.987, 0.8, 9, 0.3);
+    expect_words("offset 2 after an opening that loads one byte");
 
     // three reads back to back, the gate closed 2 to 4 ns between them, the read side not drained
     gate(7, 2, 1.013, 0.2, 9, 0.3);
