@@ -1,32 +1,7 @@
-// gate_edges: the count of read-DQS edges that passed the read gate during one read, counted in the DQS
-// domain and handed to the 500 MHz word-clock domain after the gate has closed (rtl/train.sv reads it in
-// its gate step: gate_edges_valid for one clock with gate_edges, saturating at 127).
-//
-// Inputs. dqs is the gated strobe, dqs_rx's out: it follows DQS_t while the gate is open and rests low
-// while it is closed (the receiver's clamp, DR-8). Its rising and falling edges are the edges that
-// passed the gate: an edge of the lines while the gate is closed does not reach it; opening or closing
-// the gate while DQS_t is high makes an edge of its own, which is counted like any other (it is an edge
-// that the demux and the delay line see). gate is the gate enable as dqs_rx receives it (high = open),
-// out of the quarter-rate path: a clean level that opens and closes on any UI, at least 1 UI open.
-//
-// DQS domain. Two counters of 7 bits, one clocked on each edge of dqs (rise, fall), each saturating at
-// 127. They are cleared by clr (asynchronous), a one-clock pulse from the word-clock domain that comes
-// after each hand-over, while the gate is closed and dqs rests low: the release meets no dqs edge.
-//
-// Closing. A flop clocked on the falling edge of gate toggles at each closing (gtog). A gate open for a
-// single UI (125 ps) is seen: no level has to be caught by the slow clock.
-//
-// Hand-over. gtog crosses into the word-clock domain through two flops (gq1, gq2); a change of gq2
-// against gq3 says that a closing took place at least one clock earlier. The counters are then quiet:
-// the last edge that passed came before the closing, and nothing passes a closed gate. So they are read
-// as static values (no synchroniser on the counts, which change only while the gate is open): the sum,
-// saturated at 127, goes to gate_edges with gate_edges_valid for one clock, and clr is high in the next
-// clock. gate_edges_valid rises at the third rising edge of clk after the closing (the fourth if gq1's
-// flop misses the toggle), 4 to 8 ns after it; the next opening must come after clr has fallen, two
-// clocks later: train's next read starts from its evaluation of this count, several clocks after.
-//
-// Reset. rst_n (active low, asynchronous) clears both domains and the toggle; it is released while the
-// gate is closed.
+// gate_edges: counts the read-DQS edges that passed the read gate during one read and hands the count
+// to the 500 MHz word-clock domain after the gate has closed (train reads it in its gate step). Each
+// edge of the gated strobe steps a counter of one gate's depth, and the word clock decodes the two
+// counters once the closing has crossed over. The count saturates at 127.
 
 `timescale 1ns / 1ps
 
@@ -41,32 +16,71 @@ module gate_edges (
     output logic [6:0] gate_edges         // rising plus falling edges of dqs, saturating at 127
 );
 
-  logic [6:0] n_rise, n_fall;   // DQS domain
-  logic       gtog;             // toggles at each closing of the gate
-  logic       gq1, gq2, gq3;    // gtog in the word-clock domain
-  logic       clr;              // word-clock domain: clears the counters after a hand-over
-  logic       cnt_clr;
-  logic [7:0] sum;
+  // Edge counter state: a 4-bit Johnson counter of edges, a carry flop set as it wraps, a 4-bit Johnson
+  // counter of eights stepped by the carry, and a flop set from the 65th edge on.
+  typedef struct packed {
+    logic       full;
+    logic [3:0] eights;
+    logic       carry;
+    logic [3:0] ones;
+  } count_t;
 
-  assign cnt_clr = clr | ~rst_n;
+  count_t rise, fall;         // DQS domain
+  logic   gtog;               // toggles at each closing of the gate
+  logic   gq1, gq2, gq3;      // gtog in the word-clock domain
+  logic   clr;                // word-clock domain: clears the counters after a hand-over
+  logic   cnt_clr_n;
+  logic   [7:0] sum;
 
-  always_ff @(posedge dqs or posedge cnt_clr) begin
-    if (cnt_clr) n_rise <= '0;
-    else if (n_rise != 7'd127) n_rise <= n_rise + 7'd1;
+  // every next-state bit is one gate of the present state
+  function automatic count_t step(input count_t c);
+    count_t n;
+    n.ones   = {c.ones[2:0], ~c.ones[3]};
+    n.carry  = c.ones[3] & ~c.ones[2];
+    n.eights = c.carry ? {c.eights[2:0], ~c.eights[3]} : c.eights;
+    n.full   = c.full | (c.carry & c.eights[3] & ~c.eights[2]);
+    return n;
+  endfunction
+
+  // a Johnson counter's count, for the eight states it steps through
+  function automatic logic [2:0] johnson(input logic [3:0] j);
+    return {j[3], j[3] ^ j[1], ^j};
+  endfunction
+
+  // 0 to 64 edges; a carry still set means the eights have not yet counted the last wrap
+  function automatic logic [6:0] edges(input count_t c);
+    logic [3:0] eights;
+    eights = {1'b0, johnson(c.eights)} + {3'b000, c.carry};
+    return c.full ? 7'd64 : {eights, johnson(c.ones)};
+  endfunction
+
+  // The clears are released only while the gate is closed and dqs rests low, so the release meets no
+  // strobe edge.
+  assign cnt_clr_n = ~clr & rst_n;
+
+  always_ff @(posedge dqs or negedge cnt_clr_n) begin
+    if (!cnt_clr_n) rise <= '0;
+    else            rise <= step(rise);
   end
 
-  always_ff @(negedge dqs or posedge cnt_clr) begin
-    if (cnt_clr) n_fall <= '0;
-    else if (n_fall != 7'd127) n_fall <= n_fall + 7'd1;
+  always_ff @(negedge dqs or negedge cnt_clr_n) begin
+    if (!cnt_clr_n) fall <= '0;
+    else            fall <= step(fall);
   end
 
+  // Clocked by the closing itself, so a gate open for a single UI is seen.
   always_ff @(negedge gate or negedge rst_n) begin
     if (!rst_n) gtog <= 1'b0;
     else        gtog <= ~gtog;
   end
 
-  assign sum = {1'b0, n_rise} + {1'b0, n_fall};
+  // Edges alternate, so the two counts differ by at most one and 64 apiece is enough for a sum
+  // saturating at 127.
+  assign sum = {1'b0, edges(rise)} + {1'b0, edges(fall)};
 
+  // Hand-over. The counts are read without a synchroniser: their last edge came before the closing,
+  // at least a clock before gq2 changes. gate_edges_valid rises 3 or 4 clocks after the closing, and the
+  // next opening must wait for clr to fall two clocks later.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gq1 <= 1'b0;

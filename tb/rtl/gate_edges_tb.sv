@@ -1,23 +1,4 @@
-// gate_edges_tb: unit bench of rtl/gate_edges.sv in Icarus (iverilog -g2012), self-checking: it prints
-// 'gate_edges_unit: N passed, M failed' and exits non-zero on any failed check.
-//
-// Around gate_edges: the DRAM's read strobe on DQS_t as train.sv's header gives it (released lines,
-// 4 UI static preamble driven low, NE toggling edges one a UI from UI e, 4 UI static postamble driven
-// low, released lines), with random toggles of 0.3 UI on released lines where a case asks for them; the
-// gate enable as a window [o, c) in UI; and dqs_rx's gate as the bench's AND of the two (out follows
-// DQS_t while the gate is open and rests low while it is closed). 1 UI = 125 ps, the word clock 2 ns.
-//
-// Each read is checked three ways: the count handed over against the bench's own count of the edges of
-// the gated strobe (an event counter on that net); where the case says, against the count worked out by
-// hand from the strobe's timing (twice the number of DQS_t high pulses that meet [o, c)); and the
-// hand-over itself: gate_edges_valid high for exactly one clock, from the third rising clock edge after
-// the closing (the fourth were the first flop to miss it), never
-// otherwise.
-// Cases: the full burst with the gate in both static regions (NE = 42) at 8 phases of the strobe against
-// the word clock; gates that open or close on a high DQS_t (the gate's own edges counted); a 1 UI gate
-// in the static postamble (0) and on one pulse (2); a gate on two pulses (4); windows running into noisy released lines;
-// 200 UI of gate on a toggling strobe (saturation at 127); two reads 40 ns apart (no carry-over); a reset
-// while the gate is open; the outputs known after reset.
+// gate_edges_tb: unit bench of rtl/gate_edges.sv, self-checking (exits non-zero on a failed check)
 
 `timescale 1ns / 1ps
 
@@ -32,7 +13,7 @@ module gate_edges_tb;
 
   logic dqs_t = 1'b0;  // the line, as the receiver would resolve it
   logic gate = 1'b0;
-  logic dqs;           // dqs_rx out
+  logic dqs;           // dqs_rx out: DQS_t while the gate is open, low while it is closed
   assign dqs = dqs_t & gate;
 
   logic       gate_edges_valid;
@@ -69,9 +50,9 @@ module gate_edges_tb;
     return xs;
   endfunction
 
-  // The strobe of one read, from time t0 (ns): released lines (toggles of 0.3 UI starting at each UI
-  // with probability 1/2 when noisy) up to UI e - 4, the static preamble, NE edges from UI e, the static
-  // postamble to UI e + NE + 4, then released lines up to UI `len`.
+  // The DRAM's read strobe from time t0 (ns): released lines (toggles of 0.3 UI starting at each UI
+  // with probability 1/2 when noisy) up to UI e - 4, the 4 UI static preamble driven low, NE edges one a
+  // UI from UI e, the static postamble to UI e + NE + 4, then released lines up to UI `len`.
   task automatic strobe(input real t0, input real e, input bit noisy, input int len);
     real t;
     t = 0.0;
@@ -107,8 +88,9 @@ module gate_edges_tb;
     #(UI * (c - o)) gate = 1'b0;
   endtask
 
-  // one read: the strobe and the gate from the next rising clock plus `phase` ns; checks the hand-over.
-  // by_hand < 0: no count worked out by hand.
+  // One read: the strobe and the gate window [o, c) in UI from the next rising clock plus `phase` ns.
+  // by_hand is the count worked out from the strobe's timing (twice the DQS_t pulses that meet the
+  // window), or negative where there is none.
   task automatic read(input string name, input real phase, input real e, input real o, input real c,
                       input bit noisy, input int by_hand);
     int n0, s0, cclose;
@@ -123,7 +105,12 @@ module gate_edges_tb;
         cclose = clocks;
       end
     join
-    // the hand-over: wait up to 6 clocks after the closing, and the strobe's end
+    handed(name, n0, cclose, by_hand);
+  endtask
+
+  // The hand-over of one read: gate_edges_valid for one clock, 3 clocks after the closing (4 where the
+  // first flop misses it) and never otherwise, with the count of edges the gated strobe made.
+  task automatic handed(input string name, input int n0, input int cclose, input int by_hand);
     repeat (6) @(posedge clk);
     #0.1;
     check(nvalid == n0 + 1, $sformatf("%s: %0d hand-overs after one closing", name, nvalid - n0));
@@ -137,6 +124,52 @@ module gate_edges_tb;
     end
     check(gate_edges_valid === 1'b0, $sformatf("%s: valid low after the hand-over", name));
     repeat (3) @(posedge clk);
+  endtask
+
+  // npulses DQS_t pulses of `width` UI, one each 2 UI, with the gate open from the strobe's start to 0.3 UI
+  // after the last fall: 2 npulses edges
+  task automatic pulses(input string name, input real phase, input int npulses, input real width);
+    int n0, cclose;
+    @(posedge clk);
+    #(phase);
+    n0 = nvalid;
+    seen = 0;
+    fork
+      for (int m = 0; m < npulses; m++) begin
+        #(UI * 0.5) dqs_t = 1'b1;
+        #(UI * width) dqs_t = 1'b0;
+        #(UI * (1.5 - width));
+      end
+      begin
+        window(0.2, 2.0 * npulses + 0.3);
+        cclose = clocks;
+      end
+    join
+    handed(name, n0, cclose, (2 * npulses > 127) ? 127 : 2 * npulses);
+  endtask
+
+  // a 1 UI gate opening `at` UI into a strobe toggling each UI from its start: one pulse passes whole or
+  // cut by the gate's own edges
+  task automatic one_ui(input string name, input real phase, input real at);
+    int n0, cclose;
+    @(posedge clk);
+    #(phase);
+    n0 = nvalid;
+    seen = 0;
+    fork
+      begin
+        for (int m = 0; m < 3; m++) begin
+          dqs_t = 1'b1;
+          #(UI) dqs_t = 1'b0;
+          #(UI);
+        end
+      end
+      begin
+        window(at, at + 1.0);
+        cclose = clocks;
+      end
+    join
+    handed(name, n0, cclose, 2);
   endtask
 
   initial begin
@@ -226,6 +259,16 @@ module gate_edges_tb;
     read("after the reset", 0.6, 10.0, 7.5, 10.0 + NE + 2.5, 1'b0, NE);
 
     check(nvalid == 22, $sformatf("22 hand-overs in the run, %0d seen", nvalid));
+
+    // ---- every count from 0 to 130 edges, pulses of 0.6 and 1 UI ----
+    for (int n = 0; n <= 65; n++)
+      pulses($sformatf("%0d pulses", n), 0.13 * (n % 16), n, (n % 2) ? 0.6 : 1.0);
+
+    // ---- 1 UI gates at 8 phases of a toggling strobe ----
+    for (int p = 0; p < 8; p++)
+      one_ui($sformatf("1 UI gate at %0.2f UI", 0.1 + 0.25 * p), 0.29 * p, 0.1 + 0.25 * p);
+
+    check(nvalid == 22 + 66 + 8, $sformatf("%0d hand-overs in the run, %0d seen", 22 + 66 + 8, nvalid));
 
     $display("gate_edges_unit: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "gate_edges_unit: %0d checks failed", failed);
