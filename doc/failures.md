@@ -898,3 +898,20 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   and its fault stay in `signoff/pending`. Next: a smaller placed block (the byte's per-lane logic
   once, or fewer TIEHI cells), a serial divider in train, ring counters in gate_edges, and the write
   pointer's step taken a full wclk cycle ahead.
+- **deser's write pointer had a quarter of a wclk cycle** (R6-2). Cause: the flag of a burst's first
+  byte was set on wclk's fall (the load) and read on the rise 250 ps later, through five gates (OA21,
+  NAND5, OR4, NAND2, OAI21 in the block's Yosys netlist at the slow libraries) into the write pointer
+  and the FIFO's write enables. Fix: a flop clocked by the gate's opening (wrst's fall) marks each burst,
+  and the rising edges compare it with their own copy. The opening comes at least 11 UI ahead of the
+  first rise, and deser has no flop on wclk's fall any more, so every rising-edge decision comes from
+  state a whole wclk cycle old. wrst's rise still reaches nothing on the rising edges, because it comes
+  just ahead of the edge that the closing makes. The flow must now define wrst as a clock, as it does
+  `gate` for gate_edges.
+- **gate_edges' counters needed about 550 ps a strobe edge against 250 ps** (R6-4). Cause: two 7-bit
+  saturating binary counters, each with its carry chain and its compare at 127 between two edges of
+  the same polarity (four gates with two OR3s in the Yosys netlist). Fix: each edge steps a 4-bit
+  Johnson counter, a carry flop set as it wraps, a 4-bit Johnson counter of eights stepped by that
+  carry, and a flop set from the 65th edge, and the word clock decodes them after the closing. Every
+  next-state bit is a 2:1 choice or less of the present state: at most an inverter, a NAND2 and an
+  OAI21 in the netlist. Each count stops at 64, which is enough because the edges alternate, so the two
+  counts differ by at most one and their sum still saturates at 127.
