@@ -55,7 +55,8 @@ module gate_edges (
   endfunction
 
   // The clears are released only while the gate is closed and dqs rests low, so the release meets no
-  // strobe edge.
+  // strobe edge. Opening or closing the gate while DQS_t is high makes an edge of its own on dqs, and it
+  // is counted like any other, because the demux and the delay line see it too.
   assign cnt_clr_n = ~clr & rst_n;
 
   always_ff @(posedge dqs or negedge cnt_clr_n) begin
