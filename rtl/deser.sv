@@ -29,7 +29,8 @@ module deser #(
     return b ^ (b >> 1);
   endfunction
 
-  logic [15:0] mem[DEPTH];
+  logic [15:0] mem[DEPTH];   // each word rotated left by its pos, so wd's bits keep their places
+  logic [2:0]  shift[DEPTH]; // pos - 1 of each word
 
   // word-clock domain
   logic [AW:0] rbin, rgray, rbin_n;
@@ -43,16 +44,15 @@ module deser #(
   logic        opened;      // differs from taken from the gate's opening to the first rising edge
   logic        taken;
   logic        first;       // the byte taken is the burst's first
-  logic [23:0] win;
+  logic [7:0]  low;         // the rotated word's low byte: wd below pos, b2 from pos on
   logic [1:0]  e0;          // byte holding the last bit of word 0
-  logic [3:0]  pos;         // first bit of a word in win
+  logic [3:0]  pos;         // first bit of a word in {wd, b1, b2}
   logic        emit;        // the current byte ends a word
   logic [AW:0] wbin, wgray, wbin_n;
   logic [AW:0] rq1, rq2;
   logic        full;
   logic        ovf_w;
 
-  assign win    = {wd, b1, b2};
   assign e0     = 2'((5'(offset) + 5'd15) >> 3);
   assign pos    = {1'b0, 3'(offset - 4'd1)} + 4'd1;  // offset 0 -> 8, 1..8 -> 1..8, 9..15 -> 1..7
   assign first  = opened ^ taken;
@@ -106,11 +106,27 @@ module deser #(
     end
   end
 
+  // wd reaches the FIFO through one static choice: a word is written rotated and turned back as it is
+  // read, with the pos it was written at, because wd settles only 250 ps ahead of the rising edge.
+  always_comb
+    for (int m = 0; m < 8; m++) low[m] = (m < pos) ? wd[m] : b2[m];
+
   always_ff @(posedge wclk) begin
-    if (emit && !full) mem[wbin[AW-1:0]] <= win[pos +: 16];
+    if (emit && !full) begin
+      mem[wbin[AW-1:0]]   <= {b1, low};
+      shift[wbin[AW-1:0]] <= 3'(pos - 4'd1);
+    end
   end
 
   // read side
+
+  // word bit i from bit i + pos (mod 16) of the rotated word
+  function automatic logic [15:0] turn(input logic [15:0] r, input logic [2:0] s);
+    logic [31:0] twice;
+    twice = {r, r} >> (5'(s) + 5'd1);
+    return twice[15:0];
+  endfunction
+
   assign rbin_n = rbin + 1'b1;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -127,7 +143,7 @@ module deser #(
       wq2   <= wq1;
       ovf_q <= {ovf_q[0], ovf_w};
       if (rgray != wq2) begin
-        rdata  <= mem[rbin[AW-1:0]];
+        rdata  <= turn(mem[rbin[AW-1:0]], shift[rbin[AW-1:0]]);
         rvalid <= 1'b1;
         rbin   <= rbin_n;
         rgray  <= bin2gray(rbin_n);
