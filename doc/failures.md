@@ -915,3 +915,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   next-state bit is a 2:1 choice or less of the present state: at most an inverter, a NAND2 and an
   OAI21 in the netlist. Each count stops at 64, which is enough because the edges alternate, so the two
   counts differ by at most one and their sum still saturates at 127.
+- **deser's data reached the FIFO through six gates.** Cause: wd, which the demux loads on wclk's
+  fall, was cut into a word at the trained offset by an 8:1 choice a bit and then steered to its FIFO
+  entry, all ahead of the rise 250 ps later. With wd settling 200 ps ahead of the rise, as the read
+  bundle gives it at ss_wire2, the path missed by 87 ps (Yosys synthesis of rtl/deser.sv alone on the
+  ASAP7 RVT SS libraries, then OpenSTA with ideal clocks and no wires; the scripts are not kept). Fix:
+  a word is written rotated, so that wd's bits keep their places and reach the FIFO through one static
+  choice (an inverter and an OAI21 in the netlist), and it is turned back as it is read, with its own
+  pos stored beside it, because the offset can change while words of the last read are still in the
+  FIFO. The same run gives 59 ps of slack, for 92 more cells (942).
