@@ -107,7 +107,7 @@ module deser #(
   end
 
   // wd reaches the FIFO through one static choice: a word is written rotated and turned back as it is
-  // read, with the pos it was written at, because wd settles only 250 ps ahead of the rising edge.
+  // read, with the pos it was written at, because wd settles less than 250 ps ahead of the rising edge.
   always_comb
     for (int m = 0; m < 8; m++) low[m] = (m < pos) ? wd[m] : b2[m];
 
