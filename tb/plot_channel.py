@@ -1,12 +1,14 @@
 """Generates doc/img/channel_loss.png and doc/img/channel_pulse.png from a run of bench/check_chan3.sp.
 
-    python3 tb/plot_channel.py build/signoff/bench-lane/spec/lane/tt/check_chan3
+    python3 tb/plot_channel.py build/signoff/make-lane-tt/spec/lane/tt/check_chan3 [--commit 3af6c1d]
 
 reads the run's chan_ac.txt and chan_tran.txt (the lane bench runs the check at every corner) and
 draws the victim's S21 with its near- and far-end crosstalk, and the pulse response of one 125 ps
-bit from .tran beside the one from the FFT of the .ac S21 (lofzq.channel).
+bit from .tran beside the one from the FFT of the .ac S21 (lofzq.channel). Each title names the run
+(bench, corner and the commit of this tree unless --commit names another).
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -20,11 +22,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import channel  # noqa: E402
+from lofzq.run_name import RunNameError, commit_or_tree, folder_run_name  # noqa: E402
 from lofzq.waves import read_wrdata  # noqa: E402
 
 
-def main(folder):
+def titles(folder, commit):
+    """The loss plot's and the pulse plot's titles."""
+    run = folder_run_name(folder, commit)
+    return (f"chan3: 3 coupled 40 ohm lines, 250 ps\n{run}", f"chan3 pulse response, victim\n{run}")
+
+
+def main(folder, commit):
     folder = Path(folder)
+    loss_title, pulse_title = titles(folder, commit)
     ac = read_wrdata(folder / "chan_ac.txt", ["s21_re", "s21_im", "nextdb", "fextdb"])
     tran = read_wrdata(folder / "chan_tran.txt", ["v(src)", "v(f2)"])
     f = ac["time"]
@@ -45,7 +55,7 @@ def main(folder):
     ax.set_ylim(-60, 2)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="lower left")
-    ax.set_title("chan3: 3 coupled 40 ohm lines, 250 ps, tt", fontsize=9)
+    ax.set_title(loss_title, fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "channel_loss.png")
     plt.close(fig)
@@ -62,13 +72,18 @@ def main(folder):
     ax.set_xlim(0, 2)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
-    ax.set_title("chan3 pulse response, victim, tt", fontsize=9)
+    ax.set_title(pulse_title, fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "channel_pulse.png")
     plt.close(fig)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 tb/plot_channel.py RUN_FOLDER_OF_CHECK_CHAN3")
-    main(sys.argv[1])
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", help="the run folder of check_chan3")
+    parser.add_argument("--commit", help="the commit the run was made on (default: this tree's)")
+    args = parser.parse_args()
+    try:
+        main(args.folder, commit_or_tree(args.commit))
+    except RunNameError as error:
+        sys.exit(f"plot_channel: {error}")

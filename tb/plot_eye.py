@@ -1,15 +1,16 @@
 """Generates doc/img/write_eye_tt.png: the victim's write eye at the DRAM pad from a run of the lane bench.
 
-    python3 tb/plot_eye.py build/signoff/lane/spec/lane/tt/lane_eye
+    python3 tb/plot_eye.py build/signoff/make-lane-tt/spec/lane/tt/lane_eye [--commit 3af6c1d]
 
 reads the eye run's lane.txt (the lane bench writes it at every corner), folds the victim's DQ at the
 DRAM pad over that run's burst (128 bits at the driver codes of the run, both neighbours and the
 mult=13 aggressor switching) on the bit grid that tb/lane.py measures its eye on, two UI wide, and draws how
 often the traces pass each point (log scale), with the DRAM's reference VDDQ/4 and the eye's height
-and width (lofzq.eye) in the title. The corner is the run's; the file is named for tt, the corner it
-is committed from.
+and width (lofzq.eye) in the title, which names the run (bench, corner and the commit of this tree unless
+--commit names another). The file is named for tt, the corner it is committed from.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -24,10 +25,16 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
 from lane import EYE_RUN, RUNS, UI, Plan, victim_eye  # noqa: E402
+from lofzq.run_name import RunNameError, commit_or_tree, folder_run_name  # noqa: E402
 from lofzq.waves import read_wrdata  # noqa: E402
 
 
-def main(folder, name="write_eye_tt.png"):
+def title(folder, commit, height, width, bits):
+    return (f"write eye, transistor victim, 15 aggressors: {height * 1e3:.1f} mV, {width:.2f} UI ({bits} bits)\n"
+            f"{folder_run_name(folder, commit)}")
+
+
+def main(folder, commit, name="write_eye_tt.png"):
     folder = Path(folder)
     w = read_wrdata(folder / "lane.txt", ["v(dq_far)", "v(vddq_d,vssq_d)"])
     time, wave = w["time"], w["v(dq_far)"]
@@ -57,8 +64,7 @@ def main(folder, name="write_eye_tt.png"):
     ax.set_ylabel("DQ at the DRAM pad (mV)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="upper right")
-    ax.set_title(f"write eye, transistor victim, 15 aggressors: {height * 1e3:.1f} mV, {width:.2f} UI "
-                 f"({n} bits)", fontsize=9)
+    ax.set_title(title(folder, commit, height, width, n), fontsize=9)
     fig.tight_layout()
     out = ROOT / "doc" / "img"
     out.mkdir(parents=True, exist_ok=True)
@@ -68,6 +74,11 @@ def main(folder, name="write_eye_tt.png"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    main(sys.argv[1])
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", help="the lane bench's eye run folder")
+    parser.add_argument("--commit", help="the commit the run was made on (default: this tree's)")
+    args = parser.parse_args()
+    try:
+        main(args.folder, commit_or_tree(args.commit))
+    except RunNameError as error:
+        sys.exit(f"plot_eye: {error}")

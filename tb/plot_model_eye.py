@@ -1,16 +1,17 @@
 """Generates doc/img/model_write_eye_ss_hot.png: the write model's eye at full width from a run of bench blocks.
 
-    python3 tb/plot_model_eye.py build/signoff/make-model-eye-ss_hot/spec/blocks/ss_hot/wrmodel
+    python3 tb/plot_model_eye.py build/signoff/make-model-eye-ss_hot/spec/blocks/ss_hot/wrmodel [--commit 3af6c1d]
 
 reads the model's run folder (wr_model.txt, wr_far.txt: sixteen lanes side by side on the coupled lines,
 PRBS7 on each from its own register state, three periods of 127 bits), finds the worst of the lanes
 between two switching neighbours as the bench does (lofzq.wr_model.full_width_eyes, worst_lane), folds
 that lane's DRAM pad over the third period's 127 bits on its bit grid, two UI wide, and draws how often
 the traces pass each point (log scale), with the DRAM's reference VDDQ/4. The title names the model,
-the corner (from the run folder's name), the lane, the bits and the eye; the run folder is written under
-the plot. MODEL figures: no noise or jitter beyond what the model's blocks give.
+the lane, the bits, the eye and the run (bench, corner and the commit of this tree unless --commit names
+another). MODEL figures: no noise or jitter beyond what the model's blocks give.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -24,14 +25,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofzq import wr_model  # noqa: E402
+from lofzq.run_name import RunNameError, commit_or_tree, folder_run_name  # noqa: E402
 from lofzq.zq_model import read_parameters  # noqa: E402
 
 UI = wr_model.UI_PS * 1e-12
 
 
-def main(folder, name="model_write_eye_ss_hot.png"):
+def title(folder, commit, lane, worst):
+    return (f"write eye, MODEL, 16 lanes switching\nworst lane {lane}: {worst.height_v * 1e3:.1f} mV, "
+            f"{worst.width_ui:.2f} UI ({wr_model.PERIOD} bits)\n{folder_run_name(folder, commit)}")
+
+
+def main(folder, commit, name="model_write_eye_ss_hot.png"):
     folder = Path(folder).resolve()
-    corner = folder.parent.name
     eyes = wr_model.full_width_eyes(folder)
     lane, worst = wr_model.worst_lane({k: result for k, (result, _) in eyes.items()})
     t0 = eyes[lane][1]
@@ -56,11 +62,8 @@ def main(folder, name="model_write_eye_ss_hot.png"):
     ax.set_ylabel("DQ at the DRAM pad (mV)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="upper right")
-    ax.set_title(f"write eye, MODEL, 16 lanes switching, {corner}\nworst lane {lane}: {worst.height_v * 1e3:.1f} mV, "
-                 f"{worst.width_ui:.2f} UI ({wr_model.PERIOD} bits)", fontsize=9)
-    run = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    fig.text(0.01, 0.01, f"run: {run}", fontsize=6, color="0.4")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    ax.set_title(title(folder, commit, lane, worst), fontsize=9)
+    fig.tight_layout()
     out = ROOT / "doc" / "img"
     out.mkdir(parents=True, exist_ok=True)
     fig.savefig(out / name)
@@ -69,6 +72,11 @@ def main(folder, name="model_write_eye_ss_hot.png"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__)
-    main(sys.argv[1])
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", help="bench blocks' wrmodel folder")
+    parser.add_argument("--commit", help="the commit the run was made on (default: this tree's)")
+    args = parser.parse_args()
+    try:
+        main(args.folder, commit_or_tree(args.commit))
+    except RunNameError as error:
+        sys.exit(f"plot_model_eye: {error}")

@@ -1,11 +1,12 @@
 """Generates doc/img/ssn.png and prints the table of make ssn: the write eye and ZQ codes against switching aggressors.
 
-    python3 tb/plot_ssn.py build/ssn/tt/spec/blocks/tt/ssn [--out doc/img/ssn.png]
+    python3 tb/plot_ssn.py build/ssn/tt/spec/blocks/tt/ssn [--out doc/img/ssn.png] [--commit 3af6c1d]
 
 reads ssn_points.txt in the folder of bench blocks' part ssn (tb/blocks/ssn.py), prints every point as one
 Markdown table (lofzq.ssn.table) and the worst of them, and draws the victim's eye height at the DRAM pad
 against the count of switching aggressors (PRBS7, and the burst length of the lowest eye) and against the
-burst length at the largest count, with the die's VDDQ - VSSQ bounce beside it. MODEL figures: no noise or
+burst length at the largest count, with the die's VDDQ - VSSQ bounce beside it. The title names the run
+(bench, corner and the commit of this tree unless --commit names another). MODEL figures: no noise or
 jitter beyond what the model's blocks give. A missing or garbled results file fails, and so does one that
 records a failed ZQ point (after its table and plot).
 """
@@ -24,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 
 from lofzq import ssn  # noqa: E402
 from lofzq.edges import MeasureError  # noqa: E402
+from lofzq.run_name import RunNameError, commit_or_tree, folder_run_name  # noqa: E402
 
 UI_PS = 125.0
 PEAK_BURSTS = (32, 40, 50)   # 125 and 99 MHz, check_pkg's impedance peak at ss and tt; 80 MHz, the LC resonance
@@ -35,7 +37,12 @@ def series(points, key, **match):
     return [p[key] for p in chosen], chosen
 
 
-def plot(points, folder, out):
+def title(folder, commit):
+    return (f"Write model at full width: eye against switching aggressors (model)\n"
+            f"{folder_run_name(folder, commit)}")
+
+
+def plot(points, heading, out):
     limit = max(p["aggressors"] for p in points)
     bursts = sorted({p["burst"] for p in points if p["burst"] and p["aggressors"] < limit and p["aggressors"]})
     fig, (by_count, by_burst) = plt.subplots(1, 2, figsize=(10, 3.8), dpi=90)
@@ -68,10 +75,8 @@ def plot(points, folder, out):
         by_burst.text(n, by_burst.get_ylim()[1], f" {1e6 / (2 * UI_PS * n):.0f} MHz", fontsize=7, va="top")
     by_burst.legend(fontsize=8, loc="lower right")
 
-    fig.suptitle(f"Write model at full width, {folder.parent.name}: eye against switching aggressors (model)",
-                 fontsize=10)
-    fig.text(0.01, 0.01, str(folder), fontsize=6, color="grey")
-    fig.tight_layout(rect=(0, 0.03, 1, 0.95))
+    fig.suptitle(heading, fontsize=10)
+    fig.tight_layout(rect=(0, 0, 1, 0.92))
     fig.savefig(out)
     plt.close(fig)
 
@@ -80,7 +85,9 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "img" / "ssn.png")
+    parser.add_argument("--commit", help="the commit the run was made on (default: this tree's)")
     args = parser.parse_args(argv)
+    heading = title(args.folder, commit_or_tree(args.commit))
     path = args.folder / "ssn_points.txt"
     points = ssn.read_points(path)
     failed = ssn.failures(path)
@@ -90,7 +97,7 @@ def main(argv):
     print(f"\n{'; '.join(notes)}")
     print(f"worst eye: {worst['eye_height_mv']:.1f} mV, {worst['eye_width_ui']:.2f} UI at {worst['aggressors']} "
           f"aggressors, {ssn.pattern_name(worst['burst'])}; {points[0]['bits']} bits simulated a point (MODEL)")
-    plot(points, args.folder.resolve(), args.out)
+    plot(points, heading, args.out)
     print(f"wrote {args.out}")
     if failed:
         raise MeasureError("the ZQ model failed at:\n  " + "\n  ".join(failed))
@@ -99,6 +106,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except MeasureError as error:
+    except (MeasureError, RunNameError) as error:
         print(f"plot_ssn: {error}", file=sys.stderr)
         sys.exit(1)

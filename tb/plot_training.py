@@ -1,6 +1,6 @@
 """Generates doc/img/training_trace_tt.png: the read training trace of one case on the read path's model.
 
-    python3 tb/plot_training.py FOLDER [--case gate_p1] [--out doc/img/training_trace_tt.png]
+    python3 tb/plot_training.py FOLDER [--case gate_p1] [--out doc/img/training_trace_tt.png] [--commit 3af6c1d]
 
 FOLDER is bench blocks' part rdmargin's folder of one run (build/signoff/make-training-plot/spec/blocks/tt/
 rdmargin after `make training-plot`): it holds logic_train.log (tb/logic/logic_train.sv's output, with
@@ -10,8 +10,9 @@ each DQ bit of the byte the figure draws, over the delay codes 0..63,
   - the model's window: the codes whose sampling point lies within the bit's pass window on the model
     ([m, 1 - m] of the bit at the trained whole-UI offset, lofzq/read_margin.py), as an outline;
   - the trained code, as a marker, with the bit's margin (UI) at the right.
-The title names the source (the model, not transistors), the corner from rd_model.txt's note, the case
-and the run's folder. The log and the parameters are read with lofzq/read_margin.py, whose checks apply:
+The title names the source (the model, not transistors), the case and the run (bench and corner from the
+folder, which must be the corner of rd_model.txt's note, and the commit of this tree unless --commit names
+another). The log and the parameters are read with lofzq/read_margin.py, whose checks apply:
 a missing, garbled or inconsistent file stops the plot with an error.
 """
 
@@ -30,6 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lofzq.rd_model import CODES, read_parameters  # noqa: E402
 from lofzq.read_margin import MarginError, case_margin, closure_ui, model_tables, stated_values  # noqa: E402
+from lofzq.run_name import RunNameError, bench_corner, commit_or_tree, run_name  # noqa: E402
 
 
 def corner_of(param_path):
@@ -38,6 +40,15 @@ def corner_of(param_path):
         if match := re.match(r"^# corner (\S+?),", line):
             return match.group(1)
     raise MarginError(f"{param_path}: no '# corner NAME,' note")
+
+
+def title(folder, commit, corner, case, margin_ui):
+    """The title; the folder's corner must be the one the model's parameters were measured at."""
+    bench, folder_corner = bench_corner(folder)
+    if folder_corner != corner:
+        raise RunNameError(f"{folder}: a run at {folder_corner}, but rd_model.txt names corner {corner}")
+    return (f"Read training on the read path's model, case {case}: margin {margin_ui:.3f} UI\n"
+            f"{run_name(bench, corner, commit)}")
 
 
 def runs(codes):
@@ -57,7 +68,9 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("--case", default="gate_p1")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img" / "training_trace_tt.png"))
+    parser.add_argument("--commit", help="the commit the run was made on (default: this tree's)")
     args = parser.parse_args()
+    commit = commit_or_tree(args.commit)
     folder = Path(args.folder)
     log, param = folder / "logic_train.log", folder / "rd_model.txt"
     if not log.is_file():
@@ -90,12 +103,11 @@ def main():
     ax.set_yticklabels([f"DQ{bit} ({s[0]:+.2f} UI)" for bit, s in enumerate(result["settings"])], fontsize=7)
     ax.set_xlabel("read delay code", fontsize=8, labelpad=2)
     ax.tick_params(axis="x", labelsize=8)
-    ax.set_title(f"Read training on the model (model/rd_*.sv), corner {corner}, case {args.case}: "
-                 f"margin {result['margin_ui']:.3f} UI", fontsize=8)
+    ax.set_title(title(folder, commit, corner, args.case, result["margin_ui"]), fontsize=8)
     ax.text(-0.2, -0.2, "bars: codes that passed in train's sweep (16 PRBS7 words a code); dashed: the model's "
             "window (3-sigma jitter, DQ spread,\naperture, VDD bounce); v: trained code; right: the bit's margin, "
-            f"UI.  Run: {folder}", transform=ax.transAxes, fontsize=6, va="top")
-    fig.subplots_adjust(left=0.17, right=0.97, top=0.93, bottom=0.25)
+            "UI.", transform=ax.transAxes, fontsize=6, va="top")
+    fig.subplots_adjust(left=0.17, right=0.97, top=0.90, bottom=0.25)
     fig.savefig(args.out)
     print(f"wrote {args.out}")
 
@@ -103,6 +115,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MarginError as error:
+    except (MarginError, RunNameError) as error:
         print(f"plot_training: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,10 @@
 and model on the same axes.
 
     python3 tb/plot_zq.py RUN/zq/zq_steps.txt [RUN_OPEN/zq_open/zq_steps.txt] [--out doc/img/zq_codes.png]
+        [--commit 3af6c1d]
+
+Each panel names its run by the bench and corner of the files' run field and the commit of this tree,
+unless --commit names another.
 """
 
 import argparse
@@ -14,6 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lofzq.run_name import RunNameError, bench_corner, commit_or_tree, run_name  # noqa: E402
 from lofzq.zq_model import ModelError, read_steps  # noqa: E402
 
 
@@ -33,11 +38,33 @@ def load(path, source):
     return figures, rows
 
 
-def panel(axis, schematic, model):
-    (fig_s, rows_s), (fig_m, rows_m) = schematic, model
+def ends(figures):
+    text = f"PD {figures['pd_code']}, PU {figures['pu_code']}"
+    if "cal_us" in figures:
+        text += f", {figures['cal_us']} us"
+    flags = [key[3:] for key in ("zq_open", "zq_short", "zq_rail") if figures.get(key) == "1"]
+    return text + (f" ({', '.join(flags)})" if flags else "")
+
+
+def title(fig_s, fig_m, commit):
+    """A panel's title. The files' run field is the run's folder, of which only the bench and corner are shown."""
     for key in ("corner", "run", "rzq"):
-        if fig_s[key] != fig_m[key]:
-            raise ModelError(f"the schematic's and the model's files differ in {key}: {fig_s[key]} against {fig_m[key]}")
+        if fig_s.get(key) != fig_m.get(key):
+            raise ModelError(f"the schematic's and the model's files differ in {key}: {fig_s.get(key)} against "
+                             f"{fig_m.get(key)}")
+    if not fig_s.get("run"):
+        raise RunNameError("the files name no run")
+    bench, corner = bench_corner(fig_s["run"])
+    if corner != fig_s["corner"]:
+        raise RunNameError(f"run {fig_s['run']} is at {corner}, but the files name corner {fig_s['corner']}")
+    rzq = "RZQ open" if fig_s["rzq"] == "open" else f"RZQ {fig_s['rzq']} ohm"
+    return (f"ZQ codes, {rzq}\n{run_name(bench, corner, commit)}\n"
+            f"schematic: {ends(fig_s)}\nmodel: {ends(fig_m)}")
+
+
+def panel(axis, schematic, model, commit):
+    (fig_s, rows_s), (fig_m, rows_m) = schematic, model
+    heading = title(fig_s, fig_m, commit)
     # the schematic wide and pale, the model thin and dashed on top, so that both show where they agree
     for rows, style, width, alpha, source in ((rows_s, "-", 2.4, 0.45, "schematic"), (rows_m, "--", 1.1, 1.0, "model")):
         steps, pd, pu = zip(*rows)
@@ -48,17 +75,7 @@ def panel(axis, schematic, model):
     codes = [code for rows in (rows_s, rows_m) for _, pd, pu in rows for code in (pd, pu)]
     axis.set_ylim(max(-1, min(codes) - 3), min(64, max(codes) + 5))
     axis.grid(alpha=0.3)
-
-    def ends(figures):
-        text = f"PD {figures['pd_code']}, PU {figures['pu_code']}"
-        if "cal_us" in figures:
-            text += f", {figures['cal_us']} us"
-        flags = [key[3:] for key in ("zq_open", "zq_short", "zq_rail") if figures.get(key) == "1"]
-        return text + (f" ({', '.join(flags)})" if flags else "")
-
-    rzq = "RZQ open" if fig_s["rzq"] == "open" else f"RZQ {fig_s['rzq']} ohm"
-    axis.set_title(f"ZQ codes, {rzq}, corner {fig_s['corner']}\nrun {fig_s['run']}\n"
-                   f"schematic: {ends(fig_s)}\nmodel: {ends(fig_m)}", fontsize=8)
+    axis.set_title(heading, fontsize=8)
     axis.legend(loc="best", fontsize=7, ncol=2)
 
 
@@ -69,16 +86,18 @@ def main():
     parser.add_argument("--model", help="the model's zq_steps.txt for TRACE (default: beside it, in FOLDER_model/)")
     parser.add_argument("--model-open", help="the model's zq_steps.txt for TRACE_OPEN (default: beside it)")
     parser.add_argument("--out", default="doc/img/zq_codes.png")
+    parser.add_argument("--commit", help="the commit the runs were made on (default: this tree's)")
     args = parser.parse_args()
     pairs = [(args.trace, args.model or model_beside(args.trace))]
     if args.trace_open:
         pairs.append((args.trace_open, args.model_open or model_beside(args.trace_open)))
     try:
+        commit = commit_or_tree(args.commit)
         panels = [(load(schematic, "schematic"), load(model, "model")) for schematic, model in pairs]
         fig, axes = plt.subplots(1, len(panels), figsize=(4.6 * len(panels), 4.2), squeeze=False)
         for axis, (schematic, model) in zip(axes[0], panels):
-            panel(axis, schematic, model)
-    except ModelError as error:
+            panel(axis, schematic, model, commit)
+    except (ModelError, RunNameError) as error:
         sys.exit(f"plot_zq: {error}")
     fig.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
