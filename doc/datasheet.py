@@ -28,6 +28,14 @@ MODEL = {"blocks.model_eye_height_mv", "blocks.model_eye_width_ui", "blocks.read
 LOGIC = {"logic.failures", "logic.checks", "logic.cases", "logic.reset_unknowns"}
 AGAINST_MODEL = {"zq.code_error_lsb": "schematic against model", "lane.eye_model_error_pct": "model against schematic"}
 FLOW = "flow."
+FLOW_SOURCE = "layout (routed, the stock flow)"
+
+# bench flow: a command with no corners, its rows at tt
+FLOW_BENCH = "flow"
+FLOW_FIGURES = ["setup_slack_ns", "hold_slack_ns", "route_violations", "derate_pct", "word_clock_ns", "fast_clock_ns"]
+LEVELS = [("dq_lane", 16), ("byte_ctl", 2), ("phy_slice", 1)]
+LEVEL_HEADINGS = {"cells": "cells", "cpu_s": "CPU (s)"}
+LAYOUT_PLOT = "img/phy_slice_layout.png"
 
 ENERGY_PARTS = [
     ("energy_victim_pj_bit", "victim slice's write path (serializer, pre-driver, driver, its clock leaf's repeater) "
@@ -227,7 +235,7 @@ def kind(figure, netlists):
     if figure in AGAINST_MODEL:
         return AGAINST_MODEL[figure]
     if figure.startswith(FLOW):
-        return "flow"
+        return FLOW_SOURCE
     if len(netlists) != 1:
         raise SheetError(f"{figure}: the corners' values come from {', '.join(sorted(netlists))} netlists")
     return netlists.pop()
@@ -261,7 +269,7 @@ def spec_rows(rows, table, values):
         unit = row.get("unit", "")
         if not measured:
             cells = ["not measured"] * 3 + [unit, "none"]
-            source = "flow" if row["figure"].startswith(FLOW) else "not measured"
+            source = FLOW_SOURCE if row["figure"].startswith(FLOW) else "not measured"
         else:
             least, typical, greatest = spread({corner: entry[0] for corner, entry in measured.items()})
             cells = [number(least), number(typical), number(greatest), unit,
@@ -326,6 +334,46 @@ def energy_rows(folder):
     return lines
 
 
+def level_figures(figures):
+    """{level: {name: value}} of the figures printed per level, as NAME_LEVEL or LEVEL_NAME."""
+    found = {level: {} for level, _ in LEVELS}
+    for figure, value in figures.items():
+        for level, _ in LEVELS:
+            if figure.endswith(f"_{level}"):
+                found[level][figure[:-len(level) - 1]] = value
+            elif figure.startswith(f"{level}_"):
+                found[level][figure[len(level) + 1:]] = value
+    return found
+
+
+def flow_rows(folder, rows, values):
+    """The levels' table of bench flow. Its six row figures must be printed, and be the run's row values."""
+    printed_figures = dict(zip(FLOW_FIGURES, printed(folder, FLOW_BENCH, TYPICAL, FLOW_FIGURES)))
+    for row in rows:
+        figure = row["figure"]
+        if not figure.startswith(FLOW):
+            continue
+        name = figure[len(FLOW):]
+        value = values.get(row["name"], {}).get(TYPICAL)
+        if value is None:
+            raise SheetError(f"row {row['name']}: no value at {TYPICAL} in spec/values.csv, so bench flow did not run")
+        if name not in printed_figures or not math.isclose(value[0], printed_figures[name], rel_tol=1e-4,
+                                                            abs_tol=1e-9):
+            raise SheetError(f"row {row['name']}: {value[0]:g} in spec/values.csv, but bench flow printed "
+                             f"{name} = {printed_figures.get(name)}")
+    by_level = level_figures(read_printed(folder, FLOW_BENCH, TYPICAL))
+    found = {name for figures in by_level.values() for name in figures}
+    names = [name for name in LEVEL_HEADINGS if name in found] + sorted(found - set(LEVEL_HEADINGS))
+    if not names:
+        return ["Bench flow printed no figures for its levels."]
+    lines = ["| level | instances | " + " | ".join(LEVEL_HEADINGS.get(name, f"`{name}`") for name in names) + " |",
+             "|---" * (len(names) + 2) + "|"]
+    for level, instances in LEVELS:
+        cells = [f"{by_level[level][name]:.6g}" if name in by_level[level] else "not printed" for name in names]
+        lines.append(f"| `{level}` | {instances} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def ssn_rows(inputs):
     lines = ["| corner (run) | points | bits a point | quiet victim (mV / UI) | lowest eye (mV / UI), at | "
              "largest VDDQ-VSSQ pk-pk (mV) | largest ZQ spread (LSB), at |",
@@ -378,15 +426,16 @@ def wireload_rows(folder):
 
 
 def regs_rows(path):
+    """doc/regs.md's register table (address, name, access, contents, reset) as the sheet's."""
     lines = [line for line in Path(path).read_text().splitlines() if line.startswith("| 0x")]
     if not lines:
         raise SheetError(f"{path}: no register table")
-    rows = ["| address | register | access | reset |", "|---|---|---|---|"]
+    rows = ["| address | register | access | contents | reset |", "|---|---|---|---|---|"]
     for line in lines:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 5:
+        if len(cells) != 5 or not all(cells):
             raise SheetError(f"{path}: {line!r}: not five cells")
-        rows.append(f"| {cells[0]} | {cells[1]} | {cells[2]} | {cells[4]} |")
+        rows.append("| " + " | ".join(cells) + " |")
     return rows
 
 
@@ -427,7 +476,7 @@ def render(run_folder, run, ssn_inputs, wireload_input, root=ROOT):
     partial = ", a partial run and not a sign-off" if report["not_run"] else ""
     verdict = f"SIGNOFF {report['verdict']}" + (f", not run: {', '.join(report['not_run'])}"
                                                  if report["not_run"] else "")
-    for plot, _ in PLOTS:
+    for plot in [plot for plot, _ in PLOTS] + [LAYOUT_PLOT]:
         if not (root / "doc" / plot).is_file():
             raise SheetError(f"doc/{plot}: no such plot")
 
@@ -437,20 +486,26 @@ def render(run_folder, run, ssn_inputs, wireload_input, root=ROOT):
     out += ["Lofzq is the DQ/DQS slice of an LPDDR5-style memory-controller PHY at 8 Gb/s per pin on ASAP7's "
             "predictive 0.7 V FinFET models: a transistor-level write path, read path and ZQ calibration, and the "
             "controller's logic in SystemVerilog. ZQ calibration runs on a VCO-based time-domain comparator, "
-            "simulated in transistors under the VDDQ bounce of sixteen switching bits. It is a pre-layout design, "
-            "its channels are the project's own models, and no compliance with any standard is claimed.", ""]
+            "simulated in transistors under the VDDQ bounce of sixteen switching bits. The analog blocks are "
+            "pre-layout, the logic is placed and routed with the kit's stock flow, the channels are the project's "
+            "own models, and no compliance with any standard is claimed.", ""]
     out += [f"Figures come from the schematic (transistors with estimated wire loads) unless marked model "
-            f"(the real-number SystemVerilog model, its parameters measured at the same corner in the same run) or "
-            f"logic (the SystemVerilog logic in Icarus around the model). Every figure below is from the run of "
-            f"commit {commit} unless it names another run.", ""]
+            f"(the real-number SystemVerilog model, its parameters measured at the same corner in the same run), "
+            f"logic (the SystemVerilog logic in Icarus around the model) or layout (the logic routed by the stock "
+            f"flow, bench `flow`). Every figure below is from the run of commit {commit} unless it names another "
+            f"run.", ""]
 
     out += ["## Block diagram", "", block_diagram(root / "README.md"), ""]
     out += ["## Pins", "", "The byte's pins: sixteen DQ slices, two DQS slices and the centre block (`floorplan.md`). "
             "The logic of the slice, two bytes of eight DQ lanes, is the top `rtl/phy_slice.sv`.", "",
             "| pin | direction | domain | function |", "|---|---|---|---|"]
     out += [f"| {name} | {direction} | {domain} | {text} |" for name, direction, domain, text in PINS]
-    out += ["", "## Registers", "", "The register block (`rtl/regs.sv`) is on an APB-style bus at 500 MHz with "
-            "32-bit registers; the bit fields are in [the register map](regs.md).", ""]
+    out += ["", "## Registers", "", "The register block (`rtl/regs.sv`) sits in the slice's top `rtl/phy_slice.sv` "
+            "and serves both bytes, on an APB-style bus at 500 MHz with 32-bit registers. WDQS0 and WDQS1, GATE0 and "
+            "GATE1 and DQ0 to DQ15 hold each byte's trained settings (DQ0 to DQ7 are byte 0's, DQ8 to DQ15 byte "
+            "1's). When a byte's training ends its results are loaded into its own fields in one clock, so the "
+            "next read uses them, and software can override any of them afterwards. The bit fields are in "
+            "[the register map](regs.md).", ""]
     out += regs_rows(root / "doc" / "regs.md")
     out += ["", "## Operating conditions", "", "VDD 0.7 V and VDDQ 0.5 V, each 5% either way, over 0 to 110 C. "
             "Every row is held at the five locked corners; R and C spread scale the ideal on-die resistors and "
@@ -471,28 +526,41 @@ def render(run_folder, run, ssn_inputs, wireload_input, root=ROOT):
             "burst and are not counted. The row is held at tt.", ""]
     out += energy_rows(run_folder)
 
+    out += ["", "## Logic placed and routed (layout)", "", "The slice's logic goes through the kit's stock flow in two "
+            "levels. `dq_lane` and `byte_ctl` are placed and routed once each and instanced as macros, and the top, "
+            "`phy_slice`, holds the register block, the ZQ logic and the word clock's gate beside the eighteen "
+            "macros. Every level is timed at the slow and fast corners, and the flow rows above cover every level "
+            "and both corners: the worst slack, the sum of the route violations and the largest clock period "
+            "found. Bench `flow` of this run printed each level's own figures:", ""]
+    out += flow_rows(run_folder, rows, values)
+    out += ["", f"![phy_slice layout]({LAYOUT_PLOT})", "", "The routed top, `phy_slice`, with its macros (layout, "
+            "bench `flow`; the plot's title names its run)."]
+
     out += ["", "## Switching aggressors (model)", ""]
     if ssn_inputs is None:
-        out += ["The switching sweep (`make ssn`) is not part of this datasheet."]
+        out += ["The switching sweep (`make ssn`) is not part of this datasheet. Its earlier runs are in "
+                "[ssn.md](ssn.md)."]
     else:
         out += ["`make ssn`: the write model at full width with the victim on PRBS7 and k of its 15 neighbours on "
                 "PRBS7 or on in-phase bursts, and the ZQ model at some of the points. Model figures, counts of bits "
-                "and not rates.", ""]
+                "and not rates. The sweep's grid, its earlier runs and what they show are in [ssn.md](ssn.md).", ""]
         out += ssn_rows(ssn_inputs)
     out += ["", "## Wire load (schematic)", ""]
     if wireload_input is None:
-        out += ["The wire-load sweep (`make wireload`) is not part of this datasheet."]
+        out += ["The wire-load sweep (`make wireload`) is not part of this datasheet. Its earlier runs are in "
+                "[wireload.md](wireload.md)."]
     else:
         folder, wire_commit = wireload_input
         lines, benches = wireload_rows(folder)
         out += [f"`make wireload`: every local wire load and long net at wire_x = 1 and at "
                 f"{folder.name[1:]} times its estimate, run {folder} of commit {wire_commit} (benches "
                 f"{', '.join(benches)}). The netlist column is as signoff printed it; the model's rows are the "
-                f"real-number model's, its parameters measured on the schematic.", ""]
+                f"real-number model's, its parameters measured on the schematic. The sweep and its earlier runs "
+                f"are in [wireload.md](wireload.md).", ""]
         out += lines
 
-    out += ["", "## Plots", "", "The committed plots of `doc/img`, each made by its own make target on an earlier "
-            "tree; the README names the run of each.", ""]
+    out += ["", "## Plots", "", "The committed plots of `doc/img`, each made by its own make target. A plot's title "
+            "names its run by bench, corner and commit.", ""]
     out += [f"![{Path(plot).stem}]({plot})\n\n{text}\n" for plot, text in PLOTS]
     out += ["## Not met", "", "Every item that failed in this run and every open item of `signoff/pending`.", ""]
     out += open_rows(report, read_pending(root / "signoff" / "pending"))
