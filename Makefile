@@ -14,7 +14,8 @@
 #   make offset CORNER=tt          comparator offset over 16 fixed mismatch seeds
 #   make logic                     the logic in Icarus around the ZQ model and an ideal comparator, and the
 #                                  reset test (tt only: the model's parameters from the decks at tt)
-#   make plots                     the committed PNGs in doc/img from fresh runs
+#   make plots                     the committed PNGs in doc/img from fresh runs; every plot's title names its run
+#                                  by bench, corner and this tree's commit (PLOT_COMMIT=<hash> names another)
 #   make floorplan                 the byte's floorplan and long nets: doc/img/floorplan.png (no run)
 #   make model-eye                 the write model at full width at ss_hot (bench blocks' model part alone):
 #                                  doc/img/model_write_eye_ss_hot.png
@@ -41,6 +42,8 @@ OUT        := build/signoff
 X          ?= 2
 AGGR       ?= 15
 WIRELOAD_BENCHES ?= lane blocks delay zqmodel offset
+PLOT_COMMIT ?=
+plot_commit = $(if $(PLOT_COMMIT),--commit $(PLOT_COMMIT))
 WIRELOAD_CORES   ?= 2
 
 # A corner is named as the locked file names it (tt, ss_hot, ss_cold, ff_cold, ss_wire2), or by process
@@ -94,9 +97,10 @@ plots: floorplan
 	$(MAKE) lane CORNER=tt
 	$(MAKE) zq RZQ=240
 	$(MAKE) zq RZQ=open
-	$(PYTHON) tb/plot_channel.py $(OUT)/make-lane-tt/spec/lane/tt/check_chan3
-	$(PYTHON) tb/plot_eye.py $(OUT)/make-lane-tt/spec/lane/tt/lane_eye
-	$(PYTHON) tb/plot_zq.py $(OUT)/make-zq-240/spec/zq/tt/zq/zq_steps.txt $(OUT)/make-zq-open/spec/zq/tt/zq_open/zq_steps.txt
+	$(PYTHON) tb/plot_channel.py $(OUT)/make-lane-tt/spec/lane/tt/check_chan3 $(plot_commit)
+	$(PYTHON) tb/plot_eye.py $(OUT)/make-lane-tt/spec/lane/tt/lane_eye $(plot_commit)
+	$(PYTHON) tb/plot_zq.py $(OUT)/make-zq-240/spec/zq/tt/zq/zq_steps.txt $(OUT)/make-zq-open/spec/zq/tt/zq_open/zq_steps.txt \
+	  $(plot_commit)
 
 floorplan:
 	$(PYTHON) doc/floorplan.py
@@ -105,7 +109,7 @@ floorplan:
 # bench blocks with BLOCKS=wrmodel runs the three decks that the model is measured from and the model alone.
 model-eye:
 	BLOCKS=wrmodel signoff sim $(CONFIG) blocks --corner ss_hot --out $(OUT)/make-model-eye-ss_hot
-	$(PYTHON) tb/plot_model_eye.py $(OUT)/make-model-eye-ss_hot/spec/blocks/ss_hot/wrmodel
+	$(PYTHON) tb/plot_model_eye.py $(OUT)/make-model-eye-ss_hot/spec/blocks/ss_hot/wrmodel $(plot_commit)
 
 # Read training on the model at tt (cases gate_p1 and gate_p6, tb/blocks/read_margin.py) and the trace of
 # gate_p1: each bit's passing codes, the model's window and the trained code. signoff sim exits non-zero here
@@ -114,7 +118,7 @@ model-eye:
 training-plot:
 	-BLOCKS=rdmargin signoff sim $(CONFIG) blocks --corner tt --out $(OUT)/make-training-plot
 	$(PYTHON) tb/plot_training.py $(OUT)/make-training-plot/spec/blocks/tt/rdmargin --case gate_p1 \
-	  --out doc/img/training_trace_tt.png
+	  --out doc/img/training_trace_tt.png $(plot_commit)
 
 signoff:
 	signoff run $(CONFIG)
@@ -157,12 +161,13 @@ ssn: check-corner
 	@if ! [[ "$(AGGR)" =~ ^[0-9]+$$ ]] || [ "$(AGGR)" -lt 1 ] || [ "$(AGGR)" -gt 15 ]; then \
 	  echo "make ssn: AGGR=$(AGGR): give a count of aggressors from 1 to 15"; exit 2; fi
 	BLOCKS=ssn SSN_AGGR=$(AGGR) signoff sim $(CONFIG) blocks --corner $(corner) --out $(ssn_dir) || [ $$? = 1 ]
-	$(PYTHON) tb/plot_ssn.py $(ssn_dir)/spec/blocks/$(corner)/ssn --out $(ssn_png)
+	$(PYTHON) tb/plot_ssn.py $(ssn_dir)/spec/blocks/$(corner)/ssn --out $(ssn_png) $(plot_commit)
 
 # doc/datasheet.md from the last signoff run's folder (REPORT) and the sweeps' results (doc/datasheet.py).
 # RUN names the commit that the signoff run was made on: git is asked to show that the run's hashed inputs
 # are that commit's files. SSN_RUNS and WIRELOAD_RUN name each sweep's folder and its run's commit as FOLDER@COMMIT,
 # or none to leave that sweep out; a folder, file or figure missing stops it with no datasheet written.
+# The flow's rows and levels come from the same run's bench flow, beside doc/img/phy_slice_layout.png.
 RUN          ?=
 REPORT       ?= $(OUT)/lofzq
 SSN_RUNS     ?=
