@@ -16,14 +16,14 @@ A burst's fundamental is 4000/n MHz, so some lengths are chosen to sit on the pa
 | 50 | 80 MHz | the package's LC resonance | |
 
 At some of the points the logic also calibrates ZQ on the ZQ model with k aggressors on the same
-pattern, eight times as bench `zqmodel` does it: its first four aggressor phases, each with +6 and
--6 mV of comparator offset. With k = 0 the fifteen drivers are held low. The spread is the largest
-max - min of one offset sign's final codes, PD or PU.
+pattern, eight times as bench `zqmodel` does it: its first four aggressor phases, each with +6 and -6 mV
+of comparator offset. With k = 0 the fifteen drivers are held low. The spread is the largest max - min
+of one offset sign's final codes, PD or PU.
 
-Every point simulates 6192 bits (16 lanes of 387 UI), and the eye is the victim's at VDDQ/4 at the
-DRAM pad over its last 127 bits. These are **model** figures. The bits' edges sit on an ideal grid with
-no noise or jitter beyond what the blocks give, so an eye is that of the simulated bits, a count and
-not a rate.
+Every point simulates 6192 bits (16 lanes of 387 UI), and the eye is the victim's at VDDQ/4 at the DRAM
+pad over its last 127 bits. These are **model** figures. The bits' edges sit on an ideal grid with no
+noise or jitter beyond what the blocks give, so an eye is that of the simulated bits, a count and not a
+rate.
 
 ## Grid and runs
 
@@ -43,8 +43,8 @@ not a rate.
 | tt, earlier | 707d001 | | | the same write points, ZQ at n = 40 in place of 2, 4 and 8: codes 22 / 25, spread 0 |
 | tt, with the long nets | 3af6c1d, on CI's clean clone | build/ssn/tt | 706 CPU-s | long nets and pad straps in the write model's decks; `doc/img/ssn.png` |
 
-The target prints the full table of every point. A selection, from the runs of fcef9ea (tt) and
-ab243d7 (ss_hot), model:
+The target prints the full table of every point. A selection, from the runs of fcef9ea (tt) and ab243d7
+(ss_hot), model:
 
 | aggressors, pattern | tt: eye (mV / UI) | tt: VDDQ-VSSQ pk-pk (mV) | tt: ZQ PD / PU codes, spread (LSB) | ss_hot: eye (mV / UI) | ss_hot: ZQ PD / PU codes, spread (LSB) |
 |---|---|---|---|---|---|
@@ -62,7 +62,8 @@ ab243d7 (ss_hot), model:
 | 15, burst 60 | 145.2 / 0.74 | 39.0 | 22 / 25, 0 | 136.2 / 0.76 | 40 / 45..46, 1 |
 | 4 / 8 / 12, the worst burst (tt 6, ss_hot 15) | 141.6, 138.9, 135.9 / 0.73, 0.67, 0.61 | 9.6, 17.3, 23.2 | | 132.5, 130.3, 127.9 / 0.73, 0.68, 0.62 | |
 
-The run with the long nets (3af6c1d on CI's clean clone, tt, model) gives these within 0.4 mV of run fcef9ea:
+The run with the long nets (3af6c1d on CI's clean clone, tt, model) gives these within 0.4 mV of run
+fcef9ea:
 
 | figure | value | at |
 |---|---|---|
@@ -73,8 +74,8 @@ The run with the long nets (3af6c1d on CI's clean clone, tt, model) gives these 
 
 ## The write eye
 
-The eye is lowest with short bursts in phase (n = 1, 2, 3, 5, 6, 15, 17 and 18: 134.2 to 136.8 mV at
-tt, run fcef9ea), not at the package's resonance. The die's VDDQ - VSSQ bounce grows with the burst's
+The eye is lowest with short bursts in phase (n = 1, 2, 3, 5, 6, 15, 17 and 18: 134.2 to 136.8 mV at tt,
+run fcef9ea), not at the package's resonance. The die's VDDQ - VSSQ bounce grows with the burst's
 length, to 39 mV peak-to-peak at n = 60, but from n = 24 on the eye stays within 4 mV of the quiet
 victim's except at n = 33, 38 and 51, where the victim's worst bits meet the aggressors' edges. At the
 worst burst the loss from the quiet 145.8 mV at tt is 4.2 mV from the four neighbours that the channel
@@ -82,23 +83,23 @@ couples (k = 4) and 7.4 mV more from the package under the other eleven (k = 15)
 ab243d7) 5.8 mV of it comes from the eleven. We take this to be each edge of the drivers in phase
 lifting the die's VSSQ by its L di/dt, which a short burst puts beside every victim bit.
 
-With PRBS7 aggressors from their own states the height stays within 143.8 to 147.2 mV at tt at every
-count, and the width falls from 0.91 UI to 0.74 UI with the two neighbours and to 0.71 UI with more.
-Every point keeps at least 126.7 mV and 0.56 UI, well above the 70 mV and 0.40 UI that the write eye
-rows require. The k = 15 PRBS7 point is bench `blocks`' own run: its worst lane (13) gives 143.32 mV at
-tt, as `BLOCKS=wrmodel` gave on commit 7303b83 (run ssn-probe-tt).
+With PRBS7 aggressors from their own states the height stays within 143.8 to 147.2 mV at tt (run
+fcef9ea) at every count, and the width falls from 0.91 UI to 0.74 UI with the two neighbours and to 0.71
+UI with more. Every point of both runs keeps at least 126.7 mV and 0.56 UI, well above the 70 mV and
+0.40 UI that the write eye rows require. The k = 15 PRBS7 point is bench `blocks`' own run: its worst
+lane (13) gives 143.32 mV at tt, as `BLOCKS=wrmodel` gave on commit 7303b83 (run ssn-probe-tt).
 
 ## ZQ codes
 
-With PRBS7 aggressors the ZQ codes dither by at most 1 LSB, so the dither row is met. Bursts whose
-period divides the word clock's 2 ns give 2 LSB: at tt with n = 8 (run fcef9ea) and at ss_hot with n = 1
-(run ab243d7). There every decision sees the aggressors at the same phase, because the sequencer
-lengthens its steps by whole word clocks, so the code follows the aggressors' phase at the start. Both
-offset signs give the same code at each phase. This is the model's figure.
+With PRBS7 aggressors the ZQ codes dither by at most 1 LSB in both runs, so the dither row is met.
+Bursts whose period divides the word clock's 2 ns give 2 LSB: at tt with n = 8 (run fcef9ea) and at
+ss_hot with n = 1 (run ab243d7). There every decision sees the aggressors at the same phase, because the
+sequencer lengthens its steps by whole word clocks, so the code follows the aggressors' phase at the
+start. Both offset signs give the same code at each phase. This is the model's figure.
 
 In-phase bursts at 15 aggressors also move the die's VDDQ against the board's ground by up to 2.0 V
-peak-to-peak in the write model (0.74 V with PRBS7), because the leads are the rails' only return to
-the board, as in bench/pkg.sp.
+peak-to-peak in the write model (0.74 V with PRBS7), because the leads are the rails' only return to the
+board, as in bench/pkg.sp.
 
 The first tt run stopped on the ZQ model at n = 1, which found no steady state within 60 of the
 pattern's periods. Its cause and fix are in `failures.md`.

@@ -30,13 +30,13 @@ row says model). X = 2 gives what corner ss_wire2 gives, and no limit is missed 
 ## Four times the estimate
 
 `make wireload X=4` (the same clone, `build/wireload/X4`) fails and prints no table, because the lane
-runs at neither corner. At ss_hot its delays deck lost the strobe (an output crossing in the wrong
-sense for its strobe edge), since the read spine's 80 um halves at four times their R and C no longer
-carry a 4 GHz strobe. At tt the clock leaf delayed the phases by more than a quarter period (149 ps),
-past what the leaf's measurement takes.
+runs at neither corner. At ss_hot its delays deck lost the strobe (an output crossing in the wrong sense
+for its strobe edge), since the read spine's 80 um halves at four times their R and C no longer carry a
+4 GHz strobe. At tt the clock leaf delayed the phases by more than a quarter period (149 ps), past what
+the leaf's measurement takes.
 
-The other benches ran. Their figures at wire_x = 4 and ss_hot (schematic unless the row says model) are below, and the pull-up impedance
-misses its limit of 44 ohm.
+The other benches ran. Their figures at wire_x = 4 and ss_hot (schematic unless the row says model) are
+below, and the pull-up impedance misses its limit of 44 ohm.
 
 | figure | wire_x = 4 | unit |
 |---|---|---|
