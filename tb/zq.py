@@ -290,6 +290,23 @@ def calibrate_split(name, model, aggressor=True, rzq=None):
     return result
 
 
+def compare_loops(transistor, model):
+    """code_error_lsb of the transistor loop against the model's: the larger |difference| of the final PD and
+    PU codes. It holds for an open or shorted pin too, where both loops keep their staged codes.
+
+    RunError when the two end with different flags (zq_model.FLAGS), which no code error can stand for, and
+    for a code or flag missing or garbled on either side.
+    """
+    try:
+        differ = zq_model.flag_differences(transistor, model)
+        if differ:
+            raise RunError("the model and the transistors end with different flags: " + ", ".join(
+                f"{key} {transistor[key]} (transistors) against {model[key]} (model)" for key in differ))
+        return zq_model.code_error_lsb(transistor, model)
+    except MeasureError as error:
+        raise RunError(f"the two loops do not compare: {error}") from None
+
+
 def cpu_per_ns(cpu_s, sim_ns):
     """CPU seconds per simulated ns of a run; RunError for a run with no simulated time or CPU figure."""
     if not isinstance(sim_ns, (int, float)) or not isinstance(cpu_s, (int, float)) or not sim_ns > 0 or not cpu_s >= 0:
@@ -396,15 +413,7 @@ def main():
     print(f"model_cal_us = {model['cal_us']:.6g}")
     print(f"model_aggr_phase_ui = {MODEL_PHASE_UI:.6g}")
     print(f"model_cpu_s = {model['cpu_s']:.1f}")
-    try:
-        differ = zq_model.flag_differences(result, model)
-        if differ:
-            raise RunError("the model and the transistors end with different flags: "
-                           + ", ".join(f"{key} {result[key]} (transistors) against {model[key]} (model)" for key in differ))
-        if zq_model.ended_with_codes(result):
-            print(f"code_error_lsb = {zq_model.code_error_lsb(result, model):d}")
-    except MeasureError as error:
-        raise RunError(f"the two loops do not compare: {error}") from None
+    print(f"code_error_lsb = {compare_loops(result, model):d}")
 
 
 if __name__ == "__main__":
