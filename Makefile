@@ -3,6 +3,8 @@
 # which supplies the kit's models, the temperature and the corner's parameters.
 #
 #   make                           this table
+#   make env                       the Python environment build/venv from requirements.txt (every target below
+#                                  builds it first when it is missing)
 #   make test                      the project's own tests (measurement code, logic unit benches, synthesis)
 #   make lane CORNER=ss TEMP=110   PRBS7 through the transistor write path, channel and read path
 #   make zq RZQ=240                ZQ calibration on the transistor comparator; prints both codes
@@ -33,7 +35,6 @@
 
 SHELL      := /bin/bash
 CONFIG     := signoff/lofzq.toml
-PYTHON     ?= python3
 CORNER     ?= tt
 TEMP       ?=
 RZQ        ?= 240
@@ -43,6 +44,15 @@ AGGR       ?= 15
 WIRELOAD_BENCHES ?= lane blocks delay zqmodel offset
 WIRELOAD_CORES   ?= 2
 
+# Python environment
+# build/venv, built from PYTHON_EXE. Python and signoff run with its bin first on PATH, so that the benches,
+# which signoff starts as `python3 ...`, run in it too (signoff runs on its own interpreter).
+PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+VENV       := build/venv
+in_env     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+PYTHON     := $(in_env) python3
+SIGNOFF    := $(in_env) signoff
+
 # A corner is named as the locked file names it (tt, ss_hot, ss_cold, ff_cold, ss_wire2), or by process
 # and temperature: ss with TEMP=110 is ss_hot, ss with TEMP=0 ss_cold, ff with TEMP=0 ff_cold.
 corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(CORNER),\
@@ -50,11 +60,19 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: help test lane zq blocks delay zqmodel offset logic plots floorplan model-eye training-plot signoff ssn wireload datasheet check-corner
+.PHONY: help env test lane zq blocks delay zqmodel offset logic plots floorplan model-eye training-plot signoff ssn wireload datasheet check-corner
 
 # a bare `make`: the command table above
 help:
 	@sed -n '/^#/!q; s/^# \{0,1\}//p' $(firstword $(MAKEFILE_LIST))
+
+# The copy of requirements.txt marks the environment as built from that list; a changed list rebuilds it.
+env: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	[ -x $(VENV)/bin/python3 ] || $(PYTHON_EXE) -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_NO_CACHE_DIR=1 $(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 check-corner:
 	@if [ "$(corner)" = bad ]; then \
@@ -62,35 +80,35 @@ check-corner:
 	@if [ -n "$(TEMP)" ] && [ "$(CORNER)" = tt ] && [ "$(TEMP)" != 25 ]; then \
 	  echo "the typical corner is at 25 C only"; exit 2; fi
 
-test:
+test: env
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C tb/rtl
 
 # a lane alone: its three runs side by side (under signoff run they go one after another)
-lane: check-corner
-	LANE_WORKERS=3 signoff sim $(CONFIG) lane --corner $(corner) --out $(OUT)/make-lane-$(corner)
+lane: env check-corner
+	LANE_WORKERS=3 $(SIGNOFF) sim $(CONFIG) lane --corner $(corner) --out $(OUT)/make-lane-$(corner)
 
-zq:
-	ZQ_RZQ=$(RZQ) signoff sim $(CONFIG) zq --corner tt --out $(OUT)/make-zq-$(RZQ)
+zq: env
+	ZQ_RZQ=$(RZQ) $(SIGNOFF) sim $(CONFIG) zq --corner tt --out $(OUT)/make-zq-$(RZQ)
 
-blocks: check-corner
-	signoff sim $(CONFIG) blocks --corner $(corner) --out $(OUT)/make-blocks-$(corner)
+blocks: env check-corner
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(corner) --out $(OUT)/make-blocks-$(corner)
 
-delay: check-corner
-	signoff sim $(CONFIG) delay --corner $(corner) --out $(OUT)/make-delay-$(corner)
+delay: env check-corner
+	$(SIGNOFF) sim $(CONFIG) delay --corner $(corner) --out $(OUT)/make-delay-$(corner)
 
-zqmodel: check-corner
-	signoff sim $(CONFIG) zqmodel --corner $(corner) --out $(OUT)/make-zqmodel-$(corner)
+zqmodel: env check-corner
+	$(SIGNOFF) sim $(CONFIG) zqmodel --corner $(corner) --out $(OUT)/make-zqmodel-$(corner)
 
-offset: check-corner
-	signoff sim $(CONFIG) offset --corner $(corner) --out $(OUT)/make-offset-$(corner)
+offset: env check-corner
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(corner) --out $(OUT)/make-offset-$(corner)
 
-logic:
-	signoff sim $(CONFIG) logic --corner tt --out $(OUT)/make-logic
+logic: env
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out $(OUT)/make-logic
 
 # The committed PNGs of doc/img from fresh runs at tt: the lane (channel loss and pulse, write eye) and
 # the transistor ZQ loop with RZQ 240 ohm and with the pin open; and the floorplan, which needs no run.
-plots: floorplan
+plots: env floorplan
 	$(MAKE) lane CORNER=tt
 	$(MAKE) zq RZQ=240
 	$(MAKE) zq RZQ=open
@@ -98,26 +116,26 @@ plots: floorplan
 	$(PYTHON) tb/plot_eye.py $(OUT)/make-lane-tt/spec/lane/tt/lane_eye
 	$(PYTHON) tb/plot_zq.py $(OUT)/make-zq-240/spec/zq/tt/zq/zq_steps.txt $(OUT)/make-zq-open/spec/zq/tt/zq_open/zq_steps.txt
 
-floorplan:
+floorplan: env
 	$(PYTHON) doc/floorplan.py
 
 # The write model's eye at full width (sixteen lanes, PRBS7 each, 15 aggressors about every victim) at ss_hot:
 # bench blocks with BLOCKS=wrmodel runs the three decks that the model is measured from and the model alone.
-model-eye:
-	BLOCKS=wrmodel signoff sim $(CONFIG) blocks --corner ss_hot --out $(OUT)/make-model-eye-ss_hot
+model-eye: env
+	BLOCKS=wrmodel $(SIGNOFF) sim $(CONFIG) blocks --corner ss_hot --out $(OUT)/make-model-eye-ss_hot
 	$(PYTHON) tb/plot_model_eye.py $(OUT)/make-model-eye-ss_hot/spec/blocks/ss_hot/wrmodel
 
 # Read training on the model at tt (cases gate_p1 and gate_p6, tb/blocks/read_margin.py) and the trace of
 # gate_p1: each bit's passing codes, the model's window and the trained code. signoff sim exits non-zero here
 # (the write model's rows are not run, and the stretch row read_margin misses at tt), so its status is not
 # taken; the plot reads the run's own log and parameters, which signoff empties first, and fails without them.
-training-plot:
-	-BLOCKS=rdmargin signoff sim $(CONFIG) blocks --corner tt --out $(OUT)/make-training-plot
+training-plot: env
+	-BLOCKS=rdmargin $(SIGNOFF) sim $(CONFIG) blocks --corner tt --out $(OUT)/make-training-plot
 	$(PYTHON) tb/plot_training.py $(OUT)/make-training-plot/spec/blocks/tt/rdmargin --case gate_p1 \
 	  --out doc/img/training_trace_tt.png
 
-signoff:
-	signoff run $(CONFIG)
+signoff: env
+	$(SIGNOFF) run $(CONFIG)
 
 # The local wire loads and the long nets (spice/wire.sp) at X times their estimate: the margins at ss_hot and
 # the write energy at tt, each at wire_x 1 and X through --at, in build/wireload/X<X>/, then one table of
@@ -131,10 +149,10 @@ signoff:
 WIRELOAD  = build/wireload/X$(X)
 wl_blocks = $(filter blocks,$(WIRELOAD_BENCHES))
 wl_others = $(filter-out blocks,$(WIRELOAD_BENCHES))
-wl_sim    = signoff sim $(CONFIG) -j $(WIRELOAD_CORES) --at wire_x=1,$(X)
+wl_sim    = $(SIGNOFF) sim $(CONFIG) -j $(WIRELOAD_CORES) --at wire_x=1,$(X)
 wl_lane   = LANE_PARTS=codes,lane LANE_WORKERS=2
 
-wireload:
+wireload: env
 	@if ! [[ "$(X)" =~ ^[0-9]+(\.[0-9]+)?$$ ]] || [[ "$(X)" =~ ^0*1(\.0*)?$$ ]]; then \
 	  echo "make wireload: X=$(X): give a wire-load multiple other than 1, e.g. X=2"; exit 2; fi
 	@if [ -z "$(strip $(WIRELOAD_BENCHES))" ]; then echo "make wireload: WIRELOAD_BENCHES is empty"; exit 2; fi
@@ -153,10 +171,10 @@ wireload:
 ssn_dir = build/ssn/$(corner)
 ssn_png = $(if $(filter tt,$(corner)),doc/img/ssn.png,build/ssn/ssn_$(corner).png)
 
-ssn: check-corner
+ssn: env check-corner
 	@if ! [[ "$(AGGR)" =~ ^[0-9]+$$ ]] || [ "$(AGGR)" -lt 1 ] || [ "$(AGGR)" -gt 15 ]; then \
 	  echo "make ssn: AGGR=$(AGGR): give a count of aggressors from 1 to 15"; exit 2; fi
-	BLOCKS=ssn SSN_AGGR=$(AGGR) signoff sim $(CONFIG) blocks --corner $(corner) --out $(ssn_dir) || [ $$? = 1 ]
+	BLOCKS=ssn SSN_AGGR=$(AGGR) $(SIGNOFF) sim $(CONFIG) blocks --corner $(corner) --out $(ssn_dir) || [ $$? = 1 ]
 	$(PYTHON) tb/plot_ssn.py $(ssn_dir)/spec/blocks/$(corner)/ssn --out $(ssn_png)
 
 # doc/datasheet.md from the last signoff run's folder (REPORT) and the sweeps' results (doc/datasheet.py).
@@ -168,6 +186,6 @@ REPORT       ?= $(OUT)/lofzq
 SSN_RUNS     ?=
 WIRELOAD_RUN ?=
 
-datasheet:
+datasheet: env
 	$(PYTHON) doc/datasheet.py --run "$(RUN)" --report $(REPORT) --ssn "$(SSN_RUNS)" --wireload "$(WIRELOAD_RUN)" \
 	  --out doc/datasheet.md
