@@ -8,7 +8,7 @@
 #   make test                      the project's own tests (measurement code, logic unit benches, synthesis)
 #   make lane CORNER=ss TEMP=110   PRBS7 through the transistor write path, channel and read path
 #   make zq RZQ=240                ZQ calibration on the transistor comparator; prints both codes
-#   make zq RZQ=open               the same with RZQ open: the open flag and when it was raised
+#   make zq RZQ=open               the same with RZQ open: the open flag, when it was raised, the codes kept
 #   make blocks CORNER=tt          the leaf blocks' decks at one corner (but those of delay and zqmodel)
 #   make delay CORNER=tt           the delay line's deck alone (DQS delay step and range)
 #   make zqmodel CORNER=tt         ZQ on the real-number model (legs, comparator and its inputs measured at the

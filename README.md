@@ -289,18 +289,20 @@ calibration time 1.471 us, and the model's write eye 124.4 mV and 0.71 UI, all a
   `signoff/pending` (printed by CI), which is where this design is today.
 - ngspice 45 with OSDI (the kit's BSIM-CMG), Icarus Verilog 13, Verilator 5 (the write path's
   real-number model, whose convolutions are too slow in Icarus), Yosys with `read_slang` (the logic's
-  synthesis check in `make test`), GNU make, Python 3.11 with the packages
-  of `requirements.txt` (numpy, pytest, matplotlib), and the ASAP7 kit under `$PDK_ROOT`.
+  synthesis check in `make test`), GNU make, Python 3.11 (`/opt/eda/bin/python3`, or `PYTHON_EXE`), and
+  the ASAP7 kit under `$PDK_ROOT`. The Makefile builds its own Python environment, `build/venv`, with the
+  packages of `requirements.txt` (numpy, pytest, matplotlib) before any target that needs it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | this table, from the Makefile's header |
+| `make env` | the Python environment `build/venv` from `requirements.txt`, built when it is missing or older than the list; every target below builds it first and runs Python, and the benches that signoff starts, in it |
 | `make test` | the project's own tests: the measurement code (`pytest tests`), the logic's unit benches in Icarus (zq_fsm and zq_cnt, prbs7, ser16to8, deser, regs, train, gate_edges, and the byte top phy_byte with a reset test) and a Yosys synthesis of each block and of phy_byte with no latch. This is the test command that `.ci/run` calls. |
 | `make lane CORNER=ss TEMP=110` | PRBS7 through the transistor write path, channel and read path at that corner (tt; ss with 110 or 0; ff with 0; or a corner's name, e.g. `CORNER=ss_wire2`); first the logic on the models at that corner (ZQ codes, read training), then the deck on those codes; prints the codes used, bits, errors, eye, VDD bounce, energy and CPU seconds |
 | `make zq RZQ=240` | ZQ calibration closed on the transistor comparator and replicas at tt, the pull-down and pull-up loops in two runs side by side (`ZQ_WHOLE=1`: one run); prints both codes and the model's beside them |
-| `make zq RZQ=open` | the same with the ZQ pin open: the open flag and when it was raised |
+| `make zq RZQ=open` | the same with the ZQ pin open, in one run: the open flag, when it was raised, and the codes kept against the model's (`code_error_lsb`); a flag raised by one loop and not the other fails the bench |
 | `make blocks CORNER=tt` | the leaf blocks' decks at one corner, but the delay line's and the ZQ model's; the write path's model at full width (model eye) and read training on the read path's model (read margin) |
 | `make model-eye` | the write model's eye at ss_hot, sixteen lanes switching: `doc/img/model_write_eye_ss_hot.png` |
 | `make training-plot` | read training on the read path's model at tt: `doc/img/training_trace_tt.png` |
@@ -320,8 +322,8 @@ build: 814 s for commit b614da8, the final run (every figure the same as CI 3af6
 752 s for 7d42f32 and 1045 s for 3af6c1d; 6249 s for commit ea09dbe with the stock build (set-up and make test 262 s,
 the specification's benches 5436 s, the three faults 551 s), and 5628 s for its landing. With the stock
 build it is set by the transistor `zq` pull-up run (4573 CPU-s), against the 40 minutes aimed at:
-not met. `.ci/run` installs what it uses (system packages if missing; a Python virtual environment under
-`build/`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
+not met. `.ci/run` installs what it uses (system packages if missing; the Python environment through
+`make env`), runs `make test`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending` and its wall time, and fails on SIGNOFF FAIL or ERROR.
 
 ## Layout of the repository
