@@ -14,6 +14,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **A kit inverter in a test block gave a constant output.** Cause: it was wired in the `.cdl` port order
   (`A VDD VSS Y`); the kit's `.sp`, which is what is simulated, orders `VSS VDD A Y`, and the order
   differs between cells. Fix: ports are read from the `.sp` for each cell (doc/conventions.md).
+- **`make test` on a clean clone stopped at "No module named pytest".** Cause: only `.ci/run` built the
+  Python environment, so the README's commands did not do their own set-up. Fix: the Makefile builds
+  `build/venv` from `requirements.txt` (`make env`) before every target that needs it, and runs Python and
+  signoff's benches with its `bin` first on PATH; `.ci/run` calls `make env`. On a clean clone of commit
+  7dd7fd1 with an empty HOME and no project packages on PATH, `make test` built it and passed (742 tests,
+  every unit bench and synthesis).
 
 ## Measurement code (lofzq/)
 
@@ -630,6 +636,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   915cc8d, 7c9e2e2). Open: what at that step clock's fall needs trtol 1 and the trapezoidal rule. Note also
   that run B's replay part ran at about 1.2 CPU-s a ns under Gear, above the present deck's 0.5 without
   aggressors (the note above).
+- **`make zq RZQ=open` ended with make's Error 1**, though the loop raised the open flag at 0.197 us and kept
+  its codes, as designed. Cause: the bench printed `code_error_lsb` only when the codes loaded, so signoff
+  read the row `zq_transistor_loop_codes` as not measured. Fix: the bench compares the two loops' codes and
+  flags in every case (tb/zq.py, `compare_loops`), and a flag raised by one loop and not the other fails the
+  run. `make zq RZQ=open` at tt on commit 7dd7fd1, schematic against model: `zq_open` in both at 0.197 us,
+  both keeping codes 31 and 31, `code_error_lsb` 0, exit 0.
 
 ## Data-path logic (prbs7, ser16to8, deser, regs)
 
