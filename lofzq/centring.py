@@ -102,8 +102,8 @@ def data_to_clock_delays(time, vdata, data_level, vstrobe, vout, level, lead, in
     The sender launches a toggling strobe (vstrobe, crossing `level`) and a toggling data line (vdata,
     crossing `data_level`) edge-aligned: the strobe toggles `lead` times first (its preamble), then once
     with each data crossing. vout is the strobe path's output (crossing `level`; invert: it crosses in
-    the sense opposite to the strobe's). Both input waves are taken where they arrive (the receiver's
-    pads), so the delay holds the path's own delay and the skew between the two lines. A receiver that
+    the sense opposite to the strobe's). Both input waves are taken where they arrive (the receivers'
+    inputs), so the delay holds the path's own delay and the skew between the two lines. A receiver that
     wakes from a static preamble may swallow some of the preamble's edges but no later one: the output's
     crossings answer the strobe's last ones, each in its sense. Raises MeasureError if the counts do not
     fit that (strobe crossings = lead + data crossings; output crossings from data crossings to strobe

@@ -503,11 +503,12 @@ def run_delays(names, include, odt):
 
     odt: {'pu', 'pd'}, the driver codes whose ODT (PD legs) terminates the read at the controller's pads.
     table: {'codes', 'write', 'read_even', 'read_odd', 'read_vdd_ps_per_mv', 'read_lost'}, delays in s per
-    code. The write delay runs from the line's input to its output. The read delay runs from the DQ pad's
-    crossing of VDDQ/4 to the even and odd read clocks, the DQS and DQ sent edge-aligned by the bench DRAM
-    through the lane's channels (tb/lane_delays.sp). Its table is its delay at READ_CODE plus the write
-    line's change from READ_CODE to each code (the switched loads are inside the line, so the step does not
-    depend on the load to first order); its change with VDD likewise (ps/mV, the mean of both clocks).
+    code. The write delay runs from the line's input to its output. The read delay runs from the crossing of
+    VDDQ/4 at the slicers' input (the DQ driver's output) to the even and odd read clocks, the DQS and DQ sent
+    edge-aligned by the bench DRAM through the lane's channels (tb/lane_delays.sp). Its table is its delay at
+    READ_CODE plus the write line's change from READ_CODE to each code (the switched loads are inside the
+    line, so the step does not depend on the load to first order); its change with VDD likewise (ps/mV, the
+    mean of both clocks).
     """
     (write, write_slope), write_cpu = run_write_delays(names, include)
     (even, odd, read_slope, lost), read_cpu = run_read_delays(names, include, odt)
@@ -561,29 +562,36 @@ def run_write_delays(names, include):
     return (write, (write_after - write) / (VDD_STEP * 1e3)), cpu_s
 
 
+def read_delays_group(names, odt):
+    """The read run's circuit in tb/lane_delays.sp: the pads on the ODT of drv at the codes odt, the read
+    path at READ_CODE."""
+    code = code_nodes(READ_CODE, "vdd", "0")
+    term = f"{code_nodes(odt['pu'], 'vdd', '0')} {code_nodes(odt['pd'], 'vdd', '0')}"
+    return (f"* read, code {READ_CODE}: the pads through their straps onto the ODT of drv (in and oe low,\n"
+            f"* odt high); the receivers on the drivers' outputs, as in tb/lane.sp\n"
+            f"Xot 0 0 vdd {term} rtd vdd 0 vddq 0 {names['drv']}\n"
+            f"Xoc 0 0 vdd {term} rcd vdd 0 vddq 0 {names['drv']}\n"
+            f"Xoq 0 0 vdd {term} dqd vdd 0 vddq 0 {names['drv']}\n"
+            f"Xst rtd rt 0 pad_strap\n"
+            f"Xsc rcd rc 0 pad_strap\n"
+            f"Xsq dqd dqp 0 pad_strap\n"
+            f"Xr rtd rcd gate ro rob vdd 0 {names['dqs_rx']}\n"
+            f"Crb rob 0 1f\n"
+            f"* the spine to the far tap, as in tb/lane.sp\n"
+            f"Xsp ro rsp vdd 0 lane_spine\n"
+            f"Xre rsp {code} re vdd 0 {names['dly_line']}\n"
+            f"Xri re rd vdd 0 lane_inv\n"
+            f"Xvr vr vm vh vddq 0 vref\n"
+            f"Xse dqd vr re qe qeb vdd 0 {names['slicer']}\n"
+            f"Xso dqd vr rd qo qob vdd 0 {names['slicer']}\n"
+            f"Xde qe re 0 de0 de1 de2 de3 dek vdd 0 {names['demux']}\n"
+            f"Xdo qo rd 0 do0 do1 do2 do3 dok vdd 0 {names['demux']}\n")
+
+
 def run_read_delays(names, include, odt):
     """The read path at READ_CODE: (even clock's delay s, odd clock's, their mean change with VDD s/mV,
     strobe edges swallowed), cpu_s."""
-    code = code_nodes(READ_CODE, "vdd", "0")
-    term = f"{code_nodes(odt['pu'], 'vdd', '0')} {code_nodes(odt['pd'], 'vdd', '0')}"
-    group = (f"* read, code {READ_CODE}: the pads on the ODT of drv (in and oe low, odt high) through their straps\n"
-             f"Xot 0 0 vdd {term} rtd vdd 0 vddq 0 {names['drv']}\n"
-             f"Xoc 0 0 vdd {term} rcd vdd 0 vddq 0 {names['drv']}\n"
-             f"Xoq 0 0 vdd {term} dqd vdd 0 vddq 0 {names['drv']}\n"
-             f"Xst rtd rt 0 pad_strap\n"
-             f"Xsc rcd rc 0 pad_strap\n"
-             f"Xsq dqd dqp 0 pad_strap\n"
-             f"Xr rt rc gate ro rob vdd 0 {names['dqs_rx']}\n"
-             f"Crb rob 0 1f\n"
-             f"* the spine to the far tap, as in tb/lane.sp\n"
-             f"Xsp ro rsp vdd 0 lane_spine\n"
-             f"Xre rsp {code} re vdd 0 {names['dly_line']}\n"
-             f"Xri re rd vdd 0 lane_inv\n"
-             f"Xvr vr vm vh vddq 0 vref\n"
-             f"Xse dqp vr re qe qeb vdd 0 {names['slicer']}\n"
-             f"Xso dqp vr rd qo qob vdd 0 {names['slicer']}\n"
-             f"Xde qe re 0 de0 de1 de2 de3 dek vdd 0 {names['demux']}\n"
-             f"Xdo qo rd 0 do0 do1 do2 do3 dok vdd 0 {names['demux']}\n")
+    group = read_delays_group(names, odt)
     # DQS_c rises at READ_T0 (static preamble), DQS_t toggles PRE_STATIC_R UI later (rising first), DQ
     # READ_TOGGLES UI after that with DQS_t's levels; every source low (the ODT) before READ_T0
     first = READ_T0 + PRE_STATIC_R * UI
@@ -591,19 +599,19 @@ def run_read_delays(names, include, odt):
     dqs = (np.arange(toggles.size) + 1) % 2
     gate_open = first + CHANNEL_DELAY - PRE_STATIC_R / 2 * UI
     t_step = toggles[READ_TOGGLES + VDD_STEP_EDGE] + CHANNEL_DELAY + UI / 2
-    fill = {"includes": include, "groups": group, "probes": "rdiff v(dqp) v(re) v(rd)", "vpwl": vdd_step(t_step),
+    fill = {"includes": include, "groups": group, "probes": "rdiff v(dqd) v(re) v(rd)", "vpwl": vdd_step(t_step),
             "tpwl": pwl_text(toggles, dqs, 0, "{vddq}", T2080_DRAM),
             "cpwl": pwl_text(np.r_[READ_T0, toggles], np.r_[1, 1 - dqs], 0, "{vddq}", T2080_DRAM),
             "dqpwl": pwl_text(toggles[READ_TOGGLES:], dqs[READ_TOGGLES:], 0, "{vddq}", T2080_DRAM),
             "gpwl": pwl_text([gate_open], [1], 0, "{vdd}", T2080),
             "tstop": f"{(toggles[-1] + CHANNEL_DELAY + 0.6e-9) * 1e9:.3f}n"}
     values, folder, cpu_s = delays_deck("read", fill, "delays_read")
-    w = read_wrdata(folder / "delays.txt", ["rdiff", "v(dqp)", "v(re)", "v(rd)"])
+    w = read_wrdata(folder / "delays.txt", ["rdiff", "v(dqd)", "v(re)", "v(rd)"])
     time, half = w["time"], values["delays_vdd"] / 2
     read = time > gate_open                          # the pads settled in the static preamble
 
     def read_delay(vout, invert=False):
-        got = centring.data_to_clock_delays(time[read], w["v(dqp)"][read], values["delays_vddq"] / 4,
+        got = centring.data_to_clock_delays(time[read], w["v(dqd)"][read], values["delays_vddq"] / 4,
                                             w["rdiff"][read], vout[read], half, READ_TOGGLES, invert=invert)
         d = got.delays_s
         return float(np.mean(d[READ_SKIP:BEFORE_STEP])), float(np.mean(d[AFTER_STEP:])), got.lost

@@ -166,13 +166,15 @@ Xdlg gate_sp @rcode@ gate_d vdd_dlr vss_d @dly_line@
 Nrst_p rst gate_d vdd_d vdd_d pmos_lvt l=20n nfin=2
 Nrst_n rst gate_d vss_d vss_d nmos_lvt l=20n nfin=2
 Cw_rst rst vss_d {0.3f*wire_x}
-Xrx dqst_pad dqsc_pad gate rx_out rx_outb vdd_d vss_d @dqs_rx@
+* The receivers take the drivers' outputs, where they sit on the die, not the bumps: a high level's ODT
+* current drops about 7 mV across the strap at tt.
+Xrx dqst_drv dqsc_drv gate rx_out rx_outb vdd_d vss_d @dqs_rx@
 * the half byte's read DQS spine; the victim's read line at its far tap
 Xsp rx_out rx_sp vdd_d vss_d lane_spine
 Xdlr rx_sp @rcode@ rd_ck vdd_dlr vss_d @dly_line@
 Xinv rd_ck rd_ckb vdd_d vss_d lane_inv
-Xsla dq_pad vref1 rd_ck qa qab vdd_d vss_d @slicer@
-Xslb dq_pad vref1 rd_ckb qb qbb vdd_d vss_d @slicer@
+Xsla dq_drv vref1 rd_ck qa qab vdd_d vss_d @slicer@
+Xslb dq_drv vref1 rd_ckb qb qbb vdd_d vss_d @slicer@
 Xdma qa rd_ck rst a0 a1 a2 a3 a_ckd vdd_d vss_d @demux@
 Xdmb qb rd_ckb rst b0 b1 b2 b3 b_ckd vdd_d vss_d @demux@
 * the next stages: the deserializer's flop inputs (about 1 fF each)

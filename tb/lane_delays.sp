@@ -65,7 +65,7 @@ run
 set wr_singlescale
 set wr_vecnames
 @if read@
-let rdiff = v(rt) - v(rc) + vdd_c/2
+let rdiff = v(rtd) - v(rcd) + vdd_c/2
 @endif@
 wrdata delays.txt @probes@
 echo "delays_vdd = $&vdd_c"

@@ -126,3 +126,27 @@ def test_the_word_bus_is_the_code_bus_behind_the_logic_cell():
     for i in range(8):
         assert f"Xwb{i} l{i} w{i} vdd_wb vss_d lane_word_bus" in serializer
     assert "lane_word_bus" not in lane.deck_sections((ROOT / "tb" / "lane.sp").read_text(), {"read"}, lane.SECTIONS)
+
+
+def instance(text, name):
+    """The nodes and model of instance `name` in a deck."""
+    return next(line.split()[1:] for line in text.splitlines() if line.split()[:1] == [name])
+
+
+def test_the_read_receivers_sit_on_the_drivers_outputs_ahead_of_the_straps():
+    text = (ROOT / "tb" / "lane.sp").read_text()
+    read = lane.deck_sections(text, {"read"}, lane.SECTIONS)
+    for strap, die, bump in (("Xsdr", "dq_drv", "dq_pad"), ("Xsdt", "dqst_drv", "dqst_pad"),
+                             ("Xsdc", "dqsc_drv", "dqsc_pad")):
+        assert instance(text, strap)[:2] == [die, bump] and instance(text, strap)[-1] == "pad_strap"
+    assert instance(read, "Xrx")[:2] == ["dqst_drv", "dqsc_drv"]
+    assert instance(read, "Xsla")[0] == instance(read, "Xslb")[0] == "dq_drv"
+
+    names = {key: key for key in ("drv", "dqs_rx", "dly_line", "slicer", "demux")}
+    group = lane.read_delays_group(names, {"pu": 30, "pd": 28})
+    for strap, die, bump in (("Xst", "rtd", "rt"), ("Xsc", "rcd", "rc"), ("Xsq", "dqd", "dqp")):
+        assert instance(group, strap) == [die, bump, "0", "pad_strap"]
+    assert instance(group, "Xr")[:2] == ["rtd", "rcd"]
+    assert instance(group, "Xse")[0] == instance(group, "Xso")[0] == "dqd"
+    delays = lane.deck_sections((ROOT / "tb" / "lane_delays.sp").read_text(), {"read"}, {"write", "read"})
+    assert "let rdiff = v(rtd) - v(rcd) + vdd_c/2" in delays
