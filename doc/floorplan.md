@@ -75,8 +75,9 @@ drawn on ASAP7. The lower arrays spread over the output fingers of the six legs.
 is 16 by 16 cuts, at most 1.55 um a side at the cut widths and spacings of the kit's technology LEF, so
 it fits inside the strap's 2 um width (32 tracks at the 64 nm pitch of M6 and M7).
 The read receivers (`dqs_rx` and the two slicers) sit beside the driver, so in the lane and its
-delays deck they take the driver's output, on the die side of the strap. A high level's ODT current
-drops about 7 mV across the strap at tt (1.15 ohm), and the receivers see the level after that drop.
+delays deck they take the driver's output, on the die side of the strap. A high level from the DRAM
+puts VDDQ/80 through the ODT (6.25 mA at tt), which drops 7.2 mV across the strap's 1.15 ohm, and the
+receivers see the level after that drop.
 The figure per cut is the `set_layer_rc -via` row of setRC.tcl, in its liberty unit. V9 has no row
 there, but its cut has V8's width and spacing in the kit's technology LEF, so it takes V8's figure.
 Like the wire's, the vias' resistance scales with wire_x. They carry no capacitance of their own.
