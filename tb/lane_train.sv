@@ -75,10 +75,15 @@ module lane_train;
                  .chk_err_total(tot), .chk_words(nw));
   end
 
-  // step 3's verdict at each delay code, as train takes it
+  // step 3's verdict at each delay code (each bit's sweep at the offset that step 2 found), as train takes
+  // it; printed once the training has ended
+  logic [NB-1:0] trace_pass[64];
+  bit            traced = 1'b0;
   always @(posedge clk)
-    if (rst_n && dut.st == dut.S_EVAL && dut.ph == dut.P_CEN && ((&dut.cdone) || dut.rr == 5'(dut.MAXR - 1)))
-      $display("lane_train: trace code %0d pass %b", dut.code, dut.cpass);
+    if (rst_n && dut.st == dut.S_EVAL && dut.ph == dut.P_CEN && dut.code_end) begin
+      trace_pass[dut.r.code][dut.bsel] = dut.cpass;
+      traced = 1'b1;
+    end
 
   // overflow seen at any clock
   int n_ovf = 0;
@@ -96,6 +101,7 @@ module lane_train;
     u_dram.wr_off_ui = wr_off_ui;
     u_dqs.vdd_phase = vdd_phase;
     for (int b = 0; b < NB; b++) u_dram.skew_ui[b] = 0.0;
+    for (int c = 0; c < 64; c++) trace_pass[c] = '0;
 
     // power-up reset
     @(negedge clk) rst_n = 1'b0;
@@ -109,6 +115,7 @@ module lane_train;
       clocks++;
     end
     #0.1;
+    if (traced) for (int c = 0; c < 64; c++) $display("lane_train: trace code %0d pass %b", c, trace_pass[c]);
     $display("lane_train: done = %0d", done === 1'b1);
     $display("lane_train: clocks = %0d", clocks);
     $display("lane_train: step_fail = %0d", step_fail);

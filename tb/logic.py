@@ -27,8 +27,9 @@ At signoff's corner (the rows are at tt only) this script
      with every bit compared), self-checking against what the model's timing says is right, with its
      assertions;
   3. runs the three with vvp, and logic_train.vvp again on the read model of each other corner, case
-     last_word only (the parameter files in tests/cases/rd_model/, each naming the run it was copied
-     from), reads each run's summary (lofzq/logic_summary.py) and prints
+     last_word, and at ff_cold also gate_p1, gate_p6 and no_skew, a byte with no skew between its bits,
+     whose windows are all cut at code 0 there (the parameter files in tests/cases/rd_model/, each naming
+     the run it was copied from), reads each run's summary (lofzq/logic_summary.py) and prints
 
     failures          failed checks, all runs (the cases' own checks and each case's four assertion checks)
     checks            checks made, all runs
@@ -75,7 +76,10 @@ VVP_MINUTES = 20  # wall-clock limit of one vvp run (a hang guard); the runs' ow
 # the read model at the other corners, for case last_word (tests/cases/rd_model/CORNER.txt)
 CORNER_MODELS = ROOT / "tests" / "cases" / "rd_model"
 CORNERS = ("ss_hot", "ss_cold", "ff_cold", "ss_wire2")
-CORNER_CASES = "last_word"
+# cases run on each corner's model: at ff_cold also an unskewed byte, whose windows are all cut at code 0
+# there, against two of the skewed trainings
+CORNER_CASES = {"ff_cold": "gate_p1,gate_p6,no_skew,last_word"}
+CORNER_CASES_DEFAULT = "last_word"
 
 
 def model_parameters(folder, header):
@@ -202,9 +206,10 @@ def main():
         runs.append(totals)
         print(f"{name}_cpu_s = {cpu_s:.1f}")
     for corner, path in corner_models().items():
+        cases = CORNER_CASES.get(corner, CORNER_CASES_DEFAULT)
         totals, cpu_s = run_image(folder, "logic_train", {"rd": path}, f"logic_train_{corner}",
-                                  [f"+cases={CORNER_CASES}"])
-        if totals["cases"] != len(CORNER_CASES.split(",")):
+                                  [f"+cases={cases}"])
+        if totals["cases"] != len(cases.split(",")):
             raise RunError(f"{folder}/logic_train_{corner}.log: {totals['cases']} cases ran")
         vvp_cpu += cpu_s
         runs.append(totals)

@@ -11,6 +11,10 @@
 //   end_windows          a training where bit 0 reads only in codes 0..3 and bit 1 only in 60..63 (the
 //                        deser's reach of offsets 0 to 8 cuts them), bits 2 and 3 have their only window
 //                        cut at code 0 and 63 with about 70 % of it inside, bits 4..7 skews -0.3 .. +0.3 UI
+//   no_skew              a training with every bit unskewed, run only when named (the bench runs it at
+//                        ff_cold after gate_p1 and gate_p6, where every window is cut at code 0): each
+//                        code checked as in the others, and the read margin at most 0.02 UI below the
+//                        least of the skewed trainings' run before it
 //   last_word            no training: for offsets 0..4, two reads back to back (the second's static
 //                        preamble where the first's static postamble ends), each bit at codes 0, 9, .., 63
 //                        with its skew placing D0 at that stream position, sampled mid-bit; every bit of
@@ -194,15 +198,21 @@ module logic_train;
     if (armed && rst_n && (gate === 1'b1 || gate_d !== '0)) n_setting_open++;
   end
 
-  // ---- the training trace: each bit's verdict at each delay code of step 3, as train takes it ----
+  // ---- the training trace: each bit's verdict at each delay code of step 3 (its sweep at the offset that
+  // step 2 found), as train takes it; printed once the training has ended ----
+  logic [NB-1:0] trace_pass[64];
+  bit            traced;
   always @(posedge clk) begin
-    if (armed && rst_n && dut.st == dut.S_EVAL && dut.ph == dut.P_CEN &&
-        ((&dut.cdone) || dut.rr == 5'(dut.MAXR - 1)))
-      $display("logic: trace %s: code %0d pass %b", case_name, dut.code, dut.cpass);
+    if (armed && rst_n && dut.st == dut.S_EVAL && dut.ph == dut.P_CEN && dut.code_end) begin
+      trace_pass[dut.r.code][dut.bsel] = dut.cpass;
+      traced = 1'b1;
+    end
   end
 
   // ---- one case ----
   real skew[NB];   // the case's per-bit skews (UI), set before run_case
+  real skew_margin = 1.0;   // least read margin of the gate_p cases run so far
+  int  skew_cases = 0;
 
   task automatic run_case(input string name, input real e, input real noise, input real w_off,
                           input real vdd_phase);
@@ -220,6 +230,8 @@ module logic_train;
     u_dqs.vdd_phase = vdd_phase;
     for (int b = 0; b < NB; b++) u_dram.skew_ui[b] = skew[b];
     n_unknown = 0; n_setting_open = 0; n_ovf = 0; n_valid_open = 0;
+    traced = 1'b0;
+    for (int c = 0; c < 64; c++) trace_pass[c] = '0;
     // power-up reset, then start
     armed = 1'b0;
     @(negedge clk) rst_n = 1'b0;
@@ -234,6 +246,8 @@ module logic_train;
       clocks++;
     end
     #0.1;
+    if (traced)
+      for (int c = 0; c < 64; c++) $display("logic: trace %s: code %0d pass %b", case_name, c, trace_pass[c]);
     check(done === 1'b1 && busy === 1'b0, $sformatf("training ended (%0d clocks)", clocks));
     check(timeout === 1'b0, "no time-out");
 
@@ -289,6 +303,15 @@ module logic_train;
         if (mg < margin) margin = mg;
         any_read = 1;
       end
+    end
+
+    if (name == "no_skew")
+      check(skew_cases > 0 && any_read && margin >= skew_margin - 0.02,
+            $sformatf("read margin %.3f UI, the skewed trainings' %.3f (%0d of them)", margin, skew_margin,
+                      skew_cases));
+    if (name.substr(0, 5) == "gate_p" && any_read) begin
+      if (margin < skew_margin) skew_margin = margin;
+      skew_cases++;
     end
 
     // write
@@ -458,7 +481,7 @@ module logic_train;
     pick = $value$plusargs("cases=%s", only);
     all = "";
     for (int j = 0; j < 8; j++) all = {all, $sformatf("gate_p%0d,", j)};
-    all = {all, "whole_ui,end_windows,last_word"};
+    all = {all, "whole_ui,end_windows,no_skew,last_word"};
     if (pick) begin
       int from;
       from = 0;
@@ -469,7 +492,7 @@ module logic_train;
           one = only.substr(from, i - 1);
           known = 1'b0;
           for (int j = 0; j < 8; j++) if (one == $sformatf("gate_p%0d", j)) known = 1'b1;
-          if (one == "whole_ui" || one == "end_windows" || one == "last_word") known = 1'b1;
+          if (one == "whole_ui" || one == "end_windows" || one == "no_skew" || one == "last_word") known = 1'b1;
           if (!known) $fatal(1, "logic_train: +cases names no case %s (cases: %s)", one, all);
           from = i + 1;
         end
@@ -505,6 +528,11 @@ module logic_train;
       skew[3] = (d_ui(l - 1) + d_ui(l)) / 2 - PRE_TOG + 8 - closure_ui(l);
       for (int b = 4; b < NB; b++) skew[b] = -0.3 + 0.2 * (b - 4);
       run_case("end_windows", 61.7, 0.25, 0.9, 2.1);
+    end
+
+    if (pick && wanted("no_skew")) begin
+      for (int b = 0; b < NB; b++) skew[b] = 0.0;
+      run_case("no_skew", 62.4, 0.25, 0.6, 1.7);
     end
 
     if (wanted("last_word")) run_last_word(60.6, 0.25, 0.4);

@@ -14,7 +14,8 @@
 //     between random preamble and postamble bits; the two words at train's offset u are stream bits
 //     16n + u .. 16n + u + 15. The bit reads cleanly only when its delay code is in its pass window (a
 //     mask of codes placed by the bench) and the gate opened inside the static preamble and closed inside
-//     the static postamble; otherwise every bit of both words is random.
+//     the static postamble; otherwise every bit of both words is random. Masks of codes at which the
+//     burst sits one UI earlier or later (the same eye seen one UI on) can be placed as well.
 //   - Write: the DRAM captures the byte correctly only when n K + trim lies in [n0 K + tlo, n0 K + thi],
 //     n the UIs write DQS leaves early (wdq_launch - wdqs_launch), K = 42 trim codes a UI (3 ps steps,
 //     125 ps UI), (n0, tlo..thi) placed by the bench; otherwise each bit stores random bits.
@@ -24,16 +25,19 @@
 // differ; pass windows at the low end (0..19), the high end (44..63), the middle and between, rotated
 // over the bits (a window cut at code 0 or 63 is placed half the byte's mean uncut width inside its inner
 // edge); windows in the first four and the last four codes only, which only the offset scan's end probes
-// find, and a byte whose windows are all cut (the widest part seen stands for the whole width); write-DQS launch n0 = 0..3 with trim windows of 24 codes starting at 0, 9, 18, 27, 40
+// find, and a byte whose windows are all cut with nothing one UI on (the widest part seen stands for the
+// whole width); a byte whose windows are all cut with the eye's other part one UI on, cut at the far end
+// or whole, and bits at offsets 0 and 15 that cannot step; write-DQS launch n0 = 0..3 with trim windows
+// of 24 codes starting at 0, 9, 18, 27, 40
 // (centres across the UI); an empty window and a window in two runs (flags); runs of passes beside a
 // window, ignored up to a quarter of its width and flagged beyond it (short runs); a write that never passes
 // (flag); a read path that never answers (time-out). Every result is checked against the placement: the
 // gate's opening at least 0.5 UI inside the static preamble and 1.5 UI before the first edge, its
 // closing at least 1.5 UI after the last edge and before the release; each offset; each code the centre
 // (rounded down) of the window placed, or the cut window's rule; launch and trim; the flags.
-// KWORD's 15 nonzero rotations are each checked to differ from it. The whole run is 20 trainings of
-// about 27,000 word clocks each, about 60 CPU-s in Icarus 13 (most of it in the bench's stand-in and the
-// eight checkers, not in train).
+// KWORD's 15 nonzero rotations are each checked to differ from it. The whole run is 21 trainings of
+// about 60,000 word clocks each (train sweeps the bits one at a time), about 140 CPU-s in Icarus 13 (most
+// of it in the bench's stand-in and the eight checkers, not in train).
 
 `timescale 1ns / 1ps
 
@@ -89,7 +93,8 @@ module train_tb;
   int          e100;              // first toggling read-DQS edge, hundredths of a UI from the command
   int          noise16;           // spurious edge a UI of gate open on released lines, in 1/65536
   int          off[NB];           // whole-UI offset of each bit
-  logic [63:0] wmask[NB];         // pass window of each bit (codes)
+  logic [63:0] wmask[NB];         // pass window of each bit (codes) at its offset
+  logic [63:0] wdn[NB], wup[NB];  // and at offsets one below and one above (the same eye one UI on)
   int          n0, tlo, thi;      // write: launch (UIs early) and trim window
   bit          dead;              // the read path never answers
 
@@ -213,10 +218,14 @@ module train_tb;
             2'd1:    burst = prbs32(b);
             default: burst = wmem[b];
           endcase
-          // random bits around the burst at off[b]; all random if the bit does not read cleanly
+          // random bits around the burst at the offset whose window holds the code; all random if the bit
+          // does not read cleanly
           s = {rnd32(), rnd32()};
-          if (good && wmask[b][c[b]])
-            s = (s & ~(64'hFFFF_FFFF << off[b])) | ({32'd0, burst} << off[b]);
+          if (good && (wmask[b][c[b]] || wdn[b][c[b]] || wup[b][c[b]])) begin
+            int p;
+            p = off[b] + (wdn[b][c[b]] ? -1 : (wup[b][c[b]] ? 1 : 0));
+            s = (s & ~(64'hFFFF_FFFF << p)) | ({32'd0, burst} << p);
+          end
           w0[b] = s[u[b] +: 16];
           w1[b] = s[16 + u[b] +: 16];
         end
@@ -260,6 +269,33 @@ module train_tb;
   // the offset scan's probe codes, in train's order
   int probes[17] = '{24, 40, 8, 56, 0, 63, 16, 32, 48, 4, 12, 20, 28, 36, 44, 52, 60};
 
+  // the widest run of a mask (the first of equal ones), the number of runs and the widest other run
+  task automatic runs_of(input logic [63:0] m, output int lo, output int hi, output int n,
+                         output int other);
+    n = 0; lo = -1; hi = -1; other = 0;
+    for (int k = 0; k < 64; k++)
+      if (m[k] && (k == 63 || !m[k + 1])) begin : run_ends
+        int s0;
+        s0 = k;
+        while (s0 > 0 && m[s0 - 1]) s0--;
+        n++;
+        if (lo < 0 || k - s0 > hi - lo) begin
+          if (lo >= 0 && hi - lo + 1 > other) other = hi - lo + 1;
+          lo = s0;  hi = k;
+        end else if (k - s0 + 1 > other) begin
+          other = k - s0 + 1;
+        end
+      end
+  endtask
+
+  // the mask of bit b at offset u
+  function automatic logic [63:0] mask_at(input int b, input int u);
+    if (u == off[b]) return wmask[b];
+    if (u == off[b] - 1) return wdn[b];
+    if (u == off[b] + 1) return wup[b];
+    return '0;
+  endfunction
+
   // the code train must give a window lo..hi, whole the byte's whole window width
   function automatic int placed(input int lo, input int hi, input int whole);
     int w, half;
@@ -272,8 +308,8 @@ module train_tb;
 
   task automatic run_case(input string name, input bit expect_gate, input bit expect_wr);
     int          t0, clocks;
-    bit          exp_off_fail[NB], exp_flag[NB];
-    int          lo[NB], hi[NB], nr[NB], other[NB];
+    bit          exp_off_fail[NB], exp_flag[NB], exp_edge[NB];
+    int          lo[NB], hi[NB], nr[NB], other[NB], u0[NB], exp_off[NB], exp_code[NB];
     bit          any_off, any_flag;
     int          whole;
     real         ro, rc, e;
@@ -298,26 +334,21 @@ module train_tb;
     // expected per bit from the placement
     any_off = 0; any_flag = 0;
     for (int b = 0; b < NB; b++) begin
-      bit seen;
-      seen = 0;
-      foreach (probes[k]) if (wmask[b][probes[k]]) seen = 1;
-      exp_off_fail[b] = !seen;
-      // the window: the widest run of the mask (the first of equal ones); another run counts if it is
-      // wider than a quarter of it (rtl/train.sv's step 3)
-      nr[b] = 0; lo[b] = -1; hi[b] = -1; other[b] = 0;
-      for (int k = 0; k < 64; k++) begin
-        if (wmask[b][k] && (k == 63 || !wmask[b][k + 1])) begin : run_ends
-          int s0;
-          s0 = k;
-          while (s0 > 0 && wmask[b][s0 - 1]) s0--;
-          nr[b]++;
-          if (lo[b] < 0 || k - s0 > hi[b] - lo[b]) begin
-            if (lo[b] >= 0 && hi[b] - lo[b] + 1 > other[b]) other[b] = hi[b] - lo[b] + 1;
-            lo[b] = s0;  hi[b] = k;
-          end else if (k - s0 + 1 > other[b]) begin
-            other[b] = k - s0 + 1;
-          end
+      // the offset scan: the first probe, then the first offset, at which the bit reads
+      u0[b] = -1;
+      foreach (probes[k])
+        for (int u = 0; u < 16; u++) begin
+          logic [63:0] m;
+          m = mask_at(b, u);
+          if (u0[b] < 0 && m[probes[k]]) u0[b] = u;
         end
+      exp_off_fail[b] = (u0[b] < 0);
+      // the window at that offset: the widest run of the mask; another run counts if it is wider than a
+      // quarter of it (rtl/train.sv's step 3)
+      begin
+        int l, h, n, o;
+        runs_of(mask_at(b, u0[b]), l, h, n, o);
+        lo[b] = l;  hi[b] = h;  nr[b] = n;  other[b] = o;
       end
       exp_flag[b] = exp_off_fail[b] || (nr[b] == 0) || (4 * other[b] > hi[b] - lo[b] + 1);
       any_off |= exp_off_fail[b];
@@ -346,6 +377,38 @@ module train_tb;
           if (hi[b] - lo[b] + 1 > wmax) wmax = hi[b] - lo[b] + 1;
         end
       whole = (n > 0) ? sum / n : wmax;
+      // Each bit's offset, code and edge mark. With no whole window in the byte, a cut bit looks one
+      // UI on (offset - 1 when cut at 0, + 1 at 63): a whole window there takes the bit, a part cut at
+      // the far end gives the width as the wider part plus half the other, placed from the inner edge
+      // of the part on whose side the centre falls; otherwise the widest part stands for the width.
+      for (int b = 0; b < NB; b++) begin
+        bit cut0, cut63;
+        exp_off[b]  = exp_off_fail[b] ? 0 : u0[b];
+        exp_code[b] = placed(lo[b], hi[b], whole);
+        exp_edge[b] = (lo[b] == 0 || hi[b] == 63);
+        cut0  = lo[b] == 0 && hi[b] != 63;
+        cut63 = hi[b] == 63 && lo[b] != 0;
+        if (!exp_flag[b] && n == 0 && (cut0 || cut63) && (cut0 ? u0[b] > 0 : u0[b] < 15)) begin
+          int u1, blo, bhi, bn, bo, wa, wb, w2, h;
+          u1 = cut0 ? u0[b] - 1 : u0[b] + 1;
+          runs_of(mask_at(b, u1), blo, bhi, bn, bo);
+          if (bn > 0 && blo != 0 && bhi != 63 && bhi - blo + 1 > hi[b] - lo[b] + 1) begin
+            exp_off[b] = u1;  exp_code[b] = (blo + bhi) / 2;  exp_edge[b] = 0;
+          end else if (bn > 0 && (cut0 ? bhi == 63 && blo != 0 : blo == 0 && bhi != 63)) begin
+            wa = hi[b] - lo[b] + 1;
+            wb = bhi - blo + 1;
+            w2 = (wa > wb) ? wa + wb / 2 : wb + wa / 2;
+            h  = (w2 - 1) / 2;
+            if (cut0) begin
+              if (hi[b] - h >= 0) exp_code[b] = hi[b] - h;
+              else begin exp_off[b] = u1;  exp_code[b] = blo + h; end
+            end else begin
+              if (lo[b] + h <= 63) exp_code[b] = lo[b] + h;
+              else begin exp_off[b] = u1;  exp_code[b] = bhi - h; end
+            end
+          end
+        end
+      end
     end
 
     // step 1: gate
@@ -370,8 +433,9 @@ module train_tb;
       check(off_fail[b] === exp_off_fail[b],
             $sformatf("%s: bit %0d offset flag %b, expected %b", name, b, off_fail[b], exp_off_fail[b]));
       if (!exp_off_fail[b])
-        check(dq_uioff[b] == off[b],
-              $sformatf("%s: bit %0d offset %0d, placed %0d", name, b, dq_uioff[b], off[b]));
+        check(dq_uioff[b] == exp_off[b],
+              $sformatf("%s: bit %0d offset %0d, expected %0d (placed %0d)", name, b, dq_uioff[b], exp_off[b],
+                        off[b]));
     end
 
     // step 3: windows
@@ -383,13 +447,14 @@ module train_tb;
             $sformatf("%s: bit %0d window flag %b, expected %b (%0d runs, widest %0d..%0d, other %0d wide)",
                       name, b, win_flag[b], exp_flag[b], nr[b], lo[b], hi[b], other[b]));
       if (!exp_flag[b]) begin
-        check(dq_dly[b] == placed(lo[b], hi[b], whole),
+        check(dq_dly[b] == exp_code[b],
               $sformatf("%s: bit %0d code %0d, window placed %0d..%0d (code %0d, whole width %0d)", name, b,
-                        dq_dly[b], lo[b], hi[b], placed(lo[b], hi[b], whole), whole));
-        check(win_edge[b] === (lo[b] == 0 || hi[b] == 63),
-              $sformatf("%s: bit %0d edge mark %b", name, b, win_edge[b]));
+                        dq_dly[b], lo[b], hi[b], exp_code[b], whole));
+        check(win_edge[b] === exp_edge[b], $sformatf("%s: bit %0d edge mark %b", name, b, win_edge[b]));
       end else if (!exp_off_fail[b]) begin
-        check(wmask[b][dq_dly[b]] === 1'b1,
+        logic [63:0] m;
+        m = mask_at(b, u0[b]);
+        check(m[dq_dly[b]] === 1'b1,
               $sformatf("%s: flagged bit %0d left at code %0d, which reads", name, b, dq_dly[b]));
       end
     end
@@ -421,6 +486,8 @@ module train_tb;
     for (int b = 0; b < NB; b++) begin
       off[b]   = (j + 5 * b) % 16;
       wmask[b] = place(b + j);
+      wdn[b]   = '0;
+      wup[b]   = '0;
     end
     n0   = j % 4;
     tlo  = (j % 5 == 0) ? 0 : (j % 5 == 1) ? 9 : (j % 5 == 2) ? 18 : (j % 5 == 3) ? 27 : 40;
@@ -467,12 +534,31 @@ module train_tb;
     wmask[0] = span(0, 3);
     wmask[3] = span(60, 63);
     wmask[6] = span(0, 6);
+    wdn[6] = span(57, 63);   // the byte has whole windows, so its mean and not this part sets the width
     run_case("end windows", 1, 1);
 
     // every window cut: the widest part seen stands for the whole width
     setup(4);
     for (int b = 0; b < NB; b++) wmask[b] = (b % 2) ? span(40 + b, 63) : span(0, 10 + 2 * b);
     run_case("all windows cut", 1, 1);
+
+    // every window cut, each bit's other part one UI on. Bits 0 and 2 cut at 0 with the other part at
+    // offset - 1 cut at 63: 0..30 and 44..63 give width 41 and code 10; 0..9 and 44..63 give 25, whose
+    // centre lies on the other part's side (offset - 1, code 56). Bit 1 cut at 63, 40..63 with 0..20 at
+    // offset + 1: 34, code 56. Bits 3 and 4 have a whole window one UI on, wider than the part, and
+    // move there (0..26 and 28..60 at offset - 1, code 44; 56..63 and 9..23 at offset + 1, code 16).
+    // Bit 5 has nothing one UI on, and bits 6 and 7 sit at offsets 0 and 15, which cannot step: the
+    // widest part (31) stands for the width.
+    setup(7);
+    off[0] = 5;   wmask[0] = span(0, 30);   wdn[0] = span(44, 63);
+    off[1] = 9;   wmask[1] = span(40, 63);  wup[1] = span(0, 20);
+    off[2] = 3;   wmask[2] = span(0, 9);    wdn[2] = span(44, 63);
+    off[3] = 12;  wmask[3] = span(0, 26);   wdn[3] = span(28, 60);
+    off[4] = 6;   wmask[4] = span(56, 63);  wup[4] = span(9, 23);
+    off[5] = 10;  wmask[5] = span(0, 28);
+    off[6] = 0;   wmask[6] = span(0, 25);
+    off[7] = 15;  wmask[7] = span(35, 63);
+    run_case("cut windows one UI on", 1, 1);
 
     // a write that never passes: the window lies 5 UI early, beyond the launches tried
     setup(6);
