@@ -1,11 +1,11 @@
 // train: the training sequencer of one byte (8 DQ bits and one DQS pair) on the 500 MHz word clock. A pulse
-// on start finds the read gate's UIs from the count of strobe edges it passes, then takes the DQ bits one at
-// a time through one window tracker, for each bit's whole-UI offset (a known word read at probe codes) and
-// its read delay code at the centre of its PRBS pass window, and last trains write DQS by writing the known
-// word and reading it back. A window cut by code 0 or 63 is centred on the eye's whole width, the mean of
-// the byte's whole windows or, when every window is cut, the same eye's two parts seen at the bit's offset
-// and at the neighbouring one. While busy the setting ports drive the byte's lane (changed only between
-// reads, with the gate closed), and when done rises they hold the results.
+// on start finds the read gate's UIs from the strobe edges that pass it, then takes the DQ bits one at a
+// time through one window tracker for each bit's whole-UI offset and the read delay code at the centre of
+// its PRBS pass window, and last trains write DQS by writing a known word and reading it back. A window cut
+// by code 0 or 63 is centred on the eye's whole width, which comes from the byte's whole windows or, when
+// every window is cut, from the same eye seen at the neighbouring offset. While busy the setting ports drive
+// the byte's lane (changed only between reads, with the gate closed), and when done rises they hold the
+// results.
 
 `timescale 1ns / 1ps
 
@@ -69,15 +69,15 @@ module train #(
   localparam int GEND = 16 * GWORDS;                      // first UI after the gate stream
   localparam int BW   = $clog2(BURST + 1);
   localparam int NWW  = $clog2(NW + 1);
-  localparam int RW   = $clog2(MAXR);
+  localparam int RW   = ($clog2(MAXR) > 4) ? $clog2(MAXR) : 4;
   localparam int CW   = $clog2(WAIT_MAX + WR_GAP + 1);
   localparam int IW   = (NB > 1) ? $clog2(NB) : 1;        // bit index
   localparam int IX   = IW + 1;                           // bit index or NB
   localparam int SW   = $clog2(64 * NB);                  // width sum of the byte's whole windows
   localparam int KW   = $clog2(NB + 1);                   // their count
 
-  typedef enum logic [3:0] {S_IDLE, S_RD, S_WAIT, S_GAP, S_EVAL, S_SEED, S_WR, S_WRGAP, S_NEXT, S_END,
-                            S_DIV} state_t;
+  typedef enum logic [3:0] {S_IDLE, S_RD, S_WAIT, S_GAP, S_EVAL, S_SEED, S_WR, S_WRGAP, S_NEXT, S_HALF,
+                            S_END, S_DIV} state_t;
   typedef enum logic [3:0] {P_GA, P_GB, P_GC, P_GD, P_OFF, P_CEN, P_NBR, P_FIN, P_WR} phase_t;
 
   // Registers in two groups: the state and the result ports, reset; and the working registers, which
@@ -107,16 +107,15 @@ module train #(
     logic [1:0]    rep;
     logic [2:0]    tries;
     logic [8:0]    gp;                // position swept in B and C
-    logic [6:0]    walk;
+    logic [6:0]    walk;              // steps of B or C
     logic [2:0]    chkn;
     // the bits, one at a time
     logic [IX-1:0] bi;                // bit in hand, NB once a pass over the byte is through
-    logic [4:0]    scan_i;            // probe of the offset scan
-    logic [3:0]    off_u;
-    logic [5:0]    code;              // delay code or write trim swept; divider step
-    logic [RW-1:0] rr;                // reads at this code
+    logic [5:0]    code;              // delay code or write trim swept; probe of the offset scan; divider step
+    logic [RW-1:0] rr;                // reads at this code; offset tried in the scan
     logic [5:0]    keep;              // the bit's anchor code, then its cut window's inner edge
     logic          stepped;           // the cut bit was swept at its neighbouring offset
+    logic [5:0]    half;              // half its whole width, less one half
     // window tracker
     logic [6:0]    rl;                // passes in a row up to this code
     logic [6:0]    bl;                // widest run so far (0: none), ending at code bh
@@ -138,7 +137,7 @@ module train #(
   logic [NB-1:0]          cut;        // window cut at code 0 or 63: its code is still to place
   logic [NB-1:0]          cut_hi;     // cut at 63
   logic                   got;        // gate count received
-  logic [6:0]             cnt;
+  logic                   gate_ok;    // and it was NE
   logic [NB-1:0][BW-1:0]  wcnt;       // words received this read
   logic [NB-1:0]          wok;        // every word received equals KWORD
   logic [NWW-1:0]         cmpn;       // words the checker compared at this code
@@ -152,7 +151,7 @@ module train #(
   logic [3:0]    v_off;
   logic          v_of, v_wf, v_we, v_cut, v_ch;
 
-  // views for the benches
+  // state and the bit in hand, which the benches read as well
   state_t        st;
   phase_t        ph;
   logic [IW-1:0] bsel;                // bit in hand
@@ -173,7 +172,7 @@ module train #(
       rpass[b] = allw[b] && wok[b];
     end
     anyw  = |wcnt;
-    g_ok  = got && (cnt == 7'(NE));
+    g_ok  = got && gate_ok;
     // the write passes when every bit with a trained read window reads it back
     wpass = ((rpass | win_flag) == '1) && (win_flag != '1);
     cpass = !cerr && (cmpn == NWW'(NW));
@@ -222,7 +221,7 @@ module train #(
     // a cut window, turned so that its cut lies at code 0
     logic          turn;
     logic [5:0]    e_in, b_lo, b_hi, x;
-    logic [6:0]    half, part_a, part_b;
+    logic [6:0]    part_a, part_b;
     logic [7:0]    whole, weff, xa;
     logic          two, other;
 
@@ -256,7 +255,8 @@ module train #(
     // A cut bit, turned when cut at 63 so that its cut lies at code 0: its inner edge, and the run at
     // the neighbouring offset (the eye's other part, cut at the far end when b_hi is 63). Its code lies
     // half the whole width inside the inner edge; when that falls below code 0, the other part's
-    // offset holds it, as far inside the other part's inner edge.
+    // offset holds it, as far inside the other part's inner edge. The width is worked out in S_HALF
+    // and the code in S_END, a clock each.
     turn   = cut_hi[bsel];
     e_in   = turn ? ~r.keep : r.keep;
     b_lo   = turn ? ~r.bh : w_lo;
@@ -268,10 +268,9 @@ module train #(
     else if (two)       whole = (part_a > part_b) ? 8'(part_a) + 8'(part_b >> 1) : 8'(part_b) + 8'(part_a >> 1);
     else                whole = 8'(r.wmax);
     weff   = (8'(part_a) > whole) ? 8'(part_a) : whole;
-    half   = 7'((weff - 8'd1) >> 1);
-    xa     = 8'(e_in) - 8'(half);
+    xa     = 8'(e_in) - 8'(r.half);
     other  = two && xa[7];
-    x      = xa[7] ? (two ? b_lo + 6'(half) : 6'd0) : xa[5:0];
+    x      = xa[7] ? (two ? b_lo + r.half : 6'd0) : xa[5:0];
 
     case (s.st)
       S_IDLE: begin
@@ -352,7 +351,7 @@ module train #(
               end
               if (!g_ok && r.run == 2'd3) begin
                 do_start_b = 1'b1;  b_resume = r.ga_g;
-              end else if (ga_next + 9'(GW) > 9'(GEND)) begin
+              end else if (ga_next > 9'(GEND - GW)) begin
                 // end of the coarse sweep
                 if (g_ok && (r.run == 2'd2 || r.run == 2'd3)) begin
                   do_start_b = 1'b1;  b_resume = ga_next;
@@ -371,7 +370,7 @@ module train #(
             if (g_ok && r.run == 2'd2) begin
               // three in a row counted NE: the lowest of them is the opening
               sn.gate_open = r.gp[7:0];
-              sn.ph = P_GC;  rn.run = '0;
+              sn.ph = P_GC;  rn.run = '0;  rn.walk = '0;
               rn.gp = r.gp + 9'd1;
               rn.w_open = r.gp;  rn.w_close = r.gp + 9'd1;
             end else if (r.gp == 9'd0 || r.walk == 7'(NE + 12)) begin
@@ -387,11 +386,13 @@ module train #(
             if (g_ok && r.run == 2'd2) begin
               sn.gate_close = r.gp[7:0];
               sn.ph = P_GD;  rn.chkn = '0;
-            end else if (r.gp == 9'(GEND - 1) || r.gp == {1'b0, s.gate_open} + 9'(NE + 12)) begin
+            end else if (r.gp == 9'(GEND - 1) || r.walk == 7'(NE + 11)) begin
+              // the closing NE + 12 UIs after the opening, or the stream's end
               do_retry = 1'b1;
             end else begin
-              rn.run = g_ok ? r.run + 2'd1 : 2'd0;
-              rn.gp  = r.gp + 9'd1;
+              rn.run  = g_ok ? r.run + 2'd1 : 2'd0;
+              rn.walk = r.walk + 7'd1;
+              rn.gp   = r.gp + 9'd1;
               rn.w_close = r.gp + 9'd1;
             end
           end
@@ -414,17 +415,17 @@ module train #(
           P_OFF: begin
             if (rpass[bsel]) begin
               rn.bi = r.bi + IX'(1);  sn.st = S_NEXT;
-            end else if (r.off_u == 4'd15 && r.scan_i == 5'(NSCAN - 1)) begin
+            end else if (r.rr == RW'(15) && r.code[4:0] == 5'(NSCAN - 1)) begin
               we_of = 1'b1;  v_of = 1'b1;  we_wf = 1'b1;  v_wf = 1'b1;
               we_dly = 1'b1;  we_off = 1'b1;
               rn.bi = r.bi + IX'(1);  sn.st = S_NEXT;
             end else begin
               // next offset, after offset 15 the next probe code
-              rn.off_u = r.off_u + 4'd1;
-              we_off = 1'b1;  v_off = r.off_u + 4'd1;
-              if (r.off_u == 4'd15) begin
-                rn.scan_i = r.scan_i + 5'd1;
-                we_dly = 1'b1;  v_dly = scan_code(r.scan_i + 5'd1);
+              rn.rr = r.rr + RW'(1);
+              we_off = 1'b1;  v_off = 4'(r.rr + RW'(1));
+              if (r.rr == RW'(15)) begin
+                rn.code[4:0] = r.code[4:0] + 5'd1;
+                we_dly = 1'b1;  v_dly = scan_code(r.code[4:0] + 5'd1);
               end
             end
           end
@@ -446,12 +447,15 @@ module train #(
                 end
               end
               if (s.ph != P_WR) begin
+                // The DRAM's PRBS runs on from read to read, so after a pass the checker stays in step
+                // and counts the next code's first word; after a fail it is seeded again.
                 if (r.code == 6'd63) begin
-                  sn.st = S_END;
+                  if (s.ph == P_NBR) sn.st = S_HALF;
+                  else               sn.st = S_END;
                 end else begin
-                  rn.code = r.code + 6'd1;
+                  rn.code = r.code + 6'd1;  rn.rr = '0;
                   we_dly = 1'b1;  v_dly = r.code + 6'd1;
-                  sn.st = S_SEED;
+                  if (!vpass) sn.st = S_SEED;
                 end
               // ---------------- step 4: write DQS ----------------
               // the widest run of passing trims over all launches (ties: the first found)
@@ -507,7 +511,7 @@ module train #(
         end else begin
           case (s.ph)
             P_OFF: begin
-              rn.scan_i = '0;  rn.off_u = '0;
+              rn.code[4:0] = '0;  rn.rr = '0;
               we_dly = 1'b1;  v_dly = scan_code(5'd0);  we_off = 1'b1;
               sn.st = S_RD;  rn.wk = '0;
             end
@@ -523,12 +527,18 @@ module train #(
                 we_dly = 1'b1;
                 sn.st = S_SEED;
               end else begin
-                sn.st = S_END;
+                sn.st = S_HALF;
               end
             end
-            default: sn.st = S_END;
+            default: sn.st = S_HALF;
           endcase
         end
+      end
+
+      // the whole width of a cut bit's eye
+      S_HALF: begin
+        rn.half = 6'((weff - 8'd1) >> 1);
+        sn.st = S_END;
       end
 
       // the bit's results
@@ -623,7 +633,7 @@ module train #(
       m = 9'((10'(r.run_start) + 10'(r.ga_g) - 10'(!g_ok)) >> 1);
       c = m + 9'(GW);
       rn.ga_g = b_resume;
-      if (c > 9'(GEND) || c == 9'd0) begin
+      if (m > 9'(GEND - GW)) begin
         do_retry = 1'b1;  retry_pos = b_resume;
       end else begin
         sn.ph = P_GB;  rn.gp = c - 9'd1;  rn.walk = '0;  rn.run = '0;
@@ -631,7 +641,7 @@ module train #(
       end
     end
     if (do_retry) begin
-      if (r.tries == 3'(GTRIES - 1) || retry_pos + 9'(GW) > 9'(GEND)) begin
+      if (r.tries == 3'(GTRIES - 1) || retry_pos > 9'(GEND - GW)) begin
         do_gate_fail = 1'b1;
       end else begin
         rn.tries = r.tries + 3'd1;
@@ -711,8 +721,8 @@ module train #(
       wok  <= '1;
     end else if (listen) begin
       if (gate_edges_valid) begin
-        got <= 1'b1;
-        cnt <= gate_edges;
+        got     <= 1'b1;
+        gate_ok <= (gate_edges == 7'(NE));
       end
       for (int b = 0; b < NB; b++)
         if (rvalid[b]) begin
@@ -720,7 +730,7 @@ module train #(
           if (rdata[b] != KWORD) wok[b] <= 1'b0;
         end
     end
-    if (s.st == S_SEED) begin
+    if (s.st == S_SEED || (s.st == S_EVAL && code_end)) begin
       cmpn <= '0;
       cerr <= 1'b0;
     end else if (listen && (s.ph == P_CEN || s.ph == P_NBR) && chk_err_valid[bsel]) begin
