@@ -115,7 +115,7 @@ module train #(
     logic [RW-1:0] rr;                // reads at this code; offset tried in the scan
     logic [5:0]    keep;              // the bit's anchor code, then its cut window's inner edge
     logic          stepped;           // the cut bit was swept at its neighbouring offset
-    logic [5:0]    half;              // half its whole width, less one half
+    logic [5:0]    half;              // (whole width - 1) / 2 of the cut bit's eye
     // window tracker
     logic [6:0]    rl;                // passes in a row up to this code
     logic [6:0]    bl;                // widest run so far (0: none), ending at code bh

@@ -49,3 +49,13 @@ def test_a_missing_corner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "CORNER_MODELS", tmp_path)
     with pytest.raises(RunError, match=f"{logic.CORNERS[0]}.txt"):
         logic.corner_models()
+
+
+def test_the_unskewed_case_follows_skewed_trainings_at_ff_cold():
+    logic = logic_bench()
+    assert set(logic.CORNER_CASES) <= set(logic.CORNERS)
+    cases = logic.CORNER_CASES["ff_cold"].split(",")
+    assert "no_skew" in cases
+    assert any(case.startswith("gate_p") for case in cases[:cases.index("no_skew")])
+    for corner in logic.CORNERS:
+        assert "last_word" in logic.CORNER_CASES.get(corner, logic.CORNER_CASES_DEFAULT).split(",")

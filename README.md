@@ -306,7 +306,7 @@ calibration time 1.471 us, and the model's write eye 124.4 mV and 0.71 UI, all a
 | `make training-plot` | read training on the read path's model at tt: `doc/img/training_trace_tt.png` |
 | `make delay CORNER=tt` | the delay line's deck alone: DQS delay step and range, swing and DCD at every code |
 | `make zqmodel CORNER=tt` | ZQ on the real-number model at that corner: the legs, the comparator and its input paths measured in transistors, 32 calibrations of the real logic on the model with 15 aggressors at random phase and 6 mV of offset of each sign, then the transistor driver at the codes found; prints impedances, mismatch, calibration time, dither |
-| `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run), a bench-only ideal comparator, and the read path's model (trainings of a byte, cut windows at both ends of the line, two reads back to back at offsets 0 to 4 on five corners' read models), and the reset test; prints failures, checks, cases, reset_unknowns |
+| `make logic` | the logic in Icarus, self-checking: around the ZQ model (its parameters measured at tt in the same run), a bench-only ideal comparator, and the read path's model (trainings of a byte, cut windows at both ends of the line, an unskewed byte whose windows are all cut at ff_cold, two reads back to back at offsets 0 to 4 on five corners' read models), and the reset test; prints failures, checks, cases, reset_unknowns |
 | `make offset CORNER=tt` | the comparator's input offset over 16 fixed mismatch seeds |
 | `make plots` | the PNGs of `doc/img/` from fresh runs at tt (lane, `zq` with RZQ 240 ohm and open) and the floorplan |
 | `make floorplan` | `doc/img/floorplan.png` from the table in `doc/floorplan.py`: the byte's slices, centre block and long nets (`doc/floorplan.md`) |

@@ -624,7 +624,7 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   that run B's replay part ran at about 1.2 CPU-s a ns under Gear, above the present deck's 0.5 without
   aggressors (the note above).
 
-## Data-path logic (prbs7, ser16to8, deser, regs)
+## Data-path logic (prbs7, ser16to8, deser, regs, train)
 
 - **`make test` passed without running the new unit benches or their synthesis.** Cause: their targets
   were pattern rules (`unit-%`, `synth-%`) listed in `.PHONY`, and make looks up no implicit rule for a
@@ -653,6 +653,26 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   2 edges after it completes at every offset. With the bench DRAM's 4 UI toggling preamble the old
   count of r + 4 edges happened to fit exactly at the offsets the model reaches; the new one leaves 2
   edges to spare.
+- **A byte whose windows were all cut trained 5 codes early of its eye's centre at ff_cold, when the
+  width was taken as the two cut parts together** (R6-13). Case no_skew of bench logic (every bit
+  unskewed), by hand with vvp on tests/cases/rd_model/ff_cold.txt and a version of rtl/train.sv before
+  commit 15d4c6a: train's sweep read codes 0 to 30 at offset 3 and the two parts together came to 51 or
+  52 codes, so every bit went to code 5 or 6, 0.43 UI into its bit, read margin 0.295 UI on the model,
+  against code 9 at mid-bit (the model's window 0..28 at offset 3 and 46..63 at offset 2) and 0.329 UI,
+  the least of the skewed cases gate_p1 and gate_p6 on the same model (their windows are not all cut,
+  so the rule does not reach them); 7 bits failed the check of their code. Cause: at
+  ff_cold the read-DQS path spans 1.14 UI over the 64 codes, so the two parts overlap by about 9 codes,
+  and no read can show by how much, since no edge of the eye falls at both offsets. Fix: the eye's width
+  lies between the wider part (an eye that ends at the cut) and the two parts together (a line of
+  exactly one UI), and train takes the middle, the wider part plus half the other. The same run then
+  gave codes 10 and 11 and 0.3295 UI, and the case passed with gate_p1 and gate_p6 run before it.
+- **A bit of the train unit bench moved to a run at the wrong offset.** With every window cut and
+  nothing placed one UI on, train's sweep at the neighbouring offset found a short run of passes and
+  took it for the whole eye, so the bit read garbage at its trained settings and the write step failed.
+  Cause: at an offset one UI off, the words are the burst shifted by one bit, which is still PRBS7; the
+  checker seeds on the first word and only the random bit before each later burst can show an error, so
+  a code passes on a lucky draw about once in 128. Fix: a whole run one UI on takes the bit only when it
+  is wider than the part seen at the bit's own offset, as the same eye's whole must be.
 
 ## ZQ real-number model (model/, bench zqmodel)
 
