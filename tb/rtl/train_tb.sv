@@ -36,7 +36,7 @@
 // closing at least 1.5 UI after the last edge and before the release; each offset; each code the centre
 // (rounded down) of the window placed, or the cut window's rule; launch and trim; the flags.
 // KWORD's 15 nonzero rotations are each checked to differ from it. The whole run is 21 trainings of
-// about 60,000 word clocks each (train sweeps the bits one at a time), about 140 CPU-s in Icarus 13 (most
+// 55,000 to 97,000 word clocks (train sweeps the bits one at a time), about 160 CPU-s in Icarus 13 (most
 // of it in the bench's stand-in and the eight checkers, not in train).
 
 `timescale 1ns / 1ps
