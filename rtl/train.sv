@@ -264,9 +264,10 @@ module train #(
     part_a = 7'(e_in) + 7'd1;
     part_b = 7'd64 - 7'(b_lo);
     two    = (s.ph == P_NBR) && (r.bl != '0) && (b_hi == 6'd63) && (b_lo != 6'd0);
-    if (s.ph == P_FIN)  whole = 8'(r.wsum[6:0]);
-    else if (two)       whole = (part_a > part_b) ? 8'(part_a) + 8'(part_b >> 1) : 8'(part_b) + 8'(part_a >> 1);
-    else                whole = 8'(r.wmax);
+    if (s.ph == P_FIN)             whole = 8'(r.wsum[6:0]);
+    else if (two && part_a > part_b) whole = 8'(part_a) + 8'(part_b >> 1);
+    else if (two)                  whole = 8'(part_b) + 8'(part_a >> 1);
+    else                           whole = 8'(r.wmax);
     weff   = (8'(part_a) > whole) ? 8'(part_a) : whole;
     xa     = 8'(e_in) - 8'(r.half);
     other  = two && xa[7];

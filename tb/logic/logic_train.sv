@@ -492,7 +492,8 @@ module logic_train;
           one = only.substr(from, i - 1);
           known = 1'b0;
           for (int j = 0; j < 8; j++) if (one == $sformatf("gate_p%0d", j)) known = 1'b1;
-          if (one == "whole_ui" || one == "end_windows" || one == "no_skew" || one == "last_word") known = 1'b1;
+          if (one == "whole_ui" || one == "end_windows" || one == "no_skew" || one == "last_word")
+            known = 1'b1;
           if (!known) $fatal(1, "logic_train: +cases names no case %s (cases: %s)", one, all);
           from = i + 1;
         end
