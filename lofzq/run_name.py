@@ -16,7 +16,8 @@ class RunNameError(ValueError):
 
 
 def tree_commit(root=ROOT):
-    """HEAD's short hash, with '+' when a tracked file differs from it."""
+    """HEAD's short hash, with '+' when a tracked file differs from it. The plots' own folder doc/img does
+    not count, because each plot of a `make plots` run rewrites a tracked PNG before the next one is drawn."""
     def git(*args):
         done = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
         if done.returncode:
@@ -24,7 +25,7 @@ def tree_commit(root=ROOT):
         return done.stdout.strip()
 
     head = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/img")
     return head + ("+" if changed else "")
 
 

@@ -75,6 +75,14 @@ def test_tree_commit_marks_changes_to_tracked_files(tmp_path):
     assert tree_commit(tmp_path) == head
     (tmp_path / "b.txt").write_text("untracked\n")
     assert tree_commit(tmp_path) == head
+    (tmp_path / "doc" / "img").mkdir(parents=True)
+    (tmp_path / "doc" / "img" / "plot.png").write_text("1\n")
+    git("add", "doc/img/plot.png")
+    git("commit", "-q", "-m", "plot")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
+                          text=True).stdout.strip()
+    (tmp_path / "doc" / "img" / "plot.png").write_text("2\n")
+    assert tree_commit(tmp_path) == head
     (tmp_path / "a.txt").write_text("2\n")
     assert tree_commit(tmp_path) == head + "+"
 
