@@ -41,7 +41,8 @@ rate.
 | tt | fcef9ea | build/ssn/tt | 942 CPU-s, 8 min 34 s on two cores | 81 points |
 | ss_hot | ab243d7 | build/ssn/ss_hot | 877 CPU-s, 7 min 48 s | the same write model as fcef9ea |
 | tt, earlier | 707d001 | | | the same write points, ZQ at n = 40 in place of 2, 4 and 8: codes 22 / 25, spread 0 |
-| tt, with the long nets | 3af6c1d, on CI's clean clone | build/ssn/tt | 706 CPU-s | long nets and pad straps in the write model's decks; `doc/img/ssn.png` |
+| tt, with the long nets | 3af6c1d, on CI's clean clone | build/ssn/tt | 706 CPU-s | long nets and pad straps in the write model's decks |
+| tt, again | 13b1118 | build/ssn/tt | 774 CPU-s | the same write and ZQ models: lowest eye 133.8 mV and 0.60 UI at 15 aggressors on bursts of 6, as on 3af6c1d; `doc/img/ssn.png` |
 
 The target prints the full table of every point. A selection, from the runs of fcef9ea (tt) and ab243d7
 (ss_hot), model:
