@@ -14,6 +14,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **A kit inverter in a test block gave a constant output.** Cause: it was wired in the `.cdl` port order
   (`A VDD VSS Y`); the kit's `.sp`, which is what is simulated, orders `VSS VDD A Y`, and the order
   differs between cells. Fix: ports are read from the `.sp` for each cell (doc/conventions.md).
+- **`make test` on a clean clone stopped at "No module named pytest".** Cause: only `.ci/run` built the
+  Python environment, so the README's commands did not do their own set-up. Fix: the Makefile builds
+  `build/venv` from `requirements.txt` (`make env`) before every target that needs it, and runs Python and
+  signoff's benches with its `bin` first on PATH; `.ci/run` calls `make env`. On a clean clone of commit
+  7dd7fd1 with an empty HOME and no project packages on PATH, `make test` built it and passed (742 tests,
+  every unit bench and synthesis).
 
 ## Measurement code (lofzq/)
 
@@ -630,6 +636,12 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   915cc8d, 7c9e2e2). Open: what at that step clock's fall needs trtol 1 and the trapezoidal rule. Note also
   that run B's replay part ran at about 1.2 CPU-s a ns under Gear, above the present deck's 0.5 without
   aggressors (the note above).
+- **`make zq RZQ=open` ended with make's Error 1**, though the loop raised the open flag at 0.197 us and kept
+  its codes, as designed. Cause: the bench printed `code_error_lsb` only when the codes loaded, so signoff
+  read the row `zq_transistor_loop_codes` as not measured. Fix: the bench compares the two loops' codes and
+  flags in every case (tb/zq.py, `compare_loops`), and a flag raised by one loop and not the other fails the
+  run. `make zq RZQ=open` at tt on commit 7dd7fd1, schematic against model: `zq_open` in both at 0.197 us,
+  both keeping codes 31 and 31, `code_error_lsb` 0, exit 0.
 
 ## Data-path logic (prbs7, ser16to8, deser, regs)
 
@@ -914,3 +926,29 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   stopped on a logic loop through the gate stream's loop-local `pos`, which proc leaves as a mux that
   holds its own old value while flatten runs before any clean-up. The value is used only inside the
   loop, so the logic has no loop. Fix: proc and opt_clean ahead of synth in `tb/rtl/map_cells.sh`.
+- **deser's write pointer had a quarter of a wclk cycle** (R6-2). Cause: the flag of a burst's first
+  byte was set on wclk's fall (the load) and read on the rise 250 ps later, through five gates (OA21,
+  NAND5, OR4, NAND2, OAI21 in the block's Yosys netlist at the slow libraries) into the write pointer
+  and the FIFO's write enables. Fix: a flop clocked by the gate's opening (wrst's fall) marks each burst,
+  and the rising edges compare it with their own copy. The opening comes at least 11 UI ahead of the
+  first rise, and deser has no flop on wclk's fall any more, so every rising-edge decision comes from
+  state a whole wclk cycle old. wrst's rise still reaches nothing on the rising edges, because it comes
+  just ahead of the edge that the closing makes. The flow must now define wrst as a clock, as it does
+  `gate` for gate_edges.
+- **gate_edges' counters needed about 550 ps a strobe edge against 250 ps** (R6-4). Cause: two 7-bit
+  saturating binary counters, each with its carry chain and its compare at 127 between two edges of
+  the same polarity (four gates with two OR3s in the Yosys netlist). Fix: each edge steps a 4-bit
+  Johnson counter, a carry flop set as it wraps, a 4-bit Johnson counter of eights stepped by that
+  carry, and a flop set from the 65th edge, and the word clock decodes them after the closing. Every
+  next-state bit is a 2:1 choice or less of the present state: at most an inverter, a NAND2 and an
+  OAI21 in the netlist. Each count stops at 64, which is enough because the edges alternate, so the two
+  counts differ by at most one and their sum still saturates at 127.
+- **deser's data reached the FIFO through six gates.** Cause: wd, which the demux loads on wclk's
+  fall, was cut into a word at the trained offset by an 8:1 choice a bit and then steered to its FIFO
+  entry, all ahead of the rise 250 ps later. With wd settling 200 ps ahead of the rise, as the read
+  bundle gives it at ss_wire2, the path missed by 87 ps (Yosys synthesis of rtl/deser.sv alone on the
+  ASAP7 RVT SS libraries, then OpenSTA with ideal clocks and no wires; the scripts are not kept). Fix:
+  a word is written rotated, so that wd's bits keep their places and reach the FIFO through one static
+  choice (an inverter and an OAI21 in the netlist), and it is turned back as it is read, with its own
+  pos stored beside it, because the offset can change while words of the last read are still in the
+  FIFO. The same run gives 59 ps of slack, for 92 more cells (942).
