@@ -16,6 +16,8 @@
 #   make offset CORNER=tt          comparator offset over 16 fixed mismatch seeds
 #   make logic                     the logic in Icarus around the ZQ model and an ideal comparator, and the
 #                                  reset test (tt only: the model's parameters from the decks at tt)
+#   make flow                      the slice's logic through the kit's stock flow in build/flow, as bench flow
+#                                  runs it (NUM_CORES=4), its figures, and doc/img/phy_slice_layout.png
 #   make plots                     the committed PNGs in doc/img from fresh runs; every plot's title names its run
 #                                  by bench, corner and this tree's commit (PLOT_COMMIT=<hash> names another)
 #   make floorplan                 the byte's floorplan and long nets: doc/img/floorplan.png (no run)
@@ -63,7 +65,7 @@ corner = $(strip $(if $(filter tt ss_hot ss_cold ff_cold ss_wire2,$(CORNER)),$(C
          $(if $(filter ff,$(CORNER)),$(if $(filter 0,$(TEMP)),ff_cold,bad),\
          $(if $(filter tt,$(CORNER)),tt,bad)))))
 
-.PHONY: help env test lane zq blocks delay zqmodel offset logic plots floorplan model-eye training-plot signoff ssn wireload datasheet check-corner
+.PHONY: help env test lane zq blocks delay zqmodel offset logic flow plots floorplan model-eye training-plot signoff ssn wireload datasheet check-corner
 
 # a bare `make`: the command table above
 help:
@@ -108,6 +110,11 @@ offset: env check-corner
 
 logic: env
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out $(OUT)/make-logic
+
+# Bench flow's run in build/flow (flow/run.sh through tb/flow.py), then the routed top's plot from it.
+flow: env
+	$(PYTHON) tb/flow.py build/flow
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) tb/plot_layout.py build/flow --out doc/img/phy_slice_layout.png $(plot_commit)
 
 # The committed PNGs of doc/img from fresh runs at tt: the lane (channel loss and pulse, write eye) and
 # the transistor ZQ loop with RZQ 240 ohm and with the pin open; and the floorplan, which needs no run.

@@ -1,11 +1,12 @@
 """Generates doc/img/phy_slice_layout.png: the routed phy_slice with its eighteen macros, from the flow's GDS.
 
-    python3 tb/plot_layout.py WORK --title "bench flow, commit abc1234" [--out doc/img/phy_slice_layout.png]
+    python3 tb/plot_layout.py WORK [--commit 3af6c1d] [--out doc/img/phy_slice_layout.png]
 
 WORK is the flow's folder (build/flow after `make flow`). KLayout draws the top's final GDS in batch mode
 ($PYTHON_EXE with its klayout module, the same script run with --render): M1 to M5 dotted in blues
 (the macros and the top's cells), M6 and M7 solid (the top's own routes over them). matplotlib adds the
-title and the axes in um.
+title, which names the run by bench flow (its rows sit at tt) and the commit of this tree, unless
+--commit names another, and the axes in um.
 """
 
 import argparse
@@ -14,6 +15,11 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lofzq.run_name import RunNameError, commit_or_tree, run_name  # noqa: E402
 
 PIXELS = 1200
 
@@ -46,6 +52,10 @@ def render(gds, png):
     print(f"{box.left} {box.bottom} {box.right} {box.top}")
 
 
+def title(commit):
+    return f"phy_slice routed with its 16 dq_lane and 2 byte_ctl macros (layout)\n{run_name('flow', 'tt', commit)}"
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "--render":
         render(*argv[2:])
@@ -53,12 +63,16 @@ def main(argv):
 
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("work", type=Path)
-    parser.add_argument("--title", required=True)
+    parser.add_argument("--commit", help="the commit the run was made on (default: this tree's)")
     parser.add_argument("--out", type=Path, default=Path("doc/img/phy_slice_layout.png"))
     args = parser.parse_args(argv[1:])
 
     gds = args.work / "results" / "asap7" / "phy_slice" / "base" / "6_final.gds"
     python = os.environ.get("PYTHON_EXE")
+    try:
+        heading = title(commit_or_tree(args.commit))
+    except RunNameError as error:
+        sys.exit(f"plot_layout: {error}")
     if not gds.is_file():
         sys.exit(f"plot_layout: {gds}: missing")
     if not python:
@@ -82,7 +96,7 @@ def main(argv):
     axes.imshow(image, extent=(left, right, bottom, top))
     axes.set_xlabel("um from the die edge")
     axes.set_ylabel("um along the edge")
-    axes.set_title(f"phy_slice routed, 16 dq_lane and 2 byte_ctl macros\n{args.title}", fontsize=9)
+    axes.set_title(heading, fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=110)
     print(f"plot_layout: {args.out}")

@@ -135,3 +135,13 @@ def test_garbled_report_fails(tmp_path, path, old, new):
     target.write_text(content.replace(old, new, 1))
     with pytest.raises(FlowReportError):
         read_flow(work)
+
+
+def test_layout_plot_names_its_run():
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+    import plot_layout
+
+    heading = plot_layout.title("3af6c1d+")
+    assert "bench flow, corner tt, commit 3af6c1d+" in heading
+    assert "/" not in heading
