@@ -7,13 +7,15 @@ LOFZQ_FLOW            := $(abspath $(dir $(DESIGN_CONFIG)))
 RTL                   := $(abspath $(LOFZQ_FLOW)/../rtl)
 include $(LOFZQ_FLOW)/common.mk
 
-export VERILOG_FILES = $(addprefix $(RTL)/,phy_slice.sv regs.sv zq_top.sv zq_fsm.sv zq_cnt.sv dq_lane.sv \
-                         byte_ctl.sv)
+# The macros come from their Liberty views alone. Read from source as black boxes, byte_ctl would carry
+# its parameters onto a cell that has none.
+export VERILOG_FILES = $(addprefix $(RTL)/,phy_slice.sv regs.sv zq_top.sv zq_fsm.sv zq_cnt.sv)
 export SDC_FILE      = $(LOFZQ_FLOW)/constraint.sdc
 
-# the centre block of the byte's floorplan: 80 um from the die edge (x) by 120 um along it (y)
-export DIE_AREA  = 0 0 80 120
-export CORE_AREA = 2.16 2.16 77.76 117.72
+# The centre block of the byte's floorplan is 120 um along the edge (y). Its 80 um from the die edge (x)
+# do not hold the macros with the channels the power grid needs between them, which take 114 um.
+export DIE_AREA  = 0 0 114 120
+export CORE_AREA = 2.16 2.16 111.78 117.72
 
 export MAX_ROUTING_LAYER   = M7
 export MACRO_PLACEMENT_TCL = $(LOFZQ_FLOW)/macros.tcl

@@ -5,11 +5,14 @@ source $::env(LOFZQ_CLOCKS)
 create_clock -name ck1g -period $ck1g_period [get_ports ck1g]
 
 # The word clock is lane 0's divider, taken at the gate after it so that the tree starts on a gate.
-set word_gate [get_pins -of_objects [get_nets clk_word] -filter "direction == output"]
+# Synthesis names the gate's output net after port clk_w.
+set word_gate [get_pins -of_objects [get_nets clk_w] -filter "direction == output"]
+if { [llength $word_gate] != 1 } { error "constraint.sdc: no single driver of clk_w" }
 create_generated_clock -name clk_word -source [get_ports ck1g] -divide_by 2 $word_gate
 
 create_clock -name rd_wclk -period $rd_wclk_period \
   -waveform [list 0 [expr {$rd_wclk_period - $rd_wclk_low}]] [get_ports {rd_wclk[*]}]
+create_clock -name rd_gate -period $gate_period [get_ports {rd_rst[*]}]
 create_clock -name dqs -period $dqs_period [get_ports {dqs[*]}]
 create_clock -name gate -period $gate_period [get_ports {gate[*]}]
 create_clock -name clk_cn -period $zq_period [get_ports clk_cn]
@@ -20,12 +23,14 @@ create_clock -name step_clk -period $zq_period [get_ports step_clk]
 # Crossings to the word clock, each safe without timing:
 # - rd_wclk: each lane's FIFO passes Gray pointers through two flops and reads its words a
 #   pointer behind;
+# - rd_gate to rd_wclk: deser's burst flag, set as the gate opens at least 11 UI ahead of the first
+#   wclk rise, and read back while the gate is closed;
 # - gate: gate_edges' closing toggle passes through two flops;
 # - dqs: gate_edges' counts are read one clock after that toggle is seen, with the gate closed;
 #   both clears (clr and rst_w_n) are released while the gate is closed and the strobe rests low;
 # - clk_cn: ZQ's done toggle passes through two flops, and the codes and flags are read after it,
 #   when the loop has stopped; cn_rst_n is released before the first clk_cn edge of a calibration.
-set_clock_groups -asynchronous -group {ck1g clk_word} -group {rd_wclk} -group {dqs} -group {gate} \
+set_clock_groups -asynchronous -group {ck1g clk_word} -group {rd_wclk} -group {rd_gate} -group {dqs} -group {gate} \
   -group {clk_cn step_clk}
 
 set_timing_derate -early [expr {1 - $derate_pct / 100.0}]
@@ -49,7 +54,7 @@ set_output_delay [expr {0.2 * $word_period}] -clock clk_word $word_out
 set_input_delay  [expr {0.2 * $zq_period}] -clock clk_cn $zq_in
 set_output_delay [expr {0.2 * $zq_period}] -clock clk_cn $zq_out
 
-# The demux pair loads a byte at wclk's fall, and rd_rst moves only while the gate is closed.
-set_input_delay 0 -clock rd_wclk -clock_fall [get_ports {rd_byte[*] rd_rst[*]}]
+# The demux pair loads a byte at wclk's fall.
+set_input_delay [expr {$rd_wclk_low - $rd_byte_ahead}] -clock rd_wclk -clock_fall [get_ports {rd_byte[*]}]
 
 set_load 2 [all_outputs]

@@ -9,11 +9,13 @@ include $(LOFZQ_FLOW)/common.mk
 export VERILOG_FILES = $(addprefix $(RTL)/,byte_ctl.sv train.sv gate_edges.sv ser16to8.sv)
 export SDC_FILE      = $(LOFZQ_FLOW)/byte_ctl/constraint.sdc
 
-export DIE_AREA  = 0 0 41.04 40.5
-export CORE_AREA = 0.756 0.756 40.284 39.744
+# Tall, to stand beside a byte's two lane rows in the top. The core keeps 0.756 um from the die edge,
+# so the pins clear the power ring.
+export DIE_AREA  = 0 0 21.6 40.5
+export CORE_AREA = 0.756 0.756 20.844 39.744
 
 export PDN_TCL           = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
 export MAX_ROUTING_LAYER = M5
-export IO_PLACER_H       = M2 M4
+export IO_PLACER_H       = M4
 export IO_PLACER_V       = M3 M5
-export PLACE_DENSITY     = 0.65
+export PLACE_DENSITY     = 0.70

@@ -16,6 +16,6 @@ export CORE_AREA = 0.756 0.756 16.524 20.844
 
 export PDN_TCL           = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
 export MAX_ROUTING_LAYER = M5
-export IO_PLACER_H       = M2 M4
+export IO_PLACER_H       = M4
 export IO_PLACER_V       = M3 M5
 export PLACE_DENSITY     = 0.70

@@ -7,10 +7,14 @@ create_clock -name clk_w -period $word_period [get_ports clk_w]
 set_clock_latency -source $word_lag [get_clocks clk_w]
 create_clock -name rd_wclk -period $rd_wclk_period \
   -waveform [list 0 [expr {$rd_wclk_period - $rd_wclk_low}]] [get_ports rd_wclk]
+create_clock -name rd_gate -period $gate_period [get_ports rd_rst]
 
-# The strobe domain crosses into the word clock only through the FIFO's Gray pointers, each taken
-# through two flops, and its words are read from memory a pointer behind.
-set_clock_groups -asynchronous -group {ck1g clk_w} -group {rd_wclk}
+# Crossings, each safe without timing:
+# - rd_wclk to the word clock: the FIFO's Gray pointers, each taken through two flops, and its words
+#   read from memory a pointer behind;
+# - rd_gate to rd_wclk: deser's burst flag, set as the gate opens at least 11 UI ahead of the first
+#   wclk rise, and read back while the gate is closed.
+set_clock_groups -asynchronous -group {ck1g clk_w} -group {rd_wclk} -group {rd_gate}
 
 set_timing_derate -early [expr {1 - $derate_pct / 100.0}]
 set_timing_derate -late [expr {1 + $derate_pct / 100.0}]
@@ -27,7 +31,7 @@ set_output_delay [expr {0.2 * $ck1g_period}] -clock ck1g $ck1g_ports_out
 set_input_delay  [expr {0.15 * $word_period}] -clock clk_w $word_ports_in
 set_output_delay [expr {0.2 * $word_period}] -clock clk_w $word_ports_out
 
-# The demux pair loads a byte at wclk's fall, and rd_rst moves only while the gate is closed.
-set_input_delay 0 -clock rd_wclk -clock_fall [get_ports {rd_byte[*] rd_rst}]
+# The demux pair loads a byte at wclk's fall.
+set_input_delay [expr {$rd_wclk_low - $rd_byte_ahead}] -clock rd_wclk -clock_fall [get_ports {rd_byte[*]}]
 
 set_load 2 [all_outputs]
