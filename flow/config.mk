@@ -24,3 +24,6 @@ export MACRO_PLACE_HALO    = 1 1
 export MACRO_ROWS_HALO_X   = 1
 export MACRO_ROWS_HALO_Y   = 1
 export PLACE_DENSITY       = 0.60
+
+# Only the inputs are buffered: a buffer on output clk_w made the clock tree skip the word clock.
+export BUFFER_PORTS_ARGS   = -inputs

@@ -925,7 +925,7 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   beginning `// verilator` was read by Verilator as a directive. Fix: other names (drive, edge_of,
   pkg_step) and the comment reworded.
 
-## Flow (rtl/phy_byte through the kit's OpenROAD flow)
+## Flow (the slice's logic through the kit's OpenROAD flow)
 
 - **A first flow did not finish.** A script on the kit's stock flow (synthesis at WC, slow and fast
   corners, 5 % derate, ck1g at 1.0 ns and the word clock at 2.0 ns), on a byte top of about 21 000
@@ -972,3 +972,40 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
   choice (an inverter and an OAI21 in the netlist), and it is turned back as it is read, with its own
   pos stored beside it, because the offset can change while words of the last read are still in the
   FIFO. The same run gives 59 ps of slack, for 92 more cells (942).
+- **The centre block does not hold the slice's logic.** Placed and routed with the kit's stock flow
+  (flow/, bench `flow`), dq_lane takes a 17.28 x 21.6 um die at 80 % of its core and byte_ctl a 21.6 x
+  40.5 um die at 71 %. With the sixteen lanes in rows of four against the edges that face their slices,
+  each byte_ctl beside its lanes and 4.32 um between macros, phy_slice needs a die of 114 x 120 um, 34 um
+  deeper than the 80 um centre block of `doc/floorplan.md` and as long along the edge. At 1.6 to 2 um
+  between macros the power grid left strips it could not reach (PDN-0179). Not fixed here: the centre
+  block is to grow to 114 um deep, which lengthens no long net along the edge.
+- **byte_ctl missed setup by 64 ps at the slow corner.** Path: train's res_load (word clock) through the
+  choice between train's and the registers' settings and the gate window's compares to
+  `u_ser_gate.cur[0]` (ck1g), with the word clock 300 ps behind ck1g as the block's SDC assumes
+  (flow/clocks.tcl, `word_lag`). dq_lane met timing (+60 ps setup, +23 ps hold). Not fixed here: the
+  settings in use are to be registered in the word clock ahead of the compares.
+- **The word clock lags ck1g by about 860 ps at the top, and the top's flow stops.** The generated clock
+  on lane 0's gate comes through the lane's ck1g-to-div_rst_n arc (350 ps in the block's slow view), a
+  placement buffer on the word domain's reset and the AND2, then its own tree: the word clock reaches
+  byte_ctl's clk_w 1055 ps after ck1g's source, while ck1g reaches the lanes at 150 to 190 ps. OpenSTA
+  takes the gate's enable input, which carries the reset with its buffers, as the clock's path. Every
+  word-to-ck1g crossing then misses: after the clock tree the worst setup slack was -1073 ps at the slow
+  corner (byte_ctl's `wdq_launch[0]` to lane 5, whose ser16to8 takes it on ck1g), and the worst hold
+  -383 ps at the fast corner (lane 0 to lane 12, ck1g to the word clock). Global routing's timing repair
+  then stopped on an assertion in OpenSTA (and on ODB-1200 in an earlier run, where a buffer on output
+  clk_w had made the clock tree skip the word clock, CTS-0105; only inputs are buffered now). Not fixed
+  here: the word clock's path from ck1g must be short and balanced against ck1g's tree, for example with
+  the gate's enable on its own copy of the reset and the word tree built with ck1g's insertion as its
+  target, or the crossing must take a ck1g cycle of its own.
+- **The flow took more than its 20 CPU-min before the top.** At NUM_CORES = 4 dq_lane took 593 CPU-s
+  and byte_ctl 1156 CPU-s (860 in detailed routing, which began with 1090 violations at 71 %), against
+  1200 CPU-s for the whole bench. Not fixed here: byte_ctl's die is to be less dense, and the blocks'
+  pin access lighter.
+- **Flow set-up traps met on the way**, each fixed in flow/: block pins on the die edge touched the
+  block's power ring (the core now keeps 0.756 um from the edge); pins on M2 broke its spacing (pins on M3
+  to M5 only); read from source as a black box, byte_ctl put its parameters on a Liberty cell that has
+  none (the top reads its macros' views alone); synthesis leaves the kept `clk_word` on a dead buffer,
+  which the flow removes with the clock on it (the word clock is defined on the driver of port clk_w);
+  deser's gate opening clocks a flop (rd_rst is the clock `rd_gate`). The fast corner takes a macro's
+  clock insertion from its slow view (110 ps for dq_lane's rd_wclk at both corners, against 52 ps in the
+  fast view), which is pessimistic for setup and hold alike.
