@@ -16,7 +16,7 @@
 #   make offset CORNER=tt          comparator offset over 16 fixed mismatch seeds
 #   make logic                     the logic in Icarus around the ZQ model and an ideal comparator, and the
 #                                  reset test (tt only: the model's parameters from the decks at tt)
-#   make flow                      the slice's logic through the kit's stock flow in build/flow, as bench flow
+#   make flow                      the slice's logic through the kit's stock flow in build/flow (not finished: the top stops in global routing)
 #                                  runs it (NUM_CORES=4), its figures, and doc/img/phy_slice_layout.png
 #   make plots                     the committed PNGs in doc/img from fresh runs; every plot's title names its run
 #                                  by bench, corner and this tree's commit (PLOT_COMMIT=<hash> names another)
