@@ -581,3 +581,158 @@ and ran no simulation. R5-9 came from ``make ssn``.
      - Open: step lengths in fractions of a word clock, or decisions averaged over a burst period.
        The specification's dither row, with PRBS7 aggressors, is met at every corner.
      - ``make ssn AGGR=15`` (README); ``signoff/pending``, ``zq/burst_dither``.
+
+Revision 5: the logic placed and routed (R6-1 to R6-16)
+-------------------------------------------------------
+
+R6-1 to R6-4 come from the first flow on the flat byte top (``doc/failures.md``). R6-5 to R6-9 were found by
+a reader with no part in the plan, who read the specification, the plan, the logic and the stock flow's
+block mechanism and counted one module's cells with Yosys on the kit's slow libraries. R6-10 to R6-16 come
+from reading the landed netlists, decks, plots and documents and from runs: read training at ff_cold,
+``make zq RZQ=open`` and ``make test`` on a clean clone, and a lane on a lossier channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R6-1
+     - The flat byte top, about 21,000 cells, took 23 CPU-min to global routing and had not finished
+       detailed routing after 30 minutes.
+     - high
+     - Two levels through the stock flow's own block mechanism (``flow/``): ``dq_lane`` and
+       ``byte_ctl`` routed once each, the top with their eighteen instances. Open: the blocks route
+       (593 and 1,156 CPU-s at NUM_CORES = 4, over the 1,200 CPU-s of the whole bench), and the top
+       stops in global routing (R6-6).
+     - ``make flow``; ``signoff/pending``, ``bench/flow``.
+   * - R6-5
+     - The stock flow's block rule names a typical view that a run with CORNERS does not write, and
+       asap7 defines no slow or fast library list.
+     - high
+     - ``flow/run.sh`` gives every level the platform's WC and BC lists with the blocks' own slow and
+       fast views, copies the slow view under the typical name for the top's synthesis at WC, and
+       fails unless each level's logs show each view read at its own corner.
+     - ``make flow``: both blocks pass the check; the top's logs are not reached yet.
+   * - R6-6
+     - ``gate_edges``' clears were timed as recovery paths against a strobe edge, and ``gate`` was
+       no clock.
+     - high
+     - The strobe-domain clocks (``rd_wclk``, ``dqs``, ``gate``, and ``rd_rst``, which clocks
+       ``deser``'s burst flag) and the ZQ clocks are asynchronous clock groups in every level's SDC,
+       each crossing named with its reason; nothing is a false path. Open: at the top the word clock
+       reaches the macros about 860 ps behind ck1g, and every word-to-ck1g crossing misses
+       (``doc/failures.md``, Flow).
+     - ``make flow``; rows ``flow_setup_slack`` and ``flow_hold_slack`` (pending).
+   * - R6-8
+     - A 2 ns ``ck1g`` in the top's SDC alone would leave the sixteen lanes timed at 1 ns.
+     - medium
+     - One clock file, ``flow/clocks.tcl``, read by every level's SDC. Open: the fault
+       ``sdc_fast_clock_2ns`` comes with bench ``flow``.
+     - ``signoff/pending``, ``fault/sdc_fast_clock_2ns``.
+   * - R6-2
+     - ``deser``'s write pointer had 250 ps from ``rd_wclk``'s fall to its rise, less about 50 ps of
+       skew: -84 ps at the slow corner after the clock tree.
+     - high
+     - The burst's first byte is marked by a flop on the gate's opening (``wrst`` falling), at least
+       11 UI ahead of the first rise, so every rising-edge decision comes from state a whole cycle old
+       and no flop runs on the fall. Words are written to the FIFO rotated, with their position beside
+       them, so the read byte reaches the FIFO through two gates.
+     - The ``deser`` unit bench (65 checks, openings that load no byte and one byte); bench ``logic``'s
+       ``last_word`` case with its back-to-back reads. Row ``flow_setup_slack`` (pending until the flow).
+   * - R6-3
+     - ``train`` ended its centring with eight bits' window arithmetic and a division in one 2 ns
+       clock: -5 ns.
+     - high
+     - The offset scan and the centring sweep one bit at a time on one window tracker, each bit's
+       code is written in a clock of its own (two for a cut bit, its width and then its code), and the
+       mean of the whole windows comes from a restoring divider, one quotient bit a clock.
+     - The ``train`` unit bench (1,152 checks); bench ``logic`` at tt on commit 9291d94 (``signoff sim``: 0 failures in 1,409
+       checks over 29 cases, 0 unknowns after reset); row
+       ``flow_setup_slack`` (pending until the flow).
+   * - R6-4
+     - ``gate_edges``' 7-bit saturating counters needed about 550 ps a strobe edge against 250 ps.
+     - medium
+     - Each edge steps a 4-bit Johnson counter, a wrap flag, a Johnson counter of eights and a flag
+       from the 65th edge, decoded in the word clock after the gate has closed: at most three gates
+       between two edges.
+     - The ``gate_edges`` unit bench (475 checks: every count from 0 to 130 edges, one-UI gates at
+       eight phases); bench ``logic``.
+   * - R6-7
+     - ``train`` alone mapped to 7,311 cells on the kit's slow libraries, twice the plan's share, and
+       no budget counted tie cells.
+     - medium
+     - Each level is mapped in ``make test`` (``tb/rtl/map_cells.sh``: Yosys onto the slow RVT
+       libraries, tie cells included) and printed against its budget. Only ``train``'s state and output flops are reset (155, from 691).
+     - ``make test``: ``dq_lane`` 1,388 of 2,000, ``byte_ctl`` 3,544 of 4,500,
+       ``phy_slice``'s own cells 2,188 of 3,000 (commit 13b1118).
+   * - R6-9
+     - ``phy_byte`` left ``train``'s ``res_load`` open, so after training the settings fell back to
+       registers that reset to zero; each byte carried the slice's ``regs`` and ``zq_top``.
+     - high
+     - ``phy_slice`` holds ``regs`` and ``zq_top`` once beside sixteen ``dq_lane`` and two
+       ``byte_ctl``. Each byte's results load into its own register fields on ``res_load``, and an
+       APB write in the same clock wins for its register (``doc/regs.md``).
+     - The ``phy_slice`` unit bench: the reset test, one byte trained on the read model and read
+       back through the controller's path on the trained settings (1,024 bits compared, first and last
+       included); ``regs``' unit bench with the load, an override after it and a write in the load's
+       clock.
+   * - R6-10
+     - The lane's read slicers and ``dqs_rx`` took their inputs at the bump side of the pad strap.
+     - low
+     - The receivers connect at the driver and ODT node in the lane's deck and its read-delay deck
+       (the other decks with a strap have no receiver).
+     - ``tests/test_lane_deck.py``; the lane at tt and ss_wire2 on commit 86bc0ad (0 errors of 256
+       bits, read path 0.2 and 0.9 ps longer); the read models at the four other corners measured
+       again (every parameter unchanged, ``tests/cases/rd_model/``); the lane at every corner in CI.
+   * - R6-11
+     - Committed plots printed paths of the machine that ran them.
+     - low
+     - Each plot names its run as bench, corner and commit (``lofzq/run_name.py``).
+     - ``tests/test_run_name.py``; every PNG of ``doc/img/`` but the floorplan made again on commit
+       13b1118 (``make plots``, ``model-eye``, ``training-plot``, ``ssn AGGR=15``), each titled with its run.
+   * - R6-12
+     - The README ran to 349 lines with the sweeps' discussions in full, and ``gate_edges`` opened
+       with a 30-line header.
+     - low
+     - The sweeps moved to ``doc/ssn.md`` and ``doc/wireload.md``; the README keeps the IP, its
+       diagram, results and commands; module headers are two to four sentences.
+     - Read.
+   * - R6-13
+     - At ff_cold with no skew, every bit's window at its trained offset was cut at code 0 and
+       ``train`` centred it from the widest cut part, 0.59 to 0.63 UI into the bit (read margin 0.236
+       UI on the model).
+     - medium
+     - When every window of the byte is cut, each cut bit is swept again at the neighbouring
+       whole-UI offset. A whole window there that is wider than the cut part takes the bit. A window
+       cut at the far end gives the width as the wider part plus half the other, because the line
+       spans more than a UI at ff_cold (1.14 UI) and the two parts overlap by an amount no read shows;
+       the sum of the two parts put every bit 3 to 4 codes early (``doc/failures.md``).
+     - Bench ``logic``'s case ``no_skew`` at ff_cold, every bit unskewed: codes 10 and 11 at
+       offset 3 against a mid-bit code of 9, read margin 0.3295 UI against 0.3255 and 0.3230 for the
+       skewed trainings of the same run (model; ``signoff sim`` of bench ``logic`` on the train
+       rewrite's last commit, e361e1e).
+   * - R6-14
+     - ``make zq RZQ=open`` raised the open flag but ended with make's Error 1, because bench ``zq``
+       printed no ``code_error_lsb`` in the open case.
+     - low
+     - The bench compares the transistor loop's codes and flags with the model's in every case and
+       fails the run on a flag raised by one and not the other.
+     - ``tests/test_zq_bench.py``; ``make zq RZQ=open`` at tt: open flag at 0.197 us in both, codes
+       31 / 31 kept, ``code_error_lsb`` 0, exit 0; ``make zq RZQ=240``: 23 / 27, 1.307 us, 1 LSB.
+   * - R6-15
+     - On a fresh machine ``make test`` stopped at "No module named pytest".
+     - low
+     - ``make env`` builds ``build/venv`` from ``requirements.txt`` when it is missing or out of date,
+       every target runs in it, and ``.ci/run`` calls the same step.
+     - ``make test`` on a fresh clone with an empty HOME and no project packages installed.
+   * - R6-16
+     - The lane's read delay measurement refused a whole run when the first DQ edge after the
+       preamble lay inside the pairing guard of its strobe crossing, an edge no figure uses.
+     - medium
+     - The guard holds only the edges the lane averages; a used edge that cannot be paired fails
+       with its number, time and crossing.
+     - ``tests/test_centring.py``; the lane at every corner in CI.
