@@ -91,28 +91,39 @@ module byte_ctl #(
   // settings in use
   logic [7:0] gate_open, gate_close;
   logic [2:0] wdqs_launch;
+  logic       use_train;
 
   // Train's settings are kept through the res_load clock too, because busy falls with it and the
   // registers take the results only at its end.
-  always_comb begin
-    if (train_busy || res_load) begin
-      gate_open   = res_gate_open;
-      gate_close  = res_gate_close;
-      dq_dly      = res_dq_dly;
-      dq_uioff    = res_dq_uioff;
-      wdqs_code   = res_wdqs_trim;
-      wdqs_launch = res_wdqs_launch;
-      wdq_launch  = res_wdq_launch;
+  assign use_train = train_busy || res_load;
+
+  // The read settings are registered in the word clock, so the gate window's compares start at a flop
+  // and not at train's res_load. The clock of delay is harmless because train changes them only
+  // between reads with the gate closed, and the registers change only on APB writes or res_load.
+  always_ff @(posedge clk_w or negedge rst_w_n) begin
+    if (!rst_w_n) begin
+      gate_open  <= '0;
+      gate_close <= '0;
+      dq_dly     <= '0;
+      dq_uioff   <= '0;
+    end else if (use_train) begin
+      gate_open  <= res_gate_open;
+      gate_close <= res_gate_close;
+      dq_dly     <= res_dq_dly;
+      dq_uioff   <= res_dq_uioff;
     end else begin
-      gate_open   = reg_gate_open;
-      gate_close  = reg_gate_close;
-      dq_dly      = reg_dq_dly;
-      dq_uioff    = reg_dq_uioff;
-      wdqs_code   = reg_wdqs_trim;
-      wdqs_launch = reg_wdqs_launch;
-      wdq_launch  = reg_wdq_launch;
+      gate_open  <= reg_gate_open;
+      gate_close <= reg_gate_close;
+      dq_dly     <= reg_dq_dly;
+      dq_uioff   <= reg_dq_uioff;
     end
   end
+
+  // The write settings stay a plain choice, because train issues a write in the clock after it
+  // changes them.
+  assign wdqs_code   = use_train ? res_wdqs_trim   : reg_wdqs_trim;
+  assign wdqs_launch = use_train ? res_wdqs_launch : reg_wdqs_launch;
+  assign wdq_launch  = use_train ? res_wdq_launch  : reg_wdq_launch;
 
   // controller read's gate stream: UIs [gate_open, gate_close) from the read command
   logic        rd_on;
