@@ -126,29 +126,42 @@ module byte_ctl #(
   assign wdq_launch  = use_train ? res_wdq_launch  : reg_wdq_launch;
 
   // controller read's gate stream: UIs [gate_open, gate_close) from the read command
-  logic        rd_on;
-  logic [3:0]  rd_wk;
-  logic [15:0] rd_gate_word, gate_word;
+  // Each word of the window is found a clock ahead from the next read state and stands on a flop, so
+  // that ser16to8 takes the gate stream from flops on ck1g.
+  logic        rd_on, rd_on_next;
+  logic [3:0]  rd_wk, rd_wk_next;
+  logic [15:0] rd_gate_word, rd_gate_next, gate_word;
 
-  always_ff @(posedge clk_w or negedge rst_w_n) begin
-    if (!rst_w_n) begin
-      rd_on <= 1'b0;
-      rd_wk <= '0;
-    end else if (rd_cmd && !train_busy) begin
-      rd_on <= 1'b1;
-      rd_wk <= '0;
+  always_comb begin
+    rd_on_next = rd_on;
+    rd_wk_next = rd_wk;
+    if (rd_cmd && !train_busy) begin
+      rd_on_next = 1'b1;
+      rd_wk_next = '0;
     end else if (rd_on) begin
-      rd_on <= (rd_wk != 4'd15);
-      rd_wk <= rd_wk + 4'd1;
+      rd_on_next = (rd_wk != 4'd15);
+      rd_wk_next = rd_wk + 4'd1;
     end
   end
 
   always_comb begin
-    rd_gate_word = '0;
+    rd_gate_next = '0;
     for (int i = 0; i < 16; i++) begin
       logic [8:0] pos;
-      pos = {1'b0, rd_wk, 4'(i)};
-      rd_gate_word[i] = rd_on && (pos >= {1'b0, gate_open}) && (pos < {1'b0, gate_close});
+      pos = {1'b0, rd_wk_next, 4'(i)};
+      rd_gate_next[i] = rd_on_next && (pos >= {1'b0, gate_open}) && (pos < {1'b0, gate_close});
+    end
+  end
+
+  always_ff @(posedge clk_w or negedge rst_w_n) begin
+    if (!rst_w_n) begin
+      rd_on        <= 1'b0;
+      rd_wk        <= '0;
+      rd_gate_word <= '0;
+    end else begin
+      rd_on        <= rd_on_next;
+      rd_wk        <= rd_wk_next;
+      rd_gate_word <= rd_gate_next;
     end
   end
 
