@@ -11,8 +11,8 @@ set zq_period       8000
 # read, so their period is the shortest read, one burst of 16 UI.
 set gate_period     2000
 
-# The word clock reaches a macro's clk_w pin this much after ck1g reaches its ck1g pin: lane 0's
-# divider, the gate and the top's word tree. A block has no other way to see that lag on its own
+# The word clock reaches a macro's clk_w pin this much after ck1g reaches its ck1g pin: the top's
+# divider, the gate and the word tree. A block has no other way to see that lag on its own
 # paths from the word clock to ck1g.
 set word_lag        300
 

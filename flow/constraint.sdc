@@ -4,22 +4,11 @@ source $::env(LOFZQ_CLOCKS)
 # clocks
 create_clock -name ck1g -period $ck1g_period [get_ports ck1g]
 
-# The word clock is lane 0's divider (clk_div on the macro's div_clk), taken at the gate after it so
-# that the tree starts on a gate. Synthesis names the gate's output net after port clk_w. The gate's
-# clock is combinational from div_clk, so the timer does not trace its latency through the enable's flop.
-set lane0 {}
-foreach cell [get_cells -filter "ref_name == dq_lane"] {
-  if { [get_full_name $cell] == "g_byte\[0\].g_lane\[0\].u_lane" || [get_full_name $cell] == "g_byte[0].g_lane[0].u_lane" } {
-    set lane0 $cell
-  }
-}
-if { $lane0 == {} } { error "constraint.sdc: no lane 0" }
-set div_pin [get_pins -of_objects $lane0 -filter "name == div_clk"]
-if { [llength $div_pin] != 1 } { error "constraint.sdc: no div_clk on lane 0" }
+# The word clock is the top's own divider on ck1g, taken at the gate after it so that the tree starts
+# on a gate. Synthesis names the gate's output net after port clk_w.
 set word_gate [get_pins -of_objects [get_nets clk_w] -filter "direction == output"]
 if { [llength $word_gate] != 1 } { error "constraint.sdc: no single driver of clk_w" }
-create_generated_clock -name clk_div -source [get_ports ck1g] -divide_by 2 $div_pin
-create_generated_clock -name clk_word -source $div_pin -master_clock clk_div -combinational $word_gate
+create_generated_clock -name clk_word -source [get_ports ck1g] -divide_by 2 $word_gate
 
 create_clock -name rd_wclk -period $rd_wclk_period \
   -waveform [list 0 [expr {$rd_wclk_period - $rd_wclk_low}]] [get_ports {rd_wclk[*]}]
@@ -41,7 +30,7 @@ create_clock -name step_clk -period $zq_period [get_ports step_clk]
 #   both clears (clr and rst_w_n) are released while the gate is closed and the strobe rests low;
 # - clk_cn: ZQ's done toggle passes through two flops, and the codes and flags are read after it,
 #   when the loop has stopped; cn_rst_n is released before the first clk_cn edge of a calibration.
-set_clock_groups -asynchronous -group {ck1g clk_div clk_word} -group {rd_wclk} -group {rd_gate} -group {dqs} -group {gate} \
+set_clock_groups -asynchronous -group {ck1g clk_word} -group {rd_wclk} -group {rd_gate} -group {dqs} -group {gate} \
   -group {clk_cn step_clk}
 
 set_timing_derate -early [expr {1 - $derate_pct / 100.0}]

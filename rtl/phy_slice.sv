@@ -77,18 +77,23 @@ module phy_slice #(
   // word clock
   logic [NL-1:0] div_clk, div_rst_n;
 
-  // The word clock leaves lane 0 through a gate, so that the flow's generated clock sits on a gate's
-  // output and not on the divider's. The gate's enable is a copy of lane 0's retimed reset on a flop of
-  // its own, which releases on the same ck1g edge, because a timer takes the enable's path as the
-  // clock's when it is the longer one, and lane 0's reset is buffered across the block.
-  logic word_en;
+  // The word clock has a divider of its own on ck1g, so that its lag behind ck1g holds no lane's clock
+  // tree. A copy of the lanes' retimed reset releases it on the same ck1g edge as theirs, so it runs in
+  // step with every lane's divider. It leaves through a gate, so that the flow's generated clock sits on
+  // a gate's output and not on the divider's.
+  logic word_en, word_ph;
   always_ff @(posedge ck1g or negedge rst_n) begin
     if (!rst_n) word_en <= 1'b0;
     else        word_en <= 1'b1;
   end
 
+  always_ff @(posedge ck1g or negedge word_en) begin
+    if (!word_en) word_ph <= 1'b0;
+    else          word_ph <= ~word_ph;
+  end
+
   (* keep *) logic clk_word;
-  assign clk_word = div_clk[0] & word_en;
+  assign clk_word = word_ph & word_en;
   assign clk_w    = clk_word;
   assign rst_w_n  = div_rst_n[0];
 
