@@ -982,25 +982,43 @@ Each failure met while building Lofzq: what failed, its cause, its fix. Newest l
 - **byte_ctl missed setup by 64 ps at the slow corner.** Path: train's res_load (word clock) through the
   choice between train's and the registers' settings and the gate window's compares to
   `u_ser_gate.cur[0]` (ck1g), with the word clock 300 ps behind ck1g as the block's SDC assumes
-  (flow/clocks.tcl, `word_lag`). dq_lane met timing (+60 ps setup, +23 ps hold). Not fixed here: the
-  settings in use are to be registered in the word clock ahead of the compares.
-- **The word clock lags ck1g by about 860 ps at the top, and the top's flow stops.** The generated clock
-  on lane 0's gate comes through the lane's ck1g-to-div_rst_n arc (350 ps in the block's slow view), a
-  placement buffer on the word domain's reset and the AND2, then its own tree: the word clock reaches
-  byte_ctl's clk_w 1055 ps after ck1g's source, while ck1g reaches the lanes at 150 to 190 ps. OpenSTA
-  takes the gate's enable input, which carries the reset with its buffers, as the clock's path. Every
-  word-to-ck1g crossing then misses: after the clock tree the worst setup slack was -1073 ps at the slow
-  corner (byte_ctl's `wdq_launch[0]` to lane 5, whose ser16to8 takes it on ck1g), and the worst hold
-  -383 ps at the fast corner (lane 0 to lane 12, ck1g to the word clock). Global routing's timing repair
-  then stopped on an assertion in OpenSTA (and on ODB-1200 in an earlier run, where a buffer on output
-  clk_w had made the clock tree skip the word clock, CTS-0105; only inputs are buffered now). Not fixed
-  here: the word clock's path from ck1g must be short and balanced against ck1g's tree, for example with
-  the gate's enable on its own copy of the reset and the word tree built with ck1g's insertion as its
-  target, or the crossing must take a ck1g cycle of its own.
+  (flow/clocks.tcl, `word_lag`). Fix: the read settings in use (gate window, delay codes and UI offsets)
+  are registered in the word clock, and the controller read's gate word is found a clock ahead from the
+  next read state and held on flops, so ser16to8 takes the gate stream from flops. The write settings
+  stay a plain choice, because train issues a write in the clock after it changes them: registered,
+  they cost 40 wrong bits on train's writes and 35 on write DQS in the phy_slice unit bench. With the
+  fix the unit bench passes every check unchanged (`make -C tb/rtl`). byte_ctl alone (run build/flow_bc
+  on commit a9da155, NUM_CORES = 4) closes with +1.9 ps setup at the slow corner (gate_edges' falling
+  count on dqs), +21 ps on ck1g (train's gate word, still decoded from its state), +22.9 ps hold at the
+  fast corner, no routing violation, 5,278 cells and 1162 CPU-s.
+- **The word clock lags ck1g at the top, and the top misses every word-to-ck1g crossing.** The
+  generated clock on the gate that drives clk_w first came through lane 0's ck1g-to-div_rst_n arc
+  (350 ps in the block's slow view), because OpenSTA takes the gate's enable, which carried the reset
+  with its buffers, as the clock's path. The word clock then reached byte_ctl's clk_w 1055 ps after
+  ck1g's source, against 150 to 190 ps for ck1g at the lanes: after the clock tree -1073 ps setup at the
+  slow corner and -383 ps hold at the fast corner, and global routing's timing repair stopped on an
+  assertion in OpenSTA. With the gate's enable on a copy of the reset of its own and a -combinational
+  generated clock on the gate, taken from a divided clock on lane 0's div_clk (run build/flow_top on
+  commit a9da155), the clock path runs through div_clk: ck1g reaches lane 0 at 214 ps, its div_clk
+  leaves at 611 ps (the lane's own tree and divider), and the word tree reaches byte_ctl at 967 ps.
+  After the clock tree the worst setup slack was -773 ps at the slow corner and the worst hold -222 ps
+  at the fast corner, and -852 and -215 ps after global routing, which now finished (detailed routing
+  was not run to its end). The word clock now
+  has a divider of its own on ck1g at the top (commit b547363), in step with the lanes' because its
+  reset copy releases on the same edge. In that run (build/flow_top) the word clock reaches byte_ctl at
+  842 ps against 186 ps for ck1g at the lanes, because the tree builder delays the top's own ck1g
+  flops by 150 ps to match the macros' insertion and the gate (a NOR2x1 on the flops' QN) drives the
+  tree's root with a 370 ps slew. After the clock tree the worst setup slack was -646 ps at the slow
+  corner (byte_ctl's `wdq_launch[0]` to lane 4, whose ser16to8 takes it on ck1g) and the worst hold
+  -131 ps at the fast corner (lane 0 to lane 2). Not fixed here. Even with no lag the crossing has
+  little room, because byte_ctl's view puts `wdq_launch` 603 ps after its clk_w pin and dq_lane's view
+  asks 318 ps of set-up for it. Next: the word clock's gate as a strong cell on ck1g's own branch, and
+  the write launches registered a clock ahead in train, so that byte_ctl drives them from flops.
 - **The flow took more than its 20 CPU-min before the top.** At NUM_CORES = 4 dq_lane took 593 CPU-s
   and byte_ctl 1156 CPU-s (860 in detailed routing, which began with 1090 violations at 71 %), against
   1200 CPU-s for the whole bench. Not fixed here: byte_ctl's die is to be less dense, and the blocks'
-  pin access lighter.
+  pin access lighter. byte_ctl with its registered read settings (build/flow_bc, commit a9da155) took
+  1162 CPU-s, and the top 300 CPU-s to the end of global routing (build/flow_top, commit b547363).
 - **Flow set-up traps met on the way**, each fixed in flow/: block pins on the die edge touched the
   block's power ring (the core now keeps 0.756 um from the edge); pins on M2 broke its spacing (pins on M3
   to M5 only); read from source as a black box, byte_ctl put its parameters on a Liberty cell that has
