@@ -4,8 +4,8 @@ source $::env(LOFZQ_CLOCKS)
 # clocks
 create_clock -name ck1g -period $ck1g_period [get_ports ck1g]
 
-# The word clock is lane 0's divider, taken at the gate after it so that the tree starts on a gate.
-# Synthesis names the gate's output net after port clk_w.
+# The word clock is the top's own divider on ck1g, taken at the gate after it so that the tree starts
+# on a gate. Synthesis names the gate's output net after port clk_w.
 set word_gate [get_pins -of_objects [get_nets clk_w] -filter "direction == output"]
 if { [llength $word_gate] != 1 } { error "constraint.sdc: no single driver of clk_w" }
 create_generated_clock -name clk_word -source [get_ports ck1g] -divide_by 2 $word_gate

@@ -91,53 +91,77 @@ module byte_ctl #(
   // settings in use
   logic [7:0] gate_open, gate_close;
   logic [2:0] wdqs_launch;
+  logic       use_train;
 
   // Train's settings are kept through the res_load clock too, because busy falls with it and the
   // registers take the results only at its end.
-  always_comb begin
-    if (train_busy || res_load) begin
-      gate_open   = res_gate_open;
-      gate_close  = res_gate_close;
-      dq_dly      = res_dq_dly;
-      dq_uioff    = res_dq_uioff;
-      wdqs_code   = res_wdqs_trim;
-      wdqs_launch = res_wdqs_launch;
-      wdq_launch  = res_wdq_launch;
+  assign use_train = train_busy || res_load;
+
+  // The read settings are registered in the word clock, so the gate window's compares start at a flop
+  // and not at train's res_load. The clock of delay is harmless because train changes them only
+  // between reads with the gate closed, and the registers change only on APB writes or res_load.
+  always_ff @(posedge clk_w or negedge rst_w_n) begin
+    if (!rst_w_n) begin
+      gate_open  <= '0;
+      gate_close <= '0;
+      dq_dly     <= '0;
+      dq_uioff   <= '0;
+    end else if (use_train) begin
+      gate_open  <= res_gate_open;
+      gate_close <= res_gate_close;
+      dq_dly     <= res_dq_dly;
+      dq_uioff   <= res_dq_uioff;
     end else begin
-      gate_open   = reg_gate_open;
-      gate_close  = reg_gate_close;
-      dq_dly      = reg_dq_dly;
-      dq_uioff    = reg_dq_uioff;
-      wdqs_code   = reg_wdqs_trim;
-      wdqs_launch = reg_wdqs_launch;
-      wdq_launch  = reg_wdq_launch;
+      gate_open  <= reg_gate_open;
+      gate_close <= reg_gate_close;
+      dq_dly     <= reg_dq_dly;
+      dq_uioff   <= reg_dq_uioff;
     end
   end
 
+  // The write settings stay a plain choice, because train issues a write in the clock after it
+  // changes them.
+  assign wdqs_code   = use_train ? res_wdqs_trim   : reg_wdqs_trim;
+  assign wdqs_launch = use_train ? res_wdqs_launch : reg_wdqs_launch;
+  assign wdq_launch  = use_train ? res_wdq_launch  : reg_wdq_launch;
+
   // controller read's gate stream: UIs [gate_open, gate_close) from the read command
-  logic        rd_on;
-  logic [3:0]  rd_wk;
-  logic [15:0] rd_gate_word, gate_word;
+  // Each word of the window is found a clock ahead from the next read state and stands on a flop, so
+  // that ser16to8 takes the gate stream from flops on ck1g.
+  logic        rd_on, rd_on_next;
+  logic [3:0]  rd_wk, rd_wk_next;
+  logic [15:0] rd_gate_word, rd_gate_next, gate_word;
+
+  always_comb begin
+    rd_on_next = rd_on;
+    rd_wk_next = rd_wk;
+    if (rd_cmd && !train_busy) begin
+      rd_on_next = 1'b1;
+      rd_wk_next = '0;
+    end else if (rd_on) begin
+      rd_on_next = (rd_wk != 4'd15);
+      rd_wk_next = rd_wk + 4'd1;
+    end
+  end
+
+  always_comb begin
+    rd_gate_next = '0;
+    for (int i = 0; i < 16; i++) begin
+      logic [8:0] pos;
+      pos = {1'b0, rd_wk_next, 4'(i)};
+      rd_gate_next[i] = rd_on_next && (pos >= {1'b0, gate_open}) && (pos < {1'b0, gate_close});
+    end
+  end
 
   always_ff @(posedge clk_w or negedge rst_w_n) begin
     if (!rst_w_n) begin
-      rd_on <= 1'b0;
-      rd_wk <= '0;
-    end else if (rd_cmd && !train_busy) begin
-      rd_on <= 1'b1;
-      rd_wk <= '0;
-    end else if (rd_on) begin
-      rd_on <= (rd_wk != 4'd15);
-      rd_wk <= rd_wk + 4'd1;
-    end
-  end
-
-  always_comb begin
-    rd_gate_word = '0;
-    for (int i = 0; i < 16; i++) begin
-      logic [8:0] pos;
-      pos = {1'b0, rd_wk, 4'(i)};
-      rd_gate_word[i] = rd_on && (pos >= {1'b0, gate_open}) && (pos < {1'b0, gate_close});
+      rd_on        <= 1'b0;
+      rd_wk        <= '0;
+      rd_gate_word <= '0;
+    end else begin
+      rd_on        <= rd_on_next;
+      rd_wk        <= rd_wk_next;
+      rd_gate_word <= rd_gate_next;
     end
   end
 
