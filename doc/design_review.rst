@@ -606,8 +606,9 @@ from reading the landed netlists, decks, plots and documents and from runs: read
      - high
      - Two levels through the stock flow's own block mechanism (``flow/``): ``dq_lane`` and
        ``byte_ctl`` routed once each, the top with their eighteen instances. Open: the blocks route
-       (593 and 1,156 CPU-s at NUM_CORES = 4, over the 1,200 CPU-s of the whole bench), and the top
-       stops in global routing (R6-6).
+       (585 and 1,162 CPU-s at NUM_CORES = 4, over the 1,200 CPU-s of the whole bench; ``byte_ctl``
+       meets timing alone once its read settings start at flops), and the top misses its word-to-ck1g
+       crossings (R6-6).
      - ``make flow``; ``signoff/pending``, ``bench/flow``.
    * - R6-5
      - The stock flow's block rule names a typical view that a run with CORNERS does not write, and
@@ -623,9 +624,10 @@ from reading the landed netlists, decks, plots and documents and from runs: read
      - high
      - The strobe-domain clocks (``rd_wclk``, ``dqs``, ``gate``, and ``rd_rst``, which clocks
        ``deser``'s burst flag) and the ZQ clocks are asynchronous clock groups in every level's SDC,
-       each crossing named with its reason; nothing is a false path. Open: at the top the word clock
-       reaches the macros about 860 ps behind ck1g, and every word-to-ck1g crossing misses
-       (``doc/failures.md``, Flow).
+       each crossing named with its reason; nothing is a false path. Open: at the top the word clock,
+       now from a divider of the top's own, still reaches ``byte_ctl`` about 650 ps after ck1g reaches
+       the lanes, and the word-to-ck1g crossings miss (-646 ps setup, -131 ps hold after the clock
+       tree; ``doc/failures.md``, Flow).
      - ``make flow``; rows ``flow_setup_slack`` and ``flow_hold_slack`` (pending).
    * - R6-8
      - A 2 ns ``ck1g`` in the top's SDC alone would leave the sixteen lanes timed at 1 ns.

@@ -1,8 +1,8 @@
 // phy_slice: the logic of the slice, two bytes of eight DQ lanes and one DQS pair each, with one register
 // block and one ZQ sequencer. Every lane is a dq_lane and every byte's control a byte_ctl, instanced here
-// directly so that the flow places eighteen macros under this top. Lane 0's divider, through the gate
-// below, is the 500 MHz word clock of every level, and each byte's training results load into that
-// byte's own register fields when its train ends.
+// directly so that the flow places eighteen macros under this top. A divider of the top's own on ck1g,
+// in step with the lanes' dividers and through the gate below, is the 500 MHz word clock of every level,
+// and each byte's training results load into that byte's own register fields when its train ends.
 
 `timescale 1ns / 1ps
 
