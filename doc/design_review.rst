@@ -652,9 +652,9 @@ from reading the landed netlists, decks, plots and documents and from runs: read
      - The offset scan and the centring sweep one bit at a time on one window tracker, each bit's
        code is written in a clock of its own (two for a cut bit, its width and then its code), and the
        mean of the whole windows comes from a restoring divider, one quotient bit a clock.
-     - The ``train`` unit bench (1,152 checks); bench ``logic`` at tt on commit 9291d94 (``signoff sim``: 0 failures in 1,409
-       checks over 29 cases, 0 unknowns after reset); row
-       ``flow_setup_slack`` (pending until the flow).
+     - The ``train`` unit bench (1,152 checks); bench ``logic`` at tt in CI 815cabe (0 failures in
+       1,409 checks over 29 cases, 0 unknowns after reset); row ``flow_setup_slack`` (pending until
+       the flow).
    * - R6-4
      - ``gate_edges``' 7-bit saturating counters needed about 550 ps a strobe edge against 250 ps.
      - medium
@@ -669,8 +669,9 @@ from reading the landed netlists, decks, plots and documents and from runs: read
      - medium
      - Each level is mapped in ``make test`` (``tb/rtl/map_cells.sh``: Yosys onto the slow RVT
        libraries, tie cells included) and printed against its budget. Only ``train``'s state and output flops are reset (155, from 691).
-     - ``make test``: ``dq_lane`` 1,388 of 2,000, ``byte_ctl`` 3,544 of 4,500,
-       ``phy_slice``'s own cells 2,188 of 3,000 (commit 13b1118).
+     - ``make test``: ``dq_lane`` 1,388 of 2,000, ``byte_ctl`` 3,747 of 4,500,
+       ``phy_slice``'s own cells 2,210 of 3,000 (commit f54be5d; ``byte_ctl`` 3,544 in CI 815cabe,
+       before its read settings went onto flops).
    * - R6-9
      - ``phy_byte`` left ``train``'s ``res_load`` open, so after training the settings fell back to
        registers that reset to zero; each byte carried the slice's ``regs`` and ``zq_top``.
@@ -715,8 +716,7 @@ from reading the landed netlists, decks, plots and documents and from runs: read
        the sum of the two parts put every bit 3 to 4 codes early (``doc/failures.md``).
      - Bench ``logic``'s case ``no_skew`` at ff_cold, every bit unskewed: codes 10 and 11 at
        offset 3 against a mid-bit code of 9, read margin 0.3295 UI against 0.3255 and 0.3230 for the
-       skewed trainings of the same run (model; ``signoff sim`` of bench ``logic`` on the train
-       rewrite's last commit, e361e1e).
+       skewed trainings of the same run (model; bench ``logic`` in CI 815cabe).
    * - R6-14
      - ``make zq RZQ=open`` raised the open flag but ended with make's Error 1, because bench ``zq``
        printed no ``code_error_lsb`` in the open case.
