@@ -97,12 +97,25 @@ Plots, each titled with its run: `doc/img/write_eye_tt.png` (transistor victim, 
 `doc/img/zq_codes.png` (RZQ 240 ohm and open), `doc/img/training_trace_tt.png`, `doc/img/ssn.png` and
 `doc/img/floorplan.png`.
 
-`.ci/run` took 3567 s for CI 815cabe on 8 cores with this machine's ngspice 45 (set-up and make test
-about 300 s, the specification's benches 2584 s, the three faults 683 s), while the flow ran beside it on
-four of the cores for its first 23 minutes. A lane took 1250 to 1560 CPU-s a corner for its three runs,
-and the transistor `zq` bench's pull-up run (1765 CPU-s) is the longest single run. The commits after
-815cabe change `byte_ctl`, `phy_slice` (the word clock from a divider of its own) and the flow's files,
-which no bench of the configuration runs, and the documents; `make test` passed on commit f54be5d.
+CPU seconds of each bench in CI 815cabe (8 cores, one ngspice or vvp thread a run, this machine's ngspice
+45; the faults' reruns not included):
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_wire2 |
+|---|---|---|---|---|---|
+| `lane`: logic on the models with the delays deck, then its three runs | 322 + 1346 | 325 + 1302 | 324 + 1332 | 335 + 1562 | 320 + 1248 |
+| `blocks` | 485 | 468 | 481 | 477 | 514 |
+| `delay` | 42 | 50 | 56 | 53 | 46 |
+| `zqmodel` | 90 | 90 | 95 | 97 | 92 |
+| `offset` | 58 | 70 | 80 | 49 | 69 |
+| `zq` (tt only): pull-down run + pull-up run side by side, and the model | 1520 + 1765 + 30 | | | | |
+| `logic` (tt only) | 692 | | | | |
+
+The lane's budget of 20 CPU-min (1200 CPU-s) a corner is not met: 1470 to 1824 CPU-s a corner. `.ci/run`
+took 3567 s (set-up and make test about 300 s, the specification's benches 2584 s, the three faults 683 s),
+while the flow ran beside it on four of the cores for its first 23 minutes; the transistor `zq` bench's
+pull-up run is the longest single run. The commits after 815cabe change `byte_ctl`, `phy_slice` (the word
+clock from a divider of its own) and the flow's files, which no bench of the configuration runs, and the
+documents and `.ci/run`'s cache folders; `make test` passed on commit f54be5d and on a clean clone of 26a2b7b.
 
 ## Getting started
 
