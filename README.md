@@ -53,8 +53,8 @@ The three planted faults (a delay cell's load on the wrong net, the pull-up's 32
 |---|---|---|---|---|---|---|
 | bit errors, writes and reads at the trained offsets (0) | 0 | 0 | 0 | 0 | 0 | CI 815cabe, bench `lane` |
 | bits compared, both directions (at least 254) | 256 | 256 | 256 | 256 | 256 | CI 815cabe, bench `lane` |
-| write eye height at the DRAM pad, 15 aggressors, 128 bits (at least 70 mV) | 111.0 | 94.4 | 91.7 | 126.2 | 85.9 | CI 815cabe, bench `lane` |
-| write eye width (at least 0.40 UI) | 0.61 | 0.58 | 0.61 | 0.61 | 0.54 | CI 815cabe, bench `lane` |
+| write eye height at the DRAM pad, 128 bits, 15 aggressors ahead of the victim by mux4to1's delay (at least 70 mV) | 111.0 | 94.4 | 91.7 | 126.2 | 85.9 | CI 815cabe, bench `lane` |
+| write eye width, the same (at least 0.40 UI) | 0.61 | 0.58 | 0.61 | 0.61 | 0.54 | CI 815cabe, bench `lane` |
 | **model**: write eye height, 16 lanes on PRBS7, 6192 bits simulated (at least 70 mV) | 142.9 | 134.2 | 135.3 | 149.2 | 131.1 | CI 815cabe, bench `blocks` |
 | **model**: write eye width, the same (at least 0.40 UI) | 0.69 | 0.69 | 0.69 | 0.73 | 0.74 | CI 815cabe, bench `blocks` |
 | model against transistors on the write eye height (at most 20 %) | 4.9 | 5.6 | 12.7 | 1.5 | 5.8 | CI 815cabe, bench `lane` |

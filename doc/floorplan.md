@@ -216,5 +216,7 @@ Only the victim's slice has transistors in the lane: the other lanes' data come 
 planned on the ideal phases, and so do the logic's words, which reach the word flops half a cycle
 ahead of their launching edge. The bench phases therefore start early by the delay that the repeater
 and leaf add at the clkbufs' outputs at the corner, which `tb/lane_leaf.sp` measures before each
-lane (35.5 ps at tt, 83.0 ps at ss_wire2), so the victim stays in step with its neighbours as it
-would behind a balanced tree. The write eye moves by about 20 mV for 10 ps of that phase at ss_wire2.
+lane (35.5 ps at tt, 83.0 ps at ss_wire2), so the clocks leave the clkbufs on the ideal phases. The
+other lanes' data reach their drivers at the clkbufs' output times, so they lead the victim, whose data
+leave mux4to1 after its delay. The write eye moves by about 20 mV for 10 ps of the other lanes' phase at
+ss_wire2.

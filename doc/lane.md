@@ -21,8 +21,8 @@ both double at ss_wire2. CI 815cabe (`.ci/run` on a clean clone, 8 cores), schem
 |---|---|---|---|---|---|
 | bits compared at the trained offsets, both directions (at least 254) | 256 | 256 | 256 | 256 | 256 |
 | bit errors (0) | 0 | 0 | 0 | 0 | 0 |
-| write eye height at the DRAM pad, 128 bits (at least 70 mV) | 111.0 | 94.4 | 91.7 | 126.2 | 85.9 |
-| write eye width (at least 0.40 UI) | 0.61 | 0.58 | 0.61 | 0.61 | 0.54 |
+| write eye height at the DRAM pad, 128 bits, 15 aggressors ahead of the victim by mux4to1's delay (at least 70 mV) | 111.0 | 94.4 | 91.7 | 126.2 | 85.9 |
+| write eye width, the same (at least 0.40 UI) | 0.61 | 0.58 | 0.61 | 0.61 | 0.54 |
 | die VDD bounce over the eye burst, pk-pk (mV) | 6.5 | 6.2 | 6.0 | 6.3 | 6.3 |
 | write energy (at most 1.0 pJ/bit; the row is at tt) | 0.373 | 0.341 | 0.334 | 0.412 | 0.378 |
 | **model** on the eye run's own bits and codes: write eye height (mV) | 116.5 | 99.7 | 103.3 | 128.0 | 90.9 |

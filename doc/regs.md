@@ -45,10 +45,12 @@ ZQ_STATUS (0x04):
 | [1] | done | zq_top has finished |
 | [2] | zq_open | RZQ open (the pad below VDDQ/4 at pull-down code 0) |
 | [3] | zq_short | ZQ pin shorted to VDDQ (above 3 VDDQ/4 at pull-down code 63) |
-| [4] | zq_rail | a code at a rail with RZQ present |
+| [4] | zq_rail | a code at a rail with RZQ present; the codes reached are staged |
 | [5] | zq_timeout | no end within 1.9 us of the start |
 | [6] | zq_en | the level given to zq_top |
 | [9:8] | code_pend | a code update waits for byte 1, byte 0 |
+
+On zq_open, zq_short or zq_timeout zq_top keeps the codes it staged before.
 
 ZQ_CODES (0x08):
 
